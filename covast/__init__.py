@@ -1,0 +1,1 @@
+"""COVAST: stacked-domain switched-capacitor supply on SKY130 (project code)."""
