@@ -1,0 +1,77 @@
+# COVAST sign-off spine. Every target deletes its old output, runs the tool, and
+# exits non-zero unless the output exists, parses and passes (the Python steps check).
+# CELL chooses the block (default: the 2:1 ladder). CORNERS chooses the corner set.
+
+CELL    ?= ladder21
+CORNERS ?= ci
+JOBS    ?= 2
+PY      ?= $(CURDIR)/.venv/bin/python
+BUILD   ?= $(CURDIR)/build
+export COVAST_BUILD := $(BUILD)
+
+SCH_NET  = $(BUILD)/$(CELL)/netlist/$(CELL).spice
+PEX_NET  = $(BUILD)/$(CELL)/pex/$(CELL)_pex.spice
+GDS      = $(BUILD)/$(CELL)/layout/$(CELL).gds
+
+.PHONY: all sizing sizing-check netlist layout sim drc lvs pex pex-sim ring devices signoff datasheet test unmet clean
+
+all: signoff
+
+sizing:
+	$(PY) -m covast.sizing.$(CELL)
+
+sizing-check:
+	$(PY) -m covast.sizing.$(CELL) --check
+
+netlist:
+	$(PY) -m covast.sim.netlist --cell $(CELL)
+
+layout:
+	$(PY) -m covast.layout.$(CELL)
+
+# the bench on the schematic netlist at the corner set, judged against the specification
+sim: netlist
+	$(PY) -m covast.sim.run --cell $(CELL) --view sch --corners $(CORNERS) --jobs $(JOBS)
+	$(PY) -m covast.check --cell $(CELL) --views sch
+
+drc: layout
+	$(PY) -m covast.signoff.drc --cell $(CELL)
+
+ring: layout
+	$(PY) -m covast.signoff.ring --cell $(CELL)
+
+lvs: layout netlist
+	$(PY) -m covast.signoff.lvs --cell $(CELL)
+
+# extraction with parasitics, the same bench re-run on it, every figure judged again
+pex: layout netlist
+	$(PY) -m covast.signoff.pex --cell $(CELL)
+	$(PY) -m covast.sim.run --cell $(CELL) --view pex --corners $(CORNERS) --jobs $(JOBS) --netlist $(PEX_NET)
+	$(PY) -m covast.check --cell $(CELL) --views pex
+
+# only kit devices in the signed-off netlists; no 1.8 V device over 1.8 V in any bench run
+devices:
+	$(PY) -m covast.signoff.devices --cell $(CELL) --view sch --netlist $(SCH_NET)
+	$(PY) -m covast.signoff.devices --cell $(CELL) --view pex --netlist $(PEX_NET) --allow-parasitics
+
+datasheet:
+	$(PY) -m covast.datasheet --cell $(CELL)
+
+# all sign-off steps in order, then the datasheet
+signoff:
+	$(MAKE) sim
+	$(MAKE) drc
+	$(MAKE) ring
+	$(MAKE) lvs
+	$(MAKE) pex
+	$(MAKE) devices
+	$(MAKE) datasheet
+
+test:
+	$(PY) -m pytest -q -p no:cacheprovider tests
+
+unmet:
+	$(PY) -m covast.unmet
+
+clean:
+	rm -rf $(BUILD)

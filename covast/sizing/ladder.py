@@ -1,0 +1,276 @@
+"""Sizing of the 2:1 ladder cell (`ladder21`): charge-multiplier loss versus switch loss.
+
+Model (two interleaved flying capacitors A and B, docs/ladder21.md):
+- The ladder carries the imbalance current I_mid = I_upper - I_lower into (or out of)
+  the middle node. The middle node then sits off VTOP/2 by dev = I_mid * R_out.
+- Slow-switching limit (charge multipliers): each flying capacitor moves I_mid/(4 f)
+  per phase, so R_SSL = 1 / (4 f C_tot), C_tot = C_A + C_B.
+- Fast-switching limit (switch resistance): in each phase a capacitor conducts through
+  two switches in series (two pFETs in phase 1, two nFETs in phase 2), conduction
+  fraction D = 1/2 - t_dead f, so R_FSL = (R_p + R_n) / (4 D).
+- R_out = sqrt(R_SSL^2 + R_FSL^2).
+  The closed form assumes a well-decoupled middle node (the load domains' own
+  decoupling, modelled in the bench); there the mean deviation is largest. Less
+  decoupling shares the charge packets and lowers the mean deviation (and raises the
+  ripple): tests/test_sizing.py checks both against an exact periodic solution.
+Losses at the nominal point (tt, 27 C, 10 % imbalance):
+- conduction: I_mid^2 R_out;
+- gate drive: f V^2 (4 W_p cg_p + 4 W_n cg_n) (1 + k_drv), k_drv for the drivers' own load;
+- bottom plate: alpha_bp C_tot V^2 f, alpha_bp = met3-to-substrate area capacitance over the
+  MIM density, read from the kit's Magic technology file, doubled for fringe.
+The constraint holds at the worst corner of the release set at the largest imbalance
+(30 %): I_mid R_out <= share / (1 + margin), where share is the ladder static deviation
+share of the domain window budget (a derived design budget in the specification file,
+not a specification limit) and margin is the design margin below.
+The decoupling capacitors CDU and CDL set the ripple: half peak-to-peak about
+I_mid / (4 f (C_tot + CDU + CDL)), held under the ripple share.
+
+`python -m covast.sizing.ladder` writes cells/ladder21/sizing.json and
+cells/ladder21/sizing_report.md.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import minimize
+
+from covast.paths import CELLS, REPO, pdk_root
+
+CELL = "ladder21"
+
+# Design choices (not specification limits).
+V_DOM = 1.2              # V, nominal domain voltage (the specification's 1.2 V domains)
+MARGIN = 0.15            # design margin on the ladder deviation at the worst corner
+T_DEAD = 2e-9            # s, non-overlap between phases
+F_CHOICES = (5e6, 10e6, 20e6)   # Hz, switching frequencies considered
+L_SW = 0.15              # um, switch length (minimum: lowest resistance per gate charge)
+W_FINGER_SW = 5.0        # um, switch finger width
+W_FINGER_MIN = 0.42      # um, smallest transistor width the sizing rounds up to
+CAP_UNIT = 25.0          # um, MIM unit W = L
+CD_MIN_UNITS = 4         # smallest decoupling capacitor per domain, in units
+K_DRV = 0.5              # drivers' own switched charge relative to the switch gates
+K_SAT = 1.5              # inverter switching resistance over linear on-resistance
+MIM_CA = 2e-15           # F/um2, the kit's MIM density (sw_cap_mim_ca)
+MIM_DW = 0.15            # um, the kit's MIM size bias (sw_cap_mim_dw)
+LADDER_AREA_SHARE_UM2 = 0.1e6   # derived share of row 6's area for the ladder's capacitors
+
+
+def unit_cap(w=CAP_UNIT, l=CAP_UNIT) -> float:
+    return MIM_CA * (w + MIM_DW) * (l + MIM_DW)
+
+
+def alpha_bottom_plate() -> float:
+    """Bottom-plate (met3 to substrate) capacitance per MIM capacitance, from the kit's Magic tech."""
+    tech = pdk_root() / "libs.tech" / "magic" / f"{pdk_root().name}.tech"
+    text = tech.read_text()
+    m = re.search(r"^\s*defaultareacap\s+allm3\s+metal3\s+([0-9.]+)", text, re.M)
+    if not m:
+        raise RuntimeError(f"no metal3 area capacitance in {tech}")
+    area_cap = float(m.group(1)) * 1e-18   # aF/um2 -> F/um2
+    return 2.0 * area_cap / MIM_CA          # doubled for fringe and the top plate's share
+
+
+def r_out(c_tot, w_p, w_n, rho_p, rho_n, f, t_dead=T_DEAD):
+    d = 0.5 - t_dead * f
+    r_ssl = 1.0 / (4.0 * f * c_tot)
+    r_fsl = (rho_p / w_p + rho_n / w_n) / (4.0 * d)
+    return math.hypot(r_ssl, r_fsl), r_ssl, r_fsl
+
+
+def losses(c_tot, w_p, w_n, dev, f, i_mid, alpha_bp, t_dead=T_DEAD):
+    r, _, _ = r_out(c_tot, w_p, w_n, dev["rho_p"], dev["rho_n"], f, t_dead)
+    p_cond = i_mid ** 2 * r
+    p_gate = f * V_DOM ** 2 * 4 * (w_p * dev["cg_p"] + w_n * dev["cg_n"]) * (1 + K_DRV)
+    p_bp = alpha_bp * c_tot * V_DOM ** 2 * f
+    return {"cond": p_cond, "gate": p_gate, "bottom_plate": p_bp,
+            "total": p_cond + p_gate + p_bp}
+
+
+def optimise(f, dev_nom, dev_worst, r_target, i_nom, alpha_bp):
+    """Minimise the nominal loss subject to R_out(worst) <= r_target. Variables in log space."""
+    def unpack(x):
+        return math.exp(x[0]) * 1e-12, math.exp(x[1]), math.exp(x[2])
+
+    def obj(x):
+        c, wp, wn = unpack(x)
+        return losses(c, wp, wn, dev_nom, f, i_nom, alpha_bp)["total"] * 1e6
+
+    def con(x):
+        c, wp, wn = unpack(x)
+        return 1.0 - r_out(c, wp, wn, dev_worst["rho_p"], dev_worst["rho_n"], f)[0] / r_target
+
+    x0 = np.log([100.0, 50.0, 20.0])
+    res = minimize(obj, x0, method="SLSQP", constraints=[{"type": "ineq", "fun": con}],
+                   options={"maxiter": 500, "ftol": 1e-10})
+    if not res.success:
+        raise RuntimeError(f"sizing optimisation did not converge at f={f}: {res.message}")
+    return unpack(res.x)
+
+
+def inverter_width(c_load, rho, t_edge):
+    """Width that switches c_load through 10-90 % in t_edge: 2.2 * K_SAT * rho / W * C = t_edge."""
+    return max(W_FINGER_MIN, 2.2 * K_SAT * rho * c_load / t_edge)
+
+
+def fingers(w_total, w_finger):
+    nf = max(1, math.ceil(w_total / w_finger - 1e-9))
+    return nf
+
+
+def round_w(w, grid=0.01):
+    return round(math.ceil(w / grid - 1e-9) * grid, 2)
+
+
+def worst_corner(devtable):
+    """The corner with the highest switch resistance (rho_p + rho_n, as R_FSL weighs them)."""
+    return max(devtable, key=lambda t: devtable[t]["rho_p"] + devtable[t]["rho_n"])
+
+
+def size(devtable, nominal, budget, i_load, imb_max, imb_nom):
+    """Return (sizing dict, report lines). devtable: corner -> device figures."""
+    share_dev = budget["ladder_deviation"]
+    share_rip = budget["ripple"]
+    worst = worst_corner(devtable)
+    dev_w, dev_n = devtable[worst], devtable[nominal]
+    # imbalance current: the difference of the loads, x * I_load
+    i_max, i_nom = imb_max * i_load, imb_nom * i_load
+    r_target = share_dev / i_max / (1.0 + MARGIN)
+    alpha_bp = alpha_bottom_plate()
+    rows, best = [], None
+    for f in F_CHOICES:
+        c, wp, wn = optimise(f, dev_n, dev_w, r_target, i_nom, alpha_bp)
+        loss = losses(c, wp, wn, dev_n, f, i_nom, alpha_bp)
+        area = c / unit_cap() * (CAP_UNIT + 0.84) ** 2   # capm spacing between units
+        rows.append((f, c, wp, wn, loss, area))
+        if area <= LADDER_AREA_SHARE_UM2 and (best is None or loss["total"] < best[4]["total"]):
+            best = rows[-1]
+    if best is None:
+        raise RuntimeError("no switching frequency meets the ladder's area share")
+    f, c, wp, wn, loss, area = best
+    # discretise: capacitor units per flying capacitor, switch fingers (always rounding up,
+    # which only lowers R_out)
+    cf_units = math.ceil(c / 2 / unit_cap() - 1e-9)
+    c_tot = 2 * cf_units * unit_cap()
+    nf_p = fingers(wp, W_FINGER_SW)
+    nf_n = fingers(wn, W_FINGER_SW)
+    wp_r, wn_r = nf_p * W_FINGER_SW, nf_n * W_FINGER_SW
+    # decoupling for the ripple share
+    c_node = i_max / (4 * f * share_rip)
+    cd_units = max(CD_MIN_UNITS, math.ceil((c_node - c_tot) / 2 / unit_cap() - 1e-9))
+    # drivers: edge within half the dead time at the worst corner
+    t_edge = T_DEAD / 2
+    inv2n = inverter_width(dev_w["cg_n"] * wn_r, dev_w["rho_n"], t_edge)
+    inv2p = inverter_width(dev_w["cg_n"] * wn_r, dev_w["rho_p"], t_edge)
+    c_inv1 = dev_w["cg_p"] * wp_r + dev_w["cg_n"] * inv2n + dev_w["cg_p"] * inv2p
+    inv1n = inverter_width(c_inv1, dev_w["rho_n"], t_edge)
+    inv1p = inverter_width(c_inv1, dev_w["rho_p"], t_edge)
+
+    def dev(model, w, wf_max):
+        nf = fingers(w, wf_max)
+        wf = round_w(max(W_FINGER_MIN, w / nf))
+        return {"model": f"sky130_fd_pr__{model}", "L": L_SW, "w_finger": wf, "nf": nf}
+
+    r_w, rs_w, rf_w = r_out(c_tot, wp_r, wn_r, dev_w["rho_p"], dev_w["rho_n"], f)
+    r_n, rs_n, rf_n = r_out(c_tot, wp_r, wn_r, dev_n["rho_p"], dev_n["rho_n"], f)
+    sizing = {
+        "cell": CELL,
+        "generated_by": "python -m covast.sizing.ladder",
+        "f_sw_hz": f,
+        "t_dead_s": T_DEAD,
+        "devices": {
+            "S1": {"model": "sky130_fd_pr__pfet_01v8", "L": L_SW, "w_finger": W_FINGER_SW, "nf": nf_p},
+            "S2": {"model": "sky130_fd_pr__pfet_01v8", "L": L_SW, "w_finger": W_FINGER_SW, "nf": nf_p},
+            "S3": {"model": "sky130_fd_pr__nfet_01v8", "L": L_SW, "w_finger": W_FINGER_SW, "nf": nf_n},
+            "S4": {"model": "sky130_fd_pr__nfet_01v8", "L": L_SW, "w_finger": W_FINGER_SW, "nf": nf_n},
+            "INV1N": dev("nfet_01v8", inv1n, 2.0),
+            "INV1P": dev("pfet_01v8", inv1p, 4.0),
+            "INV2N": dev("nfet_01v8", inv2n, 2.0),
+            "INV2P": dev("pfet_01v8", inv2p, 4.0),
+        },
+        "caps": {
+            "CF": {"model": "sky130_fd_pr__cap_mim_m3_1", "W": CAP_UNIT, "L": CAP_UNIT, "count": cf_units},
+            "CD": {"model": "sky130_fd_pr__cap_mim_m3_1", "W": CAP_UNIT, "L": CAP_UNIT, "count": cd_units},
+        },
+        "predicted": {
+            "worst_corner": worst,
+            "r_target_ohm": r_target,
+            "r_out_worst_ohm": r_w, "r_ssl_ohm": rs_w, "r_fsl_worst_ohm": rf_w,
+            "r_out_nominal_ohm": r_n, "r_fsl_nominal_ohm": rf_n,
+            "dev_worst_v": i_max * r_w,
+            "dev_nominal_imb_max_v": i_max * r_n,
+            "ripple_hpp_v": i_max / (4 * f * (c_tot + 2 * cd_units * unit_cap())),
+            "c_tot_f": c_tot,
+            "loss_nominal_w": losses(c_tot, wp_r, wn_r, dev_n, f, i_nom, alpha_bp),
+        },
+    }
+    report = [
+        f"# Sizing of {CELL}",
+        "",
+        "Written by `python -m covast.sizing.ladder`; the model is in covast/sizing/ladder.py.",
+        "",
+        f"- ladder static deviation share (derived budget): {share_dev*1e3:.1f} mV; design margin {MARGIN:.0%}",
+        f"- largest imbalance current: {i_max*1e6:.1f} uA -> R_out target {r_target:.1f} ohm at {worst}",
+        f"- bottom-plate fraction alpha_bp = {alpha_bp:.4f} (kit's Magic met3 area capacitance, doubled)",
+        "",
+        "| f_sw (MHz) | C_tot (pF) | W_p (um) | W_n (um) | loss at tt, 10 % (uW) | MIM area (um2) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for (ff, cc, wpp, wnn, ll, aa) in rows:
+        report.append(f"| {ff/1e6:g} | {cc*1e12:.1f} | {wpp:.1f} | {wnn:.1f} | {ll['total']*1e6:.2f} | {aa:.0f} |")
+    report += [
+        "",
+        f"Chosen: f_sw = {f/1e6:g} MHz (lowest loss within the ladder's area share of "
+        f"{LADDER_AREA_SHARE_UM2:.0f} um2).",
+        f"Rounded: 2 x {cf_units} units of {CAP_UNIT:g} x {CAP_UNIT:g} um (C_tot {c_tot*1e12:.1f} pF), "
+        f"pFET switches {wp_r:g} um, nFET switches {wn_r:g} um, CD 2 x {cd_units} units.",
+        f"Predicted R_out: {r_w:.1f} ohm at {worst} (SSL {rs_w:.1f}, FSL {rf_w:.1f}); "
+        f"deviation at {imb_max:.0%} imbalance {i_max*r_w*1e3:.2f} mV worst, {i_max*r_n*1e3:.2f} mV nominal.",
+        "",
+        "Device figures per corner (|Vgs| = 1.2 V, L = 0.15 um):",
+        "",
+        "| corner | rho_n (ohm um) | rho_p (ohm um) | cg_n (fF/um) | cg_p (fF/um) |",
+        "|---|---|---|---|---|",
+    ]
+    for t in sorted(devtable):
+        d = devtable[t]
+        report.append(f"| {t} | {d['rho_n']:.0f} | {d['rho_p']:.0f} | {d['cg_n']*1e15:.3f} | {d['cg_p']*1e15:.3f} |")
+    return sizing, report
+
+
+def main(argv=None):
+    from covast import spec as specmod
+    from covast.sizing import devchar
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", type=Path, default=CELLS / CELL)
+    ap.add_argument("--check", action="store_true",
+                    help="do not write: exit 1 if the committed sizing.json differs")
+    a = ap.parse_args(argv)
+    sp = specmod.load_spec()
+    params = specmod.sizing_inputs(sp, CELL)
+    devtable = devchar.characterise_all(params["corners"])
+    sizing, report = size(devtable, params["nominal_corner"], params["budget"],
+                          params["i_load"], params["imbalance_max"], params["imbalance_nominal"])
+    text = json.dumps(sizing, indent=1, sort_keys=True) + "\n"
+    target = a.out / "sizing.json"
+    if a.check:
+        old = target.read_text() if target.exists() else ""
+        if json.loads(old or "{}").get("devices") != sizing["devices"] or \
+                json.loads(old or "{}").get("caps") != sizing["caps"]:
+            print(f"sizing: {target} differs from what the sizing code computes now")
+            return 1
+        print("sizing: committed sizing.json agrees")
+        return 0
+    target.write_text(text)
+    (a.out / "sizing_report.md").write_text("\n".join(report) + "\n")
+    print("\n".join(report))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

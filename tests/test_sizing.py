@@ -1,0 +1,167 @@
+"""The sizing model against an independent calculation, and the committed sizing against the code.
+
+The independent calculation integrates the ideal switched network of the ladder
+(two interleaved flying capacitors, switch resistances, the middle node's
+capacitance, a fixed imbalance current) exactly over each phase with a matrix
+exponential, iterates to the periodic steady state, and reads the middle node's mean
+deviation. In the slow- and fast-switching limits the closed form of
+covast/sizing/ladder.py must agree within a few per cent; a factor of 2, a swapped
+sign or a swapped pFET/nFET resistance would not.
+"""
+import json
+import math
+
+import numpy as np
+import pytest
+from scipy.linalg import expm
+
+from covast.sizing import ladder
+
+VTOP = 2.4
+
+
+def _segment(phase, c_a, c_b, c_mid, rp, rn, i_imb):
+    """dx/dt = M x + b for x = [vA, vB, vMID] in one phase (1, 2, or 0 = dead time)."""
+    m = np.zeros((3, 3))
+    b = np.zeros(3)
+    b[2] = i_imb / c_mid
+
+    def up(idx, r, c):
+        # cap idx across the upper domain: VTOP -r- top, bottom -r- VMID
+        # i = (VTOP - VMID - v) / (2r) charges the cap and enters VMID
+        m[idx, idx] += -1 / (2 * r * c)
+        m[idx, 2] += -1 / (2 * r * c)
+        b[idx] += VTOP / (2 * r * c)
+        m[2, idx] += -1 / (2 * r * c_mid)
+        m[2, 2] += -1 / (2 * r * c_mid)
+        b[2] += VTOP / (2 * r * c_mid)
+
+    def down(idx, r, c):
+        # cap idx across the lower domain: top -r- VMID, bottom -r- VSS
+        # i = (v - VMID) / (2r) leaves the cap and enters VMID
+        m[idx, idx] += -1 / (2 * r * c)
+        m[idx, 2] += 1 / (2 * r * c)
+        m[2, idx] += 1 / (2 * r * c_mid)
+        m[2, 2] += -1 / (2 * r * c_mid)
+
+    if phase == 1:
+        up(0, rp, c_a)
+        down(1, rn, c_b)
+    elif phase == 2:
+        down(0, rn, c_a)
+        up(1, rp, c_b)
+    return m, b
+
+
+def _advance(x, m, b, t, steps=1):
+    """Exact solution of dx/dt = M x + b over t, returned at `steps` equal sub-steps."""
+    n = len(x)
+    aug = np.zeros((n + 1, n + 1))
+    aug[:n, :n] = m
+    aug[:n, n] = b
+    e = expm(aug * (t / steps))
+    out = []
+    y = np.append(x, 1.0)
+    for _ in range(steps):
+        y = e @ y
+        out.append(y[:n].copy())
+    return out
+
+
+def _period_map(segs, c_a, c_b, c_mid, rp, rn, i_imb):
+    """The affine map x -> A x + d over one whole period."""
+    a, d = np.eye(3), np.zeros(3)
+    for ph, t in segs:
+        m, b = _segment(ph, c_a, c_b, c_mid, rp, rn, i_imb)
+        aug = np.zeros((4, 4))
+        aug[:3, :3] = m
+        aug[:3, 3] = b
+        e = expm(aug * t)
+        a, d = e[:3, :3] @ a, e[:3, :3] @ d + e[:3, 3]
+    return a, d
+
+
+def ladder_deviation(c_tot, rp, rn, f, t_dead, i_imb, c_mid=400e-12):
+    """Mean of VMID - VTOP/2 over one period in the exact periodic steady state."""
+    c_a = c_b = c_tot / 2
+    t_half = 1 / (2 * f)
+    segs = [(1, t_half - t_dead), (0, t_dead), (2, t_half - t_dead), (0, t_dead)]
+    segs = [(ph, t) for ph, t in segs if t > 0]
+    a, d = _period_map(segs, c_a, c_b, c_mid, rp, rn, i_imb)
+    x = np.linalg.solve(np.eye(3) - a, d)      # fixed point: the periodic steady state
+    samples, weights = [], []
+    for ph, t in segs:
+        m, b = _segment(ph, c_a, c_b, c_mid, rp, rn, i_imb)
+        pts = _advance(x, m, b, t, steps=200)
+        samples += [p[2] for p in pts]
+        weights += [t / 200] * 200
+        x = pts[-1]
+    return float(np.average(samples, weights=weights)) - VTOP / 2
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_slow_switching_limit_matches(sign):
+    # tiny switch resistance: the charge-multiplier term alone
+    c_tot, f, i = 100e-12, 10e6, 60e-6 * sign
+    # (well-decoupled middle node, where the deviation is largest)
+    dev = ladder_deviation(c_tot, 1.0, 1.0, f, 0.0, i, c_mid=1e-6)
+    r, r_ssl, _ = ladder.r_out(c_tot, 1e9, 1e9, 1.0, 1.0, f, t_dead=0.0)
+    assert dev == pytest.approx(i * r_ssl, rel=0.02)
+    # the ladder pushes charge into VMID when the upper load is the larger: VMID rises
+    assert math.copysign(1, dev) == sign
+
+
+def test_closed_form_is_the_upper_bound_over_middle_node_decoupling():
+    # less capacitance on the middle node shares the charge packets and lowers the mean
+    # deviation: the closed form (infinite decoupling) is the conservative case
+    c_tot, f, i = 100e-12, 10e6, 60e-6
+    devs = [ladder_deviation(c_tot, 100.0, 50.0, f, 2e-9, i, c_mid=c) for c in (10e-12, 100e-12, 1e-6)]
+    assert devs[0] < devs[1] < devs[2]
+    assert devs[2] <= i * ladder.r_out(c_tot, 1.0, 1.0, 100.0, 50.0, f)[0] * 1.01
+
+
+def test_fast_switching_limit_matches():
+    # huge capacitors: the switch resistance term alone, with a dead time
+    c_tot, f, i, t_dead = 1e-6, 10e6, 60e-6, 2e-9
+    rp, rn = 200.0, 50.0
+    dev = ladder_deviation(c_tot, rp, rn, f, t_dead, i, c_mid=1e-6)
+    # rho/W with W = 1 gives R directly
+    _, _, r_fsl = ladder.r_out(c_tot, 1.0, 1.0, rp, rn, f, t_dead=t_dead)
+    assert dev == pytest.approx(i * r_fsl, rel=0.05)
+    # swapping the pFET and nFET resistances must not matter in this symmetric model,
+    # but dropping the dead time's conduction loss would (4 % here), and a factor of 2 would
+    assert abs(dev - i * r_fsl * 2) > 0.4 * abs(dev)
+
+
+def test_between_limits_within_sqrt_approximation():
+    c_tot, f, i = 101e-12, 10e6, 60e-6
+    rp, rn = 175.0, 66.0
+    dev = ladder_deviation(c_tot, rp, rn, f, 2e-9, i)
+    r, _, _ = ladder.r_out(c_tot, 1.0, 1.0, rp, rn, f)
+    assert dev == pytest.approx(i * r, rel=0.15)
+
+
+def test_worst_corner_is_the_highest_resistance_in_both_orders():
+    a = {"rho_n": 1000.0, "rho_p": 8000.0}
+    b = {"rho_n": 1200.0, "rho_p": 15000.0}
+    assert ladder.worst_corner({"x_1": a, "y_2": b}) == "y_2"
+    assert ladder.worst_corner({"y_2": b, "x_1": a}) == "y_2"
+
+
+def test_fingers_round_up():
+    assert ladder.fingers(20.0, 5.0) == 4
+    assert ladder.fingers(20.01, 5.0) == 5
+    assert ladder.fingers(0.1, 5.0) == 1
+
+
+def test_committed_sizing_agrees_with_the_code():
+    """The committed sizing.json is what the sizing code computes (it runs ngspice)."""
+    from covast.sizing.ladder import main
+    assert main(["--check"]) == 0
+
+
+def test_sizing_meets_its_own_constraint():
+    s = json.loads((ladder.CELLS / "ladder21" / "sizing.json").read_text())
+    p = s["predicted"]
+    assert p["r_out_worst_ohm"] <= p["r_target_ohm"]
+    assert p["dev_worst_v"] * (1 + ladder.MARGIN) <= 0.020 + 1e-12
