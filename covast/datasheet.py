@@ -1,0 +1,306 @@
+"""Markdown datasheet of a cell, and the small figures file the unmet list reads.
+
+    python -m covast.datasheet --cell ladder21 [--out PATH] [--build-root DIR] [--figures PATH] [--spec PATH]
+
+Reads the specification, build/<cell>/{sch,pex}/results.json, the gate reports named in the
+cell's section (build/<cell>/signoff/*.json) and, if present, build/<cell>/layout/area.json
+({"area_um2": x} or {"area_mm2": x}, optionally "command" and "commit").
+
+Writes the datasheet (default build/<cell>/datasheet.md) and cells/<cell>/figures.json (the
+figures the unmet list uses: partial figures of binding rows and stretch figures, each with the
+run that made it).
+
+Exit status: 0 only when every sign-off gate and every gating check of the cell passes; 1 when
+anything failed or is missing (a missing report is printed as FAILED (missing)); 2 when the
+specification does not load. Both files are written whenever the specification loads.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from covast import paths
+from covast.spec import SpecError, binding_row, cell_spec, imbalance_loads, is_number, load_spec, stretch_row
+from covast.verdict import (Unreadable, cell_verdict, collect, judge_cell, judge_gates, read_cell_inputs,
+                            read_json, worst_max, worst_min)
+
+
+def _fmt(v):
+    return "-" if v is None else f"{v:.9g}"
+
+
+def _cell_text(s):
+    return str(s).replace("|", "\\|").replace("\n", " ")
+
+
+def _unit_of(spec, ch):
+    if ch["kind"] == "window":
+        return binding_row(spec, ch["limit_from"]["row"])["unit"]
+    if ch["kind"] == "abs_max":
+        return "V"  # window budget shares are in V
+    if "partial_for_row" in ch:
+        return binding_row(spec, ch["partial_for_row"])["unit"]
+    if "stretch" in ch:
+        return stretch_row(spec, ch["stretch"])["unit"]
+    return "?"
+
+
+def _run_of(results_by_view, view):
+    doc = results_by_view.get(view)
+    if isinstance(doc, dict) and isinstance(doc.get("command"), str) and isinstance(doc.get("commit"), str):
+        return {"command": doc["command"], "commit": doc["commit"]}
+    return None
+
+
+def parse_area(doc):
+    """(area in mm2, run or None, problem or None) from an area.json document (None: not given)."""
+    if doc is None:
+        return None, None, "area not given (layout/area.json missing)"
+    if isinstance(doc, Unreadable):
+        return None, None, f"area.json does not parse ({doc.reason})"
+    if not isinstance(doc, dict):
+        return None, None, "area.json is not a JSON object"
+    if is_number(doc.get("area_mm2")) and doc["area_mm2"] > 0:
+        mm2 = float(doc["area_mm2"])
+    elif is_number(doc.get("area_um2")) and doc["area_um2"] > 0:
+        mm2 = float(doc["area_um2"]) * 1e-6
+    else:
+        return None, None, "area.json gives no positive area_um2 or area_mm2"
+    run = None
+    if isinstance(doc.get("command"), str) and isinstance(doc.get("commit"), str):
+        run = {"command": doc["command"], "commit": doc["commit"]}
+    return mm2, run, None
+
+
+def not_run_list(spec, c, results_by_view, reports, area_problem):
+    """Plain list of what was not run or not given (pure)."""
+    out = []
+    for v in c["views"]:
+        doc = results_by_view.get(v)
+        if doc is None:
+            out.append(f"View {v}: no results (build/{c['name']}/{v}/results.json missing).")
+        elif isinstance(doc, Unreadable):
+            out.append(f"View {v}: results do not parse ({doc.reason}).")
+        elif isinstance(doc, dict) and isinstance(doc.get("records"), list):
+            have = {(r.get("corner"), r.get("case")) for r in doc["records"] if isinstance(r, dict)}
+            miss = [f"{k}/{s}" for k in c["corners"] for s in c["cases"] if (k, s) not in have]
+            failed = [f"{r.get('corner')}/{r.get('case')}" for r in doc["records"]
+                      if isinstance(r, dict) and r.get("status") != "ok"]
+            if miss:
+                out.append(f"View {v}: {len(miss)} of {len(c['corners']) * len(c['cases'])} corner/case "
+                           f"records not run: {', '.join(miss)}.")
+            if failed:
+                out.append(f"View {v}: runs that failed: {', '.join(failed)}.")
+        else:
+            out.append(f"View {v}: results file malformed.")
+    for g in c["gates"]:
+        if g["id"] != "pex" and reports.get(g["id"]) is None:
+            out.append(f"Gate {g['id']}: no report ({g['report']} missing).")
+    sets = spec["corners"]["sets"]
+    for sname, toks in sets.items():
+        if sname != c["corner_set"]:
+            extra = [t for t in toks if t not in c["corners"]]
+            if extra:
+                out.append(f"Corner set {sname}: {len(extra)} corners not run for this cell ({', '.join(extra)}).")
+    out.append("Monte Carlo: not run for this cell (none of its checks is a matching figure).")
+    if area_problem:
+        out.append(f"Layout area: {area_problem}.")
+    gated = {ch["limit_from"]["row"] for ch in c["checks"] if ch["kind"] == "window"}
+    partial = {ch["partial_for_row"] for ch in c["checks"] if "partial_for_row" in ch}
+    for row in spec["binding"]:
+        rid = row["id"]
+        if rid in gated:
+            out.append(f"Row {rid}: only its limits are applied here, at this cell's bench conditions; "
+                       f"the row's own conditions were not run.")
+        elif rid in partial or (rid == 6 and not area_problem):
+            out.append(f"Row {rid}: only a partial figure from this cell; the row itself was not measured.")
+        else:
+            out.append(f"Row {rid}: not measured by this cell.")
+    nb = [f["id"] for f in c["faults"] if f["status"] != "built"]
+    if nb:
+        out.append(f"Planted faults not built yet: {', '.join(nb)}.")
+    return out
+
+
+def figures_record(spec, c, checks, results_by_view, area_mm2, area_run, signoff_passed, reasons, command):
+    """The figures file (pure): complete figures only, each with where and by which run it was made."""
+    rows, stretch = {}, {}
+    by_name = {(r.check, r.figure): r for r in checks}
+    for ch in c["checks"]:
+        if ch["kind"] != "report":
+            continue
+        for fig in ch["figures"]:
+            r = by_name.get((ch["name"], fig))
+            if r is None or not r.passed or r.worst_value is None:
+                continue  # incomplete figures are not recorded
+            run = _run_of(results_by_view, r.view)
+            if run is None:
+                continue
+            samples, _ = collect(c, results_by_view, fig, ch["cases"])
+            best = worst_max(samples) if ch["worst"] == "min" else worst_min(samples)
+            entry = {
+                "figure": fig,
+                "what": f"{ch['name']}: {'least' if ch['worst'] == 'min' else 'greatest'} {fig} over "
+                        f"{c['corner_set']} corners x {', '.join(ch['cases'])} x {', '.join(c['views'])}",
+                "value": r.worst_value, "unit": _unit_of(spec, ch), "partial": True,
+                "corner": r.corner, "case": r.case, "view": r.view,
+                "best": {"value": best.value, "corner": best.corner, "case": best.case, "view": best.view},
+                "run": run,
+            }
+            if "partial_for_row" in ch:
+                key = str(ch["partial_for_row"])
+                rows[key] = entry
+            if "stretch" in ch:
+                sid = ch["stretch"]
+                old = stretch.get(sid)
+                # several figures for one stretch row: keep the worst side of the check
+                if old is None or (ch["worst"] == "max" and entry["value"] > old["value"]) or \
+                        (ch["worst"] == "min" and entry["value"] < old["value"]):
+                    stretch[sid] = entry
+    if area_mm2 is not None and area_run is not None:
+        rows["6"] = {"figure": "area", "what": f"area of cell {c['name']} alone (the row counts the whole "
+                     "converter, flying capacitors included)", "value": area_mm2, "unit": "mm2",
+                     "partial": True, "run": area_run}
+    return {"cell": c["name"], "written_by": command, "signoff_passed": signoff_passed,
+            "signoff_reasons": reasons, "rows": rows, "stretch": stretch}
+
+
+def render(spec, c, checks, gates, results_by_view, passed, reasons, not_run, area_mm2, command):
+    """The datasheet text (pure)."""
+    L = []
+    L.append(f"# {c['name']}: datasheet")
+    L.append("")
+    item = next(it for it in spec["items"] if it["id"] == c["item"])
+    L.append(f"Cell `{c['name']}` ({item.get('name') or item.get('quote')}). Written by `{command}` from the "
+             f"specification and the records under the build folder; every figure below is the worst "
+             f"over the records named and can be recomputed from them.")
+    L.append("")
+    L.append(f"Sign-off verdict: **{'PASSED' if passed else 'FAILED'}**"
+             + ("" if passed else f" ({len(reasons)} reason(s), listed under Verdict)."))
+    L.append("")
+    L.append("## Pins")
+    L.append("")
+    L.append("| # | pin | domain | role |")
+    L.append("|---|-----|--------|------|")
+    for i, p in enumerate(c["port_table"], 1):
+        L.append(f"| {i} | {p['name']} | {p['domain']} | {_cell_text(p['role'])} |")
+    L.append("")
+    L.append("## Conditions")
+    L.append("")
+    cond = c["conditions"]
+    L.append(f"- VTOP {cond['vtop']['value']} {cond['vtop']['unit']}, held by the {cond['vtop']['held_by']} "
+             f"(bench `{c['bench']['name']}` in {c['bench']['folder']}).")
+    loads = []
+    for case in c["cases"]:
+        up, lo = imbalance_loads(spec, case)
+        loads.append(f"{case} (upper {up * 1e6:.4g} uA, lower {lo * 1e6:.4g} uA)")
+    L.append(f"- Two loads, nominal {cond['loads']['nominal'] * 1e6:.4g} uA: {'; '.join(loads)}. "
+             f"{spec['imbalance']['definition']} {spec['imbalance']['sign']}")
+    L.append(f"- Switching frequency: as written in {cond['f_switch']['from']}.")
+    L.append(f"- Corners (set {c['corner_set']}): {', '.join(c['corners'])}.")
+    L.append(f"- Views: {', '.join(c['views'])}.")
+    L.append("")
+    L.append("## Figures")
+    L.append("")
+    L.append("| figure | term | worst | unit | corner | case | view | side | limit | limit is | margin | verdict | run |")
+    L.append("|--------|------|-------|------|--------|------|------|------|-------|----------|--------|---------|-----|")
+    chk = {ch["name"]: ch for ch in c["checks"]}
+    for r in checks:
+        ch = chk[r.check]
+        if r.basis == "specification":
+            lim_is = ch["limit_source"]
+        elif r.basis == "derived":
+            lim_is = ch["limit_source"]
+        elif r.limit is not None:
+            lim_is = ch.get("reference_source", "reference")
+        else:
+            lim_is = "none (reported, gates nothing)"
+        if r.gating:
+            verdict = "PASS" if r.passed else "FAIL"
+        else:
+            verdict = "reported" if r.passed else "reported, INCOMPLETE"
+        run = _run_of(results_by_view, r.view) if r.view else None
+        run_s = f"`{_cell_text(run['command'])}` at {run['commit']}" if run else "-"
+        L.append(f"| {r.name} | {r.figure} | {_fmt(r.worst_value)} | {_unit_of(spec, ch)} | {r.corner or '-'} | "
+                 f"{r.case or '-'} | {r.view or '-'} | {r.side} | {_fmt(r.limit)} | {_cell_text(lim_is)} | "
+                 f"{_fmt(r.margin)} | {verdict} | {run_s} |")
+    L.append("")
+    L.append("Margins are signed: positive inside the limit. Figures of kind `report` gate nothing; "
+             + "; ".join(f"{ch['name']}: {_cell_text(ch['note'])}" for ch in c["checks"] if ch["kind"] == "report"))
+    if area_mm2 is not None:
+        L.append("")
+        L.append(f"Cell area: {_fmt(area_mm2)} mm2 (this cell alone: a partial figure for row 6, which counts the "
+                 f"whole converter, flying capacitors included).")
+    L.append("")
+    L.append("## Sign-off gates")
+    L.append("")
+    L.append("| gate | verdict | report | what | reason |")
+    L.append("|------|---------|--------|------|--------|")
+    gw = {g["id"]: g for g in c["gates"]}
+    for g in gates:
+        v = "PASSED" if g.passed else ("FAILED (missing)" if "missing" in g.reason else "FAILED")
+        L.append(f"| {g.name} | {v} | {g.report} | {_cell_text(gw[g.name]['what'])} | {_cell_text(g.reason) or '-'} |")
+    L.append("")
+    L.append("## Verdict")
+    L.append("")
+    if passed:
+        L.append("Every gate and every gating check passed.")
+    else:
+        for x in reasons:
+            L.append(f"- {x}")
+    L.append("")
+    L.append("## Not run")
+    L.append("")
+    for x in not_run:
+        L.append(f"- {x}")
+    L.append("")
+    return "\n".join(L)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m covast.datasheet", description="Write a cell's datasheet.")
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--out", default=None, help="datasheet path (default build/<cell>/datasheet.md)")
+    ap.add_argument("--build-root", default=None, help="build folder (default: build, or COVAST_BUILD)")
+    ap.add_argument("--figures", default=None, help="figures file (default cells/<cell>/figures.json)")
+    ap.add_argument("--spec", default=None, help="specification file (default spec/covast.yaml)")
+    a = ap.parse_args(argv)
+    try:
+        spec = load_spec(a.spec)
+        c = cell_spec(spec, a.cell)
+    except (SpecError, KeyError) as e:
+        print(f"ERROR {e}", file=sys.stderr)
+        return 2
+    build = Path(a.build_root) if a.build_root else paths.build_dir()
+    command = f"python -m covast.datasheet --cell {a.cell}"
+    results, reports = read_cell_inputs(spec, c, build)
+    checks = judge_cell(spec, c, results)
+    gates = judge_gates(spec, c, reports, results)
+    passed, reasons = cell_verdict(checks, gates)
+    area_mm2, area_run, area_problem = parse_area(read_json(build / c["name"] / "layout" / "area.json"))
+    if area_mm2 is not None and area_run is None:
+        area_problem = "area.json gives no command and commit (the run that made it); not recorded as a figure"
+    nr = not_run_list(spec, c, results, reports, area_problem)
+    text = render(spec, c, checks, gates, results, passed, reasons, nr, area_mm2, command)
+    out = Path(a.out) if a.out else build / c["name"] / "datasheet.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text, encoding="utf-8")
+    fig = figures_record(spec, c, checks, results, area_mm2, area_run, passed, reasons, command)
+    fpath = Path(a.figures) if a.figures else paths.CELLS / c["name"] / "figures.json"
+    fpath.parent.mkdir(parents=True, exist_ok=True)
+    fpath.write_text(json.dumps(fig, indent=1, sort_keys=True) + "\n", encoding="utf-8")
+    for g in gates:
+        print(f"gate {g.name}: {'PASSED' if g.passed else 'FAILED'}{(' - ' + g.reason) if g.reason else ''}")
+    for r in checks:
+        tag = ("PASS" if r.passed else "FAIL") if r.gating else ("reported" if r.passed else "INCOMPLETE")
+        print(f"check {r.name}: {tag} worst {_fmt(r.worst_value)}{(' - ' + r.reason) if r.reason else ''}")
+    print(f"datasheet: {out}")
+    print(f"figures: {fpath}")
+    print(f"sign-off: {'PASSED' if passed else 'FAILED'}")
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,989 @@
+"""Strict loader and validator of the specification (spec/covast.yaml).
+
+Every section has an explicit schema of allowed keys. The load stops with a
+SpecError (a clear message naming the place) on: an unknown key, a duplicate key,
+a limit without its side, a missing or repeated binding row, a row text that
+differs from the statement of work's, a machine-readable limit (value, side or unit)
+that differs from what the row's own words state, a status outside the allowed set,
+a not_applicable item without its reason, window-budget shares that do not add up
+to the half-width, and a corner token that does not parse. Any other malformed
+structure is also a SpecError, never a crash or a pass.
+
+The statement of work is found by its title in the reference folder
+(COVAST_REFERENCE, else the `shared/reference` folder beside the repository). If
+it cannot be found the load fails: the row texts cannot be checked otherwise.
+
+API
+    load_spec(path=None, reference=None) -> dict
+    corner_sets(spec) -> dict[str, list[Corner]]
+    parse_corner(token, processes=None) -> Corner
+    cell_spec(spec, name) -> dict
+    row_limit(spec, row_id) -> dict          ({"min": x} / {"max": y} / both)
+    budget_share(spec, name) -> float
+    imbalance_loads(spec, case) -> (i_upper, i_lower)
+    monte_carlo(spec, name) -> dict
+    sizing_inputs(spec, cell) -> dict        (what covast/sizing takes from the specification)
+    binding_row(spec, row_id) -> dict, stretch_row(spec, row_id) -> dict
+    limit_from_text(text) -> (limit, unit)   (a row's limit read from its own words)
+    strict_yaml(text, where) -> object       (the duplicate-key-refusing YAML reader)
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+from dataclasses import dataclass
+from decimal import Decimal
+from pathlib import Path
+
+import yaml
+
+from covast import paths
+
+DEFAULT_SPEC = paths.SPEC_DIR / "covast.yaml"
+SCHEMA = "covast-spec/1"
+
+ITEM_STATUSES = ("built", "not_built", "not_applicable", "by_signoff")
+FAULT_STATUSES = ("built", "not_built")
+ITEM_GROUPS = ("m1_block", "sizing", "bench", "cosim", "proof", "fault_statement",
+               "fault_ci", "m2", "m3", "layout", "test")
+UNITS = ("V", "A", "mm2", "C", "1", "code")
+VIEWS = ("sch", "pex")
+SPEEDS = {"t": "typical", "s": "slow", "f": "fast"}
+CHECK_KINDS = ("window", "abs_max", "report")
+GATE_IDS = ("drc", "lvs", "pex", "ring", "devices")
+NONE_STATED = "none_stated"
+
+
+class SpecError(ValueError):
+    """The specification (or a record checked against it) is not acceptable."""
+
+
+# ---------------------------------------------------------------------------
+# YAML reading: duplicate keys and merge keys refused; 30e-6 read as a number.
+# ---------------------------------------------------------------------------
+class StrictLoader(yaml.SafeLoader):
+    """SafeLoader that refuses duplicate mapping keys and merge keys (<<)."""
+
+
+# YAML 1.1 (PyYAML) reads 30e-6 as a string; the specification writes numbers that way.
+StrictLoader.add_implicit_resolver(
+    "tag:yaml.org,2002:float",
+    re.compile(r"^[-+]?[0-9][0-9_]*(?:\.[0-9_]*)?[eE][-+]?[0-9]+$"),
+    list("-+0123456789"),
+)
+
+
+def _construct_mapping(loader, node, deep=False):
+    if not isinstance(node, yaml.MappingNode):
+        raise SpecError(f"line {node.start_mark.line + 1}: expected a mapping")
+    mapping = {}
+    first_line = {}
+    for key_node, value_node in node.value:
+        line = key_node.start_mark.line + 1
+        if key_node.tag == "tag:yaml.org,2002:merge":
+            raise SpecError(f"line {line}: merge keys (<<) are not allowed")
+        key = loader.construct_object(key_node, deep=True)
+        try:
+            hash(key)
+        except TypeError:
+            raise SpecError(f"line {line}: a mapping key must be a plain value") from None
+        if key in mapping:
+            raise SpecError(f"line {line}: duplicate key {key!r} (first given at line {first_line[key]})")
+        first_line[key] = line
+        mapping[key] = loader.construct_object(value_node, deep=True)
+    return mapping
+
+
+StrictLoader.add_constructor("tag:yaml.org,2002:map", _construct_mapping)
+
+
+def strict_yaml(text: str, where: str = "yaml"):
+    """Parse YAML text with the strict loader; any error is a SpecError naming `where`."""
+    try:
+        return yaml.load(text, Loader=StrictLoader)  # noqa: S506 (SafeLoader subclass)
+    except SpecError as e:
+        raise SpecError(f"{where}: {e}") from None
+    except yaml.YAMLError as e:
+        raise SpecError(f"{where}: YAML does not parse: {e}") from None
+
+
+# ---------------------------------------------------------------------------
+# Small schema helpers
+# ---------------------------------------------------------------------------
+def _mapping(obj, where, required=(), optional=()):
+    if not isinstance(obj, dict):
+        raise SpecError(f"{where}: expected a mapping, got {type(obj).__name__}")
+    allowed = set(required) | set(optional)
+    for k in obj:
+        if k not in allowed:
+            raise SpecError(f"{where}: unknown key {k!r} (allowed: {', '.join(sorted(map(str, allowed)))})")
+    for k in required:
+        if k not in obj:
+            raise SpecError(f"{where}: missing key {k!r}")
+    return obj
+
+
+def _named(obj, where):
+    """A mapping whose keys are names chosen in the file (corner sets, cases, shares, cells)."""
+    if not isinstance(obj, dict):
+        raise SpecError(f"{where}: expected a mapping, got {type(obj).__name__}")
+    if not obj:
+        raise SpecError(f"{where}: empty")
+    return obj
+
+
+def _list(obj, where, nonempty=True):
+    if not isinstance(obj, list):
+        raise SpecError(f"{where}: expected a list, got {type(obj).__name__}")
+    if nonempty and not obj:
+        raise SpecError(f"{where}: empty list")
+    return obj
+
+
+def _is_row_id(x) -> bool:
+    return isinstance(x, int) and not isinstance(x, bool) and 1 <= x <= 6
+
+
+def _known(x, names) -> bool:
+    """x is a plain name (text or integer) found in `names` (a mapping or set of names)."""
+    return isinstance(x, (str, int)) and not isinstance(x, bool) and x in names
+
+
+def _str(obj, where, nonempty=True):
+    if not isinstance(obj, str) or (nonempty and not obj.strip()):
+        raise SpecError(f"{where}: expected a non-empty text, got {obj!r}")
+    return obj
+
+
+def is_number(v) -> bool:
+    """A finite int or float (bool is not a number here)."""
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+
+
+def _number(v, where):
+    if not is_number(v):
+        raise SpecError(f"{where}: expected a finite number, got {v!r}")
+    return v
+
+
+def _bool(v, where):
+    if not isinstance(v, bool):
+        raise SpecError(f"{where}: expected true or false, got {v!r}")
+    return v
+
+
+def _dec(v) -> Decimal:
+    return Decimal(repr(v)) if isinstance(v, float) else Decimal(v)
+
+
+def _limit(v, where, allow_none_stated):
+    """A sided limit {min:, max:} (one or both) or, for stretch rows only, none_stated."""
+    if isinstance(v, str):
+        if v == NONE_STATED:
+            if not allow_none_stated:
+                raise SpecError(f"{where}: a binding row needs a sided limit (min: and/or max:); "
+                                f"{NONE_STATED} is only for stretch rows")
+            return NONE_STATED
+        raise SpecError(f"{where}: limit {v!r} has no side: write min: and/or max: "
+                        f"(or {NONE_STATED} with limit_reason on a stretch row)")
+    if is_number(v) or isinstance(v, (int, float)):
+        raise SpecError(f"{where}: limit {v!r} has no side: write min: and/or max:")
+    _mapping(v, where, optional=("min", "max"))
+    if not v:
+        raise SpecError(f"{where}: limit has no side: write min: and/or max:")
+    for side in ("min", "max"):
+        if side in v:
+            _number(v[side], f"{where}.{side}")
+    if "min" in v and "max" in v and not v["min"] < v["max"]:
+        raise SpecError(f"{where}: min {v['min']} is not below max {v['max']}")
+    return dict(v)
+
+
+# ---------------------------------------------------------------------------
+# The statement of work
+# ---------------------------------------------------------------------------
+def reference_dir() -> Path:
+    """Folder of the reference documents.
+
+    COVAST_REFERENCE if set; else shared/reference beside the repository (where CI lays it);
+    else the copy of the statement of work in tests/fixtures/reference (a test holds that
+    copy byte-equal to shared/reference's whenever both are present)."""
+    env = os.environ.get("COVAST_REFERENCE")
+    if env:
+        return Path(env)
+    shared = paths.REPO.parent / "shared" / "reference"
+    if shared.is_dir():
+        return shared
+    return paths.REPO / "tests" / "fixtures" / "reference"
+
+
+def find_statement(title: str, reference=None) -> Path:
+    """The reference text whose first non-empty line is `title`. Missing: SpecError."""
+    ref = Path(reference) if reference is not None else reference_dir()
+    if not ref.is_dir():
+        raise SpecError(f"statement of work: reference folder {ref} does not exist "
+                        f"(set COVAST_REFERENCE); the row texts cannot be checked")
+    for f in sorted(ref.glob("*.txt")):
+        for line in f.read_text(encoding="utf-8").splitlines():
+            if line.strip():
+                if line.strip() == title:
+                    return f
+                break
+    raise SpecError(f"statement of work: no document titled {title!r} in {ref}")
+
+
+def statement_binding_rows(text: str, section: str) -> dict:
+    """Rows `N. text` directly under the line `<section>:` of the statement, up to the first other line."""
+    lines = text.splitlines()
+    head = section + ":"
+    idx = [i for i, line in enumerate(lines) if line.strip() == head]
+    if len(idx) != 1:
+        raise SpecError(f"statement of work: section {section!r} found {len(idx)} times, expected once")
+    rows = {}
+    for line in lines[idx[0] + 1:]:
+        m = re.match(r"^(\d+)\. (.+)$", line)
+        if not m:
+            break
+        rows[int(m.group(1))] = m.group(2)
+    if not rows:
+        raise SpecError(f"statement of work: no numbered rows under {section!r}")
+    return rows
+
+
+_NUM = r"(-?[0-9]+(?:\.[0-9]+)?)"
+_UNIT = r"(mm2|mV|uA|V|A|%|C)(?![A-Za-z0-9])"
+# unit word in the statement -> (unit in this file, scale)
+_TEXT_UNITS = {"V": ("V", Decimal(1)), "mV": ("V", Decimal("1e-3")), "uA": ("A", Decimal("1e-6")),
+               "A": ("A", Decimal(1)), "mm2": ("mm2", Decimal(1)), "%": ("1", Decimal("0.01")),
+               "C": ("C", Decimal(1))}
+
+
+def limit_from_text(text: str):
+    """(limit {"min"/"max": Decimal}, unit) read from a row's own words, or SpecError.
+
+    Reads exactly one of: "between X and Y <unit>", "at least X<unit>", "at most X <unit>",
+    "within X <unit>" (= min -X, max X)."""
+    found = []
+    for m in re.finditer(rf"between {_NUM} and {_NUM} ?{_UNIT}", text):
+        unit, k = _TEXT_UNITS[m.group(3)]
+        found.append(({"min": Decimal(m.group(1)) * k, "max": Decimal(m.group(2)) * k}, unit))
+    for word, side in (("at least", "min"), ("at most", "max")):
+        for m in re.finditer(rf"{word} {_NUM} ?{_UNIT}", text):
+            unit, k = _TEXT_UNITS[m.group(2)]
+            found.append(({side: Decimal(m.group(1)) * k}, unit))
+    for m in re.finditer(rf"within {_NUM} ?{_UNIT}", text):
+        unit, k = _TEXT_UNITS[m.group(2)]
+        found.append(({"min": -Decimal(m.group(1)) * k, "max": Decimal(m.group(1)) * k}, unit))
+    if len(found) != 1:
+        raise SpecError(f"cannot read one limit from the statement's words {text!r} "
+                        f"({len(found)} limit phrases found)")
+    return found[0]
+
+
+def _check_limit_against_text(limit, unit, text, where):
+    want, want_unit = limit_from_text(text)
+    got = {k: _dec(v) for k, v in limit.items()}
+    if got != want or unit != want_unit:
+        shown = {k: float(v) for k, v in want.items()}
+        raise SpecError(f"{where}: limit {limit} {unit} does not match the statement's words "
+                        f"{text!r} (which give {shown} {want_unit}); a limit never changes")
+
+
+# ---------------------------------------------------------------------------
+# Corners
+# ---------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Corner:
+    token: str        # e.g. ss_m40
+    process: str      # e.g. ss (named by what the devices do)
+    temp: float       # degrees C
+    section: str      # kit library section to load
+    nfet: str
+    pfet: str
+
+
+_CORNER_RE = re.compile(r"^([a-z]{2})_(m?)([0-9]+)$")
+
+
+def parse_corner(token, processes=None) -> Corner:
+    """Parse `<process>_<temp>` (m for minus): ss_m40 -> ss at -40 C. processes: the spec's table."""
+    if not isinstance(token, str):
+        raise SpecError(f"corner token {token!r} does not parse (expected <process>_<temp>, e.g. ss_m40)")
+    m = _CORNER_RE.match(token)
+    if not m:
+        raise SpecError(f"corner token {token!r} does not parse (expected <process>_<temp>, e.g. ss_m40)")
+    proc, minus, digits = m.groups()
+    if digits != "0" and digits.startswith("0"):
+        raise SpecError(f"corner token {token!r} does not parse (leading zero in the temperature)")
+    if processes is None:
+        processes = {p: {"nfet": SPEEDS[p[0]], "pfet": SPEEDS[p[1]], "section": None}
+                     for p in ("tt", "ss", "ff", "sf", "fs")}
+    if proc not in processes:
+        raise SpecError(f"corner token {token!r} does not parse: unknown process {proc!r} "
+                        f"(known: {', '.join(processes)})")
+    temp = -float(digits) if minus else float(digits)
+    if minus and temp == 0:
+        raise SpecError(f"corner token {token!r} does not parse (m0)")
+    p = processes[proc]
+    return Corner(token, proc, temp, p["section"], p["nfet"], p["pfet"])
+
+
+def _validate_corners(c, where):
+    _mapping(c, where, required=("kit_note", "processes", "nominal", "sets", "monte_carlo"))
+    _str(c["kit_note"], f"{where}.kit_note")
+    procs = _mapping(c["processes"], f"{where}.processes", optional=("tt", "ss", "ff", "sf", "fs"))
+    if not procs:
+        raise SpecError(f"{where}.processes: empty")
+    for name, p in procs.items():
+        w = f"{where}.processes.{name}"
+        _mapping(p, w, required=("nfet", "pfet", "section"))
+        for dev, letter in (("nfet", name[0]), ("pfet", name[1])):
+            if p[dev] != SPEEDS[letter]:
+                raise SpecError(f"{w}: {dev} is {p[dev]!r} but the token letter {letter!r} says "
+                                f"{SPEEDS[letter]!r} (name corners by what the devices do: nFET first)")
+        _str(p["section"], f"{w}.section")
+    sections = [p["section"] for p in procs.values()]
+    if len(set(sections)) != len(sections):
+        raise SpecError(f"{where}.processes: two process tokens load the same kit section")
+    sets = _mapping(c["sets"], f"{where}.sets", required=("ci", "release"))
+    for sname, tokens in sets.items():
+        _list(tokens, f"{where}.sets.{sname}")
+        for t in tokens:
+            try:
+                parse_corner(t, procs)
+            except SpecError as e:
+                raise SpecError(f"{where}.sets.{sname}: {e}") from None
+        if len(set(tokens)) != len(tokens):
+            raise SpecError(f"{where}.sets.{sname}: a corner is listed twice")
+    try:
+        parse_corner(c["nominal"], procs)
+    except SpecError as e:
+        raise SpecError(f"{where}.nominal: {e}") from None
+    if c["nominal"] not in list(sets["ci"]):
+        raise SpecError(f"{where}.nominal: {c['nominal']!r} is not in the ci set")
+    mcs = _named(c["monte_carlo"], f"{where}.monte_carlo")
+    for name, mc in mcs.items():
+        w = f"{where}.monte_carlo.{name}"
+        _mapping(mc, w, required=("section", "temperature", "seed_base", "seed_rule", "count",
+                                  "statistic", "used_by_rows"))
+        _str(mc["section"], f"{w}.section")
+        if not re.match(r"^(tt|ss|ff|sf|fs)_mm$", mc["section"]):
+            raise SpecError(f"{w}.section: {mc['section']!r} is not a mismatch section (<process>_mm)")
+        _number(mc["temperature"], f"{w}.temperature")
+        if not isinstance(mc["seed_base"], int) or isinstance(mc["seed_base"], bool) or mc["seed_base"] < 0:
+            raise SpecError(f"{w}.seed_base: expected a fixed non-negative integer")
+        _str(mc["seed_rule"], f"{w}.seed_rule")
+        cnt = _mapping(mc["count"], f"{w}.count", required=("ci", "release"))
+        for k, v in cnt.items():
+            if not isinstance(v, int) or isinstance(v, bool) or v < 2:
+                raise SpecError(f"{w}.count.{k}: expected an integer count of at least 2")
+        _str(mc["statistic"], f"{w}.statistic")
+        for r in _list(mc["used_by_rows"], f"{w}.used_by_rows"):
+            if not _is_row_id(r):
+                raise SpecError(f"{w}.used_by_rows: {r!r} is not a binding row")
+
+
+# ---------------------------------------------------------------------------
+# Rows
+# ---------------------------------------------------------------------------
+_COND_KEYS = ("loads", "vin", "vin_ramp", "corners", "statistic", "state", "imbalance",
+              "monte_carlo", "includes", "temperature_range", "trim")
+
+
+def _validate_conditions(cond, where, spec):
+    _mapping(cond, where, optional=_COND_KEYS)
+    if "loads" in cond and cond["loads"] != "two_200uA":
+        raise SpecError(f"{where}.loads: {cond['loads']!r} is not two_200uA")
+    if "vin" in cond:
+        _number(cond["vin"], f"{where}.vin")
+    for k in ("vin_ramp", "temperature_range"):
+        if k in cond:
+            r = _mapping(cond[k], f"{where}.{k}", required=("from", "to"))
+            _number(r["from"], f"{where}.{k}.from")
+            _number(r["to"], f"{where}.{k}.to")
+    if "corners" in cond and not _known(cond["corners"], spec["corners"]["sets"]):
+        raise SpecError(f"{where}.corners: unknown corner set {cond['corners']!r}")
+    for k in ("statistic", "state", "trim"):
+        if k in cond:
+            _str(cond[k], f"{where}.{k}")
+    if "imbalance" in cond:
+        for case in _list(cond["imbalance"], f"{where}.imbalance"):
+            if not _known(case, spec["imbalance"]["cases"]):
+                raise SpecError(f"{where}.imbalance: unknown case {case!r}")
+    if "monte_carlo" in cond and not _known(cond["monte_carlo"], spec["corners"]["monte_carlo"]):
+        raise SpecError(f"{where}.monte_carlo: unknown Monte Carlo entry {cond['monte_carlo']!r}")
+    if "includes" in cond:
+        for x in _list(cond["includes"], f"{where}.includes"):
+            _str(x, f"{where}.includes")
+
+
+def _check_conditions_against_text(cond, text, where, spec, statement_text):
+    """Numbers of a row's conditions that the statement states: held equal to its words."""
+    m = re.search(rf"at Vin {_NUM} V", text)
+    if m and ("vin" not in cond or _dec(cond["vin"]) != Decimal(m.group(1))):
+        raise SpecError(f"{where}.vin: must be {m.group(1)} as the row's words say ({text!r})")
+    if "vin_ramp" in cond:
+        m = re.search(rf"discharging from {_NUM} V to {_NUM} V", statement_text)
+        if not m:
+            raise SpecError(f"{where}.vin_ramp: the statement's discharge range cannot be read")
+        if (_dec(cond["vin_ramp"]["from"]), _dec(cond["vin_ramp"]["to"])) != (Decimal(m.group(1)), Decimal(m.group(2))):
+            raise SpecError(f"{where}.vin_ramp: must be from {m.group(1)} to {m.group(2)} V, the statement's discharge")
+    m = re.search(r"(?:with|at) ([0-9]+)% imbalance", text)
+    if m:
+        cases = cond.get("imbalance")
+        want = Decimal(m.group(1)) / 100
+        if not cases or {abs(_dec(spec["imbalance"]["cases"][c])) for c in cases} != {want} or \
+                sorted(_dec(spec["imbalance"]["cases"][c]) for c in cases) != [-want, want]:
+            raise SpecError(f"{where}.imbalance: must be the two cases of {m.group(1)}% imbalance, "
+                            f"each way round ({text!r})")
+    m = re.search(rf"from {_NUM} to {_NUM} C", text)
+    if m and ("temperature_range" not in cond or
+              (_dec(cond["temperature_range"]["from"]), _dec(cond["temperature_range"]["to"]))
+              != (Decimal(m.group(1)), Decimal(m.group(2)))):
+        raise SpecError(f"{where}.temperature_range: must be from {m.group(1)} to {m.group(2)} C "
+                        f"as the row's words say")
+
+
+def _validate_binding(rows, where, statement_rows, spec, item_ids, statement_text):
+    _list(rows, where)
+    seen = {}
+    for i, row in enumerate(rows):
+        w = f"{where}[{i}]"
+        _mapping(row, w, required=("id", "text", "quantity", "unit", "limit", "conditions", "measured_by"),
+                 optional=("note",))
+        rid = row["id"]
+        if not _is_row_id(rid):
+            raise SpecError(f"{w}.id: {rid!r} is not a binding row id (1..6)")
+        w = f"binding row {rid}"
+        if rid in seen:
+            raise SpecError(f"{w}: given twice")
+        seen[rid] = row
+        if row["text"] != statement_rows.get(rid):
+            raise SpecError(f"{w}: text differs from the statement's row {rid}: "
+                            f"spec {row['text']!r} vs statement {statement_rows.get(rid)!r}")
+        _str(row["quantity"], f"{w}.quantity")
+        if row["unit"] not in UNITS:
+            raise SpecError(f"{w}.unit: {row['unit']!r} not one of {', '.join(UNITS)}")
+        row["limit"] = _limit(row["limit"], f"{w}.limit", allow_none_stated=False)
+        _check_limit_against_text(row["limit"], row["unit"], row["text"], f"{w}.limit")
+        _validate_conditions(row["conditions"], f"{w}.conditions", spec)
+        _check_conditions_against_text(row["conditions"], row["text"], f"{w}.conditions", spec, statement_text)
+        if not _known(row["measured_by"], item_ids):
+            raise SpecError(f"{w}.measured_by: unknown item {row['measured_by']!r}")
+    for rid in range(1, 7):
+        if rid not in seen:
+            raise SpecError(f"binding row {rid} is missing (rows 1..6 must each be given once)")
+    if set(statement_rows) != set(range(1, 7)):
+        raise SpecError(f"statement of work: binding rows {sorted(statement_rows)} are not 1..6")
+
+
+def _validate_stretch(rows, where, statement_text, spec, item_ids):
+    _list(rows, where)
+    ids = set()
+    for i, row in enumerate(rows):
+        w = f"{where}[{i}]"
+        _mapping(row, w, required=("id", "section", "text", "quantity", "unit", "limit", "measured_by", "gates"),
+                 optional=("limit_reason", "conditions", "note"))
+        rid = _str(row["id"], f"{w}.id")
+        w = f"stretch row {rid}"
+        if rid in ids:
+            raise SpecError(f"{w}: given twice")
+        ids.add(rid)
+        _str(row["section"], f"{w}.section")
+        _str(row["text"], f"{w}.text")
+        if not any(line.startswith(row["section"]) for line in statement_text.splitlines()):
+            raise SpecError(f"{w}.section: no paragraph of the statement begins with {row['section']!r}")
+        para = [line for line in statement_text.splitlines() if line.startswith(row["section"])]
+        if not any(row["text"] in p for p in para):
+            raise SpecError(f"{w}.text: {row['text']!r} is not in the statement's {row['section']!r} paragraph")
+        _str(row["quantity"], f"{w}.quantity")
+        if row["unit"] not in UNITS:
+            raise SpecError(f"{w}.unit: {row['unit']!r} not one of {', '.join(UNITS)}")
+        row["limit"] = _limit(row["limit"], f"{w}.limit", allow_none_stated=True)
+        if row["limit"] == NONE_STATED:
+            _str(row.get("limit_reason"), f"{w}.limit_reason (required with limit: {NONE_STATED})")
+            try:
+                limit_from_text(row["text"])
+            except SpecError:
+                pass
+            else:
+                raise SpecError(f"{w}.limit: the statement's words {row['text']!r} state a limit; "
+                                f"{NONE_STATED} is wrong here")
+        else:
+            if "limit_reason" in row:
+                raise SpecError(f"{w}: limit_reason is only for limit: {NONE_STATED}")
+            _check_limit_against_text(row["limit"], row["unit"], row["text"], f"{w}.limit")
+        if "conditions" in row:
+            _validate_conditions(row["conditions"], f"{w}.conditions", spec)
+            _check_conditions_against_text(row["conditions"], row["text"], f"{w}.conditions", spec,
+                                           statement_text)
+        if not _known(row["measured_by"], item_ids):
+            raise SpecError(f"{w}.measured_by: unknown item {row['measured_by']!r}")
+        if row["gates"] is not False:
+            raise SpecError(f"{w}.gates: a stretch row gates nothing (gates: false), got {row['gates']!r}")
+
+
+# ---------------------------------------------------------------------------
+# Imbalance and window budget
+# ---------------------------------------------------------------------------
+_CASE_RE = re.compile(r"^imb_(0|p([1-9][0-9]?)|m([1-9][0-9]?))$")
+
+
+def _validate_imbalance(imb, where):
+    _mapping(imb, where, required=("definition", "sign", "nominal_load", "cases"))
+    _str(imb["definition"], f"{where}.definition")
+    _str(imb["sign"], f"{where}.sign")
+    if _number(imb["nominal_load"], f"{where}.nominal_load") <= 0:
+        raise SpecError(f"{where}.nominal_load: must be positive")
+    cases = _named(imb["cases"], f"{where}.cases")
+    for name, x in cases.items():
+        m = _CASE_RE.match(str(name))
+        if not m:
+            raise SpecError(f"{where}.cases: case name {name!r} does not parse (imb_0, imb_pNN, imb_mNN)")
+        _number(x, f"{where}.cases.{name}")
+        want = Decimal(0) if m.group(1) == "0" else (Decimal(m.group(2)) / 100 if m.group(2)
+                                                     else -Decimal(m.group(3)) / 100)
+        if _dec(x) != want:
+            raise SpecError(f"{where}.cases.{name}: value {x} does not match its name "
+                            f"(+x: upper load at nominal; expected {want})")
+
+
+def _validate_budget(b, where, spec):
+    _mapping(b, where, required=("window_row", "center", "half_width", "shares"))
+    rid = b["window_row"]
+    if not _is_row_id(rid):
+        raise SpecError(f"{where}.window_row: {rid!r} is not a binding row id")
+    row = next((r for r in spec["binding"] if r["id"] == rid), None)
+    if row is None or "min" not in row["limit"] or "max" not in row["limit"]:
+        raise SpecError(f"{where}.window_row: {rid!r} is not a binding row with both sides")
+    lo, hi = _dec(row["limit"]["min"]), _dec(row["limit"]["max"])
+    center = _dec(_number(b["center"], f"{where}.center"))
+    half = _dec(_number(b["half_width"], f"{where}.half_width"))
+    if center != (lo + hi) / 2 or half != (hi - lo) / 2:
+        raise SpecError(f"{where}: center {center} and half_width {half} do not match row {rid}'s "
+                        f"window {lo}..{hi}")
+    shares = _named(b["shares"], f"{where}.shares")
+    total = Decimal(0)
+    for name, s in shares.items():
+        w = f"{where}.shares.{name}"
+        _mapping(s, w, required=("value", "derived", "what"), optional=("equals_row",))
+        if name == "quantizer_threshold" and "equals_row" not in s:
+            raise SpecError(f"{w}: the quantizer share is tied to row 5's limit (equals_row: 5)")
+        if "equals_row" in s and not _is_row_id(s["equals_row"]):
+            raise SpecError(f"{w}.equals_row: {s['equals_row']!r} is not a binding row id")
+        v = _number(s["value"], f"{w}.value")
+        if v <= 0:
+            raise SpecError(f"{w}.value: must be positive")
+        if s["derived"] is not True:
+            raise SpecError(f"{w}.derived: every share is a derived design budget (derived: true), "
+                            f"not a specification limit")
+        _str(s["what"], f"{w}.what")
+        if "equals_row" in s:
+            er = next((r for r in spec["binding"] if r["id"] == s["equals_row"]), None)
+            if er is None or "max" not in er["limit"] or _dec(er["limit"]["max"]) != _dec(v):
+                raise SpecError(f"{w}: value {v} is not equal to row {s['equals_row']}'s max limit")
+        total += _dec(v)
+    if total != half:
+        raise SpecError(f"{where}: shares add up to {total} V, not the window half-width {half} V")
+
+
+# ---------------------------------------------------------------------------
+# Items
+# ---------------------------------------------------------------------------
+_ID_RE = re.compile(r"^[a-z0-9_]+(\.[a-z0-9_]+)*$")
+
+
+def _validate_items(items, where, statement_text):
+    _list(items, where)
+    ids = {}
+    for i, it in enumerate(items):
+        w = f"{where}[{i}]"
+        _mapping(it, w, required=("id", "group", "status"), optional=("name", "quote", "reason", "cell", "note"))
+        iid = _str(it["id"], f"{w}.id")
+        if not _ID_RE.match(iid):
+            raise SpecError(f"{w}.id: {iid!r} is not a dotted lower-case id")
+        w = f"item {iid}"
+        if iid in ids:
+            raise SpecError(f"{w}: given twice")
+        ids[iid] = it
+        if it["group"] not in ITEM_GROUPS:
+            raise SpecError(f"{w}.group: {it['group']!r} not one of {', '.join(ITEM_GROUPS)}")
+        if "name" not in it and "quote" not in it:
+            raise SpecError(f"{w}: needs a quote from the statement or a name")
+        if "quote" in it and _str(it["quote"], f"{w}.quote") not in statement_text:
+            raise SpecError(f"{w}.quote: {it['quote']!r} is not in the statement of work")
+        st = it["status"]
+        if st not in ITEM_STATUSES:
+            raise SpecError(f"{w}.status: {st!r} not one of {', '.join(ITEM_STATUSES)}")
+        if st == "not_applicable":
+            if not isinstance(it.get("reason"), str) or not it["reason"].strip():
+                raise SpecError(f"{w}: status not_applicable needs a reason")
+        elif "reason" in it:
+            raise SpecError(f"{w}: reason is only for status not_applicable (use note)")
+        if st == "by_signoff":
+            _str(it.get("cell"), f"{w}.cell (required with status by_signoff)")
+        elif "cell" in it:
+            raise SpecError(f"{w}: cell is only for status by_signoff")
+    return ids
+
+
+# ---------------------------------------------------------------------------
+# Cells
+# ---------------------------------------------------------------------------
+def _validate_cell(name, c, spec, items):
+    w = f"cells.{name}"
+    _mapping(c, w, required=("item", "ports", "bench", "conditions", "corners", "views", "checks", "gates",
+                             "faults"), optional=("note",))
+    it = items.get(c["item"]) if _known(c["item"], items) else None
+    if it is None or it["status"] != "by_signoff" or it.get("cell") != name:
+        raise SpecError(f"{w}.item: {c['item']!r} is not an item with status by_signoff and cell {name}")
+    ports = _list(c["ports"], f"{w}.ports")
+    names = []
+    for i, p in enumerate(ports):
+        _mapping(p, f"{w}.ports[{i}]", required=("name", "domain", "role"))
+        if not re.match(r"^[A-Z][A-Z0-9_]*$", str(p["name"])):
+            raise SpecError(f"{w}.ports[{i}].name: {p['name']!r} is not a port name")
+        if p["domain"] not in ("stack", "upper", "lower"):
+            raise SpecError(f"{w}.ports[{i}].domain: {p['domain']!r} not one of stack, upper, lower")
+        _str(p["role"], f"{w}.ports[{i}].role")
+        names.append(p["name"])
+    if len(set(names)) != len(names):
+        raise SpecError(f"{w}.ports: a port is listed twice")
+    b = _mapping(c["bench"], f"{w}.bench", required=("name", "folder", "results"), optional=("command",))
+    for k in b:
+        _str(b[k], f"{w}.bench.{k}")
+        if b[k].startswith("/"):
+            raise SpecError(f"{w}.bench.{k}: absolute paths are not allowed")
+    if "{view}" not in b["results"]:
+        raise SpecError(f"{w}.bench.results: must contain {{view}}")
+    cond = _mapping(c["conditions"], f"{w}.conditions", required=("vtop", "loads", "f_switch"))
+    vt = _mapping(cond["vtop"], f"{w}.conditions.vtop", required=("value", "unit", "held_by"))
+    _number(vt["value"], f"{w}.conditions.vtop.value")
+    if vt["unit"] != "V":
+        raise SpecError(f"{w}.conditions.vtop.unit: expected V")
+    _str(vt["held_by"], f"{w}.conditions.vtop.held_by")
+    loads = _mapping(cond["loads"], f"{w}.conditions.loads", required=("count", "nominal", "cases"))
+    if loads["count"] != 2:
+        raise SpecError(f"{w}.conditions.loads.count: the binding table has two loads")
+    if _dec(_number(loads["nominal"], f"{w}.conditions.loads.nominal")) != _dec(spec["imbalance"]["nominal_load"]):
+        raise SpecError(f"{w}.conditions.loads.nominal: differs from imbalance.nominal_load")
+    cases = _list(loads["cases"], f"{w}.conditions.loads.cases")
+    for case in cases:
+        if not _known(case, spec["imbalance"]["cases"]):
+            raise SpecError(f"{w}.conditions.loads.cases: unknown case {case!r}")
+    if len(set(cases)) != len(cases):
+        raise SpecError(f"{w}.conditions.loads.cases: a case is listed twice")
+    fs = _mapping(cond["f_switch"], f"{w}.conditions.f_switch", required=("from", "key"), optional=("note",))
+    for k in fs:
+        _str(fs[k], f"{w}.conditions.f_switch.{k}")
+    if not _known(c["corners"], spec["corners"]["sets"]):
+        raise SpecError(f"{w}.corners: unknown corner set {c['corners']!r}")
+    views = _list(c["views"], f"{w}.views")
+    for v in views:
+        if v not in VIEWS:
+            raise SpecError(f"{w}.views: {v!r} not one of {', '.join(VIEWS)}")
+    if len(set(views)) != len(views):
+        raise SpecError(f"{w}.views: a view is listed twice")
+
+    checks = _list(c["checks"], f"{w}.checks")
+    cnames = set()
+    stretch_ids = {r["id"] for r in spec["stretch"]}
+    for i, ch in enumerate(checks):
+        cw = f"{w}.checks[{i}]"
+        _mapping(ch, cw, required=("name", "kind", "gates", "cases", "note"),
+                 optional=("limit_from", "terms", "figure", "figures", "worst", "partial_for_row", "stretch",
+                           "budget"))
+        cn = _str(ch["name"], f"{cw}.name")
+        if cn in cnames:
+            raise SpecError(f"{cw}.name: {cn!r} given twice")
+        cnames.add(cn)
+        cw = f"{w}.checks.{cn}"
+        _str(ch["note"], f"{cw}.note")
+        _bool(ch["gates"], f"{cw}.gates")
+        if ch["cases"] != "all":
+            for case in _list(ch["cases"], f"{cw}.cases"):
+                if not _known(case, cases):
+                    raise SpecError(f"{cw}.cases: {case!r} is not one of the cell's load cases")
+        kind = ch["kind"]
+        if kind not in CHECK_KINDS:
+            raise SpecError(f"{cw}.kind: {kind!r} not one of {', '.join(CHECK_KINDS)}")
+        allowed = {"window": {"limit_from", "terms"}, "abs_max": {"limit_from", "figure"},
+                   "report": {"figures", "worst", "partial_for_row", "stretch", "budget"}}[kind]
+        for k in ("limit_from", "terms", "figure", "figures", "worst", "partial_for_row", "stretch", "budget"):
+            if k in ch and k not in allowed:
+                raise SpecError(f"{cw}: key {k!r} does not belong to a {kind} check")
+        if kind in ("window", "abs_max"):
+            if "limit_from" not in ch:
+                raise SpecError(f"{cw}: a {kind} check needs limit_from")
+            lf = _mapping(ch["limit_from"], f"{cw}.limit_from", optional=("row", "budget"))
+            if len(lf) != 1:
+                raise SpecError(f"{cw}.limit_from: give exactly one of row or budget")
+            if "row" in lf:
+                if not _is_row_id(lf["row"]):
+                    raise SpecError(f"{cw}.limit_from.row: {lf['row']!r} is not a binding row id")
+                row = next((r for r in spec["binding"] if r["id"] == lf["row"]), None)
+                if row is None:
+                    raise SpecError(f"{cw}.limit_from.row: {lf['row']!r} is not a binding row")
+                if kind == "window" and not ("min" in row["limit"] and "max" in row["limit"]):
+                    raise SpecError(f"{cw}: a window check needs a row with both sides")
+                if kind == "abs_max":
+                    raise SpecError(f"{cw}: an abs_max check takes its limit from a budget share")
+            else:
+                if not _known(lf["budget"], spec["window_budget"]["shares"]):
+                    raise SpecError(f"{cw}.limit_from.budget: unknown share {lf['budget']!r}")
+                if kind == "window":
+                    raise SpecError(f"{cw}: a window check takes its limits from a binding row")
+            if kind == "window":
+                terms = _list(ch.get("terms"), f"{cw}.terms")
+                for j, t in enumerate(terms):
+                    _mapping(t, f"{cw}.terms[{j}]", required=("domain", "min_figure", "max_figure"))
+                    for k in ("domain", "min_figure", "max_figure"):
+                        _str(t[k], f"{cw}.terms[{j}].{k}")
+            else:
+                _str(ch.get("figure"), f"{cw}.figure")
+        else:
+            if ch["gates"]:
+                raise SpecError(f"{cw}.gates: a report check gates nothing (gates: false)")
+            for f in _list(ch.get("figures"), f"{cw}.figures"):
+                _str(f, f"{cw}.figures")
+            if ch.get("worst") not in ("min", "max"):
+                raise SpecError(f"{cw}.worst: expected min or max (which side is the worst), got {ch.get('worst')!r}")
+            if "partial_for_row" in ch and not _is_row_id(ch["partial_for_row"]):
+                raise SpecError(f"{cw}.partial_for_row: not a binding row")
+            if "stretch" in ch and not _known(ch["stretch"], stretch_ids):
+                raise SpecError(f"{cw}.stretch: unknown stretch row {ch['stretch']!r}")
+            if "budget" in ch and not _known(ch["budget"], spec["window_budget"]["shares"]):
+                raise SpecError(f"{cw}.budget: unknown share {ch['budget']!r}")
+
+    gates = _list(c["gates"], f"{w}.gates")
+    gids = []
+    for i, g in enumerate(gates):
+        gw = f"{w}.gates[{i}]"
+        _mapping(g, gw, required=("id", "report", "what"), optional=("details_zero", "details_true"))
+        if g["id"] not in GATE_IDS:
+            raise SpecError(f"{gw}.id: {g['id']!r} not one of {', '.join(GATE_IDS)}")
+        _str(g["report"], f"{gw}.report")
+        if g["report"].startswith("/") or ".." in g["report"]:
+            raise SpecError(f"{gw}.report: must be a path inside the cell's build folder")
+        _str(g["what"], f"{gw}.what")
+        for k in ("details_zero", "details_true"):
+            if k in g:
+                for x in _list(g[k], f"{gw}.{k}"):
+                    _str(x, f"{gw}.{k}")
+        gids.append(g["id"])
+    for need in GATE_IDS:
+        if need not in gids:
+            raise SpecError(f"{w}.gates: sign-off gate {need!r} is missing")
+    if len(set(gids)) != len(gids):
+        raise SpecError(f"{w}.gates: a gate is listed twice")
+
+    faults = _list(c["faults"], f"{w}.faults")
+    fids = set()
+    for i, f in enumerate(faults):
+        fw = f"{w}.faults[{i}]"
+        _mapping(f, fw, required=("id", "what", "must_fail", "status"), optional=("covers", "note"))
+        fid = _str(f["id"], f"{fw}.id")
+        if fid in fids or fid in items:
+            raise SpecError(f"{fw}.id: {fid!r} given twice")
+        fids.add(fid)
+        _str(f["what"], f"{fw}.what")
+        if f["must_fail"] not in ("spec",) + GATE_IDS:
+            raise SpecError(f"{fw}.must_fail: {f['must_fail']!r} is not spec or a gate id")
+        if f["status"] not in FAULT_STATUSES:
+            raise SpecError(f"fault {fid}.status: {f['status']!r} not one of {', '.join(FAULT_STATUSES)}")
+        if "covers" in f and not _known(f["covers"], items):
+            raise SpecError(f"{fw}.covers: unknown item {f['covers']!r}")
+
+
+# ---------------------------------------------------------------------------
+# Whole file
+# ---------------------------------------------------------------------------
+TOP_KEYS = ("schema", "source", "binding", "stretch", "corners", "imbalance", "window_budget", "items", "cells")
+
+
+def validate(spec, statement_text: str) -> dict:
+    """Validate a parsed specification against the statement's text. Returns the spec (limits normalised)."""
+    try:
+        return _validate(spec, statement_text)
+    except (TypeError, KeyError, AttributeError, IndexError, ValueError) as e:
+        if isinstance(e, SpecError):
+            raise
+        # a structure the checks above did not foresee: still a refusal, never a crash or a pass
+        raise SpecError(f"spec: malformed structure ({type(e).__name__}: {e})") from None
+
+
+def _validate(spec, statement_text: str) -> dict:
+    _mapping(spec, "spec", required=TOP_KEYS)
+    if spec["schema"] != SCHEMA:
+        raise SpecError(f"spec.schema: expected {SCHEMA!r}, got {spec['schema']!r}")
+    src = _mapping(spec["source"], "spec.source", required=("title", "binding_section", "stretch_section"))
+    for k in src:
+        _str(src[k], f"spec.source.{k}")
+    rows = statement_binding_rows(statement_text, src["binding_section"])
+    m_load = re.search(r"two ([0-9]+) uA loads", src["binding_section"])
+    if not m_load:
+        raise SpecError(f"spec.source.binding_section: the load current cannot be read from "
+                        f"{src['binding_section']!r}")
+    _validate_corners(spec["corners"], "corners")
+    _validate_imbalance(spec["imbalance"], "imbalance")
+    if _dec(spec["imbalance"]["nominal_load"]) != Decimal(m_load.group(1)) * Decimal("1e-6"):
+        raise SpecError(f"imbalance.nominal_load: {spec['imbalance']['nominal_load']} A is not the binding "
+                        f"table's {m_load.group(1)} uA load")
+    items = _validate_items(spec["items"], "items", statement_text)
+    _validate_binding(spec["binding"], "binding", rows, spec, items, statement_text)
+    _validate_stretch(spec["stretch"], "stretch", statement_text, spec, items)
+    if not any(r["section"] == src["stretch_section"] for r in spec["stretch"]):
+        raise SpecError(f"stretch: no row from the statement's {src['stretch_section']!r}")
+    _validate_budget(spec["window_budget"], "window_budget", spec)
+    cells = _named(spec["cells"], "cells")
+    for name, c in cells.items():
+        if not re.match(r"^[a-z][a-z0-9_]*$", str(name)):
+            raise SpecError(f"cells: {name!r} is not a cell name")
+        _validate_cell(name, c, spec, items)
+    for iid, it in items.items():
+        if it["status"] == "by_signoff" and not _known(it["cell"], cells):
+            raise SpecError(f"item {iid}.cell: unknown cell {it['cell']!r}")
+    return spec
+
+
+def load_spec(path=None, reference=None) -> dict:
+    """Read and validate the specification (default spec/covast.yaml). Any fault: SpecError."""
+    p = Path(path) if path is not None else DEFAULT_SPEC
+    try:
+        text = p.read_text(encoding="utf-8")
+    except OSError as e:
+        raise SpecError(f"{p}: cannot read the specification: {e}") from None
+    spec = strict_yaml(text, str(p))
+    if not isinstance(spec, dict):
+        raise SpecError(f"{p}: expected a mapping at the top, got {type(spec).__name__}")
+    src = spec.get("source")
+    if not isinstance(src, dict) or not isinstance(src.get("title"), str):
+        _mapping(spec, "spec", required=TOP_KEYS)  # reports unknown/missing keys first
+        raise SpecError("spec.source.title: missing; the statement of work cannot be found")
+    statement = find_statement(src["title"], reference).read_text(encoding="utf-8")
+    try:
+        return validate(spec, statement)
+    except SpecError as e:
+        raise SpecError(f"{p}: {e}") from None
+
+
+# ---------------------------------------------------------------------------
+# Accessors
+# ---------------------------------------------------------------------------
+def binding_row(spec, row_id) -> dict:
+    for r in spec["binding"]:
+        if r["id"] == row_id:
+            return r
+    raise KeyError(f"no binding row {row_id!r}")
+
+
+def stretch_row(spec, row_id) -> dict:
+    for r in spec["stretch"]:
+        if r["id"] == row_id:
+            return r
+    raise KeyError(f"no stretch row {row_id!r}")
+
+
+def row_limit(spec, row_id) -> dict:
+    """The specification's sided limit of binding row `row_id`: {"min": x}, {"max": y} or both."""
+    return dict(binding_row(spec, row_id)["limit"])
+
+
+def budget_share(spec, name) -> float:
+    """A share of the window budget (a derived design budget, not a specification limit)."""
+    return spec["window_budget"]["shares"][name]["value"]
+
+
+def corner_sets(spec) -> dict:
+    """{set name: [Corner, ...]} in the file's order."""
+    procs = spec["corners"]["processes"]
+    return {name: [parse_corner(t, procs) for t in toks] for name, toks in spec["corners"]["sets"].items()}
+
+
+def monte_carlo(spec, name) -> dict:
+    return dict(spec["corners"]["monte_carlo"][name])
+
+
+def imbalance_loads(spec, case) -> tuple:
+    """(i_upper, i_lower) in A for an imbalance case: +x keeps the upper load at nominal."""
+    x = spec["imbalance"]["cases"][case]
+    nom = spec["imbalance"]["nominal_load"]
+    if x >= 0:
+        return nom, (1 - x) * nom
+    return (1 + x) * nom, nom
+
+
+def sizing_inputs(spec, cell) -> dict:
+    """What the sizing code of a cell takes from the specification.
+
+    corners: the release set's tokens (the sizing holds its constraint at the worst of them);
+    nominal_corner: the nominal corner token; budget: the window shares it sizes against
+    (derived design budgets, not specification limits) as ladder_deviation and ripple, in V;
+    i_load: the nominal load current, A; imbalance_max: the largest |x| of the cell's load
+    cases; imbalance_nominal: |x| of binding row 2's imbalance cases (10 %).
+    """
+    c = spec["cells"][cell]
+    cases = spec["imbalance"]["cases"]
+    row2 = {abs(cases[k]) for k in binding_row(spec, 2)["conditions"]["imbalance"]}
+    if len(row2) != 1:
+        raise SpecError("binding row 2's imbalance cases do not share one |x|")
+    return {
+        "corners": list(spec["corners"]["sets"]["release"]),
+        "nominal_corner": spec["corners"]["nominal"],
+        "budget": {"ladder_deviation": budget_share(spec, "ladder_static_deviation"),
+                   "ripple": budget_share(spec, "ripple_half_pp")},
+        "i_load": spec["imbalance"]["nominal_load"],
+        "imbalance_max": max(abs(cases[k]) for k in c["conditions"]["loads"]["cases"]),
+        "imbalance_nominal": row2.pop(),
+    }
+
+
+def cell_spec(spec, name) -> dict:
+    """The cell's section with names resolved: corners, cases and each check's limit and basis.
+
+    Each resolved check has: name, kind, gates, cases, note, basis ("specification", "derived" or
+    "report"), limit ({"min", "max"} for window, {"abs_max"} for abs_max, None for report),
+    limit_source (text), and kind-specific keys (terms / figure / figures, worst, ...).
+    """
+    if name not in spec["cells"]:
+        raise KeyError(f"no cell {name!r} in the specification")
+    c = spec["cells"][name]
+    all_cases = list(c["conditions"]["loads"]["cases"])
+    checks = []
+    for ch in c["checks"]:
+        r = dict(ch)
+        r["cases"] = list(all_cases) if ch["cases"] == "all" else list(ch["cases"])
+        if ch["kind"] == "window":
+            rid = ch["limit_from"]["row"]
+            r["limit"] = row_limit(spec, rid)
+            r["basis"] = "specification"
+            r["limit_source"] = f"the specification's row {rid}"
+        elif ch["kind"] == "abs_max":
+            share = ch["limit_from"]["budget"]
+            r["limit"] = {"abs_max": budget_share(spec, share)}
+            r["basis"] = "derived"
+            r["limit_source"] = f"derived budget: window share {share} (not a specification limit)"
+        else:
+            r["limit"] = None
+            r["basis"] = "report"
+            r["limit_source"] = "none (reported, gates nothing)"
+            if "budget" in ch:
+                r["reference"] = budget_share(spec, ch["budget"])
+                r["reference_source"] = f"derived budget: window share {ch['budget']} (gates nothing)"
+        checks.append(r)
+    return {
+        "name": name,
+        "item": c["item"],
+        "ports": [p["name"] for p in c["ports"]],
+        "port_table": [dict(p) for p in c["ports"]],
+        "bench": dict(c["bench"]),
+        "conditions": c["conditions"],
+        "corner_set": c["corners"],
+        "corners": [k.token for k in corner_sets(spec)[c["corners"]]],
+        "views": list(c["views"]),
+        "cases": all_cases,
+        "checks": checks,
+        "gates": [dict(g) for g in c["gates"]],
+        "faults": [dict(f) for f in c["faults"]],
+    }

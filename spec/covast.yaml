@@ -1,0 +1,535 @@
+# COVAST specification: the one machine-readable specification file.
+#
+# covast/spec.py loads this file strictly: an unknown key, a duplicate key, a limit
+# without its side, a missing or altered binding row, a limit that differs from its
+# row's words, an unknown status, a not_applicable item without its reason, a window
+# budget that does not add up and a corner token that does not parse each stop the
+# load with a message.
+#
+# The binding rows' text is copied from the statement of work (section "Binding
+# table (two 200 uA loads)") by command, and the loader compares each row with the
+# statement's line, and each machine-readable limit (value, side, unit) with what the
+# row's words state. The specification's limits never change.
+#
+# Numbers: 30e-6 style exponents are read as numbers (the loader accepts them).
+# Units: V, A, mm2, C, "1" (a plain ratio, e.g. efficiency 0.85 = 85 %), code.
+
+schema: covast-spec/1
+
+source:
+  title: "Statement of work: COVAST, a stacked-domain switched-capacitor supply with its own sensor neighbour, on SKY130."
+  binding_section: "Binding table (two 200 uA loads)"
+  stretch_section: "Stretch rows"
+
+# ---------------------------------------------------------------------------
+# a) The binding table. Every row has a sided limit (min:, max: or both).
+#    measured_by names the item (bench or layout step) that measures the row once
+#    it is built; the item's status says whether it is.
+# ---------------------------------------------------------------------------
+binding:
+  - id: 1
+    text: "Each domain stays between 1.1 and 1.3 V over the whole 3.0 to 1.3 V discharge, at every corner."
+    quantity: domain_voltage
+    unit: V
+    limit: {min: 1.1, max: 1.3}
+    conditions:
+      loads: two_200uA
+      vin_ramp: {from: 3.0, to: 1.3}
+      corners: release
+      statistic: "least and greatest instantaneous voltage of each domain over the ramp"
+    measured_by: bench.discharge_ramp
+  - id: 2
+    text: "Efficiency is at least 85% with the loads stacked and directly connected at Vin 2.4 V with 10% imbalance."
+    quantity: efficiency
+    unit: "1"
+    limit: {min: 0.85}
+    conditions:
+      loads: two_200uA
+      vin: 2.4
+      state: "loads stacked, input switch closed (direct connection)"
+      imbalance: [imb_p10, imb_m10]
+      statistic: "power into the two loads over power from Vin, in steady state"
+    measured_by: bench.eff_per_state
+  - id: 3
+    text: "Efficiency averaged over the discharge is at least 55%."
+    quantity: efficiency_avg
+    unit: "1"
+    limit: {min: 0.55}
+    conditions:
+      loads: two_200uA
+      vin_ramp: {from: 3.0, to: 1.3}
+      statistic: "efficiency averaged over the whole discharge ramp"
+    measured_by: bench.discharge_ramp
+  - id: 4
+    text: "Controller current drawn from Vin is at most 30 uA on average."
+    quantity: controller_current_avg
+    unit: A
+    limit: {max: 30e-6}
+    conditions:
+      loads: two_200uA
+      vin_ramp: {from: 3.0, to: 1.3}
+      statistic: "average controller current drawn from Vin over the discharge ramp"
+    measured_by: bench.discharge_ramp
+  - id: 5
+    text: "Quantizer threshold error is at most 25 mV (3 sigma, Monte Carlo, divider and comparator together)."
+    quantity: quantizer_threshold_error
+    unit: V
+    limit: {max: 25e-3}
+    conditions:
+      monte_carlo: mc_tt_27
+      includes: [divider, comparator]
+      statistic: "|mean| + 3 sigma of each threshold's error over the Monte Carlo draws, divider and comparator together"
+    measured_by: bench.quantizer_thresholds
+  - id: 6
+    text: "Area is at most 0.6 mm2, flying capacitors included."
+    quantity: area
+    unit: mm2
+    limit: {max: 0.6}
+    conditions:
+      includes: [flying capacitors]
+      statistic: "bounding-box area of the converter's top layout cell"
+    measured_by: layout.central_block
+
+# ---------------------------------------------------------------------------
+# b) Stretch rows: measured and printed, they gate nothing (gates: false).
+#    A row with no limit in the statement says so with limit: none_stated.
+# ---------------------------------------------------------------------------
+stretch:
+  - id: output_ripple
+    section: "Stretch rows"
+    text: "output ripple"
+    quantity: ripple_half_pp
+    unit: V
+    limit: none_stated
+    limit_reason: "The statement of work lists output ripple as a stretch row and states no limit for it. The window budget below keeps a derived share for ripple; that share is a design budget, not a limit of this row."
+    conditions:
+      loads: two_200uA
+      imbalance: [imb_0, imb_p10, imb_m10, imb_p30, imb_m30]
+      statistic: "half the peak-to-peak ripple of each domain, greatest of the two"
+    measured_by: bench.imbalance_sweep
+    gates: false
+  - id: eff_imb30
+    section: "Stretch rows"
+    text: "efficiency at 30% imbalance"
+    quantity: efficiency
+    unit: "1"
+    limit: none_stated
+    limit_reason: "The statement of work lists efficiency at 30% imbalance as a stretch row and states no limit for it."
+    conditions:
+      loads: two_200uA
+      imbalance: [imb_p30, imb_m30]
+      statistic: "power into the two loads over power from Vin, in steady state"
+    measured_by: bench.imbalance_sweep
+    gates: false
+  - id: sensor_inaccuracy
+    section: "Milestone 2"
+    text: "one-point-trim inaccuracy within 2 C from -20 to 85 C"
+    quantity: temperature_error
+    unit: C
+    limit: {min: -2, max: 2}
+    conditions:
+      temperature_range: {from: -20, to: 85}
+      trim: one_point
+      statistic: "temperature error after a one-point trim"
+    measured_by: m2.temp_sensor
+    gates: false
+  - id: process_code_spread
+    section: "Milestone 2"
+    text: "process-code spread"
+    quantity: process_code_spread
+    unit: code
+    limit: none_stated
+    limit_reason: "The statement of work names process-code spread as a stretch row of the sensor neighbour and states no limit for it."
+    measured_by: m2.process_monitor
+    gates: false
+
+# ---------------------------------------------------------------------------
+# c) Corners: composable tokens <process>_<temp>, "m" for minus (ss_m40 = ss at -40 C).
+#    Process tokens are named by what the devices do: first letter nFET, second
+#    pFET (t typical, s slow, f fast). section is the kit library section to load.
+# ---------------------------------------------------------------------------
+corners:
+  kit_note: "The kit's combined library header comment calls section sf 'Slow N/Fast P', but its models do the opposite: section sf is fast nFET / slow pFET, and section fs is slow nFET / fast pFET. Corners here are named by what the devices do, so token fs (fast nFET, slow pFET) loads section sf and token sf (slow nFET, fast pFET) loads section fs."
+  processes:
+    tt: {nfet: typical, pfet: typical, section: tt}
+    ss: {nfet: slow, pfet: slow, section: ss}
+    ff: {nfet: fast, pfet: fast, section: ff}
+    sf: {nfet: slow, pfet: fast, section: fs}
+    fs: {nfet: fast, pfet: slow, section: sf}
+  nominal: tt_27
+  sets:
+    ci: [tt_27, ss_m40, ss_125, ff_m40, ff_125]
+    release: [tt_m40, tt_27, tt_125,
+              ss_m40, ss_27, ss_125,
+              ff_m40, ff_27, ff_125,
+              sf_m40, sf_27, sf_125,
+              fs_m40, fs_27, fs_125]
+  monte_carlo:
+    mc_tt_27:
+      section: tt_mm
+      temperature: 27
+      seed_base: 1200
+      seed_rule: "draw i (i = 0, 1, 2, ...) runs with seed seed_base + i, set by setseed before the netlist is sourced"
+      count: {ci: 32, release: 200}
+      statistic: "mean +- 3 sigma over the draws (row 5 gates |mean| + 3 sigma)"
+      used_by_rows: [5]
+
+# ---------------------------------------------------------------------------
+# d) Load imbalance.
+# ---------------------------------------------------------------------------
+imbalance:
+  definition: "x% imbalance means one load at 200 uA and the other at (1-x)*200 uA, each way round."
+  sign: "+x: the UPPER load is 200 uA and the lower (1-x)*200 uA; -x: the LOWER load is 200 uA and the upper (1-x)*200 uA."
+  nominal_load: 200e-6
+  cases:
+    imb_0: 0.0
+    imb_p10: 0.10
+    imb_m10: -0.10
+    imb_p30: 0.30
+    imb_m30: -0.30
+
+# ---------------------------------------------------------------------------
+# e) How the domain window of row 1 (1.1 to 1.3 V, +-100 mV around 1.2 V) is
+#    shared. Every share is a derived design budget (derived: true), NOT a limit
+#    of the specification. The shares add up to the half-width exactly.
+# ---------------------------------------------------------------------------
+window_budget:
+  window_row: 1
+  center: 1.2
+  half_width: 0.1
+  shares:
+    regulation:
+      value: 40e-3
+      derived: true
+      what: "regulation error between the controller's bounds"
+    quantizer_threshold:
+      value: 25e-3
+      derived: true
+      equals_row: 5
+      what: "quantizer threshold error (equal to row 5's limit)"
+    ladder_static_deviation:
+      value: 20e-3
+      derived: true
+      what: "static deviation of the middle node from half the stack, left by the 2:1 ladder"
+    ripple_half_pp:
+      value: 15e-3
+      derived: true
+      what: "ripple, half peak-to-peak"
+
+# ---------------------------------------------------------------------------
+# f) Every block, bench, proof, planted fault and view the statement names.
+#    status: built | not_built | not_applicable (needs reason) |
+#            by_signoff (status given by the sign-off flow of the named cell).
+#    quote, when present, is copied from the statement and checked against it.
+# ---------------------------------------------------------------------------
+items:
+  # Milestone 1 blocks
+  - id: m1.input_switch
+    group: m1_block
+    quote: "an input switch for direct connection"
+    status: not_built
+  - id: m1.gearbox
+    group: m1_block
+    quote: "a gearbox converter with ideal ratios of 1/2, 2/3 and 3/4"
+    status: not_built
+  - id: m1.load_stack
+    group: m1_block
+    quote: "a dynamic load stack that puts the two loads in series or in parallel"
+    status: not_built
+  - id: m1.ladder_reconfigurable
+    group: m1_block
+    quote: "a reconfigurable 2:1 ladder that balances the middle node"
+    status: not_built
+    note: "Only the small, not reconfigurable form exists (item m1.ladder21_small)."
+  - id: m1.ladder21_small
+    group: m1_block
+    name: "2:1 ladder, small form (not reconfigurable), cell ladder21"
+    status: by_signoff
+    cell: ladder21
+  - id: m1.thick_oxide_switches
+    group: m1_block
+    quote: "thick-oxide switches (nfet_g5v0d10v5, pfet_g5v0d10v5) wherever a switch blocks more than 1.8 V"
+    status: not_built
+  - id: m1.quantizer
+    group: m1_block
+    quote: "a 2-bit quantizer made of four clocked comparators on a duty-cycled divider"
+    status: not_built
+  - id: m1.controller
+    group: m1_block
+    quote: "a pulse-skipping controller with a lower bound for the stack and double bounds for each domain"
+    status: not_built
+  - id: m1.fsm_verilog
+    group: m1_block
+    quote: "a state FSM in Verilog"
+    status: not_built
+  - id: m1.fsm_python_model
+    group: m1_block
+    quote: "A Python state model of the FSM"
+    status: not_built
+  # sizing code
+  - id: sizing.cm_vs_switch_loss
+    group: sizing
+    quote: "charge-multiplier loss versus switch loss"
+    status: not_built
+  - id: sizing.storage_energy
+    group: sizing
+    quote: "storage energy by the paper's equation (1), recomputed"
+    status: not_built
+  # benches
+  - id: bench.discharge_ramp
+    group: bench
+    quote: "a full discharge ramp"
+    status: not_built
+  - id: bench.eff_per_state
+    group: bench
+    quote: "efficiency in each state"
+    status: not_built
+  - id: bench.imbalance_sweep
+    group: bench
+    quote: "a load imbalance sweep from 0 to 30%"
+    status: not_built
+  - id: bench.load_steps_startup
+    group: bench
+    quote: "load steps and start-up"
+    status: not_built
+  - id: bench.quantizer_thresholds
+    group: bench
+    quote: "quantizer thresholds"
+    status: not_built
+  - id: bench.comparator_offset_kickback
+    group: bench
+    quote: "comparator offset and kickback"
+    status: not_built
+  # co-simulation
+  - id: cosim.fsm
+    group: cosim
+    quote: "The FSM is co-simulated against the transistor-level stage."
+    status: not_built
+  # proofs
+  - id: proof.pex_resim
+    group: proof
+    quote: "the extracted layout is re-simulated against the table"
+    status: not_built
+  - id: proof.fsm_model_agrees
+    group: proof
+    quote: "A Python state model of the FSM must agree with the d_cosim run on every state change along the discharge ramp"
+    status: not_built
+  # the statement's four planted faults
+  - id: fault.ladder_cap_halved
+    group: fault_statement
+    quote: "a patch that halves one ladder flying capacitor, which pushes a domain out of margin under imbalance"
+    status: not_built
+  - id: fault.divider_cut_10pct
+    group: fault_statement
+    quote: "a divider resistor cut by 10%, which shifts a quantizer threshold past its limit"
+    status: not_built
+  - id: fault.fsm_swap
+    group: fault_statement
+    quote: "a patch to the FSM that swaps the series and parallel states"
+    status: not_built
+  - id: fault.guard_ring_dropped
+    group: fault_statement
+    quote: "a layout script patch that drops the guard ring around the quantizer, which must fail a ring-presence layout check"
+    status: not_built
+  # the CI faults
+  - id: ci_fault.device_missized
+    group: fault_ci
+    quote: "a key device mis-sized"
+    status: not_built
+  - id: ci_fault.net_shorted
+    group: fault_ci
+    quote: "a net shorted or opened in the layout"
+    name: "a net shorted in the layout"
+    status: not_built
+  - id: ci_fault.net_opened
+    group: fault_ci
+    quote: "a net shorted or opened in the layout"
+    name: "a net opened in the layout"
+    status: not_built
+  - id: ci_fault.spacing_cut
+    group: fault_ci
+    quote: "a spacing cut"
+    status: not_built
+  - id: ci_fault.wl_past_tolerance
+    group: fault_ci
+    quote: "one device's W or L just past the setup's tolerance"
+    status: not_built
+  - id: ci_fault.ports_swapped
+    group: fault_ci
+    quote: "two ports swapped in the subcircuit line"
+    status: not_built
+  # Milestone 2
+  - id: m2.temp_sensor
+    group: m2
+    quote: "a dVBE temperature sensor from pnp_05v5 pairs, with a clocked comparator readout"
+    status: not_built
+  - id: m2.process_monitor
+    group: m2
+    quote: "a process monitor made of skewed ring oscillators with counters"
+    status: not_built
+  - id: m2.fsm_process_code
+    group: m2
+    quote: "The FSM uses the process code to set the converter's maximum switching rate."
+    status: not_built
+  # Milestone 3 hand-over views and option
+  - id: m3.symbol
+    group: m3
+    quote: "symbol"
+    status: not_built
+  - id: m3.lef
+    group: m3
+    quote: "LEF"
+    status: not_built
+  - id: m3.verilog_a
+    group: m3
+    quote: "a Verilog-A model compiled by OpenVAF and checked against the netlist"
+    status: not_built
+  - id: m3.datasheet
+    group: m3
+    quote: "and a datasheet"
+    name: "the converter's datasheet (hand-over view)"
+    status: not_built
+  - id: m3.four_load_stack
+    group: m3
+    quote: "a four-load stack option for chips with more domains"
+    status: not_built
+  # layout of the whole converter (row 6 is measured on it)
+  - id: layout.central_block
+    group: layout
+    quote: "The central block is laid out whole"
+    status: not_built
+  # named by the statement, not applicable to this design
+  - id: test.memory_pattern
+    group: test
+    quote: "memories also pass a transistor-level write-and-read pattern test"
+    status: not_applicable
+    reason: "This design has no memory array: the converter, its controller, the FSM and the sensor neighbour hold no memory, so there is nothing for a write-and-read pattern test to exercise."
+
+# ---------------------------------------------------------------------------
+# g) Cells that go through the sign-off spine.
+# ---------------------------------------------------------------------------
+cells:
+  ladder21:
+    item: m1.ladder21_small
+    ports:
+      - {name: VTOP, domain: stack, role: "top of the stack (2.4 V with direct connection)"}
+      - {name: VMID, domain: stack, role: "middle node: ground of the upper domain, supply of the lower"}
+      - {name: VSS, domain: stack, role: "bottom of the stack, substrate"}
+      - {name: P1U, domain: upper, role: "phase 1 of the upper domain, active high"}
+      - {name: P2U, domain: upper, role: "phase 2 of the upper domain, active high"}
+      - {name: P1L, domain: lower, role: "phase 1 of the lower domain, active high"}
+      - {name: P2L, domain: lower, role: "phase 2 of the lower domain, active high"}
+    bench:
+      name: ladder21
+      folder: benches/ladder21
+      command: "python -m covast.sim.run --cell ladder21 --view {view} --corners ci"
+      results: "build/ladder21/{view}/results.json"
+    conditions:
+      vtop: {value: 2.4, unit: V, held_by: bench}
+      loads:
+        count: 2
+        nominal: 200e-6
+        cases: [imb_0, imb_p10, imb_m10, imb_p30, imb_m30]
+      f_switch:
+        from: cells/ladder21/sizing.json
+        key: f_sw_hz
+        note: "the bench drives the phases at the switching frequency the sizing code wrote"
+    corners: ci
+    views: [sch, pex]
+    checks:
+      - name: domain_window
+        kind: window
+        limit_from: {row: 1}
+        gates: true
+        cases: all
+        terms:
+          - {domain: upper, min_figure: v_upper_min, max_figure: v_upper_max}
+          - {domain: lower, min_figure: v_lower_min, max_figure: v_lower_max}
+        note: "Applies row 1's limits (min 1.1 V, max 1.3 V) to each domain at every CI corner, every imbalance case and both views, with VTOP held at 2.4 V by the bench. Passing it does not meet row 1, which asks for the whole 3.0 to 1.3 V discharge."
+      - name: ladder_share
+        kind: abs_max
+        figure: dev_mid
+        limit_from: {budget: ladder_static_deviation}
+        gates: true
+        cases: all
+        note: "|dev_mid| (middle node minus half the stack, sign kept in the report) within the ladder's share of the window budget: a derived design budget, gated for this cell, not a limit of the specification."
+      - name: eff_ladder_imb10
+        kind: report
+        figures: [eff_ladder]
+        worst: min
+        cases: [imb_p10, imb_m10]
+        partial_for_row: 2
+        gates: false
+        note: "Ladder efficiency at 10% imbalance: a partial figure for row 2 (the row asks for the whole converter); it gates nothing and row 2 stays unmet."
+      - name: ripple_hpp
+        kind: report
+        figures: [ripple_upper_hpp, ripple_lower_hpp]
+        worst: max
+        cases: all
+        stretch: output_ripple
+        budget: ripple_half_pp
+        gates: false
+        note: "Ripple, half peak-to-peak (stretch row; no limit stated). Shown beside the derived ripple share of the window budget; gates nothing."
+    gates:
+      - id: drc
+        report: signoff/drc.json
+        what: "Magic full deck (drc style drc(full)) error count == 0 and KLayout sky130A_mr deck (feol, beol, offgrid) error count == 0"
+        details_zero: [magic_full_count, klayout_mr_count]
+      - id: lvs
+        report: signoff/lvs.json
+        what: "netgen: circuits match uniquely, no property, port or pin errors; the project's own port-order check equal to ports above"
+        details_true: [netgen_match, port_order_match, device_counts_match]
+      - id: pex
+        report: pex/results.json
+        what: "the extracted netlist simulated by the same bench at every CI corner and imbalance case (every record status ok)"
+      - id: ring
+        report: signoff/ring.json
+        what: "guard-ring presence check of the layout"
+      - id: devices
+        report: signoff/devices.json
+        what: "device check: only kit devices in the cell, no ideal element (plain R/C/L, controlled or behavioural source, switch model), no 1.8 V device over-stressed"
+        details_true: [kit_devices_only, stress_ok]
+    faults:
+      - id: ladder_flying_cap_halved
+        what: "one ladder flying capacitor at half its value"
+        must_fail: spec
+        covers: fault.ladder_cap_halved
+        status: not_built
+      - id: ladder_switch_half_width_layout
+        what: "a key switch drawn at half its width in the layout"
+        must_fail: lvs
+        covers: ci_fault.device_missized
+        status: not_built
+      - id: ladder_w_past_tolerance
+        what: "one device's W just past netgen's tolerance"
+        must_fail: lvs
+        covers: ci_fault.wl_past_tolerance
+        status: not_built
+      - id: ladder_ports_swapped
+        what: "two ports swapped in the cell's .subckt line"
+        must_fail: lvs
+        covers: ci_fault.ports_swapped
+        status: not_built
+      - id: ladder_net_shorted
+        what: "a net shorted in the layout"
+        must_fail: lvs
+        covers: ci_fault.net_shorted
+        status: not_built
+      - id: ladder_net_opened
+        what: "a net opened in the layout"
+        must_fail: lvs
+        covers: ci_fault.net_opened
+        status: not_built
+      - id: ladder_spacing_cut
+        what: "a spacing cut just past its rule"
+        must_fail: drc
+        covers: ci_fault.spacing_cut
+        status: not_built
+      - id: ladder_ring_dropped
+        what: "the cell's guard ring dropped"
+        must_fail: ring
+        status: not_built
+      - id: ladder_ideal_capacitor
+        what: "an ideal capacitor placed in the cell"
+        must_fail: devices
+        status: not_built

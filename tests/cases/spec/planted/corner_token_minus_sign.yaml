@@ -1,0 +1,7 @@
+# Deliberate fault planted in a copy of the specification: a corner written with a minus sign.
+# The test applies each edit (old -> new, old found exactly once) to a copy of
+# spec/covast.yaml and expects the loader to stop with a message matching expect.
+expect: "corner token 'ss_-40' does not parse"
+edits:
+  - old: "    ci: [tt_27, ss_m40,"
+    new: "    ci: [tt_27, ss_-40,"

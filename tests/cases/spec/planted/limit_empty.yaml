@@ -1,0 +1,7 @@
+# Deliberate fault planted in a copy of the specification: row 4's limit with no side at all.
+# The test applies each edit (old -> new, old found exactly once) to a copy of
+# spec/covast.yaml and expects the loader to stop with a message matching expect.
+expect: "binding row 4.limit: limit has no side"
+edits:
+  - old: "    limit: {max: 30e-6}\n"
+    new: "    limit: {}\n"

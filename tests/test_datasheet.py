@@ -1,0 +1,259 @@
+"""The cell datasheet and figures file (covast/datasheet.py)."""
+import json
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from covast import datasheet as D
+from covast import spec as S
+from covast import unmet as U
+
+CASES = Path(__file__).resolve().parent / "cases" / "spec"
+RECORDS = CASES / "records"
+REPORTS = CASES / "reports"
+ALL = ["imb_0", "imb_p10", "imb_m10", "imb_p30", "imb_m30"]
+
+
+@pytest.fixture
+def build(tmp_path):
+    b = tmp_path / "build"
+    base = b / "ladder21"
+    for v in ("sch", "pex"):
+        (base / v).mkdir(parents=True)
+        shutil.copy(RECORDS / f"ladder21_{v}.json", base / v / "results.json")
+    (base / "signoff").mkdir()
+    for g in ("drc", "lvs", "ring", "devices"):
+        shutil.copy(REPORTS / f"{g}.json", base / "signoff" / f"{g}.json")
+    (base / "layout").mkdir()
+    shutil.copy(REPORTS / "area.json", base / "layout" / "area.json")
+    return b
+
+
+def make(build, capsys):
+    out = build.parent / "datasheet.md"
+    figs = build.parent / "figures.json"
+    rc = D.main(["--cell", "ladder21", "--build-root", str(build), "--out", str(out), "--figures", str(figs)])
+    capsys.readouterr()
+    return rc, out.read_text(), json.loads(figs.read_text()), figs
+
+
+def table(text, heading):
+    lines = text.splitlines()
+    i = lines.index(heading)
+    rows = []
+    for line in lines[i + 2:]:
+        if not line.startswith("|"):
+            if rows:
+                break
+            continue
+        cells = [c.strip() for c in re.split(r"(?<!\\)\|", line)[1:-1]]
+        rows.append(cells)
+    header, rows = rows[0], rows[2:] if rows[1][0].startswith("-") else rows[1:]
+    return [dict(zip(header, r)) for r in rows]
+
+
+def records(build):
+    return {v: json.loads((build / "ladder21" / v / "results.json").read_text()) for v in ("sch", "pex")}
+
+
+def reduce(recs, fig, cases, pick):
+    """Independent reduction: (value, corner, case, view)."""
+    vals = [(r["figures"][fig], r["corner"], r["case"], v) for v, d in recs.items() for r in d["records"]
+            if r["case"] in cases]
+    if pick == "min":
+        return min(vals, key=lambda x: x[0])
+    if pick == "max":
+        return max(vals, key=lambda x: x[0])
+    return max(vals, key=lambda x: abs(x[0]))
+
+
+EXPECT = [  # figure row name, figure key, cases, reduction
+    ("domain_window.upper.min", "v_upper_min", ALL, "min"),
+    ("domain_window.upper.max", "v_upper_max", ALL, "max"),
+    ("domain_window.lower.min", "v_lower_min", ALL, "min"),
+    ("domain_window.lower.max", "v_lower_max", ALL, "max"),
+    ("ladder_share", "dev_mid", ALL, "abs"),
+    ("eff_ladder_imb10.eff_ladder", "eff_ladder", ["imb_p10", "imb_m10"], "min"),
+    ("ripple_hpp.ripple_upper_hpp", "ripple_upper_hpp", ALL, "max"),
+    ("ripple_hpp.ripple_lower_hpp", "ripple_lower_hpp", ALL, "max"),
+]
+
+
+def check_figures_recomputable(text, recs):
+    rows = {r["figure"]: r for r in table(text, "## Figures")}
+    assert set(rows) == {e[0] for e in EXPECT}
+    for name, fig, cases, pick in EXPECT:
+        v, corner, case, view = reduce(recs, fig, cases, pick)
+        r = rows[name]
+        assert float(r["worst"]) == pytest.approx(v, rel=1e-9, abs=1e-12), name
+        assert (r["corner"], r["case"], r["view"]) == (corner, case, view), name
+        assert r["term"] == fig
+        assert recs[view]["command"] in r["run"] and recs[view]["commit"] in r["run"]
+    return rows
+
+
+def test_datasheet_passes_and_is_recomputable(build, capsys):
+    rc, text, figs, _ = make(build, capsys)
+    assert rc == 0
+    rows = check_figures_recomputable(text, records(build))
+    assert rows["domain_window.upper.min"]["limit"] == "1.1" and rows["domain_window.upper.max"]["limit"] == "1.3"
+    assert "specification" in rows["domain_window.lower.min"]["limit is"]
+    assert "derived budget" in rows["ladder_share"]["limit is"] and rows["ladder_share"]["limit"] == "0.02"
+    assert rows["eff_ladder_imb10.eff_ladder"]["verdict"] == "reported"
+    assert rows["domain_window.upper.min"]["verdict"] == "PASS"
+    # margins: signed and recomputed from worst and limit
+    r = rows["domain_window.upper.min"]
+    assert float(r["margin"]) == pytest.approx(float(r["worst"]) - 1.1, abs=1e-12)
+    r = rows["domain_window.lower.max"]
+    assert float(r["margin"]) == pytest.approx(1.3 - float(r["worst"]), abs=1e-12)
+    r = rows["ladder_share"]
+    assert float(r["worst"]) < 0 and float(r["margin"]) == pytest.approx(0.02 - abs(float(r["worst"])), abs=1e-12)
+    assert "Sign-off verdict: **PASSED**" in text
+
+
+def test_pin_table(build, capsys):
+    _, text, _, _ = make(build, capsys)
+    pins = table(text, "## Pins")
+    assert [p["pin"] for p in pins] == ["VTOP", "VMID", "VSS", "P1U", "P2U", "P1L", "P2L"]
+    assert [p["#"] for p in pins] == [str(i) for i in range(1, 8)]
+
+
+def test_gate_table_all_passed(build, capsys):
+    _, text, _, _ = make(build, capsys)
+    gates = {g["gate"]: g["verdict"] for g in table(text, "## Sign-off gates")}
+    assert gates == {"drc": "PASSED", "lvs": "PASSED", "pex": "PASSED", "ring": "PASSED", "devices": "PASSED"}
+
+
+def test_figures_file(build, capsys):
+    _, _, figs, path = make(build, capsys)
+    recs = records(build)
+    v, corner, case, view = reduce(recs, "eff_ladder", ["imb_p10", "imb_m10"], "min")
+    r2 = figs["rows"]["2"]
+    assert (r2["value"], r2["corner"], r2["case"], r2["view"]) == (v, corner, case, view)
+    assert r2["partial"] is True
+    assert r2["best"]["value"] == reduce(recs, "eff_ladder", ["imb_p10", "imb_m10"], "max")[0]
+    assert r2["run"] == {"command": recs[view]["command"], "commit": recs[view]["commit"]}
+    assert figs["rows"]["6"]["value"] == pytest.approx(12345.5e-6) and figs["rows"]["6"]["unit"] == "mm2"
+    worst_rip = max(reduce(recs, "ripple_upper_hpp", ALL, "max")[0], reduce(recs, "ripple_lower_hpp", ALL, "max")[0])
+    assert figs["stretch"]["output_ripple"]["value"] == worst_rip
+    assert figs["signoff_passed"] is True
+    # the unmet list reads it back
+    parsed = U.read_figures(path)
+    assert parsed["rows"][2]["value"] == v
+
+
+def test_record_order_does_not_change_the_datasheet(build, capsys):
+    _, text1, figs1, _ = make(build, capsys)
+    for v in ("sch", "pex"):
+        p = build / "ladder21" / v / "results.json"
+        d = json.loads(p.read_text())
+        d["records"].reverse()
+        p.write_text(json.dumps(d))
+    _, text2, figs2, _ = make(build, capsys)
+    assert text1 == text2 and figs1 == figs2
+
+
+@pytest.mark.parametrize("gate", ["drc", "lvs", "ring", "devices"])
+def test_missing_report_fails(build, capsys, gate):
+    (build / "ladder21" / "signoff" / f"{gate}.json").unlink()
+    rc, text, figs, _ = make(build, capsys)
+    assert rc != 0
+    gates = {g["gate"]: g["verdict"] for g in table(text, "## Sign-off gates")}
+    assert gates[gate] == "FAILED (missing)"
+    assert all(v == "PASSED" for k, v in gates.items() if k != gate)
+    assert f"Gate {gate}: no report" in text
+    assert figs["signoff_passed"] is False
+
+
+@pytest.mark.parametrize("gate", ["drc", "lvs", "ring", "devices"])
+def test_garbled_report_fails(build, capsys, gate):
+    (build / "ladder21" / "signoff" / f"{gate}.json").write_text('{"gate": "x", ')
+    rc, text, _, _ = make(build, capsys)
+    assert rc != 0
+    gates = {g["gate"]: g["verdict"] for g in table(text, "## Sign-off gates")}
+    assert gates[gate] == "FAILED"
+
+
+def test_failed_gate_fails(build, capsys):
+    p = build / "ladder21" / "signoff" / "drc.json"
+    d = json.loads(p.read_text())
+    d["details"]["klayout_mr_count"] = 1
+    p.write_text(json.dumps(d))
+    rc, text, _, _ = make(build, capsys)
+    assert rc != 0 and "klayout_mr_count = 1" in text
+
+
+def test_one_record_past_the_limit_fails(build, capsys):
+    p = build / "ladder21" / "pex" / "results.json"
+    d = json.loads(p.read_text())
+    d["records"][13]["figures"]["v_lower_max"] = 1.3001
+    p.write_text(json.dumps(d))
+    rc, text, _, _ = make(build, capsys)
+    assert rc != 0
+    rows = check_figures_recomputable(text, records(build))
+    r = rows["domain_window.lower.max"]
+    assert r["verdict"] == "FAIL" and float(r["margin"]) < 0
+    assert (r["corner"], r["case"], r["view"]) == (d["records"][13]["corner"], d["records"][13]["case"], "pex")
+    assert rows["domain_window.lower.min"]["verdict"] == "PASS"
+
+
+def test_missing_view(build, capsys):
+    shutil.rmtree(build / "ladder21" / "pex")
+    rc, text, figs, _ = make(build, capsys)
+    assert rc != 0
+    assert "View pex: no results" in text
+    gates = {g["gate"]: g["verdict"] for g in table(text, "## Sign-off gates")}
+    assert gates["pex"].startswith("FAILED")
+    assert figs["rows"].get("2") is None  # an incomplete figure is not recorded
+
+
+def test_failed_run_listed(build, capsys):
+    p = build / "ladder21" / "sch" / "results.json"
+    d = json.loads(p.read_text())
+    d["records"][0]["status"] = "failed"
+    p.write_text(json.dumps(d))
+    rc, text, _, _ = make(build, capsys)
+    assert rc != 0 and "runs that failed: tt_27/imb_0" in text
+
+
+def test_no_area(build, capsys):
+    (build / "ladder21" / "layout" / "area.json").unlink()
+    rc, text, figs, _ = make(build, capsys)
+    assert rc == 0
+    assert "6" not in figs["rows"] and "area not given" in text
+
+
+def test_not_run_list_names_what_was_not_run(build, capsys):
+    _, text, _, _ = make(build, capsys)
+    nr = text[text.index("## Not run"):]
+    assert "Corner set release: 10 corners not run" in nr
+    assert "Monte Carlo: not run" in nr
+    assert "Row 1: only its limits are applied here" in nr
+    assert "Row 2: only a partial figure" in nr
+    assert "Planted faults not built yet" in nr
+
+
+def test_spec_error_exits_2(build, capsys, tmp_path):
+    bad = tmp_path / "bad.yaml"
+    bad.write_text("a: 1\na: 2\n")
+    assert D.main(["--cell", "ladder21", "--spec", str(bad), "--build-root", str(build)]) == 2
+    assert D.main(["--cell", "nocell", "--build-root", str(build)]) == 2
+
+
+def test_parse_area():
+    assert D.parse_area({"area_um2": 1e6})[0] == pytest.approx(1.0)
+    assert D.parse_area({"area_mm2": 0.25})[0] == 0.25
+    for bad in ({"area_um2": -1}, {"area": 3}, {"area_um2": float("nan")}, [1], None):
+        assert D.parse_area(bad)[0] is None
+
+
+def test_reduction_in_datasheet_matches_spec_module(build, capsys):
+    """The datasheet's limits are the specification's values, read from the spec, not retyped."""
+    _, text, _, _ = make(build, capsys)
+    spec = S.load_spec()
+    rows = {r["figure"]: r for r in table(text, "## Figures")}
+    assert float(rows["domain_window.upper.min"]["limit"]) == S.row_limit(spec, 1)["min"]
+    assert float(rows["domain_window.upper.max"]["limit"]) == S.row_limit(spec, 1)["max"]
+    assert float(rows["ladder_share"]["limit"]) == S.budget_share(spec, "ladder_static_deviation")

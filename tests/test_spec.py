@@ -1,0 +1,288 @@
+"""The specification file and its strict loader (covast/spec.py)."""
+import itertools
+import re
+from decimal import Decimal
+from pathlib import Path
+
+import pytest
+
+from covast import paths
+from covast import spec as S
+
+CASES = Path(__file__).resolve().parent / "cases" / "spec"
+PLANTED = sorted((CASES / "planted").glob("*.yaml"))
+SPEC_TEXT = (paths.SPEC_DIR / "covast.yaml").read_text(encoding="utf-8")
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return S.load_spec()
+
+
+def _statement_lines():
+    title = S.strict_yaml(SPEC_TEXT)["source"]["title"]
+    return S.find_statement(title).read_text(encoding="utf-8").splitlines()
+
+
+# ---------------------------------------------------------------------------
+# The real specification
+# ---------------------------------------------------------------------------
+def test_real_spec_loads(spec):
+    assert list(spec) == ["schema", "source", "binding", "stretch", "corners", "imbalance",
+                          "window_budget", "items", "cells"]
+    assert list(spec["cells"]["ladder21"]) == ["item", "ports", "bench", "conditions", "corners", "views",
+                                               "checks", "gates", "faults"]
+
+
+def test_each_binding_row_is_the_statements_line(spec):
+    """Read the statement's lines here, independently of the loader's parser."""
+    lines = _statement_lines()
+    head = lines.index("Binding table (two 200 uA loads):")
+    table = lines[head + 1:head + 7]
+    assert [r["id"] for r in spec["binding"]] == [1, 2, 3, 4, 5, 6]
+    for row, line in zip(spec["binding"], table):
+        assert f"{row['id']}. {row['text']}" == line
+    assert lines[head + 7] == ""
+
+
+@pytest.mark.parametrize("rid, limit, unit", [
+    (1, {"min": 1.1, "max": 1.3}, "V"),
+    (2, {"min": 0.85}, "1"),
+    (3, {"min": 0.55}, "1"),
+    (4, {"max": 30e-6}, "A"),
+    (5, {"max": 25e-3}, "V"),
+    (6, {"max": 0.6}, "mm2"),
+])
+def test_binding_limits_and_sides(spec, rid, limit, unit):
+    assert S.row_limit(spec, rid) == limit
+    assert S.binding_row(spec, rid)["unit"] == unit
+
+
+def test_stretch_rows(spec):
+    ids = [r["id"] for r in spec["stretch"]]
+    assert ids == ["output_ripple", "eff_imb30", "sensor_inaccuracy", "process_code_spread"]
+    for r in spec["stretch"]:
+        assert r["gates"] is False
+        if r["limit"] == "none_stated":
+            assert "states no limit" in r["limit_reason"]
+    assert S.stretch_row(spec, "output_ripple")["limit"] == "none_stated"
+    assert S.stretch_row(spec, "eff_imb30")["limit"] == "none_stated"
+    assert S.stretch_row(spec, "process_code_spread")["limit"] == "none_stated"
+    assert S.stretch_row(spec, "sensor_inaccuracy")["limit"] == {"min": -2, "max": 2}
+
+
+def test_corner_sets(spec):
+    sets = S.corner_sets(spec)
+    assert [c.token for c in sets["ci"]] == ["tt_27", "ss_m40", "ss_125", "ff_m40", "ff_125"]
+    rel = {(c.process, c.temp) for c in sets["release"]}
+    assert rel == set(itertools.product(["tt", "ss", "ff", "sf", "fs"], [-40.0, 27.0, 125.0]))
+    assert len(sets["release"]) == 15
+    ss = sets["ci"][1]
+    assert (ss.process, ss.temp, ss.section) == ("ss", -40.0, "ss")
+
+
+def test_corners_named_by_what_the_devices_do(spec):
+    """The kit's section sf is fast nFET / slow pFET: our token fs loads it, our sf loads section fs."""
+    procs = spec["corners"]["processes"]
+    assert procs["fs"] == {"nfet": "fast", "pfet": "slow", "section": "sf"}
+    assert procs["sf"] == {"nfet": "slow", "pfet": "fast", "section": "fs"}
+    for tok, p in procs.items():
+        assert (p["nfet"][0], p["pfet"][0]) == (tok[0], tok[1])
+    assert "fast nFET / slow pFET" in spec["corners"]["kit_note"]
+
+
+@pytest.mark.parametrize("tok, temp", [("tt_27", 27.0), ("ss_m40", -40.0), ("ff_125", 125.0), ("fs_0", 0.0)])
+def test_parse_corner(tok, temp):
+    assert S.parse_corner(tok).temp == temp
+
+
+@pytest.mark.parametrize("tok", ["tt40", "tt_-40", "xx_27", "tt_m", "TT_27", "tt_040", "tt_m0", "tt_27c", 27, None])
+def test_parse_corner_rejects(tok):
+    with pytest.raises(S.SpecError, match="does not parse"):
+        S.parse_corner(tok)
+
+
+def test_monte_carlo_entry(spec):
+    mc = S.monte_carlo(spec, "mc_tt_27")
+    assert mc["section"] == "tt_mm" and isinstance(mc["seed_base"], int)
+    assert mc["count"]["ci"] >= 2 and 5 in mc["used_by_rows"]
+
+
+@pytest.mark.parametrize("case, upper, lower", [
+    ("imb_0", 200e-6, 200e-6),
+    ("imb_p10", 200e-6, 180e-6), ("imb_m10", 180e-6, 200e-6),
+    ("imb_p30", 200e-6, 140e-6), ("imb_m30", 140e-6, 200e-6),
+])
+def test_imbalance_each_way_round(spec, case, upper, lower):
+    u, lo = S.imbalance_loads(spec, case)
+    assert u == pytest.approx(upper, rel=1e-12) and lo == pytest.approx(lower, rel=1e-12)
+    assert spec["imbalance"]["definition"] == \
+        "x% imbalance means one load at 200 uA and the other at (1-x)*200 uA, each way round."
+
+
+def test_window_budget(spec):
+    b = spec["window_budget"]
+    shares = b["shares"]
+    assert {k: v["value"] for k, v in shares.items()} == {
+        "regulation": 40e-3, "quantizer_threshold": 25e-3, "ladder_static_deviation": 20e-3,
+        "ripple_half_pp": 15e-3}
+    assert all(v["derived"] is True for v in shares.values())
+    assert sum(Decimal(repr(v["value"])) for v in shares.values()) == Decimal("0.1") == Decimal(repr(b["half_width"]))
+    assert shares["quantizer_threshold"]["value"] == S.row_limit(spec, 5)["max"]
+    assert S.budget_share(spec, "ladder_static_deviation") == 0.02
+
+
+def test_items(spec):
+    items = {it["id"]: it for it in spec["items"]}
+    assert items["test.memory_pattern"]["status"] == "not_applicable"
+    assert "no memory array" in items["test.memory_pattern"]["reason"]
+    assert items["m1.ladder_reconfigurable"]["status"] == "not_built"
+    assert items["m1.ladder21_small"]["status"] == "by_signoff"
+    assert items["m1.ladder21_small"]["cell"] == "ladder21"
+    groups = {it["group"] for it in spec["items"]}
+    assert groups == set(S.ITEM_GROUPS)
+    for need in ("fault.ladder_cap_halved", "fault.divider_cut_10pct", "fault.fsm_swap",
+                 "fault.guard_ring_dropped", "ci_fault.device_missized", "ci_fault.net_shorted",
+                 "ci_fault.net_opened", "ci_fault.spacing_cut", "ci_fault.wl_past_tolerance",
+                 "ci_fault.ports_swapped", "m2.temp_sensor", "m2.process_monitor", "m2.fsm_process_code",
+                 "m3.symbol", "m3.lef", "m3.verilog_a", "m3.datasheet", "m3.four_load_stack",
+                 "proof.pex_resim", "proof.fsm_model_agrees", "cosim.fsm", "m1.fsm_python_model"):
+        assert need in items, need
+    for it in spec["items"]:
+        assert it["status"] in S.ITEM_STATUSES
+
+
+def test_ladder21_cell(spec):
+    c = S.cell_spec(spec, "ladder21")
+    assert c["ports"] == ["VTOP", "VMID", "VSS", "P1U", "P2U", "P1L", "P2L"]
+    assert c["views"] == ["sch", "pex"]
+    assert c["corners"] == ["tt_27", "ss_m40", "ss_125", "ff_m40", "ff_125"]
+    assert c["cases"] == ["imb_0", "imb_p10", "imb_m10", "imb_p30", "imb_m30"]
+    assert c["conditions"]["vtop"] == {"value": 2.4, "unit": "V", "held_by": "bench"}
+    assert c["conditions"]["f_switch"]["from"] == "cells/ladder21/sizing.json"
+    chk = {ch["name"]: ch for ch in c["checks"]}
+    assert chk["domain_window"]["limit"] == {"min": 1.1, "max": 1.3}
+    assert chk["domain_window"]["basis"] == "specification" and chk["domain_window"]["gates"]
+    assert chk["ladder_share"]["limit"] == {"abs_max": 0.02}
+    assert chk["ladder_share"]["basis"] == "derived" and chk["ladder_share"]["gates"]
+    assert chk["eff_ladder_imb10"]["gates"] is False and chk["eff_ladder_imb10"]["partial_for_row"] == 2
+    assert chk["eff_ladder_imb10"]["cases"] == ["imb_p10", "imb_m10"]
+    assert chk["ripple_hpp"]["gates"] is False and chk["ripple_hpp"]["stretch"] == "output_ripple"
+    assert [g["id"] for g in c["gates"]] == ["drc", "lvs", "pex", "ring", "devices"]
+    faults = {f["id"]: f["must_fail"] for f in c["faults"]}
+    assert faults == {
+        "ladder_flying_cap_halved": "spec", "ladder_switch_half_width_layout": "lvs",
+        "ladder_w_past_tolerance": "lvs", "ladder_ports_swapped": "lvs", "ladder_net_shorted": "lvs",
+        "ladder_net_opened": "lvs", "ladder_spacing_cut": "drc", "ladder_ring_dropped": "ring",
+        "ladder_ideal_capacitor": "devices"}
+
+
+# ---------------------------------------------------------------------------
+# The YAML reader
+# ---------------------------------------------------------------------------
+def test_yaml_exponent_numbers():
+    assert S.strict_yaml("a: 30e-6\nb: 1.5E+3\nc: -2e-3\nd: tt_27\n") == \
+        {"a": 30e-6, "b": 1500.0, "c": -2e-3, "d": "tt_27"}
+
+
+@pytest.mark.parametrize("text", ["a: 1\na: 2\n", "x:\n  b: 1\n  c: 2\n  b: 3\n", "- {k: 1, k: 1}\n"])
+def test_yaml_duplicate_keys(text):
+    with pytest.raises(S.SpecError, match="duplicate key"):
+        S.strict_yaml(text)
+
+
+def test_yaml_merge_key_refused():
+    with pytest.raises(S.SpecError, match="merge keys"):
+        S.strict_yaml("base: &b {x: 1}\nother:\n  <<: *b\n  y: 2\n")
+
+
+def test_yaml_syntax_error():
+    with pytest.raises(S.SpecError, match="does not parse"):
+        S.strict_yaml("a: [1, 2\n")
+
+
+# ---------------------------------------------------------------------------
+# Planted faults: each case file edits a copy of the real specification
+# ---------------------------------------------------------------------------
+def test_planted_cases_exist():
+    assert len(PLANTED) >= 30
+
+
+@pytest.mark.parametrize("case", PLANTED, ids=[p.stem for p in PLANTED])
+def test_planted_spec_fails(case, tmp_path):
+    c = S.strict_yaml(case.read_text(encoding="utf-8"), str(case))
+    text = SPEC_TEXT
+    for e in c["edits"]:
+        assert text.count(e["old"]) == 1, f"{case.name}: edit target not found once in the specification"
+        text = text.replace(e["old"], e["new"])
+    assert text != SPEC_TEXT
+    p = tmp_path / "covast.yaml"
+    p.write_text(text, encoding="utf-8")
+    with pytest.raises(S.SpecError) as ei:
+        S.load_spec(p)
+    assert re.search(c["expect"], str(ei.value)), f"{case.name}: message was {ei.value}"
+
+
+def test_statement_missing(tmp_path):
+    with pytest.raises(S.SpecError, match="no document titled"):
+        S.load_spec(reference=tmp_path)
+    with pytest.raises(S.SpecError, match="does not exist"):
+        S.load_spec(reference=tmp_path / "nowhere")
+
+
+def test_statement_row_altered(tmp_path):
+    """The comparison runs both ways: a statement whose row differs fails the real spec."""
+    lines = _statement_lines()
+    i = next(k for k, line in enumerate(lines) if line.startswith("5. "))
+    lines[i] = lines[i].replace("25 mV", "20 mV")
+    (tmp_path / "sow.txt").write_text("\n".join(lines) + "\n", encoding="utf-8")
+    with pytest.raises(S.SpecError, match="binding row 5: text differs"):
+        S.load_spec(reference=tmp_path)
+
+
+def test_spec_missing_file(tmp_path):
+    with pytest.raises(S.SpecError, match="cannot read"):
+        S.load_spec(tmp_path / "none.yaml")
+
+
+def test_unknown_cell(spec):
+    with pytest.raises(KeyError):
+        S.cell_spec(spec, "nocell")
+
+
+def test_sizing_inputs(spec):
+    s = S.sizing_inputs(spec, "ladder21")
+    assert s["corners"] == [c.token for c in S.corner_sets(spec)["release"]]
+    assert s["nominal_corner"] == "tt_27"
+    assert s["budget"] == {"ladder_deviation": 0.02, "ripple": 0.015}
+    assert s["i_load"] == 200e-6
+    assert s["imbalance_max"] == 0.30 and s["imbalance_nominal"] == 0.10
+
+
+@pytest.mark.parametrize("text, limit, unit", [
+    ("stays between 1.1 and 1.3 V over", {"min": Decimal("1.1"), "max": Decimal("1.3")}, "V"),
+    ("is at least 85% with", {"min": Decimal("0.85")}, "1"),
+    ("is at most 30 uA on average", {"max": Decimal("0.000030")}, "A"),
+    ("is at most 25 mV (3 sigma", {"max": Decimal("0.025")}, "V"),
+    ("is at most 0.6 mm2, flying", {"max": Decimal("0.6")}, "mm2"),
+    ("inaccuracy within 2 C from -20 to 85 C", {"min": Decimal(-2), "max": Decimal(2)}, "C"),
+])
+def test_limit_from_text(text, limit, unit):
+    assert S.limit_from_text(text) == (limit, unit)
+
+
+@pytest.mark.parametrize("text", ["output ripple", "at least 85% and at most 95%", "at most 30 uF"])
+def test_limit_from_text_refuses(text):
+    with pytest.raises(S.SpecError, match="cannot read one limit"):
+        S.limit_from_text(text)
+
+
+def test_fixture_statement_equals_the_shared_copy():
+    """tests/fixtures/reference holds the statement of work copied unchanged from shared/."""
+    from covast import paths
+    fixture = paths.REPO / "tests" / "fixtures" / "reference" / "statement-of-work.txt"
+    assert fixture.is_file()
+    shared = paths.REPO.parent / "shared" / "reference"
+    if shared.is_dir():
+        # the shared copy is the original; the fixture must not drift from it
+        assert fixture.read_bytes() == (shared / "statement-of-work.txt").read_bytes()
