@@ -13,9 +13,18 @@ SCH_NET  = $(BUILD)/$(CELL)/netlist/$(CELL).spice
 PEX_NET  = $(BUILD)/$(CELL)/pex/$(CELL)_pex.spice
 GDS      = $(BUILD)/$(CELL)/layout/$(CELL).gds
 
-.PHONY: all sizing sizing-check netlist layout sim drc lvs pex pex-sim ring devices signoff datasheet test unmet clean
+VENV_PY ?= python3
+
+.PHONY: all venv sizing sizing-check netlist layout sim drc lvs pex pex-sim ring devices signoff datasheet test unmet clean
 
 all: signoff
+
+# the venv with the Python packages the project imports (requirements.txt)
+venv: .venv/.installed
+.venv/.installed: requirements.txt
+	test -x .venv/bin/python || $(VENV_PY) -m venv .venv
+	.venv/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 sizing:
 	$(PY) -m covast.sizing.$(CELL)
@@ -58,7 +67,8 @@ datasheet:
 	$(PY) -m covast.datasheet --cell $(CELL)
 
 # all sign-off steps in order, then the datasheet
-signoff:
+signoff: venv
+	$(MAKE) sizing-check
 	$(MAKE) sim
 	$(MAKE) drc
 	$(MAKE) ring
@@ -67,10 +77,10 @@ signoff:
 	$(MAKE) devices
 	$(MAKE) datasheet
 
-test:
+test: venv
 	$(PY) -m pytest -q -p no:cacheprovider tests
 
-unmet:
+unmet: venv
 	$(PY) -m covast.unmet
 
 clean:

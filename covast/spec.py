@@ -657,7 +657,17 @@ def _validate_cell(name, c, spec, items):
             raise SpecError(f"{w}.bench.{k}: absolute paths are not allowed")
     if "{view}" not in b["results"]:
         raise SpecError(f"{w}.bench.results: must contain {{view}}")
-    cond = _mapping(c["conditions"], f"{w}.conditions", required=("vtop", "loads", "f_switch"))
+    cond = _mapping(c["conditions"], f"{w}.conditions", required=("vtop", "loads", "f_switch"),
+                    optional=("load_decoupling",))
+    if "load_decoupling" in cond:
+        ld = _mapping(cond["load_decoupling"], f"{w}.conditions.load_decoupling",
+                      required=("value", "unit", "held_by", "note"))
+        if not _number(ld["value"], f"{w}.conditions.load_decoupling.value") >= 0:
+            raise SpecError(f"{w}.conditions.load_decoupling.value: must not be negative")
+        if ld["unit"] != "F":
+            raise SpecError(f"{w}.conditions.load_decoupling.unit: expected F")
+        _str(ld["held_by"], f"{w}.conditions.load_decoupling.held_by")
+        _str(ld["note"], f"{w}.conditions.load_decoupling.note")
     vt = _mapping(cond["vtop"], f"{w}.conditions.vtop", required=("value", "unit", "held_by"))
     _number(vt["value"], f"{w}.conditions.vtop.value")
     if vt["unit"] != "V":

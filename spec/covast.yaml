@@ -430,6 +430,11 @@ cells:
         count: 2
         nominal: 200e-6
         cases: [imb_0, imb_p10, imb_m10, imb_p30, imb_m30]
+      load_decoupling:
+        value: 1e-9
+        unit: F
+        held_by: bench
+        note: "Each load domain carries 1 nF of its own decoupling (a bench element across each load, as a microcontroller domain's on-chip decoupling). A well-decoupled middle node is the worst case for the ladder's mean deviation: less decoupling shares the ladder's charge packets and lowers the mean deviation while it raises the ripple."
       f_switch:
         from: cells/ladder21/sizing.json
         key: f_sw_hz

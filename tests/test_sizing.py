@@ -161,7 +161,9 @@ def test_committed_sizing_agrees_with_the_code():
 
 
 def test_sizing_meets_its_own_constraint():
+    from covast import spec as spec_mod
+    share = spec_mod.budget_share(spec_mod.load_spec(), "ladder_static_deviation")
     s = json.loads((ladder.CELLS / "ladder21" / "sizing.json").read_text())
     p = s["predicted"]
     assert p["r_out_worst_ohm"] <= p["r_target_ohm"]
-    assert p["dev_worst_v"] * (1 + ladder.MARGIN) <= 0.020 + 1e-12
+    assert p["dev_worst_v"] * (1 + ladder.MARGIN) <= share * (1 + 1e-9)

@@ -3,7 +3,7 @@
 Written by `python -m covast.sizing.ladder`; the model is in covast/sizing/ladder.py.
 
 - ladder static deviation share (derived budget): 20.0 mV; design margin 15%
-- largest imbalance current: 60.0 uA -> R_out target 289.9 ohm at sf_m40
+- largest imbalance current: 60.0 uA -> R_out target 289.9 ohm at fs_m40
 - bottom-plate fraction alpha_bp = 0.0124 (kit's Magic met3 area capacitance, doubled)
 
 | f_sw (MHz) | C_tot (pF) | W_p (um) | W_n (um) | loss at tt, 10 % (uW) | MIM area (um2) |
@@ -14,7 +14,7 @@ Written by `python -m covast.sizing.ladder`; the model is in covast/sizing/ladde
 
 Chosen: f_sw = 10 MHz (lowest loss within the ladder's area share of 100000 um2).
 Rounded: 2 x 40 units of 25 x 25 um (C_tot 101.2 pF), pFET switches 70 um, nFET switches 20 um, CD 2 x 4 units.
-Predicted R_out: 281.9 ohm at sf_m40 (SSL 247.0, FSL 135.8); deviation at 30% imbalance 16.91 mV worst, 15.79 mV nominal.
+Predicted R_out: 281.9 ohm at fs_m40 (SSL 247.0, FSL 135.8); deviation at 30% imbalance 16.91 mV worst, 15.79 mV nominal.
 
 Device figures per corner (|Vgs| = 1.2 V, L = 0.15 um):
 
@@ -23,12 +23,12 @@ Device figures per corner (|Vgs| = 1.2 V, L = 0.15 um):
 | ff_125 | 1595 | 5491 | 1.203 | 1.080 |
 | ff_27 | 1103 | 6345 | 1.182 | 0.956 |
 | ff_m40 | 811 | 7953 | 1.167 | 0.869 |
-| fs_125 | 1783 | 5640 | 1.162 | 1.072 |
-| fs_27 | 1480 | 6369 | 1.137 | 0.956 |
-| fs_m40 | 1182 | 7527 | 1.119 | 0.874 |
-| sf_125 | 1532 | 6932 | 1.202 | 0.984 |
-| sf_27 | 1256 | 9181 | 1.178 | 0.868 |
-| sf_m40 | 998 | 14763 | 1.161 | 0.790 |
+| fs_125 | 1532 | 6932 | 1.202 | 0.984 |
+| fs_27 | 1256 | 9181 | 1.178 | 0.868 |
+| fs_m40 | 998 | 14763 | 1.161 | 0.790 |
+| sf_125 | 1783 | 5640 | 1.162 | 1.072 |
+| sf_27 | 1480 | 6369 | 1.137 | 0.956 |
+| sf_m40 | 1182 | 7527 | 1.119 | 0.874 |
 | ss_125 | 1870 | 7054 | 1.160 | 0.979 |
 | ss_27 | 1561 | 8815 | 1.132 | 0.869 |
 | ss_m40 | 1330 | 12245 | 1.113 | 0.795 |

@@ -1,0 +1,65 @@
+# COVAST
+
+A stacked-domain switched-capacitor supply on SKY130 for sensor-node microcontrollers
+that run from an on-chip storage capacitor (two 1.2 V domains fed from a capacitor
+discharging 3.0 V to 1.3 V), with its sensor neighbour, handed to chip teams as blocks
+they can drop in. The specification is the client's statement of work; its binding
+table, stretch rows, corner sets and every block, bench, proof, fault and view it
+names live, with their status, in the one specification file `spec/covast.yaml`.
+
+Today one cell goes through the whole sign-off spine: the 2:1 ladder `ladder21`
+(small form), see `docs/ladder21.md`. Everything not yet built stands on the unmet
+list (`make unmet`).
+
+## Two commands for a fresh machine
+
+The machine must have magic, netgen, klayout, ngspice 45 and xschem on PATH and the
+kit at `$PDK_ROOT/$PDK` (sky130A); `.ci/run` checks this and installs the rest
+(Python packages into `.venv`).
+
+1. Main job, sign-off of the default block and its datasheet table:
+
+       make signoff
+
+   It makes the venv if needed, checks that the committed sizing is what the sizing
+   code computes, then runs, in order: the bench on the schematic at the CI corners, both DRC decks,
+   the ring check, LVS, extraction with parasitics and the same bench on it, the
+   device check, then writes `build/ladder21/datasheet.md`.
+
+2. Tests:
+
+       make test
+
+   pytest: unit tests, the sign-off flow on the default cell, every planted fault.
+   CI runs `bash .ci/run`, which installs what is missing, checks the tools and the
+   kit, runs `make test` and prints the unmet list.
+
+`CELL=` chooses the block, `CORNERS=ci|release|tt_27,ss_m40` the corner set,
+`JOBS=` the parallel runs.
+
+## Folder map
+
+| folder | what |
+|---|---|
+| `spec/` | `covast.yaml`: the specification (binding table, stretch rows, corners, imbalance definition, error budget, items and their status, cells); `met.yaml`: binding rows once met |
+| `covast/` | Python: `spec.py` (strict loader), `verdict.py`, `unmet.py`, `datasheet.py`, `corners.py`, `sizing/`, `sim/` (netlisting, bench runner, measures), `layout/` (rules, primitives, cells), `signoff/` (DRC, ring, LVS, PEX, device check) |
+| `cells/<cell>/` | schematic (`.sch`, `.sym`), `sizing.json` and `sizing_report.md` from the sizing code, `figures.json` (figures the unmet list reads), the committed datasheet |
+| `benches/<cell>/` | ngspice bench and control script (the same bench runs on the schematic and the extracted netlist) |
+| `docs/` | design notes |
+| `tests/` | pytest; `cases/` inputs we wrote, `fixtures/` files taken from elsewhere, `faults/` the planted-fault patches and their fixed list |
+| `build/` | all output (never committed) |
+
+## Reading the datasheet
+
+`build/<cell>/datasheet.md` (and the committed copy in `cells/<cell>/`) has the pin
+table, then one row per figure: its worst value, the corner and imbalance case where
+it occurred, the limit (the specification's, or a derived design budget, said which),
+the signed margin (positive = inside) and the run (command and commit) that made it;
+then the gates (DRC, ring, LVS, PEX, device check) with their verdicts, and a plain
+list of what was not run.
+
+## Packages
+
+Python packages come from PyPI into `.venv` (`requirements.txt`): numpy, scipy,
+PyYAML, pytest and klayout (the `klayout.db` module). The EDA tools and the kit are
+the machine's own.
