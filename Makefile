@@ -29,8 +29,10 @@ venv: .venv/.installed
 sizing:
 	$(PY) -m covast.sizing.$(CELL)
 
+# the committed sizing is what the sizing code computes, and the schematic follows it
 sizing-check:
 	$(PY) -m covast.sizing.$(CELL) --check
+	$(PY) -m covast.sim.netlist --cell $(CELL) --against-sizing
 
 netlist:
 	$(PY) -m covast.sim.netlist --cell $(CELL)

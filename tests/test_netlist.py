@@ -21,7 +21,7 @@ def sizing():
 def sch_netlist(tmp_path_factory):
     """The committed schematic netlisted by xschem into a private folder."""
     out = tmp_path_factory.mktemp("netlist") / "ladder21.spice"
-    path, counts = nl.netlist_schematic(out=out)
+    path, counts = nl.netlist_schematic(out=out, against_sizing=True)
     return path.read_text(), counts
 
 
@@ -183,7 +183,10 @@ def test_netlisting_a_garbled_schematic_fails(tmp_path):
     sch.write_text(cut)
     shutil.copy(paths.CELLS / "ladder21" / "ladder21.sym", tmp_path / "ladder21.sym")
     with pytest.raises(nl.NetlistError, match="XS4B: missing"):
-        nl.netlist_schematic(sch=sch, out=tmp_path / "o" / "ladder21.spice")
+        nl.netlist_schematic(sch=sch, out=tmp_path / "o" / "ladder21.spice", against_sizing=True)
+    # netlisting alone checks the structure only: the dropped device shows in the counts
+    _, counts = nl.netlist_schematic(sch=sch, out=tmp_path / "p" / "ladder21.spice")
+    assert counts["mos"] == 23
 
 
 def test_old_netlist_is_deleted_first(tmp_path):

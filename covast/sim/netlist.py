@@ -474,7 +474,7 @@ def netlist_path(cell: str = CELL) -> Path:
 
 
 def netlist_schematic(cell: str = CELL, sch: Path | None = None, out: Path | None = None,
-                      sizing_file: Path | None = None) -> tuple[Path, dict]:
+                      sizing_file: Path | None = None, against_sizing: bool = False) -> tuple[Path, dict]:
     """Netlist the schematic with xschem (batch) and check the result. Returns (path, counts)."""
     sch = Path(sch) if sch else paths.CELLS / cell / f"{cell}.sch"
     out = Path(out) if out else netlist_path(cell)
@@ -509,8 +509,31 @@ def netlist_schematic(cell: str = CELL, sch: Path | None = None, out: Path | Non
     if produced != out:
         produced.replace(out)
     text = out.read_text()
-    counts = check_devices(text, load_sizing(sizing_file), cell)
+    if against_sizing:
+        counts = check_devices(text, load_sizing(sizing_file), cell)
+    else:
+        counts = structure_counts(text, cell)
     return out, counts
+
+
+def structure_counts(text: str, cell: str = CELL) -> dict:
+    """The netlist defines `.subckt <cell>` once and holds devices: counts by kind.
+
+    Netlisting checks only this. The schematic is the design the bench simulates and LVS
+    compares; whether it agrees with sizing.json is a separate gate (--against-sizing,
+    `make sizing-check`), and the port order is checked by the bench (it connects by
+    position) and by LVS (against the layout and the specification's port list)."""
+    subs = [sub for sub in parse_subckts(text).values() if sub.name.lower() == cell.lower()]
+    if len(subs) != 1:
+        raise NetlistError(f"the netlist defines '.subckt {cell}' {len(subs)} times, expected once")
+    counts = {"mos": 0, "cap": 0, "other": 0}
+    for inst in subs[0].instances:
+        m = (inst.model or "").lower()
+        counts["cap" if m.endswith("cap_mim_m3_1") else "mos" if "fet" in m else "other"] += 1
+    if counts["mos"] + counts["cap"] == 0:
+        raise NetlistError(f".subckt {cell} holds no devices")
+    counts["total"] = counts["mos"] + counts["cap"] + counts["other"]
+    return counts
 
 
 def main(argv=None) -> int:
@@ -518,6 +541,8 @@ def main(argv=None) -> int:
     ap.add_argument("--cell", default=CELL, help=f"the cell (only {CELL} so far)")
     ap.add_argument("--gen-sch", action="store_true", help="rewrite the .sch and .sym from sizing.json")
     ap.add_argument("--check", metavar="NETLIST", help="only check an existing netlist's ports and devices")
+    ap.add_argument("--against-sizing", action="store_true",
+                    help="also hold every device of the netlist equal to sizing.json and the port order fixed")
     args = ap.parse_args(argv)
     if args.cell != CELL:
         print(f"NETLIST FAILED: no schematic generator for cell {args.cell!r} (known: {CELL})", file=sys.stderr)
@@ -531,8 +556,9 @@ def main(argv=None) -> int:
             counts = check_devices(Path(args.check).read_text(), load_sizing())
             print(f"NETLIST OK {args.check}: {counts['mos']} MOS, {counts['cap']} cap units")
             return 0
-        out, counts = netlist_schematic()
-        print(f"NETLIST OK {out}: {counts['mos']} MOS, {counts['cap']} cap units")
+        out, counts = netlist_schematic(against_sizing=args.against_sizing)
+        what = "agrees with sizing.json" if args.against_sizing else "structure checked"
+        print(f"NETLIST OK {out} ({what}): {counts['mos']} MOS, {counts['cap']} cap units")
         return 0
     except (NetlistError, SizingError, RuntimeError, OSError) as e:
         print(f"NETLIST FAILED: {e}", file=sys.stderr)

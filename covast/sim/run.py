@@ -361,16 +361,13 @@ def prepare_dut(cell: str, view: str, netlist_arg: str | None) -> Path:
     netlist is given; any DUT must hold .subckt <cell> with the fixed port order."""
     if view == "sch" and not netlist_arg:
         dut, _counts = nl.netlist_schematic(cell)
-        return dut
-    dut = Path(netlist_arg) if netlist_arg else default_netlist(cell, view)
+    else:
+        dut = Path(netlist_arg) if netlist_arg else default_netlist(cell, view)
     dut = dut.resolve()
     if not dut.is_file():
         raise BenchError(f"DUT netlist {dut} does not exist")
-    text = dut.read_text()
-    if view == "sch":
-        nl.check_devices(text, nl.load_sizing())
-    else:
-        nl.check_ports(text, cell)
+    # the bench connects the DUT by position: its port order must be the cell's
+    nl.check_ports(dut.read_text(), cell)
     return dut
 
 
