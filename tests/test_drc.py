@@ -1,0 +1,318 @@
+"""DRC gate: parsing guards, the verdict, per-primitive rule cases and the real cell.
+
+Every case that runs the tools goes through `covast.signoff.drc.run`, that is Magic's
+drc(full) and the kit's KLayout deck; none is skipped when a tool is missing (a check that
+cannot run fails)."""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+import pytest
+from klayout import db
+
+from covast.layout import ladder21 as L
+from covast.layout import prims as P
+from covast.layout import rules as R
+from covast.layout.prims import box, nm
+from covast.signoff import drc
+
+CASES = Path(__file__).parent / "cases" / "phys"
+
+
+# --------------------------------------------------------------------------- parsing
+def test_magic_clean_log_counts_zero():
+    r = drc.parse_magic((CASES / "magic_clean.txt").read_text(), rc=0)
+    assert r == {"count": 0, "rules": {}}
+
+
+def test_magic_rules_are_listed():
+    r = drc.parse_magic((CASES / "magic_errors.txt").read_text(), rc=1)
+    assert r["count"] == 2
+    assert r["rules"] == {"Metal1 spacing < 0.14um (met1.2)": 2, "Metal1 width < 0.14um (met1.1)": 1}
+
+
+@pytest.mark.parametrize("case", ["magic_no_end.txt", "magic_no_count.txt"])
+def test_magic_output_without_sentinel_fails(case):
+    with pytest.raises(drc.DrcError):
+        drc.parse_magic((CASES / case).read_text(), rc=0)
+
+
+def test_magic_empty_output_fails():
+    with pytest.raises(drc.DrcError, match="start sentinel"):
+        drc.parse_magic("Magic 8.3\n", rc=0)
+
+
+def test_magic_exit_status_must_agree_with_count():
+    # a script that printed 0 but exited 1, or printed errors but exited 0
+    with pytest.raises(drc.DrcError, match="exit status"):
+        drc.parse_magic((CASES / "magic_clean.txt").read_text(), rc=1)
+    with pytest.raises(drc.DrcError, match="exit status"):
+        drc.parse_magic((CASES / "magic_errors.txt").read_text(), rc=0)
+
+
+def test_magic_unknown_sentinel_fails():
+    text = (CASES / "magic_clean.txt").read_text().replace("COVAST_MAGIC_COUNT 0", "COVAST_MAGIC_COUNTS 0")
+    with pytest.raises(drc.DrcError):
+        drc.parse_magic(text, rc=0)
+
+
+def test_lyrdb_counts_items_per_category():
+    r = drc.parse_lyrdb(CASES / "klayout_three.lyrdb.xml", "ladder21")
+    assert r == {"count": 3, "rules": {"m1.2": 2, "m1.1": 1}}
+    assert drc.parse_lyrdb(CASES / "klayout_clean.lyrdb.xml", "ladder21") == {"count": 0, "rules": {}}
+
+
+@pytest.mark.parametrize("case,msg", [("klayout_truncated.lyrdb.xml", "does not parse"),
+                                      ("klayout_nofeol.lyrdb.xml", "front-end"),
+                                      ("klayout_othercell.lyrdb.xml", "top cell"),
+                                      ("no_such.lyrdb", "missing")])
+def test_garbled_or_wrong_lyrdb_fails(case, msg):
+    with pytest.raises(drc.DrcError, match=msg):
+        drc.parse_lyrdb(CASES / case, "ladder21")
+
+
+def test_klayout_log_needs_closing_lines():
+    assert drc.klayout_finished("...\nCell exclusion list:\n   rule | cell\n \nrelease 2024.2.11_01.09\n")
+    assert not drc.klayout_finished("FEOL section\nSTART: 64/18 (dnwell)\n")
+
+
+@pytest.mark.parametrize("m,k,ok", [(0, 0, True), (0, 3, False), (3, 0, False), (0, None, False),
+                                    (None, 0, False), (1, 1, False)])
+def test_verdict_both_counts_must_be_zero_in_either_order(m, k, ok):
+    passed, reasons = drc.verdict(m, k)
+    assert passed is ok
+    assert bool(reasons) is (not ok)
+
+
+def test_verdict_problem_fails_even_with_zero_counts():
+    passed, _ = drc.verdict(0, 0, ["KLayout: exit status 1"])
+    assert not passed
+
+
+# --------------------------------------------------------------------------- gate input
+def test_missing_gds_fails(tmp_path):
+    r = drc.run("ladder21", tmp_path / "none.gds", tmp_path / "out")
+    assert not r["passed"] and "missing" in r["reason"]
+    on_disk = json.loads((tmp_path / "out" / "drc.json").read_text())
+    assert on_disk["passed"] is False
+    # no count is never a zero
+    assert on_disk["details"] == {"magic_full_count": None, "klayout_mr_count": None}
+
+
+def test_missing_tool_fails(tmp_path, monkeypatch):
+    g = tmp_path / "x.gds"
+    cv = P.Canvas()
+    cv.rect("met1", box(0, 0, 1000, 1000))
+    cv.write(g, "x")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    r = drc.run("x", g, tmp_path / "out")
+    assert not r["passed"] and "not found" in r["reason"]
+
+
+def test_cell_not_in_gds_fails(tmp_path):
+    g = tmp_path / "x.gds"
+    cv = P.Canvas()
+    cv.rect("met1", box(0, 0, 1000, 1000))
+    cv.write(g, "x")
+    r = drc.run("ladder21", g, tmp_path / "out")
+    assert not r["passed"]
+    assert "Magic: cell ladder21 not found" in r["reason"]
+    assert "KLayout" in r["reason"]
+
+
+def test_garbled_gds_fails(tmp_path):
+    g = tmp_path / "ladder21.gds"
+    g.write_bytes(b"\x00\x06\x00\x02\x00\x07garbage" * 10)
+    r = drc.run("ladder21", g, tmp_path / "out")
+    assert not r["passed"]
+
+
+# --------------------------------------------------------------------------- primitives
+SEP = nm(40.0)   # primitives 40 um apart: no rule reaches across
+
+
+def _via_case(cv: P.Canvas, x: int, enc_left: float):
+    """via_stack met1->met2, then its met2 pad trimmed to `enc_left` on the left (via.4a / m2.4)."""
+    t = P.Canvas()
+    a = box(x, 0, x + nm(0.32), nm(0.32))
+    P.via_stack(t, a, "met1", "met2")
+    v = next(t.reg["via"].each()).bbox()
+    t.reg["met2"] = db.Region(box(v.left - nm(enc_left), a.bottom, a.right, a.top))
+    cv.add(t, db.Trans())
+
+
+def _mos_case(cv: P.Canvas, x: int, space: float):
+    """an nMOS line (with its p-tap) and a met1 shape `space` past the end of its bus (m1.2)."""
+    ln = P.mos_line(cv, "n", [P.MosRowSpec("M", "n", 1.0, 0.15, 2, x)], x - nm(0.5), x + nm(2.0), 0, True)
+    b = ln.bus_m1
+    cv.rect("met1", box(b.right + nm(space), b.bottom, b.right + nm(space) + nm(0.5), b.top))
+
+
+def _guard_case(cv: P.Canvas, x: int, space: float):
+    """a pMOS line in its n-well inside a p+ guard ring, and an li shape `space` outside
+    the ring's li (li.3)."""
+    ln = P.mos_line(cv, "p", [P.MosRowSpec("M", "p", 1.0, 0.15, 1, x)], x - nm(0.5), x + nm(2.0), 0, True)
+    nw = box(ln.x0 - nm(0.5), ln.y_far - nm(0.5), ln.x1 + nm(0.5), ln.y_near + nm(0.5))
+    cv.rect("nwell", nw)
+    ring = P.tap_ring(cv, nw.enlarged(nm(R.GUARD_GAP), nm(R.GUARD_GAP)), nm(R.GUARD_W), "p")
+    o = ring.outer
+    cv.rect("li", box(o.right + nm(space), o.bottom, o.right + nm(space) + nm(0.5), o.bottom + nm(0.5)))
+
+
+def _mim_case(cv: P.Canvas, x: int, space: float, monkeypatch):
+    """two MIM units `space` apart on one bottom plate (capm.2a)."""
+    monkeypatch.setattr(R, "CAP_UNIT_SP", space)
+    P.mim_array(cv, x, 0, 2, 2, 3.0, 3.0)
+    monkeypatch.undo()
+
+
+def _dnwell_case(cv: P.Canvas, x: int, inside: float):
+    """deep n-well with its n-well ring and n-tap ring; the dnwell edge pulled to `inside`
+    um from the p-well hole on the left (nwell.6 / nwell.5a)."""
+    t = P.Canvas()
+    hole = box(x, 0, x + nm(4.0), nm(4.0))
+    dn = P.deep_nwell(t, hole, hole, nm(R.DNWELL_ENC_NWELL_HOLE))
+    g = P.snap_down((nm(R.DNWELL_ENC_NWELL_HOLE) + nm(R.NWELL_ENC_DNWELL) - nm(R.TAP_W)) // 2)
+    P.tap_ring(t, hole.enlarged(g, g), nm(R.TAP_W), "n")
+    d = dn.dnwell
+    t.reg["dnwell"] = db.Region(box(hole.left - nm(inside), d.bottom, d.right, d.top))
+    cv.add(t, db.Trans())
+
+
+def _prims(inside: bool, monkeypatch) -> P.Canvas:
+    cv = P.Canvas()
+    _via_case(cv, 0 * SEP, R.M2_ENC_VIA if inside else R.M2_ENC_VIA - 0.005)
+    _mos_case(cv, 1 * SEP, R.M1_SP if inside else R.M1_SP - 0.005)
+    _guard_case(cv, 2 * SEP, R.LI_SP if inside else R.LI_SP - 0.005)
+    _mim_case(cv, 3 * SEP, R.CAPM_SP if inside else R.CAPM_SP - 0.005, monkeypatch)
+    _dnwell_case(cv, 4 * SEP, R.DNWELL_ENC_NWELL_HOLE if inside else R.DNWELL_ENC_NWELL_HOLE - 0.005)
+    return cv
+
+
+def test_primitives_just_inside_their_rules_pass(tmp_path, monkeypatch):
+    g = tmp_path / "prims_in.gds"
+    _prims(True, monkeypatch).write(g, "prims_in")
+    r = drc.run("prims_in", g, tmp_path / "out")
+    assert r["passed"], r
+
+
+# each case just outside its rule, and what each deck calls it (None: the deck has no such
+# rule). Not used: difftap.11 (p-tap to n-well 0.13 um) - Magic flags it only on overlap and
+# the KLayout deck has no such rule, so neither deck catches a p-tap 0.1 um from an n-well.
+OUTSIDE = {
+    "via enclosure": ("m2.4", "Metal2 overlap of Via1"),
+    "met1 spacing": ("m1.2", "Metal1 spacing < 0.14um (met1.2)"),
+    "li to the guard ring": ("li.3", "Local interconnect spacing < 0.17um (li.3)"),
+    "capm spacing": ("capm.2a", "MiM cap spacing < 0.84um (capm.2a)"),
+    "n-well over dnwell": ("nwell.6", "N-well overlap of Deep N-well"),
+}
+
+
+def test_primitives_just_outside_their_rules_fail(tmp_path, monkeypatch):
+    g = tmp_path / "prims_out.gds"
+    _prims(False, monkeypatch).write(g, "prims_out")
+    r = drc.run("prims_out", g, tmp_path / "out")
+    assert not r["passed"]
+    for case, (krule, mwhy) in OUTSIDE.items():
+        if krule:
+            assert r["klayout"]["rules"].get(krule, 0) >= 1, (case, r["klayout"]["rules"])
+        assert any(w.startswith(mwhy) for w in r["magic"]["rules"]), (case, r["magic"]["rules"])
+
+
+def test_only_klayout_sees_off_grid_and_the_gate_fails(tmp_path):
+    """Magic snaps off-grid shapes silently; KLayout reports them: one deck failing fails."""
+    g = tmp_path / "offgrid.gds"
+    ly = db.Layout()
+    ly.dbu = R.DBU
+    c = ly.create_cell("offgrid")
+    c.shapes(ly.layer(68, 20)).insert(db.Box(0, 0, 1002, 1000))
+    ly.write(str(g))
+    r = drc.run("offgrid", g, tmp_path / "out")
+    assert r["magic"]["count"] == 0
+    assert r["klayout"]["count"] >= 1
+    assert not r["passed"]
+
+
+# --------------------------------------------------------------------------- the real cell
+@pytest.fixture(scope="module")
+def real_gds(tmp_path_factory):
+    d = tmp_path_factory.mktemp("ladder21")
+    s = L.load_sizing(L.paths.CELLS / "ladder21" / "sizing.json")
+    cv, _ = L.build(s)
+    g = d / "ladder21.gds"
+    cv.write(g, "ladder21")
+    return g
+
+
+def test_real_cell_is_clean_in_both_decks(real_gds, tmp_path):
+    out = tmp_path / "out"
+    assert drc.main(["--cell", "ladder21", "--gds", str(real_gds), "--out", str(out)]) == 0
+    r = json.loads((out / "drc.json").read_text())
+    assert r["gate"] == "drc" and r["passed"] is True
+    assert r["magic"]["count"] == 0 and r["klayout"]["count"] == 0
+    assert r["magic"]["rules"] == {} and r["klayout"]["rules"] == {}
+    # the fields the project's gate reader takes (spec: details_zero)
+    assert r["details"] == {"magic_full_count": 0, "klayout_mr_count": 0}
+    assert set(r["seconds"]) == {"magic", "klayout"}
+
+
+def _plant(src: Path, dst: Path, space: float):
+    """A copy of the cell with one met1 box `space` um left of the guard ring's met1."""
+    ly = db.Layout()
+    ly.read(str(src))
+    top = ly.cell("ladder21")
+    m1 = db.Region(top.begin_shapes_rec(ly.layer(*R.LAYERS["met1"]))).merged()
+    tap = db.Region(top.begin_shapes_rec(ly.layer(*R.LAYERS["tap"]))).merged()
+    ring = [p for p in tap.each() if p.holes() > 0]
+    assert len(ring) == 1
+    rb = ring[0].bbox()
+    # the met1 shape that covers the ring's left side
+    left = [p.bbox() for p in m1.each() if p.bbox().left == rb.left]
+    assert left
+    x = rb.left - int(round(space / R.DBU))
+    top.shapes(ly.layer(*R.LAYERS["met1"])).insert(db.Box(x - 500, rb.bottom + 5000, x, rb.bottom + 6000))
+    ly.write(str(dst))
+
+
+def test_planted_spacing_at_the_rule_passes(real_gds, tmp_path):
+    g = tmp_path / "ladder21.gds"
+    _plant(real_gds, g, R.M1_SP)
+    r = drc.run("ladder21", g, tmp_path / "out")
+    assert r["passed"], r
+
+
+def test_planted_spacing_cut_just_past_the_rule_fails(real_gds, tmp_path):
+    g = tmp_path / "ladder21.gds"
+    _plant(real_gds, g, R.M1_SP - 0.005)
+    r = drc.run("ladder21", g, tmp_path / "out")
+    assert not r["passed"]
+    assert r["klayout"]["rules"] == {"m1.2": 1}
+    assert list(r["magic"]["rules"]) == ["Metal1 spacing < 0.14um (met1.2)"]
+
+
+@pytest.mark.parametrize("case", ["sizing_odd.json", "sizing_small.json"])
+def test_other_sizings_are_clean_in_both_decks(case, tmp_path):
+    """The sizing is provisional: other sizes must draw clean too."""
+    s = L.load_sizing(CASES / case)
+    cv, _ = L.build(s)
+    g = tmp_path / "ladder21.gds"
+    cv.write(g, "ladder21")
+    r = drc.run("ladder21", g, tmp_path / "out")
+    assert r["passed"], r
+
+
+def test_cli_exit_status_on_missing_gds(tmp_path):
+    out = tmp_path / "o"
+    assert drc.main(["--cell", "ladder21", "--gds", str(tmp_path / "nothing.gds"), "--out", str(out)]) == 1
+    assert json.loads((out / "drc.json").read_text())["passed"] is False
+
+
+def test_old_outputs_are_deleted(tmp_path):
+    out = tmp_path / "o"
+    out.mkdir()
+    (out / "drc.json").write_text('{"passed": true}')
+    (out / "drc_klayout.lyrdb").write_text("stale")
+    drc.run("ladder21", tmp_path / "nothing.gds", out)
+    assert json.loads((out / "drc.json").read_text())["passed"] is False
+    assert not (out / "drc_klayout.lyrdb").exists()
