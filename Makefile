@@ -15,7 +15,7 @@ GDS      = $(BUILD)/$(CELL)/layout/$(CELL).gds
 
 VENV_PY ?= python3
 
-.PHONY: all venv sizing sizing-check netlist layout sim drc lvs pex pex-sim ring devices signoff datasheet test unmet clean
+.PHONY: all venv sizing sizing-check netlist layout sim drc lvs pex pex-sim ring devices devices-sch signoff datasheet test unmet clean
 
 all: signoff
 
@@ -62,11 +62,18 @@ pex: layout netlist
 
 # only kit devices in the signed-off netlists; no 1.8 V device over 1.8 V in any bench run
 devices:
-	$(PY) -m covast.signoff.devices --cell $(CELL) --view sch --netlist $(SCH_NET)
-	$(PY) -m covast.signoff.devices --cell $(CELL) --view pex --netlist $(PEX_NET) --allow-parasitics
+	$(PY) -m covast.signoff.devices --cell $(CELL) --view sch --netlist $(SCH_NET) --out $(BUILD)/$(CELL)/signoff/devices_sch.json
+	$(PY) -m covast.signoff.devices --cell $(CELL) --view pex --netlist $(PEX_NET) --allow-parasitics --out $(BUILD)/$(CELL)/signoff/devices_pex.json
 
+# the device check of the schematic alone, with its own bench runs (CORNERS)
+devices-sch: netlist
+	$(PY) -m covast.sim.run --cell $(CELL) --view sch --corners $(CORNERS) --jobs $(JOBS)
+	$(PY) -m covast.signoff.devices --cell $(CELL) --view sch --netlist $(SCH_NET)
+
+# FIGURES= writes the figures file elsewhere than the committed cells/<cell>/figures.json
+FIGURES ?=
 datasheet:
-	$(PY) -m covast.datasheet --cell $(CELL)
+	$(PY) -m covast.datasheet --cell $(CELL) $(if $(FIGURES),--figures $(FIGURES))
 
 # all sign-off steps in order, then the datasheet
 signoff: venv

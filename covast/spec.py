@@ -51,7 +51,7 @@ UNITS = ("V", "A", "mm2", "C", "1", "code")
 VIEWS = ("sch", "pex")
 SPEEDS = {"t": "typical", "s": "slow", "f": "fast"}
 CHECK_KINDS = ("window", "abs_max", "report")
-GATE_IDS = ("drc", "lvs", "pex", "ring", "devices")
+GATE_IDS = ("drc", "lvs", "pex", "ring", "devices_sch", "devices_pex")
 NONE_STATED = "none_stated"
 
 

@@ -490,9 +490,13 @@ cells:
       - id: ring
         report: signoff/ring.json
         what: "guard-ring presence check of the layout"
-      - id: devices
-        report: signoff/devices.json
-        what: "device check: only kit devices in the cell, no ideal element (plain R/C/L, controlled or behavioural source, switch model), no 1.8 V device over-stressed"
+      - id: devices_sch
+        report: signoff/devices_sch.json
+        what: "device check of the schematic netlist: only kit devices in the cell, no ideal element (plain R/C/L, controlled or behavioural source, switch model), no 1.8 V device over-stressed in any bench run"
+        details_true: [kit_devices_only, stress_ok]
+      - id: devices_pex
+        report: signoff/devices_pex.json
+        what: "device check of the extracted netlist: only kit devices (plus the extraction's parasitic R and C), no 1.8 V device over-stressed in any bench run"
         details_true: [kit_devices_only, stress_ok]
     faults:
       - id: ladder_flying_cap_halved
@@ -536,5 +540,5 @@ cells:
         status: not_built
       - id: ladder_ideal_capacitor
         what: "an ideal capacitor placed in the cell"
-        must_fail: devices
+        must_fail: devices_sch
         status: not_built

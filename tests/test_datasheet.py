@@ -24,7 +24,7 @@ def build(tmp_path):
         (base / v).mkdir(parents=True)
         shutil.copy(RECORDS / f"ladder21_{v}.json", base / v / "results.json")
     (base / "signoff").mkdir()
-    for g in ("drc", "lvs", "ring", "devices"):
+    for g in ("drc", "lvs", "ring", "devices_sch", "devices_pex"):
         shutil.copy(REPORTS / f"{g}.json", base / "signoff" / f"{g}.json")
     (base / "layout").mkdir()
     shutil.copy(REPORTS / "area.json", base / "layout" / "area.json")
@@ -123,7 +123,7 @@ def test_pin_table(build, capsys):
 def test_gate_table_all_passed(build, capsys):
     _, text, _, _ = make(build, capsys)
     gates = {g["gate"]: g["verdict"] for g in table(text, "## Sign-off gates")}
-    assert gates == {"drc": "PASSED", "lvs": "PASSED", "pex": "PASSED", "ring": "PASSED", "devices": "PASSED"}
+    assert gates == {"drc": "PASSED", "lvs": "PASSED", "pex": "PASSED", "ring": "PASSED", "devices_sch": "PASSED", "devices_pex": "PASSED"}
 
 
 def test_figures_file(build, capsys):
@@ -155,7 +155,7 @@ def test_record_order_does_not_change_the_datasheet(build, capsys):
     assert text1 == text2 and figs1 == figs2
 
 
-@pytest.mark.parametrize("gate", ["drc", "lvs", "ring", "devices"])
+@pytest.mark.parametrize("gate", ["drc", "lvs", "ring", "devices_sch", "devices_pex"])
 def test_missing_report_fails(build, capsys, gate):
     (build / "ladder21" / "signoff" / f"{gate}.json").unlink()
     rc, text, figs, _ = make(build, capsys)
@@ -167,7 +167,7 @@ def test_missing_report_fails(build, capsys, gate):
     assert figs["signoff_passed"] is False
 
 
-@pytest.mark.parametrize("gate", ["drc", "lvs", "ring", "devices"])
+@pytest.mark.parametrize("gate", ["drc", "lvs", "ring", "devices_sch", "devices_pex"])
 def test_garbled_report_fails(build, capsys, gate):
     (build / "ladder21" / "signoff" / f"{gate}.json").write_text('{"gate": "x", ')
     rc, text, _, _ = make(build, capsys)

@@ -168,13 +168,13 @@ def test_ladder21_cell(spec):
     assert chk["eff_ladder_imb10"]["gates"] is False and chk["eff_ladder_imb10"]["partial_for_row"] == 2
     assert chk["eff_ladder_imb10"]["cases"] == ["imb_p10", "imb_m10"]
     assert chk["ripple_hpp"]["gates"] is False and chk["ripple_hpp"]["stretch"] == "output_ripple"
-    assert [g["id"] for g in c["gates"]] == ["drc", "lvs", "pex", "ring", "devices"]
+    assert [g["id"] for g in c["gates"]] == ["drc", "lvs", "pex", "ring", "devices_sch", "devices_pex"]
     faults = {f["id"]: f["must_fail"] for f in c["faults"]}
     assert faults == {
         "ladder_flying_cap_halved": "spec", "ladder_switch_half_width_layout": "lvs",
         "ladder_w_past_tolerance": "lvs", "ladder_ports_swapped": "lvs", "ladder_net_shorted": "lvs",
         "ladder_net_opened": "lvs", "ladder_spacing_cut": "drc", "ladder_ring_dropped": "ring",
-        "ladder_ideal_capacitor": "devices"}
+        "ladder_ideal_capacitor": "devices_sch"}
 
 
 # ---------------------------------------------------------------------------

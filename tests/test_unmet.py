@@ -46,7 +46,7 @@ def make_signed_off_build(build):
         (base / v).mkdir(parents=True)
         shutil.copy(RECORDS / f"ladder21_{v}.json", base / v / "results.json")
     (base / "signoff").mkdir()
-    for g in ("drc", "lvs", "ring", "devices"):
+    for g in ("drc", "lvs", "ring", "devices_sch", "devices_pex"):
         shutil.copy(REPORTS / f"{g}.json", base / "signoff" / f"{g}.json")
 
 

@@ -28,7 +28,7 @@ def results():
 
 @pytest.fixture
 def reports():
-    return {g: json.loads((REPORTS / f"{g}.json").read_text()) for g in ("drc", "lvs", "ring", "devices")}
+    return {g: json.loads((REPORTS / f"{g}.json").read_text()) for g in ("drc", "lvs", "ring", "devices_sch", "devices_pex")}
 
 
 def by_name(res):
@@ -319,13 +319,13 @@ def gates(spec, reports, results):
 
 def test_gates_pass(spec, reports, results):
     g = gates(spec, reports, results)
-    assert list(g) == ["drc", "lvs", "pex", "ring", "devices"]
+    assert list(g) == ["drc", "lvs", "pex", "ring", "devices_sch", "devices_pex"]
     assert all(x.passed for x in g.values()), {k: x.reason for k, x in g.items()}
     ok, reasons = V.cell_verdict(V.judge_cell(spec, CELL, results), list(g.values()))
     assert ok and not reasons
 
 
-@pytest.mark.parametrize("gate", ["drc", "lvs", "ring", "devices"])
+@pytest.mark.parametrize("gate", ["drc", "lvs", "ring", "devices_sch", "devices_pex"])
 def test_gate_report_missing_fails(spec, reports, results, gate):
     del reports[gate]
     g = gates(spec, reports, results)
@@ -333,7 +333,7 @@ def test_gate_report_missing_fails(spec, reports, results, gate):
     assert all(x.passed for k, x in g.items() if k != gate)
 
 
-@pytest.mark.parametrize("gate", ["drc", "lvs", "ring", "devices"])
+@pytest.mark.parametrize("gate", ["drc", "lvs", "ring", "devices_sch", "devices_pex"])
 def test_gate_report_garbled_fails(spec, reports, results, gate, tmp_path):
     p = tmp_path / f"{gate}.json"
     p.write_text('{"gate": "' + gate + '", "passed": tru')
@@ -342,7 +342,7 @@ def test_gate_report_garbled_fails(spec, reports, results, gate, tmp_path):
     assert not gates(spec, reports, results)[gate].passed
 
 
-@pytest.mark.parametrize("gate", ["drc", "lvs", "ring", "devices"])
+@pytest.mark.parametrize("gate", ["drc", "lvs", "ring", "devices_sch", "devices_pex"])
 @pytest.mark.parametrize("change", ["false", "text", "no_details", "wrong_gate", "not_object"])
 def test_gate_report_bad_fields_fail(spec, reports, results, gate, change):
     r = reports[gate]

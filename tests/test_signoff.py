@@ -1,0 +1,72 @@
+"""The whole sign-off of the default cell, run once per test session, and what it leaves.
+
+`make signoff` runs into its own build folder (build/test-signoff): the committed sizing
+checked against the sizing code and the schematic, the bench on the schematic at the CI
+corners judged against the specification, both DRC decks, the ring check, LVS, extraction
+with the same bench re-run and judged again, the device check, and the datasheet. Any
+miss fails here; the planted faults (tests/test_faults.py) must each fail one of these
+same gates. Rows recorded as met (spec/met.yaml) must still be met by the figures this
+run measured.
+"""
+from __future__ import annotations
+
+import json
+import os
+import subprocess
+import sys
+
+import pytest
+
+from covast import paths
+from covast import spec as spec_mod
+from covast import unmet
+
+CELL = "ladder21"
+BUILD = paths.REPO / "build" / "test-signoff"
+FIGURES = BUILD / CELL / "figures.json"
+
+
+@pytest.fixture(scope="session")
+def signoff():
+    env = dict(os.environ)
+    env.pop("COVAST_BUILD", None)
+    res = subprocess.run(["make", "-C", str(paths.REPO), "signoff", f"CELL={CELL}", f"BUILD={BUILD}",
+                          f"PY={sys.executable}", f"FIGURES={FIGURES}", f"JOBS={os.environ.get('JOBS', '2')}"],
+                         capture_output=True, text=True, env=env, stdin=subprocess.DEVNULL, timeout=3600)
+    BUILD.mkdir(parents=True, exist_ok=True)
+    (BUILD / "signoff_output.txt").write_text(res.stdout + res.stderr)
+    return res
+
+
+def test_signoff_passes(signoff):
+    assert signoff.returncode == 0, (signoff.stdout + signoff.stderr)[-6000:]
+    assert "SPEC GATE PASSED" in signoff.stdout
+
+
+@pytest.mark.parametrize("gate", ["drc", "ring", "lvs", "pex", "devices_sch", "devices_pex"])
+def test_gate_report_passed(signoff, gate):
+    p = BUILD / CELL / "signoff" / f"{gate}.json"
+    assert p.is_file(), f"no {gate} report"
+    rep = json.loads(p.read_text())
+    assert rep["passed"] is True, rep.get("reason")
+
+
+@pytest.mark.parametrize("views", ["sch", "pex"])
+def test_spec_gate_report_passed(signoff, views):
+    rep = json.loads((BUILD / CELL / "signoff" / f"spec_{views}.json").read_text())
+    assert rep["passed"] is True
+    names = {c["name"] for c in rep["checks"] if c["gating"]}
+    assert {"ladder_share", "domain_window.upper.min", "domain_window.lower.max"} <= names
+
+
+def test_datasheet_written(signoff):
+    ds = (BUILD / CELL / "datasheet.md").read_text()
+    for word in ("ladder_share", "domain_window", "eff_ladder", "drc", "lvs", "commit"):
+        assert word in ds
+
+
+def test_rows_recorded_as_met_are_still_met(signoff):
+    spec = spec_mod.load_spec()
+    met = unmet.load_met(spec)
+    measured = json.loads(FIGURES.read_text())
+    assert unmet.check_met(spec, met, measured) == []
