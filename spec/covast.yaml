@@ -271,6 +271,7 @@ items:
     group: sizing
     quote: "charge-multiplier loss versus switch loss"
     status: not_built
+    note: "done for the 2:1 ladder only (covast/sizing/ladder.py); the gearbox, input switch and load stack are not sized yet"
   - id: sizing.storage_energy
     group: sizing
     quote: "storage energy by the paper's equation (1), recomputed"
@@ -318,7 +319,8 @@ items:
   - id: fault.ladder_cap_halved
     group: fault_statement
     quote: "a patch that halves one ladder flying capacitor, which pushes a domain out of margin under imbalance"
-    status: not_built
+    status: built
+    note: "planted on cell ladder21 as fault ladder_flying_cap_halved (tests/faults); the specification gate fails it"
   - id: fault.divider_cut_10pct
     group: fault_statement
     quote: "a divider resistor cut by 10%, which shifts a quantizer threshold past its limit"
@@ -335,29 +337,35 @@ items:
   - id: ci_fault.device_missized
     group: fault_ci
     quote: "a key device mis-sized"
-    status: not_built
+    status: built
+    note: "planted on cell ladder21, the one design laid out so far, as fault ladder_switch_half_width_layout (tests/faults); each later design adds its own"
   - id: ci_fault.net_shorted
     group: fault_ci
     quote: "a net shorted or opened in the layout"
     name: "a net shorted in the layout"
-    status: not_built
+    status: built
+    note: "planted on cell ladder21, the one design laid out so far, as fault ladder_net_shorted (tests/faults); each later design adds its own"
   - id: ci_fault.net_opened
     group: fault_ci
     quote: "a net shorted or opened in the layout"
     name: "a net opened in the layout"
-    status: not_built
+    status: built
+    note: "planted on cell ladder21, the one design laid out so far, as fault ladder_net_opened (tests/faults); each later design adds its own"
   - id: ci_fault.spacing_cut
     group: fault_ci
     quote: "a spacing cut"
-    status: not_built
+    status: built
+    note: "planted on cell ladder21, the one design laid out so far, as fault ladder_spacing_cut (tests/faults); each later design adds its own"
   - id: ci_fault.wl_past_tolerance
     group: fault_ci
     quote: "one device's W or L just past the setup's tolerance"
-    status: not_built
+    status: built
+    note: "planted on cell ladder21, the one design laid out so far, as fault ladder_w_past_tolerance (tests/faults); each later design adds its own"
   - id: ci_fault.ports_swapped
     group: fault_ci
     quote: "two ports swapped in the subcircuit line"
-    status: not_built
+    status: built
+    note: "planted on cell ladder21, the one design laid out so far, as fault ladder_ports_swapped (tests/faults); each later design adds its own"
   # Milestone 2
   - id: m2.temp_sensor
     group: m2
@@ -503,42 +511,42 @@ cells:
         what: "one ladder flying capacitor at half its value"
         must_fail: spec
         covers: fault.ladder_cap_halved
-        status: not_built
+        status: built
       - id: ladder_switch_half_width_layout
         what: "a key switch drawn at half its width in the layout"
         must_fail: lvs
         covers: ci_fault.device_missized
-        status: not_built
+        status: built
       - id: ladder_w_past_tolerance
         what: "one device's W just past netgen's tolerance"
         must_fail: lvs
         covers: ci_fault.wl_past_tolerance
-        status: not_built
+        status: built
       - id: ladder_ports_swapped
         what: "two ports swapped in the cell's .subckt line"
         must_fail: lvs
         covers: ci_fault.ports_swapped
-        status: not_built
+        status: built
       - id: ladder_net_shorted
         what: "a net shorted in the layout"
         must_fail: lvs
         covers: ci_fault.net_shorted
-        status: not_built
+        status: built
       - id: ladder_net_opened
         what: "a net opened in the layout"
         must_fail: lvs
         covers: ci_fault.net_opened
-        status: not_built
+        status: built
       - id: ladder_spacing_cut
         what: "a spacing cut just past its rule"
         must_fail: drc
         covers: ci_fault.spacing_cut
-        status: not_built
+        status: built
       - id: ladder_ring_dropped
         what: "the cell's guard ring dropped"
         must_fail: ring
-        status: not_built
+        status: built
       - id: ladder_ideal_capacitor
         what: "an ideal capacitor placed in the cell"
         must_fail: devices_sch
-        status: not_built
+        status: built

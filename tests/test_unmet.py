@@ -72,17 +72,18 @@ def test_plain_listing(capsys, roots, spec):
     assert any("output_ripple (limit none stated" in x for x in stretch)
     n_unmet = sum(1 for x in lines if x.startswith("UNMET "))
     not_built = sum(1 for it in spec["items"] if it["status"] in ("not_built", "by_signoff"))
-    faults = sum(len(c["faults"]) for c in spec["cells"].values())
+    faults = sum(1 for c in spec["cells"].values() for f in c["faults"] if f["status"] != "built")
     assert n_unmet == 6 + not_built + faults
     assert lines[-1].startswith(f"unmet: {n_unmet} items")
     assert not any(x.startswith("MET ") for x in lines)
 
 
 def test_every_item_is_listed_once(capsys, roots, spec):
+    """Every item not built is listed once; a built item is not listed at all."""
     _, lines, _ = plain(capsys, roots)
     for it in spec["items"]:
         hits = [x for x in lines if f" item {it['id']} " in x or f" item {it['id']}:" in x]
-        assert len(hits) == 1, it["id"]
+        assert len(hits) == (0 if it["status"] == "built" else 1), it["id"]
 
 
 def test_figures_are_shown_and_rows_stay_unmet(capsys, roots):

@@ -3,5 +3,5 @@
 # spec/covast.yaml and expects the loader to stop with a message matching expect.
 expect: "fault ladder_spacing_cut.status: 'waived' not one of"
 edits:
-  - old: "        covers: ci_fault.spacing_cut\n        status: not_built\n"
+  - old: "        covers: ci_fault.spacing_cut\n        status: built\n"
     new: "        covers: ci_fault.spacing_cut\n        status: waived\n"
