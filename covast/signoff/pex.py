@@ -1,0 +1,649 @@
+"""Parasitic extraction: the layout as a netlist the benches can simulate.
+
+``python -m covast.signoff.pex --cell ladder21 [--gds PATH] [--netlist PATH] [--mode auto|rc|c]``
+
+Defaults: GDS ``build/<cell>/layout/<cell>.gds``; the schematic netlist
+``build/<cell>/netlist/<cell>.spice`` gives the port order. Output
+``build/<cell>/pex/<cell>_pex.spice`` (a ``.subckt <cell>`` with exactly the
+schematic's port order) and the report ``build/<cell>/signoff/pex.json``. Work files go
+to ``build/<cell>/pex/extract/`` (deleted first); the rest of ``build/<cell>/pex/``
+belongs to the simulation of the parasitic view and is left alone.
+
+Extraction (Magic, kit magicrc)
+    C only: ``extract all``; ``ext2spice cthresh 0 rthresh 0``: every coupling and
+    ground capacitance, lumped per net.
+    R+C: ``extract do resistance``, ``extract all``, ``extresist tolerance 10``,
+    ``extresist all``, ``ext2spice extresist on``: wires become resistor networks.
+    The C-only extraction always runs; ``--mode auto`` (default) then runs R+C and
+    makes it the output unless it fails or its network has more than
+    ``MAX_RC_RESISTORS`` resistors (a count, so the choice does not depend on the
+    machine: the bench runs on a larger network take too long for the sign-off, see
+    the constant). Then the output is C only, the R+C netlist (when there is one) is
+    written beside it as ``<cell>_pex_rc.spice``, and the report and the netlist's
+    header say so plainly (``mode``, ``fallback_reason``). ``--mode rc`` forces R+C
+    (a failure is then a failure), ``--mode c`` skips it.
+
+What the R+C output takes from each run (Magic 8.3.629, measured)
+    Magic's R+C output gets the capacitance wrong in two ways: (1) ``extresist`` gives
+    every network node a capacitance whose sum over a net equals the net's coupling
+    capacitance, and ``ext2spice`` writes these as capacitors to the substrate on top
+    of the couplings it also writes (each coupling counted twice: 53.5 fF more on
+    each plate of a 25x25 um MIM unit); (2) for every net that is not a port of the
+    cell, labelled or not, the net's own coupling and ground capacitors are dropped.
+    So the R+C netlist keeps Magic's devices and resistors only; its capacitors are
+    replaced by the C-only extraction's: each coupling between the two nets' main
+    nodes (the port / net node, else the network node with the largest extresist
+    capacitance), each net's ground capacitance spread over its network nodes in
+    proportion to extresist's node capacitances. The step checks that every net
+    pair then carries exactly the C-only capacitance.
+
+MIM plate overlap (the project's choice: REMOVED)
+    Magic adds a met4-to-met3 overlap capacitance between the two plates of every
+    MIM capacitor as if the capm plate were not there (the value is identical with
+    and without capm; about 4% of a 25x25 um unit). Inside the capm footprint the
+    met4 sits on the capm top plate, at the top plate's potential, so no field from
+    met4 reaches met3 there: the kit's MIM model (2 fF/um2 on (W+0.15)(L+0.15), edge
+    included) already holds that capacitance. Keeping it would be optimistic, not
+    conservative, for this converter: it adds to the flying and decoupling
+    capacitors. So it is removed: for every capm shape the coupling Magic computes
+    between the top-plate met4 (met4 inside capm that touches a via3 inside capm)
+    and met3, both clipped to the capm footprint, is measured with Magic itself on a
+    probe layout holding each distinct footprint once; that amount, per MIM device
+    (by its w and l), is subtracted from the coupling between the device's two nets.
+    The coupling of met4 to met3 outside the footprint stays. A removal larger than
+    the coupling Magic wrote FAILS (the assumption behind it no longer holds).
+
+Port order
+    Magic orders the ports as the layout's pin labels come; the bench wants the
+    schematic's order. When they differ the ``.subckt`` line is written in the
+    schematic's order (the nets keep their names, so this is a wrapper without the
+    extra level of hierarchy); the written file is read back and its port list
+    compared with the schematic's. A port set that differs FAILS.
+
+Units
+    ext2spice writes ``w=``/``l=`` (and ``ad``/``as``/``pd``/``ps``) as bare
+    micrometre numbers; the combined model library sets ``.option scale=1u`` and wants
+    exactly that. The step checks every MOS and MIM line carries bare w and l.
+
+Checks that fail the step: a missing tool or file, Magic not reaching its end, a
+port set different from the schematic's, an element other than kit devices and
+Magic's C/R lines, device counts per model different from the schematic's, an
+unparsed line.
+
+Report (``pex.json``): ``gate``, ``passed``, ``details`` (mode, ports_match,
+parasitic_C, parasitic_R), ``mode`` ("R+C" or "C"), ``fallback_reason``, ``rc`` (resistor
+and network-node counts, the Magic R+C capacitance discarded), ``rc_netlist`` (when R+C
+was extracted but is not the output), ``counts``, ``per_net`` (ground, coupling and total
+capacitance in fF and resistor count per net), ``substrate_node``,
+``substrate_total_fF``, ``mim_overlap_per_unit`` (per capm size: the amount measured and
+its spread over the capm shapes), ``mim_overlap`` (per net pair: coupling before and
+after), ``magic_port_order``, ``port_wrapper``, ``seconds``, ``command``, ``reason``.
+
+API: ``pex(cell, gds=None, netlist=None, mode="auto", max_rc_resistors=MAX_RC_RESISTORS) -> dict``.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import re
+import shutil
+import sys
+import time
+from collections import defaultdict
+from pathlib import Path
+
+from covast.paths import build_dir
+from covast.signoff import devices as dv
+from covast.signoff.magic_util import MagicError, load_cell_tcl, run_magic
+
+SUB = "<substrate>"          # canonical name of the substrate node in comparisons
+RC_GUARD_S = 900             # hang guard of the R+C run: hitting it falls back to C only
+# Above this many resistors the R+C netlist is not the output of --mode auto: on ladder21
+# (14158 resistors) one bench run (tt_27, imb_0) took 12.7 min against 14 s for C only,
+# and gave the same figures within 10 uV (domain voltages, dev_mid, ripple) and 0.02
+# points of efficiency. A count, not a time, so the choice is the same on every machine.
+MAX_RC_RESISTORS = 2000
+CAP_ABS_TOL_FF = 1e-3        # 1 aF
+CAP_REL_TOL = 1e-3
+CAP_DROP_FF = 1e-5           # capacitors below 0.01 aF are not written
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+_BARE = re.compile(r"^[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?$")
+_UNIT = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9}
+
+
+class PexError(RuntimeError):
+    pass
+
+
+# -------------------------------------------------------------------------- Magic
+def _magic_body(gds: Path, cell: str, out: Path, rc: bool) -> str:
+    lines = [load_cell_tcl(gds, cell)]
+    if rc:
+        lines.append("extract do resistance")
+    lines.append("extract all")
+    if rc:
+        lines += ["extresist tolerance 10", "extresist all"]
+    lines += ["ext2spice format ngspice", "ext2spice cthresh 0", "ext2spice rthresh 0",
+              f"ext2spice extresist {'on' if rc else 'off'}", "ext2spice subcircuit top on",
+              f"ext2spice -o {out.name}"]
+    return "\n".join(lines)
+
+
+def extract(gds: Path, cell: str, workdir: Path, rc: bool, guard_s: float | None = None):
+    if workdir.exists():
+        shutil.rmtree(workdir)
+    workdir.mkdir(parents=True)
+    out = workdir / f"{cell}_{'rc' if rc else 'c'}.spice"
+    kw = {"guard_s": guard_s} if guard_s else {}
+    run = run_magic(_magic_body(gds, cell, out, rc), workdir, f"{cell}_{'rc' if rc else 'c'}",
+                    outputs=[out], **kw)
+    return out, run
+
+
+def substrate_name(ext_file: Path) -> str:
+    for line in ext_file.read_text(errors="replace").splitlines():
+        if line.startswith("substrate "):
+            return line.split('"')[1]
+    raise PexError(f"{ext_file.name} names no substrate node")
+
+
+def read_res_ext(path: Path) -> dict[str, float]:
+    """rnode name -> capacitance in fF from an extresist .res.ext file."""
+    caps = {}
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("rnode "):
+            parts = line.split('"')
+            fields = parts[2].split()
+            caps[parts[1]] = float(fields[1]) * 1e-3   # attofarad -> fF
+    return caps
+
+
+# ---------------------------------------------------------------- netlist helpers
+def cap_ff(value: str) -> float:
+    """A capacitance as Magic writes it ('0.123f', '0'), in fF."""
+    if value == "0":
+        return 0.0
+    m = re.match(r"^([0-9.eE+-]+)([afpnu]?)$", value)
+    if not m:
+        raise PexError(f"cannot read capacitance {value!r}")
+    return float(m.group(1)) * _UNIT.get(m.group(2) or "f", 1.0) * (1.0 if m.group(2) else 1e15)
+
+
+def fmt_ff(v: float) -> str:
+    return f"{v:.6g}f"
+
+
+class Extracted:
+    """The top cell of a Magic netlist, split into devices, capacitors and resistors."""
+
+    def __init__(self, path: Path, cell: str):
+        self.path = Path(path)
+        nl = dv.read_spice(self.path)
+        if nl.unparsed or nl.top_elements:
+            raise PexError(f"{self.path.name}: lines outside any subcircuit or unparsed")
+        top = nl.subckts.get(cell.lower())
+        if top is None:
+            raise PexError(f"{self.path.name}: no .subckt {cell}")
+        self.nl, self.top, self.cell = nl, top, cell
+        self.ports = list(top.ports)
+        self.devices, self.caps, self.res = [], [], []
+        for el in top.elements:
+            if el.kind == "X":
+                self.devices.append(el)
+            elif el.kind in "CR" and dv.is_magic_parasitic(el):
+                (self.caps if el.kind == "C" else self.res).append(
+                    [el.name, el.nodes[0], el.nodes[1], cap_ff(el.tokens[3]) if el.kind == "C"
+                     else float(el.tokens[3])])
+            else:
+                raise PexError(f"{self.path.name} line {el.lineno}: unexpected element {el.raw!r}")
+        self.caps = [x for x in self.caps if x[3] > 0.0]   # Magic's zero-valued couplings
+
+    def others(self):
+        return [s for k, s in self.nl.subckts.items() if k != self.cell.lower()]
+
+
+def cap_by_pair(caps, canon) -> dict[frozenset, float]:
+    out: dict[frozenset, float] = defaultdict(float)
+    for _n, a, b, v in caps:
+        out[frozenset((canon(a), canon(b)))] += v
+    return dict(out)
+
+
+def compare_caps(ref: dict, other: dict) -> list[str]:
+    diffs = []
+    for k in sorted(set(ref) | set(other), key=lambda s: sorted(s)):
+        a, b = ref.get(k, 0.0), other.get(k, 0.0)
+        if abs(a - b) > CAP_ABS_TOL_FF + CAP_REL_TOL * max(abs(a), abs(b)):
+            diffs.append(f"{'/'.join(sorted(k))}: C-only {a:.6g} fF, R+C {b:.6g} fF")
+    return diffs
+
+
+# ------------------------------------------------------------- R network + C
+def base_namer(res_caps: dict[str, float]):
+    """Net of a node. extresist names network nodes <net>.t<n> / <net>.n<n> and drops
+    the '#' of Magic's generated net names (a_12_34# -> a_12_34.t0), so '#' is dropped
+    from every name here."""
+    def base(node: str) -> str:
+        if node in res_caps:
+            m = re.match(r"^(.*)\.[tn]\d+$", node)
+            if m:
+                return m.group(1).rstrip("#")
+        return node.rstrip("#")
+    return base
+
+
+def assemble_rc(c_ex: Extracted, c_sub: str, r_ex: Extracted, res_caps: dict[str, float],
+                r_sub: str) -> dict:
+    """Put the C-only capacitances on the R+C netlist's resistor networks. In place on r_ex.
+
+    Magic's own capacitors of the R+C output are discarded (module docstring): each
+    coupling goes between the two nets' main nodes (the port / net node, else the
+    network node with the largest extresist capacitance); each ground capacitance is
+    spread over the net's network nodes in proportion to extresist's node capacitances
+    (at the main node when the net has none)."""
+    base = base_namer(res_caps)
+    nodes_of: dict[str, set] = defaultdict(set)
+    for el in r_ex.devices:
+        for n in el.nodes:
+            nodes_of[base(n)].add(n)
+    for _n, a, b, _v in r_ex.res:
+        nodes_of[base(a)].add(a)
+        nodes_of[base(b)].add(b)
+    for p in r_ex.ports:
+        nodes_of[base(p)].add(p)
+    sub_net = base(r_sub)
+
+    def canon(n: str) -> str:
+        return SUB if n in (c_sub, "VSUBS") else n.rstrip("#")
+
+    def main_node(net: str) -> str:
+        if net == SUB:
+            if not nodes_of.get(sub_net):
+                return r_sub          # a substrate that touches no device: as in C only
+            net = sub_net
+        ns = nodes_of.get(net)
+        if not ns:
+            raise PexError(f"net {net} of the C-only extraction is not in the R+C netlist")
+        for cand in (net, net + "#"):
+            if cand in ns:
+                return cand
+        return max(sorted(ns), key=lambda n: res_caps.get(n, 0.0))
+
+    ground: dict[str, float] = defaultdict(float)
+    coupling: dict[tuple, float] = defaultdict(float)
+    for _n, a, b, v in c_ex.caps:
+        ca, cb = canon(a), canon(b)
+        if ca == cb:
+            raise PexError(f"C-only capacitor between {a} and {b}, one net")
+        if SUB in (ca, cb):
+            ground[cb if ca == SUB else ca] += v
+        else:
+            coupling[tuple(sorted((ca, cb)))] += v
+    discarded = sum(x[3] for x in r_ex.caps)
+    caps = []
+    for (a, b), v in sorted(coupling.items()):
+        caps.append(["", main_node(a), main_node(b), v])
+    sub_node = main_node(SUB)
+    spread = 0
+    for net, v in sorted(ground.items()):
+        ns = sorted(n for n in nodes_of.get(net, ()) if res_caps.get(n, 0.0) > 0)
+        tot = sum(res_caps[n] for n in ns)
+        if tot > 0:
+            caps += [["", n, sub_node, v * res_caps[n] / tot] for n in ns]
+            spread += 1
+        else:
+            caps.append(["", main_node(net), sub_node, v])
+    r_ex.caps = [x for x in caps if x[3] > CAP_DROP_FF]
+    # the totals per net pair must be those of the C-only extraction
+    ref = cap_by_pair(c_ex.caps, canon)
+    got = cap_by_pair(r_ex.caps, lambda n: SUB if n == r_sub or base(n) == sub_net else base(n))
+    diffs = compare_caps(ref, got)
+    if diffs:
+        raise PexError(f"R+C capacitance differs from C only in {len(diffs)} net pairs, e.g. {diffs[:3]}")
+    return {"magic_rc_capacitance_discarded_fF": discarded, "network_nodes": len(res_caps),
+            "nets_with_spread_ground": spread, "resistors": len(r_ex.res)}
+
+
+# ----------------------------------------------------------------- MIM overlap
+def mim_footprints(gds: Path, cell: str):
+    """Per capm shape: (w, l) in um and its clipped top-plate met4 / met3 geometry."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    if top is None:
+        raise PexError(f"cell {cell} not in {gds}")
+
+    def region(l, d):
+        li = ly.find_layer(l, d)
+        if li is None:
+            return db.Region()
+        return db.Region(top.begin_shapes_rec(li)).merged()
+
+    capm, m3, m4, v3 = region(89, 44), region(70, 20), region(71, 20), region(70, 44)
+    out = []
+    for poly in capm.each():
+        fp = db.Region(poly)
+        bb = poly.bbox()
+        top_m4 = (m4 & fp).merged()
+        top_m4 = top_m4.interacting(v3 & fp)
+        bot_m3 = (m3 & fp).merged()
+        shift = db.ICplxTrans(1.0, 0, False, -bb.left, -bb.bottom)
+        sig = (tuple(sorted(str(p) for p in top_m4.transformed(shift).each())),
+               tuple(sorted(str(p) for p in bot_m3.transformed(shift).each())))
+        out.append({"w": round(bb.width() * ly.dbu, 4), "l": round(bb.height() * ly.dbu, 4),
+                    "rect": poly.is_box(), "sig": sig, "m4": top_m4.transformed(shift),
+                    "m3": bot_m3.transformed(shift), "size": (bb.width(), bb.height())})
+    return out, ly.dbu
+
+
+def _inside_point(poly):
+    import klayout.db as db
+    for part in db.Region(poly).decompose_convex_to_region().each():
+        c = part.bbox().center()
+        if part.inside(c):
+            return c
+    raise PexError("cannot place a label inside a polygon")
+
+
+def measure_mim_overlap(gds: Path, cell: str, workdir: Path) -> dict:
+    """{(w, l): {"fF": mean, "min":, "max":, "count":}} of Magic's plate-overlap coupling."""
+    import klayout.db as db
+    fps, dbu = mim_footprints(gds, cell)
+    if not fps:
+        return {}
+    sigs: dict = {}
+    for f in fps:
+        sigs.setdefault(f["sig"], f)
+    ly = db.Layout()
+    ly.dbu = dbu
+    probe = ly.create_cell("mimprobe")
+    l3, l4 = ly.layer(70, 20), ly.layer(71, 20)
+    t3, t4 = ly.layer(70, 5), ly.layer(71, 5)
+    pitch = max(max(f["size"]) for f in fps) + int(round(100 / dbu))
+    names = {}
+    for k, (sig, f) in enumerate(sigs.items()):
+        dx = db.Trans(k * pitch, 0)
+        for j, p in enumerate(f["m3"].each()):
+            probe.shapes(l3).insert(p.transformed(dx))
+            probe.shapes(t3).insert(db.Text(f"B{k}_{j}", db.Trans(_inside_point(p))).transformed(dx))
+        for j, p in enumerate(f["m4"].each()):
+            probe.shapes(l4).insert(p.transformed(dx))
+            probe.shapes(t4).insert(db.Text(f"T{k}_{j}", db.Trans(_inside_point(p))).transformed(dx))
+        names[sig] = k
+    if workdir.exists():
+        shutil.rmtree(workdir)
+    workdir.mkdir(parents=True)
+    pg = workdir / "mimprobe.gds"
+    ly.write(str(pg))
+    out = workdir / "mimprobe.spice"
+    body = "\n".join([load_cell_tcl(pg, "mimprobe"), "extract all", "ext2spice format ngspice",
+                      "ext2spice cthresh 0", "ext2spice rthresh 0", f"ext2spice -o {out.name}"])
+    run_magic(body, workdir, "mimprobe", outputs=[out])
+    per_k: dict[int, float] = defaultdict(float)
+    pat = re.compile(r"^([TB])(\d+)_\d+$")
+    for line in out.read_text().splitlines():
+        t = line.split()
+        if len(t) >= 4 and t[0][0] in "Cc":
+            ma, mb = pat.match(t[1]), pat.match(t[2])
+            if ma and mb and ma.group(1) != mb.group(1) and ma.group(2) == mb.group(2):
+                per_k[int(ma.group(2))] += cap_ff(t[3])
+    by_size: dict = defaultdict(list)
+    for f in fps:
+        if f["m4"].is_empty() or f["m3"].is_empty():
+            raise PexError(f"a capm shape of {f['w']}x{f['l']} um has no met4 top plate or no met3")
+        by_size[(f["w"], f["l"])].append(per_k.get(names[f["sig"]], 0.0))
+    return {k: {"fF": sum(v) / len(v), "min": min(v), "max": max(v), "count": len(v)}
+            for k, v in by_size.items()}
+
+
+def remove_mim_overlap(ex: Extracted, overlap: dict, base) -> dict:
+    """Subtract each MIM device's measured plate overlap from its nets' coupling. In place."""
+    want: dict[frozenset, float] = defaultdict(float)
+    n = 0
+    for el in ex.devices:
+        if el.model.lower() != MIM_MODEL:
+            continue
+        w, l = float(el.params["w"]), float(el.params["l"])
+        key = next((k for k in overlap if (abs(k[0] - w) < 1e-3 and abs(k[1] - l) < 1e-3)
+                    or (abs(k[0] - l) < 1e-3 and abs(k[1] - w) < 1e-3)), None)
+        if key is None:
+            raise PexError(f"MIM device {el.name} ({w}x{l}) has no capm shape of that size in the GDS")
+        want[frozenset((base(el.nodes[0]), base(el.nodes[1])))] += overlap[key]["fF"] * dv._num(el.params.get("m"))
+        n += 1
+    report = {}
+    for pair, amount in want.items():
+        if len(pair) != 2:
+            report["/".join(sorted(pair))] = {"removed_fF": 0.0, "note": "both plates on one net"}
+            continue
+        lines = [x for x in ex.caps if frozenset((base(x[1]), base(x[2]))) == pair]
+        have = sum(x[3] for x in lines)
+        if have < amount - (CAP_ABS_TOL_FF + CAP_REL_TOL * amount):
+            raise PexError(f"plate overlap to remove between {'/'.join(sorted(pair))} is {amount:.6g} fF "
+                           f"but Magic wrote only {have:.6g} fF there")
+        scale = max(have - amount, 0.0) / have if have else 0.0
+        for x in lines:
+            x[3] *= scale
+        report["/".join(sorted(pair))] = {"coupling_before_fF": have, "removed_fF": amount,
+                                          "coupling_after_fF": have - amount}
+    ex.caps = [x for x in ex.caps if x[3] > CAP_DROP_FF]
+    return {"devices": n, "per_pair": report}
+
+
+# ------------------------------------------------------------------------- writing
+def hashless(ex: Extracted) -> dict[str, str]:
+    """Names without Magic's trailing '#' (a_12_34# -> a_12_34, as extresist names them).
+
+    The bench runner leaves out every node whose name holds '#' (ngspice's device-internal
+    nodes), so a net named a_12_34# would have no waveform."""
+    names = {n for el in ex.devices for n in el.nodes} | {n for x in ex.caps + ex.res for n in x[1:3]}
+    names |= set(ex.ports)
+    ren = {n: n.rstrip("#") for n in names if n.endswith("#")}
+    clash = [n for n, m in ren.items() if m in names or "#" in m]
+    if clash:
+        raise PexError(f"cannot drop the '#' of {clash[:3]}: the name is taken or keeps a '#'")
+    return ren
+
+
+def write_netlist(ex: Extracted, ports: list[str], out: Path, header: list[str]):
+    ren = hashless(ex)
+
+    def r(n):
+        return ren.get(n, n)
+    lines = [f"* {h}" for h in header]
+    for s in ex.others():
+        lines.append(f".subckt {s.name} {' '.join(s.ports)}")
+        lines += [el.raw for el in s.elements]
+        lines.append(".ends")
+    lines.append(f".subckt {ex.cell} {' '.join(ports)}")
+    for el in ex.devices:
+        k = len(el.nodes)
+        lines.append(" ".join([el.tokens[0]] + [r(n) for n in el.tokens[1:1 + k]] + el.tokens[1 + k:]))
+    for k, (name, a, b, v) in enumerate(ex.caps):
+        lines.append(f"C{k} {r(a)} {r(b)} {fmt_ff(v)}")
+    for k, (name, a, b, v) in enumerate(ex.res):
+        lines.append(f"R{k} {r(a)} {r(b)} {v:.6g}")
+    lines.append(".ends")
+    out.write_text("\n".join(lines) + "\n")
+
+
+def check_units(ex: Extracted) -> list[str]:
+    probs = []
+    for el in ex.devices:
+        m = el.model.lower()
+        if "fet" in m or m == MIM_MODEL:
+            for p in ("w", "l"):
+                v = el.params.get(p)
+                if v is None or not _BARE.match(v):
+                    probs.append(f"{el.name}: {p}={v!r} is not a bare micrometre number")
+                elif not 0.01 <= float(v) <= 1000:
+                    probs.append(f"{el.name}: {p}={v} is not a plausible size in micrometres")
+    return probs
+
+
+def per_net(ex: Extracted, base, sub: str, nets: list[str]) -> dict:
+    out = {n: {"ground_fF": 0.0, "coupling_fF": 0.0, "resistors": 0} for n in nets}
+    for _n, a, b, v in ex.caps:
+        ba, bb = base(a), base(b)
+        for x, y in ((ba, bb), (bb, ba)):
+            if x in out:
+                out[x]["ground_fF" if y == sub else "coupling_fF"] += v
+    for _n, a, b, v in ex.res:
+        if base(a) in out:
+            out[base(a)]["resistors"] += 1
+    for d in out.values():
+        d["total_fF"] = d["ground_fF"] + d["coupling_fF"]
+    return out
+
+
+# ----------------------------------------------------------------------------- run
+def finish(ex: Extracted, base, sub: str, sch, cell: str, sch_ports: list[str], overlap: dict,
+           out: Path, header: list[str]) -> dict:
+    """Remove the MIM overlap, write `ex` with the schematic's port order, read it back
+    and check it. Returns the figures of the written netlist."""
+    if set(ex.ports) != set(sch_ports) or len(ex.ports) != len(sch_ports):
+        raise PexError(f"extracted ports {ex.ports} are not the schematic's {sch_ports}")
+    magic_order = list(ex.ports)
+    mim = {"treatment": "removed", **remove_mim_overlap(ex, overlap, base)}
+    units = check_units(ex)
+    if units:
+        raise PexError("; ".join(units[:5]))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    write_netlist(ex, sch_ports, out, header)
+    final = Extracted(out, cell)
+    if final.ports != sch_ports:
+        raise PexError(f"written ports {final.ports} != schematic {sch_ports}")
+    kit = dv.check_kit_devices(dv.read_spice(out), cell, allow_parasitics=True)
+    if not kit["passed"]:
+        raise PexError(f"device check of {out.name}: {kit['problems'][:3]}")
+    sch_counts = dv.device_counts(dv.flatten(sch, cell)[0])
+    if kit["devices"] != sch_counts:
+        raise PexError(f"device counts {kit['devices']} differ from the schematic's {sch_counts}")
+    def fbase(n):                        # net of a node of the written netlist
+        return base(n).rstrip("#")
+    bsub = fbase(sub)
+    nets = [n for n in sorted({fbase(x) for e in final.caps for x in e[1:3]} | set(sch_ports)) if n != bsub]
+    return {"netlist": str(out), "magic_port_order": magic_order, "port_wrapper": magic_order != sch_ports,
+            "mim_overlap": mim, "substrate_node": bsub,
+            "counts": {"devices": kit["devices"], "C": len(final.caps), "R": len(final.res)},
+            "total_parasitic_C_fF": sum(x[3] for x in final.caps),
+            "substrate_total_fF": sum(x[3] for x in final.caps if bsub in (fbase(x[1]), fbase(x[2]))),
+            "per_net": per_net(final, fbase, bsub, nets)}
+
+
+def pex(cell: str, gds: Path | None = None, netlist: Path | None = None, mode: str = "auto",
+        max_rc_resistors: int = MAX_RC_RESISTORS) -> dict:
+    if mode not in ("auto", "rc", "c"):
+        raise ValueError(f"mode {mode!r}")
+    root = build_dir() / cell
+    gds = Path(gds or root / "layout" / f"{cell}.gds").resolve()
+    netlist = Path(netlist or root / "netlist" / f"{cell}.spice").resolve()
+    pdir = root / "pex"
+    work = pdir / "extract"
+    out = pdir / f"{cell}_pex.spice"
+    out_rc = pdir / f"{cell}_pex_rc.spice"
+    rep_path = root / "signoff" / "pex.json"
+    for f in (out, out_rc, rep_path):
+        if f.exists():
+            f.unlink()
+    if work.exists():
+        shutil.rmtree(work)
+    rep: dict = {"gate": "pex", "cell": cell, "passed": False, "gds": str(gds), "netlist": str(netlist),
+                 "output": str(out), "mode": None, "fallback_reason": None, "seconds": {},
+                 "details": {"mode": None, "ports_match": False, "parasitic_C": None, "parasitic_R": None},
+                 "command": [], "reason": None}
+    try:
+        for what, p in (("GDS", gds), ("schematic netlist", netlist)):
+            if not p.is_file():
+                raise FileNotFoundError(f"{what} {p} not found")
+        sch = dv.read_spice(netlist)
+        sch_top = sch.subckts.get(cell.lower())
+        if sch_top is None:
+            raise PexError(f"{netlist.name}: no .subckt {cell}")
+        sch_ports = list(sch_top.ports)
+
+        # C only: always (the R+C netlist takes its capacitors from it)
+        c_out, c_run = extract(gds, cell, work / "c", rc=False)
+        rep["seconds"]["magic_c"] = round(c_run.seconds, 2)
+        rep["command"].append(f"magic -dnull -noconsole -rcfile <kit magicrc> {c_run.script}")
+        c_ex = Extracted(c_out, cell)
+        c_sub = substrate_name(work / "c" / f"{cell}.ext")
+
+        r_ex = r_base = r_sub = None
+        if mode in ("auto", "rc"):
+            try:
+                r_out, r_run = extract(gds, cell, work / "rc", rc=True, guard_s=RC_GUARD_S)
+                rep["seconds"]["magic_rc"] = round(r_run.seconds, 2)
+                rep["command"].append(f"magic -dnull -noconsole -rcfile <kit magicrc> {r_run.script}")
+                ex = Extracted(r_out, cell)
+                res_file = work / "rc" / f"{cell}.res.ext"
+                if not res_file.is_file():
+                    raise PexError("extresist wrote no .res.ext file")
+                res_caps = read_res_ext(res_file)
+                r_sub = substrate_name(work / "rc" / f"{cell}.ext")
+                rep["rc"] = assemble_rc(c_ex, c_sub, ex, res_caps, r_sub)
+                rep["rc"]["capacitance"] = ("from the C-only extraction: ground capacitance spread over "
+                                            "each net's resistor network, couplings at each net's main node")
+                r_ex, r_base = ex, base_namer(res_caps)
+            except (MagicError, PexError, OSError, ValueError) as e:
+                if mode == "rc":
+                    raise
+                rep["fallback_reason"] = f"R+C not used, output is C ONLY: R+C extraction failed: {e}"
+        use_rc = r_ex is not None and (mode == "rc" or len(r_ex.res) <= max_rc_resistors)
+        if r_ex is not None and not use_rc:
+            rep["fallback_reason"] = (
+                f"R+C not used, output is C ONLY: the R+C network has {len(r_ex.res)} resistors, more than "
+                f"{max_rc_resistors}, the count above which the bench runs on it take too long (measured on "
+                f"ladder21: one bench run 12.7 min with R+C against 14 s with C only, the same figures within "
+                f"10 uV and 0.02 points of efficiency); the R+C netlist is written beside it as {out_rc.name} (--mode rc makes it the output)")
+        rep["mode"] = "R+C" if use_rc else "C"
+
+        overlap = measure_mim_overlap(gds, cell, work / "mimprobe")
+        rep["mim_overlap_per_unit"] = {f"{w}x{l}": v for (w, l), v in overlap.items()}
+        header = [f"{cell}: parasitic netlist ({rep['mode']}), extracted by Magic from {gds.name}",
+                  "port order of the schematic; MIM plate overlap removed (see covast/signoff/pex.py)"]
+        if rep["fallback_reason"]:
+            header.append(rep["fallback_reason"])
+        if use_rc:
+            fin = finish(r_ex, r_base, r_sub, sch, cell, sch_ports, overlap, out, header)
+        else:
+            fin = finish(c_ex, lambda n: n, c_sub, sch, cell, sch_ports, overlap, out, header)
+            if r_ex is not None:
+                alt = finish(r_ex, r_base, r_sub, sch, cell, sch_ports, overlap, out_rc,
+                             [f"{cell}: parasitic netlist (R+C), extracted by Magic from {gds.name}",
+                              "not the signed-off view (see pex.json); port order of the schematic; "
+                              "MIM plate overlap removed (see covast/signoff/pex.py)"])
+                rep["rc_netlist"] = {k: alt[k] for k in ("netlist", "counts", "total_parasitic_C_fF")}
+        rep.update({k: v for k, v in fin.items() if k != "netlist"})
+        rep["details"] = {"mode": rep["mode"], "ports_match": True, "parasitic_C": fin["counts"]["C"],
+                          "parasitic_R": fin["counts"]["R"]}
+        rep["passed"] = True
+        rep["reason"] = (f"{rep['mode']} extraction written with the schematic's port order"
+                         + (f"; {rep['fallback_reason']}" if rep["fallback_reason"] else ""))
+    except Exception as e:
+        for f in (out, out_rc):
+            if f.exists():
+                f.unlink()
+        rep["reason"] = f"PEX failed: {type(e).__name__}: {e}"
+    rep_path.parent.mkdir(parents=True, exist_ok=True)
+    rep_path.write_text(json.dumps(rep, indent=1) + "\n")
+    return rep
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="Parasitic extraction of a cell with Magic.")
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--gds", type=Path)
+    ap.add_argument("--netlist", type=Path, help="schematic netlist (gives the port order)")
+    ap.add_argument("--mode", default="auto", choices=("auto", "rc", "c"))
+    a = ap.parse_args(argv)
+    t0 = time.monotonic()
+    rep = pex(a.cell, a.gds, a.netlist, a.mode)
+    print(f"pex {a.cell}: {'PASS' if rep['passed'] else 'FAIL'} ({rep.get('mode')}, "
+          f"{time.monotonic() - t0:.1f} s): {rep['reason']}")
+    print(f"report: {build_dir() / a.cell / 'signoff' / 'pex.json'}")
+    return 0 if rep["passed"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

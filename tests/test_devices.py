@@ -1,0 +1,247 @@
+"""Device check: kit devices only, and no 1.8 V device over 1.8 V between any two pins."""
+import itertools
+import json
+
+import numpy as np
+import pytest
+
+from covast.signoff import devices as dv
+
+CELL = """\
+.subckt cell A B VSS
+XM1 A G VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' m=1
+XM2 B G A VSS sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=2 m=1
+XC1 A B sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+.ends
+"""
+
+
+def _check(text, allow=False, cell="cell"):
+    return dv.check_kit_devices(dv.parse_spice(text), cell, allow)
+
+
+# ------------------------------------------------------------- kit devices only
+def test_kit_devices_pass_and_are_counted():
+    r = _check(CELL)
+    assert r["passed"], r["problems"]
+    assert r["devices"] == {"sky130_fd_pr__cap_mim_m3_1": 1.0, "sky130_fd_pr__nfet_01v8": 1.0,
+                            "sky130_fd_pr__pfet_01v8": 2.0}
+
+
+@pytest.mark.parametrize("line", [
+    "R1 A B 1k", "C1 A B 1p", "L1 A B 1n", "E1 A B G 0 1", "F1 A B V1 1", "G1 A B G 0 1m",
+    "H1 A B V1 1", "B1 A B V=v(G)", "S1 A B G 0 sw", "W1 A B V1 wsw", "V1 A B 0", "M1 A G B B nmos",
+])
+def test_each_plain_element_fails(line):
+    r = _check(CELL.replace(".ends", line + "\n.ends"))
+    assert not r["passed"]
+    assert r["problems"][0]["element"] == line.split()[0]
+
+
+def test_plain_capacitor_fails():
+    assert not _check(CELL.replace(".ends", "C9 A B 10p\n.ends"))["passed"]
+
+
+def test_unknown_model_fails():
+    r = _check(CELL.replace("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_nokit"))
+    assert not r["passed"] and "neither a kit device" in r["problems"][0]["why"]
+    r = _check(CELL.replace("sky130_fd_pr__pfet_01v8", "my_switch"))
+    assert not r["passed"]
+
+
+def test_subcircuit_of_the_same_netlist_is_walked():
+    text = CELL.replace(".ends", "XI1 A B inv\n.ends") + (
+        ".subckt inv I O\nXN O I 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1\n.ends\n")
+    assert _check(text)["passed"]
+    bad = text.replace("XN O I 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1", "R1 I O 1k")
+    r = _check(bad)
+    assert not r["passed"] and r["problems"][0]["element"] == "XI1.R1"
+
+
+def test_wrong_pin_count_fails():
+    assert not _check(CELL.replace("XM1 A G VSS VSS", "XM1 A G VSS"))["passed"]
+
+
+def test_missing_top_and_stray_lines_fail():
+    assert not _check(CELL, cell="other")["passed"]
+    assert not _check(CELL + "R1 a b 1k\n")["passed"]
+    assert not _check(".subckt cell A\n.ends\n")["passed"]  # no device at all
+
+
+MAGIC_PARASITICS = ("C0 A B 0.02306f\nC1 G.t0 VSS 0.00485f **FLOATING\nC2 A VSS 0.43794p\n"
+                    "C3 B G 0\nR0 A A.t0 224.929\n")
+
+
+def test_parasitics_allowed_only_with_the_flag():
+    text = CELL.replace(".ends", MAGIC_PARASITICS + ".ends")
+    assert not _check(text)["passed"]
+    r = _check(text, allow=True)
+    assert r["passed"], r["problems"]
+    assert r["parasitics"] == {"C": 4, "R": 1}
+
+
+@pytest.mark.parametrize("line", [
+    "Cload A B 0.1f", "C5 A B 1", "C5 A B 1e-12", "C5 A B 0.1f m=2", "C5 A B cmod 0.1f", "R5 A B 1k",
+    "R5 A B rmod 10", "L5 A B 1n", "E5 A B G 0 1",
+])
+def test_non_magic_parasitics_fail_even_with_the_flag(line):
+    r = _check(CELL.replace(".ends", line + "\n.ends"), allow=True)
+    assert not r["passed"]
+
+
+def test_parser_reads_continuations_and_quotes():
+    nl = dv.parse_spice(".subckt c A\nXM1 A A 0 0 sky130_fd_pr__nfet_01v8 L=0.15\n"
+                        "+ W=1 ad='1 * 2' as = 3\n.ends\n")
+    el = nl.subckts["c"].elements[0]
+    assert el.params == {"l": "0.15", "w": "1", "ad": "'1 * 2'", "as": "3"}
+    with pytest.raises(dv.NetlistError):
+        dv.parse_spice(".subckt c A\nXM1 A A 0 0 m L='0.15\n.ends\n")
+
+
+def test_kit_library_names():
+    kit = dv.kit_subckts()
+    assert kit["sky130_fd_pr__nfet_01v8"] == ("d", "g", "s", "b")
+    assert kit["sky130_fd_pr__cap_mim_m3_1"] == ("c0", "c1")
+    assert dv.is_thin_oxide("sky130_fd_pr__pfet_01v8_hvt")
+    assert not dv.is_thin_oxide("sky130_fd_pr__nfet_g5v0d10v5")
+
+
+# ------------------------------------------------------------------- 1.8 V stress
+ONE = ".subckt cell D G S B\nXM1 D G S B sky130_fd_pr__nfet_01v8 L=0.15 W=1\n.ends\n"
+PINS = ("d", "g", "s", "b")
+
+
+def _leaves(text=ONE, cell="cell"):
+    return dv.flatten(dv.parse_spice(text), cell)[0]
+
+
+def _waves(v: dict, n=5, at=2):
+    """Node waves, each constant 0 except sample `at` holding the given value."""
+    t = np.linspace(0, 1e-6, n)
+    out = {"time": t}
+    for k, val in v.items():
+        w = np.zeros(n)
+        w[at] = val
+        out[k] = w
+    return out
+
+
+@pytest.mark.parametrize("pair", list(itertools.combinations(PINS, 2)))
+@pytest.mark.parametrize("value,ok", [(1.801, False), (1.799, True)])
+def test_one_pair_just_past_or_inside_the_limit(pair, value, ok):
+    # the chosen pair sees `value`; the two other pins sit half-way, so every other
+    # pair sees value/2 (or 0)
+    volts = {p: value / 2 for p in PINS}
+    volts[pair[0]], volts[pair[1]] = value, 0.0
+    waves = _waves({p: volts[p] for p in PINS})
+    r = dv.stress_check(_leaves(), {"tt_imb_0": waves})
+    assert r["passed"] is ok, r
+    assert r["worst"]["pair"] == f"{pair[0]}-{pair[1]}"
+    assert r["worst"]["value"] == pytest.approx(value)
+    if not ok:
+        assert [o["pair"] for o in r["over_limit"]] == [f"{pair[0]}-{pair[1]}"]
+
+
+@pytest.mark.parametrize("at", [0, 4])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_max_over_time_in_both_orders_and_signs(at, sign):
+    waves = _waves({"d": sign * 1.9, "g": 0.0, "s": 0.0, "b": 0.0}, at=at)
+    r = dv.stress_check(_leaves(), {"run": waves})
+    assert not r["passed"]
+    assert r["worst"]["value"] == pytest.approx(1.9)
+    assert r["worst"]["time"] == pytest.approx(waves["time"][at])
+
+
+GOOD = ["XM1 D G S B sky130_fd_pr__nfet_01v8 L=0.15 W=1", "XM2 D G S B sky130_fd_pr__pfet_01v8 L=0.15 W=1"]
+BAD = "XM9 X G S B sky130_fd_pr__nfet_01v8 L=0.15 W=1"
+
+
+@pytest.mark.parametrize("bad_first", [True, False])
+def test_one_device_fails_while_the_rest_pass_in_both_orders(bad_first):
+    body = [BAD] + GOOD if bad_first else GOOD + [BAD]
+    text = ".subckt cell D G S B\n" + "\n".join(body) + "\n.ends\n"
+    waves = _waves({"d": 1.0, "g": 1.0, "s": 0.0, "b": 0.0, "x1.x": 1.85})
+    r = dv.stress_check(_leaves(text), {"run": waves})
+    assert not r["passed"] and r["devices_checked"] == 3
+    # XM9's drain X at 1.85 V: d-s and d-b over the limit, d-g (0.85 V) inside
+    assert sorted((o["device"], o["pair"]) for o in r["over_limit"]) == [("XM9", "d-b"), ("XM9", "d-s")]
+    assert r["worst"]["device"] == "XM9" and r["worst"]["value"] == pytest.approx(1.85)
+    assert r["worst_per_device"]["XM1"]["value"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("bad_run", ["a_run", "z_run"])
+def test_one_run_fails_while_the_rest_pass_in_both_orders(bad_run):
+    good = _waves({"d": 1.0, "g": 0.5, "s": 0.0, "b": 0.0})
+    bad = _waves({"d": 1.81, "g": 0.5, "s": 0.0, "b": 0.0})
+    runs = {"a_run": good, "z_run": good, bad_run: bad}
+    r = dv.stress_check(_leaves(), runs)
+    assert not r["passed"] and r["over_limit"][0]["run"] == bad_run
+    assert r["worst"]["run"] == bad_run
+
+
+def test_missing_node_fails_never_skipped():
+    waves = _waves({"d": 1.0, "g": 0.5, "s": 0.0})  # no 'b'
+    r = dv.stress_check(_leaves(), {"run": waves})
+    assert not r["passed"] and r["problems"][0]["node"] == "b"
+
+
+def test_no_runs_fail():
+    assert not dv.stress_check(_leaves(), {})["passed"]
+
+
+def test_garbled_waves_fail():
+    assert not dv.stress_check(_leaves(), {"run": {"d": np.zeros(3)}})["passed"]  # no time
+    w = _waves({"d": 1.0, "g": 0.5, "s": 0.0, "b": 0.0})
+    w["g"][1] = np.nan
+    assert not dv.stress_check(_leaves(), {"run": w})["passed"]
+
+
+def test_hierarchy_and_port_names():
+    text = (".subckt cell VTOP VSS\nXI1 VTOP N1 VSS inv\n.ends\n"
+            ".subckt inv VDD O GND2\nXP O MID VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1\n"
+            "XN O MID 0 GND2 sky130_fd_pr__nfet_01v8 L=0.15 W=1\n.ends\n")
+    lv = _leaves(text)
+    names = {lf.name: {p: dv.node_name(n, "x1", {"VSS": "0"}) for p, n in lf.pins.items()} for lf in lv}
+    assert names["XI1.XP"] == {"d": "x1.n1", "g": "x1.xi1.mid", "s": "vtop", "b": "vtop"}
+    assert names["XI1.XN"] == {"d": "x1.n1", "g": "x1.xi1.mid", "s": "0", "b": "0"}
+    waves = _waves({"vtop": 2.4, "x1.n1": 0.5, "x1.xi1.mid": 1.2})
+    r = dv.stress_check(lv, {"run": waves}, port_nodes={"VSS": "0"})
+    assert not r["passed"]
+    assert {(o["device"], o["pair"]) for o in r["over_limit"]} == {("XI1.XP", "d-s"), ("XI1.XP", "d-b")}
+    # without the override VSS is looked up as node 'vss', which these waves lack
+    r = dv.stress_check(lv, {"run": waves})
+    assert any(p.get("node") == "vss" for p in r["problems"])
+
+
+def test_cli_with_runs(tmp_path, monkeypatch):
+    monkeypatch.setenv("COVAST_BUILD", str(tmp_path / "build"))
+    net = tmp_path / "cell.spice"
+    net.write_text(ONE)
+    runs = tmp_path / "build" / "cell" / "sch" / "runs"
+    for name, d in (("tt_imb_0", 1.7), ("ss_imb_p10", 1.75)):
+        (runs / name).mkdir(parents=True)
+        w = _waves({"d": d, "g": 0.9, "s": 0.0, "b": 0.0})
+        np.savez(runs / name / "nodes.npz", **w)
+    assert dv.main(["--cell", "cell", "--netlist", str(net), "--view", "sch"]) == 0
+    rep = json.loads((tmp_path / "build" / "cell" / "signoff" / "devices.json").read_text())
+    assert rep["gate"] == "devices_sch" and rep["passed"] is True
+    assert rep["details"]["runs"] == 2 and rep["details"]["worst_pair_V"] == pytest.approx(1.75)
+    w = _waves({"d": 1.81, "g": 0.9, "s": 0.0, "b": 0.0})
+    np.savez(runs / "tt_imb_0" / "nodes.npz", **w)
+    assert dv.main(["--cell", "cell", "--netlist", str(net), "--view", "sch"]) == 1
+    (runs / "tt_imb_0" / "nodes.npz").unlink()  # a run folder without waveforms fails
+    np.savez(runs / "ss_imb_p10" / "nodes.npz", **_waves({"d": 1.0, "g": 0.9, "s": 0.0, "b": 0.0}))
+    assert dv.main(["--cell", "cell", "--netlist", str(net), "--view", "sch"]) == 1
+    assert dv.main(["--cell", "cell", "--netlist", str(net), "--view", "nosuchview"]) == 1
+
+
+def test_cli_plain_capacitor_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("COVAST_BUILD", str(tmp_path / "build"))
+    net = tmp_path / "cell.spice"
+    net.write_text(ONE.replace(".ends", "Cload D S 1p\n.ends"))
+    run = tmp_path / "run"
+    run.mkdir()
+    np.savez(run / "nodes.npz", **_waves({"d": 1.0, "g": 0.9, "s": 0.0, "b": 0.0}))
+    assert dv.main(["--cell", "cell", "--netlist", str(net), "--runs", str(run)]) == 1
+    assert dv.main(["--cell", "cell", "--netlist", str(net), "--runs", str(run),
+                    "--allow-parasitics"]) == 1  # not named as Magic names its capacitors
