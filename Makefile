@@ -10,7 +10,9 @@ BUILD   ?= $(CURDIR)/build
 export COVAST_BUILD := $(BUILD)
 
 SCH_NET  = $(BUILD)/$(CELL)/netlist/$(CELL).spice
-PEX_NET  = $(BUILD)/$(CELL)/pex/$(CELL)_pex.spice
+# the parasitic netlist at the nominal RC corner (the device check maps nodes through it;
+# the bench takes, for each corner, the netlist of the RC corner the specification pairs)
+PEX_NET  = $(BUILD)/$(CELL)/pex/$(CELL)_pex_nominal.spice
 GDS      = $(BUILD)/$(CELL)/layout/$(CELL).gds
 
 VENV_PY ?= python3
@@ -56,8 +58,8 @@ lvs: layout netlist
 
 # extraction with parasitics, the same bench re-run on it, every figure judged again
 pex: layout netlist
-	$(PY) -m covast.signoff.pex --cell $(CELL)
-	$(PY) -m covast.sim.run --cell $(CELL) --view pex --corners $(CORNERS) --jobs $(JOBS) --netlist $(PEX_NET)
+	$(PY) -m covast.signoff.pex --cell $(CELL) --corners $(CORNERS)
+	$(PY) -m covast.sim.run --cell $(CELL) --view pex --corners $(CORNERS) --jobs $(JOBS)
 	$(PY) -m covast.check --cell $(CELL) --views pex
 
 # only kit devices in the signed-off netlists; no 1.8 V device over 1.8 V in any bench run

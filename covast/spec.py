@@ -52,6 +52,8 @@ VIEWS = ("sch", "pex")
 SPEEDS = {"t": "typical", "s": "slow", "f": "fast"}
 CHECK_KINDS = ("window", "abs_max", "report")
 GATE_IDS = ("drc", "lvs", "pex", "ring", "devices_sch", "devices_pex")
+# RC corners of the parasitic extraction: Magic's extraction style variants in the kit
+RC_CORNERS = ("nominal", "hrhc", "lrhc", "hrlc", "lrlc")
 NONE_STATED = "none_stated"
 
 
@@ -330,11 +332,23 @@ def parse_corner(token, processes=None) -> Corner:
 
 
 def _validate_corners(c, where):
-    _mapping(c, where, required=("kit_note", "processes", "nominal", "sets", "monte_carlo"))
+    _mapping(c, where, required=("kit_note", "processes", "nominal", "sets", "monte_carlo", "rc_corners",
+                                  "rc_pairs", "rc_note"))
     _str(c["kit_note"], f"{where}.kit_note")
+    _str(c["rc_note"], f"{where}.rc_note")
     procs = _mapping(c["processes"], f"{where}.processes", optional=("tt", "ss", "ff", "sf", "fs"))
     if not procs:
         raise SpecError(f"{where}.processes: empty")
+    rcs = _list(c["rc_corners"], f"{where}.rc_corners")
+    if not rcs or len(set(rcs)) != len(rcs) or not set(rcs) <= set(RC_CORNERS):
+        raise SpecError(f"{where}.rc_corners: must list distinct RC corners among {', '.join(RC_CORNERS)}")
+    pairs = _mapping(c["rc_pairs"], f"{where}.rc_pairs", optional=tuple(procs))
+    if set(pairs) != set(procs):
+        raise SpecError(f"{where}.rc_pairs: every process token needs exactly one RC corner "
+                        f"(missing: {', '.join(sorted(set(procs) - set(pairs))) or 'none'})")
+    for name, rc in pairs.items():
+        if rc not in rcs:
+            raise SpecError(f"{where}.rc_pairs.{name}: {rc!r} is not one of rc_corners")
     for name, p in procs.items():
         w = f"{where}.processes.{name}"
         _mapping(p, w, required=("nfet", "pfet", "section"))

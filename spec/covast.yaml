@@ -156,6 +156,9 @@ corners:
     ff: {nfet: fast, pfet: fast, section: ff}
     sf: {nfet: slow, pfet: fast, section: fs}
     fs: {nfet: fast, pfet: slow, section: sf}
+  rc_note: "Corner-RC pairs of the parasitic view: each process token is simulated on the netlist extracted at its RC corner (Magic's extraction style ngspice with the kit's variant of that name: nominal is the plain style; hrhc high R and high C; lrlc low R and low C). Slow devices pair with high RC and fast devices with low RC; the skewed and typical corners with nominal."
+  rc_corners: [nominal, hrhc, lrlc]
+  rc_pairs: {tt: nominal, ss: hrhc, ff: lrlc, sf: nominal, fs: nominal}
   nominal: tt_27
   sets:
     ci: [tt_27, ss_m40, ss_125, ff_m40, ff_125]

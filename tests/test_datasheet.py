@@ -232,7 +232,9 @@ def test_not_run_list_names_what_was_not_run(build, capsys):
     assert "Monte Carlo: not run" in nr
     assert "Row 1: only its limits are applied here" in nr
     assert "Row 2: only a partial figure" in nr
-    assert "Planted faults not built yet" in nr
+    from covast import spec as S
+    faults = S.load_spec()["cells"]["ladder21"]["faults"]
+    assert ("Planted faults not built yet" in nr) == any(f["status"] != "built" for f in faults)
 
 
 def test_spec_error_exits_2(build, capsys, tmp_path):

@@ -49,7 +49,7 @@ def test_rc_extraction_with_schematic_port_order(build):
     out = Path(rep["output"])
     assert pex.Extracted(out, "tiny").ports == list(SCH_ORDER)
     assert rep["counts"]["R"] > 0 and rep["counts"]["C"] > 0
-    assert json.loads((build / "build" / "tiny" / "signoff" / "pex.json").read_text())["passed"]
+    assert json.loads((build / "build" / "tiny" / "signoff" / "pex_nominal.json").read_text())["passed"]
     text = out.read_text()
     assert "FLOATING" not in text
     # the output is a signed-off netlist with Magic's parasitics: allowed only with the flag
@@ -143,17 +143,17 @@ def test_missing_or_garbled_input_fails(build, what):
         gds.write_bytes(b"\0\0garbage")
     rep = pex.pex("tiny", gds, sch)
     assert not rep["passed"]
-    assert json.loads((build / "build" / "tiny" / "signoff" / "pex.json").read_text())["passed"] is False
+    assert json.loads((build / "build" / "tiny" / "signoff" / "pex_nominal.json").read_text())["passed"] is False
 
 
 def test_rc_failure_falls_back_to_c_and_says_so(build, monkeypatch):
     gds, sch = _tiny(build)
     real = pex.extract
 
-    def broken(gds_, cell, workdir, rc, guard_s=None):
+    def broken(gds_, cell, workdir, rc, guard_s=None, rc_corner="nominal"):
         if rc:
             raise MagicError("planted R+C failure")
-        return real(gds_, cell, workdir, rc, guard_s)
+        return real(gds_, cell, workdir, rc, guard_s, rc_corner)
     monkeypatch.setattr(pex, "extract", broken)
     rep = pex.pex("tiny", gds, sch)
     assert rep["passed"] and rep["mode"] == "C"
@@ -176,9 +176,9 @@ def test_large_rc_network_falls_back_to_c_by_count(build):
 
 def test_cli_exit_status(build):
     gds, sch = _tiny(build)
-    assert pex.main(["--cell", "tiny", "--gds", str(gds), "--netlist", str(sch)]) == 0
+    assert pex.main(["--cell", "tiny", "--gds", str(gds), "--netlist", str(sch), "--rc", "nominal"]) == 0
     gds.unlink()
-    assert pex.main(["--cell", "tiny", "--gds", str(gds), "--netlist", str(sch)]) == 1
+    assert pex.main(["--cell", "tiny", "--gds", str(gds), "--netlist", str(sch), "--rc", "nominal"]) == 1
 
 
 @pytest.mark.skipif(not shutil.which("ngspice"), reason="needs ngspice")
@@ -223,7 +223,26 @@ def test_rc_keeps_the_capacitance_of_an_unlabelled_net(build):
     rc = pex.pex("t2", gds, sch)
     assert rc["passed"] and rc["mode"] == "R+C", rc["reason"]
     assert "#" not in Path(c["output"]).read_text()   # the bench runner drops nodes named with '#'
-    raw = (build / "build" / "t2" / "pex" / "extract" / "rc" / "t2_rc.spice").read_text()
+    raw = (build / "build" / "t2" / "pex" / "extract" / "nominal" / "rc" / "t2_rc.spice").read_text()
     assert not re.search(r"^C\S* a_\S+ (S|G) ", raw, re.M)   # the loss this step repairs
     d = [n for n in c["per_net"] if n.startswith("a_")][0]
     assert rc["per_net"][d.rstrip("#")]["total_fF"] == pytest.approx(c["per_net"][d]["total_fF"], rel=1e-6)
+
+
+def test_rc_corners_are_the_specifications():
+    """The RC corners the flow can extract are the specification's names, and every pair exists."""
+    from covast import spec as spec_mod
+    sp = spec_mod.load_spec()
+    assert tuple(pex.RC_VARIANT) == spec_mod.RC_CORNERS
+    for proc, rc in sp["corners"]["rc_pairs"].items():
+        assert rc in pex.RC_VARIANT
+    # slow devices with high RC, fast with low RC: the pairing the specification states
+    assert sp["corners"]["rc_pairs"]["ss"] == "hrhc" and sp["corners"]["rc_pairs"]["ff"] == "lrlc"
+    assert pex.style_tcl("nominal") == "extract style ngspice()"
+    assert pex.style_tcl("hrhc") == "extract style ngspice(hrhc)"
+
+
+def test_rc_corners_needed_by_the_ci_set():
+    assert pex.rc_corners_needed("ladder21", "ci") == ["nominal", "hrhc", "lrlc"]
+    assert pex.rc_corners_needed("ladder21", "tt_27") == ["nominal"]
+    assert pex.rc_corners_needed("ladder21", "ss_m40,ff_125") == ["hrhc", "lrlc"]

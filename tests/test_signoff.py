@@ -70,3 +70,17 @@ def test_rows_recorded_as_met_are_still_met(signoff):
     met = unmet.load_met(spec)
     measured = json.loads(FIGURES.read_text())
     assert unmet.check_met(spec, met, measured) == []
+
+
+def test_runs_use_the_specifications_corner_rc_pairs(signoff):
+    """Every parasitic-view run used the netlist of the RC corner the specification pairs with
+    its process; every schematic run used the schematic."""
+    from covast import corners
+    spec = spec_mod.load_spec()
+    pairs = spec["corners"]["rc_pairs"]
+    pex = json.loads((BUILD / CELL / "pex" / "results.json").read_text())
+    assert {r["corner"] for r in pex["records"]} == set(spec["corners"]["sets"]["ci"])
+    for r in pex["records"]:
+        assert r["rc_corner"] == pairs[corners.parse(r["corner"], spec).process], r["corner"]
+    sch = json.loads((BUILD / CELL / "sch" / "results.json").read_text())
+    assert {r["rc_corner"] for r in sch["records"]} == {"schematic"}

@@ -1,13 +1,18 @@
 """Parasitic extraction: the layout as a netlist the benches can simulate.
 
-``python -m covast.signoff.pex --cell ladder21 [--gds PATH] [--netlist PATH] [--mode auto|rc|c]``
+``python -m covast.signoff.pex --cell ladder21 [--gds PATH] [--netlist PATH] [--mode auto|rc|c]
+[--corners SET | --rc nominal,hrhc,...]``
 
 Defaults: GDS ``build/<cell>/layout/<cell>.gds``; the schematic netlist
-``build/<cell>/netlist/<cell>.spice`` gives the port order. Output
-``build/<cell>/pex/<cell>_pex.spice`` (a ``.subckt <cell>`` with exactly the
-schematic's port order) and the report ``build/<cell>/signoff/pex.json``. Work files go
-to ``build/<cell>/pex/extract/`` (deleted first); the rest of ``build/<cell>/pex/``
-belongs to the simulation of the parasitic view and is left alone.
+``build/<cell>/netlist/<cell>.spice`` gives the port order. One extraction per RC
+corner: by default every RC corner that the corner set (the cell's, or --corners)
+pairs with in the specification (corners.rc_pairs; Magic's extraction style
+``ngspice(<variant>)``, see RC_VARIANT). Output per RC corner
+``build/<cell>/pex/<cell>_pex_<rc>.spice`` (a ``.subckt <cell>`` with exactly the
+schematic's port order) and the report ``build/<cell>/signoff/pex_<rc>.json``; the
+summary ``build/<cell>/signoff/pex.json`` passes only when every RC corner passed.
+Work files go to ``build/<cell>/pex/extract/<rc>/`` (deleted first); the rest of
+``build/<cell>/pex/`` belongs to the simulation of the parasitic view and is left alone.
 
 Extraction (Magic, kit magicrc)
     C only: ``extract all``; ``ext2spice cthresh 0 rthresh 0``: every coupling and
@@ -19,7 +24,7 @@ Extraction (Magic, kit magicrc)
     ``MAX_RC_RESISTORS`` resistors (a count, so the choice does not depend on the
     machine: the bench runs on a larger network take too long for the sign-off, see
     the constant). Then the output is C only, the R+C netlist (when there is one) is
-    written beside it as ``<cell>_pex_rc.spice``, and the report and the netlist's
+    written beside it as ``<cell>_pex_<rc>_rc.spice``, and the report and the netlist's
     header say so plainly (``mode``, ``fallback_reason``). ``--mode rc`` forces R+C
     (a failure is then a failure), ``--mode c`` skips it.
 
@@ -107,6 +112,11 @@ CAP_ABS_TOL_FF = 1e-3        # 1 aF
 CAP_REL_TOL = 1e-3
 CAP_DROP_FF = 1e-5           # capacitors below 0.01 aF are not written
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+# RC corners: Magic's extraction style variants of the kit's sky130A.tech (style ngspice,
+# variants (), (hrhc), (lrhc), (hrlc), (lrlc)). The specification's corners.rc_corners
+# names the same set and corners.rc_pairs pairs each process with one; a test holds them
+# equal.
+RC_VARIANT = {"nominal": "", "hrhc": "hrhc", "lrhc": "lrhc", "hrlc": "hrlc", "lrlc": "lrlc"}
 _BARE = re.compile(r"^[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?$")
 _UNIT = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9}
 
@@ -116,8 +126,13 @@ class PexError(RuntimeError):
 
 
 # -------------------------------------------------------------------------- Magic
-def _magic_body(gds: Path, cell: str, out: Path, rc: bool) -> str:
-    lines = [load_cell_tcl(gds, cell)]
+def style_tcl(rc_corner: str) -> str:
+    """The Magic extraction style of an RC corner (spec corners.rc_corners: name -> variant)."""
+    return f"extract style ngspice({RC_VARIANT[rc_corner]})"
+
+
+def _magic_body(gds: Path, cell: str, out: Path, rc: bool, rc_corner: str = "nominal") -> str:
+    lines = [load_cell_tcl(gds, cell), style_tcl(rc_corner)]
     if rc:
         lines.append("extract do resistance")
     lines.append("extract all")
@@ -129,13 +144,14 @@ def _magic_body(gds: Path, cell: str, out: Path, rc: bool) -> str:
     return "\n".join(lines)
 
 
-def extract(gds: Path, cell: str, workdir: Path, rc: bool, guard_s: float | None = None):
+def extract(gds: Path, cell: str, workdir: Path, rc: bool, guard_s: float | None = None,
+            rc_corner: str = "nominal"):
     if workdir.exists():
         shutil.rmtree(workdir)
     workdir.mkdir(parents=True)
     out = workdir / f"{cell}_{'rc' if rc else 'c'}.spice"
     kw = {"guard_s": guard_s} if guard_s else {}
-    run = run_magic(_magic_body(gds, cell, out, rc), workdir, f"{cell}_{'rc' if rc else 'c'}",
+    run = run_magic(_magic_body(gds, cell, out, rc, rc_corner), workdir, f"{cell}_{'rc' if rc else 'c'}",
                     outputs=[out], **kw)
     return out, run
 
@@ -346,7 +362,7 @@ def _inside_point(poly):
     raise PexError("cannot place a label inside a polygon")
 
 
-def measure_mim_overlap(gds: Path, cell: str, workdir: Path) -> dict:
+def measure_mim_overlap(gds: Path, cell: str, workdir: Path, rc_corner: str = "nominal") -> dict:
     """{(w, l): {"fF": mean, "min":, "max":, "count":}} of Magic's plate-overlap coupling."""
     import klayout.db as db
     fps, dbu = mim_footprints(gds, cell)
@@ -377,7 +393,7 @@ def measure_mim_overlap(gds: Path, cell: str, workdir: Path) -> dict:
     pg = workdir / "mimprobe.gds"
     ly.write(str(pg))
     out = workdir / "mimprobe.spice"
-    body = "\n".join([load_cell_tcl(pg, "mimprobe"), "extract all", "ext2spice format ngspice",
+    body = "\n".join([load_cell_tcl(pg, "mimprobe"), style_tcl(rc_corner), "extract all", "ext2spice format ngspice",
                       "ext2spice cthresh 0", "ext2spice rthresh 0", f"ext2spice -o {out.name}"])
     run_magic(body, workdir, "mimprobe", outputs=[out])
     per_k: dict[int, float] = defaultdict(float)
@@ -531,24 +547,32 @@ def finish(ex: Extracted, base, sub: str, sch, cell: str, sch_ports: list[str], 
             "per_net": per_net(final, fbase, bsub, nets)}
 
 
+def pex_netlist(cell: str, rc_corner: str) -> Path:
+    """The parasitic netlist of one RC corner (the bench picks it by the corner's RC pair)."""
+    return build_dir() / cell / "pex" / f"{cell}_pex_{rc_corner}.spice"
+
+
 def pex(cell: str, gds: Path | None = None, netlist: Path | None = None, mode: str = "auto",
-        max_rc_resistors: int = MAX_RC_RESISTORS) -> dict:
+        max_rc_resistors: int = MAX_RC_RESISTORS, rc_corner: str = "nominal") -> dict:
     if mode not in ("auto", "rc", "c"):
         raise ValueError(f"mode {mode!r}")
+    if rc_corner not in RC_VARIANT:
+        raise ValueError(f"RC corner {rc_corner!r} not one of {', '.join(RC_VARIANT)}")
     root = build_dir() / cell
     gds = Path(gds or root / "layout" / f"{cell}.gds").resolve()
     netlist = Path(netlist or root / "netlist" / f"{cell}.spice").resolve()
     pdir = root / "pex"
-    work = pdir / "extract"
-    out = pdir / f"{cell}_pex.spice"
-    out_rc = pdir / f"{cell}_pex_rc.spice"
-    rep_path = root / "signoff" / "pex.json"
+    work = pdir / "extract" / rc_corner
+    out = pex_netlist(cell, rc_corner)
+    out_rc = pdir / f"{cell}_pex_{rc_corner}_rc.spice"
+    rep_path = root / "signoff" / f"pex_{rc_corner}.json"
     for f in (out, out_rc, rep_path):
         if f.exists():
             f.unlink()
     if work.exists():
         shutil.rmtree(work)
-    rep: dict = {"gate": "pex", "cell": cell, "passed": False, "gds": str(gds), "netlist": str(netlist),
+    rep: dict = {"gate": "pex", "cell": cell, "rc_corner": rc_corner, "extract_style": style_tcl(rc_corner),
+                 "passed": False, "gds": str(gds), "netlist": str(netlist),
                  "output": str(out), "mode": None, "fallback_reason": None, "seconds": {},
                  "details": {"mode": None, "ports_match": False, "parasitic_C": None, "parasitic_R": None},
                  "command": [], "reason": None}
@@ -563,7 +587,7 @@ def pex(cell: str, gds: Path | None = None, netlist: Path | None = None, mode: s
         sch_ports = list(sch_top.ports)
 
         # C only: always (the R+C netlist takes its capacitors from it)
-        c_out, c_run = extract(gds, cell, work / "c", rc=False)
+        c_out, c_run = extract(gds, cell, work / "c", rc=False, rc_corner=rc_corner)
         rep["seconds"]["magic_c"] = round(c_run.seconds, 2)
         rep["command"].append(f"magic -dnull -noconsole -rcfile <kit magicrc> {c_run.script}")
         c_ex = Extracted(c_out, cell)
@@ -572,7 +596,7 @@ def pex(cell: str, gds: Path | None = None, netlist: Path | None = None, mode: s
         r_ex = r_base = r_sub = None
         if mode in ("auto", "rc"):
             try:
-                r_out, r_run = extract(gds, cell, work / "rc", rc=True, guard_s=RC_GUARD_S)
+                r_out, r_run = extract(gds, cell, work / "rc", rc=True, guard_s=RC_GUARD_S, rc_corner=rc_corner)
                 rep["seconds"]["magic_rc"] = round(r_run.seconds, 2)
                 rep["command"].append(f"magic -dnull -noconsole -rcfile <kit magicrc> {r_run.script}")
                 ex = Extracted(r_out, cell)
@@ -598,9 +622,10 @@ def pex(cell: str, gds: Path | None = None, netlist: Path | None = None, mode: s
                 f"10 uV and 0.02 points of efficiency); the R+C netlist is written beside it as {out_rc.name} (--mode rc makes it the output)")
         rep["mode"] = "R+C" if use_rc else "C"
 
-        overlap = measure_mim_overlap(gds, cell, work / "mimprobe")
+        overlap = measure_mim_overlap(gds, cell, work / "mimprobe", rc_corner)
         rep["mim_overlap_per_unit"] = {f"{w}x{l}": v for (w, l), v in overlap.items()}
-        header = [f"{cell}: parasitic netlist ({rep['mode']}), extracted by Magic from {gds.name}",
+        header = [f"{cell}: parasitic netlist ({rep['mode']}), RC corner {rc_corner} ({style_tcl(rc_corner)}), "
+                  f"extracted by Magic from {gds.name}",
                   "port order of the schematic; MIM plate overlap removed (see covast/signoff/pex.py)"]
         if rep["fallback_reason"]:
             header.append(rep["fallback_reason"])
@@ -630,19 +655,50 @@ def pex(cell: str, gds: Path | None = None, netlist: Path | None = None, mode: s
     return rep
 
 
+def rc_corners_needed(cell: str, corners_arg: str | None) -> list[str]:
+    """The RC corners the cell's corner set (or --corners) pairs with, in the specification's order."""
+    from covast import corners as corners_mod
+    from covast import spec as spec_mod
+    spec = spec_mod.load_spec()
+    arg = corners_arg or spec["cells"][cell]["corners"]
+    pairs = spec["corners"]["rc_pairs"]
+    need = {pairs[c.process] for c in corners_mod.expand(arg, spec)}
+    return [r for r in spec["corners"]["rc_corners"] if r in need]
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="Parasitic extraction of a cell with Magic.")
     ap.add_argument("--cell", required=True)
     ap.add_argument("--gds", type=Path)
     ap.add_argument("--netlist", type=Path, help="schematic netlist (gives the port order)")
     ap.add_argument("--mode", default="auto", choices=("auto", "rc", "c"))
+    ap.add_argument("--rc", default=None,
+                    help="comma list of RC corners (default: those the corner set pairs with)")
+    ap.add_argument("--corners", default=None, help="corner set or tokens whose RC pairs to extract")
     a = ap.parse_args(argv)
     t0 = time.monotonic()
-    rep = pex(a.cell, a.gds, a.netlist, a.mode)
-    print(f"pex {a.cell}: {'PASS' if rep['passed'] else 'FAIL'} ({rep.get('mode')}, "
-          f"{time.monotonic() - t0:.1f} s): {rep['reason']}")
-    print(f"report: {build_dir() / a.cell / 'signoff' / 'pex.json'}")
-    return 0 if rep["passed"] else 1
+    summary = build_dir() / a.cell / "signoff" / "pex.json"
+    if summary.exists():
+        summary.unlink()
+    try:
+        rcs = [r.strip() for r in a.rc.split(",")] if a.rc else rc_corners_needed(a.cell, a.corners)
+    except Exception as e:      # a specification or corner that cannot be used fails the step
+        print(f"pex {a.cell}: FAIL: cannot tell the RC corners: {type(e).__name__}: {e}")
+        return 1
+    reps = []
+    for rc in rcs:
+        rep = pex(a.cell, a.gds, a.netlist, a.mode, rc_corner=rc)
+        reps.append(rep)
+        print(f"pex {a.cell} [{rc}]: {'PASS' if rep['passed'] else 'FAIL'} ({rep.get('mode')}): {rep['reason']}")
+    ok = bool(reps) and all(r["passed"] for r in reps)
+    summary.parent.mkdir(parents=True, exist_ok=True)
+    summary.write_text(json.dumps({
+        "gate": "pex", "cell": a.cell, "passed": ok, "rc_corners": rcs,
+        "details": {r["rc_corner"]: {"passed": r["passed"], "mode": r.get("mode"), "output": r["output"],
+                                     "reason": r["reason"]} for r in reps}}, indent=1) + "\n")
+    print(f"pex {a.cell}: {'PASS' if ok else 'FAIL'} ({len(reps)} RC corner(s), {time.monotonic() - t0:.1f} s)")
+    print(f"report: {summary}")
+    return 0 if ok else 1
 
 
 if __name__ == "__main__":

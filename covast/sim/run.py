@@ -44,6 +44,7 @@ from covast import paths
 from covast import spec as spec_mod
 from covast.sim import measure as meas
 from covast.sim import netlist as nl
+from covast.signoff.pex import pex_netlist
 
 SPICEINIT = """\
 * written by covast.sim.run for one run folder
@@ -287,7 +288,8 @@ def check_run(values: dict, waves: dict, cond: dict, bench: dict) -> tuple[dict,
 # --------------------------------------------------------------------------- one run
 def run_one(job: dict) -> dict:
     folder: Path = job["folder"]
-    rec = {"corner": job["corner"].token, "case": job["case"], "status": "failed", "reason": "", "figures": {}}
+    rec = {"corner": job["corner"].token, "case": job["case"], "rc_corner": job["conditions"]["rc_corner"],
+           "status": "failed", "reason": "", "figures": {}}
     info = {"conditions": job["conditions"], "dut": str(job["dut"]), "dut_sha256": job["dut_sha256"]}
     try:
         try:
@@ -353,7 +355,7 @@ def git_commit() -> str:
 def default_netlist(cell: str, view: str) -> Path:
     if view == "sch":
         return nl.netlist_path(cell)
-    return paths.build_dir() / cell / "pex" / f"{cell}_pex.spice"
+    return pex_netlist(cell, "nominal")
 
 
 def prepare_dut(cell: str, view: str, netlist_arg: str | None) -> Path:
@@ -402,26 +404,41 @@ def main(argv=None) -> int:
         spec = corners_mod.load_spec()
         p = plan(args.cell, args.corners, args.cases, spec)
         corner_list, cases = p["corners"], p["cases"]
-        dut = prepare_dut(args.cell, args.view, args.netlist)
+        # the DUT of each corner: the schematic, a given netlist, or (parasitic view) the
+        # netlist extracted at the RC corner the specification pairs with the corner's process
+        duts = {}
+        for c in corner_list:
+            if args.view == "pex" and not args.netlist:
+                rc = spec["corners"]["rc_pairs"][c.process]
+                duts[c.token] = (rc, prepare_dut(args.cell, args.view, str(pex_netlist(args.cell, rc))))
+            else:
+                if "given" not in duts:
+                    duts["given"] = ("schematic" if args.view == "sch" and not args.netlist else "given",
+                                     prepare_dut(args.cell, args.view, args.netlist))
+                duts[c.token] = duts["given"]
         models = {pr: corners_mod.model_include(pr, view_dir, spec) for pr in sorted({c.process for c in corner_list})}
-    except (BenchError, nl.NetlistError, nl.SizingError, corners_mod.CornerError, RuntimeError, OSError) as e:
+    except (BenchError, nl.NetlistError, nl.SizingError, corners_mod.CornerError, RuntimeError, OSError,
+            KeyError) as e:
         print(f"RUN FAILED: {e}", file=sys.stderr)
         return 1
-    dut_sha = hashlib.sha256(dut.read_bytes()).hexdigest()
     jobs = []
     try:
         for c in corner_list:
+            rc, dut = duts[c.token]
+            dut_sha = hashlib.sha256(dut.read_bytes()).hexdigest()
             for case, (i_up, i_lo) in cases.items():
                 folder = runs_dir / f"{c.token}_{case}"
                 cond = write_run_folder(folder, cell=args.cell, corner=c, case=case, model_file=models[c.process],
                                         dut=dut, bench=bench, sizing=sizing, vtop_v=p["vtop_v"], i_up=i_up,
                                         i_lo=i_lo, c_load=p["c_load"])
+                cond["rc_corner"] = rc
                 jobs.append({"folder": folder, "corner": c, "case": case, "conditions": cond, "bench": bench,
                              "dut": dut, "dut_sha256": dut_sha, "timeout_s": bench["timeout_s"]})
     except (BenchError, OSError) as e:
         print(f"RUN FAILED: {e}", file=sys.stderr)
         return 1
-    print(f"{len(jobs)} runs ({len(corner_list)} corners x {len(cases)} cases), {args.jobs} at a time, DUT {dut}")
+    print(f"{len(jobs)} runs ({len(corner_list)} corners x {len(cases)} cases), {args.jobs} at a time, DUTs "
+          + ", ".join(sorted({f"{rc}: {d}" for rc, d in duts.values()})))
     with cf.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         records = list(pool.map(run_one, jobs))
     results = {"cell": args.cell, "view": args.view, "command": command, "commit": git_commit(),
