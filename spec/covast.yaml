@@ -274,7 +274,7 @@ items:
     group: sizing
     quote: "charge-multiplier loss versus switch loss"
     status: not_built
-    note: "done for the 2:1 ladder only (covast/sizing/ladder.py); the gearbox, input switch and load stack are not sized yet"
+    note: "done for the 2:1 ladder only (covast/sizing/ladder21.py); the gearbox, input switch and load stack are not sized yet"
   - id: sizing.storage_energy
     group: sizing
     quote: "storage energy by the paper's equation (1), recomputed"

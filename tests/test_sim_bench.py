@@ -20,7 +20,7 @@ CASES = Path(__file__).parent / "cases" / "sim"
 CASES_FALLBACK = {"imb_0": (200e-6, 200e-6), "imb_p10": (200e-6, 180e-6), "imb_m10": (180e-6, 200e-6),
                   "imb_p30": (200e-6, 140e-6), "imb_m30": (140e-6, 200e-6)}
 CI_FALLBACK = ["tt_27", "ss_m40", "ss_125", "ff_m40", "ff_125"]
-RECORD_KEYS = {"corner", "case", "status", "reason", "figures"}
+RECORD_KEYS = {"corner", "case", "status", "reason", "figures", "rc_corner"}
 DUT_NODES = {"vtop", "vmid", "vss", "p1u", "p2u", "p1l", "p2l", "x1.ta", "x1.ba", "x1.tb", "x1.bb",
              "x1.g1u", "x1.g1ub", "x1.g2u", "x1.g2ub", "x1.g1l", "x1.g1lb", "x1.g2l", "x1.g2lb"}
 

@@ -5,7 +5,7 @@ The independent calculation integrates the ideal switched network of the ladder
 capacitance, a fixed imbalance current) exactly over each phase with a matrix
 exponential, iterates to the periodic steady state, and reads the middle node's mean
 deviation. In the slow- and fast-switching limits the closed form of
-covast/sizing/ladder.py must agree within a few per cent; a factor of 2, a swapped
+covast/sizing/ladder21.py must agree within a few per cent; a factor of 2, a swapped
 sign or a swapped pFET/nFET resistance would not.
 """
 import json
@@ -15,7 +15,7 @@ import numpy as np
 import pytest
 from scipy.linalg import expm
 
-from covast.sizing import ladder
+from covast.sizing import ladder21 as ladder
 
 VTOP = 2.4
 
@@ -156,7 +156,7 @@ def test_fingers_round_up():
 
 def test_committed_sizing_agrees_with_the_code():
     """The committed sizing.json is what the sizing code computes (it runs ngspice)."""
-    from covast.sizing.ladder import main
+    from covast.sizing.ladder21 import main
     assert main(["--check"]) == 0
 
 

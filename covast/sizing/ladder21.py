@@ -25,7 +25,7 @@ not a specification limit) and margin is the design margin below.
 The decoupling capacitors CDU and CDL set the ripple: half peak-to-peak about
 I_mid / (4 f (C_tot + CDU + CDL)), held under the ripple share.
 
-`python -m covast.sizing.ladder` writes cells/ladder21/sizing.json and
+`python -m covast.sizing.ladder21` writes cells/ladder21/sizing.json and
 cells/ladder21/sizing_report.md.
 """
 from __future__ import annotations
@@ -180,7 +180,7 @@ def size(devtable, nominal, budget, i_load, imb_max, imb_nom):
     r_n, rs_n, rf_n = r_out(c_tot, wp_r, wn_r, dev_n["rho_p"], dev_n["rho_n"], f)
     sizing = {
         "cell": CELL,
-        "generated_by": "python -m covast.sizing.ladder",
+        "generated_by": "python -m covast.sizing.ladder21",
         "f_sw_hz": f,
         "t_dead_s": T_DEAD,
         "devices": {
@@ -212,7 +212,7 @@ def size(devtable, nominal, budget, i_load, imb_max, imb_nom):
     report = [
         f"# Sizing of {CELL}",
         "",
-        "Written by `python -m covast.sizing.ladder`; the model is in covast/sizing/ladder.py.",
+        "Written by `python -m covast.sizing.ladder21`; the model is in covast/sizing/ladder21.py.",
         "",
         f"- ladder static deviation share (derived budget): {share_dev*1e3:.1f} mV; design margin {MARGIN:.0%}",
         f"- largest imbalance current: {i_max*1e6:.1f} uA -> R_out target {r_target:.1f} ohm at {worst}",

@@ -14,7 +14,7 @@ The current issue builds the sign-off spine on the first cell, the 2:1 ladder `l
 - covast/            Python package (run with the venv: /work/main/.venv/bin/python)
 - covast/paths.py    REPO, build_dir() (env COVAST_BUILD overrides), pdk_root()
 - spec/              the specification file and the record of met rows
-- cells/ladder21/    schematic (.sch/.sym), sizing.json (written by covast/sizing/ladder.py)
+- cells/ladder21/    schematic (.sch/.sym), sizing.json (written by covast/sizing/ladder21.py)
 - benches/ladder21/  ngspice control scripts
 - tests/             pytest; tests/cases/ = inputs we write; tests/fixtures/ = files taken from elsewhere;
                      tests/faults/ = planted-fault patches

@@ -49,6 +49,56 @@ up to 2.4 V, more than a 1.8 V device may see, and the body effect would weaken
 them. In the isolated p-well the body sits at VMID and no terminal pair of any
 1.8 V device spans more than one domain.
 
-Sizes come from the sizing code (`covast/sizing/ladder.py`), which writes
+Sizes come from the sizing code (`covast/sizing/ladder21.py`), which writes
 `cells/ladder21/sizing.json`. The schematic and the layout script both follow
 that file; a test holds them equal.
+
+## Bench conditions
+
+The specification file's cell section holds them: VTOP held at 2.4 V by an ideal
+source (direct connection), two 200 uA loads with the imbalance cases 0, +-10 % and
++-30 % ("x% imbalance means one load at 200 uA and the other at (1-x)*200 uA, each way
+round"), 1 nF of decoupling across each load domain (a bench element standing for a
+microcontroller domain's own decoupling; a well-decoupled middle node is the worst
+case for the ladder's mean deviation), phases at the sizing's switching frequency with
+its dead time. The schematic runs at the CI corners; the extracted view runs each
+corner on the netlist extracted at the RC corner the specification pairs with it (ss
+with hrhc, ff with lrlc, the others nominal).
+
+## Design record
+
+Each attempt, its figures and the run that made them. Figures in mV are the middle
+node's deviation from VTOP/2 (dev_mid); the gate holds |dev_mid| within the ladder's
+share (20 mV, a derived budget of the 1.1-1.3 V window, not a specification limit) and
+each domain within 1.1-1.3 V.
+
+Attempt 1 (sizing code as committed in 8bb57f0, unchanged since): f_sw 10 MHz, dead
+time 2 ns, flying capacitors 2 x 40 units of 25 x 25 um (101.2 pF in all), pFET
+switches 70 um (14 x 5 um), nFET switches 20 um (4 x 5 um), decoupling 2 x 4 units,
+drivers of two inverters per phase and domain. Predicted R_out 281.9 ohm at fs_m40,
+deviation 16.9 mV at 30 % imbalance (closed form, infinite middle-node decoupling).
+
+- Schematic, CI corners, bench without load decoupling (`python -m covast.sim.run
+  --cell ladder21 --view sch --corners ci`, work tree of 4583755): worst |dev_mid|
+  11.08 mV (ss_m40, +-30 %), ripple up to 17.0 mV half peak-to-peak (over the 15 mV
+  ripple share; ripple is a stretch row), domains 1.168-1.232 V. The small middle-node
+  capacitance shares the charge packets and lowers the mean deviation, which is why the
+  bench now carries each domain's own decoupling.
+- Schematic with 1 nF per load domain, CI corners (work tree of 51f04b5): worst
+  |dev_mid| 15.59 mV (ss_m40), ripple 0.38 mV, domains 1.184-1.216 V, ladder
+  efficiency at 10 % imbalance 0.969 at worst (ff_125). Release set (15 corners, same
+  bench, `--corners release`): worst |dev_mid| 15.88 mV at fs_m40 (the sizing's worst
+  corner), all 75 runs inside the window.
+- Extracted (C only, MIM plate overlap removed, corner-RC pairs), CI corners (`make pex`,
+  work tree of the corner-RC commit): worst |dev_mid| 17.89 mV (ss_m40 on hrhc), domains
+  1.182-1.218 V, ladder efficiency at 10 % imbalance 0.935 at worst (ss_125 on hrhc).
+  At zero imbalance the extracted middle node sits 1.7 mV low: the flying capacitors'
+  bottom plates (met3 over substrate, about 0.4 pF each) are charged from VMID every
+  cycle.
+- The planted fault "one flying capacitor halved" (CFA at 20 units) gives 20.32 mV at
+  ss_m40 on the schematic: out of the 20 mV share, so the specification gate fails it.
+  It is caught by 0.32 mV at one corner: the design keeps the sizing code's 15 % margin
+  and was not made weaker for the fault's sake.
+
+Layout: 361.6 x 210.8 um (0.076 mm2, 72 % of it MIM); both DRC decks report 0; LVS
+matches with the schematic's port order.

@@ -1,6 +1,6 @@
 # Sizing of ladder21
 
-Written by `python -m covast.sizing.ladder`; the model is in covast/sizing/ladder.py.
+Written by `python -m covast.sizing.ladder21`; the model is in covast/sizing/ladder21.py.
 
 - ladder static deviation share (derived budget): 20.0 mV; design margin 15%
 - largest imbalance current: 60.0 uA -> R_out target 289.9 ohm at fs_m40
