@@ -45,7 +45,7 @@ layout:
 # the bench on the schematic netlist at the corner set, judged against the specification
 sim: netlist
 	$(PY) -m covast.sim.run --cell $(CELL) --view sch --corners $(CORNERS) --jobs $(JOBS)
-	$(PY) -m covast.check --cell $(CELL) --views sch
+	$(PY) -m covast.check --cell $(CELL) --views sch --corners $(CORNERS)
 
 drc: layout
 	$(PY) -m covast.signoff.drc --cell $(CELL)
@@ -60,7 +60,7 @@ lvs: layout netlist
 pex: layout netlist
 	$(PY) -m covast.signoff.pex --cell $(CELL) --corners $(CORNERS)
 	$(PY) -m covast.sim.run --cell $(CELL) --view pex --corners $(CORNERS) --jobs $(JOBS)
-	$(PY) -m covast.check --cell $(CELL) --views pex
+	$(PY) -m covast.check --cell $(CELL) --views pex --corners $(CORNERS)
 
 # only kit devices in the signed-off netlists; no 1.8 V device over 1.8 V in any bench run
 devices:

@@ -118,7 +118,7 @@ def test_mim_units_match_the_sizing(built):
 
 def test_layers_are_the_kit_layers_only(built):
     ly, top = _read(built / "ladder21.gds")
-    allowed = set(R.LAYERS.values()) | set(R.PIN_LAYERS.values())
+    allowed = set(R.LAYERS.values()) | set(R.PIN_LAYERS.values()) | set(P.LABEL_LAYERS.values())
     used = {(ly.get_info(li).layer, ly.get_info(li).datatype) for li in ly.layer_indexes()
             if not top.bbox_per_layer(li).empty()}
     assert used <= allowed

@@ -61,13 +61,17 @@ def test_spec_gate_report_passed(signoff, views):
 
 def test_datasheet_written(signoff):
     ds = (BUILD / CELL / "datasheet.md").read_text()
-    for word in ("ladder_share", "domain_window", "eff_ladder", "drc", "lvs", "commit"):
+    for word in ("ladder_share", "domain_window", "eff_ladder", "drc", "lvs", "Sign-off verdict: **PASSED**"):
         assert word in ds
+    # every figure names its run: the command and the commit (or plainly: uncommitted)
+    import re
+    rows = [ln for ln in ds.splitlines() if ln.startswith("| domain_window") or ln.startswith("| ladder_share")]
+    assert rows and all(re.search(r"`python -m covast\.sim\.run [^`]*` at ([0-9a-f]{40}|uncommitted)", r) for r in rows)
 
 
 def test_rows_recorded_as_met_are_still_met(signoff):
     spec = spec_mod.load_spec()
-    met = unmet.load_met(spec)
+    met = unmet.load_met(unmet.DEFAULT_MET, spec)
     measured = json.loads(FIGURES.read_text())
     assert unmet.check_met(spec, met, measured) == []
 

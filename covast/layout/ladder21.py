@@ -51,6 +51,8 @@ from covast.layout.prims import box, nm
 
 CELL = "ladder21"
 PORTS = ["VTOP", "VMID", "VSS", "P1U", "P2U", "P1L", "P2L"]
+# internal nets named by plain labels (text on purpose 5, no port), as the schematic names them
+NET_LABELS = ["TA", "TB", "BA", "BB", "G1UB", "G1U", "G2UB", "G2U", "G1LB", "G1L", "G2LB", "G2L"]
 NMOS = "sky130_fd_pr__nfet_01v8"
 PMOS = "sky130_fd_pr__pfet_01v8"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -545,6 +547,7 @@ def build(sizing: dict) -> tuple[P.Canvas, dict]:
                 raise P.LayoutError(f"no free row for the {net} branch of {name}")
     # trunks and their via3
     pins = []
+    trunks = {}
     for net in TRUNK_ORDER:
         tx = trunk_x[net]
         bs = [b for n, b in branches if n == net]
@@ -553,6 +556,7 @@ def build(sizing: dict) -> tuple[P.Canvas, dict]:
         y0 = min(b.bottom for b in bs)
         y1 = max(b.top for b in bs)
         tr = cv.rect("met4", box(tx[0], y0, tx[1], y1))
+        trunks[net] = tr
         # via3 once per merged landing (branches of one net may overlap on the trunk)
         ev3 = max(nm(R.M3_ENC_VIA3_1D), nm(R.M4_ENC_VIA3))
         land = db.Region()
@@ -571,6 +575,21 @@ def build(sizing: dict) -> tuple[P.Canvas, dict]:
         raise P.LayoutError(f"pins {[n for n, _, _ in pins]} != ports {PORTS}")
     for net, metal, b in sorted(pins, key=lambda p: PORTS.index(p[0])):
         P.pin(cv, metal, b, net)
+    # plain net labels (text only, no ports) on the internal nets, so that the extraction
+    # names them as the schematic does: the flying capacitors' plates on their met4
+    # trunks, the drivers' outputs (the switches' gates) on their met2 gate tracks
+    named = []
+    for net in TRUNK_ORDER:
+        if net not in PORTS:
+            P.label(cv, "met4", trunks[net], net)
+            named.append(net)
+    for blk in (d.upper, d.lower):
+        for net, t in blk.tracks.items():
+            if net not in PORTS:
+                P.label(cv, "met2", t, net)
+                named.append(net)
+    if sorted(named) != sorted(NET_LABELS):
+        raise P.LayoutError(f"net labels {named} != {NET_LABELS}")
     bb = cv.bbox()
 
     def um(b: db.Box) -> list:

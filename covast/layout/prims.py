@@ -19,6 +19,8 @@ Primitives
 - `mim_array(cv, x0, y0, cols, count, w, l)` cap_mim_m3_1 units: met3 bottom plate, capm,
                                             via3 grid, met4 top plate
 - `pin(cv, metal, box, text)`               pin shape on purpose 16 with its label
+- `label(cv, metal, box, text)`             a net name only: text on the metal's label
+                                            purpose (5) over a drawn shape, no port
 """
 from __future__ import annotations
 
@@ -30,6 +32,10 @@ from klayout import db
 from covast.layout import rules as R
 
 G = int(round(R.GRID / R.DBU))  # grid in dbu (5)
+# net-name text of each metal: the kit's label purpose 5 (e.g. 68/5), which Magic reads as
+# a plain label (it names the net under it; no port), unlike the pin purpose 16
+LABEL_PURPOSE = 5
+LABEL_LAYERS = {m: (l, LABEL_PURPOSE) for m, (l, _d) in R.PIN_LAYERS.items()}
 LI_OVER = 30   # li past a contact row across the row, nm (li.5 is met along the row)
 
 
@@ -56,11 +62,12 @@ class LayoutError(ValueError):
 
 # --------------------------------------------------------------------------- canvas
 class Canvas:
-    """Shapes per layer name (Regions, nm) plus pin labels."""
+    """Shapes per layer name (Regions, nm) plus pin labels and plain net labels."""
 
     def __init__(self):
         self.reg = {name: db.Region() for name in R.LAYERS}
         self.pins: list[tuple[str, db.Box, str]] = []
+        self.labels: list[tuple[str, db.Point, str]] = []
 
     def rect(self, layer: str, b: db.Box) -> db.Box:
         if b.width() <= 0 or b.height() <= 0:
@@ -73,6 +80,8 @@ class Canvas:
             self.reg[k] += r.transformed(t)
         for (m, b, txt) in other.pins:
             self.pins.append((m, b.transformed(t), txt))
+        for (m, pt, txt) in other.labels:
+            self.labels.append((m, t.trans(pt), txt))
 
     def bbox(self, layers=None) -> db.Box:
         bb = db.Box()
@@ -100,6 +109,10 @@ class Canvas:
             cell.shapes(li).insert(b)
             c = b.center()
             cell.shapes(li).insert(db.Text(txt, db.Trans(c.x, c.y)))
+        # plain net labels last (text only: they are no ports and take no number)
+        for (metal, pt, txt) in self.labels:
+            li = ly.layer(*LABEL_LAYERS[metal])
+            cell.shapes(li).insert(db.Text(txt, db.Trans(pt.x, pt.y)))
         return ly
 
     def write(self, path: Path, top: str):
@@ -522,3 +535,19 @@ def pin(cv: Canvas, metal: str, b: db.Box, text: str) -> db.Box:
     cv.rect(metal, b)
     cv.pins.append((metal, b, text))
     return b
+
+
+def label(cv: Canvas, metal: str, b: db.Box, text: str) -> db.Point:
+    """A net name that is not a port: text on the metal's purpose 5 at the centre of `b`
+    (on the grid), no purpose-16 shape. `b` must already be drawn on `metal` (the text
+    names the net of the shape under it)."""
+    if metal not in LABEL_LAYERS:
+        raise LayoutError(f"no label layer for {metal}")
+    if b.empty() or not (db.Region(b) - cv.reg[metal]).is_empty():
+        raise LayoutError(f"label {text}: {b} is not drawn on {metal}")
+    c = b.center()
+    pt = db.Point(snap_down(c.x), snap_down(c.y))
+    if not b.enlarged(-G, -G).contains(pt):
+        raise LayoutError(f"label {text}: {b} too small for a label inside it")
+    cv.labels.append((metal, pt, text))
+    return pt

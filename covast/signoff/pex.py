@@ -104,7 +104,7 @@ from covast.signoff.magic_util import MagicError, load_cell_tcl, run_magic
 SUB = "<substrate>"          # canonical name of the substrate node in comparisons
 RC_GUARD_S = 900             # hang guard of the R+C run: hitting it falls back to C only
 # Above this many resistors the R+C netlist is not the output of --mode auto: on ladder21
-# (14158 resistors) one bench run (tt_27, imb_0) took 12.7 min against 14 s for C only,
+# (14158 resistors, measured before the internal net labels added 12) one bench run (tt_27, imb_0) took 12.7 min against 14 s for C only,
 # and gave the same figures within 10 uV (domain voltages, dev_mid, ripple) and 0.02
 # points of efficiency. A count, not a time, so the choice is the same on every machine.
 MAX_RC_RESISTORS = 2000

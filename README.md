@@ -35,7 +35,21 @@ kit at `$PDK_ROOT/$PDK` (sky130A); `.ci/run` checks this and installs the rest
    kit, runs `make test` and prints the unmet list.
 
 `CELL=` chooses the block, `CORNERS=ci|release|tt_27,ss_m40` the corner set,
-`JOBS=` the parallel runs.
+`JOBS=` the parallel runs, `BUILD=` the build folder.
+
+Single steps: `make sizing-check` (committed sizing equals the sizing code's, the
+schematic follows it), `make sim`, `make drc`, `make ring`, `make lvs`, `make pex`
+(extraction at each RC corner the corner set pairs with, then the bench on it),
+`make devices`, `make datasheet`, `make unmet`.
+
+## Corners
+
+Named tokens `<process>_<temp>` (`tt_27`, `ss_m40`), processes named by what the devices
+do, nFET first (the kit's section `sf` holds fast nFETs and slow pFETs, so token `fs`
+loads it). CI runs tt 27 C, ss and ff at -40 and 125 C; the release set is tt, ss, ff, sf,
+fs at -40, 27 and 125 C. The extracted view pairs each process with an RC corner of
+Magic's extraction (ss with high R and C, ff with low, the others nominal). All of it is
+in the specification file.
 
 ## Folder map
 
