@@ -92,7 +92,7 @@ test: venv
 	$(PY) -m pytest -q -p no:cacheprovider tests
 
 unmet: venv
-	$(PY) -m covast.unmet
+	$(PY) -m covast.unmet --results-root $(BUILD)
 
 clean:
 	rm -rf $(BUILD)

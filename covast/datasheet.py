@@ -256,7 +256,44 @@ def render(spec, c, checks, gates, results_by_view, passed, reasons, not_run, ar
     for x in not_run:
         L.append(f"- {x}")
     L.append("")
+    L += per_run_table(c, results_by_view)
     return "\n".join(L)
+
+
+PER_RUN = (("v_upper_min", 1, "{:.4f}"), ("v_upper_max", 1, "{:.4f}"), ("v_lower_min", 1, "{:.4f}"),
+           ("v_lower_max", 1, "{:.4f}"), ("dev_mid", 1e3, "{:+.2f}"), ("ripple_upper_hpp", 1e3, "{:.2f}"),
+           ("ripple_lower_hpp", 1e3, "{:.2f}"), ("eff_ladder", 1, "{:.4f}"))
+
+
+def per_run_table(c, results_by_view) -> list:
+    """Every run's figures, per view, corner and imbalance case, as the records hold them (pure)."""
+    L = ["## Every run", "",
+         "Each domain's least and greatest voltage after settling (V), dev_mid and ripple (half "
+         "peak-to-peak) in mV, ladder efficiency; one row per view, corner and case, in the specification's "
+         "order of corners and cases.", "",
+         "| view | corner | RC | case | status | " + " | ".join(k for k, _, _ in PER_RUN) + " |",
+         "|" + "---|" * (5 + len(PER_RUN))]
+    for v in c["views"]:
+        doc = results_by_view.get(v)
+        recs = doc.get("records") if isinstance(doc, dict) else None
+        if not isinstance(recs, list):
+            L.append(f"| {v} | - | - | - | no records | " + " | ".join("-" for _ in PER_RUN) + " |")
+            continue
+        ck, sk = list(c["corners"]), list(c["cases"])
+
+        def order(r):
+            k, cs = r.get("corner"), r.get("case")
+            return (ck.index(k) if k in ck else len(ck), str(k), sk.index(cs) if cs in sk else len(sk), str(cs))
+        for r in sorted((r for r in recs if isinstance(r, dict)), key=order):
+            f = r.get("figures") if isinstance(r.get("figures"), dict) else {}
+            cells = []
+            for k, scale, fmt in PER_RUN:
+                x = f.get(k)
+                cells.append(fmt.format(x * scale) if is_number(x) else "-")
+            L.append(f"| {v} | {r.get('corner')} | {r.get('rc_corner', '-')} | {r.get('case')} | "
+                     f"{r.get('status')} | " + " | ".join(cells) + " |")
+    L.append("")
+    return L
 
 
 def main(argv=None) -> int:

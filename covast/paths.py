@@ -1,5 +1,6 @@
 """Where things live. Every tool finds the repository, the kit and the build folder here."""
 import os
+import subprocess
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parent.parent
@@ -23,3 +24,18 @@ def pdk_root() -> Path:
     if not p.is_dir():
         raise RuntimeError(f"kit folder {p} does not exist")
     return p
+
+
+def git_commit() -> str:
+    """HEAD when the work tree is clean, else 'uncommitted': a figure is tied to a commit
+    only when the files that made it are that commit's."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=REPO, capture_output=True,
+                              text=True, timeout=30)
+        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=REPO, capture_output=True,
+                               text=True, timeout=30)
+    except (OSError, subprocess.TimeoutExpired):
+        return "uncommitted"
+    if head.returncode != 0 or dirty.returncode != 0 or dirty.stdout.strip():
+        return "uncommitted"
+    return head.stdout.strip()

@@ -18,14 +18,9 @@ ALL = ["imb_0", "imb_p10", "imb_m10", "imb_p30", "imb_m30"]
 
 @pytest.fixture
 def build(tmp_path):
+    from covast_test_cases import signed_off_build
     b = tmp_path / "build"
-    base = b / "ladder21"
-    for v in ("sch", "pex"):
-        (base / v).mkdir(parents=True)
-        shutil.copy(RECORDS / f"ladder21_{v}.json", base / v / "results.json")
-    (base / "signoff").mkdir()
-    for g in ("drc", "lvs", "ring", "devices_sch", "devices_pex"):
-        shutil.copy(REPORTS / f"{g}.json", base / "signoff" / f"{g}.json")
+    base = signed_off_build(b)
     (base / "layout").mkdir()
     shutil.copy(REPORTS / "area.json", base / "layout" / "area.json")
     return b
@@ -259,3 +254,15 @@ def test_reduction_in_datasheet_matches_spec_module(build, capsys):
     assert float(rows["domain_window.upper.min"]["limit"]) == S.row_limit(spec, 1)["min"]
     assert float(rows["domain_window.upper.max"]["limit"]) == S.row_limit(spec, 1)["max"]
     assert float(rows["ladder_share"]["limit"]) == S.budget_share(spec, "ladder_static_deviation")
+
+
+def test_every_run_table_holds_each_record_once(build, capsys):
+    """The per-run table repeats each record's figures (one row per view x corner x case)."""
+    _, text, _, _ = make(build, capsys)
+    part = text[text.index("## Every run"):]
+    rows = [ln for ln in part.splitlines() if ln.startswith("| sch |") or ln.startswith("| pex |")]
+    recs = {v: json.loads((build / "ladder21" / v / "results.json").read_text())["records"] for v in ("sch", "pex")}
+    assert len(rows) == sum(len(r) for r in recs.values())
+    r0 = recs["sch"][0]
+    row = next(ln for ln in rows if ln.startswith(f"| sch | {r0['corner']} |") and f"| {r0['case']} |" in ln)
+    assert f"{r0['figures']['v_upper_min']:.4f}" in row and f"{r0['figures']['dev_mid'] * 1e3:+.2f}" in row

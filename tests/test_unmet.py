@@ -41,13 +41,8 @@ def plain(capsys, roots, *extra):
 
 
 def make_signed_off_build(build):
-    base = build / "ladder21"
-    for v in ("sch", "pex"):
-        (base / v).mkdir(parents=True)
-        shutil.copy(RECORDS / f"ladder21_{v}.json", base / v / "results.json")
-    (base / "signoff").mkdir()
-    for g in ("drc", "lvs", "ring", "devices_sch", "devices_pex"):
-        shutil.copy(REPORTS / f"{g}.json", base / "signoff" / f"{g}.json")
+    from covast_test_cases import signed_off_build
+    signed_off_build(build)
 
 
 def test_real_met_record_loads(spec):

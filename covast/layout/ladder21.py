@@ -37,7 +37,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -606,21 +605,6 @@ def _rel(p: Path) -> str:
     return str(p.relative_to(paths.REPO)) if p.is_relative_to(paths.REPO) else str(p)
 
 
-def git_commit() -> str:
-    """HEAD when the work tree is clean, else 'uncommitted' (the area is then not tied to
-    a commit)."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=paths.REPO, capture_output=True,
-                              text=True, timeout=30)
-        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=paths.REPO, capture_output=True,
-                               text=True, timeout=30)
-    except (OSError, subprocess.TimeoutExpired):
-        return "uncommitted"
-    if head.returncode != 0 or dirty.returncode != 0 or dirty.stdout.strip():
-        return "uncommitted"
-    return head.stdout.strip()
-
-
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="draw the ladder21 layout")
     ap.add_argument("--sizing", type=Path, default=paths.CELLS / CELL / "sizing.json")
@@ -640,7 +624,7 @@ def main(argv=None) -> int:
     area = {"cell": CELL, "area_um2": info["area_um2"], "bbox_um": info["bbox_um"],
             "cap_columns": info["cap_columns"], "devices_bbox_um": info["devices_bbox_um"],
             "guard_ring_um": info["guard_ring_um"],
-            "command": f"python -m covast.layout.{CELL} --sizing {_rel(a.sizing)}", "commit": git_commit()}
+            "command": f"python -m covast.layout.{CELL} --sizing {_rel(a.sizing)}", "commit": paths.git_commit()}
     (out / "area.json").write_text(json.dumps(area, indent=2) + "\n")
     print(f"layout {CELL}: {out / (CELL + '.gds')} area {info['area_um2']:.0f} um2 "
           f"bbox {info['bbox_um']}")

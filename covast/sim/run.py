@@ -338,20 +338,6 @@ def run_one(job: dict) -> dict:
 
 
 # --------------------------------------------------------------------------- main
-def git_commit() -> str:
-    """HEAD when the work tree is clean, else 'uncommitted' (results not tied to a commit)."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=paths.REPO, capture_output=True,
-                              text=True, timeout=30)
-        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=paths.REPO, capture_output=True,
-                               text=True, timeout=30)
-    except (OSError, subprocess.TimeoutExpired):
-        return "uncommitted"
-    if head.returncode != 0 or dirty.returncode != 0 or dirty.stdout.strip():
-        return "uncommitted"
-    return head.stdout.strip()
-
-
 def default_netlist(cell: str, view: str) -> Path:
     if view == "sch":
         return nl.netlist_path(cell)
@@ -441,7 +427,7 @@ def main(argv=None) -> int:
           + ", ".join(sorted({f"{rc}: {d}" for rc, d in duts.values()})))
     with cf.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         records = list(pool.map(run_one, jobs))
-    results = {"cell": args.cell, "view": args.view, "command": command, "commit": git_commit(),
+    results = {"cell": args.cell, "view": args.view, "command": command, "commit": paths.git_commit(),
                "records": records}
     results_file.write_text(json.dumps(results, indent=1) + "\n")
     n_fail = sum(r["status"] != "ok" for r in records)
