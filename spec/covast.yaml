@@ -477,6 +477,14 @@ cells:
         partial_for_row: 2
         gates: false
         note: "Ladder efficiency at 10% imbalance: a partial figure for row 2 (the row asks for the whole converter); it gates nothing and row 2 stays unmet."
+      - name: eff_ladder_imb30
+        kind: report
+        figures: [eff_ladder]
+        worst: min
+        cases: [imb_p30, imb_m30]
+        stretch: eff_imb30
+        gates: false
+        note: "Ladder efficiency at 30% imbalance (stretch row, no limit stated): the ladder's own part of the figure only; it gates nothing."
       - name: ripple_hpp
         kind: report
         figures: [ripple_upper_hpp, ripple_lower_hpp]

@@ -71,6 +71,7 @@ EXPECT = [  # figure row name, figure key, cases, reduction
     ("domain_window.lower.max", "v_lower_max", ALL, "max"),
     ("ladder_share", "dev_mid", ALL, "abs"),
     ("eff_ladder_imb10.eff_ladder", "eff_ladder", ["imb_p10", "imb_m10"], "min"),
+    ("eff_ladder_imb30.eff_ladder", "eff_ladder", ["imb_p30", "imb_m30"], "min"),
     ("ripple_hpp.ripple_upper_hpp", "ripple_upper_hpp", ALL, "max"),
     ("ripple_hpp.ripple_lower_hpp", "ripple_lower_hpp", ALL, "max"),
 ]

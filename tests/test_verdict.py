@@ -125,8 +125,8 @@ def test_within_rejects_non_numbers(bad):
 # ---------------------------------------------------------------------------
 def test_baseline_passes_with_independent_worsts(spec, results):
     res = by_name(V.judge_cell(spec, CELL, results))
-    assert set(res) == set(GATING) | {"eff_ladder_imb10.eff_ladder", "ripple_hpp.ripple_upper_hpp",
-                                      "ripple_hpp.ripple_lower_hpp"}
+    assert set(res) == set(GATING) | {"eff_ladder_imb10.eff_ladder", "eff_ladder_imb30.eff_ladder",
+                                      "ripple_hpp.ripple_upper_hpp", "ripple_hpp.ripple_lower_hpp"}
     for n in GATING:
         assert res[n].passed and res[n].gating, (n, res[n].reason)
     for name, fig, pick, cases in [
@@ -136,6 +136,7 @@ def test_baseline_passes_with_independent_worsts(spec, results):
         ("domain_window.lower.max", "v_lower_max", "max", ALL_CASES),
         ("ladder_share", "dev_mid", "abs", ALL_CASES),
         ("eff_ladder_imb10.eff_ladder", "eff_ladder", "min", ["imb_p10", "imb_m10"]),
+        ("eff_ladder_imb30.eff_ladder", "eff_ladder", "min", ["imb_p30", "imb_m30"]),
         ("ripple_hpp.ripple_upper_hpp", "ripple_upper_hpp", "max", ALL_CASES),
         ("ripple_hpp.ripple_lower_hpp", "ripple_lower_hpp", "max", ALL_CASES),
     ]:
@@ -210,7 +211,10 @@ def test_missing_record_fails(spec, results, view):
     results[view]["records"] = [r for r in recs if not (r["corner"] == "ss_125" and r["case"] == "imb_p10")]
     res = V.judge_cell(spec, CELL, results)
     for r in res:
-        assert not r.passed, r.name  # every check needs ss_125/imb_p10 (eff uses imb_p10 too)
+        if r.check == "eff_ladder_imb30":     # the one check that does not use imb_p10
+            assert r.passed, r.name
+            continue
+        assert not r.passed, r.name  # every other check needs ss_125/imb_p10 (eff uses imb_p10 too)
         assert "record missing" in r.reason
 
 
@@ -233,6 +237,9 @@ def test_failed_status_fails_every_check_it_feeds(spec, results, status):
             r["status"] = status
     res = V.judge_cell(spec, CELL, results)
     for r in res:
+        if r.check == "eff_ladder_imb30":     # its cases (+-30 %) do not include imb_m10
+            assert r.passed, r.name
+            continue
         assert not r.passed and "not ok" in r.reason, r.name
 
 
