@@ -28,16 +28,17 @@ Sign-off verdict: **PASSED**
 
 | figure | term | worst | unit | corner | case | view | side | limit | limit is | margin | verdict | run |
 |--------|------|-------|------|--------|------|------|------|-------|----------|--------|---------|-----|
-| domain_window.upper.min | v_upper_min | 1.184026 | V | ss_m40 | imb_p30 | sch | min | 1.1 | the specification's row 1 | 0.084026 | PASS | `python -m covast.sim.run --cell ladder21 --view sch --corners ci --jobs 3` at 34ad84535d90d2d7327e878f1804918daf912e90 |
-| domain_window.upper.max | v_upper_max | 1.218406 | V | ss_m40 | imb_m30 | pex | max | 1.3 | the specification's row 1 | 0.081594 | PASS | `python -m covast.sim.run --cell ladder21 --view pex --corners ci --jobs 3` at 34ad84535d90d2d7327e878f1804918daf912e90 |
-| domain_window.lower.min | v_lower_min | 1.181594 | V | ss_m40 | imb_m30 | pex | min | 1.1 | the specification's row 1 | 0.081594 | PASS | `python -m covast.sim.run --cell ladder21 --view pex --corners ci --jobs 3` at 34ad84535d90d2d7327e878f1804918daf912e90 |
-| domain_window.lower.max | v_lower_max | 1.215974 | V | ss_m40 | imb_p30 | sch | max | 1.3 | the specification's row 1 | 0.084026 | PASS | `python -m covast.sim.run --cell ladder21 --view sch --corners ci --jobs 3` at 34ad84535d90d2d7327e878f1804918daf912e90 |
-| ladder_share | dev_mid | -0.017892 | V | ss_m40 | imb_m30 | pex | abs_max | 0.02 | derived budget: window share ladder_static_deviation (not a specification limit) | 0.002108 | PASS | `python -m covast.sim.run --cell ladder21 --view pex --corners ci --jobs 3` at 34ad84535d90d2d7327e878f1804918daf912e90 |
-| eff_ladder_imb10.eff_ladder | eff_ladder | 0.935484019 | 1 | ss_125 | imb_m10 | pex | report | - | none (reported, gates nothing) | - | reported | `python -m covast.sim.run --cell ladder21 --view pex --corners ci --jobs 3` at 34ad84535d90d2d7327e878f1804918daf912e90 |
-| ripple_hpp.ripple_upper_hpp | ripple_upper_hpp | 0.000441 | V | ff_m40 | imb_m30 | pex | report | 0.015 | derived budget: window share ripple_half_pp (gates nothing) | 0.014559 | reported | `python -m covast.sim.run --cell ladder21 --view pex --corners ci --jobs 3` at 34ad84535d90d2d7327e878f1804918daf912e90 |
-| ripple_hpp.ripple_lower_hpp | ripple_lower_hpp | 0.000441 | V | ff_m40 | imb_m30 | pex | report | 0.015 | derived budget: window share ripple_half_pp (gates nothing) | 0.014559 | reported | `python -m covast.sim.run --cell ladder21 --view pex --corners ci --jobs 3` at 34ad84535d90d2d7327e878f1804918daf912e90 |
+| domain_window.upper.min | v_upper_min | 1.184026 | V | ss_m40 | imb_p30 | sch | min | 1.1 | the specification's row 1 | 0.084026 | PASS | `python -m covast.sim.run --cell ladder21 --view sch --corners ci --jobs 3` at 7f0ef0fd589a40c37691d47f3ffc9db31527d378 |
+| domain_window.upper.max | v_upper_max | 1.218406 | V | ss_m40 | imb_m30 | pex | max | 1.3 | the specification's row 1 | 0.081594 | PASS | `python -m covast.sim.run --cell ladder21 --view pex --corners ci --jobs 3` at 7f0ef0fd589a40c37691d47f3ffc9db31527d378 |
+| domain_window.lower.min | v_lower_min | 1.181594 | V | ss_m40 | imb_m30 | pex | min | 1.1 | the specification's row 1 | 0.081594 | PASS | `python -m covast.sim.run --cell ladder21 --view pex --corners ci --jobs 3` at 7f0ef0fd589a40c37691d47f3ffc9db31527d378 |
+| domain_window.lower.max | v_lower_max | 1.215974 | V | ss_m40 | imb_p30 | sch | max | 1.3 | the specification's row 1 | 0.084026 | PASS | `python -m covast.sim.run --cell ladder21 --view sch --corners ci --jobs 3` at 7f0ef0fd589a40c37691d47f3ffc9db31527d378 |
+| ladder_share | dev_mid | -0.017892 | V | ss_m40 | imb_m30 | pex | abs_max | 0.02 | derived budget: window share ladder_static_deviation (not a specification limit) | 0.002108 | PASS | `python -m covast.sim.run --cell ladder21 --view pex --corners ci --jobs 3` at 7f0ef0fd589a40c37691d47f3ffc9db31527d378 |
+| eff_ladder_imb10.eff_ladder | eff_ladder | 0.935484019 | 1 | ss_125 | imb_m10 | pex | report | - | none (reported, gates nothing) | - | reported | `python -m covast.sim.run --cell ladder21 --view pex --corners ci --jobs 3` at 7f0ef0fd589a40c37691d47f3ffc9db31527d378 |
+| eff_ladder_imb30.eff_ladder | eff_ladder | 0.926648606 | 1 | ss_125 | imb_m30 | pex | report | - | none (reported, gates nothing) | - | reported | `python -m covast.sim.run --cell ladder21 --view pex --corners ci --jobs 3` at 7f0ef0fd589a40c37691d47f3ffc9db31527d378 |
+| ripple_hpp.ripple_upper_hpp | ripple_upper_hpp | 0.000441 | V | ff_m40 | imb_m30 | pex | report | 0.015 | derived budget: window share ripple_half_pp (gates nothing) | 0.014559 | reported | `python -m covast.sim.run --cell ladder21 --view pex --corners ci --jobs 3` at 7f0ef0fd589a40c37691d47f3ffc9db31527d378 |
+| ripple_hpp.ripple_lower_hpp | ripple_lower_hpp | 0.000441 | V | ff_m40 | imb_m30 | pex | report | 0.015 | derived budget: window share ripple_half_pp (gates nothing) | 0.014559 | reported | `python -m covast.sim.run --cell ladder21 --view pex --corners ci --jobs 3` at 7f0ef0fd589a40c37691d47f3ffc9db31527d378 |
 
-Margins are signed: positive inside the limit. Figures of kind `report` gate nothing; eff_ladder_imb10: Ladder efficiency at 10% imbalance: a partial figure for row 2 (the row asks for the whole converter); it gates nothing and row 2 stays unmet.; ripple_hpp: Ripple, half peak-to-peak (stretch row; no limit stated). Shown beside the derived ripple share of the window budget; gates nothing.
+Margins are signed: positive inside the limit. Figures of kind `report` gate nothing; eff_ladder_imb10: Ladder efficiency at 10% imbalance: a partial figure for row 2 (the row asks for the whole converter); it gates nothing and row 2 stays unmet.; eff_ladder_imb30: Ladder efficiency at 30% imbalance (stretch row, no limit stated): the ladder's own part of the figure only; it gates nothing.; ripple_hpp: Ripple, half peak-to-peak (stretch row; no limit stated). Shown beside the derived ripple share of the window budget; gates nothing.
 
 Cell area: 0.0762023856 mm2 (this cell alone: a partial figure for row 6, which counts the whole converter, flying capacitors included).
 
