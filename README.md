@@ -65,12 +65,14 @@ in the specification file.
 
 ## Reading the datasheet
 
-`build/<cell>/datasheet.md` (and the committed copy in `cells/<cell>/`) has the pin
+`build/<cell>/datasheet.md` (the committed copy in `cells/<cell>/datasheet.md` is the
+one `make signoff` wrote at the commit it names) has the pin
 table, then one row per figure: its worst value, the corner and imbalance case where
 it occurred, the limit (the specification's, or a derived design budget, said which),
 the signed margin (positive = inside) and the run (command and commit) that made it;
-then the gates (DRC, ring, LVS, PEX, device check) with their verdicts, and a plain
-list of what was not run.
+then the gates (DRC, ring, LVS, PEX, device check) with their verdicts, a plain
+list of what was not run, and every run's figures (each domain's least and greatest
+voltage, dev_mid, ripple, efficiency) per view, corner and imbalance case.
 
 ## Packages
 

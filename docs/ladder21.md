@@ -89,12 +89,15 @@ deviation 16.9 mV at 30 % imbalance (closed form, infinite middle-node decouplin
   efficiency at 10 % imbalance 0.969 at worst (ff_125). Release set (15 corners, same
   bench, `--corners release`): worst |dev_mid| 15.88 mV at fs_m40 (the sizing's worst
   corner), all 75 runs inside the window.
-- Extracted (C only, MIM plate overlap removed, corner-RC pairs), CI corners (`make pex`,
-  work tree of the corner-RC commit): worst |dev_mid| 17.89 mV (ss_m40 on hrhc), domains
-  1.182-1.218 V, ladder efficiency at 10 % imbalance 0.935 at worst (ss_125 on hrhc).
-  At zero imbalance the extracted middle node sits 1.7 mV low: the flying capacitors'
-  bottom plates (met3 over substrate, about 0.4 pF each) are charged from VMID every
-  cycle.
+- Sign-off (`make signoff JOBS=3` at 7f0ef0f; the committed datasheet
+  cells/ladder21/datasheet.md holds every figure and run): extracted view (C only, MIM
+  plate overlap removed, corner-RC pairs) worst |dev_mid| 17.89 mV (ss_m40 on hrhc),
+  domains 1.182-1.218 V, ladder efficiency 0.935 at 10 % and 0.927 at 30 % imbalance at
+  worst (ss_125 on hrhc); schematic view as above. At zero imbalance the extracted middle
+  node sits 1.7 mV low: the flying capacitors' bottom plates (met3 over substrate, about
+  0.4 pF each) are charged from VMID every cycle. The release set on the extracted view
+  (`make pex CORNERS=release`, work tree of 34ad845, outside CI) also passes: worst
+  |dev_mid| 17.89 mV.
 - The planted fault "one flying capacitor halved" (CFA at 20 units) gives 20.32 mV at
   ss_m40 on the schematic: out of the 20 mV share, so the specification gate fails it.
   It is caught by 0.32 mV at one corner: the design keeps the sizing code's 15 % margin
