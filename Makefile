@@ -17,9 +17,12 @@ GDS      = $(BUILD)/$(CELL)/layout/$(CELL).gds
 
 VENV_PY ?= python3
 
-.PHONY: all venv sizing sizing-check netlist layout sim drc lvs pex pex-sim ring devices devices-sch signoff datasheet test unmet clean
+.PHONY: all venv sizing sizing-check netlist layout sim drc lvs pex ring devices devices-sch signoff datasheet test unmet clean
 
 all: signoff
+
+# a recipe that fails leaves no half-made target behind (the next make remakes it)
+.DELETE_ON_ERROR:
 
 # the venv with the Python packages the project imports (requirements.txt)
 venv: .venv/.installed
@@ -36,15 +39,19 @@ sizing-check:
 	$(PY) -m covast.sizing.$(CELL) --check
 	$(PY) -m covast.sim.netlist --cell $(CELL) --against-sizing
 
-netlist:
+# The schematic netlist and the GDS are made once and remade only when an input is newer
+# (each tool deletes its old output before it writes); every gate below reads them.
+netlist: $(SCH_NET)
+$(SCH_NET): cells/$(CELL)/$(CELL).sch cells/$(CELL)/$(CELL).sym covast/sim/netlist.py
 	$(PY) -m covast.sim.netlist --cell $(CELL)
 
-layout:
+layout: $(GDS)
+$(GDS): cells/$(CELL)/sizing.json $(wildcard covast/layout/*.py)
 	$(PY) -m covast.layout.$(CELL)
 
 # the bench on the schematic netlist at the corner set, judged against the specification
 sim: netlist
-	$(PY) -m covast.sim.run --cell $(CELL) --view sch --corners $(CORNERS) --jobs $(JOBS)
+	$(PY) -m covast.sim.run --cell $(CELL) --view sch --corners $(CORNERS) --jobs $(JOBS) --netlist $(SCH_NET)
 	$(PY) -m covast.check --cell $(CELL) --views sch --corners $(CORNERS)
 
 drc: layout
@@ -69,8 +76,8 @@ devices:
 
 # the device check of the schematic alone, with its own bench runs (CORNERS)
 devices-sch: netlist
-	$(PY) -m covast.sim.run --cell $(CELL) --view sch --corners $(CORNERS) --jobs $(JOBS)
-	$(PY) -m covast.signoff.devices --cell $(CELL) --view sch --netlist $(SCH_NET)
+	$(PY) -m covast.sim.run --cell $(CELL) --view sch --corners $(CORNERS) --jobs $(JOBS) --netlist $(SCH_NET)
+	$(PY) -m covast.signoff.devices --cell $(CELL) --view sch --netlist $(SCH_NET) --out $(BUILD)/$(CELL)/signoff/devices_sch.json
 
 # FIGURES= writes the figures file elsewhere than the committed cells/<cell>/figures.json
 FIGURES ?=

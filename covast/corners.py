@@ -20,7 +20,6 @@ from __future__ import annotations
 
 import os
 import re
-from dataclasses import dataclass
 from pathlib import Path
 
 from covast import paths
@@ -29,26 +28,8 @@ from covast import spec as spec_mod
 LIB_REL = Path("libs.tech") / "combined" / "sky130.lib.spice"
 
 
-@dataclass(frozen=True)
-class Corner:
-    """One corner: token, process token, temperature (C), kit section, device speeds."""
-    token: str
-    process: str
-    temp: float
-    section: str
-    nfet: str
-    pfet: str
-
-    @property
-    def temp_c(self) -> float:
-        return self.temp
-
-    def __str__(self) -> str:
-        return self.token
-
-
-def _from_spec(c) -> Corner:
-    return Corner(c.token, c.process, c.temp, c.section, c.nfet, c.pfet)
+# one corner: the specification's own type (token, process, temp in C, kit section, speeds)
+Corner = spec_mod.Corner
 
 
 class CornerError(ValueError):
@@ -78,7 +59,7 @@ def processes(spec: dict | None = None) -> dict:
 def parse(token: str, spec: dict | None = None) -> Corner:
     """'ss_m40' -> Corner(token='ss_m40', process='ss', temp=-40.0, section='ss', ...)."""
     try:
-        return _from_spec(spec_mod.parse_corner(token, processes(spec)))
+        return spec_mod.parse_corner(token, processes(spec))
     except spec_mod.SpecError as e:
         raise CornerError(str(e)) from None
 
@@ -98,7 +79,7 @@ def corner_set(name: str, spec: dict | None = None) -> list[Corner]:
     sets = spec_mod.corner_sets(spec if spec is not None else load_spec())
     if name not in sets:
         raise CornerError(f"the specification has no corner set {name!r} (has: {', '.join(sets)})")
-    return [_from_spec(c) for c in sets[name]]
+    return list(sets[name])
 
 
 def expand(arg: str, spec: dict | None = None) -> list[Corner]:

@@ -34,12 +34,12 @@ def _case(tmp, sch_text=None, w=1.0, ports=tiny.PORTS, cell="tiny"):
 
 
 def _no_spec(tmp):
-    return tmp / "no_spec.yaml"  # not there: no specification port list
+    return None  # the hand-drawn cell is not in the specification: layout against schematic only
 
 
 def test_clean_match_passes(build):
     gds, sch = _case(build)
-    rep = lvs.lvs("tiny", gds, sch, spec_file=_no_spec(build))
+    rep = lvs.lvs("tiny", gds, sch, ports=_no_spec(build))
     assert rep["passed"], rep["reason"]
     assert rep["details"] == {"netgen_match": True, "port_order_match": True, "device_counts_match": True}
     on_disk = json.loads((build / "build" / "tiny" / "signoff" / "lvs.json").read_text())
@@ -53,7 +53,7 @@ def test_clean_match_passes(build):
 @pytest.mark.parametrize("w_sch,ok", [(1.0100, True), (1.0101, False), (0.9901, True), (0.9900, False)])
 def test_w_tolerance_each_side(build, w_sch, ok):
     gds, sch = _case(build, tiny.schematic(w=w_sch))
-    rep = lvs.lvs("tiny", gds, sch, spec_file=_no_spec(build))
+    rep = lvs.lvs("tiny", gds, sch, ports=_no_spec(build))
     assert rep["passed"] is ok, rep["reason"]
     assert rep["details"]["netgen_match"] is ok
     if not ok:
@@ -62,7 +62,7 @@ def test_w_tolerance_each_side(build, w_sch, ok):
 
 def test_ports_swapped_in_schematic_fails_by_port_order(build):
     gds, sch = _case(build, tiny.schematic(ports=("G", "D", "S", "B")))
-    rep = lvs.lvs("tiny", gds, sch, spec_file=_no_spec(build))
+    rep = lvs.lvs("tiny", gds, sch, ports=_no_spec(build))
     assert rep["netgen"]["passed"], "netgen matches top pins by name: it passes a swap"
     assert not rep["port_order"]["passed"]
     assert rep["details"]["port_order_match"] is False
@@ -71,40 +71,47 @@ def test_ports_swapped_in_schematic_fails_by_port_order(build):
 
 def test_port_order_against_specification(build):
     gds, sch = _case(build)
-    spec = build / "spec.yaml"
-    spec.write_text("cells:\n  tiny:\n    ports:\n      - {name: D}\n      - {name: S}\n"
-                    "      - {name: G}\n      - {name: B}\n")
-    rep = lvs.lvs("tiny", gds, sch, spec_file=spec)
+    rep = lvs.lvs("tiny", gds, sch, ports=["D", "S", "G", "B"])
     assert rep["netgen"]["passed"] and not rep["port_order"]["passed"] and not rep["passed"]
-    spec.write_text("cells:\n  tiny:\n    ports: [D, G, S, B]\n")
-    rep = lvs.lvs("tiny", gds, sch, spec_file=spec)
+    rep = lvs.lvs("tiny", gds, sch, ports=["D", "G", "S", "B"])
     assert rep["passed"], rep["reason"]
+
+
+def test_a_cell_the_specification_does_not_hold_fails(build):
+    """By default the port list comes from the specification: a cell it lacks cannot pass."""
+    gds, sch = _case(build)
+    rep = lvs.lvs("tiny", gds, sch)
+    assert not rep["passed"] and "LVS could not run" in rep["reason"] and "tiny" in rep["reason"]
+
+
+def test_spec_ports_are_the_specifications():
+    assert lvs.spec_ports("ladder21") == ["VTOP", "VMID", "VSS", "P1U", "P2U", "P1L", "P2L"]
 
 
 def test_finger_count_differs_fails(build):
     # nf is deleted by the netgen setup, so netgen passes; the device count catches it
     gds, sch = _case(build, tiny.schematic(nf=2))
-    rep = lvs.lvs("tiny", gds, sch, spec_file=_no_spec(build))
+    rep = lvs.lvs("tiny", gds, sch, ports=_no_spec(build))
     assert rep["netgen"]["passed"]
     assert not rep["device_counts"]["passed"] and not rep["passed"]
 
 
 def test_wiring_miss_fails(build):
     gds, sch = _case(build, tiny.schematic().replace("XM1 D G S B", "XM1 D D S B"))
-    rep = lvs.lvs("tiny", gds, sch, spec_file=_no_spec(build))
+    rep = lvs.lvs("tiny", gds, sch, ports=_no_spec(build))
     assert not rep["netgen"]["passed"] and not rep["passed"]
 
 
 def test_plain_element_in_schematic_fails(build):
     gds, sch = _case(build, tiny.schematic(extra="C1 D S 1f\n"))
-    rep = lvs.lvs("tiny", gds, sch, spec_file=_no_spec(build))
+    rep = lvs.lvs("tiny", gds, sch, ports=_no_spec(build))
     assert not rep["passed"]
 
 
 def test_missing_gds_fails(build):
     gds, sch = _case(build)
     gds.unlink()
-    rep = lvs.lvs("tiny", gds, sch, spec_file=_no_spec(build))
+    rep = lvs.lvs("tiny", gds, sch, ports=_no_spec(build))
     assert not rep["passed"] and "not found" in rep["reason"]
     assert json.loads((build / "build" / "tiny" / "signoff" / "lvs.json").read_text())["passed"] is False
 
@@ -112,21 +119,21 @@ def test_missing_gds_fails(build):
 def test_missing_netlist_fails(build):
     gds, sch = _case(build)
     sch.unlink()
-    rep = lvs.lvs("tiny", gds, sch, spec_file=_no_spec(build))
+    rep = lvs.lvs("tiny", gds, sch, ports=_no_spec(build))
     assert not rep["passed"] and "not found" in rep["reason"]
 
 
 def test_gds_without_the_cell_fails(build):
     gds, sch = _case(build)
     tiny.draw(gds, top="other")
-    rep = lvs.lvs("tiny", gds, sch, spec_file=_no_spec(build))
+    rep = lvs.lvs("tiny", gds, sch, ports=_no_spec(build))
     assert not rep["passed"] and "not found" in rep["reason"]
 
 
 def test_garbled_gds_fails(build):
     gds, sch = _case(build)
     gds.write_bytes(b"this is no GDS")
-    rep = lvs.lvs("tiny", gds, sch, spec_file=_no_spec(build))
+    rep = lvs.lvs("tiny", gds, sch, ports=_no_spec(build))
     assert not rep["passed"]
 
 
@@ -150,28 +157,33 @@ def _path_without(build, name):
 def test_missing_netgen_fails(build, monkeypatch):
     gds, sch = _case(build)
     monkeypatch.setenv("PATH", _path_without(build, "netgen"))
-    rep = lvs.lvs("tiny", gds, sch, spec_file=_no_spec(build))
+    rep = lvs.lvs("tiny", gds, sch, ports=_no_spec(build))
     assert not rep["passed"] and "netgen not found" in rep["reason"]
 
 
 def test_missing_magic_fails(build, monkeypatch):
     gds, sch = _case(build)
     monkeypatch.setenv("PATH", _path_without(build, "magic"))
-    rep = lvs.lvs("tiny", gds, sch, spec_file=_no_spec(build))
+    rep = lvs.lvs("tiny", gds, sch, ports=_no_spec(build))
     assert not rep["passed"] and "magic not found" in rep["reason"]
 
 
 def test_stale_outputs_are_removed(build):
     gds, sch = _case(build)
-    assert lvs.lvs("tiny", gds, sch, spec_file=_no_spec(build))["passed"]
+    assert lvs.lvs("tiny", gds, sch, ports=_no_spec(build))["passed"]
     gds.unlink()
-    rep = lvs.lvs("tiny", gds, sch, spec_file=_no_spec(build))
+    rep = lvs.lvs("tiny", gds, sch, ports=_no_spec(build))
     assert not rep["passed"]
     assert not (build / "build" / "tiny" / "lvs" / "tiny_lvs.spice").exists()
 
 
-def test_cli_exit_status(build):
+def test_cli_exit_status(build, monkeypatch):
     gds, sch = _case(build)
+    # the CLI always holds the port order against the specification: the hand-drawn cell is
+    # not in it, so the CLI fails it ...
+    assert lvs.main(["--cell", "tiny", "--gds", str(gds), "--netlist", str(sch)]) == 1
+    # ... and with a port list for it, passes a match and fails a miss
+    monkeypatch.setattr(lvs, "spec_ports", lambda cell, spec_file=None: list(tiny.PORTS))
     assert lvs.main(["--cell", "tiny", "--gds", str(gds), "--netlist", str(sch)]) == 0
     sch.write_text(tiny.schematic(w=0.98))
     assert lvs.main(["--cell", "tiny", "--gds", str(gds), "--netlist", str(sch)]) == 1
@@ -180,7 +192,7 @@ def test_cli_exit_status(build):
 # ---------------------------------------------------------------- report parsing
 def _real_report(build, w_sch=1.0):
     gds, sch = _case(build, tiny.schematic(w=w_sch))
-    lvs.lvs("tiny", gds, sch, spec_file=_no_spec(build))
+    lvs.lvs("tiny", gds, sch, ports=_no_spec(build))
     d = build / "build" / "tiny" / "lvs"
     return d / "tiny_netgen.txt", d / "tiny_netgen.json"
 

@@ -92,13 +92,12 @@ def test_missing_or_garbled_sizing_fails(tmp_path):
 # --------------------------------------------------------------------------- xschem netlist
 def test_xschem_netlist_ports_and_counts(sch_netlist, sizing):
     text, counts = sch_netlist
-    lines = nl.spice_lines(text)
-    subckt = [l for l in lines if l.lower().startswith(".subckt")]
-    assert subckt == [PORT_LINE]
+    subckt = re.findall(r"(?im)^\.subckt\b.*$", text)
+    assert [l.strip() for l in subckt] == [PORT_LINE]
     n_caps = 2 * sizing["caps"]["CF"]["count"] + 2 * sizing["caps"]["CD"]["count"]
     assert counts == {"mos": 24, "cap": n_caps, "total": 24 + n_caps}
     # counted straight from the text too
-    insts = [l for l in lines if not l.startswith(".")]
+    insts = [l for l in text.splitlines() if l[:1].upper() == "X"]
     assert sum("cap_mim_m3_1" in l for l in insts) == n_caps
     assert sum(re.search(r"[np]fet_01v8", l) is not None for l in insts) == 24
 
@@ -106,7 +105,7 @@ def test_xschem_netlist_ports_and_counts(sch_netlist, sizing):
 def test_bodies_and_sizes_in_netlist(sch_netlist, sizing):
     """Bodies as the cell's design note sets them, read from the xschem netlist."""
     sub = nl.check_ports(sch_netlist[0])
-    by = {i.name.upper(): i for i in sub.instances}
+    by = {i.name.upper(): i for i in sub.elements}
     upper_n = ["XS3A", "XS3B"] + [f"X{s}_{p}" for s in ("INV1N", "INV2N") for p in ("P1U", "P2U")]
     lower_n = ["XS4A", "XS4B"] + [f"X{s}_{p}" for s in ("INV1N", "INV2N") for p in ("P1L", "P2L")]
     upper_p = ["XS1A", "XS1B"] + [f"X{s}_{p}" for s in ("INV1P", "INV2P") for p in ("P1U", "P2U")]
@@ -114,15 +113,15 @@ def test_bodies_and_sizes_in_netlist(sch_netlist, sizing):
     for names, body, model in ((upper_n, "VMID", "nfet"), (lower_n, "VSS", "nfet"),
                                (upper_p, "VTOP", "pfet"), (lower_p, "VMID", "pfet")):
         for n in names:
-            assert by[n].nets[3] == body, n
+            assert by[n].nodes[3] == body, n
             assert model in by[n].model, n
     s1 = sizing["devices"]["S1"]
     assert float(by["XS1A"].params["w"]) == pytest.approx(s1["w_finger"] * s1["nf"])
     assert int(by["XS1A"].params["nf"]) == s1["nf"]
     # the switch connections of the design note's device table
-    assert by["XS1A"].nets[:3] == ("TA", "G1UB", "VTOP")
-    assert by["XS4B"].nets[:3] == ("BB", "G1L", "VSS")
-    assert by["XCFA[0]"].nets == ("TA", "BA")
+    assert tuple(by["XS1A"].nodes[:3]) == ("TA", "G1UB", "VTOP")
+    assert tuple(by["XS4B"].nodes[:3]) == ("BB", "G1L", "VSS")
+    assert tuple(by["XCFA[0]"].nodes) == ("TA", "BA")
 
 
 def _expect_fail(text, sizing, pattern):

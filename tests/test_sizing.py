@@ -167,3 +167,23 @@ def test_sizing_meets_its_own_constraint():
     p = s["predicted"]
     assert p["r_out_worst_ohm"] <= p["r_target_ohm"]
     assert p["dev_worst_v"] * (1 + ladder.MARGIN) <= share * (1 + 1e-9)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda d: d.update(f_sw_hz=d["f_sw_hz"] * 2),
+    lambda d: d.update(t_dead_s=d["t_dead_s"] / 2),
+    lambda d: d["devices"]["S3"].update(nf=d["devices"]["S3"]["nf"] + 1),
+    lambda d: d["caps"]["CF"].update(count=d["caps"]["CF"]["count"] // 2),
+], ids=["f_sw", "t_dead", "S3_nf", "CF_count"])
+def test_sizing_check_fails_on_an_edited_sizing_file(tmp_path, edit):
+    """The committed-sizing check holds every design output the bench, schematic and layout
+    read, not only the device table."""
+    d = json.loads((ladder.CELLS / "ladder21" / "sizing.json").read_text())
+    edit(d)
+    (tmp_path / "sizing.json").write_text(json.dumps(d))
+    assert ladder.main(["--check", "--out", str(tmp_path)]) == 1
+
+
+def test_sizing_check_fails_on_a_garbled_sizing_file(tmp_path):
+    (tmp_path / "sizing.json").write_text('{"devices": ')
+    assert ladder.main(["--check", "--out", str(tmp_path)]) == 1

@@ -47,17 +47,13 @@ from covast import paths
 from covast.layout import prims as P
 from covast.layout import rules as R
 from covast.layout.prims import box, nm
+from covast.sizing import ladder21 as sizing_mod
 
 CELL = "ladder21"
 PORTS = ["VTOP", "VMID", "VSS", "P1U", "P2U", "P1L", "P2L"]
 # internal nets named by plain labels (text on purpose 5, no port), as the schematic names them
 NET_LABELS = ["TA", "TB", "BA", "BB", "G1UB", "G1U", "G2UB", "G2U", "G1LB", "G1L", "G2LB", "G2L"]
-NMOS = "sky130_fd_pr__nfet_01v8"
-PMOS = "sky130_fd_pr__pfet_01v8"
-MIM = "sky130_fd_pr__cap_mim_m3_1"
-DEVICE_MODELS = {"S1": PMOS, "S2": PMOS, "S3": NMOS, "S4": NMOS,
-                 "INV1N": NMOS, "INV1P": PMOS, "INV2N": NMOS, "INV2P": PMOS}
-CAP_MODELS = {"CF": MIM, "CD": MIM}
+PMOS = sizing_mod.PMOS
 # cap instance -> (size class, top plate net (capm/met4), bottom plate net (met3));
 # the schematic's first terminal is the top plate (Magic's first MIM terminal)
 CAPS = {"CDU": ("CD", "VTOP", "VMID"), "CFA": ("CF", "TA", "BA"),
@@ -106,44 +102,13 @@ def _check_choices():
 _check_choices()
 
 
-class SizingError(ValueError):
-    pass
+SizingError = sizing_mod.SizingError
 
 
 # --------------------------------------------------------------------------- sizing
 def load_sizing(path: Path) -> dict:
-    """Read and check the sizing file: every device and cap class, with the right model."""
-    try:
-        s = json.loads(Path(path).read_text())
-    except (OSError, json.JSONDecodeError) as e:
-        raise SizingError(f"cannot read sizing {path}: {e}")
-    if s.get("cell") != CELL:
-        raise SizingError(f"sizing is for cell {s.get('cell')!r}, not {CELL}")
-    devs, caps = s.get("devices"), s.get("caps")
-    if not isinstance(devs, dict) or not isinstance(caps, dict):
-        raise SizingError("sizing needs 'devices' and 'caps'")
-    if set(devs) != set(DEVICE_MODELS):
-        raise SizingError(f"device classes {sorted(devs)} != {sorted(DEVICE_MODELS)}")
-    if set(caps) != set(CAP_MODELS):
-        raise SizingError(f"cap classes {sorted(caps)} != {sorted(CAP_MODELS)}")
-    for k, d in devs.items():
-        if set(d) != {"model", "L", "w_finger", "nf"}:
-            raise SizingError(f"{k}: keys {sorted(d)}")
-        if d["model"] != DEVICE_MODELS[k]:
-            raise SizingError(f"{k}: model {d['model']} != {DEVICE_MODELS[k]}")
-        if not (isinstance(d["nf"], int) and d["nf"] >= 1):
-            raise SizingError(f"{k}: nf must be a positive integer")
-        for q in ("L", "w_finger"):
-            if not isinstance(d[q], (int, float)) or d[q] <= 0:
-                raise SizingError(f"{k}: {q} must be positive")
-    for k, c in caps.items():
-        if set(c) != {"model", "W", "L", "count"}:
-            raise SizingError(f"{k}: keys {sorted(c)}")
-        if c["model"] != CAP_MODELS[k]:
-            raise SizingError(f"{k}: model {c['model']} != {CAP_MODELS[k]}")
-        if not (isinstance(c["count"], int) and c["count"] >= 1):
-            raise SizingError(f"{k}: count must be a positive integer")
-    return s
+    """The sizing file, read and checked by the sizing code's own reader."""
+    return sizing_mod.load_sizing(path)
 
 
 # --------------------------------------------------------------------------- helpers

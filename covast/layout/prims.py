@@ -438,7 +438,7 @@ def tap_ring(cv: Canvas, inner: db.Box, width: int, kind: str = "p",
             sp = max(nm(R.LICON_SP), nm(R.MCON_SP))
             area = box(b.left, inner.bottom + (0 if "bottom" in open_sides else sp),
                        b.right, inner.top - (0 if "top" in open_sides else sp))
-        lic = cut_array(cv, "licon", area, nm(R.TAP_ENC_LICON_1D), nm(R.TAP_ENC_LICON_1D))
+        cut_array(cv, "licon", area, nm(R.TAP_ENC_LICON_1D), nm(R.TAP_ENC_LICON_1D))
         cv.rect("li", b)
         if metal:
             cut_array(cv, "mcon", area, nm(R.M1_ENC_MCON_1D), nm(R.M1_ENC_MCON_1D))

@@ -25,7 +25,6 @@ from __future__ import annotations
 import argparse
 import json
 import os
-import shutil
 import subprocess
 import sys
 import time
@@ -33,6 +32,7 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 from covast import paths
+from covast.signoff.magic_util import MagicError, magicrc, tool
 
 SENT = "COVAST_MAGIC"
 TIMEOUT_S = 3600          # hang guard only: a time-out is a FAIL, never a pass
@@ -175,13 +175,6 @@ def klayout_finished(log: str) -> bool:
 
 
 # --------------------------------------------------------------------------- run
-def _tool(name: str) -> str:
-    p = shutil.which(name)
-    if not p:
-        raise DrcError(f"tool {name} not found on PATH")
-    return p
-
-
 def run(cell: str, gds: Path | None = None, out: Path | None = None, threads: int = 1) -> dict:
     out = Path(out) if out else paths.build_dir() / cell / "signoff"
     out.mkdir(parents=True, exist_ok=True)
@@ -199,12 +192,13 @@ def run(cell: str, gds: Path | None = None, out: Path | None = None, threads: in
         if not gds.is_file():
             raise DrcError(f"GDS {gds} missing")
         kit = paths.pdk_root()
-        magic, klayout = _tool("magic"), _tool("klayout")
-        rc_file = kit / "libs.tech" / "magic" / "sky130A.magicrc"
-        deck = kit / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
-        for f in (rc_file, deck):
-            if not f.is_file():
-                raise DrcError(f"kit file {f} missing")
+        try:
+            magic, klayout, rc_file = tool("magic"), tool("klayout"), magicrc()
+        except MagicError as e:
+            raise DrcError(str(e)) from None
+        deck = kit / "libs.tech" / "klayout" / "drc" / f"{kit.name}_mr.drc"
+        if not deck.is_file():
+            raise DrcError(f"kit file {deck} missing")
     except (DrcError, RuntimeError) as e:
         res["reason"] = str(e)
         return _finish(res, out)

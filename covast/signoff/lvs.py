@@ -39,7 +39,7 @@ import sys
 import time
 from pathlib import Path
 
-from covast.paths import SPEC_DIR, build_dir
+from covast.paths import build_dir
 from covast.signoff import devices as dv
 from covast.signoff.magic_util import (HANG_GUARD_S, MagicError, load_cell_tcl, netgen_setup,
                                        run_magic, tool)
@@ -158,30 +158,13 @@ def subckt_ports(path: Path, cell: str) -> list[str]:
     return list(sub.ports)
 
 
-def spec_ports(cell: str, spec_file: Path | None = None) -> tuple[list[str] | None, str]:
-    """The specification's port list for `cell`, or None with the reason."""
-    spec_file = spec_file or SPEC_DIR / "covast.yaml"
-    if not spec_file.is_file():
-        return None, "the specification file is not there yet"
-    import yaml
-    data = yaml.safe_load(spec_file.read_text())
-    try:
-        ports = data["cells"][cell]["ports"]
-    except (KeyError, TypeError):
-        return None, f"the specification lists no ports for {cell}"
-    if isinstance(ports, dict):
-        return [str(k) for k in ports], "read"
-    if isinstance(ports, list):
-        out = []
-        for p in ports:
-            if isinstance(p, str):
-                out.append(p)
-            elif isinstance(p, dict) and "name" in p:
-                out.append(str(p["name"]))
-            else:
-                raise ValueError(f"cannot read port entry {p!r} in the specification")
-        return out, "read"
-    raise ValueError(f"cannot read the specification's ports for {cell}: {ports!r}")
+def spec_ports(cell: str, spec_file: Path | None = None) -> list[str]:
+    """The specification's port list for `cell`, read through the strict loader.
+
+    A specification that does not load, or that has no such cell, raises: the port-order
+    check never runs without the specification's list."""
+    from covast import spec as spec_mod
+    return list(spec_mod.cell_spec(spec_mod.load_spec(spec_file), cell)["ports"])
 
 
 def compare_ports(layout: list[str], schematic: list[str], spec: list[str] | None) -> dict:
@@ -237,8 +220,14 @@ def run_netgen(lay: Path, sch: Path, cell: str, workdir: Path, guard_s: float = 
     return cmd, report, rjson, proc, time.monotonic() - t0
 
 
-def lvs(cell: str, gds: Path | None = None, netlist: Path | None = None,
-        spec_file: Path | None = None) -> dict:
+SPEC = object()   # default of lvs(ports=...): the specification's port list for the cell
+
+
+def lvs(cell: str, gds: Path | None = None, netlist: Path | None = None, ports=SPEC) -> dict:
+    """LVS of one cell. `ports`: the port order the specification demands (default: read from
+    the specification file; a cell it does not hold fails). Only a caller that has no
+    specification cell, such as a test's hand-drawn case, passes ports=None, and then the
+    layout's order is held against the schematic's alone."""
     root = build_dir() / cell
     gds = Path(gds or root / "layout" / f"{cell}.gds").resolve()
     netlist = Path(netlist or root / "netlist" / f"{cell}.spice").resolve()
@@ -273,9 +262,11 @@ def lvs(cell: str, gds: Path | None = None, netlist: Path | None = None,
         ng["exit_status"] = proc.returncode
         rep["netgen"] = ng
 
-        spec, spec_note = spec_ports(cell, spec_file)
+        spec = spec_ports(cell) if ports is SPEC else (list(ports) if ports is not None else None)
         po = compare_ports(subckt_ports(lay, cell), subckt_ports(netlist, cell), spec)
-        po["spec_note"] = spec_note
+        po["spec_note"] = ("the specification's port list" if ports is SPEC else
+                           "port list given by the caller" if ports is not None else
+                           "no specification port list (caller's choice): layout against schematic only")
         rep["port_order"] = po
 
         lay_leaves, lay_prob = dv.flatten(dv.read_spice(lay), cell)

@@ -34,6 +34,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from covast import paths
+from covast.signoff import devices as dv
+from covast.sizing import ladder21 as sizing_mod
 
 CELL = "ladder21"
 PORTS = ("VTOP", "VMID", "VSS", "P1U", "P2U", "P1L", "P2L")
@@ -46,8 +48,7 @@ CAP_CLASSES = ("CF", "CD")
 N_SWITCHES = 8   # S1A..S4B
 
 
-class SizingError(ValueError):
-    """The sizing file is missing, garbled or inconsistent."""
+SizingError = sizing_mod.SizingError
 
 
 class NetlistError(RuntimeError):
@@ -60,64 +61,8 @@ def sizing_path(cell: str = CELL) -> Path:
 
 
 def load_sizing(path: Path | None = None) -> dict:
-    """Read and validate the sizing file; raise SizingError on anything missing or odd."""
-    path = Path(path) if path else sizing_path()
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError as e:
-        raise SizingError(f"sizing file {path} does not exist") from e
-    except json.JSONDecodeError as e:
-        raise SizingError(f"sizing file {path} does not parse: {e}") from e
-    if not isinstance(data, dict):
-        raise SizingError("sizing file: top level is not an object")
-    for key in ("f_sw_hz", "t_dead_s"):
-        v = data.get(key)
-        if not isinstance(v, (int, float)) or isinstance(v, bool) or not v > 0:
-            raise SizingError(f"sizing file: {key} missing or not a positive number")
-    devs = data.get("devices")
-    if not isinstance(devs, dict):
-        raise SizingError("sizing file: 'devices' missing")
-    for cls, pol in MOS_CLASSES.items():
-        d = devs.get(cls)
-        if not isinstance(d, dict):
-            raise SizingError(f"sizing file: device class {cls} missing")
-        model = d.get("model")
-        if not isinstance(model, str) or not re.fullmatch(r"sky130_fd_pr__[np]fet_01v8\w*", model):
-            raise SizingError(f"sizing file: {cls} model {model!r} is not a 1.8 V kit MOS")
-        if model[len("sky130_fd_pr__")] != pol:
-            raise SizingError(f"sizing file: {cls} must be a {pol}MOS, got {model}")
-        for k in ("L", "w_finger"):
-            if not _pos_number(d.get(k)):
-                raise SizingError(f"sizing file: {cls}.{k} missing or not positive")
-        nf = d.get("nf")
-        if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1:
-            raise SizingError(f"sizing file: {cls}.nf must be a positive integer")
-    unknown = set(devs) - set(MOS_CLASSES)
-    if unknown:
-        raise SizingError(f"sizing file: unknown device classes {sorted(unknown)}")
-    caps = data.get("caps")
-    if not isinstance(caps, dict):
-        raise SizingError("sizing file: 'caps' missing")
-    for cls in CAP_CLASSES:
-        c = caps.get(cls)
-        if not isinstance(c, dict):
-            raise SizingError(f"sizing file: cap class {cls} missing")
-        if c.get("model") != "sky130_fd_pr__cap_mim_m3_1":
-            raise SizingError(f"sizing file: {cls} model must be sky130_fd_pr__cap_mim_m3_1")
-        for k in ("W", "L"):
-            if not _pos_number(c.get(k)):
-                raise SizingError(f"sizing file: {cls}.{k} missing or not positive")
-        n = c.get("count")
-        if not isinstance(n, int) or isinstance(n, bool) or n < 1:
-            raise SizingError(f"sizing file: {cls}.count must be a positive integer")
-    unknown = set(caps) - set(CAP_CLASSES)
-    if unknown:
-        raise SizingError(f"sizing file: unknown cap classes {sorted(unknown)}")
-    return data
-
-
-def _pos_number(v) -> bool:
-    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) and v > 0
+    """The sizing file, read and checked by the sizing code's own reader."""
+    return sizing_mod.load_sizing(path or sizing_path())
 
 
 def fmt(x: float) -> str:
@@ -291,7 +236,7 @@ def gen_sym() -> str:
     lines = [XSCHEM_VERSION_LINE, "G {}",
              'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
              "V {}", "S {}", "E {}",
-             f"L 4 -60 -20 60 -20 {{}}", f"L 4 60 -20 60 {h - 20} {{}}",
+             "L 4 -60 -20 60 -20 {}", f"L 4 60 -20 60 {h - 20} {{}}",
              f"L 4 60 {h - 20} -60 {h - 20} {{}}", f"L 4 -60 {h - 20} -60 -20 {{}}"]
     pins = []
     texts = []
@@ -322,81 +267,14 @@ def write_sch(sizing_file: Path | None = None, cell_dir: Path | None = None) -> 
 
 
 # --------------------------------------------------------------------------- SPICE parsing
-_TOKEN = re.compile(r"(?:[^\s'{]+|'[^']*'|\{[^}]*\})+")
-
-
-def spice_lines(text: str) -> list[str]:
-    """Logical lines: '+' continuations joined, comments and blank lines dropped."""
-    out: list[str] = []
-    for raw in text.splitlines():
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+"):
-            if not out:
-                raise NetlistError("continuation line before any statement")
-            out[-1] += " " + s[1:].strip()
-        else:
-            out.append(s)
-    return out
-
-
-@dataclass
-class Instance:
-    name: str
-    nets: tuple
-    model: str
-    params: dict
-
-
-@dataclass
-class Subckt:
-    name: str
-    ports: tuple
-    instances: list
-
-
 def parse_subckts(text: str) -> dict:
-    """Parse the .subckt blocks of a flat netlist (X lines and MOS/cap primitives)."""
-    subs: dict = {}
-    cur = None
-    for line in spice_lines(text):
-        toks = _TOKEN.findall(line)
-        if not toks:
-            continue
-        head = toks[0].lower()
-        if head == ".subckt":
-            if cur is not None:
-                raise NetlistError(f"nested .subckt {toks[1] if len(toks) > 1 else ''}")
-            if len(toks) < 2:
-                raise NetlistError("'.subckt' without a name")
-            ports = tuple(t for t in toks[2:] if "=" not in t)
-            cur = Subckt(toks[1], ports, [])
-            continue
-        if head == ".ends":
-            if cur is None:
-                raise NetlistError(".ends without .subckt")
-            if cur.name in subs:
-                raise NetlistError(f"subckt {cur.name} defined twice")
-            subs[cur.name] = cur
-            cur = None
-            continue
-        if head.startswith("."):
-            continue
-        if cur is None:
-            continue
-        pos = [t for t in toks[1:] if "=" not in t]
-        params = {}
-        for t in toks[1:]:
-            if "=" in t:
-                k, v = t.split("=", 1)
-                params[k.lower()] = v
-        if not pos:
-            raise NetlistError(f"instance line without nodes: {line}")
-        cur.instances.append(Instance(toks[0], tuple(pos[:-1]), pos[-1], params))
-    if cur is not None:
-        raise NetlistError(f"subckt {cur.name} has no .ends")
-    return subs
+    """{name: Subckt} of a netlist, read by the project's one SPICE reader
+    (covast.signoff.devices.parse_spice); each Subckt's elements carry name, nodes, model
+    (the subcircuit of an X line, None otherwise) and params."""
+    try:
+        return {sub.name: sub for sub in dv.parse_spice(text).subckts.values()}
+    except dv.NetlistError as e:
+        raise NetlistError(f"netlist does not parse: {e}") from None
 
 
 def _num(v: str) -> float:
@@ -406,7 +284,7 @@ def _num(v: str) -> float:
         raise NetlistError(f"parameter value {v!r} is not a plain number") from e
 
 
-def check_ports(text: str, cell: str = CELL) -> Subckt:
+def check_ports(text: str, cell: str = CELL) -> dv.Subckt:
     """The netlist defines `.subckt <cell>` once with exactly the cell's port order."""
     subs = parse_subckts(text)
     match = [s for s in subs.values() if s.name.lower() == cell.lower()]
@@ -428,7 +306,7 @@ def check_devices(text: str, sizing: dict, cell: str = CELL) -> dict:
     errors = []
     seen = set()
     counts = {"mos": 0, "cap": 0}
-    for inst in sub.instances:
+    for inst in sub.elements:
         key = inst.name.upper()
         if key in seen:
             errors.append(f"{inst.name}: instance appears twice")
@@ -440,8 +318,8 @@ def check_devices(text: str, sizing: dict, cell: str = CELL) -> dict:
         model, nets, params = exp[key]
         if inst.model != model:
             errors.append(f"{inst.name}: model {inst.model}, expected {model}")
-        if tuple(n.upper() for n in inst.nets) != nets:
-            errors.append(f"{inst.name}: nets {' '.join(inst.nets)}, expected {' '.join(nets)}")
+        if tuple(n.upper() for n in inst.nodes) != nets:
+            errors.append(f"{inst.name}: nets {' '.join(inst.nodes)}, expected {' '.join(nets)}")
         for k, v in params.items():
             got = inst.params.get(k.lower())
             if got is None:
@@ -527,7 +405,7 @@ def structure_counts(text: str, cell: str = CELL) -> dict:
     if len(subs) != 1:
         raise NetlistError(f"the netlist defines '.subckt {cell}' {len(subs)} times, expected once")
     counts = {"mos": 0, "cap": 0, "other": 0}
-    for inst in subs[0].instances:
+    for inst in subs[0].elements:
         m = (inst.model or "").lower()
         counts["cap" if m.endswith("cap_mim_m3_1") else "mos" if "fet" in m else "other"] += 1
     if counts["mos"] + counts["cap"] == 0:

@@ -338,19 +338,16 @@ def run_one(job: dict) -> dict:
 
 
 # --------------------------------------------------------------------------- main
-def default_netlist(cell: str, view: str) -> Path:
-    if view == "sch":
-        return nl.netlist_path(cell)
-    return pex_netlist(cell, "nominal")
-
-
 def prepare_dut(cell: str, view: str, netlist_arg: str | None) -> Path:
     """The DUT netlist for the view, checked: the schematic is netlisted afresh unless a
-    netlist is given; any DUT must hold .subckt <cell> with the fixed port order."""
-    if view == "sch" and not netlist_arg:
+    netlist is given (the parasitic view's netlist is always given: main picks each corner's
+    RC-corner netlist); any DUT must hold .subckt <cell> with the fixed port order."""
+    if netlist_arg:
+        dut = Path(netlist_arg)
+    elif view == "sch":
         dut, _counts = nl.netlist_schematic(cell)
     else:
-        dut = Path(netlist_arg) if netlist_arg else default_netlist(cell, view)
+        raise BenchError(f"no DUT netlist given for view {view}")
     dut = dut.resolve()
     if not dut.is_file():
         raise BenchError(f"DUT netlist {dut} does not exist")
@@ -399,7 +396,8 @@ def main(argv=None) -> int:
                 duts[c.token] = (rc, prepare_dut(args.cell, args.view, str(pex_netlist(args.cell, rc))))
             else:
                 if "given" not in duts:
-                    duts["given"] = ("schematic" if args.view == "sch" and not args.netlist else "given",
+                    # the schematic view is the schematic's netlist, netlisted here or given
+                    duts["given"] = ("schematic" if args.view == "sch" else "given",
                                      prepare_dut(args.cell, args.view, args.netlist))
                 duts[c.token] = duts["given"]
         models = {pr: corners_mod.model_include(pr, view_dir, spec) for pr in sorted({c.process for c in corner_list})}

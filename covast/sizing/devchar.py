@@ -14,7 +14,6 @@ from __future__ import annotations
 import json
 import re
 import subprocess
-from pathlib import Path
 
 from covast import corners
 from covast.paths import build_dir
@@ -76,7 +75,7 @@ def parse_output(text: str) -> dict:
 
 def characterise(token: str) -> dict:
     c = corners.parse(token)
-    process, temp = c.process, c.temp_c
+    process, temp = c.process, c.temp
     run = build_dir() / "sizing" / "devchar" / token
     run.mkdir(parents=True, exist_ok=True)
     models = corners.model_include(process, build_dir())

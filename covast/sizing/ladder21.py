@@ -40,7 +40,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize
 
-from covast.paths import CELLS, REPO, pdk_root
+from covast.paths import CELLS, pdk_root
 
 CELL = "ladder21"
 
@@ -59,6 +59,65 @@ K_SAT = 1.5              # inverter switching resistance over linear on-resistan
 MIM_CA = 2e-15           # F/um2, the kit's MIM density (sw_cap_mim_ca)
 MIM_DW = 0.15            # um, the kit's MIM size bias (sw_cap_mim_dw)
 LADDER_AREA_SHARE_UM2 = 0.1e6   # derived share of row 6's area for the ladder's capacitors
+
+
+# --------------------------------------------------------------------------- the sizing file
+# The one reader of cells/ladder21/sizing.json: the schematic generator, the netlist
+# checks and the layout all take the sizes through it.
+NMOS, PMOS, MIM = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__cap_mim_m3_1"
+DEVICE_MODELS = {"S1": PMOS, "S2": PMOS, "S3": NMOS, "S4": NMOS,
+                 "INV1N": NMOS, "INV1P": PMOS, "INV2N": NMOS, "INV2P": PMOS}
+CAP_MODELS = {"CF": MIM, "CD": MIM}
+
+
+class SizingError(ValueError):
+    """The sizing file is missing, does not parse, or does not describe this cell."""
+
+
+def _positive(v) -> bool:
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) and v > 0
+
+
+def _count(v) -> bool:
+    return isinstance(v, int) and not isinstance(v, bool) and v >= 1
+
+
+def load_sizing(path: Path | None = None) -> dict:
+    """Read and check the sizing file: every device and capacitor class, exactly its keys and
+    model, positive sizes, whole finger and unit counts, the switching frequency and dead time."""
+    path = Path(path) if path else CELLS / CELL / "sizing.json"
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise SizingError(f"sizing file {path} does not exist") from None
+    except (OSError, json.JSONDecodeError) as e:
+        raise SizingError(f"sizing file {path} does not parse: {e}") from None
+    if not isinstance(data, dict):
+        raise SizingError("sizing file: top level is not an object")
+    if data.get("cell") != CELL:
+        raise SizingError(f"sizing file is for cell {data.get('cell')!r}, not {CELL}")
+    for key in ("f_sw_hz", "t_dead_s"):
+        if not _positive(data.get(key)):
+            raise SizingError(f"sizing file: {key} missing or not a positive number")
+    for group, models, keys, counter in (("devices", DEVICE_MODELS, ("model", "L", "w_finger", "nf"), "nf"),
+                                         ("caps", CAP_MODELS, ("model", "W", "L", "count"), "count")):
+        items = data.get(group)
+        if not isinstance(items, dict):
+            raise SizingError(f"sizing file: '{group}' missing")
+        if set(items) != set(models):
+            raise SizingError(f"sizing file: {group} classes {sorted(items)}, expected {sorted(models)}")
+        for cls, d in items.items():
+            if not isinstance(d, dict) or set(d) != set(keys):
+                raise SizingError(f"sizing file: {cls} keys {sorted(d) if isinstance(d, dict) else d!r}, "
+                                  f"expected {sorted(keys)}")
+            if d["model"] != models[cls]:
+                raise SizingError(f"sizing file: {cls} model {d['model']!r}, expected {models[cls]}")
+            for k in keys[1:-1]:
+                if not _positive(d[k]):
+                    raise SizingError(f"sizing file: {cls}.{k} missing or not positive")
+            if not _count(d[counter]):
+                raise SizingError(f"sizing file: {cls}.{counter} must be a positive integer")
+    return data
 
 
 def unit_cap(w=CAP_UNIT, l=CAP_UNIT) -> float:
@@ -259,10 +318,14 @@ def main(argv=None):
     text = json.dumps(sizing, indent=1, sort_keys=True) + "\n"
     target = a.out / "sizing.json"
     if a.check:
-        old = target.read_text() if target.exists() else ""
-        if json.loads(old or "{}").get("devices") != sizing["devices"] or \
-                json.loads(old or "{}").get("caps") != sizing["caps"]:
-            print(f"sizing: {target} differs from what the sizing code computes now")
+        try:
+            old = load_sizing(target)
+        except SizingError as e:
+            print(f"sizing: {e}")
+            return 1
+        differ = [k for k in ("f_sw_hz", "t_dead_s", "devices", "caps") if old[k] != sizing[k]]
+        if differ:
+            print(f"sizing: {target} differs from what the sizing code computes now in: {', '.join(differ)}")
             return 1
         print("sizing: committed sizing.json agrees")
         return 0
