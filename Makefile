@@ -17,7 +17,7 @@ GDS      = $(BUILD)/$(CELL)/layout/$(CELL).gds
 
 VENV_PY ?= python3
 
-.PHONY: all venv sizing sizing-check netlist layout sim drc lvs pex ring devices devices-sch signoff datasheet test unmet clean
+.PHONY: all venv sizing sizing-check netlist layout sim drc lvs pex ring devices devices-sch signoff datasheet publish test unmet clean
 
 all: signoff
 
@@ -79,10 +79,17 @@ devices-sch: netlist
 	$(PY) -m covast.sim.run --cell $(CELL) --view sch --corners $(CORNERS) --jobs $(JOBS) --netlist $(SCH_NET)
 	$(PY) -m covast.signoff.devices --cell $(CELL) --view sch --netlist $(SCH_NET) --out $(BUILD)/$(CELL)/signoff/devices_sch.json
 
-# FIGURES= writes the figures file elsewhere than the committed cells/<cell>/figures.json
-FIGURES ?=
+# The datasheet and the figures file go to the build folder ($(BUILD)/<cell>/), where the unmet
+# list reads them (it judges the sign-off it reads, never the committed copy); FIGURES= puts
+# the figures file elsewhere. `make publish` copies both into cells/<cell>/ for committing.
+FIGURES ?= $(BUILD)/$(CELL)/figures.json
 datasheet:
-	$(PY) -m covast.datasheet --cell $(CELL) $(if $(FIGURES),--figures $(FIGURES))
+	$(PY) -m covast.datasheet --cell $(CELL) --figures $(FIGURES)
+
+publish:
+	test -f $(BUILD)/$(CELL)/datasheet.md && test -f $(FIGURES)
+	cp $(BUILD)/$(CELL)/datasheet.md cells/$(CELL)/datasheet.md
+	cp $(FIGURES) cells/$(CELL)/figures.json
 
 # all sign-off steps in order, then the datasheet
 signoff: venv

@@ -46,7 +46,7 @@ SCHEMA = "covast-spec/1"
 ITEM_STATUSES = ("built", "not_built", "not_applicable", "by_signoff")
 FAULT_STATUSES = ("built", "not_built")
 ITEM_GROUPS = ("m1_block", "sizing", "bench", "cosim", "proof", "fault_statement",
-               "fault_ci", "m2", "m3", "layout", "test")
+               "fault_ci", "m2", "m3", "layout", "test", "primitive", "ci")
 UNITS = ("V", "A", "mm2", "C", "1", "code")
 VIEWS = ("sch", "pex")
 SPEEDS = {"t": "typical", "s": "slow", "f": "fast"}

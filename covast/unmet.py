@@ -1,6 +1,6 @@
 """The one unmet list.
 
-    python -m covast.unmet [--results-root build] [--spec PATH] [--met PATH] [--cells-root PATH]
+    python -m covast.unmet [--results-root build] [--spec PATH] [--met PATH] [--figures-root DIR]
     python -m covast.unmet --check-met MEASURED.json
     python -m covast.unmet --release
 
@@ -21,8 +21,15 @@ figures, or has no (full) figure there; 2 when the measured file is missing or d
 --release exits 1 while any binding row is unmet, unless the row is recorded out of reach
 with three recorded attempts (it must then be named in the release notes).
 
-Figures come from cells/<cell>/figures.json (written by `python -m covast.datasheet`). The
-status of an item `by_signoff` comes from its cell's sign-off records under the results root.
+Figures come from <results root>/<cell>/figures.json, written by `python -m covast.datasheet`
+in the sign-off that made the records under the same root (`make signoff` writes it there),
+so the list judges the run it reads and never the committed copy in cells/<cell>/ (a test
+holds the committed copy equal to a fresh run). --figures-root reads them from another
+folder. The status of an item `by_signoff` comes from its cell's sign-off records under the
+results root.
+
+The list ends with the tests kept as known misses (tests/known_misses.yaml): each a case that
+fails and stays in, listed here, failing nothing.
 """
 from __future__ import annotations
 
@@ -33,10 +40,11 @@ from pathlib import Path
 
 from covast import paths
 from covast.spec import SpecError, _mapping, is_number, load_spec, strict_yaml
-from covast.verdict import (best_of, cell_verdict, judge_cell, judge_gates, read_cell_inputs, within,
-                            Sample)
+from covast.verdict import (best_of, cell_verdict, judge_cell, judge_gates, read_cell_inputs, signed_margin,
+                            within, Sample)
 
 DEFAULT_MET = paths.SPEC_DIR / "met.yaml"
+DEFAULT_MISSES = paths.REPO / "tests" / "known_misses.yaml"
 RELEASE_ATTEMPTS = 3
 
 
@@ -98,9 +106,10 @@ def read_figures(path):
     return parse_figures(doc, str(p))
 
 
-def all_figures(spec, cells_root) -> dict:
-    """{cell: parsed figures or None} for every cell of the specification."""
-    return {c: read_figures(Path(cells_root) / c / "figures.json") for c in spec["cells"]}
+def all_figures(spec, figures_root) -> dict:
+    """{cell: parsed figures or None} for every cell of the specification, from
+    <figures_root>/<cell>/figures.json (the sign-off's build folder)."""
+    return {c: read_figures(Path(figures_root) / c / "figures.json") for c in spec["cells"]}
 
 
 # ---------------------------------------------------------------------------
@@ -206,11 +215,26 @@ def best_row_figure(row, figures):
         return None
     lim = row["limit"]
 
-    def margin(e):
-        return min((e["value"] - lim["min"]) if "min" in lim else float("inf"),
-                   (lim["max"] - e["value"]) if "max" in lim else float("inf"))
     # full figures before partial ones, then the greatest margin, then the cell name (order-free)
-    return sorted(cands, key=lambda ce: (ce[1]["partial"], -margin(ce[1]), ce[0]))[0]
+    return sorted(cands, key=lambda ce: (ce[1]["partial"], -row_margin(ce[1]["value"], lim), ce[0]))[0]
+
+
+def row_margin(value, limit) -> float:
+    """Least signed margin of a value to every side of a row's limit (positive = inside)."""
+    return min(signed_margin(value, lim, side) for side, lim in limit.items())
+
+
+def best_attempt(limit, values):
+    """The best of several attempts at a row: for a one-sided limit the greatest (min limit) or
+    least (max limit) value; for a two-sided limit the value with the greatest least margin to
+    either side (ties: the smaller value, so the answer does not depend on the order)."""
+    values = list(values)
+    if not values:
+        return None
+    if len(limit) == 1:
+        side = next(iter(limit))
+        return best_of([Sample(v, "", "", "") for v in values], side).value
+    return sorted(values, key=lambda v: (-row_margin(v, limit), v))[0]
 
 
 def _figure_text(cell, e, unit, signoff_passed):
@@ -255,10 +279,9 @@ def unmet_lines(spec, met, figures, item_status):
         if rid in met["out_of_reach"]:
             o = met["out_of_reach"][rid]
             tail += f"; out of reach by analysis with {len(o['attempts'])} recorded attempt(s)"
-            if o["attempts"] and len(row["limit"]) == 1:
-                side = next(iter(row["limit"]))
-                b = best_of([Sample(x["figure"], "", "", "") for x in o["attempts"]], side)
-                tail += f", best attempt {_fmt(b.value)}{_unit(row['unit'])}"
+            if o["attempts"]:
+                b = best_attempt(row["limit"], [x["figure"] for x in o["attempts"]])
+                tail += f", best attempt {_fmt(b)}{_unit(row['unit'])}"
         lines.append(f"UNMET {head} - {tail}")
     for it in spec["items"]:
         label = it.get("name") or it.get("quote")
@@ -292,6 +315,43 @@ def unmet_lines(spec, met, figures, item_status):
     count = n_rows + n_items + n_faults
     lines.append(f"unmet: {count} items ({n_rows} binding rows, {n_items} items, {n_faults} planted faults)")
     return lines, count
+
+
+# ---------------------------------------------------------------------------
+# Tests kept as known misses (tests/known_misses.yaml)
+# ---------------------------------------------------------------------------
+def load_known_misses(path) -> list:
+    """The list of test cases that fail and stay in, each {"test", "what", "why"}. The file must
+    exist (an empty list is written `misses: []`); a malformed file is a SpecError."""
+    p = Path(path)
+    try:
+        text = p.read_text(encoding="utf-8")
+    except OSError as e:
+        raise SpecError(f"{p}: cannot read the list of known misses: {e}") from None
+    doc = strict_yaml(text, str(p))
+    _mapping(doc, str(p), required=("misses",))
+    if not isinstance(doc["misses"], list):
+        raise SpecError(f"{p}: misses must be a list")
+    seen = set()
+    for i, e in enumerate(doc["misses"]):
+        w = f"{p}: misses[{i}]"
+        _mapping(e, w, required=("test", "what", "why"))
+        for k in ("test", "what", "why"):
+            if not isinstance(e[k], str) or not e[k].strip():
+                raise SpecError(f"{w}.{k}: expected a non-empty text")
+        if "::" not in e["test"] or not e["test"].startswith("tests/"):
+            raise SpecError(f"{w}.test: {e['test']!r} is not a pytest node id (tests/<file>.py::<name>)")
+        if e["test"] in seen:
+            raise SpecError(f"{w}.test: {e['test']!r} listed twice")
+        seen.add(e["test"])
+    return list(doc["misses"])
+
+
+def miss_lines(misses) -> list:
+    out = [f"KNOWN MISS {m['test']}: {m['what']} - {m['why']}" for m in misses]
+    out.append(f"known misses: {len(misses)} test case(s) that fail and stay in (tests/known_misses.yaml); "
+               "they fail nothing")
+    return out
 
 
 def check_met(spec, met, measured) -> list:
@@ -356,7 +416,8 @@ def main(argv=None) -> int:
     ap.add_argument("--results-root", default=None, help="build folder with the sign-off records (default: build)")
     ap.add_argument("--spec", default=None, help="specification file (default spec/covast.yaml)")
     ap.add_argument("--met", default=None, help="met record (default spec/met.yaml)")
-    ap.add_argument("--cells-root", default=None, help="folder of cells/<cell>/figures.json (default cells)")
+    ap.add_argument("--figures-root", default=None,
+                    help="folder of <cell>/figures.json (default: the results root, i.e. the sign-off just run)")
     g = ap.add_mutually_exclusive_group()
     g.add_argument("--check-met", metavar="MEASURED_JSON", default=None,
                    help="exit 1 if a row recorded as met is missed or has no figure in this file")
@@ -395,14 +456,15 @@ def main(argv=None) -> int:
         return 1 if refusals else 0
 
     try:
-        figures = all_figures(spec, a.cells_root or paths.CELLS)
-    except FiguresError as e:
+        root = Path(a.results_root) if a.results_root else paths.build_dir()
+        figures = all_figures(spec, a.figures_root or root)
+        misses = load_known_misses(DEFAULT_MISSES)
+    except (FiguresError, SpecError) as e:
         print(f"ERROR {e}", file=sys.stderr)
         return 2
-    root = Path(a.results_root) if a.results_root else paths.build_dir()
     status = {it["id"]: signoff_status(spec, it["cell"], root) for it in spec["items"] if it["status"] == "by_signoff"}
     lines, _ = unmet_lines(spec, met, figures, status)
-    print("\n".join(lines))
+    print("\n".join(lines + miss_lines(misses)))
     return 0
 
 

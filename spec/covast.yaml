@@ -404,6 +404,35 @@ items:
     group: m3
     quote: "a four-load stack option for chips with more domains"
     status: not_built
+  # primitives the statement names that no cell draws yet (MOS rows, cap_mim_m3_1 arrays and
+  # guard rings exist in covast/layout/prims.py)
+  - id: primitive.res_xhigh_po_strip
+    group: primitive
+    quote: "res_xhigh_po strips"
+    status: not_built
+    note: "the quantizer's divider will draw them (covast/layout/prims.py has no resistor strip yet)"
+  - id: primitive.pnp_05v5_cell
+    group: primitive
+    quote: "pnp_05v5 cells"
+    status: not_built
+    note: "the temperature sensor of Milestone 2 will draw them"
+  # what CI must run
+  - id: ci.xschem_benches
+    group: ci
+    quote: "using xschem for schematics and benches"
+    name: "every bench an xschem testbench, netlisted in batch"
+    status: not_built
+  - id: ci.mc_short
+    group: ci
+    quote: "plus a short fixed-seed Monte Carlo where matching matters"
+    status: not_built
+    note: "no cell with a matching figure is built yet (the quantizer's row 5 is the first); the specification's mc_tt_27 holds the seeds and the CI count"
+  - id: ci.sixty_minutes
+    group: ci
+    quote: "and ends within 60 minutes"
+    name: "CI within 60 minutes on 2 cores with every cell: a short CI form per cell next to its full release form"
+    status: not_built
+    note: ".ci/run prints its own duration and each cell's sign-off and fault time (covast/citime.py), a figure that gates nothing; one cell costs several minutes on 2 cores, so ten or more cells need each a short CI form (tt and two extreme corners, short benches), which the flow does not have yet"
   # layout of the whole converter (row 6 is measured on it)
   - id: layout.central_block
     group: layout

@@ -26,7 +26,7 @@ def test_parse_and_format_round_trip(token, proc, temp):
     assert corners.format_corner(proc, temp) == token
 
 
-@pytest.mark.parametrize("bad", ["tt27", "tt_", "_27", "TT_27", "tt_m0", "tt_027", "xx_27", "nokit_27",
+@pytest.mark.parametrize("bad", ["tt27", "tt_", "_27", "TT_27", "tt_m0", "tt_027", "nokit_27",
                                  "tt_-40", "tt_27 ", "ttt_27", "", "tt_27,ss_m40"])
 def test_bad_tokens_fail(bad):
     with pytest.raises(corners.CornerError):

@@ -14,11 +14,12 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
 
-from covast import paths
+from covast import citime, paths
 from covast import spec as spec_mod
 
 FAULTS = paths.REPO / "tests" / "faults"
@@ -29,6 +30,14 @@ TARGETS = {"spec": "sim", "lvs": "lvs", "drc": "drc", "ring": "ring", "devices_s
 def fault_list():
     doc = spec_mod.strict_yaml((FAULTS / "faults.yaml").read_text(), "faults.yaml")
     return doc["faults"]
+
+
+def fault_cell(fault_id: str) -> str:
+    """The cell whose specification section lists the fault."""
+    spec = spec_mod.load_spec()
+    cells = [c for c, sec in spec["cells"].items() if any(f["id"] == fault_id for f in sec["faults"])]
+    assert len(cells) == 1, f"fault {fault_id} is listed by cells {cells}"
+    return cells[0]
 
 
 def copy_project(dst: Path) -> Path:
@@ -80,9 +89,11 @@ def test_fault_list_equals_the_specification():
 
 @pytest.mark.parametrize("fault", fault_list(), ids=lambda f: f["id"])
 def test_planted_fault_fails_its_gate(fault, tmp_path):
+    t0 = time.monotonic()
     repo = copy_project(tmp_path)
     apply_patch(repo, FAULTS / fault["patch"])
     res = run_gate(repo, tmp_path / "build", TARGETS[fault["gate"]], fault.get("vars"))
+    citime.record(fault_cell(fault["id"]), f"fault {fault['id']}", time.monotonic() - t0)
     out = res.stdout + res.stderr
     (tmp_path / "gate_output.txt").write_text(out)
     assert res.returncode != 0, f"{fault['id']}: gate {fault['gate']} passed the fault:\n{out[-3000:]}"

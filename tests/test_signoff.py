@@ -14,10 +14,11 @@ import json
 import os
 import subprocess
 import sys
+import time
 
 import pytest
 
-from covast import paths
+from covast import citime, paths
 from covast import spec as spec_mod
 from covast import unmet
 
@@ -30,11 +31,13 @@ FIGURES = BUILD / CELL / "figures.json"
 def signoff():
     env = dict(os.environ)
     env.pop("COVAST_BUILD", None)
+    t0 = time.monotonic()
     res = subprocess.run(["make", "-C", str(paths.REPO), "signoff", f"CELL={CELL}", f"BUILD={BUILD}",
                           f"PY={sys.executable}", f"FIGURES={FIGURES}", f"JOBS={os.environ.get('JOBS', '2')}"],
                          capture_output=True, text=True, env=env, stdin=subprocess.DEVNULL, timeout=3600)
     BUILD.mkdir(parents=True, exist_ok=True)
     (BUILD / "signoff_output.txt").write_text(res.stdout + res.stderr)
+    citime.record(CELL, "signoff", time.monotonic() - t0)
     return res
 
 
@@ -88,3 +91,29 @@ def test_runs_use_the_specifications_corner_rc_pairs(signoff):
         assert r["rc_corner"] == pairs[corners.parse(r["corner"], spec).process], r["corner"]
     sch = json.loads((BUILD / CELL / "sch" / "results.json").read_text())
     assert {r["rc_corner"] for r in sch["records"]} == {"schematic"}
+
+
+# Tolerances between the committed figures (cells/<cell>/figures.json, written by the sign-off
+# at the commit they name) and the figures of the sign-off this test run made. The same design,
+# bench and tools give the same numbers to many digits; these bounds allow only the last digits
+# of ngspice's output to move, and are far below a factor of 2, a swapped sign or a min taken
+# for a max. By unit of the row: V 1e-5 V, efficiency ("1") 1e-4, A 1e-9 A, mm2 1e-6 mm2.
+COMMITTED_TOLERANCE = {"V": 1e-5, "1": 1e-4, "A": 1e-9, "mm2": 1e-6}
+
+
+def test_committed_figures_equal_a_fresh_run(signoff):
+    """The committed figures file is what a fresh sign-off measures: same rows and stretch rows,
+    same sign-off verdict, each value within COMMITTED_TOLERANCE of its unit. A change of the
+    design or the bench therefore needs the committed datasheet and figures remade
+    (`make signoff publish`)."""
+    committed = unmet.read_figures(paths.CELLS / CELL / "figures.json")
+    fresh = unmet.read_figures(FIGURES)
+    assert committed is not None and fresh is not None
+    assert committed["signoff_passed"] == fresh["signoff_passed"]
+    for group in ("rows", "stretch"):
+        assert sorted(map(str, committed[group])) == sorted(map(str, fresh[group])), group
+        for k, e in committed[group].items():
+            f = fresh[group][k]
+            tol = COMMITTED_TOLERANCE[e["unit"]]
+            assert abs(e["value"] - f["value"]) <= tol, (
+                f"{group} {k}: committed {e['value']!r}, fresh {f['value']!r} (tolerance {tol} {e['unit']})")

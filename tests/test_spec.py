@@ -14,14 +14,21 @@ PLANTED = sorted((CASES / "planted").glob("*.yaml"))
 SPEC_TEXT = (paths.SPEC_DIR / "covast.yaml").read_text(encoding="utf-8")
 
 
+# The statement of work as the repository holds it (copied unchanged from shared/; a test
+# below holds the copy byte-equal to the original). The specification is compared with this
+# copy, so the comparison never depends on a folder outside the repository, and a missing
+# copy fails (find_statement raises), never passes.
+FIXTURE_REF = Path(__file__).resolve().parent / "fixtures" / "reference"
+
+
 @pytest.fixture(scope="module")
 def spec():
-    return S.load_spec()
+    return S.load_spec(reference=FIXTURE_REF)
 
 
 def _statement_lines():
     title = S.strict_yaml(SPEC_TEXT)["source"]["title"]
-    return S.find_statement(title).read_text(encoding="utf-8").splitlines()
+    return S.find_statement(title, FIXTURE_REF).read_text(encoding="utf-8").splitlines()
 
 
 # ---------------------------------------------------------------------------
@@ -96,7 +103,7 @@ def test_parse_corner(tok, temp):
     assert S.parse_corner(tok).temp == temp
 
 
-@pytest.mark.parametrize("tok", ["tt40", "tt_-40", "xx_27", "tt_m", "TT_27", "tt_040", "tt_m0", "tt_27c", 27, None])
+@pytest.mark.parametrize("tok", ["tt40", "tt_-40", "nokit_27", "tt_m", "TT_27", "tt_040", "tt_m0", "tt_27c", 27, None])
 def test_parse_corner_rejects(tok):
     with pytest.raises(S.SpecError, match="does not parse"):
         S.parse_corner(tok)
@@ -278,11 +285,25 @@ def test_limit_from_text_refuses(text):
 
 
 def test_fixture_statement_equals_the_shared_copy():
-    """tests/fixtures/reference holds the statement of work copied unchanged from shared/."""
+    """tests/fixtures/reference holds the statement of work copied unchanged from shared/.
+    The original must be there to compare with (shared/reference beside the repository, as
+    CI lays it, or COVAST_REFERENCE): without it this check cannot run, and it fails."""
+    import os
     from covast import paths
-    fixture = paths.REPO / "tests" / "fixtures" / "reference" / "statement-of-work.txt"
-    assert fixture.is_file()
-    shared = paths.REPO.parent / "shared" / "reference"
-    if shared.is_dir():
-        # the shared copy is the original; the fixture must not drift from it
-        assert fixture.read_bytes() == (shared / "statement-of-work.txt").read_bytes()
+    fixture = FIXTURE_REF / "statement-of-work.txt"
+    assert fixture.is_file(), f"the statement's copy {fixture} is missing"
+    shared = Path(os.environ.get("COVAST_REFERENCE") or paths.REPO.parent / "shared" / "reference")
+    original = shared / "statement-of-work.txt"
+    assert original.is_file(), (f"the original statement of work {original} is not there, so its copy in "
+                                f"tests/fixtures cannot be held against it (lay shared/ beside the repository "
+                                f"or set COVAST_REFERENCE)")
+    # the shared copy is the original; the fixture must not drift from it
+    assert fixture.read_bytes() == original.read_bytes()
+
+
+def test_spec_comparison_fails_without_the_statement(tmp_path):
+    """The specification's comparison with the statement fails when the statement is absent,
+    and runs on the fixture copy."""
+    with pytest.raises(S.SpecError, match="no document titled"):
+        S.load_spec(reference=tmp_path)
+    assert S.load_spec(reference=FIXTURE_REF)["binding"][0]["id"] == 1

@@ -37,7 +37,7 @@ def run(capsys, *args):
 def plain(capsys, roots, *extra):
     cells, build = roots
     # an empty met record unless the test names one (the last --met given wins)
-    return run(capsys, "--cells-root", cells, "--results-root", build, "--met", cells.parent / "met.yaml", *extra)
+    return run(capsys, "--figures-root", cells, "--results-root", build, "--met", cells.parent / "met.yaml", *extra)
 
 
 def make_signed_off_build(build):
@@ -53,7 +53,7 @@ def test_real_met_record_loads(spec):
 def test_plain_listing(capsys, roots, spec):
     rc, lines, err = plain(capsys, roots)
     assert rc == 0, err
-    assert all(line.split(" ")[0] in ("UNMET", "N/A", "STRETCH", "MET", "unmet:") for line in lines)
+    assert all(line.split(" ")[0] in ("UNMET", "N/A", "STRETCH", "MET", "unmet:", "KNOWN", "known") for line in lines)
     for rid in range(1, 7):
         row = [x for x in lines if x.startswith(f"UNMET row {rid} ")]
         assert len(row) == 1 and row[0].endswith("- no figure yet")
@@ -69,7 +69,10 @@ def test_plain_listing(capsys, roots, spec):
     not_built = sum(1 for it in spec["items"] if it["status"] in ("not_built", "by_signoff"))
     faults = sum(1 for c in spec["cells"].values() for f in c["faults"] if f["status"] != "built")
     assert n_unmet == 6 + not_built + faults
-    assert lines[-1].startswith(f"unmet: {n_unmet} items")
+    ends = [x for x in lines if x.startswith("unmet: ")]
+    assert len(ends) == 1 and ends[0].startswith(f"unmet: {n_unmet} items")
+    # the known misses close the list, even while there are none
+    assert lines[-1].startswith("known misses: ")
     assert not any(x.startswith("MET ") for x in lines)
 
 
@@ -244,3 +247,92 @@ def test_best_row_figure_both_orders(spec, order):
     figs = {k: _fig(k, 6, vals[k]) for k in order}
     cell, e = U.best_row_figure(S.binding_row(spec, 6), figs)   # max limit: least is best
     assert (cell, e["value"]) == ("a", 0.7)
+
+
+# ---------------------------------------------------------------------------
+# The list judges the sign-off it reads: figures from the results root
+# ---------------------------------------------------------------------------
+def test_figures_are_read_from_the_results_root(capsys, tmp_path):
+    """Without --figures-root the figures come from <results root>/<cell>/figures.json (the
+    sign-off just run), not from the committed cells/<cell>/figures.json."""
+    build = tmp_path / "build"
+    (build / "ladder21").mkdir(parents=True)
+    shutil.copy(UC / "figures_ladder21.json", build / "ladder21" / "figures.json")
+    rc, lines, _ = run(capsys, "--results-root", build)
+    assert rc == 0
+    r2 = next(x for x in lines if x.startswith("UNMET row 2 "))
+    assert "partial figure 0.9412 from cell ladder21" in r2
+    # an empty results root: no figure, whatever is committed in cells/
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    rc, lines, _ = run(capsys, "--results-root", empty)
+    assert rc == 0
+    assert next(x for x in lines if x.startswith("UNMET row 2 ")).endswith("no figure yet")
+
+
+# ---------------------------------------------------------------------------
+# Best attempt of an out-of-reach row and margin of a two-sided row, in both orders
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("limit,values,best", [
+    ({"min": 0.85}, [0.80, 0.83, 0.81], 0.83),          # a min limit: the greatest
+    ({"max": 0.6}, [0.9, 0.7, 0.8], 0.7),               # a max limit: the least
+    ({"min": 1.1, "max": 1.3}, [1.05, 1.34, 1.31], 1.31),   # two-sided: least margin 0.01 beats -0.04, -0.05
+    ({"min": 1.1, "max": 1.3}, [1.08, 1.33], 1.08),         # two-sided, both below: -0.02 beats -0.03
+])
+def test_best_attempt_both_orders(limit, values, best, order):
+    assert U.best_attempt(limit, values[::order]) == best
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_row_margin_two_sided_both_orders(order):
+    lim = dict(list({"min": 1.1, "max": 1.3}.items())[::order])
+    assert U.row_margin(1.12, lim) == pytest.approx(0.02)     # near the min side
+    assert U.row_margin(1.29, lim) == pytest.approx(0.01)     # near the max side
+    assert U.row_margin(1.35, lim) == pytest.approx(-0.05)    # past the max side
+    assert U.row_margin(1.04, lim) == pytest.approx(-0.06)    # past the min side
+
+
+def test_two_sided_out_of_reach_row_prints_its_best_attempt(capsys, roots, tmp_path):
+    met = tmp_path / "met_oor_row1.yaml"
+    met.write_text((UC / "met_oor_row1.yaml").read_text())
+    rc, lines, _ = plain(capsys, roots, "--met", met)
+    assert rc == 0
+    r1 = next(x for x in lines if x.startswith("UNMET row 1 "))
+    assert "3 recorded attempt(s)" in r1 and "best attempt 1.31 V" in r1
+
+
+# ---------------------------------------------------------------------------
+# Known misses
+# ---------------------------------------------------------------------------
+def test_the_known_misses_file_loads_and_is_printed(capsys, roots):
+    misses = U.load_known_misses(U.DEFAULT_MISSES)
+    _, lines, _ = plain(capsys, roots)
+    assert lines[-1] == U.miss_lines(misses)[-1]
+    assert sum(1 for x in lines if x.startswith("KNOWN MISS ")) == len(misses)
+
+
+@pytest.mark.parametrize("text,msg", [
+    ("misses: [{test: 'tests/test_x.py::t', what: a}]\n", "why"),
+    ("misses: [{test: 'test_x', what: a, why: b}]\n", "not a pytest node id"),
+    ("misses: {}\n", "must be a list"),
+    ("other: []\n", "misses"),
+    ("misses: [{test: 'tests/a.py::t', what: a, why: b}, {test: 'tests/a.py::t', what: a, why: b}]\n", "twice"),
+])
+def test_a_malformed_known_misses_file_is_an_error(tmp_path, text, msg):
+    p = tmp_path / "misses.yaml"
+    p.write_text(text)
+    with pytest.raises(S.SpecError, match=msg):
+        U.load_known_misses(p)
+
+
+def test_a_missing_known_misses_file_is_an_error(tmp_path):
+    with pytest.raises(S.SpecError, match="cannot read"):
+        U.load_known_misses(tmp_path / "absent.yaml")
+
+
+def test_listed_misses():
+    misses = U.load_known_misses(U.DEFAULT_MISSES)
+    lines = U.miss_lines([{"test": "tests/a.py::t", "what": "w", "why": "y"}])
+    assert lines[0] == "KNOWN MISS tests/a.py::t: w - y" and lines[-1].startswith("known misses: 1 ")
+    assert U.miss_lines(misses)[-1].startswith(f"known misses: {len(misses)} ")

@@ -1,4 +1,4 @@
-"""Tiny hand-drawn cells for the sign-off tests (LVS, PEX), written with klayout.db.
+"""Tiny cells drawn by this script for the sign-off tests (LVS, PEX), written with klayout.db.
 
 draw(): one nfet_01v8 with its p-tap. Ports (Magic orders them as the labels are
 drawn): D, G, S, B. Layers: diff 65/20, poly 66/20, licon 66/44, li1 67/20 with pin

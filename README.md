@@ -60,7 +60,7 @@ in the specification file.
 | `cells/<cell>/` | schematic (`.sch`, `.sym`), `sizing.json` and `sizing_report.md` from the sizing code, `figures.json` (figures the unmet list reads), the committed datasheet |
 | `benches/<cell>/` | ngspice bench and control script (the same bench runs on the schematic and the extracted netlist) |
 | `docs/` | design notes |
-| `tests/` | pytest; `cases/` inputs we wrote, `fixtures/` files taken from elsewhere, `faults/` the planted-fault patches and their fixed list |
+| `tests/` | pytest; `cases/` inputs written for this project, `fixtures/` files taken from elsewhere, `faults/` the planted-fault patches and their fixed list |
 | `build/` | all output (never committed) |
 
 ## Reading the datasheet

@@ -76,7 +76,8 @@ Attempt 1 (sizing code as committed in 8bb57f0, unchanged since): f_sw 10 MHz, d
 time 2 ns, flying capacitors 2 x 40 units of 25 x 25 um (101.2 pF in all), pFET
 switches 70 um (14 x 5 um), nFET switches 20 um (4 x 5 um), decoupling 2 x 4 units,
 drivers of two inverters per phase and domain. Predicted R_out 281.9 ohm at fs_m40,
-deviation 16.9 mV at 30 % imbalance (closed form, infinite middle-node decoupling).
+deviation 16.9 mV at 30 % imbalance (closed form, infinite middle-node decoupling;
+`python -m covast.sizing.ladder21` at 8bb57f0, cells/ladder21/sizing_report.md).
 
 - Schematic, CI corners, bench without load decoupling (`python -m covast.sim.run
   --cell ladder21 --view sch --corners ci`, work tree of 4583755): worst |dev_mid|
@@ -94,8 +95,10 @@ deviation 16.9 mV at 30 % imbalance (closed form, infinite middle-node decouplin
   plate overlap removed, corner-RC pairs) worst |dev_mid| 17.89 mV (ss_m40 on hrhc),
   domains 1.182-1.218 V, ladder efficiency 0.935 at 10 % and 0.927 at 30 % imbalance at
   worst (ss_125 on hrhc); schematic view as above. At zero imbalance the extracted middle
-  node sits 1.7 mV low: the flying capacitors' bottom plates (met3 over substrate, about
-  0.4 pF each) are charged from VMID every cycle. The release set on the extracted view
+  node sits low by 1.67 mV (ff_m40 and ff_125 on lrlc), 2.01 mV (tt_27, nominal) and
+  2.61-2.65 mV (ss_m40, ss_125 on hrhc), where the schematic sits at 0.00 mV (same run,
+  the datasheet's per-run table): the flying capacitors' bottom plates (met3 over
+  substrate, about 0.4 pF each) are charged from VMID every cycle. The release set on the extracted view
   (`make pex CORNERS=release`, work tree of 34ad845, outside CI) also passes: worst
   |dev_mid| 17.89 mV.
 - The planted fault "one flying capacitor halved" (CFA at 20 units) gives 20.32 mV at
@@ -103,5 +106,6 @@ deviation 16.9 mV at 30 % imbalance (closed form, infinite middle-node decouplin
   It is caught by 0.32 mV at one corner: the design keeps the sizing code's 15 % margin
   and was not made weaker for the fault's sake.
 
-Layout: 361.6 x 210.8 um (0.076 mm2, 72 % of it MIM); both DRC decks report 0; LVS
-matches with the schematic's port order.
+Layout (`make signoff JOBS=3` at 7f0ef0f, the committed datasheet's gate table):
+361.6 x 210.8 um (0.076 mm2, 72 % of it MIM); both DRC decks report 0; LVS matches
+with the schematic's port order.
