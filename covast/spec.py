@@ -645,6 +645,218 @@ def _validate_items(items, where, statement_text):
 # ---------------------------------------------------------------------------
 # Cells
 # ---------------------------------------------------------------------------
+# ---------------------------------------------------------------------------
+# A cell's bench: testbench, control, saved currents, timing, figures and table
+# ---------------------------------------------------------------------------
+# keys of cells.<cell>.bench besides name, folder, results and command
+BENCH_KEYS = ("testbench", "control", "dut_instance", "currents", "timing", "settle", "figures", "aux",
+              "balances", "run_table")
+TIMING_NUM = ("t_edge_s", "t_off_periods", "timeout_s")
+TIMING_INT = ("n_settle", "n_win", "steps_per_period")
+# how a figure is computed from the waveforms over the measurement window:
+#   min / max / avg: [a, b]      the least, greatest or mean of v(a) - v(b) ("0" is ground)
+#   power_from: [{source, across: [a, b]}, ...]   mean power the sources deliver, sum of -v(a,b)*i(source)
+#   power_into: [{source, across: [a, b]}, ...]   mean power into the elements each sense source feeds,
+#                                                 sum of v(a,b)*i(source) (the current measured by it)
+#   current_from: source / current_into: source   mean of -i(source) / i(source)
+#   expr: "text"                 arithmetic (+ - * / and parentheses) of figures declared before it
+FIGURE_KINDS = ("min", "max", "avg", "power_from", "power_into", "current_from", "current_into", "expr")
+_NAME_RE = re.compile(r"^[a-z][a-z0-9_]*$")
+_NODE_RE = re.compile(r"^(0|[a-z][a-z0-9_]*)$")
+
+
+def _expr_tree(text, where):
+    import ast
+    if not isinstance(text, str) or not text.strip():
+        raise SpecError(f"{where}: expected an arithmetic expression, got {text!r}")
+    try:
+        tree = ast.parse(text, mode="eval")
+    except SyntaxError as e:
+        raise SpecError(f"{where}: expression {text!r} does not parse: {e.msg}") from None
+    for node in ast.walk(tree):
+        ok = isinstance(node, (ast.Expression, ast.BinOp, ast.UnaryOp, ast.Name, ast.Load, ast.Add, ast.Sub,
+                               ast.Mult, ast.Div, ast.USub, ast.UAdd))
+        if isinstance(node, ast.Constant):
+            ok = is_number(node.value)
+        if not ok:
+            raise SpecError(f"{where}: expression {text!r} holds {type(node).__name__}; only numbers, "
+                            f"figure names, + - * / and parentheses are allowed")
+    return tree
+
+
+def expr_names(text, where="expression") -> list:
+    """The figure names an arithmetic expression reads, in order of first use."""
+    import ast
+    out = []
+    for node in ast.walk(_expr_tree(text, where)):
+        if isinstance(node, ast.Name) and node.id not in out:
+            out.append(node.id)
+    return out
+
+
+def eval_expr(text, values: dict, where="expression") -> float:
+    """Evaluate an arithmetic expression of named values (+ - * / only). A missing name, a
+    non-number or a division by zero is a SpecError, never a silent zero."""
+    import ast
+
+    def ev(n):
+        if isinstance(n, ast.Expression):
+            return ev(n.body)
+        if isinstance(n, ast.Constant):
+            return float(n.value)
+        if isinstance(n, ast.Name):
+            v = values.get(n.id)
+            if not is_number(v):
+                raise SpecError(f"{where}: {n.id} is {v!r}, not a number")
+            return float(v)
+        if isinstance(n, ast.UnaryOp):
+            return -ev(n.operand) if isinstance(n.op, ast.USub) else ev(n.operand)
+        a, b = ev(n.left), ev(n.right)
+        if isinstance(n.op, ast.Add):
+            return a + b
+        if isinstance(n.op, ast.Sub):
+            return a - b
+        if isinstance(n.op, ast.Mult):
+            return a * b
+        if b == 0:
+            raise SpecError(f"{where}: division by zero")
+        return a / b
+    r = ev(_expr_tree(text, where))
+    if not math.isfinite(r):
+        raise SpecError(f"{where}: result {r!r} is not finite")
+    return r
+
+
+def _validate_pair(v, where):
+    pair = _list(v, where)
+    if len(pair) != 2 or not all(isinstance(n, str) and _NODE_RE.match(n) for n in pair) or pair[0] == pair[1]:
+        raise SpecError(f"{where}: expected two different node names [a, b] (lower case, 0 for ground)")
+
+
+def _validate_bench(b, w, port_names):
+    if not _NAME_RE.match(b["dut_instance"]):
+        raise SpecError(f"{w}.dut_instance: {b['dut_instance']!r} is not an instance name (lower case)")
+    if not b["testbench"].endswith(".sch"):
+        raise SpecError(f"{w}.testbench: expected an xschem schematic (.sch)")
+    currents = _list(b["currents"], f"{w}.currents")
+    for s in currents:
+        if not isinstance(s, str) or not _NAME_RE.match(s):
+            raise SpecError(f"{w}.currents: {s!r} is not a source name (lower case)")
+    if len(set(currents)) != len(currents):
+        raise SpecError(f"{w}.currents: a source is listed twice")
+    t = _mapping(b["timing"], f"{w}.timing", required=TIMING_NUM + TIMING_INT)
+    for k in TIMING_NUM:
+        if not _number(t[k], f"{w}.timing.{k}") > 0:
+            raise SpecError(f"{w}.timing.{k}: must be positive")
+    for k in TIMING_INT:
+        if not isinstance(t[k], int) or isinstance(t[k], bool) or t[k] < 1:
+            raise SpecError(f"{w}.timing.{k}: expected a positive whole number")
+    if not t["t_off_periods"] < 1:
+        raise SpecError(f"{w}.timing.t_off_periods: must be below one period")
+    declared = {}   # name -> "figure" | "aux", in order
+    for part in ("figures", "aux"):
+        for i, f in enumerate(_list(b[part], f"{w}.{part}")):
+            fw = f"{w}.{part}[{i}]"
+            _mapping(f, fw, required=("name", "tol"), optional=FIGURE_KINDS + ("window",))
+            name = f["name"]
+            if not isinstance(name, str) or not _NAME_RE.match(name):
+                raise SpecError(f"{fw}.name: {name!r} is not a figure name (lower case)")
+            if name in declared:
+                raise SpecError(f"{fw}.name: {name!r} declared twice")
+            fw = f"{w}.{part}.{name}"
+            if not _number(f["tol"], f"{fw}.tol") > 0:
+                raise SpecError(f"{fw}.tol: must be positive")
+            kinds = [k for k in FIGURE_KINDS if k in f]
+            if len(kinds) != 1:
+                raise SpecError(f"{fw}: give exactly one of {', '.join(FIGURE_KINDS)}")
+            kind = kinds[0]
+            if "window" in f:
+                if f["window"] not in ("last", "previous"):
+                    raise SpecError(f"{fw}.window: {f['window']!r} not one of last, previous")
+                if kind == "expr":
+                    raise SpecError(f"{fw}.window: an expr figure takes the windows of its terms")
+            if kind in ("min", "max", "avg"):
+                _validate_pair(f[kind], f"{fw}.{kind}")
+            elif kind in ("power_from", "power_into"):
+                for j, term in enumerate(_list(f[kind], f"{fw}.{kind}")):
+                    _mapping(term, f"{fw}.{kind}[{j}]", required=("source", "across"))
+                    if term["source"] not in currents:
+                        raise SpecError(f"{fw}.{kind}[{j}].source: {term['source']!r} is not among the "
+                                        f"bench's saved currents")
+                    _validate_pair(term["across"], f"{fw}.{kind}[{j}].across")
+            elif kind in ("current_from", "current_into"):
+                if f[kind] not in currents:
+                    raise SpecError(f"{fw}.{kind}: {f[kind]!r} is not among the bench's saved currents")
+            else:
+                expr_names(f["expr"], f"{fw}.expr")
+            declared[name] = part
+    figure_order(b)   # every expr names declared figures, without a cycle
+    s = _mapping(b["settle"], f"{w}.settle", required=("figure", "previous", "tol"))
+    for k in ("figure", "previous"):
+        if s[k] not in declared:
+            raise SpecError(f"{w}.settle.{k}: {s[k]!r} is not a declared figure")
+    if not _number(s["tol"], f"{w}.settle.tol") > 0:
+        raise SpecError(f"{w}.settle.tol: must be positive")
+    bnames = set()
+    for i, bal in enumerate(_list(b["balances"], f"{w}.balances")):
+        bw = f"{w}.balances[{i}]"
+        _mapping(bal, bw, required=("name", "value", "at_least", "note"))
+        _str(bal["name"], f"{bw}.name")
+        if bal["name"] in bnames:
+            raise SpecError(f"{bw}.name: {bal['name']!r} given twice")
+        bnames.add(bal["name"])
+        _str(bal["note"], f"{bw}.note")
+        for k in ("value", "at_least"):
+            for n in expr_names(bal[k], f"{bw}.{k}"):
+                if n not in declared:
+                    raise SpecError(f"{bw}.{k}: {n!r} is not a declared figure")
+    cols = set()
+    for i, col in enumerate(_list(b["run_table"], f"{w}.run_table")):
+        cw = f"{w}.run_table[{i}]"
+        _mapping(col, cw, required=("figure", "heading", "scale", "format"))
+        if col["figure"] not in declared or declared[col["figure"]] != "figures":
+            raise SpecError(f"{cw}.figure: {col['figure']!r} is not one of the bench's reported figures")
+        if col["figure"] in cols:
+            raise SpecError(f"{cw}.figure: {col['figure']!r} listed twice")
+        cols.add(col["figure"])
+        _str(col["heading"], f"{cw}.heading")
+        if not _number(col["scale"], f"{cw}.scale") > 0:
+            raise SpecError(f"{cw}.scale: must be positive")
+        try:
+            format(1.0, _str(col["format"], f"{cw}.format"))
+        except ValueError:
+            raise SpecError(f"{cw}.format: {col['format']!r} is not a number format (e.g. .4f)") from None
+
+
+def figure_order(bench) -> list:
+    """Every figure definition of a bench (reported and auxiliary) in an order where each expr
+    comes after the figures it reads. An unknown name or a cycle is a SpecError."""
+    defs = {f["name"]: f for f in list(bench["figures"]) + list(bench["aux"])}
+    order, state = [], {}
+
+    def visit(name, via):
+        if name not in defs:
+            raise SpecError(f"bench figure {via}: expr names {name!r}, which is not a declared figure")
+        if state.get(name) == "done":
+            return
+        if state.get(name) == "busy":
+            raise SpecError(f"bench figure {name}: its expr depends on itself")
+        state[name] = "busy"
+        if "expr" in defs[name]:
+            for n in expr_names(defs[name]["expr"], f"bench figure {name}"):
+                visit(n, name)
+        state[name] = "done"
+        order.append(defs[name])
+    for name in defs:
+        visit(name, name)
+    return order
+
+
+def bench_figures(c) -> list:
+    """Names of the figures a cell's bench reports (the records' figures), in the file's order."""
+    return [f["name"] for f in c["bench"]["figures"]]
+
+
 def _validate_cell(name, c, spec, items):
     w = f"cells.{name}"
     _mapping(c, w, required=("item", "ports", "bench", "conditions", "corners", "views", "checks", "gates",
@@ -664,15 +876,19 @@ def _validate_cell(name, c, spec, items):
         names.append(p["name"])
     if len(set(names)) != len(names):
         raise SpecError(f"{w}.ports: a port is listed twice")
-    b = _mapping(c["bench"], f"{w}.bench", required=("name", "folder", "results"), optional=("command",))
-    for k in b:
-        _str(b[k], f"{w}.bench.{k}")
-        if b[k].startswith("/"):
-            raise SpecError(f"{w}.bench.{k}: absolute paths are not allowed")
+    b = _mapping(c["bench"], f"{w}.bench", required=("name", "folder", "results") + BENCH_KEYS,
+                 optional=("command",))
+    for k in ("name", "folder", "results", "command", "testbench", "control", "dut_instance"):
+        if k in b:
+            _str(b[k], f"{w}.bench.{k}")
+            if b[k].startswith("/") or (k in ("testbench", "control") and ("/" in b[k] or ".." in b[k])):
+                raise SpecError(f"{w}.bench.{k}: absolute paths are not allowed (testbench and control "
+                                f"are file names in the bench folder)")
     if "{view}" not in b["results"]:
         raise SpecError(f"{w}.bench.results: must contain {{view}}")
+    _validate_bench(b, f"{w}.bench", names)
     cond = _mapping(c["conditions"], f"{w}.conditions", required=("vtop", "loads", "f_switch"),
-                    optional=("load_decoupling",))
+                    optional=("load_decoupling", "dead_time"))
     if "load_decoupling" in cond:
         ld = _mapping(cond["load_decoupling"], f"{w}.conditions.load_decoupling",
                       required=("value", "unit", "held_by", "note"))
@@ -698,9 +914,14 @@ def _validate_cell(name, c, spec, items):
             raise SpecError(f"{w}.conditions.loads.cases: unknown case {case!r}")
     if len(set(cases)) != len(cases):
         raise SpecError(f"{w}.conditions.loads.cases: a case is listed twice")
-    fs = _mapping(cond["f_switch"], f"{w}.conditions.f_switch", required=("from", "key"), optional=("note",))
-    for k in fs:
-        _str(fs[k], f"{w}.conditions.f_switch.{k}")
+    for ck in ("f_switch", "dead_time"):
+        if ck not in cond:
+            continue
+        fs = _mapping(cond[ck], f"{w}.conditions.{ck}", required=("from", "key"), optional=("note",))
+        for k in fs:
+            _str(fs[k], f"{w}.conditions.{ck}.{k}")
+        if fs["from"].startswith("/") or ".." in fs["from"]:
+            raise SpecError(f"{w}.conditions.{ck}.from: must be a path inside the repository")
     if not _known(c["corners"], spec["corners"]["sets"]):
         raise SpecError(f"{w}.corners: unknown corner set {c['corners']!r}")
     views = _list(c["views"], f"{w}.views")
@@ -712,6 +933,7 @@ def _validate_cell(name, c, spec, items):
 
     checks = _list(c["checks"], f"{w}.checks")
     cnames = set()
+    reported = set(bench_figures(c))
     stretch_ids = {r["id"] for r in spec["stretch"]}
     for i, ch in enumerate(checks):
         cw = f"{w}.checks[{i}]"
@@ -764,13 +986,20 @@ def _validate_cell(name, c, spec, items):
                     _mapping(t, f"{cw}.terms[{j}]", required=("domain", "min_figure", "max_figure"))
                     for k in ("domain", "min_figure", "max_figure"):
                         _str(t[k], f"{cw}.terms[{j}].{k}")
+                    for k in ("min_figure", "max_figure"):
+                        if t[k] not in reported:
+                            raise SpecError(f"{cw}.terms[{j}].{k}: {t[k]!r} is not a figure of the bench")
             else:
                 _str(ch.get("figure"), f"{cw}.figure")
+                if ch["figure"] not in reported:
+                    raise SpecError(f"{cw}.figure: {ch['figure']!r} is not a figure of the bench")
         else:
             if ch["gates"]:
                 raise SpecError(f"{cw}.gates: a report check gates nothing (gates: false)")
             for f in _list(ch.get("figures"), f"{cw}.figures"):
                 _str(f, f"{cw}.figures")
+                if f not in reported:
+                    raise SpecError(f"{cw}.figures: {f!r} is not a figure of the bench")
             if ch.get("worst") not in ("min", "max"):
                 raise SpecError(f"{cw}.worst: expected min or max (which side is the worst), got {ch.get('worst')!r}")
             if "partial_for_row" in ch and not _is_row_id(ch["partial_for_row"]):

@@ -435,6 +435,73 @@ cells:
       folder: benches/ladder21
       command: "python -m covast.sim.run --cell ladder21 --view {view} --corners ci"
       results: "build/ladder21/{view}/results.json"
+      # The bench is an xschem testbench (in the bench folder) holding the cell's symbol, the
+      # sources, each load behind a 0 V sense source, the decoupling, the phase sources and the
+      # ngspice control (an included file). The runner netlists it with xschem in batch, removes
+      # the DUT's .subckt that xschem expands from the cell's schematic, and includes the view's
+      # DUT netlist instead: the same bench on every view.
+      testbench: ladder21_tb.sch
+      control: ladder21_control.spice
+      dut_instance: x1
+      # sources whose currents the control script saves (ngspice names, lower case)
+      currents: [vtop, vvss, bp1u, bp2u, bp1l, bp2l, vsense_up, vsense_lo]
+      # one transient of n_settle + 2 n_win periods (+ t_off) at steps_per_period per period;
+      # figures over the last n_win periods, the window before it for the settling check
+      timing: {t_edge_s: 1e-10, n_settle: 50, n_win: 10, t_off_periods: 0.25, steps_per_period: 100, timeout_s: 900}
+      settle: {figure: v_lower_mean, previous: aux_v_lower_mean_prev, tol: 1e-4}
+      # Each figure: how the runner's Python recomputes it from the waveforms (the control script
+      # computes it with meas); tol is the largest |ngspice - python| allowed (meas prints 7 digits).
+      figures:
+        - {name: v_upper_min, min: [vtop, vmid], tol: 1e-5}
+        - {name: v_upper_max, max: [vtop, vmid], tol: 1e-5}
+        - {name: v_lower_min, min: [vmid, vss], tol: 1e-5}
+        - {name: v_lower_max, max: [vmid, vss], tol: 1e-5}
+        - {name: v_upper_mean, avg: [vtop, vmid], tol: 1e-5}
+        - {name: v_lower_mean, avg: [vmid, vss], tol: 1e-5}
+        - {name: dev_mid, expr: "v_lower_mean - aux_v_stack_mean / 2", tol: 1e-5}
+        - {name: ripple_upper_hpp, expr: "(v_upper_max - v_upper_min) / 2", tol: 1e-5}
+        - {name: ripple_lower_hpp, expr: "(v_lower_max - v_lower_min) / 2", tol: 1e-5}
+        # spiky source currents: meas and the trapezoid over the saved points differ by up to about 4e-5
+        - {name: eff_ladder, expr: "aux_p_load / (aux_p_src_top + aux_p_src_ph)", tol: 2e-4}
+      aux:
+        - {name: aux_v_stack_mean, avg: [vtop, vss], tol: 1e-5}
+        - {name: aux_v_lower_mean_prev, avg: [vmid, vss], window: previous, tol: 1e-5}
+        - {name: aux_p_src_top, power_from: [{source: vtop, across: [vtop, "0"]}], tol: 2e-7}
+        - name: aux_p_src_ph
+          power_from:
+            - {source: bp1u, across: [p1u, vmid]}
+            - {source: bp2u, across: [p2u, vmid]}
+            - {source: bp1l, across: [p1l, vss]}
+            - {source: bp2l, across: [p2l, vss]}
+          tol: 2e-7
+        # load power from the currents measured through each load's 0 V sense source
+        - name: aux_p_load
+          power_into:
+            - {source: vsense_up, across: [vtop, vmid]}
+            - {source: vsense_lo, across: [vmid, vss]}
+          tol: 2e-7
+        - {name: aux_i_src_top, current_from: vtop, tol: 2e-8}
+        - {name: aux_i_load_up, current_into: vsense_up, tol: 2e-8}
+        - {name: aux_i_load_lo, current_into: vsense_lo, tol: 2e-8}
+      balances:
+        - name: energy balance
+          value: "aux_p_src_top + aux_p_src_ph - aux_p_load"
+          at_least: "-1e-3 * (aux_p_src_top + aux_p_src_ph)"
+          note: "over a settled window the cell cannot give the loads more energy than the sources put in (also catches a source power counted with the wrong sign)"
+        - name: charge balance
+          value: "aux_i_src_top - aux_i_load_up"
+          at_least: "(aux_i_load_lo - aux_i_load_up) / 2 - 1e-3 * (aux_i_load_up + aux_i_load_lo)"
+          note: "a 2:1 ladder moves charge between the domains at that ratio, and its drivers and parasitics only add to what it draws from the top; the load currents are the measured ones"
+      # the datasheet's table of every run
+      run_table:
+        - {figure: v_upper_min, heading: "v_upper_min (V)", scale: 1, format: ".4f"}
+        - {figure: v_upper_max, heading: "v_upper_max (V)", scale: 1, format: ".4f"}
+        - {figure: v_lower_min, heading: "v_lower_min (V)", scale: 1, format: ".4f"}
+        - {figure: v_lower_max, heading: "v_lower_max (V)", scale: 1, format: ".4f"}
+        - {figure: dev_mid, heading: "dev_mid (mV)", scale: 1e3, format: "+.2f"}
+        - {figure: ripple_upper_hpp, heading: "ripple_upper_hpp (mV)", scale: 1e3, format: ".2f"}
+        - {figure: ripple_lower_hpp, heading: "ripple_lower_hpp (mV)", scale: 1e3, format: ".2f"}
+        - {figure: eff_ladder, heading: "eff_ladder", scale: 1, format: ".4f"}
     conditions:
       vtop: {value: 2.4, unit: V, held_by: bench}
       loads:
@@ -450,6 +517,10 @@ cells:
         from: cells/ladder21/sizing.json
         key: f_sw_hz
         note: "the bench drives the phases at the switching frequency the sizing code wrote"
+      dead_time:
+        from: cells/ladder21/sizing.json
+        key: t_dead_s
+        note: "the bench's non-overlap between the two phases is the dead time the sizing code wrote"
     corners: ci
     views: [sch, pex]
     checks:

@@ -1,22 +1,24 @@
-"""Figures of the ladder bench computed in Python from the saved waveforms.
+"""A cell's bench figures computed in Python from the saved waveforms, as the specification
+declares them (the `figures` and `aux` lists of the cell's bench section).
 
-Pure functions, no file or tool access, so they can be tested on synthetic waveforms.
-The runner computes every figure twice, with ngspice's `meas` and here, and fails a run
-whose two answers differ by more than `TOLERANCE`.
+Pure functions, no file or tool access, so they can be tested on synthetic waveforms. The runner
+computes every figure twice, with the control script's `meas` lines and here, and fails a run
+whose two answers differ by more than each figure's `tol`.
 
-Waveforms are a mapping of name -> 1-D array on a common time axis:
-  'time'; node voltages by lower-case node name ('vtop', 'vmid', 'vss', 'p1u', 'p2u',
-  'p1l', 'p2l'); source currents as ngspice names them ('i(vtop)', 'i(bp1u)',
-  'i(bp2u)', 'i(bp1l)', 'i(bp2l)'). A source current is positive flowing into the
-  source's + node, so the power a source delivers is -v * i.
+Waveforms are a mapping of name -> 1-D array on a common time axis: 'time'; node voltages by
+lower-case node name; source currents as ngspice names them ('i(<source>)'). A source current is
+positive flowing into the source's + node and through it, so the power a source delivers is
+-v * i and the power behind a 0 V sense source (the current measured through a load) is +v * i.
 
-Conditions (mapping): 't_start', 't_stop' (the measurement window, last n_win periods),
-'t_prev_start', 't_prev_stop' (the window before it, for the settling check), 'i_up',
-'i_lo' (the load currents, A).
+Conditions (mapping): 't_start', 't_stop' (the measurement window, last n_win periods) and
+'t_prev_start', 't_prev_stop' (the window before it, for the settling check).
 
-Averages follow what ngspice's `meas ... AVG` does: the trapezoid integral over the
-samples with t_start <= t <= t_stop (no interpolation at the window's ends), divided
-by the time those samples span. Minimum and maximum are over the same samples.
+Figure kinds (covast.spec.FIGURE_KINDS): min / max / avg of v(a) - v(b) ('0' is ground);
+power_from / power_into: the mean of a sum of -v(a,b) i(source) / +v(a,b) i(source);
+current_from / current_into: the mean of -i(source) / +i(source); expr: arithmetic of other
+figures. Averages follow what ngspice's `meas ... AVG` does: the trapezoid integral over the
+samples with t_start <= t <= t_stop (no interpolation at the window's ends), divided by the time
+those samples span. Minimum and maximum are over the same samples.
 """
 from __future__ import annotations
 
@@ -24,28 +26,11 @@ import math
 
 import numpy as np
 
-FIGURES = ("v_upper_min", "v_upper_max", "v_lower_min", "v_lower_max",
-           "v_upper_mean", "v_lower_mean", "dev_mid",
-           "ripple_upper_hpp", "ripple_lower_hpp", "eff_ladder")
-
-# Largest allowed |ngspice - python| per figure. ngspice's meas results carry 7
-# significant digits, so voltages agree to about 1e-6 V; these bounds are a few times
-# that and far below a factor of 2, a swapped sign or a min taken for a max.
-TOLERANCE = {
-    "v_upper_min": 1e-5, "v_upper_max": 1e-5, "v_lower_min": 1e-5, "v_lower_max": 1e-5,
-    "v_upper_mean": 1e-5, "v_lower_mean": 1e-5, "dev_mid": 1e-5,
-    "ripple_upper_hpp": 1e-5, "ripple_lower_hpp": 1e-5,
-    # efficiency integrates spiky source currents: ngspice's meas and the trapezoid over the
-    # saved points differ by up to about 4e-5 with 1 nF of load decoupling
-    "eff_ladder": 2e-4,
-}
-
-PHASE_SOURCES = (("i(bp1u)", "p1u", "vmid"), ("i(bp2u)", "p2u", "vmid"),
-                 ("i(bp1l)", "p1l", "vss"), ("i(bp2l)", "p2l", "vss"))
+from covast import spec as spec_mod
 
 
 class MeasureError(ValueError):
-    """Waveforms or conditions that cannot give a figure (never a silent zero)."""
+    """Waveforms, conditions or definitions that cannot give a figure (never a silent zero)."""
 
 
 def _window(time: np.ndarray, t0: float, t1: float) -> np.ndarray:
@@ -93,6 +78,15 @@ def _get(waves, name):
     return a
 
 
+def _node(waves, n):
+    return np.zeros_like(np.asarray(waves["time"], float)) if n == "0" else _get(waves, n)
+
+
+def _diff(waves, pair):
+    a, b = pair
+    return _node(waves, a) - _node(waves, b)
+
+
 def _cond(conditions, key):
     v = conditions.get(key)
     if not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v):
@@ -100,69 +94,76 @@ def _cond(conditions, key):
     return float(v)
 
 
-def measure(waveforms, conditions) -> dict:
-    """All figures of one run plus auxiliary sums (keys beginning with 'aux_').
+def definitions(bench: dict) -> list:
+    """The bench's figure definitions in an order where each expr follows what it reads."""
+    try:
+        return spec_mod.figure_order(bench)
+    except (spec_mod.SpecError, KeyError, TypeError) as e:
+        raise MeasureError(f"figure definitions unusable: {e}") from None
 
-    upper = V(vtop) - V(vmid), lower = V(vmid) - V(vss);
-    dev_mid = mean(lower) - mean(V(vtop) - V(vss)) / 2 (signed);
-    ripple_*_hpp = (max - min) / 2 over the window;
-    eff_ladder = (P_upper_load + P_lower_load) / (P from the VTOP source + P from the
-    four phase sources), each a mean over the window."""
+
+def reported(bench: dict) -> tuple:
+    """Names of the reported figures (the records' figures), in the specification's order."""
+    return tuple(f["name"] for f in bench["figures"])
+
+
+def one(defn: dict, waves, t0: float, t1: float, done: dict) -> float:
+    """One figure from its definition over the window [t0, t1] (done: figures already computed)."""
+    t = np.asarray(waves["time"], float)
+    if "min" in defn:
+        return minimum(t, _diff(waves, defn["min"]), t0, t1)
+    if "max" in defn:
+        return maximum(t, _diff(waves, defn["max"]), t0, t1)
+    if "avg" in defn:
+        return average(t, _diff(waves, defn["avg"]), t0, t1)
+    for kind, sign in (("power_from", -1.0), ("power_into", 1.0)):
+        if kind in defn:
+            p = np.zeros_like(t)
+            for term in defn[kind]:
+                p += sign * _diff(waves, term["across"]) * _get(waves, f"i({term['source']})")
+            return average(t, p, t0, t1)
+    for kind, sign in (("current_from", -1.0), ("current_into", 1.0)):
+        if kind in defn:
+            return average(t, sign * _get(waves, f"i({defn[kind]})"), t0, t1)
+    if "expr" in defn:
+        try:
+            return spec_mod.eval_expr(defn["expr"], done, f"figure {defn['name']}")
+        except spec_mod.SpecError as e:
+            raise MeasureError(str(e)) from None
+    raise MeasureError(f"figure {defn.get('name')!r}: no kind of computation given")
+
+
+def measure(waveforms, conditions, bench: dict) -> dict:
+    """Every figure (reported and auxiliary) of one run, by the bench's definitions."""
     if "time" not in waveforms:
         raise MeasureError("waveform 'time' missing")
     t = np.asarray(waveforms["time"], float)
     if t.ndim != 1 or t.size < 2 or np.any(np.diff(t) < 0):
         raise MeasureError("time axis is not increasing")
-    t0, t1 = _cond(conditions, "t_start"), _cond(conditions, "t_stop")
-    i_up, i_lo = _cond(conditions, "i_up"), _cond(conditions, "i_lo")
-    vtop, vmid, vss = _get(waveforms, "vtop"), _get(waveforms, "vmid"), _get(waveforms, "vss")
-    up, lo, stack = vtop - vmid, vmid - vss, vtop - vss
-    f = {
-        "v_upper_min": minimum(t, up, t0, t1),
-        "v_upper_max": maximum(t, up, t0, t1),
-        "v_lower_min": minimum(t, lo, t0, t1),
-        "v_lower_max": maximum(t, lo, t0, t1),
-        "v_upper_mean": average(t, up, t0, t1),
-        "v_lower_mean": average(t, lo, t0, t1),
-    }
-    v_stack_mean = average(t, stack, t0, t1)
-    f["dev_mid"] = f["v_lower_mean"] - v_stack_mean / 2
-    f["ripple_upper_hpp"] = (f["v_upper_max"] - f["v_upper_min"]) / 2
-    f["ripple_lower_hpp"] = (f["v_lower_max"] - f["v_lower_min"]) / 2
-    p_top = average(t, -vtop * _get(waveforms, "i(vtop)"), t0, t1)
-    p_ph_w = np.zeros_like(t)
-    for cur, node, ref in PHASE_SOURCES:
-        p_ph_w += -(_get(waveforms, node) - _get(waveforms, ref)) * _get(waveforms, cur)
-    p_ph = average(t, p_ph_w, t0, t1)
-    p_load = average(t, up * i_up + lo * i_lo, t0, t1)
-    p_in = p_top + p_ph
-    if not p_in > 0:
-        raise MeasureError(f"input power {p_in:.4g} W is not positive: efficiency undefined")
-    f["eff_ladder"] = p_load / p_in
-    f["aux_v_stack_mean"] = v_stack_mean
-    f["aux_p_src_top"] = p_top
-    f["aux_p_src_ph"] = p_ph
-    f["aux_p_load"] = p_load
-    f["aux_i_src_top"] = average(t, -_get(waveforms, "i(vtop)"), t0, t1)
-    if "t_prev_start" in conditions:
-        f["aux_v_lower_mean_prev"] = average(t, lo, _cond(conditions, "t_prev_start"),
-                                             _cond(conditions, "t_prev_stop"))
-    return f
+    windows = {"last": (_cond(conditions, "t_start"), _cond(conditions, "t_stop"))}
+    out: dict = {}
+    for d in definitions(bench):
+        w = d.get("window", "last")
+        if w not in windows:
+            windows[w] = (_cond(conditions, "t_prev_start"), _cond(conditions, "t_prev_stop"))
+        out[d["name"]] = one(d, waveforms, *windows[w], out)
+    return out
 
 
-def compare(reference: dict, independent: dict, tolerance: dict | None = None) -> list[str]:
-    """Differences between two sets of figures beyond the tolerance, as readable lines.
+def compare(reference: dict, independent: dict, bench: dict) -> list[str]:
+    """Differences between two sets of figures beyond each figure's tol, as readable lines.
 
-    A figure missing or non-finite on either side is a difference too."""
-    tolerance = TOLERANCE if tolerance is None else tolerance
+    Every declared figure (reported and auxiliary) is compared; one missing or non-finite on
+    either side is a difference too."""
     out = []
-    for k in FIGURES:
+    for d in list(bench["figures"]) + list(bench["aux"]):
+        k, tol = d["name"], d["tol"]
         a, b = reference.get(k), independent.get(k)
         if not _finite(a) or not _finite(b):
             out.append(f"{k}: ngspice {a!r}, python {b!r}")
             continue
-        if abs(a - b) > tolerance[k]:
-            out.append(f"{k}: ngspice {a:.7g}, python {b:.7g} (|diff| {abs(a - b):.3g} > {tolerance[k]:.3g})")
+        if abs(a - b) > tol:
+            out.append(f"{k}: ngspice {a:.7g}, python {b:.7g} (|diff| {abs(a - b):.3g} > {tol:.3g})")
     return out
 
 
@@ -170,34 +171,28 @@ def _finite(v) -> bool:
     return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
 
 
-def settling(v_mean_last: float, v_mean_prev: float, tol_v: float) -> str | None:
-    """None when the last two windows' means agree within tol_v, else the reason."""
-    if not (_finite(v_mean_last) and _finite(v_mean_prev)):
-        return f"settling check: window means {v_mean_last!r}, {v_mean_prev!r}"
-    d = abs(v_mean_last - v_mean_prev)
-    if d > tol_v:
-        return (f"not settled: lower-domain mean moved {d * 1e3:.3f} mV between the last two "
-                f"windows (> {tol_v * 1e3:.3f} mV)")
+def settling(figures: dict, settle: dict) -> str | None:
+    """None when the settle figure agrees with its value one window earlier within tol."""
+    last, prev, tol = figures.get(settle["figure"]), figures.get(settle["previous"]), settle["tol"]
+    if not (_finite(last) and _finite(prev)):
+        return f"settling check: {settle['figure']} {last!r}, {settle['previous']} {prev!r}"
+    d = abs(last - prev)
+    if d > tol:
+        return (f"not settled: {settle['figure']} moved {d:.4g} between the last two windows "
+                f"(> {tol:.4g})")
     return None
 
 
-def energy_balance(f: dict, i_up: float, i_lo: float, rel_tol: float = 1e-3) -> str | None:
-    """Consistency of input power, load power and currents; None when consistent.
-
-    * loss = P_in - P_loads >= -rel_tol * P_in: over a settled window the cell cannot
-      give out more energy than it takes in (also catches a source power counted with
-      the wrong sign);
-    * ladder input current (VTOP source current minus the upper load) >= the ideal 2:1
-      value (i_lo - i_up) / 2 minus rel_tol * (i_up + i_lo): a 2:1 ladder moves charge
-      between the domains at that ratio, and its drivers and parasitics only add to what
-      it draws from the top."""
-    p_in = f["aux_p_src_top"] + f["aux_p_src_ph"]
-    loss = p_in - f["aux_p_load"]
-    if loss < -rel_tol * p_in:
-        return f"energy balance: loads take {f['aux_p_load']:.6g} W, more than the {p_in:.6g} W put in"
-    i_ladder = f["aux_i_src_top"] - i_up
-    ideal = (i_lo - i_up) / 2
-    if i_ladder < ideal - rel_tol * (i_up + i_lo):
-        return (f"charge balance: ladder input current {i_ladder * 1e6:.3f} uA is below the ideal "
-                f"2:1 value {ideal * 1e6:.3f} uA")
-    return None
+def balances(figures: dict, bench: dict) -> list[str]:
+    """Every declared balance that does not hold (value >= at_least), as readable lines."""
+    out = []
+    for b in bench["balances"]:
+        try:
+            v = spec_mod.eval_expr(b["value"], figures, b["name"])
+            lim = spec_mod.eval_expr(b["at_least"], figures, b["name"])
+        except spec_mod.SpecError as e:
+            out.append(f"{b['name']}: cannot be evaluated ({e})")
+            continue
+        if v < lim:
+            out.append(f"{b['name']}: {b['value']} = {v:.6g} is below {b['at_least']} = {lim:.6g}")
+    return out

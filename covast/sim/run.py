@@ -1,27 +1,42 @@
-"""Bench runner: corners x cases of a cell's bench on one view (schematic or extracted).
+"""Bench runner: corners x cases of a cell's testbench on one view (schematic or extracted).
 
-    python -m covast.sim.run --cell ladder21 --view sch|pex --corners ci|release|<token,...>
+    python -m covast.sim.run --cell <cell> --view sch|pex --corners ci|release|<token,...>
                              [--cases all|<case,...>] [--jobs N] [--netlist PATH]
 
+Everything about the bench is the specification's (the `bench` and `conditions` of the cell's
+section): the xschem testbench and its control file in the bench folder, the sources whose
+currents are saved, the timing, the figures and how each is computed, the settling and balance
+checks. This module names no cell and no figure.
+
+The testbench (an xschem schematic holding the cell's symbol, the sources, the loads behind 0 V
+sense sources, the decoupling, the phase sources and a code block that includes the control file)
+is netlisted in batch by xschem into <build>/<cell>/bench/ (the old netlist deleted first; the new
+one must exist and parse). xschem expands the cell's own schematic behind the symbol; the runner
+removes every .subckt block from the testbench netlist, so it holds the bench only and the DUT
+instance, and each run's deck includes the view's DUT netlist instead: the same bench on every
+view, only the DUT netlist changes.
+
 For each corner and case it writes a run folder <build>/<cell>/<view>/runs/<corner>_<case>/
-holding the deck, a .spiceinit, ngspice's output, nodes.npz (time and every DUT node
-voltage over the whole run, keys as ngspice names the nodes in lower case, e.g. 'vtop',
-'x1.ta'), sources.npz (the bench sources' currents) and run.json. The deck includes the
-corner's model file, the DUT netlist and the bench body and control script from
-benches/<cell>/ unchanged; only a .param line and .temp differ between runs.
+holding the deck, a .spiceinit, ngspice's output, nodes.npz (time and every DUT node voltage
+over the whole run: the cell's ports and the nodes inside the DUT instance, keys as ngspice names
+them in lower case, e.g. 'vtop', 'x1.ta'), sources.npz (the saved source currents) and run.json.
+The deck includes the corner's model file, the DUT netlist, a .param line with the run's values
+(VTOP, the case's load currents, the decoupling, the switching frequency and dead time read from
+the file the specification names, the bench timing), .temp, and the testbench netlist.
 
 A run is "ok" only when: ngspice exits 0, its output shows the settings taken from the
-.spiceinit (one thread, ngbehavior=hsa), no error line appears, every figure is printed,
-the end sentinel and the waveform file are there, the figures computed independently
-in Python from the waveforms (covast.sim.measure) agree with ngspice's, the last two
-windows agree (settled) and the energy balance holds. Anything else is "failed" with a
-reason. A run still going after the bench's generous timeout is killed and failed.
+.spiceinit (one thread, ngbehavior=hsa), no error line appears, every declared figure is printed,
+the end sentinel and the waveform file are there, the figures recomputed in Python from the
+waveforms (covast.sim.measure, by the specification's definitions) agree with ngspice's within
+each figure's tol, the last two windows agree (settled) and every declared balance holds. Anything
+else is "failed" with a reason. A run still going after the bench's timeout is killed and failed.
 
 results.json (in <build>/<cell>/<view>/) records every run:
-  {"cell", "view", "command", "commit", "records": [{"corner", "case", "status",
+  {"cell", "view", "command", "commit", "records": [{"corner", "case", "rc_corner", "status",
    "reason", "figures": {...}}]}
-where figures are ngspice's values. The exit status is non-zero when any run failed;
-the limits are applied elsewhere.
+where figures are ngspice's values of the reported figures. The command names files under the
+build folder as $BUILD/... and files in the repository by their relative path. The exit status
+is non-zero when any run failed; the limits are applied elsewhere.
 """
 from __future__ import annotations
 
@@ -30,8 +45,8 @@ import concurrent.futures as cf
 import hashlib
 import json
 import math
+import os
 import re
-import shlex
 import shutil
 import subprocess
 import sys
@@ -61,10 +76,8 @@ ERROR_PATTERNS = [re.compile(p, re.I) for p in (
     r"not found", r"cannot", r"can't", r"gmin stepping", r"source stepping",
     r"too many iterations", r"no convergence", r"fatal", r"undefined",
 )]
-AUX_KEYS = ("aux_v_stack_mean", "aux_v_lower_mean_prev", "aux_p_src_top", "aux_p_src_ph", "aux_p_load")
 WINDOW_KEYS = ("t_w1a", "t_w1b", "t_w2a", "t_w2b")
-PORT_NODES = tuple(p.lower() for p in nl.PORTS)
-SOURCE_CURRENTS = ("i(vtop)", "i(vvss)", "i(bp1u)", "i(bp2u)", "i(bp1l)", "i(bp2l)")
+XSCHEM_TIMEOUT_S = 300
 
 
 class BenchError(RuntimeError):
@@ -72,50 +85,57 @@ class BenchError(RuntimeError):
 
 
 # --------------------------------------------------------------------------- bench definition
-def bench_dir(cell: str) -> Path:
-    return paths.BENCHES / cell
-
-
-def load_bench(cell: str) -> dict:
-    """The bench's own counts and files (benches/<cell>/bench.json). The conditions (VTOP,
-    load currents, cases, corner sets) are the specification's, read by `plan`."""
-    f = bench_dir(cell) / "bench.json"
-    if not f.is_file():
-        raise BenchError(f"no bench definition {f}")
+def cell_section(cell: str, spec: dict) -> dict:
     try:
-        b = json.loads(f.read_text())
-    except json.JSONDecodeError as e:
-        raise BenchError(f"{f} does not parse: {e}") from e
-    if not isinstance(b, dict):
-        raise BenchError(f"{f}: not an object")
-    need_num = ("t_edge_s", "t_off_periods", "settle_tol_v", "timeout_s")
-    need_int = ("n_settle", "n_win", "steps_per_period")
-    known = set(need_num) | set(need_int) | {"comment", "body", "control"}
-    unknown = set(b) - known
-    if unknown:
-        raise BenchError(f"{f}: unknown keys {sorted(unknown)}")
-    for k in need_num:
-        v = b.get(k)
-        if not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v) or v <= 0:
-            raise BenchError(f"{f}: {k} missing or not a positive number")
-    for k in need_int:
-        v = b.get(k)
-        if not isinstance(v, int) or isinstance(v, bool) or v < 1:
-            raise BenchError(f"{f}: {k} missing or not a positive integer")
-    if not b["t_off_periods"] < 1:
-        raise BenchError(f"{f}: t_off_periods must be below one period")
-    for k in ("body", "control"):
-        p = bench_dir(cell) / str(b.get(k, ""))
-        if not b.get(k) or not p.is_file():
-            raise BenchError(f"{f}: {k} file {p} does not exist")
+        return spec["cells"][cell]
+    except (KeyError, TypeError):
+        raise BenchError(f"the specification has no cell {cell!r} "
+                         f"(has: {', '.join(spec.get('cells', {}) or [])})") from None
+
+
+def load_bench(cell: str, spec: dict) -> dict:
+    """The cell's bench section of the specification, with the testbench and control files
+    (in the bench folder) checked to exist: keys of the section plus 'dir', 'testbench_path',
+    'control_path' and 'ports' (the cell's ports, lower case, in order)."""
+    c = cell_section(cell, spec)
+    b = dict(c["bench"])
+    d = paths.REPO / b["folder"]
+    b["dir"] = d
+    for k in ("testbench", "control"):
+        f = d / b[k]
+        if not f.is_file():
+            raise BenchError(f"the bench's {k} {f} does not exist")
+        b[f"{k}_path"] = f
+    b["ports"] = [p["name"].lower() for p in c["ports"]]
     return b
+
+
+def _from_file(cell: str, spec: dict, key: str) -> float:
+    """A condition the specification takes from a file (conditions.<key>: from, key)."""
+    ref = cell_section(cell, spec)["conditions"].get(key)
+    if not isinstance(ref, dict):
+        raise BenchError(f"the specification gives no conditions.{key} for cell {cell}")
+    f = paths.REPO / ref["from"]
+    try:
+        doc = json.loads(f.read_text())
+    except (OSError, json.JSONDecodeError) as e:
+        raise BenchError(f"conditions.{key}: {f} cannot be read: {e}") from None
+    v = doc.get(ref["key"]) if isinstance(doc, dict) else None
+    if not spec_mod.is_number(v) or not v > 0:
+        raise BenchError(f"conditions.{key}: {ref['key']} in {f} is {v!r}, not a positive number")
+    return float(v)
+
+
+def switching(cell: str, spec: dict) -> tuple[float, float]:
+    """(f_sw in Hz, dead time in s), read where the specification's conditions say."""
+    return _from_file(cell, spec, "f_switch"), _from_file(cell, spec, "dead_time")
 
 
 def plan(cell: str, corners_arg: str, cases_arg: str, spec: dict) -> dict:
     """Corners, cases and conditions from the specification: {'corners': [Corner],
-    'cases': {case: (i_up, i_lo)}, 'vtop_v': float}."""
+    'cases': {case: (i_up, i_lo)}, 'vtop_v': float, 'c_load': float}."""
+    c = cell_section(cell, spec)
     try:
-        c = spec["cells"][cell]
         vtop = c["conditions"]["vtop"]["value"]
         c_load = c["conditions"].get("load_decoupling", {"value": 0.0})["value"]
         spec_cases = list(c["conditions"]["loads"]["cases"])
@@ -135,47 +155,156 @@ def plan(cell: str, corners_arg: str, cases_arg: str, spec: dict) -> dict:
             "c_load": float(c_load)}
 
 
+# --------------------------------------------------------------------------- testbench netlist
+def strip_subckts(text: str) -> tuple[str, list[str]]:
+    """The testbench netlist without any .subckt ... .ends block (the DUT that xschem expanded
+    from the cell's schematic) and without .end; returns (text, names of the removed subckts).
+    An unclosed or nested block is a BenchError."""
+    out, removed, inside = [], [], None
+    for line in text.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".subckt"):
+            if inside is not None:
+                raise BenchError(f"testbench netlist: .subckt inside .subckt {inside}")
+            parts = line.split()
+            inside = parts[1] if len(parts) > 1 else "?"
+            removed.append(inside)
+            continue
+        if low.startswith(".ends"):
+            if inside is None:
+                raise BenchError("testbench netlist: .ends without .subckt")
+            inside = None
+            continue
+        if inside is not None:
+            continue
+        if re.fullmatch(r"\.end", low):
+            continue
+        out.append(line)
+    if inside is not None:
+        raise BenchError(f"testbench netlist: .subckt {inside} not closed")
+    return "\n".join(out) + "\n", removed
+
+
+def check_testbench(text: str, cell: str, bench: dict) -> None:
+    """The stripped testbench netlist holds the DUT instance once, connected to the cell's ports
+    by name and in order, every saved-current source, and no subcircuit definition."""
+    lines = [ln for ln in text.splitlines() if ln.strip() and not ln.lstrip().startswith("*")]
+    inst = bench["dut_instance"]
+    dut = [ln.split() for ln in lines if ln.split()[0].lower() == inst]
+    if len(dut) != 1:
+        raise BenchError(f"testbench netlist: DUT instance {inst} appears {len(dut)} times, expected once")
+    toks = dut[0]
+    if toks[-1].lower() != cell.lower():
+        raise BenchError(f"testbench netlist: {inst} is a {toks[-1]}, not {cell}")
+    nodes = [t.lower() for t in toks[1:-1]]
+    if nodes != bench["ports"]:
+        raise BenchError(f"testbench netlist: {inst} connects {' '.join(nodes)}; expected the cell's ports "
+                         f"{' '.join(bench['ports'])} in order")
+    names = {ln.split()[0].lower() for ln in lines}
+    missing = [s for s in bench["currents"] if s not in names]
+    if missing:
+        raise BenchError(f"testbench netlist: no source {', '.join(missing)} (its current is to be saved)")
+    if any(ln.strip().lower().startswith(".subckt") for ln in lines):
+        raise BenchError("testbench netlist: still holds a .subckt")
+
+
+def netlist_testbench(cell: str, bench: dict, out_dir: Path | None = None) -> Path:
+    """Netlist the xschem testbench in batch, strip the DUT subcircuits, copy the control file
+    beside it; returns <build>/<cell>/bench/<testbench>.spice. xschem's exit status is not a
+    verdict: the old netlist is deleted first and the new one must exist and parse."""
+    out_dir = Path(out_dir) if out_dir else paths.build_dir() / cell / "bench"
+    out_dir.mkdir(parents=True, exist_ok=True)
+    sch = bench["testbench_path"]
+    produced = out_dir / f"{sch.stem}.spice"
+    raw = out_dir / f"{sch.stem}.xschem.spice"
+    for p in (produced, raw):
+        if p.exists():
+            p.unlink()
+    exe = shutil.which("xschem")
+    if not exe:
+        raise BenchError("xschem not found on PATH: the testbench cannot be netlisted")
+    rc = paths.pdk_root() / "libs.tech" / "xschem" / "xschemrc"
+    if not rc.is_file():
+        raise BenchError(f"kit xschemrc {rc} does not exist")
+    tmp = out_dir / "xschem_tmp"
+    tmp.mkdir(exist_ok=True)
+    (Path(os.environ.get("HOME", str(Path.home()))) / ".xschem").mkdir(parents=True, exist_ok=True)
+    # the cells folder on the library path: the testbench names the cell's symbol <cell>/<cell>.sym
+    cmd = [exe, "-n", "-s", "-q", "-x", "--rcfile", str(rc),
+           "--tcl", f"set undo_type memory; append XSCHEM_LIBRARY_PATH :{paths.CELLS}; "
+                    f"set XSCHEM_TMP_DIR {{{tmp}}}",
+           "-o", str(out_dir), str(sch)]
+    try:
+        proc = subprocess.run(cmd, capture_output=True, text=True, timeout=XSCHEM_TIMEOUT_S,
+                              stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"xschem did not finish netlisting {sch.name} within {XSCHEM_TIMEOUT_S} s") from None
+    (out_dir / "xschem.out.txt").write_text(
+        f"$ {' '.join(cmd)}\nexit {proc.returncode}\n--- stdout\n{proc.stdout}\n--- stderr\n{proc.stderr}")
+    if not produced.is_file():
+        raise BenchError(f"xschem wrote no netlist {produced} (exit {proc.returncode}): "
+                         f"{proc.stderr.strip()[-500:]}")
+    text = produced.read_text()
+    produced.replace(raw)
+    if not re.search(rf"^\s*{re.escape(bench['dut_instance'])}\s", text, re.M | re.I):
+        raise BenchError(f"xschem's netlist of {sch.name} holds no DUT instance {bench['dut_instance']}")
+    try:
+        nl.parse_subckts(text)            # the project's SPICE reader: it must parse
+    except nl.NetlistError as e:
+        raise BenchError(f"xschem's netlist of {sch.name} does not parse: {e}") from None
+    stripped, _removed = strip_subckts(text)
+    check_testbench(stripped, cell, bench)
+    produced.write_text(f"* {sch.name} netlisted by xschem in batch; the DUT's subcircuits removed "
+                        f"(each run includes its view's DUT netlist)\n" + stripped)
+    shutil.copy(bench["control_path"], out_dir / bench["control_path"].name)
+    return produced
+
+
 # --------------------------------------------------------------------------- deck
+def windows(bench: dict, f_sw: float) -> dict:
+    t = bench["timing"]
+    t_per = 1.0 / f_sw
+    off, n_s, n_w = t["t_off_periods"], t["n_settle"], t["n_win"]
+    return {"t_prev_start": t_per * (n_s + off), "t_prev_stop": t_per * (n_s + n_w + off),
+            "t_start": t_per * (n_s + n_w + off), "t_stop": t_per * (n_s + 2 * n_w + off)}
+
+
 def write_run_folder(folder: Path, *, cell: str, corner, case: str, model_file: Path, dut: Path,
-                     bench: dict, sizing: dict, vtop_v: float, i_up: float, i_lo: float,
-                     c_load: float = 0.0) -> dict:
+                     testbench: Path, bench: dict, f_sw: float, t_dead: float, vtop_v: float,
+                     i_up: float, i_lo: float, c_load: float = 0.0) -> dict:
     """Write .spiceinit and deck.cir; return the run's conditions."""
     folder.mkdir(parents=True, exist_ok=True)
-    f_sw, t_dead = float(sizing["f_sw_hz"]), float(sizing["t_dead_s"])
+    t = bench["timing"]
     t_per = 1.0 / f_sw
-    if not 0 < t_dead + bench["t_edge_s"] < t_per / 4:
-        raise BenchError(f"dead time {t_dead} s and edge {bench['t_edge_s']} s do not fit a period of {t_per} s")
+    if not 0 < t_dead + t["t_edge_s"] < t_per / 4:
+        raise BenchError(f"dead time {t_dead} s and edge {t['t_edge_s']} s do not fit a period of {t_per} s")
     params = {
         "vtop_v": vtop_v, "i_up": i_up, "i_lo": i_lo, "c_load": c_load, "f_sw": f_sw, "t_dead": t_dead,
-        "t_edge": bench["t_edge_s"], "n_settle": bench["n_settle"], "n_win": bench["n_win"],
-        "steps_per_period": bench["steps_per_period"], "t_off": bench["t_off_periods"],
+        "t_edge": t["t_edge_s"], "n_settle": t["n_settle"], "n_win": t["n_win"],
+        "steps_per_period": t["steps_per_period"], "t_off": t["t_off_periods"],
     }
-    bd = bench_dir(cell)
     deck = [
-        f"* {cell} bench, corner {corner.token} (kit section {corner.section}), case {case} (written by covast.sim.run)",
+        f"* {cell} testbench, corner {corner.token} (kit section {corner.section}), case {case} "
+        f"(written by covast.sim.run)",
         f'.include "{model_file}"',
         f'.include "{dut}"',
         ".param " + " ".join(f"{k}={v!r}" for k, v in params.items()),
         f".temp {corner.temp!r}",
-        f'.include "{bd / bench["body"]}"',
-        f'.include "{bd / bench["control"]}"',
+        f'.include "{testbench}"',
         ".end",
     ]
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.cir").write_text("\n".join(deck) + "\n")
-    off = bench["t_off_periods"]
-    n_s, n_w = bench["n_settle"], bench["n_win"]
-    return {
-        "corner": corner.token, "section": corner.section, "temp_c": corner.temp, "case": case,
-        "i_up": i_up, "i_lo": i_lo, "c_load": c_load, "f_sw_hz": f_sw, "t_dead_s": t_dead, "vtop_v": vtop_v,
-        "t_prev_start": t_per * (n_s + off), "t_prev_stop": t_per * (n_s + n_w + off),
-        "t_start": t_per * (n_s + n_w + off), "t_stop": t_per * (n_s + 2 * n_w + off),
-    }
+    cond = {"corner": corner.token, "section": corner.section, "temp_c": corner.temp, "case": case,
+            "i_up": i_up, "i_lo": i_lo, "c_load": c_load, "f_sw_hz": f_sw, "t_dead_s": t_dead, "vtop_v": vtop_v}
+    cond.update(windows(bench, f_sw))
+    return cond
 
 
 # --------------------------------------------------------------------------- ngspice output
-def parse_output(text: str) -> tuple[dict, list[str]]:
-    """Figures printed between the sentinels, and every problem found in the output."""
+def parse_output(text: str, names) -> tuple[dict, list[str]]:
+    """Figures printed between the sentinels, and every problem found in the output. names: every
+    value the control script must print (the declared figures and the window bounds)."""
     problems = []
     if not re.search(r"^COVAST_SETTINGS num_threads=1 ngbehavior=hsa\s*$", text, re.M):
         problems.append("settings line missing or wrong (the .spiceinit was not read: need num_threads=1, ngbehavior=hsa)")
@@ -203,7 +332,7 @@ def parse_output(text: str) -> tuple[dict, list[str]]:
                 values[mm.group(1)] = float(mm.group(2))
             except ValueError:
                 problems.append(f"figure {mm.group(1)} is not a number: {mm.group(2)}")
-        for k in meas.FIGURES + AUX_KEYS + WINDOW_KEYS:
+        for k in tuple(names) + WINDOW_KEYS:
             if k not in values:
                 problems.append(f"figure {k} missing from ngspice's output")
             elif not math.isfinite(values[k]):
@@ -211,6 +340,10 @@ def parse_output(text: str) -> tuple[dict, list[str]]:
     if not re.search(r"^COVAST_END\s*$", text, re.M):
         problems.append("end sentinel missing: the control script did not finish")
     return values, problems
+
+
+def declared_names(bench: dict) -> tuple:
+    return tuple(f["name"] for f in list(bench["figures"]) + list(bench["aux"]))
 
 
 def read_raw(path: Path) -> dict:
@@ -244,12 +377,15 @@ def read_raw(path: Path) -> dict:
     return {n: arr[:, k].copy() for k, n in enumerate(names)}
 
 
-def split_waves(raw: dict) -> tuple[dict, dict]:
-    """(DUT node voltages, bench source currents), each with 'time'. Node names lower case
-    without v(...); bench-only nodes (the unit phases) and device-internal nodes
-    (names with '#') are left out."""
+def split_waves(raw: dict, bench: dict) -> tuple[dict, dict]:
+    """(DUT node voltages, saved source currents), each with 'time'. Node names lower case
+    without v(...): the cell's ports and the nodes inside the DUT instance; bench-only nodes and
+    device-internal nodes (names with '#') are left out."""
     if "time" not in raw:
         raise BenchError("raw file has no time vector")
+    ports = set(bench["ports"])
+    inside = bench["dut_instance"].lower() + "."
+    wanted = {f"i({s})" for s in bench["currents"]}
     nodes = {"time": raw["time"]}
     currents = {"time": raw["time"]}
     for name, v in raw.items():
@@ -258,11 +394,11 @@ def split_waves(raw: dict) -> tuple[dict, dict]:
             n = m.group(1).lower()
             if "#" in n:
                 continue
-            if n in PORT_NODES or n.startswith("x1."):
+            if n in ports or n.startswith(inside):
                 nodes[n] = v
-        elif name.lower() in SOURCE_CURRENTS:
+        elif name.lower() in wanted:
             currents[name.lower()] = v
-    missing = [p for p in PORT_NODES if p not in nodes] + [c for c in SOURCE_CURRENTS if c not in currents]
+    missing = [p for p in bench["ports"] if p not in nodes] + sorted(c for c in wanted if c not in currents)
     if missing:
         raise BenchError(f"raw file lacks {', '.join(missing)}")
     return nodes, currents
@@ -270,27 +406,29 @@ def split_waves(raw: dict) -> tuple[dict, dict]:
 
 def check_run(values: dict, waves: dict, cond: dict, bench: dict) -> tuple[dict, list[str]]:
     """Python figures and every disagreement or failed check (empty list: the run is good)."""
-    py = meas.measure(waves, cond)
-    problems = meas.compare(values, py)
+    py = meas.measure(waves, cond, bench)
+    problems = meas.compare(values, py, bench)
     # the window ngspice used must be the one the runner computed
     for k_ng, k_py in (("t_w2a", "t_start"), ("t_w2b", "t_stop"), ("t_w1a", "t_prev_start"), ("t_w1b", "t_prev_stop")):
         if k_ng in values and not math.isclose(values[k_ng], cond[k_py], rel_tol=1e-9):
             problems.append(f"window {k_ng}: ngspice {values[k_ng]!r}, runner {cond[k_py]!r}")
-    s = meas.settling(py["v_lower_mean"], py["aux_v_lower_mean_prev"], bench["settle_tol_v"])
+        elif k_ng not in values:
+            problems.append(f"window {k_ng}: not printed by ngspice")
+    s = meas.settling(py, bench["settle"])
     if s:
         problems.append(s)
-    e = meas.energy_balance(py, cond["i_up"], cond["i_lo"])
-    if e:
-        problems.append(e)
+    problems += meas.balances(py, bench)
     return py, problems
 
 
 # --------------------------------------------------------------------------- one run
 def run_one(job: dict) -> dict:
     folder: Path = job["folder"]
+    bench = job["bench"]
     rec = {"corner": job["corner"].token, "case": job["case"], "rc_corner": job["conditions"]["rc_corner"],
            "status": "failed", "reason": "", "figures": {}}
-    info = {"conditions": job["conditions"], "dut": str(job["dut"]), "dut_sha256": job["dut_sha256"]}
+    info = {"conditions": job["conditions"], "dut": str(job["dut"]), "dut_sha256": job["dut_sha256"],
+            "testbench": str(job.get("testbench", "")), "testbench_sha256": job.get("testbench_sha256", "")}
     try:
         try:
             proc = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True,
@@ -302,22 +440,22 @@ def run_one(job: dict) -> dict:
             return rec
         out = proc.stdout + "\n" + proc.stderr
         (folder / "ngspice.out.txt").write_text(out)
-        values, problems = parse_output(out)
+        values, problems = parse_output(out, declared_names(bench))
         if proc.returncode != 0:
             problems.insert(0, f"ngspice exit status {proc.returncode}")
-        rec["figures"] = {k: values[k] for k in meas.FIGURES if k in values}
+        rec["figures"] = {k: values[k] for k in meas.reported(bench) if k in values}
         raw_file = folder / "tran.raw"
         if not raw_file.is_file():
             problems.append("waveform file tran.raw missing")
         if problems:
             rec["reason"] = "; ".join(problems[:8]) + (f" (+{len(problems) - 8} more)" if len(problems) > 8 else "")
             return rec
-        nodes, currents = split_waves(read_raw(raw_file))
+        nodes, currents = split_waves(read_raw(raw_file), bench)
         np.savez_compressed(folder / "nodes.npz", **nodes)
         np.savez_compressed(folder / "sources.npz", **currents)
         waves = dict(nodes)
         waves.update(currents)
-        py, problems = check_run(values, waves, job["conditions"], job["bench"])
+        py, problems = check_run(values, waves, job["conditions"], bench)
         info["python_figures"] = py
         info["ngspice_values"] = values
         if problems:
@@ -341,7 +479,7 @@ def run_one(job: dict) -> dict:
 def prepare_dut(cell: str, view: str, netlist_arg: str | None) -> Path:
     """The DUT netlist for the view, checked: the schematic is netlisted afresh unless a
     netlist is given (the parasitic view's netlist is always given: main picks each corner's
-    RC-corner netlist); any DUT must hold .subckt <cell> with the fixed port order."""
+    RC-corner netlist); any DUT must hold .subckt <cell> with the cell's port order."""
     if netlist_arg:
         dut = Path(netlist_arg)
     elif view == "sch":
@@ -351,24 +489,38 @@ def prepare_dut(cell: str, view: str, netlist_arg: str | None) -> Path:
     dut = dut.resolve()
     if not dut.is_file():
         raise BenchError(f"DUT netlist {dut} does not exist")
-    # the bench connects the DUT by position: its port order must be the cell's
+    # the testbench connects the DUT by position: its port order must be the cell's
     nl.check_ports(dut.read_text(), cell)
     return dut
+
+
+def portable(arg: str) -> str:
+    """A command-line word with no absolute path of this machine: files under the build folder
+    as $BUILD/..., files in the repository by their relative path."""
+    out = arg
+    for root, name in ((paths.build_dir(), "$BUILD"), (paths.REPO, None)):
+        r = str(root).rstrip("/") + "/"
+        if r in out:
+            out = out.replace(r, "" if name is None else name + "/")
+    return out
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m covast.sim.run", description=__doc__.split("\n\n")[0])
     ap.add_argument("--cell", required=True)
-    ap.add_argument("--view", required=True, choices=("sch", "pex"))
+    ap.add_argument("--view", required=True, choices=spec_mod.VIEWS)
     ap.add_argument("--corners", required=True, help="ci, release or a comma list of tokens (tt_27,ss_m40)")
     ap.add_argument("--cases", default="all")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--netlist", help="DUT netlist (default: the view's netlist in the build folder)")
     argv = sys.argv[1:] if argv is None else argv
     args = ap.parse_args(argv)
-    command = "python -m covast.sim.run " + shlex.join(argv)
-    if args.cell != nl.CELL:
-        print(f"RUN FAILED: no bench for cell {args.cell!r} (known: {nl.CELL})", file=sys.stderr)
+    command = "python -m covast.sim.run " + " ".join(portable(a) for a in argv)
+    try:
+        spec = corners_mod.load_spec()
+        cell_section(args.cell, spec)
+    except (BenchError, corners_mod.CornerError) as e:
+        print(f"RUN FAILED: {e}", file=sys.stderr)
         return 2
     if args.jobs < 1:
         print("RUN FAILED: --jobs must be at least 1", file=sys.stderr)
@@ -382,11 +534,12 @@ def main(argv=None) -> int:
     if runs_dir.exists():
         shutil.rmtree(runs_dir)
     try:
-        bench = load_bench(args.cell)
-        sizing = nl.load_sizing()
-        spec = corners_mod.load_spec()
+        bench = load_bench(args.cell, spec)
+        f_sw, t_dead = switching(args.cell, spec)
         p = plan(args.cell, args.corners, args.cases, spec)
         corner_list, cases = p["corners"], p["cases"]
+        tb = netlist_testbench(args.cell, bench, view_dir / "bench")
+        tb_sha = hashlib.sha256(tb.read_bytes()).hexdigest()
         # the DUT of each corner: the schematic, a given netlist, or (parasitic view) the
         # netlist extracted at the RC corner the specification pairs with the corner's process
         duts = {}
@@ -401,8 +554,7 @@ def main(argv=None) -> int:
                                      prepare_dut(args.cell, args.view, args.netlist))
                 duts[c.token] = duts["given"]
         models = {pr: corners_mod.model_include(pr, view_dir, spec) for pr in sorted({c.process for c in corner_list})}
-    except (BenchError, nl.NetlistError, nl.SizingError, corners_mod.CornerError, RuntimeError, OSError,
-            KeyError) as e:
+    except (BenchError, nl.NetlistError, corners_mod.CornerError, RuntimeError, OSError, KeyError) as e:
         print(f"RUN FAILED: {e}", file=sys.stderr)
         return 1
     jobs = []
@@ -413,43 +565,42 @@ def main(argv=None) -> int:
             for case, (i_up, i_lo) in cases.items():
                 folder = runs_dir / f"{c.token}_{case}"
                 cond = write_run_folder(folder, cell=args.cell, corner=c, case=case, model_file=models[c.process],
-                                        dut=dut, bench=bench, sizing=sizing, vtop_v=p["vtop_v"], i_up=i_up,
-                                        i_lo=i_lo, c_load=p["c_load"])
+                                        dut=dut, testbench=tb, bench=bench, f_sw=f_sw, t_dead=t_dead,
+                                        vtop_v=p["vtop_v"], i_up=i_up, i_lo=i_lo, c_load=p["c_load"])
                 cond["rc_corner"] = rc
                 jobs.append({"folder": folder, "corner": c, "case": case, "conditions": cond, "bench": bench,
-                             "dut": dut, "dut_sha256": dut_sha, "timeout_s": bench["timeout_s"]})
+                             "dut": dut, "dut_sha256": dut_sha, "testbench": tb, "testbench_sha256": tb_sha,
+                             "timeout_s": bench["timing"]["timeout_s"]})
     except (BenchError, OSError) as e:
         print(f"RUN FAILED: {e}", file=sys.stderr)
         return 1
-    print(f"{len(jobs)} runs ({len(corner_list)} corners x {len(cases)} cases), {args.jobs} at a time, DUTs "
-          + ", ".join(sorted({f"{rc}: {d}" for rc, d in duts.values()})))
+    print(f"{len(jobs)} runs ({len(corner_list)} corners x {len(cases)} cases), {args.jobs} at a time, "
+          f"testbench {tb}, DUTs " + ", ".join(sorted({f"{rc}: {d}" for rc, d in duts.values()})))
     with cf.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         records = list(pool.map(run_one, jobs))
     results = {"cell": args.cell, "view": args.view, "command": command, "commit": paths.git_commit(),
                "records": records}
     results_file.write_text(json.dumps(results, indent=1) + "\n")
     n_fail = sum(r["status"] != "ok" for r in records)
-    print(format_table(records))
+    print(format_table(records, bench))
     print(f"wrote {results_file}: {len(records) - n_fail} ok, {n_fail} failed")
     return 1 if n_fail else 0
 
 
-def format_table(records: list[dict]) -> str:
-    head = ("corner", "case", "status", "up_min", "up_max", "lo_min", "lo_max", "dev_mid_mV", "rip_up_mV",
-            "rip_lo_mV", "eff")
-    rows = ["  ".join(f"{h:>10}" for h in head)]
+def format_table(records: list[dict], bench: dict) -> str:
+    """One line per run with the columns of the specification's run table."""
+    cols = bench["run_table"]
+    head = ["corner", "case", "status"] + [c["heading"] for c in cols]
+    rows = ["  ".join(f"{h:>12}" for h in head)]
     for r in records:
         f = r.get("figures", {})
-
-        def g(k, scale=1.0, fmt="{:.4f}"):
-            v = f.get(k)
-            return fmt.format(v * scale) if isinstance(v, float) else "-"
-        rows.append("  ".join(f"{x:>10}" for x in (
-            r["corner"], r["case"], r["status"], g("v_upper_min"), g("v_upper_max"), g("v_lower_min"),
-            g("v_lower_max"), g("dev_mid", 1e3, "{:+.2f}"), g("ripple_upper_hpp", 1e3, "{:.2f}"),
-            g("ripple_lower_hpp", 1e3, "{:.2f}"), g("eff_ladder", 1.0, "{:.4f}"))))
+        cells = [r["corner"], r["case"], r["status"]]
+        for c in cols:
+            v = f.get(c["figure"])
+            cells.append(format(v * c["scale"], c["format"]) if spec_mod.is_number(v) else "-")
+        rows.append("  ".join(f"{x:>12}" for x in cells))
         if r["status"] != "ok":
-            rows.append(f"{'':>10}  reason: {r['reason']}")
+            rows.append(f"{'':>12}  reason: {r['reason']}")
     return "\n".join(rows)
 
 
