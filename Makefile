@@ -17,6 +17,16 @@ GDS      = $(BUILD)/$(CELL)/layout/$(CELL).gds
 
 VENV_PY ?= python3
 
+# every input of each made file (a change to any of them remakes it)
+COMMON_CODE = covast/paths.py
+SIZING_CODE = $(wildcard covast/sizing/$(CELL)*.py) covast/sizing/devchar.py
+LAYOUT_CODE = $(wildcard covast/layout/*.py)
+# the cell's drawing: its schematics and symbols (hierarchy included), the sizing file and any
+# parameter file the sizing code writes for the drawing
+CELL_DRAWING = $(wildcard cells/$(CELL)/*.sch cells/$(CELL)/*.sym cells/$(CELL)/*.spice cells/$(CELL)/*.param) \
+               cells/$(CELL)/sizing.json
+NETLIST_CODE = covast/sim/netlist.py covast/signoff/devices.py
+
 .PHONY: all venv sizing sizing-check netlist layout sim drc lvs pex ring devices devices-sch signoff datasheet test unmet clean
 
 all: signoff
@@ -42,14 +52,16 @@ sizing-check:
 # The schematic netlist and the GDS are made once and remade only when an input is newer
 # (each tool deletes its old output before it writes); every gate below reads them.
 netlist: $(SCH_NET)
-$(SCH_NET): cells/$(CELL)/$(CELL).sch cells/$(CELL)/$(CELL).sym covast/sim/netlist.py
+$(SCH_NET): $(CELL_DRAWING) $(NETLIST_CODE) $(SIZING_CODE) $(COMMON_CODE)
 	$(PY) -m covast.sim.netlist --cell $(CELL)
 
 layout: $(GDS)
-$(GDS): cells/$(CELL)/sizing.json $(wildcard covast/layout/*.py)
+$(GDS): cells/$(CELL)/sizing.json $(LAYOUT_CODE) $(SIZING_CODE) $(COMMON_CODE)
 	$(PY) -m covast.layout.$(CELL)
 
-# the bench on the schematic netlist at the corner set, judged against the specification
+# the bench on the schematic netlist at the corner set, judged against the specification.
+# sim, pex and devices-sch are re-run whenever asked: the runner re-netlists the xschem
+# testbench (benches/<cell>/) and reads the specification each time.
 sim: netlist
 	$(PY) -m covast.sim.run --cell $(CELL) --view sch --corners $(CORNERS) --jobs $(JOBS) --netlist $(SCH_NET)
 	$(PY) -m covast.check --cell $(CELL) --views sch --corners $(CORNERS)

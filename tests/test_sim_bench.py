@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from covast import corners, paths
+from covast import spec as S
 from covast.sim import measure as meas
 from covast.sim import run
 
@@ -42,24 +43,49 @@ def test_plan_uses_the_specification_values():
         run.plan("nokit", "tt_27", "all", spec)
 
 
-def test_bench_definition_is_checked(tmp_path, monkeypatch):
-    good = run.load_bench("ladder21")
-    assert good["n_win"] >= 1 and good["steps_per_period"] >= 10
+@pytest.fixture(scope="module")
+def spec():
+    return corners.load_spec()
+
+
+@pytest.fixture(scope="module")
+def bench(spec):
+    return run.load_bench("ladder21", spec)
+
+
+def test_bench_definition_is_checked(spec, tmp_path, monkeypatch):
+    good = run.load_bench("ladder21", spec)
+    assert good["testbench_path"].suffix == ".sch" and good["control_path"].is_file()
+    assert good["ports"] == ["vtop", "vmid", "vss", "p1u", "p2u", "p1l", "p2l"]
     d = tmp_path / "benches" / "ladder21"
     d.mkdir(parents=True)
-    for f in ("ladder21_bench.spice", "ladder21_control.spice"):
-        shutil.copy(paths.BENCHES / "ladder21" / f, d / f)
-    monkeypatch.setattr(paths, "BENCHES", tmp_path / "benches")
-    for mutate in (lambda b: b.pop("n_win"), lambda b: b.update(n_settle=0), lambda b: b.update(t_off_periods=1.5),
-                   lambda b: b.update(body="none.spice"), lambda b: b.update(nokit=1)):
-        b = dict(good)
-        mutate(b)
-        (d / "bench.json").write_text(json.dumps(b))
+    monkeypatch.setattr(paths, "REPO", tmp_path)
+    with pytest.raises(run.BenchError, match="testbench"):
+        run.load_bench("ladder21", spec)
+    shutil.copy(good["testbench_path"], d / good["testbench_path"].name)
+    with pytest.raises(run.BenchError, match="control"):
+        run.load_bench("ladder21", spec)
+    with pytest.raises(run.BenchError, match="no cell"):
+        run.load_bench("nokit", spec)
+
+
+def test_switching_comes_from_the_file_the_specification_names(spec, tmp_path, monkeypatch):
+    sizing = json.loads((paths.CELLS / "ladder21" / "sizing.json").read_text())
+    assert run.switching("ladder21", spec) == (sizing["f_sw_hz"], sizing["t_dead_s"])
+    cond = spec["cells"]["ladder21"]["conditions"]
+    assert cond["f_switch"]["from"] == cond["dead_time"]["from"] == "cells/ladder21/sizing.json"
+    # the file garbled, a key missing, a value not positive: each fails
+    (tmp_path / "cells" / "ladder21").mkdir(parents=True)
+    monkeypatch.setattr(paths, "REPO", tmp_path)
+    f = tmp_path / "cells" / "ladder21" / "sizing.json"
+    for text in ("{", json.dumps({k: v for k, v in sizing.items() if k != "t_dead_s"}),
+                 json.dumps(dict(sizing, f_sw_hz=0)), json.dumps(dict(sizing, t_dead_s="2n"))):
+        f.write_text(text)
         with pytest.raises(run.BenchError):
-            run.load_bench("ladder21")
-    (d / "bench.json").write_text("{")
-    with pytest.raises(run.BenchError):
-        run.load_bench("ladder21")
+            run.switching("ladder21", spec)
+    f.unlink()
+    with pytest.raises(run.BenchError, match="cannot be read"):
+        run.switching("ladder21", spec)
 
 
 # --------------------------------------------------------------------------- ngspice output
@@ -68,15 +94,18 @@ def ok_text():
     return (CASES / "ngspice_ok.out.txt").read_text()
 
 
-def test_parse_clean_output(ok_text):
-    values, problems = run.parse_output(ok_text)
+def test_parse_clean_output(ok_text, bench):
+    values, problems = run.parse_output(ok_text, run.declared_names(bench))
     assert problems == []
-    for k in meas.FIGURES + run.AUX_KEYS + run.WINDOW_KEYS:
+    for k in run.declared_names(bench) + run.WINDOW_KEYS:
         assert isinstance(values[k], float)
+    # the sample output holds the load currents measured through the sense sources
+    assert values["aux_i_load_up"] == pytest.approx(200e-6) and values["aux_i_load_lo"] == pytest.approx(140e-6)
 
 
 @pytest.mark.parametrize("garble,expect", [
     (lambda t: re.sub(r"(?m)^v_upper_max = .*\n", "", t), "figure v_upper_max missing"),
+    (lambda t: re.sub(r"(?m)^aux_p_load = .*\n", "", t), "figure aux_p_load missing"),
     (lambda t: re.sub(r"(?m)^eff_ladder = \S+", "eff_ladder = nan", t), "eff_ladder is nan"),
     (lambda t: re.sub(r"(?m)^dev_mid = \S+", "dev_mid = 8.9e-03x", t), "not a number"),
     (lambda t: t.replace("COVAST_FIGURES_END", "COVAST_FIGURES_END\nv_upper_min = 1.0\nstray text"), None),
@@ -90,8 +119,8 @@ def test_parse_clean_output(ok_text):
     (lambda t: t + "\nWarning: source stepping failed\n", "failed"),
     (lambda t: re.sub(r"(?s)COVAST_FIGURES_BEGIN.*COVAST_FIGURES_END\n", "", t), "figure block missing"),
 ])
-def test_parse_output_catches_garbled_output(ok_text, garble, expect):
-    values, problems = run.parse_output(garble(ok_text))
+def test_parse_output_catches_garbled_output(ok_text, bench, garble, expect):
+    values, problems = run.parse_output(garble(ok_text), run.declared_names(bench))
     if expect is None:       # lines after the block are ignored, but an error-like line would not be
         assert problems == []
         return
@@ -157,7 +186,7 @@ def test_sch_run_is_ok_and_records_have_the_exact_shape(sch_run):
     (rec,) = res["records"]
     assert set(rec) == RECORD_KEYS
     assert (rec["corner"], rec["case"], rec["status"], rec["reason"]) == ("tt_27", "imb_p30", "ok", "")
-    assert set(rec["figures"]) == set(meas.FIGURES)
+    assert list(rec["figures"]) == [f["name"] for f in S.load_spec()["cells"]["ladder21"]["bench"]["figures"]]
     f = rec["figures"]
     # physical sense: the heavier upper load pulls the upper domain down
     assert f["v_upper_mean"] < 1.2 < f["v_lower_mean"] and f["dev_mid"] > 0
@@ -181,7 +210,7 @@ def test_nodes_file(sch_run):
     assert not (run_dir / "tran.raw").exists()           # removed after a good run
 
 
-def test_planted_disagreements_on_real_waveforms(sch_run):
+def test_planted_disagreements_on_real_waveforms(sch_run, bench):
     """ngspice's values with one figure garbled: the run's check must fail it."""
     _, view = sch_run
     run_dir = view / "runs" / "tt_27_imb_p30"
@@ -190,22 +219,42 @@ def test_planted_disagreements_on_real_waveforms(sch_run):
     for f in ("nodes.npz", "sources.npz"):
         with np.load(run_dir / f) as z:
             waves.update({k: z[k] for k in z.files})
-    bench = run.load_bench("ladder21")
     good = info["ngspice_values"]
     _, problems = run.check_run(good, waves, info["conditions"], bench)
     assert problems == []
     for key, val in (("dev_mid", 2 * good["dev_mid"]), ("dev_mid", -good["dev_mid"]),
                      ("v_upper_max", good["v_upper_min"]), ("ripple_lower_hpp", 2 * good["ripple_lower_hpp"]),
-                     ("eff_ladder", 0.5 * good["eff_ladder"]), ("t_w2a", good["t_w1a"])):
+                     ("eff_ladder", 0.5 * good["eff_ladder"]), ("aux_p_load", 0.5 * good["aux_p_load"]),
+                     ("aux_i_load_up", good["aux_i_load_lo"]), ("t_w2a", good["t_w1a"])):
         _, problems = run.check_run(dict(good, **{key: val}), waves, info["conditions"], bench)
         assert len(problems) >= 1 and any(p.startswith(key) or key in p for p in problems), (key, problems)
     # a window that has not settled by the bench's count of periods
-    _, problems = run.check_run(good, waves, info["conditions"], dict(bench, settle_tol_v=1e-9))
+    _, problems = run.check_run(good, waves, info["conditions"], dict(bench, settle=dict(bench["settle"], tol=1e-9)))
     assert any("not settled" in p for p in problems)
+    # the load power is the measured one: a sense current garbled in the waveforms (the upper
+    # load's current halved) changes the Python load power, and the cross-check fails it
+    w2 = dict(waves, **{"i(vsense_up)": 0.5 * waves["i(vsense_up)"]})
+    _, problems = run.check_run(good, w2, info["conditions"], bench)
+    assert any(p.startswith("aux_p_load") for p in problems) and any(p.startswith("eff_ladder") for p in problems)
+
+
+def test_sense_sources_carry_the_load_currents(sch_run):
+    """The currents measured through the sense sources are the case's load currents (ideal
+    current sinks), and the measured load power is the domain voltage times them."""
+    _, view = sch_run
+    run_dir = view / "runs" / "tt_27_imb_p30"
+    info = json.loads((run_dir / "run.json").read_text())
+    with np.load(run_dir / "sources.npz") as z:
+        i_up, i_lo = z["i(vsense_up)"], z["i(vsense_lo)"]
+    assert np.allclose(i_up, info["conditions"]["i_up"], rtol=1e-6)
+    assert np.allclose(i_lo, info["conditions"]["i_lo"], rtol=1e-6)
+    py = info["python_figures"]
+    assert py["aux_p_load"] == pytest.approx(py["v_upper_mean"] * 200e-6 + py["v_lower_mean"] * 140e-6, rel=1e-6)
 
 
 def test_same_bench_on_the_pex_role(sch_run, build, monkeypatch):
-    """The extracted view's run, fed the schematic netlist: same bench files, same figures."""
+    """The extracted view's run, fed the schematic netlist: same testbench netlist, same
+    figures; the decks differ only in the view's folder."""
     _, sch_view = sch_run
     monkeypatch.setenv("COVAST_BUILD", str(build))
     dut = sch_view.parent / "netlist" / "ladder21.spice"
@@ -216,10 +265,140 @@ def test_same_bench_on_the_pex_role(sch_run, build, monkeypatch):
     assert rc == 0, res
     sch = json.loads((sch_view / "results.json").read_text())
     assert res["records"][0]["figures"] == sch["records"][0]["figures"]
-    # the decks differ only in the model folder of the view
     a = (sch_view / "runs" / "tt_27_imb_p30" / "deck.cir").read_text()
     b = (pex_view / "runs" / "tt_27_imb_p30" / "deck.cir").read_text()
-    assert a.replace("/sch/models/", "/pex/models/") == b
+    assert a.replace("/sch/", "/pex/") == b
+    assert (sch_view / "bench" / "ladder21_tb.spice").read_text() == (pex_view / "bench" / "ladder21_tb.spice").read_text()
+    # the command names no absolute path of this machine
+    assert str(build) not in res["command"] and "$BUILD/ladder21/netlist/ladder21.spice" in res["command"]
+
+
+# --------------------------------------------------------------------------- the xschem testbench
+def _tb_lines(text):
+    return [ln for ln in text.splitlines() if ln.strip() and not ln.lstrip().startswith("*")]
+
+
+def test_testbench_netlist_holds_the_bench_and_not_the_dut(sch_run):
+    _, view = sch_run
+    text = (view / "bench" / "ladder21_tb.spice").read_text()
+    lines = _tb_lines(text)
+    assert not any(ln.lower().startswith((".subckt", ".ends")) for ln in lines)
+    assert not any(re.fullmatch(r"\.end\s*", ln.lower()) for ln in lines)
+    (dut,) = [ln for ln in lines if ln.split()[0] == "x1"]
+    assert dut.split() == ["x1", "vtop", "vmid", "vss", "p1u", "p2u", "p1l", "p2l", "ladder21"]
+    assert ".include ladder21_control.spice" in lines
+    assert (view / "bench" / "ladder21_control.spice").read_text() == \
+        (paths.BENCHES / "ladder21" / "ladder21_control.spice").read_text()
+    # xschem's own netlist, kept beside it, did expand the cell's schematic
+    assert ".subckt ladder21 " in (view / "bench" / "ladder21_tb.xschem.spice").read_text()
+
+
+def test_strip_subckts_refuses_broken_blocks():
+    assert run.strip_subckts("a\n.subckt x 1 2\nr 1 2 1\n.ends\nb\n.end\n") == ("a\nb\n", ["x"])
+    for bad in ("a\n.subckt x 1\n", ".subckt x 1\n.subckt y 2\n.ends\n.ends\n", ".ends\n"):
+        with pytest.raises(run.BenchError):
+            run.strip_subckts(bad)
+
+
+@pytest.mark.parametrize("garble, expect", [
+    (lambda s: s.replace("{name=x1}", "{name=x2}"), "DUT instance x1"),
+    (lambda s: s.replace("name=Vsense_up ", "name=Vsns_up "), "vsense_up"),
+    (lambda s: "", "no netlist|no DUT|parse"),
+])
+def test_a_garbled_testbench_fails(bench, tmp_path, garble, expect):
+    sch = tmp_path / "ladder21_tb.sch"
+    sch.write_text(garble(bench["testbench_path"].read_text()))
+    b = dict(bench, testbench_path=sch)
+    with pytest.raises(run.BenchError, match=expect):
+        run.netlist_testbench("ladder21", b, tmp_path / "out")
+
+
+def test_no_xschem_fails(bench, tmp_path, monkeypatch):
+    monkeypatch.setattr(run.shutil, "which", lambda exe: None)
+    with pytest.raises(run.BenchError, match="xschem not found"):
+        run.netlist_testbench("ladder21", bench, tmp_path / "out")
+
+
+def test_old_testbench_netlist_is_deleted_first(bench, tmp_path, monkeypatch):
+    """xschem that writes nothing: the old netlist must not be taken for a new one."""
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / "ladder21_tb.spice").write_text("* stale\nx1 vtop vmid vss p1u p2u p1l p2l ladder21\n")
+    monkeypatch.setattr(run.shutil, "which", lambda exe: "/bin/true")
+    with pytest.raises(run.BenchError, match="wrote no netlist"):
+        run.netlist_testbench("ladder21", bench, out)
+    assert not (out / "ladder21_tb.spice").exists()
+
+
+def _params(text, values):
+    """Evaluate every .param line of a deck or netlist in order (values: dict, updated)."""
+    for ln in text.splitlines():
+        if not ln.lower().startswith(".param"):
+            continue
+        for name, val in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", ln[len(".param"):]):
+            values[name] = S.eval_expr(val.strip("{}"), values) if val.startswith("{") else float(val)
+    return values
+
+
+def _value(tok, values):
+    return S.eval_expr(tok.strip("{}"), values) if tok.startswith("{") else float(tok)
+
+
+@pytest.mark.parametrize("case", ["imb_0", "imb_p30", "imb_m10"])
+def test_testbench_conditions_equal_the_specification(sch_run, spec, bench, tmp_path, case):
+    """Read from the netlisted testbench and the deck (not the runner's Python): VTOP, the
+    load currents of the case, the decoupling, the temperature of every corner, the switching
+    frequency and the dead time equal the specification's and the sizing file's values."""
+    _, view = sch_run
+    tb = view / "bench" / "ladder21_tb.spice"
+    tb_text = tb.read_text()
+    cond = spec["cells"]["ladder21"]["conditions"]
+    sizing = json.loads((paths.REPO / cond["f_switch"]["from"]).read_text())
+    f_sw, t_dead = sizing[cond["f_switch"]["key"]], sizing[cond["dead_time"]["key"]]
+    i_up, i_lo = S.imbalance_loads(spec, case)
+    f_sw_r, t_dead_r = run.switching("ladder21", spec)
+    p = run.plan("ladder21", "release", case, spec)
+    for corner in p["corners"]:
+        folder = tmp_path / corner.token
+        run.write_run_folder(folder, cell="ladder21", corner=corner, case=case, model_file=Path("m.spice"),
+                             dut=Path("dut.spice"), testbench=tb, bench=bench, f_sw=f_sw_r, t_dead=t_dead_r,
+                             vtop_v=p["vtop_v"], i_up=p["cases"][case][0], i_lo=p["cases"][case][1],
+                             c_load=p["c_load"])
+        deck = (folder / "deck.cir").read_text()
+        (temp,) = re.findall(r"(?m)^\.temp\s+(\S+)$", deck)
+        token_temp = corner.token.split("_")[1]
+        assert float(temp) == float(token_temp.replace("m", "-")), corner.token
+        assert f'.include "{tb}"' in deck
+    values = _params(tb_text, _params(deck, {}))
+    elems = {ln.split()[0].lower(): ln.split() for ln in _tb_lines(tb_text) if not ln.startswith(".")}
+    # VTOP held by the stack source
+    v = elems["vtop"]
+    assert v[1:3] == ["vtop", "GND"] and v[3] == "DC" and _value(v[4], values) == cond["vtop"]["value"]
+    assert elems["vvss"][1:3] == ["vss", "GND"] and _value(elems["vvss"][4], values) == 0
+    # each load behind its 0 V sense source, at the case's current
+    assert elems["vsense_up"][1:3] == ["vtop", "nload_up"] and _value(elems["vsense_up"][4], values) == 0
+    assert elems["iup"][1:3] == ["nload_up", "vmid"] and _value(elems["iup"][4], values) == pytest.approx(i_up, rel=1e-12)
+    assert elems["vsense_lo"][1:3] == ["vmid", "nload_lo"] and _value(elems["vsense_lo"][4], values) == 0
+    assert elems["ilo"][1:3] == ["nload_lo", "vss"] and _value(elems["ilo"][4], values) == pytest.approx(i_lo, rel=1e-12)
+    # each domain's decoupling
+    assert elems["cup"][1:3] == ["vtop", "vmid"] and _value(elems["cup"][3], values) == cond["load_decoupling"]["value"]
+    assert elems["clo"][1:3] == ["vmid", "vss"] and _value(elems["clo"][3], values) == cond["load_decoupling"]["value"]
+    # the phases: period 1/f_sw, and the 50 % points of phase 1 falling and phase 2 rising one
+    # dead time apart
+    def pulse(name):
+        ln = " ".join(elems[name][3:])
+        args = re.fullmatch(r"PULSE\((.*)\)", ln).group(1)
+        return [_value(a, values) for a in re.findall(r"\{[^}]*\}|\S+", args)]
+    p1, p2 = pulse("vph1"), pulse("vph2")
+    assert p1[6] == pytest.approx(1 / f_sw, rel=1e-12) and p2[6] == pytest.approx(1 / f_sw, rel=1e-12)
+    fall1 = p1[2] + p1[3] / 2          # phase 1 starts high: after its delay, its first edge falls
+    rise2 = p2[2] + p2[3] / 2
+    assert (p1[0], p1[1], p2[0], p2[1]) == (1, 0, 0, 1)
+    assert rise2 - fall1 == pytest.approx(t_dead, rel=1e-9)
+    # the other gap: phase 2 falls at the end of its width, phase 1 rises one period later
+    fall2 = p2[2] + p2[3] + p2[5] + p2[4] / 2
+    rise1 = p1[2] + p1[3] + p1[5] + p1[4] / 2
+    assert rise1 - fall2 == pytest.approx(t_dead, rel=1e-9)
 
 
 def test_pex_view_needs_its_netlist_with_the_port_order(build, tmp_path, monkeypatch):
@@ -249,7 +428,8 @@ def test_a_hung_run_is_killed_and_failed(sch_run, tmp_path):
     shutil.copytree(view / "runs" / "tt_27_imb_p30", folder)
     info = json.loads((folder / "run.json").read_text())
     job = {"folder": folder, "corner": corners.parse("tt_27"), "case": "imb_p30",
-           "conditions": info["conditions"], "bench": run.load_bench("ladder21"), "dut": info["dut"],
+           "conditions": info["conditions"], "bench": run.load_bench("ladder21", corners.load_spec()),
+           "dut": info["dut"],
            "dut_sha256": info["dut_sha256"], "timeout_s": 0.3}
     rec = run.run_one(job)
     assert rec["status"] == "failed" and "killed" in rec["reason"]
