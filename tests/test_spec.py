@@ -286,3 +286,112 @@ def test_fixture_statement_equals_the_shared_copy():
     if shared.is_dir():
         # the shared copy is the original; the fixture must not drift from it
         assert fixture.read_bytes() == (shared / "statement-of-work.txt").read_bytes()
+
+
+# ---------------------------------------------------------------------------
+# A cell's bench: testbench, saved currents, timing, figures, balances, run table
+# ---------------------------------------------------------------------------
+def _edited(tmp_path, edits):
+    text = SPEC_TEXT
+    for old, new in edits:
+        assert text.count(old) == 1, f"edit target not found once: {old!r}"
+        text = text.replace(old, new)
+    p = tmp_path / "covast.yaml"
+    p.write_text(text, encoding="utf-8")
+    return p
+
+
+def test_real_bench_section(spec):
+    b = spec["cells"]["ladder21"]["bench"]
+    assert b["testbench"].endswith(".sch") and b["dut_instance"] == "x1"
+    assert {"vsense_up", "vsense_lo"} <= set(b["currents"])
+    names = [f["name"] for f in S.figure_order(b)]
+    # every expr comes after what it reads
+    for f in S.figure_order(b):
+        if "expr" in f:
+            assert all(names.index(n) < names.index(f["name"]) for n in S.expr_names(f["expr"]))
+    # load power from the sense sources' measured currents, not from the intended values
+    (p_load,) = [f for f in b["aux"] if "power_into" in f]
+    assert {t["source"] for t in p_load["power_into"]} == {"vsense_up", "vsense_lo"}
+    # every figure a check judges is one the bench reports, and the run table shows them
+    reported = set(S.bench_figures(spec["cells"]["ladder21"]))
+    for ch in spec["cells"]["ladder21"]["checks"]:
+        figs = ch.get("figures", []) + [ch[k] for k in ("figure",) if k in ch] + \
+            [t[k] for t in ch.get("terms", []) for k in ("min_figure", "max_figure")]
+        assert set(figs) <= reported, ch["name"]
+    assert {c["figure"] for c in b["run_table"]} <= reported
+
+
+BENCH_FAULTS = [
+    # (what, edits (old, new), expected message)
+    ("unknown bench key", [("      dut_instance: x1\n", "      dut_instance: x1\n      probe: x2\n")],
+     r"bench: unknown key 'probe'"),
+    ("bench key missing", [("      dut_instance: x1\n", "")], r"bench: missing key 'dut_instance'"),
+    ("testbench outside the bench folder", [("      testbench: ladder21_tb.sch\n", "      testbench: ../ladder21_tb.sch\n")],
+     r"bench.testbench: absolute paths"),
+    ("testbench not a schematic", [("      testbench: ladder21_tb.sch\n", "      testbench: ladder21_tb.spice\n")],
+     r"xschem schematic"),
+    ("unknown timing key", [("n_win: 10, t_off_periods", "n_win: 10, n_wins: 3, t_off_periods")],
+     r"timing: unknown key 'n_wins'"),
+    ("timing count not whole", [("n_win: 10, t_off_periods", "n_win: 10.5, t_off_periods")], r"timing.n_win"),
+    ("timing offset past a period", [("t_off_periods: 0.25", "t_off_periods: 1.25")], r"below one period"),
+    ("unknown figure key", [("{name: v_upper_min, min: [vtop, vmid], tol: 1e-5}",
+                             "{name: v_upper_min, min: [vtop, vmid], tol: 1e-5, unit: V}")],
+     r"figures\[0\]: unknown key 'unit'"),
+    ("two kinds in one figure", [("{name: v_upper_min, min: [vtop, vmid], tol: 1e-5}",
+                                 "{name: v_upper_min, min: [vtop, vmid], max: [vtop, vmid], tol: 1e-5}")],
+     r"exactly one of"),
+    ("figure without a tolerance", [("{name: v_upper_min, min: [vtop, vmid], tol: 1e-5}",
+                                     "{name: v_upper_min, min: [vtop, vmid]}")], r"missing key 'tol'"),
+    ("figure declared twice", [("{name: v_upper_max, max: [vtop, vmid], tol: 1e-5}",
+                                "{name: v_upper_min, max: [vtop, vmid], tol: 1e-5}")], r"declared twice"),
+    ("node pair of one node", [("{name: v_upper_min, min: [vtop, vmid], tol: 1e-5}",
+                                "{name: v_upper_min, min: [vtop, vtop], tol: 1e-5}")], r"two different node names"),
+    ("expr names an unknown figure", [('expr: "v_lower_mean - aux_v_stack_mean / 2"',
+                                       'expr: "v_lower_mean - aux_v_stack_avg / 2"')], r"aux_v_stack_avg"),
+    ("expr calls a function", [('expr: "v_lower_mean - aux_v_stack_mean / 2"',
+                                'expr: "abs(v_lower_mean) - aux_v_stack_mean / 2"')], r"only numbers"),
+    ("expr that does not parse", [('expr: "v_lower_mean - aux_v_stack_mean / 2"',
+                                   'expr: "v_lower_mean - / 2"')], r"does not parse"),
+    ("expr cycle", [('expr: "(v_upper_max - v_upper_min) / 2"', 'expr: "(v_upper_max - ripple_lower_hpp) / 2"'),
+                    ('expr: "(v_lower_max - v_lower_min) / 2"', 'expr: "(v_lower_max - ripple_upper_hpp) / 2"')],
+     r"depends on itself"),
+    ("power of a source whose current is not saved", [("{source: vsense_up, across: [vtop, vmid]}",
+                                                       "{source: iup, across: [vtop, vmid]}")],
+     r"not among the bench's saved currents"),
+    ("current of a source not saved", [("current_into: vsense_lo,", "current_into: ilo,")],
+     r"not among the bench's saved currents"),
+    ("settle figure unknown", [("settle: {figure: v_lower_mean,", "settle: {figure: v_lower_avg,")],
+     r"settle.figure"),
+    ("balance names an unknown figure", [('value: "aux_i_src_top - aux_i_load_up"',
+                                          'value: "aux_i_src_top - i_up"')], r"balances\[1\].value: 'i_up'"),
+    ("run table column not reported", [("{figure: dev_mid, heading:", "{figure: aux_p_load, heading:")],
+     r"run_table\[4\].figure"),
+    ("run table format not a number format", [('scale: 1e3, format: "+.2f"}', 'scale: 1e3, format: "mV"}')],
+     r"not a number format"),
+    ("check judges a figure the bench does not report", [("        figure: dev_mid\n", "        figure: dev_middle\n")],
+     r"'dev_middle' is not a figure of the bench"),
+    ("dead time from outside the repository", [("      dead_time:\n        from: cells/ladder21/sizing.json\n",
+                                                 "      dead_time:\n        from: /tmp/sizing.json\n")],
+     r"dead_time.from"),
+    ("unknown dead time key", [("        key: t_dead_s\n", "        key: t_dead_s\n        unit: s\n")],
+     r"dead_time: unknown key 'unit'"),
+]
+
+
+@pytest.mark.parametrize("what, edits, expect", BENCH_FAULTS, ids=[f[0] for f in BENCH_FAULTS])
+def test_bench_section_faults_fail(tmp_path, what, edits, expect):
+    p = _edited(tmp_path, edits)
+    with pytest.raises(S.SpecError) as ei:
+        S.load_spec(p)
+    assert re.search(expect, str(ei.value)), f"{what}: message was {ei.value}"
+
+
+def test_eval_expr():
+    assert S.eval_expr("(a - b) / 2", {"a": 3, "b": 1}) == 1.0
+    assert S.eval_expr("-a * 1e3", {"a": 2e-3}) == pytest.approx(-2.0)
+    for text, vals, msg in (("a / b", {"a": 1, "b": 0}, "division by zero"), ("a + c", {"a": 1}, "not a number"),
+                            ("a ** 2", {"a": 1}, "only numbers"), ("a + True", {"a": 1}, "only numbers"),
+                            ("__import__('os')", {}, "only numbers"), ("a", {"a": float("nan")}, "not a number")):
+        with pytest.raises(S.SpecError, match=msg):
+            S.eval_expr(text, vals)
