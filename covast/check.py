@@ -1,6 +1,6 @@
 """The specification gate of a cell: its bench results judged against the specification file.
 
-`python -m covast.check --cell ladder21 --views sch [--corners ci|release|tok,...]`
+`python -m covast.check --cell <cell> --views sch [--corners ci|release|tok,...]`
 reads build/<cell>/<view>/results.json for each view, judges every check of the
 cell's section of the specification (covast.verdict.judge_cell) over the corner set
 (default: the cell's own set from the specification), prints one line per check and

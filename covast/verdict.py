@@ -3,7 +3,7 @@
 Result records (build/<cell>/<view>/results.json, written by the simulation side):
     {"cell": ..., "view": ..., "command": ..., "commit": ...,
      "records": [{"corner": "ss_m40", "case": "imb_p30", "status": "ok",
-                  "figures": {"v_upper_min": 1.17, ...}}, ...]}
+                  "figures": {"<figure>": 1.17, ...}}, ...]}
 
 Rules (a check that cannot be decided FAILS, it is never skipped):
 - every corner of the cell's corner set x every case the check needs x every view must
