@@ -1,23 +1,39 @@
 """Markdown datasheet of a cell, and the small figures file the unmet list reads.
 
-    python -m covast.datasheet --cell ladder21 [--out PATH] [--build-root DIR] [--figures PATH] [--spec PATH]
+    python -m covast.datasheet --cell <cell> [--out PATH] [--build-root DIR] [--figures PATH] [--spec PATH]
 
-Reads the specification, build/<cell>/{sch,pex}/results.json, the gate reports named in the
-cell's section (build/<cell>/signoff/*.json) and, if present, build/<cell>/layout/area.json
-({"area_um2": x} or {"area_mm2": x}, optionally "command" and "commit").
+Reads the specification, and under build/<cell>/:
+  {view}/results.json       the bench's records of each view (covast.sim.run);
+  {view}/independent.json   the independent simulation's prediction of each figure for each
+                            corner and case ({"cell", "view", "command", "commit", "records":
+                            [{"corner", "case", "bench": {fig: v}, "predicted": {fig: v},
+                            "tolerance": {...}, "problems": [...]}], "passed": bool});
+  signoff/pex.json          the extraction's report; its "view" (at the top or under "summary")
+                            names the extracted view: {"extraction": "R+C", "reduction": text,
+                            "resistors_unreduced": {rc: n}, "resistors": {rc: n}, "limit": N};
+  signoff/*.json            the gate reports the cell's section names;
+  pictures/schematic.svg (or .png) and pictures/layout.png, embedded;
+  layout/area.json          if present ({"area_um2": x} or {"area_mm2": x}, optionally
+                            "command" and "commit").
 
 Writes the datasheet (default build/<cell>/datasheet.md) and cells/<cell>/figures.json (the
 figures the unmet list uses: partial figures of binding rows and stretch figures, each with the
-run that made it).
+run that made it). Every figure is shown beside its independent prediction; the per-run table's
+columns are the specification's (the cell's bench run_table). No absolute path of the machine
+is written: files under the build folder are named $BUILD/..., pictures by their relative path.
 
-Exit status: 0 only when every sign-off gate and every gating check of the cell passes; 1 when
-anything failed or is missing (a missing report is printed as FAILED (missing)); 2 when the
-specification does not load. Both files are written whenever the specification loads.
+The sign-off fails (exit 1) when any gate or gating check fails, and also when the extracted
+view is not named or is not R+C, when a view's independent prediction is missing, does not
+parse, has not passed or lacks a reported figure, or when a picture is missing. A missing report
+is printed as FAILED (missing). Exit 2 when the specification does not load. Both files are
+written whenever the specification loads.
 """
 from __future__ import annotations
 
 import argparse
 import json
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -47,10 +63,10 @@ def _unit_of(spec, ch):
     return "?"
 
 
-def _run_of(results_by_view, view):
+def _run_of(results_by_view, view, build=None):
     doc = results_by_view.get(view)
     if isinstance(doc, dict) and isinstance(doc.get("command"), str) and isinstance(doc.get("commit"), str):
-        return {"command": doc["command"], "commit": doc["commit"]}
+        return {"command": portable(doc["command"], build or paths.build_dir()), "commit": doc["commit"]}
     return None
 
 
@@ -74,9 +90,140 @@ def parse_area(doc):
     return mm2, run, None
 
 
-def not_run_list(spec, c, results_by_view, reports, area_problem):
+def portable(text, build, repo=None):
+    """Text with no absolute path of this machine: files under the build folder as $BUILD/...,
+    files in the repository by their relative path, any other absolute path by its last part."""
+    out = str(text)
+    repo = Path(repo) if repo is not None else paths.REPO
+    for root, name in ((Path(build).resolve(), "$BUILD/"), (Path(build), "$BUILD/"), (repo.resolve(), "")):
+        out = out.replace(str(root).rstrip("/") + "/", name)
+    return re.sub(r"(?<![\w$.])/(?:[^\s`|/]+/)*([^\s`|/]+)", r".../\1", out)
+
+
+def extracted_view(doc):
+    """(view, problem) from the extraction report signoff/pex.json: its "view" at the top or
+    under "summary". view: {"extraction", "reduction", "resistors_unreduced", "resistors", "limit"}."""
+    if doc is None:
+        return None, "the extracted view is not named (signoff/pex.json missing)"
+    if isinstance(doc, Unreadable):
+        return None, f"the extracted view is not named (signoff/pex.json does not parse: {doc.reason})"
+    v = None
+    if isinstance(doc, dict):
+        v = doc.get("view")
+        if v is None and isinstance(doc.get("summary"), dict):
+            v = doc["summary"].get("view")
+    if not isinstance(v, dict):
+        return None, "the extracted view is not named (signoff/pex.json has no view)"
+    probs = []
+    if not isinstance(v.get("extraction"), str):
+        probs.append("extraction")
+    if not isinstance(v.get("reduction"), str) or not v.get("reduction", "").strip():
+        probs.append("reduction")
+    for k in ("resistors", "resistors_unreduced"):
+        d = v.get(k)
+        if not isinstance(d, dict) or not d or not all(isinstance(n, int) and not isinstance(n, bool) and n >= 0
+                                                          for n in d.values()):
+            probs.append(k)
+    if not (is_number(v.get("limit")) and v["limit"] > 0):
+        probs.append("limit")
+    if probs:
+        return None, f"the extracted view's description in signoff/pex.json lacks or garbles {', '.join(probs)}"
+    return v, None
+
+
+def view_text(v):
+    rc = ", ".join(f"{k} {n}" for k, n in sorted(v["resistors"].items()))
+    un = ", ".join(f"{k} {n}" for k, n in sorted(v["resistors_unreduced"].items()))
+    return (f"{v['extraction']}, reduced by {v['reduction']}; resistors per RC corner {rc} "
+            f"(unreduced {un}; limit {v['limit']})")
+
+
+def parse_independent(doc, view, c):
+    """({(corner, case): record}, problems) of one view's independent.json (pure)."""
+    where = f"{view}/independent.json"
+    if doc is None:
+        return {}, [f"independent simulation of view {view} not run ({where} missing)"]
+    if isinstance(doc, Unreadable):
+        return {}, [f"{where} does not parse ({doc.reason})"]
+    if not isinstance(doc, dict) or not isinstance(doc.get("records"), list):
+        return {}, [f"{where} is malformed (no records)"]
+    probs = []
+    if doc.get("cell") != c["name"] or doc.get("view") != view:
+        probs.append(f"{where} is for cell {doc.get('cell')!r} view {doc.get('view')!r}")
+    index = {}
+    for r in doc["records"]:
+        if not isinstance(r, dict) or not isinstance(r.get("predicted"), dict):
+            probs.append(f"{where}: a record without predictions")
+            continue
+        key = (r.get("corner"), r.get("case"))
+        if key in index:
+            probs.append(f"{where}: {key[0]}/{key[1]} given twice")
+        index[key] = r
+    if doc.get("passed") is not True:
+        bad = [f"{r.get('corner')}/{r.get('case')}" for r in doc["records"]
+               if isinstance(r, dict) and r.get("problems")]
+        probs.append(f"the independent simulation of view {view} does not agree with the bench"
+                     + (f" ({', '.join(bad[:10])})" if bad else "") + f" ({where} passed is {doc.get('passed')!r})")
+    return index, probs
+
+
+def prediction(indep, view, corner, case, fig):
+    """(predicted value or None, 'agrees' | 'DISAGREES' | 'missing')."""
+    r = (indep.get(view) or {}).get((corner, case))
+    if r is None:
+        return None, "missing"
+    v = r["predicted"].get(fig)
+    if not is_number(v):
+        return None, "missing"
+    probs = r.get("problems") or []
+    if any(re.search(rf"(?<![A-Za-z0-9_]){re.escape(fig)}(?![A-Za-z0-9_])", str(p)) for p in probs):
+        return float(v), "DISAGREES"
+    return float(v), "agrees"
+
+
+PICTURES = (("schematic", ("schematic.svg", "schematic.png")), ("layout", ("layout.png",)))
+
+
+def _picture_ok(p: Path) -> bool:
+    try:
+        data = p.read_bytes()[:4096]
+    except OSError:
+        return False
+    if p.suffix == ".png":
+        return data.startswith(b"\x89PNG\r\n\x1a\n")
+    return b"<svg" in data
+
+
+def find_pictures(base: Path):
+    """({what: path or None}, problems): the rendered schematic and layout pictures."""
+    found, probs = {}, []
+    for what, names in PICTURES:
+        hit = None
+        for n in names:
+            p = base / "pictures" / n
+            if p.is_file():
+                if _picture_ok(p):
+                    hit = p
+                    break
+                probs.append(f"{what} picture pictures/{n} is not a readable {p.suffix[1:].upper()} picture")
+        found[what] = hit
+        if hit is None and not any(what in x for x in probs):
+            probs.append(f"{what} picture missing (pictures/{' or pictures/'.join(names)})")
+    return found, probs
+
+
+def not_run_list(spec, c, results_by_view, reports, area_problem, view=None, view_problem=None,
+                 indep_problems=None):
     """Plain list of what was not run or not given (pure)."""
     out = []
+    if "pex" in c["views"]:
+        if view_problem:
+            out.append(f"Extracted view: {view_problem}; whether wire resistance is in its figures is not shown.")
+        elif view["extraction"] != "R+C":
+            out.append(f"R+C extraction: not run. The extracted view is {view['extraction']} only, so its figures "
+                       f"hold no wire resistance.")
+    for p in indep_problems or []:
+        out.append(f"Independent simulation: {p}.")
     for v in c["views"]:
         doc = results_by_view.get(v)
         if doc is None:
@@ -124,7 +271,8 @@ def not_run_list(spec, c, results_by_view, reports, area_problem):
     return out
 
 
-def figures_record(spec, c, checks, results_by_view, area_mm2, area_run, signoff_passed, reasons, command):
+def figures_record(spec, c, checks, results_by_view, area_mm2, area_run, signoff_passed, reasons, command,
+                   build=None):
     """The figures file (pure): complete figures only, each with where and by which run it was made."""
     rows, stretch = {}, {}
     by_name = {(r.check, r.figure): r for r in checks}
@@ -135,7 +283,7 @@ def figures_record(spec, c, checks, results_by_view, area_mm2, area_run, signoff
             r = by_name.get((ch["name"], fig))
             if r is None or not r.passed or r.worst_value is None:
                 continue  # incomplete figures are not recorded
-            run = _run_of(results_by_view, r.view)
+            run = _run_of(results_by_view, r.view, build)
             if run is None:
                 continue
             samples, _ = collect(c, results_by_view, fig, ch["cases"])
@@ -167,8 +315,12 @@ def figures_record(spec, c, checks, results_by_view, area_mm2, area_run, signoff
             "signoff_reasons": reasons, "rows": rows, "stretch": stretch}
 
 
-def render(spec, c, checks, gates, results_by_view, passed, reasons, not_run, area_mm2, command):
-    """The datasheet text (pure)."""
+def render(spec, c, checks, gates, results_by_view, passed, reasons, not_run, area_mm2, command, extra=None):
+    """The datasheet text (pure). extra: {"view", "view_problem", "indep" ({view: {(corner, case):
+    record}}), "pictures" ({what: relative path or None}), "build"}."""
+    extra = extra or {}
+    indep = extra.get("indep", {})
+    build = extra.get("build", paths.build_dir())
     L = []
     L.append(f"# {c['name']}: datasheet")
     L.append("")
@@ -191,21 +343,42 @@ def render(spec, c, checks, gates, results_by_view, passed, reasons, not_run, ar
     L.append("")
     cond = c["conditions"]
     L.append(f"- VTOP {cond['vtop']['value']} {cond['vtop']['unit']}, held by the {cond['vtop']['held_by']} "
-             f"(bench `{c['bench']['name']}` in {c['bench']['folder']}).")
+             f"(the xschem testbench `{c['bench']['folder']}/{c['bench']['testbench']}`, netlisted in batch; "
+             f"each view's DUT netlist is included in place of the cell's subcircuit).")
     loads = []
     for case in c["cases"]:
         up, lo = imbalance_loads(spec, case)
         loads.append(f"{case} (upper {up * 1e6:.4g} uA, lower {lo * 1e6:.4g} uA)")
     L.append(f"- Two loads, nominal {cond['loads']['nominal'] * 1e6:.4g} uA: {'; '.join(loads)}. "
              f"{spec['imbalance']['definition']} {spec['imbalance']['sign']}")
-    L.append(f"- Switching frequency: as written in {cond['f_switch']['from']}.")
+    if "load_decoupling" in cond:
+        L.append(f"- Each load domain's decoupling: {cond['load_decoupling']['value']:.4g} F. Load power is the "
+                 f"domain voltage times the current measured through each load's 0 V sense source.")
+    L.append(f"- Switching frequency: as written in {cond['f_switch']['from']} ({cond['f_switch']['key']})"
+             + (f"; dead time: as written in {cond['dead_time']['from']} ({cond['dead_time']['key']})."
+                if "dead_time" in cond else "."))
     L.append(f"- Corners (set {c['corner_set']}): {', '.join(c['corners'])}.")
     L.append(f"- Views: {', '.join(c['views'])}.")
+    if "pex" in c["views"]:
+        v = extra.get("view")
+        L.append(f"- Extracted view: {view_text(v)}." if v else
+                 f"- Extracted view: NOT NAMED ({extra.get('view_problem', 'signoff/pex.json not read')}).")
     L.append("")
+    L.append("## Pictures")
+    L.append("")
+    for what, _names in PICTURES:
+        rel = (extra.get("pictures") or {}).get(what)
+        if rel:
+            L.append(f"![{what} of {c['name']}]({rel})")
+        else:
+            L.append(f"The {what} picture is missing: not rendered.")
+        L.append("")
     L.append("## Figures")
     L.append("")
-    L.append("| figure | term | worst | unit | corner | case | view | side | limit | limit is | margin | verdict | run |")
-    L.append("|--------|------|-------|------|--------|------|------|------|-------|----------|--------|---------|-----|")
+    L.append("| figure | term | worst | independent | indep. check | unit | corner | case | view | side | limit | "
+             "limit is | margin | verdict | run |")
+    L.append("|--------|------|-------|-------------|--------------|------|--------|------|------|------|-------|"
+             "----------|--------|---------|-----|")
     chk = {ch["name"]: ch for ch in c["checks"]}
     for r in checks:
         ch = chk[r.check]
@@ -221,13 +394,18 @@ def render(spec, c, checks, gates, results_by_view, passed, reasons, not_run, ar
             verdict = "PASS" if r.passed else "FAIL"
         else:
             verdict = "reported" if r.passed else "reported, INCOMPLETE"
-        run = _run_of(results_by_view, r.view) if r.view else None
+        run = _run_of(results_by_view, r.view, build) if r.view else None
         run_s = f"`{_cell_text(run['command'])}` at {run['commit']}" if run else "-"
-        L.append(f"| {r.name} | {r.figure} | {_fmt(r.worst_value)} | {_unit_of(spec, ch)} | {r.corner or '-'} | "
+        pv, agree = prediction(indep, r.view, r.corner, r.case, r.figure) if r.view else (None, "missing")
+        L.append(f"| {r.name} | {r.figure} | {_fmt(r.worst_value)} | {_fmt(pv)} | {agree} | {_unit_of(spec, ch)} | "
+                 f"{r.corner or '-'} | "
                  f"{r.case or '-'} | {r.view or '-'} | {r.side} | {_fmt(r.limit)} | {_cell_text(lim_is)} | "
                  f"{_fmt(r.margin)} | {verdict} | {run_s} |")
     L.append("")
-    L.append("Margins are signed: positive inside the limit. Figures of kind `report` gate nothing; "
+    L.append("Each worst figure stands beside the independent simulation's prediction for the same view, corner and "
+             "case (independent.json of the view); indep. check says whether the two agree within the "
+             "independent check's tolerance. Margins are signed: positive inside the limit. Figures of kind "
+             "`report` gate nothing; "
              + "; ".join(f"{ch['name']}: {_cell_text(ch['note'])}" for ch in c["checks"] if ch["kind"] == "report"))
     if area_mm2 is not None:
         L.append("")
@@ -256,28 +434,30 @@ def render(spec, c, checks, gates, results_by_view, passed, reasons, not_run, ar
     for x in not_run:
         L.append(f"- {x}")
     L.append("")
-    L += per_run_table(c, results_by_view)
+    L += per_run_table(c, results_by_view, indep)
     return "\n".join(L)
 
 
-PER_RUN = (("v_upper_min", 1, "{:.4f}"), ("v_upper_max", 1, "{:.4f}"), ("v_lower_min", 1, "{:.4f}"),
-           ("v_lower_max", 1, "{:.4f}"), ("dev_mid", 1e3, "{:+.2f}"), ("ripple_upper_hpp", 1e3, "{:.2f}"),
-           ("ripple_lower_hpp", 1e3, "{:.2f}"), ("eff_ladder", 1, "{:.4f}"))
-
-
-def per_run_table(c, results_by_view) -> list:
-    """Every run's figures, per view, corner and imbalance case, as the records hold them (pure)."""
+def per_run_table(c, results_by_view, indep=None) -> list:
+    """Every run's figures, per view, corner and imbalance case, as the records hold them, each
+    beside its independent prediction in parentheses; the columns are the specification's (pure)."""
+    indep = indep or {}
+    cols = c["bench"]["run_table"]
     L = ["## Every run", "",
-         "Each domain's least and greatest voltage after settling (V), dev_mid and ripple (half "
-         "peak-to-peak) in mV, ladder efficiency; one row per view, corner and case, in the specification's "
-         "order of corners and cases.", "",
-         "| view | corner | RC | case | status | " + " | ".join(k for k, _, _ in PER_RUN) + " |",
-         "|" + "---|" * (5 + len(PER_RUN))]
+         "Each run's figures as the bench's records hold them, in the columns the specification names; "
+         "in parentheses the independent simulation's prediction for the same view, corner and case "
+         "(- where none was given). One row per view, corner and case, in the specification's order "
+         "of corners and cases.", "",
+         "| view | corner | RC | case | status | " + " | ".join(col["heading"] for col in cols) + " |",
+         "|" + "---|" * (5 + len(cols))]
+
+    def fmt(x, col):
+        return format(x * col["scale"], col["format"]) if is_number(x) else "-"
     for v in c["views"]:
         doc = results_by_view.get(v)
         recs = doc.get("records") if isinstance(doc, dict) else None
         if not isinstance(recs, list):
-            L.append(f"| {v} | - | - | - | no records | " + " | ".join("-" for _ in PER_RUN) + " |")
+            L.append(f"| {v} | - | - | - | no records | " + " | ".join("-" for _ in cols) + " |")
             continue
         ck, sk = list(c["corners"]), list(c["cases"])
 
@@ -287,13 +467,52 @@ def per_run_table(c, results_by_view) -> list:
         for r in sorted((r for r in recs if isinstance(r, dict)), key=order):
             f = r.get("figures") if isinstance(r.get("figures"), dict) else {}
             cells = []
-            for k, scale, fmt in PER_RUN:
-                x = f.get(k)
-                cells.append(fmt.format(x * scale) if is_number(x) else "-")
+            for col in cols:
+                pv, _ = prediction(indep, v, r.get("corner"), r.get("case"), col["figure"])
+                cells.append(f"{fmt(f.get(col['figure']), col)} ({fmt(pv, col)})")
             L.append(f"| {v} | {r.get('corner')} | {r.get('rc_corner', '-')} | {r.get('case')} | "
                      f"{r.get('status')} | " + " | ".join(cells) + " |")
     L.append("")
     return L
+
+
+def signoff_extras(c, base: Path, out_dir: Path, build: Path):
+    """The extracted view, the independent predictions and the pictures, read from the cell's
+    build folder; returns (extra for render, reasons the sign-off fails)."""
+    reasons = []
+    view, view_problem = (None, None)
+    if "pex" in c["views"]:
+        view, view_problem = extracted_view(read_json(base / "signoff" / "pex.json"))
+        if view_problem:
+            reasons.append(view_problem)
+        elif view["extraction"] != "R+C":
+            reasons.append(f"the extracted view is {view['extraction']} only, not R+C")
+    indep, indep_problems = {}, []
+    for v in c["views"]:
+        idx, probs = parse_independent(read_json(base / v / "independent.json"), v, c)
+        indep[v] = idx
+        indep_problems += probs
+    # every reported figure of every record must have its prediction
+    for v in c["views"]:
+        doc = read_json(base / v / "results.json")
+        if not isinstance(doc, dict) or not isinstance(doc.get("records"), list) or not indep[v]:
+            continue
+        lacking = []
+        for r in doc["records"]:
+            if not isinstance(r, dict):
+                continue
+            for fig in c["bench"]["figures"]:
+                if prediction(indep, v, r.get("corner"), r.get("case"), fig["name"])[1] == "missing":
+                    lacking.append(f"{r.get('corner')}/{r.get('case')} {fig['name']}")
+        if lacking:
+            indep_problems.append(f"view {v}: no independent prediction for {len(lacking)} figure(s): "
+                                  f"{', '.join(lacking[:6])}" + (" ..." if len(lacking) > 6 else ""))
+    reasons += indep_problems
+    found, pic_problems = find_pictures(base)
+    reasons += pic_problems
+    rel = {k: (os.path.relpath(p, out_dir) if p else None) for k, p in found.items()}
+    return ({"view": view, "view_problem": view_problem, "indep": indep, "indep_problems": indep_problems,
+             "pictures": rel, "build": build}, reasons)
 
 
 def main(argv=None) -> int:
@@ -319,12 +538,17 @@ def main(argv=None) -> int:
     area_mm2, area_run, area_problem = parse_area(read_json(build / c["name"] / "layout" / "area.json"))
     if area_mm2 is not None and area_run is None:
         area_problem = "area.json gives no command and commit (the run that made it); not recorded as a figure"
-    nr = not_run_list(spec, c, results, reports, area_problem)
-    text = render(spec, c, checks, gates, results, passed, reasons, nr, area_mm2, command)
-    out = Path(a.out) if a.out else build / c["name"] / "datasheet.md"
+    base = build / c["name"]
+    out = Path(a.out) if a.out else base / "datasheet.md"
+    extra, more = signoff_extras(c, base, out.parent, build)
+    reasons = reasons + more
+    passed = passed and not more
+    nr = not_run_list(spec, c, results, reports, area_problem, extra["view"], extra["view_problem"],
+                      extra["indep_problems"])
+    text = render(spec, c, checks, gates, results, passed, reasons, nr, area_mm2, command, extra)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text, encoding="utf-8")
-    fig = figures_record(spec, c, checks, results, area_mm2, area_run, passed, reasons, command)
+    fig = figures_record(spec, c, checks, results, area_mm2, area_run, passed, reasons, command, build)
     fpath = Path(a.figures) if a.figures else paths.CELLS / c["name"] / "figures.json"
     fpath.parent.mkdir(parents=True, exist_ok=True)
     fpath.write_text(json.dumps(fig, indent=1, sort_keys=True) + "\n", encoding="utf-8")

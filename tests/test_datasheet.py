@@ -16,6 +16,20 @@ REPORTS = CASES / "reports"
 ALL = ["imb_0", "imb_p10", "imb_m10", "imb_p30", "imb_m30"]
 
 
+PNG = b"\x89PNG\r\n\x1a\n" + b"\x00" * 32          # a PNG signature: enough for the reader's check
+SVG = b'<?xml version="1.0"?>\n<svg xmlns="http://www.w3.org/2000/svg" width="1" height="1"/>\n'
+
+
+def add_signoff_extras(base):
+    """The extraction report naming the view, each view's independent predictions, the pictures."""
+    shutil.copy(RECORDS / "pex_signoff.json", base / "signoff" / "pex.json")
+    for v in ("sch", "pex"):
+        shutil.copy(RECORDS / f"independent_{v}.json", base / v / "independent.json")
+    (base / "pictures").mkdir()
+    (base / "pictures" / "schematic.svg").write_bytes(SVG)
+    (base / "pictures" / "layout.png").write_bytes(PNG)
+
+
 @pytest.fixture
 def build(tmp_path):
     from covast_test_cases import signed_off_build
@@ -23,6 +37,7 @@ def build(tmp_path):
     base = signed_off_build(b)
     (base / "layout").mkdir()
     shutil.copy(REPORTS / "area.json", base / "layout" / "area.json")
+    add_signoff_extras(base)
     return b
 
 
@@ -267,3 +282,177 @@ def test_every_run_table_holds_each_record_once(build, capsys):
     r0 = recs["sch"][0]
     row = next(ln for ln in rows if ln.startswith(f"| sch | {r0['corner']} |") and f"| {r0['case']} |" in ln)
     assert f"{r0['figures']['v_upper_min']:.4f}" in row and f"{r0['figures']['dev_mid'] * 1e3:+.2f}" in row
+
+
+# --------------------------------------------------------------------------- the extracted view, the
+# independent predictions, the pictures, the run column, the per-run columns
+def independent(build, view):
+    return json.loads((build / "ladder21" / view / "independent.json").read_text())
+
+
+def test_every_figure_stands_beside_its_prediction(build, capsys):
+    rc, text, _, _ = make(build, capsys)
+    assert rc == 0
+    ind = {v: {(r["corner"], r["case"]): r for r in independent(build, v)["records"]} for v in ("sch", "pex")}
+    for r in table(text, "## Figures"):
+        pred = ind[r["view"]][(r["corner"], r["case"])]["predicted"][r["term"]]
+        assert float(r["independent"]) == pytest.approx(pred, rel=1e-9), r["figure"]
+        assert r["indep. check"] == "agrees"
+    # the per-run table: each figure with its prediction in parentheses
+    part = text[text.index("## Every run"):]
+    r0 = independent(build, "pex")["records"][7]
+    row = next(ln for ln in part.splitlines() if ln.startswith(f"| pex | {r0['corner']} |") and f"| {r0['case']} |" in ln)
+    assert f"{r0['bench']['v_lower_max']:.4f} ({r0['predicted']['v_lower_max']:.4f})" in row
+    assert f"({r0['predicted']['dev_mid'] * 1e3:+.2f})" in row
+
+
+def test_per_run_columns_are_the_specifications(build, capsys):
+    _, text, _, _ = make(build, capsys)
+    cols = S.load_spec()["cells"]["ladder21"]["bench"]["run_table"]
+    head = next(ln for ln in text[text.index("## Every run"):].splitlines() if ln.startswith("| view |"))
+    assert [c.strip() for c in head.strip("|").split("|")] == ["view", "corner", "RC", "case", "status"] + \
+        [c["heading"] for c in cols]
+
+
+@pytest.mark.parametrize("view", ["sch", "pex"])
+def test_missing_independent_prediction_fails(build, capsys, view):
+    (build / "ladder21" / view / "independent.json").unlink()
+    rc, text, figs, _ = make(build, capsys)
+    assert rc != 0 and figs["signoff_passed"] is False
+    nr = text[text.index("## Not run"):]
+    assert f"independent simulation of view {view} not run" in nr
+    rows = table(text, "## Figures")
+    assert any(r["view"] == view and r["indep. check"] == "missing" for r in rows)
+    assert all(r["indep. check"] == "agrees" for r in rows if r["view"] != view)
+
+
+@pytest.mark.parametrize("garble, expect", [
+    (lambda d: d.update(passed=False), "does not agree with the bench"),
+    (lambda d: d["records"][3]["predicted"].pop("eff_ladder"), "no independent prediction for 1 figure"),
+    (lambda d: d["records"].pop(0), "no independent prediction for 10 figure"),
+    (lambda d: d.update(view="sch"), "is for cell"),
+    (lambda d: d.pop("records"), "malformed"),
+])
+def test_garbled_independent_prediction_fails(build, capsys, garble, expect):
+    p = build / "ladder21" / "pex" / "independent.json"
+    d = json.loads(p.read_text())
+    garble(d)
+    p.write_text(json.dumps(d))
+    rc, text, _, _ = make(build, capsys)
+    assert rc != 0 and expect in text
+
+
+def test_a_disagreeing_record_is_marked(build, capsys):
+    """A planted factor-2 disagreement on dev_mid in every record of both views: the sign-off
+    fails and only the dev_mid row is marked."""
+    for v in ("sch", "pex"):
+        p = build / "ladder21" / v / "independent.json"
+        d = json.loads(p.read_text())
+        for r in d["records"]:
+            r["problems"] = [f"dev_mid: bench {r['bench']['dev_mid']}, predicted {2 * r['bench']['dev_mid']} (factor 2)"]
+        d["passed"] = False
+        p.write_text(json.dumps(d))
+    rc, text, _, _ = make(build, capsys)
+    assert rc != 0 and "does not agree with the bench" in text
+    rows = {r["figure"]: r for r in table(text, "## Figures")}
+    assert rows["ladder_share"]["indep. check"] == "DISAGREES"
+    assert all(r["indep. check"] == "agrees" for r in rows.values() if r["term"] != "dev_mid")
+
+
+def test_the_extracted_view_is_named(build, capsys):
+    rc, text, _, _ = make(build, capsys)
+    assert rc == 0
+    line = next(ln for ln in text.splitlines() if ln.startswith("- Extracted view:"))
+    assert "R+C, reduced by exact series and parallel merging" in line and "nominal 900" in line
+    assert "unreduced" in line and "limit 2000" in line
+    assert "R+C extraction: not run" not in text
+
+
+def test_a_c_only_view_is_said_plainly_and_fails(build, capsys):
+    p = build / "ladder21" / "signoff" / "pex.json"
+    d = json.loads(p.read_text())
+    d["view"]["extraction"] = "C"
+    p.write_text(json.dumps(d))
+    rc, text, figs, _ = make(build, capsys)
+    assert rc != 0 and figs["signoff_passed"] is False
+    nr = text[text.index("## Not run"):]
+    assert "R+C extraction: not run. The extracted view is C only" in nr
+
+
+@pytest.mark.parametrize("garble", [
+    lambda p: p.unlink(),
+    lambda p: p.write_text("{"),
+    lambda p: p.write_text(json.dumps({"gate": "pex", "passed": True})),
+    lambda p: p.write_text(json.dumps({"view": {"extraction": "R+C", "reduction": "", "resistors": {"nominal": 1},
+                                                "resistors_unreduced": {"nominal": 2}, "limit": 2000}})),
+    lambda p: p.write_text(json.dumps({"summary": {"view": {"extraction": "R+C", "reduction": "x",
+                                                            "resistors": {"nominal": -1},
+                                                            "resistors_unreduced": {"nominal": 2}, "limit": 2000}}})),
+])
+def test_an_unnamed_view_fails(build, capsys, garble):
+    garble(build / "ladder21" / "signoff" / "pex.json")
+    rc, text, _, _ = make(build, capsys)
+    assert rc != 0
+    assert "- Extracted view: NOT NAMED" in text
+    assert "Extracted view: the extracted view is not named" in text or "lacks or garbles" in text
+
+
+def test_the_view_under_summary_is_read(build, capsys):
+    p = build / "ladder21" / "signoff" / "pex.json"
+    d = json.loads(p.read_text())
+    p.write_text(json.dumps({"gate": "pex", "summary": {"view": d["view"]}}))
+    rc, text, _, _ = make(build, capsys)
+    assert rc == 0 and "R+C, reduced by" in text
+
+
+def test_pictures_are_embedded_by_relative_path(build, capsys):
+    rc, text, _, _ = make(build, capsys)
+    assert rc == 0
+    # the datasheet is written beside build/, so the pictures are under build/ladder21/pictures
+    assert "![schematic of ladder21](build/ladder21/pictures/schematic.svg)" in text
+    assert "![layout of ladder21](build/ladder21/pictures/layout.png)" in text
+    # a PNG schematic is taken when there is no SVG
+    base = build / "ladder21" / "pictures"
+    (base / "schematic.svg").unlink()
+    (base / "schematic.png").write_bytes(PNG)
+    rc, text, _, _ = make(build, capsys)
+    assert rc == 0 and "![schematic of ladder21](build/ladder21/pictures/schematic.png)" in text
+
+
+@pytest.mark.parametrize("what, garble", [
+    ("schematic", lambda b: (b / "schematic.svg").unlink()),
+    ("layout", lambda b: (b / "layout.png").unlink()),
+    ("layout", lambda b: (b / "layout.png").write_bytes(b"")),
+    ("schematic", lambda b: (b / "schematic.svg").write_text("not a picture")),
+])
+def test_a_missing_picture_fails(build, capsys, what, garble):
+    garble(build / "ladder21" / "pictures")
+    rc, text, figs, _ = make(build, capsys)
+    assert rc != 0 and figs["signoff_passed"] is False
+    assert f"The {what} picture is missing" in text
+    other = "layout" if what == "schematic" else "schematic"
+    assert f"The {other} picture is missing" not in text
+
+
+def test_no_absolute_build_path_in_the_datasheet(build, capsys):
+    """A regenerated datasheet's run column carries no absolute path of the machine."""
+    p = build / "ladder21" / "sch" / "results.json"
+    d = json.loads(p.read_text())
+    d["command"] = (f"python -m covast.sim.run --cell ladder21 --view sch --corners ci --netlist "
+                    f"{build}/ladder21/netlist/ladder21.spice")
+    p.write_text(json.dumps(d))
+    out = build / "ladder21" / "datasheet.md"
+    figs = build.parent / "figures.json"
+    D.main(["--cell", "ladder21", "--build-root", str(build), "--out", str(out), "--figures", str(figs)])
+    capsys.readouterr()
+    text = out.read_text()
+    assert str(build) not in text and str(build.parent) not in text
+    assert "--netlist $BUILD/ladder21/netlist/ladder21.spice" in text
+    assert str(build) not in figs.read_text()
+    assert "![layout of ladder21](pictures/layout.png)" in text
+
+
+def test_portable():
+    assert D.portable("a /x/b/build/c/d.spice b", "/x/b/build", "/x/b") == "a $BUILD/c/d.spice b"
+    assert D.portable("see /x/b/cells/c.sch", "/elsewhere", "/x/b") == "see cells/c.sch"
+    assert D.portable("see /opt/kit/lib.spice", "/elsewhere", "/x/b") == "see .../lib.spice"

@@ -1,5 +1,8 @@
 """Writes ladder21_sch.json and ladder21_pex.json: synthetic result records for the verdict,
-unmet and datasheet tests (run: python tests/cases/spec/records/make_records.py).
+unmet and datasheet tests; independent_sch.json and independent_pex.json: synthetic independent
+predictions of every figure of those records (each the record's value plus a small offset that
+differs per figure); pex_signoff.json: a synthetic extraction report naming an R+C view
+(run: python tests/cases/spec/records/make_records.py).
 
 Every figure is inside its limit; each figure's values are spread over the 50 corner x case x
 view records by a different permutation, so each worst value is unique and sits at a different
@@ -44,6 +47,19 @@ def main():
                "command": f"make -C benches/ladder21 VIEW={view} (synthetic test records)",
                "commit": COMMIT, "records": recs}
         (here / f"ladder21_{view}.json").write_text(json.dumps(doc, indent=1) + "\n")
+        ind = []
+        for r in recs:
+            pred = {k: round(v + 1e-5 * (1 + n), 9) for n, (k, v) in enumerate(r["figures"].items())}
+            ind.append({"corner": r["corner"], "case": r["case"], "bench": r["figures"], "predicted": pred,
+                        "tolerance": {k: 1e-3 for k in pred}, "problems": []})
+        idoc = {"cell": "ladder21", "view": view, "command": f"independent steady state, view {view} (synthetic)",
+                "commit": COMMIT, "records": ind, "passed": True}
+        (here / f"independent_{view}.json").write_text(json.dumps(idoc, indent=1) + "\n")
+    pex = {"gate": "pex", "cell": "ladder21", "passed": True, "details": {},
+           "view": {"extraction": "R+C", "reduction": "exact series and parallel merging (synthetic)",
+                    "resistors_unreduced": {"nominal": 14000, "hrhc": 14000, "lrlc": 14000},
+                    "resistors": {"nominal": 900, "hrhc": 900, "lrlc": 900}, "limit": 2000}}
+    (here / "pex_signoff.json").write_text(json.dumps(pex, indent=1) + "\n")
 
 
 if __name__ == "__main__":
