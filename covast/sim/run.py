@@ -59,6 +59,7 @@ from covast import paths
 from covast import spec as spec_mod
 from covast.sim import measure as meas
 from covast.sim import netlist as nl
+from covast.signoff import devices as dv
 from covast.signoff.pex import pex_netlist
 
 SPICEINIT = """\
@@ -249,8 +250,8 @@ def netlist_testbench(cell: str, bench: dict, out_dir: Path | None = None) -> Pa
     if not re.search(rf"^\s*{re.escape(bench['dut_instance'])}\s", text, re.M | re.I):
         raise BenchError(f"xschem's netlist of {sch.name} holds no DUT instance {bench['dut_instance']}")
     try:
-        nl.parse_subckts(text)            # the project's SPICE reader: it must parse
-    except nl.NetlistError as e:
+        dv.parse_spice(text)              # the project's one SPICE reader: it must parse
+    except dv.NetlistError as e:
         raise BenchError(f"xschem's netlist of {sch.name} does not parse: {e}") from None
     stripped, _removed = strip_subckts(text)
     check_testbench(stripped, cell, bench)
