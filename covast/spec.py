@@ -26,6 +26,15 @@ API
     binding_row(spec, row_id) -> dict, stretch_row(spec, row_id) -> dict
     limit_from_text(text) -> (limit, unit)   (a row's limit read from its own words)
     strict_yaml(text, where) -> object       (the duplicate-key-refusing YAML reader)
+    figure_order(bench) -> list              (a cell bench's figure definitions, each expr after
+                                              what it reads)
+    bench_figures(cell_section) -> list      (names of the figures a cell's bench reports)
+    expr_names(text) / eval_expr(text, values) (the arithmetic of derived figures and balances)
+
+A cell's bench section declares its xschem testbench and control file, the DUT instance, the
+sources whose currents are saved, the timing, the settling check, every figure and how it is
+computed (FIGURE_KINDS), the balances every run must hold and the columns of the datasheet's
+per-run table; the generic runner and measure (covast/sim) implement exactly that.
 """
 from __future__ import annotations
 
