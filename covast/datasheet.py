@@ -104,16 +104,16 @@ def extracted_view(doc):
     """(view, problem) from the extraction report signoff/pex.json: its "view" at the top or
     under "summary". view: {"extraction", "reduction", "resistors_unreduced", "resistors", "limit"}."""
     if doc is None:
-        return None, "the extracted view is not named (signoff/pex.json missing)"
+        return None, "not named (signoff/pex.json missing)"
     if isinstance(doc, Unreadable):
-        return None, f"the extracted view is not named (signoff/pex.json does not parse: {doc.reason})"
+        return None, f"not named (signoff/pex.json does not parse: {doc.reason})"
     v = None
     if isinstance(doc, dict):
         v = doc.get("view")
         if v is None and isinstance(doc.get("summary"), dict):
             v = doc["summary"].get("view")
     if not isinstance(v, dict):
-        return None, "the extracted view is not named (signoff/pex.json has no view)"
+        return None, "not named (signoff/pex.json has no view)"
     probs = []
     if not isinstance(v.get("extraction"), str):
         probs.append("extraction")
@@ -127,7 +127,7 @@ def extracted_view(doc):
     if not (is_number(v.get("limit")) and v["limit"] > 0):
         probs.append("limit")
     if probs:
-        return None, f"the extracted view's description in signoff/pex.json lacks or garbles {', '.join(probs)}"
+        return None, f"not named (its description in signoff/pex.json lacks or garbles {', '.join(probs)})"
     return v, None
 
 
@@ -142,7 +142,7 @@ def parse_independent(doc, view, c):
     """({(corner, case): record}, problems) of one view's independent.json (pure)."""
     where = f"{view}/independent.json"
     if doc is None:
-        return {}, [f"independent simulation of view {view} not run ({where} missing)"]
+        return {}, [f"view {view} not run ({where} missing)"]
     if isinstance(doc, Unreadable):
         return {}, [f"{where} does not parse ({doc.reason})"]
     if not isinstance(doc, dict) or not isinstance(doc.get("records"), list):
@@ -162,7 +162,7 @@ def parse_independent(doc, view, c):
     if doc.get("passed") is not True:
         bad = [f"{r.get('corner')}/{r.get('case')}" for r in doc["records"]
                if isinstance(r, dict) and r.get("problems")]
-        probs.append(f"the independent simulation of view {view} does not agree with the bench"
+        probs.append(f"view {view} does not agree with the bench"
                      + (f" ({', '.join(bad[:10])})" if bad else "") + f" ({where} passed is {doc.get('passed')!r})")
     return index, probs
 
@@ -361,8 +361,9 @@ def render(spec, c, checks, gates, results_by_view, passed, reasons, not_run, ar
     L.append(f"- Views: {', '.join(c['views'])}.")
     if "pex" in c["views"]:
         v = extra.get("view")
+        vp = extra.get("view_problem") or "not named (signoff/pex.json not read)"
         L.append(f"- Extracted view: {view_text(v)}." if v else
-                 f"- Extracted view: NOT NAMED ({extra.get('view_problem', 'signoff/pex.json not read')}).")
+                 f"- Extracted view: {vp.replace('not named', 'NOT NAMED', 1)}.")
     L.append("")
     L.append("## Pictures")
     L.append("")
@@ -484,7 +485,7 @@ def signoff_extras(c, base: Path, out_dir: Path, build: Path):
     if "pex" in c["views"]:
         view, view_problem = extracted_view(read_json(base / "signoff" / "pex.json"))
         if view_problem:
-            reasons.append(view_problem)
+            reasons.append(f"extracted view: {view_problem}")
         elif view["extraction"] != "R+C":
             reasons.append(f"the extracted view is {view['extraction']} only, not R+C")
     indep, indep_problems = {}, []
@@ -507,7 +508,7 @@ def signoff_extras(c, base: Path, out_dir: Path, build: Path):
         if lacking:
             indep_problems.append(f"view {v}: no independent prediction for {len(lacking)} figure(s): "
                                   f"{', '.join(lacking[:6])}" + (" ..." if len(lacking) > 6 else ""))
-    reasons += indep_problems
+    reasons += [f"independent simulation: {p}" for p in indep_problems]
     found, pic_problems = find_pictures(base)
     reasons += pic_problems
     rel = {k: (os.path.relpath(p, out_dir) if p else None) for k, p in found.items()}

@@ -320,7 +320,7 @@ def test_missing_independent_prediction_fails(build, capsys, view):
     rc, text, figs, _ = make(build, capsys)
     assert rc != 0 and figs["signoff_passed"] is False
     nr = text[text.index("## Not run"):]
-    assert f"independent simulation of view {view} not run" in nr
+    assert f"Independent simulation: view {view} not run ({view}/independent.json missing)" in nr
     rows = table(text, "## Figures")
     assert any(r["view"] == view and r["indep. check"] == "missing" for r in rows)
     assert all(r["indep. check"] == "agrees" for r in rows if r["view"] != view)
@@ -393,8 +393,9 @@ def test_an_unnamed_view_fails(build, capsys, garble):
     garble(build / "ladder21" / "signoff" / "pex.json")
     rc, text, _, _ = make(build, capsys)
     assert rc != 0
-    assert "- Extracted view: NOT NAMED" in text
-    assert "Extracted view: the extracted view is not named" in text or "lacks or garbles" in text
+    assert "- Extracted view: NOT NAMED (" in text
+    nr = text[text.index("## Not run"):]
+    assert "- Extracted view: not named (" in nr and "whether wire resistance is in its figures is not shown" in nr
 
 
 def test_the_view_under_summary_is_read(build, capsys):
