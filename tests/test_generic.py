@@ -63,3 +63,41 @@ def test_the_check_finds_a_planted_name():
     assert offending(f"x = '{cell}'\n") == [f"line 1: {cell}"]
     assert offending(f"\n# the {fig} figure\n") == [f"line 2: {fig}"]
     assert offending(f"{cell}x = 1; y_{fig} = 2\n") == []
+
+
+# --------------------------------------------------------------------------- make's dependency lists
+def _would_remake(target_file, changed, tmp_path):
+    """make's dry run with `changed` taken as newer than everything (-W): does it remake
+    target_file? The target is made to exist and to be newer than every real input first."""
+    import os
+    import subprocess
+    import time
+    build = tmp_path / "build"
+    out = build / "ladder21" / target_file
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("stand-in\n")
+    later = time.time() + 3600
+    os.utime(out, (later, later))
+    cmd = ["make", "-n", "-C", str(paths.REPO), f"BUILD={build}", "CELL=ladder21"]
+    if changed:
+        cmd += ["-W", changed]
+    goal = {"layout/ladder21.gds": "layout", "netlist/ladder21.spice": "netlist"}[target_file]
+    r = subprocess.run(cmd + [goal], capture_output=True, text=True, timeout=60, stdin=subprocess.DEVNULL)
+    assert r.returncode == 0, r.stderr
+    return f"covast.{'layout' if goal == 'layout' else 'sim.netlist'}" in r.stdout
+
+
+@pytest.mark.parametrize("changed", ["covast/sizing/ladder21.py", "covast/sizing/devchar.py", "covast/paths.py",
+                                     "covast/layout/prims.py", "covast/layout/rules.py", "covast/layout/ladder21.py",
+                                     "cells/ladder21/sizing.json"])
+def test_a_changed_input_remakes_the_gds(tmp_path, changed):
+    assert not _would_remake("layout/ladder21.gds", None, tmp_path)
+    assert _would_remake("layout/ladder21.gds", changed, tmp_path)
+
+
+@pytest.mark.parametrize("changed", ["covast/sizing/ladder21.py", "covast/paths.py", "covast/sim/netlist.py",
+                                     "cells/ladder21/ladder21.sch", "cells/ladder21/ladder21.sym",
+                                     "cells/ladder21/sizing.json"])
+def test_a_changed_input_remakes_the_netlist(tmp_path, changed):
+    assert not _would_remake("netlist/ladder21.spice", None, tmp_path)
+    assert _would_remake("netlist/ladder21.spice", changed, tmp_path)
