@@ -470,3 +470,26 @@ def test_cli_rejects_bad_arguments(tmp_path, monkeypatch):
     assert run.main(["--cell", "nokit", "--view", "sch", "--corners", "tt_27"]) == 2
     assert run.main(["--cell", "ladder21", "--view", "sch", "--corners", "tt_27", "--jobs", "0"]) == 2
     assert run.main(["--cell", "ladder21", "--view", "sch", "--corners", "nokit_27"]) == 1
+
+
+def test_control_script_computes_every_declared_figure(bench):
+    """The control file prints every figure the specification declares (each computed there by
+    meas or let, apart from the Python definitions) and saves every declared current."""
+    text = bench["control_path"].read_text()
+    lines = [ln.strip() for ln in text.splitlines() if ln.strip() and not ln.strip().startswith("*")]
+    made = {ln.split()[2] for ln in lines if ln.startswith("meas tran ")} | \
+        {ln.split()[1] for ln in lines if ln.startswith("let ")}
+    printed = {w for ln in lines if ln.startswith("print ") for w in ln.split()[1:]}
+    for name in run.declared_names(bench):
+        assert name in made, f"{name} is not computed by the control script"
+        assert name in printed, f"{name} is not printed by the control script"
+    (write,) = [ln for ln in lines if ln.startswith("write ")]
+    assert {f"i({s})" for s in bench["currents"]} <= set(write.split()[2:])
+    # load power and load currents from the sense sources, never from the intended i_up / i_lo
+    assert not re.search(r"\bi_up\b|\bi_lo\b", text)
+
+
+def test_testbench_schematic_uses_the_cells_symbol(bench):
+    sch = bench["testbench_path"].read_text()
+    assert re.search(r"(?m)^C \{ladder21/ladder21\.sym\} .*\{name=x1\}", sch)
+    assert len(re.findall(r"(?m)^N ", sch)) >= 10          # drawn with wires, not labels only
