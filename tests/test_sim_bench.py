@@ -11,7 +11,6 @@ import pytest
 
 from covast import corners, paths
 from covast import spec as S
-from covast.sim import measure as meas
 from covast.sim import run
 
 CASES = Path(__file__).parent / "cases" / "sim"
