@@ -421,7 +421,8 @@ items:
     group: ci
     quote: "using xschem for schematics and benches"
     name: "every bench an xschem testbench, netlisted in batch"
-    status: not_built
+    status: built
+    note: "the one bench so far, the ladder's (benches/ladder21/ladder21_tb.sch), is an xschem testbench netlisted in batch by covast/sim/run.py; each later cell brings its own"
   - id: ci.mc_short
     group: ci
     quote: "plus a short fixed-seed Monte Carlo where matching matters"
