@@ -1,6 +1,6 @@
 """Device check of a signed-off netlist: kit devices only, and no 1.8 V device over-stressed.
 
-``python -m covast.signoff.devices --cell ladder21 --netlist PATH (--view V | --runs DIR ...)``
+``python -m covast.signoff.devices --cell CELL --netlist PATH (--view V | --runs DIR ...)``
 
 1. Kit devices only. Every element of the cell (searched from its ``.subckt`` down
    through the subcircuits it calls) must be a subcircuit call (``X``) to a
@@ -31,6 +31,17 @@ Writes ``build/<cell>/signoff/devices.json`` (``--out`` overrides): ``gate`` (th
 specification's gate name: ``devices_<view>`` with ``--view``, ``--gate`` overrides), ``passed``,
 ``details`` (kit_devices_only, stress_ok, runs, over_limit_count, worst_pair_V),
 ``kit_devices``, ``stress``, ``reason``. Exit 0 only on a pass.
+
+Parameters. A schematic netlist may give sizes as global parameters: ``.param S1_W=70``
+lines outside any subcircuit, read by devices as ``W={S1_W}`` (also ``W=S1_W`` or
+``W='S1_W'``). The reader resolves such a reference to the parameter's value exactly (the
+text of the ``.param`` line, followed through references to other parameters); any other
+expression is kept as written, and a size that must be a number and is not (W, L, nf, m)
+fails where it is read. Subcircuit parameters (``.subckt name pins k=v``, a ``.param`` inside
+a subcircuit, or values on an X line that calls a subcircuit of the netlist, other than
+``m``) are not evaluated here, and Netgen 1.5 does not pass an X line's values down either:
+measured, it sizes the flattened devices from the subcircuit's defaults. So the flattening
+reports each of them as a problem.
 
 The SPICE reader here (``parse_spice``, ``flatten``) is shared with the LVS step.
 """
@@ -97,6 +108,7 @@ class Subckt:
     ports: list[str]
     elements: list[Element] = field(default_factory=list)
     lineno: int = 0
+    params: dict[str, str] = field(default_factory=dict)   # .subckt-line defaults and local .param
 
 
 @dataclass
@@ -105,6 +117,7 @@ class Netlist:
     subckts: dict[str, Subckt]          # key: lower-case name
     top_elements: list[Element]
     unparsed: list[tuple[int, str]]
+    params: dict[str, str] = field(default_factory=dict)   # global .param: lower-case name -> value text
 
 
 def _logical_lines(text: str):
@@ -201,10 +214,23 @@ def _parse_element(no: int, line: str) -> Element:
     return Element(name, kind, nodes, model, params, toks, no, line)
 
 
+def _param_pairs(no: int, toks: list[str], line: str) -> dict[str, str]:
+    out = {}
+    for t in toks:
+        if "=" not in t:
+            raise NetlistError(f"line {no}: parameter {t!r} without a value: {line}")
+        k, v = t.split("=", 1)
+        if not k or not v:
+            raise NetlistError(f"line {no}: empty parameter name or value: {line}")
+        out[k.lower()] = v
+    return out
+
+
 def parse_spice(text: str, path: str = "<text>") -> Netlist:
     subckts: dict[str, Subckt] = {}
     top: list[Element] = []
     unparsed: list[tuple[int, str]] = []
+    gparams: dict[str, str] = {}
     cur: Subckt | None = None
     in_control = False
     for no, line in _logical_lines(text):
@@ -226,11 +252,15 @@ def parse_spice(text: str, path: str = "<text>") -> Netlist:
             if len(toks) < 2:
                 raise NetlistError(f"line {no}: .subckt without a name")
             ports = []
-            for t in toks[2:]:
+            rest = toks[2:]
+            for i, t in enumerate(rest):
                 if "=" in t or t.lower() == "params:":
+                    rest = [x for x in rest[i:] if x.lower() != "params:"]
                     break
                 ports.append(t)
-            cur = Subckt(toks[1], ports, lineno=no)
+            else:
+                rest = []
+            cur = Subckt(toks[1], ports, lineno=no, params=_param_pairs(no, rest, line))
             key = toks[1].lower()
             if key in subckts:
                 raise NetlistError(f"line {no}: subcircuit {toks[1]} defined twice")
@@ -241,8 +271,21 @@ def parse_spice(text: str, path: str = "<text>") -> Netlist:
                 raise NetlistError(f"line {no}: .ends without .subckt")
             cur = None
             continue
+        if low.startswith(".param"):
+            toks = _tokens(line)
+            if toks[0].lower() != ".param":
+                raise NetlistError(f"line {no}: unknown directive {toks[0]}")
+            pairs = _param_pairs(no, toks[1:], line)
+            if cur is not None:
+                cur.params.update(pairs)
+                continue
+            for k, v in pairs.items():
+                if k in gparams and gparams[k] != v:
+                    raise NetlistError(f"line {no}: parameter {k} given twice ({gparams[k]} and {v})")
+                gparams[k] = v
+            continue
         if low.startswith("."):
-            continue  # .lib .include .param .option .end .global ...: no elements
+            continue  # .lib .include .option .end .global ...: no elements
         if not line[0].isalpha():
             unparsed.append((no, line))
             continue
@@ -250,7 +293,7 @@ def parse_spice(text: str, path: str = "<text>") -> Netlist:
         (cur.elements if cur is not None else top).append(el)
     if cur is not None:
         raise NetlistError(f"subcircuit {cur.name} has no .ends")
-    return Netlist(path, subckts, top, unparsed)
+    return Netlist(path, subckts, top, unparsed, gparams)
 
 
 def read_spice(path: Path) -> Netlist:
@@ -323,6 +366,31 @@ class Leaf:
         return ".".join(self.path)
 
 
+_NUMERIC = re.compile(rf"^[-+]?{_NUMBER}$")
+_PARAM_REF = re.compile(r"^(?:\{\s*([A-Za-z_]\w*)\s*\}|'\s*([A-Za-z_]\w*)\s*'|([A-Za-z_]\w*))$")
+
+
+def resolve_value(v: str, params: dict[str, str]) -> str:
+    """A parameter reference ({NAME}, 'NAME' or NAME) replaced by the global parameter's value
+    text, followed through further references; a number or any other text comes back as is."""
+    seen: set[str] = set()
+    cur = v
+    while True:
+        s = cur.strip()
+        if _NUMERIC.match(s):
+            return s
+        m = _PARAM_REF.match(s)
+        if not m:
+            return cur if seen else v
+        name = (m.group(1) or m.group(2) or m.group(3)).lower()
+        if name not in params:
+            return cur if seen else v
+        if name in seen:
+            raise NetlistError(f"parameter {name} refers to itself")
+        seen.add(name)
+        cur = params[name]
+
+
 def _num(v: str | None, default: float = 1.0) -> float:
     if v is None:
         return default
@@ -342,6 +410,7 @@ def flatten(nl: Netlist, top: str, kit: dict[str, tuple[str, ...]] | None = None
     t = nl.subckts.get(top.lower())
     if t is None:
         raise NetlistError(f"{nl.path}: no .subckt {top}")
+    gparams = nl.params
     leaves: list[Leaf] = []
     problems: list[dict] = []
 
@@ -356,12 +425,20 @@ def flatten(nl: Netlist, top: str, kit: dict[str, tuple[str, ...]] | None = None
                 problems.append({"element": where, "line": el.lineno, "kind": el.kind,
                                  "text": el.raw, "why": FORBIDDEN_KINDS.get(el.kind, "unknown element")})
                 continue
-            m = mult * _num(el.params.get("m"))
+            params = {k: resolve_value(v, gparams) for k, v in el.params.items()}
+            m = mult * _num(params.get("m"))
             model = el.model.lower()
             if model in nl.subckts:
                 child = nl.subckts[model]
                 if model in stack:
                     raise NetlistError(f"subcircuit {child.name} calls itself")
+                passed = sorted(k for k in el.params if k != "m")
+                if child.params or passed:
+                    problems.append({"element": where, "line": el.lineno, "kind": "X", "text": el.raw,
+                                     "why": f"subcircuit parameters ({', '.join(sorted(child.params) + passed)}) "
+                                            f"of {child.name}: not evaluated (Netgen ignores values passed down); "
+                                            "give sizes as global .param values"})
+                    continue
                 if len(el.nodes) != len(child.ports):
                     problems.append({"element": where, "line": el.lineno, "kind": "X", "text": el.raw,
                                      "why": f"{len(el.nodes)} nodes for {len(child.ports)} pins of {child.name}"})
@@ -375,7 +452,7 @@ def flatten(nl: Netlist, top: str, kit: dict[str, tuple[str, ...]] | None = None
                                      "why": f"{len(el.nodes)} nodes for {len(pins)} pins of {el.model}"})
                     continue
                 leaves.append(Leaf(path + (el.name,), model,
-                                   {p: key(n) for p, n in zip(pins, el.nodes)}, el.params, m))
+                                   {p: key(n) for p, n in zip(pins, el.nodes)}, params, m))
             else:
                 problems.append({"element": where, "line": el.lineno, "kind": "X", "text": el.raw,
                                  "why": f"model {el.model} is neither a kit device nor defined in the netlist"})
@@ -413,7 +490,7 @@ def strip_parasitics(nl: Netlist, cell: str) -> tuple[Netlist, dict[str, int]]:
         else:
             kept.append(el)
     subs = {**nl.subckts, cell.lower(): Subckt(top.name, top.ports, kept, top.lineno)}
-    return Netlist(nl.path, subs, nl.top_elements, nl.unparsed), counts
+    return Netlist(nl.path, subs, nl.top_elements, nl.unparsed, nl.params), counts
 
 
 def check_kit_devices(nl: Netlist, cell: str, allow_parasitics: bool = False) -> dict:

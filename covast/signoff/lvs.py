@@ -1,6 +1,6 @@
 """LVS: the layout's extracted netlist against the schematic netlist.
 
-``python -m covast.signoff.lvs --cell ladder21 [--gds PATH] [--netlist PATH]``
+``python -m covast.signoff.lvs --cell CELL [--gds PATH] [--netlist PATH]``
 
 Defaults: GDS ``build/<cell>/layout/<cell>.gds``, schematic netlist
 ``build/<cell>/netlist/<cell>.spice``. Steps (old outputs deleted first):

@@ -62,7 +62,7 @@ LADDER_AREA_SHARE_UM2 = 0.1e6   # derived share of row 6's area for the ladder's
 
 
 # --------------------------------------------------------------------------- the sizing file
-# The one reader of cells/ladder21/sizing.json: the schematic generator, the netlist
+# The one reader of cells/ladder21/sizing.json: the schematic's parameter file, the netlist
 # checks and the layout all take the sizes through it.
 NMOS, PMOS, MIM = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__cap_mim_m3_1"
 DEVICE_MODELS = {"S1": PMOS, "S2": PMOS, "S3": NMOS, "S4": NMOS,
@@ -302,14 +302,146 @@ def size(devtable, nominal, budget, i_load, imb_max, imb_nom):
     return sizing, report
 
 
+# --------------------------------------------------------------------------- the schematic's side
+# The drawn schematic (cells/ladder21/ladder21.sch with its phase-driver block
+# ladder21_drv.sch) reads every device size from parameters: W={S1_W}, L={S1_L},
+# nf={S1_NF} for each transistor class and W={CF_W}, L={CF_L} for each capacitor class.
+# The values are in cells/ladder21/ladder21_sizes.spice, written here from sizing.json
+# (`python -m covast.sizing.ladder21 --params`; `--check` holds it equal). The generic
+# netlisting (covast.sim.netlist) loads this module by the cell's name and takes the
+# parameter file, the expected devices and their count from it.
+PARAMS_FILE = CELLS / CELL / f"{CELL}_sizes.spice"
+
+# The circuit the schematic must hold (design note "The 2:1 ladder cell, small form").
+SWITCHES = (
+    # name, class, drain, gate, source, body
+    ("S1A", "S1", "TA", "G1UB", "VTOP", "VTOP"),
+    ("S1B", "S1", "TB", "G2UB", "VTOP", "VTOP"),
+    ("S3A", "S3", "TA", "G2U", "VMID", "VMID"),
+    ("S3B", "S3", "TB", "G1U", "VMID", "VMID"),
+    ("S2A", "S2", "BA", "G1LB", "VMID", "VMID"),
+    ("S2B", "S2", "BB", "G2LB", "VMID", "VMID"),
+    ("S4A", "S4", "BA", "G2L", "VSS", "VSS"),
+    ("S4B", "S4", "BB", "G1L", "VSS", "VSS"),
+)
+PHASES = ("P1U", "P2U", "P1L", "P2L")
+# each phase drives one block XDRV_<phase> (two inverters) in its domain: supply, ground
+# (= the bodies: the upper-domain nMOS sit in a deep n-well with their p-well at VMID)
+DOMAIN_RAILS = {"U": ("VTOP", "VMID"), "L": ("VMID", "VSS")}
+CAPS = (
+    # name, class, c0 (top plate), c1
+    ("CFA", "CF", "TA", "BA"),
+    ("CFB", "CF", "TB", "BB"),
+    ("CDU", "CD", "VTOP", "VMID"),
+    ("CDL", "CD", "VMID", "VSS"),
+)
+
+
+def _param_number(x) -> str:
+    """Exact text of a size (Python's shortest round-trip form; whole numbers without '.0')."""
+    x = float(x)
+    return str(int(x)) if x == int(x) and abs(x) < 1e15 else repr(x)
+
+
+def param_values(sizing: dict) -> dict:
+    """Parameter name -> value: <class>_W (total width), <class>_L, <class>_NF for each
+    transistor class; <class>_W, <class>_L for each capacitor class (one unit)."""
+    out = {}
+    for cls in sorted(sizing["devices"]):
+        d = sizing["devices"][cls]
+        out[f"{cls}_W"] = float(d["w_finger"]) * int(d["nf"])
+        out[f"{cls}_L"] = float(d["L"])
+        out[f"{cls}_NF"] = int(d["nf"])
+    for cls in sorted(sizing["caps"]):
+        c = sizing["caps"][cls]
+        out[f"{cls}_W"] = float(c["W"])
+        out[f"{cls}_L"] = float(c["L"])
+    return out
+
+
+def param_text(sizing: dict) -> str:
+    """The parameter file's text (deterministic): one .param line per device class."""
+    vals = param_values(sizing)
+    lines = [f"* {CELL}: device sizes of the schematic, written by `python -m covast.sizing.{CELL} --params`",
+             "* from sizing.json; `make sizing-check` holds this file equal to it. Do not edit by hand.",
+             "* <class>_W is the total width (fingers x finger width) in um, <class>_NF the finger count;",
+             "* capacitor classes give one unit's W and L; the unit count is the schematic's vector instance."]
+    classes = list(sorted(sizing["devices"])) + list(sorted(sizing["caps"]))
+    for cls in classes:
+        keys = [k for k in (f"{cls}_W", f"{cls}_L", f"{cls}_NF") if k in vals]
+        lines.append(".param " + " ".join(f"{k}={_param_number(vals[k])}" for k in keys))
+    return "\n".join(lines) + "\n"
+
+
+def expected_devices(sizing: dict) -> dict:
+    """Every unit device of the flattened schematic netlist: instance path (upper case, as
+    xschem names it, e.g. 'XS1A', 'XDRV_P1U.XINV1N', 'XCFA[39]') -> (model, nets in the kit
+    symbol's pin order (MOS d g s b, MIM c0 c1), {'W', 'L'[, 'nf']} as numbers)."""
+    exp = {}
+    devs, caps = sizing["devices"], sizing["caps"]
+
+    def mos(path, cls, nets):
+        d = devs[cls]
+        exp[path] = (d["model"], tuple(nets),
+                     {"W": float(d["w_finger"]) * int(d["nf"]), "L": float(d["L"]), "nf": int(d["nf"])})
+
+    for name, cls, d, g, s, b in SWITCHES:
+        mos(f"X{name}", cls, (d, g, s, b))
+    for ph in PHASES:
+        k, dom = ph[1], ph[2]
+        sup, gnd = DOMAIN_RAILS[dom]
+        mid, out = f"G{k}{dom}B", f"G{k}{dom}"
+        blk = f"XDRV_{ph}"
+        mos(f"{blk}.XINV1N", "INV1N", (mid, ph, gnd, gnd))
+        mos(f"{blk}.XINV1P", "INV1P", (mid, ph, sup, sup))
+        mos(f"{blk}.XINV2N", "INV2N", (out, mid, gnd, gnd))
+        mos(f"{blk}.XINV2P", "INV2P", (out, mid, sup, sup))
+    for name, cls, c0, c1 in CAPS:
+        c = caps[cls]
+        n = int(c["count"])
+        units = [f"X{name}[{i}]" for i in range(n)] if n > 1 else [f"X{name}"]
+        for u in units:
+            exp[u] = (c["model"], (c0, c1), {"W": float(c["W"]), "L": float(c["L"])})
+    return exp
+
+
+def expected_counts(sizing: dict) -> dict:
+    """Device counts from the cell's structure, apart from the table above: 8 switches, four
+    driver blocks of two inverters (2 MOS each); each flying and each decoupling capacitor
+    is `count` units."""
+    return {"mos": 8 + 4 * 2 * 2,
+            "cap": 2 * int(sizing["caps"]["CF"]["count"]) + 2 * int(sizing["caps"]["CD"]["count"])}
+
+
+def check_params_file(sizing: dict | None = None, path: Path | None = None) -> str | None:
+    """None when the parameter file holds exactly param_text(sizing); else the reason."""
+    sizing = sizing if sizing is not None else load_sizing()
+    path = Path(path) if path else PARAMS_FILE
+    if not path.is_file():
+        return f"parameter file {path} does not exist"
+    if path.read_text() != param_text(sizing):
+        return f"{path.name} differs from what sizing.json gives (python -m covast.sizing.{CELL} --params)"
+    return None
+
+
 def main(argv=None):
     from covast import spec as specmod
     from covast.sizing import devchar
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", type=Path, default=CELLS / CELL)
     ap.add_argument("--check", action="store_true",
-                    help="do not write: exit 1 if the committed sizing.json differs")
+                    help="do not write: exit 1 if the committed sizing.json (or the parameter file) differs")
+    ap.add_argument("--params", action="store_true",
+                    help="only rewrite the schematic's parameter file from the committed sizing.json")
     a = ap.parse_args(argv)
+    if a.params:
+        try:
+            (a.out / PARAMS_FILE.name).write_text(param_text(load_sizing(a.out / "sizing.json")))
+        except SizingError as e:
+            print(f"sizing: {e}")
+            return 1
+        print(f"wrote {a.out / PARAMS_FILE.name}")
+        return 0
     sp = specmod.load_spec()
     params = specmod.sizing_inputs(sp, CELL)
     devtable = devchar.characterise_all(params["corners"])
@@ -327,9 +459,14 @@ def main(argv=None):
         if differ:
             print(f"sizing: {target} differs from what the sizing code computes now in: {', '.join(differ)}")
             return 1
-        print("sizing: committed sizing.json agrees")
+        why = check_params_file(old, a.out / PARAMS_FILE.name)
+        if why:
+            print(f"sizing: {why}")
+            return 1
+        print(f"sizing: committed sizing.json and {PARAMS_FILE.name} agree")
         return 0
     target.write_text(text)
+    (a.out / PARAMS_FILE.name).write_text(param_text(sizing))
     (a.out / "sizing_report.md").write_text("\n".join(report) + "\n")
     print("\n".join(report))
     return 0
