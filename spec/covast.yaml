@@ -533,6 +533,11 @@ cells:
         must_fail: lvs
         covers: ci_fault.wl_past_tolerance
         status: built
+      - id: ladder_l_past_tolerance
+        what: "one device's L just past netgen's tolerance"
+        must_fail: lvs
+        note: "The L half of the statement's W/L fault; ci_fault.wl_past_tolerance is covered by the W fault above, so this one names no item."
+        status: built
       - id: ladder_ports_swapped
         what: "two ports swapped in the cell's .subckt line"
         must_fail: lvs

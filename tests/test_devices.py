@@ -245,3 +245,108 @@ def test_cli_plain_capacitor_fails(tmp_path, monkeypatch):
     assert dv.main(["--cell", "cell", "--netlist", str(net), "--runs", str(run)]) == 1
     assert dv.main(["--cell", "cell", "--netlist", str(net), "--runs", str(run),
                     "--allow-parasitics"]) == 1  # not named as Magic names its capacitors
+
+
+# ------------------------------------------------------- parameters and hierarchy
+PARAM_CELL = """\
+.param NW=2 NL=0.15 NNF=2 ALIAS={NW}
+.subckt cell A B VSS
+XD A B VSS drv
+XC1 A B sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+.ends
+.subckt drv I O LO
+XM1 MID I LO LO sky130_fd_pr__nfet_01v8 L={NL} W={NW} nf={NNF} ad='int((nf+1)/2) * W/nf * 0.29' m=1
+XM2 O MID LO LO sky130_fd_pr__nfet_01v8 L='NL' W=ALIAS nf=1 m=1
+.ends
+"""
+
+
+def test_global_parameters_are_resolved_exactly():
+    nl = dv.parse_spice(PARAM_CELL)
+    assert nl.params == {"nw": "2", "nl": "0.15", "nnf": "2", "alias": "{NW}"}
+    leaves, problems = dv.flatten(nl, "cell")
+    assert not problems
+    by = {lf.name: lf for lf in leaves}
+    assert by["XD.XM1"].params["w"] == "2" and by["XD.XM1"].params["l"] == "0.15"
+    assert by["XD.XM1"].params["nf"] == "2"
+    assert by["XD.XM1"].params["ad"] == "'int((nf+1)/2) * W/nf * 0.29'"   # expressions kept as written
+    assert by["XD.XM2"].params["w"] == "2" and by["XD.XM2"].params["l"] == "0.15"
+    r = _check(PARAM_CELL)
+    assert r["passed"], r["problems"]
+    assert r["devices"] == {"sky130_fd_pr__cap_mim_m3_1": 1.0, "sky130_fd_pr__nfet_01v8": 3.0}
+
+
+@pytest.mark.parametrize("v,out", [("{NW}", "2"), ("NW", "2"), ("'NW'", "2"), ("{ NW }", "2"),
+                                   ("3.5", "3.5"), ("{NW*2}", "{NW*2}"), ("{NOPE}", "{NOPE}"),
+                                   ("'int((nf+1)/2)'", "'int((nf+1)/2)'")])
+def test_resolve_value(v, out):
+    assert dv.resolve_value(v, {"nw": "2"}) == out
+
+
+def test_a_parameter_loop_fails():
+    with pytest.raises(dv.NetlistError, match="refers to itself"):
+        dv.resolve_value("{A}", {"a": "{B}", "b": "A"})
+
+
+def test_an_unresolved_finger_count_fails_the_count():
+    text = PARAM_CELL.replace(" NNF=2", "")
+    leaves, _ = dv.flatten(dv.parse_spice(text), "cell")
+    with pytest.raises(dv.NetlistError, match="NNF"):
+        dv.device_counts(leaves)
+
+
+@pytest.mark.parametrize("bad", [".param NW=3\n", ".param NW\n", ".param =3\n"])
+def test_a_conflicting_or_garbled_parameter_fails(bad):
+    with pytest.raises(dv.NetlistError):
+        dv.parse_spice(PARAM_CELL + bad)
+
+
+def test_a_repeated_equal_parameter_is_read():
+    assert dv.parse_spice(PARAM_CELL + ".param NW=2\n").params["nw"] == "2"
+
+
+@pytest.mark.parametrize("text", [
+    PARAM_CELL.replace("XD A B VSS drv", "XD A B VSS drv NW=3"),                    # value passed down
+    PARAM_CELL.replace(".subckt drv I O LO", ".subckt drv I O LO NW=3"),           # block default
+    PARAM_CELL.replace(".subckt drv I O LO", ".subckt drv I O LO params: NW=3"),
+    PARAM_CELL.replace(".subckt drv I O LO\n", ".subckt drv I O LO\n.param NW=3\n"),  # local .param
+])
+def test_block_parameters_are_refused(text):
+    leaves, problems = dv.flatten(dv.parse_spice(text), "cell")
+    assert [p["element"] for p in problems] == ["XD"]
+    assert "subcircuit parameters" in problems[0]["why"]
+    assert not _check(text)["passed"]
+
+
+def test_block_multiplier_is_not_a_parameter():
+    text = PARAM_CELL.replace("XD A B VSS drv", "XD A B VSS drv m=2")
+    leaves, problems = dv.flatten(dv.parse_spice(text), "cell")
+    assert not problems
+    assert {lf.name: lf.mult for lf in leaves}["XD.XM1"] == 2
+
+
+def test_stress_check_maps_block_nets_to_bench_names():
+    """A block's internal net is the bench node <dut>.<block>.<net>; its ports are the
+    parent's nets; the device is named by its instance path."""
+    leaves, _ = dv.flatten(dv.parse_spice(PARAM_CELL), "cell")
+    names = {lf.name: {p: dv.node_name(n, "x1", {}) for p, n in lf.pins.items()} for lf in leaves}
+    assert names["XD.XM1"] == {"d": "x1.xd.mid", "g": "a", "s": "vss", "b": "vss"}
+    assert names["XD.XM2"] == {"d": "b", "g": "x1.xd.mid", "s": "vss", "b": "vss"}
+    good = _waves({"a": 1.2, "b": 1.2, "vss": 0.0, "x1.xd.mid": 1.2})
+    r = dv.stress_check(leaves, {"run": good})
+    assert r["passed"], r
+    bad = _waves({"a": 1.2, "b": 1.2, "vss": 0.0, "x1.xd.mid": 1.81})
+    r = dv.stress_check(leaves, {"run": bad})
+    assert not r["passed"]
+    assert {(o["device"], o["pair"]) for o in r["over_limit"]} == {
+        ("XD.XM1", "d-s"), ("XD.XM1", "d-b"), ("XD.XM2", "g-s"), ("XD.XM2", "g-b")}
+    missing = _waves({"a": 1.2, "b": 1.2, "vss": 0.0})
+    r = dv.stress_check(leaves, {"run": missing})
+    assert not r["passed"] and any(p.get("node") == "x1.xd.mid" for p in r["problems"])
+
+
+def test_parasitic_strip_keeps_parameters():
+    text = PARAM_CELL.replace("XC1 A B", "C0 A B 0.1f\nXC1 A B")
+    nl, counts = dv.strip_parasitics(dv.parse_spice(text), "cell")
+    assert counts == {"C": 1, "R": 0} and nl.params["nw"] == "2"
+    assert _check(text, allow=True)["passed"]

@@ -263,3 +263,72 @@ def test_compare_ports_and_counts():
     assert not lvs.compare_counts({"n": 2.0}, {"n": 3.0})["passed"]
     assert not lvs.compare_counts({"n": 3.0}, {"n": 2.0})["passed"]
     assert not lvs.compare_counts({}, {})["passed"]
+
+
+# ------------------------------------------------------- parameters and hierarchy
+def _param_hier(w="1", l="0.15", nf="1"):
+    """The tiny cell drawn as the project's schematics are: the device inside a block the
+    layout does not have, its sizes read from global .param lines."""
+    return (f".param M_W={w} M_L={l} M_NF={nf}\n"
+            ".subckt tiny D G S B\nXBLK D G S B tinyblk\n.ends\n"
+            ".subckt tinyblk D G S B\n"
+            "XM1 D G S B sky130_fd_pr__nfet_01v8 L={M_L} W={M_W} nf={M_NF} "
+            "ad='int((nf+1)/2) * W/nf * 0.29' m=1\n.ends\n")
+
+
+def test_parameters_in_a_block_the_layout_lacks_pass(build):
+    gds, sch = _case(build, _param_hier())
+    rep = lvs.lvs("tiny", gds, sch, ports=_no_spec(build))
+    assert rep["passed"], rep["reason"]
+    assert rep["device_counts"]["schematic"] == {"sky130_fd_pr__nfet_01v8": 1.0}
+
+
+# Netgen reads the sizes through the .param lines: just past its 1% tolerance on either
+# side of the layout's W=1 or L=0.15 fails, just inside passes.
+@pytest.mark.parametrize("w,l,ok", [("1.0100", "0.15", True), ("1.0101", "0.15", False),
+                                    ("0.9901", "0.15", True), ("0.9900", "0.15", False),
+                                    ("1", "0.1485", False), ("1", "0.1515", True), ("1", "0.1516", False)])
+def test_parameter_sizes_reach_netgen_each_side(build, w, l, ok):
+    gds, sch = _case(build, _param_hier(w=w, l=l))
+    rep = lvs.lvs("tiny", gds, sch, ports=_no_spec(build))
+    assert rep["passed"] is ok, rep["reason"]
+    if not ok:
+        assert "Property errors were found" in rep["netgen"]["reason"]
+
+
+def test_l_just_past_tolerance_fails(build):
+    """L as the planted fault plants it: 0.1485 against the layout's 0.15 (1.005 % of the mean)."""
+    gds, sch = _case(build, tiny.schematic(l=0.1485))
+    rep = lvs.lvs("tiny", gds, sch, ports=_no_spec(build))
+    assert not rep["passed"] and "property" in rep["netgen"]["reason"].lower()
+    gds, sch = _case(build, tiny.schematic(l=0.1486))
+    rep = lvs.lvs("tiny", gds, sch, ports=_no_spec(build))
+    assert rep["passed"], rep["reason"]
+
+
+def test_finger_count_through_a_parameter_is_counted(build):
+    gds, sch = _case(build, _param_hier(nf="2"))
+    rep = lvs.lvs("tiny", gds, sch, ports=_no_spec(build))
+    assert rep["netgen"]["passed"], "nf is deleted by the setup"
+    assert rep["device_counts"]["schematic"] == {"sky130_fd_pr__nfet_01v8": 2.0}
+    assert not rep["device_counts"]["passed"] and not rep["passed"]
+
+
+def test_a_block_parameter_passed_down_fails(build):
+    """Netgen sizes a flattened block from its defaults, not from an X line's values: the
+    project's count refuses the schematic (and says why)."""
+    text = (".subckt tiny D G S B\nXBLK D G S B tinyblk WX=1\n.ends\n"
+            ".subckt tinyblk D G S B WX=2\n"
+            "XM1 D G S B sky130_fd_pr__nfet_01v8 L=0.15 W=WX nf=1\n.ends\n")
+    gds, sch = _case(build, text)
+    rep = lvs.lvs("tiny", gds, sch, ports=_no_spec(build))
+    assert not rep["device_counts"]["passed"] and not rep["passed"]
+    assert "subcircuit parameters" in json.dumps(rep["device_counts"]["problems"])
+
+
+def test_a_missing_parameter_fails(build):
+    text = _param_hier().replace(" M_W=1 ", " ")
+    gds, sch = _case(build, text)
+    rep = lvs.lvs("tiny", gds, sch, ports=_no_spec(build))
+    assert not rep["passed"] and not rep["device_counts"]["passed"]
+    assert "XBLK.XM1 w={M_W}" in rep["device_counts"]["reason"]

@@ -22,6 +22,11 @@ Defaults: GDS ``build/<cell>/layout/<cell>.gds``, schematic netlist
    ``.subckt`` line with the schematic's, and both with the specification's port list
    when the specification gives one.
 4. Device counts per model (fingers and multipliers counted, m x nf) must be equal.
+   Both netlists are flattened first (covast.signoff.devices.flatten): the schematic's
+   blocks, which the layout does not have (Netgen flattens them too, "Flattening unmatched
+   subcell"), count by the kit devices inside them. Sizes given as global ``.param`` values
+   (``W={S1_W}``) are resolved exactly; a W, L, nf or m that does not resolve to a number,
+   or a parameter passed down to a block (Netgen ignores those, measured), fails this step.
 
 Writes ``build/<cell>/signoff/lvs.json`` (``gate``, ``passed``, ``details`` with
 ``netgen_match``, ``port_order_match``, ``device_counts_match``, then the parts
@@ -189,6 +194,21 @@ def compare_counts(layout: dict, schematic: dict) -> dict:
             ("no device in the layout" if not layout else f"counts differ: {diff}")}
 
 
+def unresolved_sizes(leaves) -> list[str]:
+    """Devices whose W, L, nf or m is not a number after parameter resolution."""
+    out = []
+    for lf in leaves:
+        for k in ("w", "l", "nf", "m"):
+            v = lf.params.get(k)
+            if v is None:
+                continue
+            try:
+                float(v)
+            except ValueError:
+                out.append(f"{lf.name} {k}={v}")
+    return out
+
+
 # ------------------------------------------------------------------------------ run
 def extract_lvs_netlist(gds: Path, cell: str, workdir: Path) -> tuple[Path, object]:
     out = workdir / f"{cell}_lvs.spice"
@@ -271,11 +291,21 @@ def lvs(cell: str, gds: Path | None = None, netlist: Path | None = None, ports=S
 
         lay_leaves, lay_prob = dv.flatten(dv.read_spice(lay), cell)
         sch_leaves, sch_prob = dv.flatten(dv.read_spice(netlist), cell)
-        dc = compare_counts(dv.device_counts(lay_leaves), dv.device_counts(sch_leaves))
+        unresolved = unresolved_sizes(lay_leaves) + unresolved_sizes(sch_leaves)
+        try:
+            dc = compare_counts(dv.device_counts(lay_leaves), dv.device_counts(sch_leaves))
+        except dv.NetlistError as e:
+            dc = {"passed": False, "layout": None, "schematic": None, "differences": None,
+                  "reason": f"devices cannot be counted: {e}"}
         if lay_prob or sch_prob:
             dc["passed"] = False
-            dc["reason"] += f"; elements that are not kit devices: layout {len(lay_prob)}, schematic {len(sch_prob)}"
+            dc["reason"] += (f"; elements that are not kit devices or blocks with parameters: "
+                             f"layout {len(lay_prob)}, schematic {len(sch_prob)}")
             dc["problems"] = {"layout": lay_prob, "schematic": sch_prob}
+        if unresolved:
+            dc["passed"] = False
+            dc["reason"] += "; sizes that are not numbers: " + ", ".join(unresolved[:10])
+            dc["unresolved"] = unresolved
         rep["device_counts"] = dc
 
         rep["details"] = {"netgen_match": ng["passed"], "port_order_match": po["passed"],
