@@ -43,7 +43,7 @@ sizing-check:
 # The schematic netlist and the GDS are made once and remade only when an input is newer
 # (each tool deletes its old output before it writes); every gate below reads them.
 netlist: $(SCH_NET)
-$(SCH_NET): $(wildcard cells/$(CELL)/*.sch cells/$(CELL)/*.sym) cells/$(CELL)/$(CELL)_sizes.spice \
+$(SCH_NET): $(wildcard cells/$(CELL)/*.sch cells/$(CELL)/*.sym) cells/$(CELL)/$(CELL)_sizes.spice cells/xschemrc \
             covast/sim/netlist.py covast/signoff/devices.py covast/sizing/$(CELL).py
 	$(PY) -m covast.sim.netlist --cell $(CELL)
 

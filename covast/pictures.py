@@ -6,7 +6,8 @@ Writes, after deleting the old ones:
 
 * ``build/<cell>/pictures/schematic.svg``: the cell's top schematic ``cells/<cell>/<cell>.sch``
   exported by xschem without a display (``xschem -n -x -q --svg --plotfile``). xschem's PNG
-  export needs an X display; SVG does not. The kit's xschemrc is read through a small rc
+  export needs an X display; SVG does not. The project's ``cells/xschemrc`` (the kit's
+  settings, then ``cells/`` as a symbol library) is read through a small rc
   file beside the picture that turns off ``zoom_full_center`` (with it, the export window
   is centred on the origin and free text of the drawing, such as its notes, falls outside)
   and picks the light colour scheme. The SVG must parse as XML with an ``svg`` root, hold
@@ -72,7 +73,8 @@ def check_svg(path: Path, cell: str) -> dict:
     return {"paths": n_path, "bytes": path.stat().st_size}
 
 
-def schematic_svg(cell: str, sch: Path | None = None, out_dir: Path | None = None) -> Path:
+def schematic_svg(cell: str, sch: Path | None = None, out_dir: Path | None = None,
+                  rcfile: Path | None = None) -> Path:
     sch = Path(sch) if sch else paths.CELLS / cell / f"{cell}.sch"
     out_dir = Path(out_dir) if out_dir else pictures_dir(cell)
     out = out_dir / SCHEMATIC
@@ -87,9 +89,12 @@ def schematic_svg(cell: str, sch: Path | None = None, out_dir: Path | None = Non
     kit_rc = paths.pdk_root() / "libs.tech" / "xschem" / "xschemrc"
     if not kit_rc.is_file():
         raise PictureError(f"kit xschemrc {kit_rc} does not exist")
+    project_rc = Path(rcfile) if rcfile else paths.CELLS / "xschemrc"
+    if not project_rc.is_file():
+        raise PictureError(f"xschem settings {project_rc} do not exist")
     rc = out_dir / "xschemrc"
-    rc.write_text(f"# written by covast.pictures: the kit's rc, then the export's own settings\n"
-                  f"source {{{kit_rc}}}\nset zoom_full_center 0\nset dark_colorscheme 0\n")
+    rc.write_text(f"# written by covast.pictures: the project's rc, then the export's own settings\n"
+                  f"source {{{project_rc.resolve()}}}\nset zoom_full_center 0\nset dark_colorscheme 0\n")
     tmp = out_dir / "xschem_tmp"
     tmp.mkdir(exist_ok=True)
     (Path(os.environ.get("HOME", str(Path.home()))) / ".xschem").mkdir(parents=True, exist_ok=True)

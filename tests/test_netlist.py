@@ -30,11 +30,13 @@ def sch_netlist(tmp_path_factory):
 
 
 def _copy_cell(tmp_path):
-    """The cell's drawing (schematic, blocks, symbols) in a private folder."""
-    d = tmp_path / "cell"
-    d.mkdir()
+    """The cell's drawing (schematic, blocks, symbols) in a private cells/<cell> folder with
+    the project's xschem settings beside it (they make their own folder the symbol library)."""
+    d = tmp_path / "cells" / CELL
+    d.mkdir(parents=True)
     for f in list(CELL_DIR.glob("*.sch")) + list(CELL_DIR.glob("*.sym")):
         shutil.copy(f, d / f.name)
+    shutil.copy(paths.CELLS / "xschemrc", d.parent / "xschemrc")
     return d
 
 
@@ -43,7 +45,7 @@ def test_schematic_is_drawn_with_wires_blocks_and_a_title():
     text = (CELL_DIR / "ladder21.sch").read_text()
     wires = re.findall(r"(?m)^N ", text)
     labels = re.findall(r"(?m)^C \{devices/lab_pin\.sym\}", text)
-    blocks = re.findall(r"(?m)^C \{ladder21_drv\.sym\} .*\{name=(XDRV_\w+)\}", text)
+    blocks = re.findall(r"(?m)^C \{ladder21/ladder21_drv\.sym\} .*\{name=(XDRV_\w+)\}", text)
     assert len(wires) >= 80, "the power path and the drivers are drawn with wires"
     assert len(labels) <= 24, "labels only for ports and long runs (gate nets, plate names)"
     assert sorted(blocks) == sorted(f"XDRV_{p}" for p in cellmod.PHASES)
@@ -316,18 +318,35 @@ def test_netlisting_a_garbled_schematic_fails(tmp_path):
     cut = re.sub(r"C \{sky130_fd_pr/nfet_01v8.sym\} [^{]*\{name=S4B\n.*?\}\n", "", text, flags=re.S)
     assert cut != text
     sch.write_text(cut)
+    rc = d.parent / "xschemrc"
     with pytest.raises(nl.NetlistError, match="XS4B: missing"):
-        nl.netlist_schematic(CELL, sch=sch, out=tmp_path / "o" / "ladder21.spice", against_sizing=True)
+        nl.netlist_schematic(CELL, sch=sch, out=tmp_path / "o" / "ladder21.spice", against_sizing=True, rcfile=rc)
     # netlisting alone checks the structure only: the dropped device shows in the counts
-    _, counts = nl.netlist_schematic(CELL, sch=sch, out=tmp_path / "p" / "ladder21.spice")
+    _, counts = nl.netlist_schematic(CELL, sch=sch, out=tmp_path / "p" / "ladder21.spice", rcfile=rc)
     assert counts["mos"] == 23
 
 
 def test_a_missing_block_symbol_fails(tmp_path):
     d = _copy_cell(tmp_path)
+    # the copy netlists cleanly with its own settings ...
+    rc = d.parent / "xschemrc"
+    _, counts = nl.netlist_schematic(CELL, sch=d / "ladder21.sch", out=tmp_path / "p" / "ladder21.spice", rcfile=rc)
+    assert counts["mos"] == 24
+    # ... and fails once its block symbol is gone
     (d / "ladder21_drv.sym").unlink()
     with pytest.raises(nl.NetlistError, match="XDRV_P1U - +ladder21_drv +IS MISSING"):
-        nl.netlist_schematic(CELL, sch=d / "ladder21.sch", out=tmp_path / "o" / "ladder21.spice")
+        nl.netlist_schematic(CELL, sch=d / "ladder21.sch", out=tmp_path / "o" / "ladder21.spice", rcfile=rc)
+
+
+def test_missing_settings_fail(tmp_path):
+    with pytest.raises(nl.NetlistError, match="settings .* do not exist"):
+        nl.netlist_schematic(CELL, out=tmp_path / "o" / "ladder21.spice", rcfile=tmp_path / "none")
+
+
+def test_netlisting_works_from_any_working_directory(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    _, counts = nl.netlist_schematic(CELL, out=tmp_path / "o" / "ladder21.spice")
+    assert counts["mos"] == 24
 
 
 def test_old_netlist_is_deleted_first(tmp_path):

@@ -70,13 +70,17 @@ def test_gds_without_the_cell_fails(build, gds, tmp_path):
 def test_missing_schematic_or_symbol_fails(build, tmp_path):
     with pytest.raises(pic.PictureError, match="does not exist"):
         pic.schematic_svg(CELL, tmp_path / "none.sch")
-    d = tmp_path / "cell"
-    d.mkdir()
+    d = tmp_path / "cells" / CELL
+    d.mkdir(parents=True)
     for f in list((paths.CELLS / CELL).glob("*.sch")) + list((paths.CELLS / CELL).glob("*.sym")):
         shutil.copy(f, d / f.name)
+    shutil.copy(paths.CELLS / "xschemrc", d.parent / "xschemrc")
+    assert pic.schematic_svg(CELL, d / f"{CELL}.sch", rcfile=d.parent / "xschemrc").is_file()
     (d / "ladder21_drv.sym").unlink()
     with pytest.raises(pic.PictureError, match="missing symbol"):
-        pic.schematic_svg(CELL, d / f"{CELL}.sch")
+        pic.schematic_svg(CELL, d / f"{CELL}.sch", rcfile=d.parent / "xschemrc")
+    with pytest.raises(pic.PictureError, match="settings .* do not exist"):
+        pic.schematic_svg(CELL, rcfile=tmp_path / "none")
 
 
 def test_svg_check_fails_on_garbled_files(tmp_path):

@@ -14,7 +14,7 @@ array is one vector instance with one unit device per unit the layout draws.} -9
 C {devices/iopin.sym} -900 -1000 0 1 {name=p1 lab=VTOP}
 C {devices/iopin.sym} -900 -500 0 1 {name=p2 lab=VMID}
 C {devices/iopin.sym} -900 0 0 1 {name=p3 lab=VSS}
-C {ladder21_drv.sym} -700 -750 0 0 {name=XDRV_P1U}
+C {ladder21/ladder21_drv.sym} -700 -750 0 0 {name=XDRV_P1U}
 N -700 -810 -700 -1000 {lab=VTOP}
 N -700 -690 -700 -500 {lab=VMID}
 N -780 -750 -820 -750 {lab=P1U}
@@ -23,7 +23,7 @@ N -620 -770 -580 -770 {lab=G1UB}
 C {devices/lab_pin.sym} -580 -770 0 1 {name=l1 sig_type=std_logic lab=G1UB}
 N -620 -730 -580 -730 {lab=G1U}
 C {devices/lab_pin.sym} -580 -730 0 1 {name=l2 sig_type=std_logic lab=G1U}
-C {ladder21_drv.sym} -330 -750 0 0 {name=XDRV_P2U}
+C {ladder21/ladder21_drv.sym} -330 -750 0 0 {name=XDRV_P2U}
 N -330 -810 -330 -1000 {lab=VTOP}
 N -330 -690 -330 -500 {lab=VMID}
 N -410 -750 -450 -750 {lab=P2U}
@@ -32,7 +32,7 @@ N -250 -770 -210 -770 {lab=G2UB}
 C {devices/lab_pin.sym} -210 -770 0 1 {name=l3 sig_type=std_logic lab=G2UB}
 N -250 -730 -210 -730 {lab=G2U}
 C {devices/lab_pin.sym} -210 -730 0 1 {name=l4 sig_type=std_logic lab=G2U}
-C {ladder21_drv.sym} -700 -250 0 0 {name=XDRV_P1L}
+C {ladder21/ladder21_drv.sym} -700 -250 0 0 {name=XDRV_P1L}
 N -700 -310 -700 -500 {lab=VMID}
 N -700 -190 -700 0 {lab=VSS}
 N -780 -250 -820 -250 {lab=P1L}
@@ -41,7 +41,7 @@ N -620 -270 -580 -270 {lab=G1LB}
 C {devices/lab_pin.sym} -580 -270 0 1 {name=l5 sig_type=std_logic lab=G1LB}
 N -620 -230 -580 -230 {lab=G1L}
 C {devices/lab_pin.sym} -580 -230 0 1 {name=l6 sig_type=std_logic lab=G1L}
-C {ladder21_drv.sym} -330 -250 0 0 {name=XDRV_P2L}
+C {ladder21/ladder21_drv.sym} -330 -250 0 0 {name=XDRV_P2L}
 N -330 -310 -330 -500 {lab=VMID}
 N -330 -190 -330 0 {lab=VSS}
 N -410 -250 -450 -250 {lab=P2L}

@@ -1,9 +1,11 @@
 """Netlisting of a cell's schematic with xschem, and the netlist's own checks (any cell).
 
 ``python -m covast.sim.netlist --cell CELL [--against-sizing]`` netlists the drawn schematic
-``cells/<cell>/<cell>.sch`` (with the subcircuit blocks it places from the same folder)
-with xschem in batch mode into ``<build>/<cell>/netlist/<cell>.spice`` and checks the
-result itself: xschem's exit status is not a verdict. The old netlist is deleted first.
+``cells/<cell>/<cell>.sch`` (with the blocks it places as ``<cell>/<block>.sym``) with xschem
+in batch mode into ``<build>/<cell>/netlist/<cell>.spice`` and checks the result itself:
+xschem's exit status is not a verdict. The old netlist is deleted first. xschem reads the
+project's ``cells/xschemrc`` (the kit's settings, then ``cells/`` as a symbol library); a
+placed symbol xschem cannot find (it writes "IS MISSING" and leaves the instance out) fails.
 
 The netlist is self-contained: it carries, before xschem's text, the ``.param`` lines of the
 cell's parameter file ``cells/<cell>/<cell>_sizes.spice``, which the cell's sizing code writes
@@ -286,6 +288,11 @@ def structure_counts(text: str, cell: str) -> dict:
 
 
 # --------------------------------------------------------------------------- netlisting
+def xschem_rc() -> Path:
+    """The project's xschem settings (the kit's rc, then cells/ as a symbol library)."""
+    return paths.CELLS / "xschemrc"
+
+
 def netlist_path(cell: str) -> Path:
     return paths.build_dir() / cell / "netlist" / f"{cell}.spice"
 
@@ -308,7 +315,7 @@ def _params_block(cell: str, params_file: Path | None) -> str:
 
 def netlist_schematic(cell: str, sch: Path | None = None, out: Path | None = None,
                       sizing_file: Path | None = None, against_sizing: bool = False,
-                      params_file: Path | None = None) -> tuple[Path, dict]:
+                      params_file: Path | None = None, rcfile: Path | None = None) -> tuple[Path, dict]:
     """Netlist the schematic with xschem (batch) and check the result. Returns (path, counts)."""
     sch = Path(sch) if sch else paths.CELLS / cell / f"{cell}.sch"
     out = Path(out) if out else netlist_path(cell)
@@ -323,9 +330,12 @@ def netlist_schematic(cell: str, sch: Path | None = None, out: Path | None = Non
     exe = shutil.which("xschem")
     if not exe:
         raise NetlistError("xschem not found on PATH")
-    rc = paths.pdk_root() / "libs.tech" / "xschem" / "xschemrc"
+    kit_rc = paths.pdk_root() / "libs.tech" / "xschem" / "xschemrc"
+    if not kit_rc.is_file():
+        raise NetlistError(f"kit xschemrc {kit_rc} does not exist")
+    rc = Path(rcfile) if rcfile else xschem_rc()
     if not rc.is_file():
-        raise NetlistError(f"kit xschemrc {rc} does not exist")
+        raise NetlistError(f"xschem settings {rc} do not exist")
     params = _params_block(cell, params_file)
     tmp = out.parent / "xschem_tmp"
     for d in (raw_dir, tmp):

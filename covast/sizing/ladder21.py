@@ -25,8 +25,9 @@ not a specification limit) and margin is the design margin below.
 The decoupling capacitors CDU and CDL set the ripple: half peak-to-peak about
 I_mid / (4 f (C_tot + CDU + CDL)), held under the ripple share.
 
-`python -m covast.sizing.ladder21` writes cells/ladder21/sizing.json and
-cells/ladder21/sizing_report.md.
+`python -m covast.sizing.ladder21` writes cells/ladder21/sizing.json,
+cells/ladder21/sizing_report.md and the schematic's parameter file
+cells/ladder21/ladder21_sizes.spice (`--params` rewrites only that one from sizing.json).
 """
 from __future__ import annotations
 
