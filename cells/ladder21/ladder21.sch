@@ -5,12 +5,12 @@ K {}
 V {}
 S {}
 E {}
-T {ladder21: 2:1 ladder, small form (COVAST)} -900 -1300 0 0 0.7 0.7 {}
-T {Power path: VTOP - S1 - flying top plate T; T - S3 - VMID; VMID - S2 - flying bottom plate B; B - S4 - VSS.
-Phase 1 (S1A S2A S3B S4B on) charges CFA in series between VTOP and VMID and CFB between VMID and VSS; phase 2 swaps them.
-Upper-domain nMOS (S3A, S3B, the upper drivers' nMOS) sit in a deep n-well: body at VMID.
-Device sizes are the parameters of ladder21_sizes.spice (written by the sizing code from sizing.json); each capacitor
-array is one vector instance with one unit device per unit the layout draws.} -900 -1220 0 0 0.3 0.3 {}
+T {ladder21: 2:1 ladder, small form (COVAST)} 120 50 0 0 0.6 0.6 {}
+T {Power path: VTOP - S1 - flying top plate T - S3 - VMID - S2 - bottom plate B - S4 - VSS.
+Phase 1 (S1A S2A S3B S4B on): CFA between VTOP and VMID, CFB between VMID and VSS;
+phase 2 swaps them. Upper-domain nMOS (S3A, S3B, upper drivers) sit in a deep n-well:
+body at VMID. Sizes: the .param values of ladder21_sizes.spice (from sizing.json);
+each capacitor array is one vector instance, one unit device per unit the layout draws.} 120 110 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -900 -1000 0 1 {name=p1 lab=VTOP}
 C {devices/iopin.sym} -900 -500 0 1 {name=p2 lab=VMID}
 C {devices/iopin.sym} -900 0 0 1 {name=p3 lab=VSS}
