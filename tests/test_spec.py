@@ -172,7 +172,8 @@ def test_ladder21_cell(spec):
     faults = {f["id"]: f["must_fail"] for f in c["faults"]}
     assert faults == {
         "ladder_flying_cap_halved": "spec", "ladder_switch_half_width_layout": "lvs",
-        "ladder_w_past_tolerance": "lvs", "ladder_ports_swapped": "lvs", "ladder_net_shorted": "lvs",
+        "ladder_w_past_tolerance": "lvs", "ladder_l_past_tolerance": "lvs",
+        "ladder_ports_swapped": "lvs", "ladder_net_shorted": "lvs",
         "ladder_net_opened": "lvs", "ladder_spacing_cut": "drc", "ladder_ring_dropped": "ring",
         "ladder_ideal_capacitor": "devices_sch"}
 
