@@ -34,8 +34,7 @@ venv: .venv/.installed
 sizing:
 	$(PY) -m covast.sizing.$(CELL)
 
-# the committed sizing (and the schematic's .param file) is what the sizing code computes,
-# and the schematic follows it
+# the committed sizing is what the sizing code computes, and the schematic follows it
 sizing-check:
 	$(PY) -m covast.sizing.$(CELL) --check
 	$(PY) -m covast.sim.netlist --cell $(CELL) --against-sizing
@@ -43,8 +42,7 @@ sizing-check:
 # The schematic netlist and the GDS are made once and remade only when an input is newer
 # (each tool deletes its old output before it writes); every gate below reads them.
 netlist: $(SCH_NET)
-$(SCH_NET): $(wildcard cells/$(CELL)/*.sch cells/$(CELL)/*.sym) cells/$(CELL)/$(CELL)_sizes.spice cells/xschemrc \
-            covast/sim/netlist.py covast/signoff/devices.py covast/sizing/$(CELL).py
+$(SCH_NET): cells/$(CELL)/$(CELL).sch cells/$(CELL)/$(CELL).sym covast/sim/netlist.py
 	$(PY) -m covast.sim.netlist --cell $(CELL)
 
 layout: $(GDS)
@@ -81,11 +79,11 @@ devices-sch: netlist
 	$(PY) -m covast.sim.run --cell $(CELL) --view sch --corners $(CORNERS) --jobs $(JOBS) --netlist $(SCH_NET)
 	$(PY) -m covast.signoff.devices --cell $(CELL) --view sch --netlist $(SCH_NET) --out $(BUILD)/$(CELL)/signoff/devices_sch.json
 
-# FIGURES= writes the figures file elsewhere than the committed cells/<cell>/figures.json
 # the datasheet's pictures of the schematic and the layout (batch; a missing picture fails)
 pictures: layout
 	$(PY) -m covast.pictures --cell $(CELL) --gds $(GDS)
 
+# FIGURES= writes the figures file elsewhere than the committed cells/<cell>/figures.json
 FIGURES ?=
 datasheet: pictures
 	$(PY) -m covast.datasheet --cell $(CELL) $(if $(FIGURES),--figures $(FIGURES))
