@@ -24,10 +24,10 @@ LAYOUT_CODE = $(wildcard covast/layout/*.py)
 # the cell's drawing: its schematics and symbols (hierarchy included), the sizing file and any
 # parameter file the sizing code writes for the drawing
 CELL_DRAWING = $(wildcard cells/$(CELL)/*.sch cells/$(CELL)/*.sym cells/$(CELL)/*.spice cells/$(CELL)/*.param) \
-               cells/$(CELL)/sizing.json
+               cells/$(CELL)/sizing.json cells/xschemrc
 NETLIST_CODE = covast/sim/netlist.py covast/signoff/devices.py
 
-.PHONY: all venv sizing sizing-check netlist layout sim drc lvs pex ring devices devices-sch signoff datasheet publish test unmet clean
+.PHONY: all venv sizing sizing-check netlist layout sim drc lvs pex ring devices devices-sch signoff pictures datasheet publish test unmet clean
 
 all: signoff
 
@@ -91,17 +91,24 @@ devices-sch: netlist
 	$(PY) -m covast.sim.run --cell $(CELL) --view sch --corners $(CORNERS) --jobs $(JOBS) --netlist $(SCH_NET)
 	$(PY) -m covast.signoff.devices --cell $(CELL) --view sch --netlist $(SCH_NET) --out $(BUILD)/$(CELL)/signoff/devices_sch.json
 
+# the datasheet's pictures of the schematic and the layout (batch; a missing picture fails)
+pictures: layout
+	$(PY) -m covast.pictures --cell $(CELL) --gds $(GDS)
+
 # The datasheet and the figures file go to the build folder ($(BUILD)/<cell>/), where the unmet
 # list reads them (it judges the sign-off it reads, never the committed copy); FIGURES= puts
-# the figures file elsewhere. `make publish` copies both into cells/<cell>/ for committing.
+# the figures file elsewhere. `make publish` copies the datasheet, its pictures and the figures
+# into cells/<cell>/ for committing (the datasheet links its pictures by relative path).
 FIGURES ?= $(BUILD)/$(CELL)/figures.json
-datasheet:
+datasheet: pictures
 	$(PY) -m covast.datasheet --cell $(CELL) --figures $(FIGURES)
 
 publish:
 	test -f $(BUILD)/$(CELL)/datasheet.md && test -f $(FIGURES)
 	cp $(BUILD)/$(CELL)/datasheet.md cells/$(CELL)/datasheet.md
 	cp $(FIGURES) cells/$(CELL)/figures.json
+	mkdir -p cells/$(CELL)/pictures
+	cp $(BUILD)/$(CELL)/pictures/* cells/$(CELL)/pictures/
 
 # all sign-off steps in order, then the datasheet
 signoff: venv
