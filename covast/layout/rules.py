@@ -72,7 +72,8 @@ FET_W_MIN = 0.42              # diff/tap.2: min transistor width
 # ---------------------------------------------------------------- implants
 SDM_W = 0.38                  # nsdm.2 / psdm.2 (periphery nsd.1 / psd.1): min width
 SDM_SP = 0.38                 # nsdm.1 / psdm.1: min spacing
-SDM_ENC_DIFF = 0.125          # nsd.5a / psd.5a: implant enclosure of diff and tap
+SDM_ENC_DIFF = 0.125          # nsd.5a / psd.5a: implant enclosure of diff
+SDM_ENC_TAP = 0.125           # nsd.5b / psd.5b: implant enclosure of tap
 
 # ---------------------------------------------------------------- poly
 POLY_W = 0.15                 # poly.1a
@@ -97,6 +98,7 @@ POLY_LICON_SP_PDIFF = 0.235   # licon.9 + psd.5a (Magic's rule): poly contact to
 NPC_ENC_POLY_LICON = 0.1      # licon.15: npc enclosure of poly contact
 NPC_W = 0.27                  # npc.1
 NPC_SP = 0.27                 # npc.2
+NPC_SP_GATE = 0.09            # npc.4: npc spacing to a gate
 
 # ---------------------------------------------------------------- li1, mcon
 LI_W = 0.17                   # li.1
