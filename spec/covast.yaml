@@ -497,8 +497,8 @@ cells:
     gates:
       - id: drc
         report: signoff/drc.json
-        what: "Magic full deck (drc style drc(full)) error count == 0 and KLayout sky130A_mr deck (feol, beol, offgrid) error count == 0"
-        details_zero: [magic_full_count, klayout_mr_count]
+        what: "Magic full deck (drc style drc(full)) error count == 0, KLayout sky130A_mr deck (feol, beol, offgrid) error count == 0 and the project's front-end rules (npc over poly contacts, nsdm/psdm enclosure of diff and tap) error count == 0"
+        details_zero: [magic_full_count, klayout_mr_count, project_fe_count]
       - id: lvs
         report: signoff/lvs.json
         what: "netgen: circuits match uniquely, no property, port or pin errors; the project's own port-order check equal to ports above"
@@ -552,6 +552,18 @@ cells:
         what: "a spacing cut just past its rule"
         must_fail: drc
         covers: ci_fault.spacing_cut
+        status: built
+      - id: ladder_npc_deleted
+        what: "the npc box over one switch row's gate contacts deleted (licon.15)"
+        must_fail: drc
+        status: built
+      - id: ladder_npc_enclosure_cut
+        what: "npc enclosure of a poly contact cut from 0.100 to 0.095 um (licon.15)"
+        must_fail: drc
+        status: built
+      - id: ladder_pdiff_moved
+        what: "a p-diffusion moved 5 nm, so the psdm enclosure drops from 0.125 to 0.120 um (psd.5a)"
+        must_fail: drc
         status: built
       - id: ladder_ring_dropped
         what: "the cell's guard ring dropped"

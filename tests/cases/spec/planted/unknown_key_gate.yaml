@@ -3,5 +3,5 @@
 # spec/covast.yaml and expects the loader to stop with a message matching expect.
 expect: "gates\\[0\\]: unknown key 'waived'"
 edits:
-  - old: "        details_zero: [magic_full_count, klayout_mr_count]\n"
-    new: "        details_zero: [magic_full_count, klayout_mr_count]\n        waived: true\n"
+  - old: "        details_zero: [magic_full_count, klayout_mr_count, project_fe_count]\n"
+    new: "        details_zero: [magic_full_count, klayout_mr_count, project_fe_count]\n        waived: true\n"
