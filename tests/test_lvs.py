@@ -16,12 +16,26 @@ from covast.signoff import lvs
 sys.path.insert(0, str(Path(__file__).parent / "cases" / "lvs"))
 import tiny  # noqa: E402
 
-pytestmark = pytest.mark.skipif(not (shutil.which("magic") and shutil.which("netgen")),
-                                reason="needs magic and netgen")
+# No test here is skipped when a tool is missing: a check that cannot run fails. The
+# parser tests below need no tool and run everywhere; every test that runs Magic and
+# Netgen takes the `build` fixture, which fails it at once, naming the missing tool.
+TOOLS = ("magic", "netgen")
+
+
+def _missing_tools() -> list:
+    return [t for t in TOOLS if shutil.which(t) is None]
+
+
+def test_tools_are_on_path():
+    missing = _missing_tools()
+    assert not missing, f"the LVS tests need {' and '.join(missing)} on PATH: not found"
 
 
 @pytest.fixture
 def build(tmp_path, monkeypatch):
+    missing = _missing_tools()
+    if missing:
+        pytest.fail(f"LVS step cannot run: {' and '.join(missing)} not found on PATH", pytrace=False)
     monkeypatch.setenv("COVAST_BUILD", str(tmp_path / "build"))
     return tmp_path
 
