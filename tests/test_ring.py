@@ -121,6 +121,35 @@ def test_uncontacted_stretch_fails(real_gds, tmp_path):
     assert not r["passed"] and "contacted" in r["reason"]
 
 
+# The contact reach: every point of the ring lies within CONTACT_REACH of a contact in x
+# and in y (the contacts grown by the reach with square corners). Along a side, a stretch
+# of length 2 x reach between two contacts has its middle exactly at the reach.
+@pytest.mark.parametrize("half,ok", [(ring.CONTACT_REACH, True), (ring.CONTACT_REACH + R.GRID, False)])
+def test_contact_reach_at_and_just_past_its_limit(real_gds, tmp_path, half, ok):
+    gap = int(round(2 * half / R.DBU))
+
+    def stretch(reg):
+        bb = _ring_poly(reg).bbox()
+        w = int(round(R.GUARD_W / R.DBU))
+        side = db.Region(db.Box(bb.left, bb.bottom, bb.left + w, bb.top))
+        cons = sorted((p.bbox() for p in (reg["licon"] & side).each()), key=lambda b: b.bottom)
+        c0 = min(cons, key=lambda b: abs(b.center().y - bb.center().y))
+        # left-side contacts above c0 for 6 um removed, one put back `gap` above c0
+        window = db.Box(bb.left, c0.top + 1, bb.left + w, c0.top + 6000)
+        moved = c0.moved(0, gap + c0.height())
+        lic = reg["licon"] - (reg["licon"] & side).interacting(db.Region(window)) + db.Region(moved)
+        # every other stretch on the side stays well inside the reach
+        left = sorted((p.bbox() for p in (lic & side).each()), key=lambda b: b.bottom)
+        gaps = sorted(b.bottom - a.top for a, b in zip(left, left[1:]))
+        assert gaps[-1] == gap and gaps[-2] < 2 * (ring.CONTACT_REACH / R.DBU) - 200
+        return {"licon": lic}
+    g = _edit(real_gds, tmp_path / "ladder21.gds", stretch)
+    r = ring.check(g, "ladder21")
+    assert r["passed"] is ok, r["reason"]
+    if not ok:
+        assert "not contacted everywhere" in r["reason"]
+
+
 def test_ring_on_another_net_fails(real_gds):
     r = ring.check(real_gds, "ladder21", net="VMID")
     assert not r["passed"] and r["net"] == "VSS"

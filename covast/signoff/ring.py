@@ -7,7 +7,9 @@ gate, passed, details {rings, closed, contacted, net, devices, outside}, reason.
 Exits 0 only when:
 - the p+ tap (tap 65/44 under psdm 94/20) has a closed loop (a polygon with a hole);
 - the loop is contacted: every point of it lies within CONTACT_REACH of a licon that
-  has li over it;
+  has li over it, in x and in y (each contact grown by the reach with square corners,
+  KLayout's default sizing), so along a side two contacts may stand at most twice the
+  reach apart;
 - one hole of the loop holds every device region: every diff, every gate (diff x poly)
   and every nwell/dnwell that holds a gate;
 - the loop is on the ground net (`--net`, by default VSS): traced through
