@@ -1,8 +1,8 @@
 """DRC gate: parsing guards, the verdict, per-primitive rule cases and the real cell.
 
 Every case that runs the tools goes through `covast.signoff.drc.run`, that is Magic's
-drc(full) and the kit's KLayout deck; none is skipped when a tool is missing (a check that
-cannot run fails)."""
+drc(full), the kit's KLayout deck and the project's front-end rules; none is skipped when
+a tool is missing (a check that cannot run fails)."""
 from __future__ import annotations
 
 import json
@@ -15,7 +15,8 @@ from covast.layout import ladder21 as L
 from covast.layout import prims as P
 from covast.layout import rules as R
 from covast.layout.prims import box, nm
-from covast.signoff import drc
+from covast import paths
+from covast.signoff import drc, fe_rules
 
 CASES = Path(__file__).parent / "cases" / "phys"
 
@@ -28,13 +29,57 @@ def test_magic_clean_log_counts_zero():
 
 def test_magic_rules_are_listed():
     r = drc.parse_magic((CASES / "magic_errors.txt").read_text(), rc=1)
-    assert r["count"] == 2
+    assert r["count"] == 3
     assert r["rules"] == {"Metal1 spacing < 0.14um (met1.2)": 2, "Metal1 width < 0.14um (met1.1)": 1}
 
 
-@pytest.mark.parametrize("case", ["magic_no_end.txt", "magic_no_count.txt"])
-def test_magic_output_without_sentinel_fails(case):
-    with pytest.raises(drc.DrcError):
+def test_magic_one_failing_rule_fails_the_gate():
+    """Magic lists only the rules that fail: one rule with errors, every other clean. The
+    case is Magic's real output on the met2 spacing-cut copy, where `drc listall why` lists
+    one error box again inside a larger one: merged into connected areas, the boxes count as
+    the total does."""
+    r = drc.parse_magic((CASES / "magic_box_repeated.txt").read_text(), rc=1)
+    assert r == {"count": 2, "rules": {"Metal2 spacing < 0.14um (met2.2)": 2}}
+    passed, reasons = drc.verdict(r["count"], 0, [], 0)
+    assert not passed and reasons == ["magic: 2 errors"]
+
+
+def test_magic_error_area_listed_in_pieces_counts_once():
+    """Magic's real output on a met1 spacing cut beside the guard ring: 16 abutting pieces
+    in two columns, total count 2."""
+    r = drc.parse_magic((CASES / "magic_pieces.txt").read_text(), rc=1)
+    assert r == {"count": 2, "rules": {"Metal1 spacing < 0.14um (met1.2)": 2}}
+
+
+def test_magic_total_unequal_to_per_rule_count_fails():
+    with pytest.raises(drc.DrcError, match=r"total count 2 .* disagrees with the per-rule count 3"):
+        drc.parse_magic((CASES / "magic_count_disagree.txt").read_text(), rc=1)
+
+
+def test_magic_rule_with_fewer_boxes_than_its_count_fails():
+    with pytest.raises(drc.DrcError, match="lists 1 boxes, not its 2"):
+        drc.parse_magic((CASES / "magic_boxes_short.txt").read_text(), rc=1)
+
+
+def test_magic_gds_read_error_fails_on_its_own():
+    """Magic's own output on a truncated GDS: "Unexpected EOF", then 0 errors counted."""
+    text = (CASES / "magic_read_eof.txt").read_text()
+    assert "COVAST_MAGIC_COUNT 0" in text
+    with pytest.raises(drc.DrcError, match="Magic: the GDS reader reported: Error while reading cell"):
+        drc.parse_magic(text, rc=0)
+
+
+def test_magic_unknown_line_while_reading_fails():
+    text = (CASES / "magic_clean.txt").read_text().replace('Reading "ladder21".', 'Reading "ladder21".\nCell x: odd')
+    with pytest.raises(drc.DrcError, match="GDS reader reported: Cell x: odd"):
+        drc.parse_magic(text, rc=0)
+
+
+@pytest.mark.parametrize("case,msg", [("magic_no_end.txt", "end sentinel"),
+                                      ("magic_no_count.txt", "count sentinel"),
+                                      ("magic_no_read_end.txt", "read sentinels")])
+def test_magic_output_without_sentinel_fails(case, msg):
+    with pytest.raises(drc.DrcError, match=msg):
         drc.parse_magic((CASES / case).read_text(), rc=0)
 
 
@@ -72,21 +117,52 @@ def test_garbled_or_wrong_lyrdb_fails(case, msg):
         drc.parse_lyrdb(CASES / case, "ladder21")
 
 
+def _kit_sections() -> dict:
+    deck = paths.pdk_root() / "libs.tech" / "klayout" / "drc" / f"{paths.pdk_root().name}_mr.drc"
+    return drc.deck_sections(deck.read_text())
+
+
+def test_deck_sections_of_the_kit_deck():
+    sec = _kit_sections()
+    assert (sec["poly.2"], sec["m3.2"], sec["m2_OFFGRID"], sec["licon.4"]) == ("feol", "beol", "offgrid", "feol")
+    # every category of a full report belongs to one of the three sections
+    full = drc.parse_lyrdb(CASES / "klayout_full_clean.lyrdb.xml", "ladder21", sec)
+    assert full == {"count": 0, "rules": {}, "sections": {"feol": 0, "beol": 0, "offgrid": 0, "other": 0}}
+    with pytest.raises(drc.DrcError, match="offgrid"):
+        drc.deck_sections('if FEOL\n  a.output("x.1")\nend #FEOL\nif BEOL\n  b.output("y.1")\nend #BEOL\n')
+
+
+@pytest.mark.parametrize("section,cat", [("feol", "poly.2"), ("beol", "m3.2"), ("offgrid", "m2_OFFGRID")])
+def test_klayout_one_failing_rule_among_clean_ones(section, cat):
+    """A full report (every category of the deck's three sections) with one item."""
+    r = drc.parse_lyrdb(CASES / f"klayout_one_{section}.lyrdb.xml", "ladder21", _kit_sections())
+    assert r["count"] == 1 and r["rules"] == {cat: 1}
+    assert r["sections"] == {s: int(s == section) for s in ("feol", "beol", "offgrid", "other")}
+    passed, reasons = drc.verdict(0, r["count"], [], 0)
+    assert not passed and reasons == ["klayout: 1 errors"]
+
+
+def test_klayout_report_without_the_offgrid_section_fails():
+    with pytest.raises(drc.DrcError, match="off-grid section did not run"):
+        drc.parse_lyrdb(CASES / "klayout_nooffgrid.lyrdb.xml", "ladder21")
+
+
 def test_klayout_log_needs_closing_lines():
     assert drc.klayout_finished("...\nCell exclusion list:\n   rule | cell\n \nrelease 2024.2.11_01.09\n")
     assert not drc.klayout_finished("FEOL section\nSTART: 64/18 (dnwell)\n")
 
 
-@pytest.mark.parametrize("m,k,ok", [(0, 0, True), (0, 3, False), (3, 0, False), (0, None, False),
-                                    (None, 0, False), (1, 1, False)])
-def test_verdict_both_counts_must_be_zero_in_either_order(m, k, ok):
-    passed, reasons = drc.verdict(m, k)
+@pytest.mark.parametrize("m,k,p,ok", [(0, 0, 0, True), (0, 3, 0, False), (3, 0, 0, False), (0, 0, 1, False),
+                                      (0, None, 0, False), (None, 0, 0, False), (0, 0, None, False),
+                                      (1, 1, 1, False)])
+def test_verdict_every_count_must_be_zero_in_any_order(m, k, p, ok):
+    passed, reasons = drc.verdict(m, k, [], p)
     assert passed is ok
     assert bool(reasons) is (not ok)
 
 
 def test_verdict_problem_fails_even_with_zero_counts():
-    passed, _ = drc.verdict(0, 0, ["KLayout: exit status 1"])
+    passed, _ = drc.verdict(0, 0, ["KLayout: exit status 1"], 0)
     assert not passed
 
 
@@ -97,7 +173,7 @@ def test_missing_gds_fails(tmp_path):
     on_disk = json.loads((tmp_path / "out" / "drc.json").read_text())
     assert on_disk["passed"] is False
     # no count is never a zero
-    assert on_disk["details"] == {"magic_full_count": None, "klayout_mr_count": None}
+    assert on_disk["details"] == {"magic_full_count": None, "klayout_mr_count": None, "project_fe_count": None}
 
 
 def test_missing_tool_fails(tmp_path, monkeypatch):
@@ -126,6 +202,9 @@ def test_garbled_gds_fails(tmp_path):
     g.write_bytes(b"\x00\x06\x00\x02\x00\x07garbage" * 10)
     r = drc.run("ladder21", g, tmp_path / "out")
     assert not r["passed"]
+    # each section fails on its own, not only because another one did
+    assert r["details"] == {"magic_full_count": None, "klayout_mr_count": None, "project_fe_count": None}
+    assert "Magic: " in r["reason"] and "KLayout: " in r["reason"] and "Project rules: " in r["reason"]
 
 
 # --------------------------------------------------------------------------- primitives
@@ -220,8 +299,10 @@ def test_primitives_just_outside_their_rules_fail(tmp_path, monkeypatch):
         assert any(w.startswith(mwhy) for w in r["magic"]["rules"]), (case, r["magic"]["rules"])
 
 
-def test_only_klayout_sees_off_grid_and_the_gate_fails(tmp_path):
-    """Magic snaps off-grid shapes silently; KLayout reports them: one deck failing fails."""
+def test_off_grid_fails_in_both_decks(tmp_path):
+    """Magic snaps an off-grid shape to its grid and goes on (it prints "Input off lambda
+    grid ... snapped to grid" while reading, and would count 0 errors); its read check
+    fails it. KLayout's off-grid section reports it."""
     g = tmp_path / "offgrid.gds"
     ly = db.Layout()
     ly.dbu = R.DBU
@@ -229,8 +310,8 @@ def test_only_klayout_sees_off_grid_and_the_gate_fails(tmp_path):
     c.shapes(ly.layer(68, 20)).insert(db.Box(0, 0, 1002, 1000))
     ly.write(str(g))
     r = drc.run("offgrid", g, tmp_path / "out")
-    assert r["magic"]["count"] == 0
-    assert r["klayout"]["count"] >= 1
+    assert r["magic"]["count"] is None and "snapped to grid" in r["reason"]
+    assert r["klayout"]["count"] >= 1 and r["klayout"]["sections"]["offgrid"] >= 1
     assert not r["passed"]
 
 
@@ -253,8 +334,21 @@ def test_real_cell_is_clean_in_both_decks(real_gds, tmp_path):
     assert r["magic"]["count"] == 0 and r["klayout"]["count"] == 0
     assert r["magic"]["rules"] == {} and r["klayout"]["rules"] == {}
     # the fields the project's gate reader takes (spec: details_zero)
-    assert r["details"] == {"magic_full_count": 0, "klayout_mr_count": 0}
-    assert set(r["seconds"]) == {"magic", "klayout"}
+    assert r["details"] == {"magic_full_count": 0, "klayout_mr_count": 0, "project_fe_count": 0}
+    assert r["project"]["count"] == 0 and r["project"]["rules"] == {}
+    assert r["project"]["checked"] == list(fe_rules.RULES)
+    assert r["klayout"]["sections"] == {"feol": 0, "beol": 0, "offgrid": 0, "other": 0}
+    assert set(r["seconds"]) == {"magic", "klayout", "project"}
+
+
+def test_truncated_real_gds_fails_in_magic_on_its_own(real_gds, tmp_path):
+    """Magic reads a truncated GDS with "Unexpected EOF" and would count 0 errors."""
+    g = tmp_path / "ladder21.gds"
+    data = real_gds.read_bytes()
+    g.write_bytes(data[: len(data) // 5])
+    r = drc.run("ladder21", g, tmp_path / "out")
+    assert not r["passed"] and r["magic"]["count"] is None
+    assert "Magic: the GDS reader reported" in r["reason"]
 
 
 def _plant(src: Path, dst: Path, space: float):

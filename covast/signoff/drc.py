@@ -24,10 +24,11 @@ Why each guard (facts measured on this machine, see the sign-off tool notes):
 - Magic reads a truncated GDS, prints "Error while reading cell ... Unexpected EOF" and
   then counts 0 errors on what it got: the script brackets `gds read` with sentinels and
   every line printed between them must be one of the reader's known progress lines.
-- `drc listall why` can list an error box again inside a larger box of the same rule
-  (measured: a met2 spacing cut gave 3 boxes, one inside another, where `drc list count
-  total` gave 2). The per-rule count counts the boxes not inside another box of the same
-  rule, and it must equal the total count.
+- `drc listall why` lists an error area as pieces (tiles), which may overlap or repeat
+  (measured: a met2 spacing cut gave 3 boxes, one inside another, and a met1 spacing cut
+  16 abutting pieces, where `drc list count total` gave 2 for each). The per-rule count
+  counts each rule's connected error areas (its boxes merged), and the sum must equal
+  the total count; a disagreement fails the gate.
 - The KLayout deck checks nothing without `-rd feol=1 -rd beol=1` and reports 0: the
   report must list categories of both sections. It exits 0 with violations: the lyrdb
   is parsed. A relative report path lands beside the GDS: the path is absolute.
@@ -43,6 +44,8 @@ import sys
 import time
 import xml.etree.ElementTree as ET
 from pathlib import Path
+
+from klayout import db
 
 from covast import paths
 from covast.signoff import fe_rules
@@ -96,15 +99,12 @@ exit 0
 """
 
 
-def _distinct(boxes: list[tuple]) -> int:
-    """Boxes not inside another box of the list (a repeated box counts once)."""
-    uniq = sorted(set(boxes))
-    n = 0
-    for i, (x0, y0, x1, y1) in enumerate(uniq):
-        inside = any(j != i and a0 <= x0 and b0 <= y0 and x1 <= a1 and y1 <= b1
-                     for j, (a0, b0, a1, b1) in enumerate(uniq))
-        n += not inside
-    return n
+def _areas(boxes: list[tuple]) -> int:
+    """Connected error areas of a rule: its boxes merged, boxes that overlap or touch joined."""
+    reg = db.Region()
+    for (x0, y0, x1, y1) in boxes:
+        reg.insert(db.Box(x0, y0, x1, y1))
+    return reg.merged().count()
 
 
 def parse_magic(text: str, rc: int | None = None) -> dict:
@@ -163,8 +163,8 @@ def parse_magic(text: str, rc: int | None = None) -> dict:
     if reading or not read_done:
         raise DrcError("Magic: GDS read sentinels missing (the read did not finish)")
     if read_bad:
-        raise DrcError(f"Magic: error reading the GDS: {read_bad[0]}"
-                       + (f" (and {len(read_bad) - 1} more lines)" if len(read_bad) > 1 else ""))
+        raise DrcError(f"Magic: the GDS reader reported: {' | '.join(read_bad[:3])}"
+                       + (f" (and {len(read_bad) - 3} more lines)" if len(read_bad) > 3 else ""))
     if not count or n is None:
         raise DrcError("Magic: count sentinel missing (script aborted before counting)")
     if not end:
@@ -176,7 +176,7 @@ def parse_magic(text: str, rc: int | None = None) -> dict:
             raise DrcError(f"Magic: rule {why!r} lists {len(boxes.get(why, []))} boxes, not its {k}")
     if set(boxes) - set(raw):
         raise DrcError(f"Magic: error boxes of an unlisted rule {sorted(set(boxes) - set(raw))[0]!r}")
-    rules = {why: _distinct(bs) for why, bs in boxes.items()}
+    rules = {why: _areas(bs) for why, bs in boxes.items()}
     per_rule = sum(rules.values())
     if per_rule != n:
         raise DrcError(f"Magic: total count {n} (drc list count total) disagrees with the per-rule "
