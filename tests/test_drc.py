@@ -51,6 +51,15 @@ def test_magic_error_area_listed_in_pieces_counts_once():
     assert r == {"count": 2, "rules": {"Metal1 spacing < 0.14um (met1.2)": 2}}
 
 
+def test_magic_areas_meeting_at_a_corner_count_apart():
+    """Magic's real output on the primitives just outside their rules: five rules, ten
+    errors; the four via-enclosure pieces meet only at corners and count as four."""
+    r = drc.parse_magic((CASES / "magic_five_rules.txt").read_text(), rc=1)
+    assert r["count"] == 10 and len(r["rules"]) == 5
+    assert r["rules"]["Metal2 overlap of Via1 < 0.03um in one direction (met2.5 - met2.4)"] == 4
+    assert r["rules"]["Local interconnect spacing < 0.17um (li.3)"] == 2
+
+
 def test_magic_total_unequal_to_per_rule_count_fails():
     with pytest.raises(drc.DrcError, match=r"total count 2 .* disagrees with the per-rule count 3"):
         drc.parse_magic((CASES / "magic_count_disagree.txt").read_text(), rc=1)
@@ -313,6 +322,167 @@ def test_off_grid_fails_in_both_decks(tmp_path):
     assert r["magic"]["count"] is None and "snapped to grid" in r["reason"]
     assert r["klayout"]["count"] >= 1 and r["klayout"]["sections"]["offgrid"] >= 1
     assert not r["passed"]
+
+
+# --------------------------------------------------------------------------- project rules
+# Each case is a small MOS line drawn by the primitives (an nMOS line with its p-tap, or a
+# pMOS line in its n-well with its n-tap, inside a p+ guard ring), SEP apart. The lines are
+# drawn at the rules (npc 0.100 um past the poly contacts, implants 0.125 um past the widest
+# diff and past the tap); a damage moves one edge one grid step (5 nm) past its rule.
+STEP = int(round(R.GRID / R.DBU))
+E = nm(R.SDM_ENC_DIFF)
+
+
+def _strip(reg: db.Region, y0: int, y1: int, x0: int, x1: int) -> db.Region:
+    return reg - db.Region(box(x0, y0, x1, y1))
+
+
+def _fe_case(cv: P.Canvas, x: int, kind: str, damage: str | None = None):
+    t = P.Canvas()
+    nf = 2 if kind == "n" else 1
+    ln = P.mos_line(t, kind, [P.MosRowSpec("M", kind, 1.0, 0.15, nf, x)], x - nm(0.5), x + nm(2.0), 0, True)
+    if kind == "p":
+        nw = box(ln.x0 - nm(0.5), ln.y_far - nm(0.5), ln.x1 + nm(0.5), ln.y_near + nm(0.5))
+        t.rect("nwell", nw)
+        P.tap_ring(t, nw.enlarged(nm(R.GUARD_GAP), nm(R.GUARD_GAP)), nm(R.GUARD_W), "p")
+    d, tap = ln.rows["M"].diff, ln.tap
+    diff_imp, tap_imp = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
+    npc = t.reg["npc"].merged()
+    nb = npc.bbox()
+    xa, xb = ln.x0 - nm(0.1), ln.x1 + nm(0.1)
+    if damage == "licon.15_cover":          # npc over the poly contacts deleted
+        t.reg["npc"] = db.Region()
+    elif damage == "licon.15":              # npc 0.095 um past the first poly contact
+        t.reg["npc"] = npc - db.Region(box(nb.left, nb.bottom, nb.left + STEP, nb.top))
+    elif damage in ("npc.4", "npc.4 at"):   # npc grown toward the gate: 0.085 (0.090) um from it
+        gap = nm(R.NPC_SP_GATE) - (STEP if damage == "npc.4" else 0)
+        t.reg["npc"] = npc + db.Region(box(nb.left, d.top + gap, nb.right, nb.bottom))
+    elif damage in ("nsd.5a", "psd.5a"):    # diff implant 0.120 um past the diff
+        t.reg[diff_imp] = _strip(t.reg[diff_imp], d.top + E - STEP, d.top + E, xa, xb)
+    elif damage in ("nsd.5b", "psd.5b"):    # tap implant 0.120 um past the tap
+        t.reg[tap_imp] = _strip(t.reg[tap_imp], tap.bottom - E, tap.bottom - E + STEP, xa, xb)
+    elif damage == "sdm.cover":             # a 0.5 um notch in the implant across the diff
+        t.reg[diff_imp] = t.reg[diff_imp] - db.Region(box(d.left + nm(0.5), d.bottom - nm(0.2),
+                                                         d.left + nm(1.0), d.top + nm(0.2)))
+    elif damage in ("n/psdm.10a", "n/psdm.10b", "area at"):   # a lone implant piece 1 um
+        # right of the line: 0.500 x 0.525 um (0.2625 um^2), or 0.500 x 0.530 (0.265) at the rule
+        h = nm(0.53) - (0 if damage == "area at" else STEP)
+        for imp in (("nsdm",) if damage == "n/psdm.10a" else ("psdm",) if damage == "n/psdm.10b"
+                    else ("nsdm", "psdm")):
+            y0 = 0 if imp == "nsdm" else nm(2.0)
+            t.rect(imp, box(ln.x1 + nm(1.0), y0, ln.x1 + nm(1.5), y0 + h))
+    elif damage == "n/psdm.8":              # an nMOS line inside an n-well
+        t.rect("nwell", box(ln.x0 - nm(0.5), ln.y_far - nm(0.5), ln.x1 + nm(0.5), ln.y_near + nm(0.5)))
+    elif damage is not None:
+        raise ValueError(damage)
+    cv.add(t, db.Trans())
+
+
+# damage -> (line kind, the project rules it must trip: exactly these)
+FE_DAMAGES = {
+    "licon.15_cover": ("n", {"licon.15_cover"}),
+    "licon.15": ("n", {"licon.15"}),
+    "npc.4": ("n", {"npc.4"}),
+    "nsd.5a": ("n", {"nsd.5a"}),
+    "psd.5b": ("n", {"psd.5b"}),
+    "psd.5a": ("p", {"psd.5a"}),
+    "nsd.5b": ("p", {"nsd.5b"}),
+    # a diff partly outside its implant: its piece inside meets the notch's edges (0 um)
+    "sdm.cover": ("n", {"sdm.cover", "nsd.5a"}),
+    # the n-diff and the p-tap both of the wrong type for the well
+    "n/psdm.8": ("n", {"n/psdm.8"}),
+    "n/psdm.10a": ("n", {"n/psdm.10a"}),
+    "n/psdm.10b": ("n", {"n/psdm.10b"}),
+}
+AT_LIMIT = {"npc.4": "npc.4 at", "n/psdm.10a": "area at"}
+
+
+def _fe_layout(damaged: str | None, at_limit: bool = False) -> P.Canvas:
+    """One clean case of each kind, plus one case per damage: only `damaged` is damaged
+    (None: none); with at_limit the npc.4 case stands exactly at its rule, and one case
+    carries a lone nsdm and a lone psdm piece of exactly the least area."""
+    cv = P.Canvas()
+    _fe_case(cv, 0, "n")
+    _fe_case(cv, SEP, "p")
+    for i, (dmg, (kind, _)) in enumerate(FE_DAMAGES.items()):
+        use = dmg if dmg == damaged else (AT_LIMIT.get(dmg) if at_limit else None)
+        _fe_case(cv, (i + 2) * SEP, kind, use)
+    return cv
+
+
+def _fe_regions(cv: P.Canvas) -> dict:
+    return {n: cv.reg[n].merged() for n in fe_rules.LAYERS_USED}
+
+
+def test_project_rules_clean_cases_pass_in_process():
+    hits = fe_rules.check_regions(_fe_regions(_fe_layout(None, at_limit=True)), R.DBU)
+    assert {k: v for k, v in hits.items() if v} == {}
+
+
+@pytest.mark.parametrize("damage", list(FE_DAMAGES))
+def test_project_rules_one_damaged_case_among_clean_ones(damage):
+    """One case damaged, every other case clean: exactly its rules fail."""
+    hits = fe_rules.check_regions(_fe_regions(_fe_layout(damage)), R.DBU)
+    assert {k for k, v in hits.items() if v} == FE_DAMAGES[damage][1]
+
+
+def test_project_rules_each_rule_has_a_damage():
+    assert set().union(*(v[1] for v in FE_DAMAGES.values())) == set(fe_rules.RULES)
+
+
+def test_project_rules_at_their_limits_pass_all_three_sections(tmp_path):
+    """The cases drawn exactly at the rules (npc.4 grown to 0.090 um, lone implant pieces of
+    0.265 um^2) pass the whole gate."""
+    g = tmp_path / "fe_in.gds"
+    _fe_layout(None, at_limit=True).write(g, "fe_in")
+    r = drc.run("fe_in", g, tmp_path / "out")
+    assert r["passed"], r["reason"]
+    assert r["details"] == {"magic_full_count": 0, "klayout_mr_count": 0, "project_fe_count": 0}
+
+
+def test_project_rules_one_step_past_fail_in_the_gate(tmp_path):
+    """Every damage at once, one case each: the gate fails on each of the project's rules,
+    at the place of its case."""
+    cv = P.Canvas()
+    _fe_case(cv, 0, "n")
+    for i, (dmg, (kind, _)) in enumerate(FE_DAMAGES.items()):
+        _fe_case(cv, (i + 1) * SEP, kind, dmg)
+    g = tmp_path / "fe_out.gds"
+    cv.write(g, "fe_out")
+    r = drc.run("fe_out", g, tmp_path / "out")
+    assert not r["passed"]
+    assert set(r["project"]["rules"]) == set(fe_rules.RULES)
+    assert r["details"]["project_fe_count"] == r["project"]["count"] > 0
+    for i, dmg in enumerate(FE_DAMAGES):
+        x0, x1 = (i + 1) * SEP * R.DBU - 5, (i + 2) * SEP * R.DBU - 5
+        assert any(x0 <= b[0] < x1 for b in r["project"]["examples"][dmg]), (dmg, r["project"]["examples"][dmg])
+
+
+def test_project_rules_missing_or_garbled_gds_fail(tmp_path):
+    with pytest.raises(fe_rules.FeRuleError, match="missing"):
+        fe_rules.check(tmp_path / "none.gds", "x")
+    g = tmp_path / "x.gds"
+    g.write_bytes(b"not a layout\n" * 20)
+    with pytest.raises(fe_rules.FeRuleError, match="unreadable"):
+        fe_rules.check(g, "x")
+    P.Canvas().write(g, "x")
+    with pytest.raises(fe_rules.FeRuleError, match="not in"):
+        fe_rules.check(g, "y")
+
+
+def test_project_rules_butting_edge_is_exempt():
+    """A diff butting a tap (their edges shared) needs no implant enclosure on that edge."""
+    dbu = R.DBU
+    reg = {n: db.Region() for n in fe_rules.LAYERS_USED}
+    reg["diff"].insert(box(0, 0, 1000, 500))
+    reg["tap"].insert(box(1000, 0, 1400, 500))
+    reg["nsdm"].insert(box(-E, -E, 1000, 500 + E))
+    reg["psdm"].insert(box(1000, -E, 1400 + E, 500 + E))
+    hits = fe_rules.check_regions(reg, dbu)
+    assert {k for k, v in hits.items() if v} == set()
+    reg["nsdm"] = db.Region(box(-E + STEP, -E, 1000, 500 + E))
+    hits = fe_rules.check_regions(reg, dbu)
+    assert {k for k, v in hits.items() if v} == {"nsd.5a"}
 
 
 # --------------------------------------------------------------------------- the real cell

@@ -74,6 +74,7 @@ SDM_W = 0.38                  # nsdm.2 / psdm.2 (periphery nsd.1 / psd.1): min w
 SDM_SP = 0.38                 # nsdm.1 / psdm.1: min spacing
 SDM_ENC_DIFF = 0.125          # nsd.5a / psd.5a: implant enclosure of diff
 SDM_ENC_TAP = 0.125           # nsd.5b / psd.5b: implant enclosure of tap
+SDM_AREA = 0.265              # n/psdm.10a / n/psdm.10b: min implant area (um^2)
 
 # ---------------------------------------------------------------- poly
 POLY_W = 0.15                 # poly.1a

@@ -26,9 +26,10 @@ Why each guard (facts measured on this machine, see the sign-off tool notes):
   every line printed between them must be one of the reader's known progress lines.
 - `drc listall why` lists an error area as pieces (tiles), which may overlap or repeat
   (measured: a met2 spacing cut gave 3 boxes, one inside another, and a met1 spacing cut
-  16 abutting pieces, where `drc list count total` gave 2 for each). The per-rule count
-  counts each rule's connected error areas (its boxes merged), and the sum must equal
-  the total count; a disagreement fails the gate.
+  16 abutting pieces, where `drc list count total` gave 2 for each; four via enclosure
+  pieces meeting only at corners counted 4). The per-rule count counts each rule's
+  connected error areas (its boxes merged where they overlap or share an edge), and the
+  sum must equal the total count; a disagreement fails the gate.
 - The KLayout deck checks nothing without `-rd feol=1 -rd beol=1` and reports 0: the
   report must list categories of both sections. It exits 0 with violations: the lyrdb
   is parsed. A relative report path lands beside the GDS: the path is absolute.
@@ -100,11 +101,12 @@ exit 0
 
 
 def _areas(boxes: list[tuple]) -> int:
-    """Connected error areas of a rule: its boxes merged, boxes that overlap or touch joined."""
+    """Connected error areas of a rule: its boxes merged, boxes that overlap or share an
+    edge joined; boxes that meet at a corner only stay apart (as Magic counts them)."""
     reg = db.Region()
     for (x0, y0, x1, y1) in boxes:
         reg.insert(db.Box(x0, y0, x1, y1))
-    return reg.merged().count()
+    return reg.merged(True, 0).count()
 
 
 def parse_magic(text: str, rc: int | None = None) -> dict:

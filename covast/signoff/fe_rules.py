@@ -24,6 +24,8 @@ from `covast.layout.rules`:
 | psd.5a        | psdm enclosure of p-diff, except a butting edge (lydrc n/psdm.5a)    | 0.125 |
 | nsd.5b        | nsdm enclosure of n-tap, except a butting edge (lydrc n/psdm.5b)     | 0.125 |
 | psd.5b        | psdm enclosure of p-tap, except a butting edge (lydrc n/psdm.5b)     | 0.125 |
+| n/psdm.10a    | nsdm area, um^2 (lydrc n/psdm.10a)                                  | 0.265 |
+| n/psdm.10b    | psdm area, um^2 (lydrc n/psdm.10b)                                  | 0.265 |
 | sdm.cover     | every diff and tap lies wholly inside exactly one of nsdm, psdm      | -     |
 | n/psdm.8      | diff of the type opposite to its well, tap of the same (lydrc n/psdm.8) | -  |
 
@@ -62,6 +64,8 @@ RULES = {
                "sky130A.lydrc n/psdm.5b: min. n/psdm enclosure tap except butting edge : 0.125um"),
     "psd.5b": (R.SDM_ENC_TAP, "psdm enclosure of p-tap",
                "sky130A.lydrc n/psdm.5b: min. n/psdm enclosure tap except butting edge : 0.125um"),
+    "n/psdm.10a": (R.SDM_AREA, "nsdm area (um^2)", "sky130A.lydrc n/psdm.10a: min. nsdm area : 0.265um²"),
+    "n/psdm.10b": (R.SDM_AREA, "psdm area (um^2)", "sky130A.lydrc n/psdm.10b: min. psdm area : 0.265um²"),
     "sdm.cover": (None, "diff or tap not wholly inside exactly one of nsdm, psdm",
                   "project guard for n/psdm.5a/5b (Magic types diff and tap by the implant over them)"),
     "n/psdm.8": (None, "diff/tap implant type against its well",
@@ -134,6 +138,9 @@ def check_regions(reg: dict, dbu: float) -> dict:
     for rid, outer, inner in (("nsd.5a", nsdm, diff & nsdm), ("psd.5a", psdm, diff & psdm),
                               ("nsd.5b", nsdm, tap & nsdm), ("psd.5b", psdm, tap & psdm)):
         hits[rid] = _enclosure(outer, inner, n(RULES[rid][0]), butting)
+    for rid, imp in (("n/psdm.10a", nsdm), ("n/psdm.10b", psdm)):
+        amin = int(round(RULES[rid][0] / (dbu * dbu)))
+        hits[rid] = [p.bbox() for p in imp.each() if p.area() < amin]
     hits["sdm.cover"] = [p.bbox() for p in (difftap - (nsdm + psdm)).each()]
     hits["sdm.cover"] += [p.bbox() for p in (difftap & nsdm & psdm).each()]
     wrong = (diff & ((nsdm & nwell) + (psdm - nwell))) + (tap & ((nsdm - nwell) + (psdm & nwell)))
