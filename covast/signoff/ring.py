@@ -1,6 +1,6 @@
 """Guard-ring check: a closed, contacted p+ tap ring on the ground net around every device.
 
-    python -m covast.signoff.ring --cell ladder21 [--gds PATH] [--net VSS] [--out DIR]
+    python -m covast.signoff.ring --cell <cell> [--gds PATH] [--net VSS] [--out DIR]
 
 Reads the GDS with klayout.db and writes <out>/ring.json (default build/<cell>/signoff):
 gate, passed, details {rings, closed, contacted, net, devices, outside}, reason.
