@@ -174,7 +174,8 @@ def test_ladder21_cell(spec):
         "ladder_flying_cap_halved": "spec", "ladder_switch_half_width_layout": "lvs",
         "ladder_w_past_tolerance": "lvs", "ladder_ports_swapped": "lvs", "ladder_net_shorted": "lvs",
         "ladder_net_opened": "lvs", "ladder_spacing_cut": "drc", "ladder_ring_dropped": "ring",
-        "ladder_ideal_capacitor": "devices_sch"}
+        "ladder_ideal_capacitor": "devices_sch",
+        "ladder_npc_deleted": "drc", "ladder_npc_enclosure_cut": "drc", "ladder_pdiff_moved": "drc"}
 
 
 # ---------------------------------------------------------------------------
