@@ -1,4 +1,4 @@
-"""The project's own front-end mask rules: the rules neither Magic nor the kit's mr deck checks.
+"""The project's own front-end mask rules: npc and implant rules Magic and the kit's mr deck miss.
 
     python -m covast.signoff.fe_rules --gds PATH --cell TOP
 
