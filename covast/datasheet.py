@@ -307,6 +307,28 @@ def figures_record(spec, c, checks, results_by_view, area_mm2, area_run, signoff
                 if old is None or (ch["worst"] == "max" and entry["value"] > old["value"]) or \
                         (ch["worst"] == "min" and entry["value"] < old["value"]):
                     stretch[sid] = entry
+    # a window check that applies a two-sided binding row at the cell's own bench conditions gives
+    # that row a partial figure: the least or greatest value with the least margin to either side
+    for ch in c["checks"]:
+        if ch["kind"] != "window":
+            continue
+        judged = [r for r in checks if r.check == ch["name"]]
+        if not judged or any(r.worst_value is None or r.margin is None for r in judged):
+            continue  # incomplete figures are not recorded
+        r = sorted(judged, key=lambda x: (x.margin, x.name))[0]
+        run = _run_of(results_by_view, r.view, build)
+        if run is None:
+            continue
+        rid = ch["limit_from"]["row"]
+        lim = ch["limit"]
+        rows[str(rid)] = {
+            "figure": r.figure,
+            "what": f"{ch['name']}: of every domain's least and greatest value over {c['corner_set']} corners x "
+                    f"{', '.join(ch['cases'])} x {', '.join(c['views'])}, the one nearest a side of "
+                    f"{lim['min']:g}-{lim['max']:g} (at the cell's bench conditions, not the row's own)",
+            "value": r.worst_value, "unit": _unit_of(spec, ch), "partial": True,
+            "corner": r.corner, "case": r.case, "view": r.view, "run": run,
+        }
     if area_mm2 is not None and area_run is not None:
         rows["6"] = {"figure": "area", "what": f"area of cell {c['name']} alone (the row counts the whole "
                      "converter, flying capacitors included)", "value": area_mm2, "unit": "mm2",

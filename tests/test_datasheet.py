@@ -457,3 +457,50 @@ def test_portable():
     assert D.portable("a /x/b/build/c/d.spice b", "/x/b/build", "/x/b") == "a $BUILD/c/d.spice b"
     assert D.portable("see /x/b/cells/c.sch", "/elsewhere", "/x/b") == "see cells/c.sch"
     assert D.portable("see /opt/kit/lib.spice", "/elsewhere", "/x/b") == "see .../lib.spice"
+
+
+# ---------------------------------------------------------------------------
+# Worst values merged in the figures file, in both orders
+# ---------------------------------------------------------------------------
+def _set_figure(build, view, corner, case, fig, value):
+    p = build / "ladder21" / view / "results.json"
+    d = json.loads(p.read_text())
+    (r,) = [r for r in d["records"] if r["corner"] == corner and r["case"] == case]
+    r["figures"][fig] = value
+    p.write_text(json.dumps(d))
+
+
+@pytest.mark.parametrize("bigger", ["ripple_upper_hpp", "ripple_lower_hpp"])
+def test_two_figures_merged_into_one_stretch_row_take_the_worst(build, capsys, bigger):
+    """output_ripple merges the upper and the lower domain's ripple: the greater of the two,
+    whichever it is (a min taken for the max fails one of the two cases)."""
+    _set_figure(build, "sch", "tt_27", "imb_p30", bigger, 0.0123)
+    _, _, figs, _ = make(build, capsys)
+    e = figs["stretch"]["output_ripple"]
+    assert e["value"] == 0.0123 and e["figure"] == bigger
+    assert (e["corner"], e["case"], e["view"]) == ("tt_27", "imb_p30", "sch")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stretch_merge_does_not_depend_on_the_figures_order(build, capsys, tmp_path, order, monkeypatch):
+    spec = S.load_spec()
+    ch = next(x for x in spec["cells"]["ladder21"]["checks"] if x["name"] == "ripple_hpp")
+    ch["figures"] = list(ch["figures"])[::order]
+    monkeypatch.setattr(D, "load_spec", lambda *a, **k: spec)
+    _set_figure(build, "pex", "ss_m40", "imb_m30", "ripple_lower_hpp", 0.0456)
+    _, _, figs, _ = make(build, capsys)
+    assert figs["stretch"]["output_ripple"]["value"] == 0.0456
+
+
+@pytest.mark.parametrize("side,value,fig", [("low", 1.1042, "v_lower_min"), ("high", 1.2961, "v_upper_max")])
+def test_the_two_sided_row_gets_the_value_nearest_a_side(build, capsys, side, value, fig):
+    """Row 1 (1.1 to 1.3 V) gets a partial figure from the domain window check: of every least and
+    greatest domain value, the one with the least margin to either side, whichever side that is."""
+    _set_figure(build, "pex", "ff_125", "imb_p10", fig, value)
+    _, _, figs, path = make(build, capsys)
+    r1 = figs["rows"]["1"]
+    assert r1["value"] == value and r1["figure"] == fig and r1["partial"] is True
+    assert (r1["corner"], r1["case"], r1["view"]) == ("ff_125", "imb_p10", "pex")
+    line = U.unmet_lines(S.load_spec(), {"met": {}, "out_of_reach": {}}, {"ladder21": U.read_figures(path)}, {})[0]
+    head = next(x for x in line if x.startswith("UNMET row 1 "))
+    assert f"partial figure {value:.6g} V from cell ladder21" in head
