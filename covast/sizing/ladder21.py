@@ -18,8 +18,20 @@ Losses at the nominal point (tt, 27 C, 10 % imbalance):
 - gate drive: f V^2 (4 W_p cg_p + 4 W_n cg_n) (1 + k_drv), k_drv for the drivers' own load;
 - bottom plate: alpha_bp C_tot V^2 f, alpha_bp = met3-to-substrate area capacitance over the
   MIM density, read from the kit's Magic technology file, doubled for fringe.
+Bottom-plate offset of the middle node (extracted view): each flying capacitor's bottom
+plate (met3 over the substrate) is charged from VMID in the phase where the bottom plate
+sits at VMID and emptied into VSS in the other, every cycle. That is a load on the lower
+domain of I_bp = 2 C_bp V_DOM f = alpha_off C_tot V_DOM f (C_bp the ground capacitance of
+one flying capacitor's bottom plate), which the ladder corrects like any imbalance: the
+middle node sits I_bp R_out low whatever the imbalance. alpha_off is the met3-to-substrate
+area capacitance of the kit's high-C extraction variant times each unit's share of the
+array (unit plus spacing) over the unit's MIM capacitance; the top plate's smaller ground
+capacitance, which pulls the other way, is left out (conservative). The extraction
+reports about -2 mV at tt and up to -2.6 mV at the high-RC corner; the schematic, which
+has no bottom-plate capacitance, has none.
 The constraint holds at the worst corner of the release set at the largest imbalance
-(30 %): I_mid R_out <= share / (1 + margin), where share is the ladder static deviation
+(30 %), with the offset on the side where it adds:
+(I_mid + I_bp) R_out <= share / (1 + margin), where share is the ladder static deviation
 share of the domain window budget (a derived design budget in the specification file,
 not a specification limit) and margin is the design margin below.
 The decoupling capacitors CDU and CDL set the ripple: half peak-to-peak about
@@ -53,6 +65,7 @@ L_SW = 0.15              # um, switch length (minimum: lowest resistance per gat
 W_FINGER_SW = 5.0        # um, switch finger width
 W_FINGER_MIN = 0.42      # um, smallest transistor width the sizing rounds up to
 CAP_UNIT = 25.0          # um, MIM unit W = L
+CAP_SP = 0.84            # um, capm to capm spacing in an array (the layout's area estimate)
 CD_MIN_UNITS = 4         # smallest decoupling capacitor per domain, in units
 K_DRV = 0.5              # drivers' own switched charge relative to the switch gates
 K_SAT = 1.5              # inverter switching resistance over linear on-resistance
@@ -124,15 +137,42 @@ def unit_cap(w=CAP_UNIT, l=CAP_UNIT) -> float:
     return MIM_CA * (w + MIM_DW) * (l + MIM_DW)
 
 
+def _magic_tech_text() -> tuple:
+    tech = pdk_root() / "libs.tech" / "magic" / f"{pdk_root().name}.tech"
+    return tech, tech.read_text()
+
+
 def alpha_bottom_plate() -> float:
     """Bottom-plate (met3 to substrate) capacitance per MIM capacitance, from the kit's Magic tech."""
-    tech = pdk_root() / "libs.tech" / "magic" / f"{pdk_root().name}.tech"
-    text = tech.read_text()
+    tech, text = _magic_tech_text()
     m = re.search(r"^\s*defaultareacap\s+allm3\s+metal3\s+([0-9.]+)", text, re.M)
     if not m:
         raise RuntimeError(f"no metal3 area capacitance in {tech}")
     area_cap = float(m.group(1)) * 1e-18   # aF/um2 -> F/um2
     return 2.0 * area_cap / MIM_CA          # doubled for fringe and the top plate's share
+
+
+def met3_area_cap_high() -> float:
+    """The largest met3-to-substrate area capacitance (F/um2) over the extraction variants of the
+    kit's Magic technology file (the high-C variants give it)."""
+    tech, text = _magic_tech_text()
+    vals = [float(x) for x in re.findall(r"^\s*defaultareacap\s+allm3\s+metal3\s+([0-9.]+)\s*$",
+                                          text, re.M)]
+    if not vals:
+        raise RuntimeError(f"no metal3 area capacitance in {tech}")
+    return max(vals) * 1e-18
+
+
+def alpha_offset() -> float:
+    """Ground capacitance of a flying capacitor's bottom plate per unit of its MIM capacitance,
+    for the bottom-plate offset: the high-C met3 area capacitance over each unit's share of the
+    array (the unit and its spacing to the next), divided by the unit's MIM capacitance."""
+    return met3_area_cap_high() * (CAP_UNIT + CAP_SP) ** 2 / unit_cap()
+
+
+def i_bottom_plate(c_tot, f, alpha_off, v=V_DOM):
+    """The lower-domain load the bottom plates make: 2 C_bp V f with C_bp = alpha_off C_tot / 2."""
+    return alpha_off * c_tot * v * f
 
 
 def r_out(c_tot, w_p, w_n, rho_p, rho_n, f, t_dead=T_DEAD):
@@ -151,8 +191,9 @@ def losses(c_tot, w_p, w_n, dev, f, i_mid, alpha_bp, t_dead=T_DEAD):
             "total": p_cond + p_gate + p_bp}
 
 
-def optimise(f, dev_nom, dev_worst, r_target, i_nom, alpha_bp):
-    """Minimise the nominal loss subject to R_out(worst) <= r_target. Variables in log space."""
+def optimise(f, dev_nom, dev_worst, v_target, i_max, i_nom, alpha_bp, alpha_off):
+    """Minimise the nominal loss subject to (i_max + I_bp) R_out(worst) <= v_target, the
+    bottom-plate offset on the side where it adds. Variables in log space."""
     def unpack(x):
         return math.exp(x[0]) * 1e-12, math.exp(x[1]), math.exp(x[2])
 
@@ -162,7 +203,8 @@ def optimise(f, dev_nom, dev_worst, r_target, i_nom, alpha_bp):
 
     def con(x):
         c, wp, wn = unpack(x)
-        return 1.0 - r_out(c, wp, wn, dev_worst["rho_p"], dev_worst["rho_n"], f)[0] / r_target
+        i_tot = i_max + i_bottom_plate(c, f, alpha_off)
+        return 1.0 - i_tot * r_out(c, wp, wn, dev_worst["rho_p"], dev_worst["rho_n"], f)[0] / v_target
 
     x0 = np.log([100.0, 50.0, 20.0])
     res = minimize(obj, x0, method="SLSQP", constraints=[{"type": "ineq", "fun": con}],
@@ -199,13 +241,14 @@ def size(devtable, nominal, budget, i_load, imb_max, imb_nom):
     dev_w, dev_n = devtable[worst], devtable[nominal]
     # imbalance current: the difference of the loads, x * I_load
     i_max, i_nom = imb_max * i_load, imb_nom * i_load
-    r_target = share_dev / i_max / (1.0 + MARGIN)
+    v_target = share_dev / (1.0 + MARGIN)
     alpha_bp = alpha_bottom_plate()
+    alpha_off = alpha_offset()
     rows, best = [], None
     for f in F_CHOICES:
-        c, wp, wn = optimise(f, dev_n, dev_w, r_target, i_nom, alpha_bp)
+        c, wp, wn = optimise(f, dev_n, dev_w, v_target, i_max, i_nom, alpha_bp, alpha_off)
         loss = losses(c, wp, wn, dev_n, f, i_nom, alpha_bp)
-        area = c / unit_cap() * (CAP_UNIT + 0.84) ** 2   # capm spacing between units
+        area = c / unit_cap() * (CAP_UNIT + CAP_SP) ** 2   # capm spacing between units
         rows.append((f, c, wp, wn, loss, area))
         if area <= LADDER_AREA_SHARE_UM2 and (best is None or loss["total"] < best[4]["total"]):
             best = rows[-1]
@@ -237,6 +280,8 @@ def size(devtable, nominal, budget, i_load, imb_max, imb_nom):
 
     r_w, rs_w, rf_w = r_out(c_tot, wp_r, wn_r, dev_w["rho_p"], dev_w["rho_n"], f)
     r_n, rs_n, rf_n = r_out(c_tot, wp_r, wn_r, dev_n["rho_p"], dev_n["rho_n"], f)
+    i_bp = i_bottom_plate(c_tot, f, alpha_off)
+    r_target = v_target / (i_max + i_bp)
     sizing = {
         "cell": CELL,
         "generated_by": "python -m covast.sizing.ladder21",
@@ -261,8 +306,11 @@ def size(devtable, nominal, budget, i_load, imb_max, imb_nom):
             "r_target_ohm": r_target,
             "r_out_worst_ohm": r_w, "r_ssl_ohm": rs_w, "r_fsl_worst_ohm": rf_w,
             "r_out_nominal_ohm": r_n, "r_fsl_nominal_ohm": rf_n,
-            "dev_worst_v": i_max * r_w,
-            "dev_nominal_imb_max_v": i_max * r_n,
+            "i_bottom_plate_a": i_bp,
+            "bp_offset_worst_v": -i_bp * r_w,
+            "bp_offset_nominal_v": -i_bp * r_n,
+            "dev_worst_v": (i_max + i_bp) * r_w,
+            "dev_nominal_imb_max_v": (i_max + i_bp) * r_n,
             "ripple_hpp_v": i_max / (4 * f * (c_tot + 2 * cd_units * unit_cap())),
             "c_tot_f": c_tot,
             "loss_nominal_w": losses(c_tot, wp_r, wn_r, dev_n, f, i_nom, alpha_bp),
@@ -274,8 +322,12 @@ def size(devtable, nominal, budget, i_load, imb_max, imb_nom):
         "Written by `python -m covast.sizing.ladder21`; the model is in covast/sizing/ladder21.py.",
         "",
         f"- ladder static deviation share (derived budget): {share_dev*1e3:.1f} mV; design margin {MARGIN:.0%}",
-        f"- largest imbalance current: {i_max*1e6:.1f} uA -> R_out target {r_target:.1f} ohm at {worst}",
+        f"- largest imbalance current: {i_max*1e6:.1f} uA, bottom-plate load {i_bp*1e6:.2f} uA "
+        f"-> R_out target {r_target:.1f} ohm at {worst}",
         f"- bottom-plate fraction alpha_bp = {alpha_bp:.4f} (kit's Magic met3 area capacitance, doubled)",
+        f"- bottom-plate offset fraction alpha_off = {alpha_off:.5f} (high-C met3 area capacitance "
+        f"over each unit's share of the array): middle node {-i_bp*r_w*1e3:.2f} mV at {worst}, "
+        f"{-i_bp*r_n*1e3:.2f} mV at {nominal} on the extracted view",
         "",
         "| f_sw (MHz) | C_tot (pF) | W_p (um) | W_n (um) | loss at tt, 10 % (uW) | MIM area (um2) |",
         "|---|---|---|---|---|---|",
@@ -289,7 +341,9 @@ def size(devtable, nominal, budget, i_load, imb_max, imb_nom):
         f"Rounded: 2 x {cf_units} units of {CAP_UNIT:g} x {CAP_UNIT:g} um (C_tot {c_tot*1e12:.1f} pF), "
         f"pFET switches {wp_r:g} um, nFET switches {wn_r:g} um, CD 2 x {cd_units} units.",
         f"Predicted R_out: {r_w:.1f} ohm at {worst} (SSL {rs_w:.1f}, FSL {rf_w:.1f}); "
-        f"deviation at {imb_max:.0%} imbalance {i_max*r_w*1e3:.2f} mV worst, {i_max*r_n*1e3:.2f} mV nominal.",
+        f"deviation at {imb_max:.0%} imbalance {i_max*r_w*1e3:.2f} mV worst, {i_max*r_n*1e3:.2f} mV nominal "
+        f"without the bottom-plate offset; with it, on the side where it adds, "
+        f"{(i_max+i_bp)*r_w*1e3:.2f} mV worst, {(i_max+i_bp)*r_n*1e3:.2f} mV nominal.",
         "",
         "Device figures per corner (|Vgs| = 1.2 V, L = 0.15 um):",
         "",
