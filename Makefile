@@ -17,7 +17,7 @@ GDS      = $(BUILD)/$(CELL)/layout/$(CELL).gds
 
 VENV_PY ?= python3
 
-.PHONY: all venv sizing sizing-check netlist layout sim drc lvs pex ring devices devices-sch signoff datasheet test unmet clean
+.PHONY: all venv sizing sizing-check netlist layout sim drc lvs pex ring devices devices-sch signoff datasheet test unmet clean independent
 
 all: signoff
 
@@ -52,7 +52,14 @@ $(GDS): cells/$(CELL)/sizing.json $(wildcard covast/layout/*.py)
 # the bench on the schematic netlist at the corner set, judged against the specification
 sim: netlist
 	$(PY) -m covast.sim.run --cell $(CELL) --view sch --corners $(CORNERS) --jobs $(JOBS) --netlist $(SCH_NET)
+	$(PY) -m covast.independent --cell $(CELL) --view sch --corners $(CORNERS)
 	$(PY) -m covast.check --cell $(CELL) --views sch --corners $(CORNERS)
+
+# the cell's independent model against the bench's last results on one view (VIEW=sch|pex):
+# every figure within its tolerance (the specification's), else it fails; sim and pex run it
+VIEW ?= sch
+independent:
+	$(PY) -m covast.independent --cell $(CELL) --view $(VIEW) --corners $(CORNERS)
 
 drc: layout
 	$(PY) -m covast.signoff.drc --cell $(CELL)
@@ -67,6 +74,7 @@ lvs: layout netlist
 pex: layout netlist
 	$(PY) -m covast.signoff.pex --cell $(CELL) --corners $(CORNERS)
 	$(PY) -m covast.sim.run --cell $(CELL) --view pex --corners $(CORNERS) --jobs $(JOBS)
+	$(PY) -m covast.independent --cell $(CELL) --view pex --corners $(CORNERS)
 	$(PY) -m covast.check --cell $(CELL) --views pex --corners $(CORNERS)
 
 # only kit devices in the signed-off netlists; no 1.8 V device over 1.8 V in any bench run

@@ -648,7 +648,7 @@ def _validate_items(items, where, statement_text):
 def _validate_cell(name, c, spec, items):
     w = f"cells.{name}"
     _mapping(c, w, required=("item", "ports", "bench", "conditions", "corners", "views", "checks", "gates",
-                             "faults"), optional=("note",))
+                             "faults"), optional=("note", "independent"))
     it = items.get(c["item"]) if _known(c["item"], items) else None
     if it is None or it["status"] != "by_signoff" or it.get("cell") != name:
         raise SpecError(f"{w}.item: {c['item']!r} is not an item with status by_signoff and cell {name}")
@@ -709,6 +709,9 @@ def _validate_cell(name, c, spec, items):
             raise SpecError(f"{w}.views: {v!r} not one of {', '.join(VIEWS)}")
     if len(set(views)) != len(views):
         raise SpecError(f"{w}.views: a view is listed twice")
+
+    if "independent" in c:
+        _validate_independent(c["independent"], f"{w}.independent")
 
     checks = _list(c["checks"], f"{w}.checks")
     cnames = set()
@@ -818,6 +821,37 @@ def _validate_cell(name, c, spec, items):
             raise SpecError(f"fault {fid}.status: {f['status']!r} not one of {', '.join(FAULT_STATUSES)}")
         if "covers" in f and not _known(f["covers"], items):
             raise SpecError(f"{fw}.covers: unknown item {f['covers']!r}")
+
+
+def _validate_independent(ind, w):
+    """The cell's independent model: a module under covast/ and one tolerance per figure,
+    {abs, rel, why, [from: another figure with a tolerance], [center: a number]}."""
+    _mapping(ind, w, required=("module", "tolerances", "note"))
+    mod = _str(ind["module"], f"{w}.module")
+    if not re.fullmatch(r"covast(\.[a-z_][a-z0-9_]*)+", mod):
+        raise SpecError(f"{w}.module: {mod!r} is not a module under covast")
+    _str(ind["note"], f"{w}.note")
+    tols = ind["tolerances"]
+    if not isinstance(tols, dict):
+        raise SpecError(f"{w}.tolerances: expected a mapping of figure to tolerance")
+    if not tols:
+        raise SpecError(f"{w}.tolerances: empty")
+    for fig, t in tols.items():
+        tw = f"{w}.tolerances.{fig}"
+        _str(fig, tw)
+        _mapping(t, tw, required=("abs", "rel", "why"), optional=("from", "center"))
+        for k in ("abs", "rel"):
+            if not _number(t[k], f"{tw}.{k}") >= 0:
+                raise SpecError(f"{tw}.{k}: must not be negative")
+        if not (t["abs"] > 0 or t["rel"] > 0):
+            raise SpecError(f"{tw}: abs and rel are both zero")
+        _str(t["why"], f"{tw}.why")
+        if "from" in t and "center" in t:
+            raise SpecError(f"{tw}: give at most one of from and center")
+        if "from" in t and (t["from"] not in tols or t["from"] == fig):
+            raise SpecError(f"{tw}.from: {t['from']!r} is not another figure with a tolerance")
+        if "center" in t:
+            _number(t["center"], f"{tw}.center")
 
 
 # ---------------------------------------------------------------------------
@@ -1010,4 +1044,5 @@ def cell_spec(spec, name) -> dict:
         "checks": checks,
         "gates": [dict(g) for g in c["gates"]],
         "faults": [dict(f) for f in c["faults"]],
+        "independent": dict(c["independent"]) if "independent" in c else None,
     }
