@@ -22,8 +22,12 @@ Bottom-plate offset of the middle node (extracted view): each flying capacitor's
 plate (met3 over the substrate) is charged from VMID in the phase where the bottom plate
 sits at VMID and emptied into VSS in the other, every cycle. That is a load on the lower
 domain of I_bp = 2 C_bp V_DOM f = alpha_off C_tot V_DOM f (C_bp the ground capacitance of
-one flying capacitor's bottom plate), which the ladder corrects like any imbalance: the
-middle node sits I_bp R_out low whatever the imbalance. alpha_off is the met3-to-substrate
+one flying capacitor's bottom plate), drawn as a charge packet at each switching instant.
+The ladder returns it through its charge-multiplier resistance only: the middle node sits
+I_bp R_SSL = alpha_off V_DOM / 4 low whatever the imbalance and the switch resistance
+(tests/test_sizing.py holds this against the exact periodic solution of the network with
+bottom-plate capacitances, where I_bp R_out would overstate it by R_out / R_SSL). alpha_off
+is the met3-to-substrate
 area capacitance of the kit's high-C extraction variant times each unit's share of the
 array (unit plus spacing) over the unit's MIM capacitance; the top plate's smaller ground
 capacitance, which pulls the other way, is left out (conservative). The extraction
@@ -31,7 +35,7 @@ reports about -2 mV at tt and up to -2.6 mV at the high-RC corner; the schematic
 has no bottom-plate capacitance, has none.
 The constraint holds at the worst corner of the release set at the largest imbalance
 (30 %), with the offset on the side where it adds:
-(I_mid + I_bp) R_out <= share / (1 + margin), where share is the ladder static deviation
+I_mid R_out + I_bp R_SSL <= share / (1 + margin), where share is the ladder static deviation
 share of the domain window budget (a derived design budget in the specification file,
 not a specification limit) and margin is the design margin below.
 The decoupling capacitors CDU and CDL set the ripple: half peak-to-peak about
@@ -175,6 +179,11 @@ def i_bottom_plate(c_tot, f, alpha_off, v=V_DOM):
     return alpha_off * c_tot * v * f
 
 
+def bp_offset(c_tot, f, alpha_off, v=V_DOM):
+    """The middle node's bottom-plate offset (negative): -I_bp R_SSL = -alpha_off v / 4."""
+    return -i_bottom_plate(c_tot, f, alpha_off, v) / (4.0 * f * c_tot)
+
+
 def r_out(c_tot, w_p, w_n, rho_p, rho_n, f, t_dead=T_DEAD):
     d = 0.5 - t_dead * f
     r_ssl = 1.0 / (4.0 * f * c_tot)
@@ -191,9 +200,8 @@ def losses(c_tot, w_p, w_n, dev, f, i_mid, alpha_bp, t_dead=T_DEAD):
             "total": p_cond + p_gate + p_bp}
 
 
-def optimise(f, dev_nom, dev_worst, v_target, i_max, i_nom, alpha_bp, alpha_off):
-    """Minimise the nominal loss subject to (i_max + I_bp) R_out(worst) <= v_target, the
-    bottom-plate offset on the side where it adds. Variables in log space."""
+def optimise(f, dev_nom, dev_worst, r_target, i_nom, alpha_bp):
+    """Minimise the nominal loss subject to R_out(worst) <= r_target. Variables in log space."""
     def unpack(x):
         return math.exp(x[0]) * 1e-12, math.exp(x[1]), math.exp(x[2])
 
@@ -203,8 +211,7 @@ def optimise(f, dev_nom, dev_worst, v_target, i_max, i_nom, alpha_bp, alpha_off)
 
     def con(x):
         c, wp, wn = unpack(x)
-        i_tot = i_max + i_bottom_plate(c, f, alpha_off)
-        return 1.0 - i_tot * r_out(c, wp, wn, dev_worst["rho_p"], dev_worst["rho_n"], f)[0] / v_target
+        return 1.0 - r_out(c, wp, wn, dev_worst["rho_p"], dev_worst["rho_n"], f)[0] / r_target
 
     x0 = np.log([100.0, 50.0, 20.0])
     res = minimize(obj, x0, method="SLSQP", constraints=[{"type": "ineq", "fun": con}],
@@ -244,9 +251,12 @@ def size(devtable, nominal, budget, i_load, imb_max, imb_nom):
     v_target = share_dev / (1.0 + MARGIN)
     alpha_bp = alpha_bottom_plate()
     alpha_off = alpha_offset()
+    # the bottom-plate offset, -alpha_off V / 4, does not depend on the sizes: on the side where
+    # it adds, it takes its part of the target before the imbalance gets the rest
+    r_target = (v_target + bp_offset(1.0, 1.0, alpha_off)) / i_max
     rows, best = [], None
     for f in F_CHOICES:
-        c, wp, wn = optimise(f, dev_n, dev_w, v_target, i_max, i_nom, alpha_bp, alpha_off)
+        c, wp, wn = optimise(f, dev_n, dev_w, r_target, i_nom, alpha_bp)
         loss = losses(c, wp, wn, dev_n, f, i_nom, alpha_bp)
         area = c / unit_cap() * (CAP_UNIT + CAP_SP) ** 2   # capm spacing between units
         rows.append((f, c, wp, wn, loss, area))
@@ -281,7 +291,7 @@ def size(devtable, nominal, budget, i_load, imb_max, imb_nom):
     r_w, rs_w, rf_w = r_out(c_tot, wp_r, wn_r, dev_w["rho_p"], dev_w["rho_n"], f)
     r_n, rs_n, rf_n = r_out(c_tot, wp_r, wn_r, dev_n["rho_p"], dev_n["rho_n"], f)
     i_bp = i_bottom_plate(c_tot, f, alpha_off)
-    r_target = v_target / (i_max + i_bp)
+    off = bp_offset(c_tot, f, alpha_off)
     sizing = {
         "cell": CELL,
         "generated_by": "python -m covast.sizing.ladder21",
@@ -307,10 +317,9 @@ def size(devtable, nominal, budget, i_load, imb_max, imb_nom):
             "r_out_worst_ohm": r_w, "r_ssl_ohm": rs_w, "r_fsl_worst_ohm": rf_w,
             "r_out_nominal_ohm": r_n, "r_fsl_nominal_ohm": rf_n,
             "i_bottom_plate_a": i_bp,
-            "bp_offset_worst_v": -i_bp * r_w,
-            "bp_offset_nominal_v": -i_bp * r_n,
-            "dev_worst_v": (i_max + i_bp) * r_w,
-            "dev_nominal_imb_max_v": (i_max + i_bp) * r_n,
+            "bp_offset_v": off,
+            "dev_worst_v": i_max * r_w - off,
+            "dev_nominal_imb_max_v": i_max * r_n - off,
             "ripple_hpp_v": i_max / (4 * f * (c_tot + 2 * cd_units * unit_cap())),
             "c_tot_f": c_tot,
             "loss_nominal_w": losses(c_tot, wp_r, wn_r, dev_n, f, i_nom, alpha_bp),
@@ -322,12 +331,12 @@ def size(devtable, nominal, budget, i_load, imb_max, imb_nom):
         "Written by `python -m covast.sizing.ladder21`; the model is in covast/sizing/ladder21.py.",
         "",
         f"- ladder static deviation share (derived budget): {share_dev*1e3:.1f} mV; design margin {MARGIN:.0%}",
-        f"- largest imbalance current: {i_max*1e6:.1f} uA, bottom-plate load {i_bp*1e6:.2f} uA "
-        f"-> R_out target {r_target:.1f} ohm at {worst}",
+        f"- largest imbalance current: {i_max*1e6:.1f} uA; bottom-plate load {i_bp*1e6:.2f} uA, offset "
+        f"{off*1e3:.2f} mV -> R_out target {r_target:.1f} ohm at {worst}",
         f"- bottom-plate fraction alpha_bp = {alpha_bp:.4f} (kit's Magic met3 area capacitance, doubled)",
         f"- bottom-plate offset fraction alpha_off = {alpha_off:.5f} (high-C met3 area capacitance "
-        f"over each unit's share of the array): middle node {-i_bp*r_w*1e3:.2f} mV at {worst}, "
-        f"{-i_bp*r_n*1e3:.2f} mV at {nominal} on the extracted view",
+        f"over each unit's share of the array): middle node {off*1e3:.2f} mV on the extracted view "
+        f"(-alpha_off V / 4, at every corner)",
         "",
         "| f_sw (MHz) | C_tot (pF) | W_p (um) | W_n (um) | loss at tt, 10 % (uW) | MIM area (um2) |",
         "|---|---|---|---|---|---|",
@@ -343,7 +352,7 @@ def size(devtable, nominal, budget, i_load, imb_max, imb_nom):
         f"Predicted R_out: {r_w:.1f} ohm at {worst} (SSL {rs_w:.1f}, FSL {rf_w:.1f}); "
         f"deviation at {imb_max:.0%} imbalance {i_max*r_w*1e3:.2f} mV worst, {i_max*r_n*1e3:.2f} mV nominal "
         f"without the bottom-plate offset; with it, on the side where it adds, "
-        f"{(i_max+i_bp)*r_w*1e3:.2f} mV worst, {(i_max+i_bp)*r_n*1e3:.2f} mV nominal.",
+        f"{(i_max*r_w-off)*1e3:.2f} mV worst, {(i_max*r_n-off)*1e3:.2f} mV nominal.",
         "",
         "Device figures per corner (|Vgs| = 1.2 V, L = 0.15 um):",
         "",

@@ -3,19 +3,19 @@
 Written by `python -m covast.sizing.ladder21`; the model is in covast/sizing/ladder21.py.
 
 - ladder static deviation share (derived budget): 20.0 mV; design margin 15%
-- largest imbalance current: 60.0 uA, bottom-plate load 12.54 uA -> R_out target 239.8 ohm at fs_m40
+- largest imbalance current: 60.0 uA; bottom-plate load 12.28 uA, offset -2.58 mV -> R_out target 246.8 ohm at fs_m40
 - bottom-plate fraction alpha_bp = 0.0124 (kit's Magic met3 area capacitance, doubled)
-- bottom-plate offset fraction alpha_off = 0.00860 (high-C met3 area capacitance over each unit's share of the array): middle node -2.97 mV at fs_m40, -2.77 mV at tt_27 on the extracted view
+- bottom-plate offset fraction alpha_off = 0.00860 (high-C met3 area capacitance over each unit's share of the array): middle node -2.58 mV on the extracted view (-alpha_off V / 4, at every corner)
 
 | f_sw (MHz) | C_tot (pF) | W_p (um) | W_n (um) | loss at tt, 10 % (uW) | MIM area (um2) |
 |---|---|---|---|---|---|
-| 5 | 225.7 | 98.2 | 22.7 | 25.19 | 119131 |
-| 10 | 119.2 | 84.4 | 19.5 | 29.92 | 62909 |
-| 20 | 64.4 | 76.1 | 17.6 | 38.50 | 33977 |
+| 5 | 224.8 | 90.9 | 21.0 | 24.75 | 118656 |
+| 10 | 118.7 | 77.3 | 17.8 | 29.10 | 62635 |
+| 20 | 64.2 | 68.3 | 15.8 | 36.88 | 33901 |
 
 Chosen: f_sw = 10 MHz (lowest loss within the ladder's area share of 100000 um2).
-Rounded: 2 x 48 units of 25 x 25 um (C_tot 121.4 pF), pFET switches 85 um, nFET switches 20 um, CD 2 x 4 units.
-Predicted R_out: 236.5 ohm at fs_m40 (SSL 205.9, FSL 116.4); deviation at 30% imbalance 14.19 mV worst, 13.27 mV nominal without the bottom-plate offset; with it, on the side where it adds, 17.16 mV worst, 16.05 mV nominal.
+Rounded: 2 x 47 units of 25 x 25 um (C_tot 118.9 pF), pFET switches 80 um, nFET switches 20 um, CD 2 x 4 units.
+Predicted R_out: 243.1 ohm at fs_m40 (SSL 210.2, FSL 122.1); deviation at 30% imbalance 14.59 mV worst, 13.58 mV nominal without the bottom-plate offset; with it, on the side where it adds, 17.17 mV worst, 16.16 mV nominal.
 
 Device figures per corner (|Vgs| = 1.2 V, L = 0.15 um):
 
