@@ -49,11 +49,12 @@ layout: $(GDS)
 $(GDS): cells/$(CELL)/sizing.json $(wildcard covast/layout/*.py)
 	$(PY) -m covast.layout.$(CELL)
 
-# the bench on the schematic netlist at the corner set, judged against the specification
+# the bench on the schematic netlist at the corner set, judged against the specification,
+# then every figure against the cell's independent model
 sim: netlist
 	$(PY) -m covast.sim.run --cell $(CELL) --view sch --corners $(CORNERS) --jobs $(JOBS) --netlist $(SCH_NET)
-	$(PY) -m covast.independent --cell $(CELL) --view sch --corners $(CORNERS)
 	$(PY) -m covast.check --cell $(CELL) --views sch --corners $(CORNERS)
+	$(PY) -m covast.independent --cell $(CELL) --view sch --corners $(CORNERS)
 
 # the cell's independent model against the bench's last results on one view (VIEW=sch|pex):
 # every figure within its tolerance (the specification's), else it fails; sim and pex run it
@@ -71,11 +72,12 @@ lvs: layout netlist
 	$(PY) -m covast.signoff.lvs --cell $(CELL)
 
 # extraction with parasitics, the same bench re-run on it, every figure judged again
+# and held against the independent model
 pex: layout netlist
 	$(PY) -m covast.signoff.pex --cell $(CELL) --corners $(CORNERS)
 	$(PY) -m covast.sim.run --cell $(CELL) --view pex --corners $(CORNERS) --jobs $(JOBS)
-	$(PY) -m covast.independent --cell $(CELL) --view pex --corners $(CORNERS)
 	$(PY) -m covast.check --cell $(CELL) --views pex --corners $(CORNERS)
+	$(PY) -m covast.independent --cell $(CELL) --view pex --corners $(CORNERS)
 
 # only kit devices in the signed-off netlists; no 1.8 V device over 1.8 V in any bench run
 devices:

@@ -3,10 +3,22 @@
 The independent calculation integrates the ideal switched network of the ladder
 (two interleaved flying capacitors, switch resistances, the middle node's
 capacitance, a fixed imbalance current) exactly over each phase with a matrix
-exponential, iterates to the periodic steady state, and reads the middle node's mean
-deviation. In the slow- and fast-switching limits the closed form of
-covast/sizing/ladder21.py must agree within a few per cent; a factor of 2, a swapped
-sign or a swapped pFET/nFET resistance would not.
+exponential, solves for the periodic steady state, and reads the middle node's mean
+deviation. What is asserted:
+- slow-switching limit: the closed form within 0.5 %, and the sign (VMID rises when the
+  upper load is the larger), both ways round;
+- fast-switching limit: the closed form within 1 %; a factor of 2 and a closed form that
+  drops the dead time (4 % off here) both fall outside it; swapping the pFET and nFET
+  resistances leaves the deviation unchanged (each flying capacitor conducts through the
+  pFETs in one phase and the nFETs in the other), so the sizing cannot and need not tell
+  them apart by it;
+- between the limits: the square-root combination within 15 %;
+- less middle-node capacitance lowers the mean deviation (the closed form, for infinite
+  decoupling, is the upper bound);
+- the bottom-plate offset of the extracted view: the sizing's -alpha_off V / 4 against the
+  exact periodic solution of the network with bottom-plate capacitances (the model module's
+  solver, covast/sizing/ladder21_model.py), within 2 %, where I_bp R_out would be 10 % or
+  more off.
 """
 import json
 import math
@@ -106,7 +118,8 @@ def test_slow_switching_limit_matches(sign):
     # (well-decoupled middle node, where the deviation is largest)
     dev = ladder_deviation(c_tot, 1.0, 1.0, f, 0.0, i, c_mid=1e-6)
     r, r_ssl, _ = ladder.r_out(c_tot, 1e9, 1e9, 1.0, 1.0, f, t_dead=0.0)
-    assert dev == pytest.approx(i * r_ssl, rel=0.02)
+    assert dev == pytest.approx(i * r_ssl, rel=0.005)
+    assert dev != pytest.approx(2 * i * r_ssl, rel=0.005)
     # the ladder pushes charge into VMID when the upper load is the larger: VMID rises
     assert math.copysign(1, dev) == sign
 
@@ -127,10 +140,13 @@ def test_fast_switching_limit_matches():
     dev = ladder_deviation(c_tot, rp, rn, f, t_dead, i, c_mid=1e-6)
     # rho/W with W = 1 gives R directly
     _, _, r_fsl = ladder.r_out(c_tot, 1.0, 1.0, rp, rn, f, t_dead=t_dead)
-    assert dev == pytest.approx(i * r_fsl, rel=0.05)
-    # swapping the pFET and nFET resistances must not matter in this symmetric model,
-    # but dropping the dead time's conduction loss would (4 % here), and a factor of 2 would
-    assert abs(dev - i * r_fsl * 2) > 0.4 * abs(dev)
+    assert dev == pytest.approx(i * r_fsl, rel=0.01)
+    # a factor of 2, or a closed form without the dead time (4 % lower here), falls outside
+    _, _, r_fsl_no_dead = ladder.r_out(c_tot, 1.0, 1.0, rp, rn, f, t_dead=0.0)
+    assert dev != pytest.approx(2 * i * r_fsl, rel=0.01)
+    assert dev != pytest.approx(i * r_fsl_no_dead, rel=0.01)
+    # swapping the pFET and nFET resistances leaves this symmetric network unchanged
+    assert ladder_deviation(c_tot, rn, rp, f, t_dead, i, c_mid=1e-6) == pytest.approx(dev, rel=1e-6)
 
 
 def test_between_limits_within_sqrt_approximation():
@@ -139,6 +155,31 @@ def test_between_limits_within_sqrt_approximation():
     dev = ladder_deviation(c_tot, rp, rn, f, 2e-9, i)
     r, _, _ = ladder.r_out(c_tot, 1.0, 1.0, rp, rn, f)
     assert dev == pytest.approx(i * r, rel=0.15)
+
+
+@pytest.mark.parametrize("c_tot,r_sw,t_dead", [(120e-12, 100.0, 2e-9), (120e-12, 10.0, 0.0), (1e-9, 100.0, 2e-9)],
+                         ids=["between_limits", "slow_switching", "fast_switching"])
+def test_bottom_plate_offset_matches_the_exact_network(c_tot, r_sw, t_dead):
+    """Bottom plates (0.5 % of the flying capacitance each, to VSS), no load imbalance, a
+    well-decoupled middle node: the exact periodic solution's middle node sits at the sizing's
+    bp_offset within 2 %, whatever the switch resistance; I_bp R_out is 10 % or more off except
+    in the slow-switching limit."""
+    from covast.sizing import ladder21_model as exact
+    f = 10e6
+    c_bp = 0.005 * c_tot / 2
+    p = {"vtop": VTOP, "f_sw": f, "t_dead": t_dead, "c_fly": c_tot / 2, "c_up": 1e-6, "c_lo": 1e-6,
+         "c_pairs": {("BA", "VSS"): c_bp, ("BB", "VSS"): c_bp}, "c_d": {"n": 1e-16, "p": 1e-16},
+         "g_on": {(k, d): 1 / r_sw for k in "np" for d in ("upper", "lower")}, "g_off": {"n": 1e-12, "p": 1e-12},
+         "delay": {"p_on": 0.0, "p_off": 0.0, "n_on": 0.0, "n_off": 0.0},
+         "i_vmid": 0.0, "i_up": 0.0, "i_lo": 0.0, "i_top_other": 0.0, "p_ph": 0.0}
+    dev = exact.solve(p)["dev_mid"]
+    alpha_off = 2 * c_bp / c_tot
+    off = ladder.bp_offset(c_tot, f, alpha_off, v=VTOP / 2)
+    assert off < 0
+    assert dev == pytest.approx(off, rel=0.02)
+    r, r_ssl, _ = ladder.r_out(c_tot, 1.0, 1.0, r_sw, r_sw, f, t_dead=t_dead)
+    if r > 1.1 * r_ssl:
+        assert dev != pytest.approx(-ladder.i_bottom_plate(c_tot, f, alpha_off, v=VTOP / 2) * r, rel=0.1)
 
 
 def test_worst_corner_is_the_highest_resistance_in_both_orders():
@@ -167,6 +208,10 @@ def test_sizing_meets_its_own_constraint():
     p = s["predicted"]
     assert p["r_out_worst_ohm"] <= p["r_target_ohm"]
     assert p["dev_worst_v"] * (1 + ladder.MARGIN) <= share * (1 + 1e-9)
+    # the worst deviation holds the bottom-plate offset on the side where it adds
+    assert p["bp_offset_v"] < 0
+    i_max = 0.3 * spec_mod.load_spec()["imbalance"]["nominal_load"]
+    assert p["dev_worst_v"] == pytest.approx(i_max * p["r_out_worst_ohm"] - p["bp_offset_v"], rel=1e-9)
 
 
 @pytest.mark.parametrize("edit", [
@@ -174,7 +219,10 @@ def test_sizing_meets_its_own_constraint():
     lambda d: d.update(t_dead_s=d["t_dead_s"] / 2),
     lambda d: d["devices"]["S3"].update(nf=d["devices"]["S3"]["nf"] + 1),
     lambda d: d["caps"]["CF"].update(count=d["caps"]["CF"]["count"] // 2),
-], ids=["f_sw", "t_dead", "S3_nf", "CF_count"])
+    lambda d: d["caps"]["CD"].update(count=d["caps"]["CD"]["count"] + 1),
+    lambda d: d["devices"]["INV1P"].update(w_finger=d["devices"]["INV1P"]["w_finger"] + 0.01),
+    lambda d: d["devices"]["S1"].update(L=0.18),
+], ids=["f_sw", "t_dead", "S3_nf", "CF_count", "CD_count", "INV1P_w_finger", "S1_L"])
 def test_sizing_check_fails_on_an_edited_sizing_file(tmp_path, edit):
     """The committed-sizing check holds every design output the bench, schematic and layout
     read, not only the device table."""

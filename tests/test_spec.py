@@ -31,7 +31,7 @@ def test_real_spec_loads(spec):
     assert list(spec) == ["schema", "source", "binding", "stretch", "corners", "imbalance",
                           "window_budget", "items", "cells"]
     assert list(spec["cells"]["ladder21"]) == ["item", "ports", "bench", "conditions", "corners", "views",
-                                               "checks", "gates", "faults"]
+                                               "checks", "gates", "independent", "faults"]
 
 
 def test_each_binding_row_is_the_statements_line(spec):

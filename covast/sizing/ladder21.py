@@ -12,7 +12,8 @@ Model (two interleaved flying capacitors A and B, docs/ladder21.md):
   The closed form assumes a well-decoupled middle node (the load domains' own
   decoupling, modelled in the bench); there the mean deviation is largest. Less
   decoupling shares the charge packets and lowers the mean deviation (and raises the
-  ripple): tests/test_sizing.py checks both against an exact periodic solution.
+  ripple): tests/test_sizing.py checks the mean deviation's part against an exact periodic
+  solution.
 Losses at the nominal point (tt, 27 C, 10 % imbalance):
 - conduction: I_mid^2 R_out;
 - gate drive: f V^2 (4 W_p cg_p + 4 W_n cg_n) (1 + k_drv), k_drv for the drivers' own load;

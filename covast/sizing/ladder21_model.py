@@ -73,7 +73,7 @@ SWITCHES = {
 FLYING = (("TA", "BA"), ("TB", "BB"))
 SAMPLES_PER_SEGMENT = 400
 T_EDGE = 1e-10              # s, the phase inputs' edge the driver characterisation uses
-ITERATIONS = 4              # on-conductance vs domain voltage: fixed-point iterations
+ITERATIONS = 6              # on-conductance vs domain voltage: fixed-point iterations (at most)
 SIZING_FILE = None          # None: the committed sizing file (the one the bench's netlist follows)
 
 
@@ -386,7 +386,10 @@ def predict(ctx: dict, corner: str, case: str) -> dict:
     v_up = v_lo = ctx["vtop"] / 2
     for _ in range(ITERATIONS):
         fig = solve(element_values(ctx, corner, case, v_up, v_lo))
+        done = abs(fig["v_lower_mean"] - v_lo) < 1e-7
         v_up, v_lo = fig["v_upper_mean"], fig["v_lower_mean"]
+        if done:
+            break
     for k, v in fig.items():
         if not math.isfinite(v):
             raise ModelError(f"{corner} {case}: {k} is not finite")

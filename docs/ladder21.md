@@ -65,6 +65,92 @@ its dead time. The schematic runs at the CI corners; the extracted view runs eac
 corner on the netlist extracted at the RC corner the specification pairs with it (ss
 with hrhc, ff with lrlc, the others nominal).
 
+## The middle node's bottom-plate offset
+
+Each flying capacitor's bottom plate (met3 over the substrate) sits at VMID in one phase and
+at VSS in the other, so its ground capacitance C_bp is charged from VMID and emptied into VSS
+every cycle: a load on the lower domain of I_bp = 2 C_bp V f, taken as a charge packet at each
+switching instant. The ladder returns such packets through its charge-multiplier resistance
+only, so on the extracted view the middle node sits I_bp R_SSL = C_bp V / (2 C_tot) low at every
+imbalance, whatever the switch resistance (the exact periodic solution of the network agrees
+within 1 %; I_bp R_out would overstate it by R_out / R_SSL). The top plates' smaller ground
+capacitance pulls the other way. The schematic's MIM devices have no bottom-plate capacitance,
+so the schematic view has no offset.
+
+The sizing code (`covast/sizing/ladder21.py`) holds it: with alpha_off, the kit's high-C met3
+area capacitance over each unit's share of the array divided by the unit's MIM capacitance,
+the offset is -alpha_off V / 4 = -2.58 mV, and the constraint at the worst corner is
+I_mid R_out + alpha_off V / 4 <= share / (1 + margin). Without it the 15 % design margin was
+used up on the extracted view at ss_m40, fs_m40 and ss_27. The extraction at the sizing of
+2ab1aeb gave -2.01 mV at tt_27 and -2.61 mV at ss_m40 (high RC) at zero imbalance (`make sim
+pex`, CI corners, work tree of 2ab1aeb). Adding the offset changed the chosen sizing: 47 units
+per flying capacitor (was 40), pFET switches 16 x 5 um (was 14 x 5 um), INV1P 3.15 um (was
+2.77 um).
+
+## Independent model of every figure
+
+`python -m covast.independent --cell ladder21 --view sch|pex` (run by `make sim` and `make pex`
+after the bench) predicts every figure of every bench record with a second computation that
+shares no code with the bench or its measures (`covast/sizing/ladder21_model.py`) and fails
+when one is outside its tolerance or cannot be predicted. It writes
+`build/ladder21/<view>/independent.json` (bench value, prediction and tolerance per figure).
+
+The model is the ladder's switched network, linear between switching instants, solved
+exactly: each interval's state equation is advanced with a matrix exponential, the fixed point
+of the period map is the periodic steady state, and the waveform is sampled 400 times per
+interval (exact at each sample) for the least and greatest values; means and the charge drawn
+from VTOP are exact integrals. Its elements:
+
+- switches: the on-conductance of each switch at its drawn size, measured with ngspice at the
+  corner at gate drives of 1.1, 1.2 and 1.3 V and taken at the domain's mean voltage; off, the
+  off-current at one domain across it; each switch's drain capacitance (its drain charge over
+  a 1.2 V swing, gate at its source) to its source rail;
+- timing: each switch conducts from its phase's start to its end (the phase inputs' 50 %
+  points, dead time as the sizing file gives it), each edge delayed by its driver: the pFET
+  switches by one inverter, the nFET switches by two, as measured on one driver chain with its
+  switch gates as load;
+- capacitors: the flying capacitors (count x the kit's MIM unit), the load decoupling and CDU
+  or CDL per domain; on the extracted view every capacitor the extraction reports between
+  TA, BA, TB, BB, VMID, VTOP and VSS (at the RC corner the specification pairs with the
+  process);
+- currents: the loads (the specification's currents of the case); each domain's two driver
+  chains as their measured mean supply current, plus on the extracted view the extraction's
+  capacitance of the gate nets switched every cycle;
+- efficiency as the bench defines it: load power over VTOP's power plus the phase inputs'.
+
+Tolerances (the specification's `cells.ladder21.independent`; each compares |bench - predicted|
+with abs + rel x |predicted| of the compared quantity):
+
+| figure | compared as | abs | rel | why |
+|---|---|---|---|---|
+| dev_mid | itself, sign kept | 0.15 mV | 2 % | largest difference seen 0.21 mV at 18 mV (extracted view) |
+| v_upper_mean, v_lower_mean | distance from 1.2 V | 0.15 mV | 2 % | the same quantity as dev_mid |
+| v_*_min, v_*_max | excursion from the domain's mean | 0.12 mV | 10 % | a least value reported as the greatest fails whatever the absolute accuracy; largest difference 0.093 mV (extracted view, zero imbalance, ss_m40) |
+| ripple_*_hpp | itself | 0.06 mV | 10 % | largest difference 0.043 mV (extracted view, zero imbalance, ss_m40) |
+| eff_ladder | itself | 0.008 | 0 | the model's loss is 10-20 % under the bench's; the smallest loss is 0.017, so a doubled loss is off by 0.017 or more, a halved one by 0.008 or more |
+
+A factor of 2 on a compared quantity q is caught wherever |q| > abs / (1 - rel): every level
+and efficiency, dev_mid beyond 0.15 mV, ripple beyond 0.067 mV (every case with imbalance),
+excursions beyond 0.133 mV (30 % imbalance, and the larger excursion at 10 %). dev_mid with its
+sign swapped fails wherever |dev_mid| > 0.15 mV; least and greatest swapped fail wherever the
+domain's peak-to-peak exceeds 0.12 mV plus a tenth of the larger excursion (every case with
+imbalance, and zero imbalance on the extracted view at tt and ss). `tests/test_independent.py` plants each on a copy of the bench's output of a sign-off
+(stored in `tests/cases/independent`).
+
+Agreement (`make sim pex BUILD=... JOBS=2`, CI corners, 25 records per view; worst difference
+bench minus prediction), at the sizing of 2ab1aeb (40 units per flying capacitor, 14 pFET
+fingers): schematic view dev_mid +0.05 mV, excursions 0.02 mV, ripple 0.007 mV, efficiency
+-0.0028; extracted view dev_mid +0.21 mV, excursions 0.074 mV, ripple 0.034 mV, efficiency
+-0.0044. At an intermediate sizing with the offset (48 units, 17 pFET fingers; the schematic
+regenerated from it in a scratch copy, not committed): schematic view dev_mid +0.03 mV,
+excursions 0.017 mV, ripple 0.007 mV, efficiency -0.0031; extracted view dev_mid +0.18 mV,
+excursions 0.093 mV, ripple 0.043 mV, efficiency -0.0049. The committed sizing (47 units, 16
+fingers) has not been through the bench here. The model's efficiency is the higher at every
+record: it leaves out conduction while the two switches on one node are both partly on during
+slow gate edges (the difference is largest at ss). The extracted view's zero-imbalance ripple
+is under-predicted: its spikes at the switching instants follow the switches' gate edges
+(about 2 ns at ss_m40), which the model follows only through the drivers' 50 % delays.
+
 ## Design record
 
 Each attempt, its figures and the run that made them. Figures in mV are the middle
