@@ -346,3 +346,47 @@ def test_spec_rejects_a_module_outside_covast():
     d["cells"][CELL]["independent"]["module"] = "os.path"
     with pytest.raises(S.SpecError):
         S.validate(d, _statement())
+
+
+def test_main_exits_non_zero_and_writes_a_failed_report(build, tmp_path):
+    out = tmp_path / "independent.json"
+    assert ind.main(["--cell", CELL, "--view", "sch", "--results", str(tmp_path / "none.json"),
+                     "--out", str(out)]) == 1
+    rep = json.loads(out.read_text())
+    assert rep["passed"] is False and rep["problems"]
+
+
+def test_an_unreadable_capacitor_line_fails(build, spec, tmp_path):
+    b = tmp_path / "b"
+    shutil.copytree(build / CELL, b / CELL)
+    net = b / CELL / "pex" / f"{CELL}_pex_nominal.spice"
+    net.write_text(net.read_text().replace("C0 ", "C0 BA BB 1.0 extra ", 1))
+    f = b / CELL / "signoff" / "pex_nominal.json"
+    rep = json.loads(f.read_text())
+    rep["output"] = str(net)
+    f.write_text(json.dumps(rep))
+    out = ind.run(CELL, "pex", "ci", spec=spec, build_root=b)
+    bad = {r["corner"] for r in out["records"] if r["problems"]}
+    assert bad == {"tt_27"}
+    assert any("not understood" in p for r in out["records"] for p in r["problems"])
+
+
+# --------------------------------------------------------------------------- the characterisation's output
+GOOD = "\n".join([f"MODELCHAR {k} 1.5e-3" for k in model.devchar.MODEL_KEYS] + ["MODELCHAR_DONE"])
+
+
+def test_characterisation_output_parses():
+    v = model.devchar.parse_model_output(GOOD)
+    assert set(v) == set(model.devchar.MODEL_KEYS)
+
+
+@pytest.mark.parametrize("text", [
+    GOOD.replace("MODELCHAR_DONE", ""),                          # ngspice did not reach the end
+    GOOD.replace("MODELCHAR i_drv 1.5e-3\n", ""),               # a value missing
+    GOOD.replace("MODELCHAR i_drv 1.5e-3", "MODELCHAR i_drv failed"),   # not a number
+    GOOD + "\nMODELCHAR q_d_n 2e-3",                             # a value twice
+    "",
+])
+def test_garbled_characterisation_output_fails(text):
+    with pytest.raises(RuntimeError):
+        model.devchar.parse_model_output(text)
