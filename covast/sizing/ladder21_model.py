@@ -4,23 +4,26 @@ switched network, computed exactly, one prediction per corner and imbalance case
 It shares no code with the bench (benches/, covast/sim/) or its measures: it reads the
 specification (conditions), the sizing file (sizes, f_sw, dead time), the device figures it
 measures itself with ngspice (covast.sizing.devchar.characterise_model, cached per corner in
-the build folder) and, for the extracted view, the extraction's per-net capacitances
-(build/<cell>/signoff/pex_<rc>.json, the RC corner the specification pairs with the process).
+the build folder) and, for the extracted view, the extraction at the RC corner the
+specification pairs with the process: its report (build/<cell>/signoff/pex_<rc>.json: per-net
+capacitances, the extracted netlist's path) and the capacitors of that netlist.
 
 The network (docs/ladder21.md, section on the independent model). Nodes VMID, TA, BA, TB, BB
 are unknown; VTOP is held at the specification's VTOP and VSS at 0, as the bench holds them.
 - Each switch is a conductance: on, the device's on-conductance at |Vgs| = its domain's mean
   voltage (interpolated over the characterisation's domain voltages, iterated to agree with
   the solution); off, its off-current at |Vds| = one domain over one domain. In phase 1
-  S1A, S2A, S3B, S4B are on; in phase 2 S3A, S4A, S1B, S2B; in each dead time none.
-  Phase 1 lasts T/2 - t_dead, then a dead time, phase 2 T/2 - t_dead, a dead time: the bench's
-  50 % points.
+  S1A, S2A, S3B, S4B are on; in phase 2 S3A, S4A, S1B, S2B. Phase 1 runs from 0 to
+  T/2 - t_dead, phase 2 from T/2 to T - t_dead (the phase inputs' 50 % points, as the bench
+  drives them); each switch turns on and off later by its driver's measured delay (one
+  inverter for the pFETs, two for the nFETs), so the network changes at every such instant.
 - Capacitors: each flying capacitor (count x the kit's MIM unit) between its plates; each
   switch's drain capacitance (its measured drain charge over one domain's swing, divided by
   the swing) between its drain node and its source rail; each domain's decoupling (the
-  specification's load decoupling plus CDU or CDL); on the extracted view each switching
-  node's and VMID's ground capacitance as the extraction reports it (on the schematic view
-  none: the schematic's MIM devices have no bottom-plate capacitance).
+  specification's load decoupling plus CDU or CDL); on the extracted view every capacitor of
+  the extracted netlist between TA, BA, TB, BB, VMID, VTOP and VSS (a node NET.n0 of an R+C
+  network counts as NET), the ground capacitances held equal to the report's per_net (on the
+  schematic view none: the schematic's MIM devices have no bottom-plate capacitance).
 - Currents: the loads (the specification's currents for the case, VTOP to VMID and VMID to
   VSS); each domain's two driver chains as their measured mean supply current (scaled with
   the domain voltage), plus, on the extracted view, the extraction's capacitance of the
@@ -28,7 +31,8 @@ are unknown; VTOP is held at the specification's VTOP and VSS at 0, as the bench
 Between switching instants the network is linear: dx/dt = A_k x + c_k. Each segment is
 advanced exactly with the matrix exponential of [[A_k, c_k], [0, 0]]; the period map's fixed
 point is the periodic steady state; the waveform is then sampled at SAMPLES_PER_SEGMENT
-points per segment (exact at every sample) for the least and greatest values and the means.
+points per segment (exact at every sample) for the least and greatest values; the means and
+the charge drawn from VTOP are exact integrals over each segment.
 
 Figures, as the bench defines them (docs/ladder21.md): v_upper = VTOP - VMID, v_lower = VMID;
 their least, greatest and mean values over a period; dev_mid = mean(v_lower) - mean(VTOP)/2
