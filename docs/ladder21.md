@@ -144,8 +144,13 @@ fingers): schematic view dev_mid +0.05 mV, excursions 0.02 mV, ripple 0.007 mV, 
 -0.0044. At an intermediate sizing with the offset (48 units, 17 pFET fingers; the schematic
 regenerated from it in a scratch copy, not committed): schematic view dev_mid +0.03 mV,
 excursions 0.017 mV, ripple 0.007 mV, efficiency -0.0031; extracted view dev_mid +0.18 mV,
-excursions 0.093 mV, ripple 0.043 mV, efficiency -0.0049. The committed sizing (47 units, 16
-fingers) has not been through the bench here. The model's efficiency is the higher at every
+excursions 0.093 mV, ripple 0.043 mV, efficiency -0.0049. At the committed sizing (47 units,
+16 fingers; commit 224f572, schematic regenerated from it in a scratch copy, not committed):
+schematic view dev_mid +0.03 mV, excursions 0.015 mV, ripple 0.006 mV, efficiency -0.0030;
+extracted view dev_mid +0.19 mV, excursions 0.089 mV, ripple 0.041 mV, efficiency -0.0048. That
+run's specification gate passed on both views: worst |dev_mid| 13.40 mV on the schematic and
+15.71 mV on the extracted view (ss_m40, -30 %), inside the 20 mV share with more than the 15 %
+design margin; the release corners (fs_m40, ss_27 among them) were not run. The model's efficiency is the higher at every
 record: it leaves out conduction while the two switches on one node are both partly on during
 slow gate edges (the difference is largest at ss). The extracted view's zero-imbalance ripple
 is under-predicted: its spikes at the switching instants follow the switches' gate edges
