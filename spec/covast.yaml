@@ -530,7 +530,7 @@ cells:
         v_lower_max: {from: v_lower_mean, abs: 0.12e-3, rel: 0.10, why: "Its excursion above the domain's mean; as v_upper_min."}
         ripple_upper_hpp: {abs: 0.06e-3, rel: 0.10, why: "Half peak-to-peak: 0.06 mV plus 10 %. The largest difference is 0.043 mV (zero imbalance, extracted view, ss_m40, as for the excursions); at 10 % imbalance (0.11-0.19 mV) a factor of 2 is off by more than 0.1 mV, over the tolerance."}
         ripple_lower_hpp: {abs: 0.06e-3, rel: 0.10, why: "As ripple_upper_hpp (the stack is held, so the two ripples are one)."}
-        eff_ladder: {abs: 0.008, rel: 0.0, why: "Load power over all input power: 0.008 absolute. The model's loss is 10-20 % under the bench's (1.7-4.9 thousandths of efficiency, the most at ss, where the switches' gate edges are slowest: conduction while two switches on one node are both partly on is not in the model). The smallest loss at the CI corners is 0.017 (schematic view), so a doubled loss is off by more than 0.017, a halved one by more than 0.008, and both fail."}
+        eff_ladder: {abs: 0.008, rel: 0.0, why: "Load power over all input power: 0.008 absolute. The model's loss is 10-20 % under the bench's (1.7-4.9 thousandths of efficiency, about 1.2 uW on the schematic view at every corner and up to 1.7 uW on the extracted view). Not in the model: the charge the switches' channels exchange with a switching node while it swings, and conduction while two switches on one node are both partly on; which of them makes the difference was not measured. The smallest loss at the CI corners is 0.017 (schematic view), so a doubled loss is off by more than 0.017, a halved one by more than 0.008, and both fail."}
     faults:
       - id: ladder_flying_cap_halved
         what: "one ladder flying capacitor at half its value"

@@ -151,8 +151,10 @@ extracted view dev_mid +0.19 mV, excursions 0.089 mV, ripple 0.041 mV, efficienc
 run's specification gate passed on both views: worst |dev_mid| 13.40 mV on the schematic and
 15.71 mV on the extracted view (ss_m40, -30 %), inside the 20 mV share with more than the 15 %
 design margin; the release corners (fs_m40, ss_27 among them) were not run. The model's efficiency is the higher at every
-record: it leaves out conduction while the two switches on one node are both partly on during
-slow gate edges (the difference is largest at ss). The extracted view's zero-imbalance ripple
+record (its loss about 1.2 uW under the bench's on the schematic view, up to 1.7 uW on the
+extracted view). It leaves out the charge the switches' channels exchange with a switching node
+while it swings, and conduction while two switches on one node are both partly on; which of
+them makes the difference was not measured. The extracted view's zero-imbalance ripple
 is under-predicted: its spikes at the switching instants follow the switches' gate edges
 (about 2 ns at ss_m40), which the model follows only through the drivers' 50 % delays.
 
