@@ -8,7 +8,8 @@ the build folder) and, for the extracted view, the extraction at the RC corner t
 specification pairs with the process: its report (build/<cell>/signoff/pex_<rc>.json: per-net
 capacitances, the extracted netlist's path) and the capacitors of that netlist.
 
-The network (docs/ladder21.md, section on the independent model). Nodes VMID, TA, BA, TB, BB
+The network (the cell's design note "The 2:1 ladder cell, small form", section "Independent
+model of every figure"). Nodes VMID, TA, BA, TB, BB
 are unknown; VTOP is held at the specification's VTOP and VSS at 0, as the bench holds them.
 - Each switch is a conductance: on, the device's on-conductance at |Vgs| = its domain's mean
   voltage (interpolated over the characterisation's domain voltages, iterated to agree with
@@ -34,7 +35,7 @@ point is the periodic steady state; the waveform is then sampled at SAMPLES_PER_
 points per segment (exact at every sample) for the least and greatest values; the means and
 the charge drawn from VTOP are exact integrals over each segment.
 
-Figures, as the bench defines them (docs/ladder21.md): v_upper = VTOP - VMID, v_lower = VMID;
+Figures, as the bench defines them (its control script): v_upper = VTOP - VMID, v_lower = VMID;
 their least, greatest and mean values over a period; dev_mid = mean(v_lower) - mean(VTOP)/2
 (sign kept); ripple half peak-to-peak = (max - min)/2 per domain; eff_ladder = load power over
 all input power, (mean(v_upper) i_upper + mean(v_lower) i_lower) / (VTOP mean(i_VTOP) + the
