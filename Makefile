@@ -27,7 +27,7 @@ CELL_DRAWING = $(wildcard cells/$(CELL)/*.sch cells/$(CELL)/*.sym cells/$(CELL)/
                cells/$(CELL)/sizing.json cells/xschemrc
 NETLIST_CODE = covast/sim/netlist.py covast/signoff/devices.py
 
-.PHONY: all venv sizing sizing-check netlist layout sim drc lvs pex ring devices devices-sch signoff pictures datasheet publish test unmet clean
+.PHONY: all venv sizing sizing-check netlist layout sim drc lvs pex ring devices devices-sch signoff pictures datasheet publish test unmet clean independent
 
 all: signoff
 
@@ -59,12 +59,20 @@ layout: $(GDS)
 $(GDS): cells/$(CELL)/sizing.json $(LAYOUT_CODE) $(SIZING_CODE) $(COMMON_CODE)
 	$(PY) -m covast.layout.$(CELL)
 
-# the bench on the schematic netlist at the corner set, judged against the specification.
-# sim, pex and devices-sch are re-run whenever asked: the runner re-netlists the xschem
-# testbench (benches/<cell>/) and reads the specification each time.
+# the bench on the schematic netlist at the corner set, judged against the specification,
+# then every figure against the cell's independent model. sim, pex and devices-sch are re-run
+# whenever asked: the runner re-netlists the xschem testbench (benches/<cell>/) and reads the
+# specification each time.
 sim: netlist
 	$(PY) -m covast.sim.run --cell $(CELL) --view sch --corners $(CORNERS) --jobs $(JOBS) --netlist $(SCH_NET)
 	$(PY) -m covast.check --cell $(CELL) --views sch --corners $(CORNERS)
+	$(PY) -m covast.independent --cell $(CELL) --view sch --corners $(CORNERS)
+
+# the cell's independent model against the bench's last results on one view (VIEW=sch|pex):
+# every figure within its tolerance (the specification's), else it fails; sim and pex run it
+VIEW ?= sch
+independent:
+	$(PY) -m covast.independent --cell $(CELL) --view $(VIEW) --corners $(CORNERS)
 
 drc: layout
 	$(PY) -m covast.signoff.drc --cell $(CELL)
@@ -76,10 +84,12 @@ lvs: layout netlist
 	$(PY) -m covast.signoff.lvs --cell $(CELL)
 
 # extraction with parasitics, the same bench re-run on it, every figure judged again
+# and held against the independent model
 pex: layout netlist
 	$(PY) -m covast.signoff.pex --cell $(CELL) --corners $(CORNERS)
 	$(PY) -m covast.sim.run --cell $(CELL) --view pex --corners $(CORNERS) --jobs $(JOBS)
 	$(PY) -m covast.check --cell $(CELL) --views pex --corners $(CORNERS)
+	$(PY) -m covast.independent --cell $(CELL) --view pex --corners $(CORNERS)
 
 # only kit devices in the signed-off netlists; no 1.8 V device over 1.8 V in any bench run
 devices:

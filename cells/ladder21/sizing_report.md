@@ -3,18 +3,19 @@
 Written by `python -m covast.sizing.ladder21`; the model is in covast/sizing/ladder21.py.
 
 - ladder static deviation share (derived budget): 20.0 mV; design margin 15%
-- largest imbalance current: 60.0 uA -> R_out target 289.9 ohm at fs_m40
+- largest imbalance current: 60.0 uA; bottom-plate load 12.28 uA, offset -2.58 mV -> R_out target 246.8 ohm at fs_m40
 - bottom-plate fraction alpha_bp = 0.0124 (kit's Magic met3 area capacitance, doubled)
+- bottom-plate offset fraction alpha_off = 0.00860 (high-C met3 area capacitance over each unit's share of the array): middle node -2.58 mV on the extracted view (-alpha_off V / 4, at every corner)
 
 | f_sw (MHz) | C_tot (pF) | W_p (um) | W_n (um) | loss at tt, 10 % (uW) | MIM area (um2) |
 |---|---|---|---|---|---|
-| 5 | 191.5 | 77.4 | 17.9 | 21.10 | 101052 |
-| 10 | 101.1 | 65.8 | 15.2 | 24.81 | 53343 |
-| 20 | 54.7 | 58.2 | 13.4 | 31.43 | 28872 |
+| 5 | 224.8 | 90.9 | 21.0 | 24.75 | 118656 |
+| 10 | 118.7 | 77.3 | 17.8 | 29.10 | 62635 |
+| 20 | 64.2 | 68.3 | 15.8 | 36.88 | 33901 |
 
 Chosen: f_sw = 10 MHz (lowest loss within the ladder's area share of 100000 um2).
-Rounded: 2 x 40 units of 25 x 25 um (C_tot 101.2 pF), pFET switches 70 um, nFET switches 20 um, CD 2 x 4 units.
-Predicted R_out: 281.9 ohm at fs_m40 (SSL 247.0, FSL 135.8); deviation at 30% imbalance 16.91 mV worst, 15.79 mV nominal.
+Rounded: 2 x 47 units of 25 x 25 um (C_tot 118.9 pF), pFET switches 80 um, nFET switches 20 um, CD 2 x 4 units.
+Predicted R_out: 243.1 ohm at fs_m40 (SSL 210.2, FSL 122.1); deviation at 30% imbalance 14.59 mV worst, 13.58 mV nominal without the bottom-plate offset; with it, on the side where it adds, 17.17 mV worst, 16.16 mV nominal.
 
 Device figures per corner (|Vgs| = 1.2 V, L = 0.15 um):
 
