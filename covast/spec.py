@@ -54,6 +54,8 @@ SCHEMA = "covast-spec/1"
 
 ITEM_STATUSES = ("built", "not_built", "not_applicable", "by_signoff")
 FAULT_STATUSES = ("built", "not_built")
+# what a planted fault must fail: the specification gate on the schematic view (spec), on the
+# extracted view (spec_pex), or a sign-off gate (GATE_IDS, below)
 ITEM_GROUPS = ("m1_block", "sizing", "bench", "cosim", "proof", "fault_statement",
                "fault_ci", "m2", "m3", "layout", "test", "primitive", "ci")
 UNITS = ("V", "A", "mm2", "C", "1", "code")
@@ -61,6 +63,7 @@ VIEWS = ("sch", "pex")
 SPEEDS = {"t": "typical", "s": "slow", "f": "fast"}
 CHECK_KINDS = ("window", "abs_max", "report")
 GATE_IDS = ("drc", "lvs", "pex", "ring", "devices_sch", "devices_pex")
+FAULT_GATES = ("spec", "spec_pex") + GATE_IDS
 # RC corners of the parasitic extraction: Magic's extraction style variants in the kit
 RC_CORNERS = ("nominal", "hrhc", "lrhc", "hrlc", "lrlc")
 NONE_STATED = "none_stated"
@@ -1053,8 +1056,8 @@ def _validate_cell(name, c, spec, items):
             raise SpecError(f"{fw}.id: {fid!r} given twice")
         fids.add(fid)
         _str(f["what"], f"{fw}.what")
-        if f["must_fail"] not in ("spec",) + GATE_IDS:
-            raise SpecError(f"{fw}.must_fail: {f['must_fail']!r} is not spec or a gate id")
+        if f["must_fail"] not in FAULT_GATES:
+            raise SpecError(f"{fw}.must_fail: {f['must_fail']!r} is not one of {', '.join(FAULT_GATES)}")
         if f["status"] not in FAULT_STATUSES:
             raise SpecError(f"fault {fid}.status: {f['status']!r} not one of {', '.join(FAULT_STATUSES)}")
         if "covers" in f and not _known(f["covers"], items):

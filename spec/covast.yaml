@@ -323,7 +323,7 @@ items:
     group: fault_statement
     quote: "a patch that halves one ladder flying capacitor, which pushes a domain out of margin under imbalance"
     status: built
-    note: "planted on cell ladder21 as fault ladder_flying_cap_halved (tests/faults); the specification gate fails it"
+    note: "planted on cell ladder21 as fault ladder_flying_cap_halved (tests/faults), in the schematic and the layout alike; the specification gate on the extracted view fails it"
   - id: fault.divider_cut_10pct
     group: fault_statement
     quote: "a divider resistor cut by 10%, which shifts a quantizer threshold past its limit"
@@ -634,8 +634,9 @@ cells:
         eff_ladder: {abs: 0.008, rel: 0.0, why: "Load power over all input power: 0.008 absolute. The model's loss is 10-20 % under the bench's (1.7-4.9 thousandths of efficiency, about 1.2 uW on the schematic view at every corner and up to 1.7 uW on the extracted view). Not in the model: the charge the switches' channels exchange with a switching node while it swings, and conduction while two switches on one node are both partly on; which of them makes the difference was not measured. The smallest loss at the CI corners is 0.017 (schematic view), so a doubled loss is off by more than 0.017, a halved one by more than 0.008, and both fail."}
     faults:
       - id: ladder_flying_cap_halved
-        what: "one ladder flying capacitor at half its value"
-        must_fail: spec
+        what: "one ladder flying capacitor at half its value (schematic and layout)"
+        must_fail: spec_pex
+        note: "On the schematic the halved capacitor moves the middle node by about 17.5-17.8 mV at the worst corners (the independent model's prediction for the sizing of 9eb2167), inside the 20 mV share; the extracted view adds the bottom-plate offset and leaves the share (model: -20.9 mV at ss_m40, -30 %). So the fault is planted in both views and judged on the extracted one. The design was not made weaker to catch it."
         covers: fault.ladder_cap_halved
         status: built
       - id: ladder_switch_half_width_layout

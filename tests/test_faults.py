@@ -24,7 +24,7 @@ from covast import spec as spec_mod
 
 FAULTS = paths.REPO / "tests" / "faults"
 # the specification names the gate that must fail each fault; this is its make target
-TARGETS = {"spec": "sim", "lvs": "lvs", "drc": "drc", "ring": "ring", "devices_sch": "devices-sch"}
+TARGETS = {"spec": "sim", "spec_pex": "pex", "lvs": "lvs", "drc": "drc", "ring": "ring", "devices_sch": "devices-sch"}
 
 
 def fault_list():

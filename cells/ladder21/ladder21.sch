@@ -130,7 +130,7 @@ N 120 -800 160 -800 {lab=TA}
 N 160 -800 260 -800 {lab=TA}
 N 120 -300 160 -300 {lab=BA}
 N 160 -300 260 -300 {lab=BA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 -650 0 0 {name=CFA[39:0] W=\{CF_W\} L=\{CF_L\} MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 -650 0 0 {name=CFA[46:0] W=\{CF_W\} L=\{CF_L\} MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 260 -800 260 -680 {lab=TA}
 N 260 -620 260 -300 {lab=BA}
 C {devices/lab_pin.sym} 160 -800 0 1 {name=l9 sig_type=std_logic lab=TA}
@@ -223,7 +223,7 @@ N 520 -800 560 -800 {lab=TB}
 N 560 -800 660 -800 {lab=TB}
 N 520 -300 560 -300 {lab=BB}
 N 560 -300 660 -300 {lab=BB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 -650 0 0 {name=CFB[39:0] W=\{CF_W\} L=\{CF_L\} MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 -650 0 0 {name=CFB[46:0] W=\{CF_W\} L=\{CF_L\} MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 660 -800 660 -680 {lab=TB}
 N 660 -620 660 -300 {lab=BB}
 C {devices/lab_pin.sym} 560 -800 0 1 {name=l15 sig_type=std_logic lab=TB}
