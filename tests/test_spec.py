@@ -178,7 +178,7 @@ def test_ladder21_cell(spec):
     assert [g["id"] for g in c["gates"]] == ["drc", "lvs", "pex", "ring", "devices_sch", "devices_pex"]
     faults = {f["id"]: f["must_fail"] for f in c["faults"]}
     assert faults == {
-        "ladder_flying_cap_halved": "spec", "ladder_switch_half_width_layout": "lvs",
+        "ladder_flying_cap_halved": "spec_pex", "ladder_switch_half_width_layout": "lvs",
         "ladder_w_past_tolerance": "lvs", "ladder_l_past_tolerance": "lvs",
         "ladder_ports_swapped": "lvs", "ladder_net_shorted": "lvs",
         "ladder_net_opened": "lvs", "ladder_spacing_cut": "drc", "ladder_ring_dropped": "ring",
