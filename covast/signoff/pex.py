@@ -1,6 +1,6 @@
 """Parasitic extraction: the layout as a netlist the benches can simulate.
 
-``python -m covast.signoff.pex --cell ladder21 [--gds PATH] [--netlist PATH] [--mode auto|rc|c]
+``python -m covast.signoff.pex --cell <cell> [--gds PATH] [--netlist PATH] [--mode rc|c]
 [--corners SET | --rc nominal,hrhc,...]``
 
 Defaults: GDS ``build/<cell>/layout/<cell>.gds``; the schematic netlist
@@ -10,23 +10,50 @@ pairs with in the specification (corners.rc_pairs; Magic's extraction style
 ``ngspice(<variant>)``, see RC_VARIANT). Output per RC corner
 ``build/<cell>/pex/<cell>_pex_<rc>.spice`` (a ``.subckt <cell>`` with exactly the
 schematic's port order) and the report ``build/<cell>/signoff/pex_<rc>.json``; the
-summary ``build/<cell>/signoff/pex.json`` passes only when every RC corner passed.
-Work files go to ``build/<cell>/pex/extract/<rc>/`` (deleted first); the rest of
-``build/<cell>/pex/`` belongs to the simulation of the parasitic view and is left alone.
+summary ``build/<cell>/signoff/pex.json`` passes only when every RC corner passed, and
+names the view (``view``: extraction, reduction, resistor counts per RC corner before and
+after the reduction, the limit). Work files go to ``build/<cell>/pex/extract/<rc>/``
+(deleted first); the rest of ``build/<cell>/pex/`` belongs to the simulation of the
+parasitic view and is left alone.
+
+The signed-off view is R+C, reduced (``--mode rc``, the default)
+    Per RC corner: the C-only extraction (it gives the capacitances, see below), the R+C
+    extraction (the resistor network), the C-only capacitances put on the network, the
+    exact network reduction of ``covast.signoff.rcnet`` (below), the MIM plate overlap
+    removed, the netlist written, read back and checked. Written beside it:
+    ``<cell>_pex_<rc>_unreduced.spice``, the same view before the reduction (kept for the
+    comparison; it is not simulated by the sign-off).
+    Each of these FAILS the step, and nothing falls back to another view: a failed or
+    unparsed R+C extraction, a capacitance that does not land on the network, a reduced
+    network with more than ``MAX_RC_RESISTORS`` resistors, a reduced network whose DC
+    resistance between any two device terminals of a net differs from the unreduced
+    one's by more than ``REDUCTION_R_REL_TOL`` or whose capacitance per net pair differs
+    by more than ``REDUCTION_C_REL_TOL`` (the reduction is exact: these bound rounding
+    only).
+    ``--mode c`` is the C-only extraction alone, for comparisons. It is never the
+    signed-off view: it writes ``<cell>_pex_<rc>_c_only.spice`` and
+    ``pex_<rc>_c_only.json`` (``signed_off`` false, and a ``note`` that says so) and no
+    ``pex.json`` (the CLI writes ``pex_c_only.json`` instead); the bench never reads them.
 
 Extraction (Magic, kit magicrc)
     C only: ``extract all``; ``ext2spice cthresh 0 rthresh 0``: every coupling and
     ground capacitance, lumped per net.
     R+C: ``extract do resistance``, ``extract all``, ``extresist tolerance 10``,
     ``extresist all``, ``ext2spice extresist on``: wires become resistor networks.
-    The C-only extraction always runs; ``--mode auto`` (default) then runs R+C and
-    makes it the output unless it fails or its network has more than
-    ``MAX_RC_RESISTORS`` resistors (a count, so the choice does not depend on the
-    machine: the bench runs on a larger network take too long for the sign-off, see
-    the constant). Then the output is C only, the R+C netlist (when there is one) is
-    written beside it as ``<cell>_pex_<rc>_rc.spice``, and the report and the netlist's
-    header say so plainly (``mode``, ``fallback_reason``). ``--mode rc`` forces R+C
-    (a failure is then a failure), ``--mode c`` skips it.
+    Magic's network is large (via and MIM-plate meshes: about 14,000 resistors on the
+    first cell, on which one bench run took 12.7 min against 14 s on C only; the
+    document "Parasitic extraction", section "Measurements", records the runs).
+
+Network reduction (``covast.signoff.rcnet``; the one-sentence form is ``REDUCTION``)
+    Nodes that stay: every device terminal node, every port, the substrate node. Every
+    other network node is eliminated by the star-mesh transform (Kron reduction: series
+    and parallel merging, star-delta, and star-mesh in general), which keeps the DC
+    resistance between the remaining nodes exactly; the capacitors of an eliminated node
+    go to its neighbours in proportion to their conductances, so each net's capacitance
+    to ground and to every other net is kept exactly. Which nodes go is decided by the
+    resistor count alone (first every elimination that adds no resistor, repeated; then,
+    per net, the elimination order that raises the count least, cut at its fewest
+    resistors): deterministic, the same on every machine.
 
 What the R+C output takes from each run (Magic 8.3.629, measured)
     Magic's R+C output gets the capacitance wrong in two ways: (1) ``extresist`` gives
@@ -73,18 +100,22 @@ Units
 Checks that fail the step: a missing tool or file, Magic not reaching its end, a
 port set different from the schematic's, an element other than kit devices and
 Magic's C/R lines, device counts per model different from the schematic's, an
-unparsed line.
+unparsed line, and (R+C) the reduction checks above.
 
-Report (``pex.json``): ``gate``, ``passed``, ``details`` (mode, ports_match,
-parasitic_C, parasitic_R), ``mode`` ("R+C" or "C"), ``fallback_reason``, ``rc`` (resistor
-and network-node counts, the Magic R+C capacitance discarded), ``rc_netlist`` (when R+C
-was extracted but is not the output), ``counts``, ``per_net`` (ground, coupling and total
-capacitance in fF and resistor count per net), ``substrate_node``,
-``substrate_total_fF``, ``mim_overlap_per_unit`` (per capm size: the amount measured and
-its spread over the capm shapes), ``mim_overlap`` (per net pair: coupling before and
-after), ``magic_port_order``, ``port_wrapper``, ``seconds``, ``command``, ``reason``.
+Report (``pex_<rc>.json``): ``gate``, ``passed``, ``signed_off``, ``details`` (mode,
+ports_match, parasitic_C, parasitic_R), ``mode`` ("R+C", or "C" for --mode c), ``view``
+(extraction, reduction, resistors_unreduced, resistors, limit), ``rc`` (the R+C network:
+resistor and network-node counts, the Magic R+C capacitance discarded), ``reduction``
+(the steps' counts, and the check against the unreduced network: terminal pairs and
+net pairs compared, largest differences), ``unreduced`` (its netlist and counts),
+``counts``, ``per_net`` (ground, coupling and total capacitance in fF and resistor count
+per net), ``substrate_node``, ``substrate_total_fF``, ``mim_overlap_per_unit`` (per capm
+size: the amount measured and its spread over the capm shapes), ``mim_overlap`` (per net
+pair: coupling before and after), ``magic_port_order``, ``port_wrapper``, ``seconds``,
+``command``, ``reason``.
 
-API: ``pex(cell, gds=None, netlist=None, mode="auto", max_rc_resistors=MAX_RC_RESISTORS) -> dict``.
+API: ``pex(cell, gds=None, netlist=None, mode="rc", max_rc_resistors=MAX_RC_RESISTORS,
+rc_corner="nominal") -> dict``.
 """
 from __future__ import annotations
 
@@ -99,15 +130,26 @@ from pathlib import Path
 
 from covast.paths import build_dir
 from covast.signoff import devices as dv
+from covast.signoff import rcnet
 from covast.signoff.magic_util import MagicError, load_cell_tcl, run_magic
 
 SUB = "<substrate>"          # canonical name of the substrate node in comparisons
-RC_GUARD_S = 900             # hang guard of the R+C run: hitting it falls back to C only
-# Above this many resistors the R+C netlist is not the output of --mode auto: on ladder21
-# (14158 resistors, measured before the internal net labels added 12) one bench run (tt_27, imb_0) took 12.7 min against 14 s for C only,
-# and gave the same figures within 10 uV (domain voltages, dev_mid, ripple) and 0.02
-# points of efficiency. A count, not a time, so the choice is the same on every machine.
-MAX_RC_RESISTORS = 2000
+RC_GUARD_S = 900             # hang guard of the R+C run: hitting it FAILS the step
+# The most resistors the reduced network of one RC corner may hold. A count, never a time,
+# so the verdict is the same on every machine; chosen from bench runs measured on this
+# project's first cell (the document "Parasitic extraction", section "Measurements"):
+# PLACEHOLDER
+MAX_RC_RESISTORS = 4000
+# The reduction is exact; these bound floating point rounding only (the written netlist
+# carries 12 significant digits).
+REDUCTION_R_REL_TOL = 1e-6   # DC resistance between two device terminals of one net
+REDUCTION_R_ABS_TOL = 1e-9   # ohm
+REDUCTION_C_REL_TOL = 1e-9   # capacitance per net pair
+REDUCTION_C_ABS_TOL_FF = 1e-9
+REDUCTION = ("exact: internal network nodes (neither a device terminal nor a port) eliminated "
+             "by the star-mesh transform (series, parallel, star-delta), their capacitance moved "
+             "to the neighbouring nodes in proportion to conductance, nodes chosen by resistor "
+             "count only")
 CAP_ABS_TOL_FF = 1e-3        # 1 aF
 CAP_REL_TOL = 1e-3
 CAP_DROP_FF = 1e-5           # capacitors below 0.01 aF are not written
@@ -186,7 +228,7 @@ def cap_ff(value: str) -> float:
 
 
 def fmt_ff(v: float) -> str:
-    return f"{v:.6g}f"
+    return f"{v:.12g}f"
 
 
 class Extracted:
@@ -317,7 +359,7 @@ def assemble_rc(c_ex: Extracted, c_sub: str, r_ex: Extracted, res_caps: dict[str
     if diffs:
         raise PexError(f"R+C capacitance differs from C only in {len(diffs)} net pairs, e.g. {diffs[:3]}")
     return {"magic_rc_capacitance_discarded_fF": discarded, "network_nodes": len(res_caps),
-            "nets_with_spread_ground": spread, "resistors": len(r_ex.res)}
+            "nets_with_spread_ground": spread, "resistors": len(r_ex.res), "substrate_main_node": sub_node}
 
 
 # ----------------------------------------------------------------- MIM overlap
@@ -442,7 +484,7 @@ def remove_mim_overlap(ex: Extracted, overlap: dict, base) -> dict:
             x[3] *= scale
         report["/".join(sorted(pair))] = {"coupling_before_fF": have, "removed_fF": amount,
                                           "coupling_after_fF": have - amount}
-    ex.caps = [x for x in ex.caps if x[3] > CAP_DROP_FF]
+    ex.caps = [x for x in ex.caps if x[3] > 0.0]
     return {"devices": n, "per_pair": report}
 
 
@@ -478,7 +520,7 @@ def write_netlist(ex: Extracted, ports: list[str], out: Path, header: list[str])
     for k, (name, a, b, v) in enumerate(ex.caps):
         lines.append(f"C{k} {r(a)} {r(b)} {fmt_ff(v)}")
     for k, (name, a, b, v) in enumerate(ex.res):
-        lines.append(f"R{k} {r(a)} {r(b)} {v:.6g}")
+        lines.append(f"R{k} {r(a)} {r(b)} {v:.12g}")
     lines.append(".ends")
     out.write_text("\n".join(lines) + "\n")
 
@@ -547,15 +589,82 @@ def finish(ex: Extracted, base, sub: str, sch, cell: str, sch_ports: list[str], 
             "per_net": per_net(final, fbase, bsub, nets)}
 
 
+def keep_nodes(ex: Extracted, extra=()) -> set[str]:
+    """The nodes the reduction keeps: device terminals, ports (and the given extra nodes)."""
+    keep = set(ex.ports) | set(extra)
+    for el in ex.devices:
+        keep.update(el.nodes)
+    return keep
+
+
+def reduce_network(ex: Extracted, extra_keep=()) -> dict:
+    """Reduce the R+C network of ``ex`` in place (covast.signoff.rcnet). Returns the steps' counts."""
+    res, caps, stats = rcnet.reduce([(a, b, v) for _n, a, b, v in ex.res],
+                                    [(a, b, v) for _n, a, b, v in ex.caps], keep_nodes(ex, extra_keep))
+    ex.res = [["", a, b, v] for a, b, v in res]
+    ex.caps = [["", a, b, v] for a, b, v in caps if v > 0.0]   # nothing dropped: totals are kept exactly
+    return stats
+
+
+def check_reduction(unreduced: Path, reduced: Path, cell: str, base) -> dict:
+    """Hold the written reduced netlist against the written unreduced one: the DC resistance
+    between every pair of device terminals (and ports) of one net, and the capacitance per
+    net pair. Raises PexError beyond REDUCTION_*_TOL; returns what was compared."""
+    u, r = Extracted(unreduced, cell), Extracted(reduced, cell)
+    if sorted(el.raw for el in u.devices) != sorted(el.raw for el in r.devices):
+        raise PexError("the reduced netlist's devices differ from the unreduced netlist's")
+    terms = keep_nodes(u)
+    ru = rcnet.effective_resistances([(a, b, v) for _n, a, b, v in u.res], terms)
+    rr = rcnet.effective_resistances([(a, b, v) for _n, a, b, v in r.res], terms)
+    if set(ru) != set(rr):
+        raise PexError(f"terminal pairs joined by resistors differ: {len(ru)} unreduced, {len(rr)} reduced")
+    worst, worst_pair = 0.0, None
+    for k, v in ru.items():
+        d = abs(rr[k] - v)
+        if d > REDUCTION_R_ABS_TOL + REDUCTION_R_REL_TOL * abs(v):
+            raise PexError(f"DC resistance {k[0]}-{k[1]}: {v:.9g} ohm unreduced, {rr[k]:.9g} ohm reduced")
+        rel = d / abs(v) if v else 0.0
+        if rel >= worst:
+            worst, worst_pair = rel, k
+    cu = rcnet.net_capacitance([(a, b, v) for _n, a, b, v in u.caps], base)
+    cr = rcnet.net_capacitance([(a, b, v) for _n, a, b, v in r.caps], base)
+    cworst = 0.0
+    for k in sorted(set(cu) | set(cr), key=lambda x: sorted(x)):
+        a, b = cu.get(k, 0.0), cr.get(k, 0.0)
+        if abs(a - b) > REDUCTION_C_ABS_TOL_FF + REDUCTION_C_REL_TOL * max(abs(a), abs(b)):
+            raise PexError(f"capacitance {'/'.join(sorted(k))}: {a:.12g} fF unreduced, {b:.12g} fF reduced")
+        cworst = max(cworst, abs(a - b))
+    per_net = defaultdict(int)
+    for a, _b in ru:
+        per_net[base(a)] += 1
+    return {"terminal_pairs": len(ru), "terminal_pairs_per_net": dict(sorted(per_net.items())),
+            "largest_rel_dR": worst, "largest_rel_dR_pair": list(worst_pair) if worst_pair else None,
+            "net_pairs": len(cu), "largest_dC_fF": cworst,
+            "tolerance": {"R_rel": REDUCTION_R_REL_TOL, "R_abs_ohm": REDUCTION_R_ABS_TOL,
+                          "C_rel": REDUCTION_C_REL_TOL, "C_abs_fF": REDUCTION_C_ABS_TOL_FF}}
+
+
 def pex_netlist(cell: str, rc_corner: str) -> Path:
     """The parasitic netlist of one RC corner (the bench picks it by the corner's RC pair)."""
     return build_dir() / cell / "pex" / f"{cell}_pex_{rc_corner}.spice"
 
 
-def pex(cell: str, gds: Path | None = None, netlist: Path | None = None, mode: str = "auto",
+def unreduced_netlist(cell: str, rc_corner: str) -> Path:
+    return build_dir() / cell / "pex" / f"{cell}_pex_{rc_corner}_unreduced.spice"
+
+
+def c_only_netlist(cell: str, rc_corner: str) -> Path:
+    return build_dir() / cell / "pex" / f"{cell}_pex_{rc_corner}_c_only.spice"
+
+
+C_ONLY_NOTE = ("C ONLY: --mode c, wire resistance left out; NOT the signed-off view (the signed-off "
+               "view is the reduced R+C netlist of --mode rc); the bench never reads this netlist")
+
+
+def pex(cell: str, gds: Path | None = None, netlist: Path | None = None, mode: str = "rc",
         max_rc_resistors: int = MAX_RC_RESISTORS, rc_corner: str = "nominal") -> dict:
-    if mode not in ("auto", "rc", "c"):
-        raise ValueError(f"mode {mode!r}")
+    if mode not in ("rc", "c"):
+        raise ValueError(f"mode {mode!r} (rc: the signed-off R+C view; c: C only, never signed off)")
     if rc_corner not in RC_VARIANT:
         raise ValueError(f"RC corner {rc_corner!r} not one of {', '.join(RC_VARIANT)}")
     root = build_dir() / cell
@@ -563,19 +672,32 @@ def pex(cell: str, gds: Path | None = None, netlist: Path | None = None, mode: s
     netlist = Path(netlist or root / "netlist" / f"{cell}.spice").resolve()
     pdir = root / "pex"
     work = pdir / "extract" / rc_corner
-    out = pex_netlist(cell, rc_corner)
-    out_rc = pdir / f"{cell}_pex_{rc_corner}_rc.spice"
-    rep_path = root / "signoff" / f"pex_{rc_corner}.json"
-    for f in (out, out_rc, rep_path):
+    if mode == "rc":
+        out = pex_netlist(cell, rc_corner)
+        out_un = unreduced_netlist(cell, rc_corner)
+        rep_path = root / "signoff" / f"pex_{rc_corner}.json"
+        stale = (out, out_un, rep_path)
+    else:
+        out = c_only_netlist(cell, rc_corner)
+        out_un = None
+        rep_path = root / "signoff" / f"pex_{rc_corner}_c_only.json"
+        stale = (out, rep_path)
+    for f in stale:
         if f.exists():
             f.unlink()
     if work.exists():
         shutil.rmtree(work)
     rep: dict = {"gate": "pex", "cell": cell, "rc_corner": rc_corner, "extract_style": style_tcl(rc_corner),
-                 "passed": False, "gds": str(gds), "netlist": str(netlist),
-                 "output": str(out), "mode": None, "fallback_reason": None, "seconds": {},
+                 "passed": False, "signed_off": False, "gds": str(gds), "netlist": str(netlist),
+                 "output": str(out), "mode": "R+C" if mode == "rc" else "C", "seconds": {},
                  "details": {"mode": None, "ports_match": False, "parasitic_C": None, "parasitic_R": None},
                  "command": [], "reason": None}
+    if mode == "rc":
+        rep["view"] = {"extraction": "R+C", "reduction": REDUCTION, "resistors_unreduced": None,
+                       "resistors": None, "limit": max_rc_resistors}
+    else:
+        rep["note"] = C_ONLY_NOTE
+        rep["view"] = {"extraction": "C only", "signed_off": False, "note": C_ONLY_NOTE}
     try:
         for what, p in (("GDS", gds), ("schematic netlist", netlist)):
             if not p.is_file():
@@ -593,62 +715,71 @@ def pex(cell: str, gds: Path | None = None, netlist: Path | None = None, mode: s
         c_ex = Extracted(c_out, cell)
         c_sub = substrate_name(work / "c" / f"{cell}.ext")
 
-        r_ex = r_base = r_sub = None
-        if mode in ("auto", "rc"):
-            try:
-                r_out, r_run = extract(gds, cell, work / "rc", rc=True, guard_s=RC_GUARD_S, rc_corner=rc_corner)
-                rep["seconds"]["magic_rc"] = round(r_run.seconds, 2)
-                rep["command"].append(f"magic -dnull -noconsole -rcfile <kit magicrc> {r_run.script}")
-                ex = Extracted(r_out, cell)
-                res_file = work / "rc" / f"{cell}.res.ext"
-                if not res_file.is_file():
-                    raise PexError("extresist wrote no .res.ext file")
-                res_caps = read_res_ext(res_file)
-                r_sub = substrate_name(work / "rc" / f"{cell}.ext")
-                rep["rc"] = assemble_rc(c_ex, c_sub, ex, res_caps, r_sub)
-                rep["rc"]["capacitance"] = ("from the C-only extraction: ground capacitance spread over "
-                                            "each net's resistor network, couplings at each net's main node")
-                r_ex, r_base = ex, base_namer(res_caps)
-            except (MagicError, PexError, OSError, ValueError) as e:
-                if mode == "rc":
-                    raise
-                rep["fallback_reason"] = f"R+C not used, output is C ONLY: R+C extraction failed: {e}"
-        use_rc = r_ex is not None and (mode == "rc" or len(r_ex.res) <= max_rc_resistors)
-        if r_ex is not None and not use_rc:
-            rep["fallback_reason"] = (
-                f"R+C not used, output is C ONLY: the R+C network has {len(r_ex.res)} resistors, more than "
-                f"{max_rc_resistors}, the count above which the bench runs on it take too long (measured on "
-                f"ladder21: one bench run 12.7 min with R+C against 14 s with C only, the same figures within "
-                f"10 uV and 0.02 points of efficiency); the R+C netlist is written beside it as {out_rc.name} (--mode rc makes it the output)")
-        rep["mode"] = "R+C" if use_rc else "C"
-
         overlap = measure_mim_overlap(gds, cell, work / "mimprobe", rc_corner)
         rep["mim_overlap_per_unit"] = {f"{w}x{l}": v for (w, l), v in overlap.items()}
-        header = [f"{cell}: parasitic netlist ({rep['mode']}), RC corner {rc_corner} ({style_tcl(rc_corner)}), "
-                  f"extracted by Magic from {gds.name}",
-                  "port order of the schematic; MIM plate overlap removed (see covast/signoff/pex.py)"]
-        if rep["fallback_reason"]:
-            header.append(rep["fallback_reason"])
-        if use_rc:
-            fin = finish(r_ex, r_base, r_sub, sch, cell, sch_ports, overlap, out, header)
+        head = (f"{cell}: parasitic netlist, RC corner {rc_corner} ({style_tcl(rc_corner)}), extracted by "
+                f"Magic from {gds.name}")
+        tail = "port order of the schematic; MIM plate overlap removed (see covast/signoff/pex.py)"
+        if mode == "c":
+            fin = finish(c_ex, lambda n: n, c_sub, sch, cell, sch_ports, overlap, out,
+                         [head, C_ONLY_NOTE, tail])
         else:
-            fin = finish(c_ex, lambda n: n, c_sub, sch, cell, sch_ports, overlap, out, header)
-            if r_ex is not None:
-                alt = finish(r_ex, r_base, r_sub, sch, cell, sch_ports, overlap, out_rc,
-                             [f"{cell}: parasitic netlist (R+C), extracted by Magic from {gds.name}",
-                              "not the signed-off view (see pex.json); port order of the schematic; "
-                              "MIM plate overlap removed (see covast/signoff/pex.py)"])
-                rep["rc_netlist"] = {k: alt[k] for k in ("netlist", "counts", "total_parasitic_C_fF")}
+            # R+C: a failure here FAILS the step (no other view is put in its place)
+            r_out, r_run = extract(gds, cell, work / "rc", rc=True, guard_s=RC_GUARD_S, rc_corner=rc_corner)
+            rep["seconds"]["magic_rc"] = round(r_run.seconds, 2)
+            rep["command"].append(f"magic -dnull -noconsole -rcfile <kit magicrc> {r_run.script}")
+            r_ex = Extracted(r_out, cell)
+            res_file = work / "rc" / f"{cell}.res.ext"
+            if not res_file.is_file():
+                raise PexError("extresist wrote no .res.ext file")
+            res_caps = read_res_ext(res_file)
+            if not r_ex.res:
+                raise PexError(f"the R+C extraction {r_out.name} holds no resistor")
+            r_sub = substrate_name(work / "rc" / f"{cell}.ext")
+            rep["rc"] = assemble_rc(c_ex, c_sub, r_ex, res_caps, r_sub)
+            rep["rc"]["capacitance"] = ("from the C-only extraction: ground capacitance spread over "
+                                        "each net's resistor network, couplings at each net's main node")
+            r_base = base_namer(res_caps)
+            un = Extracted.__new__(Extracted)
+            un.__dict__.update(r_ex.__dict__)
+            un.caps = [list(x) for x in r_ex.caps]
+            un.res = [list(x) for x in r_ex.res]
+            t0 = time.monotonic()
+            rep["reduction"] = {"method": REDUCTION, "module": "covast.signoff.rcnet",
+                                **reduce_network(r_ex, (r_sub, rep["rc"]["substrate_main_node"]))}
+            rep["seconds"]["reduction"] = round(time.monotonic() - t0, 2)
+            n_un, n_red = len(un.res), len(r_ex.res)
+            rep["view"].update({"resistors_unreduced": n_un, "resistors": n_red})
+            if n_red > max_rc_resistors:
+                raise PexError(f"the reduced R+C network has {n_red} resistors ({n_un} before the reduction), "
+                               f"more than the limit of {max_rc_resistors}")
+            un_fin = finish(un, r_base, r_sub, sch, cell, sch_ports, overlap, out_un,
+                            [head, f"R+C as extracted, {n_un} resistors: NOT REDUCED, not the signed-off "
+                             f"view (that is {out.name}); kept for the comparison with it", tail])
+            rep["unreduced"] = {k: un_fin[k] for k in ("netlist", "counts", "total_parasitic_C_fF")}
+            fin = finish(r_ex, r_base, r_sub, sch, cell, sch_ports, overlap, out,
+                         [head, f"R+C, reduced from {n_un} to {n_red} resistors: {REDUCTION} "
+                          "(covast/signoff/rcnet.py)", tail])
+            t0 = time.monotonic()
+            rep["reduction"]["check"] = check_reduction(out_un, out, cell,
+                                                        lambda n: r_base(n).rstrip("#"))
+            rep["seconds"]["reduction_check"] = round(time.monotonic() - t0, 2)
         rep.update({k: v for k, v in fin.items() if k != "netlist"})
         rep["details"] = {"mode": rep["mode"], "ports_match": True, "parasitic_C": fin["counts"]["C"],
                           "parasitic_R": fin["counts"]["R"]}
         rep["passed"] = True
-        rep["reason"] = (f"{rep['mode']} extraction written with the schematic's port order"
-                         + (f"; {rep['fallback_reason']}" if rep["fallback_reason"] else ""))
+        if mode == "rc":
+            rep["signed_off"] = True
+            rep["reason"] = (f"R+C extraction reduced from {rep['view']['resistors_unreduced']} to "
+                             f"{rep['view']['resistors']} resistors (limit {max_rc_resistors}), written with the "
+                             "schematic's port order")
+        else:
+            rep["reason"] = f"C-only extraction written with the schematic's port order; {C_ONLY_NOTE}"
     except Exception as e:
-        for f in (out, out_rc):
-            if f.exists():
+        for f in (out, out_un):
+            if f is not None and f.exists():
                 f.unlink()
+        rep["passed"] = rep["signed_off"] = False
         rep["reason"] = f"PEX failed: {type(e).__name__}: {e}"
     rep_path.parent.mkdir(parents=True, exist_ok=True)
     rep_path.write_text(json.dumps(rep, indent=1) + "\n")
@@ -666,18 +797,41 @@ def rc_corners_needed(cell: str, corners_arg: str | None) -> list[str]:
     return [r for r in spec["corners"]["rc_corners"] if r in need]
 
 
+def summarize(cell: str, rcs: list[str], reps: list[dict], mode: str = "rc",
+              limit: int = MAX_RC_RESISTORS) -> dict:
+    """The summary report: passes only when there is an RC corner and every one passed.
+    ``view`` names the view the datasheet prints."""
+    ok = bool(reps) and len(reps) == len(rcs) and all(r["passed"] for r in reps)
+    if mode == "rc":
+        view = {"extraction": "R+C", "reduction": REDUCTION,
+                "resistors_unreduced": {r["rc_corner"]: r.get("view", {}).get("resistors_unreduced") for r in reps},
+                "resistors": {r["rc_corner"]: r.get("view", {}).get("resistors") for r in reps},
+                "limit": limit}
+    else:
+        view = {"extraction": "C only", "signed_off": False, "note": C_ONLY_NOTE}
+    failed = [r["rc_corner"] for r in reps if not r["passed"]]
+    return {"gate": "pex", "cell": cell, "passed": ok, "signed_off": ok and mode == "rc", "rc_corners": rcs,
+            "view": view, "failed_rc_corners": failed,
+            "reason": (f"{len(reps)} RC corner(s) passed" if ok else
+                       f"RC corner(s) failed: {', '.join(failed) or 'none run'}"),
+            "details": {r["rc_corner"]: {"passed": r["passed"], "mode": r.get("mode"), "output": r["output"],
+                                         "reason": r["reason"]} for r in reps}}
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="Parasitic extraction of a cell with Magic.")
     ap.add_argument("--cell", required=True)
     ap.add_argument("--gds", type=Path)
     ap.add_argument("--netlist", type=Path, help="schematic netlist (gives the port order)")
-    ap.add_argument("--mode", default="auto", choices=("auto", "rc", "c"))
+    ap.add_argument("--mode", default="rc", choices=("rc", "c"),
+                    help="rc: the signed-off view (R+C, reduced); c: C only, for comparisons, never signed off")
     ap.add_argument("--rc", default=None,
                     help="comma list of RC corners (default: those the corner set pairs with)")
     ap.add_argument("--corners", default=None, help="corner set or tokens whose RC pairs to extract")
     a = ap.parse_args(argv)
     t0 = time.monotonic()
-    summary = build_dir() / a.cell / "signoff" / "pex.json"
+    name = "pex.json" if a.mode == "rc" else "pex_c_only.json"
+    summary = build_dir() / a.cell / "signoff" / name
     if summary.exists():
         summary.unlink()
     try:
@@ -687,18 +841,25 @@ def main(argv=None) -> int:
         return 1
     reps = []
     for rc in rcs:
-        rep = pex(a.cell, a.gds, a.netlist, a.mode, rc_corner=rc)
+        try:
+            rep = pex(a.cell, a.gds, a.netlist, a.mode, rc_corner=rc)
+        except ValueError as e:   # an RC corner that is not one
+            rep = {"rc_corner": rc, "passed": False, "mode": None, "output": None, "reason": f"PEX failed: {e}"}
         reps.append(rep)
         print(f"pex {a.cell} [{rc}]: {'PASS' if rep['passed'] else 'FAIL'} ({rep.get('mode')}): {rep['reason']}")
-    ok = bool(reps) and all(r["passed"] for r in reps)
+    rep = summarize(a.cell, rcs, reps, a.mode)
     summary.parent.mkdir(parents=True, exist_ok=True)
-    summary.write_text(json.dumps({
-        "gate": "pex", "cell": a.cell, "passed": ok, "rc_corners": rcs,
-        "details": {r["rc_corner"]: {"passed": r["passed"], "mode": r.get("mode"), "output": r["output"],
-                                     "reason": r["reason"]} for r in reps}}, indent=1) + "\n")
-    print(f"pex {a.cell}: {'PASS' if ok else 'FAIL'} ({len(reps)} RC corner(s), {time.monotonic() - t0:.1f} s)")
+    summary.write_text(json.dumps(rep, indent=1) + "\n")
+    if a.mode == "c":
+        print(f"pex {a.cell}: {C_ONLY_NOTE}")
+    else:
+        print(f"pex {a.cell}: view R+C, reduced ({REDUCTION}); resistors per RC corner "
+              + ", ".join(f"{k}: {rep['view']['resistors_unreduced'][k]} -> {v}"
+                          for k, v in rep["view"]["resistors"].items()) + f"; limit {MAX_RC_RESISTORS}")
+    print(f"pex {a.cell}: {'PASS' if rep['passed'] else 'FAIL'} ({len(reps)} RC corner(s), "
+          f"{time.monotonic() - t0:.1f} s)")
     print(f"report: {summary}")
-    return 0 if ok else 1
+    return 0 if rep["passed"] else 1
 
 
 if __name__ == "__main__":
