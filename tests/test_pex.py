@@ -1,4 +1,8 @@
-"""Parasitic extraction: port order, extresist correction, MIM overlap, units, failures."""
+"""Parasitic extraction: port order, extresist correction, MIM overlap, units, the reduced
+R+C view and its failures (no fallback to C only), the network reduction itself, and the
+reduced network of the cell held against the unreduced one.
+
+Nothing here skips: a missing tool fails the test that needs it, with a message."""
 import json
 import re
 import shutil
@@ -10,13 +14,13 @@ import pytest
 
 from covast.paths import pdk_root
 from covast.signoff import devices as dv
-from covast.signoff import pex
+from covast.signoff import pex, rcnet
 from covast.signoff.magic_util import MagicError
 
 sys.path.insert(0, str(Path(__file__).parent / "cases" / "lvs"))
 import tiny  # noqa: E402
 
-pytestmark = pytest.mark.skipif(not shutil.which("magic"), reason="needs magic")
+CASES = Path(__file__).parent / "cases" / "pex"
 SCH_ORDER = ("S", "G", "D", "B")   # Magic writes D G S B (label order): the wrapper must reorder
 
 
@@ -26,7 +30,14 @@ def build(tmp_path, monkeypatch):
     return tmp_path
 
 
+def need(tool_name):
+    """A tool the machine must provide: missing, the test FAILS (never skips)."""
+    assert shutil.which(tool_name), (f"{tool_name} is not on PATH: this test needs it (a tool the machine "
+                                     "must provide)")
+
+
 def _tiny(tmp, ports=SCH_ORDER, sch_text=None):
+    need("magic")
     gds = tiny.draw(tmp / "in" / "tiny.gds")
     sch = tmp / "in" / "tiny.spice"
     sch.write_text(sch_text if sch_text is not None else tiny.schematic(ports=ports))
@@ -34,6 +45,7 @@ def _tiny(tmp, ports=SCH_ORDER, sch_text=None):
 
 
 def _mim(tmp, size=25.0, **kw):
+    need("magic")
     gds = tiny.draw_mim(tmp / "in" / "mim.gds", size=size, **kw)
     sch = tmp / "in" / "mim.spice"
     sch.write_text(tiny.mim_schematic(size=size))
@@ -43,8 +55,11 @@ def _mim(tmp, size=25.0, **kw):
 def test_rc_extraction_with_schematic_port_order(build):
     gds, sch = _tiny(build)
     rep = pex.pex("tiny", gds, sch)
-    assert rep["passed"], rep["reason"]
-    assert rep["mode"] == "R+C" and rep["fallback_reason"] is None
+    assert rep["passed"] and rep["signed_off"], rep["reason"]
+    assert rep["mode"] == "R+C"
+    assert rep["view"] == {"extraction": "R+C", "reduction": pex.REDUCTION, "resistors_unreduced": 4,
+                           "resistors": rep["counts"]["R"], "limit": pex.MAX_RC_RESISTORS}
+    assert Path(rep["unreduced"]["netlist"]).is_file() and rep["unreduced"]["counts"]["R"] == 4
     assert rep["magic_port_order"] == ["D", "G", "S", "B"] and rep["port_wrapper"]
     out = Path(rep["output"])
     assert pex.Extracted(out, "tiny").ports == list(SCH_ORDER)
@@ -146,7 +161,31 @@ def test_missing_or_garbled_input_fails(build, what):
     assert json.loads((build / "build" / "tiny" / "signoff" / "pex_nominal.json").read_text())["passed"] is False
 
 
-def test_rc_failure_falls_back_to_c_and_says_so(build, monkeypatch):
+def _planted_extract(monkeypatch, plant, corners=None):
+    """Wrap pex.extract: `plant(out_path)` runs on the R+C output of the given RC corners."""
+    real = pex.extract
+
+    def wrapped(gds_, cell, workdir, rc, guard_s=None, rc_corner="nominal"):
+        out, run_ = real(gds_, cell, workdir, rc, guard_s, rc_corner)
+        if rc and (corners is None or rc_corner in corners):
+            plant(out)
+        return out, run_
+    monkeypatch.setattr(pex, "extract", wrapped)
+
+
+def _garble(out: Path):
+    text = out.read_text()
+    k = text.rindex(".ends")
+    out.write_text(text[:k] + (CASES / "garbled_rc_tail.spice").read_text() + text[k:])
+
+
+def _no_outputs(rep, cell="tiny", rc="nominal"):
+    assert not Path(rep["output"]).exists()
+    assert not pex.unreduced_netlist(cell, rc).exists()
+    assert not pex.c_only_netlist(cell, rc).exists()      # nothing else is put in its place
+
+
+def test_rc_failure_fails_and_nothing_falls_back(build, monkeypatch):
     gds, sch = _tiny(build)
     real = pex.extract
 
@@ -156,22 +195,98 @@ def test_rc_failure_falls_back_to_c_and_says_so(build, monkeypatch):
         return real(gds_, cell, workdir, rc, guard_s, rc_corner)
     monkeypatch.setattr(pex, "extract", broken)
     rep = pex.pex("tiny", gds, sch)
-    assert rep["passed"] and rep["mode"] == "C"
-    assert "C ONLY" in rep["fallback_reason"] and "planted" in rep["fallback_reason"]
-    assert "C ONLY" in Path(rep["output"]).read_text()
-    assert not pex.pex("tiny", gds, sch, mode="rc")["passed"]
+    assert not rep["passed"] and not rep["signed_off"]
+    assert "planted R+C failure" in rep["reason"]
+    _no_outputs(rep)
+    assert json.loads((build / "build" / "tiny" / "signoff" / "pex_nominal.json").read_text())["passed"] is False
+    assert pex.main(["--cell", "tiny", "--gds", str(gds), "--netlist", str(sch), "--rc", "nominal"]) == 1
 
 
-def test_large_rc_network_falls_back_to_c_by_count(build):
+@pytest.mark.parametrize("plant", ["garbled", "no_resistors", "no_res_ext", "empty"])
+def test_garbled_rc_output_fails(build, monkeypatch, plant):
     gds, sch = _tiny(build)
-    rep = pex.pex("tiny", gds, sch, max_rc_resistors=3)     # tiny's network has 4 resistors
-    assert rep["passed"] and rep["mode"] == "C" and rep["counts"]["R"] == 0
-    assert "4 resistors, more than 3" in rep["fallback_reason"]
-    rc = Path(rep["rc_netlist"]["netlist"])
-    assert rep["rc_netlist"]["counts"]["R"] == 4 and pex.Extracted(rc, "tiny").ports == list(SCH_ORDER)
-    assert "C ONLY" in Path(rep["output"]).read_text()
-    assert pex.pex("tiny", gds, sch, max_rc_resistors=4)["mode"] == "R+C"
-    assert pex.pex("tiny", gds, sch, mode="rc", max_rc_resistors=3)["mode"] == "R+C"
+
+    def do(out: Path):
+        if plant == "garbled":
+            _garble(out)
+        elif plant == "no_resistors":            # an R+C output that is C only
+            out.write_text("\n".join(ln for ln in out.read_text().splitlines() if not ln.startswith("R")) + "\n")
+        elif plant == "no_res_ext":
+            (out.parent / "tiny.res.ext").unlink()
+        else:
+            out.write_text("")
+    _planted_extract(monkeypatch, do)
+    rep = pex.pex("tiny", gds, sch)
+    assert not rep["passed"] and rep["reason"].startswith("PEX failed")
+    _no_outputs(rep)
+
+
+def test_reduced_network_just_past_the_limit_fails(build):
+    gds, sch = _tiny(build)
+    n = pex.pex("tiny", gds, sch)["view"]["resistors"]
+    assert n >= 1
+    at = pex.pex("tiny", gds, sch, max_rc_resistors=n)          # at the limit: passes
+    assert at["passed"] and at["view"]["limit"] == n and at["view"]["resistors"] == n
+    over = pex.pex("tiny", gds, sch, max_rc_resistors=n - 1)    # limit + 1 resistors: fails
+    assert not over["passed"] and f"{n} resistors" in over["reason"] and f"limit of {n - 1}" in over["reason"]
+    assert over["view"]["resistors"] == n and over["view"]["limit"] == n - 1
+    _no_outputs(over)
+
+
+def test_c_only_mode_is_never_the_signed_off_view(build):
+    gds, sch = _tiny(build)
+    assert pex.main(["--cell", "tiny", "--gds", str(gds), "--netlist", str(sch), "--rc", "nominal",
+                     "--mode", "c"]) == 0
+    sig = build / "build" / "tiny" / "signoff"
+    assert not (sig / "pex.json").exists() and not (sig / "pex_nominal.json").exists()
+    assert not pex.pex_netlist("tiny", "nominal").exists()     # the bench's netlist is not written
+    rep = json.loads((sig / "pex_nominal_c_only.json").read_text())
+    summ = json.loads((sig / "pex_c_only.json").read_text())
+    for r in (rep, summ):
+        assert r["signed_off"] is False and "NOT the signed-off view" in r["view"]["note"]
+    assert "C ONLY" in pex.c_only_netlist("tiny", "nominal").read_text()
+
+
+def test_missing_magic_fails_with_a_clear_message(build, monkeypatch, tmp_path):
+    gds, sch = _tiny(build)
+    empty = tmp_path / "nobin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    rep = pex.pex("tiny", gds, sch)
+    assert not rep["passed"] and "magic not found on PATH" in rep["reason"]
+    assert pex.main(["--cell", "tiny", "--gds", str(gds), "--netlist", str(sch), "--rc", "nominal"]) == 1
+
+
+def test_one_rc_corner_failing_fails_the_summary(build, monkeypatch):
+    """Planted: the R+C output of hrhc alone is garbled; nominal and lrlc pass; the summary fails."""
+    gds, sch = _tiny(build)
+    _planted_extract(monkeypatch, _garble, corners=("hrhc",))
+    assert pex.main(["--cell", "tiny", "--gds", str(gds), "--netlist", str(sch),
+                     "--rc", "nominal,hrhc,lrlc"]) == 1
+    sig = build / "build" / "tiny" / "signoff"
+    summ = json.loads((sig / "pex.json").read_text())
+    assert summ["passed"] is False and summ["signed_off"] is False and summ["failed_rc_corners"] == ["hrhc"]
+    assert {k: v["passed"] for k, v in summ["details"].items()} == {"nominal": True, "hrhc": False, "lrlc": True}
+    assert summ["view"]["resistors"]["nominal"] >= 1 and summ["view"]["resistors"]["hrhc"] is None
+    assert pex.pex_netlist("tiny", "lrlc").exists() and not pex.pex_netlist("tiny", "hrhc").exists()
+    # and without the plant every corner passes
+    monkeypatch.undo()
+    monkeypatch.setenv("COVAST_BUILD", str(build / "build"))
+    assert pex.main(["--cell", "tiny", "--gds", str(gds), "--netlist", str(sch),
+                     "--rc", "nominal,hrhc,lrlc"]) == 0
+    summ = json.loads((sig / "pex.json").read_text())
+    assert summ["passed"] and summ["signed_off"] and summ["failed_rc_corners"] == []
+    assert set(summ["view"]) == {"extraction", "reduction", "resistors_unreduced", "resistors", "limit"}
+    assert summ["view"]["extraction"] == "R+C" and set(summ["view"]["resistors"]) == {"nominal", "hrhc", "lrlc"}
+
+
+def test_summary_needs_every_corner():
+    ok = {"rc_corner": "nominal", "passed": True, "mode": "R+C", "output": "x", "reason": "",
+          "view": {"resistors_unreduced": 4, "resistors": 3}}
+    assert pex.summarize("c", ["nominal"], [ok])["passed"]
+    assert not pex.summarize("c", ["nominal", "hrhc"], [ok])["passed"]   # a corner not run
+    assert not pex.summarize("c", [], [])["passed"]
+    assert not pex.summarize("c", ["nominal"], [ok], mode="c")["signed_off"]
 
 
 def test_cli_exit_status(build):
@@ -181,13 +296,13 @@ def test_cli_exit_status(build):
     assert pex.main(["--cell", "tiny", "--gds", str(gds), "--netlist", str(sch), "--rc", "nominal"]) == 1
 
 
-@pytest.mark.skipif(not shutil.which("ngspice"), reason="needs ngspice")
 def test_units_give_the_schematic_current(build):
     """The extracted device (w=1 l=0.15, bare micrometres) against an instance written
     as the schematic writes W and L (W=1 L=0.15) under the library's scale=1u, with the
     extracted diffusion areas (the schematic's own ad/as/nrd estimates are a modelling
     difference, not a unit one): same current for the C-only view (capacitors do not
     change DC), a little less for R+C (series resistance)."""
+    need("ngspice")
     gds, sch = _tiny(build)
     c = Path(pex.pex("tiny", gds, sch, mode="c")["output"])
     c_text = c.read_text().replace(".subckt tiny ", ".subckt tiny_c ")
@@ -246,3 +361,242 @@ def test_rc_corners_needed_by_the_ci_set():
     assert pex.rc_corners_needed("ladder21", "ci") == ["nominal", "hrhc", "lrlc"]
     assert pex.rc_corners_needed("ladder21", "tt_27") == ["nominal"]
     assert pex.rc_corners_needed("ladder21", "ss_m40,ff_125") == ["hrhc", "lrlc"]
+
+
+# ------------------------------------------------------------ the network reduction
+def _reff(resistors, a, b):
+    """DC resistance between a and b, computed here by dense nodal analysis (independent of
+    rcnet): inject 1 A at a, take it out at b, ground b, read v(a)."""
+    import numpy as np
+    nodes = sorted({n for r in resistors for n in r[:2]})
+    ix = {n: i for i, n in enumerate(nodes)}
+    m = np.zeros((len(nodes), len(nodes)))
+    for x, y, ohm in resistors:
+        g = 1.0 / ohm
+        m[ix[x], ix[x]] += g
+        m[ix[y], ix[y]] += g
+        m[ix[x], ix[y]] -= g
+        m[ix[y], ix[x]] -= g
+    keep = [i for i in range(len(nodes)) if i != ix[b]]
+    rhs = np.zeros(len(nodes))
+    rhs[ix[a]] = 1.0
+    v = np.linalg.solve(m[np.ix_(keep, keep)], rhs[keep])
+    return float(v[keep.index(ix[a])])
+
+
+def _caps(caps):
+    out = {}
+    for a, b, v in caps:
+        k = tuple(sorted((a, b)))
+        out[k] = out.get(k, 0.0) + v
+    return out
+
+
+def test_reduce_series():
+    r, c, st = rcnet.reduce([("A", "m", 1.0), ("m", "B", 2.0)], [("m", "GND", 3.0)], {"A", "B", "GND"})
+    assert r == [("A", "B", pytest.approx(3.0))]
+    # the 3 fF of m split by conductance: 1 S toward A, 0.5 S toward B
+    assert _caps(c) == {("A", "GND"): pytest.approx(2.0), ("B", "GND"): pytest.approx(1.0)}
+    assert st["resistors_in"] == 2 and st["resistors_out"] == 1 and st["internal_nodes_left"] == 0
+
+
+def test_reduce_parallel_and_dangling():
+    r, c, _ = rcnet.reduce([("A", "B", 2.0), ("B", "A", 2.0), ("B", "d", 5.0), ("d", "e", 1.0)],
+                           [("e", "X", 1.5)], {"A", "B", "X"})
+    assert r == [("A", "B", pytest.approx(1.0))]               # 2 || 2; the dangling branch d-e is gone
+    assert _caps(c) == {("B", "X"): pytest.approx(1.5)}        # ...and its capacitance sits on B
+
+
+def test_reduce_star_to_delta():
+    arms = {"A": 1.0, "B": 2.0, "C": 3.0}
+    res = [(k, "s", v) for k, v in arms.items()]
+    r, c, _ = rcnet.reduce(res, [("s", "G", 6.0)], {"A", "B", "C", "G"})
+    got = {(a, b): v for a, b, v in r}
+    num = 1 * 2 + 2 * 3 + 3 * 1
+    assert got == {("A", "B"): pytest.approx(num / 3), ("A", "C"): pytest.approx(num / 2),
+                   ("B", "C"): pytest.approx(num / 1)}
+    g = {k: 1 / v for k, v in arms.items()}
+    tot = sum(g.values())
+    assert _caps(c) == {(k, "G"): pytest.approx(6.0 * g[k] / tot) for k in arms}
+    for a, b in (("A", "B"), ("A", "C"), ("B", "C")):
+        assert _reff(r, a, b) == pytest.approx(_reff(res, a, b), rel=1e-12)
+
+
+def test_reduce_keeps_a_device_terminal():
+    # t is a device terminal in the middle of a chain: it stays, the other two inner nodes go
+    res = [("A", "x", 1.0), ("x", "t", 1.0), ("t", "y", 1.0), ("y", "B", 1.0)]
+    r, c, st = rcnet.reduce(res, [("x", "Z", 1.0), ("t", "Z", 1.0), ("y", "Z", 1.0)], {"A", "B", "t", "Z"})
+    assert sorted(r) == [("A", "t", pytest.approx(2.0)), ("B", "t", pytest.approx(2.0))]
+    assert _caps(c) == {("A", "Z"): pytest.approx(0.5), ("B", "Z"): pytest.approx(0.5),
+                        ("Z", "t"): pytest.approx(2.0)}
+
+
+def _grid(n, r=1.0):
+    res = []
+    for i in range(n):
+        for j in range(n):
+            if i + 1 < n:
+                res.append((f"g{i}_{j}", f"g{i + 1}_{j}", r * (1 + 0.1 * j)))
+            if j + 1 < n:
+                res.append((f"g{i}_{j}", f"g{i}_{j + 1}", r * (1 + 0.07 * i)))
+    return res
+
+
+def test_reduce_mesh_conserves_resistance_and_capacitance():
+    """A 7x7 mesh (the kind of via and plate mesh Magic writes) with five terminals, a
+    coupling to another net and ground capacitance on every node: fewer resistors, every
+    terminal-pair resistance and every net-pair capacitance kept."""
+    res = _grid(7)
+    nodes = sorted({n for x in res for n in x[:2]})
+    caps = [(n, "SUB", 0.1 + 0.01 * k) for k, n in enumerate(nodes)] + [("g3_3", "OTHER", 2.0), ("g0_6", "OTHER", 0.5)]
+    terms = {"g0_0", "g6_6", "g0_6", "g6_0", "g3_2"}
+    r, c, st = rcnet.reduce(res, caps, terms | {"SUB", "OTHER"})
+    assert st["resistors_out"] < len(res) and st["resistors_out"] == len(r)
+    for a in sorted(terms):
+        for b in sorted(terms):
+            if a < b:
+                assert _reff(r, a, b) == pytest.approx(_reff(res, a, b), rel=1e-9)
+    net = lambda n: n if n in ("SUB", "OTHER") else "W"     # noqa: E731
+    want, got = rcnet.net_capacitance(caps, net), rcnet.net_capacitance(c, net)
+    assert set(want) == set(got)
+    for k in want:
+        assert got[k] == pytest.approx(want[k], rel=1e-12)
+    # every node left is a terminal or a node that still carries resistors (none dangling)
+    left = {n for x in r for n in x[:2]}
+    assert terms <= left
+
+
+def test_reduce_is_deterministic():
+    res = _grid(6)
+    caps = [("g2_2", "SUB", 1.0), ("g4_1", "SUB", 2.0)]
+    terms = {"g0_0", "g5_5", "g0_5", "SUB"}
+    a = rcnet.reduce(res, caps, terms)
+    assert rcnet.reduce(res, caps, terms) == a                 # the same input: the same output
+    # input in another order: the same nodes eliminated (the choice goes by counts and
+    # names), values equal up to the rounding of sums taken in another order
+    b = rcnet.reduce(list(reversed(res)), list(reversed(caps)), set(sorted(terms, reverse=True)))
+    assert [x[:2] for x in a[0]] == [x[:2] for x in b[0]] and a[2] == b[2]
+    assert [x[2] for x in a[0]] == pytest.approx([x[2] for x in b[0]], rel=1e-12)
+    assert [x[:2] for x in a[1]] == [x[:2] for x in b[1]]
+
+
+def test_reduce_refuses_what_it_cannot_keep():
+    with pytest.raises(rcnet.ReductionError):                  # a capacitor inside one net
+        rcnet.reduce([("A", "m", 1.0), ("m", "B", 1.0)], [("m", "A", 1.0)], {"A", "B"})
+    with pytest.raises(rcnet.ReductionError):
+        rcnet.reduce([("A", "B", 0.0)], [], {"A", "B"})
+    with pytest.raises(rcnet.ReductionError):
+        rcnet.reduce([("A", "B", -1.0)], [], {"A", "B"})
+
+
+def test_effective_resistances_against_nodal_analysis():
+    res = _grid(5) + [("g0_0", "t", 0.5)]
+    terms = ["g0_0", "g4_4", "g2_3", "t"]
+    got = rcnet.effective_resistances(res, terms)
+    assert len(got) == 6
+    for (a, b), v in got.items():
+        assert v == pytest.approx(_reff(res, a, b), rel=1e-10)
+    assert rcnet.effective_resistances([("a", "b", 1.0), ("c", "d", 2.0)], ["a", "c"]) == {}   # two pieces
+
+
+# ------------------------------------------- the cell's reduced network against the unreduced
+CELL = "ladder21"
+# the nets that carry the load current: the stack's rails and the flying-capacitor plates
+POWER_NETS = ("VTOP", "VMID", "VSS", "TA", "TB", "BA", "BB")
+REDUCED_R_TOL = 0.01          # the issue's bound on terminal-pair DC resistance
+
+
+@pytest.fixture(scope="module")
+def cell_pex(tmp_path_factory):
+    """The cell's schematic netlist, GDS and R+C extraction at the nominal RC corner, made
+    afresh in a temporary build folder."""
+    need("magic")
+    root = tmp_path_factory.mktemp("cellpex") / "build"
+    env = {**__import__("os").environ, "COVAST_BUILD": str(root)}
+    py = sys.executable
+    for cmd in ([py, "-m", "covast.sim.netlist", "--cell", CELL], [py, "-m", f"covast.layout.{CELL}"],
+                [py, "-m", "covast.signoff.pex", "--cell", CELL, "--rc", "nominal"]):
+        p = subprocess.run(cmd, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                           cwd=Path(__file__).parent.parent)
+        assert p.returncode == 0, f"{' '.join(cmd[2:])} failed:\n{p.stdout[-3000:]}\n{p.stderr[-3000:]}"
+    rep = json.loads((root / CELL / "signoff" / "pex_nominal.json").read_text())
+    return rep, Path(rep["unreduced"]["netlist"]), Path(rep["output"])
+
+
+def _net(node):
+    return re.sub(r"\.[tn]\d+$", "", node)
+
+
+def _terminal_resistances(ex, net):
+    """DC resistance between every pair of device terminals on one net: the net's
+    conductance matrix, written here (sparse LU, the first terminal grounded)."""
+    import numpy as np
+    import scipy.sparse as sps
+    import scipy.sparse.linalg as spl
+    res = [(a, b, v) for _n, a, b, v in ex.res if _net(a) == net]
+    assert all(_net(b) == net for _a, b, _v in res), f"a resistor of {net} leaves the net"
+    terms = sorted({n for el in ex.devices for n in el.nodes if _net(n) == net})
+    nodes = sorted({n for r in res for n in r[:2]} | set(terms))
+    ix = {n: i for i, n in enumerate(nodes)}
+    i_, j_, g_ = [], [], []
+    for a, b, v in res:
+        g = 1.0 / v
+        i_ += [ix[a], ix[b], ix[a], ix[b]]
+        j_ += [ix[a], ix[b], ix[b], ix[a]]
+        g_ += [g, g, -g, -g]
+    lap = sps.coo_matrix((g_, (i_, j_)), shape=(len(nodes),) * 2).tocsc()
+    ref = ix[terms[0]]
+    rest = [i for i in range(len(nodes)) if i != ref]
+    pos = {i: k for k, i in enumerate(rest)}
+    lu = spl.splu(lap[rest][:, rest].tocsc())
+    cols = [pos[ix[t]] for t in terms[1:]]
+    rhs = np.zeros((len(rest), len(cols)))
+    for k, c in enumerate(cols):
+        rhs[c, k] = 1.0
+    z = lu.solve(rhs)
+    zz = z[cols, :]                      # potentials at the terminals, per injected terminal
+    out = {}
+    for a in range(len(terms)):
+        for b in range(a + 1, len(terms)):
+            if a == 0:
+                r = zz[b - 1, b - 1]
+            else:
+                r = zz[a - 1, a - 1] + zz[b - 1, b - 1] - 2 * zz[a - 1, b - 1]
+            out[(terms[a], terms[b])] = float(r)
+    return out
+
+
+def test_cell_reduced_network_keeps_terminal_resistance_and_capacitance(cell_pex):
+    rep, unreduced, reduced = cell_pex
+    u, r = pex.Extracted(unreduced, CELL), pex.Extracted(reduced, CELL)
+    assert rep["view"]["resistors"] == len(r.res) < rep["view"]["resistors_unreduced"] == len(u.res)
+    assert len(r.res) <= pex.MAX_RC_RESISTORS
+    assert sorted(el.raw for el in u.devices) == sorted(el.raw for el in r.devices)
+    worst = {}
+    for net in POWER_NETS:
+        ru, rr = _terminal_resistances(u, net), _terminal_resistances(r, net)
+        assert len(ru) > 10 and set(ru) == set(rr), net
+        for k, v in ru.items():
+            assert v > 0 and abs(rr[k] - v) <= REDUCED_R_TOL * v, (net, k, v, rr[k])
+        worst[net] = max(abs(rr[k] - v) / v for k, v in ru.items())
+    # the total capacitance of each net, and per net pair, is kept exactly (rounding only)
+    def totals(ex):
+        per_net, per_pair = {}, {}
+        for _n, a, b, v in ex.caps:
+            na, nb = _net(a), _net(b)
+            assert na != nb
+            for n in (na, nb):
+                per_net[n] = per_net.get(n, 0.0) + v
+            k = tuple(sorted((na, nb)))
+            per_pair[k] = per_pair.get(k, 0.0) + v
+        return per_net, per_pair
+    (nu, pu), (nr, pr) = totals(u), totals(r)
+    assert set(nu) == set(nr) and set(pu) == set(pr)
+    for k in nu:
+        assert nr[k] == pytest.approx(nu[k], rel=1e-9, abs=1e-9), k
+    for k in pu:
+        assert pr[k] == pytest.approx(pu[k], rel=1e-9, abs=1e-9), k
+    assert set(POWER_NETS) <= set(nu)
+    # the step's own check agrees
+    assert rep["reduction"]["check"]["largest_rel_dR"] < 1e-6
+    print("largest relative DC-resistance difference per power net:", worst)

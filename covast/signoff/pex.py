@@ -53,7 +53,9 @@ Network reduction (``covast.signoff.rcnet``; the one-sentence form is ``REDUCTIO
     to ground and to every other net is kept exactly. Which nodes go is decided by the
     resistor count alone (first every elimination that adds no resistor, repeated; then,
     per net, the elimination order that raises the count least, cut at its fewest
-    resistors): deterministic, the same on every machine.
+    resistors), ties by the nodes' net, position, type and capacitance in Magic's
+    ``.res.ext`` (``node_rank``; Magic numbers the network nodes differently from run to
+    run): deterministic, the same on every machine.
 
 What the R+C output takes from each run (Magic 8.3.629, measured)
     Magic's R+C output gets the capacitance wrong in two ways: (1) ``extresist`` gives
@@ -207,13 +209,30 @@ def substrate_name(ext_file: Path) -> str:
 
 def read_res_ext(path: Path) -> dict[str, float]:
     """rnode name -> capacitance in fF from an extresist .res.ext file."""
-    caps = {}
+    return {n: v[0] for n, v in read_rnodes(path).items()}
+
+
+def read_rnodes(path: Path) -> dict[str, tuple]:
+    """rnode name -> (capacitance in fF, x, y, type) from an extresist .res.ext file
+    (``rnode "<name>" <r> <cap aF> <x> <y> <type>``). A line that does not read so FAILS."""
+    out = {}
     for line in path.read_text(errors="replace").splitlines():
         if line.startswith("rnode "):
             parts = line.split('"')
-            fields = parts[2].split()
-            caps[parts[1]] = float(fields[1]) * 1e-3   # attofarad -> fF
-    return caps
+            fields = parts[2].split() if len(parts) == 3 else []
+            try:
+                out[parts[1]] = (float(fields[1]) * 1e-3, int(fields[2]), int(fields[3]), int(fields[4]))
+            except (IndexError, ValueError):
+                raise PexError(f"{path.name}: cannot read {line!r}") from None
+    return out
+
+
+def node_rank(rnodes: dict[str, tuple], base) -> dict[str, int]:
+    """An order of the network nodes that does not depend on Magic's numbering (Magic
+    8.3.629 numbers them differently from run to run, with the same network): by net,
+    position, node type and capacitance; the name decides only between nodes equal in all."""
+    key = {n: (base(n), v[1], v[2], v[3], v[0], n) for n, v in rnodes.items()}
+    return {n: i for i, n in enumerate(sorted(key, key=key.get))}
 
 
 # ---------------------------------------------------------------- netlist helpers
@@ -291,7 +310,7 @@ def base_namer(res_caps: dict[str, float]):
 
 
 def assemble_rc(c_ex: Extracted, c_sub: str, r_ex: Extracted, res_caps: dict[str, float],
-                r_sub: str) -> dict:
+                r_sub: str, rank: dict[str, int] | None = None) -> dict:
     """Put the C-only capacitances on the R+C netlist's resistor networks. In place on r_ex.
 
     Magic's own capacitors of the R+C output are discarded (module docstring): each
@@ -325,7 +344,9 @@ def assemble_rc(c_ex: Extracted, c_sub: str, r_ex: Extracted, res_caps: dict[str
         for cand in (net, net + "#"):
             if cand in ns:
                 return cand
-        return max(sorted(ns), key=lambda n: res_caps.get(n, 0.0))
+        # the first of equals in the order of `rank` (else of the names)
+        order = sorted(ns, key=lambda n: ((rank or {}).get(n, len(rank or {})), n))
+        return max(order, key=lambda n: res_caps.get(n, 0.0))
 
     ground: dict[str, float] = defaultdict(float)
     coupling: dict[tuple, float] = defaultdict(float)
@@ -597,10 +618,11 @@ def keep_nodes(ex: Extracted, extra=()) -> set[str]:
     return keep
 
 
-def reduce_network(ex: Extracted, extra_keep=()) -> dict:
+def reduce_network(ex: Extracted, extra_keep=(), rank=None) -> dict:
     """Reduce the R+C network of ``ex`` in place (covast.signoff.rcnet). Returns the steps' counts."""
     res, caps, stats = rcnet.reduce([(a, b, v) for _n, a, b, v in ex.res],
-                                    [(a, b, v) for _n, a, b, v in ex.caps], keep_nodes(ex, extra_keep))
+                                    [(a, b, v) for _n, a, b, v in ex.caps], keep_nodes(ex, extra_keep),
+                                    rank)
     ex.res = [["", a, b, v] for a, b, v in res]
     ex.caps = [["", a, b, v] for a, b, v in caps if v > 0.0]   # nothing dropped: totals are kept exactly
     return stats
@@ -732,11 +754,13 @@ def pex(cell: str, gds: Path | None = None, netlist: Path | None = None, mode: s
             res_file = work / "rc" / f"{cell}.res.ext"
             if not res_file.is_file():
                 raise PexError("extresist wrote no .res.ext file")
-            res_caps = read_res_ext(res_file)
+            rnodes = read_rnodes(res_file)
+            res_caps = {n: v[0] for n, v in rnodes.items()}
             if not r_ex.res:
                 raise PexError(f"the R+C extraction {r_out.name} holds no resistor")
             r_sub = substrate_name(work / "rc" / f"{cell}.ext")
-            rep["rc"] = assemble_rc(c_ex, c_sub, r_ex, res_caps, r_sub)
+            rank = node_rank(rnodes, base_namer(res_caps))
+            rep["rc"] = assemble_rc(c_ex, c_sub, r_ex, res_caps, r_sub, rank)
             rep["rc"]["capacitance"] = ("from the C-only extraction: ground capacitance spread over "
                                         "each net's resistor network, couplings at each net's main node")
             r_base = base_namer(res_caps)
@@ -746,7 +770,7 @@ def pex(cell: str, gds: Path | None = None, netlist: Path | None = None, mode: s
             un.res = [list(x) for x in r_ex.res]
             t0 = time.monotonic()
             rep["reduction"] = {"method": REDUCTION, "module": "covast.signoff.rcnet",
-                                **reduce_network(r_ex, (r_sub, rep["rc"]["substrate_main_node"]))}
+                                **reduce_network(r_ex, (r_sub, rep["rc"]["substrate_main_node"]), rank)}
             rep["seconds"]["reduction"] = round(time.monotonic() - t0, 2)
             n_un, n_red = len(un.res), len(r_ex.res)
             rep["view"].update({"resistors_unreduced": n_un, "resistors": n_red})

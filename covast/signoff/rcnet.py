@@ -25,18 +25,20 @@ raises ReductionError.
 
 Which nodes are eliminated (deterministic: it depends only on the network and the
 names, never on the machine or a time):
-  1. Non-growing pass: visit the internal nodes in order of (number of resistors, name)
+  1. Non-growing pass: visit the internal nodes in order of (number of resistors, rank)
      and eliminate each whose elimination adds no more new resistors among its
      neighbours than it removes; repeat the pass until it eliminates nothing.
   2. Best prefix per connected piece (one net's wiring): continue eliminating the
      remaining internal nodes of the piece one at a time, each time the node whose
      elimination raises the resistor count least (new resistors minus removed ones;
-     ties: fewer resistors, then the name), recording the piece's resistor count after
+     ties: fewer resistors, then the rank), recording the piece's resistor count after
      each step; keep the eliminations up to the step with the fewest resistors (the
      earliest such step). Every prefix is exact, so this only
      chooses how far to go: the full elimination of a piece leaves a complete network
      among its kept nodes, which for a piece with many terminals has more resistors than
      the partly eliminated one.
+The rank of a node is its name unless the caller gives another order (the PEX step
+ranks Magic's network nodes by net and position, see ``reduce``).
 A node with no resistor left is never eliminated (its capacitors would have nowhere to
 go), so a piece of wire that carries no kept node ends as one node with its capacitance.
 
@@ -134,7 +136,7 @@ def _pieces(g) -> list[list[str]]:
     return out
 
 
-def _best_prefix(g, piece, keep) -> tuple[list[str], int, int]:
+def _best_prefix(g, piece, keep, rk) -> tuple[list[str], int, int]:
     """Step 2 on one piece, on the structure only: the elimination order up to the step
     with the fewest resistors, that count, and the count at the start."""
     sub = {n: set(g[n]) for n in piece}
@@ -149,14 +151,14 @@ def _best_prefix(g, piece, keep) -> tuple[list[str], int, int]:
         return sum(1 for i, a in enumerate(ks) for b in ks[i + 1:] if b not in sub[a])
     def key(n):
         d = len(sub[n])
-        return (fill(n) - d, d, n)
+        return (fill(n) - d, d, rk(n))
     # an entry is stale when its node is gone or its key changed; every node whose key
     # an elimination can change (the neighbours and their neighbours) is pushed again
     heap = [key(n) for n in sorted(live)]
     heapq.heapify(heap)
     while heap:
         entry = heapq.heappop(heap)
-        n = entry[2]
+        n = entry[2][1]
         if n not in live:
             continue
         if entry != key(n):
@@ -188,10 +190,20 @@ def _best_prefix(g, piece, keep) -> tuple[list[str], int, int]:
     return order[:best_len], best, start
 
 
-def reduce(resistors, capacitors, keep):
+def reduce(resistors, capacitors, keep, rank=None):
     """The reduced network (module docstring). Returns (resistors, capacitors, stats):
-    resistors as (a, b, ohm) sorted by node names, capacitors as (a, b, value), stats a dict."""
+    resistors as (a, b, ohm) sorted by node names, capacitors as (a, b, value), stats a dict.
+
+    ``rank`` (node -> int) replaces the name wherever the order of nodes decides (nodes
+    without a rank come after, by name): a caller whose node names are arbitrary (Magic
+    numbers its network nodes differently from run to run) gives an order that does not
+    depend on them."""
     keep = set(keep)
+    rank = rank or {}
+    big = len(rank)
+
+    def rk(n):
+        return (rank.get(n, big), n)
     g, self_loops = _adjacency(resistors)
     c = _cap_adjacency(capacitors)
     stats = {"resistors_in": len(resistors), "self_loops_dropped": self_loops,
@@ -200,7 +212,7 @@ def reduce(resistors, capacitors, keep):
     n1 = 0
     while True:
         done = 0
-        for n in sorted((n for n in g if n not in keep), key=lambda n: (len(g[n]), n)):
+        for n in sorted((n for n in g if n not in keep), key=lambda n: (len(g[n]), rk(n))):
             if n not in g or not g[n]:
                 continue
             if _fill(g, n) <= len(g[n]):
@@ -215,7 +227,7 @@ def reduce(resistors, capacitors, keep):
     n2 = 0
     pieces = _pieces(g)
     for piece in pieces:
-        order, _best, _start = _best_prefix(g, piece, keep)
+        order, _best, _start = _best_prefix(g, piece, keep, rk)
         for n in order:
             _eliminate(g, c, n)
         n2 += len(order)
