@@ -600,3 +600,21 @@ def test_cell_reduced_network_keeps_terminal_resistance_and_capacitance(cell_pex
     # the step's own check agrees
     assert rep["reduction"]["check"]["largest_rel_dR"] < 1e-6
     print("largest relative DC-resistance difference per power net:", worst)
+
+
+def test_node_rank_does_not_depend_on_magics_numbering(tmp_path):
+    a = tmp_path / "a.res.ext"
+    a.write_text('scale 1000 1 500000\nrnode "N.t1" 0 5.0 10 20 0\nrnode "N.n0" 0 3.0 10 20 0\n'
+                 'rnode "N.n1" 0 3.0 5 20 0\nrnode "M.n0" 0 1.0 0 0 0\n')
+    b = tmp_path / "b.res.ext"            # the same network, Magic's other numbering
+    b.write_text('scale 1000 1 500000\nrnode "N.t7" 0 5.0 10 20 0\nrnode "N.n9" 0 3.0 10 20 0\n'
+                 'rnode "N.n4" 0 3.0 5 20 0\nrnode "M.n2" 0 1.0 0 0 0\n')
+    ra = pex.node_rank(pex.read_rnodes(a), pex.base_namer(pex.read_res_ext(a)))
+    rb = pex.node_rank(pex.read_rnodes(b), pex.base_namer(pex.read_res_ext(b)))
+    assert [n for n in sorted(ra, key=ra.get)] == ["M.n0", "N.n1", "N.n0", "N.t1"]
+    assert [n for n in sorted(rb, key=rb.get)] == ["M.n2", "N.n4", "N.n9", "N.t7"]
+    assert pex.read_res_ext(a)["N.t1"] == pytest.approx(5e-3)          # attofarad -> fF
+    bad = tmp_path / "bad.res.ext"
+    bad.write_text('rnode "N.t1" 0 5.0 10\n')
+    with pytest.raises(pex.PexError):
+        pex.read_rnodes(bad)

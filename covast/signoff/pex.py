@@ -139,8 +139,11 @@ SUB = "<substrate>"          # canonical name of the substrate node in compariso
 RC_GUARD_S = 900             # hang guard of the R+C run: hitting it FAILS the step
 # The most resistors the reduced network of one RC corner may hold. A count, never a time,
 # so the verdict is the same on every machine; chosen from bench runs measured on this
-# project's first cell (the document "Parasitic extraction", section "Measurements"):
-# PLACEHOLDER
+# project's first cell (the document "Parasitic extraction", section "Measurements"): one
+# bench run (ngspice alone, two runs at a time on this machine kind) took 9 s on C only,
+# 95 s on the reduced R+C network of 2,620 resistors, 157 s on 5,572 and 535 s on the
+# unreduced 14,170. At 4,000 resistors a run is about 2 min (between the measured points),
+# so the 25 bench runs of the CI corner set on 2 cores stay within about 26 min.
 MAX_RC_RESISTORS = 4000
 # The reduction is exact; these bound floating point rounding only (the written netlist
 # carries 12 significant digits).
