@@ -21,10 +21,16 @@ kit at `$PDK_ROOT/$PDK` (sky130A); `.ci/run` checks this and installs the rest
 
        make signoff
 
-   It makes the venv if needed, checks that the committed sizing is what the sizing
-   code computes, then runs, in order: the bench on the schematic at the CI corners, both DRC decks,
-   the ring check, LVS, extraction with parasitics and the same bench on it, the
-   device check, then writes `build/ladder21/datasheet.md`.
+   It makes the venv if needed, checks that the committed sizing (and the parameter
+   file the schematic reads its sizes from) is what the sizing code computes, then runs,
+   in order: the xschem testbench on the schematic at the CI corners, judged against the
+   specification and held against the cell's independent model; the DRC gate (Magic's
+   full deck, the kit's KLayout deck, the project's own front-end rules); the ring check;
+   LVS; the R+C extraction, reduced exactly, at each RC corner the corners pair with, and
+   the same testbench on it, judged and held against the model again; the device check;
+   then the pictures and `build/ladder21/datasheet.md` with `build/ladder21/figures.json`.
+   `make publish` copies the datasheet, its pictures and the figures into
+   `cells/ladder21/` for committing.
 
 2. Tests:
 
@@ -32,15 +38,21 @@ kit at `$PDK_ROOT/$PDK` (sky130A); `.ci/run` checks this and installs the rest
 
    pytest: unit tests, the sign-off flow on the default cell, every planted fault.
    CI runs `bash .ci/run`, which installs what is missing, checks the tools and the
-   kit, runs `make test` and prints the unmet list.
+   kit, runs `make test`, prints the unmet list judged on the sign-off the tests just
+   ran (with the tests kept as known misses, `tests/known_misses.yaml`), then the time
+   each cell's sign-off and faults took and its own duration.
 
 `CELL=` chooses the block, `CORNERS=ci|release|tt_27,ss_m40` the corner set,
 `JOBS=` the parallel runs, `BUILD=` the build folder.
 
 Single steps: `make sizing-check` (committed sizing equals the sizing code's, the
 schematic follows it), `make sim`, `make drc`, `make ring`, `make lvs`, `make pex`
-(extraction at each RC corner the corner set pairs with, then the bench on it),
-`make devices`, `make datasheet`, `make unmet`.
+(reduced R+C extraction at each RC corner the corner set pairs with, then the bench on
+it; see `docs/pex.md`), `make independent VIEW=sch|pex`, `make devices`,
+`make pictures`, `make datasheet`, `make publish`, `make unmet`. Design notes:
+`docs/ladder21.md` (the cell, its sizing, its independent model and its design record),
+`docs/pex.md` (the extracted view), `docs/drc.md` (the DRC gate and the layers no deck
+reads back).
 
 ## Corners
 
@@ -56,9 +68,9 @@ in the specification file.
 | folder | what |
 |---|---|
 | `spec/` | `covast.yaml`: the specification (binding table, stretch rows, corners, imbalance definition, error budget, items and their status, cells); `met.yaml`: binding rows once met |
-| `covast/` | Python: `spec.py` (strict loader), `verdict.py`, `unmet.py`, `datasheet.py`, `corners.py`, `sizing/`, `sim/` (netlisting, bench runner, measures), `layout/` (rules, primitives, cells), `signoff/` (DRC, ring, LVS, PEX, device check) |
-| `cells/<cell>/` | schematic (`.sch`, `.sym`), `sizing.json` and `sizing_report.md` from the sizing code, `figures.json` (figures the unmet list reads), the committed datasheet |
-| `benches/<cell>/` | ngspice bench and control script (the same bench runs on the schematic and the extracted netlist) |
+| `covast/` | Python: `spec.py` (strict loader), `verdict.py`, `unmet.py`, `datasheet.py`, `corners.py`, `independent.py` (bench against the cell's model), `pictures.py`, `citime.py`, `sizing/` (per cell: sizing and its independent model), `sim/` (netlisting, bench runner, measures), `layout/` (rules, primitives, cells), `signoff/` (DRC with the project's front-end rules, ring, LVS, PEX with the network reduction, device check). Only a cell's own sizing and layout modules name the cell |
+| `cells/<cell>/` | the drawn schematic and its blocks (`.sch`, `.sym`), `sizing.json`, `sizing_report.md` and the `.param` file from the sizing code, the committed datasheet with its pictures and `figures.json` (copies made by `make publish`; the unmet list reads the build's) |
+| `benches/<cell>/` | the xschem testbench and its ngspice control file (the same testbench runs on the schematic and the extracted netlist; only the DUT netlist changes) |
 | `docs/` | design notes |
 | `tests/` | pytest; `cases/` inputs written for this project, `fixtures/` files taken from elsewhere, `faults/` the planted-fault patches and their fixed list |
 | `build/` | all output (never committed) |
@@ -66,13 +78,14 @@ in the specification file.
 ## Reading the datasheet
 
 `build/<cell>/datasheet.md` (the committed copy in `cells/<cell>/datasheet.md` is the
-one `make signoff` wrote at the commit it names) has the pin
-table, then one row per figure: its worst value, the corner and imbalance case where
-it occurred, the limit (the specification's, or a derived design budget, said which),
-the signed margin (positive = inside) and the run (command and commit) that made it;
-then the gates (DRC, ring, LVS, PEX, device check) with their verdicts, a plain
-list of what was not run, and every run's figures (each domain's least and greatest
-voltage, dev_mid, ripple, efficiency) per view, corner and imbalance case.
+one `make signoff` wrote at the commit it names) has the pictures of the schematic and
+the layout, the pin table, then one row per figure: its worst value, the corner and
+imbalance case where it occurred, the limit (the specification's, or a derived design
+budget, said which), the signed margin (positive = inside), the independent model's
+prediction beside it and the run (command and commit) that made it; then the gates
+(DRC, ring, LVS, PEX with the extracted view named, device check) with their verdicts,
+a plain list of what was not run, and every run's figures (the specification's columns)
+per view, corner and imbalance case.
 
 ## Packages
 
