@@ -159,11 +159,16 @@ def _spec(name: str, d: dict, x: int = 0) -> P.MosRowSpec:
 
 
 def _via1(cv: P.Canvas, jumper: db.Box, track: db.Box):
-    """via1 where a met1 jumper crosses a met2 track."""
+    """via1 where a met1 jumper (vertical, JUMPER_W wide) crosses a met2 track or bus.
+
+    Across the jumper the cuts have only via.4a's 0.055 um of met1, and where a met2 bus ends
+    at the jumper's edge only m2.4's 0.055 um of met2, so along the jumper (y) both metals
+    must give the one-direction rules' 0.085 um (via.5a, m2.5) at each cut. (A driver pFET of
+    3.15 um left 0.070 um there when the cuts were centred with 0.055 um on every side.)"""
     a = jumper & track
     if a.empty():
         raise P.LayoutError("jumper does not reach its track")
-    P.cut_array(cv, "via", a, nm(R.M1_ENC_VIA), nm(R.M1_ENC_VIA))
+    P.cut_array(cv, "via", a, nm(R.M1_ENC_VIA), nm(max(R.M1_ENC_VIA_1D, R.M2_ENC_VIA_1D)))
 
 
 # --------------------------------------------------------------------------- one block
