@@ -51,7 +51,8 @@ degree 2 a series merge, degree 3 the star-delta transform; parallel resistors a
 on reading.
 
 The capacitors of n go to its neighbours, a share g_k / G to neighbour k. The neighbours
-are on the same net as n, so each net's capacitance to ground and to every other net is kept exactly.
+are on the same net as n, so each net's capacitance to ground and to every other net is
+kept exactly.
 
 Which nodes go is decided by counts only:
 
@@ -91,4 +92,69 @@ each RC corner; more FAILS. See "Measurements" for the runs it is chosen from.
 
 ## Measurements
 
-MEASUREMENTS
+All on the first cell (the 2:1 ladder), this machine kind (magic 8.3.629, ngspice 45),
+made with the commands named; "two at a time" means two ngspice runs in parallel, as
+`JOBS=2` runs them.
+
+### Extraction and reduction (`make pex BUILD=... JOBS=2`, corner set ci)
+
+| RC corner | resistors as extracted | after step 1 | reduced (signed off) | network nodes left |
+|---|---|---|---|---|
+| nominal | 14,170 | 4,932 | 2,597 | 743 |
+| hrhc | 14,170 | 4,932 | 2,597 | 744 |
+| lrlc | 14,170 | 4,905 | 2,618 | 782 |
+
+("Network nodes left" counts the kept nodes and the 272-311 internal nodes whose
+elimination would add resistors.) The three extractions took 36.7 s in all: per RC corner
+Magic C only 1.2-1.5 s, Magic R+C 5.7-7.1 s, the reduction 0.9-1.1 s, the check against
+the unreduced netlist 0.9-1.2 s (11,908 terminal pairs over 19 nets, 97-99 net pairs),
+the rest writing and reading back both netlists. The check found at most 1.0e-9 relative
+difference in DC resistance and 2.1e-10 fF in capacitance per net pair. The capacitors
+went from 5,858 to 1,507 (nominal).
+
+Magic numbers its network nodes differently from run to run. While the reduction broke
+ties by node name, two runs on one GDS gave 2,618 to 2,622 resistors at the three RC
+corners; with the rank by position, three runs (`python -m covast.signoff.pex --rc
+nominal,hrhc,lrlc` into three build folders) gave the same counts and the same resistor
+values.
+
+### Bench run time per view (tt_27, imb_0, ngspice alone, two at a time)
+
+| view | resistors | circuit equations | time per run |
+|---|---|---|---|
+| C only (`--mode c`, not signed off) | 0 | 470 | 9 s |
+| R+C reduced (signed off) | 2,620 | 1,248 | 95-106 s (55 s when the machine was quieter) |
+| R+C after step 1 only | 5,572 | | 157 s |
+| R+C unreduced | 14,170 | | 535 s |
+
+Both runs took about the same number of time points (11,700 against 12,900); the
+reduced view spends its time in the matrix: factorisation 34.5 s against 1.1 s (11,931
+fill-in entries against 124) and matrix load 29.9 s against 6.1 s.
+`make pex BUILD=... JOBS=2` at the ci corner set (3 extractions, 25 bench runs, the
+check) took 17 min 5 s on the final reduction (2,597-2,618 resistors; about 79 s per
+bench run) and 23 min 11 s on the same day with the earlier tie-break (2,620-2,622
+resistors; about 108 s per run), the difference being the machine's load. On C only the
+25 runs took about 14 s each before this change, about 3 min. So `make signoff`, and with
+it CI, grows by about 14-20 min; `.ci/run` took 9 min before.
+
+### The bench on the reduced against the unreduced network (recorded, not in CI)
+
+One bench run on the unreduced network takes about 9-13 min, so this comparison is a
+recorded run, not a CI test. CI holds what makes the figures agree, cheaply and
+exactly, at every RC corner of every run: the DC resistance between every pair of
+device terminals of each net and the capacitance per net pair (the step's own check),
+and the test on the nominal RC corner with its own nodal analysis.
+
+Stated tolerance for the figures: every voltage figure (each domain's least, greatest and
+mean voltage, dev_mid, ripple) within 10 uV, the ladder efficiency within 2e-4.
+
+COMPARISON
+
+### Sign-off figures on the R+C view (ci corners)
+
+`make pex BUILD=... JOBS=2` (work tree of commit 55eb87c): all 25 runs ok, the
+specification gate passed. Worst |dev_mid| 18.66 mV at ss_m40 (hrhc), -30 % imbalance
+(inside the ladder's 20 mV share by 1.34 mV), against 17.89 mV on the C-only view at
+7f0ef0f; domains 1.1809-1.2191 V; ladder efficiency at 10 % imbalance 0.9355 at worst
+(ss_125), at 30 % 0.9266 (ss_125). At tt_27 with no imbalance the middle node sits
+2.0 mV low (dev_mid -2.003 mV).
