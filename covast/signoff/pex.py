@@ -41,7 +41,7 @@ Extraction (Magic, kit magicrc)
     R+C: ``extract do resistance``, ``extract all``, ``extresist tolerance 10``,
     ``extresist all``, ``ext2spice extresist on``: wires become resistor networks.
     Magic's network is large (via and MIM-plate meshes: about 14,000 resistors on the
-    first cell, on which one bench run took 12.7 min against 14 s on C only; the
+    first cell, on which one bench run took 9-13 min against 9-14 s on C only; the
     document "Parasitic extraction", section "Measurements", records the runs).
 
 Network reduction (``covast.signoff.rcnet``; the one-sentence form is ``REDUCTION``)

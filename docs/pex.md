@@ -148,7 +148,31 @@ and the test on the nominal RC corner with its own nodal analysis.
 Stated tolerance for the figures: every voltage figure (each domain's least, greatest and
 mean voltage, dev_mid, ripple) within 10 uV, the ladder efficiency within 2e-4.
 
-COMPARISON
+Recorded run: the nominal RC corner's netlists of one `make pex` (work tree of commit
+55eb87c; 14,170 resistors unreduced, 2,597 reduced), the bench at tt_27 with no
+imbalance and with +30 % (`python -m covast.sim.run --cell ladder21 --view pex --corners
+tt_27 --cases imb_0,imb_p30 --netlist <unreduced netlist>`; the reduced figures from
+`make pex`). The unreduced runs took 618 s and 601 s, two at a time. Voltages in mV;
+ngspice prints them to 1 uV.
+
+| case | figure | unreduced | reduced | reduced - unreduced |
+|---|---|---|---|---|
+| imb_0 | v_upper_min / max | 1201.969 / 1202.124 | 1201.969 / 1202.124 | 0 / 0 |
+| imb_0 | v_lower_min / max | 1197.876 / 1198.031 | 1197.876 / 1198.031 | 0 / 0 |
+| imb_0 | dev_mid | -2.003 | -2.003 | 0 |
+| imb_0 | ripple upper / lower (half peak-to-peak) | 0.0775 / 0.0775 | 0.0775 / 0.0775 | 0 / 0 |
+| imb_0 | eff_ladder | 0.948957 | 0.948987 | +0.000029 |
+| imb_p30 | v_upper_min / max | 1186.583 / 1187.235 | 1186.584 / 1187.236 | +0.001 / +0.001 |
+| imb_p30 | v_lower_min / max | 1212.765 / 1213.417 | 1212.764 / 1213.416 | -0.001 / -0.001 |
+| imb_p30 | dev_mid | 13.007 | 13.006 | -0.001 |
+| imb_p30 | ripple upper / lower | 0.326 / 0.326 | 0.326 / 0.326 | 0 / 0 |
+| imb_p30 | eff_ladder | 0.938395 | 0.938449 | +0.000054 |
+
+Every figure is inside the stated tolerance: voltages within 1 uV (the print's
+resolution), efficiency within 5.4e-5. An earlier pair of runs on the same day (the
+reduction with the tie-break by name, 2,622 resistors, against an unreduced netlist
+written with 6 significant digits; unreduced runs 537 s and 533 s, reduced 55 s and
+52 s) gave the same differences.
 
 ### Sign-off figures on the R+C view (ci corners)
 
