@@ -618,3 +618,65 @@ def test_node_rank_does_not_depend_on_magics_numbering(tmp_path):
     bad.write_text('rnode "N.t1" 0 5.0 10\n')
     with pytest.raises(pex.PexError):
         pex.read_rnodes(bad)
+
+
+SHORT_PERIODS = 4              # the short transient: the last period is compared
+# Tolerances, each about 4-20 times the difference measured (the document "Parasitic
+# extraction", section "Measurements"): the reduction moves capacitance between nodes of
+# one net, which shows in the edges' local peaks more than in the means.
+SHORT_MEAN_TOL = 0.5e-3        # V, each kept power-net terminal's mean voltage (measured 0.12 mV)
+SHORT_PEAK_TOL = 5e-3          # V, its least and greatest voltage (measured 2.33 mV)
+SHORT_Q_REL_TOL = 1e-4         # the charge drawn from the stack's source (measured 5.5e-6)
+
+
+def _short_run(folder: Path, dut: Path, nodes: list[str], model: Path) -> subprocess.Popen:
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+                                       "set strict_errorhandling\noptran 1 1 1 0 0 0\n")
+    t0, t1 = (SHORT_PERIODS - 1) * 100e-9, SHORT_PERIODS * 100e-9
+    meas = [f"meas tran q_top INTEG i(vtop) from={t0} to={t1}"]
+    for k, n in enumerate(nodes):
+        v = f"v(x1.{n.lower()})"
+        meas += [f"meas tran a{k} AVG {v} from={t0} to={t1}", f"meas tran x{k} MAX {v} from={t0} to={t1}",
+                 f"meas tran n{k} MIN {v} from={t0} to={t1}"]
+    bench = (CASES / "short_bench.spice").read_text().replace("DUT_CELL", CELL)
+    (folder / "deck.cir").write_text(
+        f"* short transient, reduced against unreduced\n.include \"{model}\"\n.include \"{dut}\"\n"
+        ".param vtop_v=2.4 i_up=200e-6 i_lo=140e-6 c_load=1e-9 f_sw=10e6 t_dead=2e-9\n.temp 27\n"
+        f"{bench}\n.control\ntran 1n {t1} 0 1n\n" + "\n".join(meas) + "\necho SHORT_END\nquit 0\n.endc\n.end\n")
+    return subprocess.Popen(["ngspice", "-b", "deck.cir"], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, text=True)
+
+
+def test_cell_reduced_network_short_transient(cell_pex, tmp_path):
+    """The cheap CI check of the dynamics (the full bench on the unreduced network takes
+    about 10 min a run, so that comparison is a recorded run, see the document "Parasitic
+    extraction", section "Measurements"): a short transient of both networks at tt_27 with
+    30 % imbalance; over the last period, every kept device terminal on a power net has the
+    same mean voltage within SHORT_MEAN_TOL and the same least and greatest voltage within
+    SHORT_PEAK_TOL, and the charge drawn from the stack agrees within SHORT_Q_REL_TOL."""
+    need("ngspice")
+    from covast import corners as corners_mod
+    rep, unreduced, reduced = cell_pex
+    r = pex.Extracted(reduced, CELL)
+    nodes = sorted({n for el in r.devices for n in el.nodes if _net(n) in POWER_NETS})
+    assert len(nodes) > 100
+    model = corners_mod.model_include("tt", tmp_path / "models")
+    procs = {name: _short_run(tmp_path / name, dut, nodes, model)
+             for name, dut in (("unreduced", unreduced), ("reduced", reduced))}
+    vals = {}
+    for name, p in procs.items():
+        out, _ = p.communicate(timeout=1800)
+        assert p.returncode == 0 and "SHORT_END" in out, f"{name}: ngspice failed\n{out[-3000:]}"
+        got = dict(re.findall(r"^(q_top|[axn]\d+)\s*=\s*(\S+)", out, re.M))
+        assert len(got) == 1 + 3 * len(nodes), f"{name}: {len(got)} measures of {1 + 3 * len(nodes)}"
+        vals[name] = {k: float(v) for k, v in got.items()}
+    u, d = vals["unreduced"], vals["reduced"]
+    assert abs(d["q_top"] - u["q_top"]) <= SHORT_Q_REL_TOL * abs(u["q_top"]), (u["q_top"], d["q_top"])
+    for kind, tol in (("a", SHORT_MEAN_TOL), ("x", SHORT_PEAK_TOL), ("n", SHORT_PEAK_TOL)):
+        diff, key = max((abs(d[k] - u[k]), k) for k in u if k[0] == kind)
+        node = nodes[int(key[1:])]
+        print(f"{'mean' if kind == 'a' else 'greatest' if kind == 'x' else 'least'}: largest difference "
+              f"{diff * 1e3:.4f} mV at {node} ({u[key]:.6f} V unreduced)")
+        assert diff <= tol, f"{node}: {kind} differs by {diff * 1e3:.4f} mV, more than {tol * 1e3:g} mV"
+    print(f"charge from the stack: {u['q_top']:.6e} C unreduced, {d['q_top']:.6e} C reduced")

@@ -140,10 +140,19 @@ it CI, grows by about 14-20 min; `.ci/run` took 9 min before.
 ### The bench on the reduced against the unreduced network (recorded, not in CI)
 
 One bench run on the unreduced network takes about 9-13 min, so this comparison is a
-recorded run, not a CI test. CI holds what makes the figures agree, cheaply and
-exactly, at every RC corner of every run: the DC resistance between every pair of
-device terminals of each net and the capacitance per net pair (the step's own check),
-and the test on the nominal RC corner with its own nodal analysis.
+recorded run, not a CI test. CI holds, cheaply:
+
+- exactly, at every RC corner of every run: the DC resistance between every pair of
+  device terminals of each net and the capacitance per net pair (the step's own check),
+  and the same on the nominal RC corner in `tests/test_pex.py` with its own nodal
+  analysis;
+- the dynamics, in a short transient (`tests/test_pex.py`, its own small bench: tt_27,
+  +30 % imbalance, 4 periods of 100 ns, both networks of the nominal RC corner; about
+  40 s with the extraction): over the last period, every kept device terminal on a power
+  net (360 nodes) has the same mean voltage within 0.5 mV and the same least and greatest
+  voltage within 5 mV, and the charge drawn from the stack agrees within 1e-4. Measured:
+  0.116 mV (mean, a TB terminal), 2.33 mV (least, a VMID terminal; the edges' local peaks
+  are where moving capacitance between nodes of a net shows), charge 5.5e-6.
 
 Stated tolerance for the figures: every voltage figure (each domain's least, greatest and
 mean voltage, dev_mid, ripple) within 10 uV, the ladder efficiency within 2e-4.
