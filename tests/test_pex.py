@@ -680,3 +680,28 @@ def test_cell_reduced_network_short_transient(cell_pex, tmp_path):
               f"{diff * 1e3:.4f} mV at {node} ({u[key]:.6f} V unreduced)")
         assert diff <= tol, f"{node}: {kind} differs by {diff * 1e3:.4f} mV, more than {tol * 1e3:g} mV"
     print(f"charge from the stack: {u['q_top']:.6e} C unreduced, {d['q_top']:.6e} C reduced")
+
+
+def _pair_netlists(tmp, r_red=3.0, c_red=1.0):
+    un = tmp / "un.spice"
+    un.write_text(".subckt c A B\nX0 A.t0 B.t0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25\n"
+                  "C0 A.n0 B.t0 1f\nR0 A A.n0 1\nR1 A.n0 A.t0 2\nR2 B B.t0 4\n.ends\n")
+    red = tmp / "red.spice"
+    red.write_text(".subckt c A B\nX0 A.t0 B.t0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25\n"
+                   f"C0 A B.t0 {c_red * 2 / 3:.15g}f\nC1 A.t0 B.t0 {c_red / 3:.15g}f\n"
+                   f"R0 A A.t0 {r_red:.15g}\nR1 B B.t0 4\n.ends\n")
+    return un, red
+
+
+def test_check_reduction_just_past_its_tolerances(tmp_path):
+    base = lambda n: re.sub(r"\.[tn]\d+$", "", n)     # noqa: E731
+    ok = pex.check_reduction(*_pair_netlists(tmp_path), "c", base)
+    assert ok["terminal_pairs"] == 2 and ok["net_pairs"] == 1
+    rt, ct = pex.REDUCTION_R_REL_TOL, pex.REDUCTION_C_REL_TOL
+    pex.check_reduction(*_pair_netlists(tmp_path, r_red=3.0 * (1 + 0.5 * rt)), "c", base)
+    with pytest.raises(pex.PexError, match="DC resistance"):
+        pex.check_reduction(*_pair_netlists(tmp_path, r_red=3.0 * (1 + 2 * rt)), "c", base)
+    pex.check_reduction(*_pair_netlists(tmp_path, c_red=1.0 + 0.5 * (ct + pex.REDUCTION_C_ABS_TOL_FF)), "c", base)
+    with pytest.raises(pex.PexError, match="capacitance"):
+        pex.check_reduction(*_pair_netlists(tmp_path, c_red=1.0 + 2 * (ct + pex.REDUCTION_C_ABS_TOL_FF)),
+                            "c", base)
