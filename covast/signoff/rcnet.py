@@ -149,6 +149,7 @@ def _best_prefix(g, piece, keep, rk) -> tuple[list[str], int, int]:
     def fill(n):
         ks = sorted(sub[n])
         return sum(1 for i, a in enumerate(ks) for b in ks[i + 1:] if b not in sub[a])
+
     def key(n):
         d = len(sub[n])
         return (fill(n) - d, d, rk(n))
@@ -204,6 +205,7 @@ def reduce(resistors, capacitors, keep, rank=None):
 
     def rk(n):
         return (rank.get(n, big), n)
+
     g, self_loops = _adjacency(resistors)
     c = _cap_adjacency(capacitors)
     stats = {"resistors_in": len(resistors), "self_loops_dropped": self_loops,
@@ -223,7 +225,7 @@ def reduce(resistors, capacitors, keep, rank=None):
             break
     stats["after_non_growing"] = _count(g)
     stats["eliminated_non_growing"] = n1
-    # 2. best prefix of the fewest-resistors-first order, per piece
+    # 2. per piece: the order that raises the count least, cut at its fewest resistors
     n2 = 0
     pieces = _pieces(g)
     for piece in pieces:
