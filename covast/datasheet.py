@@ -8,7 +8,7 @@ Reads the specification, and under build/<cell>/:
                             corner and case ({"cell", "view", "command", "commit", "records":
                             [{"corner", "case", "bench": {fig: v}, "predicted": {fig: v},
                             "tolerance": {...}, "problems": [...]}], "passed": bool});
-  signoff/pex.json          the extraction's report; its "view" (at the top or under "summary")
+  signoff/pex.json          the extraction's report; its "view"
                             names the extracted view: {"extraction": "R+C", "reduction": text,
                             "resistors_unreduced": {rc: n}, "resistors": {rc: n}, "limit": N};
   signoff/*.json            the gate reports the cell's section names;
@@ -101,17 +101,13 @@ def portable(text, build, repo=None):
 
 
 def extracted_view(doc):
-    """(view, problem) from the extraction report signoff/pex.json: its "view" at the top or
-    under "summary". view: {"extraction", "reduction", "resistors_unreduced", "resistors", "limit"}."""
+    """(view, problem) from the extraction report signoff/pex.json (covast.signoff.pex writes it):
+    its "view": {"extraction", "reduction", "resistors_unreduced", "resistors", "limit"}."""
     if doc is None:
         return None, "not named (signoff/pex.json missing)"
     if isinstance(doc, Unreadable):
         return None, f"not named (signoff/pex.json does not parse: {doc.reason})"
-    v = None
-    if isinstance(doc, dict):
-        v = doc.get("view")
-        if v is None and isinstance(doc.get("summary"), dict):
-            v = doc["summary"].get("view")
+    v = doc.get("view") if isinstance(doc, dict) else None
     if not isinstance(v, dict):
         return None, "not named (signoff/pex.json has no view)"
     probs = []

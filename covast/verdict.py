@@ -290,11 +290,15 @@ class GateResult:
 
 
 def judge_gate(gate, report, cell=None, results_by_view=None) -> GateResult:
-    """One gate against its report. The pex gate reads the pex results (every record status ok)."""
+    """One gate against its report. The pex gate reads the extraction's summary (its report: it
+    must have passed, and name an R+C view, `view.extraction`) and the pex results (every
+    record status ok)."""
     name, where = gate["id"], gate["report"]
     if name == "pex":
         c = cell
-        index, probs = _index_view((results_by_view or {}).get("pex"), c["name"], "pex")
+        probs = pex_report_problems(report)
+        index, p2 = _index_view((results_by_view or {}).get("pex"), c["name"], "pex")
+        probs += p2
         if not probs:
             for corner in c["corners"]:
                 for case in c["cases"]:
@@ -337,6 +341,26 @@ def judge_gate(gate, report, cell=None, results_by_view=None) -> GateResult:
     return GateResult(name, True, "", where)
 
 
+def pex_report_problems(report) -> list:
+    """What keeps an extraction summary (build/<cell>/signoff/pex.json) from signing off a view:
+    missing, unreadable, not passed, or a view other than R+C."""
+    if report is None:
+        return ["extraction report missing"]
+    if isinstance(report, Unreadable):
+        return [f"extraction report does not parse: {report.reason}"]
+    if not isinstance(report, dict):
+        return ["extraction report is not a JSON object"]
+    probs = []
+    if report.get("gate") != "pex":
+        probs.append(f"extraction report is for gate {report.get('gate')!r}, not 'pex'")
+    if report.get("passed") is not True:
+        probs.append(f"the extraction reports passed = {report.get('passed')!r}")
+    view = report.get("view")
+    if not isinstance(view, dict) or view.get("extraction") != "R+C":
+        probs.append(f"the extracted view is not R+C (view {view!r})")
+    return probs
+
+
 def judge_gates(spec, cell, reports, results_by_view):
     """All sign-off gates of a cell. reports: {gate id: report dict | None | Unreadable}."""
     c = cell_spec(spec, cell) if isinstance(cell, str) else cell
@@ -373,6 +397,6 @@ def read_cell_inputs(spec, cell, build_root):
     c = cell_spec(spec, cell) if isinstance(cell, str) else cell
     base = Path(build_root) / c["name"]
     results = {v: read_json(base / v / "results.json") for v in c["views"]}
-    reports = {g["id"]: read_json(base / g["report"]) for g in c["gates"] if g["id"] != "pex"}
+    reports = {g["id"]: read_json(base / g["report"]) for g in c["gates"]}
     return results, reports
 

@@ -605,8 +605,8 @@ cells:
         what: "netgen: circuits match uniquely, no property, port or pin errors; the project's own port-order check equal to ports above"
         details_true: [netgen_match, port_order_match, device_counts_match]
       - id: pex
-        report: pex/results.json
-        what: "the extracted netlist simulated by the same bench at every CI corner and imbalance case (every record status ok)"
+        report: signoff/pex.json
+        what: "the extraction passed with an R+C view (reduced exactly; signoff/pex.json, its view.extraction) and the extracted netlist simulated by the same bench at every CI corner and imbalance case (pex/results.json, every record status ok)"
       - id: ring
         report: signoff/ring.json
         what: "guard-ring presence check of the layout"

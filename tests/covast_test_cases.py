@@ -17,4 +17,6 @@ def signed_off_build(build: Path, cell: str = "ladder21") -> Path:
     (base / "signoff").mkdir()
     for g in GATE_REPORTS:
         shutil.copy(REPORTS / f"{g}.json", base / "signoff" / f"{g}.json")
+    # the extraction's summary (the pex gate's report: passed, R+C view)
+    shutil.copy(RECORDS / "pex_signoff.json", base / "signoff" / "pex.json")
     return base

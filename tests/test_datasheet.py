@@ -398,12 +398,13 @@ def test_an_unnamed_view_fails(build, capsys, garble):
     assert "- Extracted view: not named (" in nr and "whether wire resistance is in its figures is not shown" in nr
 
 
-def test_the_view_under_summary_is_read(build, capsys):
+def test_a_view_under_another_key_is_not_read(build, capsys):
+    """The view is read from the report's top level only (where covast.signoff.pex writes it)."""
     p = build / "ladder21" / "signoff" / "pex.json"
     d = json.loads(p.read_text())
-    p.write_text(json.dumps({"gate": "pex", "summary": {"view": d["view"]}}))
+    p.write_text(json.dumps({"gate": "pex", "passed": True, "summary": {"view": d["view"]}}))
     rc, text, _, _ = make(build, capsys)
-    assert rc == 0 and "R+C, reduced by" in text
+    assert rc != 0 and "has no view" in text
 
 
 def test_pictures_are_embedded_by_relative_path(build, capsys):

@@ -11,6 +11,7 @@ from __future__ import annotations
 
 import copy
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -139,3 +140,52 @@ def test_counts_at_zero_pass_and_one_fails(gid):
             one["details"][term] = 1
             r = _judge(cell["name"], gid, one)
             assert not r.passed and f"details.{term} = 1 (must be 0)" in r.reason
+
+
+# ---------------------------------------------------------------------------
+# The pex gate: the extraction's summary (passed, an R+C view) and every bench record ok
+# ---------------------------------------------------------------------------
+PEX_SUMMARY = Path(__file__).resolve().parent / "cases" / "spec" / "records" / "pex_signoff.json"
+PEX_RECORDS = Path(__file__).resolve().parent / "cases" / "spec" / "records" / "ladder21_pex.json"
+
+
+def _pex_inputs():
+    cell = S.cell_spec(SPEC, "ladder21")
+    return cell, _gate(cell, "pex"), json.loads(PEX_SUMMARY.read_text()), \
+        {"pex": json.loads(PEX_RECORDS.read_text())}
+
+
+def test_pex_gate_passes_on_a_good_summary_and_records():
+    cell, gate, rep, res = _pex_inputs()
+    g = V.judge_gate(gate, rep, cell, res)
+    assert g.passed, g.reason
+
+
+@pytest.mark.parametrize("damage,expect", [
+    (lambda r: r.update(passed=False), "passed = False"),
+    (lambda r: r["view"].update(extraction="C"), "not R\\+C"),
+    (lambda r: r.pop("view"), "not R\\+C"),
+    (lambda r: r.update(gate="drc"), "not 'pex'"),
+])
+def test_pex_gate_fails_on_each_summary_term_alone(damage, expect):
+    cell, gate, rep, res = _pex_inputs()
+    damage(rep)
+    g = V.judge_gate(gate, rep, cell, res)
+    assert not g.passed and re.search(expect, g.reason), g.reason
+    assert "record" not in g.reason          # the records are fine: only the summary is named
+
+
+@pytest.mark.parametrize("rep", [None, V.Unreadable("garbled"), []])
+def test_pex_gate_fails_without_a_readable_summary(rep):
+    cell, gate, _, res = _pex_inputs()
+    g = V.judge_gate(gate, rep, cell, res)
+    assert not g.passed and "extraction report" in g.reason
+
+
+def test_pex_gate_fails_on_one_failed_record_alone():
+    cell, gate, rep, res = _pex_inputs()
+    res["pex"]["records"][3]["status"] = "failed"
+    g = V.judge_gate(gate, rep, cell, res)
+    r = res["pex"]["records"][3]
+    assert not g.passed and f"pex {r['corner']}/{r['case']}: run status 'failed'" in g.reason
+    assert "extraction" not in g.reason

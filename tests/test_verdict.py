@@ -28,7 +28,10 @@ def results():
 
 @pytest.fixture
 def reports():
-    return {g: json.loads((REPORTS / f"{g}.json").read_text()) for g in ("drc", "lvs", "ring", "devices_sch", "devices_pex")}
+    reps = {g: json.loads((REPORTS / f"{g}.json").read_text()) for g in ("drc", "lvs", "ring", "devices_sch", "devices_pex")}
+    # the pex gate's report: the extraction's summary (passed, an R+C view)
+    reps["pex"] = json.loads((RECORDS / "pex_signoff.json").read_text())
+    return reps
 
 
 def by_name(res):
@@ -416,7 +419,7 @@ def test_read_cell_inputs(spec, tmp_path):
     (base / "signoff" / "drc.json").write_text((REPORTS / "drc.json").read_text())
     res, rep = V.read_cell_inputs(spec, CELL, tmp_path)
     assert res["sch"]["view"] == "sch" and res["pex"] is None
-    assert rep["drc"]["gate"] == "drc" and rep["lvs"] is None and "pex" not in rep
+    assert rep["drc"]["gate"] == "drc" and rep["lvs"] is None and rep["pex"] is None
 
 
 def test_cell_verdict_empty_is_not_a_pass():
