@@ -145,7 +145,9 @@ def test_xschem_netlist_ports_and_counts(sch_netlist, sizing):
     assert sum(re.search(r"[np]fet_01v8", l) is not None for l in insts) == 8 + 4
     assert sum(l.split()[-1] == "ladder21_drv" for l in insts) == 4
     # the parameters travel with the netlist
-    assert re.search(r"(?m)^\.param S1_W=70 S1_L=0\.15 S1_NF=14$", text)
+    s1 = sizing["devices"]["S1"]
+    w = s1["w_finger"] * s1["nf"]
+    assert re.search(rf"(?m)^\.param S1_W={w:g} S1_L={s1['L']:g} S1_NF={s1['nf']}$", text)
 
 
 def _class_of(path):
