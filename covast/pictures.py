@@ -25,15 +25,12 @@ message; the exit status is 0 only when both pictures are written and checked.
 from __future__ import annotations
 
 import argparse
-import os
-import shutil
 import struct
-import subprocess
 import sys
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
-from covast import paths
+from covast import paths, xschem
 
 SCHEMATIC = "schematic.svg"
 LAYOUT = "layout.png"
@@ -83,31 +80,17 @@ def schematic_svg(cell: str, sch: Path | None = None, out_dir: Path | None = Non
         out.unlink()
     if not sch.is_file():
         raise PictureError(f"schematic {sch} does not exist")
-    exe = shutil.which("xschem")
-    if not exe:
-        raise PictureError("xschem not found on PATH")
-    kit_rc = paths.pdk_root() / "libs.tech" / "xschem" / "xschemrc"
-    if not kit_rc.is_file():
-        raise PictureError(f"kit xschemrc {kit_rc} does not exist")
-    project_rc = Path(rcfile) if rcfile else paths.CELLS / "xschemrc"
+    project_rc = Path(rcfile) if rcfile else xschem.project_rc()
     if not project_rc.is_file():
         raise PictureError(f"xschem settings {project_rc} do not exist")
     rc = out_dir / "xschemrc"
     rc.write_text(f"# written by covast.pictures: the project's rc, then the export's own settings\n"
                   f"source {{{project_rc.resolve()}}}\nset zoom_full_center 0\nset dark_colorscheme 0\n")
-    tmp = out_dir / "xschem_tmp"
-    tmp.mkdir(exist_ok=True)
-    (Path(os.environ.get("HOME", str(Path.home()))) / ".xschem").mkdir(parents=True, exist_ok=True)
-    cmd = [exe, "-n", "-x", "-q", "--rcfile", str(rc),
-           "--tcl", f"set undo_type memory; set XSCHEM_TMP_DIR {{{tmp}}}",
-           "--svg", "--plotfile", str(out), str(sch)]
     try:
-        proc = subprocess.run(cmd, capture_output=True, text=True, timeout=XSCHEM_GUARD_S,
-                              stdin=subprocess.DEVNULL, cwd=sch.parent)
-    except subprocess.TimeoutExpired:
-        raise PictureError(f"xschem did not finish within {XSCHEM_GUARD_S} s") from None
-    (out_dir / "xschem_svg.out.txt").write_text(
-        f"$ {' '.join(cmd)}\nexit {proc.returncode}\n--- stdout\n{proc.stdout}\n--- stderr\n{proc.stderr}")
+        xschem.run(["--svg", "--plotfile", out, sch], workdir=out_dir, log=out_dir / "xschem_svg.out.txt",
+                   timeout_s=XSCHEM_GUARD_S, flags=("-n", "-x", "-q"), rcfile=rc, cwd=sch.parent)
+    except xschem.XschemError as e:
+        raise PictureError(str(e)) from None
     check_svg(out, cell)
     return out
 

@@ -38,13 +38,10 @@ from __future__ import annotations
 import argparse
 import importlib
 import math
-import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-from covast import paths
+from covast import paths, xschem
 from covast.signoff import devices as dv
 
 MIM_SUFFIX = "cap_mim_m3_1"
@@ -288,11 +285,6 @@ def structure_counts(text: str, cell: str) -> dict:
 
 
 # --------------------------------------------------------------------------- netlisting
-def xschem_rc() -> Path:
-    """The project's xschem settings (the kit's rc, then cells/ as a symbol library)."""
-    return paths.CELLS / "xschemrc"
-
-
 def netlist_path(cell: str) -> Path:
     return paths.build_dir() / cell / "netlist" / f"{cell}.spice"
 
@@ -327,30 +319,13 @@ def netlist_schematic(cell: str, sch: Path | None = None, out: Path | None = Non
             p.unlink()
     if not sch.is_file():
         raise NetlistError(f"schematic {sch} does not exist")
-    exe = shutil.which("xschem")
-    if not exe:
-        raise NetlistError("xschem not found on PATH")
-    kit_rc = paths.pdk_root() / "libs.tech" / "xschem" / "xschemrc"
-    if not kit_rc.is_file():
-        raise NetlistError(f"kit xschemrc {kit_rc} does not exist")
-    rc = Path(rcfile) if rcfile else xschem_rc()
-    if not rc.is_file():
-        raise NetlistError(f"xschem settings {rc} do not exist")
     params = _params_block(cell, params_file)
-    tmp = out.parent / "xschem_tmp"
-    for d in (raw_dir, tmp):
-        d.mkdir(parents=True, exist_ok=True)
-    (Path(os.environ.get("HOME", str(Path.home()))) / ".xschem").mkdir(parents=True, exist_ok=True)
-    cmd = [exe, "-n", "-s", "-q", "-x", "--rcfile", str(rc),
-           "--tcl", f"set undo_type memory; set top_is_subckt 1; set XSCHEM_TMP_DIR {{{tmp}}}",
-           "-o", str(raw_dir), str(sch)]
+    raw_dir.mkdir(parents=True, exist_ok=True)
     try:
-        proc = subprocess.run(cmd, capture_output=True, text=True, timeout=300,
-                              stdin=subprocess.DEVNULL, cwd=sch.parent)
-    except subprocess.TimeoutExpired as e:
-        raise NetlistError("xschem did not finish within 300 s") from e
-    (out.parent / "xschem.out.txt").write_text(
-        f"$ {' '.join(cmd)}\nexit {proc.returncode}\n--- stdout\n{proc.stdout}\n--- stderr\n{proc.stderr}")
+        proc = xschem.run(["-o", raw_dir, sch], workdir=out.parent, log=out.parent / "xschem.out.txt",
+                          timeout_s=300, rcfile=rcfile, tcl="set top_is_subckt 1", cwd=sch.parent)
+    except xschem.XschemError as e:
+        raise NetlistError(str(e)) from None
     if not produced.is_file():
         raise NetlistError(f"xschem wrote no netlist {produced} (exit {proc.returncode}): {proc.stderr.strip()[-500:]}")
     body = produced.read_text()

@@ -45,7 +45,6 @@ import concurrent.futures as cf
 import hashlib
 import json
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -55,7 +54,7 @@ from pathlib import Path
 import numpy as np
 
 from covast import corners as corners_mod
-from covast import paths
+from covast import paths, xschem
 from covast import spec as spec_mod
 from covast.sim import measure as meas
 from covast.sim import netlist as nl
@@ -221,27 +220,13 @@ def netlist_testbench(cell: str, bench: dict, out_dir: Path | None = None) -> Pa
     for p in (produced, raw):
         if p.exists():
             p.unlink()
-    exe = shutil.which("xschem")
-    if not exe:
-        raise BenchError("xschem not found on PATH: the testbench cannot be netlisted")
-    rc = paths.pdk_root() / "libs.tech" / "xschem" / "xschemrc"
-    if not rc.is_file():
-        raise BenchError(f"kit xschemrc {rc} does not exist")
-    tmp = out_dir / "xschem_tmp"
-    tmp.mkdir(exist_ok=True)
-    (Path(os.environ.get("HOME", str(Path.home()))) / ".xschem").mkdir(parents=True, exist_ok=True)
-    # the cells folder on the library path: the testbench names the cell's symbol <cell>/<cell>.sym
-    cmd = [exe, "-n", "-s", "-q", "-x", "--rcfile", str(rc),
-           "--tcl", f"set undo_type memory; append XSCHEM_LIBRARY_PATH :{paths.CELLS}; "
-                    f"set XSCHEM_TMP_DIR {{{tmp}}}",
-           "-o", str(out_dir), str(sch)]
+    # the project's settings put cells/ on the library path: the testbench names the cell's
+    # symbol <cell>/<cell>.sym
     try:
-        proc = subprocess.run(cmd, capture_output=True, text=True, timeout=XSCHEM_TIMEOUT_S,
-                              stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"xschem did not finish netlisting {sch.name} within {XSCHEM_TIMEOUT_S} s") from None
-    (out_dir / "xschem.out.txt").write_text(
-        f"$ {' '.join(cmd)}\nexit {proc.returncode}\n--- stdout\n{proc.stdout}\n--- stderr\n{proc.stderr}")
+        proc = xschem.run(["-o", out_dir, sch], workdir=out_dir, log=out_dir / "xschem.out.txt",
+                          timeout_s=XSCHEM_TIMEOUT_S)
+    except xschem.XschemError as e:
+        raise BenchError(f"the testbench {sch.name} cannot be netlisted: {e}") from None
     if not produced.is_file():
         raise BenchError(f"xschem wrote no netlist {produced} (exit {proc.returncode}): "
                          f"{proc.stderr.strip()[-500:]}")
