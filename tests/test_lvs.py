@@ -11,6 +11,8 @@ from pathlib import Path
 
 import pytest
 
+from covast_test_cases import path_without
+
 from covast.signoff import lvs
 
 sys.path.insert(0, str(Path(__file__).parent / "cases" / "lvs"))
@@ -151,33 +153,16 @@ def test_garbled_gds_fails(build):
     assert not rep["passed"]
 
 
-def _path_without(build, name):
-    """A PATH with every tool of the current one except `name`."""
-    bindir = build / "bin"
-    bindir.mkdir()
-    dirs = []
-    for d in os.environ["PATH"].split(os.pathsep):
-        if d and Path(d).is_dir() and (Path(d) / name).exists():
-            for f in Path(d).iterdir():
-                if f.name != name and not (bindir / f.name).exists():
-                    (bindir / f.name).symlink_to(f)
-        elif d:
-            dirs.append(d)
-    path = os.pathsep.join([str(bindir)] + dirs)
-    assert shutil.which(name, path=path) is None
-    return path
-
-
 def test_missing_netgen_fails(build, monkeypatch):
     gds, sch = _case(build)
-    monkeypatch.setenv("PATH", _path_without(build, "netgen"))
+    monkeypatch.setenv("PATH", path_without(build, "netgen"))
     rep = lvs.lvs("tiny", gds, sch, ports=_no_spec(build))
     assert not rep["passed"] and "netgen not found" in rep["reason"]
 
 
 def test_missing_magic_fails(build, monkeypatch):
     gds, sch = _case(build)
-    monkeypatch.setenv("PATH", _path_without(build, "magic"))
+    monkeypatch.setenv("PATH", path_without(build, "magic"))
     rep = lvs.lvs("tiny", gds, sch, ports=_no_spec(build))
     assert not rep["passed"] and "magic not found" in rep["reason"]
 

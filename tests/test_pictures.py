@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from covast_test_cases import path_without
+
 from covast import paths
 from covast import pictures as pic
 from covast.layout import ladder21 as layout_mod
@@ -110,24 +112,8 @@ def test_png_check_fails_on_other_files(tmp_path):
         pic.png_size(p)
 
 
-def _path_without(tmp_path, name):
-    bindir = tmp_path / "bin"
-    bindir.mkdir()
-    dirs = []
-    for d in os.environ["PATH"].split(os.pathsep):
-        if d and Path(d).is_dir() and (Path(d) / name).exists():
-            for f in Path(d).iterdir():
-                if f.name != name and not (bindir / f.name).exists():
-                    (bindir / f.name).symlink_to(f)
-        elif d:
-            dirs.append(d)
-    path = os.pathsep.join([str(bindir)] + dirs)
-    assert shutil.which(name, path=path) is None
-    return path
-
-
 def test_missing_xschem_fails(build, tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", _path_without(tmp_path, "xschem"))
+    monkeypatch.setenv("PATH", path_without(tmp_path, "xschem"))
     with pytest.raises(pic.PictureError, match="xschem not found"):
         pic.schematic_svg(CELL)
 
