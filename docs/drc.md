@@ -23,8 +23,12 @@ Guards of the Magic section (each measured on this machine):
   Seen: a met2 spacing cut as 3 boxes, one inside another (total 2); a met1 spacing cut as
   16 abutting pieces in two columns (total 2); four via-enclosure pieces meeting only at
   corners (total 4). Merging each rule's boxes where they overlap or share an edge gives
-  the total in every case seen; a run where the sum differs from the total fails with
-  both numbers in the reason.
+  the total in the cases above; a run where the sum differs from the total fails with
+  both numbers in the reason. Seen once since: 24 by `drc list count total` against 32
+  merged, on a layout with real errors (the driver pFET at 3.15 um left via1 with 0.070 um
+  of met1 and met2 along the jumper, which KLayout reported as 4 via.5a and 8 m2.5;
+  `make drc` on the work tree of 6207a84 before the fix). The gate failed, as it had to on
+  that layout; there the per-rule list cannot be read as Magic's count.
 
 ## The project's front-end rules
 
