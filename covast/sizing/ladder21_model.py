@@ -55,6 +55,8 @@ import re
 from pathlib import Path
 
 import numpy as np
+import scipy.sparse as sparse
+import scipy.sparse.linalg as sparse_linalg
 from scipy.linalg import expm
 
 from covast import spec as spec_mod
@@ -76,6 +78,9 @@ SWITCHES = {
     "S4A": ("BA", "VSS", "n", "lower", 2), "S4B": ("BB", "VSS", "n", "lower", 1),
 }
 FLYING = (("TA", "BA"), ("TB", "BB"))
+RAILS = ("VTOP", "VMID", "VSS")     # the ports the bench holds; each is the node of that name
+# the switch classes of the sizing file, per switch: S1 (S1A, S1B), S2, S3, S4
+SWITCH_CLASS = {name: name[:2] for name in SWITCHES}
 SAMPLES_PER_SEGMENT = 400
 T_EDGE = 1e-10              # s, the phase inputs' edge the driver characterisation uses
 ITERATIONS = 6              # on-conductance vs domain voltage: fixed-point iterations (at most)
@@ -97,10 +102,12 @@ def _net_of(node: str) -> str:
     return node.split(".")[0].rstrip("#")
 
 
-def _pex_caps(build_root: Path, rc: str) -> dict:
+def _pex_caps(build_root: Path, rc: str, sizes: dict, n_fly: int) -> dict:
     """The extraction at RC corner rc: {'pairs': {(net, net): F} for the capacitors between the
-    model's nodes and rails, 'total': {net: F} per net (the report's per_net total)}. The pair
-    capacitances to the substrate are held equal to the report's per_net ground capacitance."""
+    model's nodes and rails, 'total': {net: F} per net (the report's per_net total), 'mode':
+    the report's mode, 'wiring': {switch: {'source': ohm, 'drain': ohm}} (see `_wiring`; zero
+    on a C-only extraction, which has no resistor)}. The pair capacitances to the substrate
+    are held equal to the report's per_net ground capacitance."""
     f = build_root / CELL / "signoff" / f"pex_{rc}.json"
     try:
         rep = json.loads(f.read_text())
@@ -121,6 +128,9 @@ def _pex_caps(build_root: Path, rc: str) -> dict:
             if not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v) or v < 0:
                 raise ModelError(f"extraction report {f}: {net}.{key} = {v!r} is not a capacitance")
             out[net] = v * 1e-15
+    mode = rep.get("mode")
+    if mode not in ("R+C", "C"):
+        raise ModelError(f"extraction report {f}: mode {mode!r}, the model knows 'R+C' and 'C'")
     sub = rep.get("substrate_node")
     if sub != "VSS":
         raise ModelError(f"extraction report {f}: substrate node {sub!r}, the model expects VSS")
@@ -134,7 +144,21 @@ def _pex_caps(build_root: Path, rc: str) -> dict:
     known = set(NODES) | {"VTOP", "VSS"}
     pairs: dict = {}
     n_caps = 0
+    resistors, devices = [], []
     for line in lines:
+        if line[:1] in ("R", "r"):
+            m = _RES_LINE.match(line.strip())
+            if not m or not float(m.group(3)) > 0:
+                raise ModelError(f"extracted netlist {netlist}: resistor line not understood: {line.strip()!r}")
+            resistors.append((m.group(1), m.group(2),
+                              float(m.group(3)) * _R_SCALE[(m.group(4) or "").lower() or None]))
+            continue
+        if line[:1] in ("X", "x"):
+            dev = _device(line)
+            if dev is None:
+                raise ModelError(f"extracted netlist {netlist}: device line not understood: {line.strip()!r}")
+            devices.append(dev)
+            continue
         if not line[:1] in ("C", "c"):
             continue
         m = _CAP_LINE.match(line.strip())
@@ -153,7 +177,143 @@ def _pex_caps(build_root: Path, rc: str) -> dict:
         if abs(got - ground[net]) > 1e-3 * ground[net] + 1e-18:
             raise ModelError(f"extracted netlist {netlist}: {net} to substrate {got * 1e15:.3f} fF, the "
                              f"report says {ground[net] * 1e15:.3f} fF")
-    return {"pairs": pairs, "total": total, "netlist": str(netlist)}
+    if mode == "C":
+        if resistors:
+            raise ModelError(f"extracted netlist {netlist} holds {len(resistors)} resistors, its report "
+                             f"says C only")
+        wiring = {k: {"source": 0.0, "drain": 0.0} for k in SWITCHES}
+    else:
+        if not resistors:
+            raise ModelError(f"extracted netlist {netlist} holds no resistor, its report says R+C")
+        wiring = _wiring(netlist, resistors, devices, sizes, n_fly)
+    return {"pairs": pairs, "total": total, "netlist": str(netlist), "mode": mode, "wiring": wiring}
+
+
+_RES_LINE = re.compile(r"^R\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)(meg|k|m|u)?\s*$", re.I)
+_R_SCALE = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, None: 1.0}
+_PARAM = re.compile(r"^(\w+)=([0-9.eE+-]+)$")
+
+
+def _device(line: str):
+    """(nodes, model, {param: value}) of an X line, or None for a line that is not one."""
+    tok = line.split()
+    params, i = {}, len(tok)
+    while i > 1 and "=" in tok[i - 1]:
+        m = _PARAM.match(tok[i - 1])
+        if not m:
+            return None
+        params[m.group(1).lower()] = float(m.group(2))
+        i -= 1
+    if i < 3:
+        return None
+    return tok[1:i - 1], tok[i - 1], params
+
+
+def group_resistance(resistors, a_nodes, b_nodes) -> float:
+    """DC resistance (ohm) between two groups of nodes of a resistor network, each group's nodes
+    joined (as a device's terminals are by the device, or a rail's by its port): the nodal
+    equations of the network with group b as reference and 1 A into group a, solved exactly
+    (sparse LU). Raises ModelError when the groups are not joined or overlap."""
+    a_nodes, b_nodes = set(a_nodes), set(b_nodes)
+    if not a_nodes or not b_nodes or a_nodes & b_nodes:
+        raise ModelError("terminal groups empty or overlapping")
+    name = {}
+    for n in sorted(a_nodes):
+        name[n] = "\0A"
+    for n in sorted(b_nodes):
+        name[n] = "\0B"
+    adj: dict = {}
+    for x, y, r in resistors:
+        x, y = name.get(x, x), name.get(y, y)
+        if x == y:
+            continue
+        adj.setdefault(x, {})
+        adj.setdefault(y, {})
+        adj[x][y] = adj[x].get(y, 0.0) + 1.0 / r
+        adj[y][x] = adj[y].get(x, 0.0) + 1.0 / r
+    # the piece of the network that holds group a
+    if "\0A" not in adj or "\0B" not in adj:
+        raise ModelError("a terminal group touches no resistor")
+    seen, stack = {"\0A"}, ["\0A"]
+    while stack:
+        for y in adj[stack.pop()]:
+            if y not in seen:
+                seen.add(y)
+                stack.append(y)
+    if "\0B" not in seen:
+        raise ModelError("the two terminal groups are not joined by the resistor network")
+    nodes = sorted(seen - {"\0B"})
+    idx = {n: i for i, n in enumerate(nodes)}
+    rows, cols, vals = [], [], []
+    for n in nodes:
+        for y, g in adj[n].items():
+            rows.append(idx[n])
+            cols.append(idx[n])
+            vals.append(g)
+            if y in idx:
+                rows.append(idx[n])
+                cols.append(idx[y])
+                vals.append(-g)
+    m = sparse.csc_matrix((vals, (rows, cols)), shape=(len(nodes), len(nodes)))
+    rhs = np.zeros(len(nodes))
+    rhs[idx["\0A"]] = 1.0
+    v = sparse_linalg.splu(m).solve(rhs)
+    return float(v[idx["\0A"]])
+
+
+def _wiring(netlist: Path, resistors: list, devices: list, sizes: dict, n_fly: int) -> dict:
+    """Per switch, the extracted wiring in series with its channel (ohm):
+    'source', from its rail's port (the node named as the rail) to the switch's source
+    terminals (all its fingers' terminals on the rail's net, joined), through the rail's
+    resistor network; 'drain', from its drain terminals (joined) to the terminals of the
+    flying capacitor's units on that plate (joined), through the plate net's network.
+    sizes: {switch class: (total width um, 'n'|'p')}; the switches found must have them."""
+    by_net: dict = {}
+    for a, b, r in resistors:
+        na, nb = _net_of(a), _net_of(b)
+        if na != nb:
+            raise ModelError(f"extracted netlist {netlist}: resistor between nets {na} and {nb}")
+        by_net.setdefault(na, []).append((a, b, r))
+    plate: dict = {n: set() for pair in FLYING for n in pair}
+    units = {pair: 0 for pair in FLYING}
+    sw = {k: {"src": set(), "drn": set(), "w": 0.0} for k in SWITCHES}
+    for nodes, model, params in devices:
+        nets = [_net_of(x) for x in nodes]
+        if "cap_mim" in model:
+            for t, b_ in FLYING:
+                if sorted(nets) == sorted((t, b_)):
+                    units[(t, b_)] += 1
+                    for x in nodes:
+                        plate[_net_of(x)].add(x)
+            continue
+        kind = "p" if "pfet" in model else "n" if "nfet" in model else None
+        if kind is None or len(nodes) != 4:
+            continue
+        d, s = nodes[0], nodes[2]
+        for name, (drain, rail, k, _dom, _ph) in SWITCHES.items():
+            if k == kind and {_net_of(d), _net_of(s)} == {drain, rail}:
+                if _net_of(d) == rail:
+                    d, s = s, d
+                sw[name]["src"].add(s)
+                sw[name]["drn"].add(d)
+                sw[name]["w"] += params.get("w", 0.0) * params.get("nf", 1.0)
+    for pair, n in units.items():
+        if n != n_fly:
+            raise ModelError(f"extracted netlist {netlist}: {n} capacitor units between {pair[0]} and "
+                             f"{pair[1]}, the sizing file says {n_fly}")
+    out = {}
+    for name, (drain, rail, kind, _dom, _ph) in SWITCHES.items():
+        w_want = sizes[SWITCH_CLASS[name]]
+        if abs(sw[name]["w"] - w_want) > 1e-6 * w_want:
+            raise ModelError(f"extracted netlist {netlist}: switch {name} ({kind}FET between {drain} and "
+                             f"{rail}) has {sw[name]['w']:g} um of width, the sizing file {w_want:g} um")
+        try:
+            r_src = group_resistance(by_net.get(rail, []), {rail}, sw[name]["src"])
+            r_drn = group_resistance(by_net.get(drain, []), sw[name]["drn"], plate[drain])
+        except ModelError as e:
+            raise ModelError(f"extracted netlist {netlist}: wiring of {name}: {e}") from None
+        out[name] = {"source": r_src, "drain": r_drn}
+    return out
 
 
 def _dev(d: dict) -> tuple:
@@ -187,6 +347,9 @@ def prepare(spec: dict, view: str, build_root: Path, sizing_file: Path | None = 
         "sw_lower": {"n": _dev(d["S4"]), "p": _dev(d["S2"])},
         "drv": {k: _dev(d[k]) for k in ("INV1N", "INV1P", "INV2N", "INV2P")},
         "pex": {}, "devices": {},
+        # total channel width per switch class (um), for matching the extraction's devices
+        "sizes": {k: d[k]["w_finger"] * d[k]["nf"] for k in ("S1", "S2", "S3", "S4")},
+        "n_fly": int(caps["CF"]["count"]),
     }
     if ctx["sw"] != ctx["sw_lower"]:
         raise ModelError("the model takes S1/S2 and S3/S4 of one size each; the sizing file differs")
@@ -211,7 +374,7 @@ def _parasitics(ctx: dict, corner: str):
     if rc is None:
         raise ModelError(f"corner {corner}: the specification pairs no RC corner with process {proc!r}")
     if rc not in ctx["pex"]:
-        ctx["pex"][rc] = _pex_caps(ctx["build_root"], rc)
+        ctx["pex"][rc] = _pex_caps(ctx["build_root"], rc, ctx["sizes"], ctx["n_fly"])
     return ctx["pex"][rc]
 
 
@@ -225,8 +388,8 @@ def _g_on(dev: dict, kind: str, v_dom: float) -> float:
 
 def network(p: dict) -> dict:
     """The linear network for given element values. p: vtop, f_sw, t_dead, c_fly, c_up, c_lo
-    (decoupling of each domain), c_pairs {(net, net): F} (extracted capacitors), c_d {'n','p'}, g_on {('n'|'p', domain): S},
-    g_off {'n','p'}, i_vmid (A, constant current into VMID: upper load and drivers minus lower
+    (decoupling of each domain), c_pairs {(net, net): F} (extracted capacitors), c_d {'n','p'},
+    g_on {switch: S} (on: channel and wiring in series), g_off {'n','p'}, i_vmid (A, constant current into VMID: upper load and drivers minus lower
     ones). Returns the capacitance matrix and per-segment (G, b) and the segment durations."""
     idx = {n: i for i, n in enumerate(NODES)}
     n = len(NODES)
@@ -271,7 +434,7 @@ def network(p: dict) -> dict:
         for name, (drain, rail, kind, dom, _ph) in SWITCHES.items():
             a, e = on[name]
             is_on = (a <= mid < e) or (a <= mid + t_per < e) or (a <= mid - t_per < e)
-            gv = p["g_on"][(kind, dom)] if is_on else p["g_off"][kind]
+            gv = p["g_on"][name] if is_on else p["g_off"][kind]
             conds[name] = gv
             stamp(g, drain, rail, gv, b)
         out.append({"t": t_b - t_a, "G": g, "b": b, "g": conds})
@@ -360,6 +523,12 @@ def element_values(ctx: dict, corner: str, case: str, v_up: float, v_lo: float) 
     i_drv = {"upper": 2 * dev["i_drv"] * v_up / v_ch, "lower": 2 * dev["i_drv"] * v_lo / v_ch}
     p_ph = 4 * dev["p_in"]
     c_pairs = {}
+    g_ch = {(k, "upper"): _g_on(dev, k, v_up) for k in "np"} | {(k, "lower"): _g_on(dev, k, v_lo) for k in "np"}
+    # on: the channel in series with the extracted wiring of its path (none on the schematic view)
+    g_on = {}
+    for name, (_drain, _rail, kind, dom, _ph) in SWITCHES.items():
+        r_w = 0.0 if par is None else par["wiring"][name]["source"] + par["wiring"][name]["drain"]
+        g_on[name] = 1.0 / (1.0 / g_ch[(kind, dom)] + r_w)
     if par is not None:
         i_drv["upper"] += sum(par["total"][n] for n in GATE_NETS["upper"]) * v_up * f
         i_drv["lower"] += sum(par["total"][n] for n in GATE_NETS["lower"]) * v_lo * f
@@ -370,8 +539,7 @@ def element_values(ctx: dict, corner: str, case: str, v_up: float, v_lo: float) 
         "vtop": ctx["vtop"], "f_sw": f, "t_dead": ctx["t_dead"], "c_fly": ctx["c_fly"],
         "c_up": ctx["c_load"] + ctx["c_dec"], "c_lo": ctx["c_load"] + ctx["c_dec"],
         "c_pairs": c_pairs, "c_d": {"n": dev["c_d_n"], "p": dev["c_d_p"]},
-        "g_on": {(k, "upper"): _g_on(dev, k, v_up) for k in "np"}
-                | {(k, "lower"): _g_on(dev, k, v_lo) for k in "np"},
+        "g_on": g_on,
         "g_off": {"n": dev["i_off_n"] / v_ch, "p": dev["i_off_p"] / v_ch},
         "delay": dict(dev["delay"]),
         "i_vmid": i_up + i_drv["upper"] - i_lo - i_drv["lower"],
