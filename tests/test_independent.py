@@ -1,13 +1,17 @@
 """The independent model of every reported figure (covast/sizing/ladder21_model.py) against the bench.
 
 The bench's figures of a sign-off at the CI corners (tests/cases/independent: both views'
-results, the sizing they were made with, the extraction's capacitances) are held against
+results, the sizing they were made with, the extraction's capacitances and the wiring
+resistance of each switch's path on the R+C view, written by make_cases.py) are held against
 the model's predictions within the specification's tolerances, through the generic driver
 (covast/independent.py) that `make sim` and `make pex` run on the fresh sign-off. Then each
 planted error on a copy of the bench's output must fail: a factor of 2 on each figure, the
 sign of dev_mid swapped, the domains swapped, each domain's least and greatest values
 swapped; and a missing or garbled results file, a record the model cannot predict, a failed
-bench run, a figure without a tolerance, a missing record, or a model that does not load.
+bench run, a figure without a tolerance, a missing record, or a model that does not load;
+an extraction whose wiring cannot be read (no resistor under an R+C report, a switch finger
+or a capacitor unit missing, a garbled resistor line, a path cut, a report of another mode).
+Without the wiring the R+C view's slow corners fail: the stored network carries it.
 The model's device figures come from ngspice (covast.sizing.devchar.characterise_model).
 """
 import copy
@@ -28,8 +32,31 @@ FIGURES = model.FIGURES
 PLANT_AT = ("ss_m40", "imb_p10")      # where single-figure errors are planted
 
 
+def _wiring_lines(wiring: dict) -> list:
+    """An R+C network equivalent to the stored wiring: each switch's fingers (the stored sizing's)
+    between a source node and a drain node of their own, a resistor from the rail's port to the
+    source node and one from the drain node to the plate node that holds the flying capacitor's
+    units. Its resistance between the model's terminal groups is the stored value exactly."""
+    sz = json.loads((CASES / "sizing.json").read_text())
+    lines, n = [], 0
+    for name, (drain, rail, kind, _dom, _ph) in model.SWITCHES.items():
+        d = sz["devices"][model.SWITCH_CLASS[name]]
+        src, drn = f"{rail}.s{name}", f"{drain}.d{name}"
+        for _ in range(d["nf"]):
+            lines.append(f"X{n} {drn} G{name} {src} {rail} {d['model']} w={d['w_finger']} l={d['L']}")
+            n += 1
+        lines.append(f"R{name}s {rail} {src} {wiring[name]['source']}")
+        lines.append(f"R{name}d {drn} {drain}.plate {wiring[name]['drain']}")
+    for top, bottom in model.FLYING:
+        for _ in range(sz["caps"]["CF"]["count"]):
+            lines.append(f"X{n} {top}.plate {bottom}.plate sky130_fd_pr__cap_mim_m3_1 l=25 w=25")
+            n += 1
+    return lines
+
+
 def _write_pex(build: Path):
-    """The extraction report and netlist the model reads, made from the stored capacitances."""
+    """The extraction report and netlist the model reads, made from the stored capacitances and
+    (R+C view) an equivalent network of the stored wiring resistances."""
     caps = json.loads((CASES / "pex_caps.json").read_text())["corners"]
     (build / CELL / "signoff").mkdir(parents=True, exist_ok=True)
     (build / CELL / "pex").mkdir(parents=True, exist_ok=True)
@@ -37,9 +64,11 @@ def _write_pex(build: Path):
         net = build / CELL / "pex" / f"{CELL}_pex_{rc}.spice"
         lines = [f"* capacitors of the extraction at {rc} (test case)", f".subckt {CELL} VTOP VMID VSS P1U P2U P1L P2L"]
         lines += [f"C{i} {a} {b} {v}f" for i, (a, b, v) in enumerate(c["pairs"])]
+        if c["mode"] == "R+C":
+            lines += _wiring_lines(c["wiring_ohm"])
         lines += [".ends"]
         net.write_text("\n".join(lines) + "\n")
-        rep = {"gate": "pex", "cell": CELL, "rc_corner": rc, "passed": True, "output": str(net),
+        rep = {"gate": "pex", "cell": CELL, "rc_corner": rc, "passed": True, "output": str(net), "mode": c["mode"],
                "substrate_node": c["substrate_node"], "per_net": c["per_net"]}
         (build / CELL / "signoff" / f"pex_{rc}.json").write_text(json.dumps(rep))
 
@@ -302,6 +331,87 @@ def test_an_extraction_report_that_disagrees_with_its_netlist_fails(build, spec,
     f.write_text(json.dumps(rep))
     out = ind.run(CELL, "pex", "ci", spec=spec, build_root=b)
     assert {r["corner"] for r in out["records"] if r["problems"]} == {"ss_m40", "ss_125"}
+
+
+def _edit_netlist(build: Path, tmp_path: Path, rc: str, edit, mode=None) -> Path:
+    """A copy of the build folder whose netlist at RC corner rc is edit(lines) (and its report's mode)."""
+    b = tmp_path / "b"
+    shutil.copytree(build / CELL, b / CELL)
+    net = b / CELL / "pex" / f"{CELL}_pex_{rc}.spice"
+    net.write_text("\n".join(edit(net.read_text().splitlines())) + "\n")
+    f = b / CELL / "signoff" / f"pex_{rc}.json"
+    rep = json.loads(f.read_text())
+    rep["output"] = str(net)
+    if mode:
+        rep["mode"] = mode
+    f.write_text(json.dumps(rep))
+    return b
+
+
+def test_group_resistance_of_a_small_network():
+    """The wiring routine on a network worked by hand: a port P, 1 ohm to a node a, then 2 ohm
+    to each of two terminals t1, t2 of one device (joined) and 3 ohm from t2 on to t3."""
+    net = [("P", "a", 1.0), ("a", "t1", 2.0), ("a", "t2", 2.0), ("t2", "t3", 3.0)]
+    assert model.group_resistance(net, {"P"}, {"t1", "t2"}) == pytest.approx(2.0, rel=1e-12)
+    assert model.group_resistance(net, {"t1"}, {"t2"}) == pytest.approx(4.0, rel=1e-12)
+    assert model.group_resistance(net, {"P"}, {"t1", "t3"}) == pytest.approx(1 + 1 / (1 / 2 + 1 / 5), rel=1e-12)
+    for a, b in (({"P"}, {"x"}), ({"P"}, set()), ({"P"}, {"P", "t1"})):
+        with pytest.raises(model.ModelError):
+            model.group_resistance(net, a, b)
+    with pytest.raises(model.ModelError):              # two pieces: not joined
+        model.group_resistance(net + [("u", "v", 1.0)], {"P"}, {"u"})
+
+
+def test_the_stored_wiring_is_what_the_slow_corners_need(build, spec, tmp_path):
+    """Without the wiring (each RC corner read as C only, its resistors and devices dropped), the
+    R+C view's bench figures leave their tolerances at ss_m40 and ss_125 (dev_mid at the 10 % and
+    30 % cases): the wiring is needed, and the test's stored network carries it."""
+    b = tmp_path / "b"
+    shutil.copytree(build / CELL, b / CELL)
+    for rc in ("nominal", "hrhc", "lrlc"):
+        net = b / CELL / "pex" / f"{CELL}_pex_{rc}.spice"
+        net.write_text("\n".join(x for x in net.read_text().splitlines() if x[:1] not in ("R", "X")) + "\n")
+        f = b / CELL / "signoff" / f"pex_{rc}.json"
+        rep = json.loads(f.read_text())
+        rep["output"], rep["mode"] = str(net), "C"
+        f.write_text(json.dumps(rep))
+    out = ind.run(CELL, "pex", "ci", spec=spec, build_root=b)
+    bad = {r["corner"] for r in out["records"] if any(p.startswith("dev_mid:") for p in r["problems"])}
+    assert {"ss_m40", "ss_125"} <= bad
+    assert out["passed"] is False
+
+
+@pytest.mark.parametrize("rc,corners,edit,words", [
+    ("hrhc", {"ss_m40", "ss_125"},                               # an R+C report, no resistor in the netlist
+     lambda ls: [x for x in ls if not x.startswith("R")], "holds no resistor"),
+    ("hrhc", {"ss_m40", "ss_125"},                               # one finger of S1A missing
+     lambda ls: [x for x in ls if not x.startswith("X0 ")], "um of width"),
+    ("nominal", {"tt_27"},                                       # a resistor line garbled
+     lambda ls: [x.replace(" ", " 1 ", 1) if x.startswith("RS1As") else x for x in ls], "resistor line not understood"),
+    ("lrlc", {"ff_m40", "ff_125"},                               # S3A's drain wiring cut
+     lambda ls: [x for x in ls if not x.startswith("RS3Ad")], "wiring of S3A"),
+    ("lrlc", {"ff_m40", "ff_125"},                               # one flying capacitor unit missing
+     lambda ls: [x for x in ls if "TB.plate BB.plate" not in x] +
+                [x for x in ls if "TB.plate BB.plate" in x][1:], "capacitor units"),
+])
+def test_an_extraction_whose_wiring_cannot_be_read_fails(build, spec, tmp_path, rc, corners, edit, words):
+    b = _edit_netlist(build, tmp_path, rc, edit)
+    out = ind.run(CELL, "pex", "ci", spec=spec, build_root=b)
+    assert {r["corner"] for r in out["records"] if r["problems"]} == corners
+    assert all(any(words in p for p in r["problems"]) for r in out["records"] if r["corner"] in corners)
+
+
+@pytest.mark.parametrize("mode", ["C", None, "RC"])
+def test_an_extraction_report_of_another_mode_fails(build, spec, tmp_path, mode):
+    """A report that says C only over a netlist with resistors, or no or an unknown mode."""
+    b = _edit_netlist(build, tmp_path, "nominal", lambda ls: ls, mode=mode or "absent")
+    if mode is None:
+        f = b / CELL / "signoff" / "pex_nominal.json"
+        rep = json.loads(f.read_text())
+        del rep["mode"]
+        f.write_text(json.dumps(rep))
+    out = ind.run(CELL, "pex", "ci", spec=spec, build_root=b)
+    assert {r["corner"] for r in out["records"] if r["problems"]} == {"tt_27"}
 
 
 def test_a_model_that_does_not_load_fails(build, spec):

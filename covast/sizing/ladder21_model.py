@@ -6,14 +6,16 @@ specification (conditions), the sizing file (sizes, f_sw, dead time), the device
 measures itself with ngspice (covast.sizing.devchar.characterise_model, cached per corner in
 the build folder) and, for the extracted view, the extraction at the RC corner the
 specification pairs with the process: its report (build/<cell>/signoff/pex_<rc>.json: per-net
-capacitances, the extracted netlist's path) and the capacitors of that netlist.
+capacitances, its mode, the extracted netlist's path) and the capacitors, resistors and
+devices of that netlist.
 
 The network (the cell's design note "The 2:1 ladder cell, small form", section "Independent
 model of every figure"). Nodes VMID, TA, BA, TB, BB
 are unknown; VTOP is held at the specification's VTOP and VSS at 0, as the bench holds them.
 - Each switch is a conductance: on, the device's on-conductance at |Vgs| = its domain's mean
   voltage (interpolated over the characterisation's domain voltages, iterated to agree with
-  the solution); off, its off-current at |Vds| = one domain over one domain. In phase 1
+  the solution), in series, on the extracted view, with the extracted wiring of its path
+  (below); off, its off-current at |Vds| = one domain over one domain. In phase 1
   S1A, S2A, S3B, S4B are on; in phase 2 S3A, S4A, S1B, S2B. Phase 1 runs from 0 to
   T/2 - t_dead, phase 2 from T/2 to T - t_dead (the phase inputs' 50 % points, as the bench
   drives them); each switch turns on and off later by its driver's measured delay (one
@@ -29,6 +31,22 @@ are unknown; VTOP is held at the specification's VTOP and VSS at 0, as the bench
   VSS); each domain's two driver chains as their measured mean supply current (scaled with
   the domain voltage), plus, on the extracted view, the extraction's capacitance of the
   gate nets switched through one domain every cycle.
+- Wiring (extracted view, R+C extraction): from the reduced R+C netlist of the RC corner, per
+  switch, the DC resistance from its rail's port (the node named VTOP, VMID or VSS, where the
+  bench holds the rail) to its source terminals, plus the DC resistance from its drain
+  terminals to the terminals of its flying capacitor's units on that plate (TA, BA, TB or BB:
+  the plate's spreading resistance to the units). Each is a nodal solve of that one net's
+  resistor network (`group_resistance`, the model's own sparse solve) with each group of
+  terminals joined into one node: a switch's fingers are the netlist's FETs of its type
+  between its drain net and its rail (their widths must sum to the sizing file's), a plate's
+  units the MIM capacitors between its two plates (as many as the sizing file's CF count).
+  The sum is in series with the switch's channel whenever it is on. Joining each group's
+  terminals leaves out the spread of current among the fingers and the units (a solve with
+  each finger's channel in the network, at tt_27's on-resistance at 1.2 V, moved the sum by
+  under 1.5 ohm at every RC corner). A
+  C-only extraction (report mode "C") has no resistor: the wiring is zero there; a netlist
+  whose resistors contradict its report's mode, or whose wiring cannot be read, is a
+  ModelError.
 Between switching instants the network is linear: dx/dt = A_k x + c_k. Each segment is
 advanced exactly with the matrix exponential of [[A_k, c_k], [0, 0]]; the period map's fixed
 point is the periodic steady state; the waveform is then sampled at SAMPLES_PER_SEGMENT
