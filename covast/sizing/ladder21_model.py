@@ -407,7 +407,8 @@ def _g_on(dev: dict, kind: str, v_dom: float) -> float:
 def network(p: dict) -> dict:
     """The linear network for given element values. p: vtop, f_sw, t_dead, c_fly, c_up, c_lo
     (decoupling of each domain), c_pairs {(net, net): F} (extracted capacitors), c_d {'n','p'},
-    g_on {switch: S} (on: channel and wiring in series), g_off {'n','p'}, i_vmid (A, constant current into VMID: upper load and drivers minus lower
+    g_on {switch: S} (on: channel and wiring in series; or {('n'|'p', domain): S}, one value per
+    kind and domain, no wiring), g_off {'n','p'}, i_vmid (A, constant current into VMID: upper load and drivers minus lower
     ones). Returns the capacitance matrix and per-segment (G, b) and the segment durations."""
     idx = {n: i for i, n in enumerate(NODES)}
     n = len(NODES)
@@ -452,7 +453,10 @@ def network(p: dict) -> dict:
         for name, (drain, rail, kind, dom, _ph) in SWITCHES.items():
             a, e = on[name]
             is_on = (a <= mid < e) or (a <= mid + t_per < e) or (a <= mid - t_per < e)
-            gv = p["g_on"][name] if is_on else p["g_off"][kind]
+            if is_on:
+                gv = p["g_on"][name] if name in p["g_on"] else p["g_on"][(kind, dom)]
+            else:
+                gv = p["g_off"][kind]
             conds[name] = gv
             stamp(g, drain, rail, gv, b)
         out.append({"t": t_b - t_a, "G": g, "b": b, "g": conds})
