@@ -178,13 +178,13 @@ def test_a_factor_of_2_on_any_figure_fails(build, spec, tmp_path, view, fig):
 @pytest.mark.parametrize("side", ["min", "max"])
 def test_a_doubled_excursion_fails(build, spec, tmp_path, view, domain, side):
     """A factor of 2 on how far the least or greatest value lies from the mean (the absolute
-    level barely moves: 0.25-0.45 mV on 1.2 V). The tolerance (0.12 mV + 10 %) catches it
-    wherever the excursion exceeds 0.133 mV: here, at 30 % imbalance."""
+    level barely moves: 0.2-0.47 mV on 1.2 V). The tolerance (0.12 mV + 10 %) catches it
+    wherever the excursion exceeds 0.133 mV: here, at 30 % imbalance, with some room."""
     where = ("ss_m40", "imb_m30")
     res = _results(view)
     f = _record(res, *where)["figures"]
     mean = f[f"v_{domain}_mean"]
-    assert abs(f[f"v_{domain}_{side}"] - mean) > 0.2e-3
+    assert abs(f[f"v_{domain}_{side}"] - mean) > 0.15e-3
     f[f"v_{domain}_{side}"] = mean + 2 * (f[f"v_{domain}_{side}"] - mean)
     rep = _run(build, spec, view, res, tmp_path)
     assert _failing(rep) == {where}

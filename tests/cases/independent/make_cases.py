@@ -37,13 +37,23 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("build", type=Path)
     ap.add_argument("--sizing", type=Path, default=ROOT / "cells" / CELL / "sizing.json")
+    ap.add_argument("--at", default=None, help="what the run was made at, when its results name no commit "
+                                               "(a work tree with changes the bench does not read)")
     a = ap.parse_args(argv)
     b = a.build.resolve()
+
+    def at(res):
+        c = str(res.get("commit") or "")
+        if len(c) == 40 and all(x in "0123456789abcdef" for x in c):
+            return f"commit {c[:7]}"
+        if a.at:
+            return a.at
+        raise SystemExit(f"the results name no commit ({c!r}): say what the run was made at (--at)")
     for view in ("sch", "pex"):
         res = json.loads((b / CELL / view / "results.json").read_text())
         out = {"cell": res["cell"], "view": res["view"],
                "comment": f"Extract of the bench's results.json ({view} view, CI corners) from `make sim pex` "
-                          f"at commit {res.get('commit', '?')[:7]} (sizing: tests/cases/independent/sizing.json); "
+                          f"at {at(res)} (sizing: tests/cases/independent/sizing.json); "
                           "figures as the bench wrote them.",
                "records": [{k: r.get(k) for k in ("corner", "case", "status", "reason", "figures")}
                            for r in res["records"]]}
@@ -66,7 +76,7 @@ def main(argv=None) -> int:
             "wiring_ohm": {k: {s: round(v, 6) for s, v in w.items()} for k, w in par["wiring"].items()},
         }
     text = {"comment": "What the independent model reads from the extraction at each RC corner, from `make sim pex` "
-                       f"at the commit the results name ({corners and next(iter(corners.values()))['mode']} view): "
+                       f"at the run the results files name ({corners and next(iter(corners.values()))['mode']} view): "
                        "per_net as the extraction report gives it for the nets the model reads, every capacitor "
                        "between the model's nodes and rails (fF) summed per net pair from the extracted netlist, and "
                        "the wiring resistance of each switch's path (ohm, rail port to source terminals and drain "

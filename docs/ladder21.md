@@ -105,6 +105,22 @@ from VTOP are exact integrals. Its elements:
   corner at gate drives of 1.1, 1.2 and 1.3 V and taken at the domain's mean voltage; off, the
   off-current at one domain across it; each switch's drain capacitance (its drain charge over
   a 1.2 V swing, gate at its source) to its source rail;
+- wiring (extracted view): the extraction's wire resistance in each switch's current path, in
+  series with its channel whenever it is on. From the reduced R+C netlist of the RC corner
+  (the one the bench runs on), per switch: the DC resistance from its rail's port (the node
+  VTOP, VMID or VSS, where the bench holds the rail) to the switch's source terminals, plus the
+  DC resistance from its drain terminals to the terminals of its flying capacitor's units on
+  that plate (the plate's spreading resistance to the units). Each is a nodal solve of that
+  one net's resistor network, written in the model (it calls neither the reduction nor the
+  bench), with each group of terminals joined into one node: a switch's fingers are the
+  netlist's FETs of its type between its drain net and its rail, and their widths must add up
+  to the sizing file's; a plate's units are the MIM capacitors between its two plates, as many
+  as the sizing file's count. Joining the terminals leaves out how the current spreads over
+  the fingers and units: a solve with each finger's channel in the network (at tt_27's
+  on-resistance at 1.2 V) moved each sum by less than 1.5 ohm. A netlist whose resistors
+  contradict its report's mode (R+C or C only), or whose wiring cannot be read (a switch's
+  width or a plate's units not the sizing file's, a path not joined, a line not understood),
+  is not predicted, and the comparison fails. A C-only extraction has no wiring (zero);
 - timing: each switch conducts from its phase's start to its end (the phase inputs' 50 %
   points, dead time as the sizing file gives it), each edge delayed by its driver: the pFET
   switches by one inverter, the nFET switches by two, as measured on one driver chain with its
