@@ -139,10 +139,10 @@ with abs + rel x |predicted| of the compared quantity):
 
 | figure | compared as | abs | rel | why |
 |---|---|---|---|---|
-| dev_mid | itself, sign kept | 0.15 mV | 2 % | largest difference seen 0.21 mV at 18 mV (extracted view) |
+| dev_mid | itself, sign kept | 0.15 mV | 2 % | largest difference seen 0.27 mV at 16.8 mV (R+C extracted view), 0.21 mV at 18 mV on the earlier C-only view |
 | v_upper_mean, v_lower_mean | distance from 1.2 V | 0.15 mV | 2 % | the same quantity as dev_mid |
-| v_*_min, v_*_max | excursion from the domain's mean | 0.12 mV | 10 % | a least value reported as the greatest fails whatever the absolute accuracy; largest difference 0.093 mV (extracted view, zero imbalance, ss_m40) |
-| ripple_*_hpp | itself | 0.06 mV | 10 % | largest difference 0.043 mV (extracted view, zero imbalance, ss_m40) |
+| v_*_min, v_*_max | excursion from the domain's mean | 0.12 mV | 10 % | a least value reported as the greatest fails whatever the absolute accuracy; largest difference 0.093 mV (C-only extracted view), 0.074 mV (R+C), both at zero imbalance, ss_m40 |
+| ripple_*_hpp | itself | 0.06 mV | 10 % | largest difference 0.043 mV (C-only extracted view), 0.035 mV (R+C), both at zero imbalance, ss_m40 |
 | eff_ladder | itself | 0.008 | 0 | the model's loss is 10-20 % under the bench's; the smallest loss is 0.017, so a doubled loss is off by 0.017 or more, a halved one by 0.008 or more |
 
 A factor of 2 on a compared quantity q is caught wherever |q| > abs / (1 - rel): every level
@@ -153,7 +153,33 @@ domain's peak-to-peak exceeds 0.12 mV plus a tenth of the larger excursion (ever
 imbalance, and zero imbalance on the extracted view at tt and ss). `tests/test_independent.py` plants each on a copy of the bench's output of a sign-off
 (stored in `tests/cases/independent`).
 
-Agreement (`make sim pex BUILD=... JOBS=2`, CI corners, 25 records per view; worst difference
+Agreement on the R+C extracted view (`make sim pex BUILD=... JOBS=2` on a work tree of 6207a84
+whose only change was this model, at the committed sizing: 47 units per flying capacitor, 16
+pFET fingers; CI corners, 25 records per view; worst difference bench minus prediction, and
+the largest share of its tolerance): schematic view dev_mid +0.024 mV (6 %), excursions 0.017
+mV (11 %), ripple 0.008 mV (9 %), efficiency -0.0030 (38 %); extracted view dev_mid +0.27 mV
+at -16.8 mV (ss_m40, -30 %; the largest share is 57 %, +0.17 mV at ss_m40, -10 %), excursions
+0.074 mV (61 %), ripple 0.035 mV (50 %), efficiency -0.0047 (59 %). The same run without the
+wiring (the model as it was written for the C-only view) puts dev_mid and the domain means up
+to 0.80 mV off and fails at ss_m40 and ss_125 (+10 %, +30 % and -30 % imbalance; up to 225 %
+of the tolerance, at ss_125, +30 %); `tests/test_independent.py` holds both. No tolerance was changed.
+The wiring of each switch's path at that run (ohm, port to source terminals + drain terminals
+to the plate's units; the channel at 1.2 V for comparison: about 95 ohm for the pFET switches
+and 73 ohm for the nFET switches at tt_27, 145 and 71 ohm at ss_m40):
+
+| switch | nominal (tt_27) | hrhc (ss_m40, ss_125) | lrlc (ff_m40, ff_125) |
+|---|---|---|---|
+| S1A | 10.41 + 8.39 = 18.81 | 16.24 + 11.74 = 27.98 | 6.47 + 5.43 = 11.91 |
+| S1B | 9.46 + 7.47 = 16.93 | 15.14 + 10.63 = 25.77 | 5.67 + 4.69 = 10.36 |
+| S2A | 11.22 + 8.48 = 19.70 | 17.19 + 11.72 = 28.91 | 7.12 + 5.57 = 12.70 |
+| S2B | 10.16 + 6.83 = 16.99 | 15.97 + 9.74 = 25.72 | 6.24 + 4.24 = 10.48 |
+| S3A | 17.54 + 10.99 = 28.53 | 26.17 + 16.39 = 42.56 | 10.88 + 6.49 = 17.37 |
+| S3B | 16.49 + 9.95 = 26.44 | 24.95 + 15.15 = 40.10 | 9.99 + 5.65 = 15.65 |
+| S4A | 16.50 + 11.07 = 27.57 | 24.94 + 16.37 = 41.31 | 10.02 + 6.63 = 16.65 |
+| S4B | 15.71 + 9.41 = 25.12 | 24.02 + 14.38 = 38.41 | 9.36 + 5.29 = 14.64 |
+
+Earlier, on the C-only extracted view (no wiring in the view or the model): agreement
+(`make sim pex BUILD=... JOBS=2`, CI corners, 25 records per view; worst difference
 bench minus prediction), at the sizing of 2ab1aeb (40 units per flying capacitor, 14 pFET
 fingers): schematic view dev_mid +0.05 mV, excursions 0.02 mV, ripple 0.007 mV, efficiency
 -0.0028; extracted view dev_mid +0.21 mV, excursions 0.074 mV, ripple 0.034 mV, efficiency
