@@ -620,9 +620,9 @@ cells:
         details_true: [kit_devices_only, stress_ok]
     independent:
       module: covast.sizing.ladder21_model
-      note: "The independent simulation behind every figure (python -m covast.independent, run by make sim and make pex after the bench): the exact periodic steady state of the ladder's switched network (switches as the conductances the device characterisation gives at the corner, with the drivers' delays; on the extracted view the extraction's capacitances between the switching nodes, VMID and the rails), sharing no code with the bench or its measures. Each bench figure must agree with its prediction within the tolerance below: |bench - predicted| <= abs + rel * |predicted|, of the figure itself, of its excursion from the domain's mean (from:), or of its distance from half the stack (center:). A factor of 2 on the compared quantity q is caught wherever |q| > abs / (1 - rel): every domain level and efficiency; dev_mid and the means beyond 0.15 mV from half the stack (every case but zero imbalance on the schematic view, where dev_mid is 0); ripple beyond 0.067 mV (every case with imbalance); excursions beyond 0.133 mV (the 30 % cases and the larger excursion at 10 %). dev_mid with its sign swapped is caught wherever |dev_mid| > 0.15 mV, and a domain's least value reported as its greatest (and the reverse) wherever the domain's peak-to-peak exceeds 0.12 mV plus a tenth of the larger excursion (every case with imbalance, and zero imbalance on the extracted view at tt and ss). tests/test_independent.py plants each on a copy of the bench's output. Agreement seen at the CI corners on both views, at three sizings (40, 48 and 47 units per flying capacitor): dev_mid within 0.05 mV (schematic) and 0.21 mV (extracted), excursions within 0.02 mV and 0.093 mV, ripple within 0.008 mV and 0.043 mV, efficiency 0.0017-0.0049 above the bench."
+      note: "The independent simulation behind every figure (python -m covast.independent, run by make sim and make pex after the bench): the exact periodic steady state of the ladder's switched network (switches as the conductances the device characterisation gives at the corner, with the drivers' delays; on the extracted view the extraction's capacitances between the switching nodes, VMID and the rails, and each switch's wiring resistance from the reduced R+C netlist, rail port to source terminals plus drain terminals to the flying capacitor's units, in series with its channel), sharing no code with the bench or its measures. Each bench figure must agree with its prediction within the tolerance below: |bench - predicted| <= abs + rel * |predicted|, of the figure itself, of its excursion from the domain's mean (from:), or of its distance from half the stack (center:). A factor of 2 on the compared quantity q is caught wherever |q| > abs / (1 - rel): every domain level and efficiency; dev_mid and the means beyond 0.15 mV from half the stack (every case but zero imbalance on the schematic view, where dev_mid is 0); ripple beyond 0.067 mV (every case with imbalance); excursions beyond 0.133 mV (the 30 % cases and the larger excursion at 10 %). dev_mid with its sign swapped is caught wherever |dev_mid| > 0.15 mV, and a domain's least value reported as its greatest (and the reverse) wherever the domain's peak-to-peak exceeds 0.12 mV plus a tenth of the larger excursion (every case with imbalance, and zero imbalance on the extracted view at tt and ss). tests/test_independent.py plants each on a copy of the bench's output. Agreement seen at the CI corners on both views, at three sizings (40, 48 and 47 units per flying capacitor) with the C-only extracted view: dev_mid within 0.05 mV (schematic) and 0.21 mV (extracted), excursions within 0.02 mV and 0.093 mV, ripple within 0.008 mV and 0.043 mV, efficiency 0.0017-0.0049 above the bench. On the R+C extracted view (47 units, 6207a84): dev_mid within 0.27 mV, excursions 0.074 mV, ripple 0.035 mV, efficiency 0.0035-0.0047 above the bench; without the wiring the model missed dev_mid by up to 0.80 mV at ss_m40 and ss_125. No tolerance was changed for the R+C view."
       tolerances:
-        dev_mid: {abs: 0.15e-3, rel: 0.02, why: "Middle node minus half the stack, sign kept: 0.15 mV plus 2 % (0.51 mV at 18 mV). The model's largest difference at the CI corners is 0.21 mV at 18 mV on the extracted view (the extraction's couplings to the gate nets are left out). A swapped sign differs by twice the value (at least 3.3 mV on the extracted view), a factor of 2 by the value."}
+        dev_mid: {abs: 0.15e-3, rel: 0.02, why: "Middle node minus half the stack, sign kept: 0.15 mV plus 2 % (0.51 mV at 18 mV). The model's largest difference at the CI corners is 0.27 mV at 16.8 mV on the R+C extracted view (0.21 mV at 18 mV on the earlier C-only view; the extraction's couplings to the gate nets are left out). A swapped sign differs by twice the value (at least 3.3 mV on the extracted view), a factor of 2 by the value."}
         v_upper_mean: {center: 1.2, abs: 0.15e-3, rel: 0.02, why: "The upper domain's mean, as its distance from half the stack (1.2 V): the same quantity as dev_mid with the other sign, so the same tolerance; a factor of 2 on the mean (2.4 V) is off by 1.2 V."}
         v_lower_mean: {center: 1.2, abs: 0.15e-3, rel: 0.02, why: "The lower domain's mean, as its distance from half the stack (1.2 V): the same quantity as dev_mid, so the same tolerance."}
         v_upper_min: {from: v_upper_mean, abs: 0.12e-3, rel: 0.10, why: "Checked as its excursion below the domain's mean (negative), so a greatest value reported as the least fails whatever the absolute accuracy: 0.12 mV plus 10 %. The model's largest difference is 0.093 mV, at zero imbalance on the extracted view at ss_m40, where the middle node's spikes at the switching instants are set by the switches' gate edges (about 2 ns at ss_m40), which the model follows only through the drivers' 50 % delays."}
