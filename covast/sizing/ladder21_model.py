@@ -314,7 +314,7 @@ def _wiring(netlist: Path, resistors: list, devices: list, sizes: dict, n_fly: i
                     d, s = s, d
                 sw[name]["src"].add(s)
                 sw[name]["drn"].add(d)
-                sw[name]["w"] += params.get("w", 0.0) * params.get("nf", 1.0)
+                sw[name]["w"] += params.get("w", 0.0)     # a device's w is its total width (with nf too)
     for pair, n in units.items():
         if n != n_fly:
             raise ModelError(f"extracted netlist {netlist}: {n} capacitor units between {pair[0]} and "
