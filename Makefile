@@ -118,7 +118,7 @@ publish:
 	cp $(BUILD)/$(CELL)/datasheet.md cells/$(CELL)/datasheet.md
 	cp $(FIGURES) cells/$(CELL)/figures.json
 	mkdir -p cells/$(CELL)/pictures
-	cp $(BUILD)/$(CELL)/pictures/* cells/$(CELL)/pictures/
+	cp $(wildcard $(BUILD)/$(CELL)/pictures/*.svg $(BUILD)/$(CELL)/pictures/*.png) cells/$(CELL)/pictures/
 
 # all sign-off steps in order, then the datasheet
 signoff: venv
