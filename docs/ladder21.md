@@ -244,3 +244,32 @@ deviation 16.9 mV at 30 % imbalance (closed form, infinite middle-node decouplin
 Layout (`make signoff JOBS=3` at 7f0ef0f, the committed datasheet's gate table):
 361.6 x 210.8 um (0.076 mm2, 72 % of it MIM); both DRC decks report 0; LVS matches
 with the schematic's port order.
+
+Attempt 2 (sizing code with the middle node's bottom-plate offset, commit 9eb2167; the
+schematic drawn by hand and the extracted view R+C, reduced exactly, since 6207a84):
+f_sw 10 MHz, dead time 2 ns, flying capacitors 2 x 47 units of 25 x 25 um, pFET switches
+80 um (16 x 5 um), nFET switches 20 um (4 x 5 um), INV1P 3.15 um, the rest as attempt 1.
+The driver pFET of 3.15 um first left via1 on the inverter's output jumper with 0.070 um
+of met1 and met2 along the jumper (via.5a, m2.5: 12 KLayout errors); the via1 placement
+on a jumper now keeps the one-direction enclosures along it (`make drc` clean since).
+
+- Sign-off (`make signoff JOBS=6` at b2998b5; the committed datasheet
+  cells/ladder21/datasheet.md holds every figure, its independent prediction and its run):
+  schematic view worst |dev_mid| 13.40 mV (ss_m40, +30 %), domains 1.1862-1.2138 V,
+  ladder efficiency at 10 % imbalance 0.9662 at worst (ff_125); extracted view (R+C,
+  3,120-3,134 resistors after the reduction of 15,874) worst |dev_mid| 16.54 mV (ss_m40 on
+  hrhc, -30 %; 3.46 mV inside the 20 mV share), domains 1.1830-1.2170 V, ladder efficiency
+  0.9283 at 10 % and 0.9189 at 30 % imbalance at worst (ss_125 on hrhc). At zero imbalance
+  the extracted middle node sits low by 1.66 mV (ff, lrlc), 2.00 mV (tt_27) and
+  2.56-2.61 mV (ss, hrhc); the sizing code's offset term is -2.58 mV. Area 0.0872 mm2.
+  Every figure agrees with the independent model within its tolerance on both views.
+- The planted fault "one flying capacitor halved" (CFA at 23 of its 47 units, in the
+  schematic and the layout) is judged on the extracted view at ss_m40: the model predicts
+  about -20.9 mV at -30 % there, outside the 20 mV share, and `tests/test_faults.py` holds
+  that `make pex CORNERS=ss_m40` fails with ladder_share at ss_m40/imb_m30 (run on the work
+  tree of 224f572's sizing with the fault patch; its figure is in the fault test's output,
+  not recorded here). On the schematic the same fault stays inside the share (about
+  17.5-17.8 mV by the model), which is why it is judged on the extracted view; the design
+  was not made weaker for the fault's sake.
+- Not run: the release corners on either view at this sizing (CI runs the ci set; the
+  sizing code holds its margin at the worst of the release set by its own model).
