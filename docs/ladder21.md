@@ -266,9 +266,9 @@ on a jumper now keeps the one-direction enclosures along it (`make drc` clean si
 - The planted fault "one flying capacitor halved" (CFA at 23 of its 47 units, in the
   schematic and the layout) is judged on the extracted view at ss_m40: the model predicts
   about -20.9 mV at -30 % there, outside the 20 mV share, and `tests/test_faults.py` holds
-  that `make pex CORNERS=ss_m40` fails with ladder_share at ss_m40/imb_m30 (run on the work
-  tree of 224f572's sizing with the fault patch; its figure is in the fault test's output,
-  not recorded here). On the schematic the same fault stays inside the share (about
+  that `make pex CORNERS=ss_m40` fails with ladder_share at ss_m40/imb_m30 (that test
+  passed twice on work trees of this sizing before b2998b5, once alone and once with the
+  whole fault list; the value the gate failed with was not kept). On the schematic the same fault stays inside the share (about
   17.5-17.8 mV by the model), which is why it is judged on the extracted view; the design
   was not made weaker for the fault's sake.
 - Not run: the release corners on either view at this sizing (CI runs the ci set; the
