@@ -34,12 +34,13 @@ def record(cell: str, what: str, seconds: float) -> Path:
 
 
 def summary(entries: list[dict]) -> dict:
-    """{cell: {"signoff": s, "faults": s, "n_faults": n}} from recorded entries."""
-    out: dict = defaultdict(lambda: {"signoff": 0.0, "faults": 0.0, "n_faults": 0})
+    """{cell: {"signoff": s, "faults": s, "n_faults": n, "has_signoff": bool}} from recorded entries."""
+    out: dict = defaultdict(lambda: {"signoff": 0.0, "faults": 0.0, "n_faults": 0, "has_signoff": False})
     for e in entries:
         c = out[e["cell"]]
         if e["what"] == "signoff":
             c["signoff"] += e["seconds"]
+            c["has_signoff"] = True
         elif e["what"].startswith("fault "):
             c["faults"] += e["seconds"]
             c["n_faults"] += 1
@@ -63,7 +64,8 @@ def read(d: Path | None = None) -> list[dict]:
 def lines(entries: list[dict], total_s: float | None = None) -> list[str]:
     out = []
     for cell, c in sorted(summary(entries).items()):
-        out.append(f"CI TIME cell {cell}: sign-off {c['signoff']:.0f} s, {c['n_faults']} planted faults "
+        so = f"{c['signoff']:.0f} s" if c["has_signoff"] else "not recorded"
+        out.append(f"CI TIME cell {cell}: sign-off {so}, {c['n_faults']} planted faults "
                    f"{c['faults']:.0f} s, together {c['signoff'] + c['faults']:.0f} s")
     if total_s is not None:
         out.append(f"CI TIME total: {total_s:.0f} s of the statement of work's {LIMIT_S // 60} minutes "

@@ -171,8 +171,10 @@ def prediction(indep, view, corner, case, fig):
     v = r["predicted"].get(fig)
     if not is_number(v):
         return None, "missing"
-    probs = r.get("problems") or []
-    if any(re.search(rf"(?<![A-Za-z0-9_]){re.escape(fig)}(?![A-Za-z0-9_])", str(p)) for p in probs):
+    # agreement is the comparison's own verdict for this figure: its tolerance entry, passed
+    # (a figure the comparison did not judge does not agree)
+    tol = (r.get("tolerance") or {}).get(fig)
+    if not isinstance(tol, dict) or tol.get("passed") is not True:
         return float(v), "DISAGREES"
     return float(v), "agrees"
 
@@ -539,7 +541,8 @@ def main(argv=None) -> int:
     ap.add_argument("--cell", required=True)
     ap.add_argument("--out", default=None, help="datasheet path (default build/<cell>/datasheet.md)")
     ap.add_argument("--build-root", default=None, help="build folder (default: build, or COVAST_BUILD)")
-    ap.add_argument("--figures", default=None, help="figures file (default cells/<cell>/figures.json)")
+    ap.add_argument("--figures", default=None,
+                    help="figures file (default <build>/<cell>/figures.json; `make publish` copies it into cells/)")
     ap.add_argument("--spec", default=None, help="specification file (default spec/covast.yaml)")
     a = ap.parse_args(argv)
     try:
@@ -568,7 +571,7 @@ def main(argv=None) -> int:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text, encoding="utf-8")
     fig = figures_record(spec, c, checks, results, area_mm2, area_run, passed, reasons, command, build)
-    fpath = Path(a.figures) if a.figures else paths.CELLS / c["name"] / "figures.json"
+    fpath = Path(a.figures) if a.figures else build / c["name"] / "figures.json"
     fpath.parent.mkdir(parents=True, exist_ok=True)
     fpath.write_text(json.dumps(fig, indent=1, sort_keys=True) + "\n", encoding="utf-8")
     for g in gates:

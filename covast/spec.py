@@ -22,7 +22,6 @@ API
     budget_share(spec, name) -> float
     imbalance_loads(spec, case) -> (i_upper, i_lower)
     monte_carlo(spec, name) -> dict
-    sizing_inputs(spec, cell) -> dict        (what covast/sizing takes from the specification)
     binding_row(spec, row_id) -> dict, stretch_row(spec, row_id) -> dict
     limit_from_text(text) -> (limit, unit)   (a row's limit read from its own words)
     strict_yaml(text, where) -> object       (the duplicate-key-refusing YAML reader)
@@ -1211,31 +1210,6 @@ def imbalance_loads(spec, case) -> tuple:
     if x >= 0:
         return nom, (1 - x) * nom
     return (1 + x) * nom, nom
-
-
-def sizing_inputs(spec, cell) -> dict:
-    """What the sizing code of a cell takes from the specification.
-
-    corners: the release set's tokens (the sizing holds its constraint at the worst of them);
-    nominal_corner: the nominal corner token; budget: the window shares it sizes against
-    (derived design budgets, not specification limits) as ladder_deviation and ripple, in V;
-    i_load: the nominal load current, A; imbalance_max: the largest |x| of the cell's load
-    cases; imbalance_nominal: |x| of binding row 2's imbalance cases (10 %).
-    """
-    c = spec["cells"][cell]
-    cases = spec["imbalance"]["cases"]
-    row2 = {abs(cases[k]) for k in binding_row(spec, 2)["conditions"]["imbalance"]}
-    if len(row2) != 1:
-        raise SpecError("binding row 2's imbalance cases do not share one |x|")
-    return {
-        "corners": list(spec["corners"]["sets"]["release"]),
-        "nominal_corner": spec["corners"]["nominal"],
-        "budget": {"ladder_deviation": budget_share(spec, "ladder_static_deviation"),
-                   "ripple": budget_share(spec, "ripple_half_pp")},
-        "i_load": spec["imbalance"]["nominal_load"],
-        "imbalance_max": max(abs(cases[k]) for k in c["conditions"]["loads"]["cases"]),
-        "imbalance_nominal": row2.pop(),
-    }
 
 
 def cell_spec(spec, name) -> dict:

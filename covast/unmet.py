@@ -397,12 +397,23 @@ def release_problems(spec, met) -> tuple:
 # Sign-off status of by_signoff items (reads the results root)
 # ---------------------------------------------------------------------------
 def signoff_status(spec, cell, results_root) -> tuple:
-    """("built", "") when every gate and every gating check of the cell passes, else ("not_built", why)."""
+    """("built", "") when every gate and every gating check of the cell passes and the sign-off's
+    own verdict in its figures file (<results root>/<cell>/figures.json, written by the datasheet
+    step: it also holds the independent check on each view, the named R+C view and the
+    pictures) is a pass; else ("not_built", why)."""
     results, reports = read_cell_inputs(spec, cell, results_root)
     checks = judge_cell(spec, cell, results)
     gates = judge_gates(spec, cell, reports, results)
     ok, reasons = cell_verdict(checks, gates)
     if ok:
+        try:
+            figs = read_figures(Path(results_root) / cell / "figures.json")
+        except FiguresError as e:
+            return "not_built", f"the sign-off's figures file does not parse: {e}"
+        if figs is None:
+            return "not_built", "no figures file of the sign-off (the datasheet step did not run)"
+        if not figs["signoff_passed"]:
+            return "not_built", "the datasheet step's sign-off verdict is FAILED (see its datasheet)"
         return "built", ""
     bad_c = [r for r in checks if r.gating and not r.passed]
     bad_g = [g for g in gates if not g.passed]

@@ -5,7 +5,8 @@ The project's schematics, testbenches and pictures are all read with the project
 symbol are found as <cell>/<name>.sym from any folder). Each run gets
 `set undo_type memory` (runs started together otherwise sometimes exit 1) and its own
 XSCHEM_TMP_DIR, and $HOME/.xschem is made first (without it some runs exit 1 with no output:
-/work/shared/notes/simulation.md). xschem's exit status is not a verdict: each caller checks
+the shared notes "Simulation tool chain on this machine: measured facts", section
+"xschem batch netlisting"). xschem's exit status is not a verdict: each caller checks
 that the file it wanted exists and parses.
 """
 from __future__ import annotations

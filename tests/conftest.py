@@ -20,7 +20,7 @@ MISSES = unmet.load_known_misses(unmet.DEFAULT_MISSES)
 def pytest_collection_modifyitems(config, items):
     by_id = {it.nodeid: it for it in items}
     files = {it.nodeid.split("::", 1)[0] for it in items}
-    absent = []
+    absent = [m["test"] for m in MISSES if not (REPO / m["test"].split("::", 1)[0]).is_file()]
     for m in MISSES:
         it = by_id.get(m["test"])
         if it is None:

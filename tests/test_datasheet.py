@@ -350,6 +350,7 @@ def test_a_disagreeing_record_is_marked(build, capsys):
         d = json.loads(p.read_text())
         for r in d["records"]:
             r["problems"] = [f"dev_mid: bench {r['bench']['dev_mid']}, predicted {2 * r['bench']['dev_mid']} (factor 2)"]
+            r["tolerance"]["dev_mid"]["passed"] = False
         d["passed"] = False
         p.write_text(json.dumps(d))
     rc, text, _, _ = make(build, capsys)

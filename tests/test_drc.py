@@ -580,3 +580,17 @@ def test_old_outputs_are_deleted(tmp_path):
     drc.run("ladder21", tmp_path / "nothing.gds", out)
     assert json.loads((out / "drc.json").read_text())["passed"] is False
     assert not (out / "drc_klayout.lyrdb").exists()
+
+
+def test_front_end_rules_with_nothing_to_check_fail(tmp_path):
+    """A cell with none of the layers the rules start from (diff, tap, poly, licon) would pass
+    every rule with nothing checked: it fails instead."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("metal_only")
+    top.shapes(ly.layer(68, 20)).insert(kdb.Box(0, 0, 1000, 1000))      # met1 only
+    gds = tmp_path / "metal_only.gds"
+    ly.write(str(gds))
+    with pytest.raises(fe_rules.FeRuleError, match="would check nothing"):
+        fe_rules.check(gds, "metal_only")

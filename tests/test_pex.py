@@ -503,7 +503,7 @@ def test_effective_resistances_against_nodal_analysis():
 CELL = "ladder21"
 # the nets that carry the load current: the stack's rails and the flying-capacitor plates
 POWER_NETS = ("VTOP", "VMID", "VSS", "TA", "TB", "BA", "BB")
-REDUCED_R_TOL = 0.01          # the bound on terminal-pair DC resistance
+REDUCED_R_TOL = 0.01          # 1 %: the bound this test holds on every terminal pair's DC resistance
 
 
 @pytest.fixture(scope="module")

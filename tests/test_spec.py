@@ -260,7 +260,8 @@ def test_unknown_cell(spec):
 
 
 def test_sizing_inputs(spec):
-    s = S.sizing_inputs(spec, "ladder21")
+    from covast.sizing import ladder21 as sizing_mod
+    s = sizing_mod.sizing_inputs(spec, "ladder21")
     assert s["corners"] == [c.token for c in S.corner_sets(spec)["release"]]
     assert s["nominal_corner"] == "tt_27"
     assert s["budget"] == {"ladder_deviation": 0.02, "ripple": 0.015}

@@ -112,12 +112,33 @@ def test_figures_that_do_not_parse_exit_nonzero(capsys, roots, name):
     assert rc != 0 and "ERROR" in err
 
 
+def _figures_verdict(build, passed):
+    import json
+    d = json.loads((UC / "figures_ladder21.json").read_text())
+    d["signoff_passed"] = passed
+    (build / "ladder21" / "figures.json").write_text(json.dumps(d))
+
+
 def test_ladder21_small_built_when_signoff_passes(capsys, roots):
     _, build = roots
     make_signed_off_build(build)
+    _figures_verdict(build, True)
     rc, lines, _ = plain(capsys, roots)
     assert rc == 0
     assert not any("m1.ladder21_small" in x for x in lines)
+
+
+@pytest.mark.parametrize("figures,why", [(None, "no figures file"), (False, "sign-off verdict is FAILED")])
+def test_ladder21_small_unmet_without_the_datasheet_steps_pass(capsys, roots, figures, why):
+    """Every gate and check passing is not enough: the datasheet step's own verdict (independent
+    check, R+C view, pictures) must be a pass too, and a missing verdict is not one."""
+    _, build = roots
+    make_signed_off_build(build)
+    if figures is not None:
+        _figures_verdict(build, figures)
+    _, lines, _ = plain(capsys, roots)
+    line = next(x for x in lines if "m1.ladder21_small" in x)
+    assert line.startswith("UNMET item") and why in line
 
 
 def test_ladder21_small_unmet_when_one_gate_fails(capsys, roots):

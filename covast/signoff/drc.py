@@ -363,8 +363,8 @@ def run(cell: str, gds: Path | None = None, out: Path | None = None, threads: in
     return _finish(res, out)
 
 
-def verdict(magic_count: int | None, klayout_count: int | None, problems=(),
-            project_count: int | None = 0) -> tuple[bool, list]:
+def verdict(magic_count: int | None, klayout_count: int | None, problems,
+            project_count: int | None) -> tuple[bool, list]:
     """Pass only with no problem and every count exactly 0 (a missing count fails)."""
     reasons = list(problems)
     for tool, n in (("magic", magic_count), ("klayout", klayout_count), ("project rules", project_count)):

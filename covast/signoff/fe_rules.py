@@ -153,6 +153,11 @@ def check(gds: Path, cell: str) -> dict:
     layers: {name: polygon count}}; every rule id is listed in `checked`, a rule with no
     violation is absent from `rules` (as in the other decks)."""
     reg, dbu = load(gds, cell)
+    # rules over absent layers find nothing: a cell (or a layer map) with none of the layers the
+    # rules start from would pass with nothing checked, so it fails
+    if all(reg[k].is_empty() for k in ("diff", "tap", "poly", "licon")):
+        raise FeRuleError(f"cell {cell} in {gds} has no diff, tap, poly or licon shape: the front-end "
+                          f"rules would check nothing")
     hits = check_regions(reg, dbu)
     rules = {k: len(v) for k, v in hits.items() if v}
     ex = {k: [_where(b, dbu) for b in v[:MAX_EXAMPLES]] for k, v in hits.items() if v}

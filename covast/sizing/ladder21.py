@@ -58,6 +58,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize
 
+from covast import spec as specmod
 from covast.paths import CELLS, pdk_root
 
 CELL = "ladder21"
@@ -489,6 +490,32 @@ def check_params_file(sizing: dict | None = None, path: Path | None = None) -> s
     return None
 
 
+def sizing_inputs(spec, cell: str = CELL) -> dict:
+    """What this sizing code takes from the specification (the window shares it sizes the ladder
+    against are named here, in the cell's own module, not in the generic loader).
+
+    corners: the release set's tokens (the sizing holds its constraint at the worst of them);
+    nominal_corner: the nominal corner token; budget: the window shares it sizes against
+    (derived design budgets, not specification limits) as ladder_deviation and ripple, in V;
+    i_load: the nominal load current, A; imbalance_max: the largest |x| of the cell's load
+    cases; imbalance_nominal: |x| of binding row 2's imbalance cases (10 %).
+    """
+    c = spec["cells"][cell]
+    cases = spec["imbalance"]["cases"]
+    row2 = {abs(cases[k]) for k in specmod.binding_row(spec, 2)["conditions"]["imbalance"]}
+    if len(row2) != 1:
+        raise specmod.SpecError("binding row 2's imbalance cases do not share one |x|")
+    return {
+        "corners": list(spec["corners"]["sets"]["release"]),
+        "nominal_corner": spec["corners"]["nominal"],
+        "budget": {"ladder_deviation": specmod.budget_share(spec, "ladder_static_deviation"),
+                   "ripple": specmod.budget_share(spec, "ripple_half_pp")},
+        "i_load": spec["imbalance"]["nominal_load"],
+        "imbalance_max": max(abs(cases[k]) for k in c["conditions"]["loads"]["cases"]),
+        "imbalance_nominal": row2.pop(),
+    }
+
+
 def main(argv=None):
     from covast import spec as specmod
     from covast.sizing import devchar
@@ -508,7 +535,7 @@ def main(argv=None):
         print(f"wrote {a.out / PARAMS_FILE.name}")
         return 0
     sp = specmod.load_spec()
-    params = specmod.sizing_inputs(sp, CELL)
+    params = sizing_inputs(sp, CELL)
     devtable = devchar.characterise_all(params["corners"])
     sizing, report = size(devtable, params["nominal_corner"], params["budget"],
                           params["i_load"], params["imbalance_max"], params["imbalance_nominal"])

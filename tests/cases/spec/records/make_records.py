@@ -51,7 +51,11 @@ def main():
         for r in recs:
             pred = {k: round(v + 1e-5 * (1 + n), 9) for n, (k, v) in enumerate(r["figures"].items())}
             ind.append({"corner": r["corner"], "case": r["case"], "bench": r["figures"], "predicted": pred,
-                        "tolerance": {k: 1e-3 for k in pred}, "problems": []})
+                        "tolerance": {k: {"compared": k, "bench": r["figures"][k], "predicted": pred[k],
+                                          "difference": round(r["figures"][k] - pred[k], 12),
+                                          "allowed": 1e-3, "abs": 1e-3, "rel": 0.0, "passed": True}
+                                      for k in pred},
+                        "problems": []})
         idoc = {"cell": "ladder21", "view": view, "command": f"independent steady state, view {view} (synthetic)",
                 "commit": COMMIT, "records": ind, "passed": True}
         (here / f"independent_{view}.json").write_text(json.dumps(idoc, indent=1) + "\n")

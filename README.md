@@ -8,7 +8,8 @@ table, stretch rows, corner sets and every block, bench, proof, fault and view i
 names live, with their status, in the one specification file `spec/covast.yaml`.
 
 Today one cell goes through the whole sign-off spine: the 2:1 ladder `ladder21`
-(small form), see `docs/ladder21.md`. Everything not yet built stands on the unmet
+(small form), see the design note "The 2:1 ladder cell (`ladder21`), small form" in
+`docs/`. Everything not yet built stands on the unmet
 list (`make unmet`).
 
 ## Two commands for a fresh machine
@@ -48,11 +49,11 @@ kit at `$PDK_ROOT/$PDK` (sky130A); `.ci/run` checks this and installs the rest
 Single steps: `make sizing-check` (committed sizing equals the sizing code's, the
 schematic follows it), `make sim`, `make drc`, `make ring`, `make lvs`, `make pex`
 (reduced R+C extraction at each RC corner the corner set pairs with, then the bench on
-it; see `docs/pex.md`), `make independent VIEW=sch|pex`, `make devices`,
-`make pictures`, `make datasheet`, `make publish`, `make unmet`. Design notes:
-`docs/ladder21.md` (the cell, its sizing, its independent model and its design record),
-`docs/pex.md` (the extracted view), `docs/drc.md` (the DRC gate and the layers no deck
-reads back).
+it; see the design note "Parasitic extraction"), `make independent VIEW=sch|pex`, `make devices`,
+`make pictures`, `make datasheet`, `make publish`, `make unmet`. Design notes in `docs/`:
+"The 2:1 ladder cell (`ladder21`), small form" (the cell, its sizing, its independent
+model and its design record), "Parasitic extraction" (the extracted view), "DRC: the three
+sections of the gate, and the layers Magic does not read back".
 
 ## Corners
 

@@ -226,7 +226,7 @@ deviation 16.9 mV at 30 % imbalance (closed form, infinite middle-node decouplin
   bench, `--corners release`): worst |dev_mid| 15.88 mV at fs_m40 (the sizing's worst
   corner), all 75 runs inside the window.
 - Sign-off (`make signoff JOBS=3` at 7f0ef0f; the committed datasheet
-  cells/ladder21/datasheet.md holds every figure and run): extracted view (C only, MIM
+  committed datasheet "ladder21: datasheet" of that run holds every figure and run): extracted view (C only, MIM
   plate overlap removed, corner-RC pairs) worst |dev_mid| 17.89 mV (ss_m40 on hrhc),
   domains 1.182-1.218 V, ladder efficiency 0.935 at 10 % and 0.927 at 30 % imbalance at
   worst (ss_125 on hrhc); schematic view as above. At zero imbalance the extracted middle
@@ -254,7 +254,7 @@ of met1 and met2 along the jumper (via.5a, m2.5: 12 KLayout errors); the via1 pl
 on a jumper now keeps the one-direction enclosures along it (`make drc` clean since).
 
 - Sign-off (`make signoff JOBS=6` at b2998b5; the committed datasheet
-  cells/ladder21/datasheet.md holds every figure, its independent prediction and its run):
+  committed datasheet "ladder21: datasheet" holds every figure, its independent prediction and its run):
   schematic view worst |dev_mid| 13.40 mV (ss_m40, +30 %), domains 1.1862-1.2138 V,
   ladder efficiency at 10 % imbalance 0.9662 at worst (ff_125); extracted view (R+C,
   3,120-3,134 resistors after the reduction of 15,874) worst |dev_mid| 16.54 mV (ss_m40 on
