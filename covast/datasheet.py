@@ -66,7 +66,7 @@ def _unit_of(spec, ch):
 def _run_of(results_by_view, view, build=None):
     doc = results_by_view.get(view)
     if isinstance(doc, dict) and isinstance(doc.get("command"), str) and isinstance(doc.get("commit"), str):
-        return {"command": portable(doc["command"], build or paths.build_dir()), "commit": doc["commit"]}
+        return {"command": paths.portable(doc["command"], build or paths.build_dir()), "commit": doc["commit"]}
     return None
 
 
@@ -88,16 +88,6 @@ def parse_area(doc):
     if isinstance(doc.get("command"), str) and isinstance(doc.get("commit"), str):
         run = {"command": doc["command"], "commit": doc["commit"]}
     return mm2, run, None
-
-
-def portable(text, build, repo=None):
-    """Text with no absolute path of this machine: files under the build folder as $BUILD/...,
-    files in the repository by their relative path, any other absolute path by its last part."""
-    out = str(text)
-    repo = Path(repo) if repo is not None else paths.REPO
-    for root, name in ((Path(build).resolve(), "$BUILD/"), (Path(build), "$BUILD/"), (repo.resolve(), "")):
-        out = out.replace(str(root).rstrip("/") + "/", name)
-    return re.sub(r"(?<![\w$.])/(?:[^\s`|/]+/)*([^\s`|/]+)", r".../\1", out)
 
 
 def extracted_view(doc):

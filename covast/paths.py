@@ -1,5 +1,6 @@
 """Where things live. Every tool finds the repository, the kit and the build folder here."""
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -39,3 +40,14 @@ def git_commit() -> str:
     if head.returncode != 0 or dirty.returncode != 0 or dirty.stdout.strip():
         return "uncommitted"
     return head.stdout.strip()
+
+
+def portable(text, build=None, repo=None):
+    """Text with no absolute path of this machine: files under the build folder as $BUILD/...,
+    files in the repository by their relative path, any other absolute path by its last part."""
+    out = str(text)
+    build = Path(build) if build is not None else build_dir()
+    repo = Path(repo) if repo is not None else REPO
+    for root, name in ((Path(build).resolve(), "$BUILD/"), (Path(build), "$BUILD/"), (repo.resolve(), "")):
+        out = out.replace(str(root).rstrip("/") + "/", name)
+    return re.sub(r"(?<![\w$.])/(?:[^\s`|/]+/)*([^\s`|/]+)", r".../\1", out)

@@ -35,7 +35,6 @@ from covast import paths, xschem
 SCHEMATIC = "schematic.svg"
 LAYOUT = "layout.png"
 LAYOUT_SIZE = (1600, 1200)   # pixels
-XSCHEM_GUARD_S = 120
 
 
 class PictureError(RuntimeError):
@@ -88,7 +87,7 @@ def schematic_svg(cell: str, sch: Path | None = None, out_dir: Path | None = Non
                   f"source {{{project_rc.resolve()}}}\nset zoom_full_center 0\nset dark_colorscheme 0\n")
     try:
         xschem.run(["--svg", "--plotfile", out, sch], workdir=out_dir, log=out_dir / "xschem_svg.out.txt",
-                   timeout_s=XSCHEM_GUARD_S, flags=("-n", "-x", "-q"), rcfile=rc, cwd=sch.parent)
+                   flags=("-n", "-x", "-q"), rcfile=rc, cwd=sch.parent)
     except xschem.XschemError as e:
         raise PictureError(str(e)) from None
     check_svg(out, cell)

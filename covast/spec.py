@@ -1212,6 +1212,12 @@ def imbalance_loads(spec, case) -> tuple:
     return (1 + x) * nom, nom
 
 
+def cell_ports(cell, spec_file=None) -> list:
+    """The specification's port list of a cell (its symbol's pin order), read through the strict
+    loader. A specification that does not load raises SpecError; an unknown cell, KeyError."""
+    return list(cell_spec(load_spec(spec_file), cell)["ports"])
+
+
 def cell_spec(spec, name) -> dict:
     """The cell's section with names resolved: corners, cases and each check's limit and basis.
 

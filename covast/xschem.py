@@ -28,7 +28,12 @@ def project_rc() -> Path:
     return paths.CELLS / "xschemrc"
 
 
-def run(args: list[str], *, workdir: Path, log: Path, timeout_s: int, flags=("-n", "-s", "-q", "-x"),
+# hang guard of one batch run (a count of seconds; xschem takes well under 1 s on the project's
+# schematics): reaching it is a failure of the step, never a pass
+TIMEOUT_S = 300
+
+
+def run(args: list[str], *, workdir: Path, log: Path, timeout_s: int = TIMEOUT_S, flags=("-n", "-s", "-q", "-x"),
         rcfile: Path | None = None, tcl: str = "", cwd: Path | None = None) -> subprocess.CompletedProcess:
     """Run `xschem <flags> --rcfile <rc> --tcl '<settings>; <tcl>' <args>` and write its output to
     `log`. Raises XschemError when the tool, the kit's settings or `rcfile` is missing or the

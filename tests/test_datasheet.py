@@ -456,9 +456,10 @@ def test_no_absolute_build_path_in_the_datasheet(build, capsys):
 
 
 def test_portable():
-    assert D.portable("a /x/b/build/c/d.spice b", "/x/b/build", "/x/b") == "a $BUILD/c/d.spice b"
-    assert D.portable("see /x/b/cells/c.sch", "/elsewhere", "/x/b") == "see cells/c.sch"
-    assert D.portable("see /opt/kit/lib.spice", "/elsewhere", "/x/b") == "see .../lib.spice"
+    from covast.paths import portable
+    assert portable("a /x/b/build/c/d.spice b", "/x/b/build", "/x/b") == "a $BUILD/c/d.spice b"
+    assert portable("see /x/b/cells/c.sch", "/elsewhere", "/x/b") == "see cells/c.sch"
+    assert portable("see /opt/kit/lib.spice", "/elsewhere", "/x/b") == "see .../lib.spice"
 
 
 # ---------------------------------------------------------------------------

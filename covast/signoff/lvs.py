@@ -169,7 +169,7 @@ def spec_ports(cell: str, spec_file: Path | None = None) -> list[str]:
     A specification that does not load, or that has no such cell, raises: the port-order
     check never runs without the specification's list."""
     from covast import spec as spec_mod
-    return list(spec_mod.cell_spec(spec_mod.load_spec(spec_file), cell)["ports"])
+    return spec_mod.cell_ports(cell, spec_file)
 
 
 def compare_ports(layout: list[str], schematic: list[str], spec: list[str] | None) -> dict:

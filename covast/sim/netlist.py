@@ -90,7 +90,7 @@ def spec_ports(cell: str) -> tuple[str, ...]:
     """The specification's port list of the cell (its symbol's pin order)."""
     from covast import spec as spec_mod
     try:
-        return tuple(p.upper() for p in spec_mod.cell_spec(spec_mod.load_spec(), cell)["ports"])
+        return tuple(p.upper() for p in spec_mod.cell_ports(cell))
     except KeyError as e:
         raise NetlistError(f"the specification has no ports for cell {cell!r}: {e}") from None
 
@@ -323,7 +323,7 @@ def netlist_schematic(cell: str, sch: Path | None = None, out: Path | None = Non
     raw_dir.mkdir(parents=True, exist_ok=True)
     try:
         proc = xschem.run(["-o", raw_dir, sch], workdir=out.parent, log=out.parent / "xschem.out.txt",
-                          timeout_s=300, rcfile=rcfile, tcl="set top_is_subckt 1", cwd=sch.parent)
+                          rcfile=rcfile, tcl="set top_is_subckt 1", cwd=sch.parent)
     except xschem.XschemError as e:
         raise NetlistError(str(e)) from None
     if not produced.is_file():

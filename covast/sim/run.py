@@ -77,7 +77,6 @@ ERROR_PATTERNS = [re.compile(p, re.I) for p in (
     r"too many iterations", r"no convergence", r"fatal", r"undefined",
 )]
 WINDOW_KEYS = ("t_w1a", "t_w1b", "t_w2a", "t_w2b")
-XSCHEM_TIMEOUT_S = 300
 
 
 class BenchError(RuntimeError):
@@ -223,8 +222,7 @@ def netlist_testbench(cell: str, bench: dict, out_dir: Path | None = None) -> Pa
     # the project's settings put cells/ on the library path: the testbench names the cell's
     # symbol <cell>/<cell>.sym
     try:
-        proc = xschem.run(["-o", out_dir, sch], workdir=out_dir, log=out_dir / "xschem.out.txt",
-                          timeout_s=XSCHEM_TIMEOUT_S)
+        proc = xschem.run(["-o", out_dir, sch], workdir=out_dir, log=out_dir / "xschem.out.txt")
     except xschem.XschemError as e:
         raise BenchError(f"the testbench {sch.name} cannot be netlisted: {e}") from None
     if not produced.is_file():
@@ -480,17 +478,6 @@ def prepare_dut(cell: str, view: str, netlist_arg: str | None) -> Path:
     return dut
 
 
-def portable(arg: str) -> str:
-    """A command-line word with no absolute path of this machine: files under the build folder
-    as $BUILD/..., files in the repository by their relative path."""
-    out = arg
-    for root, name in ((paths.build_dir(), "$BUILD"), (paths.REPO, None)):
-        r = str(root).rstrip("/") + "/"
-        if r in out:
-            out = out.replace(r, "" if name is None else name + "/")
-    return out
-
-
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m covast.sim.run", description=__doc__.split("\n\n")[0])
     ap.add_argument("--cell", required=True)
@@ -501,7 +488,7 @@ def main(argv=None) -> int:
     ap.add_argument("--netlist", help="DUT netlist (default: the view's netlist in the build folder)")
     argv = sys.argv[1:] if argv is None else argv
     args = ap.parse_args(argv)
-    command = "python -m covast.sim.run " + " ".join(portable(a) for a in argv)
+    command = "python -m covast.sim.run " + " ".join(paths.portable(a) for a in argv)
     try:
         spec = corners_mod.load_spec()
         cell_section(args.cell, spec)
