@@ -18,6 +18,11 @@ Primitives
                                             ring (nwell.5a/nwell.6 overlaps)
 - `mim_array(cv, x0, y0, cols, count, w, l)` cap_mim_m3_1 units: met3 bottom plate, capm,
                                             via3 grid, met4 top plate
+- `hv_mos_line(cv, kind, rows, ...)`       the same line in thick oxide (nfet/pfet_g5v0d10v5):
+                                            hv values, hvi, n-well (pMOS) or hvntm (nMOS)
+- `res_strip(cv, x0, y0, w, l, n, ...)`     res_xhigh_po strips side by side with dummies at
+                                            both ends, contacted heads up to met1, urpm,
+                                            psdm, npc; `res_link` joins two heads in met1
 - `pin(cv, metal, box, text)`               pin shape on purpose 16 with its label
 - `label(cv, metal, box, text)`             a net name only: text on the metal's label
                                             purpose (5) over a drawn shape, no port
@@ -216,34 +221,59 @@ class MosRow:
         return r
 
 
+@dataclass(frozen=True)
+class MosRules:
+    """The values a MOS line is drawn with that differ between 1.8 V and thick-oxide rows."""
+    name: str
+    w_min: float          # finger width
+    l_min: float          # gate length
+    endcap: float         # poly past the diff
+    gatebar_gap: float    # gate bar poly to diff
+    tap_gap: float        # tap strip to the row diffs
+    diff_sp: float        # diff to diff of two rows of one line
+
+
+def lv_rules() -> MosRules:
+    """1.8 V rows (read from `rules` at call time)."""
+    return MosRules("lv", R.FET_W_MIN, R.POLY_W, R.POLY_EXT_GATE, R.GATEBAR_GAP, R.TAP_GAP, R.DIFFTAP_SP)
+
+
+def hv_rules() -> MosRules:
+    """Thick-oxide (g5v0d10v5) rows: hvpoly.13 L, hv.poly.6a end cap, hv.poly.2 gate bar gap,
+    hvdifftap.15a/15b spacings (rules.py)."""
+    return MosRules("hv", R.HV_W_MIN, R.HV_L_MIN, R.HV_POLY_EXT_GATE, R.HV_GATEBAR_GAP, R.HV_TAP_GAP,
+                    R.HV_DIFF_SP)
+
+
 def row_length(w: float, l: float, nf: int) -> int:
     """Diff length of a row (nm): nf gates, nf+1 source/drain strips."""
     return (nf + 1) * nm(R.SD_W) + nf * nm(l)
 
 
-def _row(cv: Canvas, s: MosRowSpec, bus_top: int, tap_li_top: int) -> MosRow:
+def _row(cv: Canvas, s: MosRowSpec, bus_top: int, tap_li_top: int, mr: MosRules | None = None) -> MosRow:
     """One row in the line frame: diff from y=0 up to w, gate bar above, tap side below.
 
     Sources (even strips) run down to the source bus (met1) and the tap li; drains (odd
     strips) carry via1 up to the met2 drain bus."""
+    mr = mr or lv_rules()
     w, L, sd = nm(s.w), nm(s.l), nm(R.SD_W)
     if s.nf < 1:
         raise LayoutError(f"{s.name}: nf must be >= 1")
-    if w < nm(R.FET_W_MIN):
-        raise LayoutError(f"{s.name}: finger width {s.w} below diff/tap.2 {R.FET_W_MIN}")
-    if L < nm(R.POLY_W):
-        raise LayoutError(f"{s.name}: L {s.l} below poly.1a")
+    if w < nm(mr.w_min):
+        raise LayoutError(f"{s.name}: finger width {s.w} below the {mr.name} minimum {mr.w_min}")
+    if L < nm(mr.l_min):
+        raise LayoutError(f"{s.name}: L {s.l} below the {mr.name} minimum {mr.l_min}")
     if (w % G) or (L % G):
         raise LayoutError(f"{s.name}: W/L off the {R.GRID} um grid")
     x = s.x
     ld = row_length(s.w, s.l, s.nf)
     diff = cv.rect("diff", box(x, 0, x + ld, w))
     # gates and the gate bar
-    gb0 = w + nm(R.GATEBAR_GAP)
+    gb0 = w + nm(mr.gatebar_gap)
     gb1 = gb0 + nm(R.GATEBAR_H)
     for j in range(s.nf):
         gx = x + sd + j * (sd + L)
-        cv.rect("poly", box(gx, -nm(R.POLY_EXT_GATE), gx + L, gb0 + G))
+        cv.rect("poly", box(gx, -nm(mr.endcap), gx + L, gb0 + G))
     bar = cv.rect("poly", box(x, gb0, x + ld, gb1))
     pl = cut_array(cv, "licon", bar, nm(R.POLY_ENC_LICON_1D), (bar.height() - nm(R.LICON_W)) // 2)
     lc = db.Box()
@@ -325,15 +355,16 @@ class MosLine:
     y_near: int = 0                            # outermost y on the gate side
 
 
-def line_geometry():
+def line_geometry(mr: MosRules | None = None):
     """Fixed offsets of a line in its own frame (diff bottom at y=0), nm.
 
     Every row of a line starts at y=0, so each diff is TAP_GAP from the tap strip: in a
     p-well over dnwell that is what joins each nMOS body to the tap in Magic's extraction
     (rules.py, PWELL_MERGE_MAX)."""
-    if not nm(R.DIFFTAP_SP) <= nm(R.TAP_GAP) < nm(R.PWELL_MERGE_MAX):
+    mr = mr or lv_rules()
+    if not nm(R.DIFFTAP_SP) <= nm(mr.tap_gap) < nm(R.PWELL_MERGE_MAX):
         raise LayoutError("TAP_GAP must keep difftap.3 and stay under PWELL_MERGE_MAX")
-    tap_top = -nm(R.TAP_GAP)
+    tap_top = -nm(mr.tap_gap)
     tap_bot = tap_top - nm(R.TAP_W)
     tap_li_top = tap_top - (nm(R.TAP_W) - nm(R.LICON_W)) // 2 + LI_OVER
     # a drain strip's met1 ends at most (li.5 - licon.5c) + m1.5 below the diff bottom
@@ -345,21 +376,28 @@ def line_geometry():
 
 
 def mos_line(cv: Canvas, kind: str, rows: list[MosRowSpec], x0: int, x1: int,
-             y_ref: int, up: bool) -> MosLine:
+             y_ref: int, up: bool, mr: MosRules | None = None) -> MosLine:
     """A line of MOS rows of one kind with a shared contacted tap strip under a met1 bus.
 
     Frame: diffs start at `y_ref` and grow away from the tap side; `up` means the tap is
     below (rows grow upward), else the line is mirrored. The tap is the body contact:
     p-tap (psdm) for nMOS, n-tap (nsdm) for pMOS; the diff implant of all rows is one
     rectangle (so no implant spacing rule can bite between rows). x0..x1 is the extent of
-    the tap strip and the bus. Wells are not drawn here."""
-    g = line_geometry()
+    the tap strip and the bus. Wells are not drawn here. `mr` (default `lv_rules()`) holds
+    the values that differ for thick-oxide rows (`hv_mos_line` passes `hv_rules()`)."""
+    mr = mr or lv_rules()
+    g = line_geometry(mr)
     loc = Canvas()
     made = {}
     wmax = 0
     for s in rows:
-        made[s.name] = _row(loc, s, g["bus_top"], g["tap_li_top"])
+        made[s.name] = _row(loc, s, g["bus_top"], g["tap_li_top"], mr)
         wmax = max(wmax, nm(s.w))
+    spans = sorted((r.diff.left, r.diff.right, n) for n, r in made.items())
+    for (a0, a1, an), (b0, b1, bn) in zip(spans, spans[1:]):
+        if b0 - a1 < nm(mr.diff_sp):
+            raise LayoutError(f"rows {an} and {bn}: diffs {(b0 - a1) * R.DBU:.3f} um apart, "
+                              f"below the {mr.name} diff spacing {mr.diff_sp}")
     # tap strip, its contacts, li and the bus
     tap = loc.rect("tap", box(x0, g["tap_bot"], x1, g["tap_top"]))
     lic = cut_array(loc, "licon", tap, nm(R.TAP_ENC_LICON_1D), (tap.height() - nm(R.LICON_W)) // 2)
@@ -527,6 +565,201 @@ def mim_array(cv: Canvas, x0: int, y0: int, cols: int, count: int, w: float, l: 
     cv.reg["met3"] += bottom
     cv.reg["met4"] += top
     return MimArray(units, bottom, top, bottom.bbox())
+
+
+# --------------------------------------------------------------------------- thick-oxide rows
+@dataclass
+class HvMosLine:
+    line: MosLine            # the rows, tap strip and source bus, as `mos_line` returns them
+    hvi: db.Box              # hvi over the whole line (the marker that makes g5v0d10v5)
+    nwell: db.Box | None     # pMOS: the n-well under the line (hvi covers it exactly)
+    hvntm: db.Box | None     # nMOS: the hvntm implant over the n+ diffs
+    bbox: db.Box             # outermost drawn extent (hvi and implants)
+
+
+def hv_mos_line(cv: Canvas, kind: str, rows: list[MosRowSpec], x0: int, x1: int,
+                y_ref: int, up: bool, hvi: bool = True) -> HvMosLine:
+    """A line of thick-oxide MOS rows (nfet_g5v0d10v5 for kind "n", pfet_g5v0d10v5 for "p").
+
+    The same line as `mos_line` (shared contacted tap strip under a met1 source bus, each
+    row nf fingers with a contacted gate bar and a met2 drain bus), drawn with the
+    thick-oxide values (`hv_rules`: L >= 0.5 um hvpoly.13, W >= 0.42 um, poly end cap
+    0.16 um hv.poly.6a, gate bar 0.30 um from the diff hv.poly.2, rows 0.30 um apart
+    hvdifftap.15a, tap 0.40 um from the diffs >= hvdifftap.15b), and over it:
+    - kind "p": an n-well enclosing every diff and the n-tap by 0.33 um (hvdifftap.17/19)
+      and the poly on field by 0.30 um (hv.poly.4); hvi covers the n-well exactly
+      (hvnwell.9: an n-well under hvi lies wholly inside hvi);
+    - kind "n": hvntm 0.185 um past the n+ diffs (hvntm.3, width >= hvntm.1), kept 0.185 um
+      off the p-tap (hvntm.6a); hvi 0.18 um past every diff, tap and poly (hvdifftap.22,
+      hvpoly.14: no diff, tap or poly straddles it).
+    `hvi=False` leaves the hvi out (the same drawing then extracts as the 1.8 V device:
+    used by the tests only). The caller keeps, around `bbox`: other hvi 0.70 um away
+    (hvi.2a), 1.8 V n-wells 0.70 um from hvi (hvi.5) and 0.825 um from an nMOS diff (Magic),
+    p-taps 0.76 um from a pMOS diff (Magic) and 0.43 um from the n-well (hvdifftap.20),
+    diff/tap outside hvi 0.18 um from it (hvdifftap.23), and for an nMOS line any n-well
+    0.43 um from the diffs (hvdifftap.18/24) and 0.55 um from the poly (hv.poly.3)."""
+    if kind not in ("n", "p"):
+        raise LayoutError(f"kind {kind!r}")
+    t = Canvas()
+    ln = mos_line(t, kind, rows, x0, x1, y_ref, up, hv_rules())
+    diffs = t.reg["diff"].bbox()
+    dt = diffs + t.reg["tap"].bbox()
+    core = dt + t.reg["poly"].bbox()
+    nwell = hvntm = None
+    if kind == "p":
+        e = nm(max(R.HV_NWELL_ENC_PDIFF, R.HV_NWELL_ENC_NTAP))
+        nwell = dt.enlarged(e, e) + t.reg["poly"].bbox().enlarged(nm(R.HV_NWELL_ENC_POLY), nm(R.HV_NWELL_ENC_POLY))
+        t.rect("nwell", nwell)
+        hv = nwell
+    else:
+        e = nm(R.HVNTM_ENC_NDIFF)
+        hvntm = diffs.enlarged(e, e)
+        if min(hvntm.width(), hvntm.height()) < nm(R.HVNTM_W):
+            raise LayoutError("hvntm narrower than hvntm.1: rows too narrow")
+        tap = t.reg["tap"].bbox()
+        gap = (tap.bottom - hvntm.top) if tap.bottom >= hvntm.top else (hvntm.bottom - tap.top)
+        if gap < nm(R.HVNTM_SP_PTAP):
+            raise LayoutError("hvntm closer to the p-tap than hvntm.6a")
+        t.rect("hvntm", hvntm)
+        e = nm(R.HVI_ENC_DIFFTAP)
+        hv = core.enlarged(e, e)
+    if min(hv.width(), hv.height()) < nm(R.HVI_W):
+        raise LayoutError("hvi narrower than hvi.1")
+    if hvi:
+        t.rect("hvi", hv)
+    cv.add(t, db.Trans())
+    bb = t.bbox() + hv
+    return HvMosLine(ln, hv, nwell, hvntm, bb)
+
+
+# --------------------------------------------------------------------------- poly resistors
+@dataclass
+class ResStrip:
+    """An array of res_xhigh_po strips, all in the caller's frame (nm)."""
+    w: float                       # strip width, um (a binned width)
+    l: float                       # resistor length, um (the poly-resistor id length)
+    pitch: int                     # strip to strip, nm
+    poly: list = field(default_factory=list)      # poly of each unit strip, left to right
+    body: list = field(default_factory=list)      # poly-resistor id box of each unit
+    bot_m1: list = field(default_factory=list)    # met1 of each unit's lower head
+    top_m1: list = field(default_factory=list)    # met1 of each unit's upper head
+    dummy_poly: list = field(default_factory=list)
+    dummy_m1: list = field(default_factory=list)  # met1 of each dummy (both heads and the strap)
+    urpm: db.Box = None
+    bbox: db.Box = None            # outermost drawn extent (urpm)
+
+
+def res_bin(w: float) -> float:
+    """The binned width `w` (um) stands for, or LayoutError (rpm.1b-1f)."""
+    for b in R.RES_W_BINS:
+        if abs(w - b) < 1e-9:
+            return b
+    raise LayoutError(f"res_xhigh_po width {w} is not one of the kit's binned widths {R.RES_W_BINS}")
+
+
+def res_head(w: float) -> int:
+    """Poly length of one contact head outside the id (nm): slot plus its 0.08 um end border."""
+    return nm(R.RES_POLY_ENC_LICON) + nm(R.RES_LICON_L)
+
+
+def res_strip(cv: Canvas, x0: int, y0: int, w: float, l: float, n: int, dummies: int = 1,
+              space: float | None = None, dummy_tie: bool = True) -> ResStrip:
+    """`n` identical res_xhigh_po strips of width `w` (a binned width) and length `l` (um),
+    side by side, with `dummies` identical strips at each end; lower left poly corner of the
+    first strip (dummy or unit) at (x0, y0), strips vertical, `space` (default RES_SP,
+    poly.9) between strips.
+
+    Each strip: poly w x (l + 2 heads); the poly-resistor id (66/13) over the body, its
+    length l is what Magic extracts as l (the model res_xhigh_po_<w> comes from w); each
+    head holds the kit's licon slots (0.19 x 2.0 um, licon.1b/1c; 1, 1, 2, 4 or 8 per head
+    in the binned widths, rpm.1g-1k, 0.52 um apart) with 0.08 um of poly around them (licon.8a)
+    and reaching the id edge, so Magic's contact head is 2.16 um (its licon.1c + li.5 check);
+    li over the slots (li.5 0.08 um at the ends), mcons, met1 (m1.4/m1.5, at least
+    RES_M1_W wide). Over the array: one urpm 0.2 um past all poly (rpm.3, at least urpm.1a
+    wide), one psdm 0.11 um past (rpm.4), one npc 0.095 um past (rpm.5; it also keeps
+    licon.15). Dummies are full strips; with `dummy_tie` each dummy's two heads are joined
+    by a met1 strap over it (a resistor with both ends on one net, for the caller to tie to
+    e.g. VSS; Magic extracts it as a res_xhigh_po). The caller keeps other poly 0.48 um
+    (poly.9) and 0.2 um from urpm (rpm.7), diff/tap 0.48 um (poly.9), n+ diff 0.525 um
+    (Magic), nsdm 0.2 um from urpm (rpm.6), other urpm 0.84 um away (urpm.2)."""
+    w = res_bin(w)
+    if n < 1 or dummies < 0:
+        raise LayoutError("res_strip needs n >= 1 and dummies >= 0")
+    W, Lb = nm(w), nm(l)
+    if Lb <= 0 or Lb % G:
+        raise LayoutError(f"resistor length {l} not positive or off the {R.GRID} um grid")
+    sp = nm(R.RES_SP if space is None else space)
+    head = res_head(w)
+    if head + nm(R.RES_POLY_ENC_LICON) < nm(R.RES_HEAD_L):
+        raise LayoutError("contact head shorter than Magic's licon.1c + li.5")
+    ns = R.RES_SLOTS[w]
+    sw, ssp = nm(R.RES_LICON_W), nm(R.RES_LICON_SP)
+    span = ns * sw + (ns - 1) * ssp
+    side = W - span
+    if side % (2 * G) or side // 2 < nm(R.POLY_ENC_LICON):
+        raise LayoutError(f"slots do not sit on the grid inside a {w} um strip")
+    pitch = W + sp
+    total = n + 2 * dummies
+    H = 2 * head + Lb
+    out = ResStrip(w, l, pitch)
+    allpoly = db.Box()
+    for i in range(total):
+        x = x0 + i * pitch
+        poly = cv.rect("poly", box(x, y0, x + W, y0 + H))
+        allpoly += poly
+        body = cv.rect("polyres", box(x, y0 + head, x + W, y0 + head + Lb))
+        heads = []
+        for (hy0, hy1) in ((y0, y0 + head), (y0 + head + Lb, y0 + H)):
+            e = nm(R.RES_POLY_ENC_LICON)
+            sy0, sy1 = (hy0 + e, hy1) if hy0 == y0 else (hy0, hy1 - e)
+            sx = x + side // 2
+            for k in range(ns):
+                cv.rect("licon", box(sx + k * (sw + ssp), sy0, sx + k * (sw + ssp) + sw, sy1))
+            li = cv.rect("li", box(sx, sy0 - nm(R.LI_ENC_LICON_1D), sx + span, sy1 + nm(R.LI_ENC_LICON_1D)))
+            mc = cut_array(cv, "mcon", li, 0, 0)
+            mb = db.Box()
+            for b in mc:
+                mb += b
+            m1 = mb.enlarged(nm(R.M1_ENC_MCON_1D), nm(R.M1_ENC_MCON_1D))
+            if m1.width() < nm(R.RES_M1_W):
+                c = x + W // 2
+                m1 = box(snap_down(c - nm(R.RES_M1_W) // 2), m1.bottom, snap_up(c + nm(R.RES_M1_W) // 2), m1.top)
+            heads.append(cv.rect("met1", m1))
+        if dummies <= i < dummies + n:
+            out.poly.append(poly)
+            out.body.append(body)
+            out.bot_m1.append(heads[0])
+            out.top_m1.append(heads[1])
+        else:
+            out.dummy_poly.append(poly)
+            if dummy_tie:
+                strap = heads[0] + heads[1]
+                out.dummy_m1.append(cv.rect("met1", strap))
+            else:
+                out.dummy_m1.append(heads[0] + heads[1])
+    e = nm(R.URPM_ENC_RES)
+    ur = allpoly.enlarged(e, e)
+    if ur.width() < nm(R.URPM_W):
+        d = snap_up((nm(R.URPM_W) - ur.width() + 1) // 2)
+        ur = ur.enlarged(d, 0)
+    out.urpm = cv.rect("urpm", ur)
+    cv.rect("psdm", allpoly.enlarged(nm(R.PSDM_ENC_RES), nm(R.PSDM_ENC_RES)))
+    cv.rect("npc", allpoly.enlarged(nm(R.NPC_ENC_RES), nm(R.NPC_ENC_RES)))
+    out.bbox = ur
+    return out
+
+
+def res_link(cv: Canvas, rs: ResStrip, i: int, end: str) -> db.Box:
+    """Join unit i and unit i+1 at their `end` ("top" or "bottom") heads with met1 (one
+    step of a series string); returns the met1 drawn."""
+    if end not in ("top", "bottom"):
+        raise LayoutError(f"end {end!r}")
+    if not 0 <= i < len(rs.poly) - 1:
+        raise LayoutError(f"no units {i} and {i + 1} to link")
+    heads = rs.top_m1 if end == "top" else rs.bot_m1
+    a, b = heads[i], heads[i + 1]
+    y0, y1 = max(a.bottom, b.bottom), min(a.top, b.top)
+    return cv.rect("met1", box(a.left, y0, b.right, y1))
 
 
 # --------------------------------------------------------------------------- pins

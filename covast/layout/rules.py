@@ -44,6 +44,11 @@ LAYERS = {
     "psdm": (94, 20),
     "npc": (95, 20),
     "capm": (89, 44),
+    # thick-oxide (g5v0d10v5) devices and the res_xhigh_po resistor (see the sections below)
+    "hvi": (75, 20),
+    "hvntm": (125, 20),
+    "urpm": (79, 20),
+    "polyres": (66, 13),      # poly-resistor id (Magic: POLYRES), its length is the device's l
 }
 # pin shapes and their text: purpose 16 on the metal's layer number
 PIN_PURPOSE = 16
@@ -166,6 +171,65 @@ CAPM_SP_VIA2 = 0.14           # capm.8 (Magic: 0.10 + via2.4)
 # ---------------------------------------------------------------- latch-up
 LU_TAP_DIST = 15.0            # LU.2 / LU.3: diff to a contacted tap of the other type
 
+# ---------------------------------------------------------------- res_xhigh_po (poly resistor)
+# Where each value is stated: "kit rules" = the kit's periphery design rules (rule name as
+# there); "Magic" = the kit's Magic tech file `sky130A.tech` (cifinput / drc sections); "mr" =
+# the kit's KLayout deck `sky130A_mr.drc`. Magic reads a res_xhigh_po where poly, urpm, the
+# poly-resistor id and npc overlap (its `uhrpoly`); poly in urpm outside the id, grown 0.08 um
+# back into it, is the resistor's contact head (its `xpc`); the extracted l is the length of
+# the id shape, the model name comes from the width (one of RES_W_BINS).
+RES_W_BINS = (0.35, 0.69, 1.41, 2.85, 5.73)   # kit rules rpm.1b-1f (Magic: res_xhigh_po_<w> bins)
+RES_SLOTS = {0.35: 1, 0.69: 1, 1.41: 2, 2.85: 4, 5.73: 8}   # kit rules rpm.1g-1k: licons per head
+RES_LICON_W = 0.19            # licon.1b (kit rules): slot width inside a precision resistor
+RES_LICON_L = 2.0             # licon.1c (kit rules): slot length
+RES_LICON_SP = 0.52           # Magic (cifoutput CONT `slots 80 190 520`): slot spacing, >= licon.2b 0.35;
+                              # it gives exactly the rpm.1g-1k counts in each binned width
+RES_POLY_ENC_LICON = 0.08     # licon.8a (kit rules) and Magic's slot border (80)
+RES_HEAD_L = 2.16             # Magic drc `extend xpc ... 2160` (licon.1c + li.5): contact head
+                              # length past the resistor body (slot + 2 x 0.08)
+RES_SP = 0.48                 # poly.9 (kit rules): poly resistor to poly, also between strips
+                              # (Magic and mr check only 0.21, poly.2, between two resistors)
+RES_SP_MAGIC = 0.21           # Magic drc "Distance between precision resistors" (poly.2)
+RES_POLY_W = 0.33             # poly.3 (kit rules): min poly resistor width
+URPM_ENC_RES = 0.2            # rpm.3 (kit rules, urpm as rpm): urpm enclosure of the resistor poly
+URPM_W = 1.27                 # urpm.1a (mr): min urpm width
+URPM_SP = 0.84                # urpm.2 (mr): min urpm spacing
+PSDM_ENC_RES = 0.11           # rpm.4 (kit rules; Magic cifoutput PSDM grows uhrpoly by 0.11)
+NPC_ENC_RES = 0.095           # rpm.5 (kit rules; Magic cifoutput NPC grows uhrpoly by 0.095)
+URPM_SP_NSDM = 0.2            # rpm.6 (kit rules): urpm to nsdm
+URPM_SP_POLY = 0.2            # rpm.7 (kit rules): urpm to other poly
+RES_SP_NDIFF = 0.525          # Magic drc (rpm.3 + rpm.6 + nsd.5a): resistor poly to n+ diff
+RES_SP_DIFF = 0.48            # poly.9 (kit rules): resistor poly to diff or tap
+
+# ---------------------------------------------------------------- thick oxide (g5v0d10v5)
+# Magic extracts nfet/pfet_g5v0d10v5 where hvi covers the gate; without hvi the same drawing
+# is the 1.8 V device. Values: kit rules (hvi.*, hvdifftap.*, hvpoly.*, hv.poly.*, hvntm.*)
+# and the Magic tech file where it checks a larger value.
+HVI_W = 0.6                   # hvi.1 (kit rules, mr)
+HVI_SP = 0.7                  # hvi.2a (kit rules, mr)
+HVI_SP_NWELL = 0.7            # hvi.5 (kit rules; Magic full "HVI to HVI or LV nwell")
+HVI_ENC_DIFFTAP = 0.18        # hvdifftap.22 (kit rules): hvi enclosure of diff or tap
+HVI_SP_DIFFTAP = 0.18         # hvdifftap.23 (kit rules): hvi to diff/tap outside it
+HV_DIFF_W = 0.29              # hvdifftap.14 (kit rules; Magic "MV Diffusion width")
+HV_DIFF_SP = 0.30             # hvdifftap.15a (kit rules; Magic "MV Diffusion spacing")
+HV_NDIFF_SP_PTAP = 0.37       # hvdifftap.15b (kit rules; Magic "MV ... spacing < 0.37")
+HV_NWELL_ENC_PDIFF = 0.33     # hvdifftap.17 (kit rules; Magic "N-well overlap of P-Diffusion" MV)
+HV_NWELL_SP_NDIFF = 0.43      # hvdifftap.18 / .24 (kit rules)
+HV_NWELL_ENC_NTAP = 0.33      # hvdifftap.19 (kit rules; Magic "N-well overlap of MV N-tap")
+HV_NWELL_SP_PTAP = 0.43       # hvdifftap.20 (kit rules)
+HV_PDIFF_SP_PTAP = 0.76       # Magic drc "MV Diffusion in N-well to P-tap" (diff/tap.20 + .17,19)
+HV_DIFF_SP_LVNWELL = 0.825    # Magic drc full "MV diffusion to LV nwell" (hvi.5 + nsd/psd.5)
+HV_L_MIN = 0.5                # hvpoly.13 (kit rules; Magic "MV NMOS/PMOS minimum length")
+HV_W_MIN = 0.42               # the kit's g5v0d10v5 model bins start at W = 0.415 um (spice models)
+HV_POLY_EXT_GATE = 0.16       # hv.poly.6a (kit rules): poly past an hv gate
+HV_POLY_SP_DIFF = 0.30        # hv.poly.2 (kit rules): hv poly on field to diff
+HV_POLY_SP_NWELL = 0.55       # hv.poly.3 (kit rules): hv poly on field to n-well
+HV_NWELL_ENC_POLY = 0.30      # hv.poly.4 (kit rules): n-well enclosure of hv poly on field
+HVNTM_W = 0.7                 # hvntm.1 (kit rules; Magic full "Width of HVNTM")
+HVNTM_SP = 0.7                # hvntm.2 (kit rules; Magic full "HVNTM spacing")
+HVNTM_ENC_NDIFF = 0.185       # hvntm.3 (kit rules): hvntm enclosure of n+ diff in hvi
+HVNTM_SP_PTAP = 0.185         # hvntm.6a (kit rules): hvntm to p+ tap
+
 # ================================================================ choices (ours)
 # Each choice keeps at least the kit rule it is named after.
 SD_W = 0.29                   # choice: source/drain strip width (licon.11 x2 + licon.1 = 0.28)
@@ -190,3 +254,7 @@ BRANCH_W = 2.0                # choice: met3 branch width (< 3 um: not "wide" me
 TRUNK_W = 4.0                 # choice: met4 trunk width in the routing channel
 TRUNK_SP = 1.5                # choice: trunk to trunk (>= m4.5ab)
 WIDE_SP = 1.0                 # choice: spacing used between unrelated wide metals
+HV_GATEBAR_GAP = 0.30         # choice: hv gate bar poly to diff (= hv.poly.2; contact >= licon.14)
+HV_TAP_GAP = 0.40             # choice: hv tap strip to row diff (>= hvdifftap.15b, and hvntm
+                              # 0.185 past the diff keeps hvntm.6a to the p-tap)
+RES_M1_W = 0.26               # choice: met1 of a resistor head, at least this wide (via.1a + 2 x via.4a)
