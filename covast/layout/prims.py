@@ -689,6 +689,8 @@ def res_strip(cv: Canvas, x0: int, y0: int, w: float, l: float, n: int, dummies:
     if Lb <= 0 or Lb % G:
         raise LayoutError(f"resistor length {l} not positive or off the {R.GRID} um grid")
     sp = nm(R.RES_SP if space is None else space)
+    if sp < nm(R.RES_SP):
+        raise LayoutError(f"strips {sp * R.DBU:.3f} um apart, below poly.9 {R.RES_SP} um")
     head = res_head(w)
     if head + nm(R.RES_POLY_ENC_LICON) < nm(R.RES_HEAD_L):
         raise LayoutError("contact head shorter than Magic's licon.1c + li.5")
@@ -740,8 +742,9 @@ def res_strip(cv: Canvas, x0: int, y0: int, w: float, l: float, n: int, dummies:
     e = nm(R.URPM_ENC_RES)
     ur = allpoly.enlarged(e, e)
     if ur.width() < nm(R.URPM_W):
-        d = snap_up((nm(R.URPM_W) - ur.width() + 1) // 2)
-        ur = ur.enlarged(d, 0)
+        need = nm(R.URPM_W) - ur.width()
+        dl = snap_down(need // 2)
+        ur = box(ur.left - dl, ur.bottom, ur.right + need - dl, ur.top)
     out.urpm = cv.rect("urpm", ur)
     cv.rect("psdm", allpoly.enlarged(nm(R.PSDM_ENC_RES), nm(R.PSDM_ENC_RES)))
     cv.rect("npc", allpoly.enlarged(nm(R.NPC_ENC_RES), nm(R.NPC_ENC_RES)))
