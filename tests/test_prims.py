@@ -49,10 +49,10 @@ def _res_cell(cv: P.Canvas, bins=R.RES_W_BINS, urpm: bool = True) -> dict:
     for i, w in enumerate(bins):
         t = P.Canvas()
         rs = P.res_strip(t, 0, 0, w, RES_L, 3, dummies=1)
-        P.res_link(t, rs, 0, "top")
-        P.res_link(t, rs, 1, "bottom")
-        P.pin(t, "met1", rs.bot_m1[0], f"A{i}")
-        P.pin(t, "met1", rs.top_m1[2], f"B{i}")
+        nodes = P.res_series(t, rs)
+        P.pin(t, "met1", nodes[0], f"A{i}")
+        P.label(t, "met1", nodes[2], f"T{i}")
+        P.pin(t, "met1", nodes[3], f"B{i}")
         if not urpm:
             t.reg["urpm"] = db.Region()
         cv.add(t, db.Trans(db.Vector(i * SEP, 0)))
@@ -75,14 +75,15 @@ def _hv_rows(kind: str) -> list:
 
 
 def _hv_cell(cv: P.Canvas, hvi: bool = True) -> dict:
-    """An nMOS and a pMOS thick-oxide line (rows A and B each), SEP apart."""
+    """nMOS and pMOS thick-oxide lines (rows A and B each), SEP apart, each kind once with its
+    tap below the rows (up) and once mirrored."""
     out = {}
-    for i, kind in enumerate(("n", "p")):
+    for i, (kind, up) in enumerate((("n", True), ("p", True), ("n", False), ("p", False))):
         rows = _hv_rows(kind)
         for r in rows:
             r.x += i * SEP
         x1 = rows[-1].x + P.row_length(*HV_ROWS["B"]) + nm(0.5)
-        out[kind] = P.hv_mos_line(cv, kind, rows, i * SEP - nm(0.5), x1, 0, True, hvi=hvi)
+        out[(kind, up)] = P.hv_mos_line(cv, kind, rows, i * SEP - nm(0.5), x1, 0, up, hvi=hvi)
     return out
 
 
@@ -174,9 +175,11 @@ def test_res_strip_extracts_binned_model_with_drawn_length(res_clean, tmp):
         dummies = [a for a, b in mine if a == b]
         assert len(dummies) == 2, (w, mine)           # both dummies tied end to end
         units = [(a, b) for a, b in mine if a != b]
-        # the three units form one series string A<i> - x - y - B<i>
+        # the three units form one series string A<i> - x - T<i> - B<i> (T<i>: node 2 of
+        # res_series, two units from A<i>)
         deg = collections.Counter(n for e in units for n in e)
         assert deg[f"A{i}"] == 1 and deg[f"B{i}"] == 1 and sorted(deg.values()) == [1, 1, 2, 2], (w, units)
+        assert deg[f"T{i}"] == 2 and sum(f"B{i}" in e and f"T{i}" in e for e in units) == 1, (w, units)
 
 
 def test_res_strip_draws_the_kit_values(res_clean):
@@ -217,7 +220,7 @@ def _expected_fets(model: str) -> collections.Counter:
     exp = collections.Counter()
     for k in ("n", "p"):
         for (w, l, nf) in HV_ROWS.values():
-            exp[(f"{k}fet_{model}", round(w, 3), round(l, 3))] += nf
+            exp[(f"{k}fet_{model}", round(w, 3), round(l, 3))] += 2 * nf    # up and mirrored
     return exp
 
 
@@ -244,16 +247,23 @@ def test_hv_line_draws_the_kit_values(hv_clean):
     # no finger runs up to the bar)
     gates = diff & poly
     assert {p.bbox().width() for p in gates.each()} == {nm(l) for (_, l, _) in HV_ROWS.values()}
-    rows = [r for hl in made.values() for r in hl.line.rows.values()]
-    assert len(rows) == 4
-    for r in rows:
+    rows = [(r, up) for (_, up), hl in made.items() for r in hl.line.rows.values()]
+    assert len(rows) == 8
+    for r, up in rows:
         d = r.diff
-        caps = poly & db.Region(box(d.left, d.bottom - nm(1.0), d.right, d.bottom))
+        # the end cap is on the tap side (below the diff in a line drawn up), the gate bar
+        # on the other side
+        cap_zone = box(d.left, d.bottom - nm(1.0), d.right, d.bottom) if up else \
+            box(d.left, d.top, d.right, d.top + nm(1.0))
+        caps = poly & db.Region(cap_zone)
         assert caps.count() == r.spec.nf
-        assert {d.bottom - p.bbox().bottom for p in caps.each()} == {nm(R.HV_POLY_EXT_GATE)}
+        ext = {(d.bottom - p.bbox().bottom) if up else (p.bbox().top - d.top) for p in caps.each()}
+        assert ext == {nm(R.HV_POLY_EXT_GATE)}
         sx = d.left + nm(R.SD_W) // 2
-        bar = poly & db.Region(box(sx, d.top, sx + 10, d.top + nm(2.0)))
-        assert bar.bbox().bottom - d.top == nm(R.HV_GATEBAR_GAP) >= nm(R.HV_POLY_SP_DIFF)
+        bar_zone = box(sx, d.top, sx + 10, d.top + nm(2.0)) if up else box(sx, d.bottom - nm(2.0), sx + 10, d.bottom)
+        bar = (poly & db.Region(bar_zone)).bbox()
+        gap = (bar.bottom - d.top) if up else (d.bottom - bar.top)
+        assert gap == nm(R.HV_GATEBAR_GAP) >= nm(R.HV_POLY_SP_DIFF)
 
 
 # --------------------------------------------------------------------------- missing markers

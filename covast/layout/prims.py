@@ -22,7 +22,8 @@ Primitives
                                             hv values, hvi, n-well (pMOS) or hvntm (nMOS)
 - `res_strip(cv, x0, y0, w, l, n, ...)`     res_xhigh_po strips side by side with dummies at
                                             both ends, contacted heads up to met1, urpm,
-                                            psdm, npc; `res_link` joins two heads in met1
+                                            psdm, npc; `res_link` joins two heads in met1,
+                                            `res_series` makes a series string of all units
 - `pin(cv, metal, box, text)`               pin shape on purpose 16 with its label
 - `label(cv, metal, box, text)`             a net name only: text on the metal's label
                                             purpose (5) over a drawn shape, no port
@@ -763,6 +764,19 @@ def res_link(cv: Canvas, rs: ResStrip, i: int, end: str) -> db.Box:
     a, b = heads[i], heads[i + 1]
     y0, y1 = max(a.bottom, b.bottom), min(a.top, b.top)
     return cv.rect("met1", box(a.left, y0, b.right, y1))
+
+
+def res_series(cv: Canvas, rs: ResStrip) -> list[db.Box]:
+    """Join all units of `rs` into one series string (a serpentine: unit k to unit k+1 at the
+    top for even k, at the bottom for odd k). Returns the met1 of each node from the start:
+    node 0 is unit 0's lower head, node k (1 <= k < n) the link after k units, node n the
+    free head of the last unit; a tap k units from the start is node k."""
+    nodes = [rs.bot_m1[0]]
+    for k in range(len(rs.poly) - 1):
+        nodes.append(res_link(cv, rs, k, "top" if k % 2 == 0 else "bottom"))
+    last = len(rs.poly) - 1
+    nodes.append(rs.top_m1[last] if last % 2 == 0 else rs.bot_m1[last])
+    return nodes
 
 
 # --------------------------------------------------------------------------- pins
