@@ -335,6 +335,12 @@ def _rule_cases(inside: bool, monkeypatch) -> P.Canvas:
     _hv_l_case(cv, 2 * SEP, [R.HV_L_MIN, R.HV_L_MIN - 0.005][k], monkeypatch)
     _nwell_case(cv, 3 * SEP, [R.HV_NWELL_ENC_PDIFF, R.HV_NWELL_ENC_PDIFF - 0.005][k], monkeypatch)
     _hvi_sp_case(cv, 4 * SEP, [R.HVI_SP, R.HVI_SP - 0.005][k])
+    if inside:
+        # the tap strip exactly HV_TAP_REACH past the row (less is refused, see below)
+        x = 5 * SEP
+        ld = P.row_length(1.0, 0.5, 1)
+        P.hv_mos_line(cv, "n", [P.MosRowSpec("M", "n", 1.0, 0.5, 1, x)], x - nm(R.HV_TAP_REACH),
+                      x + ld + nm(R.HV_TAP_REACH), 0, True)
     return cv
 
 
@@ -423,6 +429,18 @@ def test_hv_line_refuses_below_its_rules(rows, msg):
     specs = [P.MosRowSpec(n, "n", w, l, nf, nm(x)) for (n, w, l, nf, x) in rows]
     with pytest.raises(P.LayoutError, match=msg):
         P.hv_mos_line(P.Canvas(), "n", specs, -nm(0.5), nm(5.0), 0, True)
+
+
+def test_hv_line_refuses_a_tap_strip_cut_to_the_rows():
+    """A tap strip as long as the row leaves an li notch (li.1 in both decks, measured);
+    the line is refused below HV_TAP_REACH at either end and drawn at it."""
+    ld = P.row_length(1.0, 0.5, 1)
+    spec = [P.MosRowSpec("M", "n", 1.0, 0.5, 1, 0)]
+    reach = nm(R.HV_TAP_REACH)
+    for x0, x1 in ((-reach + P.G, ld + reach), (-reach, ld + reach - P.G)):
+        with pytest.raises(P.LayoutError, match="must reach"):
+            P.hv_mos_line(P.Canvas(), "n", spec, x0, x1, 0, True)
+    P.hv_mos_line(P.Canvas(), "n", spec, -reach, ld + reach, 0, True)
 
 
 def test_hv_rows_at_their_spacing_are_drawn():

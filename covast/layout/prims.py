@@ -598,9 +598,14 @@ def hv_mos_line(cv: Canvas, kind: str, rows: list[MosRowSpec], x0: int, x1: int,
     (hvi.2a), 1.8 V n-wells 0.70 um from hvi (hvi.5) and 0.825 um from an nMOS diff (Magic),
     p-taps 0.76 um from a pMOS diff (Magic) and 0.43 um from the n-well (hvdifftap.20),
     diff/tap outside hvi 0.18 um from it (hvdifftap.23), and for an nMOS line any n-well
-    0.43 um from the diffs (hvdifftap.18/24) and 0.55 um from the poly (hv.poly.3)."""
+    0.43 um from the diffs (hvdifftap.18/24) and 0.55 um from the poly (hv.poly.3).
+    The tap strip x0..x1 reaches at least HV_TAP_REACH past the row diffs at both ends."""
     if kind not in ("n", "p"):
         raise LayoutError(f"kind {kind!r}")
+    reach = nm(R.HV_TAP_REACH)
+    if rows and (x0 > min(r.x for r in rows) - reach or
+                 x1 < max(r.x + row_length(r.w, r.l, r.nf) for r in rows) + reach):
+        raise LayoutError(f"tap strip {x0}..{x1} must reach {R.HV_TAP_REACH} um past the rows")
     t = Canvas()
     ln = mos_line(t, kind, rows, x0, x1, y_ref, up, hv_rules())
     diffs = t.reg["diff"].bbox()

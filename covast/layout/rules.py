@@ -257,4 +257,6 @@ WIDE_SP = 1.0                 # choice: spacing used between unrelated wide meta
 HV_GATEBAR_GAP = 0.30         # choice: hv gate bar poly to diff (= hv.poly.2; contact >= licon.14)
 HV_TAP_GAP = 0.40             # choice: hv tap strip to row diff (>= hvdifftap.15b, and hvntm
                               # 0.185 past the diff keeps hvntm.6a to the p-tap)
+HV_TAP_REACH = 0.10           # choice: tap strip past the row diffs at both ends (measured: a tap
+                              # cut to the rows' length leaves an li notch below li.1, both decks)
 RES_M1_W = 0.26               # choice: met1 of a resistor head, at least this wide (via.1a + 2 x via.4a)

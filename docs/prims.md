@@ -53,7 +53,9 @@ source bus, source = body, each row nf fingers with a contacted gate bar in met1
 drain bus), drawn with the thick-oxide values of `hv_rules()`: L >= 0.5 um (hvpoly.13),
 finger W >= 0.42 um (the kit's model bins), poly end cap 0.16 um (hv.poly.6a), gate bar
 0.30 um from the diff (hv.poly.2), rows of a line at least 0.30 um apart (hvdifftap.15a),
-tap strip 0.40 um from the diffs (>= hvdifftap.15b 0.37). Over it:
+tap strip 0.40 um from the diffs (>= hvdifftap.15b 0.37) and reaching at least 0.10 um past
+the rows at both ends (`HV_TAP_REACH`; measured: a tap strip cut to the row's length leaves
+an li notch that both decks flag as li.1, and `mos_line` does the same for 1.8 V rows). Over it:
 
 - pMOS: an n-well 0.33 um past every p-diff and the n-tap (hvdifftap.17/19) and 0.30 um
   past the field poly (hv.poly.4); hvi exactly over the n-well (hvnwell.9: an n-well
@@ -74,7 +76,7 @@ ladder21's GDS written without time stamps is byte-identical before and after.
 
 ## What the tests hold (tests/test_prims.py)
 
-Run: `.venv/bin/python -m pytest tests/test_prims.py` (20 tests; DRC through
+Run: `.venv/bin/python -m pytest tests/test_prims.py` (21 tests; DRC through
 `covast.signoff.drc.run`, extraction through `covast.signoff.lvs.extract_lvs_netlist`).
 
 | test | figure |
@@ -88,7 +90,7 @@ Run: `.venv/bin/python -m pytest tests/test_prims.py` (20 tests; DRC through
 | values no deck checks, measured on the drawings | urpm 0.2, psdm 0.11, npc 0.095 past the poly; strips 0.48 apart; slots 0.19 x 2.0 in the kit's counts; hvi >= 0.18 past diff/tap/poly; n-well 0.33 past the n-tap, >= 0.33 past p-diff, 0.30 past poly; hvntm 0.185 past n-diff, >= 0.185 from the p-tap; end cap 0.16; gate bar 0.30 |
 | just inside (one cell) | strips 0.21 apart, urpm 1.27 wide, hv L 0.5, n-well 0.33 past the hv n-tap, hvi 0.70 apart: all three sections 0 |
 | just outside (one cell, 5 nm past each) | mr: poly.2, urpm.1a, hvi.2a; Magic: "Distance between precision resistors" (poly.2), "MV NMOS minimum length" (poly.13), "N-well overlap of MV N-tap" (diff/tap.19); nothing else |
-| refusals | unbinned width, strips below poly.9, off-grid length, hv L 0.495, hv W 0.415, hv rows 0.295 apart; rows exactly 0.30 apart are drawn |
+| refusals | unbinned width, strips below poly.9, off-grid length, hv L 0.495, hv W 0.415, hv rows 0.295 apart, a tap strip 5 nm short of HV_TAP_REACH (0.10 um) past the rows; rows exactly 0.30 apart and a tap exactly 0.10 um past are drawn (the latter is in the just-inside cell) |
 
 Not checked by any of the three DRC sections on these drawings (held only by the measured
 values above): rpm.3/4/5 enclosures, poly.9 at 0.48 um between strips, hvdifftap.22/23,
