@@ -1,0 +1,881 @@
+"""State map of the two-domain converter and the quantizer's four thresholds (design note "State map
+and quantizer thresholds").
+
+What it computes, with ideal (lossless) switches and capacitors:
+- every candidate state: load configuration (series: two domains stacked, VTOP = 2 x target;
+  parallel: one domain carrying both loads), gearbox placement (rails VSS..node or VMID..VTOP,
+  the middle placement only in series), gearbox ratio r (the specification's 1/2, 2/3, 3/4)
+  used step-down (output = r x input, both relative to the gearbox's bottom rail) or step-up
+  (input = r x output: the input lies between the gearbox's rails, as the movable input stage
+  of "Boosting Wide-Range Conversion Efficiency With Dynamic Voltage-Domain Stacking",
+  sections II-B and III-A), the direct connection (input switch closed: stack = VIN,
+  unregulated) and the regulated direct connection (input switch pulse-skipped: stack held at
+  target). In series an ideal 2:1 ladder always ties VMID to half the stack.
+- its intrinsic efficiency by charge flow: each ideal converter is a ratio constraint; its
+  charge vector a (current drawn from each terminal per unit throughput) is the one vector
+  orthogonal to (1, ..., 1) (charge is conserved) and to the terminals' ideal voltages (no
+  loss at the ideal ratio). The node currents (KCL at every internal node) give each
+  element's throughput, hence the current from VIN; efficiency = load power / (VIN x I_VIN).
+- where it serves: its ideal no-load node voltages (every element at its ratio) keep each
+  domain at or above target x (1 + HEADROOM) (a regulated state), or (a direct state) inside
+  the row-1 window narrowed on each side by the window budget's ladder, ripple and quantizer
+  shares. A step-up gearbox also needs VIN at or below its top rail.
+- the best map (most efficient serving state at each VIN, tie-break in `better`), its average
+  efficiency weighted by the storage capacitor's energy (dE = C V dV over the discharge), and
+  the best map with at most four state changes (the quantizer's four thresholds) by an
+  exhaustive search over change points placed at breakpoints (where a state's serving range
+  starts or ends, or two efficiency curves cross; between breakpoints the ranking of the
+  states is fixed, so a change point inside such a stretch moves to one of its ends without
+  loss), each segment taking its best state.
+- each threshold's margin: how far VIN can move past it before the state on the wrong side
+  leaves the window, set against the specification's row-5 limit.
+- storage energy by equation (1) of section I of that paper.
+
+`python -m covast.sizing.statemap` writes cells/quant2b/statemap.json and statemap.md;
+`--check` recomputes and exits 1 when the committed files differ.
+"""
+from __future__ import annotations
+
+import argparse
+import itertools
+import json
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from fractions import Fraction
+from functools import cmp_to_key, lru_cache
+from pathlib import Path
+
+import numpy as np
+from scipy.linalg import null_space
+from scipy.optimize import brentq
+
+from covast import spec as specmod
+from covast.paths import CELLS
+
+SCHEMA = "covast-statemap/1"
+OUT_DIR = CELLS / "quant2b"          # the quantizer cell's folder: the map's thresholds are its thresholds
+JSON_NAME, MD_NAME = "statemap.json", "statemap.md"
+
+# Design choices of this sizing (derived, not specification limits).
+HEADROOM = 0.03        # a regulated state must reach target x (1 + HEADROOM) at no load: room for the
+#                        converter's own drop (its output resistance at full load), a sizing choice
+N_DOMAINS = 2          # the statement's two load domains
+N_THRESHOLDS = 4       # the quantizer's four comparators
+SAMPLE_STEP = 0.1      # V, efficiency-curve samples written for each state
+TIE_REL = 1e-9         # relative difference below which two efficiencies (or integrals) tie
+TIE_ABS = 1e-12        # V, tolerance of a voltage comparison on a range edge
+N_GAUSS = 16           # Gauss-Legendre points per integration stretch
+N_CROSS = 64           # samples per overlap when looking for crossing efficiency curves
+DIGITS = 10            # significant digits of every float written
+
+SERIES, PARALLEL = "series", "parallel"
+NODES = {SERIES: ("VTOP", "VMID"), PARALLEL: ("VDOM",)}
+
+
+class StatemapError(ValueError):
+    """An input is missing or does not parse, or the state map cannot be computed."""
+
+
+# --------------------------------------------------------------------------- inputs
+@dataclass(frozen=True)
+class Inputs:
+    target: float                # V, each domain's regulation target
+    window: tuple                # (min, max) V of each domain, binding row 1
+    vin_high: float              # V, start of the discharge
+    vin_low: float               # V, end of the discharge
+    ratios: tuple                # gearbox ideal ratios (Fraction), ascending
+    share_ladder: float          # V, window share: ladder static deviation (derived budget)
+    share_ripple: float          # V, window share: ripple half peak-to-peak (derived budget)
+    share_quantizer: float       # V, window share: quantizer threshold error (derived budget)
+    row5_limit: float            # V, the specification's row-5 limit (max)
+    i_load: float                # A, nominal load current
+    headroom: float = HEADROOM
+    sources: dict = field(default_factory=dict, compare=False)
+
+    @property
+    def direct_band(self) -> tuple:
+        """Window a direct (unregulated) state must keep each domain in."""
+        s = self.share_ladder + self.share_ripple + self.share_quantizer
+        return (self.window[0] + s, self.window[1] - s)
+
+
+def _num(v, where) -> float:
+    if not specmod.is_number(v) or not math.isfinite(float(v)):
+        raise StatemapError(f"{where}: not a finite number: {v!r}")
+    return float(v)
+
+
+def read_inputs(spec, headroom: float = HEADROOM) -> Inputs:
+    """Everything the map takes from the specification, each with where it came from."""
+    try:
+        row1 = specmod.binding_row(spec, 1)
+        lim1 = specmod.row_limit(spec, 1)
+        lo, hi = _num(lim1["min"], "row 1 limit min"), _num(lim1["max"], "row 1 limit max")
+        ramp = row1["conditions"]["vin_ramp"]
+        vh, vl = _num(ramp["from"], "row 1 vin_ramp.from"), _num(ramp["to"], "row 1 vin_ramp.to")
+        wb = spec["window_budget"]
+        if wb["window_row"] != 1:
+            raise StatemapError(f"window_budget.window_row is {wb['window_row']!r}, not 1")
+        target = _num(wb["center"], "window_budget.center")
+        shares = {k: _num(specmod.budget_share(spec, k), f"window share {k}")
+                  for k in ("ladder_static_deviation", "ripple_half_pp", "quantizer_threshold")}
+        row5 = _num(specmod.row_limit(spec, 5)["max"], "row 5 limit max")
+        i_load = _num(spec["imbalance"]["nominal_load"], "imbalance.nominal_load")
+        quote = next(it for it in spec["items"] if it["id"] == "m1.gearbox")["quote"]
+    except (KeyError, TypeError, StopIteration) as e:
+        raise StatemapError(f"specification: an input of the state map is missing: {e!r}") from None
+    ratios = tuple(sorted(Fraction(int(a), int(b)) for a, b in re.findall(r"(\d+)\s*/\s*(\d+)", quote)))
+    if len(ratios) != 3 or not all(0 < r < 1 for r in ratios):
+        raise StatemapError(f"item m1.gearbox: expected three ratios below 1 in its quote, got {quote!r}")
+    if not (lo < target < hi):
+        raise StatemapError(f"target {target} V is not inside row 1's window {lo}..{hi} V")
+    if not (vh > vl > 0):
+        raise StatemapError(f"row 1's discharge {vh} -> {vl} V does not fall")
+    if not (0 <= headroom < 1):
+        raise StatemapError(f"headroom {headroom} is not a fraction")
+    src = {
+        "target": "window budget: center (the specification's 1.2 V domains)",
+        "window": "the specification's binding row 1 limit (min, max)",
+        "vin_high": "binding row 1 conditions: vin_ramp.from",
+        "vin_low": "binding row 1 conditions: vin_ramp.to",
+        "ratios": "item m1.gearbox: the statement's quote of the gearbox's ideal ratios",
+        "share_ladder": "window budget share ladder_static_deviation (derived budget, not a limit)",
+        "share_ripple": "window budget share ripple_half_pp (derived budget, not a limit)",
+        "share_quantizer": "window budget share quantizer_threshold (derived budget, equal to row 5's limit)",
+        "row5_limit": "the specification's binding row 5 limit (max)",
+        "i_load": "imbalance: nominal_load (each load at balance; the map's efficiencies do not depend on it)",
+        "headroom": "design choice of this sizing (derived, not a specification limit): converter drop at full load",
+    }
+    return Inputs(target=target, window=(lo, hi), vin_high=vh, vin_low=vl, ratios=ratios,
+                  share_ladder=shares["ladder_static_deviation"], share_ripple=shares["ripple_half_pp"],
+                  share_quantizer=shares["quantizer_threshold"], row5_limit=row5, i_load=i_load,
+                  headroom=headroom, sources=src)
+
+
+# --------------------------------------------------------------------------- charge-flow solver
+@dataclass(frozen=True)
+class Element:
+    """An ideal element: terminals (node names) and their ideal voltages relative to each other
+    (`rel`, any offset and scale). kind: 'gearbox', 'ladder' (flying-capacitor converters) or
+    'switch' (the input switch: two terminals, equal voltages when closed)."""
+    name: str
+    kind: str
+    terminals: tuple
+    rel: tuple
+
+    def charge_vector(self) -> np.ndarray:
+        """Current drawn from each terminal per unit throughput: orthogonal to (1, ..., 1) and to
+        the ideal voltages, scaled so that its largest component is +1. It also is the element's
+        ratio constraint: a . V = 0."""
+        a = _charge_vector(tuple(float(x) for x in self.rel))
+        if a is None:
+            raise StatemapError(f"element {self.name}: the ratio does not fix one charge vector")
+        return np.array(a)
+
+
+@lru_cache(maxsize=None)
+def _charge_vector(rel: tuple):
+    ns = null_space(np.vstack([np.ones(len(rel)), np.asarray(rel, float)]))
+    if ns.shape[1] != 1:
+        return None
+    a = ns[:, 0]
+    return tuple(a / a[int(np.argmax(np.abs(a)))])
+
+
+@dataclass(frozen=True)
+class State:
+    sid: str
+    config: str                  # series | parallel
+    kind: str                    # direct | direct_reg | gearbox
+    elements: tuple
+    regulator: str | None        # the element released in regulation (None: unregulated)
+    placement: str | None = None     # gearbox bottom rail: VSS | VMID
+    output: str | None = None        # gearbox top rail (the node it regulates)
+    ratio: Fraction | None = None
+    direction: str | None = None     # down | up
+
+    @property
+    def nodes(self) -> tuple:
+        return NODES[self.config]
+
+    def domains(self) -> list:
+        return [("VTOP", "VMID"), ("VMID", "VSS")] if self.config == SERIES else [("VDOM", "VSS")]
+
+    def targets(self, target) -> dict:
+        t = {"VSS": 0.0}
+        if self.config == SERIES:
+            t.update(VTOP=N_DOMAINS * target, VMID=target)
+        else:
+            t.update(VDOM=target)
+        return t
+
+
+def _loads(state: State, i_upper, i_lower) -> list:
+    """(from node, to node, current): each load draws its current from its top node into its bottom."""
+    if state.config == SERIES:
+        return [("VTOP", "VMID", i_upper), ("VMID", "VSS", i_lower)]
+    return [("VDOM", "VSS", i_upper + i_lower)]
+
+
+def no_load_voltages(state: State, vin: float) -> dict:
+    """Node voltages with every element at its ideal ratio (the input switch closed)."""
+    nodes = state.nodes
+    idx = {n: i for i, n in enumerate(nodes)}
+    known = {"VIN": vin, "VSS": 0.0}
+    if len(state.elements) != len(nodes):
+        raise StatemapError(f"state {state.sid}: {len(state.elements)} elements for {len(nodes)} nodes")
+    a_mat = np.zeros((len(nodes), len(nodes)))
+    rhs = np.zeros(len(nodes))
+    for row, el in enumerate(state.elements):
+        a = el.charge_vector()
+        for ak, t in zip(a, el.terminals):
+            if t in idx:
+                a_mat[row, idx[t]] += ak
+            else:
+                rhs[row] -= ak * known[t]
+    if abs(np.linalg.det(a_mat)) < 1e-12:
+        raise StatemapError(f"state {state.sid}: its ratio constraints do not fix the node voltages")
+    v = np.linalg.solve(a_mat, rhs)
+    out = dict(known)
+    out.update({n: float(v[idx[n]]) for n in nodes})
+    return out
+
+
+def charge_flow(state: State, volts: dict, i_upper: float, i_lower: float) -> dict:
+    """Throughput of each element from KCL at every internal node, at node voltages `volts`.
+
+    Returns: throughput {element: J}, i_in (current from VIN), p_in, p_load, loss {element: W}
+    (power the element absorbs, sum_k a_k J V_k), processed {element: W} (power a flying-capacitor
+    converter delivers out, measured from its own lowest terminal), efficiency."""
+    nodes = state.nodes
+    idx = {n: i for i, n in enumerate(nodes)}
+    els = state.elements
+    a_mat = np.zeros((len(nodes), len(els)))
+    rhs = np.zeros(len(nodes))
+    for j, el in enumerate(els):
+        for ak, t in zip(el.charge_vector(), el.terminals):
+            if t in idx:
+                a_mat[idx[t], j] += ak
+    for top, bot, i in _loads(state, i_upper, i_lower):
+        if top in idx:
+            rhs[idx[top]] -= i        # the load draws i from its top node
+        if bot in idx:
+            rhs[idx[bot]] += i        # and returns it into its bottom node
+    if abs(np.linalg.det(a_mat)) < 1e-12:
+        raise StatemapError(f"state {state.sid}: the node currents do not fix the elements' throughputs")
+    jv = np.linalg.solve(a_mat, rhs)
+    thr = {el.name: float(j) for el, j in zip(els, jv)}
+    i_in = 0.0
+    loss, processed = {}, {}
+    for el, j in zip(els, jv):
+        a = el.charge_vector()
+        vs = np.array([volts[t] for t in el.terminals])
+        i_in += sum(ak * j for ak, t in zip(a, el.terminals) if t == "VIN")
+        loss[el.name] = float(j * np.dot(a, vs))
+        if el.kind != "switch":
+            vrel = vs - vs.min()
+            processed[el.name] = float(sum(max(0.0, -ak * j * vk) for ak, vk in zip(a, vrel)))
+    p_in = volts["VIN"] * i_in
+    p_load = sum((volts[top] - volts[bot]) * i for top, bot, i in _loads(state, i_upper, i_lower))
+    if not p_in > 0:
+        raise StatemapError(f"state {state.sid}: no power drawn from VIN ({p_in})")
+    return {"throughput": thr, "i_in": float(i_in), "p_in": float(p_in), "p_load": float(p_load),
+            "loss": loss, "processed": processed, "efficiency": float(p_load / p_in)}
+
+
+# --------------------------------------------------------------------------- candidate states
+def _ratio_name(r: Fraction) -> str:
+    return f"{r.numerator}_{r.denominator}"
+
+
+def candidate_states(ratios) -> list:
+    """Every candidate state, in a fixed order (the last tie-break)."""
+    ladder = Element("ladder", "ladder", ("VTOP", "VMID", "VSS"), (2, 1, 0))
+    out = []
+    for config in (SERIES, PARALLEL):
+        top = "VTOP" if config == SERIES else "VDOM"
+        extra = (ladder,) if config == SERIES else ()
+        sw = Element("input_switch", "switch", ("VIN", top), (1, 1))
+        out.append(State(f"{config}.direct", config, "direct", (sw,) + extra, None))
+        out.append(State(f"{config}.direct_reg", config, "direct_reg", (sw,) + extra, "input_switch"))
+        places = [("VSS", "VMID"), ("VSS", "VTOP"), ("VMID", "VTOP")] if config == SERIES else [("VSS", "VDOM")]
+        for (bot, outn), direction in itertools.product(places, ("down", "up")):
+            for r in ratios:
+                rr = float(r)
+                rel = (1.0, rr, 0.0) if direction == "down" else (rr, 1.0, 0.0)   # (in, G+, G-)
+                gb = Element("gearbox", "gearbox", ("VIN", outn, bot), rel)
+                sid = f"{config}.gb_{bot.lower()}_{outn.lower()}_{direction}_{_ratio_name(r)}"
+                out.append(State(sid, config, "gearbox", (gb,) + extra, "gearbox",
+                                 placement=bot, output=outn, ratio=r, direction=direction))
+    return out
+
+
+def describe(state: State) -> str:
+    if state.kind == "direct":
+        return f"{state.config}, input switch closed (stack = VIN, unregulated)"
+    if state.kind == "direct_reg":
+        return f"{state.config}, input switch pulse-skipped (stack held at target)"
+    r = f"{state.ratio.numerator}/{state.ratio.denominator}"
+    return (f"{state.config}, gearbox {r} step-{state.direction} on rails {state.placement}..{state.output}"
+            + (", ladder balancing VMID" if state.config == SERIES else ""))
+
+
+# --------------------------------------------------------------------------- ranges (all linear in VIN)
+def _linear(fn, inp: Inputs):
+    """fn(vin) is affine in VIN: (value at 0, slope)."""
+    v0, v1 = fn(0.0), fn(1.0)
+    return v0, v1 - v0
+
+
+def _interval(conds, inp: Inputs, clip=True):
+    """VIN interval where every affine condition f(VIN) >= 0 holds (within TIE_ABS), clipped to the
+    discharge; None when empty."""
+    lo, hi = (inp.vin_low, inp.vin_high) if clip else (-math.inf, math.inf)
+    for c0, c1 in conds:
+        if abs(c1) < 1e-15:
+            if c0 < -TIE_ABS:
+                return None
+            continue
+        root = -c0 / c1
+        if c1 > 0:
+            lo = max(lo, root)
+        else:
+            hi = min(hi, root)
+    if lo > hi + TIE_ABS:
+        return None
+    return (lo, hi)
+
+
+def _domain_fns(state: State):
+    return [(lambda v, t=t, b=b: no_load_voltages(state, v)[t] - no_load_voltages(state, v)[b])
+            for t, b in state.domains()]
+
+
+def _conditions(state: State, inp: Inputs, band: tuple, mode: str) -> list:
+    """Affine conditions (c0, c1), each meaning c0 + c1 VIN >= 0.
+
+    mode 'serve': a regulated state's no-load domains >= target (1 + headroom); a direct state's
+    domains inside `band`. mode 'window': the domain stays inside `band` when the state is used
+    there (regulated: the output is min(target, no-load - headroom x target), so only its lower
+    side can leave; direct: the no-load voltage itself). A step-up gearbox needs VIN <= its top
+    rail at target in both modes."""
+    conds = []
+    for fn in _domain_fns(state):
+        c0, c1 = _linear(fn, inp)
+        if state.regulator is None:
+            conds += [(c0 - band[0], c1), (band[1] - c0, -c1)]
+        elif mode == "serve":
+            conds.append((c0 - inp.target * (1 + inp.headroom), c1))
+        else:
+            conds.append((c0 - inp.headroom * inp.target - band[0], c1))
+            if inp.target > band[1] or inp.target < band[0]:
+                conds.append((-1.0, 0.0))
+    if state.kind == "gearbox" and state.direction == "up":
+        conds.append((state.targets(inp.target)[state.output], -1.0))
+    return conds
+
+
+def serving_range(state: State, inp: Inputs):
+    band = inp.direct_band if state.regulator is None else inp.window
+    return _interval(_conditions(state, inp, band, "serve"), inp)
+
+
+def window_range(state: State, inp: Inputs, band: tuple):
+    """VIN interval (not clipped to the discharge) where the state keeps each domain in `band`."""
+    return _interval(_conditions(state, inp, band, "window"), inp, clip=False)
+
+
+def serves(state: State, vin: float, inp: Inputs) -> bool:
+    rng = serving_range(state, inp)
+    return rng is not None and rng[0] - TIE_ABS <= vin <= rng[1] + TIE_ABS
+
+
+def operating_voltages(state: State, vin: float, inp: Inputs) -> dict:
+    if state.regulator is None:
+        return no_load_voltages(state, vin)
+    v = state.targets(inp.target)
+    v["VIN"] = vin
+    return v
+
+
+def efficiency(state: State, vin: float, inp: Inputs, imbalance: float = 0.0) -> float:
+    """Intrinsic system efficiency at `vin` (balanced loads by default; imbalance x as in the
+    specification: +x keeps the upper load at nominal and the lower at (1 - x))."""
+    iu, il = (inp.i_load, (1 - imbalance) * inp.i_load) if imbalance >= 0 else \
+        ((1 + imbalance) * inp.i_load, inp.i_load)
+    return charge_flow(state, operating_voltages(state, vin, inp), iu, il)["efficiency"]
+
+
+def processed_share(state: State, inp: Inputs, vin: float) -> float:
+    """Power the flying-capacitor converters process, per unit load power (balanced loads)."""
+    cf = charge_flow(state, operating_voltages(state, vin, inp), inp.i_load, inp.i_load)
+    return sum(cf["processed"].values()) / cf["p_load"]
+
+
+def top_voltage(state: State, inp: Inputs) -> float:
+    return max(state.targets(inp.target).values())
+
+
+# --------------------------------------------------------------------------- ranking
+def _differ(a, b) -> bool:
+    return abs(a - b) > TIE_REL * max(abs(a), abs(b), 1e-300)
+
+
+def better(a: dict, b: dict) -> int:
+    """Order of two options (dicts with value, processed, top, order): negative when a is better.
+
+    1. the larger value (efficiency, or energy-weighted efficiency integral);
+    2. on a tie (relative difference <= TIE_REL): the less power processed by the flying-capacitor
+       converters (their real losses grow with it);
+    3. then the lower highest node (lower voltage on the switches);
+    4. then the earlier state in the candidate order."""
+    if _differ(a["value"], b["value"]):
+        return -1 if a["value"] > b["value"] else 1
+    if _differ(a["processed"], b["processed"]):
+        return -1 if a["processed"] < b["processed"] else 1
+    if _differ(a["top"], b["top"]):
+        return -1 if a["top"] < b["top"] else 1
+    return (a["order"] > b["order"]) - (a["order"] < b["order"])
+
+
+def pick_best(options: list) -> dict:
+    if not options:
+        raise StatemapError("no option to pick from")
+    return sorted(options, key=cmp_to_key(better))[0]
+
+
+# --------------------------------------------------------------------------- integration
+_GX, _GW = np.polynomial.legendre.leggauss(N_GAUSS)
+
+
+def weighted_integral(fn, lo: float, hi: float) -> float:
+    """Integral of fn(V) V dV over [lo, hi] (Gauss-Legendre)."""
+    if hi <= lo:
+        return 0.0
+    xs = 0.5 * (hi - lo) * _GX + 0.5 * (hi + lo)
+    return float(0.5 * (hi - lo) * sum(w * fn(x) * x for x, w in zip(xs, _GW)))
+
+
+def energy_average(segments: list, fn_of_state, lo: float, hi: float) -> float:
+    """Energy-weighted average efficiency: sum of integrals of eff V dV over (state, lo, hi) segments,
+    over the integral of V dV over the discharge."""
+    num = sum(weighted_integral(fn_of_state(s), a, b) for s, a, b in segments)
+    return num / ((hi ** 2 - lo ** 2) / 2)
+
+
+# --------------------------------------------------------------------------- the map
+@dataclass
+class Analysis:
+    inp: Inputs
+    states: list
+    ranges: dict                 # sid -> (lo, hi) or None
+    breakpoints: list            # ascending VIN, from vin_low to vin_high
+    elem: list                   # per elementary interval k: {sid: integral} for states serving it
+    mid_opts: list               # per elementary interval: ranked options at the midpoint
+
+
+def _eff_fn(state, inp):
+    return lambda v: efficiency(state, v, inp)
+
+
+def analyse(inp: Inputs) -> Analysis:
+    states = candidate_states(inp.ratios)
+    ranges = {s.sid: serving_range(s, inp) for s in states}
+    pts = {inp.vin_low, inp.vin_high}
+    for rng in ranges.values():
+        if rng is not None:
+            pts.update(x for x in rng if inp.vin_low < x < inp.vin_high)
+    # crossings of two serving states' efficiency curves inside their common range
+    serving = [s for s in states if ranges[s.sid] is not None]
+    for a, b in itertools.combinations(serving, 2):
+        lo = max(ranges[a.sid][0], ranges[b.sid][0])
+        hi = min(ranges[a.sid][1], ranges[b.sid][1])
+        if hi - lo <= TIE_ABS:
+            continue
+        xs = np.linspace(lo, hi, N_CROSS)
+        d = np.array([efficiency(a, x, inp) - efficiency(b, x, inp) for x in xs])
+        scale = np.max(np.abs(d)) if np.max(np.abs(d)) > 0 else 1.0
+        d[np.abs(d) <= TIE_REL * scale] = 0.0
+        for k in range(len(xs) - 1):
+            if d[k] * d[k + 1] < 0:
+                pts.add(float(brentq(lambda x: efficiency(a, x, inp) - efficiency(b, x, inp),
+                                     xs[k], xs[k + 1], xtol=1e-13, maxiter=200)))
+    bps = sorted(pts)
+    bps = [x for i, x in enumerate(bps) if i == 0 or x - bps[i - 1] > TIE_ABS]
+    order = {s.sid: i for i, s in enumerate(states)}
+    elem, mid_opts = [], []
+    for lo, hi in zip(bps[:-1], bps[1:]):
+        mid = 0.5 * (lo + hi)
+        here = [s for s in serving if ranges[s.sid][0] - TIE_ABS <= lo and hi <= ranges[s.sid][1] + TIE_ABS]
+        elem.append({s.sid: weighted_integral(_eff_fn(s, inp), lo, hi) for s in here})
+        mid_opts.append([{"sid": s.sid, "value": efficiency(s, mid, inp), "processed": processed_share(s, inp, mid),
+                          "top": top_voltage(s, inp), "order": order[s.sid]} for s in here])
+    return Analysis(inp, states, ranges, bps, elem, mid_opts)
+
+
+def _state(an: Analysis, sid: str) -> State:
+    return next(s for s in an.states if s.sid == sid)
+
+
+def _merge(seq):
+    """[(sid, lo, hi)] from the top of the discharge down, adjacent equal states merged."""
+    out = []
+    for sid, lo, hi in seq:
+        if out and out[-1][0] == sid:
+            out[-1] = (sid, lo, out[-1][2])
+        else:
+            out.append((sid, lo, hi))
+    return out
+
+
+def best_map(an: Analysis) -> list:
+    """Unconstrained map: the best serving state on each stretch between breakpoints."""
+    seq = []
+    bps = an.breakpoints
+    for k in reversed(range(len(bps) - 1)):
+        if not an.mid_opts[k]:
+            raise StatemapError(f"no state serves VIN {bps[k]:.4f}..{bps[k + 1]:.4f} V (a hole in the map)")
+        seq.append((pick_best(an.mid_opts[k])["sid"], bps[k], bps[k + 1]))
+    return _merge(seq)
+
+
+def _segment_best(an: Analysis, i: int, j: int):
+    """Best single state over breakpoints i..j (i < j) by its energy-weighted integral."""
+    common = set(an.elem[i])
+    for k in range(i + 1, j):
+        common &= set(an.elem[k])
+    if not common:
+        return None
+    order = {s.sid: n for n, s in enumerate(an.states)}
+    mid = 0.5 * (an.breakpoints[i] + an.breakpoints[j])
+    opts = [{"sid": sid, "value": sum(an.elem[k][sid] for k in range(i, j)),
+             "processed": processed_share(_state(an, sid), an.inp, mid),
+             "top": top_voltage(_state(an, sid), an.inp), "order": order[sid]} for sid in sorted(common)]
+    return pick_best(opts)
+
+
+def constrained_map(an: Analysis, max_changes: int = N_THRESHOLDS) -> list:
+    """Best map with at most `max_changes` state changes: every choice of up to that many change
+    points among the interior breakpoints, each segment its best state; the largest total wins
+    (ties: fewer changes, then the lower change points)."""
+    bps = an.breakpoints
+    n = len(bps)
+    seg = {}
+    for i in range(n - 1):
+        for j in range(i + 1, n):
+            seg[(i, j)] = _segment_best(an, i, j)
+    best = None
+    for m in range(max_changes + 1):
+        for cut in itertools.combinations(range(1, n - 1), m):
+            edges = (0,) + cut + (n - 1,)
+            picks = [seg[(a, b)] for a, b in zip(edges[:-1], edges[1:])]
+            if any(p is None for p in picks):
+                continue
+            seq = _merge([(p["sid"], bps[a], bps[b]) for p, a, b in
+                          reversed(list(zip(picks, edges[:-1], edges[1:])))])
+            total = sum(p["value"] for p in picks)
+            cand = (total, len(seq) - 1, tuple(bps[a] for a in cut), seq)
+            if best is None or _differ(total, best[0]) and total > best[0] or \
+                    (not _differ(total, best[0]) and (cand[1], cand[2]) < (best[1], best[2])):
+                best = cand
+    if best is None:
+        raise StatemapError(f"no map with at most {max_changes} changes covers the discharge")
+    return best[3]
+
+
+def map_average(an: Analysis, seq: list) -> float:
+    return energy_average([(_state(an, sid), lo, hi) for sid, lo, hi in seq],
+                          lambda s: _eff_fn(s, an.inp), an.inp.vin_low, an.inp.vin_high)
+
+
+def check_cover(an: Analysis, seq: list) -> None:
+    """The map runs from the top of the discharge to its end with no hole or overlap, and every
+    segment's state serves its whole segment."""
+    inp = an.inp
+    if abs(seq[0][2] - inp.vin_high) > TIE_ABS or abs(seq[-1][1] - inp.vin_low) > TIE_ABS:
+        raise StatemapError("the map does not span the whole discharge")
+    for (s1, lo1, _), (s2, _, hi2) in zip(seq[:-1], seq[1:]):
+        if abs(lo1 - hi2) > TIE_ABS:
+            raise StatemapError(f"hole or overlap between {s1} and {s2}")
+    for sid, lo, hi in seq:
+        rng = an.ranges[sid]
+        if rng is None or lo < rng[0] - TIE_ABS or hi > rng[1] + TIE_ABS:
+            raise StatemapError(f"{sid} does not serve its segment {lo:.4f}..{hi:.4f} V")
+
+
+def threshold_margins(an: Analysis, seq: list, band: tuple | None) -> list:
+    """For each change point (ascending VIN): the states above and below, and how far VIN can move
+    past it before the state on the wrong side leaves `band` (the state below used above the
+    threshold, the state above used below it); a side that stays inside over the rest of the
+    discharge counts to the end of the discharge. band None: before it stops serving."""
+    inp = an.inp
+    out = []
+    rng = (lambda s: serving_range(s, inp)) if band is None else (lambda s: window_range(s, inp, band))
+    for (above, lo_a, _), (below, _, _) in zip(seq[:-1], seq[1:]):
+        t = lo_a
+        wa = rng(_state(an, above))
+        wb = rng(_state(an, below))
+        down = 0.0 if wa is None or not (wa[0] - TIE_ABS <= t <= wa[1] + TIE_ABS) else t - max(wa[0], inp.vin_low)
+        up = 0.0 if wb is None or not (wb[0] - TIE_ABS <= t <= wb[1] + TIE_ABS) else min(wb[1], inp.vin_high) - t
+        out.append({"vin": t, "state_above": above, "state_below": below,
+                    "margin_down": max(down, 0.0), "margin_up": max(up, 0.0),
+                    "margin": max(min(down, up), 0.0)})
+    return list(reversed(out))
+
+
+def no_ratio_ranges(an: Analysis) -> list:
+    """Stretches of the discharge where no gearbox state serves, and the states that serve there."""
+    bps = an.breakpoints
+    gb = {s.sid for s in an.states if s.kind == "gearbox"}
+    stretches = []
+    for k in range(len(bps) - 1):
+        here = set(an.elem[k])
+        if here & gb:
+            continue
+        if stretches and abs(stretches[-1][1] - bps[k]) <= TIE_ABS and stretches[-1][2] == sorted(here):
+            stretches[-1] = (stretches[-1][0], bps[k + 1], stretches[-1][2])
+        else:
+            stretches.append((bps[k], bps[k + 1], sorted(here)))
+    return [{"vin_low": a, "vin_high": b, "served_by": s} for a, b, s in stretches]
+
+
+# --------------------------------------------------------------------------- the file
+def _r(x):
+    if isinstance(x, float):
+        if not math.isfinite(x):
+            raise StatemapError(f"non-finite number {x}")
+        return float(f"{x:.{DIGITS}g}")
+    if isinstance(x, dict):
+        return {k: _r(v) for k, v in x.items()}
+    if isinstance(x, (list, tuple)):
+        return [_r(v) for v in x]
+    return x
+
+
+def code_definition() -> dict:
+    return {
+        "inputs": "D1..D4, Di = 1 when VIN is above threshold i (T1 the lowest)",
+        "rule": "thermometer: D1 >= D2 >= D3 >= D4; q = (number of Di high) - 1 when D1 = 1; "
+                "UNDER when D1 = 0; any other pattern is invalid",
+        "table": [
+            {"D": [0, 0, 0, 0], "code": "UNDER"},
+            {"D": [1, 0, 0, 0], "code": 0},
+            {"D": [1, 1, 0, 0], "code": 1},
+            {"D": [1, 1, 1, 0], "code": 2},
+            {"D": [1, 1, 1, 1], "code": 3},
+        ],
+        "invalid": "every other pattern of D1..D4 (11 of 16)",
+    }
+
+
+def decode(d) -> object:
+    """The code of a comparator pattern (D1..D4): 'UNDER', 0..3, or 'INVALID'."""
+    d = [int(x) for x in d]
+    if len(d) != N_THRESHOLDS or any(x not in (0, 1) for x in d):
+        return "INVALID"
+    if any(d[i] < d[i + 1] for i in range(len(d) - 1)):
+        return "INVALID"
+    if d[0] == 0:
+        return "UNDER"
+    return sum(d) - 1
+
+
+def compute(inp: Inputs) -> dict:
+    an = analyse(inp)
+    free = best_map(an)
+    four = constrained_map(an, N_THRESHOLDS)
+    check_cover(an, free)
+    check_cover(an, four)
+    avg_free, avg_four = map_average(an, free), map_average(an, four)
+    lad_rip = inp.share_ladder + inp.share_ripple
+    m_win = threshold_margins(an, four, inp.window)
+    m_in = threshold_margins(an, four, (inp.window[0] + lad_rip, inp.window[1] - lad_rip))
+    m_srv = threshold_margins(an, four, None)
+    thresholds = []
+    for i, (w, s, v) in enumerate(zip(m_win, m_in, m_srv), start=1):
+        thresholds.append({
+            "name": f"T{i}", "vin": w["vin"], "state_above": w["state_above"], "state_below": w["state_below"],
+            "margin_window": {"down": w["margin_down"], "up": w["margin_up"], "margin": w["margin"]},
+            "margin_inside_shares": {"down": s["margin_down"], "up": s["margin_up"], "margin": s["margin"]},
+            "margin_serving": {"down": v["margin_down"], "up": v["margin_up"], "margin": v["margin"]},
+            "row5_limit": inp.row5_limit,
+            "margin_covers_row5": bool(w["margin"] >= inp.row5_limit),
+            "margin_inside_shares_covers_row5": bool(s["margin"] >= inp.row5_limit),
+        })
+    codes = ["UNDER"] + list(range(len(thresholds)))
+    four_segments = [{"code": c, "state": sid, "vin_low": lo, "vin_high": hi}
+                     for c, (sid, lo, hi) in zip(codes, reversed(four))]
+    e_per_f = (inp.vin_high ** 2 - inp.vin_low ** 2) / 2
+    samples = [round(x, 6) for x in np.arange(inp.vin_high, inp.vin_low - 1e-9, -SAMPLE_STEP)]
+    cands = []
+    for s in an.states:
+        rng = an.ranges[s.sid]
+        cands.append({
+            "id": s.sid, "what": describe(s), "config": s.config, "kind": s.kind,
+            "gearbox": None if s.kind != "gearbox" else {
+                "rails": [s.placement, s.output], "ratio": f"{s.ratio.numerator}/{s.ratio.denominator}",
+                "direction": s.direction},
+            "serving": None if rng is None else {"vin_low": rng[0], "vin_high": rng[1]},
+            "processed_per_load_power": processed_share(s, inp, rng[1]) if rng else None,
+            "efficiency_samples": [{"vin": v, "efficiency": efficiency(s, v, inp) if serves(s, v, inp) else None}
+                                   for v in samples],
+        })
+    data = {
+        "schema": SCHEMA,
+        "generated_by": "python -m covast.sizing.statemap",
+        "model": "ideal switches and capacitors; efficiencies by charge flow at balanced loads",
+        "inputs": {
+            "target_v": inp.target, "window_v": list(inp.window), "vin_high_v": inp.vin_high,
+            "vin_low_v": inp.vin_low, "ratios": [f"{r.numerator}/{r.denominator}" for r in inp.ratios],
+            "share_ladder_v": inp.share_ladder, "share_ripple_v": inp.share_ripple,
+            "share_quantizer_v": inp.share_quantizer, "row5_limit_v": inp.row5_limit,
+            "i_load_a": inp.i_load, "headroom": inp.headroom,
+            "direct_band_v": list(inp.direct_band), "sources": dict(inp.sources),
+        },
+        "tie_break": better.__doc__.split("\n\n", 1)[1].strip() if "\n\n" in better.__doc__ else better.__doc__,
+        "candidates": cands,
+        "no_ratio_ranges": no_ratio_ranges(an),
+        "map": {
+            "segments": [{"state": sid, "vin_high": hi, "vin_low": lo,
+                          "efficiency_at_high": efficiency(_state(an, sid), hi, inp),
+                          "efficiency_at_low": efficiency(_state(an, sid), lo, inp)} for sid, lo, hi in free],
+            "changes": len(free) - 1,
+            "average_efficiency": avg_free,
+        },
+        "four_threshold_map": {
+            "segments": four_segments,
+            "thresholds": thresholds,
+            "average_efficiency": avg_four,
+            "cost_against_map": avg_free - avg_four,
+        },
+        "code": code_definition(),
+        "storage_energy": {
+            "equation": "E_load = C_store (V_high^2 - V_low^2) / 2 x mean efficiency (equation (1), section I)",
+            "v_high": inp.vin_high, "v_low": inp.vin_low,
+            "stored_j_per_f": e_per_f,
+            "mean_efficiency": avg_four,
+            "mean_efficiency_from": "four_threshold_map (the map the quantizer can realize)",
+            "delivered_j_per_f": e_per_f * avg_four,
+            "c_store_f_per_j": 1.0 / (e_per_f * avg_four),
+            "delivered_j_per_f_unconstrained": e_per_f * avg_free,
+        },
+    }
+    return _r(data)
+
+
+def report(data: dict) -> str:
+    inp = data["inputs"]
+    L = ["# State map and quantizer thresholds", "",
+         "Written by `python -m covast.sizing.statemap` from the specification (design note \"State map and",
+         "quantizer thresholds\"). Ideal switches and capacitors, balanced loads; efficiencies are intrinsic",
+         "(charge flow), not measured.", "",
+         f"Inputs: target {inp['target_v']} V, window {inp['window_v'][0]}..{inp['window_v'][1]} V (row 1), "
+         f"discharge {inp['vin_high_v']} -> {inp['vin_low_v']} V, ratios {', '.join(inp['ratios'])}, "
+         f"headroom {inp['headroom'] * 100:.1f} % (design choice), direct states kept in "
+         f"{inp['direct_band_v'][0]:.3f}..{inp['direct_band_v'][1]:.3f} V (window minus the ladder, ripple and "
+         f"quantizer shares).", "",
+         "## Candidate states", "", "| state | what | serves VIN (V) |", "|---|---|---|"]
+    for c in data["candidates"]:
+        s = c["serving"]
+        L.append(f"| {c['id']} | {c['what']} | "
+                 + ("none" if s is None else f"{s['vin_low']:.4f} .. {s['vin_high']:.4f}") + " |")
+    L += ["", "## Where no ratio serves", ""]
+    for r in data["no_ratio_ranges"]:
+        L.append(f"- {r['vin_low']:.4f} .. {r['vin_high']:.4f} V: served by {', '.join(r['served_by'])}")
+    if not data["no_ratio_ranges"]:
+        L.append("- none")
+    m = data["map"]
+    L += ["", f"## Best map ({m['changes']} changes, energy-weighted average efficiency "
+              f"{m['average_efficiency'] * 100:.2f} %)", "",
+          "| VIN from (V) | to (V) | state | efficiency at top | at bottom |", "|---|---|---|---|---|"]
+    for s in m["segments"]:
+        L.append(f"| {s['vin_high']:.4f} | {s['vin_low']:.4f} | {s['state']} | {s['efficiency_at_high']:.4f} | "
+                 f"{s['efficiency_at_low']:.4f} |")
+    f = data["four_threshold_map"]
+    L += ["", f"## Four-threshold map (average {f['average_efficiency'] * 100:.2f} %, "
+              f"costs {f['cost_against_map'] * 100:.2f} points against the best map)", "",
+          "| code | VIN from (V) | to (V) | state |", "|---|---|---|---|"]
+    for s in reversed(f["segments"]):
+        L.append(f"| {s['code']} | {s['vin_high']:.4f} | {s['vin_low']:.4f} | {s['state']} |")
+    L += ["", "| threshold | VIN (V) | state above | state below | margin to window (mV) | "
+              "margin inside ladder+ripple shares (mV) | margin before a state stops serving (mV) | "
+              "row 5 limit (mV) |", "|---|---|---|---|---|---|---|---|"]
+    for t in f["thresholds"]:
+        L.append(f"| {t['name']} | {t['vin']:.4f} | {t['state_above']} | {t['state_below']} | "
+                 f"{t['margin_window']['margin'] * 1e3:.1f} | {t['margin_inside_shares']['margin'] * 1e3:.1f} | "
+                 f"{t['margin_serving']['margin'] * 1e3:.1f} | "
+                 f"{t['row5_limit'] * 1e3:.1f} |")
+    e = data["storage_energy"]
+    L += ["", "## Storage energy (equation (1))", "",
+          f"- stored between {e['v_high']} and {e['v_low']} V: {e['stored_j_per_f']:.4f} J per farad",
+          f"- delivered at the four-threshold map's mean efficiency {e['mean_efficiency'] * 100:.2f} %: "
+          f"{e['delivered_j_per_f']:.4f} J per farad, so C_store = {e['c_store_f_per_j']:.4f} F per joule delivered",
+          f"- at the unconstrained map's mean efficiency: {e['delivered_j_per_f_unconstrained']:.4f} J per farad", ""]
+    return "\n".join(L)
+
+
+def texts(data: dict) -> tuple:
+    return json.dumps(data, indent=1, sort_keys=True) + "\n", report(data)
+
+
+def load_statemap(path: Path | None = None) -> dict:
+    """Read the committed map: the one reader the quantizer's sizing and the FSM use."""
+    path = Path(path) if path else OUT_DIR / JSON_NAME
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise StatemapError(f"state map {path} does not exist") from None
+    except (OSError, json.JSONDecodeError) as e:
+        raise StatemapError(f"state map {path} does not parse: {e}") from None
+    if not isinstance(data, dict) or data.get("schema") != SCHEMA:
+        raise StatemapError(f"state map {path}: schema is not {SCHEMA}")
+    th = data.get("four_threshold_map", {}).get("thresholds")
+    if not isinstance(th, list) or len(th) != N_THRESHOLDS:
+        raise StatemapError(f"state map {path}: expected {N_THRESHOLDS} thresholds")
+    v = [t.get("vin") for t in th]
+    if not all(specmod.is_number(x) for x in v) or any(b <= a for a, b in zip(v[:-1], v[1:])):
+        raise StatemapError(f"state map {path}: thresholds are not ascending numbers: {v}")
+    return data
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", type=Path, default=OUT_DIR)
+    ap.add_argument("--spec", type=Path, default=None, help="specification file (default spec/covast.yaml)")
+    ap.add_argument("--check", action="store_true",
+                    help="do not write: exit 1 if the committed statemap.json or statemap.md differs")
+    a = ap.parse_args(argv)
+    try:
+        data = compute(read_inputs(specmod.load_spec(a.spec)))
+    except (specmod.SpecError, StatemapError) as e:
+        print(f"statemap: {e}")
+        return 1
+    jtext, mtext = texts(data)
+    if len(data["four_threshold_map"]["thresholds"]) != N_THRESHOLDS:
+        print(f"statemap: the best map uses {len(data['four_threshold_map']['thresholds'])} thresholds, "
+              f"not {N_THRESHOLDS}")
+        return 1
+    jpath, mpath = a.out / JSON_NAME, a.out / MD_NAME
+    if a.check:
+        try:
+            load_statemap(jpath)
+        except StatemapError as e:
+            print(f"statemap: {e}")
+            return 1
+        for p, t in ((jpath, jtext), (mpath, mtext)):
+            if not p.is_file() or p.read_text() != t:
+                print(f"statemap: {p.name} differs from what the code computes now (python -m covast.sizing.statemap)")
+                return 1
+        print("statemap: committed statemap.json and statemap.md agree")
+        return 0
+    a.out.mkdir(parents=True, exist_ok=True)
+    jpath.write_text(jtext)
+    mpath.write_text(mtext)
+    print(mtext)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
