@@ -377,7 +377,9 @@ def _conditions(state: State, inp: Inputs, band: tuple, mode: str) -> list:
     return conds
 
 
+@lru_cache(maxsize=4096)
 def serving_range(state: State, inp: Inputs):
+    """VIN interval of the discharge where the state serves (None: nowhere)."""
     band = inp.direct_band if state.regulator is None else inp.window
     return _interval(_conditions(state, inp, band, "serve"), inp)
 
@@ -421,6 +423,21 @@ def top_voltage(state: State, inp: Inputs) -> float:
 # --------------------------------------------------------------------------- ranking
 def _differ(a, b) -> bool:
     return abs(a - b) > TIE_REL * max(abs(a), abs(b), 1e-300)
+
+
+TIE_BREAK = (
+    "1. the larger value (efficiency at a VIN, or a segment's energy-weighted efficiency integral)",
+    f"2. on a tie (relative difference <= {TIE_REL:g}): the less power processed by the flying-capacitor "
+    "converters, per unit load power (their real losses grow with it)",
+    "3. then the lower highest node voltage (less voltage on the switches)",
+    "4. then the earlier state in the candidate order",
+    "maps with at most four changes that tie in average: the fewer changes, then the lower change points",
+)
+
+
+def margin_covers(margin: float, limit: float) -> bool:
+    """A threshold's margin covers the quantizer's threshold error when it is at least the limit."""
+    return margin >= limit
 
 
 def better(a: dict, b: dict) -> int:
@@ -701,8 +718,8 @@ def compute(inp: Inputs) -> dict:
             "margin_inside_shares": {"down": s["margin_down"], "up": s["margin_up"], "margin": s["margin"]},
             "margin_serving": {"down": v["margin_down"], "up": v["margin_up"], "margin": v["margin"]},
             "row5_limit": inp.row5_limit,
-            "margin_covers_row5": bool(w["margin"] >= inp.row5_limit),
-            "margin_inside_shares_covers_row5": bool(s["margin"] >= inp.row5_limit),
+            "margin_covers_row5": margin_covers(w["margin"], inp.row5_limit),
+            "margin_inside_shares_covers_row5": margin_covers(s["margin"], inp.row5_limit),
         })
     codes = ["UNDER"] + list(range(len(thresholds)))
     four_segments = [{"code": c, "state": sid, "vin_low": lo, "vin_high": hi}
@@ -734,7 +751,7 @@ def compute(inp: Inputs) -> dict:
             "i_load_a": inp.i_load, "headroom": inp.headroom,
             "direct_band_v": list(inp.direct_band), "sources": dict(inp.sources),
         },
-        "tie_break": better.__doc__.split("\n\n", 1)[1].strip() if "\n\n" in better.__doc__ else better.__doc__,
+        "tie_break": list(TIE_BREAK),
         "candidates": cands,
         "no_ratio_ranges": no_ratio_ranges(an),
         "map": {
@@ -847,6 +864,16 @@ def main(argv=None) -> int:
     ap.add_argument("--check", action="store_true",
                     help="do not write: exit 1 if the committed statemap.json or statemap.md differs")
     a = ap.parse_args(argv)
+    jpath, mpath = a.out / JSON_NAME, a.out / MD_NAME
+    if a.check:
+        try:
+            load_statemap(jpath)
+        except StatemapError as e:
+            print(f"statemap: {e}")
+            return 1
+        if not mpath.is_file():
+            print(f"statemap: {mpath} does not exist")
+            return 1
     try:
         data = compute(read_inputs(specmod.load_spec(a.spec)))
     except (specmod.SpecError, StatemapError) as e:
@@ -857,13 +884,7 @@ def main(argv=None) -> int:
         print(f"statemap: the best map uses {len(data['four_threshold_map']['thresholds'])} thresholds, "
               f"not {N_THRESHOLDS}")
         return 1
-    jpath, mpath = a.out / JSON_NAME, a.out / MD_NAME
     if a.check:
-        try:
-            load_statemap(jpath)
-        except StatemapError as e:
-            print(f"statemap: {e}")
-            return 1
         for p, t in ((jpath, jtext), (mpath, mtext)):
             if not p.is_file() or p.read_text() != t:
                 print(f"statemap: {p.name} differs from what the code computes now (python -m covast.sizing.statemap)")
