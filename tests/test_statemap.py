@@ -275,6 +275,7 @@ def test_each_threshold_lies_in_both_states_serving_ranges(data):
         for sid in (t["state_above"], t["state_below"]):
             assert sm.serves(STATES[sid], t["vin"], INP), (t["name"], sid)
         assert t["state_above"] != t["state_below"]
+        assert t["both_serve"]["vin_low"] <= t["vin"] <= t["both_serve"]["vin_high"]
 
 
 def test_threshold_margin_is_the_smaller_side_in_both_orders(data):

@@ -91,6 +91,7 @@ class Inputs:
     share_quantizer: float       # V, window share: quantizer threshold error (derived budget)
     row5_limit: float            # V, the specification's row-5 limit (max)
     i_load: float                # A, nominal load current
+    imbalance: tuple = ()        # ((case, x), ...) the specification's imbalance cases, for the report
     headroom: float = HEADROOM
     sources: dict = field(default_factory=dict, compare=False)
 
@@ -123,6 +124,7 @@ def read_inputs(spec, headroom: float = HEADROOM) -> Inputs:
                   for k in ("ladder_static_deviation", "ripple_half_pp", "quantizer_threshold")}
         row5 = _num(specmod.row_limit(spec, 5)["max"], "row 5 limit max")
         i_load = _num(spec["imbalance"]["nominal_load"], "imbalance.nominal_load")
+        imb = tuple((k, _num(v, f"imbalance case {k}")) for k, v in spec["imbalance"]["cases"].items())
         quote = next(it for it in spec["items"] if it["id"] == "m1.gearbox")["quote"]
     except (KeyError, TypeError, StopIteration) as e:
         raise StatemapError(f"specification: an input of the state map is missing: {e!r}") from None
@@ -146,12 +148,14 @@ def read_inputs(spec, headroom: float = HEADROOM) -> Inputs:
         "share_quantizer": "window budget share quantizer_threshold (derived budget, equal to row 5's limit)",
         "row5_limit": "the specification's binding row 5 limit (max)",
         "i_load": "imbalance: nominal_load (each load at balance; the map's efficiencies do not depend on it)",
+        "imbalance": "imbalance: cases (efficiencies of the four-threshold map's states reported at each; "
+                     "the map itself is chosen at balance)",
         "headroom": "design choice of this sizing (derived, not a specification limit): converter drop at full load",
     }
     return Inputs(target=target, window=(lo, hi), vin_high=vh, vin_low=vl, ratios=ratios,
                   share_ladder=shares["ladder_static_deviation"], share_ripple=shares["ripple_half_pp"],
                   share_quantizer=shares["quantizer_threshold"], row5_limit=row5, i_load=i_load,
-                  headroom=headroom, sources=src)
+                  imbalance=imb, headroom=headroom, sources=src)
 
 
 # --------------------------------------------------------------------------- charge-flow solver
@@ -404,7 +408,9 @@ def operating_voltages(state: State, vin: float, inp: Inputs) -> dict:
 
 def efficiency(state: State, vin: float, inp: Inputs, imbalance: float = 0.0) -> float:
     """Intrinsic system efficiency at `vin` (balanced loads by default; imbalance x as in the
-    specification: +x keeps the upper load at nominal and the lower at (1 - x))."""
+    specification: +x keeps the upper load at nominal and the lower at (1 - x)). It is the
+    charge-flow formula at the state's operating voltages; it means something only where the
+    state serves (outside, a regulated state's figure can exceed 1)."""
     iu, il = (inp.i_load, (1 - imbalance) * inp.i_load) if imbalance >= 0 else \
         ((1 + imbalance) * inp.i_load, inp.i_load)
     return charge_flow(state, operating_voltages(state, vin, inp), iu, il)["efficiency"]
@@ -721,8 +727,16 @@ def compute(inp: Inputs) -> dict:
             "margin_covers_row5": margin_covers(w["margin"], inp.row5_limit),
             "margin_inside_shares_covers_row5": margin_covers(s["margin"], inp.row5_limit),
         })
+    for t in thresholds:
+        ra, rb = an.ranges[t["state_above"]], an.ranges[t["state_below"]]
+        t["both_serve"] = {"vin_low": max(ra[0], rb[0]), "vin_high": min(ra[1], rb[1])}
     codes = ["UNDER"] + list(range(len(thresholds)))
-    four_segments = [{"code": c, "state": sid, "vin_low": lo, "vin_high": hi}
+    four_segments = [{"code": c, "state": sid, "vin_low": lo, "vin_high": hi,
+                      "efficiency_at_high": efficiency(_state(an, sid), hi, inp),
+                      "efficiency_at_low": efficiency(_state(an, sid), lo, inp),
+                      "efficiency_imbalance": {k: {"at_high": efficiency(_state(an, sid), hi, inp, x),
+                                                   "at_low": efficiency(_state(an, sid), lo, inp, x)}
+                                               for k, x in inp.imbalance}}
                      for c, (sid, lo, hi) in zip(codes, reversed(four))]
     e_per_f = (inp.vin_high ** 2 - inp.vin_low ** 2) / 2
     samples = [round(x, 6) for x in np.arange(inp.vin_high, inp.vin_low - 1e-9, -SAMPLE_STEP)]
@@ -748,7 +762,7 @@ def compute(inp: Inputs) -> dict:
             "vin_low_v": inp.vin_low, "ratios": [f"{r.numerator}/{r.denominator}" for r in inp.ratios],
             "share_ladder_v": inp.share_ladder, "share_ripple_v": inp.share_ripple,
             "share_quantizer_v": inp.share_quantizer, "row5_limit_v": inp.row5_limit,
-            "i_load_a": inp.i_load, "headroom": inp.headroom,
+            "i_load_a": inp.i_load, "headroom": inp.headroom, "imbalance": dict(inp.imbalance),
             "direct_band_v": list(inp.direct_band), "sources": dict(inp.sources),
         },
         "tie_break": list(TIE_BREAK),
@@ -813,17 +827,22 @@ def report(data: dict) -> str:
     f = data["four_threshold_map"]
     L += ["", f"## Four-threshold map (average {f['average_efficiency'] * 100:.2f} %, "
               f"costs {f['cost_against_map'] * 100:.2f} points against the best map)", "",
-          "| code | VIN from (V) | to (V) | state |", "|---|---|---|---|"]
+          "| code | VIN from (V) | to (V) | state | efficiency at top | at bottom | "
+          "least over the imbalance cases (top, bottom) |", "|---|---|---|---|---|---|---|"]
     for s in reversed(f["segments"]):
-        L.append(f"| {s['code']} | {s['vin_high']:.4f} | {s['vin_low']:.4f} | {s['state']} |")
+        imb = s["efficiency_imbalance"].values()
+        lo_h = min([s["efficiency_at_high"]] + [v["at_high"] for v in imb])
+        lo_l = min([s["efficiency_at_low"]] + [v["at_low"] for v in imb])
+        L.append(f"| {s['code']} | {s['vin_high']:.4f} | {s['vin_low']:.4f} | {s['state']} | "
+                 f"{s['efficiency_at_high']:.4f} | {s['efficiency_at_low']:.4f} | {lo_h:.4f}, {lo_l:.4f} |")
     L += ["", "| threshold | VIN (V) | state above | state below | margin to window (mV) | "
               "margin inside ladder+ripple shares (mV) | margin before a state stops serving (mV) | "
-              "row 5 limit (mV) |", "|---|---|---|---|---|---|---|---|"]
+              "row 5 limit (mV) | both states serve (V) |", "|---|---|---|---|---|---|---|---|---|"]
     for t in f["thresholds"]:
         L.append(f"| {t['name']} | {t['vin']:.4f} | {t['state_above']} | {t['state_below']} | "
                  f"{t['margin_window']['margin'] * 1e3:.1f} | {t['margin_inside_shares']['margin'] * 1e3:.1f} | "
                  f"{t['margin_serving']['margin'] * 1e3:.1f} | "
-                 f"{t['row5_limit'] * 1e3:.1f} |")
+                 f"{t['row5_limit'] * 1e3:.1f} | {t['both_serve']['vin_low']:.4f} .. {t['both_serve']['vin_high']:.4f} |")
     e = data["storage_energy"]
     L += ["", "## Storage energy (equation (1))", "",
           f"- stored between {e['v_high']} and {e['v_low']} V: {e['stored_j_per_f']:.4f} J per farad",

@@ -58,20 +58,20 @@ Inputs: target 1.2 V, window 1.1..1.3 V (row 1), discharge 3.0 -> 1.3 V, ratios 
 
 ## Four-threshold map (average 88.34 %, costs 2.83 points against the best map)
 
-| code | VIN from (V) | to (V) | state |
-|---|---|---|---|
-| 3 | 3.0000 | 2.4800 | series.direct_reg |
-| 2 | 2.4800 | 2.3200 | series.direct |
-| 1 | 2.3200 | 2.0600 | series.gb_vmid_vtop_up_2_3 |
-| 0 | 2.0600 | 1.6480 | parallel.gb_vss_vdom_down_3_4 |
-| UNDER | 1.6480 | 1.3000 | parallel.direct_reg |
+| code | VIN from (V) | to (V) | state | efficiency at top | at bottom | least over the imbalance cases (top, bottom) |
+|---|---|---|---|---|---|---|
+| 3 | 3.0000 | 2.4800 | series.direct_reg | 0.8000 | 0.9677 | 0.8000, 0.9677 |
+| 2 | 2.4800 | 2.3200 | series.direct | 1.0000 | 1.0000 | 1.0000, 1.0000 |
+| 1 | 2.3200 | 2.0600 | series.gb_vmid_vtop_up_2_3 | 0.8621 | 0.9709 | 0.8621, 0.9709 |
+| 0 | 2.0600 | 1.6480 | parallel.gb_vss_vdom_down_3_4 | 0.7767 | 0.9709 | 0.7767, 0.9709 |
+| UNDER | 1.6480 | 1.3000 | parallel.direct_reg | 0.7282 | 0.9231 | 0.7282, 0.9231 |
 
-| threshold | VIN (V) | state above | state below | margin to window (mV) | margin inside ladder+ripple shares (mV) | margin before a state stops serving (mV) | row 5 limit (mV) |
-|---|---|---|---|---|---|---|---|
-| T1 | 1.6480 | parallel.gb_vss_vdom_down_3_4 | parallel.direct_reg | 133.3 | 86.7 | 0.0 | 25.0 |
-| T2 | 2.0600 | series.gb_vmid_vtop_up_2_3 | parallel.gb_vss_vdom_down_3_4 | 166.7 | 108.3 | 0.0 | 25.0 |
-| T3 | 2.3200 | series.direct | series.gb_vmid_vtop_up_2_3 | 80.0 | 50.0 | 0.0 | 25.0 |
-| T4 | 2.4800 | series.direct_reg | series.direct | 120.0 | 50.0 | 0.0 | 25.0 |
+| threshold | VIN (V) | state above | state below | margin to window (mV) | margin inside ladder+ripple shares (mV) | margin before a state stops serving (mV) | row 5 limit (mV) | both states serve (V) |
+|---|---|---|---|---|---|---|---|---|
+| T1 | 1.6480 | parallel.gb_vss_vdom_down_3_4 | parallel.direct_reg | 133.3 | 86.7 | 0.0 | 25.0 | 1.6480 .. 3.0000 |
+| T2 | 2.0600 | series.gb_vmid_vtop_up_2_3 | parallel.gb_vss_vdom_down_3_4 | 166.7 | 108.3 | 0.0 | 25.0 | 2.0600 .. 2.4000 |
+| T3 | 2.3200 | series.direct | series.gb_vmid_vtop_up_2_3 | 80.0 | 50.0 | 0.0 | 25.0 | 2.3200 .. 2.4000 |
+| T4 | 2.4800 | series.direct_reg | series.direct | 120.0 | 50.0 | 0.0 | 25.0 | 2.4720 .. 2.4800 |
 
 ## Storage energy (equation (1))
 
