@@ -425,3 +425,38 @@ def test_a_garbled_input_in_the_loaded_specification_fails(garble):
         specmod.binding_row(sp, 5)["limit"] = {"max": "25 mV"}
     with pytest.raises(sm.StatemapError):
         sm.read_inputs(sp)
+
+
+# --------------------------------------------------------------------------- what the quantizer sees
+@pytest.mark.parametrize("t", [1.7, 2.3, 2.9])
+def test_quantizer_in_a_regulated_state_trips_at_its_threshold(t):
+    for sid in ("series.direct_reg", "parallel.direct_reg", "series.gb_vmid_vtop_up_2_3"):
+        assert sm.quantizer_view(STATES[sid], t, INP)["trips_at"] == pytest.approx(t)
+
+
+@pytest.mark.parametrize("t,reads", [(2.4 - 1e-6, 1), (2.4 + 1e-6, 0), (2.32, 1), (2.48, 0)])
+def test_quantizer_in_the_series_direct_state_is_blind_either_side_of_2v4(t, reads):
+    """With the stack on VIN the supply is VIN / 2: the comparator's reading is the same all along
+    the discharge, 1 for a threshold just under twice the target and 0 just over."""
+    q = sm.quantizer_view(STATES["series.direct"], t, INP)
+    assert q == {"trips_at": None, "constant": reads}
+
+
+def test_follows_tells_a_seen_exit_from_a_blind_one(an):
+    blind = sm.follows(an, "series.direct", "series.gb_vmid_vtop_up_2_3", 2.32)
+    seen = sm.follows(an, "series.direct_reg", "series.direct", 2.48)
+    assert (blind["exit_seen"], blind["entry_holds"]) == (False, True)
+    assert (seen["exit_seen"], seen["entry_holds"]) == (True, True)
+    # the state below reading 1 just under the threshold would send the map back up
+    back = sm.follows(an, "series.direct_reg", "series.direct", 2.30)
+    assert back["entry_holds"] is False
+
+
+def test_regulated_only_map(data, an):
+    g = data["four_threshold_map_regulated_states"]
+    assert g["quantizer_follows"] is True
+    assert all(STATES[s["state"]].regulator is not None for s in g["segments"])
+    assert g["average_efficiency"] <= data["four_threshold_map"]["average_efficiency"] + 1e-12
+    assert data["four_threshold_map"]["quantizer_follows"] is False
+    seq = list(reversed([(s["state"], s["vin_low"], s["vin_high"]) for s in g["segments"]]))
+    sm.check_cover(an, seq)

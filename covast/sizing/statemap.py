@@ -503,9 +503,10 @@ def _eff_fn(state, inp):
     return lambda v: efficiency(state, v, inp)
 
 
-def analyse(inp: Inputs) -> Analysis:
+def analyse(inp: Inputs, allow=None) -> Analysis:
+    """Serving ranges, breakpoints and per-stretch integrals; `allow(state)` False leaves a state out."""
     states = candidate_states(inp.ratios)
-    ranges = {s.sid: serving_range(s, inp) for s in states}
+    ranges = {s.sid: serving_range(s, inp) if allow is None or allow(s) else None for s in states}
     pts = {inp.vin_low, inp.vin_high}
     for rng in ranges.values():
         if rng is not None:
@@ -648,6 +649,41 @@ def threshold_margins(an: Analysis, seq: list, band: tuple | None) -> list:
     return list(reversed(out))
 
 
+def lower_domain(state: State, inp: Inputs) -> tuple:
+    """The quantizer's supply (the lower domain: VMID in series, the one domain in parallel) as an
+    affine function of VIN while the state runs: (value at 0, slope)."""
+    if state.regulator is not None:
+        return (inp.target, 0.0)
+    return _linear(lambda v: no_load_voltages(state, v)[state.domains()[-1][0]], inp)
+
+
+def quantizer_view(state: State, t: float, inp: Inputs) -> dict:
+    """Comparator of threshold t (designed at the lower domain's target: the reference is a fixed
+    fraction of the quantizer's supply) while `state` runs: it reads 1 when VIN x target > t x VDD(VIN).
+    trips_at: the VIN of the discharge where it changes (None when it does not); constant: its
+    reading over the whole discharge when it does not change."""
+    a, b = lower_domain(state, inp)
+    slope = inp.target - t * b
+    if abs(slope) > 1e-12:
+        v = t * a / slope
+        if inp.vin_low - TIE_ABS <= v <= inp.vin_high + TIE_ABS:
+            return {"trips_at": v, "constant": None}
+    mid = 0.5 * (inp.vin_low + inp.vin_high)
+    return {"trips_at": None, "constant": int(mid * inp.target - t * (a + b * mid) > 0)}
+
+
+def follows(an: Analysis, above: str, below: str, t: float) -> dict:
+    """Can the quantizer alone carry the change at t along the discharge? exit_seen: in the state
+    above, the comparator falls before that state leaves the window; entry_holds: in the state
+    below, the comparator reads 0 just below t (no return to the state above)."""
+    inp = an.inp
+    qa, qb = quantizer_view(_state(an, above), t, inp), quantizer_view(_state(an, below), t, inp)
+    wa = window_range(_state(an, above), inp, inp.window)
+    exit_seen = qa["trips_at"] is not None and wa is not None and         max(wa[0], inp.vin_low) - TIE_ABS <= qa["trips_at"] <= t + TIE_ABS
+    entry_holds = qb["constant"] == 0 or (qb["trips_at"] is not None and qb["trips_at"] >= t - TIE_ABS)
+    return {"in_state_above": qa, "in_state_below": qb, "exit_seen": exit_seen, "entry_holds": entry_holds}
+
+
 def no_ratio_ranges(an: Analysis) -> list:
     """Stretches of the discharge where no gearbox state serves, and the states that serve there."""
     bps = an.breakpoints
@@ -730,6 +766,18 @@ def compute(inp: Inputs) -> dict:
     for t in thresholds:
         ra, rb = an.ranges[t["state_above"]], an.ranges[t["state_below"]]
         t["both_serve"] = {"vin_low": max(ra[0], rb[0]), "vin_high": min(ra[1], rb[1])}
+        t["quantizer"] = follows(an, t["state_above"], t["state_below"], t["vin"])
+    # the best four-change map among the states that hold the quantizer's supply at its target
+    an_reg = analyse(inp, allow=lambda st: st.regulator is not None)
+    four_reg = constrained_map(an_reg, N_THRESHOLDS)
+    check_cover(an_reg, four_reg)
+    avg_reg = map_average(an_reg, four_reg)
+    reg_th = [{"name": f"T{i}", "vin": lo_a, "state_above": a_sid, "state_below": b_sid,
+               "margin_window": threshold_margins(an_reg, [(a_sid, lo_a, hi_a), (b_sid, lo_b, lo_a)],
+                                                  inp.window)[0]["margin"],
+               "quantizer": follows(an_reg, a_sid, b_sid, lo_a)}
+              for i, ((a_sid, lo_a, hi_a), (b_sid, lo_b, _)) in
+              enumerate(reversed(list(zip(four_reg[:-1], four_reg[1:]))), start=1)]
     codes = ["UNDER"] + list(range(len(thresholds)))
     four_segments = [{"code": c, "state": sid, "vin_low": lo, "vin_high": hi,
                       "efficiency_at_high": efficiency(_state(an, sid), hi, inp),
@@ -780,6 +828,19 @@ def compute(inp: Inputs) -> dict:
             "thresholds": thresholds,
             "average_efficiency": avg_four,
             "cost_against_map": avg_free - avg_four,
+            "quantizer_follows": all(t["quantizer"]["exit_seen"] and t["quantizer"]["entry_holds"]
+                                     for t in thresholds),
+        },
+        "four_threshold_map_regulated_states": {
+            "why": "the quantizer's reference is a fraction of its own supply (the lower domain); in a "
+                   "direct state that supply follows VIN, so a threshold next to a direct state may not "
+                   "be seen. This alternative leaves the direct states out.",
+            "segments": [{"code": c, "state": sid, "vin_low": lo, "vin_high": hi}
+                         for c, (sid, lo, hi) in zip(codes, reversed(four_reg))],
+            "thresholds": reg_th,
+            "average_efficiency": avg_reg,
+            "cost_against_map": avg_free - avg_reg,
+            "quantizer_follows": all(t["quantizer"]["exit_seen"] and t["quantizer"]["entry_holds"] for t in reg_th),
         },
         "code": code_definition(),
         "storage_energy": {
@@ -843,6 +904,32 @@ def report(data: dict) -> str:
                  f"{t['margin_window']['margin'] * 1e3:.1f} | {t['margin_inside_shares']['margin'] * 1e3:.1f} | "
                  f"{t['margin_serving']['margin'] * 1e3:.1f} | "
                  f"{t['row5_limit'] * 1e3:.1f} | {t['both_serve']['vin_low']:.4f} .. {t['both_serve']['vin_high']:.4f} |")
+    L += ["", "### What the quantizer sees", "",
+          "Its reference is a fixed fraction of its supply (the lower domain), so a threshold is at its "
+          "designed VIN only while the lower domain sits at its target (regulated states).", "",
+          "| threshold | in the state above: trips at (V) | in the state below | exit seen | entry holds |",
+          "|---|---|---|---|---|"]
+    for t in f["thresholds"]:
+        q = t["quantizer"]
+
+        def _v(x):
+            return f"{x['trips_at']:.4f}" if x["trips_at"] is not None else f"never (reads {x['constant']})"
+        L.append(f"| {t['name']} | {_v(q['in_state_above'])} | {_v(q['in_state_below'])} | "
+                 f"{'yes' if q['exit_seen'] else 'NO'} | {'yes' if q['entry_holds'] else 'NO'} |")
+    L += ["", "The quantizer alone " + ("carries" if f["quantizer_follows"] else "does NOT carry")
+          + " every change of this map along the discharge."]
+    g = data["four_threshold_map_regulated_states"]
+    L += ["", f"## Four-threshold map of the regulated states only (average {g['average_efficiency'] * 100:.2f} %, "
+              f"costs {g['cost_against_map'] * 100:.2f} points against the best map)", "", g["why"], "",
+          "| code | VIN from (V) | to (V) | state |", "|---|---|---|---|"]
+    for s in reversed(g["segments"]):
+        L.append(f"| {s['code']} | {s['vin_high']:.4f} | {s['vin_low']:.4f} | {s['state']} |")
+    L += ["", "| threshold | VIN (V) | state above | state below | margin to window (mV) | quantizer carries it |",
+          "|---|---|---|---|---|---|"]
+    for t in g["thresholds"]:
+        ok = t["quantizer"]["exit_seen"] and t["quantizer"]["entry_holds"]
+        L.append(f"| {t['name']} | {t['vin']:.4f} | {t['state_above']} | {t['state_below']} | "
+                 f"{t['margin_window'] * 1e3:.1f} | {'yes' if ok else 'NO'} |")
     e = data["storage_energy"]
     L += ["", "## Storage energy (equation (1))", "",
           f"- stored between {e['v_high']} and {e['v_low']} V: {e['stored_j_per_f']:.4f} J per farad",

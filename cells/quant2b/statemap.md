@@ -73,6 +73,38 @@ Inputs: target 1.2 V, window 1.1..1.3 V (row 1), discharge 3.0 -> 1.3 V, ratios 
 | T3 | 2.3200 | series.direct | series.gb_vmid_vtop_up_2_3 | 80.0 | 50.0 | 0.0 | 25.0 | 2.3200 .. 2.4000 |
 | T4 | 2.4800 | series.direct_reg | series.direct | 120.0 | 50.0 | 0.0 | 25.0 | 2.4720 .. 2.4800 |
 
+### What the quantizer sees
+
+Its reference is a fixed fraction of its supply (the lower domain), so a threshold is at its designed VIN only while the lower domain sits at its target (regulated states).
+
+| threshold | in the state above: trips at (V) | in the state below | exit seen | entry holds |
+|---|---|---|---|---|
+| T1 | 1.6480 | 1.6480 | yes | yes |
+| T2 | 2.0600 | 2.0600 | yes | yes |
+| T3 | never (reads 1) | 2.3200 | NO | yes |
+| T4 | 2.4800 | never (reads 0) | yes | yes |
+
+The quantizer alone does NOT carry every change of this map along the discharge.
+
+## Four-threshold map of the regulated states only (average 86.82 %, costs 4.35 points against the best map)
+
+the quantizer's reference is a fraction of its own supply (the lower domain); in a direct state that supply follows VIN, so a threshold next to a direct state may not be seen. This alternative leaves the direct states out.
+
+| code | VIN from (V) | to (V) | state |
+|---|---|---|---|
+| 3 | 3.0000 | 2.8840 | series.gb_vmid_vtop_down_3_4 |
+| 2 | 2.8840 | 2.4720 | series.direct_reg |
+| 1 | 2.4720 | 1.8540 | parallel.gb_vss_vdom_down_2_3 |
+| 0 | 1.8540 | 1.6480 | parallel.gb_vss_vdom_down_3_4 |
+| UNDER | 1.6480 | 1.3000 | parallel.direct_reg |
+
+| threshold | VIN (V) | state above | state below | margin to window (mV) | quantizer carries it |
+|---|---|---|---|---|---|
+| T1 | 1.6480 | parallel.gb_vss_vdom_down_3_4 | parallel.direct_reg | 133.3 | yes |
+| T2 | 1.8540 | parallel.gb_vss_vdom_down_2_3 | parallel.gb_vss_vdom_down_3_4 | 150.0 | yes |
+| T3 | 2.4720 | series.direct_reg | parallel.gb_vss_vdom_down_2_3 | 200.0 | yes |
+| T4 | 2.8840 | series.gb_vmid_vtop_down_3_4 | series.direct_reg | 116.0 | yes |
+
 ## Storage energy (equation (1))
 
 - stored between 3.0 and 1.3 V: 3.6550 J per farad
