@@ -460,3 +460,18 @@ def test_regulated_only_map(data, an):
     assert data["four_threshold_map"]["quantizer_follows"] is False
     seq = list(reversed([(s["state"], s["vin_low"], s["vin_high"]) for s in g["segments"]]))
     sm.check_cover(an, seq)
+
+
+def test_no_ratio_ranges_and_regulated_direct_stretches(data, an):
+    assert data["no_ratio_ranges"] == []
+    for vin in np.linspace(INP.vin_low, INP.vin_high, 171):
+        assert any(sm.serves(s, vin, INP) for s in STATES.values() if s.kind == "gearbox"), vin
+    for r in data["direct_reg_in_map"]:
+        assert r["best_gearbox_state"] is not None
+        for k in (0, 1):
+            assert r["best_gearbox_efficiency"][k] <= r["efficiency"][k] * (1 + 1e-9)
+    # with the step-up states left out a stretch opens where no ratio serves
+    no_up = sm.analyse(INP, allow=lambda s: not (s.kind == "gearbox" and s.direction == "up"))
+    gaps = sm.no_ratio_ranges(no_up)
+    assert gaps and all("series.direct_reg" in g["served_by"] or "series.direct" in g["served_by"]
+                        or "parallel.direct_reg" in g["served_by"] for g in gaps)

@@ -684,6 +684,29 @@ def follows(an: Analysis, above: str, below: str, t: float) -> dict:
     return {"in_state_above": qa, "in_state_below": qb, "exit_seen": exit_seen, "entry_holds": entry_holds}
 
 
+def direct_reg_stretches(an: Analysis, seq: list) -> list:
+    """Stretches of a map held by a regulated direct state, with the best gearbox state serving the
+    whole stretch there (None when none does) and both efficiencies at the stretch's ends."""
+    out = []
+    order = {s.sid: n for n, s in enumerate(an.states)}
+    for sid, lo, hi in seq:
+        if _state(an, sid).kind != "direct_reg":
+            continue
+        mid = 0.5 * (lo + hi)
+        opts = [{"sid": s.sid, "value": weighted_integral(_eff_fn(s, an.inp), lo, hi),
+                 "processed": processed_share(s, an.inp, mid), "top": top_voltage(s, an.inp), "order": order[s.sid]}
+                for s in an.states if s.kind == "gearbox" and an.ranges[s.sid] is not None
+                and an.ranges[s.sid][0] - TIE_ABS <= lo and hi <= an.ranges[s.sid][1] + TIE_ABS]
+        g = pick_best(opts)["sid"] if opts else None
+        st = _state(an, sid)
+        out.append({"vin_low": lo, "vin_high": hi, "state": sid,
+                    "efficiency": [efficiency(st, hi, an.inp), efficiency(st, lo, an.inp)],
+                    "best_gearbox_state": g,
+                    "best_gearbox_efficiency": None if g is None else
+                    [efficiency(_state(an, g), hi, an.inp), efficiency(_state(an, g), lo, an.inp)]})
+    return out
+
+
 def no_ratio_ranges(an: Analysis) -> list:
     """Stretches of the discharge where no gearbox state serves, and the states that serve there."""
     bps = an.breakpoints
@@ -816,6 +839,9 @@ def compute(inp: Inputs) -> dict:
         "tie_break": list(TIE_BREAK),
         "candidates": cands,
         "no_ratio_ranges": no_ratio_ranges(an),
+        "no_ratio_ranges_step_down_only": no_ratio_ranges(
+            analyse(inp, allow=lambda st: not (st.kind == "gearbox" and st.direction == "up"))),
+        "direct_reg_in_map": direct_reg_stretches(an, free),
         "map": {
             "segments": [{"state": sid, "vin_high": hi, "vin_low": lo,
                           "efficiency_at_high": efficiency(_state(an, sid), hi, inp),
@@ -877,7 +903,19 @@ def report(data: dict) -> str:
     for r in data["no_ratio_ranges"]:
         L.append(f"- {r['vin_low']:.4f} .. {r['vin_high']:.4f} V: served by {', '.join(r['served_by'])}")
     if not data["no_ratio_ranges"]:
+        L.append("- none: at every VIN of the discharge some gearbox state serves (see the table above)")
+    L += ["", "With the ratios used step-down only:", ""]
+    for r in data["no_ratio_ranges_step_down_only"]:
+        L.append(f"- {r['vin_low']:.4f} .. {r['vin_high']:.4f} V: no ratio serves; served by {', '.join(r['served_by'])}")
+    if not data["no_ratio_ranges_step_down_only"]:
         L.append("- none")
+    L += ["", "Where the best map still uses a regulated direct state (a ratio serves there, none does better):", ""]
+    for r in data["direct_reg_in_map"]:
+        g = r["best_gearbox_state"]
+        L.append(f"- {r['vin_high']:.4f} .. {r['vin_low']:.4f} V: {r['state']} "
+                 f"({r['efficiency'][0]:.4f} .. {r['efficiency'][1]:.4f}); best gearbox state there: "
+                 + ("none" if g is None else f"{g} ({r['best_gearbox_efficiency'][0]:.4f} .. "
+                                             f"{r['best_gearbox_efficiency'][1]:.4f})"))
     m = data["map"]
     L += ["", f"## Best map ({m['changes']} changes, energy-weighted average efficiency "
               f"{m['average_efficiency'] * 100:.2f} %)", "",

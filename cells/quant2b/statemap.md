@@ -41,7 +41,16 @@ Inputs: target 1.2 V, window 1.1..1.3 V (row 1), discharge 3.0 -> 1.3 V, ratios 
 
 ## Where no ratio serves
 
-- none
+- none: at every VIN of the discharge some gearbox state serves (see the table above)
+
+With the ratios used step-down only:
+
+- 1.3000 .. 1.6480 V: no ratio serves; served by parallel.direct_reg
+
+Where the best map still uses a regulated direct state (a ratio serves there, none does better):
+
+- 2.8840 .. 2.4800 V: series.direct_reg (0.8322 .. 0.9677); best gearbox state there: parallel.gb_vss_vdom_down_1_2 (0.8322 .. 0.9677)
+- 1.6480 .. 1.3000 V: parallel.direct_reg (0.7282 .. 0.9231); best gearbox state there: series.gb_vss_vtop_up_1_2 (0.7282 .. 0.9231)
 
 ## Best map (7 changes, energy-weighted average efficiency 91.17 %)
 
