@@ -475,3 +475,23 @@ def test_no_ratio_ranges_and_regulated_direct_stretches(data, an):
     gaps = sm.no_ratio_ranges(no_up)
     assert gaps and all("series.direct_reg" in g["served_by"] or "series.direct" in g["served_by"]
                         or "parallel.direct_reg" in g["served_by"] for g in gaps)
+
+
+def test_crossing_curves_make_a_breakpoint(monkeypatch):
+    """No two curves of the present candidates cross (a regulated state stays below 1 / (1 + headroom),
+    the direct state is 1); the search still places a breakpoint where two curves would cross,
+    here a made-up one, on a sample point and between samples."""
+    real = sm.efficiency
+    lo = max(sm.serving_range(STATES["series.direct_reg"], INP)[0], sm.serving_range(STATES["parallel.direct_reg"], INP)[0])
+    hi = min(sm.serving_range(STATES["series.direct_reg"], INP)[1], sm.serving_range(STATES["parallel.direct_reg"], INP)[1])
+    on_sample = float(np.linspace(lo, hi, sm.N_CROSS)[15])
+    for x0 in (on_sample, 2.6123):
+        def fake(state, vin, inp, imbalance=0.0, x0=x0):
+            if state.sid == "series.direct_reg":
+                return 0.5 + 0.1 * (vin - x0)
+            if state.sid == "parallel.direct_reg":
+                return 0.5
+            return real(state, vin, inp, imbalance)
+        monkeypatch.setattr(sm, "efficiency", fake)
+        bps = sm.analyse(INP).breakpoints
+        assert min(abs(b - x0) for b in bps) < 1e-9

@@ -522,10 +522,11 @@ def analyse(inp: Inputs, allow=None) -> Analysis:
         d = np.array([efficiency(a, x, inp) - efficiency(b, x, inp) for x in xs])
         scale = np.max(np.abs(d)) if np.max(np.abs(d)) > 0 else 1.0
         d[np.abs(d) <= TIE_REL * scale] = 0.0
-        for k in range(len(xs) - 1):
-            if d[k] * d[k + 1] < 0:
+        nz = [k for k in range(len(xs)) if d[k] != 0.0]       # a sample on a crossing counts by its neighbours
+        for k0, k1 in zip(nz[:-1], nz[1:]):
+            if d[k0] * d[k1] < 0:
                 pts.add(float(brentq(lambda x: efficiency(a, x, inp) - efficiency(b, x, inp),
-                                     xs[k], xs[k + 1], xtol=1e-13, maxiter=200)))
+                                     xs[k0], xs[k1], xtol=1e-13, maxiter=200)))
     bps = sorted(pts)
     bps = [x for i, x in enumerate(bps) if i == 0 or x - bps[i - 1] > TIE_ABS]
     order = {s.sid: i for i, s in enumerate(states)}
