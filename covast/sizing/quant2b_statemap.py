@@ -31,7 +31,7 @@ What it computes, with ideal (lossless) switches and capacitors:
   leaves the window, set against the specification's row-5 limit.
 - storage energy by equation (1) of section I of that paper.
 
-`python -m covast.sizing.statemap` writes cells/quant2b/statemap.json and statemap.md;
+`python -m covast.sizing.quant2b_statemap` writes cells/quant2b/statemap.json and statemap.md;
 `--check` recomputes and exits 1 when the committed files differ.
 """
 from __future__ import annotations
@@ -827,7 +827,7 @@ def compute(inp: Inputs) -> dict:
         })
     data = {
         "schema": SCHEMA,
-        "generated_by": "python -m covast.sizing.statemap",
+        "generated_by": "python -m covast.sizing.quant2b_statemap",
         "model": "ideal switches and capacitors; efficiencies by charge flow at balanced loads",
         "inputs": {
             "target_v": inp.target, "window_v": list(inp.window), "vin_high_v": inp.vin_high,
@@ -887,7 +887,7 @@ def compute(inp: Inputs) -> dict:
 def report(data: dict) -> str:
     inp = data["inputs"]
     L = ["# State map and quantizer thresholds", "",
-         "Written by `python -m covast.sizing.statemap` from the specification (design note \"State map and",
+         "Written by `python -m covast.sizing.quant2b_statemap` from the specification (design note \"State map and",
          "quantizer thresholds\"). Ideal switches and capacitors, balanced loads; efficiencies are intrinsic",
          "(charge flow), not measured.", "",
          f"Inputs: target {inp['target_v']} V, window {inp['window_v'][0]}..{inp['window_v'][1]} V (row 1), "
@@ -1032,7 +1032,7 @@ def main(argv=None) -> int:
     if a.check:
         for p, t in ((jpath, jtext), (mpath, mtext)):
             if not p.is_file() or p.read_text() != t:
-                print(f"statemap: {p.name} differs from what the code computes now (python -m covast.sizing.statemap)")
+                print(f"statemap: {p.name} differs from what the code computes now (python -m covast.sizing.quant2b_statemap)")
                 return 1
         print("statemap: committed statemap.json and statemap.md agree")
         return 0

@@ -1,4 +1,4 @@
-"""The state map (covast/sizing/statemap.py) against closed forms, energy and charge conservation,
+"""The state map (covast/sizing/quant2b_statemap.py) against closed forms, energy and charge conservation,
 an independent grid search, and the committed cells/quant2b/statemap.json.
 
 Closed forms held (balanced loads I, ideal switches and capacitors):
@@ -18,7 +18,7 @@ import numpy as np
 import pytest
 
 from covast import spec as specmod
-from covast.sizing import statemap as sm
+from covast.sizing import quant2b_statemap as sm
 
 SPEC = specmod.load_spec()
 INP = sm.read_inputs(SPEC)
