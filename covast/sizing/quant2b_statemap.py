@@ -59,6 +59,11 @@ OUT_DIR = CELLS / "quant2b"          # the quantizer cell's folder: the map's th
 JSON_NAME, MD_NAME = "statemap.json", "statemap.md"
 
 # Design choices of this sizing (derived, not specification limits).
+DESIGN_MARGIN = 0.025  # V, added to row 5's limit when a quantizer threshold is placed (derived, not a
+#                        specification limit): what row 5 does not count (comparator noise, VIN falling
+#                        during one quantizer period, the regulated states' real drop beyond the headroom)
+VMID_CHECK = (1.1, 1.2, 1.3)   # V, the lower domain's voltages at which a threshold next to a direct state
+#                        (edges that do not scale with the domain) is checked
 HEADROOM = 0.03        # a regulated state must reach target x (1 + HEADROOM) at no load: room for the
 #                        converter's own drop (its output resistance at full load), a sizing choice
 N_DOMAINS = 2          # the statement's two load domains
@@ -91,9 +96,16 @@ class Inputs:
     share_quantizer: float       # V, window share: quantizer threshold error (derived budget)
     row5_limit: float            # V, the specification's row-5 limit (max)
     i_load: float                # A, nominal load current
+    row2_vin: float              # V, binding row 2's VIN (the direct series state is measured there)
+    design_margin: float = DESIGN_MARGIN
     imbalance: tuple = ()        # ((case, x), ...) the specification's imbalance cases, for the report
     headroom: float = HEADROOM
     sources: dict = field(default_factory=dict, compare=False)
+
+    @property
+    def placement(self) -> float:
+        """Least distance of a quantizer threshold from a serving edge of either neighbouring state."""
+        return self.row5_limit + self.design_margin
 
     @property
     def direct_band(self) -> tuple:
@@ -123,6 +135,7 @@ def read_inputs(spec, headroom: float = HEADROOM) -> Inputs:
         shares = {k: _num(specmod.budget_share(spec, k), f"window share {k}")
                   for k in ("ladder_static_deviation", "ripple_half_pp", "quantizer_threshold")}
         row5 = _num(specmod.row_limit(spec, 5)["max"], "row 5 limit max")
+        row2_vin = _num(specmod.binding_row(spec, 2)["conditions"]["vin"], "row 2 conditions: vin")
         i_load = _num(spec["imbalance"]["nominal_load"], "imbalance.nominal_load")
         imb = tuple((k, _num(v, f"imbalance case {k}")) for k, v in spec["imbalance"]["cases"].items())
         quote = next(it for it in spec["items"] if it["id"] == "m1.gearbox")["quote"]
@@ -147,6 +160,10 @@ def read_inputs(spec, headroom: float = HEADROOM) -> Inputs:
         "share_ripple": "window budget share ripple_half_pp (derived budget, not a limit)",
         "share_quantizer": "window budget share quantizer_threshold (derived budget, equal to row 5's limit)",
         "row5_limit": "the specification's binding row 5 limit (max)",
+        "row2_vin": "binding row 2 conditions: vin (loads stacked and directly connected: the direct series state "
+                    "must serve there and the map keeps it there)",
+        "design_margin": "design choice of this sizing (derived, not a specification limit): added to row 5's "
+                         "limit as the least distance of a quantizer threshold from a serving edge",
         "i_load": "imbalance: nominal_load (each load at balance; the map's efficiencies do not depend on it)",
         "imbalance": "imbalance: cases (efficiencies of the four-threshold map's states reported at each; "
                      "the map itself is chosen at balance)",
@@ -154,7 +171,7 @@ def read_inputs(spec, headroom: float = HEADROOM) -> Inputs:
     }
     return Inputs(target=target, window=(lo, hi), vin_high=vh, vin_low=vl, ratios=ratios,
                   share_ladder=shares["ladder_static_deviation"], share_ripple=shares["ripple_half_pp"],
-                  share_quantizer=shares["quantizer_threshold"], row5_limit=row5, i_load=i_load,
+                  share_quantizer=shares["quantizer_threshold"], row5_limit=row5, i_load=i_load, row2_vin=row2_vin,
                   imbalance=imb, headroom=headroom, sources=src)
 
 
@@ -388,6 +405,13 @@ def serving_range(state: State, inp: Inputs):
     return _interval(_conditions(state, inp, band, "serve"), inp)
 
 
+@lru_cache(maxsize=4096)
+def serving_edges(state: State, inp: Inputs):
+    """Serving interval not clipped to the discharge (-inf / inf where no edge bounds it); None: nowhere."""
+    band = inp.direct_band if state.regulator is None else inp.window
+    return _interval(_conditions(state, inp, band, "serve"), inp, clip=False)
+
+
 def window_range(state: State, inp: Inputs, band: tuple):
     """VIN interval (not clipped to the discharge) where the state keeps each domain in `band`."""
     return _interval(_conditions(state, inp, band, "window"), inp, clip=False)
@@ -503,14 +527,20 @@ def _eff_fn(state, inp):
     return lambda v: efficiency(state, v, inp)
 
 
-def analyse(inp: Inputs, allow=None) -> Analysis:
-    """Serving ranges, breakpoints and per-stretch integrals; `allow(state)` False leaves a state out."""
+def analyse(inp: Inputs, allow=None, offset: float = 0.0) -> Analysis:
+    """Serving ranges, breakpoints and per-stretch integrals; `allow(state)` False leaves a state out.
+    offset > 0 also makes a breakpoint `offset` inside each serving edge (where a quantizer
+    threshold may sit at the least)."""
     states = candidate_states(inp.ratios)
     ranges = {s.sid: serving_range(s, inp) if allow is None or allow(s) else None for s in states}
     pts = {inp.vin_low, inp.vin_high}
-    for rng in ranges.values():
+    for s in states:
+        rng = ranges[s.sid]
         if rng is not None:
             pts.update(x for x in rng if inp.vin_low < x < inp.vin_high)
+            if offset > 0:
+                lo, hi = serving_edges(s, inp)
+                pts.update(x for x in (lo + offset, hi - offset) if inp.vin_low < x < inp.vin_high)
     # crossings of two serving states' efficiency curves inside their common range
     serving = [s for s in states if ranges[s.sid] is not None]
     for a, b in itertools.combinations(serving, 2):
@@ -685,6 +715,207 @@ def follows(an: Analysis, above: str, below: str, t: float) -> dict:
     return {"in_state_above": qa, "in_state_below": qb, "exit_seen": exit_seen, "entry_holds": entry_holds}
 
 
+# --------------------------------------------------------------------------- detectors and the map they carry
+QUANTIZER = "quantizer"
+CONTROLLER = "controller_stack_lower_bound"
+DETECTORS = {
+    QUANTIZER: "the quantizer: VIN against a fixed fraction of the lower domain (ratiometric); it carries a "
+               "change only when the state the discharge comes from (the state above) is regulated, so that "
+               "VMID sits at its target",
+    CONTROLLER: "the pulse-skipping controller's lower bound for the stack (an absolute level): it carries the "
+                "exit from an unregulated direct state, where the stack is VIN (\"once V_in dropped below the "
+                "lower limit of V_stack, the input switch connects V_in to the input converter\", \"Boosting "
+                "Wide-Range Conversion Efficiency With Dynamic Voltage-Domain Stacking\", section II-B)",
+}
+KEPT_STATE = f"{SERIES}.direct"      # binding row 2's state: loads stacked, input switch closed
+
+
+def _snap(x: float) -> float:
+    """A difference of two voltages within TIE_ABS of zero is zero (no rounding noise in the file)."""
+    return 0.0 if abs(x) <= TIE_ABS else x
+
+
+def placement_margins(an: Analysis, above: str, below: str, t: float) -> dict:
+    """Distances of a change at t from the edge where the state above stops serving (down: VIN falls
+    past t) and from the edge where the state below stops serving (up); None where that state has no
+    edge on that side. Edges are the serving edges, not clipped to the discharge."""
+    ea, eb = serving_edges(_state(an, above), an.inp), serving_edges(_state(an, below), an.inp)
+    down = None if ea is None or not math.isfinite(ea[0]) else _snap(t - ea[0])
+    up = None if eb is None or not math.isfinite(eb[1]) else _snap(eb[1] - t)
+    return {"down": down, "up": up, "edge_down": None if down is None else ea[0],
+            "edge_up": None if up is None else eb[1]}
+
+
+def placement_ok(margins: dict, need: float) -> bool:
+    """A quantizer threshold sits at least `need` inside both edges (a side with no edge counts as far)."""
+    return all(m is None or m >= need - TIE_ABS for m in (margins["down"], margins["up"]))
+
+
+def blind_reading_ok(an: Analysis, t: float, after_kept: bool) -> bool:
+    """While the kept direct state runs, the comparator of a threshold t reads a constant (its supply
+    follows VIN); it must read what VIN does there: 0 for a threshold above the direct segment
+    (after_kept False), 1 for one below it."""
+    q = quantizer_view(_state(an, KEPT_STATE), t, an.inp)
+    return q["trips_at"] is None and q["constant"] == (1 if after_kept else 0)
+
+
+def change_detector(an: Analysis, above: str, below: str, t: float, after_kept: bool):
+    """The detector that carries the change from `above` to `below` at VIN t along the discharge, or
+    None when no detector can: the controller's lower bound carries the exit from an unregulated
+    direct state, at that state's lower serving edge (its one level); the quantizer carries a change
+    whose state above is regulated, with the comparator seen falling there and held low in the state
+    below, the threshold placed at least row 5's limit plus the design margin inside both states'
+    serving edges, and read as VIN is while the kept direct state runs."""
+    sa = _state(an, above)
+    if sa.regulator is None:
+        if sa.kind != "direct":
+            return None
+        edge = serving_edges(sa, an.inp)
+        return CONTROLLER if edge is not None and abs(t - edge[0]) <= TIE_ABS else None
+    f = follows(an, above, below, t)
+    if not (f["exit_seen"] and f["entry_holds"]):
+        return None
+    if not placement_ok(placement_margins(an, above, below, t), an.inp.placement):
+        return None
+    if not blind_reading_ok(an, t, after_kept):
+        return None
+    return QUANTIZER
+
+
+def better_map(a: dict, b: dict) -> int:
+    """Order of two maps (dicts: total = energy-weighted integral, changes = ((vin, above, below,
+    detector), ...), tie = per-stretch (processed, top, order) from the top): negative when a is better.
+    1. the larger total; 2. fewer changes; 3. the lower change points; 4. stretch by stretch from the
+    top, the state with less power processed, then the lower highest node, then the earlier state."""
+    if _differ(a["total"], b["total"]):
+        return -1 if a["total"] > b["total"] else 1
+    if len(a["changes"]) != len(b["changes"]):
+        return -1 if len(a["changes"]) < len(b["changes"]) else 1
+    pa, pb = sorted(c[0] for c in a["changes"]), sorted(c[0] for c in b["changes"])
+    if pa != pb:
+        return -1 if pa < pb else 1
+    return (a["tie"] > b["tie"]) - (a["tie"] < b["tie"])
+
+
+def detected_map(an: Analysis, max_quantizer: int = N_THRESHOLDS) -> dict:
+    """Best map whose every change is carried by one detector: at most `max_quantizer` changes by the
+    quantizer, any number by the controller's lower bound, the kept direct state running at row 2's
+    VIN. Exhaustive: a dynamic programme over the stretches between breakpoints (`an` made with
+    offset = the placement distance, so that every least placement is a breakpoint), from the top of
+    the discharge down, keeping for every (state, quantizer changes used, kept state passed) the best
+    partial map by `better_map`; a change sits on a breakpoint (between two breakpoints no ranking and
+    no detector's condition changes). Returns {seq, changes, total}."""
+    inp = an.inp
+    bps = an.breakpoints
+    n = len(bps) - 1
+    must = [bps[k] - TIE_ABS <= inp.row2_vin <= bps[k + 1] + TIE_ABS for k in range(n)]
+    tie = [{o["sid"]: (o["processed"], o["top"], o["order"]) for o in an.mid_opts[k]} for k in range(n)]
+    memo = {}
+
+    def det(a, b, t, f):
+        key = (a, b, t, f)
+        if key not in memo:
+            memo[key] = change_detector(an, a, b, t, f)
+        return memo[key]
+
+    cur = {}
+    for sid in an.elem[n - 1]:
+        if must[n - 1] and sid != KEPT_STATE:
+            continue
+        cur[(sid, 0, sid == KEPT_STATE)] = {"total": an.elem[n - 1][sid], "changes": (),
+                                             "tie": (tie[n - 1][sid],), "states": (sid,)}
+    for k in range(n - 2, -1, -1):
+        t = bps[k + 1]
+        nxt = {}
+        for (sid, q, f), e in cur.items():
+            for sid2 in an.elem[k]:
+                if must[k] and sid2 != KEPT_STATE:
+                    continue
+                if sid2 == sid:
+                    q2, f2, ch = q, f, e["changes"]
+                else:
+                    d = det(sid, sid2, t, f)
+                    if d is None:
+                        continue
+                    q2 = q + (d == QUANTIZER)
+                    if q2 > max_quantizer:
+                        continue
+                    f2 = f or sid2 == KEPT_STATE
+                    ch = e["changes"] + ((t, sid, sid2, d),)
+                cand = {"total": e["total"] + an.elem[k][sid2], "changes": ch,
+                        "tie": e["tie"] + (tie[k][sid2],), "states": e["states"] + (sid2,)}
+                key = (sid2, q2, f2)
+                if key not in nxt or better_map(cand, nxt[key]) < 0:
+                    nxt[key] = cand
+        cur = nxt
+    finals = [e for (sid, q, f), e in cur.items() if f]
+    if not finals:
+        raise StatemapError("no map carried by the detectors covers the discharge and keeps the direct state")
+    best = sorted(finals, key=cmp_to_key(better_map))[0]
+    seq = _merge([(sid, bps[n - 1 - i], bps[n - i]) for i, sid in enumerate(best["states"])])
+    return {"seq": seq, "changes": list(best["changes"]), "total": best["total"]}
+
+
+def ratiometric_check(an: Analysis, above: str, below: str, t: float, vmids=VMID_CHECK) -> dict | None:
+    """A quantizer threshold next to a state whose edges do not scale with the lower domain (an
+    unregulated direct state): the threshold moves as VREF = rho x VMID (t x VMID / target) and so
+    does a regulated state's edge, a direct state's edges stay. At each VMID: the threshold, its
+    margins to both edges (as in `placement_margins`) and whether it still sits inside both states'
+    serving ranges at least the placement distance from each edge; and the VMID range where it does
+    (None when no state of the pair is unregulated: the placement is ratiometric then)."""
+    inp = an.inp
+    sa, sb = _state(an, above), _state(an, below)
+    if sa.regulator is not None and sb.regulator is not None:
+        return None
+    need = inp.placement
+
+    def edges(st, scale):
+        lo, hi = serving_edges(st, inp)
+        k = scale if st.regulator is not None else 1.0
+        return lo * k, hi * k
+
+    rows = []
+    for v in vmids:
+        s = v / inp.target
+        tv = t * s
+        (alo, ahi), (blo, bhi) = edges(sa, s), edges(sb, s)
+        down = tv - alo if math.isfinite(alo) else None
+        up = bhi - tv if math.isfinite(bhi) else None
+        inside = max(alo, blo) - TIE_ABS <= tv <= min(ahi, bhi) + TIE_ABS
+        rows.append({"vmid": v, "threshold_vin": tv, "down": down, "up": up, "inside_both": inside,
+                     "holds": inside and placement_ok({"down": down, "up": up}, need)})
+    # VMID range where it holds: every condition affine in VMID, c0 + c1 VMID >= 0
+    conds = []
+    ts = t / inp.target
+
+    def edge_coef(st, side):
+        e = serving_edges(st, inp)[side]
+        if not math.isfinite(e):
+            return None
+        return (0.0, e / inp.target) if st.regulator is not None else (e, 0.0)
+
+    for st, side, sign, extra in ((sa, 0, 1, need), (sb, 1, -1, need), (sb, 0, 1, 0.0), (sa, 1, -1, 0.0)):
+        c = edge_coef(st, side)
+        if c is None:
+            continue
+        # sign +1: t VMID / target - edge - extra >= 0; sign -1: edge - t VMID / target - extra >= 0
+        conds.append((-sign * c[0] - extra, sign * (ts - c[1])))
+    lo, hi = -math.inf, math.inf
+    for c0, c1 in conds:
+        if abs(c1) < 1e-15:
+            if c0 < -TIE_ABS:
+                lo, hi = math.inf, -math.inf
+            continue
+        if c1 > 0:
+            lo = max(lo, -c0 / c1)
+        else:
+            hi = min(hi, -c0 / c1)
+    rng = None if lo > hi else {"vmid_low": lo if math.isfinite(lo) else None,
+                                 "vmid_high": hi if math.isfinite(hi) else None}
+    return {"why": "a direct state's serving edges are absolute levels; the threshold scales with VMID",
+            "at": rows, "holds_all": all(r["holds"] for r in rows), "holds_for_vmid": rng}
+
+
 def direct_reg_stretches(an: Analysis, seq: list) -> list:
     """Stretches of a map held by a regulated direct state, with the best gearbox state serving the
     whole stretch there (None when none does) and both efficiencies at the stretch's ends."""
@@ -765,33 +996,63 @@ def decode(d) -> object:
     return sum(d) - 1
 
 
+def _segment_record(an: Analysis, code, sid, lo, hi, exit_by) -> dict:
+    inp, st = an.inp, _state(an, sid)
+    return {"code": code, "state": sid, "vin_low": lo, "vin_high": hi, "exit_detected_by": exit_by,
+            "efficiency_at_high": efficiency(st, hi, inp), "efficiency_at_low": efficiency(st, lo, inp),
+            "efficiency_imbalance": {k: {"at_high": efficiency(st, hi, inp, x), "at_low": efficiency(st, lo, inp, x)}
+                                     for k, x in inp.imbalance}}
+
+
+def code_of(vin_low: float, thresholds: list):
+    """Code of a segment whose bottom is vin_low: (thresholds at or below it) - 1, UNDER when none."""
+    n = sum(1 for t in thresholds if t <= vin_low + TIE_ABS)
+    return "UNDER" if n == 0 else n - 1
+
+
 def compute(inp: Inputs) -> dict:
     an = analyse(inp)
     free = best_map(an)
-    four = constrained_map(an, N_THRESHOLDS)
     check_cover(an, free)
-    check_cover(an, four)
-    avg_free, avg_four = map_average(an, free), map_average(an, four)
-    lad_rip = inp.share_ladder + inp.share_ripple
-    m_win = threshold_margins(an, four, inp.window)
-    m_in = threshold_margins(an, four, (inp.window[0] + lad_rip, inp.window[1] - lad_rip))
-    m_srv = threshold_margins(an, four, None)
-    thresholds = []
-    for i, (w, s, v) in enumerate(zip(m_win, m_in, m_srv), start=1):
-        thresholds.append({
-            "name": f"T{i}", "vin": w["vin"], "state_above": w["state_above"], "state_below": w["state_below"],
-            "margin_window": {"down": w["margin_down"], "up": w["margin_up"], "margin": w["margin"]},
-            "margin_inside_shares": {"down": s["margin_down"], "up": s["margin_up"], "margin": s["margin"]},
-            "margin_serving": {"down": v["margin_down"], "up": v["margin_up"], "margin": v["margin"]},
-            "row5_limit": inp.row5_limit,
-            "margin_covers_row5": margin_covers(w["margin"], inp.row5_limit),
-            "margin_inside_shares_covers_row5": margin_covers(s["margin"], inp.row5_limit),
-        })
-    for t in thresholds:
-        ra, rb = an.ranges[t["state_above"]], an.ranges[t["state_below"]]
-        t["both_serve"] = {"vin_low": max(ra[0], rb[0]), "vin_high": min(ra[1], rb[1])}
-        t["quantizer"] = follows(an, t["state_above"], t["state_below"], t["vin"])
-    # the best four-change map among the states that hold the quantizer's supply at its target
+    avg_free = map_average(an, free)
+    # the map the quantizer serves: every change carried by one detector
+    an_d = analyse(inp, offset=inp.placement)
+    dm = detected_map(an_d, N_THRESHOLDS)
+    used = dm["seq"]
+    check_cover(an_d, used)
+    avg_used = map_average(an_d, used)
+    kept = [(lo, hi) for sid, lo, hi in used if sid == KEPT_STATE]
+    if not kept or not any(lo - TIE_ABS <= inp.row2_vin <= hi + TIE_ABS for lo, hi in kept):
+        raise StatemapError(f"the map does not keep {KEPT_STATE} at row 2's VIN {inp.row2_vin} V")
+    q_changes = sorted((c for c in dm["changes"] if c[3] == QUANTIZER), key=lambda c: c[0])
+    th_vin = [c[0] for c in q_changes]
+    win = {(w["vin"], w["state_above"]): w for w in threshold_margins(an_d, used, inp.window)}
+    changes = []
+    for t, above, below, det in sorted(dm["changes"], key=lambda c: -c[0]):
+        pm = placement_margins(an_d, above, below, t)
+        ra, rb = an_d.ranges[above], an_d.ranges[below]
+        w = win[(t, above)]
+        rec = {"vin": t, "state_above": above, "state_below": below, "detected_by": det,
+               "threshold": f"T{th_vin.index(t) + 1}" if det == QUANTIZER else None,
+               "placement": {"need": inp.placement if det == QUANTIZER else None,
+                             "down": pm["down"], "up": pm["up"], "edge_down": pm["edge_down"], "edge_up": pm["edge_up"],
+                             "left_down": None if det != QUANTIZER or pm["down"] is None else _snap(pm["down"] - inp.placement),
+                             "left_up": None if det != QUANTIZER or pm["up"] is None else _snap(pm["up"] - inp.placement)},
+               "margin_window": {"down": w["margin_down"], "up": w["margin_up"], "margin": w["margin"]},
+               "both_serve": {"vin_low": max(ra[0], rb[0]), "vin_high": min(ra[1], rb[1])},
+               "quantizer": follows(an_d, above, below, t)}
+        if det == QUANTIZER:
+            rec["ratiometric"] = ratiometric_check(an_d, above, below, t)
+        else:
+            rec["level"] = {"stack_v": t, "what": "the controller's lower bound for the stack: the direct state's "
+                            "lower serving edge (each domain at the direct band's low end)"}
+        changes.append(rec)
+    thresholds = [dict(c, name=c["threshold"]) for c in reversed(changes) if c["detected_by"] == QUANTIZER]
+    segs = []
+    for sid, lo, hi in reversed(used):
+        exit_by = next((c["detected_by"] for c in changes if abs(c["vin"] - lo) <= TIE_ABS), None)
+        segs.append(_segment_record(an_d, code_of(lo, th_vin), sid, lo, hi, exit_by))
+    # for reference, not used: the best four-change map among the regulated states only
     an_reg = analyse(inp, allow=lambda st: st.regulator is not None)
     four_reg = constrained_map(an_reg, N_THRESHOLDS)
     check_cover(an_reg, four_reg)
@@ -799,17 +1060,11 @@ def compute(inp: Inputs) -> dict:
     reg_th = [{"name": f"T{i}", "vin": lo_a, "state_above": a_sid, "state_below": b_sid,
                "margin_window": threshold_margins(an_reg, [(a_sid, lo_a, hi_a), (b_sid, lo_b, lo_a)],
                                                   inp.window)[0]["margin"],
+               "placement": placement_margins(an_reg, a_sid, b_sid, lo_a),
                "quantizer": follows(an_reg, a_sid, b_sid, lo_a)}
               for i, ((a_sid, lo_a, hi_a), (b_sid, lo_b, _)) in
               enumerate(reversed(list(zip(four_reg[:-1], four_reg[1:]))), start=1)]
-    codes = ["UNDER"] + list(range(len(thresholds)))
-    four_segments = [{"code": c, "state": sid, "vin_low": lo, "vin_high": hi,
-                      "efficiency_at_high": efficiency(_state(an, sid), hi, inp),
-                      "efficiency_at_low": efficiency(_state(an, sid), lo, inp),
-                      "efficiency_imbalance": {k: {"at_high": efficiency(_state(an, sid), hi, inp, x),
-                                                   "at_low": efficiency(_state(an, sid), lo, inp, x)}
-                                               for k, x in inp.imbalance}}
-                     for c, (sid, lo, hi) in zip(codes, reversed(four))]
+    reg_codes = ["UNDER"] + list(range(len(reg_th)))
     e_per_f = (inp.vin_high ** 2 - inp.vin_low ** 2) / 2
     samples = [round(x, 6) for x in np.arange(inp.vin_high, inp.vin_low - 1e-9, -SAMPLE_STEP)]
     cands = []
@@ -817,6 +1072,7 @@ def compute(inp: Inputs) -> dict:
         rng = an.ranges[s.sid]
         cands.append({
             "id": s.sid, "what": describe(s), "config": s.config, "kind": s.kind,
+            "regulated": s.regulator is not None,
             "gearbox": None if s.kind != "gearbox" else {
                 "rails": [s.placement, s.output], "ratio": f"{s.ratio.numerator}/{s.ratio.denominator}",
                 "direction": s.direction},
@@ -834,36 +1090,48 @@ def compute(inp: Inputs) -> dict:
             "vin_low_v": inp.vin_low, "ratios": [f"{r.numerator}/{r.denominator}" for r in inp.ratios],
             "share_ladder_v": inp.share_ladder, "share_ripple_v": inp.share_ripple,
             "share_quantizer_v": inp.share_quantizer, "row5_limit_v": inp.row5_limit,
+            "row2_vin_v": inp.row2_vin, "design_margin_v": inp.design_margin, "placement_v": inp.placement,
             "i_load_a": inp.i_load, "headroom": inp.headroom, "imbalance": dict(inp.imbalance),
-            "direct_band_v": list(inp.direct_band), "sources": dict(inp.sources),
+            "direct_band_v": list(inp.direct_band), "vmid_check_v": list(VMID_CHECK), "sources": dict(inp.sources),
         },
         "tie_break": list(TIE_BREAK),
+        "detectors": dict(DETECTORS),
         "candidates": cands,
         "no_ratio_ranges": no_ratio_ranges(an),
         "no_ratio_ranges_step_down_only": no_ratio_ranges(
             analyse(inp, allow=lambda st: not (st.kind == "gearbox" and st.direction == "up"))),
         "direct_reg_in_map": direct_reg_stretches(an, free),
-        "map": {
+        "four_threshold_map": {
+            "used": True,
+            "what": "the map the quantizer serves: the best energy-weighted map whose every change is carried by "
+                    "one detector, at most four by the quantizer (T1 < T2 < T3 < T4), any number by the "
+                    f"controller's lower bound, {KEPT_STATE} kept at row 2's VIN; each quantizer threshold at "
+                    "least row 5's limit plus the design margin inside both neighbouring states' serving edges",
+            "segments": segs,
+            "changes": changes,
+            "thresholds": thresholds,
+            "average_efficiency": avg_used,
+            "cost_against_map": avg_free - avg_used,
+            "quantizer_follows": all(t["quantizer"]["exit_seen"] and t["quantizer"]["entry_holds"]
+                                     for t in thresholds),
+            "every_change_detected": all(c["detected_by"] in DETECTORS for c in changes),
+        },
+        "unconstrained_map": {
+            "used": False,
+            "why_not_used": "more changes than the quantizer has thresholds, changes on serving edges, and exits "
+                            "from the direct state that the quantizer cannot see; for reference only",
             "segments": [{"state": sid, "vin_high": hi, "vin_low": lo,
                           "efficiency_at_high": efficiency(_state(an, sid), hi, inp),
                           "efficiency_at_low": efficiency(_state(an, sid), lo, inp)} for sid, lo, hi in free],
             "changes": len(free) - 1,
             "average_efficiency": avg_free,
         },
-        "four_threshold_map": {
-            "segments": four_segments,
-            "thresholds": thresholds,
-            "average_efficiency": avg_four,
-            "cost_against_map": avg_free - avg_four,
-            "quantizer_follows": all(t["quantizer"]["exit_seen"] and t["quantizer"]["entry_holds"]
-                                     for t in thresholds),
-        },
-        "four_threshold_map_regulated_states": {
-            "why": "the quantizer's reference is a fraction of its own supply (the lower domain); in a "
-                   "direct state that supply follows VIN, so a threshold next to a direct state may not "
-                   "be seen. This alternative leaves the direct states out.",
+        "regulated_only_map": {
+            "used": False,
+            "why_not_used": "it leaves out the direct series state, which row 2 measures, and its thresholds sit on "
+                            "serving edges (no placement distance); for reference only",
             "segments": [{"code": c, "state": sid, "vin_low": lo, "vin_high": hi}
-                         for c, (sid, lo, hi) in zip(codes, reversed(four_reg))],
+                         for c, (sid, lo, hi) in zip(reg_codes, reversed(four_reg))],
             "thresholds": reg_th,
             "average_efficiency": avg_reg,
             "cost_against_map": avg_free - avg_reg,
@@ -874,14 +1142,18 @@ def compute(inp: Inputs) -> dict:
             "equation": "E_load = C_store (V_high^2 - V_low^2) / 2 x mean efficiency (equation (1), section I)",
             "v_high": inp.vin_high, "v_low": inp.vin_low,
             "stored_j_per_f": e_per_f,
-            "mean_efficiency": avg_four,
-            "mean_efficiency_from": "four_threshold_map (the map the quantizer can realize)",
-            "delivered_j_per_f": e_per_f * avg_four,
-            "c_store_f_per_j": 1.0 / (e_per_f * avg_four),
+            "mean_efficiency": avg_used,
+            "mean_efficiency_from": "four_threshold_map (the map the quantizer serves)",
+            "delivered_j_per_f": e_per_f * avg_used,
+            "c_store_f_per_j": 1.0 / (e_per_f * avg_used),
             "delivered_j_per_f_unconstrained": e_per_f * avg_free,
         },
     }
     return _r(data)
+
+
+def _mv(x) -> str:
+    return "none" if x is None else f"{x * 1e3:.1f}"
 
 
 def report(data: dict) -> str:
@@ -894,8 +1166,63 @@ def report(data: dict) -> str:
          f"discharge {inp['vin_high_v']} -> {inp['vin_low_v']} V, ratios {', '.join(inp['ratios'])}, "
          f"headroom {inp['headroom'] * 100:.1f} % (design choice), direct states kept in "
          f"{inp['direct_band_v'][0]:.3f}..{inp['direct_band_v'][1]:.3f} V (window minus the ladder, ripple and "
-         f"quantizer shares).", "",
-         "## Candidate states", "", "| state | what | serves VIN (V) |", "|---|---|---|"]
+         f"quantizer shares), the direct series state kept at row 2's VIN {inp['row2_vin_v']} V, a quantizer "
+         f"threshold at least {inp['placement_v'] * 1e3:.0f} mV inside both neighbours' serving edges (row 5's "
+         f"{inp['row5_limit_v'] * 1e3:.0f} mV plus a design margin of {inp['design_margin_v'] * 1e3:.0f} mV, a "
+         "design choice).", "",
+         "## Detectors", ""]
+    for k, v in data["detectors"].items():
+        L.append(f"- `{k}`: {v}")
+    f = data["four_threshold_map"]
+    L += ["", f"## The map the quantizer serves (used; average {f['average_efficiency'] * 100:.2f} %, "
+              f"costs {f['cost_against_map'] * 100:.2f} points against the unconstrained map)", "",
+          f["what"] + ".", "",
+          "| code | VIN from (V) | to (V) | state | its exit detected by | efficiency at top | at bottom | "
+          "least over the imbalance cases (top, bottom) |", "|---|---|---|---|---|---|---|---|"]
+    for s in reversed(f["segments"]):
+        imb = s["efficiency_imbalance"].values()
+        lo_h = min([s["efficiency_at_high"]] + [v["at_high"] for v in imb])
+        lo_l = min([s["efficiency_at_low"]] + [v["at_low"] for v in imb])
+        L.append(f"| {s['code']} | {s['vin_high']:.4f} | {s['vin_low']:.4f} | {s['state']} | "
+                 f"{s['exit_detected_by'] or 'end of the discharge'} | "
+                 f"{s['efficiency_at_high']:.4f} | {s['efficiency_at_low']:.4f} | {lo_h:.4f}, {lo_l:.4f} |")
+    L += ["", "Changes along the discharge (margins in mV; down: to the edge where the state above stops serving, "
+              "up: to the edge where the state below stops serving; none: no edge on that side):", "",
+          "| VIN (V) | state above | state below | detected by | threshold | need | down | up | left down | "
+          "left up | window margin (down, up) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for c in f["changes"]:
+        p, w = c["placement"], c["margin_window"]
+        L.append(f"| {c['vin']:.4f} | {c['state_above']} | {c['state_below']} | {c['detected_by']} | "
+                 f"{c['threshold'] or '-'} | {_mv(p['need'])} | {_mv(p['down'])} | {_mv(p['up'])} | "
+                 f"{_mv(p['left_down'])} | {_mv(p['left_up'])} | {_mv(w['down'])}, {_mv(w['up'])} |")
+    L += ["", "Quantizer thresholds: " + ", ".join(f"{t['name']} = {t['vin']:.4f} V" for t in f["thresholds"]) + ".",
+          "", "The quantizer " + ("carries" if f["quantizer_follows"] else "does NOT carry")
+          + " each of its changes (state above regulated: the comparator falls at its threshold; in the state "
+            "below it stays low). Every change has one detector: " + ("yes" if f["every_change_detected"] else "NO")
+          + ".", "",
+          "### Ratiometric placement", "",
+          "VREF = rho x VMID and a regulated state's serving edges both scale with the lower domain, so a "
+          "threshold between two regulated states keeps its place against their edges at any VMID. A direct "
+          "state's edges are absolute levels: a threshold next to one is checked at each VMID below "
+          "(margins in mV as above).", "",
+          "| threshold | VMID (V) | threshold at (V) | down | up | inside both | holds |", "|---|---|---|---|---|---|---|"]
+    for t in f["thresholds"]:
+        r = t.get("ratiometric")
+        if r is None:
+            L.append(f"| {t['name']} | any | scales | ratiometric | ratiometric | yes | yes |")
+            continue
+        for a in r["at"]:
+            L.append(f"| {t['name']} | {a['vmid']} | {a['threshold_vin']:.4f} | {_mv(a['down'])} | {_mv(a['up'])} | "
+                     f"{'yes' if a['inside_both'] else 'NO'} | {'yes' if a['holds'] else 'NO'} |")
+    for t in f["thresholds"]:
+        r = t.get("ratiometric")
+        if r is not None:
+            h = r["holds_for_vmid"]
+            L += ["", f"{t['name']} holds for VMID " + ("nowhere" if h is None else
+                  f"{'-inf' if h['vmid_low'] is None else format(h['vmid_low'], '.4f')} .. "
+                  f"{'inf' if h['vmid_high'] is None else format(h['vmid_high'], '.4f')} V")
+                  + (" only." if not r["holds_all"] else ".")]
+    L += ["", "## Candidate states", "", "| state | what | serves VIN (V) |", "|---|---|---|"]
     for c in data["candidates"]:
         s = c["serving"]
         L.append(f"| {c['id']} | {c['what']} | "
@@ -910,71 +1237,40 @@ def report(data: dict) -> str:
         L.append(f"- {r['vin_low']:.4f} .. {r['vin_high']:.4f} V: no ratio serves; served by {', '.join(r['served_by'])}")
     if not data["no_ratio_ranges_step_down_only"]:
         L.append("- none")
-    L += ["", "Where the best map still uses a regulated direct state (a ratio serves there, none does better):", ""]
+    L += ["", "Where the unconstrained map uses a regulated direct state (a ratio serves there, none does better):", ""]
     for r in data["direct_reg_in_map"]:
         g = r["best_gearbox_state"]
         L.append(f"- {r['vin_high']:.4f} .. {r['vin_low']:.4f} V: {r['state']} "
                  f"({r['efficiency'][0]:.4f} .. {r['efficiency'][1]:.4f}); best gearbox state there: "
                  + ("none" if g is None else f"{g} ({r['best_gearbox_efficiency'][0]:.4f} .. "
                                              f"{r['best_gearbox_efficiency'][1]:.4f})"))
-    m = data["map"]
-    L += ["", f"## Best map ({m['changes']} changes, energy-weighted average efficiency "
-              f"{m['average_efficiency'] * 100:.2f} %)", "",
+    m = data["unconstrained_map"]
+    L += ["", f"## Unconstrained best map (NOT USED, for reference: {m['changes']} changes, average "
+              f"{m['average_efficiency'] * 100:.2f} %)", "", m["why_not_used"] + ".", "",
           "| VIN from (V) | to (V) | state | efficiency at top | at bottom |", "|---|---|---|---|---|"]
     for s in m["segments"]:
         L.append(f"| {s['vin_high']:.4f} | {s['vin_low']:.4f} | {s['state']} | {s['efficiency_at_high']:.4f} | "
                  f"{s['efficiency_at_low']:.4f} |")
-    f = data["four_threshold_map"]
-    L += ["", f"## Four-threshold map (average {f['average_efficiency'] * 100:.2f} %, "
-              f"costs {f['cost_against_map'] * 100:.2f} points against the best map)", "",
-          "| code | VIN from (V) | to (V) | state | efficiency at top | at bottom | "
-          "least over the imbalance cases (top, bottom) |", "|---|---|---|---|---|---|---|"]
-    for s in reversed(f["segments"]):
-        imb = s["efficiency_imbalance"].values()
-        lo_h = min([s["efficiency_at_high"]] + [v["at_high"] for v in imb])
-        lo_l = min([s["efficiency_at_low"]] + [v["at_low"] for v in imb])
-        L.append(f"| {s['code']} | {s['vin_high']:.4f} | {s['vin_low']:.4f} | {s['state']} | "
-                 f"{s['efficiency_at_high']:.4f} | {s['efficiency_at_low']:.4f} | {lo_h:.4f}, {lo_l:.4f} |")
-    L += ["", "| threshold | VIN (V) | state above | state below | margin to window (mV) | "
-              "margin inside ladder+ripple shares (mV) | margin before a state stops serving (mV) | "
-              "row 5 limit (mV) | both states serve (V) |", "|---|---|---|---|---|---|---|---|---|"]
-    for t in f["thresholds"]:
-        L.append(f"| {t['name']} | {t['vin']:.4f} | {t['state_above']} | {t['state_below']} | "
-                 f"{t['margin_window']['margin'] * 1e3:.1f} | {t['margin_inside_shares']['margin'] * 1e3:.1f} | "
-                 f"{t['margin_serving']['margin'] * 1e3:.1f} | "
-                 f"{t['row5_limit'] * 1e3:.1f} | {t['both_serve']['vin_low']:.4f} .. {t['both_serve']['vin_high']:.4f} |")
-    L += ["", "### What the quantizer sees", "",
-          "Its reference is a fixed fraction of its supply (the lower domain), so a threshold is at its "
-          "designed VIN only while the lower domain sits at its target (regulated states).", "",
-          "| threshold | in the state above: trips at (V) | in the state below | exit seen | entry holds |",
-          "|---|---|---|---|---|"]
-    for t in f["thresholds"]:
-        q = t["quantizer"]
-
-        def _v(x):
-            return f"{x['trips_at']:.4f}" if x["trips_at"] is not None else f"never (reads {x['constant']})"
-        L.append(f"| {t['name']} | {_v(q['in_state_above'])} | {_v(q['in_state_below'])} | "
-                 f"{'yes' if q['exit_seen'] else 'NO'} | {'yes' if q['entry_holds'] else 'NO'} |")
-    L += ["", "The quantizer alone " + ("carries" if f["quantizer_follows"] else "does NOT carry")
-          + " every change of this map along the discharge."]
-    g = data["four_threshold_map_regulated_states"]
-    L += ["", f"## Four-threshold map of the regulated states only (average {g['average_efficiency'] * 100:.2f} %, "
-              f"costs {g['cost_against_map'] * 100:.2f} points against the best map)", "", g["why"], "",
+    g = data["regulated_only_map"]
+    L += ["", f"## Four-change map of the regulated states only (NOT USED, for reference: average "
+              f"{g['average_efficiency'] * 100:.2f} %)", "", g["why_not_used"] + ".", "",
           "| code | VIN from (V) | to (V) | state |", "|---|---|---|---|"]
     for s in reversed(g["segments"]):
         L.append(f"| {s['code']} | {s['vin_high']:.4f} | {s['vin_low']:.4f} | {s['state']} |")
-    L += ["", "| threshold | VIN (V) | state above | state below | margin to window (mV) | quantizer carries it |",
-          "|---|---|---|---|---|---|"]
+    L += ["", "| threshold | VIN (V) | state above | state below | window margin (mV) | down, up to the serving "
+              "edges (mV) | quantizer carries it |", "|---|---|---|---|---|---|---|"]
     for t in g["thresholds"]:
         ok = t["quantizer"]["exit_seen"] and t["quantizer"]["entry_holds"]
         L.append(f"| {t['name']} | {t['vin']:.4f} | {t['state_above']} | {t['state_below']} | "
-                 f"{t['margin_window'] * 1e3:.1f} | {'yes' if ok else 'NO'} |")
+                 f"{t['margin_window'] * 1e3:.1f} | {_mv(t['placement']['down'])}, {_mv(t['placement']['up'])} | "
+                 f"{'yes' if ok else 'NO'} |")
     e = data["storage_energy"]
     L += ["", "## Storage energy (equation (1))", "",
           f"- stored between {e['v_high']} and {e['v_low']} V: {e['stored_j_per_f']:.4f} J per farad",
-          f"- delivered at the four-threshold map's mean efficiency {e['mean_efficiency'] * 100:.2f} %: "
+          f"- delivered at the used map's mean efficiency {e['mean_efficiency'] * 100:.2f} %: "
           f"{e['delivered_j_per_f']:.4f} J per farad, so C_store = {e['c_store_f_per_j']:.4f} F per joule delivered",
-          f"- at the unconstrained map's mean efficiency: {e['delivered_j_per_f_unconstrained']:.4f} J per farad", ""]
+          f"- at the unconstrained map's mean efficiency (not used): {e['delivered_j_per_f_unconstrained']:.4f} J per farad",
+          ""]
     return "\n".join(L)
 
 
