@@ -9,6 +9,7 @@ Closed forms held (balanced loads I, ideal switches and capacitors):
 - parallel, gearbox r step-down: 1.2 / (r VIN); regulated direct: stack / VIN; direct: 1.
 """
 import copy
+import functools
 import itertools
 import json
 import shutil
@@ -34,6 +35,13 @@ def data():
 @pytest.fixture(scope="module")
 def an():
     return sm.analyse(INP)
+
+
+@pytest.fixture(scope="module")
+def an_d():
+    """The analysis the detected map is searched on: a breakpoint at the placement distance inside
+    every serving edge."""
+    return sm.analyse(INP, offset=INP.placement)
 
 
 def gb(config, bot, out, direction, r):
@@ -181,7 +189,7 @@ def test_headroom_moves_the_edge():
 
 # --------------------------------------------------------------------------- the maps
 def test_map_covers_the_discharge_with_no_hole(data, an):
-    for key in ("map", "four_threshold_map"):
+    for key in ("unconstrained_map", "four_threshold_map"):
         segs = data[key]["segments"]
         seq = [(s["state"], s["vin_low"], s["vin_high"]) for s in segs]
         if key == "four_threshold_map":
@@ -239,16 +247,71 @@ def _grid_search(max_changes, step=2e-3):
     return np.max(best) / ((INP.vin_high ** 2 - INP.vin_low ** 2) / 2)
 
 
-def test_four_threshold_search_against_a_grid_search(data):
+def test_four_change_search_against_a_grid_search(data, an):
+    """The plain four-change search (the regulated-only reference map uses it) against the grid."""
     grid = _grid_search(4)
-    exact = data["four_threshold_map"]["average_efficiency"]
+    exact = sm.map_average(an, sm.constrained_map(an, 4))
     assert grid <= exact + 1e-6
     assert grid >= exact - 2e-3          # the grid loses at most its cells at the change points
-    assert _grid_search(7) == pytest.approx(data["map"]["average_efficiency"], abs=2e-3)
+    assert _grid_search(7) == pytest.approx(data["unconstrained_map"]["average_efficiency"], abs=2e-3)
+
+
+def _grid_detected(step=5e-3):
+    """Independent of the module's search: a dynamic programme over 5 mV cells from the top of the
+    discharge down, over (quantizer changes used, kept state passed, state), with the detectors'
+    rules written out here: a change from an unregulated state is the controller's, only at that
+    state's lower serving edge; a change from a regulated state is the quantizer's (at most four),
+    at least row 5 + the design margin inside the state above's lower edge and the state below's
+    upper edge, above twice the target before the direct state and below it after (what the
+    comparator reads with its supply at VIN / 2); the direct series state holds row 2's VIN."""
+    need, two = INP.placement, 2 * INP.target
+    sts = [s for s in STATES.values() if sm.serving_range(s, INP) is not None]
+    rng = np.array([sm.serving_range(s, INP) for s in sts])
+    lo = np.array([sm.serving_edges(s, INP)[0] for s in sts])
+    hi = np.array([sm.serving_edges(s, INP)[1] for s in sts])
+    reg = np.array([s.regulator is not None for s in sts])
+    kept = np.array([s.sid == "series.direct" for s in sts])
+    edges = INP.vin_high - step * np.arange(int(round((INP.vin_high - INP.vin_low) / step)) + 1)
+    n, J = len(edges) - 1, len(sts)
+    val = np.full((n, J), -np.inf)
+    for k in range(n):
+        a, b = edges[k + 1], edges[k]
+        mid = 0.5 * (a + b)
+        for j, st in enumerate(sts):
+            if rng[j, 0] <= a + 1e-9 and b <= rng[j, 1] + 1e-9 and (kept[j] or not (a - 1e-9 <= INP.row2_vin <= b + 1e-9)):
+                val[k, j] = sm.efficiency(st, mid, INP) * mid * step
+    best = np.full((5, 2, J), -np.inf)
+    best[0, kept.astype(int), np.arange(J)] = val[0]
+    off = ~np.eye(J, dtype=bool)
+    for k in range(1, n):
+        x = edges[k]
+        ctrl = (~reg)[:, None] & (np.abs(x - lo) < 1e-6)[:, None] & off
+        quant = [reg[:, None] & (x - lo >= need - 1e-9)[:, None] & (hi - x >= need - 1e-9)[None, :] & off
+                 & ((x > two + 1e-9) if f == 0 else (x < two - 1e-9)) for f in (0, 1)]
+        new = np.full_like(best, -np.inf)
+        for q in range(5):
+            for f in (0, 1):
+                new[q, f] = np.maximum(new[q, f], best[q, f])          # stay
+                for mask, q2 in ((ctrl, q), (quant[f], q + 1)):
+                    if q2 > 4:
+                        continue
+                    m = np.where(mask, best[q, f][:, None], -np.inf).max(axis=0)
+                    for f2 in (0, 1):
+                        sel = (f | kept) == f2
+                        new[q2, f2, sel] = np.maximum(new[q2, f2, sel], m[sel])
+        best = new + val[k][None, None, :]
+    return np.max(best[:, 1]) / ((INP.vin_high ** 2 - INP.vin_low ** 2) / 2)
+
+
+def test_detected_map_against_a_grid_search(data):
+    grid = _grid_detected()
+    exact = data["four_threshold_map"]["average_efficiency"]
+    assert grid <= exact + 1e-6
+    assert grid >= exact - 3e-3
 
 
 def test_restriction_costs_and_is_reported(data):
-    free, four = data["map"]["average_efficiency"], data["four_threshold_map"]["average_efficiency"]
+    free, four = data["unconstrained_map"]["average_efficiency"], data["four_threshold_map"]["average_efficiency"]
     assert four <= free
     assert data["four_threshold_map"]["cost_against_map"] == pytest.approx(free - four, abs=1e-9)
 
@@ -256,7 +319,7 @@ def test_restriction_costs_and_is_reported(data):
 def test_average_by_an_independent_integration(data):
     """The trapezoid rule on each segment over the efficiency written in the file's own terms
     (direct: 1; a regulated state: its efficiency at the segment's top times top / VIN)."""
-    for key in ("map", "four_threshold_map"):
+    for key in ("unconstrained_map", "four_threshold_map", "regulated_only_map"):
         num = 0.0
         for s in data[key]["segments"]:
             st = STATES[s["state"]]
@@ -338,15 +401,20 @@ def test_code_definition():
 
 
 def test_code_segments_follow_the_thresholds(data):
+    """The code changes at each quantizer threshold and only there; a controller change keeps it."""
     f = data["four_threshold_map"]
     segs, th = f["segments"], f["thresholds"]
-    assert [s["code"] for s in segs] == ["UNDER", 0, 1, 2, 3]
-    for k, t in enumerate(th):
-        assert segs[k]["vin_high"] == t["vin"] == segs[k + 1]["vin_low"]
-        assert segs[k]["state"] == t["state_below"] and segs[k + 1]["state"] == t["state_above"]
-        # a VIN just above threshold k+1 sets k+1 comparators high: code k
-        d = [1 if t["vin"] + 1e-6 > u["vin"] else 0 for u in th]
-        assert sm.decode(d) == k
+    tv = [t["vin"] for t in th]
+    assert segs[0]["code"] == "UNDER" and segs[-1]["code"] == 3
+    for lower, upper in zip(segs[:-1], segs[1:]):
+        x = lower["vin_high"]
+        assert x == upper["vin_low"]
+        change = next(c for c in f["changes"] if c["vin"] == x)
+        assert upper["exit_detected_by"] == change["detected_by"]
+        assert (lower["code"] != upper["code"]) == (change["detected_by"] == sm.QUANTIZER)
+        # a VIN just above the change: the comparators' pattern decodes to the upper segment's code
+        assert sm.decode([1 if x + 1e-6 > t else 0 for t in tv]) == upper["code"]
+    assert segs[0]["exit_detected_by"] is None
 
 
 # --------------------------------------------------------------------------- storage energy
@@ -452,12 +520,13 @@ def test_follows_tells_a_seen_exit_from_a_blind_one(an):
     assert back["entry_holds"] is False
 
 
-def test_regulated_only_map(data, an):
-    g = data["four_threshold_map_regulated_states"]
+def test_reference_maps_are_labelled_not_used(data, an):
+    g = data["regulated_only_map"]
     assert g["quantizer_follows"] is True
     assert all(STATES[s["state"]].regulator is not None for s in g["segments"])
-    assert g["average_efficiency"] <= data["four_threshold_map"]["average_efficiency"] + 1e-12
-    assert data["four_threshold_map"]["quantizer_follows"] is False
+    assert g["used"] is False and data["unconstrained_map"]["used"] is False
+    assert data["four_threshold_map"]["used"] is True
+    assert data["four_threshold_map"]["quantizer_follows"] is True
     seq = list(reversed([(s["state"], s["vin_low"], s["vin_high"]) for s in g["segments"]]))
     sm.check_cover(an, seq)
 
@@ -495,3 +564,146 @@ def test_crossing_curves_make_a_breakpoint(monkeypatch):
         monkeypatch.setattr(sm, "efficiency", fake)
         bps = sm.analyse(INP).breakpoints
         assert min(abs(b - x0) for b in bps) < 1e-9
+
+
+# --------------------------------------------------------------------------- detectors and placement
+def test_every_change_has_one_detector_and_four_are_the_quantizers(data):
+    f = data["four_threshold_map"]
+    assert f["every_change_detected"] is True
+    dets = [c["detected_by"] for c in f["changes"]]
+    assert set(dets) <= set(sm.DETECTORS) and dets.count(sm.QUANTIZER) == 4
+    th = f["thresholds"]
+    assert [t["name"] for t in th] == ["T1", "T2", "T3", "T4"]
+    assert [t["vin"] for t in th] == sorted(t["vin"] for t in th)
+    assert [c["vin"] for c in f["changes"]] == sorted((c["vin"] for c in f["changes"]), reverse=True)
+
+
+def test_the_quantizer_is_never_asked_to_carry_a_change_next_to_an_unregulated_state_above(data, an_d):
+    """In the map: a change whose state above is unregulated is the controller's, every quantizer
+    change has a regulated state above. In the rule itself: from the direct state, at every
+    breakpoint and towards every state, the quantizer is never the answer."""
+    for c in data["four_threshold_map"]["changes"]:
+        above = STATES[c["state_above"]]
+        assert (c["detected_by"] == sm.QUANTIZER) == (above.regulator is not None), c
+        if above.regulator is None:
+            assert c["detected_by"] == sm.CONTROLLER
+    for t in an_d.breakpoints:
+        for sid in STATES:
+            if sid != "series.direct":
+                for after in (False, True):
+                    assert sm.change_detector(an_d, "series.direct", sid, t, after) != sm.QUANTIZER
+
+
+def test_the_controller_exits_the_direct_state_only_at_its_bound(an_d):
+    edge = sm.serving_range(STATES["series.direct"], INP)[0]
+    assert sm.change_detector(an_d, "series.direct", "series.gb_vmid_vtop_up_2_3", edge, True) == sm.CONTROLLER
+    for t in (edge + 1e-6, edge + 0.05):
+        assert sm.change_detector(an_d, "series.direct", "series.gb_vmid_vtop_up_2_3", t, True) is None
+    # and the controller carries nothing out of a regulated state
+    assert sm.change_detector(an_d, "series.direct_reg", "parallel.gb_vss_vdom_down_2_3", 2.472, False) is None
+
+
+def test_the_direct_state_is_kept_at_row_2s_vin(data):
+    segs = data["four_threshold_map"]["segments"]
+    assert any(s["state"] == "series.direct" and s["vin_low"] <= INP.row2_vin <= s["vin_high"] for s in segs)
+    assert INP.row2_vin == specmod.binding_row(SPEC, 2)["conditions"]["vin"]
+
+
+def test_no_map_when_row_2s_vin_is_outside_the_direct_state():
+    moved = sm.Inputs(**{**INP.__dict__, "row2_vin": 2.6})
+    with pytest.raises(sm.StatemapError):
+        sm.detected_map(sm.analyse(moved, offset=moved.placement))
+
+
+def test_placement_of_each_threshold(data):
+    """Down: at least row 5 + the design margin above the edge where the state above stops serving;
+    up: the same below the edge where the state below stops serving; left = margin - need."""
+    need = INP.row5_limit + INP.design_margin
+    assert data["inputs"]["placement_v"] == pytest.approx(need)
+    for t in data["four_threshold_map"]["thresholds"]:
+        p = t["placement"]
+        assert p["need"] == pytest.approx(need)
+        assert p["down"] is not None and p["down"] >= need - 1e-9
+        assert p["up"] is None or p["up"] >= need - 1e-9
+        assert p["left_down"] == pytest.approx(p["down"] - need, abs=1e-9)
+        lo, hi = t["both_serve"]["vin_low"], t["both_serve"]["vin_high"]
+        assert lo < t["vin"] < hi                 # inside, on no serving edge
+
+
+@pytest.mark.parametrize("side", ["down", "up"])
+@pytest.mark.parametrize("past,ok", [(0.0, True), (-1e-6, True), (1e-6, False)])
+def test_placement_just_past_its_limit(an_d, side, past, ok):
+    """down: series.direct_reg (stops serving at 2.472 V) over parallel.gb_vss_vdom_down_2_3;
+    up: parallel.gb_vss_vdom_down_2_3 over series.direct (stops serving at 2.48 V going up)."""
+    need = INP.placement
+    if side == "down":
+        t = sm.serving_range(STATES["series.direct_reg"], INP)[0] + need - past
+        got = sm.change_detector(an_d, "series.direct_reg", "parallel.gb_vss_vdom_down_2_3", t, False)
+    else:
+        t = sm.serving_range(STATES["series.direct"], INP)[1] - need + past
+        got = sm.change_detector(an_d, "parallel.gb_vss_vdom_down_2_3", "series.direct", t, False)
+    assert got == (sm.QUANTIZER if ok else None)
+
+
+@pytest.mark.parametrize("m,ok", [({"down": 0.05, "up": 0.2}, True), ({"down": 0.2, "up": 0.05}, True),
+                                  ({"down": 0.049, "up": 0.2}, False), ({"down": 0.2, "up": 0.049}, False),
+                                  ({"down": 0.05, "up": None}, True), ({"down": None, "up": 0.049}, False)])
+def test_placement_ok_takes_the_smaller_side_in_both_orders(m, ok):
+    assert sm.placement_ok(m, 0.05) is ok
+
+
+@pytest.mark.parametrize("t,after,ok", [(2.45, False, True), (2.35, False, False), (2.35, True, True),
+                                        (2.45, True, False)])
+def test_blind_reading_in_the_direct_state(an_d, t, after, ok):
+    """With the supply at VIN / 2 a comparator reads 1 for a threshold under twice the target, 0 over:
+    right for a threshold below the direct segment, wrong for one above it, and the other way round."""
+    assert sm.blind_reading_ok(an_d, t, after) is ok
+
+
+def test_the_direct_segment_reads_its_code(data):
+    """While the direct state runs each comparator reads what VIN does there."""
+    f = data["four_threshold_map"]
+    seg = next(s for s in f["segments"] if s["state"] == "series.direct")
+    for t in f["thresholds"]:
+        q = sm.quantizer_view(STATES["series.direct"], t["vin"], INP)
+        assert q["trips_at"] is None and q["constant"] == int(t["vin"] <= seg["vin_low"])
+
+
+def _m(total, changes=(), tie=((1.0, 2.4, 0),)):
+    return {"total": total, "changes": tuple(changes), "tie": tuple(tie)}
+
+
+@pytest.mark.parametrize("a,b", [
+    (_m(2.0), _m(1.9)),                                                        # total
+    (_m(2.0, [(2.0, "x", "y", "q")]), _m(2.0, [(2.0, "x", "y", "q"), (1.8, "y", "z", "q")])),   # fewer changes
+    (_m(2.0, [(1.9, "x", "y", "q")]), _m(2.0, [(2.0, "x", "y", "q")])),      # lower change point
+    (_m(2.0, tie=((0.5, 2.4, 3),)), _m(2.0, tie=((1.0, 1.2, 0),))),           # less processed power
+    (_m(2.0, tie=((1.0, 1.2, 3),)), _m(2.0, tie=((1.0, 2.4, 0),))),           # lower highest node
+    (_m(2.0, [(2.0, "x", "y", "q"), (1.8, "y", "z", "q")]), _m(2.0 * (1 - 1e-6))),   # total first
+])
+def test_better_map_in_both_orders(a, b):
+    assert sm.better_map(a, b) < 0 and sm.better_map(b, a) > 0
+    assert sorted([b, a], key=functools.cmp_to_key(sm.better_map))[0] is a
+
+
+def test_ratiometric_check_next_to_the_direct_state(data, an_d):
+    th = {t["name"]: t for t in data["four_threshold_map"]["thresholds"]}
+    nxt = [t for t in th.values() if STATES[t["state_below"]].regulator is None
+           or STATES[t["state_above"]].regulator is None]
+    assert [t["state_below"] for t in nxt] == ["series.direct"]
+    for t in th.values():
+        assert (t["ratiometric"] is None) == (t not in nxt)
+    r = nxt[0]["ratiometric"]
+    at = {a["vmid"]: a for a in r["at"]}
+    assert sorted(at) == [1.1, 1.2, 1.3]
+    assert at[1.2]["threshold_vin"] == pytest.approx(nxt[0]["vin"])
+    assert at[1.1]["threshold_vin"] == pytest.approx(nxt[0]["vin"] * 1.1 / 1.2)
+    # the direct state's upper edge stays at 2.48 V; the state above's lower edge scales
+    assert at[1.3]["up"] == pytest.approx(2.48 - nxt[0]["vin"] * 1.3 / 1.2)
+    assert at[1.2]["holds"] is True and r["holds_all"] is (all(a["holds"] for a in r["at"]))
+    h = r["holds_for_vmid"]
+    for v in np.linspace(1.05, 1.35, 61):
+        one = sm.ratiometric_check(an_d, nxt[0]["state_above"], nxt[0]["state_below"], nxt[0]["vin"], (v,))
+        assert one["at"][0]["holds"] == (h is not None and h["vmid_low"] - 1e-9 <= v <= h["vmid_high"] + 1e-9), v
+    # a pair of regulated states: ratiometric, nothing to check
+    assert sm.ratiometric_check(an_d, "series.direct_reg", "parallel.gb_vss_vdom_down_2_3", 2.522) is None
