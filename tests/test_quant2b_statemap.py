@@ -472,6 +472,19 @@ def test_load_statemap_rejects_unordered_thresholds(copied):
         sm.load_statemap(p)
 
 
+@pytest.mark.parametrize("edit", ["detector", "used"])
+def test_load_statemap_rejects_a_threshold_not_the_quantizers(copied, edit):
+    p = copied / sm.JSON_NAME
+    d = json.loads(p.read_text())
+    if edit == "detector":
+        d["four_threshold_map"]["thresholds"][1]["detected_by"] = sm.CONTROLLER
+    else:
+        d["four_threshold_map"]["used"] = False
+    p.write_text(json.dumps(d))
+    with pytest.raises(sm.StatemapError):
+        sm.load_statemap(p)
+
+
 def test_a_garbled_or_missing_specification_fails(tmp_path):
     bad = tmp_path / "covast.yaml"
     bad.write_text(specmod.DEFAULT_SPEC.read_text()[:5000])

@@ -20,15 +20,22 @@ What it computes, with ideal (lossless) switches and capacitors:
   domain at or above target x (1 + HEADROOM) (a regulated state), or (a direct state) inside
   the row-1 window narrowed on each side by the window budget's ladder, ripple and quantizer
   shares. A step-up gearbox also needs VIN at or below its top rail.
-- the best map (most efficient serving state at each VIN, tie-break in `better`), its average
-  efficiency weighted by the storage capacitor's energy (dE = C V dV over the discharge), and
-  the best map with at most four state changes (the quantizer's four thresholds) by an
-  exhaustive search over change points placed at breakpoints (where a state's serving range
-  starts or ends, or two efficiency curves cross; between breakpoints the ranking of the
-  states is fixed, so a change point inside such a stretch moves to one of its ends without
-  loss), each segment taking its best state.
-- each threshold's margin: how far VIN can move past it before the state on the wrong side
-  leaves the window, set against the specification's row-5 limit.
+- the unconstrained best map (most efficient serving state at each VIN, tie-break in `better`),
+  its average efficiency weighted by the storage capacitor's energy (dE = C V dV over the
+  discharge); and, for reference, the best four-change map of the regulated states only. Neither
+  is used; both are written labelled so.
+- the map the quantizer serves (`detected_map`): every change carried by one detector, the
+  quantizer (ratiometric: VIN against a fixed fraction of the lower domain; only when the state
+  above is regulated) or the controller's lower bound for the stack (an absolute level: the exit
+  from an unregulated direct state, section II-B of that paper); at most four changes by the
+  quantizer (its thresholds T1 < T2 < T3 < T4), the direct series state kept at binding row 2's
+  VIN, each threshold at least row 5's limit plus DESIGN_MARGIN inside both neighbours' serving
+  edges. Exhaustive: a dynamic programme over the stretches between breakpoints (serving edges,
+  crossings of two efficiency curves, and the least placement inside each serving edge; between
+  two breakpoints no ranking and no detector's condition changes, so a change sits on one).
+- each change's margins (to the serving edges, and how far VIN can move past it before the state
+  on the wrong side leaves the window), and for a threshold next to a direct state (whose edges
+  do not scale with the domain, unlike the threshold) the same at VMID = 1.1, 1.2 and 1.3 V.
 - storage energy by equation (1) of section I of that paper.
 
 `python -m covast.sizing.quant2b_statemap` writes cells/quant2b/statemap.json and statemap.md;
@@ -1295,6 +1302,10 @@ def load_statemap(path: Path | None = None) -> dict:
     v = [t.get("vin") for t in th]
     if not all(specmod.is_number(x) for x in v) or any(b <= a for a, b in zip(v[:-1], v[1:])):
         raise StatemapError(f"state map {path}: thresholds are not ascending numbers: {v}")
+    if any(t.get("detected_by") != QUANTIZER for t in th):
+        raise StatemapError(f"state map {path}: a threshold is not carried by the {QUANTIZER}")
+    if data["four_threshold_map"].get("used") is not True:
+        raise StatemapError(f"state map {path}: four_threshold_map is not marked used")
     return data
 
 

@@ -109,13 +109,16 @@ up to 3.0 V, and step-up 1/2 on VSS..VTOP serves from the bottom of the discharg
 If the ratios are used step-down only, no ratio serves from 1.300 to 1.648 V. There the state is
 `parallel.direct_reg` (efficiency 1.2 / VIN: 92.3 % at 1.3 V, 72.8 % at 1.648 V).
 
-The best map still uses a regulated direct state in two stretches. In each, some ratio serves
-but none does better:
+The unconstrained best map still uses a regulated direct state in two stretches. In each, some
+ratio serves but none does better:
 
 | VIN (V) | state used | tied gearbox state |
 |---|---|---|
 | 2.884 .. 2.480 | `series.direct_reg` (2.4 / VIN) | `parallel.gb_vss_vdom_down_1_2`, same efficiency |
 | 1.648 .. 1.300 | `parallel.direct_reg` | `series.gb_vss_vtop_up_1_2`, same efficiency |
+
+The used map below has the same two regulated direct states, at 3.000 .. 2.522 V and
+1.698 .. 1.300 V.
 
 ## Unconstrained best map and tie-break (not used, for reference)
 
