@@ -190,6 +190,19 @@ The search applies the same 50 mV from the edge where the state below stops serv
 because the threshold error has either sign. This side is an addition to the brief's rule; it
 only binds at T3, below the direct state's upper edge.
 
+**Sensitivity.** These figures come from one-off runs of `detected_map` with the rule changed.
+They are not written in the file.
+
+- **Down side only.** With the 50 mV required on the down side only, the search puts T3 at
+  2.472 V. That is 8 mV under the direct state's upper edge, which is a breakpoint, and the map
+  reaches 86.41 % (+0.75 points). Above, the direct state's band already sets aside the
+  quantizer's share of 25 mV per domain (50 mV of VIN). The up-side rule therefore counts that
+  share twice next to the direct state. Next to a step-up state's top rail, though, nothing is
+  set aside.
+- **Design margin 0 mV:** 87.06 %.
+- **Design margin 10 mV:** 86.50 %.
+- **Design margin 25 mV, as used:** 85.66 %.
+
 Each change reports its margin on each side (`placement.down`, `placement.up`, and what is left
 beyond 50 mV). A side where the state has no edge reads "none".
 
