@@ -8,34 +8,41 @@ What it computes, with ideal (lossless) switches and capacitors:
   used step-down (output = r x input, both relative to the gearbox's bottom rail) or step-up
   (input = r x output: the input lies between the gearbox's rails, as the movable input stage
   of "Boosting Wide-Range Conversion Efficiency With Dynamic Voltage-Domain Stacking",
-  sections II-B and III-A), the direct connection (input switch closed: stack = VIN,
-  unregulated) and the regulated direct connection (input switch pulse-skipped: stack held at
-  target). In series an ideal 2:1 ladder always ties VMID to half the stack.
+  sections II-B and III-A), and the switch state: the input switch under the controller's
+  stack lower bound, ONE state per load configuration with two parts, the regulated direct
+  connection (pulse-skipped while VIN is high: stack held at target) and, once VIN falls into
+  its direct window, the direct connection (switch closed: stack = VIN, unregulated), with no
+  detector between them (the controller closes the switch whenever the stack is below its
+  bound). In series an ideal 2:1 ladder always ties VMID to half the stack.
 - its intrinsic efficiency by charge flow: each ideal converter is a ratio constraint; its
   charge vector a (current drawn from each terminal per unit throughput) is the one vector
   orthogonal to (1, ..., 1) (charge is conserved) and to the terminals' ideal voltages (no
   loss at the ideal ratio). The node currents (KCL at every internal node) give each
   element's throughput, hence the current from VIN; efficiency = load power / (VIN x I_VIN).
+  A switch state's is its direct part's inside its direct window, its regulated part's above.
 - where it serves: its ideal no-load node voltages (every element at its ratio) keep each
   domain at or above target x (1 + HEADROOM) (a regulated state), or (a direct state) inside
   the row-1 window narrowed on each side by the window budget's ladder, ripple and quantizer
-  shares. A step-up gearbox also needs VIN at or below its top rail.
+  shares. A step-up gearbox also needs VIN at or below its top rail. A switch state serves
+  from the top of its regulated part down to its direct window's lower edge.
 - the unconstrained best map (most efficient serving state at each VIN, tie-break in `better`),
   its average efficiency weighted by the storage capacitor's energy (dE = C V dV over the
   discharge); and, for reference, the best four-change map of the regulated states only. Neither
   is used; both are written labelled so.
 - the map the quantizer serves (`detected_map`): every change carried by one detector, the
-  quantizer (ratiometric: VIN against a fixed fraction of the lower domain; only when the state
-  above is regulated) or the controller's lower bound for the stack (an absolute level: the exit
-  from an unregulated direct state, section II-B of that paper); at most four changes by the
-  quantizer (its thresholds T1 < T2 < T3 < T4), the direct series state kept at binding row 2's
-  VIN, each threshold at least row 5's limit plus DESIGN_MARGIN inside both neighbours' serving
-  edges. Exhaustive: a dynamic programme over the stretches between breakpoints (serving edges,
+  quantizer (ratiometric: VIN against a fixed fraction of the lower domain; only where the state
+  above is regulated: a gearbox state, or a switch state above its direct window) or the
+  controller's lower bound for the stack (an absolute level: a switch state's exit at its direct
+  window's lower edge, section II-B of that paper); at most four changes by the quantizer (its
+  thresholds T1 < T2 < T3 < T4), the series switch state kept at binding row 2's VIN, each
+  threshold at least row 5's limit plus DESIGN_MARGIN inside both neighbours' serving edges and
+  above a neighbouring switch state's direct window (where the comparators read a constant:
+  what each reads there is recorded and must be what VIN does there). Exhaustive: a dynamic programme over the stretches between breakpoints (serving edges,
   crossings of two efficiency curves, and the least placement inside each serving edge; between
   two breakpoints no ranking and no detector's condition changes, so a change sits on one).
 - each change's margins (to the serving edges, and how far VIN can move past it before the state
-  on the wrong side leaves the window), and for a threshold next to a direct state (whose edges
-  do not scale with the domain, unlike the threshold) the same at VMID = 1.1, 1.2 and 1.3 V.
+  on the wrong side leaves the window), and for a threshold next to an edge that does not scale
+  with the domain (a direct window), the same at VMID = 1.1, 1.2 and 1.3 V.
 - storage energy by equation (1) of section I of that paper.
 
 `python -m covast.sizing.quant2b_statemap` writes cells/quant2b/statemap.json and statemap.md;
@@ -69,7 +76,7 @@ JSON_NAME, MD_NAME = "statemap.json", "statemap.md"
 DESIGN_MARGIN = 0.025  # V, added to row 5's limit when a quantizer threshold is placed (derived, not a
 #                        specification limit): what row 5 does not count (comparator noise, VIN falling
 #                        during one quantizer period, the regulated states' real drop beyond the headroom)
-VMID_CHECK = (1.1, 1.2, 1.3)   # V, the lower domain's voltages at which a threshold next to a direct state
+VMID_CHECK = (1.1, 1.2, 1.3)   # V, the lower domain's voltages at which a threshold next to a direct window
 #                        (edges that do not scale with the domain) is checked
 HEADROOM = 0.03        # a regulated state must reach target x (1 + HEADROOM) at no load: room for the
 #                        converter's own drop (its output resistance at full load), a sizing choice
@@ -223,6 +230,7 @@ class State:
     output: str | None = None        # gearbox top rail (the node it regulates)
     ratio: Fraction | None = None
     direction: str | None = None     # down | up
+    parts: tuple = ()                # kind switch: (regulated part, direct part), each a State of its own
 
     @property
     def nodes(self) -> tuple:
@@ -318,16 +326,24 @@ def _ratio_name(r: Fraction) -> str:
     return f"{r.numerator}_{r.denominator}"
 
 
-def candidate_states(ratios) -> list:
-    """Every candidate state, in a fixed order (the last tie-break)."""
+def candidate_states(ratios, merged: bool = True) -> list:
+    """Every candidate state, in a fixed order (the last tie-break). merged True: the input switch of
+    each load configuration is ONE state (kind switch: the input switch under the controller's stack
+    lower bound, pulse-skipped above its direct window, closed inside it); merged False: its regulated
+    part (direct_reg) and its direct part (direct) as two states (the regulated-only reference map)."""
     ladder = Element("ladder", "ladder", ("VTOP", "VMID", "VSS"), (2, 1, 0))
     out = []
     for config in (SERIES, PARALLEL):
         top = "VTOP" if config == SERIES else "VDOM"
         extra = (ladder,) if config == SERIES else ()
         sw = Element("input_switch", "switch", ("VIN", top), (1, 1))
-        out.append(State(f"{config}.direct", config, "direct", (sw,) + extra, None))
-        out.append(State(f"{config}.direct_reg", config, "direct_reg", (sw,) + extra, "input_switch"))
+        reg = State(f"{config}.direct_reg", config, "direct_reg", (sw,) + extra, "input_switch")
+        direct = State(f"{config}.direct", config, "direct", (sw,) + extra, None)
+        if merged:
+            out.append(State(f"{config}.switch", config, "switch", (sw,) + extra, "input_switch",
+                             parts=(reg, direct)))
+        else:
+            out += [direct, reg]
         places = [("VSS", "VMID"), ("VSS", "VTOP"), ("VMID", "VTOP")] if config == SERIES else [("VSS", "VDOM")]
         for (bot, outn), direction in itertools.product(places, ("down", "up")):
             for r in ratios:
@@ -341,6 +357,9 @@ def candidate_states(ratios) -> list:
 
 
 def describe(state: State) -> str:
+    if state.kind == "switch":
+        return (f"{state.config}, input switch under the controller's stack lower bound: pulse-skipped above its "
+                "direct window (stack held at target), closed inside it (stack = VIN)")
     if state.kind == "direct":
         return f"{state.config}, input switch closed (stack = VIN, unregulated)"
     if state.kind == "direct_reg":
@@ -405,22 +424,61 @@ def _conditions(state: State, inp: Inputs, band: tuple, mode: str) -> list:
     return conds
 
 
+def _union(a, b):
+    """Union of two intervals (None: empty) when they overlap or touch, else the first alone."""
+    if a is None:
+        return b
+    if b is None or b[0] > a[1] + TIE_ABS or b[1] < a[0] - TIE_ABS:
+        return a
+    return (min(a[0], b[0]), max(a[1], b[1]))
+
+
+def _clip(rng, inp: Inputs):
+    if rng is None:
+        return None
+    lo, hi = max(rng[0], inp.vin_low), min(rng[1], inp.vin_high)
+    return None if lo > hi + TIE_ABS else (lo, hi)
+
+
+@lru_cache(maxsize=4096)
+def serving_edges(state: State, inp: Inputs):
+    """Serving interval not clipped to the discharge (-inf / inf where no edge bounds it); None: nowhere.
+    A switch state serves over its regulated part and, where it touches it, its direct window: from
+    the top of its range down to the direct window's lower edge."""
+    if state.kind == "switch":
+        return _union(serving_edges(state.parts[0], inp), serving_edges(state.parts[1], inp))
+    band = inp.direct_band if state.regulator is None else inp.window
+    return _interval(_conditions(state, inp, band, "serve"), inp, clip=False)
+
+
 @lru_cache(maxsize=4096)
 def serving_range(state: State, inp: Inputs):
     """VIN interval of the discharge where the state serves (None: nowhere)."""
+    if state.kind == "switch":
+        return _clip(serving_edges(state, inp), inp)
     band = inp.direct_band if state.regulator is None else inp.window
     return _interval(_conditions(state, inp, band, "serve"), inp)
 
 
 @lru_cache(maxsize=4096)
-def serving_edges(state: State, inp: Inputs):
-    """Serving interval not clipped to the discharge (-inf / inf where no edge bounds it); None: nowhere."""
-    band = inp.direct_band if state.regulator is None else inp.window
-    return _interval(_conditions(state, inp, band, "serve"), inp, clip=False)
+def direct_window(state: State, inp: Inputs):
+    """A switch state's direct window (not clipped): where its input switch stays closed (stack = VIN,
+    VMID = VIN / 2 in series, = VIN in parallel) and the quantizer reads a constant; None when the
+    direct part does not touch the regulated part (the state then never enters it) or the state is
+    not a switch state."""
+    if state.kind != "switch":
+        return None
+    reg, direct = (serving_edges(p, inp) for p in state.parts)
+    if direct is None or reg is None or direct[0] > reg[1] + TIE_ABS or direct[1] < reg[0] - TIE_ABS:
+        return None
+    return direct
 
 
 def window_range(state: State, inp: Inputs, band: tuple):
     """VIN interval (not clipped to the discharge) where the state keeps each domain in `band`."""
+    if state.kind == "switch":
+        return _union(window_range(state.parts[0], inp, band),
+                      window_range(state.parts[1], inp, band) if direct_window(state, inp) else None)
     return _interval(_conditions(state, inp, band, "window"), inp, clip=False)
 
 
@@ -429,7 +487,24 @@ def serves(state: State, vin: float, inp: Inputs) -> bool:
     return rng is not None and rng[0] - TIE_ABS <= vin <= rng[1] + TIE_ABS
 
 
+def active_part(state: State, vin: float, inp: Inputs) -> State:
+    """The part a switch state runs in at `vin`: the direct part inside its direct window (the better
+    of the two where both apply: the direct one, efficiency 1, against stack / VIN), the regulated
+    part elsewhere; any other state is its own part."""
+    if state.kind != "switch":
+        return state
+    w = direct_window(state, inp)
+    if w is not None and w[0] - TIE_ABS <= vin <= w[1] + TIE_ABS:
+        return state.parts[1]
+    return state.parts[0]
+
+
+def in_direct_window(state: State, vin: float, inp: Inputs) -> bool:
+    return state.kind == "switch" and active_part(state, vin, inp) is state.parts[1]
+
+
 def operating_voltages(state: State, vin: float, inp: Inputs) -> dict:
+    state = active_part(state, vin, inp)
     if state.regulator is None:
         return no_load_voltages(state, vin)
     v = state.targets(inp.target)
@@ -444,12 +519,12 @@ def efficiency(state: State, vin: float, inp: Inputs, imbalance: float = 0.0) ->
     state serves (outside, a regulated state's figure can exceed 1)."""
     iu, il = (inp.i_load, (1 - imbalance) * inp.i_load) if imbalance >= 0 else \
         ((1 + imbalance) * inp.i_load, inp.i_load)
-    return charge_flow(state, operating_voltages(state, vin, inp), iu, il)["efficiency"]
+    return charge_flow(active_part(state, vin, inp), operating_voltages(state, vin, inp), iu, il)["efficiency"]
 
 
 def processed_share(state: State, inp: Inputs, vin: float) -> float:
     """Power the flying-capacitor converters process, per unit load power (balanced loads)."""
-    cf = charge_flow(state, operating_voltages(state, vin, inp), inp.i_load, inp.i_load)
+    cf = charge_flow(active_part(state, vin, inp), operating_voltages(state, vin, inp), inp.i_load, inp.i_load)
     return sum(cf["processed"].values()) / cf["p_load"]
 
 
@@ -534,20 +609,25 @@ def _eff_fn(state, inp):
     return lambda v: efficiency(state, v, inp)
 
 
-def analyse(inp: Inputs, allow=None, offset: float = 0.0) -> Analysis:
+def analyse(inp: Inputs, allow=None, offset: float = 0.0, merged: bool = True) -> Analysis:
     """Serving ranges, breakpoints and per-stretch integrals; `allow(state)` False leaves a state out.
-    offset > 0 also makes a breakpoint `offset` inside each serving edge (where a quantizer
-    threshold may sit at the least)."""
-    states = candidate_states(inp.ratios)
+    offset > 0 also makes a breakpoint `offset` inside each serving edge and `offset` above each
+    direct window (where a quantizer threshold may sit at the least). A switch state's direct window
+    edges are breakpoints too (its efficiency changes part there). merged: see `candidate_states`."""
+    states = candidate_states(inp.ratios, merged)
     ranges = {s.sid: serving_range(s, inp) if allow is None or allow(s) else None for s in states}
     pts = {inp.vin_low, inp.vin_high}
     for s in states:
         rng = ranges[s.sid]
         if rng is not None:
             pts.update(x for x in rng if inp.vin_low < x < inp.vin_high)
+            w = direct_window(s, inp)
+            if w is not None:
+                pts.update(x for x in w if inp.vin_low < x < inp.vin_high)
             if offset > 0:
                 lo, hi = serving_edges(s, inp)
-                pts.update(x for x in (lo + offset, hi - offset) if inp.vin_low < x < inp.vin_high)
+                extra = (lo + offset, hi - offset) + (() if w is None else (w[1] + offset,))
+                pts.update(x for x in extra if inp.vin_low < x < inp.vin_high)
     # crossings of two serving states' efficiency curves inside their common range
     serving = [s for s in states if ranges[s.sid] is not None]
     for a, b in itertools.combinations(serving, 2):
@@ -648,7 +728,13 @@ def constrained_map(an: Analysis, max_changes: int = N_THRESHOLDS) -> list:
 
 
 def map_average(an: Analysis, seq: list) -> float:
-    return energy_average([(_state(an, sid), lo, hi) for sid, lo, hi in seq],
+    """Energy-weighted average of a map, each segment integrated stretch by stretch between the
+    analysis's breakpoints (a switch state's efficiency jumps at its direct window's upper edge)."""
+    pieces = []
+    for sid, lo, hi in seq:
+        cuts = [lo] + [x for x in an.breakpoints if lo + TIE_ABS < x < hi - TIE_ABS] + [hi]
+        pieces += [(_state(an, sid), a, b) for a, b in zip(cuts[:-1], cuts[1:])]
+    return energy_average(pieces,
                           lambda s: _eff_fn(s, an.inp), an.inp.vin_low, an.inp.vin_high)
 
 
@@ -699,7 +785,21 @@ def quantizer_view(state: State, t: float, inp: Inputs) -> dict:
     """Comparator of threshold t (designed at the lower domain's target: the reference is a fixed
     fraction of the quantizer's supply) while `state` runs: it reads 1 when VIN x target > t x VDD(VIN).
     trips_at: the VIN of the discharge where it changes (None when it does not); constant: its
-    reading over the whole discharge when it does not change."""
+    reading over the whole discharge when it does not change. A switch state: its regulated part
+    trips at t when t lies above the direct window; in the direct window it reads a constant
+    (direct_window: the window, VIN / VMID there and that reading)."""
+    if state.kind == "switch":
+        reg = quantizer_view(state.parts[0], t, inp)
+        w = direct_window(state, inp)
+        if w is None:
+            return reg
+        qd = quantizer_view(state.parts[1], t, inp)
+        a, b = lower_domain(state.parts[1], inp)
+        above_window = reg["trips_at"] is not None and reg["trips_at"] > w[1] + TIE_ABS
+        return {"trips_at": reg["trips_at"] if above_window else None, "constant": None,
+                "direct_window": {"vin_low": w[0], "vin_high": w[1],
+                                  "vin_over_vmid": None if abs(a) > 1e-12 or b <= 0 else 1.0 / b,
+                                  "reads": qd["constant"], "trips_inside": qd["trips_at"]}}
     a, b = lower_domain(state, inp)
     slope = inp.target - t * b
     if abs(slope) > 1e-12:
@@ -712,13 +812,19 @@ def quantizer_view(state: State, t: float, inp: Inputs) -> dict:
 
 def follows(an: Analysis, above: str, below: str, t: float) -> dict:
     """Can the quantizer alone carry the change at t along the discharge? exit_seen: in the state
-    above, the comparator falls before that state leaves the window; entry_holds: in the state
-    below, the comparator reads 0 just below t (no return to the state above)."""
+    above, the comparator falls before that state leaves the window (a switch state: in its
+    regulated part, above its direct window); entry_holds: in the state below, the comparator reads
+    0 just below t and on (a switch state: also in its direct window)."""
     inp = an.inp
     qa, qb = quantizer_view(_state(an, above), t, inp), quantizer_view(_state(an, below), t, inp)
     wa = window_range(_state(an, above), inp, inp.window)
-    exit_seen = qa["trips_at"] is not None and wa is not None and         max(wa[0], inp.vin_low) - TIE_ABS <= qa["trips_at"] <= t + TIE_ABS
-    entry_holds = qb["constant"] == 0 or (qb["trips_at"] is not None and qb["trips_at"] >= t - TIE_ABS)
+    exit_seen = qa["trips_at"] is not None and wa is not None and \
+        max(wa[0], inp.vin_low) - TIE_ABS <= qa["trips_at"] <= t + TIE_ABS
+    if "direct_window" in qb:
+        dw = qb["direct_window"]
+        entry_holds = dw["trips_inside"] is None and dw["reads"] == 0
+    else:
+        entry_holds = qb["constant"] == 0 or (qb["trips_at"] is not None and qb["trips_at"] >= t - TIE_ABS)
     return {"in_state_above": qa, "in_state_below": qb, "exit_seen": exit_seen, "entry_holds": entry_holds}
 
 
@@ -727,14 +833,18 @@ QUANTIZER = "quantizer"
 CONTROLLER = "controller_stack_lower_bound"
 DETECTORS = {
     QUANTIZER: "the quantizer: VIN against a fixed fraction of the lower domain (ratiometric); it carries a "
-               "change only when the state the discharge comes from (the state above) is regulated, so that "
-               "VMID sits at its target",
-    CONTROLLER: "the pulse-skipping controller's lower bound for the stack (an absolute level): it carries the "
-                "exit from an unregulated direct state, where the stack is VIN (\"once V_in dropped below the "
-                "lower limit of V_stack, the input switch connects V_in to the input converter\", \"Boosting "
-                "Wide-Range Conversion Efficiency With Dynamic Voltage-Domain Stacking\", section II-B)",
+               "change only where the state the discharge comes from (the state above) is regulated, so that "
+               "VMID sits at its target: a gearbox state, or a switch state while it pulse-skips (above its "
+               "direct window, by at least the placement distance)",
+    CONTROLLER: "the pulse-skipping controller's lower bound for the stack (an absolute level): it closes the "
+                "input switch whenever the stack is below that bound, so a switch state runs on from "
+                "pulse-skipping into its direct window with no detector; it carries the switch state's exit, at "
+                "the direct window's lower edge, where the stack falls below the bound with the switch closed "
+                "(\"once V_in dropped below the lower limit of V_stack, the input switch connects V_in to the "
+                "input converter\", \"Boosting Wide-Range Conversion Efficiency With Dynamic Voltage-Domain "
+                "Stacking\", section II-B)",
 }
-KEPT_STATE = f"{SERIES}.direct"      # binding row 2's state: loads stacked, input switch closed
+KEPT_STATE = f"{SERIES}.switch"      # binding row 2's state: loads stacked, input switch closed (its direct window)
 
 
 def _snap(x: float) -> float:
@@ -745,35 +855,54 @@ def _snap(x: float) -> float:
 def placement_margins(an: Analysis, above: str, below: str, t: float) -> dict:
     """Distances of a change at t from the edge where the state above stops serving (down: VIN falls
     past t) and from the edge where the state below stops serving (up); None where that state has no
-    edge on that side. Edges are the serving edges, not clipped to the discharge."""
-    ea, eb = serving_edges(_state(an, above), an.inp), serving_edges(_state(an, below), an.inp)
+    edge on that side. Edges are the serving edges, not clipped to the discharge. window: the
+    distance above the direct window of a switch state on either side (its quantizer is blind in
+    it), None when neither side is a switch state with a direct window."""
+    inp = an.inp
+    sa, sb = _state(an, above), _state(an, below)
+    ea, eb = serving_edges(sa, inp), serving_edges(sb, inp)
     down = None if ea is None or not math.isfinite(ea[0]) else _snap(t - ea[0])
     up = None if eb is None or not math.isfinite(eb[1]) else _snap(eb[1] - t)
+    wins = [w[1] for w in (direct_window(sa, inp), direct_window(sb, inp)) if w is not None]
     return {"down": down, "up": up, "edge_down": None if down is None else ea[0],
-            "edge_up": None if up is None else eb[1]}
+            "edge_up": None if up is None else eb[1],
+            "window": None if not wins else _snap(t - max(wins)), "edge_window": max(wins) if wins else None}
 
 
 def placement_ok(margins: dict, need: float) -> bool:
-    """A quantizer threshold sits at least `need` inside both edges (a side with no edge counts as far)."""
-    return all(m is None or m >= need - TIE_ABS for m in (margins["down"], margins["up"]))
+    """A quantizer threshold sits at least `need` inside both edges and above a neighbouring switch
+    state's direct window (a side with no edge counts as far)."""
+    return all(m is None or m >= need - TIE_ABS for m in (margins["down"], margins["up"], margins.get("window")))
+
+
+def window_reading(an: Analysis, sid: str, t: float):
+    """What the comparator of threshold t reads while switch state `sid` is in its direct window
+    (None: no direct window)."""
+    q = quantizer_view(_state(an, sid), t, an.inp)
+    return None if "direct_window" not in q or q["direct_window"]["trips_inside"] is not None \
+        else q["direct_window"]["reads"]
 
 
 def blind_reading_ok(an: Analysis, t: float, after_kept: bool) -> bool:
-    """While the kept direct state runs, the comparator of a threshold t reads a constant (its supply
-    follows VIN); it must read what VIN does there: 0 for a threshold above the direct segment
-    (after_kept False), 1 for one below it."""
-    q = quantizer_view(_state(an, KEPT_STATE), t, an.inp)
-    return q["trips_at"] is None and q["constant"] == (1 if after_kept else 0)
+    """While the kept switch state is in its direct window, the comparator of a threshold t reads a
+    constant (its supply follows VIN); it must read what VIN does there: 0 for a threshold above the
+    kept segment (after_kept False), 1 for one below it."""
+    return window_reading(an, KEPT_STATE, t) == (1 if after_kept else 0)
 
 
 def change_detector(an: Analysis, above: str, below: str, t: float, after_kept: bool):
     """The detector that carries the change from `above` to `below` at VIN t along the discharge, or
-    None when no detector can: the controller's lower bound carries the exit from an unregulated
-    direct state, at that state's lower serving edge (its one level); the quantizer carries a change
-    whose state above is regulated, with the comparator seen falling there and held low in the state
-    below, the threshold placed at least row 5's limit plus the design margin inside both states'
-    serving edges, and read as VIN is while the kept direct state runs."""
+    None when no detector can: the controller's lower bound carries a switch state's exit at its
+    direct window's lower edge (and an unregulated direct state's at its lower edge); no change
+    leaves a switch state elsewhere inside its direct window; the quantizer carries a change whose
+    state above is regulated there, with the comparator seen falling and held low in the state below,
+    the threshold placed at least row 5's limit plus the design margin inside both states' serving
+    edges and above a neighbouring switch state's direct window, and read as VIN is while the kept
+    switch state is in its direct window."""
     sa = _state(an, above)
+    if sa.kind == "switch" and in_direct_window(sa, t, an.inp):
+        w = direct_window(sa, an.inp)
+        return CONTROLLER if abs(t - w[0]) <= TIE_ABS else None
     if sa.regulator is None:
         if sa.kind != "direct":
             return None
@@ -806,11 +935,11 @@ def better_map(a: dict, b: dict) -> int:
 
 def detected_map(an: Analysis, max_quantizer: int = N_THRESHOLDS) -> dict:
     """Best map whose every change is carried by one detector: at most `max_quantizer` changes by the
-    quantizer, any number by the controller's lower bound, the kept direct state running at row 2's
+    quantizer, any number by the controller's lower bound, the kept switch state running at row 2's
     VIN. Exhaustive: a dynamic programme over the stretches between breakpoints (`an` made with
     offset = the placement distance, so that every least placement is a breakpoint), from the top of
     the discharge down, keeping for every (state, quantizer changes used, kept state passed) the best
-    partial map by `better_map`; a change sits on a breakpoint (between two breakpoints no ranking and
+    partial map by `better_map` (kept: row 2's VIN passed, held by the kept state); a change sits on a breakpoint (between two breakpoints no ranking and
     no detector's condition changes). Returns {seq, changes, total}."""
     inp = an.inp
     bps = an.breakpoints
@@ -829,7 +958,7 @@ def detected_map(an: Analysis, max_quantizer: int = N_THRESHOLDS) -> dict:
     for sid in an.elem[n - 1]:
         if must[n - 1] and sid != KEPT_STATE:
             continue
-        cur[(sid, 0, sid == KEPT_STATE)] = {"total": an.elem[n - 1][sid], "changes": (),
+        cur[(sid, 0, must[n - 1])] = {"total": an.elem[n - 1][sid], "changes": (),
                                              "tie": (tie[n - 1][sid],), "states": (sid,)}
     for k in range(n - 2, -1, -1):
         t = bps[k + 1]
@@ -839,7 +968,7 @@ def detected_map(an: Analysis, max_quantizer: int = N_THRESHOLDS) -> dict:
                 if must[k] and sid2 != KEPT_STATE:
                     continue
                 if sid2 == sid:
-                    q2, f2, ch = q, f, e["changes"]
+                    q2, f2, ch = q, f or must[k], e["changes"]
                 else:
                     d = det(sid, sid2, t, f)
                     if d is None:
@@ -847,7 +976,7 @@ def detected_map(an: Analysis, max_quantizer: int = N_THRESHOLDS) -> dict:
                     q2 = q + (d == QUANTIZER)
                     if q2 > max_quantizer:
                         continue
-                    f2 = f or sid2 == KEPT_STATE
+                    f2 = f or must[k]
                     ch = e["changes"] + ((t, sid, sid2, d),)
                 cand = {"total": e["total"] + an.elem[k][sid2], "changes": ch,
                         "tie": e["tie"] + (tie[k][sid2],), "states": e["states"] + (sid2,)}
@@ -857,56 +986,78 @@ def detected_map(an: Analysis, max_quantizer: int = N_THRESHOLDS) -> dict:
         cur = nxt
     finals = [e for (sid, q, f), e in cur.items() if f]
     if not finals:
-        raise StatemapError("no map carried by the detectors covers the discharge and keeps the direct state")
+        raise StatemapError("no map carried by the detectors covers the discharge and keeps the series switch state at row 2's VIN")
     best = sorted(finals, key=cmp_to_key(better_map))[0]
     seq = _merge([(sid, bps[n - 1 - i], bps[n - i]) for i, sid in enumerate(best["states"])])
     return {"seq": seq, "changes": list(best["changes"]), "total": best["total"]}
 
 
+def _edge_coef(st: State, side: int, inp: Inputs):
+    """A state's serving edge (side 0: lower, 1: upper) as c0 + c1 VMID: a regulated edge scales with
+    the lower domain (c0 = 0), an unregulated one is an absolute level (c1 = 0); None: no edge. A switch
+    state's lower edge is its direct window's lower edge (absolute) when it has one."""
+    if st.kind == "switch":
+        w = direct_window(st, inp)
+        if side == 0 and w is not None:
+            return (w[0], 0.0)
+        st = st.parts[0]
+    e = serving_edges(st, inp)[side]
+    if not math.isfinite(e):
+        return None
+    return (0.0, e / inp.target) if st.regulator is not None else (e, 0.0)
+
+
 def ratiometric_check(an: Analysis, above: str, below: str, t: float, vmids=VMID_CHECK) -> dict | None:
-    """A quantizer threshold next to a state whose edges do not scale with the lower domain (an
-    unregulated direct state): the threshold moves as VREF = rho x VMID (t x VMID / target) and so
-    does a regulated state's edge, a direct state's edges stay. At each VMID: the threshold, its
-    margins to both edges (as in `placement_margins`) and whether it still sits inside both states'
-    serving ranges at least the placement distance from each edge; and the VMID range where it does
-    (None when no state of the pair is unregulated: the placement is ratiometric then)."""
+    """A quantizer threshold next to an edge that does not scale with the lower domain (an unregulated
+    state's serving edge, a switch state's direct window): the threshold moves as VREF = rho x VMID
+    (t x VMID / target) and so does a regulated edge, an absolute edge stays. At each VMID: the
+    threshold, its margins to both placement edges (as in `placement_margins`), its height above a
+    neighbouring direct window, whether it still sits inside both states' serving ranges, and whether
+    it holds: inside, at least the placement distance above the window (absolute) and from each
+    placement edge (the placement distance scaled by VMID / target next to an edge that scales: the
+    threshold, the edge and their distance all scale, the ratiometric argument; the full distance next
+    to an absolute edge); the VMID range where it holds; placement_edges_scale: its two placement edges
+    (the state above's lower, the state below's upper) scale. None when every edge next to it scales."""
     inp = an.inp
     sa, sb = _state(an, above), _state(an, below)
-    if sa.regulator is not None and sb.regulator is not None:
-        return None
     need = inp.placement
+    ca_lo, ca_hi, cb_lo, cb_hi = (_edge_coef(sa, 0, inp), _edge_coef(sa, 1, inp),
+                                  _edge_coef(sb, 0, inp), _edge_coef(sb, 1, inp))
+    wins = [w[1] for w in (direct_window(sa, inp), direct_window(sb, inp)) if w is not None]
+    win = max(wins) if wins else None
+    absolute = [c for c in (ca_lo, ca_hi, cb_lo, cb_hi) if c is not None and c[1] == 0.0]
+    if not absolute and win is None:
+        return None
+    ts = t / inp.target
 
-    def edges(st, scale):
-        lo, hi = serving_edges(st, inp)
-        k = scale if st.regulator is not None else 1.0
-        return lo * k, hi * k
+    def at(c, v):
+        return None if c is None else c[0] + c[1] * v
 
     rows = []
     for v in vmids:
-        s = v / inp.target
-        tv = t * s
-        (alo, ahi), (blo, bhi) = edges(sa, s), edges(sb, s)
-        down = tv - alo if math.isfinite(alo) else None
-        up = bhi - tv if math.isfinite(bhi) else None
-        inside = max(alo, blo) - TIE_ABS <= tv <= min(ahi, bhi) + TIE_ABS
-        rows.append({"vmid": v, "threshold_vin": tv, "down": down, "up": up, "inside_both": inside,
-                     "holds": inside and placement_ok({"down": down, "up": up}, need)})
+        tv = ts * v
+        alo, ahi, blo, bhi = at(ca_lo, v), at(ca_hi, v), at(cb_lo, v), at(cb_hi, v)
+        down = None if alo is None else tv - alo
+        up = None if bhi is None else bhi - tv
+        wm = None if win is None else tv - win
+        inside = all(e is None or e - TIE_ABS <= tv for e in (alo, blo)) and \
+            all(e is None or tv <= e + TIE_ABS for e in (ahi, bhi))
+        need_down, need_up = (None if c is None else need * (v / inp.target if c[1] != 0.0 else 1.0)
+                              for c in (ca_lo, cb_hi))
+        ok = all(m is None or m >= n - TIE_ABS for m, n in ((down, need_down), (up, need_up), (wm, need)))
+        rows.append({"vmid": v, "threshold_vin": tv, "down": down, "up": up, "window": wm,
+                     "need_down": need_down, "need_up": need_up, "need_window": None if wm is None else need,
+                     "inside_both": inside, "holds": inside and ok})
     # VMID range where it holds: every condition affine in VMID, c0 + c1 VMID >= 0
     conds = []
-    ts = t / inp.target
-
-    def edge_coef(st, side):
-        e = serving_edges(st, inp)[side]
-        if not math.isfinite(e):
-            return None
-        return (0.0, e / inp.target) if st.regulator is not None else (e, 0.0)
-
-    for st, side, sign, extra in ((sa, 0, 1, need), (sb, 1, -1, need), (sb, 0, 1, 0.0), (sa, 1, -1, 0.0)):
-        c = edge_coef(st, side)
+    for c, sign, extra in ((ca_lo, 1, need), (cb_hi, -1, need), (cb_lo, 1, 0.0), (ca_hi, -1, 0.0),
+                           (None if win is None else (win, 0.0), 1, need)):
         if c is None:
             continue
-        # sign +1: t VMID / target - edge - extra >= 0; sign -1: edge - t VMID / target - extra >= 0
-        conds.append((-sign * c[0] - extra, sign * (ts - c[1])))
+        # sign +1: ts VMID - edge - extra >= 0; sign -1: edge - ts VMID - extra >= 0; the extra distance
+        # scales with VMID next to an edge that scales (the whole placement is ratiometric there)
+        x0, x1 = (0.0, extra / inp.target) if c[1] != 0.0 else (extra, 0.0)
+        conds.append((-sign * c[0] - x0, sign * (ts - c[1]) - x1))
     lo, hi = -math.inf, math.inf
     for c0, c1 in conds:
         if abs(c1) < 1e-15:
@@ -919,17 +1070,27 @@ def ratiometric_check(an: Analysis, above: str, below: str, t: float, vmids=VMID
             hi = min(hi, -c0 / c1)
     rng = None if lo > hi else {"vmid_low": lo if math.isfinite(lo) else None,
                                  "vmid_high": hi if math.isfinite(hi) else None}
-    return {"why": "a direct state's serving edges are absolute levels; the threshold scales with VMID",
+    scale = all(c is None or c[1] != 0.0 for c in (ca_lo, cb_hi))
+    return {"why": "an edge next to it is an absolute level (a direct window or an unregulated state's edge); "
+                   "the threshold scales with VMID",
+            "placement_edges_scale": scale, "window_edge_v": win,
             "at": rows, "holds_all": all(r["holds"] for r in rows), "holds_for_vmid": rng}
 
 
-def direct_reg_stretches(an: Analysis, seq: list) -> list:
-    """Stretches of a map held by a regulated direct state, with the best gearbox state serving the
-    whole stretch there (None when none does) and both efficiencies at the stretch's ends."""
+def switch_regulated_stretches(an: Analysis, seq: list) -> list:
+    """Stretches of a map held by a switch state while it pulse-skips (above its direct window), with
+    the best gearbox state serving the whole stretch there (None when none does) and both
+    efficiencies at the stretch's ends."""
     out = []
     order = {s.sid: n for n, s in enumerate(an.states)}
     for sid, lo, hi in seq:
-        if _state(an, sid).kind != "direct_reg":
+        st = _state(an, sid)
+        if st.kind != "switch":
+            continue
+        w = direct_window(st, an.inp)
+        if w is not None:
+            lo = max(lo, w[1])
+        if hi - lo <= TIE_ABS:
             continue
         mid = 0.5 * (lo + hi)
         opts = [{"sid": s.sid, "value": weighted_integral(_eff_fn(s, an.inp), lo, hi),
@@ -937,9 +1098,8 @@ def direct_reg_stretches(an: Analysis, seq: list) -> list:
                 for s in an.states if s.kind == "gearbox" and an.ranges[s.sid] is not None
                 and an.ranges[s.sid][0] - TIE_ABS <= lo and hi <= an.ranges[s.sid][1] + TIE_ABS]
         g = pick_best(opts)["sid"] if opts else None
-        st = _state(an, sid)
         out.append({"vin_low": lo, "vin_high": hi, "state": sid,
-                    "efficiency": [efficiency(st, hi, an.inp), efficiency(st, lo, an.inp)],
+                    "efficiency": [efficiency(st.parts[0], hi, an.inp), efficiency(st.parts[0], lo, an.inp)],
                     "best_gearbox_state": g,
                     "best_gearbox_efficiency": None if g is None else
                     [efficiency(_state(an, g), hi, an.inp), efficiency(_state(an, g), lo, an.inp)]})
@@ -1044,23 +1204,47 @@ def compute(inp: Inputs) -> dict:
                "placement": {"need": inp.placement if det == QUANTIZER else None,
                              "down": pm["down"], "up": pm["up"], "edge_down": pm["edge_down"], "edge_up": pm["edge_up"],
                              "left_down": None if det != QUANTIZER or pm["down"] is None else _snap(pm["down"] - inp.placement),
-                             "left_up": None if det != QUANTIZER or pm["up"] is None else _snap(pm["up"] - inp.placement)},
+                             "left_up": None if det != QUANTIZER or pm["up"] is None else _snap(pm["up"] - inp.placement),
+                             "window": pm["window"] if det == QUANTIZER else None,
+                             "edge_window": pm["edge_window"] if det == QUANTIZER else None,
+                             "left_window": None if det != QUANTIZER or pm["window"] is None
+                             else _snap(pm["window"] - inp.placement)},
                "margin_window": {"down": w["margin_down"], "up": w["margin_up"], "margin": w["margin"]},
                "both_serve": {"vin_low": max(ra[0], rb[0]), "vin_high": min(ra[1], rb[1])},
                "quantizer": follows(an_d, above, below, t)}
         if det == QUANTIZER:
             rec["ratiometric"] = ratiometric_check(an_d, above, below, t)
         else:
-            rec["level"] = {"stack_v": t, "what": "the controller's lower bound for the stack: the direct state's "
-                            "lower serving edge (each domain at the direct band's low end)"}
+            rec["level"] = {"stack_v": t, "what": "the controller's lower bound for the stack: the switch state's "
+                            "direct window's lower edge (each domain at the direct band's low end), input switch "
+                            "closed"}
         changes.append(rec)
     thresholds = [dict(c, name=c["threshold"]) for c in reversed(changes) if c["detected_by"] == QUANTIZER]
+    switches = [s for s in an_d.states if direct_window(s, inp) is not None]
+    for th in thresholds:
+        th["reads_in_direct_window"] = [
+            {"state": s.sid, "vin_over_vmid": quantizer_view(s, th["vin"], inp)["direct_window"]["vin_over_vmid"],
+             "reads": window_reading(an_d, s.sid, th["vin"])} for s in switches]
+    windows = []
+    for sid, lo, hi in used:
+        w = direct_window(_state(an_d, sid), inp)
+        if w is None or min(hi, w[1]) - max(lo, w[0]) <= TIE_ABS:
+            continue
+        wlo, whi = max(lo, w[0]), min(hi, w[1])
+        expect = [int(t <= wlo + TIE_ABS) if not (wlo + TIE_ABS < t < whi - TIE_ABS) else None for t in th_vin]
+        reads = [window_reading(an_d, sid, t) for t in th_vin]
+        windows.append({"state": sid, "vin_low": wlo, "vin_high": whi, "code": code_of(wlo, th_vin),
+                        "reads": reads, "expected": expect,
+                        "consistent": all(e is not None and r == e for r, e in zip(reads, expect))})
+    if not all(x["consistent"] for x in windows):
+        raise StatemapError("a comparator reads in a direct window what VIN does not do there, or a threshold "
+                            "lies inside a direct window the map runs through")
     segs = []
     for sid, lo, hi in reversed(used):
         exit_by = next((c["detected_by"] for c in changes if abs(c["vin"] - lo) <= TIE_ABS), None)
         segs.append(_segment_record(an_d, code_of(lo, th_vin), sid, lo, hi, exit_by))
     # for reference, not used: the best four-change map among the regulated states only
-    an_reg = analyse(inp, allow=lambda st: st.regulator is not None)
+    an_reg = analyse(inp, allow=lambda st: st.regulator is not None, merged=False)
     four_reg = constrained_map(an_reg, N_THRESHOLDS)
     check_cover(an_reg, four_reg)
     avg_reg = map_average(an_reg, four_reg)
@@ -1084,6 +1268,8 @@ def compute(inp: Inputs) -> dict:
                 "rails": [s.placement, s.output], "ratio": f"{s.ratio.numerator}/{s.ratio.denominator}",
                 "direction": s.direction},
             "serving": None if rng is None else {"vin_low": rng[0], "vin_high": rng[1]},
+            "direct_window": None if direct_window(s, inp) is None else
+            {"vin_low": direct_window(s, inp)[0], "vin_high": direct_window(s, inp)[1]},
             "processed_per_load_power": processed_share(s, inp, rng[1]) if rng else None,
             "efficiency_samples": [{"vin": v, "efficiency": efficiency(s, v, inp) if serves(s, v, inp) else None}
                                    for v in samples],
@@ -1107,14 +1293,16 @@ def compute(inp: Inputs) -> dict:
         "no_ratio_ranges": no_ratio_ranges(an),
         "no_ratio_ranges_step_down_only": no_ratio_ranges(
             analyse(inp, allow=lambda st: not (st.kind == "gearbox" and st.direction == "up"))),
-        "direct_reg_in_map": direct_reg_stretches(an, free),
+        "switch_regulated_in_map": switch_regulated_stretches(an, free),
         "four_threshold_map": {
             "used": True,
             "what": "the map the quantizer serves: the best energy-weighted map whose every change is carried by "
                     "one detector, at most four by the quantizer (T1 < T2 < T3 < T4), any number by the "
                     f"controller's lower bound, {KEPT_STATE} kept at row 2's VIN; each quantizer threshold at "
-                    "least row 5's limit plus the design margin inside both neighbouring states' serving edges",
+                    "least row 5's limit plus the design margin inside both neighbouring states' serving edges and "
+                    "above a neighbouring switch state's direct window",
             "segments": segs,
+            "direct_windows": windows,
             "changes": changes,
             "thresholds": thresholds,
             "average_efficiency": avg_used,
@@ -1125,8 +1313,8 @@ def compute(inp: Inputs) -> dict:
         },
         "unconstrained_map": {
             "used": False,
-            "why_not_used": "more changes than the quantizer has thresholds, changes on serving edges, and exits "
-                            "from the direct state that the quantizer cannot see; for reference only",
+            "why_not_used": "more changes than the quantizer has thresholds, and its changes sit on serving edges "
+                            "(no placement distance); for reference only",
             "segments": [{"state": sid, "vin_high": hi, "vin_low": lo,
                           "efficiency_at_high": efficiency(_state(an, sid), hi, inp),
                           "efficiency_at_low": efficiency(_state(an, sid), lo, inp)} for sid, lo, hi in free],
@@ -1135,7 +1323,8 @@ def compute(inp: Inputs) -> dict:
         },
         "regulated_only_map": {
             "used": False,
-            "why_not_used": "it leaves out the direct series state, which row 2 measures, and its thresholds sit on "
+            "why_not_used": "it runs each switch state only while it pulse-skips (its direct window left out), so it "
+                            "leaves out the direct series connection that row 2 measures, and its thresholds sit on "
                             "serving edges (no placement distance); for reference only",
             "segments": [{"code": c, "state": sid, "vin_low": lo, "vin_high": hi}
                          for c, (sid, lo, hi) in zip(reg_codes, reversed(four_reg))],
@@ -1194,33 +1383,57 @@ def report(data: dict) -> str:
                  f"{s['exit_detected_by'] or 'end of the discharge'} | "
                  f"{s['efficiency_at_high']:.4f} | {s['efficiency_at_low']:.4f} | {lo_h:.4f}, {lo_l:.4f} |")
     L += ["", "Changes along the discharge (margins in mV; down: to the edge where the state above stops serving, "
-              "up: to the edge where the state below stops serving; none: no edge on that side):", "",
-          "| VIN (V) | state above | state below | detected by | threshold | need | down | up | left down | "
-          "left up | window margin (down, up) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+              "up: to the edge where the state below stops serving, above window: the height above a neighbouring "
+              "switch state's direct window; none: no edge on that side):", "",
+          "| VIN (V) | state above | state below | detected by | threshold | need | down | up | above window | "
+          "left down | left up | left above window | window margin (down, up) |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in f["changes"]:
         p, w = c["placement"], c["margin_window"]
         L.append(f"| {c['vin']:.4f} | {c['state_above']} | {c['state_below']} | {c['detected_by']} | "
                  f"{c['threshold'] or '-'} | {_mv(p['need'])} | {_mv(p['down'])} | {_mv(p['up'])} | "
-                 f"{_mv(p['left_down'])} | {_mv(p['left_up'])} | {_mv(w['down'])}, {_mv(w['up'])} |")
+                 f"{_mv(p['window'])} | {_mv(p['left_down'])} | {_mv(p['left_up'])} | {_mv(p['left_window'])} | "
+                 f"{_mv(w['down'])}, {_mv(w['up'])} |")
     L += ["", "Quantizer thresholds: " + ", ".join(f"{t['name']} = {t['vin']:.4f} V" for t in f["thresholds"]) + ".",
           "", "The quantizer " + ("carries" if f["quantizer_follows"] else "does NOT carry")
           + " each of its changes (state above regulated: the comparator falls at its threshold; in the state "
             "below it stays low). Every change has one detector: " + ("yes" if f["every_change_detected"] else "NO")
           + ".", "",
-          "### Ratiometric placement", "",
+          "### What the quantizer reads in a direct window", "",
+          "Inside a switch state's direct window the input switch stays closed, VMID follows VIN (VIN / VMID = 2 "
+          "in series, 1 in parallel) and each comparator reads a constant: 1 when VIN / VMID x target is above "
+          "its threshold. No change of the map is crossed there.", "",
+          "| threshold | VIN (V) | " + " | ".join(f"reads in {r['state']} (VIN/VMID = {r['vin_over_vmid']:g})"
+                                                 for r in f["thresholds"][0]["reads_in_direct_window"]) + " |",
+          "|---|---|" + "---|" * len(f["thresholds"][0]["reads_in_direct_window"])]
+    for t in f["thresholds"]:
+        L.append(f"| {t['name']} | {t['vin']:.4f} | " + " | ".join(str(r["reads"]) for r in t["reads_in_direct_window"])
+                 + " |")
+    L += [""]
+    for w in f["direct_windows"]:
+        L.append(f"- the map runs {w['state']} in its direct window over {w['vin_high']:.4f} .. {w['vin_low']:.4f} V: "
+                 f"the comparators read D1..D4 = {w['reads']} (code {w['code']}), as VIN does there: "
+                 + ("yes" if w["consistent"] else "NO"))
+    if not f["direct_windows"]:
+        L.append("- the map runs no switch state in its direct window")
+    L += ["", "### Ratiometric placement", "",
           "VREF = rho x VMID and a regulated state's serving edges both scale with the lower domain, so a "
-          "threshold between two regulated states keeps its place against their edges at any VMID. A direct "
-          "state's edges are absolute levels: a threshold next to one is checked at each VMID below "
-          "(margins in mV as above).", "",
-          "| threshold | VMID (V) | threshold at (V) | down | up | inside both | holds |", "|---|---|---|---|---|---|---|"]
+          "threshold between two regulated states keeps its place against their edges at any VMID; a switch "
+          "state's quantizer changes lie in its regulated part (above its direct window), so they scale too. "
+          "A direct window's edges are absolute levels in this model: a threshold next to one (or next to any "
+          "other edge that does not scale) is checked at each VMID below (margins in mV as above; placement "
+          "edges scale: whether the two edges its placement is measured from both scale).", "",
+          "| threshold | VMID (V) | threshold at (V) | down | up | above window | inside both | holds | "
+          "placement edges scale |", "|---|---|---|---|---|---|---|---|---|"]
     for t in f["thresholds"]:
         r = t.get("ratiometric")
         if r is None:
-            L.append(f"| {t['name']} | any | scales | ratiometric | ratiometric | yes | yes |")
+            L.append(f"| {t['name']} | any | scales | ratiometric | ratiometric | none | yes | yes | yes |")
             continue
         for a in r["at"]:
             L.append(f"| {t['name']} | {a['vmid']} | {a['threshold_vin']:.4f} | {_mv(a['down'])} | {_mv(a['up'])} | "
-                     f"{'yes' if a['inside_both'] else 'NO'} | {'yes' if a['holds'] else 'NO'} |")
+                     f"{_mv(a['window'])} | {'yes' if a['inside_both'] else 'NO'} | {'yes' if a['holds'] else 'NO'} | "
+                     f"{'yes' if r['placement_edges_scale'] else 'NO'} |")
     for t in f["thresholds"]:
         r = t.get("ratiometric")
         if r is not None:
@@ -1229,11 +1442,12 @@ def report(data: dict) -> str:
                   f"{'-inf' if h['vmid_low'] is None else format(h['vmid_low'], '.4f')} .. "
                   f"{'inf' if h['vmid_high'] is None else format(h['vmid_high'], '.4f')} V")
                   + (" only." if not r["holds_all"] else ".")]
-    L += ["", "## Candidate states", "", "| state | what | serves VIN (V) |", "|---|---|---|"]
+    L += ["", "## Candidate states", "", "| state | what | serves VIN (V) | direct window (V) |", "|---|---|---|---|"]
     for c in data["candidates"]:
-        s = c["serving"]
+        s, w = c["serving"], c["direct_window"]
         L.append(f"| {c['id']} | {c['what']} | "
-                 + ("none" if s is None else f"{s['vin_low']:.4f} .. {s['vin_high']:.4f}") + " |")
+                 + ("none" if s is None else f"{s['vin_low']:.4f} .. {s['vin_high']:.4f}") + " | "
+                 + ("-" if w is None else f"{w['vin_low']:.4f} .. {w['vin_high']:.4f}") + " |")
     L += ["", "## Where no ratio serves", ""]
     for r in data["no_ratio_ranges"]:
         L.append(f"- {r['vin_low']:.4f} .. {r['vin_high']:.4f} V: served by {', '.join(r['served_by'])}")
@@ -1244,8 +1458,9 @@ def report(data: dict) -> str:
         L.append(f"- {r['vin_low']:.4f} .. {r['vin_high']:.4f} V: no ratio serves; served by {', '.join(r['served_by'])}")
     if not data["no_ratio_ranges_step_down_only"]:
         L.append("- none")
-    L += ["", "Where the unconstrained map uses a regulated direct state (a ratio serves there, none does better):", ""]
-    for r in data["direct_reg_in_map"]:
+    L += ["", "Where the unconstrained map uses a switch state while it pulse-skips (a ratio serves there, none does "
+              "better):", ""]
+    for r in data["switch_regulated_in_map"]:
         g = r["best_gearbox_state"]
         L.append(f"- {r['vin_high']:.4f} .. {r['vin_low']:.4f} V: {r['state']} "
                  f"({r['efficiency'][0]:.4f} .. {r['efficiency'][1]:.4f}); best gearbox state there: "
