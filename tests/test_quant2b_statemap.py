@@ -6,7 +6,8 @@ Closed forms held (balanced loads I, ideal switches and capacitors):
   efficiency 2.4 (1 + r) / (2 r VIN), 1.0 at VIN = 2.8 V for r = 3/4;
 - series, gearbox r step-down on rails VSS..VMID: efficiency 2.4 / (2 r VIN);
 - series, gearbox r step-up on rails VMID..VTOP: 1.2 (1 + r) / VIN; on rails VSS..VTOP: 2.4 r / VIN;
-- parallel, gearbox r step-down: 1.2 / (r VIN); regulated direct: stack / VIN; direct: 1.
+- parallel, gearbox r step-down: 1.2 / (r VIN); regulated direct: stack / VIN; direct: 1;
+- a switch state (the two as one): 1 inside its direct window (series 2.32 .. 2.48 V), stack / VIN above.
 """
 import copy
 import functools
@@ -23,7 +24,9 @@ from covast.sizing import quant2b_statemap as sm
 
 SPEC = specmod.load_spec()
 INP = sm.read_inputs(SPEC)
-STATES = {s.sid: s for s in sm.candidate_states(INP.ratios)}
+CAND = {s.sid: s for s in sm.candidate_states(INP.ratios)}                   # the candidates (switch states merged)
+PARTS = {s.sid: s for s in sm.candidate_states(INP.ratios, merged=False) if s.kind in ("direct", "direct_reg")}
+STATES = {**CAND, **PARTS}                        # every state by name: candidates and the switch states' parts
 I = INP.i_load
 
 
@@ -42,6 +45,12 @@ def an_d():
     """The analysis the detected map is searched on: a breakpoint at the placement distance inside
     every serving edge."""
     return sm.analyse(INP, offset=INP.placement)
+
+
+@pytest.fixture(scope="module")
+def an_split():
+    """The switch states split into their two parts (the regulated-only reference map's candidates)."""
+    return sm.analyse(INP, offset=INP.placement, merged=False)
 
 
 def gb(config, bot, out, direction, r):
@@ -87,8 +96,24 @@ def test_other_closed_forms(r, vin):
              (gb("parallel", "vss", "vdom", "down", r), 1.2 / (rf * vin)),
              (STATES["series.direct_reg"], 2.4 / vin), (STATES["parallel.direct_reg"], 1.2 / vin),
              (STATES["series.direct"], 1.0)]
+    lo, hi = 2 * INP.direct_band[0], 2 * INP.direct_band[1]
+    cases += [(STATES["series.switch"], 1.0 if lo <= vin <= hi else 2.4 / vin), (STATES["parallel.switch"], 1.2 / vin)]
     for st, want in cases:
+        if st.kind == "switch" and not sm.serves(st, vin, INP):
+            continue
         assert sm.efficiency(st, vin, INP) == pytest.approx(want, rel=1e-12), st.sid
+
+
+@pytest.mark.parametrize("vin,want", [(2.32, 1.0), (2.4, 1.0), (2.472, 1.0), (2.48, 1.0), (2.48 + 1e-6, 2.4 / (2.48 + 1e-6)),
+                                      (2.9, 2.4 / 2.9)])
+def test_switch_state_is_the_better_part_inside_its_window_and_regulated_above(vin, want):
+    """Inside the direct window (2.32 .. 2.48 V; the regulated part also serves from 2.472 V) the direct
+    part is the better one; just above the window the regulated part runs."""
+    st = STATES["series.switch"]
+    assert sm.efficiency(st, vin, INP) == pytest.approx(want, rel=1e-12)
+    assert sm.in_direct_window(st, vin, INP) is (vin <= 2.48 + 1e-12)
+    both = [sm.efficiency(p, vin, INP) for p in st.parts if sm.serves(p, vin, INP)]
+    assert sm.efficiency(st, vin, INP) == pytest.approx(max(both), rel=1e-12)
 
 
 def test_a_wrong_closed_form_is_told_apart():
@@ -179,6 +204,13 @@ def test_the_edges_are_the_stated_ones():
     # step-up up to its top rail
     assert sm.serving_range(gb("series", "vmid", "vtop", "up", Fraction(1, 2)), INP) == pytest.approx((1.8 * h, 2.4))
     assert sm.serving_range(STATES["parallel.direct"], INP) is None
+    # the switch states: from the top down to the direct window's lower edge
+    assert sm.serving_range(STATES["series.switch"], INP) == pytest.approx((2 * lo, INP.vin_high))
+    assert sm.direct_window(STATES["series.switch"], INP) == pytest.approx((2 * lo, 2 * hi))
+    assert sm.serving_range(STATES["parallel.switch"], INP) == pytest.approx((INP.vin_low, INP.vin_high))
+    assert sm.direct_window(STATES["parallel.switch"], INP) == pytest.approx((lo, hi))
+    assert sm.direct_window(gb("series", "vss", "vmid", "down", Fraction(3, 4)), INP) is None
+    assert not any(s.kind in ("direct", "direct_reg") for s in CAND.values())
 
 
 def test_headroom_moves_the_edge():
@@ -206,7 +238,7 @@ def test_a_map_with_a_hole_fails(an):
     with pytest.raises(sm.StatemapError):
         sm.check_cover(an, [seq[0], (sid, lo, hi - 1e-3)] + seq[2:])
     with pytest.raises(sm.StatemapError):   # a state outside its serving range
-        sm.check_cover(an, [("series.direct", lo, hi) if k == 0 else s for k, s in enumerate(seq)])
+        sm.check_cover(an, [("series.gb_vss_vmid_down_1_2", lo, hi) if k == 0 else s for k, s in enumerate(seq)])
 
 
 def test_best_map_is_pointwise_best(an):
@@ -216,7 +248,7 @@ def test_best_map_is_pointwise_best(an):
         here = [s for s, lo, hi in seq if lo - 1e-9 <= vin <= hi + 1e-9]
         sid = max(here, key=lambda s: sm.efficiency(STATES[s], vin, INP))
         e = sm.efficiency(STATES[sid], vin, INP)
-        for st in STATES.values():
+        for st in STATES.values():      # the parts too: a switch state is at least as good as either
             if sm.serves(st, vin, INP):
                 assert sm.efficiency(st, vin, INP) <= e * (1 + 1e-9), (vin, st.sid, sid)
 
@@ -226,7 +258,7 @@ def _grid_search(max_changes, step=2e-3):
     (dynamic programme over the cells), its energy-weighted average by the midpoint rule."""
     edges = np.arange(INP.vin_low, INP.vin_high + step / 2, step)
     mids = 0.5 * (edges[1:] + edges[:-1])
-    sts = list(STATES.values())
+    sts = list(CAND.values())
     val = np.full((len(mids), len(sts)), -np.inf)
     for j, st in enumerate(sts):
         rng = sm.serving_range(st, INP)
@@ -258,35 +290,51 @@ def test_four_change_search_against_a_grid_search(data, an):
 
 def _grid_detected(step=5e-3):
     """Independent of the module's search: a dynamic programme over 5 mV cells from the top of the
-    discharge down, over (quantizer changes used, kept state passed, state), with the detectors'
-    rules written out here: a change from an unregulated state is the controller's, only at that
-    state's lower serving edge; a change from a regulated state is the quantizer's (at most four),
-    at least row 5 + the design margin inside the state above's lower edge and the state below's
-    upper edge, above twice the target before the direct state and below it after (what the
-    comparator reads with its supply at VIN / 2); the direct series state holds row 2's VIN."""
+    discharge down, over (quantizer changes used, row 2's VIN passed, state), with the detectors'
+    rules written out here. A switch state's efficiency in closed form (1 inside its direct window,
+    stack / VIN above). The controller carries a switch state's exit only at its direct window's lower
+    edge; the quantizer (at most four) a change whose state above is a gearbox state or a switch state
+    at least row 5 + the design margin above its direct window (and the same above the window of a
+    switch state entered), at least that inside the state above's lower edge and the state below's
+    upper edge, above twice the target before row 2's VIN and below it after (what the comparator
+    reads in the series direct window, supply at VIN / 2); the series switch state holds row 2's VIN."""
     need, two = INP.placement, 2 * INP.target
-    sts = [s for s in STATES.values() if sm.serving_range(s, INP) is not None]
+    sts = [s for s in CAND.values() if sm.serving_range(s, INP) is not None]
+    band = INP.direct_band
+    stack = {"series": 2 * INP.target, "parallel": INP.target}
+    win = {s.sid: (2 * band[0], 2 * band[1]) if s.config == "series" else band for s in sts if s.kind == "switch"}
     rng = np.array([sm.serving_range(s, INP) for s in sts])
     lo = np.array([sm.serving_edges(s, INP)[0] for s in sts])
     hi = np.array([sm.serving_edges(s, INP)[1] for s in sts])
-    reg = np.array([s.regulator is not None for s in sts])
-    kept = np.array([s.sid == "series.direct" for s in sts])
+    sw = np.array([s.kind == "switch" for s in sts])
+    wlo = np.array([win[s.sid][0] if s.sid in win else -np.inf for s in sts])
+    whi = np.array([win[s.sid][1] if s.sid in win else -np.inf for s in sts])
+    kept = np.array([s.sid == "series.switch" for s in sts])
+
+    def eff(st, v):
+        if st.kind != "switch":
+            return sm.efficiency(st, v, INP)
+        return 1.0 if win[st.sid][0] <= v <= win[st.sid][1] else stack[st.config] / v
+
     edges = INP.vin_high - step * np.arange(int(round((INP.vin_high - INP.vin_low) / step)) + 1)
     n, J = len(edges) - 1, len(sts)
     val = np.full((n, J), -np.inf)
+    row2 = [edges[k + 1] - 1e-9 <= INP.row2_vin <= edges[k] + 1e-9 for k in range(n)]
     for k in range(n):
         a, b = edges[k + 1], edges[k]
         mid = 0.5 * (a + b)
         for j, st in enumerate(sts):
-            if rng[j, 0] <= a + 1e-9 and b <= rng[j, 1] + 1e-9 and (kept[j] or not (a - 1e-9 <= INP.row2_vin <= b + 1e-9)):
-                val[k, j] = sm.efficiency(st, mid, INP) * mid * step
+            if rng[j, 0] <= a + 1e-9 and b <= rng[j, 1] + 1e-9 and (kept[j] or not row2[k]):
+                val[k, j] = eff(st, mid) * mid * step
     best = np.full((5, 2, J), -np.inf)
-    best[0, kept.astype(int), np.arange(J)] = val[0]
+    best[0, int(row2[0])] = val[0]
     off = ~np.eye(J, dtype=bool)
     for k in range(1, n):
         x = edges[k]
-        ctrl = (~reg)[:, None] & (np.abs(x - lo) < 1e-6)[:, None] & off
-        quant = [reg[:, None] & (x - lo >= need - 1e-9)[:, None] & (hi - x >= need - 1e-9)[None, :] & off
+        ctrl = (sw & (np.abs(x - wlo) < 1e-6))[:, None] & off
+        above_ok = ~sw | (x - whi >= need - 1e-9)
+        below_ok = ~sw | (x - whi >= need - 1e-9)
+        quant = [(above_ok & (x - lo >= need - 1e-9))[:, None] & (below_ok & (hi - x >= need - 1e-9))[None, :] & off
                  & ((x > two + 1e-9) if f == 0 else (x < two - 1e-9)) for f in (0, 1)]
         new = np.full_like(best, -np.inf)
         for q in range(5):
@@ -296,10 +344,12 @@ def _grid_detected(step=5e-3):
                     if q2 > 4:
                         continue
                     m = np.where(mask, best[q, f][:, None], -np.inf).max(axis=0)
-                    for f2 in (0, 1):
-                        sel = (f | kept) == f2
-                        new[q2, f2, sel] = np.maximum(new[q2, f2, sel], m[sel])
-        best = new + val[k][None, None, :]
+                    new[q2, f] = np.maximum(new[q2, f], m)
+        new = new + val[k][None, None, :]
+        if row2[k]:                                    # row 2's VIN passed in this cell
+            new[:, 1] = np.maximum(new[:, 1], new[:, 0])
+            new[:, 0] = -np.inf
+        best = new
     return np.max(best[:, 1]) / ((INP.vin_high ** 2 - INP.vin_low ** 2) / 2)
 
 
@@ -318,15 +368,30 @@ def test_restriction_costs_and_is_reported(data):
 
 def test_average_by_an_independent_integration(data):
     """The trapezoid rule on each segment over the efficiency written in the file's own terms
-    (direct: 1; a regulated state: its efficiency at the segment's top times top / VIN)."""
+    (direct: 1; a regulated state: its efficiency at the segment's top times top / VIN; a switch
+    state: 1 inside its direct window from the file, its regulated part's closed form above)."""
+    wins = {c["id"]: c["direct_window"] for c in data["candidates"]}
     for key in ("unconstrained_map", "four_threshold_map", "regulated_only_map"):
         num = 0.0
         for s in data[key]["segments"]:
             st = STATES[s["state"]]
-            vs = np.linspace(s["vin_low"], s["vin_high"], 4001)
-            top = sm.efficiency(st, s["vin_high"], INP)
-            eff = np.ones_like(vs) if st.kind == "direct" else top * s["vin_high"] / vs
-            num += np.trapezoid(eff * vs, vs)
+            w = wins.get(s["state"])
+            pieces = [(s["vin_low"], s["vin_high"], st.kind == "direct")]
+            if w is not None and w["vin_high"] < s["vin_high"] and w["vin_high"] > s["vin_low"]:
+                pieces = [(s["vin_low"], w["vin_high"], True), (w["vin_high"], s["vin_high"], False)]
+            elif w is not None and w["vin_low"] <= s["vin_low"] and s["vin_high"] <= w["vin_high"]:
+                pieces = [(s["vin_low"], s["vin_high"], True)]
+            for a, b, direct in pieces:
+                vs = np.linspace(a, b, 4001)
+                if direct:
+                    eff = np.ones_like(vs)
+                else:
+                    stack = 2.4 if st.config == "series" and st.kind != "gearbox" else None
+                    top = stack / b if stack else sm.efficiency(st, b, INP)
+                    if st.kind == "switch" and st.config == "parallel":
+                        top = 1.2 / b
+                    eff = top * b / vs
+                num += np.trapezoid(eff * vs, vs)
         avg = num / ((INP.vin_high ** 2 - INP.vin_low ** 2) / 2)
         assert avg == pytest.approx(data[key]["average_efficiency"], abs=1e-6)
 
@@ -351,9 +416,11 @@ def test_threshold_margin_is_the_smaller_side_in_both_orders(data):
     assert kinds == {True, False}        # one threshold with each side the smaller one
 
 
-def test_threshold_margins_on_a_made_up_pair_both_ways(an):
+def test_threshold_margins_on_a_made_up_pair_both_ways(an_split):
     """series.direct leaves the window at VIN 2.2 and 2.6; the regulated direct states never leave it
-    above their start. Above/below swapped, the margin follows the other side."""
+    above their start. Above/below swapped, the margin follows the other side (the switch states'
+    parts as states of their own)."""
+    an = an_split
     s1 = [("series.direct_reg", 2.45, 3.0), ("series.direct", 1.3, 2.45)]
     m1 = sm.threshold_margins(an, s1, INP.window)[0]
     assert m1["margin_up"] == pytest.approx(2.6 - 2.45) and m1["margin"] == pytest.approx(0.15)
@@ -511,8 +578,14 @@ def test_a_garbled_input_in_the_loaded_specification_fails(garble):
 # --------------------------------------------------------------------------- what the quantizer sees
 @pytest.mark.parametrize("t", [1.7, 2.3, 2.9])
 def test_quantizer_in_a_regulated_state_trips_at_its_threshold(t):
-    for sid in ("series.direct_reg", "parallel.direct_reg", "series.gb_vmid_vtop_up_2_3"):
+    for sid in ("series.direct_reg", "parallel.direct_reg", "series.gb_vmid_vtop_up_2_3", "parallel.switch"):
         assert sm.quantizer_view(STATES[sid], t, INP)["trips_at"] == pytest.approx(t)
+    # the series switch state pulse-skips above its direct window only: blind at and below 2.48 V
+    q = sm.quantizer_view(STATES["series.switch"], t, INP)
+    assert q["trips_at"] == (pytest.approx(t) if t > 2.48 else None)
+    assert q["direct_window"]["vin_over_vmid"] == pytest.approx(2.0)
+    assert q["direct_window"]["reads"] == int(t < 2.4)
+    assert sm.quantizer_view(STATES["parallel.switch"], t, INP)["direct_window"]["vin_over_vmid"] == pytest.approx(1.0)
 
 
 @pytest.mark.parametrize("t,reads", [(2.4 - 1e-6, 1), (2.4 + 1e-6, 0), (2.32, 1), (2.48, 0)])
@@ -523,7 +596,14 @@ def test_quantizer_in_the_series_direct_state_is_blind_either_side_of_2v4(t, rea
     assert q == {"trips_at": None, "constant": reads}
 
 
-def test_follows_tells_a_seen_exit_from_a_blind_one(an):
+def test_follows_tells_a_seen_exit_from_a_blind_one(an, an_split):
+    sw_blind = sm.follows(an, "series.switch", "series.gb_vmid_vtop_up_2_3", 2.32)
+    sw_seen = sm.follows(an, "series.switch", "parallel.gb_vss_vdom_down_2_3", 2.6)
+    assert (sw_blind["exit_seen"], sw_seen["exit_seen"]) == (False, True)
+    # entering the series switch state: held low only for a threshold over twice the target
+    assert sm.follows(an, "parallel.gb_vss_vdom_down_2_3", "series.switch", 2.45)["entry_holds"] is True
+    assert sm.follows(an, "parallel.gb_vss_vdom_down_2_3", "series.switch", 2.35)["entry_holds"] is False
+    an = an_split
     blind = sm.follows(an, "series.direct", "series.gb_vmid_vtop_up_2_3", 2.32)
     seen = sm.follows(an, "series.direct_reg", "series.direct", 2.48)
     assert (blind["exit_seen"], blind["entry_holds"]) == (False, True)
@@ -533,7 +613,8 @@ def test_follows_tells_a_seen_exit_from_a_blind_one(an):
     assert back["entry_holds"] is False
 
 
-def test_reference_maps_are_labelled_not_used(data, an):
+def test_reference_maps_are_labelled_not_used(data, an_split):
+    an = an_split
     g = data["regulated_only_map"]
     assert g["quantizer_follows"] is True
     assert all(STATES[s["state"]].regulator is not None for s in g["segments"])
@@ -548,15 +629,17 @@ def test_no_ratio_ranges_and_regulated_direct_stretches(data, an):
     assert data["no_ratio_ranges"] == []
     for vin in np.linspace(INP.vin_low, INP.vin_high, 171):
         assert any(sm.serves(s, vin, INP) for s in STATES.values() if s.kind == "gearbox"), vin
-    for r in data["direct_reg_in_map"]:
+    assert [r["state"] for r in data["switch_regulated_in_map"]] == ["series.switch", "parallel.switch"]
+    for r in data["switch_regulated_in_map"]:
+        w = sm.direct_window(STATES[r["state"]], INP)
+        assert r["vin_low"] >= w[1] - 1e-12          # the pulse-skipping part only
         assert r["best_gearbox_state"] is not None
         for k in (0, 1):
             assert r["best_gearbox_efficiency"][k] <= r["efficiency"][k] * (1 + 1e-9)
     # with the step-up states left out a stretch opens where no ratio serves
     no_up = sm.analyse(INP, allow=lambda s: not (s.kind == "gearbox" and s.direction == "up"))
     gaps = sm.no_ratio_ranges(no_up)
-    assert gaps and all("series.direct_reg" in g["served_by"] or "series.direct" in g["served_by"]
-                        or "parallel.direct_reg" in g["served_by"] for g in gaps)
+    assert gaps and all("series.switch" in g["served_by"] or "parallel.switch" in g["served_by"] for g in gaps)
 
 
 def test_crossing_curves_make_a_breakpoint(monkeypatch):
@@ -575,7 +658,7 @@ def test_crossing_curves_make_a_breakpoint(monkeypatch):
                 return 0.5
             return real(state, vin, inp, imbalance)
         monkeypatch.setattr(sm, "efficiency", fake)
-        bps = sm.analyse(INP).breakpoints
+        bps = sm.analyse(INP, merged=False).breakpoints
         assert min(abs(b - x0) for b in bps) < 1e-9
 
 
@@ -591,41 +674,75 @@ def test_every_change_has_one_detector_and_four_are_the_quantizers(data):
     assert [c["vin"] for c in f["changes"]] == sorted((c["vin"] for c in f["changes"]), reverse=True)
 
 
-def test_the_quantizer_is_never_asked_to_carry_a_change_next_to_an_unregulated_state_above(data, an_d):
-    """In the map: a change whose state above is unregulated is the controller's, every quantizer
-    change has a regulated state above. In the rule itself: from the direct state, at every
-    breakpoint and towards every state, the quantizer is never the answer."""
+def test_the_quantizer_is_never_asked_to_carry_a_change_out_of_a_direct_window(data, an_d, an_split):
+    """In the map: a change out of a switch state inside its direct window is the controller's, every
+    quantizer change has a gearbox state above or a switch state pulse-skipping there, at least the
+    placement distance above its direct window. In the rule itself: out of the series switch state at
+    every breakpoint in its direct window, and out of the unregulated direct part at every breakpoint,
+    towards every state, the quantizer is never the answer."""
+    need = INP.placement
     for c in data["four_threshold_map"]["changes"]:
         above = STATES[c["state_above"]]
-        assert (c["detected_by"] == sm.QUANTIZER) == (above.regulator is not None), c
-        if above.regulator is None:
+        inside = sm.in_direct_window(above, c["vin"], INP)
+        assert (c["detected_by"] == sm.QUANTIZER) == (not inside), c
+        if inside:
             assert c["detected_by"] == sm.CONTROLLER
-    for t in an_d.breakpoints:
-        for sid in STATES:
+        for sid in (c["state_above"], c["state_below"]):
+            w = sm.direct_window(STATES[sid], INP)
+            if c["detected_by"] == sm.QUANTIZER and w is not None:
+                assert c["vin"] - w[1] >= need - 1e-9, c
+    w = sm.direct_window(STATES["series.switch"], INP)
+    pts = [t for t in an_d.breakpoints if w[0] - 1e-12 <= t <= w[1] + need - 1e-6]
+    assert len(pts) >= 3
+    for t in pts:
+        for sid in CAND:
+            if sid != "series.switch":
+                for after in (False, True):
+                    assert sm.change_detector(an_d, "series.switch", sid, t, after) != sm.QUANTIZER, (t, sid)
+                    assert sm.change_detector(an_d, sid, "series.switch", t, after) != sm.QUANTIZER, (t, sid)
+    for t in an_split.breakpoints:
+        for sid in an_split.ranges:
             if sid != "series.direct":
                 for after in (False, True):
-                    assert sm.change_detector(an_d, "series.direct", sid, t, after) != sm.QUANTIZER
+                    assert sm.change_detector(an_split, "series.direct", sid, t, after) != sm.QUANTIZER
 
 
-def test_the_controller_exits_the_direct_state_only_at_its_bound(an_d):
-    edge = sm.serving_range(STATES["series.direct"], INP)[0]
-    assert sm.change_detector(an_d, "series.direct", "series.gb_vmid_vtop_up_2_3", edge, True) == sm.CONTROLLER
-    for t in (edge + 1e-6, edge + 0.05):
-        assert sm.change_detector(an_d, "series.direct", "series.gb_vmid_vtop_up_2_3", t, True) is None
-    # and the controller carries nothing out of a regulated state
-    assert sm.change_detector(an_d, "series.direct_reg", "parallel.gb_vss_vdom_down_2_3", 2.472, False) is None
+def test_the_controller_exits_the_switch_state_only_at_its_window_bound(an_d, an_split):
+    edge = sm.direct_window(STATES["series.switch"], INP)[0]
+    assert sm.change_detector(an_d, "series.switch", "series.gb_vmid_vtop_up_2_3", edge, True) == sm.CONTROLLER
+    for t in (edge + 1e-6, edge + 0.05, 2.472, 2.48):
+        assert sm.change_detector(an_d, "series.switch", "series.gb_vmid_vtop_up_2_3", t, True) is None
+    # no detector between the switch state's two parts: they are one state, no change at all
+    assert all(c["state_above"] != c["state_below"] for c in sm.compute(INP)["four_threshold_map"]["changes"])
+    # and the controller carries nothing out of a gearbox state, nor out of the switch state above its window
+    assert sm.change_detector(an_d, "parallel.gb_vss_vdom_down_2_3", "series.gb_vmid_vtop_up_2_3", edge, True) \
+        != sm.CONTROLLER
+    assert sm.change_detector(an_d, "series.switch", "parallel.gb_vss_vdom_down_2_3", 2.6, False) == sm.QUANTIZER
+    # the unregulated direct part on its own (split analysis): the controller at its lower edge only
+    assert sm.change_detector(an_split, "series.direct", "series.gb_vmid_vtop_up_2_3", edge, True) == sm.CONTROLLER
+    assert sm.change_detector(an_split, "series.direct", "series.gb_vmid_vtop_up_2_3", edge + 1e-6, True) is None
 
 
-def test_the_direct_state_is_kept_at_row_2s_vin(data):
+def test_the_switch_state_is_kept_at_row_2s_vin_in_its_direct_window(data):
     segs = data["four_threshold_map"]["segments"]
-    assert any(s["state"] == "series.direct" and s["vin_low"] <= INP.row2_vin <= s["vin_high"] for s in segs)
+    assert any(s["state"] == "series.switch" and s["vin_low"] <= INP.row2_vin <= s["vin_high"] for s in segs)
+    assert sm.in_direct_window(STATES["series.switch"], INP.row2_vin, INP)
     assert INP.row2_vin == specmod.binding_row(SPEC, 2)["conditions"]["vin"]
 
 
-def test_no_map_when_row_2s_vin_is_outside_the_direct_state():
-    moved = sm.Inputs(**{**INP.__dict__, "row2_vin": 2.6})
+@pytest.mark.parametrize("vin", [2.6, 2.1, 2.48 + 1e-6, 2.32 - 1e-6])
+def test_no_map_when_row_2s_vin_is_outside_the_direct_window(vin):
+    """2.6 V: the series switch state serves there, pulse-skipping, but row 2 measures the direct
+    connection; 2.1 V: it does not serve; just past each window edge."""
+    moved = sm.Inputs(**{**INP.__dict__, "row2_vin": vin})
     with pytest.raises(sm.StatemapError):
         sm.detected_map(sm.analyse(moved, offset=moved.placement))
+
+
+@pytest.mark.parametrize("vin", [2.48, 2.32])
+def test_a_map_when_row_2s_vin_is_on_a_window_edge(vin):
+    moved = sm.Inputs(**{**INP.__dict__, "row2_vin": vin})
+    assert sm.detected_map(sm.analyse(moved, offset=moved.placement))["seq"]
 
 
 def test_placement_of_each_threshold(data):
@@ -639,28 +756,42 @@ def test_placement_of_each_threshold(data):
         assert p["down"] is not None and p["down"] >= need - 1e-9
         assert p["up"] is None or p["up"] >= need - 1e-9
         assert p["left_down"] == pytest.approx(p["down"] - need, abs=1e-9)
+        assert p["window"] is None or (p["window"] >= need - 1e-9 and
+                                       p["left_window"] == pytest.approx(p["window"] - need, abs=1e-9))
         lo, hi = t["both_serve"]["vin_low"], t["both_serve"]["vin_high"]
         assert lo < t["vin"] < hi                 # inside, on no serving edge
 
 
-@pytest.mark.parametrize("side", ["down", "up"])
+@pytest.mark.parametrize("side", ["down", "up", "window_exit", "window_entry"])
 @pytest.mark.parametrize("past,ok", [(0.0, True), (-1e-6, True), (1e-6, False)])
 def test_placement_just_past_its_limit(an_d, side, past, ok):
-    """down: series.direct_reg (stops serving at 2.472 V) over parallel.gb_vss_vdom_down_2_3;
-    up: parallel.gb_vss_vdom_down_2_3 over series.direct (stops serving at 2.48 V going up)."""
+    """down: series.gb_vmid_vtop_down_3_4 (stops serving at 2.884 V) over the series switch state;
+    up: parallel.gb_vss_vdom_down_2_3 over series.gb_vmid_vtop_up_2_3 (stops serving at 2.4 V going up);
+    window_exit: the series switch state over parallel.gb_vss_vdom_down_2_3, above its direct window
+    (2.48 V); window_entry: parallel.gb_vss_vdom_down_2_3 over the series switch state, the same."""
     need = INP.placement
+    w = sm.direct_window(STATES["series.switch"], INP)[1]
     if side == "down":
-        t = sm.serving_range(STATES["series.direct_reg"], INP)[0] + need - past
-        got = sm.change_detector(an_d, "series.direct_reg", "parallel.gb_vss_vdom_down_2_3", t, False)
+        t = sm.serving_range(gb("series", "vmid", "vtop", "down", Fraction(3, 4)), INP)[0] + need - past
+        got = sm.change_detector(an_d, "series.gb_vmid_vtop_down_3_4", "series.switch", t, False)
+    elif side == "up":
+        t = sm.serving_range(gb("series", "vmid", "vtop", "up", Fraction(2, 3)), INP)[1] - need + past
+        got = sm.change_detector(an_d, "parallel.gb_vss_vdom_down_2_3", "series.gb_vmid_vtop_up_2_3", t, True)
+    elif side == "window_exit":
+        t = w + need - past
+        got = sm.change_detector(an_d, "series.switch", "parallel.gb_vss_vdom_down_2_3", t, False)
     else:
-        t = sm.serving_range(STATES["series.direct"], INP)[1] - need + past
-        got = sm.change_detector(an_d, "parallel.gb_vss_vdom_down_2_3", "series.direct", t, False)
+        t = w + need - past
+        got = sm.change_detector(an_d, "parallel.gb_vss_vdom_down_2_3", "series.switch", t, False)
     assert got == (sm.QUANTIZER if ok else None)
 
 
 @pytest.mark.parametrize("m,ok", [({"down": 0.05, "up": 0.2}, True), ({"down": 0.2, "up": 0.05}, True),
                                   ({"down": 0.049, "up": 0.2}, False), ({"down": 0.2, "up": 0.049}, False),
-                                  ({"down": 0.05, "up": None}, True), ({"down": None, "up": 0.049}, False)])
+                                  ({"down": 0.05, "up": None}, True), ({"down": None, "up": 0.049}, False),
+                                  ({"down": 0.2, "up": 0.2, "window": 0.049}, False),
+                                  ({"down": 0.2, "up": None, "window": 0.05}, True),
+                                  ({"down": 0.049, "up": None, "window": 0.2}, False)])
 def test_placement_ok_takes_the_smaller_side_in_both_orders(m, ok):
     assert sm.placement_ok(m, 0.05) is ok
 
@@ -673,13 +804,22 @@ def test_blind_reading_in_the_direct_state(an_d, t, after, ok):
     assert sm.blind_reading_ok(an_d, t, after) is ok
 
 
-def test_the_direct_segment_reads_its_code(data):
-    """While the direct state runs each comparator reads what VIN does there."""
+def test_the_direct_window_reads_its_code(data):
+    """While the series switch state is in its direct window each comparator reads what VIN does
+    there (1 for a threshold below the window, 0 above); the file records what each threshold reads
+    in each direct window (VIN / VMID = 2 in series, 1 in parallel)."""
     f = data["four_threshold_map"]
-    seg = next(s for s in f["segments"] if s["state"] == "series.direct")
+    ws = f["direct_windows"]
+    assert [w["state"] for w in ws] == ["series.switch"] and ws[0]["consistent"] is True
+    assert ws[0]["reads"] == [int(t["vin"] <= ws[0]["vin_low"]) for t in f["thresholds"]]
+    assert ws[0]["code"] == sm.decode(ws[0]["reads"])
+    assert all(not (ws[0]["vin_low"] < t["vin"] < ws[0]["vin_high"]) for t in f["thresholds"])
     for t in f["thresholds"]:
-        q = sm.quantizer_view(STATES["series.direct"], t["vin"], INP)
-        assert q["trips_at"] is None and q["constant"] == int(t["vin"] <= seg["vin_low"])
+        r = {x["state"]: x for x in t["reads_in_direct_window"]}
+        assert r["series.switch"]["vin_over_vmid"] == pytest.approx(2.0)
+        assert r["series.switch"]["reads"] == int(2.0 * INP.target > t["vin"])
+        assert r["parallel.switch"]["vin_over_vmid"] == pytest.approx(1.0)
+        assert r["parallel.switch"]["reads"] == int(1.0 * INP.target > t["vin"])
 
 
 def _m(total, changes=(), tie=((1.0, 2.4, 0),)):
@@ -699,24 +839,78 @@ def test_better_map_in_both_orders(a, b):
     assert sorted([b, a], key=functools.cmp_to_key(sm.better_map))[0] is a
 
 
-def test_ratiometric_check_next_to_the_direct_state(data, an_d):
+def test_no_threshold_next_to_an_edge_that_does_not_scale(data):
+    """Every threshold's two placement edges (the state above's lower, the state below's upper) scale
+    with VMID; the only absolute edge next to a threshold is a switch state's direct window, and each
+    threshold keeps its distance above it at VMID 1.1, 1.2 and 1.3 V."""
+    th = data["four_threshold_map"]["thresholds"]
+    for t in th:
+        for sid in (t["state_above"], t["state_below"]):
+            assert STATES[sid].kind in ("gearbox", "switch")
+        r = t["ratiometric"]
+        nxt_switch = any(STATES[s].kind == "switch" for s in (t["state_above"], t["state_below"]))
+        assert (r is None) == (not nxt_switch), t["name"]
+        if r is not None:
+            assert r["placement_edges_scale"] is True and r["holds_all"] is True, t["name"]
+            assert [a["vmid"] for a in r["at"]] == [1.1, 1.2, 1.3]
+
+
+def test_ratiometric_check_next_to_a_direct_window(data, an_d, an_split):
     th = {t["name"]: t for t in data["four_threshold_map"]["thresholds"]}
-    nxt = [t for t in th.values() if STATES[t["state_below"]].regulator is None
-           or STATES[t["state_above"]].regulator is None]
-    assert [t["state_below"] for t in nxt] == ["series.direct"]
-    for t in th.values():
-        assert (t["ratiometric"] is None) == (t not in nxt)
-    r = nxt[0]["ratiometric"]
-    at = {a["vmid"]: a for a in r["at"]}
-    assert sorted(at) == [1.1, 1.2, 1.3]
-    assert at[1.2]["threshold_vin"] == pytest.approx(nxt[0]["vin"])
-    assert at[1.1]["threshold_vin"] == pytest.approx(nxt[0]["vin"] * 1.1 / 1.2)
-    # the direct state's upper edge stays at 2.48 V; the state above's lower edge scales
-    assert at[1.3]["up"] == pytest.approx(2.48 - nxt[0]["vin"] * 1.3 / 1.2)
-    assert at[1.2]["holds"] is True and r["holds_all"] is (all(a["holds"] for a in r["at"]))
-    h = r["holds_for_vmid"]
-    for v in np.linspace(1.05, 1.35, 61):
-        one = sm.ratiometric_check(an_d, nxt[0]["state_above"], nxt[0]["state_below"], nxt[0]["vin"], (v,))
-        assert one["at"][0]["holds"] == (h is not None and h["vmid_low"] - 1e-9 <= v <= h["vmid_high"] + 1e-9), v
-    # a pair of regulated states: ratiometric, nothing to check
-    assert sm.ratiometric_check(an_d, "series.direct_reg", "parallel.gb_vss_vdom_down_2_3", 2.522) is None
+    nxt = [t for t in th.values() if t["ratiometric"] is not None]
+    assert nxt
+    for t in nxt:
+        r = t["ratiometric"]
+        at = {a["vmid"]: a for a in r["at"]}
+        sw = next(s for s in (t["state_above"], t["state_below"]) if STATES[s].kind == "switch")
+        w = sm.direct_window(STATES[sw], INP)[1]
+        assert r["window_edge_v"] == pytest.approx(w)
+        assert at[1.2]["threshold_vin"] == pytest.approx(t["vin"])
+        assert at[1.1]["threshold_vin"] == pytest.approx(t["vin"] * 1.1 / 1.2)
+        # the window's edge stays; the threshold and the state above's lower edge (a gearbox) scale
+        assert at[1.1]["window"] == pytest.approx(t["vin"] * 1.1 / 1.2 - w)
+        assert at[1.3]["down"] == pytest.approx(t["placement"]["down"] * 1.3 / 1.2)
+        assert at[1.1]["need_down"] == pytest.approx(INP.placement * 1.1 / 1.2)
+        assert at[1.1]["need_window"] == pytest.approx(INP.placement)
+        h = r["holds_for_vmid"]
+        for v in np.linspace(0.8, 1.4, 61):
+            one = sm.ratiometric_check(an_d, t["state_above"], t["state_below"], t["vin"], (v,))
+            assert one["at"][0]["holds"] == (h is not None and (h["vmid_low"] is None or h["vmid_low"] - 1e-9 <= v)
+                                             and (h["vmid_high"] is None or v <= h["vmid_high"] + 1e-9)), v
+    # the window check fails where the threshold comes down to the window: T4 just above it
+    w = sm.direct_window(STATES["series.switch"], INP)[1]
+    low = sm.ratiometric_check(an_d, "parallel.gb_vss_vdom_down_2_3", "series.switch", w + INP.placement, (1.1, 1.2))
+    assert [a["holds"] for a in low["at"]] == [False, True]
+    # a pair of gearbox states: ratiometric, nothing to check
+    assert sm.ratiometric_check(an_d, "series.gb_vmid_vtop_up_2_3", "series.gb_vmid_vtop_up_1_2", 2.11) is None
+    # round 2's finding, kept as a case: a threshold placed against the unregulated direct part's
+    # upper edge (absolute) holds at VMID 1.2 V only
+    r2 = sm.ratiometric_check(an_split, "parallel.gb_vss_vdom_down_2_3", "series.direct", 2.43)
+    assert r2["placement_edges_scale"] is False and r2["holds_all"] is False
+    assert [a["holds"] for a in r2["at"]] == [False, True, False]
+
+
+@pytest.mark.parametrize("th,ok", [
+    ([1.698, 1.904, 2.11, 2.934], True),      # the map's thresholds
+    ([1.698, 1.904, 2.11, 2.5], True),        # above the window stretch, over twice the target: reads 0
+    ([1.698, 1.904, 2.32, 2.934], True),      # at the window stretch's bottom (its exit), under twice the target
+    ([1.698, 1.904, 2.11, 2.40], False),      # inside the window stretch: a change crossed there
+    ([1.698, 1.904, 2.11, 2.4799], False),    # just inside its top
+    ([1.698, 1.904, 2.11, 2.4801], True),     # just above it
+])
+def test_direct_window_codes_on_made_up_thresholds(an_d, th, ok):
+    """The series switch state runs 2.934 .. 2.32 V, its direct window 2.48 .. 2.32 V: a threshold
+    inside the window stretch fails, one above it passes."""
+    seq = [("series.gb_vmid_vtop_down_3_4", 2.934, 3.0), ("series.switch", 2.32, 2.934),
+           ("series.gb_vmid_vtop_up_2_3", 1.3, 2.32)]
+    w = sm.direct_window_codes(an_d, seq, th)
+    assert [x["state"] for x in w] == ["series.switch"]
+    assert w[0]["consistent"] is ok
+
+
+def test_direct_window_codes_catch_a_wrong_reading(an_d):
+    """A threshold below the window stretch but over twice the target would read 0 there, where VIN is
+    above it: inconsistent (the map would send the state back up)."""
+    seq = [("series.switch", 2.42, 3.0), ("parallel.gb_vss_vdom_down_2_3", 1.3, 2.42)]
+    w = sm.direct_window_codes(an_d, seq, [1.7, 1.9, 2.41, 2.9])
+    assert w[0]["reads"][2] == 0 and w[0]["expected"][2] == 1 and w[0]["consistent"] is False

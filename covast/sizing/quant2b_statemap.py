@@ -938,13 +938,19 @@ def detected_map(an: Analysis, max_quantizer: int = N_THRESHOLDS) -> dict:
     quantizer, any number by the controller's lower bound, the kept switch state running at row 2's
     VIN. Exhaustive: a dynamic programme over the stretches between breakpoints (`an` made with
     offset = the placement distance, so that every least placement is a breakpoint), from the top of
-    the discharge down, keeping for every (state, quantizer changes used, kept state passed) the best
-    partial map by `better_map` (kept: row 2's VIN passed, held by the kept state); a change sits on a breakpoint (between two breakpoints no ranking and
+    the discharge down, keeping for every (state, quantizer changes used, row 2's VIN passed) the best
+    partial map by `better_map`; a change sits on a breakpoint (between two breakpoints no ranking and
     no detector's condition changes). Returns {seq, changes, total}."""
     inp = an.inp
+    w = direct_window(_state(an, KEPT_STATE), inp) if any(s.sid == KEPT_STATE for s in an.states) else None
+    if w is None or not (w[0] - TIE_ABS <= inp.row2_vin <= w[1] + TIE_ABS):
+        raise StatemapError(f"row 2's VIN {inp.row2_vin} V is not in {KEPT_STATE}'s direct window (row 2 measures the "
+                            "loads stacked and directly connected)")
     bps = an.breakpoints
     n = len(bps) - 1
-    must = [bps[k] - TIE_ABS <= inp.row2_vin <= bps[k + 1] + TIE_ABS for k in range(n)]
+    # the stretch holding row 2's VIN, half open [low, high) (the top one closed): one stretch only
+    must = [bps[k] - TIE_ABS <= inp.row2_vin < bps[k + 1] - TIE_ABS or
+            (k == n - 1 and abs(inp.row2_vin - bps[n]) <= TIE_ABS) for k in range(n)]
     tie = [{o["sid"]: (o["processed"], o["top"], o["order"]) for o in an.mid_opts[k]} for k in range(n)]
     memo = {}
 
@@ -1177,6 +1183,25 @@ def code_of(vin_low: float, thresholds: list):
     return "UNDER" if n == 0 else n - 1
 
 
+def direct_window_codes(an: Analysis, seq: list, th_vin: list) -> list:
+    """For each stretch of the map `seq` where a switch state runs in its direct window: what the
+    comparators of thresholds th_vin read there (a constant each), what VIN does there (1 for a
+    threshold at or below the stretch, 0 above it, None for one inside it: a change crossed inside
+    the window) and whether the two agree for every threshold."""
+    out = []
+    for sid, lo, hi in seq:
+        w = direct_window(_state(an, sid), an.inp)
+        if w is None or min(hi, w[1]) - max(lo, w[0]) <= TIE_ABS:
+            continue
+        wlo, whi = max(lo, w[0]), min(hi, w[1])
+        expect = [None if wlo + TIE_ABS < t < whi - TIE_ABS else int(t <= wlo + TIE_ABS) for t in th_vin]
+        reads = [window_reading(an, sid, t) for t in th_vin]
+        out.append({"state": sid, "vin_low": wlo, "vin_high": whi, "code": code_of(wlo, th_vin),
+                    "reads": reads, "expected": expect,
+                    "consistent": all(e is not None and r == e for r, e in zip(reads, expect))})
+    return out
+
+
 def compute(inp: Inputs) -> dict:
     an = analyse(inp)
     free = best_map(an)
@@ -1225,17 +1250,7 @@ def compute(inp: Inputs) -> dict:
         th["reads_in_direct_window"] = [
             {"state": s.sid, "vin_over_vmid": quantizer_view(s, th["vin"], inp)["direct_window"]["vin_over_vmid"],
              "reads": window_reading(an_d, s.sid, th["vin"])} for s in switches]
-    windows = []
-    for sid, lo, hi in used:
-        w = direct_window(_state(an_d, sid), inp)
-        if w is None or min(hi, w[1]) - max(lo, w[0]) <= TIE_ABS:
-            continue
-        wlo, whi = max(lo, w[0]), min(hi, w[1])
-        expect = [int(t <= wlo + TIE_ABS) if not (wlo + TIE_ABS < t < whi - TIE_ABS) else None for t in th_vin]
-        reads = [window_reading(an_d, sid, t) for t in th_vin]
-        windows.append({"state": sid, "vin_low": wlo, "vin_high": whi, "code": code_of(wlo, th_vin),
-                        "reads": reads, "expected": expect,
-                        "consistent": all(e is not None and r == e for r, e in zip(reads, expect))})
+    windows = direct_window_codes(an_d, used, th_vin)
     if not all(x["consistent"] for x in windows):
         raise StatemapError("a comparator reads in a direct window what VIN does not do there, or a threshold "
                             "lies inside a direct window the map runs through")
