@@ -1,13 +1,33 @@
 # COVAST sign-off spine. Every target deletes its old output, runs the tool, and
 # exits non-zero unless the output exists, parses and passes (the Python steps check).
-# CELL chooses the block (default: the 2:1 ladder). CORNERS chooses the corner set.
+# CELL chooses the block (default: the 2:1 ladder). CORNERS chooses the corner set (default:
+# the cell's own set in the specification). Nothing here names a cell but the default: every
+# cell's inputs are found by its name (covast/sizing/<cell>*.py, covast/layout/<cell>.py,
+# cells/<cell>/, the bench the specification names).
 
 CELL    ?= ladder21
-CORNERS ?= ci
 JOBS    ?= 2
 PY      ?= $(CURDIR)/.venv/bin/python
 BUILD   ?= $(CURDIR)/build
 export COVAST_BUILD := $(BUILD)
+# one thread for the numerical libraries: the sizing's optimisation gives the committed sizing
+# with one thread and, measured on this machine with 8 threads, does not converge (deterministic
+# runs, and the 2 cores the project may use)
+export OMP_NUM_THREADS := 1
+export OPENBLAS_NUM_THREADS := 1
+export MKL_NUM_THREADS := 1
+
+# the cell's corner set and its bench's code, read from the specification once (a specification
+# that does not load leaves them empty, and every target that needs them fails with the reason)
+ifeq ($(origin CORNERS), undefined)
+CORNERS := $(shell $(PY) -m covast.spec --cell $(CELL) --corner-set 2>/dev/null)
+endif
+ifeq ($(origin BENCH_CODE), undefined)
+BENCH_CODE := $(shell $(PY) -m covast.spec --cell $(CELL) --bench-code 2>/dev/null)
+endif
+export CORNERS BENCH_CODE
+# fails, with the specification's own message, when the values above could not be read
+SPEC_READ = test -n "$(CORNERS)" -a -n "$(BENCH_CODE)" || $(PY) -m covast.spec --cell $(CELL) --corner-set --bench-code
 
 SCH_NET  = $(BUILD)/$(CELL)/netlist/$(CELL).spice
 # the parasitic netlist at the nominal RC corner (the device check maps nodes through it;
@@ -19,8 +39,11 @@ VENV_PY ?= python3
 
 # every input of each made file (a change to any of them remakes it)
 COMMON_CODE = covast/paths.py
-SIZING_CODE = $(wildcard covast/sizing/$(CELL)*.py) covast/sizing/devchar.py
-LAYOUT_CODE = $(wildcard covast/layout/*.py)
+# the cell's own sizing and layout code (covast/sizing/<cell>*.py, covast/layout/<cell>.py) and
+# the code they share; a cell may build on another's (a quantizer on its divider's sizing and
+# its comparator's layout), so every sizing and layout module counts as an input of every cell
+SIZING_CODE = $(wildcard covast/sizing/$(CELL)*.py) $(wildcard covast/sizing/*.py)
+LAYOUT_CODE = $(wildcard covast/layout/$(CELL).py) $(wildcard covast/layout/*.py)
 # the cell's drawing: its schematics and symbols (hierarchy included), the sizing file and any
 # parameter file the sizing code writes for the drawing
 CELL_DRAWING = $(wildcard cells/$(CELL)/*.sch cells/$(CELL)/*.sym cells/$(CELL)/*.spice cells/$(CELL)/*.param) \
@@ -63,7 +86,10 @@ $(GDS): cells/$(CELL)/sizing.json $(LAYOUT_CODE) $(SIZING_CODE) $(COMMON_CODE)
 # then every figure against the cell's independent model. sim, pex and devices-sch are re-run
 # whenever asked: the runner re-netlists the xschem testbench (benches/<cell>/) and reads the
 # specification each time.
-sim: netlist
+# BENCH_CODE: the bench's code (the generic runner, or the cell's own bench module for a script
+# bench, covast/benches/<cell>.py): a missing bench module stops make here.
+sim: netlist $(BENCH_CODE)
+	@$(SPEC_READ)
 	$(PY) -m covast.sim.run --cell $(CELL) --view sch --corners $(CORNERS) --jobs $(JOBS) --netlist $(SCH_NET)
 	$(PY) -m covast.check --cell $(CELL) --views sch --corners $(CORNERS)
 	$(PY) -m covast.independent --cell $(CELL) --view sch --corners $(CORNERS)
@@ -72,6 +98,7 @@ sim: netlist
 # every figure within its tolerance (the specification's), else it fails; sim and pex run it
 VIEW ?= sch
 independent:
+	@$(SPEC_READ)
 	$(PY) -m covast.independent --cell $(CELL) --view $(VIEW) --corners $(CORNERS)
 
 drc: layout
@@ -85,19 +112,21 @@ lvs: layout netlist
 
 # extraction with parasitics, the same bench re-run on it, every figure judged again
 # and held against the independent model
-pex: layout netlist
+pex: layout netlist $(BENCH_CODE)
+	@$(SPEC_READ)
 	$(PY) -m covast.signoff.pex --cell $(CELL) --corners $(CORNERS)
 	$(PY) -m covast.sim.run --cell $(CELL) --view pex --corners $(CORNERS) --jobs $(JOBS)
 	$(PY) -m covast.check --cell $(CELL) --views pex --corners $(CORNERS)
 	$(PY) -m covast.independent --cell $(CELL) --view pex --corners $(CORNERS)
 
-# only kit devices in the signed-off netlists; no 1.8 V device over 1.8 V in any bench run
+# only kit devices in the signed-off netlists; no device over its kit rating in any bench run
 devices:
 	$(PY) -m covast.signoff.devices --cell $(CELL) --view sch --netlist $(SCH_NET) --out $(BUILD)/$(CELL)/signoff/devices_sch.json
 	$(PY) -m covast.signoff.devices --cell $(CELL) --view pex --netlist $(PEX_NET) --allow-parasitics --out $(BUILD)/$(CELL)/signoff/devices_pex.json
 
 # the device check of the schematic alone, with its own bench runs (CORNERS)
-devices-sch: netlist
+devices-sch: netlist $(BENCH_CODE)
+	@$(SPEC_READ)
 	$(PY) -m covast.sim.run --cell $(CELL) --view sch --corners $(CORNERS) --jobs $(JOBS) --netlist $(SCH_NET)
 	$(PY) -m covast.signoff.devices --cell $(CELL) --view sch --netlist $(SCH_NET) --out $(BUILD)/$(CELL)/signoff/devices_sch.json
 

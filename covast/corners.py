@@ -75,7 +75,7 @@ def format_corner(process: str, temp_c: float) -> str:
 
 
 def corner_set(name: str, spec: dict | None = None) -> list[Corner]:
-    """The specification's named corner set (ci, release), in the file's order."""
+    """The specification's named corner set (ci, ci_short, release), in the file's order."""
     sets = spec_mod.corner_sets(spec if spec is not None else load_spec())
     if name not in sets:
         raise CornerError(f"the specification has no corner set {name!r} (has: {', '.join(sets)})")
@@ -83,9 +83,10 @@ def corner_set(name: str, spec: dict | None = None) -> list[Corner]:
 
 
 def expand(arg: str, spec: dict | None = None) -> list[Corner]:
-    """Command-line corner argument: a set name (ci, release) or a comma list of tokens."""
+    """Command-line corner argument: a set name (ci, ci_short, release) or a comma list of tokens."""
     arg = (arg or "").strip()
-    if re.fullmatch(r"[a-z]+", arg):
+    if re.fullmatch(r"[a-z][a-z_]*", arg):
+        # a set name (ci, ci_short, release): a corner token always holds a digit
         return corner_set(arg, spec)
     toks = [t.strip() for t in arg.split(",") if t.strip()]
     if not toks:

@@ -49,6 +49,8 @@ import yaml
 from covast import paths
 
 DEFAULT_SPEC = paths.SPEC_DIR / "covast.yaml"
+# each cell's own section may live in its own file, <folder of the specification>/cells/<cell>.yaml
+CELLS_SUBDIR = "cells"
 SCHEMA = "covast-spec/1"
 
 ITEM_STATUSES = ("built", "not_built", "not_applicable", "by_signoff")
@@ -60,7 +62,7 @@ ITEM_GROUPS = ("m1_block", "sizing", "bench", "cosim", "proof", "fault_statement
 UNITS = ("V", "A", "mm2", "C", "1", "code")
 VIEWS = ("sch", "pex")
 SPEEDS = {"t": "typical", "s": "slow", "f": "fast"}
-CHECK_KINDS = ("window", "abs_max", "report")
+CHECK_KINDS = ("window", "abs_max", "max", "min", "report")
 GATE_IDS = ("drc", "lvs", "pex", "ring", "devices_sch", "devices_pex")
 FAULT_GATES = ("spec", "spec_pex") + GATE_IDS
 # RC corners of the parasitic extraction: Magic's extraction style variants in the kit
@@ -317,6 +319,7 @@ class Corner:
 
 
 _CORNER_RE = re.compile(r"^([a-z]{2})_(m?)([0-9]+)$")
+_SET_RE = re.compile(r"^[a-z][a-z_]*$")
 
 
 def parse_corner(token, processes=None) -> Corner:
@@ -371,8 +374,14 @@ def _validate_corners(c, where):
     sections = [p["section"] for p in procs.values()]
     if len(set(sections)) != len(sections):
         raise SpecError(f"{where}.processes: two process tokens load the same kit section")
-    sets = _mapping(c["sets"], f"{where}.sets", required=("ci", "release"))
+    sets = _named(c["sets"], f"{where}.sets")
+    for need in ("ci", "release"):
+        if need not in sets:
+            raise SpecError(f"{where}.sets: missing key {need!r}")
     for sname, tokens in sets.items():
+        if not isinstance(sname, str) or not _SET_RE.match(sname):
+            raise SpecError(f"{where}.sets: {sname!r} is not a set name (lower-case letters and _, no digit, "
+                            f"so that it never reads as a corner token)")
         _list(tokens, f"{where}.sets.{sname}")
         for t in tokens:
             try:
@@ -390,6 +399,8 @@ def _validate_corners(c, where):
     mcs = _named(c["monte_carlo"], f"{where}.monte_carlo")
     for name, mc in mcs.items():
         w = f"{where}.monte_carlo.{name}"
+        if name in sets:
+            raise SpecError(f"{w}: a Monte Carlo entry and a corner set share the name {name!r}")
         _mapping(mc, w, required=("section", "temperature", "seed_base", "seed_rule", "count",
                                   "statistic", "used_by_rows"))
         _str(mc["section"], f"{w}.section")
@@ -868,26 +879,52 @@ def bench_figures(c) -> list:
     return [f["name"] for f in c["bench"]["figures"]]
 
 
-def _validate_cell(name, c, spec, items):
-    w = f"cells.{name}"
-    _mapping(c, w, required=("item", "ports", "bench", "conditions", "corners", "views", "checks", "gates",
-                             "faults"), optional=("note", "independent"))
-    it = items.get(c["item"]) if _known(c["item"], items) else None
-    if it is None or it["status"] != "by_signoff" or it.get("cell") != name:
-        raise SpecError(f"{w}.item: {c['item']!r} is not an item with status by_signoff and cell {name}")
+# kinds of a cell's bench: the periodic switched-capacitor bench the generic runner drives
+# (covast/sim), or a bench module of the cell's own (script) that the runner calls
+BENCH_KINDS = ("periodic", "script")
+# keys of a script bench (a module of the cell's own runs it; see the brief's contract)
+SCRIPT_BENCH_KEYS = ("kind", "name", "folder", "testbenches", "module", "dut_instance", "results", "cases",
+                     "figures", "run_table")
+# how a script bench's case picks its corners: the corner set asked for, the set's Monte Carlo
+# entry (records with corner = that entry's name), or a list of corner tokens
+CASE_CORNERS = ("all", "monte_carlo")
+# units of a script bench's figures, conditions and budgets
+FIGURE_UNITS = ("V", "A", "s", "Hz", "F", "ohm", "W", "J", "C", "1", "code", "mm2")
+PORT_DOMAINS = ("stack", "upper", "lower", "input")
+# which side of a limit each check kind judges
+SIDE_OF = {"max": "max", "min": "min", "abs_max": "abs_max"}
+_MODULE_RE = re.compile(r"covast(\.[a-z_][a-z0-9_]*)+")
+
+
+def _repo_path(v, where, allow_sub=True):
+    """A path inside the repository: relative, without '..'."""
+    _str(v, where)
+    if v.startswith("/") or ".." in v.split("/") or "\\" in v:
+        raise SpecError(f"{where}: {v!r} must be a path inside the repository (relative, no '..')")
+    if not allow_sub and "/" in v:
+        raise SpecError(f"{where}: {v!r} must be a file name in the bench folder")
+    return v
+
+
+def _validate_ports(c, w):
     ports = _list(c["ports"], f"{w}.ports")
     names = []
     for i, p in enumerate(ports):
         _mapping(p, f"{w}.ports[{i}]", required=("name", "domain", "role"))
         if not re.match(r"^[A-Z][A-Z0-9_]*$", str(p["name"])):
             raise SpecError(f"{w}.ports[{i}].name: {p['name']!r} is not a port name")
-        if p["domain"] not in ("stack", "upper", "lower"):
-            raise SpecError(f"{w}.ports[{i}].domain: {p['domain']!r} not one of stack, upper, lower")
+        if p["domain"] not in PORT_DOMAINS:
+            raise SpecError(f"{w}.ports[{i}].domain: {p['domain']!r} not one of {', '.join(PORT_DOMAINS)}")
         _str(p["role"], f"{w}.ports[{i}].role")
         names.append(p["name"])
     if len(set(names)) != len(names):
         raise SpecError(f"{w}.ports: a port is listed twice")
-    b = _mapping(c["bench"], f"{w}.bench", required=("name", "folder", "results") + BENCH_KEYS,
+    return names
+
+
+def _validate_periodic(name, c, spec, w, port_names):
+    """The periodic bench (covast/sim drives it) and its conditions; returns the load cases."""
+    b = _mapping(c["bench"], f"{w}.bench", required=("kind", "name", "folder", "results") + BENCH_KEYS,
                  optional=("command",))
     for k in ("name", "folder", "results", "command", "testbench", "control", "dut_instance"):
         if k in b:
@@ -897,7 +934,7 @@ def _validate_cell(name, c, spec, items):
                                 f"are file names in the bench folder)")
     if "{view}" not in b["results"]:
         raise SpecError(f"{w}.bench.results: must contain {{view}}")
-    _validate_bench(b, f"{w}.bench", names)
+    _validate_bench(b, f"{w}.bench", port_names)
     cond = _mapping(c["conditions"], f"{w}.conditions", required=("vtop", "loads", "f_switch"),
                     optional=("load_decoupling", "dead_time"))
     if "load_decoupling" in cond:
@@ -933,6 +970,164 @@ def _validate_cell(name, c, spec, items):
             _str(fs[k], f"{w}.conditions.{ck}.{k}")
         if fs["from"].startswith("/") or ".." in fs["from"]:
             raise SpecError(f"{w}.conditions.{ck}.from: must be a path inside the repository")
+    if "monte_carlo" in c:
+        raise SpecError(f"{w}.monte_carlo: a periodic bench runs no Monte Carlo (only a script bench does)")
+    return list(cases)
+
+
+def _validate_script(name, c, spec, w):
+    """A script bench (the cell's own module runs it) and its named conditions; returns the
+    bench's case names."""
+    bw = f"{w}.bench"
+    b = _mapping(c["bench"], bw, required=SCRIPT_BENCH_KEYS)
+    _str(b["name"], f"{bw}.name")
+    _repo_path(b["folder"], f"{bw}.folder")
+    tbs = _list(b["testbenches"], f"{bw}.testbenches")
+    for t in tbs:
+        _repo_path(t, f"{bw}.testbenches", allow_sub=False)
+        if not t.endswith(".sch"):
+            raise SpecError(f"{bw}.testbenches: {t!r} is not an xschem schematic (.sch)")
+    if len(set(tbs)) != len(tbs):
+        raise SpecError(f"{bw}.testbenches: a testbench is listed twice")
+    mod = _str(b["module"], f"{bw}.module")
+    if not _MODULE_RE.fullmatch(mod):
+        raise SpecError(f"{bw}.module: {mod!r} is not a module under covast")
+    if not isinstance(b["dut_instance"], str) or not _NAME_RE.match(b["dut_instance"]):
+        raise SpecError(f"{bw}.dut_instance: {b['dut_instance']!r} is not an instance name (lower case)")
+    want = f"build/{name}/{{view}}/results.json"
+    if b["results"] != want:
+        raise SpecError(f"{bw}.results: {b['results']!r} is not {want!r} (the flow reads the records there)")
+    mc = c.get("monte_carlo")
+    if "monte_carlo" in c and not _known(mc, spec["corners"]["monte_carlo"]):
+        raise SpecError(f"{w}.monte_carlo: {mc!r} is not a Monte Carlo entry of corners.monte_carlo")
+    procs = spec["corners"]["processes"]
+    cases = []
+    for i, case in enumerate(_list(b["cases"], f"{bw}.cases")):
+        cw = f"{bw}.cases[{i}]"
+        _mapping(case, cw, required=("name", "corners", "what"))
+        cn = case["name"]
+        if not isinstance(cn, str) or not _NAME_RE.match(cn):
+            raise SpecError(f"{cw}.name: {cn!r} is not a case name (lower case)")
+        if cn in cases:
+            raise SpecError(f"{cw}.name: case {cn!r} given twice")
+        cw = f"{bw}.cases.{cn}"
+        _str(case["what"], f"{cw}.what")
+        rule = case["corners"]
+        if isinstance(rule, list):
+            _list(rule, f"{cw}.corners")
+            for t in rule:
+                try:
+                    parse_corner(t, procs)
+                except SpecError as e:
+                    raise SpecError(f"{cw}.corners: {e}") from None
+            if len(set(rule)) != len(rule):
+                raise SpecError(f"{cw}.corners: a corner is listed twice")
+        elif rule not in CASE_CORNERS:
+            raise SpecError(f"{cw}.corners: {rule!r} is not all, monte_carlo or a list of corner tokens")
+        elif rule == "monte_carlo" and "monte_carlo" not in c:
+            raise SpecError(f"{cw}.corners: monte_carlo, but the cell names no monte_carlo entry")
+        cases.append(cn)
+    if "monte_carlo" in c and not any(x["corners"] == "monte_carlo" for x in b["cases"]):
+        raise SpecError(f"{w}.monte_carlo: no case of the bench runs it (corners: monte_carlo)")
+    figs = {}
+    for i, f in enumerate(_list(b["figures"], f"{bw}.figures")):
+        fw = f"{bw}.figures[{i}]"
+        _mapping(f, fw, required=("name", "unit", "what"))
+        fn = f["name"]
+        if not isinstance(fn, str) or not _NAME_RE.match(fn):
+            raise SpecError(f"{fw}.name: {fn!r} is not a figure name (lower case)")
+        if fn in figs:
+            raise SpecError(f"{fw}.name: {fn!r} declared twice")
+        if fn == "n_draws":
+            raise SpecError(f"{fw}.name: n_draws is the draw count every Monte Carlo record carries, "
+                            f"not a figure to declare")
+        if f["unit"] not in FIGURE_UNITS:
+            raise SpecError(f"{bw}.figures.{fn}.unit: {f['unit']!r} not one of {', '.join(FIGURE_UNITS)}")
+        _str(f["what"], f"{bw}.figures.{fn}.what")
+        figs[fn] = f["unit"]
+    _validate_run_table(b["run_table"], bw, set(figs))
+    conds = _named(c["conditions"], f"{w}.conditions")
+    for cn, cd in conds.items():
+        cw = f"{w}.conditions.{cn}"
+        if not isinstance(cn, str) or not _NAME_RE.match(cn):
+            raise SpecError(f"{w}.conditions: {cn!r} is not a condition name (lower case)")
+        if not isinstance(cd, dict):
+            raise SpecError(f"{cw}: expected {{value, unit, held_by[, note]}} or {{from, key, unit[, note]}}")
+        if "from" in cd or "key" in cd:
+            _mapping(cd, cw, required=("from", "key", "unit"), optional=("note",))
+            _repo_path(cd["from"], f"{cw}.from")
+            _str(cd["key"], f"{cw}.key")
+        else:
+            _mapping(cd, cw, required=("value", "unit", "held_by"), optional=("note",))
+            _number(cd["value"], f"{cw}.value")
+            _str(cd["held_by"], f"{cw}.held_by")
+        if cd["unit"] not in FIGURE_UNITS:
+            raise SpecError(f"{cw}.unit: {cd['unit']!r} not one of {', '.join(FIGURE_UNITS)}")
+        if "note" in cd:
+            _str(cd["note"], f"{cw}.note")
+    return cases, figs
+
+
+def _validate_run_table(table, bw, reported):
+    cols = set()
+    for i, col in enumerate(_list(table, f"{bw}.run_table")):
+        cw = f"{bw}.run_table[{i}]"
+        _mapping(col, cw, required=("figure", "heading", "scale", "format"))
+        if col["figure"] not in reported:
+            raise SpecError(f"{cw}.figure: {col['figure']!r} is not one of the bench's reported figures")
+        if col["figure"] in cols:
+            raise SpecError(f"{cw}.figure: {col['figure']!r} listed twice")
+        cols.add(col["figure"])
+        _str(col["heading"], f"{cw}.heading")
+        if not _number(col["scale"], f"{cw}.scale") > 0:
+            raise SpecError(f"{cw}.scale: must be positive")
+        try:
+            format(1.0, _str(col["format"], f"{cw}.format"))
+        except ValueError:
+            raise SpecError(f"{cw}.format: {col['format']!r} is not a number format (e.g. .4f)") from None
+
+
+def _validate_budgets(budgets, w):
+    _named(budgets, w)
+    for bn, bd in budgets.items():
+        bw = f"{w}.{bn}"
+        if not isinstance(bn, str) or not _NAME_RE.match(bn):
+            raise SpecError(f"{w}: {bn!r} is not a budget name (lower case)")
+        _mapping(bd, bw, required=("value", "unit", "derived", "what"))
+        v = _number(bd["value"], f"{bw}.value")
+        if v <= 0:
+            raise SpecError(f"{bw}.value: must be positive")
+        if bd["unit"] not in FIGURE_UNITS:
+            raise SpecError(f"{bw}.unit: {bd['unit']!r} not one of {', '.join(FIGURE_UNITS)}")
+        if bd["derived"] is not True:
+            raise SpecError(f"{bw}.derived: a cell's budget is a derived design budget (derived: true), "
+                            f"not a specification limit")
+        _str(bd["what"], f"{bw}.what")
+
+
+def _validate_cell(name, c, spec, items):
+    w = f"cells.{name}"
+    _mapping(c, w, required=("item", "ports", "bench", "conditions", "corners", "views", "checks", "gates",
+                             "faults"), optional=("note", "independent", "budgets", "monte_carlo"))
+    it = items.get(c["item"]) if _known(c["item"], items) else None
+    if it is None or it["status"] != "by_signoff" or it.get("cell") != name:
+        raise SpecError(f"{w}.item: {c['item']!r} is not an item with status by_signoff and cell {name}")
+    names = _validate_ports(c, w)
+    if not isinstance(c["bench"], dict) or c["bench"].get("kind") not in BENCH_KINDS:
+        got = c["bench"].get("kind") if isinstance(c["bench"], dict) else c["bench"]
+        raise SpecError(f"{w}.bench.kind: {got!r} not one of {', '.join(BENCH_KINDS)}")
+    kind = c["bench"]["kind"]
+    if kind == "periodic":
+        cases = _validate_periodic(name, c, spec, w, names)
+        fig_units = {}
+        reported = set(bench_figures(c))
+    else:
+        cases, fig_units = _validate_script(name, c, spec, w)
+        reported = set(fig_units)
+    budgets = {}
+    if "budgets" in c:
+        _validate_budgets(c["budgets"], f"{w}.budgets")
+        budgets = c["budgets"]
     if not _known(c["corners"], spec["corners"]["sets"]):
         raise SpecError(f"{w}.corners: unknown corner set {c['corners']!r}")
     views = _list(c["views"], f"{w}.views")
@@ -945,15 +1140,16 @@ def _validate_cell(name, c, spec, items):
     if "independent" in c:
         _validate_independent(c["independent"], f"{w}.independent")
 
+    case_word = "load cases" if kind == "periodic" else "bench cases"
     checks = _list(c["checks"], f"{w}.checks")
     cnames = set()
-    reported = set(bench_figures(c))
     stretch_ids = {r["id"] for r in spec["stretch"]}
+    shares = spec["window_budget"]["shares"]
     for i, ch in enumerate(checks):
         cw = f"{w}.checks[{i}]"
         _mapping(ch, cw, required=("name", "kind", "gates", "cases", "note"),
                  optional=("limit_from", "terms", "figure", "figures", "worst", "partial_for_row", "stretch",
-                           "budget"))
+                           "budget", "full_row"))
         cn = _str(ch["name"], f"{cw}.name")
         if cn in cnames:
             raise SpecError(f"{cw}.name: {cn!r} given twice")
@@ -962,52 +1158,24 @@ def _validate_cell(name, c, spec, items):
         _str(ch["note"], f"{cw}.note")
         _bool(ch["gates"], f"{cw}.gates")
         if ch["cases"] != "all":
-            for case in _list(ch["cases"], f"{cw}.cases"):
+            clist = _list(ch["cases"], f"{cw}.cases")
+            for case in clist:
                 if not _known(case, cases):
-                    raise SpecError(f"{cw}.cases: {case!r} is not one of the cell's load cases")
-        kind = ch["kind"]
-        if kind not in CHECK_KINDS:
-            raise SpecError(f"{cw}.kind: {kind!r} not one of {', '.join(CHECK_KINDS)}")
+                    raise SpecError(f"{cw}.cases: {case!r} is not one of the cell's {case_word} "
+                                    f"({', '.join(map(str, cases))})")
+            if len(set(clist)) != len(clist):
+                raise SpecError(f"{cw}.cases: a case is listed twice")
+        kind_c = ch["kind"]
+        if kind_c not in CHECK_KINDS:
+            raise SpecError(f"{cw}.kind: {kind_c!r} not one of {', '.join(CHECK_KINDS)}")
         allowed = {"window": {"limit_from", "terms"}, "abs_max": {"limit_from", "figure"},
-                   "report": {"figures", "worst", "partial_for_row", "stretch", "budget"}}[kind]
-        for k in ("limit_from", "terms", "figure", "figures", "worst", "partial_for_row", "stretch", "budget"):
+                   "max": {"limit_from", "figure", "full_row"}, "min": {"limit_from", "figure", "full_row"},
+                   "report": {"figures", "worst", "partial_for_row", "stretch", "budget"}}[kind_c]
+        for k in ("limit_from", "terms", "figure", "figures", "worst", "partial_for_row", "stretch", "budget",
+                  "full_row"):
             if k in ch and k not in allowed:
-                raise SpecError(f"{cw}: key {k!r} does not belong to a {kind} check")
-        if kind in ("window", "abs_max"):
-            if "limit_from" not in ch:
-                raise SpecError(f"{cw}: a {kind} check needs limit_from")
-            lf = _mapping(ch["limit_from"], f"{cw}.limit_from", optional=("row", "budget"))
-            if len(lf) != 1:
-                raise SpecError(f"{cw}.limit_from: give exactly one of row or budget")
-            if "row" in lf:
-                if not _is_row_id(lf["row"]):
-                    raise SpecError(f"{cw}.limit_from.row: {lf['row']!r} is not a binding row id")
-                row = next((r for r in spec["binding"] if r["id"] == lf["row"]), None)
-                if row is None:
-                    raise SpecError(f"{cw}.limit_from.row: {lf['row']!r} is not a binding row")
-                if kind == "window" and not ("min" in row["limit"] and "max" in row["limit"]):
-                    raise SpecError(f"{cw}: a window check needs a row with both sides")
-                if kind == "abs_max":
-                    raise SpecError(f"{cw}: an abs_max check takes its limit from a budget share")
-            else:
-                if not _known(lf["budget"], spec["window_budget"]["shares"]):
-                    raise SpecError(f"{cw}.limit_from.budget: unknown share {lf['budget']!r}")
-                if kind == "window":
-                    raise SpecError(f"{cw}: a window check takes its limits from a binding row")
-            if kind == "window":
-                terms = _list(ch.get("terms"), f"{cw}.terms")
-                for j, t in enumerate(terms):
-                    _mapping(t, f"{cw}.terms[{j}]", required=("domain", "min_figure", "max_figure"))
-                    for k in ("domain", "min_figure", "max_figure"):
-                        _str(t[k], f"{cw}.terms[{j}].{k}")
-                    for k in ("min_figure", "max_figure"):
-                        if t[k] not in reported:
-                            raise SpecError(f"{cw}.terms[{j}].{k}: {t[k]!r} is not a figure of the bench")
-            else:
-                _str(ch.get("figure"), f"{cw}.figure")
-                if ch["figure"] not in reported:
-                    raise SpecError(f"{cw}.figure: {ch['figure']!r} is not a figure of the bench")
-        else:
+                raise SpecError(f"{cw}: key {k!r} does not belong to a {kind_c} check")
+        if kind_c == "report":
             if ch["gates"]:
                 raise SpecError(f"{cw}.gates: a report check gates nothing (gates: false)")
             for f in _list(ch.get("figures"), f"{cw}.figures"):
@@ -1020,8 +1188,65 @@ def _validate_cell(name, c, spec, items):
                 raise SpecError(f"{cw}.partial_for_row: not a binding row")
             if "stretch" in ch and not _known(ch["stretch"], stretch_ids):
                 raise SpecError(f"{cw}.stretch: unknown stretch row {ch['stretch']!r}")
-            if "budget" in ch and not _known(ch["budget"], spec["window_budget"]["shares"]):
+            if "budget" in ch and not _known(ch["budget"], shares):
                 raise SpecError(f"{cw}.budget: unknown share {ch['budget']!r}")
+            continue
+        if "limit_from" not in ch:
+            raise SpecError(f"{cw}: a {kind_c} check needs limit_from")
+        lf = _mapping(ch["limit_from"], f"{cw}.limit_from", optional=("row", "budget", "cell_budget"))
+        if len(lf) != 1:
+            raise SpecError(f"{cw}.limit_from: give exactly one of row, budget or cell_budget")
+        limit_unit = None
+        if "row" in lf:
+            if not _is_row_id(lf["row"]):
+                raise SpecError(f"{cw}.limit_from.row: {lf['row']!r} is not a binding row id")
+            row = next((r for r in spec["binding"] if r["id"] == lf["row"]), None)
+            if row is None:
+                raise SpecError(f"{cw}.limit_from.row: {lf['row']!r} is not a binding row")
+            if kind_c == "window" and not ("min" in row["limit"] and "max" in row["limit"]):
+                raise SpecError(f"{cw}: a window check needs a row with both sides")
+            if kind_c == "abs_max":
+                raise SpecError(f"{cw}: an abs_max check takes its limit from a budget (budget or cell_budget)")
+            if kind_c in ("max", "min") and kind_c not in row["limit"]:
+                raise SpecError(f"{cw}.limit_from.row: row {lf['row']} has no {kind_c} side "
+                                f"(its limit: {', '.join(sorted(row['limit']))}); a {kind_c} check needs one")
+            limit_unit = row["unit"]
+        elif "budget" in lf:
+            if not _known(lf["budget"], shares):
+                raise SpecError(f"{cw}.limit_from.budget: unknown share {lf['budget']!r}")
+            if kind_c == "window":
+                raise SpecError(f"{cw}: a window check takes its limits from a binding row")
+            limit_unit = "V"    # the window budget's shares are in volts
+        else:
+            if not _known(lf["cell_budget"], budgets):
+                raise SpecError(f"{cw}.limit_from.cell_budget: {lf['cell_budget']!r} is not one of this "
+                                f"cell's budgets ({', '.join(budgets) or 'none given'})")
+            if kind_c == "window":
+                raise SpecError(f"{cw}: a window check takes its limits from a binding row")
+            limit_unit = budgets[lf["cell_budget"]]["unit"]
+        if "full_row" in ch:
+            _bool(ch["full_row"], f"{cw}.full_row")
+            if "row" not in lf:
+                raise SpecError(f"{cw}.full_row: only a check whose limit is a binding row's can measure the row")
+        if kind_c == "window":
+            terms = _list(ch.get("terms"), f"{cw}.terms")
+            for j, t in enumerate(terms):
+                _mapping(t, f"{cw}.terms[{j}]", required=("domain", "min_figure", "max_figure"))
+                for k in ("domain", "min_figure", "max_figure"):
+                    _str(t[k], f"{cw}.terms[{j}].{k}")
+                for k in ("min_figure", "max_figure"):
+                    if t[k] not in reported:
+                        raise SpecError(f"{cw}.terms[{j}].{k}: {t[k]!r} is not a figure of the bench")
+                    if fig_units and fig_units[t[k]] != limit_unit:
+                        raise SpecError(f"{cw}.terms[{j}].{k}: figure unit {fig_units[t[k]]!r} is not the "
+                                        f"limit's {limit_unit!r}")
+        else:
+            _str(ch.get("figure"), f"{cw}.figure")
+            if ch["figure"] not in reported:
+                raise SpecError(f"{cw}.figure: {ch['figure']!r} is not a figure of the bench")
+            if fig_units and fig_units[ch["figure"]] != limit_unit:
+                raise SpecError(f"{cw}.figure: {ch['figure']!r} is in {fig_units[ch['figure']]!r} but its limit "
+                                f"is in {limit_unit!r}")
 
     gates = _list(c["gates"], f"{w}.gates")
     gids = []
@@ -1145,8 +1370,54 @@ def _validate(spec, statement_text: str) -> dict:
     return spec
 
 
-def load_spec(path=None, reference=None) -> dict:
-    """Read and validate the specification (default spec/covast.yaml). Any fault: SpecError."""
+def cell_fragments(cells_dir) -> list:
+    """[(path, cell name, section)] of every cell fragment <cells_dir>/<cell>.yaml, in name order.
+
+    Each file holds one mapping `<cell>: {...}` whose one key is the file's name; any other
+    file in the folder, a second key, another name or a file that does not parse (strictly, as
+    the specification) is a SpecError. A missing folder holds no fragment."""
+    d = Path(cells_dir)
+    if not d.exists():
+        return []
+    if not d.is_dir():
+        raise SpecError(f"{d}: the folder of cell fragments is not a folder")
+    out = []
+    for f in sorted(d.iterdir()):
+        if f.name.startswith("."):
+            continue
+        if not f.is_file() or f.suffix != ".yaml":
+            raise SpecError(f"{f}: the folder of cell fragments holds only <cell>.yaml files")
+        try:
+            text = f.read_text(encoding="utf-8")
+        except OSError as e:
+            raise SpecError(f"{f}: cannot read the cell fragment: {e}") from None
+        doc = strict_yaml(text, str(f))
+        if not isinstance(doc, dict) or len(doc) != 1:
+            raise SpecError(f"{f}: a cell fragment holds exactly one mapping <cell>: {{...}}")
+        (name, section), = doc.items()
+        if name != f.stem:
+            raise SpecError(f"{f}: the fragment's cell {name!r} is not its file's name {f.stem!r}")
+        out.append((f, name, section))
+    return out
+
+
+def merge_fragments(spec: dict, fragments, where: str) -> dict:
+    """spec with every fragment's cell added to spec["cells"]; a cell given twice is a SpecError."""
+    cells = spec.get("cells")
+    if cells is None:
+        cells = spec["cells"] = {}
+    if not isinstance(cells, dict):
+        raise SpecError(f"{where}: cells: expected a mapping, got {type(cells).__name__}")
+    for f, name, section in fragments:
+        if name in cells:
+            raise SpecError(f"{f}: cell {name!r} is given twice (also in {where}'s cells or another fragment)")
+        cells[name] = section
+    return spec
+
+
+def load_spec(path=None, reference=None, cells_dir=None) -> dict:
+    """Read and validate the specification (default spec/covast.yaml) with the cell fragments of
+    cells_dir (default: the folder `cells` beside the file). Any fault: SpecError."""
     p = Path(path) if path is not None else DEFAULT_SPEC
     try:
         text = p.read_text(encoding="utf-8")
@@ -1159,6 +1430,8 @@ def load_spec(path=None, reference=None) -> dict:
     if not isinstance(src, dict) or not isinstance(src.get("title"), str):
         _mapping(spec, "spec", required=TOP_KEYS)  # reports unknown/missing keys first
         raise SpecError("spec.source.title: missing; the statement of work cannot be found")
+    frags = cell_fragments(Path(cells_dir) if cells_dir is not None else p.parent / CELLS_SUBDIR)
+    merge_fragments(spec, frags, str(p))
     statement = find_statement(src["title"], reference).read_text(encoding="utf-8")
     try:
         return validate(spec, statement)
@@ -1218,41 +1491,89 @@ def cell_ports(cell, spec_file=None) -> list:
     return list(cell_spec(load_spec(spec_file), cell)["ports"])
 
 
-def cell_spec(spec, name) -> dict:
-    """The cell's section with names resolved: corners, cases and each check's limit and basis.
+def cell_budget(spec, cell, name) -> float:
+    """A cell's own derived design budget (not a specification limit)."""
+    return spec["cells"][cell]["budgets"][name]["value"]
 
+
+def _resolve_limit(spec, cell, ch):
+    """(limit, basis, limit_source) of a judged check (window, abs_max, max, min)."""
+    lf = ch["limit_from"]
+    side = SIDE_OF.get(ch["kind"])
+    if "row" in lf:
+        rid = lf["row"]
+        lim = row_limit(spec, rid)
+        limit = lim if ch["kind"] == "window" else {side: lim[side]}
+        return limit, "specification", f"the specification's row {rid}"
+    if "budget" in lf:
+        share = lf["budget"]
+        return ({side: budget_share(spec, share)}, "derived",
+                f"derived budget: window share {share} (not a specification limit)")
+    name = lf["cell_budget"]
+    return ({side: cell_budget(spec, cell, name)}, "derived",
+            f"derived budget of cell {cell}: {name} (not a specification limit)")
+
+
+def case_corners(c, case) -> list:
+    """The corners at which a resolved cell (cell_spec) expects a record of `case`: the cell's
+    corners (the set asked for) for rule all, the listed tokens, or the Monte Carlo entry's
+    name (one record whose corner is that name) for rule monte_carlo."""
+    rule = c["case_rules"][case]
+    if rule == "all":
+        return list(c["corners"])
+    if rule == "monte_carlo":
+        return [c["monte_carlo"]]
+    return list(rule)
+
+
+def expected_records(c, cases=None) -> list:
+    """Every (corner, case) a resolved cell's bench must report, for `cases` (default all), in
+    the specification's order of cases and corners."""
+    out = []
+    for case in (c["cases"] if cases is None else cases):
+        for corner in case_corners(c, case):
+            out.append((corner, case))
+    return out
+
+
+def cell_spec(spec, name) -> dict:
+    """The cell's section with names resolved: kind, corners, cases and each check's limit and basis.
+
+    kind is the bench's kind (periodic or script). cases are the load cases (periodic) or the
+    bench's cases (script); case_rules maps each case to its corners rule (all, monte_carlo or
+    a list of tokens; periodic: all); monte_carlo is the cell's Monte Carlo entry or None;
+    budgets the cell's own derived budgets ({} when none).
     Each resolved check has: name, kind, gates, cases, note, basis ("specification", "derived" or
-    "report"), limit ({"min", "max"} for window, {"abs_max"} for abs_max, None for report),
-    limit_source (text), and kind-specific keys (terms / figure / figures, worst, ...).
+    "report"), limit ({"min", "max"} for window, {"abs_max"}, {"max"} or {"min"} for the others,
+    None for report), limit_source (text), and kind-specific keys (terms / figure / figures, worst, ...).
     """
     if name not in spec["cells"]:
         raise KeyError(f"no cell {name!r} in the specification")
     c = spec["cells"][name]
-    all_cases = list(c["conditions"]["loads"]["cases"])
+    kind = c["bench"]["kind"]
+    if kind == "periodic":
+        all_cases = list(c["conditions"]["loads"]["cases"])
+        rules = {case: "all" for case in all_cases}
+    else:
+        all_cases = [x["name"] for x in c["bench"]["cases"]]
+        rules = {x["name"]: x["corners"] for x in c["bench"]["cases"]}
     checks = []
     for ch in c["checks"]:
         r = dict(ch)
         r["cases"] = list(all_cases) if ch["cases"] == "all" else list(ch["cases"])
-        if ch["kind"] == "window":
-            rid = ch["limit_from"]["row"]
-            r["limit"] = row_limit(spec, rid)
-            r["basis"] = "specification"
-            r["limit_source"] = f"the specification's row {rid}"
-        elif ch["kind"] == "abs_max":
-            share = ch["limit_from"]["budget"]
-            r["limit"] = {"abs_max": budget_share(spec, share)}
-            r["basis"] = "derived"
-            r["limit_source"] = f"derived budget: window share {share} (not a specification limit)"
-        else:
+        if ch["kind"] == "report":
             r["limit"] = None
             r["basis"] = "report"
             r["limit_source"] = "none (reported, gates nothing)"
             if "budget" in ch:
                 r["reference"] = budget_share(spec, ch["budget"])
                 r["reference_source"] = f"derived budget: window share {ch['budget']} (gates nothing)"
+        else:
+            r["limit"], r["basis"], r["limit_source"] = _resolve_limit(spec, name, ch)
         checks.append(r)
     return {
         "name": name,
+        "kind": kind,
         "item": c["item"],
         "ports": [p["name"] for p in c["ports"]],
         "port_table": [dict(p) for p in c["ports"]],
@@ -1262,8 +1583,55 @@ def cell_spec(spec, name) -> dict:
         "corners": [k.token for k in corner_sets(spec)[c["corners"]]],
         "views": list(c["views"]),
         "cases": all_cases,
+        "case_rules": rules,
+        "monte_carlo": c.get("monte_carlo"),
+        # the least draw count a Monte Carlo record may carry: the entry's CI count
+        "mc_least_draws": (spec["corners"]["monte_carlo"][c["monte_carlo"]]["count"]["ci"]
+                           if "monte_carlo" in c else None),
+        "budgets": dict(c.get("budgets", {})),
         "checks": checks,
         "gates": [dict(g) for g in c["gates"]],
         "faults": [dict(f) for f in c["faults"]],
         "independent": dict(c["independent"]) if "independent" in c else None,
     }
+
+
+def bench_code(spec, cell) -> list:
+    """The files of a cell's bench code, relative to the repository: the generic runner for a
+    periodic bench, the cell's own module (covast/benches/<cell>.py) for a script bench."""
+    b = spec["cells"][cell]["bench"]
+    if b["kind"] == "periodic":
+        return ["covast/sim/run.py", "covast/sim/measure.py"]
+    return [b["module"].replace(".", "/") + ".py"]
+
+
+def main(argv=None) -> int:
+    """`python -m covast.spec [--cell C] [--corner-set] [--bench-code]`: load the specification
+    (exit 2 with the message when it does not load); print the cell's corner set name and/or
+    its bench code files (one line each, for the Makefile)."""
+    import argparse
+    import sys
+    ap = argparse.ArgumentParser(prog="python -m covast.spec", description="load the specification")
+    ap.add_argument("--cell")
+    ap.add_argument("--corner-set", action="store_true", help="print the cell's corner set (needs --cell)")
+    ap.add_argument("--bench-code", action="store_true", help="print the cell's bench code files (needs --cell)")
+    a = ap.parse_args(argv)
+    try:
+        spec = load_spec()
+        if a.corner_set or a.bench_code:
+            if not a.cell or a.cell not in spec["cells"]:
+                raise SpecError(f"no cell {a.cell!r} in the specification (has: {', '.join(spec['cells'])})")
+            if a.corner_set:
+                print(spec["cells"][a.cell]["corners"])
+            if a.bench_code:
+                print(" ".join(bench_code(spec, a.cell)))
+            return 0
+    except SpecError as e:
+        print(f"SPEC FAILED: {e}", file=sys.stderr)
+        return 2
+    print(f"specification loads: cells {', '.join(spec['cells'])}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -5,9 +5,14 @@ Result records (build/<cell>/<view>/results.json, written by the simulation side
      "records": [{"corner": "ss_m40", "case": "imb_p30", "status": "ok",
                   "figures": {"<figure>": 1.17, ...}}, ...]}
 
+A script bench's Monte Carlo record carries corner = the Monte Carlo entry's name (e.g. the
+set mc_tt_27), figures that are statistics over the draws, and n_draws.
+
 Rules (a check that cannot be decided FAILS, it is never skipped):
-- every corner of the cell's corner set x every case the check needs x every view must
+- every record the bench must give for the cases a check needs (each case at its corners:
+  the cell's corner set, the case's own tokens, or the Monte Carlo entry) x every view must
   have exactly one record; a missing or repeated record fails the check;
+- a Monte Carlo record without n_draws, or with fewer draws than the entry's CI count, fails;
 - a record whose status is not "ok" fails every check it feeds;
 - a missing figure, a non-number (bool, text, null) or a NaN/infinity fails the check;
 - margins are signed: positive inside the limit, negative outside.
@@ -32,7 +37,7 @@ import json
 from dataclasses import dataclass
 from pathlib import Path
 
-from covast.spec import cell_spec, is_number
+from covast.spec import case_corners, cell_spec, is_number
 
 
 # ---------------------------------------------------------------------------
@@ -155,10 +160,23 @@ def _index_view(doc, cell, view):
     return index, probs
 
 
-def collect(cell, results_by_view, figure, cases):
-    """Samples of `figure` over the cell's corners x `cases` x views, and the problems met.
+def mc_problem(cell, record):
+    """Why a Monte Carlo record (corner = the cell's Monte Carlo entry) cannot be judged, or
+    None: n_draws must be a whole number of at least the entry's CI count."""
+    n = (record.get("figures") or {}).get("n_draws") if isinstance(record.get("figures"), dict) else None
+    least = cell.get("mc_least_draws")
+    if not is_number(n) or n != int(n):
+        return f"Monte Carlo record without a whole n_draws ({n!r})"
+    if least is not None and n < least:
+        return f"Monte Carlo record of {int(n)} draws, fewer than the entry's CI count {least}"
+    return None
 
-    `cell` is a resolved cell section (spec.cell_spec). A problem is any required sample that
+
+def collect(cell, results_by_view, figure, cases):
+    """Samples of `figure` over every record the bench owes for `cases` x views, and the problems met.
+
+    `cell` is a resolved cell section (spec.cell_spec): each case at its corners (the cell's
+    corners, the case's tokens or the Monte Carlo entry). A problem is any required sample that
     could not be had; the caller fails the check when there is any.
     """
     samples, problems = [], []
@@ -167,32 +185,43 @@ def collect(cell, results_by_view, figure, cases):
         problems.extend(vprobs)
         if vprobs and not index:
             continue
-        for corner in cell["corners"]:
-            for case in cases:
-                where = f"{view} {corner}/{case}"
-                if (corner, case) not in index:
-                    problems.append(f"{where}: record missing")
+        for corner, case in _owed(cell, cases):
+            where = f"{view} {corner}/{case}"
+            if (corner, case) not in index:
+                problems.append(f"{where}: record missing")
+                continue
+            r = index[(corner, case)]
+            if r is None:
+                problems.append(f"{where}: repeated record")
+                continue
+            if r.get("status") != "ok":
+                problems.append(f"{where}: run status {r.get('status')!r} (not ok)")
+                continue
+            if corner == cell.get("monte_carlo"):
+                mp = mc_problem(cell, r)
+                if mp:
+                    problems.append(f"{where}: {mp}")
                     continue
-                r = index[(corner, case)]
-                if r is None:
-                    problems.append(f"{where}: repeated record")
-                    continue
-                if r.get("status") != "ok":
-                    problems.append(f"{where}: run status {r.get('status')!r} (not ok)")
-                    continue
-                figs = r.get("figures")
-                if not isinstance(figs, dict):
-                    problems.append(f"{where}: record has no figures")
-                    continue
-                if figure not in figs:
-                    problems.append(f"{where}: figure {figure} missing")
-                    continue
-                v = figs[figure]
-                if not is_number(v):
-                    problems.append(f"{where}: figure {figure} is not a finite number ({v!r})")
-                    continue
-                samples.append(Sample(float(v), corner, case, view))
+            figs = r.get("figures")
+            if not isinstance(figs, dict):
+                problems.append(f"{where}: record has no figures")
+                continue
+            if figure not in figs:
+                problems.append(f"{where}: figure {figure} missing")
+                continue
+            v = figs[figure]
+            if not is_number(v):
+                problems.append(f"{where}: figure {figure} is not a finite number ({v!r})")
+                continue
+            samples.append(Sample(float(v), corner, case, view))
     return samples, problems
+
+
+def _owed(cell, cases):
+    """(corner, case) pairs the bench owes for `cases` (periodic cells: corners x cases)."""
+    if "case_rules" not in cell:
+        return [(corner, case) for case in cases for corner in cell["corners"]]
+    return [(corner, case) for case in cases for corner in case_corners(cell, case)]
 
 
 @dataclass(frozen=True)
@@ -241,7 +270,8 @@ def judge_cell(spec, cell, results_by_view):
     """Judge one cell's records ({view: results document | None | Unreadable}) against its checks.
 
     Returns one CheckResult per check term and side: window checks give <name>.<domain>.min and
-    <name>.<domain>.max; abs_max checks give <name>; report checks give <name>.<figure>
+    <name>.<domain>.max; abs_max, max and min checks give <name> (the greatest magnitude, the
+    greatest and the least value); report checks give <name>.<figure>
     (gating False: they gate nothing; passed means the figure was obtained from every record).
     """
     c = cell_spec(spec, cell) if isinstance(cell, str) else cell
@@ -254,10 +284,11 @@ def judge_cell(spec, cell, results_by_view):
                     samples, probs = collect(c, results_by_view, fig, cases)
                     out.append(_judged(f"{ch['name']}.{t['domain']}.{side}", ch["name"], fig, samples, probs,
                                        ch["limit"][side], side, red, ch["basis"], ch["gates"]))
-        elif kind == "abs_max":
+        elif kind in ("abs_max", "max", "min"):
+            red = {"abs_max": worst_abs, "max": worst_max, "min": worst_min}[kind]
             samples, probs = collect(c, results_by_view, ch["figure"], cases)
             out.append(_judged(ch["name"], ch["name"], ch["figure"], samples, probs,
-                               ch["limit"]["abs_max"], "abs_max", worst_abs, ch["basis"], ch["gates"]))
+                               ch["limit"][kind], kind, red, ch["basis"], ch["gates"]))
         else:
             red = worst_min if ch["worst"] == "min" else worst_max
             for fig in ch["figures"]:
@@ -299,16 +330,17 @@ def judge_gate(gate, report, cell=None, results_by_view=None) -> GateResult:
         probs = pex_report_problems(report)
         index, p2 = _index_view((results_by_view or {}).get("pex"), c["name"], "pex")
         probs += p2
+        owed = _owed(c, c["cases"])
         if not probs:
-            for corner in c["corners"]:
-                for case in c["cases"]:
-                    r = index.get((corner, case))
-                    if r is None:
-                        probs.append(f"pex {corner}/{case}: record missing or repeated")
-                    elif r.get("status") != "ok":
-                        probs.append(f"pex {corner}/{case}: run status {r.get('status')!r}")
+            for corner, case in owed:
+                r = index.get((corner, case))
+                if r is None:
+                    probs.append(f"pex {corner}/{case}: record missing or repeated")
+                elif r.get("status") != "ok":
+                    probs.append(f"pex {corner}/{case}: run status {r.get('status')!r}")
         return GateResult(name, not probs, _summary(probs) if probs else "extracted netlist simulated at "
-                          f"{len(c['corners'])} corners x {len(c['cases'])} cases", where)
+                          f"{len({k for k, _ in owed})} corners x {len(c['cases'])} cases "
+                          f"({len(owed)} records)", where)
     if report is None:
         return GateResult(name, False, f"report missing ({where})", where)
     if isinstance(report, Unreadable):

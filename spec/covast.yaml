@@ -162,6 +162,8 @@ corners:
   nominal: tt_27
   sets:
     ci: [tt_27, ss_m40, ss_125, ff_m40, ff_125]
+    # the short CI form of a new cell: typical and the two extreme corners
+    ci_short: [tt_27, ss_m40, ff_125]
     release: [tt_m40, tt_27, tt_125,
               ss_m40, ss_27, ss_125,
               ff_m40, ff_27, ff_125,
@@ -257,6 +259,16 @@ items:
     group: m1_block
     quote: "a 2-bit quantizer made of four clocked comparators on a duty-cycled divider"
     status: not_built
+  - id: m1.clocked_comparator
+    group: m1_block
+    name: "clocked comparator, cell clkcmp"
+    status: not_built
+    note: "cell clkcmp is being built (spec/cells/clkcmp.yaml); the item becomes by_signoff with cell clkcmp when the cell lands"
+  - id: m1.quantizer_divider
+    group: m1_block
+    name: "duty-cycled divider, cell qdiv"
+    status: not_built
+    note: "cell qdiv is being built (spec/cells/qdiv.yaml); the item becomes by_signoff with cell qdiv when the cell lands"
   - id: m1.controller
     group: m1_block
     quote: "a pulse-skipping controller with a lower bound for the stack and double bounds for each domain"
@@ -461,6 +473,7 @@ cells:
       - {name: P1L, domain: lower, role: "phase 1 of the lower domain, active high"}
       - {name: P2L, domain: lower, role: "phase 2 of the lower domain, active high"}
     bench:
+      kind: periodic
       name: ladder21
       folder: benches/ladder21
       command: "python -m covast.sim.run --cell ladder21 --view {view} --corners ci"

@@ -3,7 +3,14 @@ expected failure (xfail, strict: a listed case that passes fails the run, so the
 kept true). A listed case that the suite does not hold is an error, never ignored."""
 from __future__ import annotations
 
+import os
 import sys
+
+# one thread for the numerical libraries, set before any of them loads (as the Makefile does):
+# the sizing's optimisation gives the committed sizing with one thread and, measured on this
+# machine with 8 threads, does not converge
+for _v in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_v, "1")
 from pathlib import Path
 
 import pytest

@@ -1,7 +1,7 @@
-"""One flow, any cell: no module in covast/ outside a cell's own sizing and layout modules
-(covast/sizing/<cell>*.py, covast/layout/<cell>*.py) names a cell or one of its figures.
-The names are read from the specification: every cell, and every figure its bench declares
-(reported and auxiliary)."""
+"""One flow, any cell: no module in covast/ outside a cell's own sizing, layout and bench modules
+(covast/sizing/<cell>*.py, covast/layout/<cell>*.py, covast/benches/<cell>*.py) names a cell or
+one of its figures. The names are read from the specification (its file and the cell fragments):
+every cell, and every figure its bench declares (reported and auxiliary)."""
 import re
 from pathlib import Path
 
@@ -17,7 +17,7 @@ def _names():
     spec = S.load_spec()
     cells = sorted(spec["cells"])
     figures = sorted({f["name"] for c in spec["cells"].values()
-                      for f in list(c["bench"]["figures"]) + list(c["bench"]["aux"])})
+                      for f in list(c["bench"]["figures"]) + list(c["bench"].get("aux", []))})
     return cells, figures
 
 
@@ -25,9 +25,9 @@ CELLS, FIGURES = _names()
 
 
 def _own(path: Path) -> bool:
-    """A cell's own module: covast/sizing/<cell>*.py or covast/layout/<cell>*.py."""
+    """A cell's own module: covast/sizing/<cell>*.py, covast/layout/<cell>*.py or covast/benches/<cell>*.py."""
     rel = path.relative_to(PKG)
-    return len(rel.parts) == 2 and rel.parts[0] in ("sizing", "layout") and \
+    return len(rel.parts) == 2 and rel.parts[0] in ("sizing", "layout", "benches") and \
         any(rel.name.startswith(c) for c in CELLS)
 
 
@@ -38,7 +38,7 @@ def test_the_lists_are_not_empty():
     assert CELLS and FIGURES and GENERIC
     # the cell's own modules exist and are the only ones left out
     left_out = sorted(p.relative_to(PKG).as_posix() for p in PKG.rglob("*.py") if _own(p))
-    assert left_out and all(re.fullmatch(r"(sizing|layout)/[a-z0-9_]+\.py", x) for x in left_out)
+    assert left_out and all(re.fullmatch(r"(sizing|layout|benches)/[a-z0-9_]+\.py", x) for x in left_out)
 
 
 def offending(text: str) -> list:

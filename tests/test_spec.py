@@ -14,6 +14,18 @@ PLANTED = sorted((CASES / "planted").glob("*.yaml"))
 SPEC_TEXT = (paths.SPEC_DIR / "covast.yaml").read_text(encoding="utf-8")
 
 
+def _with_fragments(folder: Path, text: str) -> Path:
+    """folder/covast.yaml holding `text`, beside a copy of the real cell fragments (spec/cells/),
+    so an edited copy of the specification loads with every cell the real one has."""
+    import shutil
+    p = folder / "covast.yaml"
+    p.write_text(text, encoding="utf-8")
+    real = paths.SPEC_DIR / S.CELLS_SUBDIR
+    if real.is_dir():
+        shutil.copytree(real, folder / S.CELLS_SUBDIR)
+    return p
+
+
 # The statement of work as the repository holds it (copied unchanged from shared/; a test
 # below holds the copy byte-equal to the original). The specification is compared with this
 # copy, so the comparison never depends on a folder outside the repository, and a missing
@@ -39,6 +51,7 @@ def test_real_spec_loads(spec):
                           "window_budget", "items", "cells"]
     assert list(spec["cells"]["ladder21"]) == ["item", "ports", "bench", "conditions", "corners", "views",
                                                "checks", "gates", "independent", "faults"]
+    assert spec["cells"]["ladder21"]["bench"]["kind"] == "periodic"
 
 
 def test_each_binding_row_is_the_statements_line(spec):
@@ -81,6 +94,8 @@ def test_stretch_rows(spec):
 def test_corner_sets(spec):
     sets = S.corner_sets(spec)
     assert [c.token for c in sets["ci"]] == ["tt_27", "ss_m40", "ss_125", "ff_m40", "ff_125"]
+    # the short CI form of a new cell: typical and the two extreme corners
+    assert [c.token for c in sets["ci_short"]] == ["tt_27", "ss_m40", "ff_125"]
     rel = {(c.process, c.temp) for c in sets["release"]}
     assert rel == set(itertools.product(["tt", "ss", "ff", "sf", "fs"], [-40.0, 27.0, 125.0]))
     assert len(sets["release"]) == 15
@@ -225,8 +240,7 @@ def test_planted_spec_fails(case, tmp_path):
         assert text.count(e["old"]) == 1, f"{case.name}: edit target not found once in the specification"
         text = text.replace(e["old"], e["new"])
     assert text != SPEC_TEXT
-    p = tmp_path / "covast.yaml"
-    p.write_text(text, encoding="utf-8")
+    p = _with_fragments(tmp_path, text)
     with pytest.raises(S.SpecError) as ei:
         S.load_spec(p)
     assert re.search(c["expect"], str(ei.value)), f"{case.name}: message was {ei.value}"
@@ -320,9 +334,7 @@ def _edited(tmp_path, edits):
     for old, new in edits:
         assert text.count(old) == 1, f"edit target not found once: {old!r}"
         text = text.replace(old, new)
-    p = tmp_path / "covast.yaml"
-    p.write_text(text, encoding="utf-8")
-    return p
+    return _with_fragments(tmp_path, text)
 
 
 def test_real_bench_section(spec):
@@ -419,3 +431,125 @@ def test_eval_expr():
                             ("__import__('os')", {}, "only numbers"), ("a", {"a": float("nan")}, "not a number")):
         with pytest.raises(S.SpecError, match=msg):
             S.eval_expr(text, vals)
+
+
+# ---------------------------------------------------------------------------
+# Cell fragments (spec/cells/<cell>.yaml) and script benches
+# ---------------------------------------------------------------------------
+SCRIPT = CASES / "script"
+SCRIPT_PLANTED = sorted((SCRIPT / "planted").glob("*.yaml"))
+TCELL = (SCRIPT / "tcell.yaml").read_text(encoding="utf-8")
+# the test cell's item, added to a copy of the specification
+TCELL_ITEM = ("  - id: m1.controller\n",
+              "  - id: m1.test_cell\n    group: m1_block\n    name: \"a cell of the tests\"\n"
+              "    status: by_signoff\n    cell: tcell\n  - id: m1.controller\n")
+
+
+def _tcell_spec(tmp_path, fragment=TCELL, spec_edits=(TCELL_ITEM,)):
+    """A copy of the specification with the test cell's item, and the fragment in cells/."""
+    text = SPEC_TEXT
+    for old, new in spec_edits:
+        assert text.count(old) == 1, f"edit target not found once: {old!r}"
+        text = text.replace(old, new)
+    p = _with_fragments(tmp_path, text)
+    (tmp_path / S.CELLS_SUBDIR).mkdir(exist_ok=True)
+    (tmp_path / S.CELLS_SUBDIR / "tcell.yaml").write_text(fragment, encoding="utf-8")
+    return p
+
+
+def test_script_fragment_loads_and_resolves(tmp_path):
+    spec = S.load_spec(_tcell_spec(tmp_path), reference=FIXTURE_REF)
+    assert "ladder21" in spec["cells"] and "tcell" in spec["cells"]
+    c = S.cell_spec(spec, "tcell")
+    assert c["kind"] == "script" and c["corner_set"] == "ci_short"
+    assert c["corners"] == ["tt_27", "ss_m40", "ff_125"]
+    assert c["cases"] == ["err_mc", "decision", "settle"]
+    assert c["monte_carlo"] == "mc_tt_27"
+    assert S.case_corners(c, "err_mc") == ["mc_tt_27"]
+    assert S.case_corners(c, "decision") == ["tt_27", "ss_m40", "ff_125"]
+    assert S.case_corners(c, "settle") == ["ss_m40"]
+    assert S.expected_records(c) == [("mc_tt_27", "err_mc"), ("tt_27", "decision"), ("ss_m40", "decision"),
+                                     ("ff_125", "decision"), ("ss_m40", "settle")]
+    chk = {ch["name"]: ch for ch in c["checks"]}
+    assert chk["err_budget"]["limit"] == {"max": 4e-3} and chk["err_budget"]["basis"] == "derived"
+    assert "derived budget of cell tcell: err_3sig" in chk["err_budget"]["limit_source"]
+    assert chk["row5"]["limit"] == {"max": 25e-3} and chk["row5"]["basis"] == "specification"
+    assert chk["out_high"]["limit"] == {"min": 1.1} and chk["out_high"]["basis"] == "specification"
+    assert chk["err_share"]["limit"] == {"abs_max": 4e-3}
+    assert chk["err_window"]["limit"] == {"abs_max": 25e-3} and chk["err_window"]["basis"] == "derived"
+    assert chk["delay_report"]["cases"] == ["err_mc", "decision", "settle"]
+    assert c["budgets"]["delay_max"]["value"] == 2e-9
+    # the periodic cell is unchanged by the fragment beside it
+    lc = S.cell_spec(spec, "ladder21")
+    assert lc["kind"] == "periodic" and S.case_corners(lc, "imb_0") == lc["corners"]
+
+
+def test_script_planted_cases_exist():
+    assert len(SCRIPT_PLANTED) >= 40
+
+
+@pytest.mark.parametrize("case", SCRIPT_PLANTED, ids=[p.stem for p in SCRIPT_PLANTED])
+def test_script_fragment_planted_fails(case, tmp_path):
+    c = S.strict_yaml(case.read_text(encoding="utf-8"), str(case))
+    text = TCELL
+    for e in c["edits"]:
+        assert text.count(e["old"]) == 1, f"{case.name}: edit target {e['old']!r} not found once in tcell.yaml"
+        text = text.replace(e["old"], e["new"])
+    assert text != TCELL
+    with pytest.raises(S.SpecError) as ei:
+        S.load_spec(_tcell_spec(tmp_path, text), reference=FIXTURE_REF)
+    assert re.search(c["expect"], str(ei.value)), f"{case.name}: message was {ei.value}"
+
+
+def test_fragment_of_a_cell_given_twice_fails(tmp_path):
+    """A fragment whose cell the specification file already holds: a duplicate cell."""
+    p = _tcell_spec(tmp_path)
+    lad = S.strict_yaml(SPEC_TEXT)["cells"]["ladder21"]
+    import yaml
+    (tmp_path / S.CELLS_SUBDIR / "ladder21.yaml").write_text(yaml.safe_dump({"ladder21": lad}), encoding="utf-8")
+    with pytest.raises(S.SpecError, match="cell 'ladder21' is given twice"):
+        S.load_spec(p, reference=FIXTURE_REF)
+
+
+def test_fragment_named_otherwise_fails(tmp_path):
+    p = _tcell_spec(tmp_path)
+    (tmp_path / S.CELLS_SUBDIR / "tcell.yaml").rename(tmp_path / S.CELLS_SUBDIR / "tcell2.yaml")
+    with pytest.raises(S.SpecError, match="the fragment's cell 'tcell' is not its file's name 'tcell2'"):
+        S.load_spec(p, reference=FIXTURE_REF)
+
+
+def test_fragment_with_two_cells_fails(tmp_path):
+    p = _tcell_spec(tmp_path, TCELL + "other:\n  item: m1.test_cell\n")
+    with pytest.raises(S.SpecError, match="holds exactly one mapping"):
+        S.load_spec(p, reference=FIXTURE_REF)
+
+
+def test_fragment_duplicate_key_fails(tmp_path):
+    p = _tcell_spec(tmp_path, TCELL.replace("  corners: ci_short\n", "  corners: ci_short\n  corners: ci\n"))
+    with pytest.raises(S.SpecError, match=r"tcell.yaml: line \d+: duplicate key 'corners'"):
+        S.load_spec(p, reference=FIXTURE_REF)
+
+
+def test_fragment_folder_holds_only_fragments(tmp_path):
+    p = _tcell_spec(tmp_path)
+    (tmp_path / S.CELLS_SUBDIR / "notes.txt").write_text("x\n")
+    with pytest.raises(S.SpecError, match="holds only <cell>.yaml files"):
+        S.load_spec(p, reference=FIXTURE_REF)
+
+
+def test_fragment_without_its_item_fails(tmp_path):
+    """A fragment whose item is not by_signoff with its cell (the items of the cells being
+    built stay not_built until the cells land)."""
+    p = _tcell_spec(tmp_path, spec_edits=())
+    with pytest.raises(S.SpecError, match=r"cells.tcell.item: 'm1.test_cell' is not an item with status by_signoff"):
+        S.load_spec(p, reference=FIXTURE_REF)
+
+
+def test_items_of_the_quantizer_cells(spec):
+    items = {it["id"]: it for it in spec["items"]}
+    for iid, cell in (("m1.clocked_comparator", "clkcmp"), ("m1.quantizer_divider", "qdiv")):
+        it = items[iid]
+        if it["status"] == "by_signoff":
+            assert it["cell"] == cell and cell in spec["cells"]
+        else:
+            assert it["status"] == "not_built" and f"cell {cell} is being built" in it["note"]

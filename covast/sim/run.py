@@ -1,7 +1,15 @@
 """Bench runner: corners x cases of a cell's testbench on one view (schematic or extracted).
 
-    python -m covast.sim.run --cell <cell> --view sch|pex --corners ci|release|<token,...>
-                             [--cases all|<case,...>] [--jobs N] [--netlist PATH]
+    python -m covast.sim.run --cell <cell> --view sch|pex --corners ci|ci_short|release|<token,...>
+                             [--cases all|<case,...>] [--jobs N] [--netlist PATH] [--mc ci|release|none]
+
+A cell whose bench is of kind script brings its own bench module (the specification's
+bench.module): this runner then runs `python -m <module> --cell C --view V --corners X --jobs N
+[--netlist P] [--mc M]` and passes its exit status through. M is the --mc given, else, when the
+cell names a Monte Carlo entry, `release` for the release corner set and `ci` otherwise (no --mc
+when the cell names none). The old results.json and run folders of the view are deleted first, and
+a module that exits 0 without writing a results.json of that cell and view fails. The rest of
+this text is the periodic bench (kind periodic), which this module runs itself.
 
 Everything about the bench is the specification's (the `bench` and `conditions` of the cell's
 section): the xschem testbench and its control file in the bench folder, the sources whose
@@ -478,14 +486,74 @@ def prepare_dut(cell: str, view: str, netlist_arg: str | None) -> Path:
     return dut
 
 
+MC_MODES = ("ci", "release", "none")
+
+
+def script_command(cell: str, spec: dict, args) -> list[str]:
+    """The command that runs a script bench (its module, the same arguments, and --mc)."""
+    c = cell_section(cell, spec)
+    if args.cases != "all":
+        raise BenchError(f"cell {cell}'s bench is a script: it runs all its cases (--cases {args.cases} "
+                         f"is for the periodic bench)")
+    mc = args.mc
+    if mc is None and c.get("monte_carlo"):
+        mc = "release" if args.corners.strip() == "release" else "ci"
+    cmd = [sys.executable, "-m", c["bench"]["module"], "--cell", cell, "--view", args.view,
+           "--corners", args.corners, "--jobs", str(args.jobs)]
+    if args.netlist:
+        cmd += ["--netlist", args.netlist]
+    if mc is not None:
+        cmd += ["--mc", mc]
+    return cmd
+
+
+def run_script(cell: str, spec: dict, args) -> int:
+    """Run a script bench's module; its exit status, or 1 when it exits 0 without its results."""
+    try:
+        cmd = script_command(cell, spec, args)
+        # the view's corners must parse here too (a bad argument fails before the bench runs)
+        corners_mod.expand(args.corners, spec)
+    except (BenchError, corners_mod.CornerError) as e:
+        print(f"RUN FAILED: {e}", file=sys.stderr)
+        return 2
+    view_dir = paths.build_dir() / cell / args.view
+    results_file = view_dir / "results.json"
+    # delete old output first, so nothing stale can be read as this run's result
+    if results_file.exists():
+        results_file.unlink()
+    if (view_dir / "runs").exists():
+        shutil.rmtree(view_dir / "runs")
+    print("running the cell's bench: " + " ".join(paths.portable(x) for x in cmd[1:]), flush=True)
+    rc = subprocess.run(cmd, cwd=paths.REPO, stdin=subprocess.DEVNULL).returncode
+    if rc != 0:
+        print(f"RUN FAILED: the bench module {cmd[2]} exited {rc}", file=sys.stderr)
+        return rc
+    try:
+        doc = json.loads(results_file.read_text())
+    except (OSError, json.JSONDecodeError) as e:
+        print(f"RUN FAILED: the bench module exited 0 but its results {results_file} cannot be read: {e}",
+              file=sys.stderr)
+        return 1
+    if not isinstance(doc, dict) or doc.get("cell") != cell or doc.get("view") != args.view \
+            or not isinstance(doc.get("records"), list) or not doc["records"]:
+        print(f"RUN FAILED: the bench module exited 0 but {results_file} holds no records of cell {cell} "
+              f"view {args.view}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m covast.sim.run", description=__doc__.split("\n\n")[0])
     ap.add_argument("--cell", required=True)
     ap.add_argument("--view", required=True, choices=spec_mod.VIEWS)
-    ap.add_argument("--corners", required=True, help="ci, release or a comma list of tokens (tt_27,ss_m40)")
+    ap.add_argument("--corners", required=True,
+                    help="a corner set (ci, ci_short, release) or a comma list of tokens (tt_27,ss_m40)")
     ap.add_argument("--cases", default="all")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--netlist", help="DUT netlist (default: the view's netlist in the build folder)")
+    ap.add_argument("--mc", choices=MC_MODES, default=None,
+                    help="script benches: Monte Carlo draws (default: ci, release with the release corners, "
+                         "none when the cell names no Monte Carlo entry)")
     argv = sys.argv[1:] if argv is None else argv
     args = ap.parse_args(argv)
     command = "python -m covast.sim.run " + " ".join(paths.portable(a) for a in argv)
@@ -497,6 +565,11 @@ def main(argv=None) -> int:
         return 2
     if args.jobs < 1:
         print("RUN FAILED: --jobs must be at least 1", file=sys.stderr)
+        return 2
+    if spec["cells"][args.cell]["bench"]["kind"] == "script":
+        return run_script(args.cell, spec, args)
+    if args.mc is not None:
+        print("RUN FAILED: --mc is for script benches; the periodic bench runs no Monte Carlo", file=sys.stderr)
         return 2
     view_dir = paths.build_dir() / args.cell / args.view
     results_file = view_dir / "results.json"
