@@ -37,8 +37,9 @@ import sys
 from pathlib import Path
 
 from covast import paths
-from covast.spec import SpecError, binding_row, cell_spec, imbalance_loads, is_number, load_spec, stretch_row
-from covast.verdict import (Unreadable, cell_verdict, collect, judge_cell, judge_gates, read_cell_inputs,
+from covast.spec import (SpecError, binding_row, case_corners, cell_spec, expected_records, imbalance_loads,
+                         is_number, load_spec, monte_carlo, stretch_row)
+from covast.verdict import (Unreadable, best_of, cell_verdict, collect, judge_cell, judge_gates, read_cell_inputs,
                             read_json, worst_max, worst_min)
 
 
@@ -50,10 +51,23 @@ def _cell_text(s):
     return str(s).replace("|", "\\|").replace("\n", " ")
 
 
-def _unit_of(spec, ch):
+def _unit_of(spec, ch, c=None):
+    """The unit of a check's figures: a script bench declares each figure's unit; else the unit
+    of the row or budget the limit comes from."""
+    if c is not None and c.get("kind") == "script":
+        units = {f["name"]: f["unit"] for f in c["bench"]["figures"]}
+        figs = [ch["figure"]] if "figure" in ch else list(ch.get("figures", [])) + \
+            [t[k] for t in ch.get("terms", []) for k in ("min_figure", "max_figure")]
+        got = {units.get(f, "?") for f in figs}
+        return got.pop() if len(got) == 1 else "?"
     if ch["kind"] == "window":
         return binding_row(spec, ch["limit_from"]["row"])["unit"]
-    if ch["kind"] == "abs_max":
+    if ch["kind"] in ("abs_max", "max", "min"):
+        lf = ch["limit_from"]
+        if "row" in lf:
+            return binding_row(spec, lf["row"])["unit"]
+        if "cell_budget" in lf and c is not None:
+            return c["budgets"][lf["cell_budget"]]["unit"]
         return "V"  # window budget shares are in V
     if "partial_for_row" in ch:
         return binding_row(spec, ch["partial_for_row"])["unit"]
@@ -219,11 +233,12 @@ def not_run_list(spec, c, results_by_view, reports, area_problem, view=None, vie
             out.append(f"View {v}: results do not parse ({doc.reason}).")
         elif isinstance(doc, dict) and isinstance(doc.get("records"), list):
             have = {(r.get("corner"), r.get("case")) for r in doc["records"] if isinstance(r, dict)}
-            miss = [f"{k}/{s}" for k in c["corners"] for s in c["cases"] if (k, s) not in have]
+            owed = expected_records(c)
+            miss = [f"{k}/{s}" for k, s in owed if (k, s) not in have]
             failed = [f"{r.get('corner')}/{r.get('case')}" for r in doc["records"]
                       if isinstance(r, dict) and r.get("status") != "ok"]
             if miss:
-                out.append(f"View {v}: {len(miss)} of {len(c['corners']) * len(c['cases'])} corner/case "
+                out.append(f"View {v}: {len(miss)} of {len(owed)} corner/case "
                            f"records not run: {', '.join(miss)}.")
             if failed:
                 out.append(f"View {v}: runs that failed: {', '.join(failed)}.")
@@ -238,14 +253,28 @@ def not_run_list(spec, c, results_by_view, reports, area_problem, view=None, vie
             extra = [t for t in toks if t not in c["corners"]]
             if extra:
                 out.append(f"Corner set {sname}: {len(extra)} corners not run for this cell ({', '.join(extra)}).")
-    out.append("Monte Carlo: not run for this cell (none of its checks is a matching figure).")
+    if not c.get("monte_carlo"):
+        out.append("Monte Carlo: not run for this cell (it names no Monte Carlo entry).")
+    else:
+        mc = monte_carlo(spec, c["monte_carlo"])
+        for v in c["views"]:
+            for rec, n in mc_records(results_by_view.get(v), c):
+                if n is not None and n < mc["count"]["release"]:
+                    out.append(f"Monte Carlo {c['monte_carlo']} ({v}, {rec.get('case')}): {n} draws, the CI "
+                               f"count; the release count of {mc['count']['release']} draws was not run.")
     if area_problem:
         out.append(f"Layout area: {area_problem}.")
-    gated = {ch["limit_from"]["row"] for ch in c["checks"] if ch["kind"] == "window"}
+    gated = {ch["limit_from"]["row"] for ch in c["checks"] if ch["kind"] == "window"
+             or (ch["kind"] in ("max", "min") and "row" in ch["limit_from"] and not ch.get("full_row"))}
+    full = {ch["limit_from"]["row"] for ch in c["checks"] if ch["kind"] in ("max", "min")
+            and "row" in ch["limit_from"] and ch.get("full_row")}
     partial = {ch["partial_for_row"] for ch in c["checks"] if "partial_for_row" in ch}
     for row in spec["binding"]:
         rid = row["id"]
-        if rid in gated:
+        if rid in full:
+            out.append(f"Row {rid}: measured by this cell's bench at the row's own conditions (its figure is "
+                       f"the row's, not a partial one).")
+        elif rid in gated:
             out.append(f"Row {rid}: only its limits are applied here, at this cell's bench conditions; "
                        f"the row's own conditions were not run.")
         elif rid in partial or (rid == 6 and not area_problem):
@@ -279,7 +308,7 @@ def figures_record(spec, c, checks, results_by_view, area_mm2, area_run, signoff
                 "figure": fig,
                 "what": f"{ch['name']}: {'least' if ch['worst'] == 'min' else 'greatest'} {fig} over "
                         f"{c['corner_set']} corners x {', '.join(ch['cases'])} x {', '.join(c['views'])}",
-                "value": r.worst_value, "unit": _unit_of(spec, ch), "partial": True,
+                "value": r.worst_value, "unit": _unit_of(spec, ch, c), "partial": True,
                 "corner": r.corner, "case": r.case, "view": r.view,
                 "best": {"value": best.value, "corner": best.corner, "case": best.case, "view": best.view},
                 "run": run,
@@ -313,9 +342,39 @@ def figures_record(spec, c, checks, results_by_view, area_mm2, area_run, signoff
             "what": f"{ch['name']}: of every domain's least and greatest value over {c['corner_set']} corners x "
                     f"{', '.join(ch['cases'])} x {', '.join(c['views'])}, the one nearest a side of "
                     f"{lim['min']:g}-{lim['max']:g} (at the cell's bench conditions, not the row's own)",
-            "value": r.worst_value, "unit": _unit_of(spec, ch), "partial": True,
+            "value": r.worst_value, "unit": _unit_of(spec, ch, c), "partial": True,
             "corner": r.corner, "case": r.case, "view": r.view, "run": run,
         }
+    # a gating max or min check whose limit is a binding row's gives that row its figure: the
+    # worst value over the check's records (the row's figure), with the best record beside it;
+    # a full figure when the check measures the row at the row's own conditions (full_row)
+    for ch in c["checks"]:
+        if ch["kind"] not in ("max", "min") or "row" not in ch["limit_from"] or not ch["gates"]:
+            continue
+        r = by_name.get((ch["name"], ch["figure"]))
+        if r is None or r.worst_value is None or "incomplete:" in r.reason:
+            continue  # incomplete figures are not recorded (a complete figure past the limit is)
+        run = _run_of(results_by_view, r.view, build)
+        if run is None:
+            continue
+        rid = ch["limit_from"]["row"]
+        samples, _ = collect(c, results_by_view, ch["figure"], ch["cases"])
+        best = best_of(samples, ch["kind"])
+        side_word = "greatest" if ch["kind"] == "max" else "least"
+        entry = {
+            "figure": ch["figure"],
+            "what": f"{ch['name']}: {side_word} {ch['figure']} over {', '.join(ch['cases'])} at their corners x "
+                    f"{', '.join(c['views'])}" + ("" if ch.get("full_row") else
+                                                  " (at the cell's bench conditions, not the row's own)"),
+            "value": r.worst_value, "unit": _unit_of(spec, ch, c), "partial": not ch.get("full_row", False),
+            "corner": r.corner, "case": r.case, "view": r.view,
+            "best": {"value": best.value, "corner": best.corner, "case": best.case, "view": best.view},
+            "run": run,
+        }
+        old = rows.get(str(rid))
+        # two checks on one row: the row's figure is the worse of the two
+        if old is None or (entry["value"] > old["value"] if ch["kind"] == "max" else entry["value"] < old["value"]):
+            rows[str(rid)] = entry
     if area_mm2 is not None and area_run is not None:
         rows["6"] = {"figure": "area", "what": f"area of cell {c['name']} alone (the row counts the whole "
                      "converter, flying capacitors included)", "value": area_mm2, "unit": "mm2",
@@ -328,8 +387,6 @@ def render(spec, c, checks, gates, results_by_view, passed, reasons, not_run, ar
     """The datasheet text (pure). extra: {"view", "view_problem", "indep" ({view: {(corner, case):
     record}}), "pictures" ({what: relative path or None}), "build"}."""
     extra = extra or {}
-    indep = extra.get("indep", {})
-    build = extra.get("build", paths.build_dir())
     L = []
     L.append(f"# {c['name']}: datasheet")
     L.append("")
@@ -350,6 +407,37 @@ def render(spec, c, checks, gates, results_by_view, passed, reasons, not_run, ar
     L.append("")
     L.append("## Conditions")
     L.append("")
+    if c.get("kind") == "script":
+        L += script_conditions(spec, c, extra)
+    else:
+        L += periodic_conditions(spec, c)
+    L.append(f"- Corners (set {c['corner_set']}): {', '.join(c['corners'])}.")
+    L.append(f"- Views: {', '.join(c['views'])}.")
+    if "pex" in c["views"]:
+        v = extra.get("view")
+        vp = extra.get("view_problem") or "not named (signoff/pex.json not read)"
+        L.append(f"- Extracted view: {view_text(v)}." if v else
+                 f"- Extracted view: {vp.replace('not named', 'NOT NAMED', 1)}.")
+    L.append("")
+    if c.get("budgets"):
+        L.append("## Budgets")
+        L.append("")
+        L.append("Derived design budgets of this cell: NOT limits of the specification. A check that holds a "
+                 "figure to one says so in its limit column.")
+        L.append("")
+        L.append("| budget | value | unit | derived | what |")
+        L.append("|--------|-------|------|---------|------|")
+        for bn, bd in c["budgets"].items():
+            L.append(f"| {bn} | {_fmt(bd['value'])} | {bd['unit']} | derived (not a specification limit) | "
+                     f"{_cell_text(bd['what'])} |")
+        L.append("")
+    L += _pictures_and_figures(spec, c, checks, gates, results_by_view, passed, reasons, not_run, area_mm2, extra)
+    return "\n".join(L)
+
+
+def periodic_conditions(spec, c) -> list:
+    """The conditions of a periodic bench (pure)."""
+    L = []
     cond = c["conditions"]
     L.append(f"- VTOP {cond['vtop']['value']} {cond['vtop']['unit']}, held by the {cond['vtop']['held_by']} "
              f"(the xschem testbench `{c['bench']['folder']}/{c['bench']['testbench']}`, netlisted in batch; "
@@ -366,14 +454,105 @@ def render(spec, c, checks, gates, results_by_view, passed, reasons, not_run, ar
     L.append(f"- Switching frequency: as written in {cond['f_switch']['from']} ({cond['f_switch']['key']})"
              + (f"; dead time: as written in {cond['dead_time']['from']} ({cond['dead_time']['key']})."
                 if "dead_time" in cond else "."))
-    L.append(f"- Corners (set {c['corner_set']}): {', '.join(c['corners'])}.")
-    L.append(f"- Views: {', '.join(c['views'])}.")
-    if "pex" in c["views"]:
-        v = extra.get("view")
-        vp = extra.get("view_problem") or "not named (signoff/pex.json not read)"
-        L.append(f"- Extracted view: {view_text(v)}." if v else
-                 f"- Extracted view: {vp.replace('not named', 'NOT NAMED', 1)}.")
+    return L
+
+
+def condition_value(cd, repo=None):
+    """(value, problem) of a script bench's condition: its value, or the number under `key` in
+    the repository file `from` (a missing file, key or non-number is a problem, never a value)."""
+    if "value" in cd:
+        return cd["value"], None
+    f = Path(repo or paths.REPO) / cd["from"]
+    try:
+        doc = json.loads(f.read_text(encoding="utf-8"))
+    except (OSError, ValueError) as e:
+        return None, f"{cd['from']} cannot be read ({type(e).__name__})"
+    v = doc.get(cd["key"]) if isinstance(doc, dict) else None
+    if not is_number(v):
+        return None, f"{cd['key']} in {cd['from']} is {v!r}, not a number"
+    return v, None
+
+
+def script_conditions(spec, c, extra) -> list:
+    """The conditions of a script bench (pure but for reading the condition files): its
+    testbenches and module, every named condition, its cases and their corners."""
+    b = c["bench"]
+    tbs = ", ".join(f"`{b['folder']}/{t}`" for t in b["testbenches"])
+    L = [f"- Bench: the xschem testbench(es) {tbs}, "
+         f"netlisted in batch and run by `python -m {b['module']}`; each view's DUT netlist is included in "
+         f"place of the cell's subcircuit (instance {b['dut_instance']}).", "",
+         "| condition | value | unit | held by / read from | note |",
+         "|-----------|-------|------|---------------------|------|"]
+    for cn, cd in c["conditions"].items():
+        v, prob = condition_value(cd, extra.get("repo"))
+        val = _fmt(v) if prob is None else f"MISSING ({_cell_text(prob)})"
+        src = cd["held_by"] if "held_by" in cd else f"{cd['from']} ({cd['key']})"
+        L.append(f"| {cn} | {val} | {cd['unit']} | {_cell_text(src)} | {_cell_text(cd.get('note', '')) or '-'} |")
+    L += ["", "| case | corners | what |", "|------|---------|------|"]
+    for case in b["cases"]:
+        rule = case["corners"]
+        if rule == "all":
+            txt = f"the corner set ({', '.join(c['corners'])})"
+        elif rule == "monte_carlo":
+            txt = f"Monte Carlo {c['monte_carlo']} (one record, statistics over the draws)"
+        else:
+            txt = ", ".join(rule)
+        L.append(f"| {case['name']} | {txt} | {_cell_text(case['what'])} |")
     L.append("")
+    if c.get("monte_carlo"):
+        mc = monte_carlo(spec, c["monte_carlo"])
+        L.append(f"- Monte Carlo {c['monte_carlo']}: kit section {mc['section']}, {mc['temperature']} C, "
+                 f"{mc['count']['ci']} draws in CI and {mc['count']['release']} at release; {mc['seed_rule']} "
+                 f"(seed_base {mc['seed_base']}).")
+    return L
+
+
+def mc_records(doc, c):
+    """[(record, n_draws or None)] of a view's Monte Carlo records (corner = the cell's entry)."""
+    if not c.get("monte_carlo") or not isinstance(doc, dict) or not isinstance(doc.get("records"), list):
+        return []
+    out = []
+    for r in doc["records"]:
+        if isinstance(r, dict) and r.get("corner") == c["monte_carlo"]:
+            n = (r.get("figures") or {}).get("n_draws") if isinstance(r.get("figures"), dict) else None
+            out.append((r, int(n) if is_number(n) and n == int(n) else None))
+    return out
+
+
+def mc_table(spec, c, results_by_view) -> list:
+    """Monte Carlo statistics: every Monte Carlo record with its draw count and seeds (pure)."""
+    if not c.get("monte_carlo"):
+        return []
+    mc = monte_carlo(spec, c["monte_carlo"])
+    units = {f["name"]: f["unit"] for f in c["bench"]["figures"]}
+    L = ["## Monte Carlo statistics", "",
+         f"Each record of Monte Carlo entry {c['monte_carlo']} (kit section {mc['section']}, {mc['temperature']} C): "
+         f"its statistics over the draws as the bench reports them, the draw count and the seeds ({mc['seed_rule']}). "
+         f"Statistic: {mc['statistic']}.", "",
+         "| view | case | status | draws | seeds | figure | value | unit |",
+         "|------|------|--------|-------|-------|--------|-------|------|"]
+    any_rec = False
+    for v in c["views"]:
+        for r, n in mc_records(results_by_view.get(v), c):
+            any_rec = True
+            seeds = f"{mc['seed_base']}..{mc['seed_base'] + n - 1}" if n else "-"
+            figs = {k: x for k, x in (r.get("figures") or {}).items() if k != "n_draws"}
+            if not figs:
+                L.append(f"| {v} | {r.get('case')} | {r.get('status')} | {n if n is not None else 'MISSING'} | {seeds} "
+                         f"| - | - | - |")
+            for k, x in sorted(figs.items()):
+                L.append(f"| {v} | {r.get('case')} | {r.get('status')} | {n if n is not None else 'MISSING'} | "
+                         f"{seeds} | {k} | {_fmt(x) if is_number(x) else repr(x)} | {units.get(k, '?')} |")
+    if not any_rec:
+        L.append("| - | - | no Monte Carlo record | - | - | - | - | - |")
+    L.append("")
+    return L
+
+
+def _pictures_and_figures(spec, c, checks, gates, results_by_view, passed, reasons, not_run, area_mm2, extra):
+    indep = extra.get("indep", {})
+    build = extra.get("build", paths.build_dir())
+    L = []
     L.append("## Pictures")
     L.append("")
     for what, _names in PICTURES:
@@ -407,7 +586,7 @@ def render(spec, c, checks, gates, results_by_view, passed, reasons, not_run, ar
         run = _run_of(results_by_view, r.view, build) if r.view else None
         run_s = f"`{_cell_text(run['command'])}` at {run['commit']}" if run else "-"
         pv, agree = prediction(indep, r.view, r.corner, r.case, r.figure) if r.view else (None, "missing")
-        L.append(f"| {r.name} | {r.figure} | {_fmt(r.worst_value)} | {_fmt(pv)} | {agree} | {_unit_of(spec, ch)} | "
+        L.append(f"| {r.name} | {r.figure} | {_fmt(r.worst_value)} | {_fmt(pv)} | {agree} | {_unit_of(spec, ch, c)} | "
                  f"{r.corner or '-'} | "
                  f"{r.case or '-'} | {r.view or '-'} | {r.side} | {_fmt(r.limit)} | {_cell_text(lim_is)} | "
                  f"{_fmt(r.margin)} | {verdict} | {run_s} |")
@@ -444,8 +623,9 @@ def render(spec, c, checks, gates, results_by_view, passed, reasons, not_run, ar
     for x in not_run:
         L.append(f"- {x}")
     L.append("")
+    L += mc_table(spec, c, results_by_view)
     L += per_run_table(c, results_by_view, indep)
-    return "\n".join(L)
+    return L
 
 
 def per_run_table(c, results_by_view, indep=None) -> list:
@@ -508,16 +688,26 @@ def signoff_extras(c, base: Path, out_dir: Path, build: Path):
         if not isinstance(doc, dict) or not isinstance(doc.get("records"), list) or not indep[v]:
             continue
         lacking = []
+        declared = [f["name"] for f in c["bench"]["figures"]]
         for r in doc["records"]:
             if not isinstance(r, dict):
                 continue
-            for fig in c["bench"]["figures"]:
-                if prediction(indep, v, r.get("corner"), r.get("case"), fig["name"])[1] == "missing":
-                    lacking.append(f"{r.get('corner')}/{r.get('case')} {fig['name']}")
+            # a periodic bench's records each report every figure; a script bench's cases each
+            # report their own (every figure a record holds, its draw count aside)
+            figs = r.get("figures") if isinstance(r.get("figures"), dict) else {}
+            wanted = declared if c.get("kind") != "script" else [f for f in figs if f != "n_draws"] or declared
+            for fig in wanted:
+                if prediction(indep, v, r.get("corner"), r.get("case"), fig)[1] == "missing":
+                    lacking.append(f"{r.get('corner')}/{r.get('case')} {fig}")
         if lacking:
             indep_problems.append(f"view {v}: no independent prediction for {len(lacking)} figure(s): "
                                   f"{', '.join(lacking[:6])}" + (" ..." if len(lacking) > 6 else ""))
     reasons += [f"independent simulation: {p}" for p in indep_problems]
+    if c.get("kind") == "script":
+        for cn, cd in c["conditions"].items():
+            _v, prob = condition_value(cd)
+            if prob:
+                reasons.append(f"condition {cn}: {prob}")
     found, pic_problems = find_pictures(base)
     reasons += pic_problems
     rel = {k: (os.path.relpath(p, out_dir) if p else None) for k, p in found.items()}

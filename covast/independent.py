@@ -7,11 +7,14 @@ The cell's section of the specification names, under `independent`, the model mo
 computation that shares no code with the bench or its measures; it lives with the cell's
 sizing code) and one tolerance per figure. This driver reads the bench's results
 (<build>/<cell>/<view>/results.json, as the bench runner writes them), asks the model for
-every record (corner and imbalance case), compares every figure the bench reports, writes
+every record (corner and case: an imbalance case of a periodic bench, a case of a script bench;
+a Monte Carlo record's corner is the Monte Carlo entry's name), compares every figure the bench
+reports, writes
 <build>/<cell>/<view>/independent.json and exits non-zero when any figure is outside its
 tolerance or cannot be compared: a missing or garbled results file, a bench record that is
-not ok, a record or figure the model cannot predict, a figure without a tolerance, a corner
-and case of the corner set missing from the results, or a model that does not load.
+not ok, a record or figure the model cannot predict, a figure without a tolerance, a record the
+bench owes missing from the results (the specification's cases, each at its corners), or a
+model that does not load.
 
 Tolerance of a figure (specification, cells.<cell>.independent.tolerances.<figure>):
   {abs, rel, why, [from], [center]}
@@ -54,6 +57,10 @@ from pathlib import Path
 from covast import corners as corners_mod
 from covast import paths
 from covast import spec as spec_mod
+
+
+# the draw count a Monte Carlo record carries beside its statistics
+MC_DRAWS = "n_draws"
 
 
 class IndependentError(RuntimeError):
@@ -100,8 +107,10 @@ def compare(figure: str, bench: dict, predicted: dict, tol: dict) -> dict:
             "abs": tol["abs"], "rel": tol["rel"], "passed": bool(abs(diff) <= allowed)}
 
 
-def check_record(rec, model, ctx, tolerances: dict) -> dict:
-    """Predict one bench record and compare every figure it reports."""
+def check_record(rec, model, ctx, tolerances: dict, every_figure: bool = True) -> dict:
+    """Predict one bench record and compare every figure it reports. every_figure: the record
+    must report every figure with a tolerance (a periodic bench's records all report every
+    figure; a script bench's cases each report their own, and run() checks the whole)."""
     out = {"corner": None, "case": None, "bench": {}, "predicted": {}, "tolerance": {}, "problems": []}
     if not isinstance(rec, dict):
         out["problems"].append(f"record {rec!r} is not an object")
@@ -110,6 +119,9 @@ def check_record(rec, model, ctx, tolerances: dict) -> dict:
     figs = rec.get("figures")
     if rec.get("status") != "ok":
         out["problems"].append(f"bench run not ok ({rec.get('status')!r}: {rec.get('reason', '')})")
+    # a Monte Carlo record's draw count is not a figure of the circuit: nothing to predict
+    if isinstance(figs, dict):
+        figs = {k: v for k, v in figs.items() if k != MC_DRAWS}
     if not isinstance(figs, dict) or not figs:
         out["problems"].append("the bench record has no figures")
         return out
@@ -140,7 +152,7 @@ def check_record(rec, model, ctx, tolerances: dict) -> dict:
         if not r["passed"]:
             out["problems"].append(f"{fig}: bench {r['bench']:.6g}, predicted {r['predicted']:.6g} "
                                    f"({r['compared']}), difference {r['difference']:.3g} over {r['allowed']:.3g}")
-    for fig in sorted(set(tolerances) - set(figs)):
+    for fig in (sorted(set(tolerances) - set(figs)) if every_figure else ()):
         out["problems"].append(f"{fig}: the specification gives a tolerance but the bench reports no value")
     return out
 
@@ -169,23 +181,34 @@ def run(cell: str, view: str, corners_arg: str | None = None, results: Path | No
         res_path = Path(results) if results else build_root / cell / view / "results.json"
         records = read_results(res_path, cell, view)
         ctx = model.prepare(spec, view, build_root)
-        corners = [k.token for k in corners_mod.expand(corners_arg or c["corners"], spec)]
-        cases = list(c["conditions"]["loads"]["cases"])
+        # the records the bench owes: each case at its corners (periodic: every corner of the set
+        # x every load case; script: the set for rule all, the case's tokens, or the Monte Carlo
+        # entry's name for rule monte_carlo)
+        cs = spec_mod.cell_spec(spec, cell)
+        cs["corners"] = [k.token for k in corners_mod.expand(corners_arg or c["corners"], spec)]
+        owed = spec_mod.expected_records(cs)
     except Exception as e:          # nothing to compare: the check fails
         rep["problems"].append(str(e) or type(e).__name__)
         return rep
     seen = set()
     for rec in records:
-        r = check_record(rec, model, ctx, tolerances)
+        r = check_record(rec, model, ctx, tolerances, every_figure=(cs["kind"] == "periodic"))
         key = (r["corner"], r["case"])
         if key in seen:
             r["problems"].append("the bench reports this corner and case twice")
         seen.add(key)
         rep["records"].append(r)
-    for corner in corners:
-        for case in cases:
-            if (corner, case) not in seen:
-                rep["problems"].append(f"{corner} {case}: no bench record")
+    for corner, case in owed:
+        if (corner, case) not in seen:
+            rep["problems"].append(f"{corner} {case}: no bench record")
+    if cs["kind"] == "script":
+        # every figure the bench declares and every figure with a tolerance: reported by some
+        # record and compared there
+        compared = {f for r in rep["records"] for f in r["tolerance"]}
+        declared = {f["name"] for f in cs["bench"]["figures"]}
+        for fig in sorted((declared | set(tolerances)) - compared):
+            rep["problems"].append(f"{fig}: no record of the bench was compared on it (declared or "
+                                   f"given a tolerance, but never reported and predicted)")
     rep["passed"] = not rep["problems"] and all(not r["problems"] for r in rep["records"])
     return rep
 

@@ -1,4 +1,6 @@
-"""Device check: kit devices only, and no 1.8 V device over 1.8 V between any two pins."""
+"""Device check: kit devices only, and no device over its kit rating between any two pins (thin
+oxide 1.8 V on every pair; thick oxide g5v0d10v5 5.0 V on the gate pairs and 10.5 V on the
+others; resistors and MIM capacitors: no rating documented, nothing checked)."""
 import itertools
 import json
 
@@ -350,3 +352,134 @@ def test_parasitic_strip_keeps_parameters():
     nl, counts = dv.strip_parasitics(dv.parse_spice(text), "cell")
     assert counts == {"C": 1, "R": 0} and nl.params["nw"] == "2"
     assert _check(text, allow=True)["passed"]
+
+
+# ------------------------------------------------------------- ratings by device class
+THICK = ".subckt cell D G S B\nXM1 D G S B sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1\n.ends\n"
+THICK_P = ".subckt cell D G S B\nXM1 D G S B sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1\n.ends\n"
+GATE_PAIRS = [("d", "g"), ("g", "s"), ("g", "b")]
+DRAIN_PAIRS = [("d", "s"), ("d", "b"), ("s", "b")]
+
+
+@pytest.mark.parametrize("text", [THICK, THICK_P], ids=["nfet", "pfet"])
+def test_a_thick_device_at_3v_passes_where_a_thin_one_fails(text):
+    """Every pair at up to 3.0 V (the storage capacitor's highest voltage): inside the thick
+    oxide's ratings, over the thin oxide's."""
+    waves = _waves({"d": 3.0, "g": 3.0, "s": 0.0, "b": 0.0})
+    thick = dv.stress_check(_leaves(text), {"run": waves})
+    assert thick["passed"], thick
+    assert thick["least_margin"]["limit"] == 5.0 and thick["least_margin"]["value"] == pytest.approx(3.0)
+    thin = dv.stress_check(_leaves(ONE), {"run": waves})
+    assert not thin["passed"]
+    assert {o["pair"] for o in thin["over_limit"]} == {"d-s", "d-b", "g-s", "g-b"}
+
+
+@pytest.mark.parametrize("pair", GATE_PAIRS)
+@pytest.mark.parametrize("sign", [1, -1], ids=["pos", "neg"])
+@pytest.mark.parametrize("value,ok", [(5.001, False), (4.999, True)])
+def test_thick_gate_pair_just_past_or_inside_5v(pair, sign, value, ok):
+    """The gate-oxide limit on one gate pair, each polarity; the other pins sit half-way, so
+    every other pair sees at most half the value."""
+    volts = {p: sign * value / 2 for p in PINS}
+    volts[pair[0]], volts[pair[1]] = sign * value, 0.0
+    r = dv.stress_check(_leaves(THICK), {"run": _waves(volts)})
+    assert r["passed"] is ok, r
+    over = [(o["pair"], o["limit"]) for o in r["over_limit"]]
+    assert over == ([] if ok else [(f"{pair[0]}-{pair[1]}", 5.0)])
+
+
+@pytest.mark.parametrize("pair", DRAIN_PAIRS)
+@pytest.mark.parametrize("sign", [1, -1], ids=["pos", "neg"])
+@pytest.mark.parametrize("value,over", [(10.501, True), (10.499, False)])
+def test_thick_drain_pair_just_past_or_inside_10v5(pair, sign, value, over):
+    """The drain limit on one non-gate pair, each polarity. The gate sits half-way, so it is
+    itself over the 5.0 V gate limit to both ends (no gate voltage keeps every gate pair within
+    5.0 V across 10.5 V): the judged pair is listed over its own 10.5 V limit only past it."""
+    volts = {p: sign * value / 2 for p in PINS}
+    volts[pair[0]], volts[pair[1]] = sign * value, 0.0
+    r = dv.stress_check(_leaves(THICK), {"run": _waves(volts)})
+    assert not r["passed"]
+    listed = {o["pair"]: o["limit"] for o in r["over_limit"]}
+    key = f"{pair[0]}-{pair[1]}"
+    assert (key in listed) is over
+    if over:
+        assert listed[key] == 10.5
+    # every other non-gate pair sees half the value: inside 10.5 V
+    assert all(lim == 5.0 for k, lim in listed.items() if k != key)
+
+
+def test_thin_pairs_each_polarity_just_past_1v8():
+    for sign in (1, -1):
+        r = dv.stress_check(_leaves(ONE), {"run": _waves({"d": sign * 1.801, "g": sign * 0.9, "s": 0.0,
+                                                           "b": 0.0})})
+        assert [(o["pair"], o["limit"]) for o in r["over_limit"]] == [("d-s", 1.8), ("d-b", 1.8)]
+
+
+RES_CAP = (".subckt cell A B VSS\nXR1 A B VSS sky130_fd_pr__res_xhigh_po_5p73 L=10 mult=1\n"
+           "XC1 A B sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1\n"
+           "XM1 A B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1\n.ends\n")
+
+
+def test_resistor_and_mim_are_listed_not_rated_and_not_checked():
+    """No voltage limit is documented for them: 20 V across them fails nothing, and they are
+    listed as not rated, never counted as checked."""
+    r = dv.stress_check(_leaves(RES_CAP), {"run": _waves({"a": 4.0, "b": 0.0, "vss": 0.0})})
+    assert r["passed"], r
+    assert r["devices_checked"] == 1
+    assert set(r["not_rated"]) == {"XR1", "XC1"}
+    assert "no voltage limit" in r["not_rated"]["XR1"]["class"]
+    text = RES_CAP.replace("XM1 A B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1\n", "")
+    r = dv.stress_check(_leaves(text), {"run": _waves({"a": 1.0, "b": 0.0, "vss": 0.0})})
+    assert not r["passed"] and "nothing to check is not a pass" in r["problems"][0]["why"]
+
+
+def test_a_device_class_without_a_rating_entry_fails():
+    text = ".subckt cell D G S B\nXM1 D G S B sky130_fd_pr__nfet_05v0_nvt L=0.9 W=1\n" \
+           "XM2 D G S B sky130_fd_pr__nfet_01v8 L=0.15 W=1\n.ends\n"
+    r = dv.stress_check(_leaves(text), {"run": _waves({"d": 1.0, "g": 0.5, "s": 0.0, "b": 0.0})})
+    assert not r["passed"]
+    assert r["problems"][0]["device"] == "XM1" and "cannot be judged" in r["problems"][0]["why"]
+
+
+def test_rating_names_its_source():
+    assert "libs.tech/xschem/sky130_fd_pr/README.md" in dv.RATING_SOURCE
+    cls, lim = dv.rating("sky130_fd_pr__pfet_g5v0d10v5", ["d", "g", "s", "b"])
+    assert lim == {("d", "g"): 5.0, ("d", "s"): 10.5, ("d", "b"): 10.5, ("g", "s"): 5.0, ("g", "b"): 5.0,
+                   ("s", "b"): 10.5}
+    assert dv.rating("sky130_fd_pr__res_xhigh_po_0p35", ["r0", "r1", "sub"])[1] == {}
+    assert dv.rating("sky130_fd_pr__cap_mim_m3_2", ["c0", "c1"])[1] == {}
+    assert dv.rating("sky130_fd_pr__pnp_05v5_W0p68L0p68", ["c", "b", "e"])[1] is None
+
+
+def _save(folder, waves):
+    folder.mkdir(parents=True, exist_ok=True)
+    np.savez(folder / "nodes.npz", **waves)
+
+
+def test_cli_reads_every_run_folder_of_every_bench(tmp_path, monkeypatch):
+    """Run folders at any depth (a script bench's draws in subfolders), DUT and port names as the
+    script benches write them (x1.<node>, ports lower case); a nested run without its nodes fails."""
+    monkeypatch.setenv("COVAST_BUILD", str(tmp_path / "build"))
+    net = tmp_path / "cell.spice"
+    net.write_text(".subckt cell VIN VSS\nXM1 VIN N1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1\n"
+                   "XM2 N1 N1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1\n.ends\n")
+    runs = tmp_path / "build" / "cell" / "sch" / "runs"
+    ok = _waves({"vin": 3.0, "vss": 0.0, "x1.n1": 1.2})
+    _save(runs / "tt_27_decision", ok)
+    for i in range(3):
+        _save(runs / "mc_tt_27_offset" / f"draw_{i:03d}", ok)
+    out = tmp_path / "dev.json"
+    assert dv.main(["--cell", "cell", "--netlist", str(net), "--view", "sch", "--out", str(out)]) == 0
+    rep = json.loads(out.read_text())
+    assert rep["details"]["runs"] == 4
+    assert "mc_tt_27_offset/draw_002" in rep["stress"]["runs"]
+    # one draw's node over the thin device's rating fails the whole check
+    _save(runs / "mc_tt_27_offset" / "draw_001", _waves({"vin": 3.0, "vss": 0.0, "x1.n1": 1.81}))
+    assert dv.main(["--cell", "cell", "--netlist", str(net), "--view", "sch", "--out", str(out)]) == 1
+    assert "mc_tt_27_offset/draw_001" in json.loads(out.read_text())["reason"]
+    _save(runs / "mc_tt_27_offset" / "draw_001", ok)
+    # a draw folder holding its run record but no nodes file fails
+    (runs / "mc_tt_27_offset" / "draw_002" / "nodes.npz").unlink()
+    (runs / "mc_tt_27_offset" / "draw_002" / "run.json").write_text("{}")
+    assert dv.main(["--cell", "cell", "--netlist", str(net), "--view", "sch", "--out", str(out)]) == 1
+    assert "nodes.npz not found" in json.loads(out.read_text())["reason"]

@@ -477,7 +477,8 @@ def test_script_fragment_loads_and_resolves(tmp_path):
     assert chk["out_high"]["limit"] == {"min": 1.1} and chk["out_high"]["basis"] == "specification"
     assert chk["err_share"]["limit"] == {"abs_max": 4e-3}
     assert chk["err_window"]["limit"] == {"abs_max": 25e-3} and chk["err_window"]["basis"] == "derived"
-    assert chk["delay_report"]["cases"] == ["err_mc", "decision", "settle"]
+    assert chk["delay_report"]["cases"] == ["decision", "settle"]
+    assert chk["delay_budget"]["cases"] == ["decision", "settle"]
     assert c["budgets"]["delay_max"]["value"] == 2e-9
     # the periodic cell is unchanged by the fragment beside it
     lc = S.cell_spec(spec, "ladder21")

@@ -1,4 +1,4 @@
-"""Device check of a signed-off netlist: kit devices only, and no 1.8 V device over-stressed.
+"""Device check of a signed-off netlist: kit devices only, and no device over its kit rating.
 
 ``python -m covast.signoff.devices --cell CELL --netlist PATH (--view V | --runs DIR ...)``
 
@@ -15,17 +15,40 @@
    such as ``224.9`` for R), nothing else, inside the top subcircuit. The schematic
    view is always checked without the flag.
 
-2. Voltage stress. For every bench run (``<run>/nodes.npz`` with ``time`` and the
-   node voltages under ngspice's lower-case names; the cell is instance ``x1`` of the
-   bench), every thin-oxide (1.8 V) device's terminals (d, g, s, b for MOS; every pin
-   for other kinds) are mapped through the hierarchy to those names: a top-level port
-   P is the bench node ``p`` (``--port-node P=NAME`` overrides one, e.g. ``VSS=0`` when
-   the bench ties the port to ground), an internal net N of instance path x1.xa.xb is
-   ``x1.xa.xb.n``; node ``0`` (or ``gnd``) is ground, 0 V. For each terminal pair the
-   largest |V(a) - V(b)| over time is taken; any value above 1.8 V FAILS, naming the
-   device, the pair, the value and the run. A terminal whose node is missing from a
-   run's waveforms FAILS (never skipped); a non-finite sample FAILS; no run found
-   FAILS; a netlist without any 1.8 V device FAILS (nothing was checked).
+2. Voltage stress. For every bench run (every run folder under the view's runs/, at any
+   depth: a folder holding a deck, a run.json or waveforms; each must hold ``nodes.npz``
+   with ``time`` and the node voltages under ngspice's lower-case names; the cell is the
+   bench's DUT instance, ``x1`` unless the specification's bench or ``--dut`` names
+   another), every rated device's terminals are mapped through the hierarchy to those
+   names: a top-level port P is the bench node ``p`` (``--port-node P=NAME`` overrides
+   one, e.g. ``VSS=0`` when the bench ties the port to ground), an internal net N of
+   instance path x1.xa.xb is ``x1.xa.xb.n``; node ``0`` (or ``gnd``) is ground, 0 V. For
+   each terminal pair the largest |V(a) - V(b)| over time is taken and held to the
+   device class's rating for that pair (RATINGS below, from the kit's documentation);
+   any value above it FAILS, naming the device, the pair, the value, the limit and the
+   run. A terminal whose node is missing from a run's waveforms FAILS (never skipped); a
+   non-finite sample FAILS; no run found FAILS; a run folder without nodes.npz FAILS; a
+   device of a class with no known rating entry FAILS (it cannot be judged); a netlist
+   without any rated device FAILS (nothing was checked).
+
+   Ratings (RATINGS), from the kit's own documentation on this machine: the device list
+   of the kit's xschem symbols, $PDK_ROOT/sky130A/libs.tech/xschem/sky130_fd_pr/README.md,
+   section "DEVICE LIST": "1.8V standard N-type Fet" (nfet_01v8, and the other *_01v8
+   devices) and "10.5V Vds, 5V Vgs N-type Fet" / "... P-type Fet" (nfet_g5v0d10v5,
+   pfet_g5v0d10v5); the name itself says the same (g5v0: 5.0 V gate, d10v5: 10.5 V
+   drain).
+   - thin oxide (*_01v8*, and the 1.8 V devices in THIN_OXIDE_EXTRA): no terminal pair
+     above 1.8 V;
+   - thick oxide (*_g5v0d10v5*): the gate-oxide limit, 5.0 V, on gate-drain, gate-source
+     and gate-bulk; the drain limit, 10.5 V, on drain-source and drain-bulk, and on
+     source-bulk as well (the device is symmetric: its source is the drain when the current
+     reverses);
+   - resistors (sky130_fd_pr__res_*, e.g. res_xhigh_po_5p73) and MIM capacitors
+     (sky130_fd_pr__cap_mim_m3_*): that document states no voltage limit for them, and
+     neither do the kit's model files (their comments hold none; the parameter file
+     libs.tech/combined/parameters/invariant.spice gives vds/vgs limits for the 20 V
+     devices only). So no limit is checked for them; they are listed in the report as
+     "no rating documented", never counted as checked.
 
 Writes ``build/<cell>/signoff/devices.json`` (``--out`` overrides): ``gate`` (the
 specification's gate name: ``devices_<view>`` with ``--view``, ``--gate`` overrides), ``passed``,
@@ -60,6 +83,11 @@ from covast.paths import build_dir, pdk_root
 
 KIT_PREFIX = "sky130_fd_pr__"
 V_LIMIT = 1.8  # the largest voltage a 1.8 V (thin-oxide) device may see across any two pins
+# thick-oxide g5v0d10v5 devices: "10.5V Vds, 5V Vgs" (the kit's xschem device list)
+V_GATE_G5V0 = 5.0
+V_DRAIN_D10V5 = 10.5
+RATING_SOURCE = ("the kit's xschem device list, $PDK_ROOT/sky130A/libs.tech/xschem/sky130_fd_pr/README.md, "
+                 "section DEVICE LIST")
 # 1.8 V devices whose names do not carry "_01v8" (SRAM pass/latch devices, varactors).
 THIN_OXIDE_EXTRA = {
     "sky130_fd_pr__special_nfet_pass", "sky130_fd_pr__special_nfet_latch",
@@ -352,6 +380,34 @@ def is_thin_oxide(model: str) -> bool:
     return "_01v8" in m or m in THIN_OXIDE_EXTRA
 
 
+def is_thick_oxide(model: str) -> bool:
+    return "_g5v0d10v5" in model.lower()
+
+
+NO_RATING = {"res": "resistor: the kit documents no voltage limit for it",
+             "cap_mim": "MIM capacitor: the kit documents no voltage limit for it"}
+
+
+def rating(model: str, pins) -> tuple:
+    """(class, {(pin a, pin b): limit in V} for every pair of the device's pins in pin order,
+    or {} for a class the kit documents no limit for, or None for a class with no rating entry).
+
+    The ratings and where they come from: the module's docstring (RATINGS)."""
+    m = model.lower()
+    pairs = list(itertools.combinations(list(pins), 2))
+    if is_thin_oxide(m):
+        return "thin oxide (1.8 V)", {pr: V_LIMIT for pr in pairs}
+    if is_thick_oxide(m):
+        if set(pins) != {"d", "g", "s", "b"}:
+            return "thick oxide (g5v0d10v5) with pins not d g s b", None
+        return "thick oxide (g5v0d10v5)", {pr: (V_GATE_G5V0 if "g" in pr else V_DRAIN_D10V5) for pr in pairs}
+    if m.startswith(KIT_PREFIX + "res_"):
+        return NO_RATING["res"], {}
+    if m.startswith(KIT_PREFIX + "cap_mim_m3_"):
+        return NO_RATING["cap_mim"], {}
+    return "no rating entry", None
+
+
 # ------------------------------------------------------------------------ flattening
 @dataclass
 class Leaf:
@@ -514,7 +570,7 @@ def check_kit_devices(nl: Netlist, cell: str, allow_parasitics: bool = False) ->
             "devices": device_counts(leaves), "parasitics": parasitics}
 
 
-# --------------------------------------------------------------- check 2: 1.8 V stress
+# ------------------------------------------------------------ check 2: rated stress
 def node_name(net: tuple, dut: str, port_nodes: dict[str, str]) -> str:
     if net[0] == "gnd":
         return "0"
@@ -525,20 +581,32 @@ def node_name(net: tuple, dut: str, port_nodes: dict[str, str]) -> str:
 
 
 def stress_check(leaves: list[Leaf], runs: dict[str, dict], dut: str = "x1",
-                 port_nodes: dict[str, str] | None = None, limit: float = V_LIMIT) -> dict:
-    """Worst |V(a)-V(b)| per thin-oxide device and terminal pair over all runs.
+                 port_nodes: dict[str, str] | None = None) -> dict:
+    """Worst |V(a)-V(b)| per rated device and terminal pair over all runs, each held to its
+    device class's rating for that pair (rating()).
 
     `runs`: run name -> {node name: 1-D array}, with 'time'. Pure function."""
     import numpy as np
     port_nodes = port_nodes or {}
-    thin = [lf for lf in leaves if is_thin_oxide(lf.model)]
     problems: list[dict] = []
     over: list[dict] = []
     per_device: dict[str, dict] = {}
+    rated, unrated = [], {}
+    for lf in leaves:
+        cls, limits = rating(lf.model, list(lf.pins))
+        if limits is None:
+            problems.append({"device": lf.name, "model": lf.model,
+                             "why": f"no voltage rating known for its class ({cls}): it cannot be judged"})
+        elif not limits:
+            unrated[lf.name] = {"model": lf.model, "class": cls}
+        else:
+            rated.append((lf, cls, limits))
     if not runs:
         problems.append({"why": "no bench run found"})
-    if not thin:
-        problems.append({"why": "no 1.8 V device found in the netlist (nothing to check is not a pass)"})
+    if not rated:
+        problems.append({"why": "no device with a voltage rating found in the netlist (nothing to check is not "
+                                "a pass)"})
+    least = None
     for run, waves in sorted(runs.items()):
         if "time" not in waves:
             problems.append({"run": run, "why": "waveforms have no 'time'"})
@@ -559,7 +627,7 @@ def stress_check(leaves: list[Leaf], runs: dict[str, dict], dut: str = "x1",
                 raise NetlistError(f"run {run}: node {node} has shape {v.shape}, time has {n}")
             return v
 
-        for lf in thin:
+        for lf, cls, limits in rated:
             nodes = {p: node_name(net, dut, port_nodes) for p, net in lf.pins.items()}
             vs = {}
             for p, node in nodes.items():
@@ -572,25 +640,45 @@ def stress_check(leaves: list[Leaf], runs: dict[str, dict], dut: str = "x1",
                                      "why": "non-finite sample in the waveform"})
                 else:
                     vs[p] = v
-            for a, b in itertools.combinations(list(lf.pins), 2):
+            for (a, b), lim in limits.items():
                 if a not in vs or b not in vs:
                     continue
                 d = np.abs(vs[a] - vs[b])
                 i = int(np.argmax(d))
                 val = float(d[i])
-                rec = {"device": lf.name, "model": lf.model, "pair": f"{a}-{b}",
-                       "nodes": [nodes[a], nodes[b]], "value": val,
+                rec = {"device": lf.name, "model": lf.model, "class": cls, "pair": f"{a}-{b}",
+                       "nodes": [nodes[a], nodes[b]], "value": val, "limit": lim, "margin": lim - val,
                        "time": float(waves["time"][i]), "run": run}
                 dev = per_device.get(lf.name)
                 if dev is None or val > dev["value"]:
                     per_device[lf.name] = rec
-                if val > limit:
+                if least is None or rec["margin"] < least["margin"]:
+                    least = rec
+                if val > lim:
                     over.append(rec)
     worst = max(per_device.values(), key=lambda r: r["value"], default=None)
-    return {"passed": not problems and not over and bool(runs), "limit_V": limit,
-            "devices_checked": len(thin), "runs": sorted(runs), "over_limit": over,
-            "problems": problems, "worst": worst,
+    return {"passed": not problems and not over and bool(runs), "limits_source": RATING_SOURCE,
+            "limit_V": V_LIMIT, "devices_checked": len(rated), "runs": sorted(runs), "over_limit": over,
+            "problems": problems, "worst": worst, "least_margin": least,
+            "not_rated": dict(sorted(unrated.items())),
             "worst_per_device": dict(sorted(per_device.items()))}
+
+
+def run_folders(root: Path) -> list[Path]:
+    """Every run folder under a view's runs/ folder: each folder directly in it, and each
+    folder deeper down that holds a deck (*.cir), a run.json or a nodes.npz (e.g. one folder
+    per Monte Carlo draw). A folder directly in runs/ that holds only folders (a bench that
+    keeps its draws in subfolders) is not a run itself."""
+    root = Path(root)
+    if not root.is_dir():
+        return []
+    out = []
+    for d in sorted(p for p in root.rglob("*") if p.is_dir()):
+        holds_run = (d / "run.json").is_file() or (d / "nodes.npz").is_file() or any(d.glob("*.cir"))
+        only_folders = any(d.iterdir()) and all(x.is_dir() for x in d.iterdir())
+        if holds_run or (d.parent == root and not only_folders):
+            out.append(d)
+    return out
 
 
 def load_run(run_dir: Path) -> dict:
@@ -604,7 +692,7 @@ def load_run(run_dir: Path) -> dict:
 
 # ----------------------------------------------------------------------------- main
 def run(cell: str, netlist: Path, run_dirs: list[Path], allow_parasitics: bool,
-        port_nodes: dict[str, str], dut: str, out: Path, gate: str = "devices") -> dict:
+        port_nodes: dict[str, str], dut: str, out: Path, gate: str = "devices", runs_root: Path | None = None) -> dict:
     report: dict = {"gate": gate, "cell": cell, "netlist": str(netlist),
                     "allow_parasitics": allow_parasitics, "passed": False,
                     "details": {"kit_devices_only": False, "stress_ok": False, "runs": 0,
@@ -620,7 +708,8 @@ def run(cell: str, netlist: Path, run_dirs: list[Path], allow_parasitics: bool,
         load_problems = []
         for d in run_dirs:
             try:
-                runs[Path(d).name] = load_run(d)
+                name = Path(d).name if runs_root is None else Path(d).relative_to(runs_root).as_posix()
+                runs[name] = load_run(d)
             except Exception as e:  # a run that cannot be read is a failed run
                 load_problems.append({"run": str(d), "why": str(e)})
         stress = stress_check(leaves, runs, dut, port_nodes)
@@ -632,9 +721,12 @@ def run(cell: str, netlist: Path, run_dirs: list[Path], allow_parasitics: bool,
                              "runs": len(runs), "over_limit_count": len(stress["over_limit"]),
                              "worst_pair_V": stress["worst"]["value"] if stress["worst"] else None}
         reasons = [_describe(p) for p in kit["problems"] + stress["problems"]]
-        reasons += [f"{o['device']} {o['pair']} {o['value']:.4f} V > {V_LIMIT} V in {o['run']}"
+        reasons += [f"{o['device']} ({o['class']}) {o['pair']} {o['value']:.4f} V > {o['limit']} V in {o['run']}"
                     for o in stress["over_limit"]]
-        report["reason"] = "; ".join(reasons[:20]) if reasons else "kit devices only, no 1.8 V device over 1.8 V"
+        report["reason"] = "; ".join(reasons[:20]) if reasons else \
+            (f"kit devices only, no device over its rating ({stress['devices_checked']} rated devices checked"
+             + (f"; {len(stress['not_rated'])} with no rating documented: not checked" if stress["not_rated"] else "")
+             + ")")
     except Exception as e:
         report["reason"] = f"check could not run: {e}"
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -645,6 +737,15 @@ def run(cell: str, netlist: Path, run_dirs: list[Path], allow_parasitics: bool,
 def _describe(p: dict) -> str:
     where = [str(p[k]) for k in ("run", "element", "device", "pin", "node") if p.get(k)]
     return p["why"] + (f" ({', '.join(where)})" if where else "")
+
+
+def _spec_dut(cell: str) -> str:
+    """The bench's DUT instance the specification names for the cell (x1 for a cell it does not
+    hold). A specification that does not load stops the check."""
+    from covast import spec as spec_mod
+    spec = spec_mod.load_spec()
+    sec = spec["cells"].get(cell)
+    return sec["bench"]["dut_instance"] if sec else "x1"
 
 
 def _port_nodes(items: list[str]) -> dict[str, str]:
@@ -667,18 +768,22 @@ def main(argv=None) -> int:
     ap.add_argument("--allow-parasitics", action="store_true",
                     help="allow Magic's extracted C and R lines (parasitic view only)")
     ap.add_argument("--port-node", action="append", default=[], metavar="PORT=NODE")
-    ap.add_argument("--dut", default="x1", help="instance name of the cell in the bench")
+    ap.add_argument("--dut", default=None,
+                    help="instance name of the cell in the bench (default: the specification's bench "
+                         "dut_instance for the cell, else x1)")
     ap.add_argument("--out", type=Path)
     ap.add_argument("--gate", help="gate name in the report (default devices_<view>, or devices with --runs)")
     a = ap.parse_args(argv)
     gate = a.gate or (f"devices_{a.view}" if a.view else "devices")
+    root = None
     if a.view:
         root = build_dir() / a.cell / a.view / "runs"
-        run_dirs = sorted(p for p in root.glob("*") if p.is_dir()) if root.is_dir() else []
+        run_dirs = run_folders(root)
     else:
         run_dirs = list(a.runs)
     out = a.out or build_dir() / a.cell / "signoff" / "devices.json"
-    rep = run(a.cell, a.netlist, run_dirs, a.allow_parasitics, _port_nodes(a.port_node), a.dut, out, gate)
+    dut = a.dut or _spec_dut(a.cell)
+    rep = run(a.cell, a.netlist, run_dirs, a.allow_parasitics, _port_nodes(a.port_node), dut, out, gate, root)
     print(f"devices {a.cell}: {'PASS' if rep['passed'] else 'FAIL'}: {rep.get('reason')}")
     print(f"report: {out}")
     return 0 if rep["passed"] else 1

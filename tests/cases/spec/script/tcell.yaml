@@ -52,7 +52,7 @@ tcell:
        cases: [err_mc], note: "abs_max from a cell budget"}
     - {name: err_window, kind: abs_max, figure: thr_err, limit_from: {budget: quantizer_threshold}, gates: true,
        cases: [err_mc], note: "abs_max from a window share"}
-    - {name: delay_report, kind: report, figures: [delay], worst: max, cases: all, gates: false, note: "reported"}
+    - {name: delay_report, kind: report, figures: [delay], worst: max, cases: [decision, settle], gates: false, note: "reported"}
   gates:
     - {id: drc, report: signoff/drc.json, what: "drc", details_zero: [magic_full_count]}
     - {id: lvs, report: signoff/lvs.json, what: "lvs", details_true: [netgen_match]}

@@ -3,5 +3,5 @@
 # with a message matching expect.
 expect: 'checks.delay_budget.cases: ''imb_0'' is not one of the cell''s bench cases'
 edits:
-- old: 'cases: [decision, settle]'
-  new: 'cases: [decision, imb_0]'
+- old: 'cases: [decision, settle], note: "derived budget"}'
+  new: 'cases: [decision, imb_0], note: "derived budget"}'

@@ -3,5 +3,5 @@
 # with a message matching expect.
 expect: 'checks.delay_budget.cases: a case is listed twice'
 edits:
-- old: 'cases: [decision, settle]'
-  new: 'cases: [decision, decision]'
+- old: 'cases: [decision, settle], note: "derived budget"}'
+  new: 'cases: [decision, decision], note: "derived budget"}'

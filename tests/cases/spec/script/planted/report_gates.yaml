@@ -3,5 +3,5 @@
 # with a message matching expect.
 expect: a report check gates nothing
 edits:
-- old: 'worst: max, cases: all, gates: false,'
-  new: 'worst: max, cases: all, gates: true,'
+- old: 'worst: max, cases: [decision, settle], gates: false,'
+  new: 'worst: max, cases: [decision, settle], gates: true,'
