@@ -2,8 +2,10 @@
 
 `python -m covast.check --cell <cell> --views sch [--corners ci|release|tok,...]`
 reads build/<cell>/<view>/results.json for each view, judges every check of the
-cell's section of the specification (covast.verdict.judge_cell) over the corner set
-(default: the cell's own set from the specification), prints one line per check and
+cell's section of the specification (covast.verdict.judge_cell: window, abs_max, max, min
+and report checks) over the records the bench owes (each case at its corners: the corner set,
+default the cell's own set from the specification, the case's own tokens, or the cell's
+Monte Carlo entry), prints one line per check and
 writes build/<cell>/signoff/spec_<views>.json. It exits 1 when any gating check fails
 or cannot be judged (a missing results file, record or figure is a failure, never a
 pass), 2 when the specification or the arguments cannot be used.

@@ -9,6 +9,18 @@ a not_applicable item without its reason, window-budget shares that do not add u
 to the half-width, and a corner token that does not parse. Any other malformed
 structure is also a SpecError, never a crash or a pass.
 
+Cells: the file's `cells` plus one fragment per cell, spec/cells/<cell>.yaml holding one
+mapping `<cell>: {...}` (cell_fragments, merge_fragments; a cell given twice, a fragment named
+otherwise than its cell, a second mapping or any other file there is a SpecError). A cell's
+bench is of kind periodic (the switched-capacitor bench covast/sim runs itself: testbench,
+control, currents, timing, figures computed from the waveforms, balances, loads as imbalance
+cases) or script (the cell's own bench module: testbenches, module, dut_instance, results,
+cases each with its corners rule all | [tokens] | monte_carlo, figures with units, run_table;
+named conditions {value, unit, held_by[, note]} or {from, key, unit[, note]}; optional
+`monte_carlo: <entry>`). Any cell may hold `budgets` (derived design budgets, derived: true,
+never specification limits). Check kinds: window (a two-sided row), abs_max, max, min (limit
+from a binding row with that side, a window-budget share or a cell budget) and report.
+
 The statement of work is found by its title in the reference folder
 (COVAST_REFERENCE, else the `shared/reference` folder beside the repository). If
 it cannot be found the load fails: the row texts cannot be checked otherwise.
@@ -17,7 +29,10 @@ API
     load_spec(path=None, reference=None) -> dict
     corner_sets(spec) -> dict[str, list[Corner]]
     parse_corner(token, processes=None) -> Corner
-    cell_spec(spec, name) -> dict
+    cell_spec(spec, name) -> dict            (kind, cases, case_rules, checks resolved, ...)
+    case_corners(cell, case) / expected_records(cell[, cases]) -> the records a bench owes
+    cell_budget(spec, cell, name) -> float
+    bench_code(spec, cell) -> list           (the files of a cell's bench code)
     row_limit(spec, row_id) -> dict          ({"min": x} / {"max": y} / both)
     budget_share(spec, name) -> float
     imbalance_loads(spec, case) -> (i_upper, i_lower)

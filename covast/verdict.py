@@ -338,9 +338,11 @@ def judge_gate(gate, report, cell=None, results_by_view=None) -> GateResult:
                     probs.append(f"pex {corner}/{case}: record missing or repeated")
                 elif r.get("status") != "ok":
                     probs.append(f"pex {corner}/{case}: run status {r.get('status')!r}")
-        return GateResult(name, not probs, _summary(probs) if probs else "extracted netlist simulated at "
-                          f"{len({k for k, _ in owed})} corners x {len(c['cases'])} cases "
-                          f"({len(owed)} records)", where)
+        if c.get("kind", "periodic") == "periodic":
+            done = f"extracted netlist simulated at {len(c['corners'])} corners x {len(c['cases'])} cases"
+        else:
+            done = f"extracted netlist simulated: all {len(owed)} records the bench owes"
+        return GateResult(name, not probs, _summary(probs) if probs else done, where)
     if report is None:
         return GateResult(name, False, f"report missing ({where})", where)
     if isinstance(report, Unreadable):

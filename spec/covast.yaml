@@ -445,7 +445,7 @@ items:
     quote: "and ends within 60 minutes"
     name: "CI within 60 minutes on 2 cores with every cell: a short CI form per cell next to its full release form"
     status: not_built
-    note: ".ci/run prints its own duration and each cell's sign-off and fault time (covast/citime.py), a figure that gates nothing; one cell costs several minutes on 2 cores, so ten or more cells need each a short CI form (tt and two extreme corners, short benches), which the flow does not have yet"
+    note: ".ci/run prints its own duration and each cell's sign-off and fault time (covast/citime.py), a figure that gates nothing; one cell costs several minutes on 2 cores, so ten or more cells need each a short CI form (tt and two extreme corners, short benches). The flow now has the corner set ci_short (tt_27, ss_m40, ff_125) that a cell's corners may name; no cell uses it yet and the 60 minutes with every cell are not shown"
   # layout of the whole converter (row 6 is measured on it)
   - id: layout.central_block
     group: layout
@@ -625,11 +625,11 @@ cells:
         what: "guard-ring presence check of the layout"
       - id: devices_sch
         report: signoff/devices_sch.json
-        what: "device check of the schematic netlist: only kit devices in the cell, no ideal element (plain R/C/L, controlled or behavioural source, switch model), no 1.8 V device over-stressed in any bench run"
+        what: "device check of the schematic netlist: only kit devices in the cell, no ideal element (plain R/C/L, controlled or behavioural source, switch model), no device over its kit rating in any bench run (1.8 V devices: 1.8 V on every pin pair; the MIM capacitors have no documented rating and are listed unchecked)"
         details_true: [kit_devices_only, stress_ok]
       - id: devices_pex
         report: signoff/devices_pex.json
-        what: "device check of the extracted netlist: only kit devices (plus the extraction's parasitic R and C), no 1.8 V device over-stressed in any bench run"
+        what: "device check of the extracted netlist: only kit devices (plus the extraction's parasitic R and C), no device over its kit rating in any bench run (as the schematic's)"
         details_true: [kit_devices_only, stress_ok]
     independent:
       module: covast.sizing.ladder21_model

@@ -9,10 +9,34 @@ REPORTS = CASES / "reports"
 GATE_REPORTS = ("drc", "lvs", "ring", "devices_sch", "devices_pex")
 
 
-def signed_off_build(build: Path, cell: str = "ladder21") -> Path:
-    """build/<cell>/ with both views' synthetic records and every gate report passing."""
+# The cells CI signs off in full (tests/test_signoff.py runs `make signoff` for each). A cell
+# is added here when it lands; a listed cell the specification or the repository does not hold
+# FAILS (signoff_cells), it is never skipped.
+SIGNOFF_CELLS = ["ladder21"]
+
+
+def signoff_cells(spec=None) -> list:
+    """SIGNOFF_CELLS, each checked to be a cell of the specification with its folder cells/<cell>/
+    (a missing one raises AssertionError naming it)."""
+    from covast import paths
+    from covast import spec as spec_mod
+    spec = spec if spec is not None else spec_mod.load_spec()
+    assert SIGNOFF_CELLS, "no cell to sign off in CI"
+    for cell in SIGNOFF_CELLS:
+        assert cell in spec["cells"], f"cell {cell} is listed to sign off in CI but the specification has no such cell"
+        assert (paths.CELLS / cell).is_dir(), f"cell {cell} is listed to sign off in CI but cells/{cell}/ is missing"
+    return list(SIGNOFF_CELLS)
+
+
+def signed_off_build(build: Path, cell: str = "ladder21", views=None) -> Path:
+    """build/<cell>/ with the synthetic records of every view (tests/cases/spec/records/
+    <cell>_<view>.json; views default to the cell's views in the specification) and every gate
+    report passing. A cell without its synthetic records fails (FileNotFoundError)."""
     base = Path(build) / cell
-    for v in ("sch", "pex"):
+    if views is None:
+        from covast import spec as spec_mod
+        views = spec_mod.load_spec()["cells"][cell]["views"]
+    for v in views:
         (base / v).mkdir(parents=True)
         shutil.copy(RECORDS / f"{cell}_{v}.json", base / v / "results.json")
     (base / "signoff").mkdir()

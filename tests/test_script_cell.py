@@ -175,7 +175,7 @@ def _gate_reports():
 def test_pex_gate_takes_the_owed_records(spec, results):
     g = {x.name: x for x in V.judge_gates(spec, CELL, _gate_reports(), results)}
     assert g["pex"].passed, g["pex"].reason
-    assert "5 records" in g["pex"].reason
+    assert "all 5 records the bench owes" in g["pex"].reason
     results["pex"]["records"] = [r for r in results["pex"]["records"] if r["case"] != "settle"]
     g = {x.name: x for x in V.judge_gates(spec, CELL, _gate_reports(), results)}
     assert not g["pex"].passed and "ss_m40/settle" in g["pex"].reason
@@ -403,3 +403,22 @@ def test_dispatch_passes_the_exit_status(on_test_spec, monkeypatch, tmp_path, rc
 def test_periodic_bench_refuses_mc(capsys):
     assert R.main(["--cell", "ladder21", "--view", "sch", "--corners", "ci", "--mc", "ci"]) == 2
     assert "--mc is for script benches" in capsys.readouterr().err
+
+
+# --------------------------------------------------------------------------- cells signed off in CI
+def test_a_listed_cell_that_does_not_exist_fails(monkeypatch):
+    """The list of cells CI signs off: a cell not (yet) in the specification fails, never skipped."""
+    import covast_test_cases as T
+    assert T.signoff_cells() == T.SIGNOFF_CELLS
+    monkeypatch.setattr(T, "SIGNOFF_CELLS", T.SIGNOFF_CELLS + ["nocell"])
+    with pytest.raises(AssertionError, match="cell nocell is listed to sign off in CI but the specification has"):
+        T.signoff_cells()
+    monkeypatch.setattr(T, "SIGNOFF_CELLS", [])
+    with pytest.raises(AssertionError, match="no cell to sign off"):
+        T.signoff_cells()
+
+
+def test_signed_off_build_of_a_cell_without_records_fails(tmp_path):
+    from covast_test_cases import signed_off_build
+    with pytest.raises(FileNotFoundError):
+        signed_off_build(tmp_path, "ladder21", views=["sch", "nosuchview"])
