@@ -138,7 +138,7 @@ def test_xschem_netlist_ports_and_counts(sch_netlist, sizing):
     subckt = re.findall(r"(?im)^\.subckt\b.*$", text)
     assert [l.strip() for l in subckt] == [PORT_LINE, ".subckt ladder21_drv IN OUTB OUT VDD VSS"]
     n_caps = 2 * sizing["caps"]["CF"]["count"] + 2 * sizing["caps"]["CD"]["count"]
-    assert counts == {"mos": 24, "cap": n_caps, "total": 24 + n_caps}
+    assert counts == {"mos": 24, "cap": n_caps, "res": 0, "total": 24 + n_caps}
     # counted straight from the text too: 8 switches and 4 driver blocks of 4 MOS
     insts = [l for l in text.splitlines() if l[:1].upper() == "X"]
     assert sum("cap_mim_m3_1" in l for l in insts) == n_caps
@@ -373,3 +373,14 @@ def test_generic_modules_name_no_cell():
         assert CELL not in text, mod
         for fig in ("dev_mid", "eff_ladder", "s1a", "cfa"):
             assert fig not in text, (mod, fig)
+
+
+def test_resistors_are_counted_as_resistors():
+    """A divider's kit resistors count as resistors (res), never as MOS or capacitors."""
+    text = (".subckt div TOP BOT VSS\nXR1 TOP MID VSS sky130_fd_pr__res_xhigh_po_5p73 L=20 mult=1\n"
+            "XR2 MID BOT VSS sky130_fd_pr__res_xhigh_po_5p73 L=20 mult=1\n"
+            "XM1 BOT TOP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1\n"
+            "XC1 MID VSS sky130_fd_pr__cap_mim_m3_2 W=5 L=5 MF=1 m=1\n.ends\n")
+    assert nl.structure_counts(text, "div") == {"mos": 1, "cap": 1, "res": 2, "other": 0, "total": 4}
+    assert [nl.device_kind(m) for m in ("sky130_fd_pr__res_high_po", "sky130_fd_pr__cap_mim_m3_1",
+                                        "sky130_fd_pr__pfet_g5v0d10v5")] == ["res", "cap", "mos"]

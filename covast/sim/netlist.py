@@ -31,13 +31,15 @@ model, nets, W, L, nf) equal to the cell's expectation, no more and no fewer.
 The cell's side comes from its sizing module ``covast.sizing.<cell>``, loaded by name. It
 provides ``load_sizing(path=None)``, ``SizingError``, ``PARAMS_FILE``, ``param_values(sizing)``,
 ``expected_devices(sizing)`` (flattened instance path -> (model, nets, sizes)) and
-``expected_counts(sizing)`` ({'mos', 'cap'}, counted from the cell's structure).
+``expected_counts(sizing)`` ({'mos', 'cap'[, 'res']}, counted from the cell's structure;
+'res', the kit's resistors sky130_fd_pr__res_*, is 0 when not given).
 """
 from __future__ import annotations
 
 import argparse
 import importlib
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -180,7 +182,10 @@ def flat_devices(text: str, cell: str) -> tuple[dict, list, list]:
                     float(lf.params[k])
                 except ValueError:
                     problems.append(f"{lf.name}: {k.upper()}={lf.params[k]} does not resolve to a number")
-        for k in ("w", "l"):
+        # a width-binned resistor (e.g. res_xhigh_po_5p73) carries its width in its name: the
+        # kit's symbol writes its L only
+        need = ("l",) if re.search(r"__res_\w+_\d+p\d+$", lf.model) else ("w", "l")
+        for k in need:
             if k not in lf.params:
                 problems.append(f"{lf.name}: no {k.upper()}")
     return out, problems, non_kit
@@ -213,15 +218,15 @@ def check_params(text: str, cell: str, sizing: dict) -> None:
 def check_devices(text: str, sizing: dict, cell: str) -> dict:
     """Ports in the specification's order, parameters equal to the sizing, and every expected
     unit device present once in the flattened netlist with its model, nets and sizes; nothing
-    else. Returns counts {'mos': n, 'cap': n, 'total': n}. Raises NetlistError listing every
-    difference found."""
+    else. Returns counts {'mos': n, 'cap': n, 'res': n, 'total': n}. Raises NetlistError listing
+    every difference found."""
     check_ports(text, cell)
     check_params(text, cell, sizing)
     mod = cell_module(cell)
     exp = {k.upper(): v for k, v in mod.expected_devices(sizing).items()}
     flat, errors, non_kit = flat_devices(text, cell)
     errors += non_kit
-    counts = {"mos": 0, "cap": 0}
+    counts = {"mos": 0, "cap": 0, "res": 0}
     for key, lf in flat.items():
         if key not in exp:
             errors.append(f"{lf.name}: unexpected instance")
@@ -245,18 +250,28 @@ def check_devices(text: str, sizing: dict, cell: str) -> dict:
                 errors.append(f"{lf.name}: {k}={got}, expected {fmt(v)}")
         if lf.mult != 1:
             errors.append(f"{lf.name}: m={fmt(lf.mult)}, expected 1")
-        counts["cap" if lf.model.endswith(MIM_SUFFIX) else "mos"] += 1
+        counts[device_kind(lf.model)] += 1
     for key in exp:
         if key not in flat:
             errors.append(f"{key}: missing from the netlist")
     want = mod.expected_counts(sizing)
-    if counts["mos"] != want["mos"] or counts["cap"] != want["cap"]:
-        errors.append(f"device count: {counts['mos']} MOS and {counts['cap']} caps; "
-                      f"expected {want['mos']} and {want['cap']}")
+    if counts["mos"] != want["mos"] or counts["cap"] != want["cap"] or counts["res"] != want.get("res", 0):
+        errors.append(f"device count: {counts['mos']} MOS, {counts['cap']} caps and {counts['res']} resistors; "
+                      f"expected {want['mos']}, {want['cap']} and {want.get('res', 0)}")
     if errors:
         raise NetlistError("netlist check failed:\n  " + "\n  ".join(errors))
-    counts["total"] = counts["mos"] + counts["cap"]
+    counts["total"] = counts["mos"] + counts["cap"] + counts["res"]
     return counts
+
+
+def device_kind(model: str) -> str:
+    """'cap' (MIM capacitor), 'res' (the kit's resistors, sky130_fd_pr__res_*) or 'mos'."""
+    m = model.lower()
+    if m.endswith(MIM_SUFFIX) or m.startswith("sky130_fd_pr__cap_mim_"):
+        return "cap"
+    if m.startswith("sky130_fd_pr__res_"):
+        return "res"
+    return "mos"
 
 
 def structure_counts(text: str, cell: str) -> dict:
@@ -272,15 +287,16 @@ def structure_counts(text: str, cell: str) -> dict:
     flat, problems, non_kit = flat_devices(text, cell)
     if problems:
         raise NetlistError("netlist check failed:\n  " + "\n  ".join(problems))
-    counts = {"mos": 0, "cap": 0, "other": 0}
+    counts = {"mos": 0, "cap": 0, "res": 0, "other": 0}
     for lf in flat.values():
-        counts["cap" if lf.model.endswith(MIM_SUFFIX) else "mos" if "fet" in lf.model else "other"] += 1
+        kind = device_kind(lf.model)
+        counts[kind if kind != "mos" or "fet" in lf.model else "other"] += 1
     # an element that is not a kit device (an ideal part, say) is the device check's to judge
     # and name (make devices); here it is counted
     counts["other"] += len(non_kit)
-    if counts["mos"] + counts["cap"] == 0:
+    if counts["mos"] + counts["cap"] + counts["res"] == 0:
         raise NetlistError(f".subckt {cell} holds no devices")
-    counts["total"] = counts["mos"] + counts["cap"] + counts["other"]
+    counts["total"] = counts["mos"] + counts["cap"] + counts["res"] + counts["other"]
     return counts
 
 
