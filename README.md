@@ -43,8 +43,11 @@ kit at `$PDK_ROOT/$PDK` (sky130A); `.ci/run` checks this and installs the rest
    ran (with the tests kept as known misses, `tests/known_misses.yaml`), then the time
    each cell's sign-off and faults took and its own duration.
 
-`CELL=` chooses the block, `CORNERS=ci|release|tt_27,ss_m40` the corner set,
-`JOBS=` the parallel runs, `BUILD=` the build folder.
+`CELL=` chooses the block, `CORNERS=ci|ci_short|release|tt_27,ss_m40` the corner set
+(default: the cell's own set in the specification), `JOBS=` the parallel runs, `BUILD=`
+the build folder. How a cell plugs into the flow (its section of the specification, a
+script bench, the records it owes, device ratings): the design note "The sign-off flow for
+any cell" (`docs/flow.md`).
 
 Single steps: `make sizing-check` (committed sizing equals the sizing code's, the
 schematic follows it), `make sim`, `make drc`, `make ring`, `make lvs`, `make pex`
