@@ -25,7 +25,8 @@ endif
 ifeq ($(origin BENCH_CODE), undefined)
 BENCH_CODE := $(shell $(PY) -m covast.spec --cell $(CELL) --bench-code 2>/dev/null)
 endif
-export CORNERS BENCH_CODE
+# (not exported: a make started by a recipe, e.g. the tests' `make signoff CELL=<another cell>`,
+# reads its own cell's values)
 # fails, with the specification's own message, when the values above could not be read
 SPEC_READ = test -n "$(CORNERS)" -a -n "$(BENCH_CODE)" || $(PY) -m covast.spec --cell $(CELL) --corner-set --bench-code
 

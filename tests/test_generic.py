@@ -101,3 +101,28 @@ def test_a_changed_input_remakes_the_gds(tmp_path, changed):
 def test_a_changed_input_remakes_the_netlist(tmp_path, changed):
     assert not _would_remake("netlist/ladder21.spice", None, tmp_path)
     assert _would_remake("netlist/ladder21.spice", changed, tmp_path)
+
+
+# --------------------------------------------------------------------------- make reads the cell's set
+def _dry(*args):
+    import os
+    import subprocess
+    env = dict(os.environ)
+    env.pop("CORNERS", None)
+    return subprocess.run(["make", "-n", "-C", str(paths.REPO), *args], capture_output=True, text=True,
+                          timeout=60, stdin=subprocess.DEVNULL, env=env)
+
+
+def test_make_takes_the_cells_corner_set_unless_given():
+    spec = S.load_spec()
+    for cell in CELLS:
+        r = _dry("sim", f"CELL={cell}")
+        assert r.returncode == 0, r.stderr
+        assert f"--cell {cell} --view sch --corners {spec['cells'][cell]['corners']} " in r.stdout
+    r = _dry("sim", f"CELL={CELLS[0]}", "CORNERS=ci_short")
+    assert "--corners ci_short " in r.stdout
+
+
+def test_make_of_a_cell_the_specification_lacks_fails():
+    r = _dry("sim", "CELL=nocell")
+    assert r.returncode != 0
