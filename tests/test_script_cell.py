@@ -422,3 +422,15 @@ def test_signed_off_build_of_a_cell_without_records_fails(tmp_path):
     from covast_test_cases import signed_off_build
     with pytest.raises(FileNotFoundError):
         signed_off_build(tmp_path, "ladder21", views=["sch", "nosuchview"])
+
+
+def test_extraction_covers_every_owed_rc_corner(spec):
+    """The extraction makes every RC corner the bench's records need: the set's, a case's own
+    tokens (the settling case's ss_m40: hrhc, even when the set asked for is tt_27 alone) and
+    the Monte Carlo entry's (tt_mm: nominal)."""
+    from covast.signoff import pex
+    assert pex.rc_corners_needed(CELL, "tt_27", spec) == ["nominal", "hrhc"]
+    spec = copy.deepcopy(spec)
+    spec["cells"][CELL]["bench"]["cases"][2]["corners"] = ["ff_m40"]
+    assert pex.rc_corners_needed(CELL, "tt_27", spec) == ["nominal", "lrlc"]
+    assert pex.rc_corners_needed(CELL, None, spec) == ["nominal", "hrhc", "lrlc"]

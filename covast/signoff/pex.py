@@ -813,14 +813,24 @@ def pex(cell: str, gds: Path | None = None, netlist: Path | None = None, mode: s
     return rep
 
 
-def rc_corners_needed(cell: str, corners_arg: str | None) -> list[str]:
-    """The RC corners the cell's corner set (or --corners) pairs with, in the specification's order."""
+def rc_corners_needed(cell: str, corners_arg: str | None, spec: dict | None = None) -> list[str]:
+    """The RC corners the cell's corner set (or --corners) pairs with, and, for a script bench,
+    those its cases' own corner tokens and its Monte Carlo entry (the process of the entry's
+    kit section) pair with, in the specification's order."""
     from covast import corners as corners_mod
     from covast import spec as spec_mod
-    spec = spec_mod.load_spec()
-    arg = corners_arg or spec["cells"][cell]["corners"]
+    spec = spec if spec is not None else spec_mod.load_spec()
+    sec = spec["cells"][cell]
+    arg = corners_arg or sec["corners"]
     pairs = spec["corners"]["rc_pairs"]
-    need = {pairs[c.process] for c in corners_mod.expand(arg, spec)}
+    procs = {c.process for c in corners_mod.expand(arg, spec)}
+    if sec["bench"]["kind"] == "script":
+        for case in sec["bench"]["cases"]:
+            if isinstance(case["corners"], list):
+                procs |= {corners_mod.parse(t, spec).process for t in case["corners"]}
+            elif case["corners"] == "monte_carlo":
+                procs.add(spec["corners"]["monte_carlo"][sec["monte_carlo"]]["section"].split("_")[0])
+    need = {pairs[p] for p in procs}
     return [r for r in spec["corners"]["rc_corners"] if r in need]
 
 
