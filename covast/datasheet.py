@@ -638,7 +638,7 @@ def per_run_table(c, results_by_view, indep=None) -> list:
          "in parentheses the independent simulation's prediction for the same view, corner and case "
          "(- where none was given). One row per view, corner and case, in the specification's order "
          "of corners and cases.", "",
-         "| view | corner | RC | case | status | " + " | ".join(col["heading"] for col in cols) + " |",
+         "| view | corner | RC | case | status | " + " | ".join(_cell_text(col["heading"]) for col in cols) + " |",
          "|" + "---|" * (5 + len(cols))]
 
     def fmt(x, col):

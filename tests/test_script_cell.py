@@ -322,7 +322,7 @@ def test_datasheet_of_a_script_cell(spec, results, tmp_path):
     for want in ("| vdd | 1.2 | V | bench |", "| t_en | 2.5e-06 | s | cells/tcell/sizing.json (t_en_s) |",
                  "## Budgets", "| err_3sig | 0.004 | V | derived (not a specification limit) |",
                  "| settle | ss_m40 |", "## Monte Carlo statistics", "| sch | err_mc | ok | 32 | 1200..1231 | thr_err |",
-                 "err (mV)", "delay (ns)", "derived budget of cell tcell: delay_max (not a specification limit)",
+                 "| err \\|mean\\|+3s (mV) | delay (ns) |", "derived budget of cell tcell: delay_max (not a specification limit)",
                  "the specification's row 5", "| row5 | thr_err |"):
         assert want in text, want
     assert "| decision | the corner set (tt_27, ss_m40, ff_125) |" in text

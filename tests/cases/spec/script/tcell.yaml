@@ -31,7 +31,7 @@ tcell:
       - {name: delay, unit: s, what: "decision time"}
       - {name: v_out_high, unit: V, what: "output high level"}
     run_table:
-      - {figure: err_3sig, heading: "err (mV)", scale: 1e3, format: ".2f"}
+      - {figure: err_3sig, heading: "err |mean|+3s (mV)", scale: 1e3, format: ".2f"}
       - {figure: delay, heading: "delay (ns)", scale: 1e9, format: ".3f"}
   conditions:
     vdd: {value: 1.2, unit: V, held_by: bench}
