@@ -378,8 +378,10 @@ def test_dispatch_passes_the_exit_status(on_test_spec, monkeypatch, tmp_path, rc
     """The module's exit status is passed through; exit 0 without a results file of the cell
     and view fails; old results are deleted before the module runs."""
     import covast.corners as corners_mod
+    from covast import paths
     monkeypatch.setattr(corners_mod, "_SPEC_CACHE", {})
     monkeypatch.setenv("COVAST_BUILD", str(tmp_path))
+    _bench_folder(tmp_path, monkeypatch, paths)
     old = tmp_path / CELL / "sch" / "results.json"
     old.parent.mkdir(parents=True)
     old.write_text(json.dumps(script_records("sch")))
@@ -398,6 +400,30 @@ def test_dispatch_passes_the_exit_status(on_test_spec, monkeypatch, tmp_path, rc
     assert R.main(["--cell", CELL, "--view", "sch", "--corners", "ci_short", "--jobs", "2"]) == want
     assert seen["cmd"][2] == "covast.benches.tcell" and seen["stale"] is False
     assert seen["cmd"][-2:] == ["--mc", "ci"]
+
+
+def _bench_folder(tmp_path, monkeypatch, paths, testbenches=("tcell_tb.sch", "tcell_mc_tb.sch")):
+    """A repository root in tmp_path holding the test cell's bench folder and testbenches."""
+    repo = tmp_path / "repo"
+    # the statement of work stays where the specification finds it in the real repository
+    from covast import spec as spec_mod
+    monkeypatch.setenv("COVAST_REFERENCE", str(spec_mod.reference_dir()))
+    (repo / "benches" / "tcell").mkdir(parents=True)
+    for t in testbenches:
+        (repo / "benches" / "tcell" / t).write_text("v {xschem version=3.4.5 file_version=1.2}\n")
+    monkeypatch.setattr(paths, "REPO", repo)
+    return repo
+
+
+def test_dispatch_fails_without_its_testbench(on_test_spec, monkeypatch, tmp_path, capsys):
+    import covast.corners as corners_mod
+    from covast import paths
+    monkeypatch.setattr(corners_mod, "_SPEC_CACHE", {})
+    monkeypatch.setenv("COVAST_BUILD", str(tmp_path))
+    _bench_folder(tmp_path, monkeypatch, paths, testbenches=("tcell_tb.sch",))
+    monkeypatch.setattr(R.subprocess, "run", lambda *a, **k: pytest.fail("the bench ran without its testbench"))
+    assert R.main(["--cell", CELL, "--view", "sch", "--corners", "ci_short"]) == 2
+    assert "tcell_mc_tb.sch are not in benches/tcell/" in capsys.readouterr().err
 
 
 def test_periodic_bench_refuses_mc(capsys):

@@ -513,6 +513,10 @@ def run_script(cell: str, spec: dict, args) -> int:
         cmd = script_command(cell, spec, args)
         # the view's corners must parse here too (a bad argument fails before the bench runs)
         corners_mod.expand(args.corners, spec)
+        b = cell_section(cell, spec)["bench"]
+        missing = [t for t in b["testbenches"] if not (paths.REPO / b["folder"] / t).is_file()]
+        if missing:
+            raise BenchError(f"the bench's testbench(es) {', '.join(missing)} are not in {b['folder']}/")
     except (BenchError, corners_mod.CornerError) as e:
         print(f"RUN FAILED: {e}", file=sys.stderr)
         return 2
