@@ -1,0 +1,224 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {qdiv: duty-cycled res_xhigh_po divider of the quantizer (COVAST)} -900 -1150 0 0 0.6 0.6 {}
+T {EN high: MN pulls GP to VSS, MP (thick pFET) joins VIN to TOP; the tap string of N = 288 units
+holds Ti n_i units above VSS (n = 137, 99, 91, 79); MR joins the reference string
+(M = 38 units, VREF 25 units above RB) to VSS. EN low: the pull-up holds GP at VIN, no current.
+Sizes: the .param values of qdiv_sizes.spice (from sizing.json); each segment between two
+taps is one vector instance, one unit device per unit the layout draws; dummies tied to VSS.} -900 -1090 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -1000 -900 0 1 {name=p1 lab=VIN}
+N -1000 -900 -940 -900 {lab=VIN}
+C {devices/lab_pin.sym} -940 -900 0 1 {name=l1 sig_type=std_logic lab=VIN}
+C {devices/iopin.sym} -1000 -850 0 1 {name=p2 lab=EN}
+N -1000 -850 -940 -850 {lab=EN}
+C {devices/lab_pin.sym} -940 -850 0 1 {name=l2 sig_type=std_logic lab=EN}
+C {devices/iopin.sym} -1000 -800 0 1 {name=p3 lab=VDD}
+N -1000 -800 -940 -800 {lab=VDD}
+C {devices/lab_pin.sym} -940 -800 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {devices/iopin.sym} -1000 -750 0 1 {name=p4 lab=VSS}
+N -1000 -750 -940 -750 {lab=VSS}
+C {devices/lab_pin.sym} -940 -750 0 1 {name=l4 sig_type=std_logic lab=VSS}
+C {devices/iopin.sym} -1000 -700 0 1 {name=p5 lab=T1}
+N -1000 -700 -940 -700 {lab=T1}
+C {devices/lab_pin.sym} -940 -700 0 1 {name=l5 sig_type=std_logic lab=T1}
+C {devices/iopin.sym} -1000 -650 0 1 {name=p6 lab=T2}
+N -1000 -650 -940 -650 {lab=T2}
+C {devices/lab_pin.sym} -940 -650 0 1 {name=l6 sig_type=std_logic lab=T2}
+C {devices/iopin.sym} -1000 -600 0 1 {name=p7 lab=T3}
+N -1000 -600 -940 -600 {lab=T3}
+C {devices/lab_pin.sym} -940 -600 0 1 {name=l7 sig_type=std_logic lab=T3}
+C {devices/iopin.sym} -1000 -550 0 1 {name=p8 lab=T4}
+N -1000 -550 -940 -550 {lab=T4}
+C {devices/lab_pin.sym} -940 -550 0 1 {name=l8 sig_type=std_logic lab=T4}
+C {devices/iopin.sym} -1000 -500 0 1 {name=p9 lab=VREF}
+N -1000 -500 -940 -500 {lab=VREF}
+C {devices/lab_pin.sym} -940 -500 0 1 {name=l9 sig_type=std_logic lab=VREF}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -20 -820 0 0 {name=MP
+L=\{MP_L\}
+W=\{MP_W\}
+nf=\{MP_NF\}
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 0 -790 0 -760 {lab=TOP}
+C {devices/lab_pin.sym} 0 -760 0 1 {name=l10 sig_type=std_logic lab=TOP}
+N 0 -850 0 -880 {lab=VIN}
+C {devices/lab_pin.sym} 0 -880 0 1 {name=l11 sig_type=std_logic lab=VIN}
+N -40 -820 -80 -820 {lab=GP}
+C {devices/lab_pin.sym} -80 -820 0 0 {name=l12 sig_type=std_logic lab=GP}
+N 0 -820 50 -820 {lab=VIN}
+C {devices/lab_pin.sym} 50 -820 0 1 {name=l13 sig_type=std_logic lab=VIN}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 -700 0 0 {name=RS4[150:0]
+W=\{RU_W\}
+L=\{RU_L\}
+model=res_xhigh_po_5p73
+spiceprefix=X
+mult=1}
+N 0 -730 0 -750 {lab=TOP,rs4[150:1]}
+C {devices/lab_pin.sym} 0 -750 0 1 {name=l14 sig_type=std_logic lab=TOP,rs4[150:1]}
+N 0 -670 0 -650 {lab=rs4[150:1],T1}
+C {devices/lab_pin.sym} 0 -650 0 1 {name=l15 sig_type=std_logic lab=rs4[150:1],T1}
+N -20 -700 -60 -700 {lab=VSS}
+C {devices/lab_pin.sym} -60 -700 0 0 {name=l16 sig_type=std_logic lab=VSS}
+T {151 units} 20 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 -560 0 0 {name=RS3[37:0]
+W=\{RU_W\}
+L=\{RU_L\}
+model=res_xhigh_po_5p73
+spiceprefix=X
+mult=1}
+N 0 -590 0 -610 {lab=T1,rs3[37:1]}
+C {devices/lab_pin.sym} 0 -610 0 1 {name=l17 sig_type=std_logic lab=T1,rs3[37:1]}
+N 0 -530 0 -510 {lab=rs3[37:1],T2}
+C {devices/lab_pin.sym} 0 -510 0 1 {name=l18 sig_type=std_logic lab=rs3[37:1],T2}
+N -20 -560 -60 -560 {lab=VSS}
+C {devices/lab_pin.sym} -60 -560 0 0 {name=l19 sig_type=std_logic lab=VSS}
+T {38 units} 20 -570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 -420 0 0 {name=RS2[7:0]
+W=\{RU_W\}
+L=\{RU_L\}
+model=res_xhigh_po_5p73
+spiceprefix=X
+mult=1}
+N 0 -450 0 -470 {lab=T2,rs2[7:1]}
+C {devices/lab_pin.sym} 0 -470 0 1 {name=l20 sig_type=std_logic lab=T2,rs2[7:1]}
+N 0 -390 0 -370 {lab=rs2[7:1],T3}
+C {devices/lab_pin.sym} 0 -370 0 1 {name=l21 sig_type=std_logic lab=rs2[7:1],T3}
+N -20 -420 -60 -420 {lab=VSS}
+C {devices/lab_pin.sym} -60 -420 0 0 {name=l22 sig_type=std_logic lab=VSS}
+T {8 units} 20 -430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 -280 0 0 {name=RS1[11:0]
+W=\{RU_W\}
+L=\{RU_L\}
+model=res_xhigh_po_5p73
+spiceprefix=X
+mult=1}
+N 0 -310 0 -330 {lab=T3,rs1[11:1]}
+C {devices/lab_pin.sym} 0 -330 0 1 {name=l23 sig_type=std_logic lab=T3,rs1[11:1]}
+N 0 -250 0 -230 {lab=rs1[11:1],T4}
+C {devices/lab_pin.sym} 0 -230 0 1 {name=l24 sig_type=std_logic lab=rs1[11:1],T4}
+N -20 -280 -60 -280 {lab=VSS}
+C {devices/lab_pin.sym} -60 -280 0 0 {name=l25 sig_type=std_logic lab=VSS}
+T {12 units} 20 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 -140 0 0 {name=RS0[78:0]
+W=\{RU_W\}
+L=\{RU_L\}
+model=res_xhigh_po_5p73
+spiceprefix=X
+mult=1}
+N 0 -170 0 -190 {lab=T4,rs0[78:1]}
+C {devices/lab_pin.sym} 0 -190 0 1 {name=l26 sig_type=std_logic lab=T4,rs0[78:1]}
+N 0 -110 0 -90 {lab=rs0[78:1],VSS}
+C {devices/lab_pin.sym} 0 -90 0 1 {name=l27 sig_type=std_logic lab=rs0[78:1],VSS}
+N -20 -140 -60 -140 {lab=VSS}
+C {devices/lab_pin.sym} -60 -140 0 0 {name=l28 sig_type=std_logic lab=VSS}
+T {79 units} 20 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} -400 -820 0 0 {name=RPU[3:0]
+W=\{RPU_W\}
+L=\{RPU_L\}
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+N -400 -850 -400 -870 {lab=VIN,rpu[3:1]}
+C {devices/lab_pin.sym} -400 -870 0 1 {name=l29 sig_type=std_logic lab=VIN,rpu[3:1]}
+N -400 -790 -400 -770 {lab=rpu[3:1],GP}
+C {devices/lab_pin.sym} -400 -770 0 1 {name=l30 sig_type=std_logic lab=rpu[3:1],GP}
+N -420 -820 -460 -820 {lab=VSS}
+C {devices/lab_pin.sym} -460 -820 0 0 {name=l31 sig_type=std_logic lab=VSS}
+T {4 units} -380 -830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -420 -600 0 0 {name=MN
+L=\{MN_L\}
+W=\{MN_W\}
+nf=\{MN_NF\}
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N -400 -630 -400 -660 {lab=GP}
+C {devices/lab_pin.sym} -400 -660 0 1 {name=l32 sig_type=std_logic lab=GP}
+N -400 -570 -400 -540 {lab=VSS}
+C {devices/lab_pin.sym} -400 -540 0 1 {name=l33 sig_type=std_logic lab=VSS}
+N -440 -600 -480 -600 {lab=EN}
+C {devices/lab_pin.sym} -480 -600 0 0 {name=l34 sig_type=std_logic lab=EN}
+N -400 -600 -350 -600 {lab=VSS}
+C {devices/lab_pin.sym} -350 -600 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po.sym} 400 -820 0 0 {name=RR1[12:0]
+W=\{RU_W\}
+L=\{RU_L\}
+model=res_xhigh_po_5p73
+spiceprefix=X
+mult=1}
+N 400 -850 400 -870 {lab=VDD,rr1[12:1]}
+C {devices/lab_pin.sym} 400 -870 0 1 {name=l36 sig_type=std_logic lab=VDD,rr1[12:1]}
+N 400 -790 400 -770 {lab=rr1[12:1],VREF}
+C {devices/lab_pin.sym} 400 -770 0 1 {name=l37 sig_type=std_logic lab=rr1[12:1],VREF}
+N 380 -820 340 -820 {lab=VSS}
+C {devices/lab_pin.sym} 340 -820 0 0 {name=l38 sig_type=std_logic lab=VSS}
+T {13 units} 420 -830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 400 -680 0 0 {name=RR0[24:0]
+W=\{RU_W\}
+L=\{RU_L\}
+model=res_xhigh_po_5p73
+spiceprefix=X
+mult=1}
+N 400 -710 400 -730 {lab=VREF,rr0[24:1]}
+C {devices/lab_pin.sym} 400 -730 0 1 {name=l39 sig_type=std_logic lab=VREF,rr0[24:1]}
+N 400 -650 400 -630 {lab=rr0[24:1],RB}
+C {devices/lab_pin.sym} 400 -630 0 1 {name=l40 sig_type=std_logic lab=rr0[24:1],RB}
+N 380 -680 340 -680 {lab=VSS}
+C {devices/lab_pin.sym} 340 -680 0 0 {name=l41 sig_type=std_logic lab=VSS}
+T {25 units} 420 -690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 380 -520 0 0 {name=MR
+L=\{MR_L\}
+W=\{MR_W\}
+nf=\{MR_NF\}
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 400 -550 400 -580 {lab=RB}
+C {devices/lab_pin.sym} 400 -580 0 1 {name=l42 sig_type=std_logic lab=RB}
+N 400 -490 400 -460 {lab=VSS}
+C {devices/lab_pin.sym} 400 -460 0 1 {name=l43 sig_type=std_logic lab=VSS}
+N 360 -520 320 -520 {lab=EN}
+C {devices/lab_pin.sym} 320 -520 0 0 {name=l44 sig_type=std_logic lab=EN}
+N 400 -520 450 -520 {lab=VSS}
+C {devices/lab_pin.sym} 450 -520 0 1 {name=l45 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po.sym} 800 -820 0 0 {name=RD[3:0]
+W=\{RU_W\}
+L=\{RU_L\}
+model=res_xhigh_po_5p73
+spiceprefix=X
+mult=1}
+N 800 -850 800 -870 {lab=VSS}
+C {devices/lab_pin.sym} 800 -870 0 1 {name=l46 sig_type=std_logic lab=VSS}
+N 800 -790 800 -770 {lab=VSS}
+C {devices/lab_pin.sym} 800 -770 0 1 {name=l47 sig_type=std_logic lab=VSS}
+N 780 -820 740 -820 {lab=VSS}
+C {devices/lab_pin.sym} 740 -820 0 0 {name=l48 sig_type=std_logic lab=VSS}
+T {4 units} 820 -830 0 0 0.2 0.2 {}
+T {layout dummies (both ends of the row), tied to VSS} 760 -900 0 0 0.2 0.2 {}
