@@ -78,7 +78,7 @@ W_FINGER_R, L_R = 5.0, 0.15
 # timing
 T_Q = 10e-6                                   # s, quantizer clock period of the benches
 V_SETTLE = 0.1e-3                             # V, taps within this of their final value at t_clk
-SETTLE_SAFETY = 2.0                           # times the estimated settling time
+SETTLE_SAFETY = 1.4                           # times the estimated settling time
 T_DECIDE = 0.1e-6                             # s, comparator decision before EN (and CLK) fall
 T_GRID = 0.05e-6                              # s, t_clk and t_en rounded up to this
 C_CMP_IN = 30e-15                             # F, one comparator input plus its wiring (estimate)

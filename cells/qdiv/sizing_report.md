@@ -21,8 +21,8 @@ Written by `python -m covast.sizing.qdiv`; the model is in covast/sizing/qdiv.py
 - pull-down MN nfet_g5v0d10v5 1 x 5.0 um / 0.5 um: GP at most 9.0 mV with EN = 1.1 V, VIN 3.0 V, slowest corner
 - reference switch MR nfet_01v8 5 x 5.0 um / 0.15 um: 62 ohm nominal
 - corner shift of the thresholds through the switches: at most 0.029%
-- settling: string tau 182.50 ns, VREF tau 6.48 ns, gate 0.48 ns: 1882 ns to 0.1 mV -> t_clk = 3.80 us (2 x), t_en = 3.90 us, t_q = 10 us
-- average VIN current 2100 nA at 3.0 V, 1680 nA at 2.4 V (on: 4.67 uA at 3.0 V); VDD 3685 nA
+- settling: string tau 182.50 ns, VREF tau 6.48 ns, gate 0.48 ns: 1882 ns to 0.1 mV -> t_clk = 2.65 us (1.4 x), t_en = 2.75 us, t_q = 10 us
+- average VIN current 1563 nA at 3.0 V, 1250 nA at 2.4 V (on: 4.67 uA at 3.0 V); VDD 2599 nA
 - largest tap at VIN 3.0 V: 1.427 V (the brief's bound rho x 1.3 x 3.0 / Vin_1 = 1.546 V) under 1.8 V / 1.1
 
 Device figures per corner:
