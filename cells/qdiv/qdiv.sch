@@ -6,9 +6,9 @@ V {}
 S {}
 E {}
 T {qdiv: duty-cycled res_xhigh_po divider of the quantizer (COVAST)} -900 -1150 0 0 0.6 0.6 {}
-T {EN high: MN pulls GP to VSS, MP (thick pFET) joins VIN to TOP; the tap string of N = 288 units
-holds Ti n_i units above VSS (n = 137, 99, 91, 79); MR joins the reference string
-(M = 38 units, VREF 25 units above RB) to VSS. EN low: the pull-up holds GP at VIN, no current.
+T {EN high: MN pulls GP to VSS, MP (thick pFET) joins VIN to TOP; the tap string of N = 230 units
+holds Ti n_i units above VSS (n = 113, 91, 79, 76); MR joins the reference string
+(M = 36 units, VREF 25 units above RB) to VSS. EN low: the pull-up holds GP at VIN, no current.
 Sizes: the .param values of qdiv_sizes.spice (from sizing.json); each segment between two
 taps is one vector instance, one unit device per unit the layout draws; dummies tied to VSS.} -900 -1090 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -1000 -900 0 1 {name=p1 lab=VIN}
@@ -60,71 +60,71 @@ N -40 -820 -80 -820 {lab=GP}
 C {devices/lab_pin.sym} -80 -820 0 0 {name=l12 sig_type=std_logic lab=GP}
 N 0 -820 50 -820 {lab=VIN}
 C {devices/lab_pin.sym} 50 -820 0 1 {name=l13 sig_type=std_logic lab=VIN}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 -700 0 0 {name=RS4[150:0]
+C {sky130_fd_pr/res_xhigh_po.sym} 0 -700 0 0 {name=RS4[116:0]
 W=\{RU_W\}
 L=\{RU_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
-N 0 -730 0 -750 {lab=TOP,rs4[150:1]}
-C {devices/lab_pin.sym} 0 -750 0 1 {name=l14 sig_type=std_logic lab=TOP,rs4[150:1]}
-N 0 -670 0 -650 {lab=rs4[150:1],T1}
-C {devices/lab_pin.sym} 0 -650 0 1 {name=l15 sig_type=std_logic lab=rs4[150:1],T1}
+N 0 -730 0 -750 {lab=TOP,rs4[116:1]}
+C {devices/lab_pin.sym} 0 -750 0 1 {name=l14 sig_type=std_logic lab=TOP,rs4[116:1]}
+N 0 -670 0 -650 {lab=rs4[116:1],T1}
+C {devices/lab_pin.sym} 0 -650 0 1 {name=l15 sig_type=std_logic lab=rs4[116:1],T1}
 N -20 -700 -60 -700 {lab=VSS}
 C {devices/lab_pin.sym} -60 -700 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {151 units} 20 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 -560 0 0 {name=RS3[37:0]
+T {117 units} 20 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 -560 0 0 {name=RS3[21:0]
 W=\{RU_W\}
 L=\{RU_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
-N 0 -590 0 -610 {lab=T1,rs3[37:1]}
-C {devices/lab_pin.sym} 0 -610 0 1 {name=l17 sig_type=std_logic lab=T1,rs3[37:1]}
-N 0 -530 0 -510 {lab=rs3[37:1],T2}
-C {devices/lab_pin.sym} 0 -510 0 1 {name=l18 sig_type=std_logic lab=rs3[37:1],T2}
+N 0 -590 0 -610 {lab=T1,rs3[21:1]}
+C {devices/lab_pin.sym} 0 -610 0 1 {name=l17 sig_type=std_logic lab=T1,rs3[21:1]}
+N 0 -530 0 -510 {lab=rs3[21:1],T2}
+C {devices/lab_pin.sym} 0 -510 0 1 {name=l18 sig_type=std_logic lab=rs3[21:1],T2}
 N -20 -560 -60 -560 {lab=VSS}
 C {devices/lab_pin.sym} -60 -560 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {38 units} 20 -570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 -420 0 0 {name=RS2[7:0]
+T {22 units} 20 -570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 -420 0 0 {name=RS2[11:0]
 W=\{RU_W\}
 L=\{RU_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
-N 0 -450 0 -470 {lab=T2,rs2[7:1]}
-C {devices/lab_pin.sym} 0 -470 0 1 {name=l20 sig_type=std_logic lab=T2,rs2[7:1]}
-N 0 -390 0 -370 {lab=rs2[7:1],T3}
-C {devices/lab_pin.sym} 0 -370 0 1 {name=l21 sig_type=std_logic lab=rs2[7:1],T3}
+N 0 -450 0 -470 {lab=T2,rs2[11:1]}
+C {devices/lab_pin.sym} 0 -470 0 1 {name=l20 sig_type=std_logic lab=T2,rs2[11:1]}
+N 0 -390 0 -370 {lab=rs2[11:1],T3}
+C {devices/lab_pin.sym} 0 -370 0 1 {name=l21 sig_type=std_logic lab=rs2[11:1],T3}
 N -20 -420 -60 -420 {lab=VSS}
 C {devices/lab_pin.sym} -60 -420 0 0 {name=l22 sig_type=std_logic lab=VSS}
-T {8 units} 20 -430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 -280 0 0 {name=RS1[11:0]
+T {12 units} 20 -430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 -280 0 0 {name=RS1[2:0]
 W=\{RU_W\}
 L=\{RU_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
-N 0 -310 0 -330 {lab=T3,rs1[11:1]}
-C {devices/lab_pin.sym} 0 -330 0 1 {name=l23 sig_type=std_logic lab=T3,rs1[11:1]}
-N 0 -250 0 -230 {lab=rs1[11:1],T4}
-C {devices/lab_pin.sym} 0 -230 0 1 {name=l24 sig_type=std_logic lab=rs1[11:1],T4}
+N 0 -310 0 -330 {lab=T3,rs1[2:1]}
+C {devices/lab_pin.sym} 0 -330 0 1 {name=l23 sig_type=std_logic lab=T3,rs1[2:1]}
+N 0 -250 0 -230 {lab=rs1[2:1],T4}
+C {devices/lab_pin.sym} 0 -230 0 1 {name=l24 sig_type=std_logic lab=rs1[2:1],T4}
 N -20 -280 -60 -280 {lab=VSS}
 C {devices/lab_pin.sym} -60 -280 0 0 {name=l25 sig_type=std_logic lab=VSS}
-T {12 units} 20 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 -140 0 0 {name=RS0[78:0]
+T {3 units} 20 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 -140 0 0 {name=RS0[75:0]
 W=\{RU_W\}
 L=\{RU_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
-N 0 -170 0 -190 {lab=T4,rs0[78:1]}
-C {devices/lab_pin.sym} 0 -190 0 1 {name=l26 sig_type=std_logic lab=T4,rs0[78:1]}
-N 0 -110 0 -90 {lab=rs0[78:1],VSS}
-C {devices/lab_pin.sym} 0 -90 0 1 {name=l27 sig_type=std_logic lab=rs0[78:1],VSS}
+N 0 -170 0 -190 {lab=T4,rs0[75:1]}
+C {devices/lab_pin.sym} 0 -190 0 1 {name=l26 sig_type=std_logic lab=T4,rs0[75:1]}
+N 0 -110 0 -90 {lab=rs0[75:1],VSS}
+C {devices/lab_pin.sym} 0 -90 0 1 {name=l27 sig_type=std_logic lab=rs0[75:1],VSS}
 N -20 -140 -60 -140 {lab=VSS}
 C {devices/lab_pin.sym} -60 -140 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {79 units} 20 -150 0 0 0.2 0.2 {}
+T {76 units} 20 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} -400 -820 0 0 {name=RPU[3:0]
 W=\{RPU_W\}
 L=\{RPU_L\}
@@ -160,19 +160,19 @@ N -440 -600 -480 -600 {lab=EN}
 C {devices/lab_pin.sym} -480 -600 0 0 {name=l34 sig_type=std_logic lab=EN}
 N -400 -600 -350 -600 {lab=VSS}
 C {devices/lab_pin.sym} -350 -600 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 400 -820 0 0 {name=RR1[12:0]
+C {sky130_fd_pr/res_xhigh_po.sym} 400 -820 0 0 {name=RR1[10:0]
 W=\{RU_W\}
 L=\{RU_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
-N 400 -850 400 -870 {lab=VDD,rr1[12:1]}
-C {devices/lab_pin.sym} 400 -870 0 1 {name=l36 sig_type=std_logic lab=VDD,rr1[12:1]}
-N 400 -790 400 -770 {lab=rr1[12:1],VREF}
-C {devices/lab_pin.sym} 400 -770 0 1 {name=l37 sig_type=std_logic lab=rr1[12:1],VREF}
+N 400 -850 400 -870 {lab=VDD,rr1[10:1]}
+C {devices/lab_pin.sym} 400 -870 0 1 {name=l36 sig_type=std_logic lab=VDD,rr1[10:1]}
+N 400 -790 400 -770 {lab=rr1[10:1],VREF}
+C {devices/lab_pin.sym} 400 -770 0 1 {name=l37 sig_type=std_logic lab=rr1[10:1],VREF}
 N 380 -820 340 -820 {lab=VSS}
 C {devices/lab_pin.sym} 340 -820 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {13 units} 420 -830 0 0 0.2 0.2 {}
+T {11 units} 420 -830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 400 -680 0 0 {name=RR0[24:0]
 W=\{RU_W\}
 L=\{RU_L\}

@@ -5,5 +5,5 @@
 .param MN_W=5 MN_L=0.5 MN_NF=1
 .param MP_W=20 MP_L=0.5 MP_NF=2
 .param MR_W=25 MR_L=0.15 MR_NF=5
-.param RU_W=5.73 RU_L=9.4
-.param RPU_W=0.35 RPU_L=65.3
+.param RU_W=5.73 RU_L=10.2
+.param RPU_W=0.35 RPU_L=56.6

@@ -91,29 +91,27 @@ class SizingError(ValueError):
 
 # --------------------------------------------------------------------------- inputs
 def read_thresholds(path: Path | None = None) -> tuple[tuple[float, ...], str]:
-    """The four thresholds (input voltages, lowest first) from the statemap file, else the
-    brief's provisional ones. Returns (thresholds, source)."""
+    """The four thresholds (input voltages, T1 the lowest) from the statemap file's
+    four_threshold_map.thresholds (each {"name": "Ti", "vin": V}), else, while the file does not
+    exist, the brief's provisional ones. Returns (thresholds, source). A file that exists but does
+    not give four rising thresholds T1..T4 is an error."""
     path = Path(path) if path else STATEMAP
     if not path.is_file():
         return PROVISIONAL_THRESHOLDS, "provisional (cells/quant2b/statemap.json not yet written)"
     try:
         data = json.loads(path.read_text())
-    except json.JSONDecodeError as e:
-        raise SizingError(f"{path} does not parse: {e}") from None
-    th = data.get("thresholds") if isinstance(data, dict) else None
-    vals = []
-    for t in th if isinstance(th, list) else []:
-        if isinstance(t, dict):
-            for k in ("vin_v", "v", "vin", "value", "threshold_v"):
-                if k in t:
-                    t = t[k]
-                    break
-        if isinstance(t, bool) or not isinstance(t, (int, float)) or not math.isfinite(t):
-            raise SizingError(f"{path}: a threshold is not a number: {t!r}")
-        vals.append(float(t))
-    if len(vals) != 4 or sorted(vals) != vals or len(set(vals)) != 4:
-        raise SizingError(f"{path}: 'thresholds' must hold four rising input voltages, got {th!r}")
-    return tuple(vals), str(path.relative_to(REPO)) if path.is_relative_to(REPO) else str(path)
+        th = data["four_threshold_map"]["thresholds"]
+        by_name = {t["name"]: t["vin"] for t in th}
+    except (json.JSONDecodeError, KeyError, TypeError) as e:
+        raise SizingError(f"{path}: no four_threshold_map.thresholds with name and vin ({e})") from None
+    if len(th) != 4 or sorted(by_name) != ["T1", "T2", "T3", "T4"]:
+        raise SizingError(f"{path}: four_threshold_map.thresholds must name T1..T4 once each")
+    vals = [by_name[f"T{i}"] for i in range(1, 5)]
+    if not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in vals) \
+            or not vals[0] < vals[1] < vals[2] < vals[3]:
+        raise SizingError(f"{path}: thresholds T1..T4 must be rising numbers, got {vals}")
+    rel = path.relative_to(REPO) if path.is_relative_to(REPO) else path
+    return tuple(float(v) for v in vals), f"{rel} (four_threshold_map.thresholds)"
 
 
 def read_budget(path: Path | None = None) -> float:
