@@ -60,8 +60,7 @@ N -40 -820 -80 -820 {lab=GP}
 C {devices/lab_pin.sym} -80 -820 0 0 {name=l12 sig_type=std_logic lab=GP}
 N 0 -820 50 -820 {lab=VIN}
 C {devices/lab_pin.sym} 50 -820 0 1 {name=l13 sig_type=std_logic lab=VIN}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 -700 0 0 {name=RS4[116:0]
-W=\{RU_W\}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 -700 0 0 {name=RS4[116:0]
 L=\{RU_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
@@ -73,8 +72,7 @@ C {devices/lab_pin.sym} 0 -650 0 1 {name=l15 sig_type=std_logic lab=rs4[116:1],T
 N -20 -700 -60 -700 {lab=VSS}
 C {devices/lab_pin.sym} -60 -700 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {117 units} 20 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 -560 0 0 {name=RS3[21:0]
-W=\{RU_W\}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 -560 0 0 {name=RS3[21:0]
 L=\{RU_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
@@ -86,8 +84,7 @@ C {devices/lab_pin.sym} 0 -510 0 1 {name=l18 sig_type=std_logic lab=rs3[21:1],T2
 N -20 -560 -60 -560 {lab=VSS}
 C {devices/lab_pin.sym} -60 -560 0 0 {name=l19 sig_type=std_logic lab=VSS}
 T {22 units} 20 -570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 -420 0 0 {name=RS2[11:0]
-W=\{RU_W\}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 -420 0 0 {name=RS2[11:0]
 L=\{RU_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
@@ -99,8 +96,7 @@ C {devices/lab_pin.sym} 0 -370 0 1 {name=l21 sig_type=std_logic lab=rs2[11:1],T3
 N -20 -420 -60 -420 {lab=VSS}
 C {devices/lab_pin.sym} -60 -420 0 0 {name=l22 sig_type=std_logic lab=VSS}
 T {12 units} 20 -430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 -280 0 0 {name=RS1[2:0]
-W=\{RU_W\}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 -280 0 0 {name=RS1[2:0]
 L=\{RU_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
@@ -112,8 +108,7 @@ C {devices/lab_pin.sym} 0 -230 0 1 {name=l24 sig_type=std_logic lab=rs1[2:1],T4}
 N -20 -280 -60 -280 {lab=VSS}
 C {devices/lab_pin.sym} -60 -280 0 0 {name=l25 sig_type=std_logic lab=VSS}
 T {3 units} 20 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 -140 0 0 {name=RS0[75:0]
-W=\{RU_W\}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 -140 0 0 {name=RS0[75:0]
 L=\{RU_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
@@ -125,8 +120,7 @@ C {devices/lab_pin.sym} 0 -90 0 1 {name=l27 sig_type=std_logic lab=rs0[75:1],VSS
 N -20 -140 -60 -140 {lab=VSS}
 C {devices/lab_pin.sym} -60 -140 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {76 units} 20 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} -400 -820 0 0 {name=RPU[3:0]
-W=\{RPU_W\}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -400 -820 0 0 {name=RPU[3:0]
 L=\{RPU_L\}
 model=res_xhigh_po_0p35
 spiceprefix=X
@@ -160,8 +154,7 @@ N -440 -600 -480 -600 {lab=EN}
 C {devices/lab_pin.sym} -480 -600 0 0 {name=l34 sig_type=std_logic lab=EN}
 N -400 -600 -350 -600 {lab=VSS}
 C {devices/lab_pin.sym} -350 -600 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 400 -820 0 0 {name=RR1[10:0]
-W=\{RU_W\}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 400 -820 0 0 {name=RR1[10:0]
 L=\{RU_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
@@ -173,8 +166,7 @@ C {devices/lab_pin.sym} 400 -770 0 1 {name=l37 sig_type=std_logic lab=rr1[10:1],
 N 380 -820 340 -820 {lab=VSS}
 C {devices/lab_pin.sym} 340 -820 0 0 {name=l38 sig_type=std_logic lab=VSS}
 T {11 units} 420 -830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 400 -680 0 0 {name=RR0[24:0]
-W=\{RU_W\}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 400 -680 0 0 {name=RR0[24:0]
 L=\{RU_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
@@ -208,8 +200,7 @@ N 360 -520 320 -520 {lab=EN}
 C {devices/lab_pin.sym} 320 -520 0 0 {name=l44 sig_type=std_logic lab=EN}
 N 400 -520 450 -520 {lab=VSS}
 C {devices/lab_pin.sym} 450 -520 0 1 {name=l45 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 800 -820 0 0 {name=RD[3:0]
-W=\{RU_W\}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 800 -820 0 0 {name=RD[3:0]
 L=\{RU_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X

@@ -586,8 +586,10 @@ def main(argv=None) -> int:
                 if a.netlist:
                     dut = Path(a.netlist).resolve()
                 elif a.view == "sch":
-                    from covast.sim import netlist as nl
-                    dut, _ = nl.netlist_schematic(CELL)
+                    # the flow's netlisting, with the cell's width-binned resistors accepted
+                    # without W (covast.sizing.qdiv.netlist_schematic: a local work-around)
+                    from covast.sizing import qdiv as q
+                    dut, _ = q.netlist_schematic()
                 else:
                     from covast.signoff.pex import pex_netlist
                     dut = pex_netlist(CELL, rc)

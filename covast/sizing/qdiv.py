@@ -528,8 +528,8 @@ def param_values(s: dict) -> dict:
         out[f"{k}_W"] = float(d[k]["w_finger"]) * int(d[k]["nf"])
         out[f"{k}_L"] = float(d[k]["L"])
         out[f"{k}_NF"] = int(d[k]["nf"])
-    out["RU_W"], out["RU_L"] = float(s["unit"]["W"]), float(s["unit"]["L"])
-    out["RPU_W"], out["RPU_L"] = float(s["pullup"]["W"]), float(s["pullup"]["L"])
+    out["RU_L"] = float(s["unit"]["L"])
+    out["RPU_L"] = float(s["pullup"]["L"])
     return out
 
 
@@ -543,11 +543,11 @@ def param_text(s: dict) -> str:
     lines = [f"* {CELL}: device sizes of the schematic, written by `python -m covast.sizing.{CELL} --params`",
              "* from sizing.json; `make sizing-check` holds this file equal to it. Do not edit by hand.",
              "* <dev>_W is the total width (fingers x finger width) in um, <dev>_NF the finger count;",
-             "* RU_* one string unit, RPU_* one pull-up strip; the unit counts are the schematic's vector instances."]
+             "* RU_L one string unit's length, RPU_L one pull-up strip's (the widths are the models' bins,",
+             "* res_xhigh_po_5p73 and _0p35); the unit counts are the schematic's vector instances."]
     for k in sorted(s["devices"]):
         lines.append(".param " + " ".join(f"{n}={_num(v[n])}" for n in (f"{k}_W", f"{k}_L", f"{k}_NF")))
-    lines.append(f".param RU_W={_num(v['RU_W'])} RU_L={_num(v['RU_L'])}")
-    lines.append(f".param RPU_W={_num(v['RPU_W'])} RPU_L={_num(v['RPU_L'])}")
+    lines.append(f".param RU_L={_num(v['RU_L'])} RPU_L={_num(v['RPU_L'])}")
     return "\n".join(lines) + "\n"
 
 
@@ -575,14 +575,14 @@ def expected_devices(s: dict) -> dict:
     mos("XMP", "MP", ("TOP", "GP", "VIN", "VIN"))
     mos("XMN", "MN", ("GP", "EN", "VSS", "VSS"))
     mos("XMR", "MR", ("RB", "EN", "VSS", "VSS"))
-    u = {"W": float(s["unit"]["W"]), "L": float(s["unit"]["L"])}
+    u = {"L": float(s["unit"]["L"])}   # the width is the model's bin (no W on the device)
     for name, bot, top, k in segments(s):
         for path, r0, r1 in _chain(name, bot, top, k, name.lower()):  # noqa: B007
             exp[path] = (s["unit"]["model"], (r0, r1, "VSS"), dict(u))
     nd = 2 * s["string"]["dummies_each_end"]
     for j in range(nd):
         exp[f"XRD[{j}]" if nd > 1 else "XRD"] = (s["unit"]["model"], ("VSS", "VSS", "VSS"), dict(u))
-    pu = {"W": float(s["pullup"]["W"]), "L": float(s["pullup"]["L"])}
+    pu = {"L": float(s["pullup"]["L"])}
     for path, r0, r1 in _chain("RPU", "GP", "VIN", s["pullup"]["count"], "rpu"):
         exp[path] = (s["pullup"]["model"], (r0, r1, "VSS"), dict(pu))
     return exp
@@ -594,6 +594,47 @@ def expected_counts(s: dict) -> dict:
     only: all that is not MIM)."""
     n_res = s["string"]["N"] + s["reference"]["M"] + 2 * s["string"]["dummies_each_end"] + s["pullup"]["count"]
     return {"mos": 3 + n_res, "cap": 0}
+
+
+# ---- local work-around (to go when the flow's netlisting accepts it): covast.sim.netlist asks
+# every device for a W, but a width-binned resistor (res_xhigh_po_<w>) carries L only, in the
+# kit's symbol and in Magic's extraction, and Netgen fails a W the layout does not have
+# ("Property W in circuit2 has no matching property in circuit1", measured). These wrappers run
+# the flow's netlisting with that one problem dropped for width-binned resistors only.
+BINNED_RES = ("sky130_fd_pr__res_xhigh_po_", "sky130_fd_pr__res_high_po_")
+
+
+def _binned(model: str) -> bool:
+    m = model.lower()
+    return any(m.startswith(p) and m[len(p):] in ("0p35", "0p69", "1p41", "2p85", "5p73") for p in BINNED_RES)
+
+
+def _flat_devices_binned(orig):
+    def flat(text, cell):
+        out, problems, non_kit = orig(text, cell)
+        keep = [p for p in problems
+                if not (p.endswith(": no W") and p[:-len(": no W")].upper() in out
+                        and _binned(out[p[:-len(": no W")].upper()].model))]
+        return out, keep, non_kit
+    return flat
+
+
+def netlist_schematic(against_sizing: bool = False):
+    """`covast.sim.netlist.netlist_schematic(CELL)` with width-binned resistors accepted without W."""
+    from unittest import mock
+    from covast.sim import netlist as nl
+    with mock.patch.object(nl, "flat_devices", _flat_devices_binned(nl.flat_devices)):
+        return nl.netlist_schematic(CELL, against_sizing=against_sizing)
+
+
+def check_netlist_devices(text: str, sizing: dict | None = None, ports=PORTS) -> dict:
+    """`covast.sim.netlist.check_devices` with the same acceptance, ports given (the flow's
+    specification loader reads spec/cells/qdiv.yaml once it is merged)."""
+    from unittest import mock
+    from covast.sim import netlist as nl
+    with mock.patch.object(nl, "flat_devices", _flat_devices_binned(nl.flat_devices)), \
+            mock.patch.object(nl, "spec_ports", lambda c: tuple(ports)):
+        return nl.check_devices(text, sizing if sizing is not None else load_sizing(), CELL)
 
 
 def check_params_file(s: dict | None = None, path: Path | None = None) -> str | None:

@@ -2,7 +2,7 @@
 
 The unit counts of the strings (each segment between two taps is one vector instance, one unit
 device per unit the layout draws) come from cells/qdiv/sizing.json; every device size is a
-parameter of cells/qdiv/qdiv_sizes.spice (W={RU_W} ...). When the counts change (a new statemap),
+parameter of cells/qdiv/qdiv_sizes.spice (L={RU_L} ...). When the counts change (a new statemap),
 `python -m covast.sizing.qdiv_sch` redraws both files; `--check` fails when the committed ones
 differ from what it would draw. The drawing: wires from every device pin to a net label, the
 tap string in one column (input switch on top), the reference string beside it, the gate
@@ -61,10 +61,12 @@ def _chain_labels(name, bot, top, k):
     return f"{top},{net}[{k - 1}:1]", f"{net}[{k - 1}:1],{bot}"
 
 
-def _res(d: Drawing, x, y, name, k, p_lab, m_lab, b_lab, model, wpar, lpar):
+def _res(d: Drawing, x, y, name, k, p_lab, m_lab, b_lab, model, lpar):
+    """A vector instance of the kit's width-binned resistor symbol (its width is the model's
+    bin: the symbol and Magic's extraction carry L only)."""
     inst = f"{name}[{k - 1}:0]" if k > 1 else name
-    d.lines.append(f"C {{sky130_fd_pr/res_xhigh_po.sym}} {x} {y} 0 0 {{name={inst}\n"
-                   f"W=\\{{{wpar}\\}}\nL=\\{{{lpar}\\}}\nmodel={model}\nspiceprefix=X\nmult=1}}")
+    d.lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={inst}\n"
+                   f"L=\\{{{lpar}\\}}\nmodel={model}\nspiceprefix=X\nmult=1}}")
     d.pin_to(x, y - 30, 0, -20, p_lab)
     d.pin_to(x, y + 30, 0, 20, m_lab)
     d.pin_to(x - 20, y, -40, 0, b_lab)
@@ -100,23 +102,23 @@ def draw_schematic(s: dict) -> str:
     y = -700
     for name, bot, top, k in reversed(q.segments(s)[:5]):
         pl, ml = _chain_labels(name, bot, top, k)
-        _res(d, 0, y, name, k, pl, ml, "VSS", "res_xhigh_po_5p73", "RU_W", "RU_L")
+        _res(d, 0, y, name, k, pl, ml, "VSS", "res_xhigh_po_5p73", "RU_L")
         y += 140
     # gate pull-up and pull-down
     k = s["pullup"]["count"]
     pl, ml = _chain_labels("RPU", "GP", "VIN", k)
-    _res(d, -400, -820, "RPU", k, pl, ml, "VSS", "res_xhigh_po_0p35", "RPU_W", "RPU_L")
+    _res(d, -400, -820, "RPU", k, pl, ml, "VSS", "res_xhigh_po_0p35", "RPU_L")
     _mos(d, "nfet_g5v0d10v5", -420, -600, "MN", "MN", "nfet_g5v0d10v5", "GP", "EN", "VSS", "VSS", False)
     # reference string and its switch (x = 400)
     y = -820
     for name, bot, top, k in reversed(q.segments(s)[5:]):
         pl, ml = _chain_labels(name, bot, top, k)
-        _res(d, 400, y, name, k, pl, ml, "VSS", "res_xhigh_po_5p73", "RU_W", "RU_L")
+        _res(d, 400, y, name, k, pl, ml, "VSS", "res_xhigh_po_5p73", "RU_L")
         y += 140
     _mos(d, "nfet_01v8", 380, -520, "MR", "MR", "nfet_01v8", "RB", "EN", "VSS", "VSS", False)
     # dummies
     nd = 2 * s["string"]["dummies_each_end"]
-    _res(d, 800, -820, "RD", nd, "VSS", "VSS", "VSS", "res_xhigh_po_5p73", "RU_W", "RU_L")
+    _res(d, 800, -820, "RD", nd, "VSS", "VSS", "VSS", "res_xhigh_po_5p73", "RU_L")
     d.text("layout dummies (both ends of the row), tied to VSS", 760, -900, 0.2)
     return HEADER + "\n".join(d.lines) + "\n"
 
