@@ -200,7 +200,7 @@ N 360 -520 320 -520 {lab=EN}
 C {devices/lab_pin.sym} 320 -520 0 0 {name=l44 sig_type=std_logic lab=EN}
 N 400 -520 450 -520 {lab=VSS}
 C {devices/lab_pin.sym} 450 -520 0 1 {name=l45 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 800 -820 0 0 {name=RD[3:0]
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 800 -820 0 0 {name=RD[23:0]
 L=\{RU_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
@@ -211,5 +211,5 @@ N 800 -790 800 -770 {lab=VSS}
 C {devices/lab_pin.sym} 800 -770 0 1 {name=l47 sig_type=std_logic lab=VSS}
 N 780 -820 740 -820 {lab=VSS}
 C {devices/lab_pin.sym} 740 -820 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {4 units} 820 -830 0 0 0.2 0.2 {}
-T {layout dummies (both ends of the row), tied to VSS} 760 -900 0 0 0.2 0.2 {}
+T {24 units} 820 -830 0 0 0.2 0.2 {}
+T {layout dummies (both ends of every row), tied to VSS} 760 -900 0 0 0.2 0.2 {}

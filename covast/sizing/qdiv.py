@@ -63,7 +63,10 @@ N_MAX, M_MAX = 300, 40                        # largest unit counts searched
 RHO_RANGE = (0.55, 0.75)                      # reference fraction searched (about 2/3)
 ROUND_MAX = 0.0010                            # realized threshold within 0.10 % of the statemap's
 CORNER_SHIFT_MAX = 0.0005                     # switch on-resistance shift across corners, relative
-DUMMIES_EACH_END = 2                          # layout dummies at each end of the row (in the schematic too)
+# layout plan (the schematic holds the dummies too): the units of both strings in rows of
+# row_units strips (the last row may be shorter), one dummy strip at each end of every row;
+# row_units makes the array about square (strip pitch 6.21 um, row pitch about 15.6 um)
+STRIP_PITCH_UM, ROW_PITCH_UM = 6.21, 15.6
 # input switch: on-resistance at VIN = 1.3 V, slowest corner, at most RON_FRAC of the string
 RON_FRAC = 0.005
 W_FINGER_P, L_P = 10.0, 0.5
@@ -134,6 +137,23 @@ def release_corners() -> list[str]:
 
 
 # --------------------------------------------------------------------------- the analysis
+def row_plan(units: int) -> dict:
+    """Units per row (about a square array), rows, and dummies: one at each end of every row,
+    and the last row filled up to row_units with dummy strips (every row the same)."""
+    sq = math.sqrt(units * ROW_PITCH_UM / STRIP_PITCH_UM)
+
+    def fill(r):
+        return -(-units // r) * r - units
+
+    # the fewest fillers within 0.8 to 1.25 times the square's row length, then the closest to it;
+    # the last row's units must form a chain of at least two
+    cands = [r for r in range(max(2, math.floor(0.8 * sq)), math.ceil(1.25 * sq) + 1)
+             if units - (-(-units // r) - 1) * r >= 2]
+    ru = min(cands, key=lambda r: (fill(r), abs(r - sq)))
+    rows = -(-units // ru)
+    return {"row_units": ru, "rows": rows, "dummies": 2 * rows + rows * ru - units}
+
+
 def unit_r(dev: dict, L: float, bin_="5p73") -> float:
     return dev[f"r_slope_{bin_}"] * L + dev[f"r_off_{bin_}"]
 
@@ -199,7 +219,7 @@ def choose_counts(thr, rho_max, room_total):
                 continue
             s_u = min((room_total - e) / 3 / math.sqrt((N - n) / (N * n) + (M - a) / (M * a))
                       for e, n in zip(errs, taps))
-            area = (N + M + 2 * DUMMIES_EACH_END) * (A_R / s_u) ** 2
+            area = (N + M) * (A_R / s_u) ** 2
             key = (round(area, 6), N + M)
             if best is None or key < best[0]:
                 best = (key, N, tuple(taps), M, a)
@@ -341,7 +361,7 @@ def size(devtable: dict, thr, thr_source: str, budget: float, nominal: str = "tt
         "t_q_s": T_Q, "t_en_s": round(t_en, 12), "t_clk_s": round(t_clk, 12),
         "r_tap_thevenin_ohm": max(r_th),
         "unit": {"model": U_MODEL, "W": W_U, "L": L},
-        "string": {"N": N, "taps": list(taps), "dummies_each_end": DUMMIES_EACH_END},
+        "string": {"N": N, "taps": list(taps), **row_plan(N + M)},
         "reference": {"M": M, "a": a},
         "pullup": {"model": PU_MODEL, "W": W_PU, "L": l_pu, "count": NPU},
         "devices": {
@@ -413,7 +433,9 @@ def _report(s, devtable, thr):
         f"- derived ratio budget |mean| + 3 sigma <= {p['budget_rel']:.2%} (design margin {MARGIN:.0%})",
         f"- unit {s['unit']['model']} W = {s['unit']['W']} um, L = {s['unit']['L']} um: "
         f"{p['r_unit_ohm']/1e3:.3f} kohm, sigma {p['sigma_unit_rel']:.3%}",
-        f"- tap string N = {N}, taps n = {taps} (T1..T4), {s['string']['dummies_each_end']} dummies at each end; "
+        f"- tap string N = {N}, taps n = {taps} (T1..T4); layout rows of {s['string']['row_units']} units, "
+        f"{s['string']['rows']} rows, {s['string']['dummies']} dummies (one at each end of every row, the last row "
+        f"filled up); "
         f"{p['r_string_ohm']/1e3:.1f} kohm",
         f"- reference string M = {M}, VREF {a} units above RB: rho = {p['rho']:.5f}, "
         f"VREF = {p['rho']*VDD_NOM:.4f} V at VDD {VDD_NOM} V",
@@ -485,11 +507,13 @@ def load_sizing(path: Path | None = None) -> dict:
         N, taps, M, a = st["N"], st["taps"], rf["M"], rf["a"]
     except (KeyError, TypeError) as e:
         raise SizingError(f"sizing file: missing {e}") from None
-    ints = [N, M, a, st.get("dummies_each_end"), pu.get("count")] + list(taps if isinstance(taps, list) else [None])
+    ints = [N, M, a, st.get("row_units"), st.get("rows"), st.get("dummies"), pu.get("count")] + list(taps if isinstance(taps, list) else [None])
     if not all(isinstance(x, int) and not isinstance(x, bool) for x in ints):
         raise SizingError("sizing file: unit counts must be integers")
     if len(taps) != 4 or not (N > taps[0] > taps[1] > taps[2] > taps[3] >= 1) or not (0 < a < M):
         raise SizingError(f"sizing file: counts N={N} taps={taps} M={M} a={a} do not form the divider")
+    if row_plan(N + M) != {k: st[k] for k in ("row_units", "rows", "dummies")}:
+        raise SizingError("sizing file: row plan (row_units, rows, dummies) does not follow the unit count")
     if u.get("model") != U_MODEL or pu.get("model") != PU_MODEL:
         raise SizingError("sizing file: resistor models are not the cell's")
     for d in (u, pu):
@@ -579,7 +603,7 @@ def expected_devices(s: dict) -> dict:
     for name, bot, top, k in segments(s):
         for path, r0, r1 in _chain(name, bot, top, k, name.lower()):  # noqa: B007
             exp[path] = (s["unit"]["model"], (r0, r1, "VSS"), dict(u))
-    nd = 2 * s["string"]["dummies_each_end"]
+    nd = s["string"]["dummies"]
     for j in range(nd):
         exp[f"XRD[{j}]" if nd > 1 else "XRD"] = (s["unit"]["model"], ("VSS", "VSS", "VSS"), dict(u))
     pu = {"L": float(s["pullup"]["L"])}
@@ -592,7 +616,7 @@ def expected_counts(s: dict) -> dict:
     """Counted from the structure: three MOS; N + M + 2 x dummies units and the pull-up strips
     (resistors are counted under 'mos' by the generic netlist check, which knows MOS and MIM
     only: all that is not MIM)."""
-    n_res = s["string"]["N"] + s["reference"]["M"] + 2 * s["string"]["dummies_each_end"] + s["pullup"]["count"]
+    n_res = s["string"]["N"] + s["reference"]["M"] + s["string"]["dummies"] + s["pullup"]["count"]
     return {"mos": 3 + n_res, "cap": 0}
 
 

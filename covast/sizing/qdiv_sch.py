@@ -117,9 +117,9 @@ def draw_schematic(s: dict) -> str:
         y += 140
     _mos(d, "nfet_01v8", 380, -520, "MR", "MR", "nfet_01v8", "RB", "EN", "VSS", "VSS", False)
     # dummies
-    nd = 2 * s["string"]["dummies_each_end"]
+    nd = s["string"]["dummies"]
     _res(d, 800, -820, "RD", nd, "VSS", "VSS", "VSS", "res_xhigh_po_5p73", "RU_L")
-    d.text("layout dummies (both ends of the row), tied to VSS", 760, -900, 0.2)
+    d.text("layout dummies (both ends of every row), tied to VSS", 760, -900, 0.2)
     return HEADER + "\n".join(d.lines) + "\n"
 
 

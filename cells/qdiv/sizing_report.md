@@ -5,7 +5,7 @@ Written by `python -m covast.sizing.qdiv`; the model is in covast/sizing/qdiv.py
 - thresholds from cells/quant2b/statemap.json (four_threshold_map.thresholds): 1.698, 2.110, 2.430, 2.522 V
 - derived ratio budget |mean| + 3 sigma <= 0.45% (design margin 15%)
 - unit sky130_fd_pr__res_xhigh_po_5p73 W = 5.73 um, L = 10.2 um: 3.624 kohm, sigma 0.603%
-- tap string N = 230, taps n = [113, 91, 79, 76] (T1..T4), 2 dummies at each end; 833.5 kohm
+- tap string N = 230, taps n = [113, 91, 79, 76] (T1..T4); layout rows of 27 units, 10 rows, 24 dummies (one at each end of every row, the last row filled up); 833.5 kohm
 - reference string M = 36, VREF 25 units above RB: rho = 0.69444, VREF = 0.8333 V at VDD 1.2 V
 
 | threshold | target (V) | ideal counts (V) | realized, switches (V) | distance | sigma (Pelgrom) | |mean|+3 sigma |
