@@ -1,7 +1,7 @@
-"""One flow, any cell: no module in covast/ outside a cell's own sizing and layout modules
-(covast/sizing/<cell>*.py, covast/layout/<cell>*.py) names a cell or one of its figures.
-The names are read from the specification: every cell, and every figure its bench declares
-(reported and auxiliary)."""
+"""One flow, any cell: no module in covast/ outside a cell's own sizing, layout and bench modules
+(covast/sizing/<cell>*.py, covast/layout/<cell>*.py, covast/benches/<cell>*.py) names a cell or
+one of its figures. The names are read from the specification (its file and the cell fragments):
+every cell, and every figure its bench declares (reported and auxiliary)."""
 import re
 from pathlib import Path
 
@@ -17,7 +17,7 @@ def _names():
     spec = S.load_spec()
     cells = sorted(spec["cells"])
     figures = sorted({f["name"] for c in spec["cells"].values()
-                      for f in list(c["bench"]["figures"]) + list(c["bench"]["aux"])})
+                      for f in list(c["bench"]["figures"]) + list(c["bench"].get("aux", []))})
     return cells, figures
 
 
@@ -25,9 +25,9 @@ CELLS, FIGURES = _names()
 
 
 def _own(path: Path) -> bool:
-    """A cell's own module: covast/sizing/<cell>*.py or covast/layout/<cell>*.py."""
+    """A cell's own module: covast/sizing/<cell>*.py, covast/layout/<cell>*.py or covast/benches/<cell>*.py."""
     rel = path.relative_to(PKG)
-    return len(rel.parts) == 2 and rel.parts[0] in ("sizing", "layout") and \
+    return len(rel.parts) == 2 and rel.parts[0] in ("sizing", "layout", "benches") and \
         any(rel.name.startswith(c) for c in CELLS)
 
 
@@ -38,7 +38,7 @@ def test_the_lists_are_not_empty():
     assert CELLS and FIGURES and GENERIC
     # the cell's own modules exist and are the only ones left out
     left_out = sorted(p.relative_to(PKG).as_posix() for p in PKG.rglob("*.py") if _own(p))
-    assert left_out and all(re.fullmatch(r"(sizing|layout)/[a-z0-9_]+\.py", x) for x in left_out)
+    assert left_out and all(re.fullmatch(r"(sizing|layout|benches)/[a-z0-9_]+\.py", x) for x in left_out)
 
 
 def offending(text: str) -> list:
@@ -101,3 +101,28 @@ def test_a_changed_input_remakes_the_gds(tmp_path, changed):
 def test_a_changed_input_remakes_the_netlist(tmp_path, changed):
     assert not _would_remake("netlist/ladder21.spice", None, tmp_path)
     assert _would_remake("netlist/ladder21.spice", changed, tmp_path)
+
+
+# --------------------------------------------------------------------------- make reads the cell's set
+def _dry(*args):
+    import os
+    import subprocess
+    env = dict(os.environ)
+    env.pop("CORNERS", None)
+    return subprocess.run(["make", "-n", "-C", str(paths.REPO), *args], capture_output=True, text=True,
+                          timeout=60, stdin=subprocess.DEVNULL, env=env)
+
+
+def test_make_takes_the_cells_corner_set_unless_given():
+    spec = S.load_spec()
+    for cell in CELLS:
+        r = _dry("sim", f"CELL={cell}")
+        assert r.returncode == 0, r.stderr
+        assert f"--cell {cell} --view sch --corners {spec['cells'][cell]['corners']} " in r.stdout
+    r = _dry("sim", f"CELL={CELLS[0]}", "CORNERS=ci_short")
+    assert "--corners ci_short " in r.stdout
+
+
+def test_make_of_a_cell_the_specification_lacks_fails():
+    r = _dry("sim", "CELL=nocell")
+    assert r.returncode != 0
