@@ -162,6 +162,8 @@ corners:
   nominal: tt_27
   sets:
     ci: [tt_27, ss_m40, ss_125, ff_m40, ff_125]
+    # the short CI form of a new cell: typical and the two extreme corners
+    ci_short: [tt_27, ss_m40, ff_125]
     release: [tt_m40, tt_27, tt_125,
               ss_m40, ss_27, ss_125,
               ff_m40, ff_27, ff_125,
@@ -257,6 +259,16 @@ items:
     group: m1_block
     quote: "a 2-bit quantizer made of four clocked comparators on a duty-cycled divider"
     status: not_built
+  - id: m1.clocked_comparator
+    group: m1_block
+    name: "clocked comparator, cell clkcmp"
+    status: not_built
+    note: "cell clkcmp is being built (spec/cells/clkcmp.yaml); the item becomes by_signoff with cell clkcmp when the cell lands"
+  - id: m1.quantizer_divider
+    group: m1_block
+    name: "duty-cycled divider, cell qdiv"
+    status: not_built
+    note: "cell qdiv is being built (spec/cells/qdiv.yaml); the item becomes by_signoff with cell qdiv when the cell lands"
   - id: m1.controller
     group: m1_block
     quote: "a pulse-skipping controller with a lower bound for the stack and double bounds for each domain"
@@ -433,7 +445,7 @@ items:
     quote: "and ends within 60 minutes"
     name: "CI within 60 minutes on 2 cores with every cell: a short CI form per cell next to its full release form"
     status: not_built
-    note: ".ci/run prints its own duration and each cell's sign-off and fault time (covast/citime.py), a figure that gates nothing; one cell costs several minutes on 2 cores, so ten or more cells need each a short CI form (tt and two extreme corners, short benches), which the flow does not have yet"
+    note: ".ci/run prints its own duration and each cell's sign-off and fault time (covast/citime.py), a figure that gates nothing; one cell costs several minutes on 2 cores, so ten or more cells need each a short CI form (tt and two extreme corners, short benches). The flow now has the corner set ci_short (tt_27, ss_m40, ff_125) that a cell's corners may name; no cell uses it yet and the 60 minutes with every cell are not shown"
   # layout of the whole converter (row 6 is measured on it)
   - id: layout.central_block
     group: layout
@@ -461,6 +473,7 @@ cells:
       - {name: P1L, domain: lower, role: "phase 1 of the lower domain, active high"}
       - {name: P2L, domain: lower, role: "phase 2 of the lower domain, active high"}
     bench:
+      kind: periodic
       name: ladder21
       folder: benches/ladder21
       command: "python -m covast.sim.run --cell ladder21 --view {view} --corners ci"
@@ -612,11 +625,11 @@ cells:
         what: "guard-ring presence check of the layout"
       - id: devices_sch
         report: signoff/devices_sch.json
-        what: "device check of the schematic netlist: only kit devices in the cell, no ideal element (plain R/C/L, controlled or behavioural source, switch model), no 1.8 V device over-stressed in any bench run"
+        what: "device check of the schematic netlist: only kit devices in the cell, no ideal element (plain R/C/L, controlled or behavioural source, switch model), no device over its kit rating in any bench run (1.8 V devices: 1.8 V on every pin pair; the MIM capacitors have no documented rating and are listed unchecked)"
         details_true: [kit_devices_only, stress_ok]
       - id: devices_pex
         report: signoff/devices_pex.json
-        what: "device check of the extracted netlist: only kit devices (plus the extraction's parasitic R and C), no 1.8 V device over-stressed in any bench run"
+        what: "device check of the extracted netlist: only kit devices (plus the extraction's parasitic R and C), no device over its kit rating in any bench run (as the schematic's)"
         details_true: [kit_devices_only, stress_ok]
     independent:
       module: covast.sizing.ladder21_model
