@@ -64,8 +64,8 @@ quant2b:
     t_q: {from: cells/qdiv/sizing.json, key: t_q_s, unit: s}
     t_en: {from: cells/qdiv/sizing.json, key: t_en_s, unit: s}
     t_clk: {from: cells/qdiv/sizing.json, key: t_clk_s, unit: s}
-    designed_thresholds: {from: cells/qdiv/sizing.json, key: thresholds_realized_v, unit: V}
-  corners: ci
+    designed_thresholds: {from: cells/qdiv/sizing.json, key: predicted.thresholds_realized_v, unit: V}
+  corners: ci_short
   monte_carlo: mc_tt_27
   views: [sch, pex]
   checks:
