@@ -737,8 +737,12 @@ def judge(run: Run, results: dict, tm: Timing, designed: list[float]) -> dict:
             for key in ("time", "v(vin)", "v(vdd)", "v(vss)", "v(d1)", "v(d2)", "v(d3)", "v(d4)"):
                 if key not in waves:
                     raise BenchError(f"circuit {k}: raw file lacks {key}")
-            if k == 0:
-                save_nodes(waves, run.folder / "nodes.npz")
+            if run.first_in_chunk.get(k):
+                # the device check reads every run folder and chunk folder: each holds the nodes
+                # of its first circuit (every node written for it)
+                save_nodes(waves, sub / "nodes.npz")
+                if k == 0:
+                    save_nodes(waves, run.folder / "nodes.npz")
             if c.info["kind"] == "sar":
                 found, pr = judge_sar(c, values.get(k, {}), waves, tm, designed)
                 problems += [f"circuit {k}: {p}" for p in pr]
@@ -787,6 +791,10 @@ def judge(run: Run, results: dict, tm: Timing, designed: list[float]) -> dict:
     rec["reason"] = "; ".join(problems[:8]) + (f" (+{len(problems) - 8} more)" if len(problems) > 8 else "")
     rec["status"] = "ok" if not problems else "failed"
     rec["per_circuit"] = {str(k): v for k, v in per.items()}
+    if not problems:
+        # the waveform files are large; nodes.npz keeps what the device check reads
+        for raw in run.folder.glob("c*/circuit*.raw"):
+            raw.unlink()
     return rec
 
 
@@ -888,23 +896,10 @@ def _mc_corner(spec: dict, name: str, mc: dict) -> McCorner:
 
 
 def load_spec() -> dict:
-    """The specification with the cell's section. Until the loader merges spec/cells/<cell>.yaml
-    itself, the fragment is read here (strict YAML) and added unvalidated; run.json says which."""
-    from covast import spec as spec_mod
+    """The validated specification (the loader merges spec/cells/<cell>.yaml)."""
     spec = corners_mod.load_spec()
-    if CELL in (spec.get("cells") or {}):
-        return spec
-    frag = paths.SPEC_DIR / "cells" / f"{CELL}.yaml"
-    try:
-        doc = spec_mod.strict_yaml(frag.read_text(), str(frag))
-    except (OSError, spec_mod.SpecError) as e:
-        raise BenchError(f"the specification has no cell {CELL} and {frag.name} cannot be read: {e}") from None
-    if not isinstance(doc, dict) or set(doc) != {CELL}:
-        raise BenchError(f"{frag.name} must hold one mapping {CELL}: {{...}}")
-    spec = dict(spec)
-    spec["cells"] = dict(spec.get("cells") or {})
-    spec["cells"][CELL] = doc[CELL]
-    spec["_fragment_read_by_bench"] = True
+    if CELL not in (spec.get("cells") or {}):
+        raise BenchError(f"the specification has no cell {CELL}")
     return spec
 
 
@@ -958,6 +953,7 @@ def main(argv=None) -> int:
     for r in runs:
         r.info_rc = "schematic" if args.view == "sch" else "nominal"
         r.chunk_of = {}
+        r.first_in_chunk = {}
         n_ch = min(r.chunks, len(r.circuits))
         parts = [list(range(len(r.circuits)))[j::n_ch] for j in range(n_ch)]
         for j, ks in enumerate(parts):
@@ -969,7 +965,8 @@ def main(argv=None) -> int:
                 c = r.circuits[k]
                 (sub / f"stim{k}.spice").write_text(c.stimulus)
                 (sub / f"circuit{k}.cir").write_text(circuit_text(c, k, models[r.corner.section], dut, tb, r.corner.temp))
-            (sub / "deck.cir").write_text(control_text([(k, r.circuits[k]) for k in ks], tm, save_all_first=(j == 0)))
+            r.first_in_chunk[ks[0]] = True
+            (sub / "deck.cir").write_text(control_text([(k, r.circuits[k]) for k in ks], tm, save_all_first=True))
             periods = sum(r.circuits[k].n_periods for k in ks)
             names = tuple(n for n, _node in r.circuits[ks[0]].meas)
             jobs.append({"run": r, "folder": sub, "circuits": ks, "names": names, "periods": periods,

@@ -46,7 +46,6 @@ quant2b:
       - {name: err_3sig_2, unit: V, what: "|mean| + 3 sigma of threshold 2's error"}
       - {name: err_3sig_3, unit: V, what: "|mean| + 3 sigma of threshold 3's error"}
       - {name: err_3sig_4, unit: V, what: "|mean| + 3 sigma of threshold 4's error"}
-      - {name: n_draws, unit: "1", what: "Monte Carlo draws"}
       - {name: thr1_ramp, unit: V, what: "threshold 1 found by the ramp"}
       - {name: thr2_ramp, unit: V, what: "threshold 2 found by the ramp"}
       - {name: thr3_ramp, unit: V, what: "threshold 3 found by the ramp"}
@@ -59,18 +58,67 @@ quant2b:
       - {figure: thr4, heading: "thr4 (V)", scale: 1, format: ".5f"}
       - {figure: thr_err_3sig_max, heading: "thr err |mean|+3sigma (mV)", scale: 1e3, format: ".2f"}
       - {figure: code_errors, heading: "code errors", scale: 1, format: ".0f"}
+  budgets:
+    code_errors: {value: 0.5, unit: code, derived: true, what: "wrong thermometer codes allowed: fewer than one, so none (a count is whole)"}
   conditions:
-    vdd: {value: 1.2, unit: V, held_by: bench}
-    t_q: {from: cells/qdiv/sizing.json, key: t_q_s, unit: s}
+    vdd: {value: 1.2, unit: V, held_by: bench, note: "VDD of the thresholds, mc and ramp cases (the lower domain's nominal); the code case runs at 1.1 V then 1.3 V"}
+    t_q: {from: cells/qdiv/sizing.json, key: t_q_s, unit: s, note: "quantizer period: EN rises (t_q - t_en)/2 after each period start, where VIN changes"}
     t_en: {from: cells/qdiv/sizing.json, key: t_en_s, unit: s}
-    t_clk: {from: cells/qdiv/sizing.json, key: t_clk_s, unit: s}
-    designed_thresholds: {from: cells/qdiv/sizing.json, key: predicted.thresholds_realized_v, unit: V}
+    t_clk: {from: cells/qdiv/sizing.json, key: t_clk_s, unit: s, note: "CLK rises t_clk after EN and falls with it"}
+    designed_thresholds: {from: cells/qdiv/sizing.json, key: predicted.thresholds_realized_v, unit: V, note: "each threshold's error is found minus this (the divider sizing's realized threshold at VDD 1.2 V)"}
+    bisection_bracket: {value: 0.040, unit: V, held_by: bench, note: "designed threshold +- 40 mV, 10 steps: the found value lies within 0.039 mV of the comparator's switching point"}
+    ramp_step: {value: 0.00025, unit: V, held_by: bench, note: "rising staircase over the designed threshold +- 4 mV, one decision per period"}
   corners: ci_short
   monte_carlo: mc_tt_27
   views: [sch, pex]
   checks:
-    - {name: row5_threshold_error, kind: max, figure: thr_err_3sig_max, limit_from: {row: 5}, gates: true,
-       cases: [mc], note: "Row 5: |mean| + 3 sigma of each threshold's error over the Monte Carlo draws of mc_tt_27, divider and comparators together, worst of the four thresholds."}
-    - {name: thresholds_share, kind: abs_max, figure: err1, limit_from: {budget: quantizer_threshold}, gates: false,
-       cases: [thresholds], note: "Threshold 1's error without mismatch at each corner, beside the quantizer's share of the window budget (a derived design budget); reported, gates nothing."}
-    - {name: code, kind: max, figure: code_errors, limit: 0, gates: true, cases: [code], note: "every period's D1..D4 is the expected thermometer code"}
+    - {name: row5_threshold_error, kind: max, figure: thr_err_3sig_max, limit_from: {row: 5}, full_row: true, gates: true,
+       cases: [mc], note: "Row 5: |mean| + 3 sigma of each threshold's error (found by bisection minus the divider sizing's realized threshold) over the Monte Carlo draws of mc_tt_27, divider and comparators mismatched together, the worst of the four thresholds."}
+    - {name: thr1_share, kind: abs_max, figure: err1, limit_from: {budget: quantizer_threshold}, gates: false, cases: [thresholds],
+       note: "Threshold 1's error without mismatch at each corner, beside the quantizer's share of the window budget (a derived design budget, equal to row 5's limit): reported, gates nothing."}
+    - {name: thr2_share, kind: abs_max, figure: err2, limit_from: {budget: quantizer_threshold}, gates: false, cases: [thresholds], note: "As thr1_share, threshold 2."}
+    - {name: thr3_share, kind: abs_max, figure: err3, limit_from: {budget: quantizer_threshold}, gates: false, cases: [thresholds], note: "As thr1_share, threshold 3."}
+    - {name: thr4_share, kind: abs_max, figure: err4, limit_from: {budget: quantizer_threshold}, gates: false, cases: [thresholds], note: "As thr1_share, threshold 4."}
+    - {name: code, kind: max, figure: code_errors, limit_from: {cell_budget: code_errors}, gates: true, cases: [code],
+       note: "Every judged period's D1..D4 is the expected thermometer code, at VDD 1.1 and 1.3 V."}
+  gates:
+    - {id: drc, report: signoff/drc.json, what: "Magic full deck error count == 0, KLayout sky130A_mr deck (feol, beol, offgrid) error count == 0 and the project's front-end rules error count == 0", details_zero: [magic_full_count, klayout_mr_count, project_fe_count]}
+    - {id: lvs, report: signoff/lvs.json, what: "netgen: circuits match uniquely, no property, port or pin errors; the project's own port-order check equal to ports above", details_true: [netgen_match, port_order_match, device_counts_match]}
+    - {id: pex, report: signoff/pex.json, what: "the extraction passed with an R+C view and the extracted netlist simulated by the same bench at the CI corners (pex/results.json, every record status ok)"}
+    - {id: ring, report: signoff/ring.json, what: "guard-ring presence check: a closed, contacted p-tap ring on VSS around every device of the quantizer"}
+    - {id: devices_sch, report: signoff/devices_sch.json, what: "device check of the schematic netlist: only kit devices, no ideal element, no device over its rating in any bench run", details_true: [kit_devices_only, stress_ok]}
+    - {id: devices_pex, report: signoff/devices_pex.json, what: "device check of the extracted netlist: only kit devices (plus the extraction's parasitic R and C), no device over its rating in any bench run", details_true: [kit_devices_only, stress_ok]}
+  independent:
+    module: covast.sizing.quant2b_model
+    note: "The blocks' hand analyses (covast/sizing/quant2b_model.py): each threshold from the divider sizing's realized threshold and its predicted corner shift, with the comparator's mean offset scaled by thr/VREF; each threshold's Monte Carlo sigma from the divider's ratio sigma (tap and reference, Pelgrom) and the comparator's offset sigma times thr/VREF; the ramp's thresholds against the bench's own bisection at the same corner; no wrong code. Shares no code with the bench."
+    tolerances:
+      thr1: {abs: 2.0e-3, rel: 0.0, why: "2 mV: the hand analysis leaves out the comparators' dynamic offset (kickback of the four comparators into the taps and VREF) and the resistors' voltage coefficients. A factor of 2 on a threshold (1.7 to 2.5 V) is off by volts; an edge or direction swapped in the bench (D read before the decision, or the bisection's step taken the wrong way) leaves the bracket and fails the run itself."}
+      thr2: {abs: 2.0e-3, rel: 0.0, why: "As thr1."}
+      thr3: {abs: 2.0e-3, rel: 0.0, why: "As thr1."}
+      thr4: {abs: 2.0e-3, rel: 0.0, why: "As thr1."}
+      err1: {abs: 2.0e-3, rel: 0.0, why: "The same difference as thr1 (err = thr - designed, the designed value shared). A sign swapped or a factor of 2 is caught where |err1| is over 1 or 2 mV."}
+      err2: {abs: 2.0e-3, rel: 0.0, why: "As err1."}
+      err3: {abs: 2.0e-3, rel: 0.0, why: "As err1."}
+      err4: {abs: 2.0e-3, rel: 0.0, why: "As err1."}
+      thr1_ramp: {abs: 0.25e-3, rel: 0.0, why: "The ramp's resolution (half a 0.25 mV step) plus the bisection's (0.039 mV) plus 0.09 mV: the two methods must meet the same switching point. Comparator hysteresis larger than that (the ramp arrives from below, the bisection from both sides) fails it."}
+      thr2_ramp: {abs: 0.25e-3, rel: 0.0, why: "As thr1_ramp."}
+      thr3_ramp: {abs: 0.25e-3, rel: 0.0, why: "As thr1_ramp."}
+      thr4_ramp: {abs: 0.25e-3, rel: 0.0, why: "As thr1_ramp."}
+      err_sigma_1: {abs: 0.0, rel: 0.40, why: "The Pelgrom estimate of both blocks. 32 draws estimate a sigma within +-13 % (one sigma of the estimate), so 40 % is about 3 of those; a factor of 2 (+100 %) or a half (-50 %) is outside it."}
+      err_sigma_2: {abs: 0.0, rel: 0.40, why: "As err_sigma_1."}
+      err_sigma_3: {abs: 0.0, rel: 0.40, why: "As err_sigma_1."}
+      err_sigma_4: {abs: 0.0, rel: 0.40, why: "As err_sigma_1."}
+      err_mean_1: {abs: 2.5e-3, rel: 0.0, why: "The nominal corner's systematic error (about zero in the hand analysis) plus the mean's sampling spread: 3 sigma / sqrt(32) is 1.3 to 2.0 mV for sigmas of 2.5 to 3.8 mV; 2.5 mV holds that and the hand analysis's 2 mV is not added (both are upper bounds). A mean that is a sign-swapped or doubled systematic error is caught beyond 2.5 mV."}
+      err_mean_2: {abs: 2.5e-3, rel: 0.0, why: "As err_mean_1."}
+      err_mean_3: {abs: 2.5e-3, rel: 0.0, why: "As err_mean_1."}
+      err_mean_4: {abs: 2.5e-3, rel: 0.0, why: "As err_mean_1."}
+      err_3sig_1: {abs: 1.0e-3, rel: 0.40, why: "|mean| + 3 sigma: the sigma's tolerance (40 %) plus 1 mV for the mean. A factor of 2 (7.5 to 11.5 mV predicted) is off by 7.5 mV or more, over the 4 to 5.6 mV allowed."}
+      err_3sig_2: {abs: 1.0e-3, rel: 0.40, why: "As err_3sig_1."}
+      err_3sig_3: {abs: 1.0e-3, rel: 0.40, why: "As err_3sig_1."}
+      err_3sig_4: {abs: 1.0e-3, rel: 0.40, why: "As err_3sig_1."}
+      thr_err_3sig_max: {abs: 1.0e-3, rel: 0.40, why: "As err_3sig_1. The least of the four reported for the greatest (the four differ by a factor of about 1.5) lies inside this sampling tolerance at 32 draws; that swap is caught by each err_3sig_i compared on its own and by the statistics' test on unequal thresholds in both orders (tests/test_quant2b.py)."}
+      code_errors: {abs: 0.5, rel: 0.0, why: "A count: none predicted; one wrong code fails."}
+  faults:
+    - {id: quant2b_guard_ring_dropped, what: "the layout script's guard ring around the quantizer dropped", must_fail: ring, covers: fault.guard_ring_dropped, status: not_built}
+    - {id: qdiv_resistor_cut_10pct, what: "one divider unit resistor cut by 10 % (patch prepared with the divider)", must_fail: spec, covers: fault.divider_cut_10pct, status: not_built}
+    - {id: quant2b_cmp_inputs_swapped, what: "comparator 1's inputs swapped in the quantizer's schematic (its sense)", must_fail: spec, status: not_built}

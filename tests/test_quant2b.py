@@ -1,0 +1,214 @@
+"""Fast tests of the quantizer's bench measures, its stimuli, its sizing composition and its model
+(no simulator): parsers on synthetic and garbled output, the bisection replayed in both
+directions and outside its bracket, statistics on unequal draws in both orders, ramp and code
+judgements, the stimuli's timing."""
+from __future__ import annotations
+
+import math
+
+import numpy as np
+import pytest
+
+from covast.benches import quant2b as qb
+
+TM = qb.Timing(t_q=10e-6, t_en=2.1e-6, t_clk=2e-6)
+CENTRES = [1.698, 2.108, 2.428, 2.524]
+
+
+# --------------------------------------------------------------------------- helpers
+def sar_decisions(true_thr, centres=CENTRES, half=qb.BRACKET_HALF_V, steps=qb.STEPS):
+    """Decision records of an ideal comparator (D = VIN > threshold) under the bisection rule,
+    computed here independently of the bench's replay."""
+    P = qb.n_periods_sar(steps)
+    x = list(centres)
+    dec = [{"p": 0, "vin": centres[3], "d": [int(centres[3] > t) for t in true_thr], "vdd": 1.2, "problems": []}]
+    for p in range(1, P):
+        i, m = (p - 1) % 4, (p - 1) // 4
+        vin = x[i]
+        d = [int(vin > t) for t in true_thr]
+        dec.append({"p": p, "vin": vin, "d": d, "vdd": 1.2, "problems": []})
+        x[i] = vin - half / 2 ** (m + 1) if d[i] else vin + half / 2 ** (m + 1)
+    return dec
+
+
+# --------------------------------------------------------------------------- bisection
+@pytest.mark.parametrize("offset", [+0.0123, -0.0271, +0.00001, -0.039])
+def test_bisection_both_directions(offset):
+    true = [c + offset for c in CENTRES]
+    found, problems = qb.replay_bisection(sar_decisions(true), CENTRES, qb.BRACKET_HALF_V, qb.STEPS)
+    assert problems == []
+    res = qb.BRACKET_HALF_V / 2 ** qb.STEPS
+    for f, t in zip(found, true):
+        assert abs(f - t) <= res + 1e-12
+    assert res < 0.05e-3          # well under 0.1 mV
+
+
+@pytest.mark.parametrize("offset", [+0.041, -0.041])
+def test_bisection_outside_bracket_fails(offset):
+    true = [c + offset for c in CENTRES]
+    _found, problems = qb.replay_bisection(sar_decisions(true), CENTRES, qb.BRACKET_HALF_V, qb.STEPS)
+    assert len(problems) == 4 and all("outside" in p for p in problems)
+
+
+def test_bisection_wrong_vin_or_undecided_fails():
+    dec = sar_decisions([c + 0.01 for c in CENTRES])
+    dec[5]["vin"] += 2e-6
+    _f, problems = qb.replay_bisection(dec, CENTRES, qb.BRACKET_HALF_V, qb.STEPS)
+    assert any("the bisection asks" in p for p in problems)
+    dec = sar_decisions([c + 0.01 for c in CENTRES])
+    dec[6]["d"][1] = None
+    _f, problems = qb.replay_bisection(dec, CENTRES, qb.BRACKET_HALF_V, qb.STEPS)
+    assert any("undecided" in p for p in problems)
+    _f, problems = qb.replay_bisection(dec[:10], CENTRES, qb.BRACKET_HALF_V, qb.STEPS)
+    assert any("missing" in p for p in problems)
+
+
+# --------------------------------------------------------------------------- statistics
+def test_mc_statistics_values_and_both_orders():
+    rng = np.random.default_rng(3)
+    errs = rng.normal(0, 1e-3, size=(32, 4)) * np.array([1, 2, 3, 4]) + np.array([0, 1e-3, -2e-3, 0])
+    s = qb.mc_statistics(errs.tolist())
+    for i in range(4):
+        col = errs[:, i]
+        assert math.isclose(s[f"err_mean_{i + 1}"], col.mean(), rel_tol=1e-12)
+        assert math.isclose(s[f"err_sigma_{i + 1}"], col.std(ddof=1), rel_tol=1e-12)
+        assert math.isclose(s[f"err_3sig_{i + 1}"], abs(col.mean()) + 3 * col.std(ddof=1), rel_tol=1e-12)
+    worst = max(s[f"err_3sig_{i + 1}"] for i in range(4))
+    assert s["thr_err_3sig_max"] == worst
+    assert s["n_draws"] == 32
+    # the greatest, whichever threshold holds it (columns reversed: the same greatest)
+    s2 = qb.mc_statistics(errs[:, ::-1].tolist())
+    assert s2["thr_err_3sig_max"] == worst
+    assert s2["err_3sig_1"] == s["err_3sig_4"]
+    # a negative mean counts by its magnitude
+    neg = (-np.abs(errs) - 5e-3).tolist()
+    assert qb.mc_statistics(neg)["thr_err_3sig_max"] > 5e-3
+
+
+def test_mc_statistics_refuses_bad_input():
+    with pytest.raises(qb.BenchError):
+        qb.mc_statistics([[0.0] * 4])
+    with pytest.raises(qb.BenchError):
+        qb.mc_statistics([[0.0] * 3, [0.0] * 3])
+    with pytest.raises(qb.BenchError):
+        qb.mc_statistics([[0.0] * 4, [float("nan")] * 4])
+
+
+def test_draws_must_differ():
+    assert qb.draws_differ([[1.0, 2.0, 3.0, 4.0], [1.0, 2.0, 3.0, 4.00001]]) == ""
+    assert "same thresholds" in qb.draws_differ([[1.0, 2.0, 3.0, 4.0], [1.0, 2.0, 3.0, 4.0]])
+
+
+# --------------------------------------------------------------------------- ramp and code
+def test_ramp_threshold_and_its_failures():
+    vins = [1.0 + 0.00025 * k for k in range(10)]
+    thr, why = qb.ramp_threshold(vins, [0, 0, 0, 1, 1, 1, 1, 1, 1, 1], 0.00025)
+    assert why == "" and math.isclose(thr, vins[3] - 0.000125)
+    assert "not monotonic" in qb.ramp_threshold(vins, [0, 0, 1, 0, 1, 1, 1, 1, 1, 1], 0.00025)[1]
+    assert "below the ramp" in qb.ramp_threshold(vins, [1] * 10, 0.00025)[1]
+    assert "above the ramp" in qb.ramp_threshold(vins, [0] * 10, 0.00025)[1]
+    assert "undecided" in qb.ramp_threshold(vins, [0, None] + [1] * 8, 0.00025)[1]
+
+
+def test_code_plan_expected_codes():
+    plan = qb.code_plan(CENTRES)
+    judged = [x for k, x in enumerate(plan) if k not in (0, 6)]
+    assert [c for _v, _x, c in judged[:5]] == [(1, 1, 1, 1), (0, 0, 0, 0), (1, 0, 0, 0), (1, 1, 0, 0), (1, 1, 1, 0)]
+    assert {v for v, _x, _c in plan} == {1.1, 1.3}
+    # a VIN on a scaled threshold is refused (the expected code would be a guess)
+    with pytest.raises(qb.BenchError):
+        qb.code_plan([1.5, 2.0, 2.5, 3.0 * 1.2 / 1.3])
+
+
+def test_decisions_read_levels_and_flag_middle():
+    t = np.linspace(0, 2 * TM.t_q, 20001)
+    vdd = np.full_like(t, 1.2)
+    vin = np.where(t < TM.t_q, 1.8, 2.2)
+    d_hi, d_lo, d_mid = np.full_like(t, 1.19), np.full_like(t, 0.01), np.full_like(t, 0.6)
+    dec = qb.decisions(t, vin, [d_hi, d_lo, d_mid, d_hi], vdd, TM, 2)
+    assert dec[0]["d"] == [1, 0, None, 1] and dec[0]["problems"]
+    assert math.isclose(dec[1]["vin"], 2.2)
+    with pytest.raises(qb.BenchError):
+        qb.decisions(t, vin, [d_hi] * 4, vdd, TM, 3)
+
+
+# --------------------------------------------------------------------------- ngspice output
+GOOD = """ngspice banner
+COVAST_SETTINGS num_threads=1 ngbehavior=hsa
+COVAST_DRAW_BEGIN 3
+thr1 = 1.698
+thr2 = 2.108
+COVAST_DRAW_END 3
+COVAST_END
+"""
+
+
+def test_parse_output_good():
+    vals, problems = qb.parse_output(GOOD, ("thr1", "thr2"), [3])
+    assert problems == [] and vals == {3: {"thr1": 1.698, "thr2": 2.108}}
+
+
+@pytest.mark.parametrize("garble,needle", [
+    (lambda s: s.replace("COVAST_SETTINGS num_threads=1", "COVAST_SETTINGS num_threads=2"), "settings"),
+    (lambda s: s.replace("COVAST_END\n", ""), "end sentinel"),
+    (lambda s: s.replace("thr2 = 2.108", "thr2 = nan"), "thr2 is nan"),
+    (lambda s: s.replace("thr2 = 2.108", "thr2 = two"), "not a number"),
+    (lambda s: s.replace("thr2 = 2.108", "thr2 2.108"), "unparsed"),
+    (lambda s: s.replace("thr2 = 2.108\n", ""), "thr2 missing"),
+    (lambda s: s.replace("COVAST_DRAW_END 3", "COVAST_DRAW_END 4"), "no output block"),
+    (lambda s: s.replace("ngspice banner", "Error: timestep too small"), "ngspice output"),
+    (lambda s: s[: len(s) // 2], "end sentinel"),
+    (lambda s: "", "settings"),
+])
+def test_parse_output_garbled_fails(garble, needle):
+    _vals, problems = qb.parse_output(garble(GOOD), ("thr1", "thr2"), [3])
+    assert problems and any(needle in p for p in problems), problems
+
+
+def test_parse_output_unknown_or_repeated_block():
+    text = GOOD.replace("COVAST_END", "COVAST_DRAW_BEGIN 9\nthr1 = 1\nthr2 = 2\nCOVAST_DRAW_END 9\nCOVAST_END")
+    assert any("unknown circuits" in p for p in qb.parse_output(text, ("thr1", "thr2"), [3])[1])
+    text = GOOD.replace("COVAST_END", "COVAST_DRAW_BEGIN 3\nthr1 = 1\nthr2 = 2\nCOVAST_DRAW_END 3\nCOVAST_END")
+    assert any("printed twice" in p for p in qb.parse_output(text, ("thr1", "thr2"), [3])[1])
+
+
+# --------------------------------------------------------------------------- stimuli and timing
+def test_timing_checks():
+    TM.check()
+    with pytest.raises(qb.BenchError):
+        qb.Timing(10e-6, 2.1e-6, 2.2e-6).check()        # CLK after EN falls
+    with pytest.raises(qb.BenchError):
+        qb.Timing(10e-6, 6e-6, 2e-6).check()            # no room while EN is low
+    a, b = TM.sample(0)
+    assert TM.en_fall(0) < a < b < TM.t_q
+
+
+def test_sar_stimulus_structure():
+    text = qb.sar_stimulus(CENTRES, 0.04, 3, TM)
+    assert text.count("\nCb") == 12 and ".subckt quant2b_stim VIN D1 D2 D3 D4 VDD VSS" in text
+    assert text.rstrip().endswith(".ends quant2b_stim")
+    assert "Vw12 " in text and "Vw13 " not in text           # periods 0..12
+    with pytest.raises(qb.BenchError):
+        qb.sar_stimulus(CENTRES[:3], 0.04, 3, TM)
+
+
+def test_staircase_and_ramp_values():
+    vals = qb.ramp_values(2.0)
+    assert vals[0] == vals[1] and math.isclose(vals[-1], 2.0 + qb.RAMP_HALF_V)
+    assert all(math.isclose(b - a, qb.RAMP_STEP_V) for a, b in zip(vals[1:], vals[2:]))
+    text = qb.staircase_stimulus([1.0, 2.0, 3.0], TM, "x")
+    assert "PWL(" in text and "Vvin VIN VSS" in text
+    with pytest.raises(qb.BenchError):
+        qb.staircase_stimulus([], TM, "x")
+
+
+def test_strip_and_check_testbench():
+    tb = ("x1 vin en clk vdd vss d1 d2 d3 d4 quant2b\nxstim vin d1 d2 d3 d4 vdd vss quant2b_stim\n"
+          ".subckt quant2b VIN EN CLK VDD VSS D1 D2 D3 D4\n.ends\n.end\n")
+    body = qb.strip_subckts(tb)
+    assert ".subckt" not in body
+    qb.check_testbench(body)
+    with pytest.raises(qb.BenchError):
+        qb.check_testbench(body.replace("vin en clk", "en vin clk"))
+    with pytest.raises(qb.BenchError):
+        qb.strip_subckts(".subckt a\nx\n")
