@@ -267,8 +267,8 @@ items:
   - id: m1.quantizer_divider
     group: m1_block
     name: "duty-cycled divider, cell qdiv"
-    status: not_built
-    note: "cell qdiv is being built (spec/cells/qdiv.yaml); the item becomes by_signoff with cell qdiv when the cell lands"
+    status: by_signoff
+    cell: qdiv
   - id: m1.controller
     group: m1_block
     quote: "a pulse-skipping controller with a lower bound for the stack and double bounds for each domain"
