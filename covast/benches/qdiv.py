@@ -46,7 +46,6 @@ import sys
 from pathlib import Path
 
 import numpy as np
-import yaml
 
 from covast import corners as corners_mod
 from covast import paths, xschem
@@ -55,7 +54,6 @@ from covast.signoff import devices as dv
 CELL = "qdiv"
 BENCH_DIR = paths.BENCHES / CELL
 TESTBENCH = BENCH_DIR / "qdiv_tb.sch"
-SPEC_FILE = paths.SPEC_DIR / "cells" / f"{CELL}.yaml"
 PORTS = ("vin", "en", "vdd", "vss", "t1", "t2", "t3", "t4", "vref")
 NODES = ("t1", "t2", "t3", "t4", "vref")
 SPICEINIT = """\
@@ -91,29 +89,29 @@ class BenchError(RuntimeError):
 
 
 # --------------------------------------------------------------------------- inputs
-def load_conditions(path: Path | None = None) -> dict:
-    """The bench's conditions from the cell's specification file (cells' own file, read strictly
-    for what the bench needs)."""
-    path = Path(path) if path else SPEC_FILE
+COND_KEYS = ("vdd", "vdd_stress", "vin_settle_lo", "vin_settle_hi", "vin_current_hi", "vin_current_mid",
+             "vin_stress", "c_tap", "c_vref")
+
+
+def load_conditions(spec: dict | None = None) -> dict:
+    """The bench's conditions from the cell's section of the specification (the flow's loader)."""
+    if spec is None:
+        spec = corners_mod.load_spec()
     try:
-        c = yaml.safe_load(path.read_text())[CELL]["conditions"]
-    except (OSError, yaml.YAMLError, KeyError, TypeError) as e:
-        raise BenchError(f"no conditions for {CELL} in {path}: {e}") from None
+        c = spec["cells"][CELL]["conditions"]
+    except (KeyError, TypeError) as e:
+        raise BenchError(f"the specification has no conditions for {CELL}: {e}") from None
     out = {}
-    for key in ("vdd", "vdd_stress", "vin_settle", "vin_current", "vin_stress", "c_tap", "c_vref"):
+    for key in COND_KEYS:
         v = c.get(key)
         if not isinstance(v, dict) or "value" not in v:
-            raise BenchError(f"{path}: condition {key} missing or without a value")
-        val = v["value"]
-        vals = val if isinstance(val, list) else [val]
-        vals = [_number(x) for x in vals]
-        if not vals or not all(isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
-                               and x > 0 for x in vals):
-            raise BenchError(f"{path}: condition {key} = {val!r} is not a positive number (or list)")
-        out[key] = [float(x) for x in vals] if isinstance(val, list) else float(vals[0])
-    for key, n in (("vin_settle", 2), ("vin_current", 2)):
-        if not isinstance(out[key], list) or len(out[key]) != n:
-            raise BenchError(f"{path}: condition {key} must list {n} levels")
+            raise BenchError(f"condition {key} missing or without a value")
+        x = _number(v["value"])
+        if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x) or x <= 0:
+            raise BenchError(f"condition {key} = {v['value']!r} is not a positive number")
+        out[key] = float(x)
+    out["vin_settle"] = [out["vin_settle_lo"], out["vin_settle_hi"]]
+    out["vin_current"] = [out["vin_current_hi"], out["vin_current_mid"]]
     return out
 
 
@@ -574,7 +572,7 @@ def main(argv=None) -> int:
         for c in cases:
             if c not in CASES:
                 raise BenchError(f"unknown case {c!r}")
-        cond = load_conditions()
+        cond = load_conditions(spec)
         timing = load_timing()
         tb = netlist_testbench(paths.build_dir() / CELL / "bench")
         jobs = []
@@ -586,10 +584,8 @@ def main(argv=None) -> int:
                 if a.netlist:
                     dut = Path(a.netlist).resolve()
                 elif a.view == "sch":
-                    # the flow's netlisting, with the cell's width-binned resistors accepted
-                    # without W (covast.sizing.qdiv.netlist_schematic: a local work-around)
-                    from covast.sizing import qdiv as q
-                    dut, _ = q.netlist_schematic()
+                    from covast.sim import netlist as nl
+                    dut, _ = nl.netlist_schematic(CELL)
                 else:
                     from covast.signoff.pex import pex_netlist
                     dut = pex_netlist(CELL, rc)

@@ -613,52 +613,10 @@ def expected_devices(s: dict) -> dict:
 
 
 def expected_counts(s: dict) -> dict:
-    """Counted from the structure: three MOS; N + M + 2 x dummies units and the pull-up strips
-    (resistors are counted under 'mos' by the generic netlist check, which knows MOS and MIM
-    only: all that is not MIM)."""
+    """Counted from the structure: three MOS; the resistors are the N + M string units, the
+    dummies and the pull-up strips."""
     n_res = s["string"]["N"] + s["reference"]["M"] + s["string"]["dummies"] + s["pullup"]["count"]
-    return {"mos": 3 + n_res, "cap": 0}
-
-
-# ---- local work-around (to go when the flow's netlisting accepts it): covast.sim.netlist asks
-# every device for a W, but a width-binned resistor (res_xhigh_po_<w>) carries L only, in the
-# kit's symbol and in Magic's extraction, and Netgen fails a W the layout does not have
-# ("Property W in circuit2 has no matching property in circuit1", measured). These wrappers run
-# the flow's netlisting with that one problem dropped for width-binned resistors only.
-BINNED_RES = ("sky130_fd_pr__res_xhigh_po_", "sky130_fd_pr__res_high_po_")
-
-
-def _binned(model: str) -> bool:
-    m = model.lower()
-    return any(m.startswith(p) and m[len(p):] in ("0p35", "0p69", "1p41", "2p85", "5p73") for p in BINNED_RES)
-
-
-def _flat_devices_binned(orig):
-    def flat(text, cell):
-        out, problems, non_kit = orig(text, cell)
-        keep = [p for p in problems
-                if not (p.endswith(": no W") and p[:-len(": no W")].upper() in out
-                        and _binned(out[p[:-len(": no W")].upper()].model))]
-        return out, keep, non_kit
-    return flat
-
-
-def netlist_schematic(against_sizing: bool = False):
-    """`covast.sim.netlist.netlist_schematic(CELL)` with width-binned resistors accepted without W."""
-    from unittest import mock
-    from covast.sim import netlist as nl
-    with mock.patch.object(nl, "flat_devices", _flat_devices_binned(nl.flat_devices)):
-        return nl.netlist_schematic(CELL, against_sizing=against_sizing)
-
-
-def check_netlist_devices(text: str, sizing: dict | None = None, ports=PORTS) -> dict:
-    """`covast.sim.netlist.check_devices` with the same acceptance, ports given (the flow's
-    specification loader reads spec/cells/qdiv.yaml once it is merged)."""
-    from unittest import mock
-    from covast.sim import netlist as nl
-    with mock.patch.object(nl, "flat_devices", _flat_devices_binned(nl.flat_devices)), \
-            mock.patch.object(nl, "spec_ports", lambda c: tuple(ports)):
-        return nl.check_devices(text, sizing if sizing is not None else load_sizing(), CELL)
+    return {"mos": 3, "cap": 0, "res": n_res}
 
 
 def check_params_file(s: dict | None = None, path: Path | None = None) -> str | None:

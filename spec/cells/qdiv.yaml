@@ -1,12 +1,196 @@
+# The quantizer's duty-cycled divider (cell qdiv): its section of the specification. Design note
+# docs/qdiv.md; sizing covast/sizing/qdiv.py; bench covast/benches/qdiv.py (benches/qdiv/).
 qdiv:
   item: m1.quantizer_divider
+  ports:
+    - {name: VIN, domain: input, role: "storage capacitor, 3.0 V down to 1.3 V: the divided input, through the thick-oxide switch"}
+    - {name: EN, domain: lower, role: "enable, active high (lower-domain logic, 0 / VDD): the divider draws current only while EN is high"}
+    - {name: VDD, domain: lower, role: "lower domain supply (the stack's VMID): the reference string's top"}
+    - {name: VSS, domain: stack, role: "ground, substrate, guard ring"}
+    - {name: T1, domain: lower, role: "tap 1 (the lowest threshold, largest fraction of VIN), to comparator 1's INP"}
+    - {name: T2, domain: lower, role: "tap 2, to comparator 2's INP"}
+    - {name: T3, domain: lower, role: "tap 3, to comparator 3's INP"}
+    - {name: T4, domain: lower, role: "tap 4 (the highest threshold), to comparator 4's INP"}
+    - {name: VREF, domain: lower, role: "reference, rho x VDD, to every comparator's INN"}
   budgets:
-    ratio_err: {value: 0.0045, unit: "1", derived: true, what: "divider ratio error |mean| + 3 sigma of each threshold, tap and reference together (about 13 mV at 2.9 V)"}
+    ratio_err:
+      value: 0.0045
+      unit: "1"
+      derived: true
+      what: "divider ratio error |mean| + 3 sigma of each threshold, tap and reference together, relative (about 13 mV at 2.9 V): the divider's share of row 5, judged with the comparators in the quantizer's Monte Carlo bench; the sizing holds its Pelgrom estimate under it with a 15 % margin"
+    settle_err:
+      value: 0.1e-3
+      unit: V
+      derived: true
+      what: "every tap and VREF within 0.1 mV of its final value when the comparators decide (t_clk after EN rises), worst corner"
+    tap_max:
+      value: 1.8
+      unit: V
+      derived: true
+      what: "no tap or VREF above 1.8 V to VSS while EN is high at VIN 3.0 V, VDD 1.3 V: the comparators' thin-oxide inputs (the 1.8 V rating of the kit's device list)"
+  bench:
+    kind: script
+    name: qdiv
+    folder: benches/qdiv
+    testbenches: [qdiv_tb.sch]
+    module: covast.benches.qdiv
+    dut_instance: x1
+    results: "build/qdiv/{view}/results.json"
+    cases:
+      - {name: settle, corners: all, what: "VIN 1.3 V then 3.0 V, one EN pulse each, VDD 1.2 V: each tap and VREF at t_clk against its final value (EN held high), and the time each takes to come within 0.1 mV"}
+      - {name: current, corners: all, what: "VIN 3.0 V (two periods) then 2.4 V, EN pulsing: the average VIN current over a whole clock period at each level, the VIN current with EN low (leakage) and the average VDD current"}
+      - {name: ratios, corners: [tt_27], what: "one EN pulse at each realized threshold of the sizing: each tap's fraction of VIN at the pulse's end, VREF / VDD, and the thresholds VREF / ratio_i"}
+      - {name: stress, corners: all, what: "VIN 3.0 V, VDD 1.3 V, EN pulsing: the largest tap or VREF voltage (and every node's waveform for the device check)"}
+    figures:
+      - {name: settle_err_max, unit: V, what: "largest |value at t_clk - final value| of T1..T4 and VREF, over both VIN levels"}
+      - {name: t_settle_max, unit: s, what: "longest time from EN rising until T1..T4 and VREF stay within 0.1 mV of their final values, over both VIN levels"}
+      - {name: i_vin_avg_3v0, unit: A, what: "average VIN current over one clock period at VIN 3.0 V"}
+      - {name: i_vin_avg_2v4, unit: A, what: "average VIN current over one clock period at VIN 2.4 V"}
+      - {name: i_vin_leak_3v0, unit: A, what: "VIN current with EN low at VIN 3.0 V (operating point)"}
+      - {name: i_vdd_avg, unit: A, what: "average VDD current over one clock period (the reference string)"}
+      - {name: ratio1, unit: "1", what: "V(T1) / V(VIN) at the pulse at threshold 1"}
+      - {name: ratio2, unit: "1", what: "V(T2) / V(VIN) at the pulse at threshold 2"}
+      - {name: ratio3, unit: "1", what: "V(T3) / V(VIN) at the pulse at threshold 3"}
+      - {name: ratio4, unit: "1", what: "V(T4) / V(VIN) at the pulse at threshold 4"}
+      - {name: rho, unit: "1", what: "V(VREF) / V(VDD) with EN high"}
+      - {name: thr1, unit: V, what: "threshold 1 realized: VREF / ratio1 (= VREF N / n_1)"}
+      - {name: thr2, unit: V, what: "threshold 2 realized: VREF / ratio2"}
+      - {name: thr3, unit: V, what: "threshold 3 realized: VREF / ratio3"}
+      - {name: thr4, unit: V, what: "threshold 4 realized: VREF / ratio4"}
+      - {name: tap_max, unit: V, what: "largest voltage of T1..T4 and VREF over the stress run"}
+    run_table:
+      - {figure: settle_err_max, heading: "settle err (uV)", scale: 1e6, format: ".2f"}
+      - {figure: t_settle_max, heading: "t_settle (us)", scale: 1e6, format: ".3f"}
+      - {figure: i_vin_avg_3v0, heading: "I_VIN 3.0 V (uA)", scale: 1e6, format: ".3f"}
+      - {figure: i_vin_avg_2v4, heading: "I_VIN 2.4 V (uA)", scale: 1e6, format: ".3f"}
+      - {figure: i_vin_leak_3v0, heading: "I_VIN EN low (nA)", scale: 1e9, format: ".3f"}
+      - {figure: i_vdd_avg, heading: "I_VDD (uA)", scale: 1e6, format: ".3f"}
+      - {figure: thr1, heading: "thr1 (V)", scale: 1, format: ".4f"}
+      - {figure: thr2, heading: "thr2 (V)", scale: 1, format: ".4f"}
+      - {figure: thr3, heading: "thr3 (V)", scale: 1, format: ".4f"}
+      - {figure: thr4, heading: "thr4 (V)", scale: 1, format: ".4f"}
+      - {figure: tap_max, heading: "tap max (V)", scale: 1, format: ".4f"}
   conditions:
-    vdd: {value: 1.2, unit: V, held_by: bench}
-    vdd_stress: {value: 1.3, unit: V, held_by: bench}
-    vin_settle: {value: [1.3, 3.0], unit: V, held_by: bench}
-    vin_current: {value: [3.0, 2.4], unit: V, held_by: bench}
+    vdd: {value: 1.2, unit: V, held_by: bench, note: "the lower domain's nominal level"}
+    vdd_stress: {value: 1.3, unit: V, held_by: bench, note: "the lower domain's highest level (row 1's window), for the stress case"}
+    vin_settle_lo: {value: 1.3, unit: V, held_by: bench, note: "the storage capacitor's lowest level"}
+    vin_settle_hi: {value: 3.0, unit: V, held_by: bench, note: "the storage capacitor's highest level"}
+    vin_current_hi: {value: 3.0, unit: V, held_by: bench, note: "the storage capacitor's highest level"}
+    vin_current_mid: {value: 2.4, unit: V, held_by: bench, note: "row 2's VIN"}
     vin_stress: {value: 3.0, unit: V, held_by: bench}
-    c_tap: {value: 30e-15, unit: F, held_by: bench}
-    c_vref: {value: 120e-15, unit: F, held_by: bench}
+    c_tap: {value: 30e-15, unit: F, held_by: bench, note: "each tap's load: one comparator input and its wiring (the sizing's estimate)"}
+    c_vref: {value: 120e-15, unit: F, held_by: bench, note: "VREF's load: four comparator inputs"}
+    t_q: {from: cells/qdiv/sizing.json, key: t_q_s, unit: s, note: "the quantizer's clock period"}
+    t_en: {from: cells/qdiv/sizing.json, key: t_en_s, unit: s, note: "EN high from each period's start"}
+    t_clk: {from: cells/qdiv/sizing.json, key: t_clk_s, unit: s, note: "the comparators decide t_clk after EN rises"}
+  corners: ci_short
+  views: [sch, pex]
+  checks:
+    - name: settle_budget
+      kind: max
+      figure: settle_err_max
+      limit_from: {cell_budget: settle_err}
+      gates: true
+      cases: [settle]
+      note: "The taps and VREF at t_clk within 0.1 mV of their final values at every corner of the set, VIN 1.3 and 3.0 V: a derived design budget, not a limit of the specification."
+    - name: tap_stress
+      kind: max
+      figure: tap_max
+      limit_from: {cell_budget: tap_max}
+      gates: true
+      cases: [stress]
+      note: "The largest tap or VREF voltage at VIN 3.0 V, VDD 1.3 V under 1.8 V (the comparators' thin-oxide inputs): a derived bound; the device check holds every 1.8 V device of the cell itself."
+    - name: vin_current
+      kind: report
+      figures: [i_vin_avg_3v0, i_vin_avg_2v4]
+      worst: max
+      cases: [current]
+      partial_for_row: 4
+      gates: false
+      note: "The divider's average current from VIN at its duty cycle: a part of row 4's controller current (the row asks for the whole controller over the discharge); it gates nothing."
+    - name: vin_leakage
+      kind: report
+      figures: [i_vin_leak_3v0]
+      worst: max
+      cases: [current]
+      gates: false
+      note: "VIN current with EN low (the divider off); reported."
+    - name: thresholds
+      kind: report
+      figures: [thr1, thr2, thr3, thr4]
+      worst: max
+      cases: [ratios]
+      gates: false
+      note: "The realized thresholds at tt_27 (no mismatch); their error over the Monte Carlo draws is row 5's, judged on the quantizer."
+  gates:
+    - id: drc
+      report: signoff/drc.json
+      what: "Magic full deck (drc style drc(full)) error count == 0, KLayout sky130A_mr deck (feol, beol, offgrid) error count == 0 and the project's front-end rules (npc over poly contacts, nsdm/psdm enclosure of diff and tap) error count == 0"
+      details_zero: [magic_full_count, klayout_mr_count, project_fe_count]
+    - id: lvs
+      report: signoff/lvs.json
+      what: "netgen: circuits match uniquely, no property, port or pin errors; the project's own port-order check equal to ports above"
+      details_true: [netgen_match, port_order_match, device_counts_match]
+    - id: pex
+      report: signoff/pex.json
+      what: "the extraction passed with an R+C view and the extracted netlist simulated by the same bench at every corner and case (pex/results.json, every record status ok)"
+    - id: ring
+      report: signoff/ring.json
+      what: "guard-ring presence check of the layout"
+    - id: devices_sch
+      report: signoff/devices_sch.json
+      what: "device check of the schematic netlist: only kit devices in the cell, no ideal element, every device within its class's rating in every bench run"
+      details_true: [kit_devices_only, stress_ok]
+    - id: devices_pex
+      report: signoff/devices_pex.json
+      what: "device check of the extracted netlist: only kit devices (plus the extraction's parasitic R and C), every device within its class's rating in every bench run"
+      details_true: [kit_devices_only, stress_ok]
+  independent:
+    module: covast.sizing.qdiv_model
+    note: "The hand analysis of covast/sizing/qdiv_model.py, sharing no code with the bench or the sizing: the resistor network solved by nodal analysis (the unit's resistance from the kit model's equation at the corner's temperature, each switch a conductance from the kit's corner parameters read by a one-device DC run), settling from the string's distributed RC (its slowest mode) and each tap's lumped load, currents from VIN / R_total over the duty cycle plus the charge drawn each period."
+    tolerances:
+      ratio1: {abs: 0.0, rel: 0.002, why: "Tap fraction: 0.2 %. The model's network has the resistors' ideal values; the kit's resistor body has a voltage coefficient (and the heads a different temperature coefficient) the model leaves out, seen as about 0.04 % on the thresholds. A factor of 2, or a tap read as another tap (the nearest two differ by 3.8 %), is far outside."}
+      ratio2: {abs: 0.0, rel: 0.002, why: "As ratio1."}
+      ratio3: {abs: 0.0, rel: 0.002, why: "As ratio1."}
+      ratio4: {abs: 0.0, rel: 0.002, why: "As ratio1."}
+      rho: {abs: 0.0, rel: 0.002, why: "VREF / VDD: as ratio1 (the reference switch's conductance is in the model)."}
+      thr1: {abs: 0.0, rel: 0.002, why: "VREF / ratio1: 0.2 % (3.4 mV at 1.7 V); the two errors of ratio1 and rho partly cancel. A factor of 2 or a swapped pair of thresholds (T3/T4 are 3.8 % apart) is caught."}
+      thr2: {abs: 0.0, rel: 0.002, why: "As thr1."}
+      thr3: {abs: 0.0, rel: 0.002, why: "As thr1."}
+      thr4: {abs: 0.0, rel: 0.002, why: "As thr1."}
+      tap_max: {abs: 0.0, rel: 0.01, why: "The largest tap at VIN 3.0 V is T1's final value (VIN ratio1): 1 %; a factor of 2 is far outside, and the least tap (T4, 33 % lower) reported as the largest is caught."}
+      t_settle_max: {abs: 0.1e-6, rel: 0.35, why: "Time to 0.1 mV: the model's slowest-mode estimate (distributed string plus lumped tap load, from zero) against the waveform: 0.1 us plus 35 %. A factor of 2 on the time constant moves it by 100 %: caught; so is a settling read from the wrong edge (EN falling, t_en later)."}
+      settle_err_max: {abs: 20e-6, rel: 0.0, why: "The model's exponential tail at t_clk is far below a microvolt; the bench sees a few microvolts (its own integration error at reltol 1e-5). 20 uV catches an unsettled tap (a factor of 2 on the time constant leaves about 1 mV at t_clk) but not a factor of 2 on a few microvolts: t_settle_max carries the settling's factor-of-2 check."}
+      i_vin_avg_3v0: {abs: 0.0, rel: 0.05, why: "VIN / (R_string + R_on) and VIN / R_pullup over t_en / t_q, plus the gate's and the string's charge each period: 5 %. A factor of 2 (or the pull-up's current counted twice, about 35 % of the total) is caught."}
+      i_vin_avg_2v4: {abs: 0.0, rel: 0.05, why: "As i_vin_avg_3v0."}
+      i_vdd_avg: {abs: 0.0, rel: 0.05, why: "VDD / (R_reference + R_switch) over t_en / t_q: 5 %; a factor of 2 is caught."}
+      i_vin_leak_3v0: {abs: 20e-9, rel: 0.0, why: "The model bounds the EN-low current by zero (the switch off, the pull-up at VIN); the bench sees 6 pA to 2 nA (subthreshold and junction leakage). 20 nA catches the switch left partly on (about 5 uA at full on) but not a factor of 2 on the leakage itself, which the model does not predict."}
+  faults:
+    - id: qdiv_switch_half_width_layout
+      what: "the input switch drawn at half its width in the layout"
+      must_fail: lvs
+      status: built
+    - id: qdiv_w_past_tolerance
+      what: "the input switch's W just past netgen's tolerance in the schematic sizing"
+      must_fail: lvs
+      status: built
+    - id: qdiv_l_past_tolerance
+      what: "one string unit's L just past netgen's tolerance in the layout"
+      must_fail: lvs
+      status: built
+    - id: qdiv_ports_swapped
+      what: "two ports swapped in the cell's .subckt line"
+      must_fail: lvs
+      status: built
+    - id: qdiv_net_shorted
+      what: "two taps shorted in the layout"
+      must_fail: lvs
+      status: built
+    - id: qdiv_net_opened
+      what: "the tap string opened in the layout"
+      must_fail: lvs
+      status: built
+    - id: qdiv_spacing_cut
+      what: "two resistor rows' urpm closer than urpm.2"
+      must_fail: drc
+      status: built
