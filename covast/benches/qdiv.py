@@ -17,7 +17,9 @@ held high at each pulse's level).
 Cases (the conditions are the specification's: spec/cells/qdiv.yaml, conditions):
 - settle: levels 1.3, 3.0 V at VDD 1.2 V (pulses 0 and 1; pulse 0 starts from the operating point
   with EN low, as every later pulse starts from the divider's off state): each tap's and
-  VREF's value at t_clk and its distance from its final value; settle_err_max = the largest |distance|.
+  VREF's value at t_clk and its distance from its final value (run.json, per_node);
+  settle_err_max = the largest |distance|; t_settle_max = the longest time from EN rising until
+  a node stays within the settling budget (0.1 mV) of its final value, from the waveforms.
 - current: levels 3.0, 3.0, 2.4 V: the average VIN current over period 0 (3.0 V) and period 2
   (2.4 V; VIN moves before pulse 2, outside both periods), the VIN current with EN low (the
   operating point at 3.0 V with EN low: the leakage), the average VDD current over period 0.
@@ -434,22 +436,45 @@ def compare(ng: dict, py: dict, currents: bool = True) -> list[str]:
     return bad
 
 
-def figures(case: str, m: dict, plan: dict) -> tuple[dict, list[str]]:
-    """The case's figures from the measured values, and its own sanity problems (pure function)."""
-    f, bad = {}, []
+def settle_time(t, v, final: float, t_start: float, t_stop: float, tol: float) -> float:
+    """Time from t_start until v stays within tol of final (up to t_stop), from the samples with
+    the crossing interpolated linearly (pure function). 0 when it never leaves the band."""
+    sel = (t >= t_start) & (t <= t_stop)
+    tt, e = t[sel], np.abs(v[sel] - final)
+    out = np.nonzero(e > tol)[0]
+    if out.size == 0:
+        return 0.0
+    i = int(out[-1])
+    if i + 1 >= tt.size:
+        return float(t_stop - t_start)        # still outside the band at the end
+    e0, e1 = e[i], e[i + 1]
+    tc = tt[i] + (tt[i + 1] - tt[i]) * (e0 - tol) / (e0 - e1)
+    return float(tc - t_start)
+
+
+def figures(case: str, m: dict, plan: dict, waves: dict | None = None, params: dict | None = None,
+            tol: float | None = None) -> tuple[dict, list[str], dict]:
+    """The case's figures from the measured values (and, for settle, the waveforms), its own
+    sanity problems and the per-node details kept in run.json (pure function)."""
+    f, bad, detail = {}, [], {}
     if case == "settle":
-        errs = []
+        errs, ts = [], []
         for k in (0, 1):
             tag = _tag(plan["levels"][k])
             for n in NODES:
-                f[f"v_{n}_{tag}"] = m[f"m_{n}_clk_{k}"]
                 e = m[f"m_{n}_clk_{k}"] - m[f"m_{n}_fin_{k}"]
-                f[f"err_{n}_{tag}"] = e
+                detail[f"v_{n}_{tag}"] = m[f"m_{n}_clk_{k}"]
+                detail[f"err_{n}_{tag}"] = e
                 errs.append(abs(e))
+                tp = params[f"tp{k}"]
+                t_s = settle_time(waves["time"], waves[n], m[f"m_{n}_fin_{k}"], tp, params[f"tp{k}_end"], tol)
+                detail[f"t_settle_{n}_{tag}"] = t_s
+                ts.append(t_s)
             fin = [m[f"m_t{i}_fin_{k}"] for i in range(1, 5)]
             if not (plan["levels"][k] > fin[0] > fin[1] > fin[2] > fin[3] > 0):
                 bad.append(f"final taps at VIN {plan['levels'][k]} V not in falling order T1 > T2 > T3 > T4 > 0: {fin}")
         f["settle_err_max"] = max(errs)
+        f["t_settle_max"] = max(ts)
     elif case == "current":
         # periods 0 and 2: no VIN move inside either (levels a, a, b: the move is before pulse 2)
         f["i_vin_avg_" + _tag(plan["levels"][0])] = -m["m_ivin_avg_0"]
@@ -478,7 +503,7 @@ def figures(case: str, m: dict, plan: dict) -> tuple[dict, list[str]]:
     for k, v in f.items():
         if not math.isfinite(v):
             bad.append(f"figure {k} not finite")
-    return f, bad
+    return f, bad, detail
 
 
 def _tag(v: float) -> str:
@@ -516,9 +541,10 @@ def run_one(job: dict) -> dict:
         np.savez_compressed(folder / "nodes.npz", **nodes)
         py = recompute(nodes, cur, job["params"])
         problems = compare(values, py, currents=job["case"] == "current")
-        figs, bad = figures(job["case"], values, job["plan"])
+        figs, bad, detail = figures(job["case"], values, job["plan"], nodes, job["params"], job["settle_tol"])
         rec["figures"] = figs
         info["values"] = values
+        info["per_node"] = detail
         if problems or bad:
             rec["reason"] = "; ".join((problems + bad)[:6])
             return rec
@@ -573,6 +599,10 @@ def main(argv=None) -> int:
             if c not in CASES:
                 raise BenchError(f"unknown case {c!r}")
         cond = load_conditions(spec)
+        try:
+            settle_tol = float(spec["cells"][CELL]["budgets"]["settle_err"]["value"])
+        except (KeyError, TypeError, ValueError) as e:
+            raise BenchError(f"no budget settle_err for {CELL}: {e}") from None
         timing = load_timing()
         tb = netlist_testbench(paths.build_dir() / CELL / "bench")
         jobs = []
@@ -594,6 +624,7 @@ def main(argv=None) -> int:
                 folder = out_root / "runs" / f"{c.token}_{case}"
                 write_run(folder, c, case, model, dut, tb, params, len(plan["levels"]))
                 jobs.append({"folder": folder, "corner": c, "case": case, "rc_corner": rc, "plan": plan,
+                             "settle_tol": settle_tol,
                              "params": params, "dut": dut,
                              "dut_sha256": hashlib.sha256(dut.read_bytes()).hexdigest()})
     except (BenchError, corners_mod.CornerError, RuntimeError, OSError) as e:
@@ -605,7 +636,7 @@ def main(argv=None) -> int:
     out_root.mkdir(parents=True, exist_ok=True)
     results_file.write_text(json.dumps(res, indent=1) + "\n")
     for r in records:
-        figs = ", ".join(f"{k}={v:.6g}" for k, v in r["figures"].items() if not k.startswith(("v_", "err_")))
+        figs = ", ".join(f"{k}={v:.6g}" for k, v in r["figures"].items())
         print(f"{r['corner']:8s} {r['case']:8s} {r['status']:6s} {figs} {r['reason']}")
     failed = [r for r in records if r["status"] != "ok"]
     print(f"qdiv bench: {len(records) - len(failed)} of {len(records)} runs ok; {paths.portable(results_file)}")
