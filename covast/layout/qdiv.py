@@ -12,7 +12,7 @@ Floor plan (y up):
     |  p-tap guard ring (VSS) around everything                     |
     |   devices:  MP (pfet_g5v0d10v5, n-well on VIN, hvi)           |
     |             MN (nfet_g5v0d10v5, hvi)   MR (nfet_01v8)         |
-    |   channel:  met4 tracks VIN GP EN TOP RB VSS VDD VREF T1..T4 J |
+    |   channel:  met4 tracks VIN GP EN VSS TOP RB VDD VREF J T1..T4 |
     |  RPU  |  resistor array: rows of row_units res_xhigh_po_5p73  |
     | strips|  strips, one dummy at each end of every row, the last |
     |       |  row filled up with dummies; met2 ties the dummies    |
@@ -45,7 +45,12 @@ from covast.sizing import qdiv as sizing_mod
 CELL = "qdiv"
 PORTS = list(sizing_mod.PORTS)
 INTERNAL = ["TOP", "GP", "RB"]      # internal nets named by plain labels, as in the schematic
-TRACKS = ["VIN", "GP", "EN", "TOP", "RB", "VSS", "VDD", "VREF", "T1", "T2", "T3", "T4", "J"]
+# met4 tracks from the array side up: the array's nets first (their columns come up from the
+# array), the devices' nets last (their columns come down from the devices), so no column of
+# the switching gate net GP (or EN) crosses a tap's track; the array's tracks start right of
+# the pull-up's columns for the same reason
+TRACKS = ["T4", "T3", "T2", "T1", "J", "VREF", "VDD", "RB", "TOP", "VSS", "EN", "GP", "VIN"]
+FULL_TRACKS = ("VSS", "EN", "GP", "VIN")
 
 # geometry choices (nm)
 ROW_GAP = nm(1.30)        # poly to poly between rows (urpm 0.2 past poly: urpm.2 0.84 kept)
@@ -248,11 +253,13 @@ def build(s: dict):
             x = ml.x1 + nm(4.0)
     # ---------------------------------------------------------------- channel tracks
     x_left = min(x_pu, arr_bb.left) - nm(1.0)
+    x_arr_left = arr_bb.left - nm(1.0)
     x_right = max(arr_bb.right, x) + nm(1.0)
     track = {}
     for i, net in enumerate(TRACKS):
         yt = y_ch0 + i * TRACK_P
-        track[net] = cv.rect("met4", box(x_left, yt, x_right, yt + TRACK_W))
+        xl = x_left if net in FULL_TRACKS else x_arr_left
+        track[net] = cv.rect("met4", box(xl, yt, x_right, yt + TRACK_W))
 
     def ty(net):
         t = track[net]

@@ -81,11 +81,16 @@ W_FINGER_R, L_R = 5.0, 0.15
 # timing
 T_Q = 10e-6                                   # s, quantizer clock period of the benches
 V_SETTLE = 0.1e-3                             # V, taps within this of their final value at t_clk
-SETTLE_SAFETY = 1.4                           # times the estimated settling time
+SETTLE_SAFETY = 1.3                           # times the estimated settling time
 T_DECIDE = 0.1e-6                             # s, comparator decision before EN (and CLK) fall
 T_GRID = 0.05e-6                              # s, t_clk and t_en rounded up to this
-C_CMP_IN = 30e-15                             # F, one comparator input plus its wiring (estimate)
+C_CMP_IN = 30e-15                             # F, one comparator input (estimate; the bench's load)
 C_VREF_IN = 4 * C_CMP_IN                      # F, VREF drives four comparator inputs
+# wiring (the extraction of the first layout, R+C at the nominal corner): each string node's
+# metal (heads, links; Magic also counts the poly heads outside the resistor id, which the
+# device model already holds) 5.0-5.4 fF; each tap's met3 column and met4 track 45-52 fF
+C_NODE_WIRE = 5.5e-15
+C_TAP_WIRE = 55e-15
 
 
 class SizingError(ValueError):
@@ -327,12 +332,13 @@ def size(devtable: dict, thr, thr_source: str, budget: float, nominal: str = "tt
 
     r_th = [thev(n) for n in taps]
     r_ref_th = (a * r_u + dn["rho_n_lv"] / w_r) * ((M - a) * r_u) / (M * r_u + dn["rho_n_lv"] / w_r)
-    # settling: the string's own distributed RC (slowest mode R C / pi^2) plus the largest tap's
-    # Thevenin resistance on its lumped load; the gate pull-down's edge before it
+    # settling: the string's own distributed RC (slowest mode R C / pi^2, the device's and the
+    # wiring's capacitance) plus the largest tap's Thevenin resistance on its lumped load
+    # (comparator input and wiring); the gate pull-down's edge before it
     c_u = dn["c_res_per_um2"] * W_U * L
     c_gp = max(d["cg_p"] for d in devtable.values()) * w_p
-    tau_str = r_str * N * c_u / math.pi ** 2 + max(r_th) * C_CMP_IN
-    tau_ref = r_ref_str * M * c_u / math.pi ** 2 + r_ref_th * C_VREF_IN
+    tau_str = r_str * N * (c_u + C_NODE_WIRE) / math.pi ** 2 + max(r_th) * (C_CMP_IN + C_TAP_WIRE)
+    tau_ref = r_ref_str * M * (c_u + C_NODE_WIRE) / math.pi ** 2 + r_ref_th * (C_VREF_IN + C_TAP_WIRE)
     r_n_slow = devtable[slowest_nhv]["rho_n_hv"] / w_n
     t_gate = 3 * r_n_slow * c_gp
     n_tau = math.log(VIN_MAX / V_SETTLE)
@@ -346,7 +352,7 @@ def size(devtable: dict, thr, thr_source: str, budget: float, nominal: str = "tt
     def i_avg(vin, dev=dn):
         rp = interp_rho_p(dev, vin, points) / w_p
         i_on = vin / (r_str + rp) + vin / (r_pu + dev["rho_n_hv"] / w_n)
-        q = (c_gp + N * c_u / 2) * vin   # gate and string charge drawn once per period
+        q = (c_gp + N * (c_u + C_NODE_WIRE) / 2 + 4 * C_TAP_WIRE / 2) * vin   # gate, string, taps: once per period
         return i_on * duty + q / T_Q
 
     tap_max = VIN_MAX * taps[0] * r_u / (r_str + interp_rho_p(dn, VIN_MAX, points) / w_p)

@@ -27,6 +27,10 @@ input switch's gate charge over a VIN swing.
   switch's gate at VIN): the model predicts 0.
 - Stress (case stress): the largest of T1's value at VIN 3.0 V (EN high) and VREF with EN low
   (VDD).
+- Extracted view: the wiring's capacitance from the extracted netlist of the corner's RC pair
+  (every capacitor summed onto both of its nets, a node NET.x counted as NET): each string
+  node's mean extra capacitance (the nets between two units that carry no name of the cell)
+  is added to the unit's, each tap's and VREF's own to its load. The schematic view has none.
 """
 from __future__ import annotations
 
@@ -163,6 +167,45 @@ def solve_network(N: int, taps, M: int, a: int, r_u: float, r_p: float, r_r: flo
     return out
 
 
+NAMED = ("T1", "T2", "T3", "T4", "VREF", "VDD", "RB", "TOP", "VSS", "VIN", "EN", "GP", "J")
+
+
+def _cvalue(t: str) -> float:
+    scale = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+    t = t.strip().lower()
+    if t and t[-1] in scale:
+        return float(t[:-1]) * scale[t[-1]]
+    return float(t)
+
+
+def wiring(netlist: Path, unit_model: str) -> dict:
+    """Extracted capacitance per net (every C summed onto both nets, NET.x as NET), the mean over
+    the string's unnamed nodes (nets joining unit terminals), and the named nets'."""
+    if not Path(netlist).is_file():
+        raise ModelError(f"extracted netlist {netlist} does not exist")
+    cap: dict = {}
+    res_nets: dict = {}
+    for line in Path(netlist).read_text().splitlines():
+        t = line.split()
+        if len(t) >= 4 and t[0][0] in "Cc":
+            try:
+                v = _cvalue(t[3])
+            except ValueError:
+                raise ModelError(f"capacitor line not understood: {line.strip()}") from None
+            for n in t[1:3]:
+                k = n.split(".")[0]
+                cap[k] = cap.get(k, 0.0) + v
+        elif len(t) >= 5 and t[0][0] in "Xx" and unit_model.lower() in line.lower():
+            for n in t[1:3]:
+                k = n.split(".")[0]
+                res_nets[k] = res_nets.get(k, 0) + 1
+    inner = [n for n, cnt in res_nets.items() if cnt == 2 and n.upper() not in NAMED]
+    if not inner:
+        raise ModelError(f"{netlist}: no string node found")
+    return {"node_mean": sum(cap.get(n, 0.0) for n in inner) / len(inner),
+            "named": {n: cap.get(n, 0.0) for n in NAMED}}
+
+
 def prepare(spec: dict, view: str, build_root: Path, sizing_file: Path | None = None) -> dict:
     if view not in ("sch", "pex"):
         raise ModelError(f"view {view!r}: the model knows sch and pex")
@@ -183,7 +226,19 @@ def prepare(spec: dict, view: str, build_root: Path, sizing_file: Path | None = 
     vins = sorted({cond["vin_settle_lo"], cond["vin_settle_hi"], cond["vin_current_hi"],
                    cond["vin_current_mid"], cond["vin_stress"], *thr})
     return {"spec": spec, "view": view, "build_root": Path(build_root), "sizing": sz, "cond": cond,
-            "budget": budget, "thr": thr, "vins": vins, "vdd": cond["vdd"], "cache": {}}
+            "budget": budget, "thr": thr, "vins": vins, "vdd": cond["vdd"], "cache": {}, "wiring": {}}
+
+
+def wire(ctx: dict, corner: str) -> dict:
+    """The extracted wiring at the corner's RC pair (pex view), zero on the schematic view."""
+    if ctx["view"] == "sch":
+        return {"node_mean": 0.0, "named": {n: 0.0 for n in NAMED}}
+    proc = corner.split("_")[0]
+    rc = ctx["spec"]["corners"]["rc_pairs"][proc]
+    if rc not in ctx["wiring"]:
+        path = ctx["build_root"] / CELL / "pex" / f"{CELL}_pex_{rc}.spice"
+        ctx["wiring"][rc] = wiring(path, ctx["sizing"]["unit"]["model"])
+    return ctx["wiring"][rc]
 
 
 def _net(ctx, e, vin, vdd):
@@ -212,9 +267,11 @@ def predict(ctx: dict, corner: str, case: str) -> dict:
             out[f"thr{i + 1}"] = v["VREF"] / r
         out["rho"] = _net(ctx, e, ctx["thr"][0], vdd)["VREF"] / vdd
         return out
+    w = wire(ctx, corner)
+    c_node = e["c_u"] + w["node_mean"]
     if case == "settle":
         r_str = N * e["r_u"]
-        c_str = N * e["c_u"]
+        c_str = N * c_node
         tau1 = r_str * c_str / math.pi ** 2
         worst_t, worst_err = 0.0, 0.0
         for vin in (cond["vin_settle_lo"], cond["vin_settle_hi"]):
@@ -224,15 +281,15 @@ def predict(ctx: dict, corner: str, case: str) -> dict:
                 x = n / N
                 top = (N - n) * e["r_u"] + rp
                 r_th = top * n * e["r_u"] / (top + n * e["r_u"])
-                tau = tau1 + r_th * cond["c_tap"]
+                tau = tau1 + r_th * (cond["c_tap"] + w["named"][f"T{i + 1}"])
                 amp = 2 / math.pi * vin * math.sin(math.pi * x)
                 t_s = T_EDGE / 2 + tau * math.log(max(amp / ctx["budget"], 1.0))
                 worst_t = max(worst_t, t_s)
                 worst_err = max(worst_err, amp * math.exp(-(t_clk - T_EDGE / 2) / tau))
             # VREF: the reference string's own line and its load
             r_ref = M * e["r_u"]
-            tau_r = r_ref * M * e["c_u"] / math.pi ** 2 + \
-                (a * e["r_u"] + e["r_r"]) * (M - a) * e["r_u"] / (r_ref + e["r_r"]) * cond["c_vref"]
+            tau_r = r_ref * M * c_node / math.pi ** 2 + \
+                (a * e["r_u"] + e["r_r"]) * (M - a) * e["r_u"] / (r_ref + e["r_r"]) * (cond["c_vref"] + w["named"]["VREF"])
             amp_r = vdd - v["VREF"]
             worst_t = max(worst_t, T_EDGE / 2 + tau_r * math.log(max(amp_r / ctx["budget"], 1.0)))
         return {"settle_err_max": worst_err, "t_settle_max": worst_t}
@@ -243,12 +300,12 @@ def predict(ctx: dict, corner: str, case: str) -> dict:
         for key, vin in (("i_vin_avg_3v0", cond["vin_current_hi"]), ("i_vin_avg_2v4", cond["vin_current_mid"])):
             v = _net(ctx, e, vin, vdd)
             i_on = vin / (N * e["r_u"] + e["r_p"][vin]) + vin / (e["r_pu"] * s["pullup"]["count"] + e["r_n"])
-            q = (N * e["c_u"]) * vin / 2 + c_tap * sum(v[f"T{i}"] for i in range(1, 5)) \
-                + e["q_g"] / max(ctx["vins"]) * vin
+            q = (N * c_node) * vin / 2 + sum((c_tap + w["named"][f"T{i}"]) * v[f"T{i}"] for i in range(1, 5)) \
+                + e["q_g"] / max(ctx["vins"]) * vin + w["named"]["TOP"] * v["TOP"]
             out[key] = i_on * duty + q / t_q
         v = _net(ctx, e, cond["vin_current_hi"], vdd)
         i_ref = vdd / (M * e["r_u"] + e["r_r"])
-        q_ref = cond["c_vref"] * (vdd - v["VREF"]) + M * e["c_u"] * (vdd - v["VREF"]) / 2
+        q_ref = (cond["c_vref"] + w["named"]["VREF"]) * (vdd - v["VREF"]) + M * c_node * (vdd - v["VREF"]) / 2
         out["i_vdd_avg"] = i_ref * duty + q_ref / t_q
         out["i_vin_leak_3v0"] = 0.0
         return out

@@ -158,9 +158,9 @@ qdiv:
       thr2: {abs: 0.0, rel: 0.002, why: "As thr1."}
       thr3: {abs: 0.0, rel: 0.002, why: "As thr1."}
       thr4: {abs: 0.0, rel: 0.002, why: "As thr1."}
-      tap_max: {abs: 0.0, rel: 0.01, why: "The largest tap at VIN 3.0 V is T1's final value (VIN ratio1): 1 %; a factor of 2 is far outside, and the least tap (T4, 33 % lower) reported as the largest is caught."}
+      tap_max: {abs: 0.0, rel: 0.02, why: "The largest tap at VIN 3.0 V: the model's T1 final value (VIN ratio1), or VDD (VREF with EN low): 2 %. Seen at ci_short: the schematic within 0.6 mV; the extracted view 15-17 mV higher (when EN falls, the reference string rises to VDD and couples into the taps' met3 columns, which cross the reference rows: about 13 fF from T1 to one reference node; the comparators are in reset then), which the model leaves out. A factor of 2 is far outside, and the least tap (T4, 33 % lower) reported as the largest is caught."}
       t_settle_max: {abs: 0.05e-6, rel: 0.2, why: "Time to 0.1 mV: the model's slowest-mode estimate (distributed string plus lumped tap load, from zero) against the waveform: 0.05 us plus 20 %. Seen at ci_short on the schematic: the bench 2-4 % above the model (1.50-1.54 us against 1.47-1.48 us). A factor of 2 on the time constant moves it by about 100 %: caught; so is a settling read from the wrong edge (EN falling, t_en later)."}
-      settle_err_max: {abs: 0.5e-6, rel: 0.4, why: "The tail left at t_clk: the model's slowest mode, amplitude (2/pi) VIN sin(pi x), decaying over t_clk: 0.5 uV plus 40 %. Seen at ci_short on the schematic: 3.3-3.9 uV on the bench against 2.9-3.0 uV. A factor of 2 on the tail (3 uV more) is over the 1.7 uV allowed; a factor of 2 on the time constant leaves about a millivolt."}
+      settle_err_max: {abs: 5e-6, rel: 0.4, why: "The tail left at t_clk: the model's slowest mode, amplitude (2/pi) VIN sin(pi x), decaying over t_clk, is below 1e-8 V at t_clk = 3.45 us; the bench sees 0.2-0.9 uV, its own integration floor (reltol 1e-5), not the circuit. 5 uV plus 40 % catches a tap left unsettled by a factor of 2 on the time constant (about 0.5 mV at t_clk) but not a factor of 2 on the floor: t_settle_max carries the settling's factor-of-2 check."}
       i_vin_avg_3v0: {abs: 0.0, rel: 0.08, why: "VIN / (R_string + R_on) and VIN / R_pullup over t_en / t_q, plus the string's charge (C_string VIN / 2), the taps' loads and the switch's gate each period: 8 %. Seen at ci_short on the schematic: the model 3.9-5.1 % above the bench (which part of the charge it overstates was not measured). A factor of 2, or the pull-up's current (about 28 % of the total) left out or counted twice, is caught."}
       i_vin_avg_2v4: {abs: 0.0, rel: 0.08, why: "As i_vin_avg_3v0."}
       i_vdd_avg: {abs: 0.0, rel: 0.05, why: "VDD / (R_reference + R_switch) over t_en / t_q: 5 %; a factor of 2 is caught."}

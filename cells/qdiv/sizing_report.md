@@ -21,8 +21,8 @@ Written by `python -m covast.sizing.qdiv`; the model is in covast/sizing/qdiv.py
 - pull-down MN nfet_g5v0d10v5 1 x 5.0 um / 0.5 um: GP at most 10.3 mV with EN = 1.1 V, VIN 3.0 V, slowest corner
 - reference switch MR nfet_01v8 5 x 5.0 um / 0.15 um: 62 ohm nominal
 - corner shift of the thresholds through the switches: at most 0.030%
-- settling: string tau 137.81 ns, VREF tau 6.55 ns, gate 0.48 ns: 1421 ns to 0.1 mV -> t_clk = 2.00 us (1.4 x), t_en = 2.10 us, t_q = 10 us
-- average VIN current 1374 nA at 3.0 V, 1099 nA at 2.4 V (on: 5.40 uA at 3.0 V); VDD 1932 nA
+- settling: string tau 256.10 ns, VREF tau 10.69 ns, gate 0.48 ns: 2641 ns to 0.1 mV -> t_clk = 3.45 us (1.3 x), t_en = 3.55 us, t_q = 10 us
+- average VIN current 2379 nA at 3.0 V, 1903 nA at 2.4 V (on: 5.40 uA at 3.0 V); VDD 3265 nA
 - largest tap at VIN 3.0 V: 1.473 V (the brief's bound rho x 1.3 x 3.0 / Vin_1 = 1.595 V) under 1.8 V / 1.1
 
 Device figures per corner:
