@@ -681,7 +681,11 @@ def main(argv=None):
         if why:
             print(f"sizing: {why}")
             return 1
-        print(f"sizing: committed sizing.json and {PARAMS_FILE.name} agree")
+        # the drawn schematic's unit counts follow the sizing (covast.sizing.qdiv_sch)
+        from covast.sizing import qdiv_sch
+        if qdiv_sch.main(["--check"]) != 0:
+            return 1
+        print(f"sizing: committed sizing.json, {PARAMS_FILE.name} and the drawing agree")
         return 0
     a.out.mkdir(parents=True, exist_ok=True)
     target.write_text(json.dumps(sizing, indent=1, sort_keys=True) + "\n")
