@@ -318,7 +318,7 @@ def test_ratios_figures_and_sanity():
         m[f"m_vref_end_{k}"] = 0.8333
         m[f"m_vdd_end_{k}"] = 1.2
     f, bad, _ = bench.figures("ratios", m, plan)
-    assert not bad and f["thr1"] == pytest.approx(0.8333 / 0.49) and f["rho"] == pytest.approx(0.8333 / 1.2)
+    assert not bad and f["thr1"] == pytest.approx(0.8333 / 0.49) and f["vref_frac"] == pytest.approx(0.8333 / 1.2)
     m["m_t1_end_0"], m["m_t2_end_1"] = m["m_t2_end_1"] / 2.1 * 1.7, m["m_t1_end_0"] / 1.7 * 2.1
     _, bad, _ = bench.figures("ratios", m, plan)
     assert any("rising" in b for b in bad)

@@ -493,7 +493,7 @@ def figures(case: str, m: dict, plan: dict, waves: dict | None = None, params: d
             f[f"thr{i}"] = m[f"m_vref_end_{k}"] / r
             if not 0 < r < 1:
                 bad.append(f"ratio{i} = {r} outside (0, 1)")
-        f["rho"] = m["m_vref_end_0"] / m["m_vdd_end_0"]
+        f["vref_frac"] = m["m_vref_end_0"] / m["m_vdd_end_0"]
         if not (f["thr1"] < f["thr2"] < f["thr3"] < f["thr4"]):
             bad.append("thresholds not rising")
     elif case == "stress":

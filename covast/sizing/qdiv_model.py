@@ -11,7 +11,7 @@ input switch's gate charge over a VIN swing.
 
 - Ratios (case ratios): the resistor network solved by nodal analysis (numpy): VIN - R_p(VIN)
   - TOP - N units - VSS, taps n_i units above VSS; VDD - (M - a) units - VREF - a units - RB -
-  R_r - VSS. Pulse i is at the sizing's realized threshold i; ratio_i = V(Ti) / VIN, rho =
+  R_r - VSS. Pulse i is at the sizing's realized threshold i; ratio_i = V(Ti) / VIN, vref_frac =
   VREF / VDD, thr_i = VREF / ratio_i.
 - Settling (case settle): at each VIN level the taps start at 0 V (EN low) and move to the
   network's solution; the string is a distributed RC line (R_str, C_str) between two held
@@ -265,7 +265,7 @@ def predict(ctx: dict, corner: str, case: str) -> dict:
             r = v[f"T{i + 1}"] / vin
             out[f"ratio{i + 1}"] = r
             out[f"thr{i + 1}"] = v["VREF"] / r
-        out["rho"] = _net(ctx, e, ctx["thr"][0], vdd)["VREF"] / vdd
+        out["vref_frac"] = _net(ctx, e, ctx["thr"][0], vdd)["VREF"] / vdd
         return out
     w = wire(ctx, corner)
     c_node = e["c_u"] + w["node_mean"]

@@ -52,7 +52,7 @@ qdiv:
       - {name: ratio2, unit: "1", what: "V(T2) / V(VIN) at the pulse at threshold 2"}
       - {name: ratio3, unit: "1", what: "V(T3) / V(VIN) at the pulse at threshold 3"}
       - {name: ratio4, unit: "1", what: "V(T4) / V(VIN) at the pulse at threshold 4"}
-      - {name: rho, unit: "1", what: "V(VREF) / V(VDD) with EN high"}
+      - {name: vref_frac, unit: "1", what: "V(VREF) / V(VDD) with EN high"}
       - {name: thr1, unit: V, what: "threshold 1 realized: VREF / ratio1 (= VREF N / n_1)"}
       - {name: thr2, unit: V, what: "threshold 2 realized: VREF / ratio2"}
       - {name: thr3, unit: V, what: "threshold 3 realized: VREF / ratio3"}
@@ -153,7 +153,7 @@ qdiv:
       ratio2: {abs: 0.0, rel: 0.002, why: "As ratio1."}
       ratio3: {abs: 0.0, rel: 0.002, why: "As ratio1."}
       ratio4: {abs: 0.0, rel: 0.002, why: "As ratio1."}
-      rho: {abs: 0.0, rel: 0.002, why: "VREF / VDD: as ratio1 (the reference switch's conductance is in the model)."}
+      vref_frac: {abs: 0.0, rel: 0.002, why: "VREF / VDD: as ratio1 (the reference switch's conductance is in the model)."}
       thr1: {abs: 0.0, rel: 0.002, why: "VREF / ratio1: 0.2 % (3.4 mV at 1.7 V); the two errors of ratio1 and rho partly cancel. A factor of 2 or a swapped pair of thresholds (T3/T4 are 3.8 % apart) is caught."}
       thr2: {abs: 0.0, rel: 0.002, why: "As thr1."}
       thr3: {abs: 0.0, rel: 0.002, why: "As thr1."}
