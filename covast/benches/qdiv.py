@@ -17,7 +17,9 @@ held high at each pulse's level).
 Cases (the conditions are the specification's: spec/cells/qdiv.yaml, conditions):
 - settle: levels 1.3, 3.0 V at VDD 1.2 V (pulses 0 and 1; pulse 0 starts from the operating point
   with EN low, as every later pulse starts from the divider's off state): each tap's and
-  VREF's value at t_clk and its distance from its final value; settle_err_max = the largest |distance|.
+  VREF's value at t_clk and its distance from its final value (run.json, per_node);
+  settle_err_max = the largest |distance|; t_settle_max = the longest time from EN rising until
+  a node stays within the settling budget (0.1 mV) of its final value, from the waveforms.
 - current: levels 3.0, 3.0, 2.4 V: the average VIN current over period 0 (3.0 V) and period 2
   (2.4 V; VIN moves before pulse 2, outside both periods), the VIN current with EN low (the
   operating point at 3.0 V with EN low: the leakage), the average VDD current over period 0.
@@ -46,7 +48,6 @@ import sys
 from pathlib import Path
 
 import numpy as np
-import yaml
 
 from covast import corners as corners_mod
 from covast import paths, xschem
@@ -55,7 +56,6 @@ from covast.signoff import devices as dv
 CELL = "qdiv"
 BENCH_DIR = paths.BENCHES / CELL
 TESTBENCH = BENCH_DIR / "qdiv_tb.sch"
-SPEC_FILE = paths.SPEC_DIR / "cells" / f"{CELL}.yaml"
 PORTS = ("vin", "en", "vdd", "vss", "t1", "t2", "t3", "t4", "vref")
 NODES = ("t1", "t2", "t3", "t4", "vref")
 SPICEINIT = """\
@@ -91,29 +91,29 @@ class BenchError(RuntimeError):
 
 
 # --------------------------------------------------------------------------- inputs
-def load_conditions(path: Path | None = None) -> dict:
-    """The bench's conditions from the cell's specification file (cells' own file, read strictly
-    for what the bench needs)."""
-    path = Path(path) if path else SPEC_FILE
+COND_KEYS = ("vdd", "vdd_stress", "vin_settle_lo", "vin_settle_hi", "vin_current_hi", "vin_current_mid",
+             "vin_stress", "c_tap", "c_vref")
+
+
+def load_conditions(spec: dict | None = None) -> dict:
+    """The bench's conditions from the cell's section of the specification (the flow's loader)."""
+    if spec is None:
+        spec = corners_mod.load_spec()
     try:
-        c = yaml.safe_load(path.read_text())[CELL]["conditions"]
-    except (OSError, yaml.YAMLError, KeyError, TypeError) as e:
-        raise BenchError(f"no conditions for {CELL} in {path}: {e}") from None
+        c = spec["cells"][CELL]["conditions"]
+    except (KeyError, TypeError) as e:
+        raise BenchError(f"the specification has no conditions for {CELL}: {e}") from None
     out = {}
-    for key in ("vdd", "vdd_stress", "vin_settle", "vin_current", "vin_stress", "c_tap", "c_vref"):
+    for key in COND_KEYS:
         v = c.get(key)
         if not isinstance(v, dict) or "value" not in v:
-            raise BenchError(f"{path}: condition {key} missing or without a value")
-        val = v["value"]
-        vals = val if isinstance(val, list) else [val]
-        vals = [_number(x) for x in vals]
-        if not vals or not all(isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
-                               and x > 0 for x in vals):
-            raise BenchError(f"{path}: condition {key} = {val!r} is not a positive number (or list)")
-        out[key] = [float(x) for x in vals] if isinstance(val, list) else float(vals[0])
-    for key, n in (("vin_settle", 2), ("vin_current", 2)):
-        if not isinstance(out[key], list) or len(out[key]) != n:
-            raise BenchError(f"{path}: condition {key} must list {n} levels")
+            raise BenchError(f"condition {key} missing or without a value")
+        x = _number(v["value"])
+        if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x) or x <= 0:
+            raise BenchError(f"condition {key} = {v['value']!r} is not a positive number")
+        out[key] = float(x)
+    out["vin_settle"] = [out["vin_settle_lo"], out["vin_settle_hi"]]
+    out["vin_current"] = [out["vin_current_hi"], out["vin_current_mid"]]
     return out
 
 
@@ -436,22 +436,45 @@ def compare(ng: dict, py: dict, currents: bool = True) -> list[str]:
     return bad
 
 
-def figures(case: str, m: dict, plan: dict) -> tuple[dict, list[str]]:
-    """The case's figures from the measured values, and its own sanity problems (pure function)."""
-    f, bad = {}, []
+def settle_time(t, v, final: float, t_start: float, t_stop: float, tol: float) -> float:
+    """Time from t_start until v stays within tol of final (up to t_stop), from the samples with
+    the crossing interpolated linearly (pure function). 0 when it never leaves the band."""
+    sel = (t >= t_start) & (t <= t_stop)
+    tt, e = t[sel], np.abs(v[sel] - final)
+    out = np.nonzero(e > tol)[0]
+    if out.size == 0:
+        return 0.0
+    i = int(out[-1])
+    if i + 1 >= tt.size:
+        return float(t_stop - t_start)        # still outside the band at the end
+    e0, e1 = e[i], e[i + 1]
+    tc = tt[i] + (tt[i + 1] - tt[i]) * (e0 - tol) / (e0 - e1)
+    return float(tc - t_start)
+
+
+def figures(case: str, m: dict, plan: dict, waves: dict | None = None, params: dict | None = None,
+            tol: float | None = None) -> tuple[dict, list[str], dict]:
+    """The case's figures from the measured values (and, for settle, the waveforms), its own
+    sanity problems and the per-node details kept in run.json (pure function)."""
+    f, bad, detail = {}, [], {}
     if case == "settle":
-        errs = []
+        errs, ts = [], []
         for k in (0, 1):
             tag = _tag(plan["levels"][k])
             for n in NODES:
-                f[f"v_{n}_{tag}"] = m[f"m_{n}_clk_{k}"]
                 e = m[f"m_{n}_clk_{k}"] - m[f"m_{n}_fin_{k}"]
-                f[f"err_{n}_{tag}"] = e
+                detail[f"v_{n}_{tag}"] = m[f"m_{n}_clk_{k}"]
+                detail[f"err_{n}_{tag}"] = e
                 errs.append(abs(e))
+                tp = params[f"tp{k}"]
+                t_s = settle_time(waves["time"], waves[n], m[f"m_{n}_fin_{k}"], tp, params[f"tp{k}_end"], tol)
+                detail[f"t_settle_{n}_{tag}"] = t_s
+                ts.append(t_s)
             fin = [m[f"m_t{i}_fin_{k}"] for i in range(1, 5)]
             if not (plan["levels"][k] > fin[0] > fin[1] > fin[2] > fin[3] > 0):
                 bad.append(f"final taps at VIN {plan['levels'][k]} V not in falling order T1 > T2 > T3 > T4 > 0: {fin}")
         f["settle_err_max"] = max(errs)
+        f["t_settle_max"] = max(ts)
     elif case == "current":
         # periods 0 and 2: no VIN move inside either (levels a, a, b: the move is before pulse 2)
         f["i_vin_avg_" + _tag(plan["levels"][0])] = -m["m_ivin_avg_0"]
@@ -470,7 +493,7 @@ def figures(case: str, m: dict, plan: dict) -> tuple[dict, list[str]]:
             f[f"thr{i}"] = m[f"m_vref_end_{k}"] / r
             if not 0 < r < 1:
                 bad.append(f"ratio{i} = {r} outside (0, 1)")
-        f["rho"] = m["m_vref_end_0"] / m["m_vdd_end_0"]
+        f["vref_frac"] = m["m_vref_end_0"] / m["m_vdd_end_0"]
         if not (f["thr1"] < f["thr2"] < f["thr3"] < f["thr4"]):
             bad.append("thresholds not rising")
     elif case == "stress":
@@ -480,7 +503,7 @@ def figures(case: str, m: dict, plan: dict) -> tuple[dict, list[str]]:
     for k, v in f.items():
         if not math.isfinite(v):
             bad.append(f"figure {k} not finite")
-    return f, bad
+    return f, bad, detail
 
 
 def _tag(v: float) -> str:
@@ -518,9 +541,10 @@ def run_one(job: dict) -> dict:
         np.savez_compressed(folder / "nodes.npz", **nodes)
         py = recompute(nodes, cur, job["params"])
         problems = compare(values, py, currents=job["case"] == "current")
-        figs, bad = figures(job["case"], values, job["plan"])
+        figs, bad, detail = figures(job["case"], values, job["plan"], nodes, job["params"], job["settle_tol"])
         rec["figures"] = figs
         info["values"] = values
+        info["per_node"] = detail
         if problems or bad:
             rec["reason"] = "; ".join((problems + bad)[:6])
             return rec
@@ -574,7 +598,11 @@ def main(argv=None) -> int:
         for c in cases:
             if c not in CASES:
                 raise BenchError(f"unknown case {c!r}")
-        cond = load_conditions()
+        cond = load_conditions(spec)
+        try:
+            settle_tol = float(spec["cells"][CELL]["budgets"]["settle_err"]["value"])
+        except (KeyError, TypeError, ValueError) as e:
+            raise BenchError(f"no budget settle_err for {CELL}: {e}") from None
         timing = load_timing()
         tb = netlist_testbench(paths.build_dir() / CELL / "bench")
         jobs = []
@@ -586,10 +614,8 @@ def main(argv=None) -> int:
                 if a.netlist:
                     dut = Path(a.netlist).resolve()
                 elif a.view == "sch":
-                    # the flow's netlisting, with the cell's width-binned resistors accepted
-                    # without W (covast.sizing.qdiv.netlist_schematic: a local work-around)
-                    from covast.sizing import qdiv as q
-                    dut, _ = q.netlist_schematic()
+                    from covast.sim import netlist as nl
+                    dut, _ = nl.netlist_schematic(CELL)
                 else:
                     from covast.signoff.pex import pex_netlist
                     dut = pex_netlist(CELL, rc)
@@ -598,6 +624,7 @@ def main(argv=None) -> int:
                 folder = out_root / "runs" / f"{c.token}_{case}"
                 write_run(folder, c, case, model, dut, tb, params, len(plan["levels"]))
                 jobs.append({"folder": folder, "corner": c, "case": case, "rc_corner": rc, "plan": plan,
+                             "settle_tol": settle_tol,
                              "params": params, "dut": dut,
                              "dut_sha256": hashlib.sha256(dut.read_bytes()).hexdigest()})
     except (BenchError, corners_mod.CornerError, RuntimeError, OSError) as e:
@@ -609,7 +636,7 @@ def main(argv=None) -> int:
     out_root.mkdir(parents=True, exist_ok=True)
     results_file.write_text(json.dumps(res, indent=1) + "\n")
     for r in records:
-        figs = ", ".join(f"{k}={v:.6g}" for k, v in r["figures"].items() if not k.startswith(("v_", "err_")))
+        figs = ", ".join(f"{k}={v:.6g}" for k, v in r["figures"].items())
         print(f"{r['corner']:8s} {r['case']:8s} {r['status']:6s} {figs} {r['reason']}")
     failed = [r for r in records if r["status"] != "ok"]
     print(f"qdiv bench: {len(records) - len(failed)} of {len(records)} runs ok; {paths.portable(results_file)}")

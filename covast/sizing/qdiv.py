@@ -81,11 +81,16 @@ W_FINGER_R, L_R = 5.0, 0.15
 # timing
 T_Q = 10e-6                                   # s, quantizer clock period of the benches
 V_SETTLE = 0.1e-3                             # V, taps within this of their final value at t_clk
-SETTLE_SAFETY = 1.4                           # times the estimated settling time
+SETTLE_SAFETY = 1.3                           # times the estimated settling time
 T_DECIDE = 0.1e-6                             # s, comparator decision before EN (and CLK) fall
 T_GRID = 0.05e-6                              # s, t_clk and t_en rounded up to this
-C_CMP_IN = 30e-15                             # F, one comparator input plus its wiring (estimate)
+C_CMP_IN = 30e-15                             # F, one comparator input (estimate; the bench's load)
 C_VREF_IN = 4 * C_CMP_IN                      # F, VREF drives four comparator inputs
+# wiring (the extraction of the first layout, R+C at the nominal corner): each string node's
+# metal (heads, links; Magic also counts the poly heads outside the resistor id, which the
+# device model already holds) 5.0-5.4 fF; each tap's met3 column and met4 track 45-52 fF
+C_NODE_WIRE = 5.5e-15
+C_TAP_WIRE = 55e-15
 
 
 class SizingError(ValueError):
@@ -327,12 +332,13 @@ def size(devtable: dict, thr, thr_source: str, budget: float, nominal: str = "tt
 
     r_th = [thev(n) for n in taps]
     r_ref_th = (a * r_u + dn["rho_n_lv"] / w_r) * ((M - a) * r_u) / (M * r_u + dn["rho_n_lv"] / w_r)
-    # settling: the string's own distributed RC (slowest mode R C / pi^2) plus the largest tap's
-    # Thevenin resistance on its lumped load; the gate pull-down's edge before it
+    # settling: the string's own distributed RC (slowest mode R C / pi^2, the device's and the
+    # wiring's capacitance) plus the largest tap's Thevenin resistance on its lumped load
+    # (comparator input and wiring); the gate pull-down's edge before it
     c_u = dn["c_res_per_um2"] * W_U * L
     c_gp = max(d["cg_p"] for d in devtable.values()) * w_p
-    tau_str = r_str * N * c_u / math.pi ** 2 + max(r_th) * C_CMP_IN
-    tau_ref = r_ref_str * M * c_u / math.pi ** 2 + r_ref_th * C_VREF_IN
+    tau_str = r_str * N * (c_u + C_NODE_WIRE) / math.pi ** 2 + max(r_th) * (C_CMP_IN + C_TAP_WIRE)
+    tau_ref = r_ref_str * M * (c_u + C_NODE_WIRE) / math.pi ** 2 + r_ref_th * (C_VREF_IN + C_TAP_WIRE)
     r_n_slow = devtable[slowest_nhv]["rho_n_hv"] / w_n
     t_gate = 3 * r_n_slow * c_gp
     n_tau = math.log(VIN_MAX / V_SETTLE)
@@ -346,7 +352,7 @@ def size(devtable: dict, thr, thr_source: str, budget: float, nominal: str = "tt
     def i_avg(vin, dev=dn):
         rp = interp_rho_p(dev, vin, points) / w_p
         i_on = vin / (r_str + rp) + vin / (r_pu + dev["rho_n_hv"] / w_n)
-        q = (c_gp + N * c_u / 2) * vin   # gate and string charge drawn once per period
+        q = (c_gp + N * (c_u + C_NODE_WIRE) / 2 + 4 * C_TAP_WIRE / 2) * vin   # gate, string, taps: once per period
         return i_on * duty + q / T_Q
 
     tap_max = VIN_MAX * taps[0] * r_u / (r_str + interp_rho_p(dn, VIN_MAX, points) / w_p)
@@ -613,52 +619,10 @@ def expected_devices(s: dict) -> dict:
 
 
 def expected_counts(s: dict) -> dict:
-    """Counted from the structure: three MOS; N + M + 2 x dummies units and the pull-up strips
-    (resistors are counted under 'mos' by the generic netlist check, which knows MOS and MIM
-    only: all that is not MIM)."""
+    """Counted from the structure: three MOS; the resistors are the N + M string units, the
+    dummies and the pull-up strips."""
     n_res = s["string"]["N"] + s["reference"]["M"] + s["string"]["dummies"] + s["pullup"]["count"]
-    return {"mos": 3 + n_res, "cap": 0}
-
-
-# ---- local work-around (to go when the flow's netlisting accepts it): covast.sim.netlist asks
-# every device for a W, but a width-binned resistor (res_xhigh_po_<w>) carries L only, in the
-# kit's symbol and in Magic's extraction, and Netgen fails a W the layout does not have
-# ("Property W in circuit2 has no matching property in circuit1", measured). These wrappers run
-# the flow's netlisting with that one problem dropped for width-binned resistors only.
-BINNED_RES = ("sky130_fd_pr__res_xhigh_po_", "sky130_fd_pr__res_high_po_")
-
-
-def _binned(model: str) -> bool:
-    m = model.lower()
-    return any(m.startswith(p) and m[len(p):] in ("0p35", "0p69", "1p41", "2p85", "5p73") for p in BINNED_RES)
-
-
-def _flat_devices_binned(orig):
-    def flat(text, cell):
-        out, problems, non_kit = orig(text, cell)
-        keep = [p for p in problems
-                if not (p.endswith(": no W") and p[:-len(": no W")].upper() in out
-                        and _binned(out[p[:-len(": no W")].upper()].model))]
-        return out, keep, non_kit
-    return flat
-
-
-def netlist_schematic(against_sizing: bool = False):
-    """`covast.sim.netlist.netlist_schematic(CELL)` with width-binned resistors accepted without W."""
-    from unittest import mock
-    from covast.sim import netlist as nl
-    with mock.patch.object(nl, "flat_devices", _flat_devices_binned(nl.flat_devices)):
-        return nl.netlist_schematic(CELL, against_sizing=against_sizing)
-
-
-def check_netlist_devices(text: str, sizing: dict | None = None, ports=PORTS) -> dict:
-    """`covast.sim.netlist.check_devices` with the same acceptance, ports given (the flow's
-    specification loader reads spec/cells/qdiv.yaml once it is merged)."""
-    from unittest import mock
-    from covast.sim import netlist as nl
-    with mock.patch.object(nl, "flat_devices", _flat_devices_binned(nl.flat_devices)), \
-            mock.patch.object(nl, "spec_ports", lambda c: tuple(ports)):
-        return nl.check_devices(text, sizing if sizing is not None else load_sizing(), CELL)
+    return {"mos": 3, "cap": 0, "res": n_res}
 
 
 def check_params_file(s: dict | None = None, path: Path | None = None) -> str | None:
@@ -717,7 +681,11 @@ def main(argv=None):
         if why:
             print(f"sizing: {why}")
             return 1
-        print(f"sizing: committed sizing.json and {PARAMS_FILE.name} agree")
+        # the drawn schematic's unit counts follow the sizing (covast.sizing.qdiv_sch)
+        from covast.sizing import qdiv_sch
+        if qdiv_sch.main(["--check"]) != 0:
+            return 1
+        print(f"sizing: committed sizing.json, {PARAMS_FILE.name} and the drawing agree")
         return 0
     a.out.mkdir(parents=True, exist_ok=True)
     target.write_text(json.dumps(sizing, indent=1, sort_keys=True) + "\n")
