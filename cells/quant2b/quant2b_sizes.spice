@@ -6,12 +6,12 @@
 .param MR_W=25 MR_L=0.15 MR_NF=5
 .param RU_L=10.2 RPU_L=56.6
 * ---- from cells/clkcmp/clkcmp_sizes.spice
-.param DUM_W=8.5 DUM_L=1 DUM_NF=2
+.param DUM_W=9.5 DUM_L=1 DUM_NF=2
 .param LATN_W=6 LATN_L=0.15 LATN_NF=2
 .param LATP_W=4 LATP_L=0.15 LATP_NF=2
-.param NANDN_W=1 NANDN_L=0.15 NANDN_NF=1
-.param NANDP_W=1 NANDP_L=0.15 NANDP_NF=1
-.param PAIR_W=34 PAIR_L=1 PAIR_NF=8
+.param NANDN_W=8 NANDN_L=0.15 NANDN_NF=2
+.param NANDP_W=0.42 NANDP_L=0.15 NANDP_NF=1
+.param PAIR_W=38 PAIR_L=1 PAIR_NF=8
 .param RSTI_W=1 RSTI_L=0.15 RSTI_NF=1
 .param RSTO_W=1 RSTO_L=0.15 RSTO_NF=1
 .param TAIL_W=4 TAIL_L=0.5 TAIL_NF=2
