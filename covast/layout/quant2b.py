@@ -26,9 +26,11 @@ Floor plan (x right, y up):
 - OUTP of comparator i is the pin Di on its met3 track, out of the comparator's own ring;
   OUTN is named DiN by a label and goes nowhere.
 - VSS: each block's own p+ ring joins the guard ring on met1; the pin VSS is on the guard ring.
-- Pins in the cell's port order: VIN EN CLK VDD VSS D1 D2 D3 D4. The blocks' own pins become
-  plain labels (no ports) named by the quantizer's nets; the comparators' internal labels are
-  dropped (four blocks would give four nets one name).
+- Pins in the cell's port order: VIN EN CLK VDD VSS D1 D2 D3 D4. The blocks' own pins are not
+  kept: each net carries one name only (Magic joins separate pieces that carry one label, which
+  would hide an open): T1..T4 and VREF by a label at the divider, DiN at comparator i's OUTN,
+  the ports by their pins; the comparators' internal labels are dropped (four blocks would
+  give four nets one name), the divider's (TOP, GP, RB) kept.
 """
 from __future__ import annotations
 
@@ -109,7 +111,12 @@ def build() -> tuple[P.Canvas, dict]:
     q_plain = _plain(qcv, keep_labels=True)
     cv.add(q_plain, tq)
     qp = {n: (m, b.transformed(tq)) for n, (m, b) in qpins.items()}
-    for n, (m, b) in qp.items():
+    # one label per net: Magic joins separate pieces that carry the same label, so a second
+    # label of a net would hide an open between them (measured: the divider's T1 cut from its
+    # column passed LVS while comparator 1's input was labelled T1 too). The nets inside the
+    # quantizer are named once, at the divider; the ports by their pins only.
+    for n in ("T1", "T2", "T3", "T4", "VREF"):
+        m, b = qp[n]
         P.label(cv, m, b, n)
 
     # ---------------------------------------------------------------- the channel
@@ -160,7 +167,6 @@ def build() -> tuple[P.Canvas, dict]:
             x = x_col[net]
             cv.rect("met3", box(x - PAD // 2, b.bottom, b.right, b.top))
             on_column(net, (b.bottom + b.top) // 2, "met3", h=b.height())
-            P.label(cv, "met3", b, net)
         _m, b = cp["OUTP"]
         ext = cv.rect("met3", box(cb.left - nm(1.5), b.bottom, b.right, b.top))
         pin_boxes[f"D{i}"] = ("met3", box(ext.left, ext.bottom, ext.left + nm(1.0), ext.top))

@@ -119,6 +119,12 @@ quant2b:
       thr_err_3sig_max: {abs: 1.0e-3, rel: 0.40, why: "As err_3sig_1. The least of the four reported for the greatest (the four differ by a factor of about 1.5) lies inside this sampling tolerance at 32 draws; that swap is caught by each err_3sig_i compared on its own and by the statistics' test on unequal thresholds in both orders (tests/test_quant2b.py)."}
       code_errors: {abs: 0.5, rel: 0.0, why: "A count: none predicted; one wrong code fails."}
   faults:
-    - {id: quant2b_guard_ring_dropped, what: "the layout script's guard ring around the quantizer dropped", must_fail: ring, covers: fault.guard_ring_dropped, status: not_built}
-    - {id: qdiv_resistor_cut_10pct, what: "one divider unit resistor cut by 10 % (patch prepared with the divider)", must_fail: spec, covers: fault.divider_cut_10pct, status: not_built}
-    - {id: quant2b_cmp_inputs_swapped, what: "comparator 1's inputs swapped in the quantizer's schematic (its sense)", must_fail: spec, status: not_built}
+    - {id: quant2b_guard_ring_dropped, what: "the layout script's guard ring around the whole quantizer dropped (the blocks keep their own rings)", must_fail: ring, covers: fault.guard_ring_dropped, status: built}
+    - {id: quant2b_switch_half_width_layout, what: "the divider's input switch drawn at half its finger width in the quantizer's layout", must_fail: lvs, status: built}
+    - {id: quant2b_w_past_tolerance, what: "the divider's input switch W just past netgen's tolerance (10.105 um fingers for 10 um)", must_fail: lvs, status: built}
+    - {id: quant2b_ports_swapped, what: "the pins D1 and D2 written in the other order", must_fail: lvs, status: built}
+    - {id: quant2b_net_shorted, what: "a met2 bridge between the T1 and T2 columns", must_fail: lvs, status: built}
+    - {id: quant2b_net_opened, what: "the divider's T1 not brought down to its column", must_fail: lvs, status: built}
+    - {id: quant2b_spacing_cut, what: "the channel's column pitch cut so a via pad stands 0.135 um from the next column (m2.2)", must_fail: drc, status: built}
+    - {id: qdiv_resistor_cut_10pct, what: "the divider's lowest tap-string unit 10 % shorter (patch prepared with the divider); by the divider's hand analysis it moves threshold 4 by about +2 mV, inside row 5's limit: how the statement's fault reads is open with the integrator", must_fail: spec, covers: fault.divider_cut_10pct, status: not_built}
+    - {id: quant2b_cmp_inputs_swapped, what: "comparator 1's inputs swapped in the quantizer's schematic (its sense)", must_fail: spec, status: not_built, note: "patch written (tests/faults/quant2b_cmp_inputs_swapped.patch); the specification gate runs make sim, which runs the Monte Carlo of the CI count too (about an hour on 2 cores): not in the fault list until a fault run can leave the Monte Carlo out"}
