@@ -212,3 +212,130 @@ def test_strip_and_check_testbench():
         qb.check_testbench(body.replace("vin en clk", "en vin clk"))
     with pytest.raises(qb.BenchError):
         qb.strip_subckts(".subckt a\nx\n")
+
+
+# --------------------------------------------------------------------------- sizing composition
+def test_sizing_composes_the_blocks():
+    from covast.sizing import clkcmp as sc
+    from covast.sizing import qdiv as sq
+    from covast.sizing import quant2b as s
+    vals = s.param_values()
+    assert set(vals) == set(sq.param_values(sq.load_sizing())) | set(sc.param_values(sc.load_sizing(
+        s.CELLS / "clkcmp" / "sizing.json")))
+    exp = s.expected_devices()
+    n_q = len(sq.expected_devices(sq.load_sizing()))
+    n_c = len(sc.expected_devices(sc.load_sizing(s.CELLS / "clkcmp" / "sizing.json")))
+    assert len(exp) == n_q + 4 * n_c
+    assert all(k.split(".")[0] in ("XDIV", "XC1", "XC2", "XC3", "XC4") for k in exp)
+    # comparator i's input devices sit on Ti and VREF; its inner nets carry the instance
+    nets_c1 = {n for k, (_m, nets, _s) in exp.items() if k.startswith("XC1.") for n in nets}
+    assert {"T1", "VREF", "CLK", "D1", "D1N", "VDD", "VSS"} <= nets_c1
+    assert not {"T2", "D2", "INP", "OUTP"} & nets_c1
+    assert any(n.startswith("XC1.") for n in nets_c1)
+    counts = s.expected_counts()
+    cq = sq.expected_counts(sq.load_sizing())
+    cc = sc.expected_counts(sc.load_sizing(s.CELLS / "clkcmp" / "sizing.json"))
+    assert counts == {k: cq.get(k, 0) + 4 * cc.get(k, 0) for k in set(cq) | set(cc)}
+
+
+def test_sizing_refuses_a_parameter_of_both_blocks(monkeypatch):
+    from covast.sizing import clkcmp as sc
+    from covast.sizing import qdiv as sq
+    from covast.sizing import quant2b as s
+    name = next(iter(sq.param_values(sq.load_sizing())))
+    monkeypatch.setattr(sc, "param_values", lambda _s: {name: 1.0})
+    with pytest.raises(s.SizingError, match="given by both"):
+        s.param_values()
+
+
+def test_sizing_file_is_what_is_computed(tmp_path):
+    from covast.sizing import quant2b as s
+    assert s.load_sizing() == s.compute()
+    bad = tmp_path / "sizing.json"
+    bad.write_text('{"cell": "quant2b"}')
+    with pytest.raises(s.SizingError):
+        s.load_sizing(bad)
+    assert s.main(["--check"]) == 0
+
+
+# --------------------------------------------------------------------------- independent model
+def _model_ctx(tmp_path):
+    from covast.sizing import quant2b_model as m
+    spec = {"corners": {"nominal": "tt_27"}}
+    return m, m.prepare(spec, "sch", tmp_path)
+
+
+def test_model_thresholds_and_sigma(tmp_path):
+    from covast.sizing import clkcmp as sc
+    from covast.sizing import qdiv as sq
+    m, ctx = _model_ctx(tmp_path)
+    qs = sq.load_sizing()
+    real = qs["predicted"]["thresholds_realized_v"]
+    p = m.predict(ctx, "tt_27", "thresholds")
+    assert [p[f"thr{i + 1}"] for i in range(4)] == pytest.approx(real, abs=1e-9)
+    # the sigma of threshold 4 by hand: divider and comparator parts, independent
+    from covast import paths
+    cs = sc.load_sizing(paths.CELLS / "clkcmp" / "sizing.json")
+    sig_c = cs["predicted"]["offset_sigma_v"]
+    vref = ctx["vref"]
+    want = math.sqrt((sq.threshold_sigma_rel(qs)[3] * real[3]) ** 2 + (sig_c * real[3] / vref) ** 2)
+    mc = m.predict(ctx, "tt_27", "mc")
+    assert mc["err_sigma_4"] == pytest.approx(want, rel=1e-9)
+    assert mc["thr_err_3sig_max"] == max(mc[f"err_3sig_{i}"] for i in range(1, 5))
+    assert mc["err_sigma_4"] > mc["err_sigma_1"]            # the higher threshold, the larger T/VREF
+    with pytest.raises(m.ModelError):
+        m.predict(ctx, "tt_27", "nonsense")
+    with pytest.raises(m.ModelError):
+        m.predict(ctx, "xx_99", "thresholds")
+
+
+def test_model_ramp_reads_the_bisection(tmp_path):
+    import json as _json
+    m, ctx = _model_ctx(tmp_path)
+    with pytest.raises(m.ModelError):
+        m.predict(ctx, "tt_27", "ramp")
+    d = tmp_path / "quant2b" / "sch"
+    d.mkdir(parents=True)
+    rec = {"corner": "tt_27", "case": "thresholds", "status": "ok",
+           "figures": {"thr1": 1.7, "thr2": 2.1, "thr3": 2.4, "thr4": 2.5}}
+    (d / "results.json").write_text(_json.dumps({"records": [rec]}))
+    assert m.predict(ctx, "tt_27", "ramp")["thr3_ramp"] == 2.4
+    rec["status"] = "failed"
+    (d / "results.json").write_text(_json.dumps({"records": [rec]}))
+    with pytest.raises(m.ModelError):
+        m.predict(ctx, "tt_27", "ramp")
+
+
+def test_tolerances_catch_a_factor_of_two():
+    """Each Monte Carlo sigma's tolerance (the specification's) refuses the prediction doubled
+    or halved; the ramp's refuses a quarter-step bias of the resolution twice over."""
+    from covast import spec as spec_mod
+    from covast import paths
+    doc = spec_mod.strict_yaml((paths.SPEC_DIR / "cells" / "quant2b.yaml").read_text(), "quant2b.yaml")
+    tol = doc["quant2b"]["independent"]["tolerances"]
+    for i in range(1, 5):
+        t = tol[f"err_sigma_{i}"]
+        for p in (2.5e-3, 3.9e-3):                  # the predicted range of the four sigmas
+            for bench in (2 * p, p / 2):
+                assert abs(bench - p) > t["abs"] + t["rel"] * p
+        for name in (f"err_3sig_{i}", "thr_err_3sig_max"):
+            t = tol[name]
+            for p in (7.5e-3, 11.5e-3):             # the predicted range of |mean| + 3 sigma
+                for bench in (2 * p, p / 2):
+                    assert abs(bench - p) > t["abs"] + t["rel"] * p
+    assert tol["thr1_ramp"]["abs"] < qb.RAMP_STEP_V + qb.BRACKET_HALF_V / 2 ** qb.STEPS + 0.1e-3
+
+
+# --------------------------------------------------------------------------- layout
+def test_layout_pins_in_port_order_and_ring():
+    from covast.layout import quant2b as lq
+    cv, info = lq.build()
+    assert [t for (_m, _b, t) in cv.pins] == lq.PORTS
+    assert lq.PORTS == [p.upper() for p in qb.PORTS]
+    # the guard ring holds both blocks
+    g = info["guard_ring_um"]
+    for bb in [info["qdiv_bbox_um"]] + info["clkcmp_bbox_um"]:
+        assert g[0] < bb[0] and g[1] < bb[1] and bb[2] < g[2] and bb[3] < g[3]
+    # one label per net name
+    names = [t for (_m, _p, t) in cv.labels]
+    assert len(names) == len(set(names))

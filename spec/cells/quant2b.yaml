@@ -112,11 +112,11 @@ quant2b:
       err_mean_2: {abs: 2.5e-3, rel: 0.0, why: "As err_mean_1."}
       err_mean_3: {abs: 2.5e-3, rel: 0.0, why: "As err_mean_1."}
       err_mean_4: {abs: 2.5e-3, rel: 0.0, why: "As err_mean_1."}
-      err_3sig_1: {abs: 1.0e-3, rel: 0.40, why: "|mean| + 3 sigma: the sigma's tolerance (40 %) plus 1 mV for the mean. A factor of 2 (7.5 to 11.5 mV predicted) is off by 7.5 mV or more, over the 4 to 5.6 mV allowed."}
-      err_3sig_2: {abs: 1.0e-3, rel: 0.40, why: "As err_3sig_1."}
-      err_3sig_3: {abs: 1.0e-3, rel: 0.40, why: "As err_3sig_1."}
-      err_3sig_4: {abs: 1.0e-3, rel: 0.40, why: "As err_3sig_1."}
-      thr_err_3sig_max: {abs: 1.0e-3, rel: 0.40, why: "As err_3sig_1. The least of the four reported for the greatest (the four differ by a factor of about 1.5) lies inside this sampling tolerance at 32 draws; that swap is caught by each err_3sig_i compared on its own and by the statistics' test on unequal thresholds in both orders (tests/test_quant2b.py)."}
+      err_3sig_1: {abs: 0.5e-3, rel: 0.40, why: "|mean| + 3 sigma: the sigma's tolerance (40 %) plus 0.5 mV for the mean. Predicted 7.5 to 11.5 mV: doubled it is off by 7.5 mV or more and halved by 3.75 mV or more, over the 3.5 to 5.1 mV allowed (tests/test_quant2b.py holds both)."}
+      err_3sig_2: {abs: 0.5e-3, rel: 0.40, why: "As err_3sig_1."}
+      err_3sig_3: {abs: 0.5e-3, rel: 0.40, why: "As err_3sig_1."}
+      err_3sig_4: {abs: 0.5e-3, rel: 0.40, why: "As err_3sig_1."}
+      thr_err_3sig_max: {abs: 0.5e-3, rel: 0.40, why: "As err_3sig_1. The least of the four reported for the greatest (the four differ by a factor of about 1.5) lies inside this sampling tolerance at 32 draws; that swap is caught by each err_3sig_i compared on its own and by the statistics' test on unequal thresholds in both orders (tests/test_quant2b.py)."}
       code_errors: {abs: 0.5, rel: 0.0, why: "A count: none predicted; one wrong code fails."}
   faults:
     - {id: quant2b_guard_ring_dropped, what: "the layout script's guard ring around the whole quantizer dropped (the blocks keep their own rings)", must_fail: ring, covers: fault.guard_ring_dropped, status: built}
