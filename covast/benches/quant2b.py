@@ -31,10 +31,11 @@ chunks, each one ngspice process looping over its draws. Figures per threshold: 
 err_sigma_i (sample deviation, n-1), err_3sig_i = |mean| + 3 sigma of found - designed; the
 row's figure thr_err_3sig_max is the greatest err_3sig_i; n_draws. The draws must differ.
 
-Case `ramp` (tt_27 only): the same thresholds by a different method, a rising staircase of VIN,
-one decision per period, RAMP_STEP_V per period from the designed threshold - RAMP_HALF_V to
-+ RAMP_HALF_V, one transient per threshold; thr_i_ramp = the first step where D_i is 1 minus
-half a step (D_i must be 0 before it and 1 from it on).
+Case `ramp` (the nominal corner, run after the bisection there): the same thresholds by a
+different method, a rising staircase of VIN, one decision per period, RAMP_STEP_V per period
+from the bisection's threshold - RAMP_HALF_V to + RAMP_HALF_V, one transient per threshold;
+thr_i_ramp = the first step where D_i is 1 minus half a step (D_i must be 0 before it and 1 from
+it on; a switching point outside the window fails the run).
 
 Case `code`: VIN at 3.0 V, 1.3 V and between each pair of thresholds (the middle of the pair,
 the thresholds scaled with VDD), first at VDD 1.1 V then at 1.3 V (VDD steps while EN is low):
@@ -80,7 +81,7 @@ N_THR = 4
 BRACKET_HALF_V = 0.040     # bisection bracket: designed threshold +- 40 mV (> 8 sigma of the budget)
 STEPS = 10                 # bisection tests per threshold: resolution 80 mV / 2^10 = 0.078 mV wide,
                            # found value within 0.039 mV of the comparator's switching point
-RAMP_HALF_V = 0.004        # ramp: designed threshold - 4 mV .. + 4 mV
+RAMP_HALF_V = 0.0015       # ramp: the bisection's threshold - 1.5 mV .. + 1.5 mV
 RAMP_STEP_V = 0.00025      # ramp: 0.25 mV per period (resolution of the ramp)
 VDD_NOMINAL = 1.2          # VDD held by the bench for the threshold cases
 CODE_VDDS = (1.1, 1.3)     # VDD of the code case (the window of the lower domain)
@@ -685,12 +686,12 @@ def sar_circuit(name: str, designed: list[float], tm: Timing, seed: int | None) 
                    info={"kind": "sar"})
 
 
-def ramp_circuit(i: int, designed: list[float], tm: Timing) -> Circuit:
-    vals = ramp_values(designed[i])
+def ramp_circuit(i: int, centres: list[float], tm: Timing) -> Circuit:
+    vals = ramp_values(centres[i])
     return Circuit(name=f"ramp{i + 1}", stimulus=staircase_stimulus(
         vals, tm, f"rising VIN staircase of {RAMP_STEP_V!r} V per period around threshold {i + 1}"),
         params=_params(tm, VDD_NOMINAL), t_stop=len(vals) * tm.t_q, n_periods=len(vals),
-        info={"kind": "ramp", "threshold": i, "vins": vals})
+        info={"kind": "ramp", "threshold": i, "vins": vals, "centre": centres[i]})
 
 
 def code_circuit(designed: list[float], tm: Timing) -> Circuit:
@@ -875,8 +876,9 @@ def plan_runs(spec: dict, corners: list, cases: list[str], mc_mode: str, designe
         nominal = [c for c in corners if c.token == spec["corners"]["nominal"]]
         if not nominal:
             raise BenchError(f"case ramp runs at {spec['corners']['nominal']}, which the corners given do not hold")
-        runs.append(Run(nominal[0], "ramp", [ramp_circuit(i, designed, tm) for i in range(N_THR)],
-                        runs_dir / f"{nominal[0].token}_ramp", chunks=max(1, jobs)))
+        if "thresholds" not in cases:
+            raise BenchError("case ramp is centred on the bisection at the nominal corner: run it with case thresholds")
+        runs.append(Run(nominal[0], "ramp", [], runs_dir / f"{nominal[0].token}_ramp", chunks=max(1, jobs)))
     if "code" in cases:
         for c in corners:
             runs.append(Run(c, "code", [code_circuit(designed, tm)], runs_dir / f"{c.token}_code"))
@@ -901,6 +903,60 @@ def load_spec() -> dict:
     if CELL not in (spec.get("cells") or {}):
         raise BenchError(f"the specification has no cell {CELL}")
     return spec
+
+
+def ctx_rc(view: str) -> str:
+    return "schematic" if view == "sch" else "nominal"
+
+
+def execute(runs: list, ctx: dict, designed: list[float]) -> list[dict]:
+    """Write every run's chunk folders, run the chunks (ctx['jobs'] at a time), judge each run,
+    write its run.json; returns the records."""
+    tm = ctx["tm"]
+    jobs = []
+    for r in runs:
+        r.info_rc = ctx_rc(ctx["view"])
+        r.chunk_of = {}
+        r.first_in_chunk = {}
+        n_ch = min(r.chunks, len(r.circuits))
+        parts = [list(range(len(r.circuits)))[j::n_ch] for j in range(n_ch)]
+        for j, ks in enumerate(parts):
+            sub = r.folder / f"c{j}"
+            sub.mkdir(parents=True, exist_ok=True)
+            (sub / ".spiceinit").write_text(SPICEINIT)
+            for k in ks:
+                r.chunk_of[k] = j
+                c = r.circuits[k]
+                (sub / f"stim{k}.spice").write_text(c.stimulus)
+                (sub / f"circuit{k}.cir").write_text(
+                    circuit_text(c, k, ctx["models"][r.corner.section], ctx["dut"], ctx["tb"], r.corner.temp))
+            r.first_in_chunk[ks[0]] = True
+            (sub / "deck.cir").write_text(control_text([(k, r.circuits[k]) for k in ks], tm, save_all_first=True))
+            periods = sum(r.circuits[k].n_periods for k in ks)
+            names = tuple(n for n, _node in r.circuits[ks[0]].meas)
+            jobs.append({"run": r, "folder": sub, "circuits": ks, "names": names, "periods": periods,
+                         "timeout_s": TIMEOUT_PER_PERIOD_S * periods + 60})
+    jobs.sort(key=lambda j: -j["periods"])
+    with cf.ThreadPoolExecutor(max_workers=ctx["jobs"]) as pool:
+        done = list(pool.map(run_chunk, jobs))
+    by_run = {}
+    for j, res in zip(jobs, done):
+        by_run.setdefault(id(j["run"]), []).append(res)
+    records = []
+    dut = ctx["dut"]
+    for r in runs:
+        rec = judge(r, by_run.get(id(r), []), tm, designed)
+        secs = [x["seconds"] for x in by_run.get(id(r), []) if x["seconds"] is not None]
+        rec["cpu_seconds"] = round(sum(secs), 1)
+        records.append(rec)
+        info = {"record": rec, "dut": paths.portable(dut), "dut_sha256": hashlib.sha256(dut.read_bytes()).hexdigest(),
+                "testbench": paths.portable(ctx["tb"]), "timing": tm.__dict__, "designed_thresholds": designed,
+                "bisection": {"half_width_v": BRACKET_HALF_V, "steps": STEPS},
+                "ramp": {"half_width_v": RAMP_HALF_V, "step_v": RAMP_STEP_V},
+                "seeds": [c.seed for c in r.circuits], "detail": getattr(r, "detail", None),
+                "ramp_centres": [c.info.get("centre") for c in r.circuits] if r.case == "ramp" else None}
+        (r.folder / "run.json").write_text(json.dumps(info, indent=1, default=str))
+    return records
 
 
 def main(argv=None) -> int:
@@ -949,48 +1005,25 @@ def main(argv=None) -> int:
     except (BenchError, corners_mod.CornerError, RuntimeError, OSError, KeyError) as e:
         print(f"RUN FAILED: {e}", file=sys.stderr)
         return 1
-    jobs = []
-    for r in runs:
-        r.info_rc = "schematic" if args.view == "sch" else "nominal"
-        r.chunk_of = {}
-        r.first_in_chunk = {}
-        n_ch = min(r.chunks, len(r.circuits))
-        parts = [list(range(len(r.circuits)))[j::n_ch] for j in range(n_ch)]
-        for j, ks in enumerate(parts):
-            sub = r.folder / f"c{j}"
-            sub.mkdir(parents=True, exist_ok=True)
-            (sub / ".spiceinit").write_text(SPICEINIT)
-            for k in ks:
-                r.chunk_of[k] = j
-                c = r.circuits[k]
-                (sub / f"stim{k}.spice").write_text(c.stimulus)
-                (sub / f"circuit{k}.cir").write_text(circuit_text(c, k, models[r.corner.section], dut, tb, r.corner.temp))
-            r.first_in_chunk[ks[0]] = True
-            (sub / "deck.cir").write_text(control_text([(k, r.circuits[k]) for k in ks], tm, save_all_first=True))
-            periods = sum(r.circuits[k].n_periods for k in ks)
-            names = tuple(n for n, _node in r.circuits[ks[0]].meas)
-            jobs.append({"run": r, "folder": sub, "circuits": ks, "names": names, "periods": periods,
-                         "timeout_s": TIMEOUT_PER_PERIOD_S * periods + 60})
-    jobs.sort(key=lambda j: -j["periods"])
-    print(f"{len(runs)} runs in {len(jobs)} ngspice processes, {args.jobs} at a time; testbench {paths.portable(tb)}, "
+    ctx = {"models": models, "dut": dut, "tb": tb, "tm": tm, "view": args.view, "jobs": args.jobs}
+    print(f"{len(runs)} runs, {args.jobs} ngspice processes at a time; testbench {paths.portable(tb)}, "
           f"DUT {paths.portable(dut)}")
-    with cf.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        done = list(pool.map(run_chunk, jobs))
-    by_run = {}
-    for j, res in zip(jobs, done):
-        by_run.setdefault(id(j["run"]), []).append(res)
-    records = []
-    for r in runs:
-        rec = judge(r, by_run.get(id(r), []), tm, designed)
-        secs = [x["seconds"] for x in by_run.get(id(r), []) if x["seconds"] is not None]
-        rec["cpu_seconds"] = round(sum(secs), 1)
-        records.append(rec)
-        info = {"record": rec, "dut": paths.portable(dut), "dut_sha256": hashlib.sha256(dut.read_bytes()).hexdigest(),
-                "testbench": paths.portable(tb), "timing": tm.__dict__, "designed_thresholds": designed,
-                "bisection": {"half_width_v": BRACKET_HALF_V, "steps": STEPS},
-                "ramp": {"half_width_v": RAMP_HALF_V, "step_v": RAMP_STEP_V},
-                "seeds": [c.seed for c in r.circuits], "detail": getattr(r, "detail", None)}
-        (r.folder / "run.json").write_text(json.dumps(info, indent=1, default=str))
+    # phase 1: every run but the ramp; phase 2: the ramp, centred on the nominal corner's bisection
+    first = [r for r in runs if r.case != "ramp"]
+    records = execute(first, ctx, designed)
+    ramp = [r for r in runs if r.case == "ramp"]
+    for r in ramp:
+        nom = [x for x in records if x["case"] == "thresholds" and x["corner"] == r.corner.token]
+        if len(nom) == 1 and nom[0]["status"] == "ok":
+            centres = [nom[0]["figures"][f"thr{i + 1}"] for i in range(N_THR)]
+            r.circuits = [ramp_circuit(i, centres, tm) for i in range(N_THR)]
+            records += execute([r], ctx, designed)
+        else:
+            why = ("no thresholds record at {0} in this run" if not nom else
+                   "the thresholds record at {0} failed").format(r.corner.token)
+            records.append({"corner": r.corner.token, "case": "ramp", "rc_corner": ctx_rc(args.view),
+                            "status": "failed", "reason": f"the ramp is centred on the bisection: {why}",
+                            "figures": {}, "cpu_seconds": 0.0})
     results = {"cell": CELL, "view": args.view, "command": command, "commit": paths.git_commit(),
                "wall_seconds": round(time.monotonic() - t_start, 1), "records": records}
     results_file.write_text(json.dumps(results, indent=1) + "\n")
