@@ -322,7 +322,7 @@ def test_datasheet_of_a_script_cell(spec, results, tmp_path):
     for want in ("| vdd | 1.2 | V | bench |", "| t_en | 2.5e-06 | s | cells/tcell/sizing.json (t_en_s) |",
                  "## Budgets", "| err_3sig | 0.004 | V | derived (not a specification limit) |",
                  "| settle | ss_m40 |", "## Monte Carlo statistics", "| sch | err_mc | ok | 32 | 1200..1231 | thr_err |",
-                 "err (mV)", "delay (ns)", "derived budget of cell tcell: delay_max (not a specification limit)",
+                 "| err \\|mean\\|+3s (mV) | delay (ns) |", "derived budget of cell tcell: delay_max (not a specification limit)",
                  "the specification's row 5", "| row5 | thr_err |"):
         assert want in text, want
     assert "| decision | the corner set (tt_27, ss_m40, ff_125) |" in text
@@ -422,3 +422,15 @@ def test_signed_off_build_of_a_cell_without_records_fails(tmp_path):
     from covast_test_cases import signed_off_build
     with pytest.raises(FileNotFoundError):
         signed_off_build(tmp_path, "ladder21", views=["sch", "nosuchview"])
+
+
+def test_extraction_covers_every_owed_rc_corner(spec):
+    """The extraction makes every RC corner the bench's records need: the set's, a case's own
+    tokens (the settling case's ss_m40: hrhc, even when the set asked for is tt_27 alone) and
+    the Monte Carlo entry's (tt_mm: nominal)."""
+    from covast.signoff import pex
+    assert pex.rc_corners_needed(CELL, "tt_27", spec) == ["nominal", "hrhc"]
+    spec = copy.deepcopy(spec)
+    spec["cells"][CELL]["bench"]["cases"][2]["corners"] = ["ff_m40"]
+    assert pex.rc_corners_needed(CELL, "tt_27", spec) == ["nominal", "lrlc"]
+    assert pex.rc_corners_needed(CELL, None, spec) == ["nominal", "hrhc", "lrlc"]
