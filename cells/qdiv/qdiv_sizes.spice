@@ -5,5 +5,5 @@
 * res_xhigh_po_5p73 and _0p35); the unit counts are the schematic's vector instances.
 .param MN_W=5 MN_L=0.5 MN_NF=1
 .param MP_W=20 MP_L=0.5 MP_NF=2
-.param MR_W=25 MR_L=0.15 MR_NF=5
-.param RU_L=10.2 RPU_L=56.6
+.param MR_W=30 MR_L=0.15 MR_NF=6
+.param RU_L=10.2 RPU_L=51.4
