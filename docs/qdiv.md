@@ -18,20 +18,20 @@ Ports, in this order: `VIN EN VDD VSS T1 T2 T3 T4 VREF`.
 
 ## Circuit
 
-- Tap string: N = 230 identical `res_xhigh_po_5p73` units (W 5.73 um, L 10.2 um,
-  3.62 kohm each, 833.5 kohm in all) from TOP to VSS; Ti sits n_i units above VSS,
-  n = 113, 91, 79, 76.
+- Tap string: N = 209 identical `res_xhigh_po_5p73` units (W 5.73 um, L 10.2 um,
+  3.62 kohm each, 757.4 kohm in all) from TOP to VSS; Ti sits n_i units above VSS,
+  n = 102, 91, 82, 59.
 - Input switch MP: `pfet_g5v0d10v5` 2 x 10 um / 0.5 um from VIN to TOP, body at VIN. Its gate
-  GP is pulled up to VIN by four `res_xhigh_po_0p35` strips in series (L 56.6 um each,
-  1.67 Mohm) and pulled down by MN, `nfet_g5v0d10v5` 5 um / 0.5 um with its gate on EN.
+  GP is pulled up to VIN by four `res_xhigh_po_0p35` strips in series (L 51.4 um each,
+  1.52 Mohm) and pulled down by MN, `nfet_g5v0d10v5` 5 um / 0.5 um with its gate on EN.
   EN low: GP sits at VIN, MP is off, no current flows (apart from leakage).
-- Reference string: M = 36 units of the same kind from VDD down to RB, VREF 25 units above RB
-  (rho = 25/36 = 0.6944, VREF 0.8333 V at VDD 1.2 V); MR, `nfet_01v8` 5 x 5 um / 0.15 um,
+- Reference string: M = 29 units of the same kind from VDD down to RB, VREF 20 units above RB
+  (rho = 20/29 = 0.6897, VREF 0.8276 V at VDD 1.2 V); MR, `nfet_01v8` 6 x 5 um / 0.15 um,
   from RB to VSS with its gate on EN, so the reference also draws only during the pulse.
 - Threshold i: Vin_i = VREF (N R_u + R_MP) / (n_i R_u), VREF = VDD (a R_u + R_MR) / (M R_u + R_MR).
   The thresholds follow VDD (ratiometric), as the brief decides.
-- Dummies: one unit at each end of every layout row and four filling the last row: 24,
-  tied to VSS (in the schematic as XRD[23:0], so LVS holds them too).
+- Dummies: one unit at each end of every layout row and two filling the last row: 22,
+  tied to VSS (in the schematic as XRD[21:0], so LVS holds them too).
 
 The schematic cells/qdiv/qdiv.sch (with its symbol qdiv.sym) is drawn by
 `python -m covast.sizing.qdiv_sch` from the sizing file: wires from every device pin to a net
@@ -43,9 +43,10 @@ drawing equal to what the code computes now.
 
 ## Sizing (covast/sizing/qdiv.py, cells/qdiv/sizing_report.md)
 
-Inputs: the thresholds from cells/quant2b/statemap.json (four_threshold_map.thresholds:
-1.698, 2.110, 2.430, 2.522 V; the brief's provisional 1.66/2.30/2.50/2.88 V only while the
-file is missing), the derived budget `ratio_err` = 0.45 % of spec/cells/qdiv.yaml, and device
+Inputs: the thresholds from cells/quant2b/statemap.json (four_threshold_map.thresholds; the
+brief's provisional 1.66/2.30/2.50/2.88 V only while the
+file is missing; the statemap of 682ef88 gives 1.698, 1.904, 2.110, 2.934 V, the ones below),
+the derived budget `ratio_err` = 0.45 % of spec/cells/qdiv.yaml, and device
 figures measured with ngspice at every corner of the release set
 (covast/sizing/qdiv_devchar.py).
 
@@ -53,9 +54,9 @@ figures measured with ngspice at every corner of the release set
    0.10 % of the statemap's, with rho between 0.55 and the tap bound (below), searched over
    N <= 300, M <= 40. The switches' nominal on-resistances raise every threshold a little;
    the counts are chosen again for the targets divided by that shift until they repeat.
-   Integer counts make fine steps expensive: the thresholds T3 and T4 are 3.8 % apart, so a
-   0.1 % step needs n of about 100 per tap; a 0.5 % one would take 83 units, and the
-   resistor area (set by matching, below) is nearly the same either way.
+   Integer counts make fine steps expensive: a 0.1 % step needs n of about 100 at a tap
+   (for the previous statemap's thresholds a 0.5 % step would have taken 83 units against
+   266, with nearly the same resistor area, which matching sets, below).
 2. **Unit area.** sigma(R)/R of a unit = 0.0464 / sqrt(W L) on the body (the kit's
    `sw_mm_sky130_fd_pr__res_xhigh_po`) and 0.063 / sqrt(W) on its heads; a tap k of n units
    has sigma(ratio)/ratio = sigma_u sqrt((n - k)/(n k)); the reference likewise; each
@@ -64,28 +65,29 @@ figures measured with ngspice at every corner of the release set
    `threshold_sigma_v` in volts). The shortest L on a 0.1 um grid holds
    |distance| + corner shift + 3 sigma <= 0.45 % / 1.15 at every threshold.
 3. **Switches.** MP: R_on at VIN 1.3 V at the slowest corner (fs_m40, 3.41 kohm) at most
-   0.5 % of the string; its nominal R_on (792 ohm at 1.698 V down to 443 ohm at 3.0 V) is in
-   the realized thresholds. Pull-up: twice the string (GP back at VIN 46 ns after EN falls).
-   MN: GP within 15 mV of VSS with EN at 1.1 V and VIN 3.0 V at the slowest corner (10.3 mV).
-   MR: its corner spread moves VREF by at most 0.02 % (62 ohm nominal).
+   0.5 % of the string (0.45 %); its nominal R_on (792 ohm at 1.698 V down to 378 ohm at
+   2.934 V) is in the realized thresholds. Pull-up: twice the string (GP back at VIN 42 ns
+   after EN falls). MN: GP within 15 mV of VSS with EN at 1.1 V and VIN 3.0 V at the slowest
+   corner (11.4 mV). MR: its corner spread moves VREF by at most 0.02 % (52 ohm nominal).
+   The switches move the thresholds by at most 0.033 % between corners.
 4. **Timing.** The string is a distributed RC line: slowest mode R C / pi^2 with each node's
    device capacitance (the model's 0.116 fF/um2) and wiring (5.5 fF per node, 55 fF per tap,
    measured on the first layout's extraction), plus the largest tap's Thevenin resistance on
-   its load (30 fF comparator input + wiring): tau 256 ns, 2.64 us to 0.1 mV from the largest
-   step; t_clk = 1.3 x that = **3.45 us**, t_en = t_clk + 0.1 us = **3.55 us**, t_q = **10 us**.
-5. **Tap bound.** The brief's bound rho x 1.3 x 3.0 / Vin_1 = 1.595 V (with VDD 1.3 V) under
-   1.8 V / 1.1; the largest tap itself is VIN n_1 / N = 1.473 V at VIN 3.0 V.
+   its load (30 fF comparator input + wiring): tau 213 ns, 2.20 us to 0.1 mV from the largest
+   step; t_clk = 1.3 x that = **2.90 us**, t_en = t_clk + 0.1 us = **3.00 us**, t_q = **10 us**.
+5. **Tap bound.** The brief's bound rho x 1.3 x 3.0 / Vin_1 = 1.584 V (with VDD 1.3 V) under
+   1.8 V / 1.1; the largest tap itself is VIN n_1 / N = 1.463 V at VIN 3.0 V.
 
 | threshold | statemap (V) | realized (V) | distance | sigma (Pelgrom) | \|distance\| + shift + 3 sigma |
 |---|---|---|---|---|---|
-| T1 (n 113) | 1.6980 | 1.6981 | +0.008 % | 0.078 % | 0.272 % |
-| T2 (n 91) | 2.1100 | 2.1081 | -0.091 % | 0.083 % | 0.370 % |
-| T3 (n 79) | 2.4300 | 2.4280 | -0.082 % | 0.086 % | 0.371 % |
-| T4 (n 76) | 2.5220 | 2.5238 | +0.071 % | 0.087 % | 0.364 % |
+| T1 (n 102) | 1.6980 | 1.6979 | -0.006 % | 0.086 % | 0.298 % |
+| T2 (n 91) | 1.9040 | 1.9028 | -0.065 % | 0.089 % | 0.364 % |
+| T3 (n 82) | 2.1100 | 2.1113 | +0.064 % | 0.091 % | 0.370 % |
+| T4 (n 59) | 2.9340 | 2.9337 | -0.009 % | 0.100 % | 0.342 % |
 
-Largest tap Thevenin resistance (`r_tap_thevenin_ohm`): 208.4 kohm; VREF's 27.7 kohm.
-Predicted currents at the duty cycle 0.355: VIN 2.38 uA at 3.0 V, 1.90 uA at 2.4 V (5.40 uA
-while EN is high at 3.0 V); VDD 3.27 uA.
+Unit sigma 0.603 % (the body 0.0464 / sqrt(5.73 x 10.2)); largest tap Thevenin resistance
+(`r_tap_thevenin_ohm`): 189.3 kohm; VREF's 22.5 kohm. Predicted currents at the duty cycle
+0.30: VIN 2.21 uA at 3.0 V, 1.77 uA at 2.4 V (5.94 uA while EN is high at 3.0 V); VDD 3.43 uA.
 
 ## Bench (covast/benches/qdiv.py, benches/qdiv/qdiv_tb.sch)
 
@@ -98,31 +100,33 @@ the operating point with EN held high at each level (the final values) and with 
 leakage). Every transient value is recomputed in Python from the waveforms and must agree.
 Cases: settle (VIN 1.3 and 3.0 V, every corner), current (3.0, 3.0, 2.4 V, every corner),
 ratios (one pulse at each realized threshold, tt_27), stress (VIN 3.0 V, VDD 1.3 V, every
-corner). The CI form (ci_short: tt_27, ss_m40, ff_125, 10 runs) takes about 65 s on the
-schematic and 105 s on the extracted view with 2 jobs.
+corner). The CI form (ci_short: tt_27, ss_m40, ff_125, 10 runs) took about 65 s on the
+schematic and 105 s on the extracted view with 2 jobs (the first sizing; the runs are the same).
 
-Results of `make signoff CELL=qdiv` at 0f0b9e7 (the work tree's only untracked entry was the
+Results of `make signoff CELL=qdiv` at af84753 (the work tree's only untracked entry was the
 `.venv` link, so the records say "uncommitted"; see the end), schematic view / extracted view:
 
 | corner | settle_err_max (uV) | t_settle_max (us) | I_VIN 3.0 V (uA) | I_VIN 2.4 V (uA) | I_VIN EN low (nA) | I_VDD (uA) | tap_max (V) |
 |---|---|---|---|---|---|---|---|
-| tt_27 | 0.47 / 0.30 | 1.520 / 2.095 | 2.129 / 2.251 | 1.699 / 1.792 | 0.012 / 0.015 | 3.276 / 3.288 | 1.4738 / 1.4898 |
-| ss_m40 | 0.36 / 0.87 | 1.507 / 2.249 | 2.125 / 2.257 | 1.696 / 1.797 | 0.006 / 0.009 | 3.277 / 3.288 | 1.4739 / 1.4892 |
-| ff_125 | 0.29 / 0.18 | 1.533 / 2.005 | 2.140 / 2.242 | 1.708 / 1.786 | 2.091 / 2.097 | 3.287 / 3.297 | 1.4737 / 1.4878 |
+| tt_27 | 0.37 / 0.36 | 1.272 / 1.751 | 1.979 / 2.091 | 1.580 / 1.665 | 0.012 / 0.015 | 3.434 / 3.444 | 1.4640 / 1.4793 |
+| ss_m40 | 0.32 / 0.24 | 1.264 / 1.841 | 1.976 / 2.098 | 1.576 / 1.670 | 0.006 / 0.009 | 3.435 / 3.444 | 1.4641 / 1.4787 |
+| ff_125 | 0.42 / 0.07 | 1.293 / 1.662 | 1.990 / 2.084 | 1.588 / 1.661 | 2.091 / 2.097 | 3.446 / 3.455 | 1.4638 / 1.4774 |
 
-Ratios at tt_27 (schematic / extracted): ratio1..4 = 0.490938 / 0.490918, 0.395511 / 0.395499,
-0.343422 / 0.343413, 0.330397 / 0.330390; VREF/VDD 0.694646 / 0.694671; realized thresholds
-thr1..4 = 1.69792 / 1.69805, 2.10759 / 2.10773, 2.42726 / 2.42741, 2.52295 / 2.52310 V
-(the sizing's 1.6981, 2.1081, 2.4280, 2.5238 V: the kit's resistor voltage coefficient, left
-out of the sizing, lowers them by up to 0.035 %).
+Ratios at tt_27 (schematic / extracted): ratio1..4 = 0.487627 / 0.487607, 0.435145 / 0.435126,
+0.392179 / 0.392165, 0.282304 / 0.282297; VREF/VDD 0.689864 / 0.689887; realized thresholds
+thr1..4 = 1.69768 / 1.69781, 1.90244 / 1.90258, 2.11087 / 2.11101, 2.93244 / 2.93261 V
+(the sizing's 1.6979, 1.9028, 2.1113, 2.9337 V: the kit's resistor voltage coefficient, left
+out of the sizing, lowers them by up to 0.04 %; against the statemap: -0.3, -1.6, +0.9,
+-1.6 mV on the schematic).
 
 Checks: settle_budget (settle_err_max <= 0.1 mV, derived) PASS on both views, worst
-0.87 uV (pex ss_m40); tap_stress (tap_max <= 1.8 V, derived) PASS, worst 1.4898 V (pex
-tt_27: the extracted view is 15-17 mV higher because the reference string's rise to VDD
-when EN falls couples into the taps' met3 columns that cross the reference rows; the
-comparators are in reset then). The currents, the leakage and the thresholds are reported.
-Device check: kit devices only; the three MOS (eight fingers on the extracted view) within
-their kit ratings in every run; the resistors have no documented rating (listed).
+0.42 uV (sch ff_125): every tap is within 0.1 mV after 1.29 us (schematic) and 1.84 us
+(extracted) of the 2.90 us t_clk; tap_stress (tap_max <= 1.8 V, derived) PASS, worst
+1.4793 V (pex tt_27: the extracted view is 14-15 mV higher because the reference string's
+rise to VDD when EN falls couples into the taps' met3 columns that cross the reference rows;
+the comparators are in reset then). The currents, the leakage and the thresholds are
+reported. Device check: kit devices only; the three MOS (nine fingers on the extracted view)
+within their kit ratings in every run; the resistors have no documented rating (listed).
 
 ## Independent model (covast/sizing/qdiv_model.py)
 
@@ -131,34 +135,35 @@ Nodal analysis of both strings with element values from its own single-device ng
 size, the switch's gate charge); settling from the distributed RC's slowest mode
 ((2/pi) VIN sin(pi x) decaying with tau1 + R_th C_tap); currents from VIN / R_total over the
 duty cycle plus the charge drawn each period; on the extracted view the wiring capacitance
-read from the extracted netlist. Agreement (make signoff at 0f0b9e7): thresholds within
-0.76 mV (15 % of the 0.2 % tolerance), ratios within 0.014 %, t_settle_max within 33 % of its
-tolerance (0.05 us + 20 %), currents within 67 % of 8 % (the model 4-5 % above the bench),
-VDD current 0.4 %, tap_max 0.6 mV on the schematic and 16.6 mV (of 29.5 mV allowed) on the
-extracted view. Each tolerance's reason, and what a factor of 2 does to it, is in
+read from the extracted netlist. Agreement (make signoff at af84753, share of each
+tolerance used, schematic / extracted): thresholds up to 20 % / 17 % (1.2 mV / 1.0 mV at T4),
+ratios 26 % / 25 %, t_settle_max 24 % / 34 %, settle_err_max 8 % / 16 %, VIN currents 39 % /
+66 % (the model 3-5 % above the bench), VDD current 3 % / 7 %, tap_max 2 % / 54 % (the
+coupling above). Each tolerance's reason, and what a factor of 2 does to it, is in
 spec/cells/qdiv.yaml (independent.tolerances).
 
 ## Layout (covast/layout/qdiv.py)
 
-One array of 10 rows x 27 `res_xhigh_po_5p73` strips (pitch 6.21 um), one dummy at each end of
-every row, the last row filled with 4 dummies; one serpentine through all rows (every strip
-the same orientation), holding from VSS the tap string's lower 115 units, then the whole
-reference string (rows 4-5, among the tap rows), then the tap string's upper units; units
-of one string joined in met1 within a row and by met2 jumpers at the row ends. The tap
-string's two halves meet through the channel (net J). Above the array a channel of 13 met4
-tracks (T4 T3 T2 T1 J VREF VDD RB TOP from the array side, then VSS EN GP VIN), each node on
-its own met3 column; above it the devices (MP and MN thick-oxide lines with hvi, MR a 1.8 V
-line); the pull-up strips left of the array; a p+ guard ring on VSS around everything; pins
-on met4 at the tracks' left ends, in port order. Area 195.2 x 204.9 um = **0.0400 mm2**.
+One array of 10 rows x 24 `res_xhigh_po_5p73` strips (pitch 6.21 um), one dummy at each end of
+every row, the last row filled with 2 dummies; one serpentine through all rows (every strip
+the same orientation), holding from VSS the tap string's lower 104 units, then the whole
+reference string (slots 104-132, rows 4-5, among the tap rows), then the tap string's upper
+units; units of one string joined in met1 within a row and by met2 jumpers at the row ends.
+The tap string's two parts meet through the channel (net J). Above the array a channel of 13
+met4 tracks (T4 T3 T2 T1 J VREF VDD RB TOP from the array side, then VSS EN GP VIN; no column
+of GP or EN crosses a tap's track), each node on its own met3 column; above it the devices
+(MP and MN thick-oxide lines with hvi, MR a 1.8 V line); the pull-up strips left of the
+array; a p+ guard ring on VSS around everything; pins on met4 at the tracks' left ends, in
+port order. Area 176.6 x 204.9 um = **0.0362 mm2**.
 
-Sign-off at 0f0b9e7: DRC Magic full 0, KLayout mr 0, project front-end rules 0; LVS netgen
-match (290 string units, dummies and fillers, 4 pull-up strips, 3 MOS), port order equal to
-the specification's, device counts equal; ring PASS; R+C extraction reduced 4427 -> 617
-resistors at each RC corner.
+Sign-off at af84753: DRC Magic full 0, KLayout mr 0, project front-end rules 0; LVS netgen
+match (238 string units, 22 dummies, 4 pull-up strips, 3 MOS), port order equal to the
+specification's, device counts equal; ring PASS; R+C extraction reduced 4436 -> 593
+resistors at each RC corner; `make signoff CELL=qdiv` PASSED (about 4 minutes).
 
 ## Planted faults (tests/faults/qdiv_*.patch, tests/faults/qdiv_faults.yaml)
 
-`.venv/bin/python -m pytest tests/test_faults.py -k qdiv` at 2a75686: 7 passed (39 s):
+`.venv/bin/python -m pytest tests/test_faults.py -k qdiv` at af84753: 7 passed (40 s):
 MP drawn at half its width (LVS property error), MP's W 19.8 um in the drawing (1.005 %,
 LVS), the pull-up strips 1.1 % longer in the layout (Netgen merges them in series: LVS),
 T1/T2 swapped in the symbol (port-order check), T1 and T2 tracks shorted (LVS), the string
@@ -167,12 +172,13 @@ opened between units 10 and 11 (LVS), two rows' urpm 0.835 um apart (KLayout urp
 The statement's fault "a divider resistor cut by 10 %" is judged on the quantizer;
 tests/faults/qdiv_resistor_cut_10pct.patch cuts the tap string's lowest unit (below every
 tap) to L = 9.18 um in the schematic (its own instance) and the layout (its resistor id 1.02 um
-shorter). On a patched copy: LVS passes (the fault is consistent in both views), DRC 0/0/0,
-and the ratios case at tt_27 (schematic) gives thresholds 1.69868, 2.10898, 2.42926,
-2.52515 V: every threshold rises, T4 the most, **+2.20 mV (+0.087 %)**; T3 +2.00 mV, T2
-+1.39 mV, T1 +0.76 mV. One unit is 1/230 of the string, so a 10 % cut of one unit moves a
-threshold by at most 0.1 x (1/n_4 - 1/N) = 0.088 %; a check that catches it must compare the
-thresholds with the design within about 1 mV (row 5's 25 mV does not).
+shorter). On a patched copy of af84753: LVS passes (the fault is consistent in both views),
+DRC 0/0/0, and the ratios case at tt_27 (schematic) gives thresholds 1.69853, 1.90361,
+2.11242, 2.93598 V against 1.69768, 1.90244, 2.11087, 2.93244 V: every threshold rises, T4
+the most, **+3.54 mV (+0.121 %)**; T3 +1.55 mV, T2 +1.17 mV, T1 +0.85 mV. One unit is 1/209
+of the string, so a 10 % cut of one unit moves a threshold by at most
+0.1 x (1/n_4 - 1/N) = 0.122 %; a check that catches it must compare the thresholds with the
+design within about 2 mV (row 5's 25 mV does not).
 
 ## Commands
 
@@ -187,10 +193,10 @@ thresholds with the design within about 1 mV (row 5's 25 mV does not).
 - Release corners (15) and Monte Carlo were not run for this cell (the divider's mismatch is
   run with the comparators in the quantizer's bench, which compares its sigma with
   `threshold_sigma_rel`).
-- Kickback: the comparators' kickback onto the taps (208 kohm Thevenin, about 85 fF with the
+- Kickback: the comparators' kickback onto the taps (189 kohm Thevenin, about 80 fF with the
   wiring) was not simulated; no MIM capacitor is on the taps.
-- The duty cycle is 35.5 %: the string's own RC (1.6 pF device plus 1.3 pF wiring over
-  833 kohm) sets t_clk; a shorter pulse needs fewer or lower-resistance units.
+- The duty cycle is 30 %: the string's own RC (1.4 pF device plus 1.1 pF wiring over
+  757 kohm) sets t_clk; a shorter pulse needs fewer or lower-resistance units.
 - The thresholds follow VDD (T4 moves 2.1 mV per mV of VDD): the brief's choice; the lower
   domain's regulation error moves them (the statemap's design note counts it).
 - The patches of faults that edit cells/qdiv/qdiv.sch follow the drawing of the current
