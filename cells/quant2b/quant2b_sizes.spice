@@ -3,8 +3,8 @@
 * ---- from cells/qdiv/qdiv_sizes.spice
 .param MN_W=5 MN_L=0.5 MN_NF=1
 .param MP_W=20 MP_L=0.5 MP_NF=2
-.param MR_W=25 MR_L=0.15 MR_NF=5
-.param RU_L=10.2 RPU_L=56.6
+.param MR_W=30 MR_L=0.15 MR_NF=6
+.param RU_L=10.2 RPU_L=51.4
 * ---- from cells/clkcmp/clkcmp_sizes.spice
 .param DUM_W=9.5 DUM_L=1 DUM_NF=2
 .param LATN_W=6 LATN_L=0.15 LATN_NF=2
