@@ -832,22 +832,34 @@ def save_nodes(waves: dict, path: Path) -> None:
 
 
 # --------------------------------------------------------------------------- main
-def prepare_dut(view: str, netlist_arg: str | None) -> Path:
-    from covast.sim import netlist as nl
-    if netlist_arg:
-        dut = Path(netlist_arg)
-    elif view == "sch":
-        dut, _counts = nl.netlist_schematic(CELL)
-    else:
-        from covast.signoff.pex import pex_netlist
-        dut = pex_netlist(CELL, "nominal")
-    dut = dut.resolve()
+def check_dut(dut: Path) -> Path:
+    dut = Path(dut).resolve()
     if not dut.is_file():
         raise BenchError(f"DUT netlist {dut} does not exist")
     subs = re.findall(rf"^\s*\.subckt\s+{CELL}\s+(.*)$", dut.read_text(), re.M | re.I)
     if len(subs) != 1 or tuple(x.lower() for x in subs[0].split() if "=" not in x) != PORTS:
         raise BenchError(f"DUT netlist {dut.name}: .subckt {CELL} must appear once with ports {' '.join(PORTS)}")
     return dut
+
+
+def prepare_duts(view: str, netlist_arg: str | None, spec: dict, corners: list) -> dict:
+    """{process: (rc corner, DUT netlist)} for every process the runs use: the given netlist,
+    the schematic netlisted afresh, or (extracted view) the netlist extracted at the RC corner the
+    specification pairs with the process (the Monte Carlo entry's section with its process)."""
+    from covast.sim import netlist as nl
+    out = {}
+    if netlist_arg:
+        d = check_dut(Path(netlist_arg))
+        return {c.process: ("given" if view == "pex" else "schematic", d) for c in corners}
+    if view == "sch":
+        d, _counts = nl.netlist_schematic(CELL)
+        d = check_dut(d)
+        return {c.process: ("schematic", d) for c in corners}
+    from covast.signoff.pex import pex_netlist
+    for c in corners:
+        rc = spec["corners"]["rc_pairs"][c.process]
+        out[c.process] = (rc, check_dut(pex_netlist(CELL, rc)))
+    return out
 
 
 def mc_draws(spec: dict, mode: str) -> tuple[str, dict, int]:
@@ -894,7 +906,10 @@ class McCorner:
 
 
 def _mc_corner(spec: dict, name: str, mc: dict) -> McCorner:
-    return McCorner(token=name, section=mc["section"], temp=float(mc["temperature"]), process="mc")
+    proc = [p for p, d in spec["corners"]["processes"].items() if d["section"] == mc["section"].split("_")[0]]
+    if len(proc) != 1:
+        raise BenchError(f"Monte Carlo entry {name}: no single process for section {mc['section']}")
+    return McCorner(token=name, section=mc["section"], temp=float(mc["temperature"]), process=proc[0])
 
 
 def load_spec() -> dict:
@@ -905,17 +920,13 @@ def load_spec() -> dict:
     return spec
 
 
-def ctx_rc(view: str) -> str:
-    return "schematic" if view == "sch" else "nominal"
-
-
 def execute(runs: list, ctx: dict, designed: list[float]) -> list[dict]:
     """Write every run's chunk folders, run the chunks (ctx['jobs'] at a time), judge each run,
     write its run.json; returns the records."""
     tm = ctx["tm"]
     jobs = []
     for r in runs:
-        r.info_rc = ctx_rc(ctx["view"])
+        r.info_rc, r.dut = ctx["duts"][r.corner.process]
         r.chunk_of = {}
         r.first_in_chunk = {}
         n_ch = min(r.chunks, len(r.circuits))
@@ -929,7 +940,7 @@ def execute(runs: list, ctx: dict, designed: list[float]) -> list[dict]:
                 c = r.circuits[k]
                 (sub / f"stim{k}.spice").write_text(c.stimulus)
                 (sub / f"circuit{k}.cir").write_text(
-                    circuit_text(c, k, ctx["models"][r.corner.section], ctx["dut"], ctx["tb"], r.corner.temp))
+                    circuit_text(c, k, ctx["models"][r.corner.section], r.dut, ctx["tb"], r.corner.temp))
             r.first_in_chunk[ks[0]] = True
             (sub / "deck.cir").write_text(control_text([(k, r.circuits[k]) for k in ks], tm, save_all_first=True))
             periods = sum(r.circuits[k].n_periods for k in ks)
@@ -943,8 +954,8 @@ def execute(runs: list, ctx: dict, designed: list[float]) -> list[dict]:
     for j, res in zip(jobs, done):
         by_run.setdefault(id(j["run"]), []).append(res)
     records = []
-    dut = ctx["dut"]
     for r in runs:
+        dut = r.dut
         rec = judge(r, by_run.get(id(r), []), tm, designed)
         secs = [x["seconds"] for x in by_run.get(id(r), []) if x["seconds"] is not None]
         rec["cpu_seconds"] = round(sum(secs), 1)
@@ -995,8 +1006,8 @@ def main(argv=None) -> int:
         designed = designed_thresholds(spec)
         corner_list = corners_mod.expand(args.corners, spec)
         tb = netlist_testbench(view_dir / "bench")
-        dut = prepare_dut(args.view, args.netlist)
         runs = plan_runs(spec, corner_list, cases, args.mc, designed, tm, runs_dir, args.jobs)
+        duts = prepare_duts(args.view, args.netlist, spec, [r.corner for r in runs])
         models = {}
         for r in runs:
             sec = r.corner.section
@@ -1005,9 +1016,9 @@ def main(argv=None) -> int:
     except (BenchError, corners_mod.CornerError, RuntimeError, OSError, KeyError) as e:
         print(f"RUN FAILED: {e}", file=sys.stderr)
         return 1
-    ctx = {"models": models, "dut": dut, "tb": tb, "tm": tm, "view": args.view, "jobs": args.jobs}
-    print(f"{len(runs)} runs, {args.jobs} ngspice processes at a time; testbench {paths.portable(tb)}, "
-          f"DUT {paths.portable(dut)}")
+    ctx = {"models": models, "duts": duts, "tb": tb, "tm": tm, "view": args.view, "jobs": args.jobs}
+    print(f"{len(runs)} runs, {args.jobs} ngspice processes at a time; testbench {paths.portable(tb)}, DUTs "
+          + ", ".join(sorted({f"{rc}: {paths.portable(d)}" for rc, d in duts.values()})))
     # phase 1: every run but the ramp; phase 2: the ramp, centred on the nominal corner's bisection
     first = [r for r in runs if r.case != "ramp"]
     records = execute(first, ctx, designed)
@@ -1021,7 +1032,7 @@ def main(argv=None) -> int:
         else:
             why = ("no thresholds record at {0} in this run" if not nom else
                    "the thresholds record at {0} failed").format(r.corner.token)
-            records.append({"corner": r.corner.token, "case": "ramp", "rc_corner": ctx_rc(args.view),
+            records.append({"corner": r.corner.token, "case": "ramp", "rc_corner": duts[r.corner.process][0],
                             "status": "failed", "reason": f"the ramp is centred on the bisection: {why}",
                             "figures": {}, "cpu_seconds": 0.0})
     results = {"cell": CELL, "view": args.view, "command": command, "commit": paths.git_commit(),
