@@ -53,8 +53,9 @@ x_{m+1} = x_m - H / 2^(m+1) if Di = 1, + H / 2^(m+1) if Di = 0.
   the value ngspice reports (within 1 uV) and with the VIN applied at every test. A threshold
   whose ten decisions are alike lies outside the bracket: the run fails. A D that is not within
   10 % of a rail when read fails the run.
-- error = found - designed; the designed thresholds are 1.6981, 2.1081, 2.4280, 2.5238 V
-  (qdiv's sizing at the commit of this note).
+- error = found - designed; the designed thresholds are the divider sizing's
+  `predicted.thresholds_realized_v` (1.6979, 1.9028, 2.1113, 2.9337 V for the sizing of
+  af84753).
 
 ### Monte Carlo (case mc)
 
@@ -71,11 +72,15 @@ Figures: per threshold err_mean_i, err_sigma_i (sample deviation, n - 1), err_3s
 
 ### Ramp (case ramp, tt_27)
 
-A different method: a rising VIN staircase of 0.25 mV per period over the designed threshold
-+- 4 mV, one decision per period, one transient per threshold; thr_i_ramp = the first VIN where
-Di is 1, minus half a step (Di must be 0 before and 1 from there on). It approaches each
+A different method: a rising VIN staircase of 0.25 mV per period over the bisection's threshold
+at tt_27 +- 1.5 mV (the ramp runs after the bisection in the same invocation and fails when
+there is none), one decision per period, one transient per threshold (13 decisions and a
+warm-up); thr_i_ramp = the first VIN where Di is 1, minus half a step (Di must be 0 before and 1
+from there on; a switching point outside the window fails the run). It approaches each
 threshold from below, where the bisection comes from both sides: a comparator hysteresis
-shows as a difference.
+larger than the tolerance shows as a difference. Centring it on the bisection keeps it to 56
+periods whatever the systematic error; the designed threshold +- a few mV would have missed
+the switching points of the present blocks by far (see "Findings").
 
 ### Code (case code)
 
@@ -113,6 +118,91 @@ one core; see "Figures" for what each run cost.
 
 Tolerances and why each catches a factor of 2 are in the specification's section.
 
+## Layout (`covast/layout/quant2b.py`)
+
+The blocks' own layout functions draw them from their sizing files; the divider is mirrored so
+its met4 track ends face a channel of met2 columns (T1..T4, VREF, CLK, VDD), the four
+comparators stand in a column on the other side with their met3 pin tracks facing it, below
+the divider's track band (no met3 or met4 of two nets cross on one layer). Each comparator's
+VDD rail rises to met3 and runs to the VDD column; each block's own p+ ring joins the guard
+ring on met1. A p+ guard ring on VSS surrounds everything. Pins in port order (VIN EN on met4
+at the divider's track ends, CLK VDD on the columns' tops, VSS on the guard ring, Di on
+comparator i's OUTP track). Each net carries one name: Magic joins separate pieces that carry
+the same label, so a second label of a net hides an open (measured: with T1 labelled at the
+divider and at comparator 1, the divider's T1 cut from its column passed LVS).
+
+## Planted faults (`tests/faults/quant2b_*.patch`, `tests/faults/quant2b_faults.yaml`)
+
+| fault | gate | seen |
+|---|---|---|
+| guard ring around the quantizer dropped (the statement's) | ring | FAIL: 30 device regions outside the ring (the blocks' own rings hold only themselves) |
+| divider input switch at half width in the layout | lvs | FAIL: property errors |
+| divider input switch W 10.105 um for 10 um (1.04 %) | lvs | FAIL: property errors |
+| pins D1 and D2 in the other order | lvs | FAIL: port order |
+| met2 bridge between the T1 and T2 columns | lvs | FAIL: netlists do not match |
+| divider's T1 not brought down to its column | lvs | FAIL: netlists do not match |
+| column pitch 0.785 um (a via pad 0.135 um from the next column) | drc | FAIL: m2.2 (Magic 74, KLayout 37) |
+| comparator 1's inputs swapped (schematic) | spec | patch written; not in the list (see below) |
+| divider resistor cut by 10 % (the statement's; qdiv's patch) | spec | not in the list (see below) |
+
+Each was run by applying the patch to a copy and running the gate's step (with the branch's
+specification made loadable for the port list; the gates through `make` were not run).
+
+The statement's "a divider resistor cut by 10 %, which shifts a quantizer threshold past its
+limit": the divider's patch shortens its lowest string unit by 10 %. By the divider's hand
+analysis a tenth of one unit of 209 moves a tap's fraction by -0.1/n_i + 0.1/N, about +0.06 %
+to +0.12 % of the thresholds (+1.1 mV at T1, +3.0 mV at T4, 59 units up): inside row 5's 25 mV.
+How the statement's fault should read is open with the integrator. Both threshold faults need
+the specification gate, i.e. `make sim`, which also runs the Monte Carlo at the CI count (about
+an hour on two cores, below): a fault run without the Monte Carlo needs a way to pass
+`--mc none` through make (the flow's Makefile).
+
 ## Findings
 
-See "Figures" below.
+### The comparators' kickback moves every threshold (the blocks as merged at 13e3ba6)
+
+At CLK's rising edge each comparator's input pair kicks its inputs down; the divider's taps
+(about 190 kohm Thevenin) and VREF (shared by the four comparators) are not held by any
+capacitor, so the two inputs of a comparator are kicked by different amounts while it decides.
+Seen in the code case at VDD 1.3 V, VIN 2.06 V (comparator 2): 2 ns after CLK rises T2 fell
+from 0.815 to 0.624 V and VREF from 0.903 to 0.614 V, so INP - INN went from -88 mV to +10 mV
+and D2 came out 1.
+
+Thresholds at tt_27 found with a wide bracket (designed +- 320 mV, 12 steps; a development run,
+not the bench's bracket): 1.4963, 1.8107, 1.9867 V and threshold 4 below 2.6137 V, against the
+designed 1.6979, 1.9028, 2.1113, 2.9337 V: errors -202, -92, -125 and below -320 mV. The
+bench (+- 40 mV) fails every threshold at tt_27 ("every decision was 1"); the code case gives
+3 wrong codes of 10.
+
+The same kickback at CLK's falling edge (reset) lifts the taps: in the code case at VDD 1.3 V,
+VIN 3.0 V, T1 rose from 1.21 to 1.88 V for a few ns (comparator 1's input pair, 1.8 V devices:
+gate-bulk 1.879 V), which the device check (`covast.signoff.devices`, run on these run folders
+with the branch's specification made loadable) fails.
+
+Both belong to the blocks (the divider's note says kickback was not simulated and no MIM
+capacitor is on the taps; the comparator's sizing gives a kickback of about 0.5 V behind
+100 kohm). The quantizer draws no device of its own, so the fix is theirs: capacitance on the
+taps and VREF (MIM allowed by the brief; the string's settling within t_clk must be kept), or
+less kickback from the comparator.
+
+### Row 5
+
+Not measured on the real blocks: with the thresholds outside the bisection's bracket every draw
+fails, so the Monte Carlo was not run on them. The Monte Carlo engine was run on a stand-in
+quantizer (a development netlist with its own divider and comparator, never committed; its own
+thresholds as the designed ones): 3 draws (seeds 1200-1202), three different sets of
+thresholds, seed 1201 run alone gave the same thresholds to the printed digit; the flow's
+check read the record and judged row 5 on it.
+
+### Cost
+
+Per bisection transient (41 periods) of the real quantizer: 270 to 340 s of one core (the
+machine was shared), the code case (12 periods) 80 s. The CI form (corners tt_27, ss_m40,
+ff_125; 32 draws) therefore costs about 3 x 300 s (thresholds) + 3 x 80 s (code) + 56 x 7 s
+(ramp) + 32 x 300 s (Monte Carlo) = about 11,100 s of one core, about 95 minutes on two cores,
+not the 3 minutes asked for; the release Monte Carlo (200 draws) about 17 core-hours. The kit's
+res_xhigh_po model (its body resistance an expression of its voltages, evaluated at every
+Newton iteration for each of the divider's 260 units) is 99 % of it (see "Cost" above).
+Many quantizer copies in one deck do not help here: the time per step grows with the copies
+(measured on a stand-in: 4 copies 7 times one copy). What would: fewer divider units (fewer,
+longer units at the same matching area), or fewer decisions per draw.
