@@ -149,9 +149,12 @@ Each was run by applying the patch to a copy and running the gate's step (with t
 specification made loadable for the port list; the gates through `make` were not run).
 
 The statement's "a divider resistor cut by 10 %, which shifts a quantizer threshold past its
-limit": the divider's patch shortens its lowest string unit by 10 %. By the divider's hand
-analysis a tenth of one unit of 209 moves a tap's fraction by -0.1/n_i + 0.1/N, about +0.06 %
-to +0.12 % of the thresholds (+1.1 mV at T1, +3.0 mV at T4, 59 units up): inside row 5's 25 mV.
+limit": the divider's patch shortens its lowest string unit by 10 %. A tenth of one unit of
+209 moves tap i's fraction by about -0.1/n_i + 0.1/N: the thresholds rise by 0.05 % (T1) to
+0.12 % (T4, 59 units up); the divider's own bench on the patched copy gave +0.85 mV at T1 and
++3.54 mV at T4 (its design note): inside row 5's 25 mV, so row 5 cannot fail it. It would fail
+the independent check's 2 mV on thr4 only by a margin of 1.5 mV, which is not a check made for
+it.
 How the statement's fault should read is open with the integrator. Both threshold faults need
 the specification gate, i.e. `make sim`, which also runs the Monte Carlo at the CI count (about
 an hour on two cores, below): a fault run without the Monte Carlo needs a way to pass
