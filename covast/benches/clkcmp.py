@@ -127,7 +127,8 @@ def conditions(sec: dict) -> dict:
         raise BenchError(f"the cell's conditions cannot be read: {e}") from None
     need = ("vdd", "vdd_decision", "vdd_function_low", "vdd_function_high", "vcm", "r_kick", "c_out",
             "t_reset", "t_decide", "t_edge", "t_step", "od_small", "od_mid", "od_large", "bisect_range",
-            "bisect_steps", "copies_per_deck", "timeout", "mc_t_reset", "mc_t_decide", "mc_t_step")
+            "bisect_steps", "copies_per_deck", "timeout", "mc_t_reset", "mc_t_decide", "mc_t_step",
+            "kick_t_reset", "kick_t_decide", "kick_t_step")
     missing = [k for k in need if k not in out]
     if missing:
         raise BenchError(f"the cell's conditions lack {', '.join(missing)}")
@@ -316,6 +317,9 @@ def deck_energy(cond, model, dut, temp, body):
 
 
 def deck_kickback(cond, model, dut, temp, body):
+    """Its own long phases (kick_t_reset, kick_t_decide): each clock edge finds the inputs
+    settled behind r_kick, as in the quantizer's period."""
+    cond = dict(cond, t_reset=cond["kick_t_reset"], t_decide=cond["kick_t_decide"], t_step=cond["kick_t_step"])
     per = period(cond)
     p = base_params(cond, r_src=cond["r_kick"])
     ctl = [f"tran {cond['t_step']!r} {3 * per!r}", "let dp = abs(v(inp) - v(sp))", "let dn = abs(v(inn) - v(sn))",
@@ -563,6 +567,11 @@ def decision_times(w: dict, vdd: float, per: float, sfx: str = "") -> tuple[floa
     return p, n
 
 
+def larger(a: float, b: float) -> float:
+    """The worse (larger) of two figures: a decision time of both signs, a kick of both inputs."""
+    return a if a >= b else b
+
+
 def integral(t, y, t0, t1) -> float:
     t, y = np.asarray(t), np.asarray(y)
     m = (t >= t0) & (t <= t1)
@@ -694,6 +703,8 @@ def run_case(job: dict) -> dict:
                 extra += check_close(f"td_p_{tag}", values[f"td_p_{tag}"], p, 2 * cond["t_step"])
                 extra += check_close(f"td_n_{tag}", values[f"td_n_{tag}"], n, 2 * cond["t_step"])
                 figs[f"decision_time_{tag}"] = values[f"decision_time_{tag}"]
+                extra += check_close(f"decision_time_{tag} (the larger of both signs)",
+                                     figs[f"decision_time_{tag}"], larger(p, n), 2 * cond["t_step"])
                 if not figs[f"decision_time_{tag}"] > 0:
                     extra.append(f"decision_time_{tag} is not positive")
         elif case == "energy":
@@ -704,9 +715,10 @@ def run_case(job: dict) -> dict:
             if not figs["energy_per_decision"] > 0:
                 extra.append("energy per decision is not positive")
         elif case == "kickback":
+            per = cond["kick_t_reset"] + cond["kick_t_decide"]
             t = w["time"]
             m = (t >= per) & (t <= 3 * per)
-            k_py = float(max(np.max(np.abs(w["inp"] - w["sp"])[m]), np.max(np.abs(w["inn"] - w["sn"])[m])))
+            k_py = larger(float(np.max(np.abs(w["inp"] - w["sp"])[m])), float(np.max(np.abs(w["inn"] - w["sn"])[m])))
             extra += check_close("kickback_peak", values["kickback_peak"], k_py, 1e-3 * k_py + 1e-6)
             figs["kickback_peak"] = values["kickback_peak"]
         elif case == "function":

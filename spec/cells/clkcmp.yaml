@@ -27,7 +27,7 @@ clkcmp:
       - {name: offset_mc, corners: monte_carlo, what: "offset of each draw by bisection on the input difference (bisect_steps steps over +-bisect_range), after a decision that left OUTP low and after one that left it high (offset: their mean; hysteresis: half their difference); copies_per_deck draws per deck, deck i seeded seed_base + i by setseed before the netlist is sourced; VDD vdd, common mode vcm"}
       - {name: decision, corners: all, what: "decision time from CLK 50 % to the toggling output's 50 % at overdrives od_small, od_mid, od_large, both signs (OUTP rising, OUTN rising; the larger), VDD vdd_decision"}
       - {name: energy, corners: all, what: "energy from the VDD source per decision (two decisions of opposite sign, od_mid, divided by 2), VDD vdd; the clock's gate charge is the clock source's"}
-      - {name: kickback, corners: all, what: "peak |V(input node) - V(its source)| of both inputs, each behind r_kick, over two decisions (od_mid, VDD vdd); includes the input's own step of od_mid"}
+      - {name: kickback, corners: all, what: "peak |V(input node) - V(its source)| of both inputs, each behind r_kick, over two decisions (od_mid, VDD vdd) with long phases kick_t_reset, kick_t_decide (each edge finds the inputs settled); includes the input's own step of od_mid"}
       - {name: function, corners: all, what: "alternating signs (od_mid): OUTP/OUTN on the right rail at the end of every decision and every reset phase, VDD vdd_function_low for four periods, then vdd_function_high"}
     figures:
       - {name: offset_3sig, unit: V, what: "|mean| + 3 sigma of the draws' offsets"}
@@ -73,8 +73,74 @@ clkcmp:
     copies_per_deck: {value: 8, unit: "1", held_by: bench}
     mc_t_reset: {value: 5e-9, unit: s, held_by: bench, note: "reset phase of the Monte Carlo decks (tt_27 only)"}
     mc_t_decide: {value: 10e-9, unit: s, held_by: bench, note: "decision phase of the Monte Carlo decks: a decision 10 uV from the threshold ends within about 6 ns at tt_27"}
+    kick_t_reset: {value: 400e-9, unit: s, held_by: bench, note: "reset phase of the kickback case: the input recovers from each kick (time constant r_kick x input capacitance, about 30 ns) before the next clock edge, as in the quantizer's 10 us period"}
+    kick_t_decide: {value: 400e-9, unit: s, held_by: bench, note: "decision phase of the kickback case (as kick_t_reset)"}
+    kick_t_step: {value: 100e-12, unit: s, held_by: bench, note: "largest internal step of the kickback case"}
     mc_t_step: {value: 50e-12, unit: s, held_by: bench, note: "largest internal step of the Monte Carlo decks"}
     timeout: {value: 900, unit: s, held_by: bench, note: "hang guard of one ngspice run; reaching it is a failure"}
   corners: ci
   monte_carlo: mc_tt_27
   views: [sch, pex]
+  checks:
+    - {name: offset_budget, kind: max, figure: offset_3sig, limit_from: {cell_budget: offset_3sig}, gates: true, cases: [offset_mc],
+       note: "|mean| + 3 sigma of the input-referred offset over the Monte Carlo draws (mc_tt_27: 32 in CI, 200 at release) within the comparator's derived budget: a design budget, not a specification limit; row 5 is judged on the quantizer as a whole."}
+    - {name: decision_budget, kind: max, figure: decision_time_1mv, limit_from: {cell_budget: decision_time}, gates: true, cases: [decision],
+       note: "decision time at 1 mV overdrive, VDD 1.1 V, 0.8 V common mode, the larger of the two signs, at every corner of the set, within the derived budget (the quantizer clock's decision window)."}
+    - {name: function_level, kind: min, figure: function_level, limit_from: {cell_budget: function_level}, gates: true, cases: [function],
+       note: "both input signs give the right OUTP/OUTN at VDD 1.1 and 1.3 V, at the end of every decision and every reset phase (the SR latch holds), outputs within 10 % of their rail."}
+    - {name: function_errors, kind: max, figure: function_errors, limit_from: {cell_budget: function_errors}, gates: true, cases: [function],
+       note: "no output sample on the wrong side of VDD/2."}
+    - {name: decision_other_overdrives, kind: report, figures: [decision_time_10mv, decision_time_100mv], worst: max, cases: [decision], gates: false,
+       note: "decision time at 10 mV and 100 mV overdrive: reported, gates nothing."}
+    - {name: kickback, kind: report, figures: [kickback_peak], worst: max, cases: [kickback], gates: false,
+       note: "peak disturbance of an input node behind 100 kOhm (the reset edge's kick is the larger): reported for the divider's design (qdiv): a tap or VREF of about 100 kOhm needs capacitance to hold it. Gates nothing."}
+    - {name: energy, kind: report, figures: [energy_per_decision], worst: max, cases: [energy], gates: false,
+       note: "energy from VDD per decision at 1.2 V: reported, gates nothing."}
+    - {name: offset_statistics, kind: report, figures: [offset_mean, offset_sigma, offset_hyst], worst: max, cases: [offset_mc], gates: false,
+       note: "the offset's mean, sigma and hysteresis (half the difference of the thresholds after OUTP low and after OUTP high): reported."}
+  gates:
+    - id: drc
+      report: signoff/drc.json
+      what: "Magic full deck (drc style drc(full)) error count == 0, KLayout sky130A_mr deck (feol, beol, offgrid) error count == 0 and the project's front-end rules (npc over poly contacts, nsdm/psdm enclosure of diff and tap) error count == 0"
+      details_zero: [magic_full_count, klayout_mr_count, project_fe_count]
+    - id: lvs
+      report: signoff/lvs.json
+      what: "netgen: circuits match uniquely, no property, port or pin errors; the project's own port-order check equal to ports above"
+      details_true: [netgen_match, port_order_match, device_counts_match]
+    - id: pex
+      report: signoff/pex.json
+      what: "the extraction passed with an R+C view and the extracted netlist simulated by the same bench at every CI corner (pex/results.json, every record status ok)"
+    - id: ring
+      report: signoff/ring.json
+      what: "guard-ring presence check of the layout"
+    - id: devices_sch
+      report: signoff/devices_sch.json
+      what: "device check of the schematic netlist: only kit devices in the cell, no ideal element, no 1.8 V device over-stressed in any bench run"
+      details_true: [kit_devices_only, stress_ok]
+    - id: devices_pex
+      report: signoff/devices_pex.json
+      what: "device check of the extracted netlist: only kit devices (plus the extraction's parasitic R and C), no 1.8 V device over-stressed in any bench run"
+      details_true: [kit_devices_only, stress_ok]
+  independent:
+    module: covast.sizing.clkcmp_model
+    note: "The independent model (covast.sizing.clkcmp_model) shares no code with the bench: the offset from the sizing's Pelgrom fit and latch sensitivities; the decision time from the devices' operating points (integration by charge, regeneration tau = C/gm and the log of the gain still needed, the SR latch's delay on its own); the energy from the charges the reset refills; the kickback by charge sharing on a floating input at each clock edge; function: rail-to-rail outputs. Agreement seen on the schematic view at tt_27, ss_m40, ff_125 (commit of the design note): the model falls short of the bench by 4-35 % on every timing, energy and kickback figure (bench / model 1.04-1.35), offset sigma 1.15 (32 draws). A tolerance |bench - predicted| <= abs + rel |predicted| with rel 0.40 passes those and fails a doubled figure everywhere; a halved figure fails wherever the model's shortfall is under 20 % (energy, kickback at ss_m40, the decision times at 100 mV), not elsewhere."
+    tolerances:
+      offset_3sig: {abs: 0.0, rel: 0.40, why: "3 sigma of the Pelgrom prediction; the bench's 32-draw value is 1.19 times it (its own sampling error about 13 % per sigma). A doubled bench value (2.4 times the prediction) fails; a halved one (0.59) fails by a hair (0.41 > 0.40)."}
+      offset_sigma: {abs: 0.0, rel: 0.40, why: "as offset_3sig: the bench is 1.15 times the prediction; doubled (2.3) and halved (0.58) both fail."}
+      offset_mean: {abs: 0.6e-3, rel: 0.0, why: "zero by symmetry; three standard errors of a 32-draw mean (sigma 1.1 mV / sqrt(32) = 0.2 mV): an asymmetric circuit moving the mean by more than 0.6 mV fails. Neither a factor nor a sign is meaningful on a figure whose prediction is zero."}
+      offset_hyst: {abs: 20e-6, rel: 0.0, why: "zero by design (each StrongARM output drives the NAND's nFET next to VSS: a load that does not change with the latch's state); the sizing measured -1.8 uV at tt_27. With the output on the top nFET the hysteresis was about 100 uV at tt_27 during the design: it fails."}
+      n_draws: {abs: 0, rel: 0.0, why: "the count of the Monte Carlo set's CI form, exactly (a release run, 200 draws, is held against its own count by the bench's record)."}
+      decision_time_1mv: {abs: 0.0, rel: 0.40, why: "the model falls short by 25-35 % (the regeneration's time constant at the operating point is shorter than the transient's); doubled fails everywhere; halved (0.65-0.68 of the prediction) is not caught."}
+      decision_time_10mv: {abs: 0.0, rel: 0.40, why: "shortfall 20-27 %: doubled fails; halved is caught where the shortfall is under 20 %."}
+      decision_time_100mv: {abs: 0.0, rel: 0.40, why: "shortfall 15-20 %: doubled fails; halved (0.57-0.60) fails."}
+      energy_per_decision: {abs: 0.0, rel: 0.40, why: "shortfall 15-18 % (the crowbar current of the latch and of the SR latch's NAND gates while they switch is not in the switched-charge model); doubled and halved both fail."}
+      kickback_peak: {abs: 0.0, rel: 0.40, why: "shortfall 4-26 % (the model's gate floats from vcm; the bench's node behind 100 kOhm also moves back during the edge); doubled fails everywhere, halved where the shortfall is under 20 % (ss_m40, tt_27)."}
+      function_level: {abs: 0.05, rel: 0.0, why: "rail-to-rail outputs: the least margin is within 5 % of 1; an output off its rail by more than 5 % of VDD fails."}
+      function_errors: {abs: 0, rel: 0.0, why: "none expected."}
+  faults:
+    - {id: clkcmp_latch_half_width_layout, what: "the latch nFET XLNP drawn at half its width in the layout", must_fail: lvs, status: built}
+    - {id: clkcmp_w_past_tolerance, what: "XLNP's W in the schematic 1.005 % off the layout's, just past netgen's 1 % tolerance", must_fail: lvs, status: built}
+    - {id: clkcmp_ports_swapped, what: "INP and INN swapped in the cell's .subckt line", must_fail: lvs, status: built}
+    - {id: clkcmp_net_shorted, what: "a met3 bar shorting the XP and XN tracks in the layout", must_fail: lvs, status: built}
+    - {id: clkcmp_net_opened, what: "the reset pFET XRXP's drain cut off from XP in the layout", must_fail: lvs, status: built}
+    - {id: clkcmp_spacing_cut, what: "the met3 tracks 0.29 um apart (m3.2: 0.30 um)", must_fail: drc, status: built}
