@@ -128,6 +128,13 @@ the comparators are in reset then). The currents, the leakage and the thresholds
 reported. Device check: kit devices only; the three MOS (nine fingers on the extracted view)
 within their kit ratings in every run; the resistors have no documented rating (listed).
 
+Release corners (15, schematic view only, `python -m covast.benches.qdiv --view sch
+--corners release --jobs 2` at 13d6a81, 4.1 minutes, 46 runs all ok): settle_err_max worst
+0.49 uV (ff_27), t_settle_max worst 1.296 us (ff_27), tap_max 1.4641 V (ff_m40), VIN current
+at 3.0 V up to 1.990 uA (ff_125), EN-low current up to 4.05 nA (fs_125), VDD current up to
+3.446 uA (ff_125); covast.check PASS on both gating checks, the independent model PASS on all
+46 records, the device check PASS. The extracted view was run at ci_short only.
+
 ## Independent model (covast/sizing/qdiv_model.py)
 
 Nodal analysis of both strings with element values from its own single-device ngspice runs
@@ -190,9 +197,9 @@ design within about 2 mV (row 5's 25 mV does not).
 
 ## Not done, and open points
 
-- Release corners (15) and Monte Carlo were not run for this cell (the divider's mismatch is
-  run with the comparators in the quantizer's bench, which compares its sigma with
-  `threshold_sigma_rel`).
+- Monte Carlo was not run for this cell (the divider's mismatch is run with the comparators
+  in the quantizer's bench, which compares its sigma with `threshold_sigma_rel`); the
+  release corners ran on the schematic view only.
 - Kickback: the comparators' kickback onto the taps (189 kohm Thevenin, about 80 fF with the
   wiring) was not simulated; no MIM capacitor is on the taps.
 - The duty cycle is 30 %: the string's own RC (1.4 pF device plus 1.1 pF wiring over
