@@ -209,3 +209,33 @@ Newton iteration for each of the divider's 260 units) is 99 % of it (see "Cost" 
 Many quantizer copies in one deck do not help here: the time per step grows with the copies
 (measured on a stand-in: 4 copies 7 times one copy). What would: fewer divider units (fewer,
 longer units at the same matching area), or fewer decisions per draw.
+
+## Runs behind the figures
+
+The branch's specification does not load while the blocks' items are not yet `by_signoff`
+(the integrator's edit of `spec/covast.yaml`), so no run below went through `make`: each ran
+the module directly from a development driver (not committed) that points the loader at a copy
+of the specification with `m1.quantizer` set to `by_signoff` (cell quant2b) and this cell's
+fragment only; where it says so, the driver also set the bisection's bracket and steps.
+
+| figures | command (module arguments) | commit | driver settings |
+|---|---|---|---|
+| tt_27 thresholds (wide), code | `covast.benches.quant2b --view sch --corners tt_27 --jobs 2 --mc none --cases thresholds,code` | acf3d04 | bracket +- 320 mV, 12 steps |
+| ss_m40, ff_125 thresholds (wide) | `... --corners ss_m40,ff_125 --jobs 2 --mc none --cases thresholds` | b3884dc | bracket +- 320 mV, 12 steps |
+| tt_27 thresholds with the bench's bracket (every threshold out) and code | `... --corners tt_27 --mc none --cases thresholds,code` | 52e80b3 (the blocks before their resizing) | none |
+| Monte Carlo engine, ramp, code on the stand-in | `... --corners tt_27 --mc ci --cases mc,thresholds` and `--cases thresholds,ramp,code` with `--netlist` the stand-in | 28bacf0, 4ca5df8 | 3 CI draws; the stand-in's own thresholds as designed |
+| layout, DRC, ring | `make layout drc ring CELL=quant2b` | 7406a79 | none |
+| LVS | `python -m covast.signoff.lvs --cell quant2b` | acf3d04 | the specification copy (for the port list) |
+| faults | each patch on a copy, then its gate's module | 4ca5df8 (layout faults) | the specification copy for LVS |
+
+Thresholds found at the CI corners (wide bracket, schematic view, no mismatch), V:
+
+| corner | thr1 | thr2 | thr3 | thr4 |
+|---|---|---|---|---|
+| designed (VDD 1.2 V) | 1.6979 | 1.9028 | 2.1113 | 2.9337 |
+| tt_27 | 1.4963 | 1.8107 | 1.9867 | below 2.6137 |
+| ss_m40 | 1.5405 | 1.8580 | 2.0563 | 2.7115 |
+| ff_125 | 1.4430 | 1.7500 | 1.9053 | below 2.6137 |
+
+Against the window budget's quantizer share (25 mV): every threshold at every CI corner is
+outside it, by 20 to more than 300 mV.
