@@ -191,7 +191,11 @@ less kickback from the comparator.
 ### Row 5
 
 Not measured on the real blocks: with the thresholds outside the bisection's bracket every draw
-fails, so the Monte Carlo was not run on them. The Monte Carlo engine was run on a stand-in
+fails, so the Monte Carlo of the CI count was not run on them. Three draws (seeds 1200-1202,
+tt_mm, 27 C, divider and comparators mismatched) with the wide bracket of the development runs
+(+- 320 mV, 12 steps; 950 s of one core for the three) gave errors of thresholds 1-3 of
+-203/-93/-128, -203/-91/-126 and -202/-93/-128 mV (threshold 4 below the bracket in all three):
+the draws differ by a few mV, the kickback's systematic error dwarfs them. The Monte Carlo engine was run on a stand-in
 quantizer (a development netlist with its own divider and comparator, never committed; its own
 thresholds as the designed ones): 3 draws (seeds 1200-1202), three different sets of
 thresholds, seed 1201 run alone gave the same thresholds to the printed digit; the flow's
@@ -226,7 +230,7 @@ fragment only; where it says so, the driver also set the bisection's bracket and
 | Monte Carlo engine, ramp, code on the stand-in | `... --corners tt_27 --mc ci --cases mc,thresholds` and `--cases thresholds,ramp,code` with `--netlist` the stand-in | 28bacf0, 4ca5df8 | 3 CI draws; the stand-in's own thresholds as designed |
 | layout, DRC, ring | `make layout drc ring CELL=quant2b` | 7406a79 | none |
 | LVS | `python -m covast.signoff.lvs --cell quant2b` | acf3d04 | the specification copy (for the port list) |
-| faults | each patch on a copy, then its gate's module | 4ca5df8 (layout faults) | the specification copy for LVS |
+| faults | each patch on a copy, then its gate's module | 4ca5df8, again at 7406a79 with the committed blocks | the specification copy for LVS |
 
 Thresholds found at the CI corners (wide bracket, schematic view, no mismatch), V:
 
