@@ -258,12 +258,13 @@ items:
   - id: m1.quantizer
     group: m1_block
     quote: "a 2-bit quantizer made of four clocked comparators on a duty-cycled divider"
-    status: not_built
+    status: by_signoff
+    cell: quant2b
   - id: m1.clocked_comparator
     group: m1_block
     name: "clocked comparator, cell clkcmp"
-    status: not_built
-    note: "cell clkcmp is being built (spec/cells/clkcmp.yaml); the item becomes by_signoff with cell clkcmp when the cell lands"
+    status: by_signoff
+    cell: clkcmp
   - id: m1.quantizer_divider
     group: m1_block
     name: "duty-cycled divider, cell qdiv"

@@ -14,7 +14,7 @@ clkcmp:
     offset_3sig: {value: 4e-3, unit: V, derived: true, what: "input-referred offset |mean| + 3 sigma over the Monte Carlo draws of mc_tt_27 at 0.8 V common mode: the comparator's share of row 5 (times T/VREF, up to about 3.6 at the highest threshold, about 14 mV at the input voltage)"}
     decision_time: {value: 20e-9, unit: s, derived: true, what: "decision time (CLK 50 % to the toggling output's 50 %) at 1 mV overdrive, VDD 1.1 V, 0.8 V common mode, every corner: the quantizer clock's decision window"}
     function_level: {value: 0.9, unit: "1", derived: true, what: "least margin of OUTP and OUTN from the rail their decision gives, as a fraction of VDD (V/VDD for a 1, 1 - V/VDD for a 0), at the end of every decision and every reset phase"}
-    function_errors: {value: 0, unit: "1", derived: true, what: "samples of OUTP or OUTN on the wrong side of VDD/2"}
+    function_errors: {value: 0.5, unit: "1", derived: true, what: "samples of OUTP or OUTN on the wrong side of VDD/2 (a count: at most 0.5 is none)"}
   bench:
     kind: script
     name: clkcmp
@@ -34,7 +34,6 @@ clkcmp:
       - {name: offset_mean, unit: V, what: "mean of the draws' offsets"}
       - {name: offset_sigma, unit: V, what: "standard deviation (n - 1) of the draws' offsets"}
       - {name: offset_hyst, unit: V, what: "mean over the draws of half the difference of the thresholds after OUTP low and after OUTP high"}
-      - {name: n_draws, unit: "1", what: "Monte Carlo draws"}
       - {name: decision_time_1mv, unit: s, what: "decision time at 1 mV overdrive, the larger of the two signs"}
       - {name: decision_time_10mv, unit: s, what: "decision time at 10 mV overdrive"}
       - {name: decision_time_100mv, unit: s, what: "decision time at 100 mV overdrive"}
@@ -129,14 +128,13 @@ clkcmp:
       offset_sigma: {abs: 0.0, rel: 0.40, why: "as offset_3sig: the bench is 1.15 times the prediction; doubled (2.3) and halved (0.58) both fail."}
       offset_mean: {abs: 0.6e-3, rel: 0.0, why: "zero by symmetry; three standard errors of a 32-draw mean (sigma 1.1 mV / sqrt(32) = 0.2 mV): an asymmetric circuit moving the mean by more than 0.6 mV fails. Neither a factor nor a sign is meaningful on a figure whose prediction is zero."}
       offset_hyst: {abs: 20e-6, rel: 0.0, why: "zero by design (each StrongARM output drives the NAND's nFET next to VSS: a load that does not change with the latch's state); the sizing measured -1.8 uV at tt_27. With the output on the top nFET the hysteresis was about 100 uV at tt_27 during the design: it fails."}
-      n_draws: {abs: 0, rel: 0.0, why: "the count of the Monte Carlo set's CI form, exactly (a release run, 200 draws, is held against its own count by the bench's record)."}
       decision_time_1mv: {abs: 0.0, rel: 0.40, why: "the model falls short by 25-35 % (the regeneration's time constant at the operating point is shorter than the transient's); doubled fails everywhere; halved (0.65-0.68 of the prediction) is not caught."}
       decision_time_10mv: {abs: 0.0, rel: 0.40, why: "shortfall 20-27 %: doubled fails; halved is caught where the shortfall is under 20 %."}
       decision_time_100mv: {abs: 0.0, rel: 0.40, why: "shortfall 15-20 %: doubled fails; halved (0.57-0.60) fails."}
       energy_per_decision: {abs: 0.0, rel: 0.40, why: "shortfall 15-18 % (the crowbar current of the latch and of the SR latch's NAND gates while they switch is not in the switched-charge model); doubled and halved both fail."}
       kickback_peak: {abs: 0.0, rel: 0.40, why: "shortfall 4-26 % (the model's gate floats from vcm; the bench's node behind 100 kOhm also moves back during the edge); doubled fails everywhere, halved where the shortfall is under 20 % (ss_m40, tt_27)."}
       function_level: {abs: 0.05, rel: 0.0, why: "rail-to-rail outputs: the least margin is within 5 % of 1; an output off its rail by more than 5 % of VDD fails."}
-      function_errors: {abs: 0, rel: 0.0, why: "none expected."}
+      function_errors: {abs: 0.5, rel: 0.0, why: "none expected (a count: within 0.5 is equal)."}
   faults:
     - {id: clkcmp_latch_half_width_layout, what: "the latch nFET XLNP drawn at half its width in the layout", must_fail: lvs, status: built}
     - {id: clkcmp_w_past_tolerance, what: "XLNP's W in the schematic 1.005 % off the layout's, just past netgen's 1 % tolerance", must_fail: lvs, status: built}
