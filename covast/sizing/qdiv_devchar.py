@@ -7,8 +7,12 @@ For each corner token (one ngspice process, `set num_threads=1`, fixed step coun
 - rho_n_hv: the same for the thick-oxide gate pull-down (nfet_g5v0d10v5, L = 0.5 um) with
   its gate at the lowest lower-domain logic level (1.1 V), Vds = 10 mV;
 - rho_n_lv: the same for the reference switch (nfet_01v8, L = 0.15 um), gate at 1.1 V;
-- r_slope_<w> (ohm/um) and r_off_<w> (ohm) of the res_xhigh_po width bins used: a unit's
-  resistance is r_slope * L + r_off (two lengths measured, 10 and 40 um);
+- r_slope_<w> (ohm/um) and r_off_<w> (ohm) of the res_xhigh_po width bins used: a device's
+  resistance is r_slope * L + r_off (two lengths measured, 10 and 100 um, 10 mV across and both
+  ends at the substrate's potential, so that the model's voltage and substrate coefficients are 1;
+  the sizing applies them itself, covast.sizing.qdiv.res_factor);
+- c_mim_per_um2: the capacitance of cap_mim_m3_1 per (W + 0.15)(L + 0.15) (F/um2), from a 1 MHz
+  AC run of a 20 x 20 um unit;
 - c_res_per_um2: the resistor model's capacitance to the substrate per drawn area (F/um2),
   from a 1 MHz AC run of a 5.73 x 20 um unit with both ends driven;
 - cg_p: the input switch's gate charge per width over the swing (F/um) for a gate moving from
@@ -29,7 +33,9 @@ V_LIN = 0.01
 V_EN_MIN = 1.1
 V_GATE_SWING = 3.0
 RES_BINS = {"5p73": 5.73, "0p35": 0.35}
-RES_L = (10.0, 40.0)
+RES_L = (10.0, 100.0)
+V_RES = 0.01
+MIM_WL = 20.0
 C_TEST_L = 20.0
 
 _NUM = r"([-+0-9.eE]+)"
@@ -55,9 +61,10 @@ def deck(models, temp, vins) -> str:
     for b, w in RES_BINS.items():
         for L in RES_L:
             n = f"r{b}_{int(L)}"
-            lines += [f"V{n} {n} 0 1", f"X{n} {n} 0 0 sky130_fd_pr__res_xhigh_po_{b} W={w} L={L}"]
-            prints.append(f"let {n}=-1/i(v{n})\nprint {n}")
+            lines += [f"V{n} {n} 0 {V_RES}", f"X{n} {n} 0 0 sky130_fd_pr__res_xhigh_po_{b} W={w} L={L}"]
+            prints.append(f"let {n}=-{V_RES}/i(v{n})\nprint {n}")
     lines += ["Vac ac 0 dc 0 ac 1", f"XRC ac ac 0 sky130_fd_pr__res_xhigh_po_5p73 W=5.73 L={C_TEST_L}"]
+    lines += ["Vacm acm 0 dc 0 ac 1", f"XCM acm 0 sky130_fd_pr__cap_mim_m3_1 W={MIM_WL} L={MIM_WL}"]
     lines += [f"Vqs qs 0 {V_GATE_SWING}", f"Vqg qg 0 PWL(0 {V_GATE_SWING} 1n 0)",
               f"XPQ qs qg qs qs sky130_fd_pr__pfet_g5v0d10v5 W={W_TEST} L={L_HV}"]
     body = "\n".join(lines)
@@ -69,6 +76,8 @@ op
 ac lin 1 1e6 1e6
 let cres = -imag(i(vac))/(2*pi*1e6)
 print cres
+let cmim = -imag(i(vacm))/(2*pi*1e6)
+print cmim
 tran 10p 2n 0 10p
 let qg = integ(i(vqg))
 meas tran qgate find qg at=2n
@@ -97,6 +106,7 @@ def parse(text: str, vins) -> dict:
         out[f"r_slope_{b}"] = slope
         out[f"r_off_{b}"] = r1 - slope * RES_L[0]
     out["c_res_per_um2"] = val("cres") / (RES_BINS["5p73"] * C_TEST_L)
+    out["c_mim_per_um2"] = val("cmim") / (MIM_WL + 0.15) ** 2
     out["cg_p"] = abs(val("qgate")) / V_GATE_SWING / W_TEST
     for k, x in out.items():
         if k.startswith("r_off"):
