@@ -6,11 +6,11 @@ V {}
 S {}
 E {}
 T {qdiv: duty-cycled res_xhigh_po divider of the quantizer (COVAST)} -900 -1150 0 0 0.6 0.6 {}
-T {EN high: MN pulls GP to VSS, MP (thick pFET) joins VIN to TOP; the tap string of N = 209 units
-holds Ti n_i units above VSS (n = 102, 91, 82, 59); MR joins the reference string
-(M = 29 units, VREF 20 units above RB) to VSS. EN low: the pull-up holds GP at VIN, no current.
-Sizes: the .param values of qdiv_sizes.spice (from sizing.json); each segment between two
-taps is one vector instance, one unit device per unit the layout draws; dummies tied to VSS.} -900 -1090 0 0 0.25 0.25 {}
+T {EN high: MN pulls GP to VSS, MP (thick pFET) joins VIN to TOP; the tap string's five segments
+(VSS-T4, T4-T3, T3-T2, T2-T1, T1-TOP, 6, 2, 1, 1, 11 devices) give the taps; MR joins the reference string (RB-VREF, VREF-VDD) to VSS.
+EN low: the pull-up holds GP at VIN, no current. MIM units: 3 on each tap, 12 on VREF (the comparators' kick).
+Sizes: the .param values of qdiv_sizes.spice (from sizing.json); each segment is one vector
+instance of devices of one length <segment>_L; two dummies of that length per segment, tied to VSS.} -900 -1090 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -1000 -900 0 1 {name=p1 lab=VIN}
 N -1000 -900 -940 -900 {lab=VIN}
 C {devices/lab_pin.sym} -940 -900 0 1 {name=l1 sig_type=std_logic lab=VIN}
@@ -60,66 +60,66 @@ N -40 -820 -80 -820 {lab=GP}
 C {devices/lab_pin.sym} -80 -820 0 0 {name=l12 sig_type=std_logic lab=GP}
 N 0 -820 50 -820 {lab=VIN}
 C {devices/lab_pin.sym} 50 -820 0 1 {name=l13 sig_type=std_logic lab=VIN}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 -700 0 0 {name=RS4[106:0]
-L=\{RU_L\}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 -700 0 0 {name=RS4[10:0]
+L=\{RS4_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
-N 0 -730 0 -750 {lab=TOP,rs4[106:1]}
-C {devices/lab_pin.sym} 0 -750 0 1 {name=l14 sig_type=std_logic lab=TOP,rs4[106:1]}
-N 0 -670 0 -650 {lab=rs4[106:1],T1}
-C {devices/lab_pin.sym} 0 -650 0 1 {name=l15 sig_type=std_logic lab=rs4[106:1],T1}
+N 0 -730 0 -750 {lab=TOP,rs4[10:1]}
+C {devices/lab_pin.sym} 0 -750 0 1 {name=l14 sig_type=std_logic lab=TOP,rs4[10:1]}
+N 0 -670 0 -650 {lab=rs4[10:1],T1}
+C {devices/lab_pin.sym} 0 -650 0 1 {name=l15 sig_type=std_logic lab=rs4[10:1],T1}
 N -20 -700 -60 -700 {lab=VSS}
 C {devices/lab_pin.sym} -60 -700 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {107 units} 20 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 -560 0 0 {name=RS3[10:0]
-L=\{RU_L\}
+T {11 units} 20 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 -560 0 0 {name=RS3
+L=\{RS3_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
-N 0 -590 0 -610 {lab=T1,rs3[10:1]}
-C {devices/lab_pin.sym} 0 -610 0 1 {name=l17 sig_type=std_logic lab=T1,rs3[10:1]}
-N 0 -530 0 -510 {lab=rs3[10:1],T2}
-C {devices/lab_pin.sym} 0 -510 0 1 {name=l18 sig_type=std_logic lab=rs3[10:1],T2}
+N 0 -590 0 -610 {lab=T1}
+C {devices/lab_pin.sym} 0 -610 0 1 {name=l17 sig_type=std_logic lab=T1}
+N 0 -530 0 -510 {lab=T2}
+C {devices/lab_pin.sym} 0 -510 0 1 {name=l18 sig_type=std_logic lab=T2}
 N -20 -560 -60 -560 {lab=VSS}
 C {devices/lab_pin.sym} -60 -560 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {11 units} 20 -570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 -420 0 0 {name=RS2[8:0]
-L=\{RU_L\}
+T {1 unit} 20 -570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 -420 0 0 {name=RS2
+L=\{RS2_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
-N 0 -450 0 -470 {lab=T2,rs2[8:1]}
-C {devices/lab_pin.sym} 0 -470 0 1 {name=l20 sig_type=std_logic lab=T2,rs2[8:1]}
-N 0 -390 0 -370 {lab=rs2[8:1],T3}
-C {devices/lab_pin.sym} 0 -370 0 1 {name=l21 sig_type=std_logic lab=rs2[8:1],T3}
+N 0 -450 0 -470 {lab=T2}
+C {devices/lab_pin.sym} 0 -470 0 1 {name=l20 sig_type=std_logic lab=T2}
+N 0 -390 0 -370 {lab=T3}
+C {devices/lab_pin.sym} 0 -370 0 1 {name=l21 sig_type=std_logic lab=T3}
 N -20 -420 -60 -420 {lab=VSS}
 C {devices/lab_pin.sym} -60 -420 0 0 {name=l22 sig_type=std_logic lab=VSS}
-T {9 units} 20 -430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 -280 0 0 {name=RS1[22:0]
-L=\{RU_L\}
+T {1 unit} 20 -430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 -280 0 0 {name=RS1[1:0]
+L=\{RS1_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
-N 0 -310 0 -330 {lab=T3,rs1[22:1]}
-C {devices/lab_pin.sym} 0 -330 0 1 {name=l23 sig_type=std_logic lab=T3,rs1[22:1]}
-N 0 -250 0 -230 {lab=rs1[22:1],T4}
-C {devices/lab_pin.sym} 0 -230 0 1 {name=l24 sig_type=std_logic lab=rs1[22:1],T4}
+N 0 -310 0 -330 {lab=T3,rs1[1:1]}
+C {devices/lab_pin.sym} 0 -330 0 1 {name=l23 sig_type=std_logic lab=T3,rs1[1:1]}
+N 0 -250 0 -230 {lab=rs1[1:1],T4}
+C {devices/lab_pin.sym} 0 -230 0 1 {name=l24 sig_type=std_logic lab=rs1[1:1],T4}
 N -20 -280 -60 -280 {lab=VSS}
 C {devices/lab_pin.sym} -60 -280 0 0 {name=l25 sig_type=std_logic lab=VSS}
-T {23 units} 20 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 -140 0 0 {name=RS0[58:0]
-L=\{RU_L\}
+T {2 units} 20 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 -140 0 0 {name=RS0[5:0]
+L=\{RS0_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
-N 0 -170 0 -190 {lab=T4,rs0[58:1]}
-C {devices/lab_pin.sym} 0 -190 0 1 {name=l26 sig_type=std_logic lab=T4,rs0[58:1]}
-N 0 -110 0 -90 {lab=rs0[58:1],VSS}
-C {devices/lab_pin.sym} 0 -90 0 1 {name=l27 sig_type=std_logic lab=rs0[58:1],VSS}
+N 0 -170 0 -190 {lab=T4,rs0[5:1]}
+C {devices/lab_pin.sym} 0 -190 0 1 {name=l26 sig_type=std_logic lab=T4,rs0[5:1]}
+N 0 -110 0 -90 {lab=rs0[5:1],VSS}
+C {devices/lab_pin.sym} 0 -90 0 1 {name=l27 sig_type=std_logic lab=rs0[5:1],VSS}
 N -20 -140 -60 -140 {lab=VSS}
 C {devices/lab_pin.sym} -60 -140 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {59 units} 20 -150 0 0 0.2 0.2 {}
+T {6 units} 20 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -400 -820 0 0 {name=RPU[3:0]
 L=\{RPU_L\}
 model=res_xhigh_po_0p35
@@ -154,30 +154,30 @@ N -440 -600 -480 -600 {lab=EN}
 C {devices/lab_pin.sym} -480 -600 0 0 {name=l34 sig_type=std_logic lab=EN}
 N -400 -600 -350 -600 {lab=VSS}
 C {devices/lab_pin.sym} -350 -600 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 400 -820 0 0 {name=RR1[8:0]
-L=\{RU_L\}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 400 -820 0 0 {name=RR1
+L=\{RR1_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
-N 400 -850 400 -870 {lab=VDD,rr1[8:1]}
-C {devices/lab_pin.sym} 400 -870 0 1 {name=l36 sig_type=std_logic lab=VDD,rr1[8:1]}
-N 400 -790 400 -770 {lab=rr1[8:1],VREF}
-C {devices/lab_pin.sym} 400 -770 0 1 {name=l37 sig_type=std_logic lab=rr1[8:1],VREF}
+N 400 -850 400 -870 {lab=VDD}
+C {devices/lab_pin.sym} 400 -870 0 1 {name=l36 sig_type=std_logic lab=VDD}
+N 400 -790 400 -770 {lab=VREF}
+C {devices/lab_pin.sym} 400 -770 0 1 {name=l37 sig_type=std_logic lab=VREF}
 N 380 -820 340 -820 {lab=VSS}
 C {devices/lab_pin.sym} 340 -820 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {9 units} 420 -830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 400 -680 0 0 {name=RR0[19:0]
-L=\{RU_L\}
+T {1 unit} 420 -830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 400 -680 0 0 {name=RR0[1:0]
+L=\{RR0_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
-N 400 -710 400 -730 {lab=VREF,rr0[19:1]}
-C {devices/lab_pin.sym} 400 -730 0 1 {name=l39 sig_type=std_logic lab=VREF,rr0[19:1]}
-N 400 -650 400 -630 {lab=rr0[19:1],RB}
-C {devices/lab_pin.sym} 400 -630 0 1 {name=l40 sig_type=std_logic lab=rr0[19:1],RB}
+N 400 -710 400 -730 {lab=VREF,rr0[1:1]}
+C {devices/lab_pin.sym} 400 -730 0 1 {name=l39 sig_type=std_logic lab=VREF,rr0[1:1]}
+N 400 -650 400 -630 {lab=rr0[1:1],RB}
+C {devices/lab_pin.sym} 400 -630 0 1 {name=l40 sig_type=std_logic lab=rr0[1:1],RB}
 N 380 -680 340 -680 {lab=VSS}
 C {devices/lab_pin.sym} 340 -680 0 0 {name=l41 sig_type=std_logic lab=VSS}
-T {20 units} 420 -690 0 0 0.2 0.2 {}
+T {2 units} 420 -690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 380 -520 0 0 {name=MR
 L=\{MR_L\}
 W=\{MR_W\}
@@ -200,16 +200,143 @@ N 360 -520 320 -520 {lab=EN}
 C {devices/lab_pin.sym} 320 -520 0 0 {name=l44 sig_type=std_logic lab=EN}
 N 400 -520 450 -520 {lab=VSS}
 C {devices/lab_pin.sym} 450 -520 0 1 {name=l45 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 800 -820 0 0 {name=RD[21:0]
-L=\{RU_L\}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -820 0 0 {name=CT1[2:0]
+W=\{CM_W\}
+L=\{CM_L\}
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X}
+N 600 -850 600 -870 {lab=T1}
+C {devices/lab_pin.sym} 600 -870 0 1 {name=l46 sig_type=std_logic lab=T1}
+N 600 -790 600 -770 {lab=VSS}
+C {devices/lab_pin.sym} 600 -770 0 1 {name=l47 sig_type=std_logic lab=VSS}
+T {3 units} 620 -830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -700 0 0 {name=CT2[2:0]
+W=\{CM_W\}
+L=\{CM_L\}
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X}
+N 600 -730 600 -750 {lab=T2}
+C {devices/lab_pin.sym} 600 -750 0 1 {name=l48 sig_type=std_logic lab=T2}
+N 600 -670 600 -650 {lab=VSS}
+C {devices/lab_pin.sym} 600 -650 0 1 {name=l49 sig_type=std_logic lab=VSS}
+T {3 units} 620 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -580 0 0 {name=CT3[2:0]
+W=\{CM_W\}
+L=\{CM_L\}
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X}
+N 600 -610 600 -630 {lab=T3}
+C {devices/lab_pin.sym} 600 -630 0 1 {name=l50 sig_type=std_logic lab=T3}
+N 600 -550 600 -530 {lab=VSS}
+C {devices/lab_pin.sym} 600 -530 0 1 {name=l51 sig_type=std_logic lab=VSS}
+T {3 units} 620 -590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -460 0 0 {name=CT4[2:0]
+W=\{CM_W\}
+L=\{CM_L\}
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X}
+N 600 -490 600 -510 {lab=T4}
+C {devices/lab_pin.sym} 600 -510 0 1 {name=l52 sig_type=std_logic lab=T4}
+N 600 -430 600 -410 {lab=VSS}
+C {devices/lab_pin.sym} 600 -410 0 1 {name=l53 sig_type=std_logic lab=VSS}
+T {3 units} 620 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -340 0 0 {name=CV[11:0]
+W=\{CM_W\}
+L=\{CM_L\}
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X}
+N 600 -370 600 -390 {lab=VREF}
+C {devices/lab_pin.sym} 600 -390 0 1 {name=l54 sig_type=std_logic lab=VREF}
+N 600 -310 600 -290 {lab=VSS}
+C {devices/lab_pin.sym} 600 -290 0 1 {name=l55 sig_type=std_logic lab=VSS}
+T {12 units} 620 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 800 -820 0 0 {name=DRS0[1:0]
+L=\{RS0_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 N 800 -850 800 -870 {lab=VSS}
-C {devices/lab_pin.sym} 800 -870 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 800 -870 0 1 {name=l56 sig_type=std_logic lab=VSS}
 N 800 -790 800 -770 {lab=VSS}
-C {devices/lab_pin.sym} 800 -770 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 800 -770 0 1 {name=l57 sig_type=std_logic lab=VSS}
 N 780 -820 740 -820 {lab=VSS}
-C {devices/lab_pin.sym} 740 -820 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {22 units} 820 -830 0 0 0.2 0.2 {}
-T {layout dummies (both ends of every row), tied to VSS} 760 -900 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 740 -820 0 0 {name=l58 sig_type=std_logic lab=VSS}
+T {2 units} 820 -830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 800 -700 0 0 {name=DRS1[1:0]
+L=\{RS1_L\}
+model=res_xhigh_po_5p73
+spiceprefix=X
+mult=1}
+N 800 -730 800 -750 {lab=VSS}
+C {devices/lab_pin.sym} 800 -750 0 1 {name=l59 sig_type=std_logic lab=VSS}
+N 800 -670 800 -650 {lab=VSS}
+C {devices/lab_pin.sym} 800 -650 0 1 {name=l60 sig_type=std_logic lab=VSS}
+N 780 -700 740 -700 {lab=VSS}
+C {devices/lab_pin.sym} 740 -700 0 0 {name=l61 sig_type=std_logic lab=VSS}
+T {2 units} 820 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 800 -580 0 0 {name=DRS2[1:0]
+L=\{RS2_L\}
+model=res_xhigh_po_5p73
+spiceprefix=X
+mult=1}
+N 800 -610 800 -630 {lab=VSS}
+C {devices/lab_pin.sym} 800 -630 0 1 {name=l62 sig_type=std_logic lab=VSS}
+N 800 -550 800 -530 {lab=VSS}
+C {devices/lab_pin.sym} 800 -530 0 1 {name=l63 sig_type=std_logic lab=VSS}
+N 780 -580 740 -580 {lab=VSS}
+C {devices/lab_pin.sym} 740 -580 0 0 {name=l64 sig_type=std_logic lab=VSS}
+T {2 units} 820 -590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 800 -460 0 0 {name=DRS3[1:0]
+L=\{RS3_L\}
+model=res_xhigh_po_5p73
+spiceprefix=X
+mult=1}
+N 800 -490 800 -510 {lab=VSS}
+C {devices/lab_pin.sym} 800 -510 0 1 {name=l65 sig_type=std_logic lab=VSS}
+N 800 -430 800 -410 {lab=VSS}
+C {devices/lab_pin.sym} 800 -410 0 1 {name=l66 sig_type=std_logic lab=VSS}
+N 780 -460 740 -460 {lab=VSS}
+C {devices/lab_pin.sym} 740 -460 0 0 {name=l67 sig_type=std_logic lab=VSS}
+T {2 units} 820 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 800 -340 0 0 {name=DRS4[1:0]
+L=\{RS4_L\}
+model=res_xhigh_po_5p73
+spiceprefix=X
+mult=1}
+N 800 -370 800 -390 {lab=VSS}
+C {devices/lab_pin.sym} 800 -390 0 1 {name=l68 sig_type=std_logic lab=VSS}
+N 800 -310 800 -290 {lab=VSS}
+C {devices/lab_pin.sym} 800 -290 0 1 {name=l69 sig_type=std_logic lab=VSS}
+N 780 -340 740 -340 {lab=VSS}
+C {devices/lab_pin.sym} 740 -340 0 0 {name=l70 sig_type=std_logic lab=VSS}
+T {2 units} 820 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 800 -220 0 0 {name=DRR0[1:0]
+L=\{RR0_L\}
+model=res_xhigh_po_5p73
+spiceprefix=X
+mult=1}
+N 800 -250 800 -270 {lab=VSS}
+C {devices/lab_pin.sym} 800 -270 0 1 {name=l71 sig_type=std_logic lab=VSS}
+N 800 -190 800 -170 {lab=VSS}
+C {devices/lab_pin.sym} 800 -170 0 1 {name=l72 sig_type=std_logic lab=VSS}
+N 780 -220 740 -220 {lab=VSS}
+C {devices/lab_pin.sym} 740 -220 0 0 {name=l73 sig_type=std_logic lab=VSS}
+T {2 units} 820 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 800 -100 0 0 {name=DRR1[1:0]
+L=\{RR1_L\}
+model=res_xhigh_po_5p73
+spiceprefix=X
+mult=1}
+N 800 -130 800 -150 {lab=VSS}
+C {devices/lab_pin.sym} 800 -150 0 1 {name=l74 sig_type=std_logic lab=VSS}
+N 800 -70 800 -50 {lab=VSS}
+C {devices/lab_pin.sym} 800 -50 0 1 {name=l75 sig_type=std_logic lab=VSS}
+N 780 -100 740 -100 {lab=VSS}
+C {devices/lab_pin.sym} 740 -100 0 0 {name=l76 sig_type=std_logic lab=VSS}
+T {2 units} 820 -110 0 0 0.2 0.2 {}
+T {layout dummies (both ends of every segment's block), tied to VSS} 760 -900 0 0 0.2 0.2 {}

@@ -72,7 +72,8 @@ ERROR_PATTERNS = [re.compile(p, re.I) for p in (
     r"cannot", r"can't", r"gmin stepping", r"source stepping", r"too many iterations",
     r"no convergence", r"fatal", r"undefined", r"out of interval")]
 # bench timing (counts of time, not hang guards): the first pulse's start, EN edges, VIN moves
-T0, T_EDGE, T_MOVE, T_LEAD, T_END_GAP = 1e-6, 2e-9, 0.5e-6, 0.5e-6, 5e-9
+T0, T_EDGE, T_MOVE, T_LEAD, T_END_GAP = 1e-6, 2e-9, 0.3e-6, 0.2e-6, 5e-9
+T_GATE_BACK = 0.3e-6         # after EN falls, the switch's gate is back at VIN before VIN moves
 T_TAIL = 0.2e-6              # the transient runs this long past the last period (its ends are not at the edge)
 T_STEP = 10e-9               # output step
 T_MAX = 200e-9               # largest internal step (the error control sets the steps near the edges)
@@ -132,7 +133,7 @@ def load_timing(sizing_path: Path | None = None) -> dict:
     s = q.load_sizing(sizing_path)
     t = {"t_q": s["t_q_s"], "t_en": s["t_en_s"], "t_clk": s["t_clk_s"],
          "thresholds": list(s["predicted"]["thresholds_realized_v"])}
-    if not (T_EDGE < t["t_clk"] < t["t_en"] - T_END_GAP and t["t_en"] + 0.5e-6 < t["t_q"] - T_MOVE - T_LEAD):
+    if not (T_EDGE < t["t_clk"] < t["t_en"] - T_END_GAP and t["t_en"] + T_GATE_BACK < t["t_q"] - T_MOVE - T_LEAD):
         raise BenchError(f"timing t_clk {t['t_clk']}, t_en {t['t_en']}, t_q {t['t_q']} leaves no room "
                          "for the bench's windows")
     return t

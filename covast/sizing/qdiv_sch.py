@@ -1,8 +1,8 @@
 """Draws the qdiv schematic and symbol (cells/qdiv/qdiv.sch, qdiv.sym) for xschem from the sizing file.
 
-The unit counts of the strings (each segment between two taps is one vector instance, one unit
-device per unit the layout draws) come from cells/qdiv/sizing.json; every device size is a
-parameter of cells/qdiv/qdiv_sizes.spice (L={RU_L} ...). When the counts change (a new statemap),
+The device counts of the strings (each segment between two taps is one vector instance, one
+device per strip the layout draws) come from cells/qdiv/sizing.json; every device size is a
+parameter of cells/qdiv/qdiv_sizes.spice (L={RS0_L} ...). When the counts change (a new statemap),
 `python -m covast.sizing.qdiv_sch` redraws both files; `--check` fails when the committed ones
 differ from what it would draw. The drawing: wires from every device pin to a net label, the
 tap string in one column (input switch on top), the reference string beside it, the gate
@@ -82,16 +82,28 @@ def _mos(d: Drawing, sym, x, y, name, p, model, dlab, glab, slab, blab, pmos):
     d.pin_to(x + 20, y, 50, 0, blab)
 
 
+def _cap(d: Drawing, x, y, name, k, node):
+    """A vector instance of the kit's MIM symbol: c0 (drawn above) on the node, c1 on VSS."""
+    inst = f"{name}[{k - 1}:0]" if k > 1 else name
+    d.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={inst}\n"
+                   "W=\\{CM_W\\}\nL=\\{CM_L\\}\nMF=1\nmodel=cap_mim_m3_1\nspiceprefix=X}")
+    d.pin_to(x, y - 30, 0, -20, node)
+    d.pin_to(x, y + 30, 0, 20, "VSS")
+    d.text(f"{k} unit{'s' if k > 1 else ''}", x + 20, y - 10, 0.2)
+
+
 def draw_schematic(s: dict) -> str:
     d = Drawing()
     d.text("qdiv: duty-cycled res_xhigh_po divider of the quantizer (COVAST)", -900, -1150, 0.6)
-    N, taps = s["string"]["N"], s["string"]["taps"]
-    M, a = s["reference"]["M"], s["reference"]["a"]
-    d.text(f"EN high: MN pulls GP to VSS, MP (thick pFET) joins VIN to TOP; the tap string of N = {N} units\n"
-           f"holds Ti n_i units above VSS (n = {', '.join(map(str, taps))}); MR joins the reference string\n"
-           f"(M = {M} units, VREF {a} units above RB) to VSS. EN low: the pull-up holds GP at VIN, no current.\n"
-           "Sizes: the .param values of qdiv_sizes.spice (from sizing.json); each segment between two\n"
-           "taps is one vector instance, one unit device per unit the layout draws; dummies tied to VSS.",
+    segs = {g["name"]: g for g in s["string"]["segments"] + s["reference"]["segments"]}
+    cp = s["caps"]
+    d.text("EN high: MN pulls GP to VSS, MP (thick pFET) joins VIN to TOP; the tap string's five segments\n"
+           "(VSS-T4, T4-T3, T3-T2, T2-T1, T1-TOP, " + ", ".join(str(segs[n]["count"]) for n in q.TAP_SEGS) +
+           " devices) give the taps; MR joins the reference string (RB-VREF, VREF-VDD) to VSS.\n"
+           f"EN low: the pull-up holds GP at VIN, no current. MIM units: {cp['tap_units']} on each tap, "
+           f"{cp['vref_units']} on VREF (the comparators' kick).\n"
+           "Sizes: the .param values of qdiv_sizes.spice (from sizing.json); each segment is one vector\n"
+           "instance of devices of one length <segment>_L; two dummies of that length per segment, tied to VSS.",
            -900, -1090, 0.25)
     ports = list(q.PORTS)
     for i, p in enumerate(ports):
@@ -102,7 +114,7 @@ def draw_schematic(s: dict) -> str:
     y = -700
     for name, bot, top, k in reversed(q.segments(s)[:5]):
         pl, ml = _chain_labels(name, bot, top, k)
-        _res(d, 0, y, name, k, pl, ml, "VSS", "res_xhigh_po_5p73", "RU_L")
+        _res(d, 0, y, name, k, pl, ml, "VSS", "res_xhigh_po_5p73", f"{name}_L")
         y += 140
     # gate pull-up and pull-down
     k = s["pullup"]["count"]
@@ -113,13 +125,20 @@ def draw_schematic(s: dict) -> str:
     y = -820
     for name, bot, top, k in reversed(q.segments(s)[5:]):
         pl, ml = _chain_labels(name, bot, top, k)
-        _res(d, 400, y, name, k, pl, ml, "VSS", "res_xhigh_po_5p73", "RU_L")
+        _res(d, 400, y, name, k, pl, ml, "VSS", "res_xhigh_po_5p73", f"{name}_L")
         y += 140
     _mos(d, "nfet_01v8", 380, -520, "MR", "MR", "nfet_01v8", "RB", "EN", "VSS", "VSS", False)
-    # dummies
-    nd = s["string"]["dummies"]
-    _res(d, 800, -820, "RD", nd, "VSS", "VSS", "VSS", "res_xhigh_po_5p73", "RU_L")
-    d.text("layout dummies (both ends of every row), tied to VSS", 760, -900, 0.2)
+    # MIM units on the taps and VREF (x = 600)
+    y = -820
+    for name, node, k in q.cap_instances(s):
+        _cap(d, 600, y, name, k, node)
+        y += 120
+    # dummies: two per segment, of the segment's length
+    y = -820
+    for name, _b, _t, _k in q.segments(s):
+        _res(d, 800, y, f"D{name}", 2, "VSS", "VSS", "VSS", "res_xhigh_po_5p73", f"{name}_L")
+        y += 120
+    d.text("layout dummies (both ends of every segment's block), tied to VSS", 760, -900, 0.2)
     return HEADER + "\n".join(d.lines) + "\n"
 
 

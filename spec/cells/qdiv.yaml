@@ -78,8 +78,8 @@ qdiv:
     vin_current_hi: {value: 3.0, unit: V, held_by: bench, note: "the storage capacitor's highest level"}
     vin_current_mid: {value: 2.4, unit: V, held_by: bench, note: "row 2's VIN"}
     vin_stress: {value: 3.0, unit: V, held_by: bench}
-    c_tap: {value: 30e-15, unit: F, held_by: bench, note: "each tap's load: one comparator input and its wiring (the sizing's estimate)"}
-    c_vref: {value: 120e-15, unit: F, held_by: bench, note: "VREF's load: four comparator inputs"}
+    c_tap: {value: 0.32e-12, unit: F, held_by: bench, note: "each tap's load: one comparator input (the comparator's sizing: C_in about Cox W L of its input device, 316 fF)"}
+    c_vref: {value: 1.28e-12, unit: F, held_by: bench, note: "VREF's load: four comparator inputs"}
     t_q: {from: cells/qdiv/sizing.json, key: t_q_s, unit: s, note: "the quantizer's clock period"}
     t_en: {from: cells/qdiv/sizing.json, key: t_en_s, unit: s, note: "EN high from each period's start"}
     t_clk: {from: cells/qdiv/sizing.json, key: t_clk_s, unit: s, note: "the comparators decide t_clk after EN rises"}
