@@ -10,7 +10,7 @@ T {EN high: MN pulls GP to VSS, MP (thick pFET) joins VIN to TOP; the tap string
 (VSS-T4, T4-T3, T3-T2, T2-T1, T1-TOP, 6, 2, 1, 1, 11 devices) give the taps; MR joins the reference string (RB-VREF, VREF-VDD) to VSS.
 EN low: the pull-up holds GP at VIN, no current. MIM units: 3 on each tap, 12 on VREF (the comparators' kick).
 Sizes: the .param values of qdiv_sizes.spice (from sizing.json); each segment is one vector
-instance of devices of one length <segment>_L; two dummies of that length per segment, tied to VSS.} -900 -1090 0 0 0.25 0.25 {}
+instance of devices of one length <segment>_L; two dummies (RD_L, the longest) per segment, tied to VSS.} -900 -1090 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -1000 -900 0 1 {name=p1 lab=VIN}
 N -1000 -900 -940 -900 {lab=VIN}
 C {devices/lab_pin.sym} -940 -900 0 1 {name=l1 sig_type=std_logic lab=VIN}
@@ -256,7 +256,7 @@ N 600 -310 600 -290 {lab=VSS}
 C {devices/lab_pin.sym} 600 -290 0 1 {name=l55 sig_type=std_logic lab=VSS}
 T {12 units} 620 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_5p73.sym} 800 -820 0 0 {name=DRS0[1:0]
-L=\{RS0_L\}
+L=\{RD_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
@@ -268,7 +268,7 @@ N 780 -820 740 -820 {lab=VSS}
 C {devices/lab_pin.sym} 740 -820 0 0 {name=l58 sig_type=std_logic lab=VSS}
 T {2 units} 820 -830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_5p73.sym} 800 -700 0 0 {name=DRS1[1:0]
-L=\{RS1_L\}
+L=\{RD_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
@@ -280,7 +280,7 @@ N 780 -700 740 -700 {lab=VSS}
 C {devices/lab_pin.sym} 740 -700 0 0 {name=l61 sig_type=std_logic lab=VSS}
 T {2 units} 820 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_5p73.sym} 800 -580 0 0 {name=DRS2[1:0]
-L=\{RS2_L\}
+L=\{RD_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
@@ -292,7 +292,7 @@ N 780 -580 740 -580 {lab=VSS}
 C {devices/lab_pin.sym} 740 -580 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {2 units} 820 -590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_5p73.sym} 800 -460 0 0 {name=DRS3[1:0]
-L=\{RS3_L\}
+L=\{RD_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
@@ -304,7 +304,7 @@ N 780 -460 740 -460 {lab=VSS}
 C {devices/lab_pin.sym} 740 -460 0 0 {name=l67 sig_type=std_logic lab=VSS}
 T {2 units} 820 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_5p73.sym} 800 -340 0 0 {name=DRS4[1:0]
-L=\{RS4_L\}
+L=\{RD_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
@@ -316,7 +316,7 @@ N 780 -340 740 -340 {lab=VSS}
 C {devices/lab_pin.sym} 740 -340 0 0 {name=l70 sig_type=std_logic lab=VSS}
 T {2 units} 820 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_5p73.sym} 800 -220 0 0 {name=DRR0[1:0]
-L=\{RR0_L\}
+L=\{RD_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
@@ -328,7 +328,7 @@ N 780 -220 740 -220 {lab=VSS}
 C {devices/lab_pin.sym} 740 -220 0 0 {name=l73 sig_type=std_logic lab=VSS}
 T {2 units} 820 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_5p73.sym} 800 -100 0 0 {name=DRR1[1:0]
-L=\{RR1_L\}
+L=\{RD_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}

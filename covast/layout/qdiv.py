@@ -4,27 +4,26 @@
 
 Writes <out>/qdiv.gds (top cell `qdiv`) and <out>/area.json; <out> defaults to build/qdiv/layout.
 Every size comes from the sizing file, every rule value from `rules.py` through the primitives
-(`res_strip`, `res_link`, `hv_mos_line`, `mos_line`, `tap_ring`, `via_stack`).
+(`res_strip`, `res_series`, `mim_array`, `hv_mos_line`, `mos_line`, `tap_ring`, `via_stack`).
 
 Floor plan (y up):
 
-    +---------------------------------------------------------------+
-    |  p-tap guard ring (VSS) around everything                     |
-    |   devices:  MP (pfet_g5v0d10v5, n-well on VIN, hvi)           |
-    |             MN (nfet_g5v0d10v5, hvi)   MR (nfet_01v8)         |
-    |   channel:  met4 tracks VIN GP EN VSS TOP RB VDD VREF J T1..T4 |
-    |  RPU  |  resistor array: rows of row_units res_xhigh_po_5p73  |
-    | strips|  strips, one dummy at each end of every row, the last |
-    |       |  row filled up with dummies; met2 ties the dummies    |
-    +---------------------------------------------------------------+
+    +---------------------------------------------------------------------+
+    |  p-tap guard ring (VSS) around everything                           |
+    |   devices: MP (hv pFET) MN (hv nFET) MR (nFET) | MIM: CT1..CT4, CV    |
+    |   channel: met4 tracks T4 T3 T2 T1 VREF VDD RB TOP VSS EN GP VIN    |
+    |  RPU  |  resistor blocks side by side, one per string segment:      |
+    | strips|  RS0 RS1 RS2 RS3 RS4 RR0 RR1, each its devices in series    |
+    |       |  (one strip per device) with one dummy strip at each end    |
+    +---------------------------------------------------------------------+
 
-The array: one serpentine through all rows (row 0 left to right, row 1 right to left, ...),
-every strip in the same orientation. Slot s holds, from VSS up, the tap string's lower units,
-then the whole reference string (the rows in the middle of the array), then the tap string's
-upper units; consecutive units of one string are joined in met1 within a row (`res_link`) and
-by a met2 jumper at the row ends. The tap string's two parts meet through the channel (net J).
-Every node that leaves the array (the taps, VREF, the strings' ends, J) rises on its own met3
-column to its met4 track; every device terminal comes down to its track the same way.
+Each segment is one block of res_xhigh_po_5p73 strips of the segment's length (the sizing keeps
+every length within 1.3 x of the others), joined in series by met1 (`res_series`); each block's
+two ends rise on their own met3 columns to their nets' met4 tracks, so the taps join the two
+blocks they separate through the channel. The dummies' straps are tied by met2 lines to the
+guard ring. The MIM arrays (cap_mim_m3_1 units of the sizing's size): top plate (met4) on the
+node, through a via3 landing below the array and a met3 column to the node's track; bottom plate
+(met3, VSS) straight down on a met3 column to the VSS track.
 """
 from __future__ import annotations
 
@@ -49,11 +48,13 @@ INTERNAL = ["TOP", "GP", "RB"]      # internal nets named by plain labels, as in
 # array), the devices' nets last (their columns come down from the devices), so no column of
 # the switching gate net GP (or EN) crosses a tap's track; the array's tracks start right of
 # the pull-up's columns for the same reason
-TRACKS = ["T4", "T3", "T2", "T1", "J", "VREF", "VDD", "RB", "TOP", "VSS", "EN", "GP", "VIN"]
+TRACKS = ["T4", "T3", "T2", "T1", "VREF", "VDD", "RB", "TOP", "VSS", "EN", "GP", "VIN"]
 FULL_TRACKS = ("VSS", "EN", "GP", "VIN")
 
 # geometry choices (nm)
-ROW_GAP = nm(1.30)        # poly to poly between rows (urpm 0.2 past poly: urpm.2 0.84 kept)
+BLOCK_GAP = nm(1.30)      # poly to poly between blocks (urpm 0.2 past poly: urpm.2 0.84 kept)
+CAP_TAB = nm(1.0)         # MIM top plate tab width (met4)
+CAP_LAND = nm(2.0)        # via3 landing below a MIM array: this far below its bottom plate
 TRACK_W = nm(1.0)         # met4 track width
 TRACK_P = nm(1.8)         # met4 track pitch
 PAD = nm(0.80)            # via stack pad (met1..met3 or met3..met4), square
@@ -68,26 +69,27 @@ STUB = nm(3.0)            # device gate/drain extension to its via stack
 
 @dataclass
 class Router:
-    """Met3 columns: each one x range, unique across the cell."""
-    cols: list = field(default_factory=list)     # (x_center, net)
+    """Met3 columns: each one x range over one y range; no two overlap (COL_P apart in x where
+    their y ranges meet)."""
+    cols: list = field(default_factory=list)     # (x_center, net, y0, y1)
 
-    def free(self, x: int) -> bool:
-        return all(abs(x - c) >= COL_P for c, _ in self.cols)
+    def free(self, x: int, y0: int = -(1 << 40), y1: int = 1 << 40) -> bool:
+        return all(abs(x - c) >= COL_P or y1 + COL_P <= a or y0 - COL_P >= b for c, _n, a, b in self.cols)
 
-    def take(self, x: int, net: str) -> int:
-        if not self.free(x):
+    def take(self, x: int, net: str, y0: int = -(1 << 40), y1: int = 1 << 40) -> int:
+        if not self.free(x, y0, y1):
             raise P.LayoutError(f"met3 column at {x} for {net} collides")
-        self.cols.append((x, net))
+        self.cols.append((x, net, min(y0, y1), max(y0, y1)))
         return x
 
-    def pick(self, lo: int, hi: int, net: str, avoid=()) -> int:
+    def pick(self, lo: int, hi: int, net: str, avoid=(), y0: int = -(1 << 40), y1: int = 1 << 40) -> int:
         """The first free column centre in [lo, hi] (on a 0.1 um step) clear of `avoid`
         (x ranges (a, b) whose met2 a pad there must not touch)."""
         x = P.snap_up(lo)
         while x <= hi:
-            if self.free(x) and all(x + PAD // 2 + nm(R.M2_SP) <= a or x - PAD // 2 - nm(R.M2_SP) >= b
-                                    for a, b in avoid):
-                return self.take(x, net)
+            if self.free(x, y0, y1) and all(x + PAD // 2 + nm(R.M2_SP) <= a or x - PAD // 2 - nm(R.M2_SP) >= b
+                                            for a, b in avoid):
+                return self.take(x, net, y0, y1)
             x += nm(0.1)
         raise P.LayoutError(f"no free met3 column for {net} in {lo}..{hi}")
 
@@ -114,110 +116,38 @@ def vias_in(cv, m1: db.Box, m2: db.Box):
 
 def build(s: dict):
     cv = P.Canvas()
-    st, rf, u = s["string"], s["reference"], s["unit"]
-    N, taps, M, a = st["N"], st["taps"], rf["M"], rf["a"]
-    ru, rows = st["row_units"], st["rows"]
-    T = N + M
-    # ---------------------------------------------------------------- slot plan
-    b = (T - M) // 2
-    while b in taps or b in (0, N):
-        b += 1
-    seq = []
-    for sl in range(T):
-        if sl < b:
-            seq.append(("tap", sl))
-        elif sl < b + M:
-            seq.append(("ref", sl - b))
-        else:
-            seq.append(("tap", sl - M))
-
-    def row(sl):
-        return sl // ru
-
-    def col(sl):
-        k = sl % ru
-        return k if row(sl) % 2 == 0 else ru - 1 - k
-
-    def end_of(c):                 # link end between columns c and c+1 (res_series' parity)
-        return "top" if c % 2 == 0 else "bottom"
-
-    # ---------------------------------------------------------------- the array
-    x_arr = 0
-    arr = []
-    y = 0
-    for r in range(rows):
-        rs = P.res_strip(cv, x_arr, y, u["W"], u["L"], ru, dummies=1, dummy_tie=True)
-        arr.append(rs)
-        y = rs.poly[0].top + ROW_GAP
-    pitch = arr[0].pitch
-
-    def head(sl, end):
-        rs = arr[row(sl)]
-        return rs.top_m1[col(sl)] if end == "top" else rs.bot_m1[col(sl)]
-
-    def end_toward(sl, other):
-        if 0 <= other < T and row(other) == row(sl):
-            return end_of(min(col(sl), col(other)))
-        nb = sl - 1 if sl - 1 >= 0 and row(sl - 1) == row(sl) else sl + 1
-        if not (0 <= nb < T and row(nb) == row(sl)):
-            raise P.LayoutError(f"slot {sl} has no neighbour in its row")
-        return "bottom" if end_of(min(col(sl), col(nb))) == "top" else "top"
-
-    nodes = {}          # (string, node index) -> (layer, box)
-    jumpers = []        # met2 jumper boxes (x range kept clear of pads)
-    for sl in range(T - 1):
-        (s1, i1), (s2, i2) = seq[sl], seq[sl + 1]
-        if s1 != s2 or i2 != i1 + 1:
-            continue
-        if row(sl) == row(sl + 1):
-            c = min(col(sl), col(sl + 1))
-            nodes[(s1, i2)] = ("met1", P.res_link(cv, arr[row(sl)], c, end_of(c)))
-        else:
-            h1, h2 = head(sl, end_toward(sl, sl + 1)), head(sl + 1, end_toward(sl + 1, sl))
-            xc = (h1.left + h1.right) // 2
-            j = cv.rect("met2", box(P.snap_down(xc - JUMP_W // 2), min(h1.bottom, h2.bottom),
-                                    P.snap_down(xc - JUMP_W // 2) + JUMP_W, max(h1.top, h2.top)))
-            vias_in(cv, h1, j)
-            vias_in(cv, h2, j)
-            jumpers.append(j)
-            nodes[(s1, i2)] = ("met1", h2)
-    slot_of = {v: k for k, v in enumerate(seq)}
-    # string ends and the tap string's split (each a unit's free head)
-    ends = {
-        ("tap", 0): head(slot_of[("tap", 0)], end_toward(slot_of[("tap", 0)], -1)),
-        ("tap", N): head(slot_of[("tap", N - 1)], end_toward(slot_of[("tap", N - 1)], T)),
-        ("ref", 0): head(slot_of[("ref", 0)], end_toward(slot_of[("ref", 0)], slot_of[("ref", 0)] - 1)),
-        ("ref", M): head(slot_of[("ref", M - 1)], end_toward(slot_of[("ref", M - 1)], slot_of[("ref", M - 1)] + 1)),
-    }
-    j_lo = head(b - 1, end_toward(b - 1, b))
-    j_hi = head(b + M, end_toward(b + M, b + M - 1))
-    # fillers of the last row (slots T .. rows*ru - 1): strips with a met1 strap, tied to the
-    # row's end dummy by a met1 bar over their heads
-    last = arr[-1]
-    fill_cols = sorted(col(sl) for sl in range(T, rows * ru))
-    for c in fill_cols:
-        cv.rect("met1", last.top_m1[c] + last.bot_m1[c])
-    if fill_cols:
-        side = 1 if (rows - 1) % 2 == 0 else 0     # the dummy the serpentine runs toward
-        dm = last.dummy_m1[side]
-        for hs in (last.top_m1, last.bot_m1):
-            cs = [hs[c] for c in fill_cols]
-            cv.rect("met1", box(min(min(h.left for h in cs), dm.left), max(h.bottom for h in cs),
-                                max(max(h.right for h in cs), dm.right), min(h.top for h in cs)))
-    arr_bb = db.Box()
-    for rs in arr:
-        arr_bb += rs.bbox
-    # dummies to VSS: a met2 line along each dummy column, via1 on every dummy strap; at the
-    # bottom it lands on the guard ring (drawn later: its met1 top side is at ring_in.bottom)
+    W = s["strip"]["W"]
+    segs = s["string"]["segments"] + s["reference"]["segments"]
+    # ---------------------------------------------------------------- the blocks
+    x = 0
+    blocks = {}
+    ends = []          # (net, met1 head box)
+    pitch = nm(W) + nm(R.RES_SP)
+    ld = s["dummy"]["L"]
     dummy_lines = []
-    for side in (0, 1):
-        xs = [(rs.dummy_m1[side].left + rs.dummy_m1[side].right) // 2 for rs in arr]
-        xc = xs[0]
-        dummy_lines.append((xc, [rs.dummy_m1[side] for rs in arr]))
-    # VSS end of the tap string: a met1 bar to the left dummy of row 0 (its neighbour)
-    v0 = ends[("tap", 0)]
-    d0 = arr[0].dummy_m1[0]
-    cv.rect("met1", box(d0.left, v0.bottom, v0.right, v0.top))
+    for g in segs:
+        n = int(g["count"])
+        # the segment's strips, and at each end a dummy of the longest length (it covers its
+        # neighbour's whole length), its heads strapped in met1
+        rs = P.res_strip(cv, x + pitch, 0, W, g["L"], n, dummies=0)
+        bb = db.Box(rs.bbox)
+        for xd in (x, x + (n + 1) * pitch):
+            dm = P.res_strip(cv, xd, 0, W, ld, 1, dummies=0)
+            strap = cv.rect("met1", dm.bot_m1[0] + dm.top_m1[0])
+            dummy_lines.append(((strap.left + strap.right) // 2, [strap]))
+            bb += dm.bbox
+        # one urpm over the block (the taller dummies would leave a notch above the strips)
+        cv.rect("urpm", bb)
+        for layer, enc in (("psdm", R.PSDM_ENC_RES), ("npc", R.NPC_ENC_RES)):
+            cv.rect(layer, bb.enlarged(nm(enc) - nm(R.URPM_ENC_RES), nm(enc) - nm(R.URPM_ENC_RES)))
+        nodes = P.res_series(cv, rs) if n > 1 else [rs.bot_m1[0], rs.top_m1[0]]
+        blocks[g["name"]] = bb
+        ends.append((g["bot"], nodes[0]))
+        ends.append((g["top"], nodes[-1]))
+        x = x + (n + 1) * pitch + nm(W) + BLOCK_GAP
+    arr_bb = db.Box()
+    for bb in blocks.values():
+        arr_bb += bb
 
     # ---------------------------------------------------------------- pull-up (left of the array)
     pu = s["pullup"]
@@ -251,6 +181,18 @@ def build(s: dict):
             ml = P.mos_line(cv, kind, rows_, x0, x1, y_dev, True)
             lines[name] = (ml, db.Box(ml.x0, ml.y_far, ml.x1, ml.y_near))
             x = ml.x1 + nm(4.0)
+    # ---------------------------------------------------------------- MIM arrays (right of the devices)
+    cp = s["caps"]
+    from covast.sizing import qdiv as q
+    caps = {}
+    xc0 = x + nm(2.0)
+    y_cap = y_dev + CAP_LAND + PAD
+    for name, node, k in q.cap_instances(s):
+        cols = min(k, 4)
+        ma = P.mim_array(cv, xc0, y_cap, cols, k, cp["W"], cp["L"])
+        caps[name] = (node, ma)
+        xc0 = ma.bbox.right + nm(R.CAP_ARRAY_SP) + CAP_TAB + PAD
+    x = max(x, xc0)
     # ---------------------------------------------------------------- channel tracks
     x_left = min(x_pu, arr_bb.left) - nm(1.0)
     x_arr_left = arr_bb.left - nm(1.0)
@@ -300,18 +242,29 @@ def build(s: dict):
     for net, nb in (("GP", pu_gp), ("VIN", pu_vin)):
         xc = router.take((nb.left + nb.right) // 2, f"RPU.{net}")
         up_to(net, xc, (nb.bottom + nb.top) // 2, "met1")
-    # array nodes up to their tracks
-    routed = [("T1", ("tap", taps[0])), ("T2", ("tap", taps[1])), ("T3", ("tap", taps[2])),
-              ("T4", ("tap", taps[3])), ("VREF", ("ref", a)), ("TOP", ("tap", N)),
-              ("RB", ("ref", 0)), ("VDD", ("ref", M)), ("VSS", ("tap", 0))]
-    avoid = [(j.left, j.right) for j in jumpers] + [(xc - JUMP_W, xc + JUMP_W) for xc, _ in dummy_lines]
-    for net, key in routed:
-        mb = ends[key] if key in ends else nodes[key][1]
-        xc = router.pick(mb.left + PAD // 2 + nm(0.1), mb.right - PAD // 2 - nm(0.1), net, avoid)
-        up_to(net, xc, (mb.bottom + mb.top) // 2, "met1")
-    for hb in (j_lo, j_hi):
-        xc = router.pick(hb.left + PAD // 2 + nm(0.1), hb.right - PAD // 2 - nm(0.1), "J", avoid)
-        up_to("J", xc, (hb.bottom + hb.top) // 2, "met1")
+    # the blocks' ends up to their tracks
+    avoid = [(xc - JUMP_W, xc + JUMP_W) for xc, _ in dummy_lines]
+    for net, mb in ends:
+        yh = (mb.bottom + mb.top) // 2
+        xc = router.pick(mb.left + PAD // 2 + nm(0.1), mb.right - PAD // 2 - nm(0.1), net, avoid,
+                         yh - PAD, ty(net) + PAD)
+        up_to(net, xc, yh, "met1")
+    # MIM arrays: bottom plate (VSS) down on met3; top plate by a met4 tab to a landing below
+    # the array's left edge, then down on met3
+    for name, (node, ma) in caps.items():
+        bb = ma.bbox
+        xv = router.pick(bb.left + PAD, bb.right - PAD, f"{name}.VSS", (), ty("VSS") - PAD, bb.top)
+        column(cv, xv, bb.bottom + nm(0.5), ty("VSS"))
+        pad(cv, xv, ty("VSS"), "met3", "met4")
+        tb = ma.top.bbox()
+        y_land = bb.bottom - nm(R.CAPM_BOT_SP) - PAD // 2
+        xl = router.pick(bb.left - nm(10.0), bb.right - PAD, f"{name}.{node}", (), ty(node) - PAD, y_land + PAD)
+        cv.rect("met4", box(min(xl - PAD // 2, tb.left), y_land - PAD // 2,
+                            max(xl + PAD // 2, tb.left + CAP_TAB), y_land + PAD // 2))
+        cv.rect("met4", box(tb.left, y_land, tb.left + CAP_TAB, tb.top))
+        pad(cv, xl, y_land, "met3", "met4")
+        column(cv, xl, y_land, ty(node))
+        pad(cv, xl, ty(node), "met3", "met4")
 
     # ---------------------------------------------------------------- guard ring, dummies, VSS
     inner = cv.bbox().enlarged(RING_GAP, RING_GAP)
@@ -341,7 +294,8 @@ def build(s: dict):
         return [round(v * R.DBU, 3) for v in (bx.left, bx.bottom, bx.right, bx.top)]
 
     info = {"cell": CELL, "bbox_um": um(bb), "area_um2": round(bb.width() * bb.height() * R.DBU * R.DBU, 6),
-            "array_bbox_um": um(arr_bb), "rows": rows, "row_units": ru, "ref_slots": [b, b + M - 1],
+            "array_bbox_um": um(arr_bb), "blocks": {n: um(bb) for n, bb in blocks.items()},
+            "caps_bbox_um": {n: um(ma.bbox) for n, (_node, ma) in caps.items()},
             "guard_ring_um": um(ring.outer)}
     return cv, info
 

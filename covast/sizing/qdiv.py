@@ -567,6 +567,7 @@ def size(devtable: dict, thr, thr_source: str, budget: float, nominal: str = "tt
         "strip": {"model": U_MODEL, "W": W_U, "l_common_search": l_common},
         "string": {"segments": tap, "total_L": TAP_LEN_UM},
         "reference": {"segments": ref, "total_L": REF_LEN_UM, "rho_target": RHO_TARGET},
+        "dummy": {"L": max(all_l)},
         "caps": {"model": MIM_MODEL, "W": MIM_UNIT, "L": MIM_UNIT, "tap_units": k_tap,
                  "vref_units": VREF_CAP_RATIO * k_tap},
         "pullup": {"model": PU_MODEL, "W": W_PU, "L": l_pu, "count": NPU},
@@ -726,6 +727,8 @@ def load_sizing(path: Path | None = None) -> dict:
         _check_segs(rf["segments"], REF_SEGS, REF_NETS, "reference")
     except (KeyError, TypeError) as e:
         raise SizingError(f"sizing file: missing {e}") from None
+    if not _positive((data.get("dummy") or {}).get("L")):
+        raise SizingError("sizing file: dummy.L missing or not positive")
     if u.get("model") != U_MODEL or pu.get("model") != PU_MODEL or cp.get("model") != MIM_MODEL:
         raise SizingError("sizing file: device models are not the cell's")
     if not (isinstance(pu.get("count"), int) and pu["count"] >= 1):
@@ -767,6 +770,7 @@ def param_values(s: dict) -> dict:
         out[f"{k}_NF"] = int(d[k]["nf"])
     for g in s["string"]["segments"] + s["reference"]["segments"]:
         out[f"{g['name']}_L"] = float(g["L"])
+    out["RD_L"] = float(s["dummy"]["L"])
     out["RPU_L"] = float(s["pullup"]["L"])
     out["CM_W"] = float(s["caps"]["W"])
     out["CM_L"] = float(s["caps"]["L"])
@@ -784,13 +788,13 @@ def param_text(s: dict) -> str:
     lines = [f"* {CELL}: device sizes of the schematic, written by `python -m covast.sizing.{CELL} --params`",
              "* from sizing.json; `make sizing-check` holds this file equal to it. Do not edit by hand.",
              "* <dev>_W is the total width (fingers x finger width) in um, <dev>_NF the finger count;",
-             "* <segment>_L the length of every device of that string segment (and of its two dummies),",
-             "* RPU_L one pull-up strip's (the widths are the models' bins, res_xhigh_po_5p73 and _0p35);",
+             "* <segment>_L the length of every device of that string segment, RD_L every dummy's (the",
+             "* longest device's: a dummy covers its neighbour's whole length), RPU_L one pull-up strip's (the widths are the models' bins, res_xhigh_po_5p73 and _0p35);",
              "* CM_W, CM_L one MIM unit's; the counts are the schematic's vector instances."]
     for k in sorted(s["devices"]):
         lines.append(".param " + " ".join(f"{n}={_num(v[n])}" for n in (f"{k}_W", f"{k}_L", f"{k}_NF")))
     lines.append(".param " + " ".join(f"{n}_L={_num(v[n + '_L'])}" for n in segs))
-    lines.append(f".param RPU_L={_num(v['RPU_L'])} CM_W={_num(v['CM_W'])} CM_L={_num(v['CM_L'])}")
+    lines.append(f".param RD_L={_num(v['RD_L'])} RPU_L={_num(v['RPU_L'])} CM_W={_num(v['CM_W'])} CM_L={_num(v['CM_L'])}")
     return "\n".join(lines) + "\n"
 
 
@@ -834,7 +838,7 @@ def expected_devices(s: dict) -> dict:
         for path, r0, r1 in _chain(g["name"], g["bot"], g["top"], int(g["count"]), g["name"].lower()):
             exp[path] = (model, (r0, r1, "VSS"), dict(u))
         for j in range(2):
-            exp[f"XD{g['name']}[{j}]"] = (model, ("VSS", "VSS", "VSS"), dict(u))
+            exp[f"XD{g['name']}[{j}]"] = (model, ("VSS", "VSS", "VSS"), {"L": float(s["dummy"]["L"])})
     pu = {"L": float(s["pullup"]["L"])}
     for path, r0, r1 in _chain("RPU", "GP", "VIN", s["pullup"]["count"], "rpu"):
         exp[path] = (s["pullup"]["model"], (r0, r1, "VSS"), dict(pu))
@@ -865,7 +869,7 @@ def check_params_file(s: dict | None = None, path: Path | None = None) -> str | 
     return None
 
 
-COMPARED = ("thresholds_target_v", "t_q_s", "t_en_s", "t_clk_s", "strip", "string", "reference", "caps",
+COMPARED = ("thresholds_target_v", "t_q_s", "t_en_s", "t_clk_s", "strip", "string", "reference", "dummy", "caps",
             "pullup", "devices")
 
 

@@ -103,7 +103,7 @@ def draw_schematic(s: dict) -> str:
            f"EN low: the pull-up holds GP at VIN, no current. MIM units: {cp['tap_units']} on each tap, "
            f"{cp['vref_units']} on VREF (the comparators' kick).\n"
            "Sizes: the .param values of qdiv_sizes.spice (from sizing.json); each segment is one vector\n"
-           "instance of devices of one length <segment>_L; two dummies of that length per segment, tied to VSS.",
+           "instance of devices of one length <segment>_L; two dummies (RD_L, the longest) per segment, tied to VSS.",
            -900, -1090, 0.25)
     ports = list(q.PORTS)
     for i, p in enumerate(ports):
@@ -136,7 +136,7 @@ def draw_schematic(s: dict) -> str:
     # dummies: two per segment, of the segment's length
     y = -820
     for name, _b, _t, _k in q.segments(s):
-        _res(d, 800, y, f"D{name}", 2, "VSS", "VSS", "VSS", "res_xhigh_po_5p73", f"{name}_L")
+        _res(d, 800, y, f"D{name}", 2, "VSS", "VSS", "VSS", "res_xhigh_po_5p73", "RD_L")
         y += 120
     d.text("layout dummies (both ends of every segment's block), tied to VSS", 760, -900, 0.2)
     return HEADER + "\n".join(d.lines) + "\n"
