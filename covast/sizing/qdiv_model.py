@@ -2,35 +2,36 @@
 
 It shares no code with the bench (covast/benches/qdiv.py) or its measures, nor with the sizing's
 equations: it reads the specification (the cell's conditions and budgets), the sizing file
-(counts, sizes, timing) and the element values it measures itself, per corner, with one small
-ngspice run of single devices (`element_deck`): one string unit and one pull-up strip (DC
-resistance and, by a 1 MHz AC run with both ends driven, the capacitance to the substrate),
-the input switch at its drawn size at each VIN the figures need (gate at 0 V, 10 mV across),
-the reference switch and the gate pull-down at their drawn sizes with the gate at VDD, the
-input switch's gate charge over a VIN swing.
+(segments, sizes, timing) and the element values it measures itself, per corner, with one small
+ngspice run of single devices (`element_deck`): one device of each string segment's length and
+one pull-up strip (DC resistance, 1 V across), one device's capacitance to the substrate and one
+MIM unit's capacitance (1 MHz AC runs), the input switch at its drawn size at each VIN the
+figures need (gate at 0 V, 10 mV across), the reference switch and the gate pull-down at their
+drawn sizes with the gate at VDD, the input switch's gate charge over a VIN swing.
 
 - Ratios (case ratios): the resistor network solved by nodal analysis (numpy): VIN - R_p(VIN)
-  - TOP - N units - VSS, taps n_i units above VSS; VDD - (M - a) units - VREF - a units - RB -
+  - TOP - the tap string's devices - VSS; VDD - RR1's devices - VREF - RR0's devices - RB -
   R_r - VSS. Pulse i is at the sizing's realized threshold i; ratio_i = V(Ti) / VIN, vref_frac =
   VREF / VDD, thr_i = VREF / ratio_i.
-- Settling (case settle): at each VIN level the taps start at 0 V (EN low) and move to the
-  network's solution; the string is a distributed RC line (R_str, C_str) between two held
-  ends, its slowest mode tau1 = R_str C_str / pi^2, excited with amplitude (2/pi) VIN sin(pi x)
-  at the tap at fraction x; each tap's lumped load adds R_th C_tap. The time to come within
-  the settling budget: t_edge / 2 + tau ln(amplitude / budget), the worst node and level;
-  settle_err_max: the tail left at t_clk.
-- Currents (case current): over a clock period, EN high for t_en: VIN / (R_str + R_p) and
-  VIN / (R_pu + R_n) for t_en / t_q, plus the charge drawn from VIN each period: the string's
-  capacitance charged to half of VIN on average, the taps' loads to their values, the input
-  switch's gate charged back to VIN through the pull-up. VDD: VDD / (M R_u + R_r) for the same
-  fraction plus VREF's load recharged from its on-value to VDD. EN low: no current path (the
-  switch's gate at VIN): the model predicts 0.
+- Settling (case settle): the same network with every device's capacitance halved to its two
+  nodes, each tap's load (the bench's comparator input plus the tap's MIM units) and VREF's,
+  integrated in time by backward Euler at a fixed step (T_STEP) from the off state (the tap
+  string at 0 V, the reference string at VDD); t_settle_max: the last step a tap or VREF is
+  farther than the settling budget from its final value; settle_err_max: the distance at t_clk.
+- Currents (case current): over a clock period, EN high for t_en: the string's and the
+  pull-up's DC currents for t_en / t_q, plus the charge drawn from VIN each period: the
+  input switch's gate charged back to VIN through the pull-up; the string and its loads lose
+  only part of their charge while EN is low (the string discharging through itself with the
+  switch open, backward Euler over t_q - t_en), which VIN supplies again. VDD: the reference string's
+  current for the same fraction plus VREF's load and MIM recharged from its on-value to VDD.
+  EN low: no current path (the switch's gate at VIN): the model predicts 0.
 - Stress (case stress): the largest of T1's value at VIN 3.0 V (EN high) and VREF with EN low
   (VDD).
 - Extracted view: the wiring's capacitance from the extracted netlist of the corner's RC pair
   (every capacitor summed onto both of its nets, a node NET.x counted as NET): each string
-  node's mean extra capacitance (the nets between two units that carry no name of the cell)
-  is added to the unit's, each tap's and VREF's own to its load. The schematic view has none.
+  node's mean extra capacitance (the nets between two devices that carry no name of the cell)
+  is added to every inner node, each tap's and VREF's own to its load. The schematic view has
+  none.
 """
 from __future__ import annotations
 
@@ -50,6 +51,7 @@ CELL = "qdiv"
 V_LIN = 0.01
 AC_F = 1e6
 T_EDGE = 2e-9          # the bench's EN edge (the model's assumption: an edge of a few ns)
+T_STEP = 2e-9          # backward Euler step of the settling (a fixed count of steps to t_en)
 
 
 class ModelError(RuntimeError):
@@ -57,22 +59,31 @@ class ModelError(RuntimeError):
 
 
 # --------------------------------------------------------------------------- element values
+def seg_list(sz: dict) -> list[dict]:
+    return list(sz["string"]["segments"]) + list(sz["reference"]["segments"])
+
+
 def element_deck(models: Path, temp: float, sz: dict, vins: list[float], vdd: float) -> str:
-    u, pu, d = sz["unit"], sz["pullup"], sz["devices"]
+    st, pu, d, cp = sz["strip"], sz["pullup"], sz["devices"], sz["caps"]
     mp, mn, mr = d["MP"], d["MN"], d["MR"]
 
     def w(x):
         return float(x["w_finger"]) * int(x["nf"])
 
+    segs = seg_list(sz)
     lines = ["* qdiv independent model: element values", f'.include "{models}"', f".temp {temp!r}",
-             f"Vu u 0 1", f"XU u 0 0 {u['model']} L={u['L']}",
              f"Vp p 0 1", f"XPU p 0 0 {pu['model']} L={pu['L']}",
-             "Vc c 0 dc 0 ac 1", f"XC c c 0 {u['model']} L={u['L']}",
+             "Vc c 0 dc 0 ac 1", f"XC c c 0 {st['model']} L={segs[0]['L']}",
+             "Vm m 0 dc 0 ac 1", f"XM m 0 {cp['model']} W={cp['W']} L={cp['L']}",
              f"Ven en 0 {vdd!r}",
              f"Vdr dr 0 {V_LIN}", f"XR dr en 0 0 {mr['model']} W={w(mr)} L={mr['L']} nf={mr['nf']}",
              f"Vdn dn 0 {V_LIN}", f"XN dn en 0 0 {mn['model']} W={w(mn)} L={mn['L']} nf={mn['nf']}"]
-    prints = ["let r_u = -1/i(vu)", "print r_u", "let r_pu = -1/i(vp)", "print r_pu",
+    prints = ["let r_pu = -1/i(vp)", "print r_pu",
               f"let r_r = {V_LIN}/(-i(vdr))", "print r_r", f"let r_n = {V_LIN}/(-i(vdn))", "print r_n"]
+    for g in segs:
+        n = g["name"].lower()
+        lines += [f"V{n} {n} 0 1", f"X{n} {n} 0 0 {st['model']} L={g['L']}"]
+        prints += [f"let r_{n} = -1/i(v{n})", f"print r_{n}"]
     for k, v in enumerate(vins):
         lines += [f"Vs{k} s{k} 0 {v!r}", f"Vd{k} d{k} 0 {v - V_LIN!r}",
                   f"XP{k} d{k} 0 s{k} s{k} {mp['model']} W={w(mp)} L={mp['L']} nf={mp['nf']}"]
@@ -89,6 +100,8 @@ op
 ac lin 1 {AC_F} {AC_F}
 let c_u = -imag(i(vc))/(2*pi*{AC_F})
 print c_u
+let c_m = -imag(i(vm))/(2*pi*{AC_F})
+print c_m
 tran 10p 2n 0 10p
 let qg = integ(i(vgg))
 meas tran q_g find qg at=2n
@@ -121,11 +134,16 @@ def elements(ctx: dict, corner: str) -> dict:
     (run / "ngspice.out.txt").write_text(text)
     if proc.returncode != 0 or "QDIVMODEL_DONE" not in text:
         raise ModelError(f"element run at {corner} failed (exit {proc.returncode})")
-    e = {"r_u": _val(text, "r_u"), "r_pu": _val(text, "r_pu"), "r_r": _val(text, "r_r"),
-         "r_n": _val(text, "r_n"), "c_u": _val(text, "c_u"), "q_g": abs(_val(text, "q_g")),
+    segs = seg_list(ctx["sizing"])
+    e = {"r_pu": _val(text, "r_pu"), "r_r": _val(text, "r_r"),
+         "r_n": _val(text, "r_n"), "c_per_um": _val(text, "c_u") / float(segs[0]["L"]),
+         "c_m": _val(text, "c_m"), "q_g": abs(_val(text, "q_g")),
+         "r_seg": {g["name"]: _val(text, f"r_{g['name'].lower()}") for g in segs},
          "r_p": {v: _val(text, f"r_p{k}") for k, v in enumerate(ctx["vins"])}}
     for k, v in e.items():
-        if k != "r_p" and not (v > 0 and math.isfinite(v)):
+        if k in ("r_seg", "r_p"):
+            continue
+        if not (v > 0 and math.isfinite(v)):
             raise ModelError(f"{corner}: element {k} = {v}")
     ctx["cache"][corner] = e
     return e
@@ -149,25 +167,87 @@ def _solve(n_free: int, branches: list) -> np.ndarray:
     return np.linalg.solve(A, b)
 
 
-def solve_network(N: int, taps, M: int, a: int, r_u: float, r_p: float, r_r: float, vin: float,
-                  vdd: float) -> dict:
+def chains(sz: dict, e: dict):
+    """Both strings as lists of (resistance, length) from the bottom, and the tap nodes' indices
+    (node k: k devices above the tap string's bottom) and VREF's (devices above RB)."""
+    tap, ref = sz["string"]["segments"], sz["reference"]["segments"]
+    tc, idx, k = [], {}, 0
+    for g in tap:
+        for _ in range(int(g["count"])):
+            tc.append((e["r_seg"][g["name"]], float(g["L"])))
+        k += int(g["count"])
+        idx[g["top"]] = k
+    rc = [(e["r_seg"][g["name"]], float(g["L"])) for g in ref for _ in range(int(g["count"]))]
+    return tc, rc, idx, int(ref[0]["count"])
+
+
+def _chain_matrix(devs, r_bot, r_top):
+    """Conductance matrix of a chain: node 0 the bottom (r_bot to ground), node n the top (r_top
+    to the source)."""
+    n = len(devs) + 1
+    G = np.zeros((n, n))
+    for k, (r, _L) in enumerate(devs):
+        g = 1 / r
+        G[k, k] += g
+        G[k + 1, k + 1] += g
+        G[k, k + 1] -= g
+        G[k + 1, k] -= g
+    G[0, 0] += 1 / r_bot
+    G[-1, -1] += 1 / r_top
+    return G
+
+
+def solve_network(sz: dict, e: dict, r_p: float, vin: float, vdd: float) -> dict:
     """Both strings by nodal analysis: the taps, TOP, VREF and RB."""
-    g = 1.0 / r_u
-    vss, vinn, vddn = ("fixed", 0.0), ("fixed", vin), ("fixed", vdd)
-    # tap string: free node k-1 is k units above VSS (k = 1..N; k = N is TOP)
-    br = [((k - 2) if k > 1 else vss, k - 1, g) for k in range(1, N + 1)] + [(N - 1, vinn, 1.0 / r_p)]
-    v = _solve(N, br)
-    out = {f"T{i + 1}": float(v[t - 1]) for i, t in enumerate(taps)}
-    out["TOP"] = float(v[N - 1])
-    # reference string: free node k is k units above RB (k = 0..M-1), VDD M units above
-    br = [(vss, 0, 1.0 / r_r)] + [(k, (k + 1) if k + 1 < M else vddn, g) for k in range(M)]
-    v = _solve(M, br)
-    out["VREF"] = float(v[a])
+    tc, rc, idx, ia = chains(sz, e)
+    G = _chain_matrix(tc, 1e-3, r_p)
+    b = np.zeros(len(tc) + 1)
+    b[-1] = vin / r_p
+    v = np.linalg.solve(G, b)
+    out = {n: float(v[k]) for n, k in idx.items() if n != "TOP"}
+    out["TOP"] = float(v[-1])
+    G = _chain_matrix(rc, e["r_r"], 1e-3)
+    b = np.zeros(len(rc) + 1)
+    b[-1] = vdd / 1e-3
+    v = np.linalg.solve(G, b)
+    out["VREF"] = float(v[ia])
     out["RB"] = float(v[0])
     return out
 
 
-NAMED = ("T1", "T2", "T3", "T4", "VREF", "VDD", "RB", "TOP", "VSS", "VIN", "EN", "GP", "J")
+def settle(devs, r_bot, r_top, v_src, c_node, loads, x0, watch, budget, t_clk, t_end):
+    """Backward Euler (fixed step T_STEP) of a chain from every node at x0: the last time a
+    watched node is farther than `budget` from its final value, and the largest distance at
+    t_clk. Each device's capacitance is c_node per its length, halved to its two nodes."""
+    n = len(devs) + 1
+    G = _chain_matrix(devs, r_bot, r_top)
+    C = np.zeros(n)
+    for k, (_r, cl) in enumerate(devs):
+        C[k] += cl / 2
+        C[k + 1] += cl / 2
+    for k, c in loads.items():
+        C[k] += c
+    C += c_node
+    b = np.zeros(n)
+    b[-1] = v_src / r_top
+    xf = np.linalg.solve(G, b)
+    A = np.diag(C / T_STEP) + G
+    Ainv = np.linalg.inv(A)
+    x = np.full(n, x0)
+    last, err_clk = 0.0, None
+    steps = int(round(t_end / T_STEP))
+    k_clk = int(round(t_clk / T_STEP))
+    for s in range(1, steps + 1):
+        x = Ainv @ (C / T_STEP * x + b)
+        d = max(abs(x[k] - xf[k]) for k in watch)
+        if d > budget:
+            last = s * T_STEP
+        if s == k_clk:
+            err_clk = d
+    return last, err_clk
+
+
+NAMED = ("T1", "T2", "T3", "T4", "VREF", "VDD", "RB", "TOP", "VSS", "VIN", "EN", "GP")
 
 
 def _cvalue(t: str) -> float:
@@ -219,8 +299,8 @@ def prepare(spec: dict, view: str, build_root: Path, sizing_file: Path | None = 
     try:
         sz = json.loads(path.read_text())
         thr = [float(x) for x in sz["predicted"]["thresholds_realized_v"]]
-        _ = (sz["string"]["N"], sz["string"]["taps"], sz["reference"]["M"], sz["reference"]["a"],
-             sz["t_q_s"], sz["t_en_s"], sz["t_clk_s"])
+        _ = (sz["string"]["segments"], sz["reference"]["segments"], sz["caps"]["tap_units"],
+             sz["caps"]["vref_units"], sz["t_q_s"], sz["t_en_s"], sz["t_clk_s"])
     except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as e:
         raise ModelError(f"sizing file {path}: {e}") from None
     vins = sorted({cond["vin_settle_lo"], cond["vin_settle_hi"], cond["vin_current_hi"],
@@ -237,14 +317,12 @@ def wire(ctx: dict, corner: str) -> dict:
     rc = ctx["spec"]["corners"]["rc_pairs"][proc]
     if rc not in ctx["wiring"]:
         path = ctx["build_root"] / CELL / "pex" / f"{CELL}_pex_{rc}.spice"
-        ctx["wiring"][rc] = wiring(path, ctx["sizing"]["unit"]["model"])
+        ctx["wiring"][rc] = wiring(path, ctx["sizing"]["strip"]["model"])
     return ctx["wiring"][rc]
 
 
 def _net(ctx, e, vin, vdd):
-    s = ctx["sizing"]
-    return solve_network(s["string"]["N"], s["string"]["taps"], s["reference"]["M"], s["reference"]["a"],
-                         e["r_u"], e["r_p"][vin], e["r_r"], vin, vdd)
+    return solve_network(ctx["sizing"], e, e["r_p"][vin], vin, vdd)
 
 
 def predict(ctx: dict, corner: str, case: str) -> dict:
@@ -254,9 +332,11 @@ def predict(ctx: dict, corner: str, case: str) -> dict:
         raise ModelError(f"corner {corner!r}: {ex}") from None
     e = elements(ctx, corner)
     s, cond = ctx["sizing"], ctx["cond"]
-    N, taps, M, a = s["string"]["N"], s["string"]["taps"], s["reference"]["M"], s["reference"]["a"]
     t_q, t_en, t_clk = s["t_q_s"], s["t_en_s"], s["t_clk_s"]
     vdd = cond["vdd"]
+    tc, rc, idx, ia = chains(s, e)
+    c_tap_mim = s["caps"]["tap_units"] * e["c_m"]
+    c_vref_mim = s["caps"]["vref_units"] * e["c_m"]
     if case == "ratios":
         out = {}
         for i in range(4):
@@ -268,44 +348,57 @@ def predict(ctx: dict, corner: str, case: str) -> dict:
         out["vref_frac"] = _net(ctx, e, ctx["thr"][0], vdd)["VREF"] / vdd
         return out
     w = wire(ctx, corner)
-    c_node = e["c_u"] + w["node_mean"]
+    cpl = e["c_per_um"]
     if case == "settle":
-        r_str = N * e["r_u"]
-        c_str = N * c_node
-        tau1 = r_str * c_str / math.pi ** 2
         worst_t, worst_err = 0.0, 0.0
+        taps = [idx[f"T{i}"] for i in range(1, 5)]
+        loads = {idx[f"T{i}"]: cond["c_tap"] + c_tap_mim + w["named"][f"T{i}"] for i in range(1, 5)}
         for vin in (cond["vin_settle_lo"], cond["vin_settle_hi"]):
-            v = _net(ctx, e, vin, vdd)
-            rp = e["r_p"][vin]
-            for i, n in enumerate(taps):
-                x = n / N
-                top = (N - n) * e["r_u"] + rp
-                r_th = top * n * e["r_u"] / (top + n * e["r_u"])
-                tau = tau1 + r_th * (cond["c_tap"] + w["named"][f"T{i + 1}"])
-                amp = 2 / math.pi * vin * math.sin(math.pi * x)
-                t_s = T_EDGE / 2 + tau * math.log(max(amp / ctx["budget"], 1.0))
-                worst_t = max(worst_t, t_s)
-                worst_err = max(worst_err, amp * math.exp(-(t_clk - T_EDGE / 2) / tau))
-            # VREF: the reference string's own line and its load
-            r_ref = M * e["r_u"]
-            tau_r = r_ref * M * c_node / math.pi ** 2 + \
-                (a * e["r_u"] + e["r_r"]) * (M - a) * e["r_u"] / (r_ref + e["r_r"]) * (cond["c_vref"] + w["named"]["VREF"])
-            amp_r = vdd - v["VREF"]
-            worst_t = max(worst_t, T_EDGE / 2 + tau_r * math.log(max(amp_r / ctx["budget"], 1.0)))
-        return {"settle_err_max": worst_err, "t_settle_max": worst_t}
+            tl, el = settle([(r, cpl * L) for r, L in tc], 1e-3, e["r_p"][vin], vin, w["node_mean"], loads,
+                            0.0, taps, ctx["budget"], t_clk, t_en)
+            worst_t, worst_err = max(worst_t, tl), max(worst_err, el)
+        tl, el = settle([(r, cpl * L) for r, L in rc], e["r_r"], 1e-3, vdd, w["node_mean"],
+                        {ia: cond["c_vref"] + c_vref_mim + w["named"]["VREF"]}, vdd, [ia], ctx["budget"],
+                        t_clk, t_en)
+        return {"settle_err_max": max(worst_err, el), "t_settle_max": max(worst_t, tl)}
+    c_str = cpl * sum(L for _r, L in tc) + len(tc) * w["node_mean"]
+
+    def lost_charge(vin):
+        """Charge the tap string's capacitances lose to VSS while EN is low (the switch open:
+        the string discharges through itself for t_q - t_en, backward Euler), which VIN
+        supplies again in the next pulse."""
+        devs = [(r, cpl * L) for r, L in tc]
+        n = len(devs) + 1
+        G = _chain_matrix(devs, 1e-3, e["r_p"][vin])
+        b = np.zeros(n)
+        b[-1] = vin / e["r_p"][vin]
+        xf = np.linalg.solve(G, b)
+        C = np.zeros(n)
+        for k, (_r, cl) in enumerate(devs):
+            C[k] += cl / 2
+            C[k + 1] += cl / 2
+        C += w["node_mean"]
+        for i in range(1, 5):
+            C[idx[f"T{i}"]] += cond["c_tap"] + c_tap_mim + w["named"][f"T{i}"]
+        C[-1] += w["named"]["TOP"]
+        Goff = _chain_matrix(devs, 1e-3, 1e15)
+        Ainv = np.linalg.inv(np.diag(C / T_STEP) + Goff)
+        x = xf.copy()
+        for _ in range(int(round((t_q - t_en) / T_STEP))):
+            x = Ainv @ (C / T_STEP * x)
+        return float(C @ (xf - x))
+    c_ref = cpl * sum(L for _r, L in rc) + len(rc) * w["node_mean"]
     if case == "current":
         duty = t_en / t_q
-        c_tap = cond["c_tap"]
         out = {}
         for key, vin in (("i_vin_avg_3v0", cond["vin_current_hi"]), ("i_vin_avg_2v4", cond["vin_current_mid"])):
             v = _net(ctx, e, vin, vdd)
-            i_on = vin / (N * e["r_u"] + e["r_p"][vin]) + vin / (e["r_pu"] * s["pullup"]["count"] + e["r_n"])
-            q = (N * c_node) * vin / 2 + sum((c_tap + w["named"][f"T{i}"]) * v[f"T{i}"] for i in range(1, 5)) \
-                + e["q_g"] / max(ctx["vins"]) * vin + w["named"]["TOP"] * v["TOP"]
+            i_on = vin / (sum(r for r, _L in tc) + e["r_p"][vin]) + vin / (e["r_pu"] * s["pullup"]["count"] + e["r_n"])
+            q = lost_charge(vin) + e["q_g"] / max(ctx["vins"]) * vin
             out[key] = i_on * duty + q / t_q
         v = _net(ctx, e, cond["vin_current_hi"], vdd)
-        i_ref = vdd / (M * e["r_u"] + e["r_r"])
-        q_ref = (cond["c_vref"] + w["named"]["VREF"]) * (vdd - v["VREF"]) + M * c_node * (vdd - v["VREF"]) / 2
+        i_ref = vdd / (sum(r for r, _L in rc) + e["r_r"])
+        q_ref = (cond["c_vref"] + c_vref_mim + w["named"]["VREF"]) * (vdd - v["VREF"]) + c_ref * (vdd - v["VREF"]) / 2
         out["i_vdd_avg"] = i_ref * duty + q_ref / t_q
         out["i_vin_leak_3v0"] = 0.0
         return out
