@@ -35,11 +35,16 @@ def test_committed_sizing_reads(sizing):
 @pytest.mark.parametrize("garble", [
     lambda s: s.pop("t_clk_s"),
     lambda s: s.__setitem__("t_clk_s", s["t_en_s"] * 2),
-    lambda s: s["string"].__setitem__("taps", [1, 2, 3, 4]),            # not falling
-    lambda s: s["string"].__setitem__("N", s["string"]["taps"][0]),     # T1 at the top
-    lambda s: s["reference"].__setitem__("a", s["reference"]["M"]),
-    lambda s: s["string"].__setitem__("dummies", s["string"]["dummies"] + 1),
-    lambda s: s["unit"].__setitem__("model", "sky130_fd_pr__res_high_po_5p73"),
+    lambda s: s["string"]["segments"].reverse(),                        # T1 below T4
+    lambda s: s["string"]["segments"].pop(),                            # no segment to TOP
+    lambda s: s["reference"]["segments"][0].__setitem__("top", "VDD"),
+    lambda s: s["string"]["segments"][0].__setitem__("count", 0),
+    lambda s: s["string"]["segments"][2].__setitem__("L", -1.0),
+    lambda s: s["string"]["segments"][1].__setitem__("count", 2.0),     # not an integer
+    lambda s: s["strip"].__setitem__("model", "sky130_fd_pr__res_high_po_5p73"),
+    lambda s: s["caps"].__setitem__("tap_units", 0),
+    lambda s: s["caps"].__setitem__("model", "sky130_fd_pr__cap_mim_m4_2"),
+    lambda s: s.pop("dummy"),
     lambda s: s["devices"]["MP"].__setitem__("nf", 0),
     lambda s: s["devices"].pop("MR"),
     lambda s: s.__setitem__("cell", "ladder21"),
@@ -64,7 +69,7 @@ def test_unreadable_sizing_file_fails(tmp_path):
 def test_parameter_file_follows_the_sizing(sizing, tmp_path):
     assert q.check_params_file(sizing) is None
     p = tmp_path / "qdiv_sizes.spice"
-    p.write_text(q.param_text(sizing).replace("RU_L=", "RU_L=1"))
+    p.write_text(q.param_text(sizing).replace("RS0_L=", "RS0_L=1"))
     assert "differs" in q.check_params_file(sizing, p)
     assert "does not exist" in q.check_params_file(sizing, tmp_path / "none.spice")
 
@@ -78,17 +83,25 @@ def test_expected_devices_count_matches_structure(sizing):
     exp = q.expected_devices(sizing)
     cnt = q.expected_counts(sizing)
     res = [k for k, v in exp.items() if "res_xhigh" in v[0]]
-    assert len(exp) == cnt["mos"] + cnt["res"] and len(res) == cnt["res"]
-    # every unit of the tap string once, chained from VSS to TOP
-    N = sizing["string"]["N"]
+    caps = [k for k, v in exp.items() if "cap_mim" in v[0]]
+    assert len(exp) == cnt["mos"] + cnt["res"] + cnt["cap"] and len(res) == cnt["res"] and len(caps) == cnt["cap"]
+    # every device of the tap string once, chained from VSS to TOP, each of its segment's length
+    segs = sizing["string"]["segments"]
     units = [v for k, v in exp.items() if k.startswith("XRS")]
-    assert len(units) == N
+    assert len(units) == sum(g["count"] for g in segs)
     ends = {}
     for _m, nets, _p in units:
         for n in nets[:2]:
             ends[n] = ends.get(n, 0) + 1
     assert ends["VSS"] == 1 and ends["TOP"] == 1
     assert all(ends[f"T{i}"] == 2 for i in range(1, 5))
+    for g in segs:
+        assert {v[2]["L"] for k, v in exp.items() if k.startswith(f"X{g['name']}")} == {g["L"]}
+    # the MIM units: VREF holds four times a tap's
+    node_units = {}
+    for k in caps:
+        node_units[exp[k][1][0]] = node_units.get(exp[k][1][0], 0) + 1
+    assert node_units["VREF"] == 4 * node_units["T1"] and len({node_units[f"T{i}"] for i in range(1, 5)}) == 1
 
 
 # --------------------------------------------------------------------------- thresholds
@@ -129,28 +142,41 @@ def test_budget_is_read_and_checked(tmp_path):
         q.read_budget(p)
 
 
-def test_ratio_sigma_formula():
-    # k of n units: sigma = s_u sqrt((n - k) / (n k)); half the string: s_u / sqrt(n)
-    assert math.isclose(q.ratio_sigma(50, 100, 0.01), 0.01 / 10)
-    assert q.ratio_sigma(10, 100, 0.01) > q.ratio_sigma(90, 100, 0.01)
+def test_device_sigma_formula():
+    # the body alone (no heads): A_R / sqrt(W L); longer is better matched
+    assert math.isclose(q.device_sigma(100.0, 1e4, 0.0, 5.73), q.A_R / math.sqrt(573.0))
+    assert q.device_sigma(50.0, 1e4, 30.0) > q.device_sigma(100.0, 2e4, 30.0)
+
+
+def _hand_mc(tap, ref, r_slope, r_off, heads, draws=4000, seed=1200):
+    """Monte Carlo by hand of the ideal divider: every device's body and heads drawn."""
+    rng = np.random.default_rng(seed)
+
+    def draw(segs):
+        out = []
+        for j, g in enumerate(segs):
+            for _ in range(g["count"]):
+                body = r_slope * g["L"] + r_off - heads
+                rb = body * (1 + q.A_R / math.sqrt(q.W_U * g["L"]) * rng.standard_normal(draws))
+                rh = heads * (1 + q.A_HEAD / math.sqrt(q.W_U) * rng.standard_normal(draws))
+                out.append((j, rb + rh))
+        return out
+
+    td, rd = draw(tap), draw(ref)
+    r_tot = sum(r for _j, r in td)
+    rho = sum(r for j, r in rd if j == 0) / sum(r for _j, r in rd)
+    return [rho * r_tot / sum(r for j, r in td if j < 4 - i) for i in range(4)]
 
 
 def test_threshold_sigma_is_exported_and_within_budget(sizing):
     rel = q.threshold_sigma_rel(sizing)
     volts = q.threshold_sigma_v(sizing)
     assert len(rel) == len(volts) == 4 and all(0 < r < 0.0045 / 3 for r in rel)
-    # Monte Carlo by hand with the same unit sigma: the estimate's own check
-    N, taps = sizing["string"]["N"], sizing["string"]["taps"]
-    M, a = sizing["reference"]["M"], sizing["reference"]["a"]
-    s_u = sizing["predicted"]["sigma_unit_rel"]
-    rng = np.random.default_rng(1200)
-    draws = 4000
-    rt = 1 + s_u * rng.standard_normal((draws, N))
-    rr = 1 + s_u * rng.standard_normal((draws, M))
-    rho = rr[:, :a].sum(1) / rr.sum(1)
-    for i, n in enumerate(taps):
-        thr = rho / (rt[:, :n].sum(1) / rt.sum(1))
-        assert abs(np.std(thr / np.mean(thr)) / rel[i] - 1) < 0.06
+    p = sizing["predicted"]
+    thr = _hand_mc(sizing["string"]["segments"], sizing["reference"]["segments"], p["r_slope_ohm_per_um"],
+                   p["r_off_ohm"], p["r_head_pair_ohm"])
+    for i in range(4):
+        assert abs(np.std(thr[i] / np.mean(thr[i])) / rel[i] - 1) < 0.06
 
 
 def test_sizing_total_within_the_budget(sizing):
@@ -159,25 +185,50 @@ def test_sizing_total_within_the_budget(sizing):
     # realized thresholds near the statemap's, rising
     r = p["thresholds_realized_v"]
     assert r == sorted(r)
-    assert all(abs(d) <= q.ROUND_MAX + 0.0005 for d in p["threshold_distance_rel"])
+    assert all(abs(d) <= q.ROUND_MAX_V for d in p["threshold_distance_v"])
+    assert p["device_length_spread"] < 1.35
 
 
-def test_thresholds_of_closed_form():
-    # no switches: Vin_i = VDD a/M N / n_i
-    th = q.thresholds_of(100, [50, 40, 30, 20], 3, 2, 1000.0, lambda v: 0.0, 0.0, vdd=1.2)
-    assert th == pytest.approx([0.8 * 100 / n for n in (50, 40, 30, 20)])
-    # a switch on top raises every threshold
-    th2 = q.thresholds_of(100, [50, 40, 30, 20], 3, 2, 1000.0, lambda v: 1000.0, 0.0, vdd=1.2)
+def _flat_dev():
+    return {"r_slope_5p73": 350.0, "r_off_5p73": 30.0}
+
+
+def test_chain_nodes_against_the_closed_form():
+    dev = _flat_dev()
+    lengths = [100.0, 100.0, 50.0]
+    nodes, i_a = q.chain_nodes(dev, lengths, 1.0, 0.0, 0.0)
+    r = [350 * L + 30 for L in lengths]
+    # the kit's factors are within 0.2 % of 1 at these voltages (substrate coefficient at 1 V)
+    assert i_a == pytest.approx(1.0 / sum(r), rel=3e-3)
+    assert nodes[0] == 0.0 and nodes[-1] == pytest.approx(1.0, abs=1e-9)
+    assert nodes[1] == pytest.approx(r[0] / sum(r), rel=3e-3)
+
+
+def test_res_factor_is_the_kit_formula():
+    # no voltage across, r1 at the substrate: 1; the substrate coefficient lowers the resistance
+    # of a device whose upper end is higher (v(sub, r1) more negative)
+    assert q.res_factor(0.0, 0.0, 100.0) == pytest.approx(1.0)
+    assert q.res_factor(0.0, 2.0, 100.0) < q.res_factor(0.0, 1.0, 100.0) < 1.0
+    # the voltage coefficient: bp2 < 0 so a larger |V| lowers it, by little on a long device
+    assert q.res_factor(1.0, 0.0, 10.0) < q.res_factor(1.0, 0.0, 100.0) < 1.0
+
+
+def test_thresholds_follow_the_segments():
+    dev = dict(_flat_dev(), rho_n_lv=1e3)
+    mk = q._segs
+    tap = mk(q.TAP_SEGS, q.TAP_NETS, [1, 1, 1, 1, 1], [100.0, 100.0, 100.0, 100.0, 100.0])
+    ref = mk(q.REF_SEGS, q.REF_NETS, [2, 1], [100.0, 100.0])
+    th = q.thresholds_all(dev, tap, ref, lambda v: 0.0, 0.0)
+    # equal devices: T_i = VREF * 5 / (5 - i + 1), VREF = 1.2 * 2 / 3 (within the kit factors)
+    assert th == pytest.approx([0.8 * 5 / n for n in (4, 3, 2, 1)], rel=5e-3)
+    th2 = q.thresholds_all(dev, tap, ref, lambda v: 1000.0, 0.0)
     assert all(b > a for a, b in zip(th, th2))
 
 
-@pytest.mark.parametrize("units", [2, 7, 97, 266, 331])
-def test_row_plan(units):
-    p = q.row_plan(units)
-    ru, rows = p["row_units"], p["rows"]
-    assert (rows - 1) * ru < units <= rows * ru
-    assert units - (rows - 1) * ru >= 2 or rows == 1
-    assert p["dummies"] == 2 * rows + rows * ru - units
+def test_choose_counts_keeps_lengths_close():
+    counts, lt = q.choose_counts([600.0, 235.0, 92.0, 112.0, 1090.0, 204.0, 92.0])
+    ls = [x / c for x, c in zip([600.0, 235.0, 92.0, 112.0, 1090.0, 204.0, 92.0], counts)]
+    assert max(ls) / min(ls) < 1.35 and all(c >= 1 for c in counts)
 
 
 # --------------------------------------------------------------------------- schematic netlist
@@ -186,6 +237,7 @@ def test_schematic_netlist_agrees_with_the_sizing(sizing):
     path, _ = nl.netlist_schematic("qdiv")
     counts = nl.check_devices(path.read_text(), sizing, "qdiv")
     assert counts["mos"] == 3 and counts["res"] == q.expected_counts(sizing)["res"]
+    assert counts["cap"] == q.expected_counts(sizing)["cap"]
 
 
 # --------------------------------------------------------------------------- bench measures
@@ -353,18 +405,36 @@ def test_average_is_the_trapezoid():
 
 
 # --------------------------------------------------------------------------- independent model
+def _model_sizing():
+    return {"string": {"segments": q._segs(q.TAP_SEGS, q.TAP_NETS, [1, 1, 1, 1, 1], [1.0] * 5)},
+            "reference": {"segments": q._segs(q.REF_SEGS, q.REF_NETS, [2, 1], [1.0, 1.0])}}
+
+
 def test_network_solve_against_the_closed_form():
-    v = model.solve_network(100, [60, 40, 30, 20], 3, 2, 1000.0, 500.0, 100.0, 3.0, 1.2)
-    for i, n in enumerate((60, 40, 30, 20)):
-        assert v[f"T{i + 1}"] == pytest.approx(3.0 * n * 1000 / (100 * 1000 + 500))
-    assert v["VREF"] == pytest.approx(1.2 * (2000 + 100) / (3000 + 100))
-    assert v["RB"] == pytest.approx(1.2 * 100 / 3100)
+    sz = _model_sizing()
+    e = {"r_seg": {"RS0": 2000.0, "RS1": 1000.0, "RS2": 1000.0, "RS3": 1000.0, "RS4": 5000.0,
+                   "RR0": 1000.0, "RR1": 1000.0}, "r_r": 100.0}
+    v = model.solve_network(sz, e, 500.0, 3.0, 1.2)
+    tot = 10000.0 + 500.0
+    for name, below in (("T4", 2000.0), ("T3", 3000.0), ("T2", 4000.0), ("T1", 5000.0)):
+        assert v[name] == pytest.approx(3.0 * below / tot, rel=1e-6)
+    assert v["VREF"] == pytest.approx(1.2 * (2000 + 100) / (3000 + 100), rel=1e-6)
+    assert v["RB"] == pytest.approx(1.2 * 100 / 3100, rel=1e-6)
+
+
+def test_model_settling_of_one_rc():
+    # one device, its far end held: a single RC from 0 to the source through r_top
+    t_last, err = model.settle([(1e3, 0.0)], 1e-3, 1e3, 1.0, 0.0, {1: 1e-10}, 0.0, [1], 1e-4, 1e-6, 2e-6)
+    # node 1 between two 1k resistors to ground and to 1 V: final 0.5 V, tau 50 ns
+    assert t_last == pytest.approx(50e-9 * math.log(0.5 / 1e-4), rel=0.03)
+    assert 0 < err < 1e-8          # 20 time constants: 0.5 exp(-20) = 1e-9 (backward Euler a little slower)
 
 
 def _ctx(sizing):
     ctx = model.prepare(spec_mod.load_spec(), "sch", q.REPO / "build")
-    e = {"r_u": sizing["predicted"]["r_unit_ohm"], "r_pu": 4.2e5, "r_r": 60.0, "r_n": 3e3, "c_u": 7e-15,
-         "q_g": 8e-14, "r_p": {v: 500.0 for v in ctx["vins"]}}
+    segs = sizing["string"]["segments"] + sizing["reference"]["segments"]
+    e = {"r_seg": {g["name"]: 352.0 * g["L"] + 32.0 for g in segs}, "r_pu": 4.2e5, "r_r": 60.0, "r_n": 3e3,
+         "c_per_um": 0.66e-15, "c_m": 0.2e-12, "q_g": 8e-14, "r_p": {v: 500.0 for v in ctx["vins"]}}
     ctx["cache"]["tt_27"] = e
     return ctx
 
@@ -404,11 +474,12 @@ def test_layout_builds_with_pins_in_port_order(sizing):
     from covast.layout import qdiv as lay
     cv, info = lay.build(sizing)
     assert [p[2] for p in cv.pins] == list(q.PORTS)
-    lo, hi = info["ref_slots"]
-    assert hi - lo + 1 == sizing["reference"]["M"]
-    # the reference block sits among the tap string's rows, not at an end
-    assert 0 < lo and hi < sizing["string"]["N"] + sizing["reference"]["M"] - 1
-    assert info["rows"] == sizing["string"]["rows"]
+    segs = sizing["string"]["segments"] + sizing["reference"]["segments"]
+    assert list(info["blocks"]) == [g["name"] for g in segs]
+    # blocks side by side, left to right, none overlapping
+    xs = [info["blocks"][g["name"]] for g in segs]
+    assert all(a[2] < b[0] for a, b in zip(xs, xs[1:]))
+    assert set(info["caps_bbox_um"]) == {"CT1", "CT2", "CT3", "CT4", "CV"}
 
 
 # --------------------------------------------------------------------------- specification
