@@ -147,9 +147,9 @@ qdiv:
       details_true: [kit_devices_only, stress_ok]
   independent:
     module: covast.sizing.qdiv_model
-    note: "The hand analysis of covast/sizing/qdiv_model.py, sharing no code with the bench or the sizing: the resistor network solved by nodal analysis (the unit's resistance from the kit model's equation at the corner's temperature, each switch a conductance from the kit's corner parameters read by a one-device DC run), settling from the string's distributed RC (its slowest mode) and each tap's lumped load, currents from VIN / R_total over the duty cycle plus the charge drawn each period."
+    note: "The hand analysis of covast/sizing/qdiv_model.py, sharing no code with the bench or the sizing: the resistor network solved by nodal analysis (each segment's device, the pull-up strip, each switch and a MIM unit measured by a one-device ngspice run at the corner), settling by backward Euler of the loaded chains (device capacitance halved to the nodes, the bench's comparator loads and the MIM units on the taps and VREF) from the off state, the currents from the DC paths over the duty cycle plus the charge the string's capacitances lose while EN is low; on the extracted view the wiring capacitance read from the extracted netlist."
     tolerances:
-      ratio1: {abs: 0.0, rel: 0.002, why: "Tap fraction: 0.2 %. The model's network has the resistors' ideal values; the kit's resistor body has a voltage coefficient (and the heads a different temperature coefficient) the model leaves out, seen as about 0.04 % on the thresholds. A factor of 2, or a tap read as another tap (the nearest two differ by 3.8 %), is far outside."}
+      ratio1: {abs: 0.0, rel: 0.002, why: "Tap fraction: 0.2 %. The model's network has each device's resistance at 1 V across with its ends near the substrate's potential; the kit's body has a voltage and a substrate coefficient (the sizing applies them, the model does not), seen as 0.02-0.03 % on the ratios (up to 27 % of this tolerance on the schematic, 24 % extracted, make signoff at attempt 2). A factor of 2, or a tap read as another tap (the nearest two differ by 11 %), is far outside."}
       ratio2: {abs: 0.0, rel: 0.002, why: "As ratio1."}
       ratio3: {abs: 0.0, rel: 0.002, why: "As ratio1."}
       ratio4: {abs: 0.0, rel: 0.002, why: "As ratio1."}
@@ -159,10 +159,10 @@ qdiv:
       thr3: {abs: 0.0, rel: 0.002, why: "As thr1."}
       thr4: {abs: 0.0, rel: 0.002, why: "As thr1."}
       tap_max: {abs: 0.0, rel: 0.02, why: "The largest tap at VIN 3.0 V: the model's T1 final value (VIN ratio1), or VDD (VREF with EN low): 2 %. Seen at ci_short: the schematic within 0.6 mV; the extracted view 15-17 mV higher (when EN falls, the reference string rises to VDD and couples into the taps' met3 columns, which cross the reference rows: about 13 fF from T1 to one reference node; the comparators are in reset then), which the model leaves out. A factor of 2 is far outside, and the least tap (T4, 33 % lower) reported as the largest is caught."}
-      t_settle_max: {abs: 0.05e-6, rel: 0.2, why: "Time to 0.1 mV: the model's slowest-mode estimate (distributed string plus lumped tap load, from zero) against the waveform: 0.05 us plus 20 %. Seen at ci_short on the schematic: the bench 2-4 % above the model (1.50-1.54 us against 1.47-1.48 us). A factor of 2 on the time constant moves it by about 100 %: caught; so is a settling read from the wrong edge (EN falling, t_en later)."}
-      settle_err_max: {abs: 5e-6, rel: 0.4, why: "The tail left at t_clk: the model's slowest mode, amplitude (2/pi) VIN sin(pi x), decaying over t_clk, is below 1e-8 V at t_clk = 3.45 us; the bench sees 0.2-0.9 uV, its own integration floor (reltol 1e-5), not the circuit. 5 uV plus 40 % catches a tap left unsettled by a factor of 2 on the time constant (about 0.5 mV at t_clk) but not a factor of 2 on the floor: t_settle_max carries the settling's factor-of-2 check."}
-      i_vin_avg_3v0: {abs: 0.0, rel: 0.08, why: "VIN / (R_string + R_on) and VIN / R_pullup over t_en / t_q, plus the string's charge (C_string VIN / 2), the taps' loads and the switch's gate each period: 8 %. Seen at ci_short on the schematic: the model 3.9-5.1 % above the bench (which part of the charge it overstates was not measured). A factor of 2, or the pull-up's current (about 28 % of the total) left out or counted twice, is caught."}
-      i_vin_avg_2v4: {abs: 0.0, rel: 0.08, why: "As i_vin_avg_3v0."}
+      t_settle_max: {abs: 0.05e-6, rel: 0.2, why: "Time to 0.1 mV from the off state: the model's backward-Euler chain (2 ns steps) against the waveform: 0.05 us plus 20 %. Seen at ci_short (attempt 2): 15 % of the tolerance on the schematic, 30 % extracted (the model 0.2-0.4 us shorter: the extracted wiring it adds is a mean per node). A factor of 2 on the time constant doubles it (about 6 us more): caught; so is a settling read from the wrong edge."}
+      settle_err_max: {abs: 5e-6, rel: 0.4, why: "The tail left at t_clk: the model's chain is within nanovolts at t_clk; the bench sees 2-3.4 uV, its own integration floor (reltol 1e-5), not the circuit (11 % of the tolerance on the schematic, 45 % extracted). 5 uV plus 40 % catches a tap left unsettled by a factor of 2 on the time constant (tens of mV at t_clk) but not a factor of 2 on the floor: t_settle_max carries the settling's factor-of-2 check."}
+      i_vin_avg_3v0: {abs: 0.0, rel: 0.08, why: "The string's and the pull-up's DC currents over t_en / t_q, plus the charge the string, the taps' loads and MIM lose while EN is low and the switch's gate charge: 8 %. Seen at ci_short (attempt 2): 3 % of the tolerance on the schematic, 15 % extracted. A factor of 2, or the pull-up's current (about a third of the total) left out or counted twice, is caught."}
+      i_vin_avg_2v4: {abs: 0.0, rel: 0.08, why: "As i_vin_avg_3v0; the bench's 2.4 V period follows a 3.0 V one, so its taps start higher than the model's steady state and it draws less: 42 % of the tolerance on the schematic, 35 % extracted (attempt 2)."}
       i_vdd_avg: {abs: 0.0, rel: 0.05, why: "VDD / (R_reference + R_switch) over t_en / t_q: 5 %; a factor of 2 is caught."}
       i_vin_leak_3v0: {abs: 20e-9, rel: 0.0, why: "The model bounds the EN-low current by zero (the switch off, the pull-up at VIN); the bench sees 6 pA to 2 nA (subthreshold and junction leakage). 20 nA catches the switch left partly on (about 5 uA at full on) but not a factor of 2 on the leakage itself, which the model does not predict."}
   faults:
