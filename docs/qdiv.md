@@ -197,7 +197,7 @@ tolerance). The quantizer's specification still carries attempt 1's figures for 
 
 ### Planted faults (attempt 2)
 
-`.venv/bin/python -m pytest tests/test_faults.py -k qdiv` at 1a4b2ed's drawing: 7 passed (21 s).
+`.venv/bin/python -m pytest tests/test_faults.py -k qdiv` at c4056c6: 7 passed (20 s).
 Remade for the new drawing: the string opened inside RS4 (the met1 link between its strips 5
 and 6 cut: LVS), RS0's and RS1's blocks 1.235 um apart (urpm 0.835 um: KLayout urpm.2). The
 other five apply and fail their gates unchanged.
