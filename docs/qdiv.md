@@ -96,7 +96,7 @@ Attempt 1 (the sections after it, from "Attempt 1" on) stays recorded as it was 
 
 ### Figures (attempt 2)
 
-`make signoff CELL=qdiv JOBS=2` at 788fccf (the work tree's only untracked entry the `.venv`
+`make signoff CELL=qdiv JOBS=2` at 788fccf, and again at b3021ad with the same figures (42 s) (the work tree's only untracked entry the `.venv`
 link, so the records say "uncommitted"): **PASSED** in 45 s wall (attempt 1: about 4 minutes).
 DRC Magic 0, KLayout 0, project 0; LVS netgen match (port order and device counts equal);
 ring PASS; R+C extraction 2214 -> 440 resistors per RC corner; devices PASS on both views;
