@@ -48,6 +48,12 @@ def test_committed_sizing_reads(sizing):
     lambda s: s["devices"]["MP"].__setitem__("nf", 0),
     lambda s: s["devices"].pop("MR"),
     lambda s: s.__setitem__("cell", "ladder21"),
+    lambda s: s.pop("isolation"),                                      # no reference nodes
+    lambda s: s["isolation"]["segments"].pop(),                        # R4 missing
+    lambda s: s["isolation"]["segments"][1].__setitem__("top", "R1"),   # R2's device to R1
+    lambda s: s["isolation"]["segments"][0].__setitem__("bot", "RB"),   # not from VREF
+    lambda s: s["isolation"]["segments"][3].__setitem__("count", 2),    # two devices, not one
+    lambda s: s["isolation"]["segments"][2].__setitem__("L", 0),
 ])
 def test_garbled_sizing_file_fails(sizing, tmp_path, garble):
     s = copy.deepcopy(sizing)
@@ -97,11 +103,20 @@ def test_expected_devices_count_matches_structure(sizing):
     assert all(ends[f"T{i}"] == 2 for i in range(1, 5))
     for g in segs:
         assert {v[2]["L"] for k, v in exp.items() if k.startswith(f"X{g['name']}")} == {g["L"]}
-    # the MIM units: VREF holds four times a tap's
+    # the MIM units: VREF holds four times a tap's; each reference node Ri as many as its tap Ti
     node_units = {}
     for k in caps:
         node_units[exp[k][1][0]] = node_units.get(exp[k][1][0], 0) + 1
     assert node_units["VREF"] == 4 * node_units["T1"] and len({node_units[f"T{i}"] for i in range(1, 5)}) == 1
+    assert all(node_units[f"R{i}"] == node_units[f"T{i}"] for i in range(1, 5))
+    # each reference node hangs from VREF on one device, whose length carries Ti's device capacitance
+    by = {g["name"]: g["L"] for g in segs}
+    beside = {1: ("RS4", "RS3"), 2: ("RS3", "RS2"), 3: ("RS2", "RS1"), 4: ("RS1", "RS0")}
+    for i in range(1, 5):
+        m, nets, p = exp[f"XRI{i}"]
+        assert nets == ("VREF", f"R{i}", "VSS")
+        base = by[beside[i][0]] + by[beside[i][1]] + q.ISO_HEAD_UM
+        assert p["L"] == pytest.approx(base + q.ISO_KICK_UM[i - 1] + q.ISO_WIRE_UM[i - 1], abs=q.L_GRID)
 
 
 # --------------------------------------------------------------------------- thresholds
@@ -291,7 +306,8 @@ def _settle_values(err_by_node):
     m = {}
     for k in (0, 1):
         for n in bench.NODES:
-            m[f"m_{n}_fin_{k}"] = {"t1": 0.8, "t2": 0.6, "t3": 0.5, "t4": 0.4, "vref": 0.83}[n] * (1 + k)
+            m[f"m_{n}_fin_{k}"] = {"t1": 0.8, "t2": 0.6, "t3": 0.5, "t4": 0.4, "r1": 0.83, "r2": 0.83, "r3": 0.83,
+                                   "r4": 0.83}[n] * (1 + k)
             m[f"m_{n}_clk_{k}"] = m[f"m_{n}_fin_{k}"] + err_by_node.get((n, k), 0.0)
     return m
 
@@ -345,7 +361,7 @@ def test_t_settle_max_is_the_longest_in_both_orders(swap):
     assert f["t_settle_max"] > 0.3e-6 * math.log(1e3)
 
 
-@pytest.mark.parametrize("order", [("t1", "vref"), ("vref", "t1")])
+@pytest.mark.parametrize("order", [("t1", "r4"), ("r4", "t1")])
 def test_tap_max_is_the_greatest_in_both_orders(order):
     plan = {"levels": [3.0, 3.0], "vdd": 1.3}
     m = {f"m_{n}_max": 0.5 for n in bench.NODES}
@@ -367,10 +383,13 @@ def test_ratios_figures_and_sanity():
     for k, (vin, r) in enumerate(zip(plan["levels"], (0.49, 0.395, 0.343, 0.330))):
         m[f"m_vin_end_{k}"] = vin
         m[f"m_t{k + 1}_end_{k}"] = vin * r
-        m[f"m_vref_end_{k}"] = 0.8333
+        for i in range(1, 5):
+            m[f"m_r{i}_end_{k}"] = 0.8333 if i != 2 else 0.8300     # R2 apart: each comparator's own node
         m[f"m_vdd_end_{k}"] = 1.2
     f, bad, _ = bench.figures("ratios", m, plan)
-    assert not bad and f["thr1"] == pytest.approx(0.8333 / 0.49) and f["vref_frac"] == pytest.approx(0.8333 / 1.2)
+    assert not bad and f["thr1"] == pytest.approx(0.8333 / 0.49) and f["ref_frac1"] == pytest.approx(0.8333 / 1.2)
+    # threshold 2 and ref_frac2 read R2 (not R1, not another node), at pulse 2
+    assert f["thr2"] == pytest.approx(0.8300 / 0.395) and f["ref_frac2"] == pytest.approx(0.8300 / 1.2)
     m["m_t1_end_0"], m["m_t2_end_1"] = m["m_t2_end_1"] / 2.1 * 1.7, m["m_t1_end_0"] / 1.7 * 2.1
     _, bad, _ = bench.figures("ratios", m, plan)
     assert any("rising" in b for b in bad)
@@ -407,7 +426,9 @@ def test_average_is_the_trapezoid():
 # --------------------------------------------------------------------------- independent model
 def _model_sizing():
     return {"string": {"segments": q._segs(q.TAP_SEGS, q.TAP_NETS, [1, 1, 1, 1, 1], [1.0] * 5)},
-            "reference": {"segments": q._segs(q.REF_SEGS, q.REF_NETS, [2, 1], [1.0, 1.0])}}
+            "reference": {"segments": q._segs(q.REF_SEGS, q.REF_NETS, [2, 1], [1.0, 1.0])},
+            "isolation": {"segments": [{"name": n, "bot": "VREF", "top": r, "count": 1, "L": 1.0}
+                                       for n, r in zip(q.ISO_SEGS, q.ISO_NETS)]}}
 
 
 def test_network_solve_against_the_closed_form():
@@ -432,7 +453,7 @@ def test_model_settling_of_one_rc():
 
 def _ctx(sizing):
     ctx = model.prepare(spec_mod.load_spec(), "sch", q.REPO / "build")
-    segs = sizing["string"]["segments"] + sizing["reference"]["segments"]
+    segs = q.all_segments(sizing)
     e = {"r_seg": {g["name"]: 352.0 * g["L"] + 32.0 for g in segs}, "r_pu": 4.2e5, "r_r": 60.0, "r_n": 3e3,
          "c_per_um": 0.66e-15, "c_m": 0.2e-12, "q_g": 8e-14, "r_p": {v: 500.0 for v in ctx["vins"]}}
     ctx["cache"]["tt_27"] = e
@@ -457,7 +478,7 @@ def test_model_predicts_every_case_and_figure(sizing):
 
 def test_model_reads_the_extracted_wiring(tmp_path):
     net = tmp_path / "x.spice"
-    net.write_text(".subckt qdiv VIN EN VDD VSS T1 T2 T3 T4 VREF\n"
+    net.write_text(".subckt qdiv VIN EN VDD VSS T1 T2 T3 T4 R1 R2 R3 R4\n"
                    "X0 a b VSS sky130_fd_pr__res_xhigh_po_5p73 l=10\n"
                    "X1 b T1 VSS sky130_fd_pr__res_xhigh_po_5p73 l=10\n"
                    "X2 VSS a VSS sky130_fd_pr__res_xhigh_po_5p73 l=10\n"
@@ -479,7 +500,10 @@ def test_layout_builds_with_pins_in_port_order(sizing):
     # blocks side by side, left to right, none overlapping
     xs = [info["blocks"][g["name"]] for g in segs]
     assert all(a[2] < b[0] for a, b in zip(xs, xs[1:]))
-    assert set(info["caps_bbox_um"]) == {"CT1", "CT2", "CT3", "CT4", "CV"}
+    assert set(info["caps_bbox_um"]) == {"CT1", "CT2", "CT3", "CT4", "CR1", "CR2", "CR3", "CR4", "CV"}
+    # the isolation block below the array, inside the guard ring
+    iso, arr, ring = info["isolation_block_um"], info["array_bbox_um"], info["guard_ring_um"]
+    assert iso[3] < arr[1] and iso[1] > ring[1]
 
 
 # --------------------------------------------------------------------------- specification

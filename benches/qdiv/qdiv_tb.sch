@@ -8,7 +8,7 @@ E {}
 T {qdiv testbench: VIN levels, EN pulses, the comparator inputs' load (COVAST)} -700 -560 0 0 0.5 0.5 {}
 T {The cell qdiv (x1) with its supplies and one EN pulse per clock period t_q (EN high for t_en from each
 period's start, at t0 + k t_q). VIN holds level k through pulse k and moves to the next level while EN is
-low. Each tap carries c_tap (one comparator input and its wiring) and VREF c_vref (four inputs).
+low. Each tap T1..T4 and each reference node R1..R4 carries c_tap (one comparator input).
 VSS is the bench's 0 V through VVSS. Every value is a .param of the run's deck (covast.benches.qdiv);
 the ngspice control is benches/qdiv/qdiv_control.spice, filled in per run.} -700 -500 0 0 0.22 0.22 {}
 C {qdiv/qdiv.sym} 0 0 0 0 {name=x1}
@@ -28,8 +28,14 @@ N 80 40 140 40 {lab=t3}
 C {devices/lab_pin.sym} 140 40 0 1 {name=l7 sig_type=std_logic lab=t3}
 N 80 60 140 60 {lab=t4}
 C {devices/lab_pin.sym} 140 60 0 1 {name=l8 sig_type=std_logic lab=t4}
-N 80 80 140 80 {lab=vref}
-C {devices/lab_pin.sym} 140 80 0 1 {name=l9 sig_type=std_logic lab=vref}
+N 80 80 140 80 {lab=r1}
+C {devices/lab_pin.sym} 140 80 0 1 {name=l9 sig_type=std_logic lab=r1}
+N 80 100 140 100 {lab=r2}
+C {devices/lab_pin.sym} 140 100 0 1 {name=l40 sig_type=std_logic lab=r2}
+N 80 120 140 120 {lab=r3}
+C {devices/lab_pin.sym} 140 120 0 1 {name=l41 sig_type=std_logic lab=r3}
+N 80 140 140 140 {lab=r4}
+C {devices/lab_pin.sym} 140 140 0 1 {name=l42 sig_type=std_logic lab=r4}
 C {devices/vsource.sym} -600 250 0 0 {name=VVIN value="DC \{vin1\} PWL(0 \{vin1\} \{tv2a\} \{vin1\} \{tv2b\} \{vin2\} \{tv3a\} \{vin2\} \{tv3b\} \{vin3\} \{tv4a\} \{vin3\} \{tv4b\} \{vin4\})" savecurrent=true}
 N -600 220 -600 190 {lab=vin}
 C {devices/lab_pin.sym} -600 190 0 1 {name=l10 sig_type=std_logic lab=vin}
@@ -70,11 +76,26 @@ N 410 220 410 190 {lab=t4}
 C {devices/lab_pin.sym} 410 190 0 1 {name=l24 sig_type=std_logic lab=t4}
 N 410 280 410 310 {lab=vss}
 C {devices/lab_pin.sym} 410 310 0 1 {name=l25 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 530 250 0 0 {name=CVREF m=1 value=\{c_vref\}}
-N 530 220 530 190 {lab=vref}
-C {devices/lab_pin.sym} 530 190 0 1 {name=l26 sig_type=std_logic lab=vref}
+C {devices/capa.sym} 530 250 0 0 {name=CR1 m=1 value=\{c_tap\}}
+N 530 220 530 190 {lab=r1}
+C {devices/lab_pin.sym} 530 190 0 1 {name=l26 sig_type=std_logic lab=r1}
 N 530 280 530 310 {lab=vss}
 C {devices/lab_pin.sym} 530 310 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 650 250 0 0 {name=CR2 m=1 value=\{c_tap\}}
+N 650 220 650 190 {lab=r2}
+C {devices/lab_pin.sym} 650 190 0 1 {name=l45 sig_type=std_logic lab=r2}
+N 650 280 650 310 {lab=vss}
+C {devices/lab_pin.sym} 650 310 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 770 250 0 0 {name=CR3 m=1 value=\{c_tap\}}
+N 770 220 770 190 {lab=r3}
+C {devices/lab_pin.sym} 770 190 0 1 {name=l47 sig_type=std_logic lab=r3}
+N 770 280 770 310 {lab=vss}
+C {devices/lab_pin.sym} 770 310 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 890 250 0 0 {name=CR4 m=1 value=\{c_tap\}}
+N 890 220 890 190 {lab=r4}
+C {devices/lab_pin.sym} 890 190 0 1 {name=l49 sig_type=std_logic lab=r4}
+N 890 280 890 310 {lab=vss}
+C {devices/lab_pin.sym} 890 310 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {devices/code_shown.sym} -700 380 0 0 {name=TIMES only_toplevel=true value="* the moments VIN moves from one level to the next (inside the EN-low part of a period)
 .param tv2a='t0+t_q-t_move-t_lead' tv2b='t0+t_q-t_lead'
 .param tv3a='t0+2*t_q-t_move-t_lead' tv3b='t0+2*t_q-t_lead'

@@ -4,7 +4,7 @@
                                   [--netlist PATH] [--mc ci|release|none] [--cases all|a,b]
 
 The xschem testbench benches/qdiv/qdiv_tb.sch (the cell's symbol x1, VIN, VDD, EN and VSS sources, one
-comparator input's load on each tap and four on VREF) is netlisted in batch; the DUT's subcircuits
+comparator input's load on each tap T1..T4 and each reference node R1..R4) is netlisted in batch; the DUT's subcircuits
 xschem expands are removed and each run's deck includes the view's DUT netlist instead (the
 schematic netlist of `python -m covast.sim.netlist --cell qdiv`, or the extracted one). Every run
 is one transient of two to four clock periods with a real EN pulse in each (EN high for t_en from the
@@ -17,15 +17,16 @@ held high at each pulse's level).
 Cases (the conditions are the specification's: spec/cells/qdiv.yaml, conditions):
 - settle: levels 1.3, 3.0 V at VDD 1.2 V (pulses 0 and 1; pulse 0 starts from the operating point
   with EN low, as every later pulse starts from the divider's off state): each tap's and
-  VREF's value at t_clk and its distance from its final value (run.json, per_node);
+  reference node's (R1..R4) value at t_clk and its distance from its final value (run.json, per_node);
   settle_err_max = the largest |distance|; t_settle_max = the longest time from EN rising until
   a node stays within the settling budget (0.1 mV) of its final value, from the waveforms.
 - current: levels 3.0, 3.0, 2.4 V: the average VIN current over period 0 (3.0 V) and period 2
   (2.4 V; VIN moves before pulse 2, outside both periods), the VIN current with EN low (the
   operating point at 3.0 V with EN low: the leakage), the average VDD current over period 0.
 - ratios (nominal corner): pulse i at the realized threshold i of the sizing: tap ratio
-  V(Ti)/V(VIN) at the pulse's end, VREF/VDD, and the thresholds VREF / ratio_i (= VREF N / n_i).
-- stress: VIN 3.0 V in both pulses, VDD 1.3 V: the largest tap (or VREF) voltage over the run, and
+  V(Ti)/V(VIN) at the pulse's end, V(Ri)/VDD (ref_frac_i), and the thresholds V(Ri) / ratio_i
+  (comparator i holds Ti against its own reference node Ri).
+- stress: VIN 3.0 V in both pulses, VDD 1.3 V: the largest tap or reference node voltage over the run, and
   every DUT node's waveform for the device check.
 
 Each run folder build/qdiv/<view>/runs/<corner>_<case>/ holds deck.cir, .spiceinit (one thread,
@@ -56,8 +57,8 @@ from covast.signoff import devices as dv
 CELL = "qdiv"
 BENCH_DIR = paths.BENCHES / CELL
 TESTBENCH = BENCH_DIR / "qdiv_tb.sch"
-PORTS = ("vin", "en", "vdd", "vss", "t1", "t2", "t3", "t4", "vref")
-NODES = ("t1", "t2", "t3", "t4", "vref")
+PORTS = ("vin", "en", "vdd", "vss", "t1", "t2", "t3", "t4", "r1", "r2", "r3", "r4")
+NODES = ("t1", "t2", "t3", "t4", "r1", "r2", "r3", "r4")
 SPICEINIT = """\
 * written by covast.benches.qdiv for one run folder
 set ngbehavior=hsa
@@ -93,7 +94,7 @@ class BenchError(RuntimeError):
 
 # --------------------------------------------------------------------------- inputs
 COND_KEYS = ("vdd", "vdd_stress", "vin_settle_lo", "vin_settle_hi", "vin_current_hi", "vin_current_mid",
-             "vin_stress", "c_tap", "c_vref")
+             "vin_stress", "c_tap")
 
 
 def load_conditions(spec: dict | None = None) -> dict:
@@ -162,7 +163,7 @@ def deck_params(plan: dict, cond: dict, timing: dict) -> dict:
     p.update({f"vin{k + 1}": plan["levels"][-1] for k in range(n, 4)})
     p["n_pulses"] = n
     p.update({"vdd": plan["vdd"], "ven_hi": plan["vdd"], "t0": T0, "t_q": tq, "t_en": ten, "t_clk": tclk, "t_edge": T_EDGE,
-              "t_move": T_MOVE, "t_lead": T_LEAD, "c_tap": cond["c_tap"], "c_vref": cond["c_vref"],
+              "t_move": T_MOVE, "t_lead": T_LEAD, "c_tap": cond["c_tap"],
               "t_step": T_STEP, "t_max": T_MAX, "t_stop": T0 + n * tq + T_TAIL})
     for k in range(n):
         tp = T0 + k * tq
@@ -491,10 +492,11 @@ def figures(case: str, m: dict, plan: dict, waves: dict | None = None, params: d
             k = i - 1
             r = m[f"m_t{i}_end_{k}"] / m[f"m_vin_end_{k}"]
             f[f"ratio{i}"] = r
-            f[f"thr{i}"] = m[f"m_vref_end_{k}"] / r
+            # comparator i holds Ti against its own reference node Ri
+            f[f"thr{i}"] = m[f"m_r{i}_end_{k}"] / r
+            f[f"ref_frac{i}"] = m[f"m_r{i}_end_{k}"] / m[f"m_vdd_end_{k}"]
             if not 0 < r < 1:
                 bad.append(f"ratio{i} = {r} outside (0, 1)")
-        f["vref_frac"] = m["m_vref_end_0"] / m["m_vdd_end_0"]
         if not (f["thr1"] < f["thr2"] < f["thr3"] < f["thr4"]):
             bad.append("thresholds not rising")
     elif case == "stress":

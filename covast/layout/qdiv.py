@@ -43,16 +43,17 @@ from covast.sizing import qdiv as sizing_mod
 
 CELL = "qdiv"
 PORTS = list(sizing_mod.PORTS)
-INTERNAL = ["TOP", "GP", "RB"]      # internal nets named by plain labels, as in the schematic
+INTERNAL = ["TOP", "GP", "RB", "VREF"]      # internal nets named by plain labels, as in the schematic
 # met4 tracks from the array side up: the array's nets first (their columns come up from the
 # array), the devices' nets last (their columns come down from the devices), so no column of
 # the switching gate net GP (or EN) crosses a tap's track; the array's tracks start right of
 # the pull-up's columns for the same reason
-TRACKS = ["T4", "T3", "T2", "T1", "VREF", "VDD", "RB", "TOP", "VSS", "EN", "GP", "VIN"]
+TRACKS = ["T4", "T3", "T2", "T1", "R1", "R2", "R3", "R4", "VREF", "VDD", "RB", "TOP", "VSS", "EN", "GP", "VIN"]
 FULL_TRACKS = ("VSS", "EN", "GP", "VIN")
 
 # geometry choices (nm)
 BLOCK_GAP = nm(1.30)      # poly to poly between blocks (urpm 0.2 past poly: urpm.2 0.84 kept)
+BUS_W = nm(1.0)           # VSS bus (met1) between the array and the isolation block
 CAP_TAB = nm(1.0)         # MIM top plate tab width (met4)
 CAP_LAND = nm(2.0)        # via3 landing below a MIM array: this far below its bottom plate
 TRACK_W = nm(1.0)         # met4 track width
@@ -149,6 +150,37 @@ def build(s: dict):
     for bb in blocks.values():
         arr_bb += bb
 
+    # ---------------------------------------------------------------- isolation block (below the array)
+    # RI1..RI4, one strip each (their lengths differ), a dummy strip of RD_L on each side, drawn
+    # upright in a frame of their own and turned a quarter (strips horizontal): the VREF ends
+    # (the strips' lower heads) line up on the right, under the array's right edge; a VSS bus
+    # (met1) runs between the array and this block, for the array's dummies
+    iso = s["isolation"]["segments"]
+    sub = P.Canvas()
+    sub_bb = db.Box()
+    iso_heads = []
+    sub_dummies = []
+    for j in range(len(iso) + 2):
+        is_dummy = j in (0, len(iso) + 1)
+        rs = P.res_strip(sub, j * pitch, 0, W, ld if is_dummy else iso[j - 1]["L"], 1, dummies=0)
+        sub_bb += rs.bbox
+        if is_dummy:
+            sub_dummies.append(sub.rect("met1", rs.bot_m1[0] + rs.top_m1[0]))
+        else:
+            iso_heads.append((iso[j - 1], rs.bot_m1[0], rs.top_m1[0]))
+    sub.rect("urpm", sub_bb)
+    for layer, enc in (("psdm", R.PSDM_ENC_RES), ("npc", R.NPC_ENC_RES)):
+        sub.rect(layer, sub_bb.enlarged(nm(enc) - nm(R.URPM_ENC_RES), nm(enc) - nm(R.URPM_ENC_RES)))
+    rot = db.Trans(db.Trans.R90)
+    rbb = sub_bb.transformed(rot)
+    y_bus = arr_bb.bottom - GAP - BUS_W
+    t_iso = db.Trans(db.Trans.R90, db.Vector(P.snap_down(arr_bb.right - rbb.right),
+                                             P.snap_down(y_bus - GAP - rbb.top)))
+    cv.add(sub, t_iso)
+    iso_bb = sub_bb.transformed(t_iso)
+    iso_heads = [(g, b.transformed(t_iso), tp.transformed(t_iso)) for g, b, tp in iso_heads]
+    iso_dummies = [d.transformed(t_iso) for d in sub_dummies]
+
     # ---------------------------------------------------------------- pull-up (left of the array)
     pu = s["pullup"]
     y_ch0 = arr_bb.top + GAP                      # channel bottom
@@ -188,7 +220,7 @@ def build(s: dict):
     xc0 = x + nm(2.0)
     y_cap = y_dev + CAP_LAND + PAD
     for name, node, k in q.cap_instances(s):
-        cols = min(k, 4)
+        cols = min(k, 4) if node == "VREF" else 1     # a tap's or reference node's units in one column
         ma = P.mim_array(cv, xc0, y_cap, cols, k, cp["W"], cp["L"])
         caps[name] = (node, ma)
         xc0 = ma.bbox.right + nm(R.CAP_ARRAY_SP) + CAP_TAB + PAD
@@ -249,6 +281,33 @@ def build(s: dict):
         xc = router.pick(mb.left + PAD // 2 + nm(0.1), mb.right - PAD // 2 - nm(0.1), net, avoid,
                          yh - PAD, ty(net) + PAD)
         up_to(net, xc, yh, "met1")
+    # the isolation block: each end a met1-met2 stack on its head, a met2 jog along its row to a
+    # free column, up on met3 to its track; the four VREF heads (right ends) joined by met1 first
+    def jog_up(net, hb, span):
+        yh = (hb.bottom + hb.top) // 2
+        xh = (hb.left + hb.right) // 2
+        xc = None
+        for k in range(span // nm(0.1) + 1):      # the nearest free column to the head
+            for x in (P.snap_down(xh - k * nm(0.1)), P.snap_down(xh + k * nm(0.1))):
+                if xc is None and router.free(x, yh - PAD, ty(net) + PAD):
+                    xc = router.take(x, net, yh - PAD, ty(net) + PAD)
+        if xc is None:
+            raise P.LayoutError(f"no free met3 column for {net} near its head")
+        pad(cv, xh, yh, "met1", "met2")
+        cv.rect("met2", box(min(xc, xh) - PAD // 2, P.snap_down(yh - PAD // 2), max(xc, xh) + PAD // 2,
+                            P.snap_down(yh - PAD // 2) + PAD))
+        pad(cv, xc, yh, "met2", "met3")
+        column(cv, xc, yh, ty(net))
+        pad(cv, xc, ty(net), "met3", "met4")
+
+    vbar = db.Box()
+    for _g, hb, _ht in iso_heads:
+        vbar += hb
+    cv.rect("met1", vbar)
+    for g, _hb, ht in iso_heads:
+        jog_up(g["top"], ht, nm(40.0))
+    jog_up("VREF", box(vbar.left, (vbar.bottom + vbar.top) // 2 - PAD // 2, vbar.right,
+                       (vbar.bottom + vbar.top) // 2 + PAD // 2), nm(40.0))
     # MIM arrays: bottom plate (VSS) down on met3; top plate by a met4 tab to a landing below
     # the array's left edge, then down on met3
     for name, (node, ma) in caps.items():
@@ -271,13 +330,20 @@ def build(s: dict):
     inner = box(P.snap_down(inner.left), P.snap_down(inner.bottom), P.snap_up(inner.right), P.snap_up(inner.top))
     ring = P.tap_ring(cv, inner, RING_W, "p")
     rb = ring.m1_sides["bottom"]
+    rl = ring.m1_sides["left"]
+    bus = cv.rect("met1", box(rl.left, y_bus, max(xc for xc, _ in dummy_lines) + JUMP_W, y_bus + BUS_W))
     for xc, dms in dummy_lines:
-        ln = cv.rect("met2", box(xc - JUMP_W // 2, rb.bottom, xc + JUMP_W // 2, max(m.top for m in dms)))
+        ln = cv.rect("met2", box(xc - JUMP_W // 2, bus.bottom, xc + JUMP_W // 2, max(m.top for m in dms)))
         for m in dms:
             vias_in(cv, m, ln)
-        vias_in(cv, rb, ln)
+        vias_in(cv, bus, ln)
+    # the isolation block's dummies: the upper one up to the bus, the lower one down to the ring
+    top_d, bot_d = max(iso_dummies, key=lambda b: b.top), min(iso_dummies, key=lambda b: b.bottom)
+    xm = (top_d.left + top_d.right) // 2
+    cv.rect("met1", box(xm - JUMP_W // 2, top_d.bottom, xm + JUMP_W // 2, bus.top))
+    xm = (bot_d.left + bot_d.right) // 2
+    cv.rect("met1", box(xm - JUMP_W // 2, rb.bottom, xm + JUMP_W // 2, bot_d.top))
     # the VSS track reaches over the ring's left side: a stack met1..met4 there
-    rl = ring.m1_sides["left"]
     t = track["VSS"]
     cv.rect("met4", box(rl.left, t.bottom, t.right, t.top))
     P.via_stack(cv, box(rl.left, t.bottom, rl.right, t.top), "met1", "met4")
@@ -295,6 +361,7 @@ def build(s: dict):
 
     info = {"cell": CELL, "bbox_um": um(bb), "area_um2": round(bb.width() * bb.height() * R.DBU * R.DBU, 6),
             "array_bbox_um": um(arr_bb), "blocks": {n: um(bb) for n, bb in blocks.items()},
+            "isolation_block_um": um(iso_bb),
             "caps_bbox_um": {n: um(ma.bbox) for n, (_node, ma) in caps.items()},
             "guard_ring_um": um(ring.outer)}
     return cv, info

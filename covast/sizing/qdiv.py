@@ -45,7 +45,7 @@ from pathlib import Path
 from covast.paths import CELLS, REPO
 
 CELL = "qdiv"
-PORTS = ("VIN", "EN", "VDD", "VSS", "T1", "T2", "T3", "T4", "VREF")
+PORTS = ("VIN", "EN", "VDD", "VSS", "T1", "T2", "T3", "T4", "R1", "R2", "R3", "R4")
 STATEMAP = CELLS / "quant2b" / "statemap.json"
 SPEC_FILE = REPO / "spec" / "cells" / "qdiv.yaml"
 # used only while cells/quant2b/statemap.json does not exist (the brief's provisional values)
@@ -89,7 +89,19 @@ W_FINGER_R, L_R = 5.0, 0.15
 # MIM capacitors on the taps and VREF (cap_mim_m3_1 units)
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 MIM_UNIT = 10.0                               # um, a unit's W = L
-VREF_CAP_RATIO = 4                            # VREF's units per tap's (four comparator inputs)
+VREF_CAP_RATIO = 4                            # VREF's units per tap's (the common node behind R1..R4)
+# per-comparator reference nodes (attempt 3): Ri, comparator i's INN, joined to VREF by one
+# res_xhigh_po_5p73 device RIi (no DC current) and holding the tap's MIM units. The kit model puts
+# half of a device's capacitance (W (L + ISO_HEAD_UM)) at each end, so RIi's base length is the two
+# string devices' beside tap Ti plus ISO_HEAD_UM: Ri then carries the device capacitance Ti does.
+# ISO_KICK_UM[i] is added from the kick measurements with the four comparators (python -m
+# covast.sizing.qdiv_kick, docs/qdiv.md attempt 3): T4 and T1 sit next to the long end segments,
+# whose inner nodes take up part of the kick, so R4 and R1 need a little more capacitance;
+# ISO_WIRE_UM[i] is the extracted wiring's difference between Ti and Ri (their wiring capacitance
+# on the extracted view over half a device's capacitance per um)
+ISO_HEAD_UM = 2.08
+ISO_KICK_UM = (35.0, -20.0, 0.0, 65.0)
+ISO_WIRE_UM = (0.0, 0.0, 0.0, 0.0)
 # timing
 T_Q = 10e-6                                   # s, quantizer clock period of the benches
 T_EN_MAX = 9.0e-6                             # s, EN high at most (the period's last microsecond low: the
@@ -109,6 +121,8 @@ TAP_SEGS = ("RS0", "RS1", "RS2", "RS3", "RS4")
 TAP_NETS = ("VSS", "T4", "T3", "T2", "T1", "TOP")
 REF_SEGS = ("RR0", "RR1")
 REF_NETS = ("RB", "VREF", "VDD")
+ISO_SEGS = ("RI1", "RI2", "RI3", "RI4")
+ISO_NETS = ("R1", "R2", "R3", "R4")
 
 
 # --------------------------------------------------------------------------- inputs
@@ -372,14 +386,17 @@ def threshold_sigma_rel_of(tap, ref, r_slope, r_off, r_head_pair) -> list[float]
 
 
 def settle_time(dev: dict, lengths, c_node_extra: dict, v_src: float, r_top: float, r_bot: float,
-                x0: float, watch) -> tuple[float, float]:
+                x0: float, watch, branches=()) -> tuple[float, float]:
     """Step response of a chain (bottom first; node 0 the chain's bottom end, behind r_bot to
     ground; the last node behind r_top to the source v_src) from every node at x0: the time after
     which every watched node stays within V_SETTLE of its final value (bisection on the time,
-    fixed count), and the slowest time constant. c_node_extra: node index -> added capacitance."""
+    fixed count), and the slowest time constant. c_node_extra: node index -> added capacitance.
+    branches: (chain node index, device length, capacitance): a device from that node to a node of
+    its own holding that capacitance (watched too; no DC current)."""
     import numpy as np
     from scipy.linalg import eigh
-    n = len(lengths) + 1
+    n0 = len(lengths) + 1
+    n = n0 + len(branches)
     g = np.zeros((n, n))
     c = np.zeros(n)
     b = np.zeros(n)
@@ -395,9 +412,20 @@ def settle_time(dev: dict, lengths, c_node_extra: dict, v_src: float, r_top: flo
     c += C_NODE_WIRE
     for k, cx in c_node_extra.items():
         c[k] += cx
+    watch = list(watch)
+    for j, (k, L, cx) in enumerate(branches):
+        m = n0 + j
+        gk = 1 / dev_r(dev, L)
+        g[k, k] += gk
+        g[m, m] += gk
+        g[k, m] -= gk
+        g[m, k] -= gk
+        c[k] += cu * L / 2
+        c[m] += cu * L / 2 + cx - C_NODE_WIRE
+        watch.append(m)
     g[0, 0] += 1 / r_bot
-    g[-1, -1] += 1 / r_top
-    b[-1] = v_src / r_top
+    g[n0 - 1, n0 - 1] += 1 / r_top
+    b[n0 - 1] = v_src / r_top
     xf = np.linalg.solve(g, b)
     lam, vec = eigh(g, np.diag(c))
     y0 = np.full(n, x0) - xf
@@ -425,11 +453,11 @@ def c_mim_unit(dev: dict) -> float:
     return dev["c_mim_per_um2"] * (MIM_UNIT + 0.15) ** 2
 
 
-def settling(dev, tap, ref, k_tap: int, w_p, w_r, points) -> dict:
-    """Tap string at VIN 3.0 V (the largest step) and the reference at VDD 1.3 V, from the off
-    state (taps at 0 V, the reference string floating at VDD)."""
+def settling(dev, tap, ref, k_tap: int, w_p, w_r, points, iso=()) -> dict:
+    """Tap string at VIN 3.0 V (the largest step) and the reference at VDD 1.3 V with R1..R4
+    behind their devices, from the off state (taps at 0 V, the reference string floating at VDD)."""
     ct = k_tap * c_mim_unit(dev) + C_CMP_IN + C_TAP_WIRE
-    cv = VREF_CAP_RATIO * k_tap * c_mim_unit(dev) + 4 * C_CMP_IN + C_TAP_WIRE
+    cv = VREF_CAP_RATIO * k_tap * c_mim_unit(dev) + C_TAP_WIRE
     idx = _tap_index(tap)
     lengths = chain_lengths(tap)
     r_p = interp_rho_p(dev, VIN_MAX, points) / w_p
@@ -437,8 +465,17 @@ def settling(dev, tap, ref, k_tap: int, w_p, w_r, points) -> dict:
     t_tap, tau_tap = settle_time(dev, lengths, {k: ct for k in taps}, VIN_MAX, r_p, 1e-3, 0.0, taps)
     ia = int(ref[0]["count"])
     r_mr = dev["rho_n_lv"] / w_r
-    t_ref, tau_ref = settle_time(dev, chain_lengths(ref), {ia: cv}, VDD_MAX, 1e-3, r_mr, VDD_MAX, [ia])
+    t_ref, tau_ref = settle_time(dev, chain_lengths(ref), {ia: cv}, VDD_MAX, 1e-3, r_mr, VDD_MAX, [ia],
+                                 [(ia, float(g["L"]), ct) for g in iso])
     return {"t_tap": t_tap, "tau_tap": tau_tap, "t_ref": t_ref, "tau_ref": tau_ref, "c_tap": ct, "c_vref": cv}
+
+
+def iso_lengths(tap) -> list[float]:
+    """RI1..RI4's lengths: the two string devices beside Ti (Ti's device capacitance) plus
+    ISO_HEAD_UM, plus the kick balance and the wiring trim; on the L_GRID grid."""
+    by = {g["name"]: float(g["L"]) for g in tap}
+    beside = [("RS4", "RS3"), ("RS3", "RS2"), ("RS2", "RS1"), ("RS1", "RS0")]
+    return [snap(by[a] + by[b] + ISO_HEAD_UM + k + w) for (a, b), k, w in zip(beside, ISO_KICK_UM, ISO_WIRE_UM)]
 
 
 def size(devtable: dict, thr, thr_source: str, budget: float, nominal: str = "tt_27"):
@@ -482,6 +519,8 @@ def size(devtable: dict, thr, thr_source: str, budget: float, nominal: str = "tt
     ref = _segs(REF_SEGS, REF_NETS, counts[5:], ref_l)
     tap_l = [snap(L) for L in solve_taps(dn, thr, counts[:5], ref, rp_of(dn), r_mr_n)]
     tap = _segs(TAP_SEGS, TAP_NETS, counts[:5], tap_l)
+    iso = [{"name": n, "bot": "VREF", "top": r, "count": 1, "L": L}
+           for n, r, L in zip(ISO_SEGS, ISO_NETS, iso_lengths(tap))]
 
     def realized(dev, vdd=VDD_NOM):
         return thresholds_all(dev, tap, ref, rp_of(dev), dev["rho_n_lv"] / w_r, vdd)
@@ -506,7 +545,7 @@ def size(devtable: dict, thr, thr_source: str, budget: float, nominal: str = "tt
     t_gate = 3 * r_n_slow * c_gp
 
     def worst(k):
-        per = {c: settling(devtable[c], tap, ref, k, w_p, w_r, points) for c in sorted(devtable)}
+        per = {c: settling(devtable[c], tap, ref, k, w_p, w_r, points, iso) for c in sorted(devtable)}
         wc = max(per, key=lambda c: max(per[c]["t_tap"], per[c]["t_ref"]))
         return wc, per[wc], t_gate + max(per[wc]["t_tap"], per[wc]["t_ref"])
 
@@ -528,7 +567,7 @@ def size(devtable: dict, thr, thr_source: str, budget: float, nominal: str = "tt
     lengths = chain_lengths(tap)
     idx = _tap_index(tap)
     r_tot_n = sum(dev_r(dn, L) for L in lengths)
-    nominal_settle = settling(dn, tap, ref, k_tap, w_p, w_r, points)
+    nominal_settle = settling(dn, tap, ref, k_tap, w_p, w_r, points, iso)
 
     def i_avg(vin, dev=dn):
         rp = interp_rho_p(dev, vin, points) / w_p
@@ -567,6 +606,8 @@ def size(devtable: dict, thr, thr_source: str, budget: float, nominal: str = "tt
         "strip": {"model": U_MODEL, "W": W_U, "l_common_search": l_common},
         "string": {"segments": tap, "total_L": TAP_LEN_UM},
         "reference": {"segments": ref, "total_L": REF_LEN_UM, "rho_target": RHO_TARGET},
+        "isolation": {"segments": iso, "head_um": ISO_HEAD_UM, "kick_um": list(ISO_KICK_UM),
+                      "wire_um": list(ISO_WIRE_UM)},
         "dummy": {"L": max(all_l)},
         "caps": {"model": MIM_MODEL, "W": MIM_UNIT, "L": MIM_UNIT, "tap_units": k_tap,
                  "vref_units": VREF_CAP_RATIO * k_tap},
@@ -641,7 +682,7 @@ def _report(s, devtable, thr):
         f"device lengths within {p['device_length_spread']:.3f} x of each other",
         "", "| segment | nets | devices | L (um) |", "|---|---|---|---|",
     ]
-    for sg in tap + ref:
+    for sg in tap + ref + s["isolation"]["segments"]:
         lines.append(f"| {sg['name']} | {sg['bot']}-{sg['top']} | {sg['count']} | {sg['L']:.3f} |")
     lines += [
         "", f"- VREF / VDD = {p['rho']:.6f} (target {s['reference']['rho_target']:.6f})",
@@ -655,7 +696,10 @@ def _report(s, devtable, thr):
     d = s["devices"]
     lines += [
         "",
-        f"- MIM: {cp['tap_units']} units of {cp['W']} x {cp['L']} um on each tap "
+        f"- isolation devices RI1..RI4 (VREF to R1..R4, no DC current): the two string devices' lengths beside "
+        f"each tap plus {ISO_HEAD_UM} um, plus {list(ISO_KICK_UM)} um (kick balance) and {list(ISO_WIRE_UM)} um "
+        "(extracted wiring)",
+        f"- MIM: {cp['tap_units']} units of {cp['W']} x {cp['L']} um on each tap and each of R1..R4 "
         f"({p['c_tap_total_f']*1e12:.3f} pF with the comparator input and wiring), {cp['vref_units']} on VREF "
         f"({p['c_vref_total_f']*1e12:.3f} pF)",
         f"- largest tap Thevenin resistance {s['r_tap_thevenin_ohm']/1e3:.1f} kohm; VREF's {p['r_vref_thevenin_ohm']/1e3:.1f} kohm",
@@ -691,10 +735,12 @@ def _positive(v):
     return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) and v > 0
 
 
-def _check_segs(segs, names, nets, what):
+def _check_segs(segs, names, nets, what, bots=None):
+    """Segments named `names` from nets[k] to nets[k + 1], or (bots given) from bots[k] to nets[k]."""
     if not isinstance(segs, list) or len(segs) != len(names):
         raise SizingError(f"sizing file: {what} must list {len(names)} segments")
-    for sg, n, b, t in zip(segs, names, nets[:-1], nets[1:]):
+    ends = zip(bots, nets) if bots is not None else zip(nets[:-1], nets[1:])
+    for sg, n, (b, t) in zip(segs, names, ends):
         if not isinstance(sg, dict) or (sg.get("name"), sg.get("bot"), sg.get("top")) != (n, b, t):
             raise SizingError(f"sizing file: {what} segment {sg!r} is not {n} from {b} to {t}")
         c = sg.get("count")
@@ -725,6 +771,10 @@ def load_sizing(path: Path | None = None) -> dict:
                                    data["devices"], data["caps"])
         _check_segs(st["segments"], TAP_SEGS, TAP_NETS, "string")
         _check_segs(rf["segments"], REF_SEGS, REF_NETS, "reference")
+        iso = data["isolation"]["segments"]
+        _check_segs(iso, ISO_SEGS, ISO_NETS, "isolation", bots=("VREF",) * 4)
+        if any(g["count"] != 1 for g in iso):
+            raise SizingError("sizing file: each isolation segment is one device")
     except (KeyError, TypeError) as e:
         raise SizingError(f"sizing file: missing {e}") from None
     if not _positive((data.get("dummy") or {}).get("L")):
@@ -755,10 +805,15 @@ def load_sizing(path: Path | None = None) -> dict:
 PARAMS_FILE = CELLS / CELL / f"{CELL}_sizes.spice"
 
 
+def all_segments(s: dict) -> list[dict]:
+    """Every segment: the tap string's, the reference string's, the isolation devices RI1..RI4."""
+    return s["string"]["segments"] + s["reference"]["segments"] + s["isolation"]["segments"]
+
+
 def segments(s: dict) -> list[tuple[str, str, str, int]]:
     """(name, bottom net, top net, devices) of every string segment, the tap string's first."""
     return [(g["name"], g["bot"], g["top"], int(g["count"]))
-            for g in s["string"]["segments"] + s["reference"]["segments"]]
+            for g in all_segments(s)]
 
 
 def param_values(s: dict) -> dict:
@@ -768,7 +823,7 @@ def param_values(s: dict) -> dict:
         out[f"{k}_W"] = float(d[k]["w_finger"]) * int(d[k]["nf"])
         out[f"{k}_L"] = float(d[k]["L"])
         out[f"{k}_NF"] = int(d[k]["nf"])
-    for g in s["string"]["segments"] + s["reference"]["segments"]:
+    for g in all_segments(s):
         out[f"{g['name']}_L"] = float(g["L"])
     out["RD_L"] = float(s["dummy"]["L"])
     out["RPU_L"] = float(s["pullup"]["L"])
@@ -784,7 +839,7 @@ def _num(x) -> str:
 
 def param_text(s: dict) -> str:
     v = param_values(s)
-    segs = [g["name"] for g in s["string"]["segments"] + s["reference"]["segments"]]
+    segs = [g["name"] for g in all_segments(s)]
     lines = [f"* {CELL}: device sizes of the schematic, written by `python -m covast.sizing.{CELL} --params`",
              "* from sizing.json; `make sizing-check` holds this file equal to it. Do not edit by hand.",
              "* <dev>_W is the total width (fingers x finger width) in um, <dev>_NF the finger count;",
@@ -809,14 +864,15 @@ def _chain(name: str, bot: str, top: str, k: int, net: str):
     return [(f"X{name}[{j}]", nodes[j], nodes[j + 1]) for j in range(k)]
 
 
-CAP_NODES = ("T1", "T2", "T3", "T4", "VREF")
+CAP_NODES = ("T1", "T2", "T3", "T4", "R1", "R2", "R3", "R4", "VREF")
 
 
 def cap_instances(s: dict) -> list[tuple[str, str, int]]:
-    """(instance name, node, units) of every MIM vector instance: CT1..CT4 on the taps, CV on VREF."""
+    """(instance name, node, units) of every MIM vector instance: CT1..CT4 on the taps, CR1..CR4
+    on the reference nodes (as many as a tap's), CV on VREF."""
     cp = s["caps"]
     return [(f"C{n}" if n != "VREF" else "CV", n, cp["vref_units"] if n == "VREF" else cp["tap_units"])
-            for n in ("T1", "T2", "T3", "T4", "VREF")]
+            for n in CAP_NODES]
 
 
 def expected_devices(s: dict) -> dict:
@@ -833,7 +889,7 @@ def expected_devices(s: dict) -> dict:
     mos("XMN", "MN", ("GP", "EN", "VSS", "VSS"))
     mos("XMR", "MR", ("RB", "EN", "VSS", "VSS"))
     model = s["strip"]["model"]
-    for g in s["string"]["segments"] + s["reference"]["segments"]:
+    for g in all_segments(s):
         u = {"L": float(g["L"])}
         for path, r0, r1 in _chain(g["name"], g["bot"], g["top"], int(g["count"]), g["name"].lower()):
             exp[path] = (model, (r0, r1, "VSS"), dict(u))
@@ -853,7 +909,7 @@ def expected_devices(s: dict) -> dict:
 def expected_counts(s: dict) -> dict:
     """Counted from the structure: three MOS; the resistors are the strings' devices, two dummies
     per segment and the pull-up strips; the MIM units of the taps and VREF."""
-    segs = s["string"]["segments"] + s["reference"]["segments"]
+    segs = all_segments(s)
     n_res = sum(int(g["count"]) + 2 for g in segs) + s["pullup"]["count"]
     n_cap = sum(k for _n, _node, k in cap_instances(s))
     return {"mos": 3, "cap": n_cap, "res": n_res}
@@ -869,7 +925,8 @@ def check_params_file(s: dict | None = None, path: Path | None = None) -> str | 
     return None
 
 
-COMPARED = ("thresholds_target_v", "t_q_s", "t_en_s", "t_clk_s", "strip", "string", "reference", "dummy", "caps",
+COMPARED = ("thresholds_target_v", "t_q_s", "t_en_s", "t_clk_s", "strip", "string", "reference", "isolation",
+            "dummy", "caps",
             "pullup", "devices")
 
 

@@ -11,26 +11,29 @@ drawn sizes with the gate at VDD, the input switch's gate charge over a VIN swin
 
 - Ratios (case ratios): the resistor network solved by nodal analysis (numpy): VIN - R_p(VIN)
   - TOP - the tap string's devices - VSS; VDD - RR1's devices - VREF - RR0's devices - RB -
-  R_r - VSS. Pulse i is at the sizing's realized threshold i; ratio_i = V(Ti) / VIN, vref_frac =
-  VREF / VDD, thr_i = VREF / ratio_i.
+  R_r - VSS; the reference nodes R1..R4 hang from VREF on one device each and carry no DC
+  current, so each sits at VREF. Pulse i is at the sizing's realized threshold i; ratio_i =
+  V(Ti) / VIN, ref_frac_i = V(Ri) / VDD, thr_i = V(Ri) / ratio_i.
 - Settling (case settle): the same network with every device's capacitance halved to its two
-  nodes, each tap's load (the bench's comparator input plus the tap's MIM units) and VREF's,
-  integrated in time by backward Euler at a fixed step (T_STEP) from the off state (the tap
-  string at 0 V, the reference string at VDD); t_settle_max: the last step a tap or VREF is
+  nodes, each tap's and each reference node's load (the bench's comparator input plus the MIM
+  units) and VREF's MIM, R1..R4 behind their devices from VREF, integrated in time by backward
+  Euler at a fixed step (T_STEP) from the off state (the tap string at 0 V, the reference string
+  and R1..R4 at VDD); t_settle_max: the last step a tap or reference node is
   farther than the settling budget from its final value; settle_err_max: the distance at t_clk.
 - Currents (case current): over a clock period, EN high for t_en: the string's and the
   pull-up's DC currents for t_en / t_q, plus the charge drawn from VIN each period: the
   input switch's gate charged back to VIN through the pull-up; the string and its loads lose
   only part of their charge while EN is low (the string discharging through itself with the
   switch open, backward Euler over t_q - t_en), which VIN supplies again. VDD: the reference string's
-  current for the same fraction plus VREF's load and MIM recharged from its on-value to VDD.
+  current for the same fraction plus VREF's MIM, R1..R4's loads, MIM and devices recharged from
+  their on-value to VDD.
   EN low: no current path (the switch's gate at VIN): the model predicts 0.
-- Stress (case stress): the largest of T1's value at VIN 3.0 V (EN high) and VREF with EN low
+- Stress (case stress): the largest of T1's value at VIN 3.0 V (EN high) and R1..R4 with EN low
   (VDD).
 - Extracted view: the wiring's capacitance from the extracted netlist of the corner's RC pair
   (every capacitor summed onto both of its nets, a node NET.x counted as NET): each string
   node's mean extra capacitance (the nets between two devices that carry no name of the cell)
-  is added to every inner node, each tap's and VREF's own to its load. The schematic view has
+  is added to every inner node, each tap's, reference node's and VREF's own to its load. The schematic view has
   none.
 """
 from __future__ import annotations
@@ -60,7 +63,9 @@ class ModelError(RuntimeError):
 
 # --------------------------------------------------------------------------- element values
 def seg_list(sz: dict) -> list[dict]:
-    return list(sz["string"]["segments"]) + list(sz["reference"]["segments"])
+    """Every segment whose device the element run measures: both strings' and the isolation
+    devices RI1..RI4 (VREF to R1..R4)."""
+    return list(sz["string"]["segments"]) + list(sz["reference"]["segments"]) + list(sz["isolation"]["segments"])
 
 
 def element_deck(models: Path, temp: float, sz: dict, vins: list[float], vdd: float) -> str:
@@ -215,21 +220,35 @@ def solve_network(sz: dict, e: dict, r_p: float, vin: float, vdd: float) -> dict
     return out
 
 
-def settle(devs, r_bot, r_top, v_src, c_node, loads, x0, watch, budget, t_clk, t_end):
+def settle(devs, r_bot, r_top, v_src, c_node, loads, x0, watch, budget, t_clk, t_end, hang=()):
     """Backward Euler (fixed step T_STEP) of a chain from every node at x0: the last time a
     watched node is farther than `budget` from its final value, and the largest distance at
-    t_clk. Each device's capacitance is c_node per its length, halved to its two nodes."""
-    n = len(devs) + 1
-    G = _chain_matrix(devs, r_bot, r_top)
+    t_clk. Each device's capacitance is c_node per its length, halved to its two nodes.
+    hang: (chain node, resistance, device capacitance, load): a device from that chain node to a
+    node of its own holding the load (watched too)."""
+    n0 = len(devs) + 1
+    n = n0 + len(hang)
+    G = np.zeros((n, n))
+    G[:n0, :n0] = _chain_matrix(devs, r_bot, r_top)
     C = np.zeros(n)
     for k, (_r, cl) in enumerate(devs):
         C[k] += cl / 2
         C[k + 1] += cl / 2
     for k, c in loads.items():
         C[k] += c
-    C += c_node
+    C[:n0] += c_node
+    watch = list(watch)
+    for j, (k, r, cd, cl) in enumerate(hang):
+        m = n0 + j
+        G[k, k] += 1 / r
+        G[m, m] += 1 / r
+        G[k, m] -= 1 / r
+        G[m, k] -= 1 / r
+        C[k] += cd / 2
+        C[m] += cd / 2 + cl
+        watch.append(m)
     b = np.zeros(n)
-    b[-1] = v_src / r_top
+    b[n0 - 1] = v_src / r_top
     xf = np.linalg.solve(G, b)
     A = np.diag(C / T_STEP) + G
     Ainv = np.linalg.inv(A)
@@ -247,7 +266,7 @@ def settle(devs, r_bot, r_top, v_src, c_node, loads, x0, watch, budget, t_clk, t
     return last, err_clk
 
 
-NAMED = ("T1", "T2", "T3", "T4", "VREF", "VDD", "RB", "TOP", "VSS", "VIN", "EN", "GP")
+NAMED = ("T1", "T2", "T3", "T4", "R1", "R2", "R3", "R4", "VREF", "VDD", "RB", "TOP", "VSS", "VIN", "EN", "GP")
 
 
 def _cvalue(t: str) -> float:
@@ -299,7 +318,7 @@ def prepare(spec: dict, view: str, build_root: Path, sizing_file: Path | None = 
     try:
         sz = json.loads(path.read_text())
         thr = [float(x) for x in sz["predicted"]["thresholds_realized_v"]]
-        _ = (sz["string"]["segments"], sz["reference"]["segments"], sz["caps"]["tap_units"],
+        _ = (sz["string"]["segments"], sz["reference"]["segments"], sz["isolation"]["segments"], sz["caps"]["tap_units"],
              sz["caps"]["vref_units"], sz["t_q_s"], sz["t_en_s"], sz["t_clk_s"])
     except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as e:
         raise ModelError(f"sizing file {path}: {e}") from None
@@ -344,8 +363,9 @@ def predict(ctx: dict, corner: str, case: str) -> dict:
             v = _net(ctx, e, vin, vdd)
             r = v[f"T{i + 1}"] / vin
             out[f"ratio{i + 1}"] = r
+            # Ri carries no DC current: it sits at VREF
             out[f"thr{i + 1}"] = v["VREF"] / r
-        out["vref_frac"] = _net(ctx, e, ctx["thr"][0], vdd)["VREF"] / vdd
+            out[f"ref_frac{i + 1}"] = v["VREF"] / vdd
         return out
     w = wire(ctx, corner)
     cpl = e["c_per_um"]
@@ -357,9 +377,11 @@ def predict(ctx: dict, corner: str, case: str) -> dict:
             tl, el = settle([(r, cpl * L) for r, L in tc], 1e-3, e["r_p"][vin], vin, w["node_mean"], loads,
                             0.0, taps, ctx["budget"], t_clk, t_en)
             worst_t, worst_err = max(worst_t, tl), max(worst_err, el)
+        hang = [(ia, e["r_seg"][g["name"]], cpl * float(g["L"]), cond["c_tap"] + c_tap_mim + w["named"][g["top"]])
+                for g in s["isolation"]["segments"]]
         tl, el = settle([(r, cpl * L) for r, L in rc], e["r_r"], 1e-3, vdd, w["node_mean"],
-                        {ia: cond["c_vref"] + c_vref_mim + w["named"]["VREF"]}, vdd, [ia], ctx["budget"],
-                        t_clk, t_en)
+                        {ia: c_vref_mim + w["named"]["VREF"]}, vdd, [], ctx["budget"],
+                        t_clk, t_en, hang)
         return {"settle_err_max": max(worst_err, el), "t_settle_max": max(worst_t, tl)}
     c_str = cpl * sum(L for _r, L in tc) + len(tc) * w["node_mean"]
 
@@ -398,7 +420,10 @@ def predict(ctx: dict, corner: str, case: str) -> dict:
             out[key] = i_on * duty + q / t_q
         v = _net(ctx, e, cond["vin_current_hi"], vdd)
         i_ref = vdd / (sum(r for r, _L in rc) + e["r_r"])
-        q_ref = (cond["c_vref"] + c_vref_mim + w["named"]["VREF"]) * (vdd - v["VREF"]) + c_ref * (vdd - v["VREF"]) / 2
+        # VREF, R1..R4 (their loads, MIM and the isolation devices) rise to VDD while EN is low
+        c_r = sum(cond["c_tap"] + c_tap_mim + w["named"][g["top"]] + cpl * float(g["L"])
+                  for g in s["isolation"]["segments"])
+        q_ref = (c_vref_mim + w["named"]["VREF"] + c_r) * (vdd - v["VREF"]) + c_ref * (vdd - v["VREF"]) / 2
         out["i_vdd_avg"] = i_ref * duty + q_ref / t_q
         out["i_vin_leak_3v0"] = 0.0
         return out

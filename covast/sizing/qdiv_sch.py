@@ -95,12 +95,13 @@ def _cap(d: Drawing, x, y, name, k, node):
 def draw_schematic(s: dict) -> str:
     d = Drawing()
     d.text("qdiv: duty-cycled res_xhigh_po divider of the quantizer (COVAST)", -900, -1150, 0.6)
-    segs = {g["name"]: g for g in s["string"]["segments"] + s["reference"]["segments"]}
+    segs = {g["name"]: g for g in q.all_segments(s)}
     cp = s["caps"]
     d.text("EN high: MN pulls GP to VSS, MP (thick pFET) joins VIN to TOP; the tap string's five segments\n"
            "(VSS-T4, T4-T3, T3-T2, T2-T1, T1-TOP, " + ", ".join(str(segs[n]["count"]) for n in q.TAP_SEGS) +
-           " devices) give the taps; MR joins the reference string (RB-VREF, VREF-VDD) to VSS.\n"
-           f"EN low: the pull-up holds GP at VIN, no current. MIM units: {cp['tap_units']} on each tap, "
+           " devices) give the taps; MR joins the reference string (RB-VREF, VREF-VDD) to VSS;\n"
+           "comparator i's reference node Ri hangs from VREF on one device RIi (its capacitance Ti's).\n"
+           f"EN low: the pull-up holds GP at VIN, no current. MIM units: {cp['tap_units']} on each tap and each Ri, "
            f"{cp['vref_units']} on VREF (the comparators' kick).\n"
            "Sizes: the .param values of qdiv_sizes.spice (from sizing.json); each segment is one vector\n"
            "instance of devices of one length <segment>_L; two dummies (RD_L, the longest) per segment, tied to VSS.",
@@ -123,22 +124,26 @@ def draw_schematic(s: dict) -> str:
     _mos(d, "nfet_g5v0d10v5", -420, -600, "MN", "MN", "nfet_g5v0d10v5", "GP", "EN", "VSS", "VSS", False)
     # reference string and its switch (x = 400)
     y = -820
-    for name, bot, top, k in reversed(q.segments(s)[5:]):
+    for name, bot, top, k in reversed(q.segments(s)[5:7]):
         pl, ml = _chain_labels(name, bot, top, k)
         _res(d, 400, y, name, k, pl, ml, "VSS", "res_xhigh_po_5p73", f"{name}_L")
         y += 140
     _mos(d, "nfet_01v8", 380, -520, "MR", "MR", "nfet_01v8", "RB", "EN", "VSS", "VSS", False)
+    # the per-comparator reference nodes R1..R4, each one device from VREF (x = 400, below MR)
+    y = -380
+    for name, bot, top, k in q.segments(s)[7:]:
+        _res(d, 400, y, name, k, top, bot, "VSS", "res_xhigh_po_5p73", f"{name}_L")
+        y += 120
+    d.text("R1..R4: one device each from VREF, no DC current;\nRi carries Ti's device and MIM capacitance", 460, -420, 0.2)
     # MIM units on the taps and VREF (x = 600)
     y = -820
-    for name, node, k in q.cap_instances(s):
-        _cap(d, 600, y, name, k, node)
-        y += 120
+    for j, (name, node, k) in enumerate(q.cap_instances(s)):
+        _cap(d, 600 + 160 * (j // 5), y + 120 * (j % 5), name, k, node)
     # dummies: two per segment, of the segment's length
     y = -820
-    for name, _b, _t, _k in q.segments(s):
-        _res(d, 800, y, f"D{name}", 2, "VSS", "VSS", "VSS", "res_xhigh_po_5p73", "RD_L")
-        y += 120
-    d.text("layout dummies (both ends of every segment's block), tied to VSS", 760, -900, 0.2)
+    for j, (name, _b, _t, _k) in enumerate(q.segments(s)):
+        _res(d, 960 + 160 * (j // 6), y + 120 * (j % 6), f"D{name}", 2, "VSS", "VSS", "VSS", "res_xhigh_po_5p73", "RD_L")
+    d.text("layout dummies (both ends of every segment's block), tied to VSS", 920, -900, 0.2)
     return HEADER + "\n".join(d.lines) + "\n"
 
 

@@ -11,7 +11,10 @@ qdiv:
     - {name: T2, domain: lower, role: "tap 2, to comparator 2's INP"}
     - {name: T3, domain: lower, role: "tap 3, to comparator 3's INP"}
     - {name: T4, domain: lower, role: "tap 4 (the highest threshold), to comparator 4's INP"}
-    - {name: VREF, domain: lower, role: "reference, rho x VDD, to every comparator's INN"}
+    - {name: R1, domain: lower, role: "comparator 1's own reference node (rho x VDD, from the reference string's tap VREF through one device, with T1's capacitance), to comparator 1's INN"}
+    - {name: R2, domain: lower, role: "comparator 2's reference node, to comparator 2's INN"}
+    - {name: R3, domain: lower, role: "comparator 3's reference node, to comparator 3's INN"}
+    - {name: R4, domain: lower, role: "comparator 4's reference node, to comparator 4's INN"}
   budgets:
     ratio_err:
       value: 0.0045
@@ -22,12 +25,12 @@ qdiv:
       value: 0.1e-3
       unit: V
       derived: true
-      what: "every tap and VREF within 0.1 mV of its final value when the comparators decide (t_clk after EN rises), worst corner"
+      what: "every tap T1..T4 and reference node R1..R4 within 0.1 mV of its final value when the comparators decide (t_clk after EN rises), worst corner"
     tap_max:
       value: 1.8
       unit: V
       derived: true
-      what: "no tap or VREF above 1.8 V to VSS while EN is high at VIN 3.0 V, VDD 1.3 V: the comparators' thin-oxide inputs (the 1.8 V rating of the kit's device list)"
+      what: "no tap or reference node above 1.8 V to VSS at VIN 3.0 V, VDD 1.3 V: the comparators' thin-oxide inputs (the 1.8 V rating of the kit's device list)"
   bench:
     kind: script
     name: qdiv
@@ -37,13 +40,13 @@ qdiv:
     dut_instance: x1
     results: "build/qdiv/{view}/results.json"
     cases:
-      - {name: settle, corners: all, what: "VIN 1.3 V then 3.0 V, one EN pulse each, VDD 1.2 V: each tap and VREF at t_clk against its final value (EN held high), and the time each takes to come within 0.1 mV"}
+      - {name: settle, corners: all, what: "VIN 1.3 V then 3.0 V, one EN pulse each, VDD 1.2 V: each tap and reference node at t_clk against its final value (EN held high), and the time each takes to come within 0.1 mV"}
       - {name: current, corners: all, what: "VIN 3.0 V (two periods) then 2.4 V, EN pulsing: the average VIN current over a whole clock period at each level, the VIN current with EN low (leakage) and the average VDD current"}
-      - {name: ratios, corners: [tt_27], what: "one EN pulse at each realized threshold of the sizing: each tap's fraction of VIN at the pulse's end, VREF / VDD, and the thresholds VREF / ratio_i"}
-      - {name: stress, corners: all, what: "VIN 3.0 V, VDD 1.3 V, EN pulsing: the largest tap or VREF voltage (and every node's waveform for the device check)"}
+      - {name: ratios, corners: [tt_27], what: "one EN pulse at each realized threshold of the sizing: each tap's fraction of VIN at the pulse's end, each reference node's fraction of VDD, and the thresholds V(Ri) / ratio_i"}
+      - {name: stress, corners: all, what: "VIN 3.0 V, VDD 1.3 V, EN pulsing: the largest tap or reference node voltage (and every node's waveform for the device check)"}
     figures:
-      - {name: settle_err_max, unit: V, what: "largest |value at t_clk - final value| of T1..T4 and VREF, over both VIN levels"}
-      - {name: t_settle_max, unit: s, what: "longest time from EN rising until T1..T4 and VREF stay within 0.1 mV of their final values, over both VIN levels"}
+      - {name: settle_err_max, unit: V, what: "largest |value at t_clk - final value| of T1..T4 and R1..R4, over both VIN levels"}
+      - {name: t_settle_max, unit: s, what: "longest time from EN rising until T1..T4 and R1..R4 stay within 0.1 mV of their final values, over both VIN levels"}
       - {name: i_vin_avg_3v0, unit: A, what: "average VIN current over one clock period at VIN 3.0 V"}
       - {name: i_vin_avg_2v4, unit: A, what: "average VIN current over one clock period at VIN 2.4 V"}
       - {name: i_vin_leak_3v0, unit: A, what: "VIN current with EN low at VIN 3.0 V (operating point)"}
@@ -52,12 +55,15 @@ qdiv:
       - {name: ratio2, unit: "1", what: "V(T2) / V(VIN) at the pulse at threshold 2"}
       - {name: ratio3, unit: "1", what: "V(T3) / V(VIN) at the pulse at threshold 3"}
       - {name: ratio4, unit: "1", what: "V(T4) / V(VIN) at the pulse at threshold 4"}
-      - {name: vref_frac, unit: "1", what: "V(VREF) / V(VDD) with EN high"}
-      - {name: thr1, unit: V, what: "threshold 1 realized: VREF / ratio1 (= VREF N / n_1)"}
-      - {name: thr2, unit: V, what: "threshold 2 realized: VREF / ratio2"}
-      - {name: thr3, unit: V, what: "threshold 3 realized: VREF / ratio3"}
-      - {name: thr4, unit: V, what: "threshold 4 realized: VREF / ratio4"}
-      - {name: tap_max, unit: V, what: "largest voltage of T1..T4 and VREF over the stress run"}
+      - {name: ref_frac1, unit: "1", what: "V(R1) / V(VDD) at the pulse at threshold 1"}
+      - {name: ref_frac2, unit: "1", what: "V(R2) / V(VDD) at the pulse at threshold 2"}
+      - {name: ref_frac3, unit: "1", what: "V(R3) / V(VDD) at the pulse at threshold 3"}
+      - {name: ref_frac4, unit: "1", what: "V(R4) / V(VDD) at the pulse at threshold 4"}
+      - {name: thr1, unit: V, what: "threshold 1 realized: V(R1) / ratio1"}
+      - {name: thr2, unit: V, what: "threshold 2 realized: V(R2) / ratio2"}
+      - {name: thr3, unit: V, what: "threshold 3 realized: V(R3) / ratio3"}
+      - {name: thr4, unit: V, what: "threshold 4 realized: V(R4) / ratio4"}
+      - {name: tap_max, unit: V, what: "largest voltage of T1..T4 and R1..R4 over the stress run"}
     run_table:
       - {figure: settle_err_max, heading: "settle err (uV)", scale: 1e6, format: ".2f"}
       - {figure: t_settle_max, heading: "t_settle (us)", scale: 1e6, format: ".3f"}
@@ -78,8 +84,7 @@ qdiv:
     vin_current_hi: {value: 3.0, unit: V, held_by: bench, note: "the storage capacitor's highest level"}
     vin_current_mid: {value: 2.4, unit: V, held_by: bench, note: "row 2's VIN"}
     vin_stress: {value: 3.0, unit: V, held_by: bench}
-    c_tap: {value: 0.32e-12, unit: F, held_by: bench, note: "each tap's load: one comparator input (the comparator's sizing: C_in about Cox W L of its input device, 316 fF)"}
-    c_vref: {value: 1.28e-12, unit: F, held_by: bench, note: "VREF's load: four comparator inputs"}
+    c_tap: {value: 0.32e-12, unit: F, held_by: bench, note: "each tap's and each reference node's load: one comparator input (the comparator's sizing: C_in about Cox W L of its input device, 316 fF)"}
     t_q: {from: cells/qdiv/sizing.json, key: t_q_s, unit: s, note: "the quantizer's clock period"}
     t_en: {from: cells/qdiv/sizing.json, key: t_en_s, unit: s, note: "EN high from each period's start"}
     t_clk: {from: cells/qdiv/sizing.json, key: t_clk_s, unit: s, note: "the comparators decide t_clk after EN rises"}
@@ -92,14 +97,14 @@ qdiv:
       limit_from: {cell_budget: settle_err}
       gates: true
       cases: [settle]
-      note: "The taps and VREF at t_clk within 0.1 mV of their final values at every corner of the set, VIN 1.3 and 3.0 V: a derived design budget, not a limit of the specification."
+      note: "The taps and reference nodes at t_clk within 0.1 mV of their final values at every corner of the set, VIN 1.3 and 3.0 V: a derived design budget, not a limit of the specification."
     - name: tap_stress
       kind: max
       figure: tap_max
       limit_from: {cell_budget: tap_max}
       gates: true
       cases: [stress]
-      note: "The largest tap or VREF voltage at VIN 3.0 V, VDD 1.3 V under 1.8 V (the comparators' thin-oxide inputs): a derived bound; the device check holds every 1.8 V device of the cell itself."
+      note: "The largest tap or reference node voltage at VIN 3.0 V, VDD 1.3 V under 1.8 V (the comparators' thin-oxide inputs): a derived bound; the device check holds every 1.8 V device of the cell itself."
     - name: vin_current
       kind: report
       figures: [i_vin_avg_3v0, i_vin_avg_2v4]
@@ -147,18 +152,21 @@ qdiv:
       details_true: [kit_devices_only, stress_ok]
   independent:
     module: covast.sizing.qdiv_model
-    note: "The hand analysis of covast/sizing/qdiv_model.py, sharing no code with the bench or the sizing: the resistor network solved by nodal analysis (each segment's device, the pull-up strip, each switch and a MIM unit measured by a one-device ngspice run at the corner), settling by backward Euler of the loaded chains (device capacitance halved to the nodes, the bench's comparator loads and the MIM units on the taps and VREF) from the off state, the currents from the DC paths over the duty cycle plus the charge the string's capacitances lose while EN is low; on the extracted view the wiring capacitance read from the extracted netlist."
+    note: "The hand analysis of covast/sizing/qdiv_model.py, sharing no code with the bench or the sizing: the resistor network solved by nodal analysis (each segment's device, the pull-up strip, each switch and a MIM unit measured by a one-device ngspice run at the corner), settling by backward Euler of the loaded chains (device capacitance halved to the nodes, the bench's comparator loads and the MIM units on the taps, the reference nodes R1..R4 behind their devices, and VREF) from the off state, the currents from the DC paths over the duty cycle plus the charge the string's capacitances lose while EN is low; on the extracted view the wiring capacitance read from the extracted netlist."
     tolerances:
       ratio1: {abs: 0.0, rel: 0.002, why: "Tap fraction: 0.2 %. The model's network has each device's resistance at 1 V across with its ends near the substrate's potential; the kit's body has a voltage and a substrate coefficient (the sizing applies them, the model does not), seen as 0.02-0.03 % on the ratios (up to 27 % of this tolerance on the schematic, 24 % extracted, make signoff at attempt 2). A factor of 2, or a tap read as another tap (the nearest two differ by 11 %), is far outside."}
       ratio2: {abs: 0.0, rel: 0.002, why: "As ratio1."}
       ratio3: {abs: 0.0, rel: 0.002, why: "As ratio1."}
       ratio4: {abs: 0.0, rel: 0.002, why: "As ratio1."}
-      vref_frac: {abs: 0.0, rel: 0.002, why: "VREF / VDD: as ratio1 (the reference switch's conductance is in the model)."}
-      thr1: {abs: 0.0, rel: 0.002, why: "VREF / ratio1: 0.2 % (3.4 mV at 1.7 V); the two errors of ratio1 and rho partly cancel. A factor of 2 or a swapped pair of thresholds (T3/T4 are 3.8 % apart) is caught."}
+      ref_frac1: {abs: 0.0, rel: 0.002, why: "V(R1) / VDD: as ratio1 (the reference switch's conductance is in the model; R1 carries no DC current, so it sits at VREF). At the pulse at threshold i the tap Ti equals Ri by design, so reading Ti for Ri would not be caught here (the thresholds' ratios are); Ri read as VDD (45 % above), as another tap (T2 is 11 % below R1 at threshold 1) or a factor of 2 is caught."}
+      ref_frac2: {abs: 0.0, rel: 0.002, why: "As ref_frac1."}
+      ref_frac3: {abs: 0.0, rel: 0.002, why: "As ref_frac1."}
+      ref_frac4: {abs: 0.0, rel: 0.002, why: "As ref_frac1."}
+      thr1: {abs: 0.0, rel: 0.002, why: "V(R1) / ratio1: 0.2 % (3.4 mV at 1.7 V); the two errors of ratio1 and rho partly cancel. A factor of 2 or a swapped pair of thresholds (T3/T4 are 3.8 % apart) is caught."}
       thr2: {abs: 0.0, rel: 0.002, why: "As thr1."}
       thr3: {abs: 0.0, rel: 0.002, why: "As thr1."}
       thr4: {abs: 0.0, rel: 0.002, why: "As thr1."}
-      tap_max: {abs: 0.0, rel: 0.02, why: "The largest tap at VIN 3.0 V: the model's T1 final value (VIN ratio1), or VDD (VREF with EN low): 2 %. Seen at ci_short: the schematic within 0.6 mV; the extracted view 15-17 mV higher (when EN falls, the reference string rises to VDD and couples into the taps' met3 columns, which cross the reference rows: about 13 fF from T1 to one reference node; the comparators are in reset then), which the model leaves out. A factor of 2 is far outside, and the least tap (T4, 33 % lower) reported as the largest is caught."}
+      tap_max: {abs: 0.0, rel: 0.02, why: "The largest tap at VIN 3.0 V: the model's T1 final value (VIN ratio1), or VDD (the reference nodes with EN low): 2 %. Seen at ci_short: the schematic within 0.6 mV; the extracted view 15-17 mV higher (when EN falls, the reference string rises to VDD and couples into the taps' met3 columns, which cross the reference rows: about 13 fF from T1 to one reference node; the comparators are in reset then), which the model leaves out. A factor of 2 is far outside, and the least tap (T4, 33 % lower) reported as the largest is caught."}
       t_settle_max: {abs: 0.05e-6, rel: 0.2, why: "Time to 0.1 mV from the off state: the model's backward-Euler chain (2 ns steps) against the waveform: 0.05 us plus 20 %. Seen at ci_short (attempt 2): 15 % of the tolerance on the schematic, 30 % extracted (the model 0.2-0.4 us shorter: the extracted wiring it adds is a mean per node). A factor of 2 on the time constant doubles it (about 6 us more): caught; so is a settling read from the wrong edge."}
       settle_err_max: {abs: 5e-6, rel: 0.4, why: "The tail left at t_clk: the model's chain is within nanovolts at t_clk; the bench sees 2-3.4 uV, its own integration floor (reltol 1e-5), not the circuit (11 % of the tolerance on the schematic, 45 % extracted). 5 uV plus 40 % catches a tap left unsettled by a factor of 2 on the time constant (tens of mV at t_clk) but not a factor of 2 on the floor: t_settle_max carries the settling's factor-of-2 check."}
       i_vin_avg_3v0: {abs: 0.0, rel: 0.08, why: "The string's and the pull-up's DC currents over t_en / t_q, plus the charge the string, the taps' loads and MIM lose while EN is low and the switch's gate charge: 8 %. Seen at ci_short (attempt 2): 3 % of the tolerance on the schematic, 15 % extracted. A factor of 2, or the pull-up's current (about a third of the total) left out or counted twice, is caught."}
