@@ -101,7 +101,7 @@ VREF_CAP_RATIO = 4                            # VREF's units per tap's (the comm
 # on the extracted view over half a device's capacitance per um)
 ISO_HEAD_UM = 2.08
 ISO_KICK_UM = (35.0, -20.0, 0.0, 65.0)
-ISO_WIRE_UM = (0.0, 0.0, 0.0, 0.0)
+ISO_WIRE_UM = (-4.155, -35.945, 40.935, -57.675)
 # timing
 T_Q = 10e-6                                   # s, quantizer clock period of the benches
 T_EN_MAX = 9.0e-6                             # s, EN high at most (the period's last microsecond low: the
@@ -810,6 +810,12 @@ def all_segments(s: dict) -> list[dict]:
     return s["string"]["segments"] + s["reference"]["segments"] + s["isolation"]["segments"]
 
 
+def dummy_groups(s: dict) -> list[str]:
+    """The layout's blocks, each with a dummy strip at both ends: one per string segment, and one
+    block RI holding RI1..RI4."""
+    return [g["name"] for g in s["string"]["segments"] + s["reference"]["segments"]] + ["RI"]
+
+
 def segments(s: dict) -> list[tuple[str, str, str, int]]:
     """(name, bottom net, top net, devices) of every string segment, the tap string's first."""
     return [(g["name"], g["bot"], g["top"], int(g["count"]))
@@ -893,8 +899,9 @@ def expected_devices(s: dict) -> dict:
         u = {"L": float(g["L"])}
         for path, r0, r1 in _chain(g["name"], g["bot"], g["top"], int(g["count"]), g["name"].lower()):
             exp[path] = (model, (r0, r1, "VSS"), dict(u))
+    for name in dummy_groups(s):
         for j in range(2):
-            exp[f"XD{g['name']}[{j}]"] = (model, ("VSS", "VSS", "VSS"), {"L": float(s["dummy"]["L"])})
+            exp[f"XD{name}[{j}]"] = (model, ("VSS", "VSS", "VSS"), {"L": float(s["dummy"]["L"])})
     pu = {"L": float(s["pullup"]["L"])}
     for path, r0, r1 in _chain("RPU", "GP", "VIN", s["pullup"]["count"], "rpu"):
         exp[path] = (s["pullup"]["model"], (r0, r1, "VSS"), dict(pu))
@@ -910,7 +917,7 @@ def expected_counts(s: dict) -> dict:
     """Counted from the structure: three MOS; the resistors are the strings' devices, two dummies
     per segment and the pull-up strips; the MIM units of the taps and VREF."""
     segs = all_segments(s)
-    n_res = sum(int(g["count"]) + 2 for g in segs) + s["pullup"]["count"]
+    n_res = sum(int(g["count"]) for g in segs) + 2 * len(dummy_groups(s)) + s["pullup"]["count"]
     n_cap = sum(k for _n, _node, k in cap_instances(s))
     return {"mos": 3, "cap": n_cap, "res": n_res}
 
@@ -939,13 +946,50 @@ def compute():
     return size(devtable, thr, src, budget)
 
 
+def wire_caps(pex: Path) -> dict:
+    """Extracted capacitance of T1..T4 and R1..R4 (every capacitor of the extracted netlist summed
+    onto both its nets, a node NET.x counted as NET)."""
+    scale = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
+    cap = {}
+    for line in Path(pex).read_text().splitlines():
+        t = line.split()
+        if len(t) >= 4 and t[0][:1] in "Cc":
+            v = t[3].lower()
+            x = float(v[:-1]) * scale[v[-1]] if v[-1] in scale else float(v)
+            for n in t[1:3]:
+                k = n.split(".")[0].upper()
+                cap[k] = cap.get(k, 0.0) + x
+    return {n: cap.get(n, 0.0) for n in TAP_NETS[1:5] + ISO_NETS}
+
+
+def wire_trim(pex: Path, devtable_nominal: dict | None = None) -> list[float]:
+    """The lengths (um) to add to ISO_WIRE_UM so that each Ri's extracted wiring equals Ti's: the
+    difference over half a device's capacitance per um (the model's, at tt_27)."""
+    from covast.sizing import qdiv_devchar
+    dn = devtable_nominal or qdiv_devchar.characterise_all(["tt_27"], [VIN_MIN, VIN_MAX])["tt_27"]
+    per_um = dn["c_res_per_um2"] * W_U / 2
+    c = wire_caps(pex)
+    return [(c[f"T{i}"] - c[f"R{i}"]) / per_um for i in range(1, 5)]
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", type=Path, default=CELLS / CELL)
     ap.add_argument("--check", action="store_true",
                     help="do not write: exit 1 if the committed sizing.json or parameter file differs")
     ap.add_argument("--params", action="store_true", help="only rewrite the parameter file from sizing.json")
+    ap.add_argument("--wire-trim", type=Path, default=None, metavar="PEX",
+                    help="print each Ri's extracted wiring against Ti's from an extracted netlist and the "
+                         "length to add to ISO_WIRE_UM (development; writes nothing)")
     a = ap.parse_args(argv)
+    if a.wire_trim:
+        c = wire_caps(a.wire_trim)
+        add = wire_trim(a.wire_trim)
+        for i in range(1, 5):
+            print(f"T{i} {c[f'T{i}'] * 1e15:7.2f} fF  R{i} {c[f'R{i}'] * 1e15:7.2f} fF  "
+                  f"T-R {(c[f'T{i}'] - c[f'R{i}']) * 1e15:+6.2f} fF  add {add[i - 1]:+7.2f} um to ISO_WIRE_UM[{i - 1}] "
+                  f"(now {ISO_WIRE_UM[i - 1]:+.2f})")
+        return 0
     if a.params:
         try:
             (a.out / PARAMS_FILE.name).write_text(param_text(load_sizing(a.out / "sizing.json")))

@@ -148,18 +148,30 @@ def main(argv=None) -> int:
     ap.add_argument("--cmp-netlist", type=Path, default=None,
                     help="the comparator's netlist (default build/clkcmp/netlist/clkcmp.spice)")
     ap.add_argument("--tag", default="", help="added to the run folders' names")
+    ap.add_argument("--pex", action="store_true",
+                    help="the extracted netlist at each corner's RC pair (the specification's rc_pairs): "
+                         "build/qdiv/pex/qdiv_pex_<rc>.spice, in place of --netlist")
     a = ap.parse_args(argv)
+
+    def netlist_of(corner):
+        if not a.pex:
+            return a.netlist
+        from covast import spec as spec_mod
+        rc = spec_mod.load_spec()["corners"]["rc_pairs"][corner.split("_")[0]]
+        return paths.build_dir() / "qdiv" / "pex" / f"qdiv_pex_{rc}.spice"
+
     if a.matrix:
         import concurrent.futures as cf
         jobs = [(c, v, i, list(MATRIX_OFFSETS), None) for c, v in MATRIX for i in range(1, 5)]
         jobs += [(c, v, None, [], lv) for c, v, lv in STRESS]
         with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
-            res = list(ex.map(lambda j: measure(j[0], j[1], j[2], j[3], a.netlist, a.cmp_netlist, a.tag, j[4]), jobs))
+            res = list(ex.map(lambda j: measure(j[0], j[1], j[2], j[3], netlist_of(j[0]), a.cmp_netlist, a.tag, j[4]),
+                              jobs))
         bad = 0
         for r in res:
             if not r["ok"]:
                 bad += 1
-                print(f"{r['corner']} VDD {r['vdd']}: FAILED {r.get('reason')}")
+                print(f"{r['corner']} VDD {r['vdd']} threshold {r['threshold']}: FAILED {r.get('reason')}")
             elif r["threshold"] is None:
                 print(f"{r['corner']} VDD {r['vdd']} VIN 3.0 V: largest tap {r['tap_max']:.4f} V, "
                       f"reference node {r['ref_max']:.4f} V (pulse and both CLK edges)")
@@ -171,14 +183,14 @@ def main(argv=None) -> int:
                       + (f"{b[0]:+g} .. {b[1]:+g} mV" if b else "NO SINGLE CROSSING")
                       + f"; largest tap {r['tap_max']:.3f} V, reference node {r['ref_max']:.3f} V")
         out = paths.build_dir() / "qdiv" / "kick" / f"matrix{a.tag}.json"
-        out.write_text(json.dumps({"netlist": str(a.netlist), "cmp_netlist": str(a.cmp_netlist),
+        out.write_text(json.dumps({"netlist": "pex (rc_pairs)" if a.pex else str(a.netlist), "cmp_netlist": str(a.cmp_netlist),
                                    "commit": paths.git_commit(), "records": res}, indent=1) + "\n")
         print(f"wrote {out}")
         return 1 if bad else 0
     levels = [float(x) for x in a.levels.split(",")] if a.levels else None
     if levels is None and a.threshold is None:
         ap.error("give --threshold, --levels or --matrix")
-    r = measure(a.corner, a.vdd, a.threshold, [float(x) for x in a.offsets.split(",")], a.netlist,
+    r = measure(a.corner, a.vdd, a.threshold, [float(x) for x in a.offsets.split(",")], netlist_of(a.corner),
                 a.cmp_netlist, a.tag, levels)
     if not r["ok"]:
         print(f"qdiv kick: {r['reason']}, see {r['run']}")

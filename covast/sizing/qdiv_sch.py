@@ -104,7 +104,8 @@ def draw_schematic(s: dict) -> str:
            f"EN low: the pull-up holds GP at VIN, no current. MIM units: {cp['tap_units']} on each tap and each Ri, "
            f"{cp['vref_units']} on VREF (the comparators' kick).\n"
            "Sizes: the .param values of qdiv_sizes.spice (from sizing.json); each segment is one vector\n"
-           "instance of devices of one length <segment>_L; two dummies (RD_L, the longest) per segment, tied to VSS.",
+           "instance of devices of one length <segment>_L; two dummies (RD_L, the longest string device) per\n"
+           "segment and two for RI1..RI4 (one block in the layout), tied to VSS.",
            -900, -1090, 0.25)
     ports = list(q.PORTS)
     for i, p in enumerate(ports):
@@ -141,9 +142,10 @@ def draw_schematic(s: dict) -> str:
         _cap(d, 600 + 160 * (j // 5), y + 120 * (j % 5), name, k, node)
     # dummies: two per segment, of the segment's length
     y = -820
-    for j, (name, _b, _t, _k) in enumerate(q.segments(s)):
-        _res(d, 960 + 160 * (j // 6), y + 120 * (j % 6), f"D{name}", 2, "VSS", "VSS", "VSS", "res_xhigh_po_5p73", "RD_L")
-    d.text("layout dummies (both ends of every segment's block), tied to VSS", 920, -900, 0.2)
+    for j, name in enumerate(q.dummy_groups(s)):
+        _res(d, 960 + 160 * (j // 4), y + 120 * (j % 4), f"D{name}", 2, "VSS", "VSS", "VSS", "res_xhigh_po_5p73", "RD_L")
+    d.text("layout dummies (both ends of every segment's block and of the block of RI1..RI4), tied to VSS",
+           920, -900, 0.2)
     return HEADER + "\n".join(d.lines) + "\n"
 
 
