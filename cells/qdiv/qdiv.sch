@@ -11,7 +11,8 @@ T {EN high: MN pulls GP to VSS, MP (thick pFET) joins VIN to TOP; the tap string
 comparator i's reference node Ri hangs from VREF on one device RIi (its capacitance Ti's).
 EN low: the pull-up holds GP at VIN, no current. MIM units: 3 on each tap and each Ri, 12 on VREF (the comparators' kick).
 Sizes: the .param values of qdiv_sizes.spice (from sizing.json); each segment is one vector
-instance of devices of one length <segment>_L; two dummies (RD_L, the longest) per segment, tied to VSS.} -900 -1090 0 0 0.25 0.25 {}
+instance of devices of one length <segment>_L; two dummies (RD_L, the longest string device) per
+segment and two for RI1..RI4 (one block in the layout), tied to VSS.} -900 -1090 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -1000 -900 0 1 {name=p1 lab=VIN}
 N -1000 -900 -940 -900 {lab=VIN}
 C {devices/lab_pin.sym} -940 -900 0 1 {name=l1 sig_type=std_logic lab=VIN}
@@ -407,88 +408,52 @@ C {devices/lab_pin.sym} 960 -410 0 1 {name=l89 sig_type=std_logic lab=VSS}
 N 940 -460 900 -460 {lab=VSS}
 C {devices/lab_pin.sym} 900 -460 0 0 {name=l90 sig_type=std_logic lab=VSS}
 T {2 units} 980 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 960 -340 0 0 {name=DRS4[1:0]
-L=\{RD_L\}
-model=res_xhigh_po_5p73
-spiceprefix=X
-mult=1}
-N 960 -370 960 -390 {lab=VSS}
-C {devices/lab_pin.sym} 960 -390 0 1 {name=l91 sig_type=std_logic lab=VSS}
-N 960 -310 960 -290 {lab=VSS}
-C {devices/lab_pin.sym} 960 -290 0 1 {name=l92 sig_type=std_logic lab=VSS}
-N 940 -340 900 -340 {lab=VSS}
-C {devices/lab_pin.sym} 900 -340 0 0 {name=l93 sig_type=std_logic lab=VSS}
-T {2 units} 980 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 960 -220 0 0 {name=DRR0[1:0]
-L=\{RD_L\}
-model=res_xhigh_po_5p73
-spiceprefix=X
-mult=1}
-N 960 -250 960 -270 {lab=VSS}
-C {devices/lab_pin.sym} 960 -270 0 1 {name=l94 sig_type=std_logic lab=VSS}
-N 960 -190 960 -170 {lab=VSS}
-C {devices/lab_pin.sym} 960 -170 0 1 {name=l95 sig_type=std_logic lab=VSS}
-N 940 -220 900 -220 {lab=VSS}
-C {devices/lab_pin.sym} 900 -220 0 0 {name=l96 sig_type=std_logic lab=VSS}
-T {2 units} 980 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1120 -820 0 0 {name=DRR1[1:0]
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1120 -820 0 0 {name=DRS4[1:0]
 L=\{RD_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 N 1120 -850 1120 -870 {lab=VSS}
-C {devices/lab_pin.sym} 1120 -870 0 1 {name=l97 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 -870 0 1 {name=l91 sig_type=std_logic lab=VSS}
 N 1120 -790 1120 -770 {lab=VSS}
-C {devices/lab_pin.sym} 1120 -770 0 1 {name=l98 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 -770 0 1 {name=l92 sig_type=std_logic lab=VSS}
 N 1100 -820 1060 -820 {lab=VSS}
-C {devices/lab_pin.sym} 1060 -820 0 0 {name=l99 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1060 -820 0 0 {name=l93 sig_type=std_logic lab=VSS}
 T {2 units} 1140 -830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1120 -700 0 0 {name=DRI1[1:0]
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1120 -700 0 0 {name=DRR0[1:0]
 L=\{RD_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 N 1120 -730 1120 -750 {lab=VSS}
-C {devices/lab_pin.sym} 1120 -750 0 1 {name=l100 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 -750 0 1 {name=l94 sig_type=std_logic lab=VSS}
 N 1120 -670 1120 -650 {lab=VSS}
-C {devices/lab_pin.sym} 1120 -650 0 1 {name=l101 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 -650 0 1 {name=l95 sig_type=std_logic lab=VSS}
 N 1100 -700 1060 -700 {lab=VSS}
-C {devices/lab_pin.sym} 1060 -700 0 0 {name=l102 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1060 -700 0 0 {name=l96 sig_type=std_logic lab=VSS}
 T {2 units} 1140 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1120 -580 0 0 {name=DRI2[1:0]
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1120 -580 0 0 {name=DRR1[1:0]
 L=\{RD_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 N 1120 -610 1120 -630 {lab=VSS}
-C {devices/lab_pin.sym} 1120 -630 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 -630 0 1 {name=l97 sig_type=std_logic lab=VSS}
 N 1120 -550 1120 -530 {lab=VSS}
-C {devices/lab_pin.sym} 1120 -530 0 1 {name=l104 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 -530 0 1 {name=l98 sig_type=std_logic lab=VSS}
 N 1100 -580 1060 -580 {lab=VSS}
-C {devices/lab_pin.sym} 1060 -580 0 0 {name=l105 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1060 -580 0 0 {name=l99 sig_type=std_logic lab=VSS}
 T {2 units} 1140 -590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1120 -460 0 0 {name=DRI3[1:0]
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1120 -460 0 0 {name=DRI[1:0]
 L=\{RD_L\}
 model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 N 1120 -490 1120 -510 {lab=VSS}
-C {devices/lab_pin.sym} 1120 -510 0 1 {name=l106 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 -510 0 1 {name=l100 sig_type=std_logic lab=VSS}
 N 1120 -430 1120 -410 {lab=VSS}
-C {devices/lab_pin.sym} 1120 -410 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 -410 0 1 {name=l101 sig_type=std_logic lab=VSS}
 N 1100 -460 1060 -460 {lab=VSS}
-C {devices/lab_pin.sym} 1060 -460 0 0 {name=l108 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1060 -460 0 0 {name=l102 sig_type=std_logic lab=VSS}
 T {2 units} 1140 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1120 -340 0 0 {name=DRI4[1:0]
-L=\{RD_L\}
-model=res_xhigh_po_5p73
-spiceprefix=X
-mult=1}
-N 1120 -370 1120 -390 {lab=VSS}
-C {devices/lab_pin.sym} 1120 -390 0 1 {name=l109 sig_type=std_logic lab=VSS}
-N 1120 -310 1120 -290 {lab=VSS}
-C {devices/lab_pin.sym} 1120 -290 0 1 {name=l110 sig_type=std_logic lab=VSS}
-N 1100 -340 1060 -340 {lab=VSS}
-C {devices/lab_pin.sym} 1060 -340 0 0 {name=l111 sig_type=std_logic lab=VSS}
-T {2 units} 1140 -350 0 0 0.2 0.2 {}
-T {layout dummies (both ends of every segment's block), tied to VSS} 920 -900 0 0 0.2 0.2 {}
+T {layout dummies (both ends of every segment's block and of the block of RI1..RI4), tied to VSS} 920 -900 0 0 0.2 0.2 {}

@@ -287,9 +287,10 @@ def build(s: dict):
         yh = (hb.bottom + hb.top) // 2
         xh = (hb.left + hb.right) // 2
         xc = None
-        for k in range(span // nm(0.1) + 1):      # the nearest free column to the head
+        # the nearest free column to the head over its track (the array's tracks start at x_arr_left)
+        for k in range(span // nm(0.1) + 1):
             for x in (P.snap_down(xh - k * nm(0.1)), P.snap_down(xh + k * nm(0.1))):
-                if xc is None and router.free(x, yh - PAD, ty(net) + PAD):
+                if xc is None and x - PAD // 2 >= track[net].left and router.free(x, yh - PAD, ty(net) + PAD):
                     xc = router.take(x, net, yh - PAD, ty(net) + PAD)
         if xc is None:
             raise P.LayoutError(f"no free met3 column for {net} near its head")
@@ -305,7 +306,7 @@ def build(s: dict):
         vbar += hb
     cv.rect("met1", vbar)
     for g, _hb, ht in iso_heads:
-        jog_up(g["top"], ht, nm(40.0))
+        jog_up(g["top"], ht, nm(80.0))
     jog_up("VREF", box(vbar.left, (vbar.bottom + vbar.top) // 2 - PAD // 2, vbar.right,
                        (vbar.bottom + vbar.top) // 2 + PAD // 2), nm(40.0))
     # MIM arrays: bottom plate (VSS) down on met3; top plate by a met4 tab to a landing below

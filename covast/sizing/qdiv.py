@@ -100,7 +100,7 @@ VREF_CAP_RATIO = 4                            # VREF's units per tap's (the comm
 # ISO_WIRE_UM[i] is the extracted wiring's difference between Ti and Ri (their wiring capacitance
 # on the extracted view over half a device's capacitance per um)
 ISO_HEAD_UM = 2.08
-ISO_KICK_UM = (35.0, -20.0, 0.0, 65.0)
+ISO_KICK_UM = (70.0, 10.0, -15.0, 35.0)
 ISO_WIRE_UM = (-4.155, -35.945, 40.935, -57.675)
 # timing
 T_Q = 10e-6                                   # s, quantizer clock period of the benches

@@ -15,10 +15,10 @@ Written by `python -m covast.sizing.qdiv`; the model is in covast/sizing/qdiv.py
 | RS4 | T1-TOP | 11 | 99.265 |
 | RR0 | RB-VREF | 2 | 101.970 |
 | RR1 | VREF-VDD | 1 | 91.860 |
-| RI1 | VREF-R1 | 1 | 249.090 |
-| RI2 | VREF-R2 | 1 | 185.480 |
-| RI3 | VREF-R3 | 1 | 210.345 |
-| RI4 | VREF-R4 | 1 | 284.900 |
+| RI1 | VREF-R1 | 1 | 279.935 |
+| RI2 | VREF-R2 | 1 | 179.535 |
+| RI3 | VREF-R3 | 1 | 236.280 |
+| RI4 | VREF-R4 | 1 | 197.225 |
 
 - VREF / VDD = 0.689652 (target 0.689655)
 
@@ -29,7 +29,7 @@ Written by `python -m covast.sizing.qdiv`; the model is in covast/sizing/qdiv.py
 | T3 | 2.1100 | 2.11001 | +0.012 | 0.092% | 0.309% |
 | T4 | 2.9340 | 2.93402 | +0.021 | 0.101% | 0.336% |
 
-- isolation devices RI1..RI4 (VREF to R1..R4, no DC current): the two string devices' lengths beside each tap plus 2.08 um, plus [35.0, -20.0, 0.0, 65.0] um (kick balance) and [0.0, 0.0, 0.0, 0.0] um (extracted wiring)
+- isolation devices RI1..RI4 (VREF to R1..R4, no DC current): the two string devices' lengths beside each tap plus 2.08 um, plus [70.0, 10.0, -15.0, 35.0] um (kick balance) and [-4.155, -35.945, 40.935, -57.675] um (extracted wiring)
 - MIM: 3 units of 10.0 x 10.0 um on each tap and each of R1..R4 (0.993 pF with the comparator input and wiring), 12 on VREF (2.528 pF)
 - largest tap Thevenin resistance 188.0 kohm; VREF's 22.4 kohm
 - input switch MP pfet_g5v0d10v5 2 x 10.0 um / 0.5 um: R_on 3412 ohm at VIN 1.3 V, fs_m40
@@ -37,7 +37,7 @@ Written by `python -m covast.sizing.qdiv`; the model is in covast/sizing/qdiv.py
 - pull-down MN nfet_g5v0d10v5 1 x 5.0 um / 0.5 um: GP at most 11.5 mV
 - reference switch MR nfet_01v8 6 x 5.0 um / 0.15 um: 52 ohm nominal
 - corner shift of the thresholds: at most 0.033%
-- settling at ss_27: taps 6.723 us (slowest tau 705 ns), VREF 1.928 us (tau 225 ns), gate 0.5 ns -> t_clk = 8.75 us (1.3 x), t_en = 8.85 us (at most 9 us), t_q = 10 us
+- settling at ss_27: taps 6.723 us (slowest tau 705 ns), VREF 1.901 us (tau 221 ns), gate 0.5 ns -> t_clk = 8.75 us (1.3 x), t_en = 8.85 us (at most 9 us), t_q = 10 us
 - average VIN current 6020 nA at 3.0 V, 4815 nA at 2.4 V; VDD 10171 nA
 - largest tap at VIN 3.0 V: 1.463 V (the brief's bound 1.584 V)
 
