@@ -166,7 +166,7 @@ qdiv:
       thr2: {abs: 0.0, rel: 0.002, why: "As thr1."}
       thr3: {abs: 0.0, rel: 0.002, why: "As thr1."}
       thr4: {abs: 0.0, rel: 0.002, why: "As thr1."}
-      tap_max: {abs: 0.0, rel: 0.02, why: "The largest tap at VIN 3.0 V: the model's T1 final value (VIN ratio1), or VDD (the reference nodes with EN low): 2 %. Seen at ci_short: the schematic within 0.6 mV; the extracted view 15-17 mV higher (when EN falls, the reference string rises to VDD and couples into the taps' met3 columns, which cross the reference rows: about 13 fF from T1 to one reference node; the comparators are in reset then), which the model leaves out. A factor of 2 is far outside, and the least tap (T4, 33 % lower) reported as the largest is caught."}
+      tap_max: {abs: 0.0, rel: 0.02, why: "The largest tap at VIN 3.0 V: the model's T1 final value (VIN ratio1), or VDD (the reference nodes with EN low): 2 %. Seen at ci_short (attempt 3): the schematic within 0.6 mV, the extracted view within 2.1 mV (attempt 1's layout was 15-17 mV higher: the reference string's rise to VDD when EN falls coupled into the taps' columns; the model leaves such coupling out). A factor of 2 is far outside, and the least tap (T4, 33 % lower) reported as the largest is caught."}
       t_settle_max: {abs: 0.05e-6, rel: 0.2, why: "Time to 0.1 mV from the off state: the model's backward-Euler chain (2 ns steps) against the waveform: 0.05 us plus 20 %. Seen at ci_short (attempt 2): 15 % of the tolerance on the schematic, 30 % extracted (the model 0.2-0.4 us shorter: the extracted wiring it adds is a mean per node). A factor of 2 on the time constant doubles it (about 6 us more): caught; so is a settling read from the wrong edge."}
       settle_err_max: {abs: 5e-6, rel: 0.4, why: "The tail left at t_clk: the model's chain is within nanovolts at t_clk; the bench sees 2-3.4 uV, its own integration floor (reltol 1e-5), not the circuit (11 % of the tolerance on the schematic, 45 % extracted). 5 uV plus 40 % catches a tap left unsettled by a factor of 2 on the time constant (tens of mV at t_clk) but not a factor of 2 on the floor: t_settle_max carries the settling's factor-of-2 check."}
       i_vin_avg_3v0: {abs: 0.0, rel: 0.08, why: "The string's and the pull-up's DC currents over t_en / t_q, plus the charge the string, the taps' loads and MIM lose while EN is low and the switch's gate charge: 8 %. Seen at ci_short (attempt 2): 3 % of the tolerance on the schematic, 15 % extracted. A factor of 2, or the pull-up's current (about a third of the total) left out or counted twice, is caught."}

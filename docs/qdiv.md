@@ -5,7 +5,8 @@ the quantizer's comparators hold against one reference. Design brief of the quan
 ("Issue 6 (quantizer) - design brief shared by all helpers", cell qdiv); the sign-off flow
 as for every cell (the design note "The sign-off flow for any cell").
 
-Ports, in this order: `VIN EN VDD VSS T1 T2 T3 T4 VREF`.
+Ports, in this order: `VIN EN VDD VSS T1 T2 T3 T4 R1 R2 R3 R4` (attempt 3; attempts 1 and 2
+had `... T4 VREF`).
 
 | port | domain | what |
 |---|---|---|
@@ -13,15 +14,210 @@ Ports, in this order: `VIN EN VDD VSS T1 T2 T3 T4 VREF`.
 | EN | lower | enable (0 / VDD): the divider draws current only while EN is high |
 | VDD | lower | the lower domain's supply (the stack's VMID): the reference string's top |
 | VSS | stack | ground, substrate, guard ring |
-| T1..T4 | lower | the taps (T1 the largest fraction of VIN, the lowest threshold) |
-| VREF | lower | rho x VDD, to every comparator's INN |
+| T1..T4 | lower | the taps (T1 the largest fraction of VIN, the lowest threshold), to comparator i's INP |
+| R1..R4 | lower | comparator i's own reference node (rho x VDD), to comparator i's INN |
 
-The cell was designed twice. Attempt 2 (below, the cell as it stands) answers two findings of
-the quantizer's design note ("The 2-bit quantizer", sections Findings and Cost): the
-comparators' kickback on the taps and VREF, and the cost of simulating 264 resistor instances.
-Attempt 1 (the sections after it, from "Attempt 1" on) stays recorded as it was signed off.
+The cell was designed three times. Attempt 3 (next section, the cell as it stands) gives each
+comparator its own reference node; it keeps attempt 2's strings, switches, MIM units on the taps
+and timing, which the sections of attempt 2 describe. Attempts 2 and 1 stay recorded as they
+were signed off.
 
-## Attempt 2: segments of long devices, MIM on the taps and VREF
+## Attempt 3: per-comparator reference nodes R1..R4
+
+### Why
+
+Attempt 2's kick measurement with the four real comparators (below, "Kickback with the real
+comparators") left the thresholds -40 .. +80 mV off (T1 and T4 past row 5's 25 mV), because
+the four comparators shared VREF and kicked it differently (the overdriven ones late and
+weakly). The integrator's decision on that finding: build the per-comparator reference nodes
+that attempt 2 measured as a variant: Ri, comparator i's own reference node, joined to the
+reference string's tap (VREF) by one res_xhigh_po device and holding its tap's MIM
+capacitance, the device and the counts chosen from kick measurements so that each
+comparator's two inputs see matched source impedance and capacitance, checked on the extracted
+view; the kick error (referred to VIN) a few mV at most at every threshold; taps and reference
+nodes settled to 0.1 mV before CLK at the worst corner and under 1.8 V at every edge. The
+shared VREF port goes; VREF stays inside the cell.
+
+### What changed
+
+- **Reference nodes.** RIi: one `res_xhigh_po_5p73` device from VREF to Ri (no DC current: Ri
+  sits at VREF, the thresholds do not move), and 3 MIM units on Ri, as on Ti (CR1..CR4 beside
+  CT1..CT4); VREF keeps its 12 units. The kit model puts half of a device's capacitance,
+  W (L + 2.08 um), at each end, so RIi's base length is the two string devices' beside Ti plus
+  2.08 um (Ri then carries the device capacitance Ti does), plus two added lengths from the
+  measurements (`covast/sizing/qdiv.py`, ISO_HEAD_UM, ISO_KICK_UM, ISO_WIRE_UM):
+
+  | i | base (um) | kick balance (um) | extracted wiring (um) | RIi L (um) |
+  |---|---|---|---|---|
+  | 1 | 214.09 | +70 | -4.155 | 279.935 |
+  | 2 | 205.48 | +10 | -35.945 | 179.535 |
+  | 3 | 210.345 | -15 | +40.935 | 236.280 |
+  | 4 | 219.90 | +35 | -57.675 | 197.225 |
+
+  The wiring term comes from the extracted netlist (`python -m covast.sizing.qdiv --wire-trim
+  build/qdiv/pex/qdiv_pex_nominal.spice`: each Ri's extracted capacitance against Ti's, over
+  half a device's capacitance per um, 0.332 fF/um), iterated three times with the layout (the
+  columns move with the lengths, so it converges only to a few fF: the last extraction leaves
+  Ti - Ri wiring of -2.6, +2.1, +2.6, +6.8 fF). The kick term was found with the kick tool:
+  first on the schematic (+35, -20, 0, +65 um), then on the extracted view at tt_27 (+70, +10,
+  -15, +35 um, the values built). Equal capacitance alone (base lengths only, schematic, tt_27)
+  left -2 .. -1, +1 .. +2, 0 .. +1 and -5 .. -3 mV at T1..T4: T4 and T1 sit next to the long
+  end segments RS0 and RS4, whose inner (not kicked) nodes take up part of a tap's kick, so
+  their reference nodes want a little more capacitance than their taps; on the extracted view
+  the tracks' coupling to their (also kicked) neighbours (about 18 fF per neighbouring met4
+  track) changes that again, which is why the balance was tuned there and not on the
+  schematic.
+- **Sizing** (`covast/sizing/qdiv.py`): the isolation segments in sizing.json
+  ("isolation": RI1..RI4, each one device from VREF), the settling analysis with R1..R4 hanging
+  from VREF (each with its device, MIM, comparator input), the parameter file's RI1_L..RI4_L.
+  Thresholds, strings, switches, MIM units (3 per tap, 12 on VREF) and timing are attempt 2's:
+  **t_q = 10 us, t_en = 8.85 us, t_clk = 8.75 us** (no new timing key). The sizing's own
+  settling at the worst release corner (ss_27): taps 6.72 us, VREF with R1..R4 1.90 us.
+- **Schematic**: RI1..RI4 (one instance each, L = {RIi_L}), CR1..CR4 (3 units each), one pair
+  of dummies (XDRI[1:0]) for the block that holds RI1..RI4 in the layout; symbol with the new
+  ports.
+- **Layout** (`covast/layout/qdiv.py`): RI1..RI4 side by side with a dummy of RD_L on each
+  side, drawn upright in a frame of their own and turned a quarter, so the block lies under
+  the array (its strips horizontal, the VREF ends lined up under the array's right edge and
+  joined by met1, one column to the VREF track; each Ri end a met1-met2 stack, a met2 jog
+  along its own row to the nearest free column over its track, up on met3); a met1 VSS bus
+  between the array and the block takes the array's dummy lines, the block's upper dummy
+  joins the bus, the lower one the ring. Channel tracks now T4 T3 T2 T1 R1 R2 R3 R4 VREF VDD
+  RB TOP VSS EN GP VIN; the tap and reference MIM arrays are single columns of 3 units.
+  292.3 x 245.5 um = **0.0718 mm2** (attempt 2: 0.0525 mm2; the 180-280 um RI strips and four
+  more MIM arrays).
+- **Bench** (`covast/benches/qdiv.py`, benches/qdiv/qdiv_tb.sch): ports R1..R4 in place of
+  VREF, one comparator input (c_tap, 0.32 pF) on each of T1..T4 and R1..R4 (the condition
+  c_vref is gone); settle_err_max, t_settle_max and tap_max over T1..T4 and R1..R4; figures
+  ref_frac1..4 = V(Ri) / VDD at the pulse at threshold i, in place of vref_frac; thr_i =
+  V(Ri) / ratio_i.
+- **Independent model** (`covast/sizing/qdiv_model.py`): measures RI1..RI4 too; R1..R4 hang
+  from VREF in the settling (backward Euler) and their charge is in the VDD current;
+  ref_frac_i = VREF / VDD.
+- **Kick tool** (`covast/sizing/qdiv_kick.py`): the comparators now on Ti and Ri of the cell
+  itself (the external variant of attempt 2 is gone); `--matrix` runs every threshold at
+  tt_27, ss_m40, ff_125 (VDD 1.2 V) and tt_27 at VDD 1.1 and 1.3 V, and VIN 3.0 V at VDD 1.3 V
+  at the three corners; `--pex` takes the extracted netlist of each corner's RC pair;
+  `--cmp-netlist` the comparator's netlist.
+
+### Kick error with the four real comparators
+
+The comparator is clkcmp's committed schematic on branch clkcmp (55b0cd5): its schematic
+netlist as this branch's xschem writes it, with branch clkcmp's parameter file
+(`git show clkcmp:cells/clkcmp/clkcmp_sizes.spice`: PAIR_W 40, NANDN_W 12, NANDP_W 2, DUM_W 10)
+in place of this branch's older one, written to build/clkcmp_ref/clkcmp.spice (the drawing is
+the same on both branches). Command (at 3d2a104):
+
+    python -m covast.sizing.qdiv_kick --matrix --jobs 2 --pex --cmp-netlist build/clkcmp_ref/clkcmp.spice
+    python -m covast.sizing.qdiv_kick --matrix --jobs 2 --cmp-netlist build/clkcmp_ref/clkcmp.spice
+
+VIN one level per period at the sizing's threshold (scaled with VDD) plus -10, -5, -3, -2, -1,
+0, +1, +2, +3, +5, +10 mV; the error lies between the last offset comparator i decides 0 and
+the first it decides 1 (the bracket includes the view's and corner's static shift of the
+threshold, under 1 mV). Every run gave one clean crossing.
+
+| corner, VDD | T1 (mV) | T2 (mV) | T3 (mV) | T4 (mV) |
+|---|---|---|---|---|
+| extracted, tt_27, 1.2 V | -1 .. 0 | -1 .. 0 | 0 .. +1 | 0 .. +1 |
+| extracted, ss_m40, 1.2 V | -1 .. 0 | -1 .. 0 | 0 .. +1 | -1 .. 0 |
+| extracted, ff_125, 1.2 V | 0 .. +1 | -1 .. 0 | 0 .. +1 | -2 .. -1 |
+| extracted, tt_27, 1.1 V | -1 .. 0 | 0 .. +1 | 0 .. +1 | 0 .. +1 |
+| extracted, tt_27, 1.3 V | -1 .. 0 | -2 .. -1 | -1 .. 0 | 0 .. +1 |
+| schematic, tt_27, 1.2 V | 0 .. +1 | 0 .. +1 | +1 .. +2 | -10 .. -5 |
+| schematic, ss_m40, 1.2 V | 0 .. +1 | 0 .. +1 | +1 .. +2 | -10 .. -5 |
+| schematic, ff_125, 1.2 V | +1 .. +2 | 0 .. +1 | +2 .. +3 | -10 .. -5 |
+| schematic, tt_27, 1.1 V | 0 .. +1 | +1 .. +2 | +1 .. +2 | -10 .. -5 |
+| schematic, tt_27, 1.3 V | +1 .. +2 | -1 .. 0 | +1 .. +2 | -10 .. -5 |
+
+(attempt 2, shared VREF: -40 .. -20, -10 .. -5, 0 .. +5, +40 .. +80 mV at tt_27.)
+
+**On the extracted view every threshold is within 2 mV at every corner and VDD measured.**
+The schematic view has no wiring: RI4 is 57.7 um shorter than its base to make up for R4's
+longer extracted wiring, so on the schematic R4 has about 19 fF less than it has in the
+layout and T4's error there is -5 .. -10 mV. A Monte Carlo of the schematic view carries that
+offset into row 5's mean at T4; the extracted view is the one that matches the layout.
+
+**Largest tap and reference node** over the pulse and 0.5 us after it (both CLK edges), VIN
+3.0 V, VDD 1.3 V: extracted 1.5334 V (tt_27), 1.5300 V (ss_m40), 1.5351 V (ff_125); reference
+nodes at most 1.2477 V; schematic 1.5379 / 1.5352 / 1.5385 V. Over the threshold runs the
+largest tap is 1.638 V (schematic, tt_27, VDD 1.3 V, VIN 3.18 V, the threshold 4 scaled with
+VDD, past the storage capacitor's 3.0 V). All under 1.8 V.
+
+**Settled before CLK.** The bench's settle case (comparator loads as capacitors) at all 15
+release corners, schematic view (`COVAST_BUILD=/tmp/qrel python -m covast.benches.qdiv --cell
+qdiv --view sch --corners release --jobs 2 --cases settle`, at fdefe26): every tap and
+reference node within 2.03 uV of its final value at t_clk (worst ff_125), within 0.1 mV
+6.071 us after EN rises (worst fs_27; t_clk 8.75 us); extracted, ci_short: 3.27 uV, 6.39 us (ss_m40,
+hrhc). With the real comparators, Ti - Ri just before CLK at the offset-0 level differs from 0
+only by the static threshold shift (at most 0.32 mV at the tap, tt_27 VDD 1.3 V extracted).
+
+### Figures (attempt 3)
+
+`make signoff CELL=qdiv JOBS=2` at fdefe26 (the work tree's only untracked entry the `.venv`
+link, so the records say "uncommitted"): **PASSED**. DRC Magic 0, KLayout 0, project 0; LVS
+netgen match (port order and device counts equal); ring PASS; R+C extraction 2354 -> 388
+resistors per RC corner; devices PASS on both views (3 / 9 rated MOS checked, 84 resistors and
+MIM with no documented rating); independent model PASS on both views (10 records each).
+
+| corner | settle_err_max (uV) | t_settle_max (us) | I_VIN 3.0 V (uA) | I_VIN 2.4 V (uA) | I_VIN EN low (nA) | I_VDD (uA) | tap_max (V) |
+|---|---|---|---|---|---|---|---|
+| tt_27 | 2.01 / 2.92 | 6.070 / 6.318 | 5.650 / 5.742 | 4.379 / 4.417 | 0.012 / 0.015 | 10.26 / 10.26 | 1.4632 / 1.4648 |
+| ss_m40 | 1.65 / 3.27 | 6.071 / 6.387 | 5.646 / 5.738 | 4.377 / 4.413 | 0.006 / 0.009 | 10.26 / 10.26 | 1.4633 / 1.4651 |
+| ff_125 | 2.02 / 2.93 | 6.062 / 6.268 | 5.658 / 5.736 | 4.383 / 4.415 | 2.09 / 2.10 | 10.26 / 10.26 | 1.4631 / 1.4642 |
+
+(schematic / extracted.) Thresholds at tt_27 (ratios case, V(Ri) / ratio_i): schematic
+1.69803, 1.90403, 2.11004, 2.93407 V; extracted 1.69771, 1.90372, 2.10979, 2.93391 V; the
+statemap's 1.698, 1.904, 2.110, 2.934 V. ref_frac1..4 = 0.689641 each (schematic). The VIN
+current is attempt 2's (the R nodes hang from VDD's string); the VDD current rises by 0.03 uA
+(R1..R4 recharged to VDD each period).
+
+`.venv/bin/python -m pytest -q tests/test_qdiv.py tests/test_faults.py -k qdiv` at fdefe26: 64
+passed (21 s): 57 of test_qdiv (new: the isolation segments garbled in six ways fail the
+sizing file; each Ri's device and MIM units against Ti's in the expected devices; thr_i and
+ref_frac_i read Ri, not another node; the isolation block below the array inside the ring)
+and the 7 planted faults. Remade for the new drawing: ports swapped (the symbol), W past
+tolerance and the resistor cut (the schematic); the others apply unchanged.
+
+**The statement's fault "a divider resistor cut by 10 %"** (tests/faults/qdiv_resistor_cut_10pct.patch,
+RS0's lowest device 90.19 um in the schematic and the layout), applied to a copy of fdefe26
+(tests/test_faults.py's copy_project and apply_patch): LVS passes, DRC 0/0/0, and the ratios
+case at tt_27 (schematic) gives 1.70649, 1.91578, 2.12557, 2.96973 V: **T4 +35.66 mV**, T3
++15.53, T2 +11.75, T1 +8.46 mV (attempt 2's, as the string is unchanged).
+
+### What the quantizer changes (its owner's files; not edited here)
+
+- qdiv's ports: `VIN EN VDD VSS T1 T2 T3 T4 R1 R2 R3 R4` (12; VREF is gone from the port list).
+- Comparator i: INP = Ti, **INN = Ri** (its own reference node); no net VREF at the
+  quantizer's level.
+- Timing keys unchanged (t_q_s, t_en_s, t_clk_s in cells/qdiv/sizing.json: 10, 8.85, 8.75 us);
+  the quantizer's bench still refuses t_en >= t_q / 2 (attempt 2's open point).
+- Layout: the divider's pins are met4 boxes at the left ends of their tracks, now R1..R4 above
+  T1 (y 132.2-138.6 um in the divider's frame); the cell's lower-left corner is (-47.3, -47.8)
+  um, 292.3 x 245.5 um.
+- The quantizer's fault entry for the resistor cut still quotes attempt 1's +3.54 mV; the
+  divider's bench now gives +35.66 mV at T4.
+
+### Commands (attempt 3)
+
+    python -m covast.sizing.qdiv [--check]            # sizing.json, qdiv_sizes.spice, sizing_report.md
+    python -m covast.sizing.qdiv --wire-trim build/qdiv/pex/qdiv_pex_nominal.spice
+    python -m covast.sizing.qdiv_sch [--check]
+    make signoff CELL=qdiv JOBS=2
+    python -m covast.sizing.qdiv_kick --matrix --jobs 2 [--pex] --cmp-netlist build/clkcmp_ref/clkcmp.spice
+    .venv/bin/python -m pytest -q tests/test_qdiv.py tests/test_faults.py -k qdiv
+
+### Not done, and open points (attempt 3)
+
+- The kick matrix covers three corners and VDD 1.1/1.3 V at tt_27 only; no Monte Carlo of the
+  kick (the MIM units' and the devices' mismatch on Ti against Ri) was run here: the quantizer's
+  row-5 Monte Carlo carries it.
+- The schematic view's T4 kick error (-5 .. -10 mV) is a view difference (no wiring in the
+  schematic), not fixed: a layout whose R4 wiring equals T4's would remove it.
+- The kick balance was tuned at tt_27 on the extracted view only; the wiring trim converges to
+  a few fF, not to zero.
+- Release corners: the settle case only (schematic); the bench's other cases at ci_short.
+
+## Attempt 2: segments of long devices, MIM on the taps and VREF (as signed off at b3021ad)
 
 ### Why
 
