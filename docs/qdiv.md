@@ -153,8 +153,9 @@ only by the static threshold shift (at most 0.32 mV at the tap, tt_27 VDD 1.3 V 
 
 ### Figures (attempt 3)
 
-`make signoff CELL=qdiv JOBS=2` at fdefe26 (the work tree's only untracked entry the `.venv`
-link, so the records say "uncommitted"): **PASSED**. DRC Magic 0, KLayout 0, project 0; LVS
+`make signoff CELL=qdiv JOBS=2` at fdefe26, and again at 5273b76 (the spec's tolerance text only)
+with the same figures (the work tree's only untracked entry the `.venv` link, so the records say
+"uncommitted"): **PASSED**. DRC Magic 0, KLayout 0, project 0; LVS
 netgen match (port order and device counts equal); ring PASS; R+C extraction 2354 -> 388
 resistors per RC corner; devices PASS on both views (3 / 9 rated MOS checked, 84 resistors and
 MIM with no documented rating); independent model PASS on both views (10 records each).
@@ -216,6 +217,11 @@ case at tt_27 (schematic) gives 1.70649, 1.91578, 2.12557, 2.96973 V: **T4 +35.6
 - The kick balance was tuned at tt_27 on the extracted view only; the wiring trim converges to
   a few fF, not to zero.
 - Release corners: the settle case only (schematic); the bench's other cases at ci_short.
+- The rest of the test suite at 5273b76 (`pytest tests/ --deselect tests/test_faults.py -k "not signoff
+  and not ladder"`): 1563 passed, 3 failed: two of tests/test_quant2b.py (its parameter file carries
+  the divider's sizes, and its layout places the divider with nine ports: the quantizer's
+  adaptation) and tests/test_spec.py's statement copy check (the shared reference folder is not
+  beside this work tree).
 
 ## Attempt 2: segments of long devices, MIM on the taps and VREF (as signed off at b3021ad)
 
