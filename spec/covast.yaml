@@ -258,17 +258,18 @@ items:
   - id: m1.quantizer
     group: m1_block
     quote: "a 2-bit quantizer made of four clocked comparators on a duty-cycled divider"
-    status: not_built
+    status: by_signoff
+    cell: quant2b
   - id: m1.clocked_comparator
     group: m1_block
     name: "clocked comparator, cell clkcmp"
-    status: not_built
-    note: "cell clkcmp is being built (spec/cells/clkcmp.yaml); the item becomes by_signoff with cell clkcmp when the cell lands"
+    status: by_signoff
+    cell: clkcmp
   - id: m1.quantizer_divider
     group: m1_block
     name: "duty-cycled divider, cell qdiv"
-    status: not_built
-    note: "cell qdiv is being built (spec/cells/qdiv.yaml); the item becomes by_signoff with cell qdiv when the cell lands"
+    status: by_signoff
+    cell: qdiv
   - id: m1.controller
     group: m1_block
     quote: "a pulse-skipping controller with a lower bound for the stack and double bounds for each domain"

@@ -1,0 +1,245 @@
+# The 2-bit quantizer (`quant2b`)
+
+The quantizer of Milestone 1 ("a 2-bit quantizer made of four clocked comparators on a
+duty-cycled divider"): one divider (cell `qdiv`) and four clocked comparators (cell `clkcmp`) in
+the lower domain (VDD = VMID, VSS). Row 5 of the binding table is its figure: "Quantizer
+threshold error is at most 25 mV (3 sigma, Monte Carlo, divider and comparator together)".
+
+## The cell
+
+Ports, in order: `VIN EN CLK VDD VSS D1 D2 D3 D4` (the specification's section
+`spec/cells/quant2b.yaml` gives each port's domain and role).
+
+| block | instance | connections |
+|---|---|---|
+| qdiv | XDIV | VIN EN VDD VSS -> taps T1..T4, VREF |
+| clkcmp | XC1..XC4 | INP = Ti, INN = VREF, CLK, OUTP = Di, OUTN = the named net DiN (used by nothing), VDD, VSS |
+
+Comparator i decides Di = 1 when Ti > VREF at CLK's rising edge, so Di = 1 when VIN is above
+threshold i = VREF N / n_i. D1..D4 is a thermometer code (D1 the lowest threshold). The cell has
+no device of its own: `cells/quant2b/quant2b.sch` places the blocks' symbols, drawn with wires
+(the taps and VREF as wires from the divider to the comparators, CLK and the supplies by label).
+
+Sizing: `covast/sizing/quant2b.py` composes the blocks for the flow's netlisting. The netlist of
+a hierarchical schematic carries one parameter block, so `cells/quant2b/quant2b_sizes.spice` is
+the blocks' own parameter files together (a parameter named by both blocks is refused); the
+expected devices (`make sizing-check`, `--against-sizing`) are the blocks' expected devices under
+their instance names with the blocks' port nets mapped to the quantizer's. `python -m
+covast.sim.netlist --cell quant2b` needs no change of the flow for the hierarchy.
+
+## The bench (`covast/benches/quant2b.py`, `benches/quant2b/quant2b_tb.sch`)
+
+One xschem testbench for every case and view: the quantizer (DUT `x1`), VDD from a bench source
+(1.2 V, or 1.1 V then 1.3 V in the code case), EN and CLK from bench sources at VDD's amplitude
+with the divider's duty cycle (`cells/qdiv/sizing.json`: period `t_q_s` 10 us, EN high for
+`t_en_s` 2.1 us, CLK rising `t_clk_s` 2 us after EN and falling with it; EN rises half the low
+time after the period start), and the VIN stimulus `xstim` (bench only, behavioural sources;
+its subcircuit is written by the bench module per case). VIN changes only at the period start,
+while EN is low.
+
+### Bisection in one transient (cases thresholds and mc)
+
+Each threshold is found by bisection on VIN with a fixed count of steps, all four in one
+transient by a successive-approximation loop in the stimulus: period 0 is a warm-up; period
+p = 1 + 4 m + i applies threshold i's m-th test value x_m. After the decision the stimulus holds
+Di on a bit node (sample-and-hold on a capacitor while EN is low) and the next value is
+x_{m+1} = x_m - H / 2^(m+1) if Di = 1, + H / 2^(m+1) if Di = 0.
+
+- bracket: the designed threshold (the divider sizing's realized threshold at VDD 1.2 V) +- H,
+  H = 40 mV; 10 steps; the found value is the middle of the last bracket, within
+  H / 2^10 = 0.039 mV of the comparator's switching point (bracket width 0.078 mV).
+- the decisions are read back by the bench module from the waveforms (VIN at each CLK rising
+  edge, each Di in the sampling window); the bisection is replayed in Python and must agree with
+  the value ngspice reports (within 1 uV) and with the VIN applied at every test. A threshold
+  whose ten decisions are alike lies outside the bracket: the run fails. A D that is not within
+  10 % of a rail when read fails the run.
+- error = found - designed; the designed thresholds are the divider sizing's
+  `predicted.thresholds_realized_v` (1.6979, 1.9028, 2.1113, 2.9337 V for the sizing of
+  af84753).
+
+### Monte Carlo (case mc)
+
+`mc_tt_27` of the specification: section tt_mm, 27 C, draw k with `setseed 1200 + k` before its
+circuit is sourced (one quantizer per circuit: every device of the divider and of the four
+comparators gets its own draw, divider and comparators together). The draws are split into
+`--jobs` ngspice processes, each looping over its draws (`setseed`, `source`, one transient,
+its values printed between sentinels, `remcirc`). Measured: seed 1201 run alone gives the same
+thresholds to the printed digit as in the loop; three draws gave three different sets of
+thresholds (the bench fails a run whose draws do not all differ).
+
+Figures: per threshold err_mean_i, err_sigma_i (sample deviation, n - 1), err_3sig_i =
+|mean| + 3 sigma; `thr_err_3sig_max` = the greatest err_3sig_i (row 5's figure); n_draws.
+
+### Ramp (case ramp, tt_27)
+
+A different method: a rising VIN staircase of 0.25 mV per period over the bisection's threshold
+at tt_27 +- 1.5 mV (the ramp runs after the bisection in the same invocation and fails when
+there is none), one decision per period, one transient per threshold (13 decisions and a
+warm-up); thr_i_ramp = the first VIN where Di is 1, minus half a step (Di must be 0 before and 1
+from there on; a switching point outside the window fails the run). It approaches each
+threshold from below, where the bisection comes from both sides: a comparator hysteresis
+larger than the tolerance shows as a difference. Centring it on the bisection keeps it to 56
+periods whatever the systematic error; the designed threshold +- a few mV would have missed
+the switching points of the present blocks by far (see "Findings").
+
+### Code (case code)
+
+VIN at 3.0 V, 1.3 V and the middle of each pair of thresholds (scaled with VDD), at VDD 1.1 V
+then 1.3 V (VDD steps while EN is low): code_errors = periods whose D1..D4 differ from the
+expected thermometer code. The device check reads these runs (VIN 3.0 V with EN pulsing).
+
+### Simulator settings (measured)
+
+- `.option reltol=1e-4`: with ngspice's default 1e-3 the comparator's decision follows the
+  integration error, not the input: the clocked comparator alone with INP - INN = +0.1 mV and
+  -0.1 mV, six decisions each, gave wrong decisions in both signs at reltol 1e-3, and right
+  ones down to +-0.02 mV at 1e-4 (`trtol` 20 or 50 with 1e-4 also gave wrong ones). On a
+  stand-in comparator 1e-4 and 1e-5 agreed down to +-5 uV.
+- largest step 0.5 us (5 % of the period), edges 2 ns.
+
+### Cost
+
+The divider's 294 res_xhigh_po instances dominate: the kit's model evaluates each body
+resistance as an expression of its voltages (voltage and substrate coefficients). Measured on
+the divider alone for three periods: 7.1 s, of which 5.2 s loading those expressions
+(1,422 Newton iterations); the same netlist with plain resistors in their place (a measurement
+only) took 0.06 s. One bisection transient (41 periods) of the quantizer takes about 260 s of
+one core; see "Figures" for what each run cost.
+
+## Independent checks (`covast/sizing/quant2b_model.py`)
+
+- thresholds: the divider sizing's realized threshold times (1 + its predicted shift at the
+  corner), plus the comparator's mean offset times thr / VREF;
+- Monte Carlo sigma of each threshold: sqrt((divider ratio sigma x thr)^2 + (comparator offset
+  sigma x thr / VREF)^2), both from the blocks' Pelgrom estimates (qdiv `threshold_sigma_rel`,
+  clkcmp `offset_sigma_v`);
+- ramp against the bench's bisection at the same corner (resolution of the ramp plus a little);
+- no wrong code.
+
+Tolerances and why each catches a factor of 2 are in the specification's section.
+
+## Layout (`covast/layout/quant2b.py`)
+
+The blocks' own layout functions draw them from their sizing files; the divider is mirrored so
+its met4 track ends face a channel of met2 columns (T1..T4, VREF, CLK, VDD), the four
+comparators stand in a column on the other side with their met3 pin tracks facing it, below
+the divider's track band (no met3 or met4 of two nets cross on one layer). Each comparator's
+VDD rail rises to met3 and runs to the VDD column; each block's own p+ ring joins the guard
+ring on met1. A p+ guard ring on VSS surrounds everything. Pins in port order (VIN EN on met4
+at the divider's track ends, CLK VDD on the columns' tops, VSS on the guard ring, Di on
+comparator i's OUTP track). Each net carries one name: Magic joins separate pieces that carry
+the same label, so a second label of a net hides an open (measured: with T1 labelled at the
+divider and at comparator 1, the divider's T1 cut from its column passed LVS).
+
+## Planted faults (`tests/faults/quant2b_*.patch`, `tests/faults/quant2b_faults.yaml`)
+
+| fault | gate | seen |
+|---|---|---|
+| guard ring around the quantizer dropped (the statement's) | ring | FAIL: 30 device regions outside the ring (the blocks' own rings hold only themselves) |
+| divider input switch at half width in the layout | lvs | FAIL: property errors |
+| divider input switch W 10.105 um for 10 um (1.04 %) | lvs | FAIL: property errors |
+| pins D1 and D2 in the other order | lvs | FAIL: port order |
+| met2 bridge between the T1 and T2 columns | lvs | FAIL: netlists do not match |
+| divider's T1 not brought down to its column | lvs | FAIL: netlists do not match |
+| column pitch 0.785 um (a via pad 0.135 um from the next column) | drc | FAIL: m2.2 (Magic 74, KLayout 37) |
+| comparator 1's inputs swapped (schematic) | spec | patch written; not in the list (see below) |
+| divider resistor cut by 10 % (the statement's; qdiv's patch) | spec | not in the list (see below) |
+
+Each was run by applying the patch to a copy and running the gate's step (with the branch's
+specification made loadable for the port list; the gates through `make` were not run).
+
+The statement's "a divider resistor cut by 10 %, which shifts a quantizer threshold past its
+limit": the divider's patch shortens its lowest string unit by 10 %. A tenth of one unit of
+209 moves tap i's fraction by about -0.1/n_i + 0.1/N: the thresholds rise by 0.05 % (T1) to
+0.12 % (T4, 59 units up); the divider's own bench on the patched copy gave +0.85 mV at T1 and
++3.54 mV at T4 (its design note): inside row 5's 25 mV, so row 5 cannot fail it. It would fail
+the independent check's 2 mV on thr4 only by a margin of 1.5 mV, which is not a check made for
+it.
+How the statement's fault should read is open with the integrator. Both threshold faults need
+the specification gate, i.e. `make sim`, which also runs the Monte Carlo at the CI count (about
+an hour on two cores, below): a fault run without the Monte Carlo needs a way to pass
+`--mc none` through make (the flow's Makefile).
+
+## Findings
+
+### The comparators' kickback moves every threshold (the blocks as merged at 13e3ba6)
+
+At CLK's rising edge each comparator's input pair kicks its inputs down; the divider's taps
+(about 190 kohm Thevenin) and VREF (shared by the four comparators) are not held by any
+capacitor, so the two inputs of a comparator are kicked by different amounts while it decides.
+Seen in the code case at VDD 1.3 V, VIN 2.06 V (comparator 2): 2 ns after CLK rises T2 fell
+from 0.815 to 0.624 V and VREF from 0.903 to 0.614 V, so INP - INN went from -88 mV to +10 mV
+and D2 came out 1.
+
+Thresholds at tt_27 found with a wide bracket (designed +- 320 mV, 12 steps; a development run,
+not the bench's bracket): 1.4963, 1.8107, 1.9867 V and threshold 4 below 2.6137 V, against the
+designed 1.6979, 1.9028, 2.1113, 2.9337 V: errors -202, -92, -125 and below -320 mV. The
+bench (+- 40 mV) fails every threshold at tt_27 ("every decision was 1"); the code case gives
+3 wrong codes of 10.
+
+The same kickback at CLK's falling edge (reset) lifts the taps: in the code case at VDD 1.3 V,
+VIN 3.0 V, T1 rose from 1.21 to 1.88 V for a few ns (comparator 1's input pair, 1.8 V devices:
+gate-bulk 1.879 V), which the device check (`covast.signoff.devices`, run on these run folders
+with the branch's specification made loadable) fails.
+
+Both belong to the blocks (the divider's note says kickback was not simulated and no MIM
+capacitor is on the taps; the comparator's sizing gives a kickback of about 0.5 V behind
+100 kohm). The quantizer draws no device of its own, so the fix is theirs: capacitance on the
+taps and VREF (MIM allowed by the brief; the string's settling within t_clk must be kept), or
+less kickback from the comparator.
+
+### Row 5
+
+Not measured on the real blocks: with the thresholds outside the bisection's bracket every draw
+fails, so the Monte Carlo of the CI count was not run on them. Three draws (seeds 1200-1202,
+tt_mm, 27 C, divider and comparators mismatched) with the wide bracket of the development runs
+(+- 320 mV, 12 steps; 950 s of one core for the three) gave errors of thresholds 1-3 of
+-203/-93/-128, -203/-91/-126 and -202/-93/-128 mV (threshold 4 below the bracket in all three):
+the draws differ by a few mV, the kickback's systematic error dwarfs them. The Monte Carlo engine was run on a stand-in
+quantizer (a development netlist with its own divider and comparator, never committed; its own
+thresholds as the designed ones): 3 draws (seeds 1200-1202), three different sets of
+thresholds, seed 1201 run alone gave the same thresholds to the printed digit; the flow's
+check read the record and judged row 5 on it.
+
+### Cost
+
+Per bisection transient (41 periods) of the real quantizer: 270 to 340 s of one core (the
+machine was shared), the code case (12 periods) 80 s. The CI form (corners tt_27, ss_m40,
+ff_125; 32 draws) therefore costs about 3 x 300 s (thresholds) + 3 x 80 s (code) + 56 x 7 s
+(ramp) + 32 x 300 s (Monte Carlo) = about 11,100 s of one core, about 95 minutes on two cores,
+not the 3 minutes asked for; the release Monte Carlo (200 draws) about 17 core-hours. The kit's
+res_xhigh_po model (its body resistance an expression of its voltages, evaluated at every
+Newton iteration for each of the divider's 260 units) is 99 % of it (see "Cost" above).
+Many quantizer copies in one deck do not help here: the time per step grows with the copies
+(measured on a stand-in: 4 copies 7 times one copy). What would: fewer divider units (fewer,
+longer units at the same matching area), or fewer decisions per draw.
+
+## Runs behind the figures
+
+The branch's specification does not load while the blocks' items are not yet `by_signoff`
+(the integrator's edit of `spec/covast.yaml`), so no run below went through `make`: each ran
+the module directly from a development driver (not committed) that points the loader at a copy
+of the specification with `m1.quantizer` set to `by_signoff` (cell quant2b) and this cell's
+fragment only; where it says so, the driver also set the bisection's bracket and steps.
+
+| figures | command (module arguments) | commit | driver settings |
+|---|---|---|---|
+| tt_27 thresholds (wide), code | `covast.benches.quant2b --view sch --corners tt_27 --jobs 2 --mc none --cases thresholds,code` | acf3d04 | bracket +- 320 mV, 12 steps |
+| ss_m40, ff_125 thresholds (wide) | `... --corners ss_m40,ff_125 --jobs 2 --mc none --cases thresholds` | b3884dc | bracket +- 320 mV, 12 steps |
+| tt_27 thresholds with the bench's bracket (every threshold out) and code | `... --corners tt_27 --mc none --cases thresholds,code` | 52e80b3 (the blocks before their resizing) | none |
+| Monte Carlo engine, ramp, code on the stand-in | `... --corners tt_27 --mc ci --cases mc,thresholds` and `--cases thresholds,ramp,code` with `--netlist` the stand-in | 28bacf0, 4ca5df8 | 3 CI draws; the stand-in's own thresholds as designed |
+| layout, DRC, ring | `make layout drc ring CELL=quant2b` | 7406a79 | none |
+| LVS | `python -m covast.signoff.lvs --cell quant2b` | acf3d04 | the specification copy (for the port list) |
+| faults | each patch on a copy, then its gate's module | 4ca5df8, again at 7406a79 with the committed blocks | the specification copy for LVS |
+
+Thresholds found at the CI corners (wide bracket, schematic view, no mismatch), V:
+
+| corner | thr1 | thr2 | thr3 | thr4 |
+|---|---|---|---|---|
+| designed (VDD 1.2 V) | 1.6979 | 1.9028 | 2.1113 | 2.9337 |
+| tt_27 | 1.4963 | 1.8107 | 1.9867 | below 2.6137 |
+| ss_m40 | 1.5405 | 1.8580 | 2.0563 | 2.7115 |
+| ff_125 | 1.4430 | 1.7500 | 1.9053 | below 2.6137 |
+
+Against the window budget's quantizer share (25 mV): every threshold at every CI corner is
+outside it, by 20 to more than 300 mV.
