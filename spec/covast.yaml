@@ -291,7 +291,8 @@ items:
   - id: sizing.storage_energy
     group: sizing
     quote: "storage energy by the paper's equation (1), recomputed"
-    status: not_built
+    status: built
+    note: "covast/sizing/quant2b_statemap.py recomputes equation (1) of the paper \"Boosting Wide-Range Conversion Efficiency With Dynamic Voltage-Domain Stacking\" for the 3.0 to 1.3 V discharge with the state map's energy-weighted mean efficiency (ideal elements); the figures are in cells/quant2b/statemap.json and statemap.md, held by python -m covast.sizing.quant2b_statemap --check and tests/test_quant2b_statemap.py"
   # benches
   - id: bench.discharge_ramp
     group: bench
@@ -422,8 +423,8 @@ items:
   - id: primitive.res_xhigh_po_strip
     group: primitive
     quote: "res_xhigh_po strips"
-    status: not_built
-    note: "the quantizer's divider will draw them (covast/layout/prims.py has no resistor strip yet)"
+    status: built
+    note: "covast/layout/prims.py res_strip and res_series (res_xhigh_po at the kit's binned widths, dummies, contacts), held by tests/test_prims.py (all three DRC sections clean, Magic extracts res_xhigh_po_<w> with the drawn l, just-inside and just-outside cases); drawn by the divider qdiv"
   - id: primitive.pnp_05v5_cell
     group: primitive
     quote: "pnp_05v5 cells"
