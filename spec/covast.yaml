@@ -340,7 +340,8 @@ items:
   - id: fault.divider_cut_10pct
     group: fault_statement
     quote: "a divider resistor cut by 10%, which shifts a quantizer threshold past its limit"
-    status: not_built
+    status: built
+    note: "planted on cell qdiv as fault qdiv_divider_cut_10pct (tests/faults, patch qdiv_resistor_cut_10pct: the tap string's lowest device 10 % shorter in the schematic and the layout); it moves threshold 4 by +35.7 mV (ratios case, schematic, tt_27), past the window budget's quantizer share (25 mV, row 5's limit); the specification gate (make sim, check thr4_placement) fails it"
   - id: fault.fsm_swap
     group: fault_statement
     quote: "a patch to the FSM that swaps the series and parallel states"

@@ -23,9 +23,11 @@ Cases (the conditions are the specification's: spec/cells/qdiv.yaml, conditions)
 - current: levels 3.0, 3.0, 2.4 V: the average VIN current over period 0 (3.0 V) and period 2
   (2.4 V; VIN moves before pulse 2, outside both periods), the VIN current with EN low (the
   operating point at 3.0 V with EN low: the leakage), the average VDD current over period 0.
-- ratios (nominal corner): pulse i at the realized threshold i of the sizing: tap ratio
-  V(Ti)/V(VIN) at the pulse's end, V(Ri)/VDD (ref_frac_i), and the thresholds V(Ri) / ratio_i
-  (comparator i holds Ti against its own reference node Ri).
+- ratios (every corner): pulse i at the realized threshold i of the sizing: tap ratio
+  V(Ti)/V(VIN) at the pulse's end, V(Ri)/VDD (ref_frac_i), the thresholds V(Ri) / ratio_i
+  (comparator i holds Ti against its own reference node Ri: the VIN at which Ti equals Ri) and
+  thr_err_i = thr_i - the state map's threshold i (cells/quant2b/statemap.json, four_threshold_map,
+  read through covast.sizing.quant2b_statemap.load_statemap).
 - stress: VIN 3.0 V in both pulses, VDD 1.3 V: the largest tap or reference node voltage over the run, and
   every DUT node's waveform for the device check.
 
@@ -134,10 +136,25 @@ def load_timing(sizing_path: Path | None = None) -> dict:
     s = q.load_sizing(sizing_path)
     t = {"t_q": s["t_q_s"], "t_en": s["t_en_s"], "t_clk": s["t_clk_s"],
          "thresholds": list(s["predicted"]["thresholds_realized_v"])}
+    t["map_thresholds"] = load_map_thresholds()
     if not (T_EDGE < t["t_clk"] < t["t_en"] - T_END_GAP and t["t_en"] + T_GATE_BACK < t["t_q"] - T_MOVE - T_LEAD):
         raise BenchError(f"timing t_clk {t['t_clk']}, t_en {t['t_en']}, t_q {t['t_q']} leaves no room "
                          "for the bench's windows")
     return t
+
+
+def load_map_thresholds(path: Path | None = None) -> list[float]:
+    """The state map's four thresholds (four_threshold_map, T1..T4 ascending), read through the
+    map's own loader: the targets thr_err1..4 are measured against."""
+    from covast.sizing import quant2b_statemap as sm
+    try:
+        data = sm.load_statemap(path)
+    except sm.StatemapError as e:
+        raise BenchError(f"the state map cannot be read: {e}") from None
+    th = data["four_threshold_map"]["thresholds"]
+    if [t.get("name") for t in th] != ["T1", "T2", "T3", "T4"]:
+        raise BenchError(f"the state map's thresholds are not T1..T4 in order: {[t.get('name') for t in th]}")
+    return [float(t["vin"]) for t in th]
 
 
 def case_plan(case: str, cond: dict, timing: dict) -> dict:
@@ -149,7 +166,8 @@ def case_plan(case: str, cond: dict, timing: dict) -> dict:
         a, b = cond["vin_current"]
         return {"levels": [a, a, b], "vdd": cond["vdd"]}
     if case == "ratios":
-        return {"levels": list(timing["thresholds"]), "vdd": cond["vdd"]}
+        return {"levels": list(timing["thresholds"]), "vdd": cond["vdd"],
+                "map_thresholds": list(timing["map_thresholds"])}
     if case == "stress":
         return {"levels": [cond["vin_stress"]] * 2, "vdd": cond["vdd_stress"]}
     raise BenchError(f"unknown case {case!r} (known: {', '.join(CASES)})")
@@ -495,6 +513,8 @@ def figures(case: str, m: dict, plan: dict, waves: dict | None = None, params: d
             # comparator i holds Ti against its own reference node Ri
             f[f"thr{i}"] = m[f"m_r{i}_end_{k}"] / r
             f[f"ref_frac{i}"] = m[f"m_r{i}_end_{k}"] / m[f"m_vdd_end_{k}"]
+            # the realized threshold against the state map's (the target the placement reserved)
+            f[f"thr_err{i}"] = f[f"thr{i}"] - plan["map_thresholds"][k]
             if not 0 < r < 1:
                 bad.append(f"ratio{i} = {r} outside (0, 1)")
         if not (f["thr1"] < f["thr2"] < f["thr3"] < f["thr4"]):
@@ -567,9 +587,8 @@ def run_one(job: dict) -> dict:
 
 # --------------------------------------------------------------------------- main
 def case_corners(case: str, corner_list: list, nominal: str) -> list:
-    """settle, current and stress at every corner asked for; ratios at the nominal corner."""
-    if case == "ratios":
-        return [c for c in corner_list if c.token == nominal] or [corners_mod.parse(nominal)]
+    """Every case at every corner asked for (the ratios case too: the thresholds' errors are
+    judged at every corner of the set)."""
     return corner_list
 
 

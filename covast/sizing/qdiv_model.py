@@ -13,7 +13,9 @@ drawn sizes with the gate at VDD, the input switch's gate charge over a VIN swin
   - TOP - the tap string's devices - VSS; VDD - RR1's devices - VREF - RR0's devices - RB -
   R_r - VSS; the reference nodes R1..R4 hang from VREF on one device each and carry no DC
   current, so each sits at VREF. Pulse i is at the sizing's realized threshold i; ratio_i =
-  V(Ti) / VIN, ref_frac_i = V(Ri) / VDD, thr_i = V(Ri) / ratio_i.
+  V(Ti) / VIN, ref_frac_i = V(Ri) / VDD, thr_i = V(Ri) / ratio_i; thr_err_i = thr_i - the state
+  map's threshold i (the four_threshold_map's, read with the map's loader: the target, not a
+  computation shared with the bench).
 - Settling (case settle): the same network with every device's capacitance halved to its two
   nodes, each tap's and each reference node's load (the bench's comparator input plus the MIM
   units) and VREF's MIM, R1..R4 behind their devices from VREF, integrated in time by backward
@@ -322,10 +324,18 @@ def prepare(spec: dict, view: str, build_root: Path, sizing_file: Path | None = 
              sz["caps"]["vref_units"], sz["t_q_s"], sz["t_en_s"], sz["t_clk_s"])
     except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as e:
         raise ModelError(f"sizing file {path}: {e}") from None
+    from covast.sizing import quant2b_statemap as sm
+    try:
+        th = sm.load_statemap()["four_threshold_map"]["thresholds"]
+        map_thr = [float(t["vin"]) for t in th]
+    except (sm.StatemapError, KeyError, TypeError, ValueError) as e:
+        raise ModelError(f"the state map's thresholds cannot be read: {e}") from None
+    if len(map_thr) != 4:
+        raise ModelError(f"the state map gives {len(map_thr)} thresholds, not 4")
     vins = sorted({cond["vin_settle_lo"], cond["vin_settle_hi"], cond["vin_current_hi"],
                    cond["vin_current_mid"], cond["vin_stress"], *thr})
     return {"spec": spec, "view": view, "build_root": Path(build_root), "sizing": sz, "cond": cond,
-            "budget": budget, "thr": thr, "vins": vins, "vdd": cond["vdd"], "cache": {}, "wiring": {}}
+            "budget": budget, "thr": thr, "map_thr": map_thr, "vins": vins, "vdd": cond["vdd"], "cache": {}, "wiring": {}}
 
 
 def wire(ctx: dict, corner: str) -> dict:
@@ -366,6 +376,7 @@ def predict(ctx: dict, corner: str, case: str) -> dict:
             # Ri carries no DC current: it sits at VREF
             out[f"thr{i + 1}"] = v["VREF"] / r
             out[f"ref_frac{i + 1}"] = v["VREF"] / vdd
+            out[f"thr_err{i + 1}"] = out[f"thr{i + 1}"] - ctx["map_thr"][i]
         return out
     w = wire(ctx, corner)
     cpl = e["c_per_um"]

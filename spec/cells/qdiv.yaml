@@ -42,7 +42,7 @@ qdiv:
     cases:
       - {name: settle, corners: all, what: "VIN 1.3 V then 3.0 V, one EN pulse each, VDD 1.2 V: each tap and reference node at t_clk against its final value (EN held high), and the time each takes to come within 0.1 mV"}
       - {name: current, corners: all, what: "VIN 3.0 V (two periods) then 2.4 V, EN pulsing: the average VIN current over a whole clock period at each level, the VIN current with EN low (leakage) and the average VDD current"}
-      - {name: ratios, corners: [tt_27], what: "one EN pulse at each realized threshold of the sizing: each tap's fraction of VIN at the pulse's end, each reference node's fraction of VDD, and the thresholds V(Ri) / ratio_i"}
+      - {name: ratios, corners: all, what: "one EN pulse at each realized threshold of the sizing: each tap's fraction of VIN at the pulse's end, each reference node's fraction of VDD, the thresholds V(Ri) / ratio_i and their errors against the state map's thresholds"}
       - {name: stress, corners: all, what: "VIN 3.0 V, VDD 1.3 V, EN pulsing: the largest tap or reference node voltage (and every node's waveform for the device check)"}
     figures:
       - {name: settle_err_max, unit: V, what: "largest |value at t_clk - final value| of T1..T4 and R1..R4, over both VIN levels"}
@@ -63,6 +63,10 @@ qdiv:
       - {name: thr2, unit: V, what: "threshold 2 realized: V(R2) / ratio2"}
       - {name: thr3, unit: V, what: "threshold 3 realized: V(R3) / ratio3"}
       - {name: thr4, unit: V, what: "threshold 4 realized: V(R4) / ratio4"}
+      - {name: thr_err1, unit: V, what: "thr1 minus the state map's threshold 1 (four_threshold_map, T1)"}
+      - {name: thr_err2, unit: V, what: "thr2 minus the state map's threshold 2 (four_threshold_map, T2)"}
+      - {name: thr_err3, unit: V, what: "thr3 minus the state map's threshold 3 (four_threshold_map, T3)"}
+      - {name: thr_err4, unit: V, what: "thr4 minus the state map's threshold 4 (four_threshold_map, T4)"}
       - {name: tap_max, unit: V, what: "largest voltage of T1..T4 and R1..R4 over the stress run"}
     run_table:
       - {figure: settle_err_max, heading: "settle err (uV)", scale: 1e6, format: ".2f"}
@@ -75,6 +79,10 @@ qdiv:
       - {figure: thr2, heading: "thr2 (V)", scale: 1, format: ".4f"}
       - {figure: thr3, heading: "thr3 (V)", scale: 1, format: ".4f"}
       - {figure: thr4, heading: "thr4 (V)", scale: 1, format: ".4f"}
+      - {figure: thr_err1, heading: "thr err1 (mV)", scale: 1e3, format: ".2f"}
+      - {figure: thr_err2, heading: "thr err2 (mV)", scale: 1e3, format: ".2f"}
+      - {figure: thr_err3, heading: "thr err3 (mV)", scale: 1e3, format: ".2f"}
+      - {figure: thr_err4, heading: "thr err4 (mV)", scale: 1e3, format: ".2f"}
       - {figure: tap_max, heading: "tap max (V)", scale: 1, format: ".4f"}
   conditions:
     vdd: {value: 1.2, unit: V, held_by: bench, note: "the lower domain's nominal level"}
@@ -126,7 +134,35 @@ qdiv:
       worst: max
       cases: [ratios]
       gates: false
-      note: "The realized thresholds at tt_27 (no mismatch); their error over the Monte Carlo draws is row 5's, judged on the quantizer."
+      note: "The realized thresholds at every corner of the set (no mismatch); their error over the Monte Carlo draws is row 5's, judged on the quantizer."
+    - name: thr1_placement
+      kind: abs_max
+      figure: thr_err1
+      limit_from: {budget: quantizer_threshold}
+      gates: true
+      cases: [ratios]
+      note: "The divider's nominal threshold 1 (no mismatch, the comparators as capacitors) minus the state map's threshold 1, at every corner of the set, within the window budget's quantizer share (25 mV, equal to row 5's limit): the threshold must sit inside the share its placement reserved. A derived budget judged on the divider alone; row 5 itself (mean + 3 sigma with the comparators) is judged on the quantizer."
+    - name: thr2_placement
+      kind: abs_max
+      figure: thr_err2
+      limit_from: {budget: quantizer_threshold}
+      gates: true
+      cases: [ratios]
+      note: "As thr1_placement, threshold 2."
+    - name: thr3_placement
+      kind: abs_max
+      figure: thr_err3
+      limit_from: {budget: quantizer_threshold}
+      gates: true
+      cases: [ratios]
+      note: "As thr1_placement, threshold 3."
+    - name: thr4_placement
+      kind: abs_max
+      figure: thr_err4
+      limit_from: {budget: quantizer_threshold}
+      gates: true
+      cases: [ratios]
+      note: "As thr1_placement, threshold 4."
   gates:
     - id: drc
       report: signoff/drc.json
@@ -166,6 +202,10 @@ qdiv:
       thr2: {abs: 0.0, rel: 0.002, why: "As thr1."}
       thr3: {abs: 0.0, rel: 0.002, why: "As thr1."}
       thr4: {abs: 0.0, rel: 0.002, why: "As thr1."}
+      thr_err1: {abs: 3.4e-3, rel: 0.0, why: "thr1 minus the state map's threshold 1: thr1's own tolerance as an absolute one (0.2 % of 1.698 V, 3.4 mV; the map's threshold is an exact target, not a model). The value the bench sees at the committed design is tens of uV (attempt 3, schematic, tt_27: +0.03 mV), below this resolution: neither a factor of 2 nor a swapped sign is caught there (the check's 25 mV limit is what gates). Above the resolution both are: a factor of 2 is caught where |thr_err1| > 3.4 mV, a swapped sign where |thr_err1| > 1.7 mV (e.g. the statement's resistor cut, +8.5 mV at threshold 1)."}
+      thr_err2: {abs: 3.8e-3, rel: 0.0, why: "As thr_err1 with thr2's 0.2 % (1.904 V, 3.8 mV): a factor of 2 caught above 3.8 mV, a swapped sign above 1.9 mV; at the committed design (+0.03 mV) below the resolution."}
+      thr_err3: {abs: 4.2e-3, rel: 0.0, why: "As thr_err1 with thr3's 0.2 % (2.110 V, 4.2 mV): a factor of 2 caught above 4.2 mV, a swapped sign above 2.1 mV; at the committed design (+0.04 mV) below the resolution."}
+      thr_err4: {abs: 5.9e-3, rel: 0.0, why: "As thr_err1 with thr4's 0.2 % (2.934 V, 5.9 mV): a factor of 2 caught above 5.9 mV, a swapped sign above 2.9 mV (the resistor cut's +35.7 mV: both caught); at the committed design (+0.07 mV) below the resolution."}
       tap_max: {abs: 0.0, rel: 0.02, why: "The largest tap at VIN 3.0 V: the model's T1 final value (VIN ratio1), or VDD (the reference nodes with EN low): 2 %. Seen at ci_short (attempt 3): the schematic within 0.6 mV, the extracted view within 2.1 mV (attempt 1's layout was 15-17 mV higher: the reference string's rise to VDD when EN falls coupled into the taps' columns; the model leaves such coupling out). A factor of 2 is far outside, and the least tap (T4, 33 % lower) reported as the largest is caught."}
       t_settle_max: {abs: 0.05e-6, rel: 0.2, why: "Time to 0.1 mV from the off state: the model's backward-Euler chain (2 ns steps) against the waveform: 0.05 us plus 20 %. Seen at ci_short (attempt 2): 15 % of the tolerance on the schematic, 30 % extracted (the model 0.2-0.4 us shorter: the extracted wiring it adds is a mean per node). A factor of 2 on the time constant doubles it (about 6 us more): caught; so is a settling read from the wrong edge."}
       settle_err_max: {abs: 5e-6, rel: 0.4, why: "The tail left at t_clk: the model's chain is within nanovolts at t_clk; the bench sees 2-3.4 uV, its own integration floor (reltol 1e-5), not the circuit (11 % of the tolerance on the schematic, 45 % extracted). 5 uV plus 40 % catches a tap left unsettled by a factor of 2 on the time constant (tens of mV at t_clk) but not a factor of 2 on the floor: t_settle_max carries the settling's factor-of-2 check."}
@@ -201,4 +241,9 @@ qdiv:
     - id: qdiv_spacing_cut
       what: "two resistor rows' urpm closer than urpm.2"
       must_fail: drc
+      status: built
+    - id: qdiv_divider_cut_10pct
+      what: "the statement's fault: the tap string's lowest device (RS0) 10 % shorter in the schematic and the layout (patch qdiv_resistor_cut_10pct); every threshold rises, T4 by +35.7 mV (ratios case, schematic, tt_27), past the quantizer share's 25 mV: thr4_placement fails"
+      must_fail: spec
+      covers: fault.divider_cut_10pct
       status: built
