@@ -378,7 +378,7 @@ def test_stress_sanity_fails_a_tap_above_vin():
 
 
 def test_ratios_figures_and_sanity():
-    plan = {"levels": [1.7, 2.1, 2.4, 2.5], "vdd": 1.2}
+    plan = {"levels": [1.7, 2.1, 2.4, 2.5], "vdd": 1.2, "map_thresholds": [1.69, 2.11, 2.40, 2.52]}
     m = {}
     for k, (vin, r) in enumerate(zip(plan["levels"], (0.49, 0.395, 0.343, 0.330))):
         m[f"m_vin_end_{k}"] = vin
@@ -390,6 +390,10 @@ def test_ratios_figures_and_sanity():
     assert not bad and f["thr1"] == pytest.approx(0.8333 / 0.49) and f["ref_frac1"] == pytest.approx(0.8333 / 1.2)
     # threshold 2 and ref_frac2 read R2 (not R1, not another node), at pulse 2
     assert f["thr2"] == pytest.approx(0.8300 / 0.395) and f["ref_frac2"] == pytest.approx(0.8300 / 1.2)
+    # thr_err_i: threshold i minus the map's threshold i (sign kept, each against its own target)
+    for i, t in enumerate(plan["map_thresholds"], 1):
+        assert f[f"thr_err{i}"] == pytest.approx(f[f"thr{i}"] - t)
+    assert f["thr_err1"] > 0 > f["thr_err2"]
     m["m_t1_end_0"], m["m_t2_end_1"] = m["m_t2_end_1"] / 2.1 * 1.7, m["m_t1_end_0"] / 1.7 * 2.1
     _, bad, _ = bench.figures("ratios", m, plan)
     assert any("rising" in b for b in bad)
@@ -515,3 +519,145 @@ def test_specification_fragment(sizing):
     assert lim["settle_budget"] == {"max": 1e-4} and lim["tap_stress"] == {"max": 1.8}
     # every budget is derived, never a specification limit
     assert all(b["derived"] is True for b in spec["cells"]["qdiv"]["budgets"].values())
+
+
+# --------------------------------------------------------------------------- threshold placement
+def test_map_thresholds_read_through_the_maps_loader(tmp_path):
+    from covast.sizing import quant2b_statemap as sm
+    got = bench.load_map_thresholds()
+    want = [t["vin"] for t in sm.load_statemap()["four_threshold_map"]["thresholds"]]
+    assert got == want and got == sorted(got) and len(got) == 4
+    with pytest.raises(bench.BenchError, match="state map"):
+        bench.load_map_thresholds(tmp_path / "none.json")
+    bad = tmp_path / "garbled.json"
+    bad.write_text("{not json")
+    with pytest.raises(bench.BenchError, match="state map"):
+        bench.load_map_thresholds(bad)
+    data = sm.load_statemap()
+    data["four_threshold_map"]["thresholds"] = data["four_threshold_map"]["thresholds"][:3]
+    bad.write_text(json.dumps(data))
+    with pytest.raises(bench.BenchError, match="state map"):
+        bench.load_map_thresholds(bad)
+
+
+def test_ratios_case_runs_at_every_corner():
+    spec = spec_mod.load_spec()
+    c = spec_mod.cell_spec(spec, "qdiv")
+    every = spec_mod.case_corners(c, "settle")
+    assert spec_mod.case_corners(c, "ratios") == every and len(every) > 1
+    toks = [object(), object(), object()]
+    assert bench.case_corners("ratios", toks, "tt_27") == toks
+
+
+def _synthetic_results(spec, thr_errs: dict | None = None):
+    """A passing results document of both views: every record the bench owes, each figure of its
+    case at a plausible value; thr_errs {(view, corner, i): value} overrides."""
+    from covast import verdict as V  # noqa: F401
+    c = spec_mod.cell_spec(spec, "qdiv")
+    base = {"settle": {"settle_err_max": 3e-6, "t_settle_max": 6.1e-6},
+            "current": {"i_vin_avg_3v0": 5.7e-6, "i_vin_avg_2v4": 4.4e-6, "i_vin_leak_3v0": 1e-11, "i_vdd_avg": 1.03e-5},
+            "ratios": {**{f"ratio{i}": r for i, r in enumerate((0.49, 0.44, 0.40, 0.29), 1)},
+                       **{f"ref_frac{i}": 0.69 for i in range(1, 5)},
+                       **{f"thr{i}": t for i, t in enumerate((1.698, 1.904, 2.11, 2.934), 1)},
+                       **{f"thr_err{i}": 5e-5 for i in range(1, 5)}},
+            "stress": {"tap_max": 1.46}}
+    out = {}
+    for view in ("sch", "pex"):
+        recs = []
+        for corner, case in spec_mod.expected_records(c):
+            figs = dict(base[case])
+            if case == "ratios":
+                for i in range(1, 5):
+                    figs[f"thr_err{i}"] = (thr_errs or {}).get((view, corner, i), figs[f"thr_err{i}"])
+            recs.append({"corner": corner, "case": case, "status": "ok", "reason": "",
+                         "rc_corner": "none" if view == "sch" else "nominal", "figures": figs})
+        out[view] = {"cell": "qdiv", "view": view, "command": "test", "commit": "test", "records": recs}
+    return c, out
+
+
+def _judge(spec, results):
+    from covast import verdict as V
+    return {r.name: r for r in V.judge_cell(spec, "qdiv", results)}
+
+
+def test_placement_checks_gate_with_the_quantizer_share():
+    spec = spec_mod.load_spec()
+    c, res = _synthetic_results(spec)
+    r = _judge(spec, res)
+    for i in range(1, 5):
+        x = r[f"thr{i}_placement"]
+        assert x.gating and x.passed and x.limit == 25e-3 and x.side == "abs_max", (x.name, x.reason)
+    assert spec_mod.budget_share(spec, "quantizer_threshold") == 25e-3
+
+
+@pytest.mark.parametrize("i", [1, 2, 3, 4])
+@pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
+@pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
+def test_placement_just_past_and_inside_the_limit(i, sign, past):
+    """25.0 mV + epsilon fails, 25.0 mV - epsilon passes, on each side (a record at one corner
+    of the extracted view; the others at a few tens of uV)."""
+    spec = spec_mod.load_spec()
+    c = spec_mod.cell_spec(spec, "qdiv")
+    corner = spec_mod.case_corners(c, "ratios")[-1]
+    v = sign * (25e-3 + (1e-7 if past else -1e-7))
+    _, res = _synthetic_results(spec, {("pex", corner, i): v})
+    r = _judge(spec, res)
+    x = r[f"thr{i}_placement"]
+    assert x.passed is (not past), x.reason
+    assert x.worst_value == pytest.approx(v) and x.corner == corner and x.view == "pex"
+    for j in {1, 2, 3, 4} - {i}:
+        assert r[f"thr{j}_placement"].passed
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["order", "reversed"])
+def test_placement_worst_is_the_greatest_magnitude_in_both_orders(reverse):
+    """Unequal errors at two corners and both views, in both orders of the records: the check
+    reports the greatest magnitude with its sign (a min/max swap or a lost sign fails)."""
+    spec = spec_mod.load_spec()
+    c = spec_mod.cell_spec(spec, "qdiv")
+    cs = spec_mod.case_corners(c, "ratios")
+    over = {("sch", cs[0], 4): 3e-3, ("pex", cs[1], 4): -30e-3, ("sch", cs[-1], 4): 20e-3}
+    _, res = _synthetic_results(spec, over)
+    for doc in res.values():
+        doc["records"] = doc["records"][::-1] if reverse else doc["records"]
+    x = _judge(spec, res)["thr4_placement"]
+    assert not x.passed and x.worst_value == pytest.approx(-30e-3)
+    assert (x.view, x.corner) == ("pex", cs[1])
+
+
+@pytest.mark.parametrize("garble", ["drop", "nan", "failed"])
+def test_placement_without_its_figure_fails(garble):
+    spec = spec_mod.load_spec()
+    _, res = _synthetic_results(spec)
+    rec = next(r for r in res["sch"]["records"] if r["case"] == "ratios")
+    if garble == "drop":
+        rec["figures"].pop("thr_err2")
+    elif garble == "nan":
+        rec["figures"]["thr_err2"] = float("nan")
+    else:
+        rec["status"], rec["reason"] = "failed", "ngspice exit status 1"
+    assert not _judge(spec, res)["thr2_placement"].passed
+
+
+def test_model_predicts_the_threshold_errors(sizing):
+    ctx = _ctx(sizing)
+    r = model.predict(ctx, "tt_27", "ratios")
+    for i in range(1, 5):
+        assert r[f"thr_err{i}"] == pytest.approx(r[f"thr{i}"] - ctx["map_thr"][i - 1])
+
+
+@pytest.mark.parametrize("i", [1, 2, 3, 4])
+def test_threshold_error_tolerances_catch_factor_two_and_sign_above_the_resolution(i):
+    """The tolerance (abs) catches a factor of 2 where |thr_err| > abs and a swapped sign where
+    |thr_err| > abs / 2; the resistor cut's shifts (+8.5 .. +35.7 mV) are caught at threshold 4,
+    and the swapped sign at every threshold."""
+    spec = spec_mod.load_spec()
+    t = spec["cells"]["qdiv"]["independent"]["tolerances"][f"thr_err{i}"]
+    thr_t = spec["cells"]["qdiv"]["independent"]["tolerances"][f"thr{i}"]
+    assert t["rel"] == 0 and 0 < t["abs"] <= thr_t["rel"] * 2.94 + 1e-4
+    cut = {1: 8.46e-3, 2: 11.75e-3, 3: 15.53e-3, 4: 35.66e-3}[i]
+    ok = lambda bench_v, model_v: abs(bench_v - model_v) <= t["abs"] + t["rel"] * abs(model_v)
+    assert not ok(-cut, cut)                           # sign swapped
+    assert ok(cut, cut) and ok(cut + 0.9 * t["abs"], cut)
+    if cut > t["abs"]:
+        assert not ok(2 * cut, cut) and not ok(cut / 2, cut) or cut / 2 <= t["abs"]
