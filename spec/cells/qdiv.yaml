@@ -202,10 +202,10 @@ qdiv:
       thr2: {abs: 0.0, rel: 0.002, why: "As thr1."}
       thr3: {abs: 0.0, rel: 0.002, why: "As thr1."}
       thr4: {abs: 0.0, rel: 0.002, why: "As thr1."}
-      thr_err1: {abs: 3.4e-3, rel: 0.0, why: "thr1 minus the state map's threshold 1: thr1's own tolerance as an absolute one (0.2 % of 1.698 V, 3.4 mV; the map's threshold is an exact target, not a model). The value the bench sees at the committed design is tens of uV (attempt 3, schematic, tt_27: +0.03 mV), below this resolution: neither a factor of 2 nor a swapped sign is caught there (the check's 25 mV limit is what gates). Above the resolution both are: a factor of 2 is caught where |thr_err1| > 3.4 mV, a swapped sign where |thr_err1| > 1.7 mV (e.g. the statement's resistor cut, +8.5 mV at threshold 1)."}
-      thr_err2: {abs: 3.8e-3, rel: 0.0, why: "As thr_err1 with thr2's 0.2 % (1.904 V, 3.8 mV): a factor of 2 caught above 3.8 mV, a swapped sign above 1.9 mV; at the committed design (+0.03 mV) below the resolution."}
-      thr_err3: {abs: 4.2e-3, rel: 0.0, why: "As thr_err1 with thr3's 0.2 % (2.110 V, 4.2 mV): a factor of 2 caught above 4.2 mV, a swapped sign above 2.1 mV; at the committed design (+0.04 mV) below the resolution."}
-      thr_err4: {abs: 5.9e-3, rel: 0.0, why: "As thr_err1 with thr4's 0.2 % (2.934 V, 5.9 mV): a factor of 2 caught above 5.9 mV, a swapped sign above 2.9 mV (the resistor cut's +35.7 mV: both caught); at the committed design (+0.07 mV) below the resolution."}
+      thr_err1: {abs: 3.4e-3, rel: 0.0, why: "thr1 minus the state map's threshold 1: thr1's own tolerance as an absolute one (0.2 % of 1.698 V, 3.4 mV; the map's threshold is an exact target, not a model). The values the bench sees at the committed design are under 0.6 mV (make signoff at 0f4125d, ci_short, both views: -0.44 .. +0.58 mV over the four thresholds; the model within 21 % of this tolerance), below this resolution: neither a factor of 2 nor a swapped sign is caught there (the check's 25 mV limit is what gates). Above the resolution both are: a factor of 2 is caught where |thr_err1| > 3.4 mV, a swapped sign where |thr_err1| > 1.7 mV (e.g. the statement's resistor cut, +8.5 mV at threshold 1)."}
+      thr_err2: {abs: 3.8e-3, rel: 0.0, why: "As thr_err1 with thr2's 0.2 % (1.904 V, 3.8 mV): a factor of 2 caught above 3.8 mV, a swapped sign above 1.9 mV; at the committed design (under 0.6 mV) below the resolution."}
+      thr_err3: {abs: 4.2e-3, rel: 0.0, why: "As thr_err1 with thr3's 0.2 % (2.110 V, 4.2 mV): a factor of 2 caught above 4.2 mV, a swapped sign above 2.1 mV; at the committed design (under 0.6 mV) below the resolution."}
+      thr_err4: {abs: 5.9e-3, rel: 0.0, why: "As thr_err1 with thr4's 0.2 % (2.934 V, 5.9 mV): a factor of 2 caught above 5.9 mV, a swapped sign above 2.9 mV (the resistor cut's +35.7 mV: both caught); at the committed design (under 0.6 mV) below the resolution."}
       tap_max: {abs: 0.0, rel: 0.02, why: "The largest tap at VIN 3.0 V: the model's T1 final value (VIN ratio1), or VDD (the reference nodes with EN low): 2 %. Seen at ci_short (attempt 3): the schematic within 0.6 mV, the extracted view within 2.1 mV (attempt 1's layout was 15-17 mV higher: the reference string's rise to VDD when EN falls coupled into the taps' columns; the model leaves such coupling out). A factor of 2 is far outside, and the least tap (T4, 33 % lower) reported as the largest is caught."}
       t_settle_max: {abs: 0.05e-6, rel: 0.2, why: "Time to 0.1 mV from the off state: the model's backward-Euler chain (2 ns steps) against the waveform: 0.05 us plus 20 %. Seen at ci_short (attempt 2): 15 % of the tolerance on the schematic, 30 % extracted (the model 0.2-0.4 us shorter: the extracted wiring it adds is a mean per node). A factor of 2 on the time constant doubles it (about 6 us more): caught; so is a settling read from the wrong edge."}
       settle_err_max: {abs: 5e-6, rel: 0.4, why: "The tail left at t_clk: the model's chain is within nanovolts at t_clk; the bench sees 2-3.4 uV, its own integration floor (reltol 1e-5), not the circuit (11 % of the tolerance on the schematic, 45 % extracted). 5 uV plus 40 % catches a tap left unsettled by a factor of 2 on the time constant (tens of mV at t_clk) but not a factor of 2 on the floor: t_settle_max carries the settling's factor-of-2 check."}

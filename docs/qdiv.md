@@ -185,6 +185,64 @@ RS0's lowest device 90.19 um in the schematic and the layout), applied to a copy
 case at tt_27 (schematic) gives 1.70649, 1.91578, 2.12557, 2.96973 V: **T4 +35.66 mV**, T3
 +15.53, T2 +11.75, T1 +8.46 mV (attempt 2's, as the string is unchanged).
 
+### Threshold placement check (thr1..4_placement) and the statement's resistor cut
+
+The statement's fault "a divider resistor cut by 10 %, which shifts a quantizer threshold past
+its limit" now fails a gate of the divider itself.
+
+- **Figures** (`covast/benches/qdiv.py`, ratios case): thr_err1..4 = thr_i (V(Ri) / ratio_i, the
+  VIN at which Ti equals Ri) minus the state map's threshold i (cells/quant2b/statemap.json,
+  four_threshold_map, read through `covast.sizing.quant2b_statemap.load_statemap`; a missing,
+  garbled or short map fails the bench). The ratios case now runs at **every corner of the set**
+  (it ran at tt_27 only): `case_corners` returns the set for every case, the specification's
+  case says `corners: all`.
+- **Checks** (spec/cells/qdiv.yaml): four gating checks thr1_placement .. thr4_placement, kind
+  abs_max on thr_err_i, `limit_from: {budget: quantizer_threshold}` (the window budget's
+  quantizer share, 25 mV, equal to row 5's limit): the divider's nominal threshold (no
+  mismatch, comparators as capacitors) inside the share its placement reserved. One check per
+  threshold (no combined worst figure), so the only worst pick is the checker's own over
+  records (greatest magnitude, sign kept), tested in both orders of the records.
+- **Independent model**: thr_err_i = its thr_i minus the map's threshold i; tolerance abs
+  3.4, 3.8, 4.2, 5.9 mV (thr_i's 0.2 % made absolute), rel 0. A factor of 2 is caught where
+  |thr_err_i| is above that, a swapped sign above half of it; at the committed design the
+  values are under 0.6 mV, **below the resolution: neither is caught there** (the 25 mV check
+  gates). On the resistor cut (+35.7 mV at T4) both would be caught.
+- **Tests** (tests/test_qdiv.py): a synthetic results document of both views with every owed
+  record; thr_err_i at 25.0 mV + 0.1 uV fails and at 25.0 mV - 0.1 uV passes, above and below
+  zero, for each i; unequal errors at three records (+3, -30, +20 mV) give -30 mV in both
+  orders; the figure dropped, NaN or its record failed fails the check; the map loader's
+  errors; the model's prediction; the tolerances against the cut's shifts.
+
+`make signoff CELL=qdiv JOBS=2` at 0f4125d: **PASSED** (DRC 0/0/0, LVS match, ring, R+C
+extraction 2354 -> 388, devices on both views, spec gate 6 gating checks on both views,
+independent model PASS 12 records per view). thr_err (mV) at ci_short:
+
+| corner | view | thr_err1 | thr_err2 | thr_err3 | thr_err4 |
+|---|---|---|---|---|---|
+| tt_27 | sch | +0.03 | +0.03 | +0.04 | +0.07 |
+| ss_m40 | sch | +0.01 | -0.08 | -0.12 | -0.16 |
+| ff_125 | sch | +0.21 | +0.32 | +0.38 | +0.58 |
+| tt_27 | pex | -0.29 | -0.28 | -0.21 | -0.09 |
+| ss_m40 | pex | -0.38 | -0.44 | -0.36 | -0.22 |
+| ff_125 | pex | -0.10 | +0.00 | +0.10 | +0.32 |
+
+Worst per check: thr1 -0.38 mV (pex ss_m40), thr2 -0.44 mV (pex ss_m40), thr3 +0.38 mV
+(sch ff_125), thr4 +0.58 mV (sch ff_125); margin at least 24.4 mV. The model's largest
+difference: thr_err4 -1.22 mV at ss_m40 (21 % of its tolerance). The datasheet, pictures and
+figures were published from this run (`make publish CELL=qdiv`, committed at b5084db). After
+it, only the thr_err tolerances' `why` text changed (the figures above quoted in it).
+
+**The fault**: tests/faults/qdiv_faults.yaml, id qdiv_divider_cut_10pct (specification: cell
+qdiv, must_fail spec, covers fault.divider_cut_10pct, built; the item fault.divider_cut_10pct
+in spec/covast.yaml is now built), patch qdiv_resistor_cut_10pct.patch, gate `spec`
+(`make sim CELL=qdiv CORNERS=tt_27` on a patched copy). `.venv/bin/python -m pytest -q
+tests/test_faults.py -k qdiv` at 5f38f53: **8 passed** (25 s): the seven LVS/DRC faults and qdiv_divider_cut_10pct, whose gate fails with the expected line. On the patched copy the checker
+prints `FAIL thr4_placement: worst 0.0357305 at sch tt_27/ratios limit abs_max 0.025
+(derived) margin -0.01073`; thr1..3_placement pass at +8.49, +11.78, +15.57 mV. The
+quantizer's own section still lists a fault with id qdiv_resistor_cut_10pct (not_built,
+attempt 1's +3.54 mV, the same covers); it is its owner's file and was not edited here: the
+divider's entry has a different id so that a fault id names one cell.
+
 ### What the quantizer changes (its owner's files; not edited here)
 
 - qdiv's ports: `VIN EN VDD VSS T1 T2 T3 T4 R1 R2 R3 R4` (12; VREF is gone from the port list).
@@ -206,6 +264,7 @@ case at tt_27 (schematic) gives 1.70649, 1.91578, 2.12557, 2.96973 V: **T4 +35.6
     make signoff CELL=qdiv JOBS=2
     python -m covast.sizing.qdiv_kick --matrix --jobs 2 [--pex] --cmp-netlist build/clkcmp_ref/clkcmp.spice
     .venv/bin/python -m pytest -q tests/test_qdiv.py tests/test_faults.py -k qdiv
+    COVAST_REFERENCE=/work/shared/reference .venv/bin/python -m pytest -q tests/test_qdiv.py tests/test_spec.py tests/test_generic.py
 
 ### Not done, and open points (attempt 3)
 
