@@ -7,10 +7,20 @@ they can drop in. The specification is the client's statement of work; its bindi
 table, stretch rows, corner sets and every block, bench, proof, fault and view it
 names live, with their status, in the one specification file `spec/covast.yaml`.
 
-Today one cell goes through the whole sign-off spine: the 2:1 ladder `ladder21`
-(small form), see the design note "The 2:1 ladder cell (`ladder21`), small form" in
-`docs/`. Everything not yet built stands on the unmet
-list (`make unmet`).
+Cells with a sign-off section in the specification (`spec/covast.yaml`, and one file per
+newer cell in `spec/cells/`):
+
+| cell | block | signed off in CI | design note |
+|---|---|---|---|
+| `ladder21` | 2:1 ladder, small form (not reconfigurable) | yes | "The 2:1 ladder cell (`ladder21`), small form" |
+| `qdiv` | the quantizer's duty-cycled res_xhigh_po divider with its thick-oxide input switch | yes | `docs/qdiv.md` |
+| `clkcmp` | clocked comparator (StrongARM latch and SR latch) | no: its sign-off takes about 14 min on 2 cores (Monte Carlo on both views); run `make signoff CELL=clkcmp` | `docs/clkcmp.md` |
+| `quant2b` | 2-bit quantizer: one `qdiv` and four `clkcmp`, guard ring | no: its extracted view is over the flow's 4,000-resistor limit after reduction, so its sign-off does not pass | `docs/quant2b.md` |
+
+The state map that sets the quantizer's thresholds (and the storage energy by the paper's
+equation (1)) is `python -m covast.sizing.quant2b_statemap` (design note "State map and
+quantizer thresholds", `docs/statemap.md`); the layout primitives are described in
+`docs/prims.md`. Everything not yet built stands on the unmet list (`make unmet`).
 
 ## Two commands for a fresh machine
 
