@@ -51,7 +51,7 @@ def test_sizing_check_fails_on_a_changed_committed_file(tmp_path):
     shutil.copytree(paths.CELLS / "clkcmp", out)
     assert sizing.main(["--check", "--out", str(out)]) == 0
     p = out / "clkcmp_sizes.spice"
-    p.write_text(p.read_text().replace("PAIR_W=38", "PAIR_W=37"))
+    p.write_text(p.read_text().replace("PAIR_W=40", "PAIR_W=39"))
     assert sizing.main(["--check", "--out", str(out)]) == 1
 
 
@@ -109,7 +109,7 @@ def test_netlist_devices_equal_the_sizing(sch_netlist, monkeypatch):
     assert got["mos"] == sizing.expected_counts(sizing.load_sizing())["mos"]
 
 
-@pytest.mark.parametrize("edit", [("PAIR_W=38", "PAIR_W=37.5"),
+@pytest.mark.parametrize("edit", [("PAIR_W=40", "PAIR_W=39.5"),
                                   ("XLNN RSTB SETB XN VSS", "XLNN RSTB SETB XP VSS"),
                                   ("XSRP SETB OUTN OUTP VDD VSS", "XSRP OUTN SETB OUTP VDD VSS")])
 def test_netlist_check_fails_on_an_edited_netlist(sch_netlist, monkeypatch, edit):

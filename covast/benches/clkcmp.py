@@ -664,9 +664,8 @@ def finish_waves(folder: Path) -> dict:
     raw = folder / "tran.raw"
     if not raw.is_file():
         raise RunError("waveform file tran.raw missing")
-    w = dut_nodes(read_raw(raw))
-    np.savez_compressed(folder / "nodes.npz", **w)
     full = read_raw(raw)
+    np.savez_compressed(folder / "nodes.npz", **dut_nodes(full))
     raw.unlink()
     return full
 

@@ -101,8 +101,8 @@ FIXED = {
     "LATP": (PMOS, 0.15, 2.0, 2),
     "RSTO": (PMOS, 0.15, 1.0, 1),
     "RSTI": (PMOS, 0.15, 1.0, 1),
-    "NANDN": (NMOS, 0.15, 4.0, 2),
-    "NANDP": (PMOS, 0.15, 0.42, 1),
+    "NANDN": (NMOS, 0.15, 6.0, 2),
+    "NANDP": (PMOS, 0.15, 2.0, 1),
 }
 CLASSES = ("TAIL", "PAIR", "DUM", "LATN", "LATP", "RSTO", "RSTI", "NANDN", "NANDP")
 DEVICE_MODELS = {k: (FIXED[k][0] if k in FIXED else NMOS) for k in CLASSES}

@@ -128,7 +128,7 @@ clkcmp:
       offset_3sig: {abs: 0.0, rel: 0.40, why: "3 sigma of the Pelgrom prediction; the bench's 32-draw value is 1.19 times it (its own sampling error about 13 % per sigma). A doubled bench value (2.4 times the prediction) fails; a halved one (0.59) fails by a hair (0.41 > 0.40)."}
       offset_sigma: {abs: 0.0, rel: 0.40, why: "as offset_3sig: the bench is 1.15 times the prediction; doubled (2.3) and halved (0.58) both fail."}
       offset_mean: {abs: 0.6e-3, rel: 0.0, why: "zero by symmetry; three standard errors of a 32-draw mean (sigma 1.1 mV / sqrt(32) = 0.2 mV): an asymmetric circuit moving the mean by more than 0.6 mV fails. Neither a factor nor a sign is meaningful on a figure whose prediction is zero."}
-      offset_hyst: {abs: 20e-6, rel: 0.0, why: "zero by design (each StrongARM output drives the NAND's nFET next to VSS: a load that does not change with the latch's state); the sizing measured -1.8 uV at tt_27. With the output on the top nFET the hysteresis was about 100 uV at tt_27 during the design: it fails."}
+      offset_hyst: {abs: 50e-6, rel: 0.0, why: "zero by design (each StrongARM output drives the NAND's nFET next to VSS, a load that does not change with the latch's state); the sizing measured +16.5 uV at tt_27 (the NAND pFETs' Miller feedback). The tolerance bounds it at 50 uV: a state-dependent load on the latch outputs (the StrongARM output on the NAND's top nFET) fails."}
       n_draws: {abs: 0, rel: 0.0, why: "the count of the Monte Carlo set's CI form, exactly (a release run, 200 draws, is held against its own count by the bench's record)."}
       decision_time_1mv: {abs: 0.0, rel: 0.40, why: "the model falls short by 25-35 % (the regeneration's time constant at the operating point is shorter than the transient's); doubled fails everywhere; halved (0.65-0.68 of the prediction) is not caught."}
       decision_time_10mv: {abs: 0.0, rel: 0.40, why: "shortfall 20-27 %: doubled fails; halved is caught where the shortfall is under 20 %."}
