@@ -29,6 +29,9 @@ covast.benches.clkcmp or its measures).
   its source falls from V_T0 to 0 and its drain from VDD to 0, and, at the reset edge, the
   reverse; the kick is the larger move of the gate from vcm.
 - function: rail-to-rail CMOS outputs: function_level 1, function_errors 0.
+- extracted view: the wiring capacitance of XP/XN, SETB/RSTB, OUTP/OUTN, TAIL and INP/INN (every
+  capacitor of the extracted netlist at the corner's RC pair touching the net) is added on the test
+  circuits' nodes of those nets; everything else as on the schematic view.
 
 API: prepare(spec, view, build_root) -> ctx; predict(ctx, corner, case) -> {figure: value};
 ModelError for anything it cannot predict. Device runs are cached per corner and supply in the
@@ -109,8 +112,13 @@ def _m(d: dict, model_only=False):
     return f"{d['model']} W={w!r} L={float(d['L'])!r} nf={int(d['nf'])}"
 
 
-def device_deck(devs: dict, vdd: float, vcm: float, c_out: float, temp: float) -> tuple[str, list]:
-    """Test circuits of the devices (ideal sources only); returns (deck, printed names)."""
+def device_deck(devs: dict, vdd: float, vcm: float, c_out: float, temp: float,
+                par: dict | None = None) -> tuple[str, list]:
+    """Test circuits of the devices (ideal sources only); returns (deck, printed names). par: the
+    extracted view's wiring capacitance (F) of the nets X (XP/XN), O (SETB/RSTB), L (OUTP/OUTN),
+    T (TAIL) and IN (INP/INN), added on the test circuits' nodes of those nets (none on the
+    schematic view)."""
+    par = {k: float((par or {}).get(k, 0.0)) for k in ("X", "O", "L", "T", "IN")}
     P, T, LN, LP = devs["PAIR"], devs["TAIL"], devs["LATN"], devs["LATP"]
     RO, RI, NN, NP, DM = devs["RSTO"], devs["RSTI"], devs["NANDN"], devs["NANDP"], devs["DUM"]
     L = [f"* {CELL} independent model: device test circuits", ".include @MODELS@", f".temp {temp!r}",
@@ -134,7 +142,7 @@ def device_deck(devs: dict, vdd: float, vcm: float, c_out: float, temp: float) -
          f"XSA1 sn1 sa 0 0 {_m(NN)}", f"XSA2 so sob sn1 0 {_m(NN)}", f"XSA3 so sa vdd vdd {_m(NP)}",
          f"XSA4 so sob vdd vdd {_m(NP)}",
          f"XSB1 sn2 vdd 0 0 {_m(NN)}", f"XSB2 sob so sn2 0 {_m(NN)}", f"XSB3 sob vdd vdd vdd {_m(NP)}",
-         f"XSB4 sob so vdd vdd {_m(NP)}", f"CSO so 0 {c_out!r}", f"CSB sob 0 {c_out!r}",
+         f"XSB4 sob so vdd vdd {_m(NP)}", f"CSO so 0 {c_out + par['L']!r}", f"CSB sob 0 {c_out + par['L']!r}",
          f".ic v(so)=0 v(sob)={vdd!r}",
          # latch nFET threshold at the start of integration (gate VDD, drain VDD, source at VDD - 0.5)
          f"Vxs xs 0 {vdd - 0.5!r}", f"XLT vdd vdd xs 0 {_m(LN)}",
@@ -152,16 +160,17 @@ def device_deck(devs: dict, vdd: float, vcm: float, c_out: float, temp: float) -
          f"Vro ro 0 PWL(0 0 {RAMP!r} {vdd!r})",
          f"XO1 ro 0 vdd 0 {_m(LN)}", f"XO2 ro vdd vdd vdd {_m(LP)}", f"XO3 ro vdd vdd vdd {_m(RO)}",
          f"XO4 vdd ro vdd 0 {_m(LN)}", f"XO5 vdd ro vdd vdd {_m(LP)}",
-         f"XO6 0 ro 0 0 {_m(NN)}", f"XO7 half ro vdd vdd {_m(NP)}",
+         f"XO6 0 ro 0 0 {_m(NN)}", f"XO7 half ro vdd vdd {_m(NP)}", f"CPO ro 0 {par['O'] + 1e-21!r}",
          # SR output ramped 0 -> VDD: its NAND's drains (off), the other NAND's gates, the load
          f"Vrl rl 0 PWL(0 0 {RAMP!r} {vdd!r})",
          f"XL1 rl vdd nml 0 {_m(NN)}", f"XL6 nml 0 0 0 {_m(NN)}",
          f"XL2 rl vdd vdd vdd {_m(NP)}", f"XL3 rl vdd vdd vdd {_m(NP)}",
-         f"XL4 vdd rl 0 0 {_m(NN)}", f"XL5 vdd rl vdd vdd {_m(NP)}", f"CL rl 0 {c_out!r}",
+         f"XL4 vdd rl 0 0 {_m(NN)}", f"XL5 vdd rl vdd vdd {_m(NP)}", f"CL rl 0 {c_out + par['L']!r}",
          # tail node: held at 0 by the tail device (gate high) until 1 ns, then charged by the pair
          # (drains at VDD through Vtd) as in the reset phase; the charge Vtd gives is Q_T
          f"Vtg tg 0 PWL(0 {vdd!r} 1n {vdd!r} 1.1n 0)", f"Vtd td 0 {vdd!r}",
          f"XT1 td cm rt 0 {_m(P)}", f"XT2 td cm rt 0 {_m(P)}", f"XT3 rt tg 0 0 {_m(T)}", f"XT4 rt 0 0 0 {_m(DM)}",
+         f"CPT rt 0 {par['T'] + 1e-21!r}",
          # reset of the X and tail network from its state after a decision: until T_PRE the tail
          # device is on (gate tg2), the RSTI pFETs off (gate rg) and the latch nFETs off (gate rn), so the pair empties XP, XN and
          # the tail node; then the tail turns off and both RSTI pFETs charge XP and XN from VDD
@@ -175,16 +184,17 @@ def device_deck(devs: dict, vdd: float, vcm: float, c_out: float, temp: float) -
          f"XR3 rxa cm rtl 0 {_m(P)}", f"XR4 rxb cm rtl 0 {_m(P)}",
          f"XR5 rtl tg2 0 0 {_m(T)}", f"XR6 rtl 0 0 0 {_m(DM)}",
          f"XR7 rsv rn rxa 0 {_m(LN)}", f"XR8 rsv rn rxb 0 {_m(LN)}",
+         f"CPRA rxa 0 {par['X'] + 1e-21!r}", f"CPRB rxb 0 {par['X'] + 1e-21!r}", f"CPRT rtl 0 {par['T'] + 1e-21!r}",
          # kickback: a pair device's gate floating (1 TOhm to vcm, 1 fF to ground) at vcm, its source
          # falling from the tail's reset level to 0 and its drain from VDD to 0 within 1 ns
          ".param vt0=0.3",
          f"Vks ks 0 PWL(0 {{vt0}} {HOLD!r} {{vt0}} {HOLD + 1e-9!r} 0)",
          f"Vkd kd 0 PWL(0 {vdd!r} {HOLD!r} {vdd!r} {HOLD + 1e-9!r} 0)",
-         f"XK1 kd kg ks 0 {_m(P)}", "Ck kg 0 1e-15", "Rk kg cm 1e12",
+         f"XK1 kd kg ks 0 {_m(P)}", f"Ck kg 0 {1e-15 + par['IN']!r}", "Rk kg cm 1e12",
          # and the reset edge: source 0 -> V_T0, drain 0 -> VDD, the gate floating at vcm before
          f"Vks2 ks2 0 PWL(0 0 {HOLD!r} 0 {HOLD + 1e-9!r} {{vt0}})",
          f"Vkd2 kd2 0 PWL(0 0 {HOLD!r} 0 {HOLD + 1e-9!r} {vdd!r})",
-         f"XK2 kd2 kg2 ks2 0 {_m(P)}", "Ck2 kg2 0 1e-15", "Rk2 kg2 cm 1e12",
+         f"XK2 kd2 kg2 ks2 0 {_m(P)}", f"Ck2 kg2 0 {1e-15 + par['IN']!r}", "Rk2 kg2 cm 1e12",
          ]
     dev = lambda x, kind: f"@m.{x}.msky130_fd_pr__{kind}_01v8"  # noqa: E731
     names = ["i1", "gm1", "vtn", "vm", "gmn", "gmp", "ip", "vt0", "gmrn", "gmrp", "vmeta", "vti",
@@ -231,6 +241,51 @@ def parse_model_output(text: str, names: list) -> dict:
     return out
 
 
+NET_GROUPS = {"X": ("XP", "XN"), "O": ("SETB", "RSTB"), "L": ("OUTP", "OUTN"), "T": ("TAIL",),
+              "IN": ("INP", "INN")}
+_UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18, "": 1.0}
+
+
+def net_capacitance(text: str) -> dict:
+    """Total capacitance (F) of each net in an extracted netlist: every C element between two
+    different nets counts for both (a node NET.xxx of an R+C network counts as NET)."""
+    tot: dict = {}
+    for line in text.splitlines():
+        t = line.split()
+        if len(t) < 4 or not re.fullmatch(r"[Cc]\w*", t[0]):
+            continue
+        m = re.fullmatch(r"([-+0-9.eE]+)([fpna]?)", t[3])
+        if not m:
+            raise ModelError(f"extracted capacitor value not read: {line.strip()}")
+        c = float(m.group(1)) * _UNITS[m.group(2)]
+        a, b = t[1].split(".")[0].upper(), t[2].split(".")[0].upper()
+        if a == b:
+            continue
+        tot[a] = tot.get(a, 0.0) + c
+        tot[b] = tot.get(b, 0.0) + c
+    return tot
+
+
+def parasitics(ctx: dict, corner: str) -> dict:
+    """The wiring capacitance of the model's nets on the extracted view at the corner's RC pair
+    (mean over the nets of a group); zero on the schematic view."""
+    if ctx["view"] != "pex":
+        return {}
+    c = corners_mod.parse(corner, ctx["spec"])
+    rc = ctx["spec"]["corners"]["rc_pairs"][c.process]
+    f = paths.build_dir() / CELL / "pex" / f"{CELL}_pex_{rc}.spice"
+    if not f.is_file():
+        raise ModelError(f"extracted netlist {f} missing")
+    tot = net_capacitance(f.read_text())
+    out = {}
+    for k, nets in NET_GROUPS.items():
+        vals = [tot.get(n) for n in nets]
+        if any(v is None for v in vals):
+            raise ModelError(f"extracted netlist {f.name} has no capacitance on {nets}")
+        out[k] = sum(vals) / len(vals)
+    return out
+
+
 def device_values(ctx: dict, corner: str, vdd: float) -> dict:
     key = (corner, vdd)
     if key in ctx["cache"]:
@@ -240,7 +295,7 @@ def device_values(ctx: dict, corner: str, vdd: float) -> dict:
     except corners_mod.CornerError as e:
         raise ModelError(str(e)) from None
     cond = ctx["cond"]
-    deck, names = device_deck(ctx["devs"], vdd, cond["vcm"], cond["c_out"], c.temp)
+    deck, names = device_deck(ctx["devs"], vdd, cond["vcm"], cond["c_out"], c.temp, parasitics(ctx, corner))
     h = hashlib.sha256(deck.encode()).hexdigest()[:16]
     folder = ctx["build_root"] / CELL / "model" / f"{corner}_{vdd:g}_{h}"
     res_file = folder / "values.json"

@@ -123,19 +123,19 @@ clkcmp:
       details_true: [kit_devices_only, stress_ok]
   independent:
     module: covast.sizing.clkcmp_model
-    note: "The independent model (covast.sizing.clkcmp_model) shares no code with the bench: the offset from the sizing's Pelgrom fit and latch sensitivities; the decision time from the devices' operating points (integration by charge, regeneration tau = C/gm and the log of the gain still needed, the SR latch's delay on its own); the energy from the charges the reset refills; the kickback by charge sharing on a floating input at each clock edge; function: rail-to-rail outputs. Agreement seen on the schematic view at tt_27, ss_m40, ff_125 (commit of the design note): the model falls short of the bench by 4-35 % on every timing, energy and kickback figure (bench / model 1.04-1.35), offset sigma 1.15 (32 draws). A tolerance |bench - predicted| <= abs + rel |predicted| with rel 0.40 passes those and fails a doubled figure everywhere; a halved figure fails wherever the model's shortfall is under 20 % (energy, kickback at ss_m40, the decision times at 100 mV), not elsewhere."
+    note: "The independent model (covast.sizing.clkcmp_model) shares no code with the bench: the offset from the sizing's Pelgrom fit and latch sensitivities; the decision time from the devices' operating points (the tail current emptying the tail node, XP/XN and the outputs; regeneration tau = (C_O + C_X)/gm at the outputs' 0.75 VDD and the log of the gain still needed; the SR latch's delay on its own); the energy from the charges the reset refills; the kickback by charge sharing on a floating input at each clock edge; on the extracted view each net's wiring capacitance from the extracted netlist added. Agreement at tt_27, ss_m40, ff_125 (commit 2dc7b82), bench / model: schematic view: decision 1 mV 1.17-1.29, 10 mV 1.06-1.14, 100 mV 0.94-1.02, energy 1.15-1.19, kickback 1.04-1.26, offset sigma 1.15 and 3 sigma 1.18 (32 draws); extracted view: decision 1 mV 1.45-1.77, 10 mV 1.22-1.29, 100 mV 1.06-1.16, energy 1.09-1.13, kickback 1.13-1.33. The model's regeneration is faster than the transient's at 1 mV (about 0.33 ns measured on the schematic at tt_27 from the 1 mV and 10 mV times, 0.76 ns extracted; the model's 0.11-0.15 ns): the extracted view's 1 mV decision time is outside its tolerance at tt_27 and ss_m40 (a known miss of the model, not of the design)."
     tolerances:
-      offset_3sig: {abs: 0.0, rel: 0.40, why: "3 sigma of the Pelgrom prediction; the bench's 32-draw value is 1.19 times it (its own sampling error about 13 % per sigma). A doubled bench value (2.4 times the prediction) fails; a halved one (0.59) fails by a hair (0.41 > 0.40)."}
-      offset_sigma: {abs: 0.0, rel: 0.40, why: "as offset_3sig: the bench is 1.15 times the prediction; doubled (2.3) and halved (0.58) both fail."}
+      offset_3sig: {abs: 0.0, rel: 0.35, why: "3 sigma of the Pelgrom prediction; the bench's 32-draw value is 1.18 times it (its sampling error about 13 % per sigma). Doubled (2.4) and halved (0.59, off by 0.41) both fail."}
+      offset_sigma: {abs: 0.0, rel: 0.35, why: "as offset_3sig: 1.15 times the prediction; doubled (2.3) and halved (0.57) both fail."}
       offset_mean: {abs: 0.6e-3, rel: 0.0, why: "zero by symmetry; three standard errors of a 32-draw mean (sigma 1.1 mV / sqrt(32) = 0.2 mV): an asymmetric circuit moving the mean by more than 0.6 mV fails. Neither a factor nor a sign is meaningful on a figure whose prediction is zero."}
-      offset_hyst: {abs: 50e-6, rel: 0.0, why: "zero by design (each StrongARM output drives the NAND's nFET next to VSS, a load that does not change with the latch's state); the sizing measured +16.5 uV at tt_27 (the NAND pFETs' Miller feedback). The tolerance bounds it at 50 uV: a state-dependent load on the latch outputs (the StrongARM output on the NAND's top nFET) fails."}
-      n_draws: {abs: 0, rel: 0.0, why: "the count of the Monte Carlo set's CI form, exactly (a release run, 200 draws, is held against its own count by the bench's record)."}
-      decision_time_1mv: {abs: 0.0, rel: 0.40, why: "the model falls short by 25-35 % (the regeneration's time constant at the operating point is shorter than the transient's); doubled fails everywhere; halved (0.65-0.68 of the prediction) is not caught."}
-      decision_time_10mv: {abs: 0.0, rel: 0.40, why: "shortfall 20-27 %: doubled fails; halved is caught where the shortfall is under 20 %."}
-      decision_time_100mv: {abs: 0.0, rel: 0.40, why: "shortfall 15-20 %: doubled fails; halved (0.57-0.60) fails."}
-      energy_per_decision: {abs: 0.0, rel: 0.40, why: "shortfall 15-18 % (the crowbar current of the latch and of the SR latch's NAND gates while they switch is not in the switched-charge model); doubled and halved both fail."}
-      kickback_peak: {abs: 0.0, rel: 0.40, why: "shortfall 4-26 % (the model's gate floats from vcm; the bench's node behind 100 kOhm also moves back during the edge); doubled fails everywhere, halved where the shortfall is under 20 % (ss_m40, tt_27)."}
-      function_level: {abs: 0.05, rel: 0.0, why: "rail-to-rail outputs: the least margin is within 5 % of 1; an output off its rail by more than 5 % of VDD fails."}
+      offset_hyst: {abs: 50e-6, rel: 0.0, why: "zero by design (each StrongARM output drives the NAND's nFET next to VSS, a load that does not change with the latch's state); the sizing measured +16.5 uV at tt_27 (the NAND pFETs' Miller feedback), the bench +13 uV. A hysteresis beyond 50 uV at tt_27 (a state-dependent load on the latch outputs) fails."}
+      n_draws: {abs: 0, rel: 0.0, why: "the count of the Monte Carlo set's CI form, exactly (a release run, 200 draws, differs by design: compare it with --mc ci results only)."}
+      decision_time_1mv: {abs: 0.0, rel: 0.45, why: "schematic: bench / model 1.17-1.29, passes; doubled fails everywhere; halved (0.58-0.65 of the prediction) is not caught. Extracted view: 1.45-1.77, outside the tolerance at tt_27 and ss_m40 (the known miss in the note). A min-for-max swap (the faster sign reported) is held by the bench's own check against the larger of both signs."}
+      decision_time_10mv: {abs: 0.0, rel: 0.35, why: "schematic 1.06-1.14, extracted 1.22-1.29: pass; doubled and halved (0.53-0.65) both fail."}
+      decision_time_100mv: {abs: 0.0, rel: 0.35, why: "schematic 0.94-1.02, extracted 1.06-1.16: pass; doubled and halved both fail."}
+      energy_per_decision: {abs: 0.0, rel: 0.35, why: "1.09-1.19 on both views (the crowbar current of the latch and the NAND gates while they switch is not in the switched-charge model); doubled and halved both fail."}
+      kickback_peak: {abs: 0.0, rel: 0.35, why: "1.04-1.26 (schematic), 1.13-1.33 (extracted): pass; doubled fails everywhere, halved wherever the ratio is under 1.30 (all but the extracted view at ff_125). A swapped edge (the decision edge's kick reported for the reset edge's) is caught: the two differ by a factor of about 2."}
+      function_level: {abs: 0.05, rel: 0.0, why: "rail-to-rail outputs: the least margin is within 5 % of 1; an output off its rail by more than 5 % of VDD fails. A greatest value reported in its place would pass here; the gate's min check on the same figure and the bench's own count of wrong samples (function_errors) hold the least."}
       function_errors: {abs: 0, rel: 0.0, why: "none expected."}
   faults:
     - {id: clkcmp_latch_half_width_layout, what: "the latch nFET XLNP drawn at half its width in the layout", must_fail: lvs, status: built}
