@@ -213,12 +213,17 @@ still needed, and the SR latch's delay simulated on its own. Energy: the charges
 refills (the X/tail network emptied, one output, one SR output) times VDD. Kickback: a floating
 pair gate while its source and drain make the decision edge's and the reset edge's swings.
 
-Agreement and what the tolerances catch: see the figures table above and the `why` of each
-tolerance in `spec/cells/clkcmp.yaml`. The model falls short of the bench by 4-35 %; with
-rel = 0.40 a doubled figure fails everywhere, a halved one only where the shortfall is under
-20 % (energy, offset sigma, decision times at 100 mV, kickback at tt_27 and ss_m40). The
-decision time at 1 mV and 10 mV halved is not caught: the regeneration's time constant at the
-operating point (about 0.11 ns at tt_27) is shorter than the transient's (about 0.4 ns).
+Agreement and what the tolerances catch: the figures section and the `why` of each tolerance in
+`spec/cells/clkcmp.yaml`. Bench / model on the schematic view 0.94-1.29 (offset sigma 1.15 on 32
+draws, 1.06 on 200): with rel 0.35 (0.45 for the 1 mV decision time) every figure passes, a
+doubled one fails everywhere and a halved one fails everywhere except the 1 mV decision time and
+the extracted view's kickback at ff_125. On the extracted view the 1 mV decision time is 1.45-1.77
+times the model's: outside its tolerance at tt_27 and ss_m40. The model's regeneration (time
+constant 0.11-0.15 ns at its operating point) is faster than the transient's: from the 1 mV and
+10 mV times, about 0.33 ns on the schematic and 0.76 ns on the extracted view at tt_27. The
+likely missing piece is the SR latch's Miller feedback while the StrongARM outputs linger near
+the NAND threshold (the hysteresis mechanism above), which a small-signal regeneration model does
+not hold; not measured further.
 
 ## Planted faults (`tests/faults/clkcmp_*.patch`, `tests/test_clkcmp_faults.py`)
 
