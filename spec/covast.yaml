@@ -262,8 +262,8 @@ items:
   - id: m1.clocked_comparator
     group: m1_block
     name: "clocked comparator, cell clkcmp"
-    status: not_built
-    note: "cell clkcmp is being built (spec/cells/clkcmp.yaml); the item becomes by_signoff with cell clkcmp when the cell lands"
+    status: by_signoff
+    cell: clkcmp
   - id: m1.quantizer_divider
     group: m1_block
     name: "duty-cycled divider, cell qdiv"

@@ -21,15 +21,17 @@ Cases (corners: the corner set or tokens given; offset_mc: the Monte Carlo set o
 - offset_mc: for each draw the input difference where OUTP turns from 0 to 1, found by bisection
   over [-range, +range] with a fixed step count, once after a preset decision that leaves OUTP low
   and once after one that leaves it high; the draw's offset is the mean of the two, its
-  hysteresis half their difference. Deck i of the set (draws i*copies ... ) runs with seed
-  seed_base + i, set by `setseed` before the netlist is sourced; every copy in a deck gets its own
-  mismatch draw. Checks of each deck: at +range every copy decides OUTP = 1 and at -range
+  hysteresis half their difference. Draw j (j = 0, 1, ...) runs with seed seed_base + j, set by
+  `setseed` before its circuit (one DUT) is sourced; deck i (one ngspice process) holds draws
+  i*draws_per_deck ... in order, each circuit removed (remcirc) before the next is sourced.
+  Checks of each draw: at +range it decides OUTP = 1 and at -range
   OUTP = 0 (the offset lies inside the bisection interval), and after the bisection the last
   interval's ends give 0 and 1 again (the draw did not change between transients).
   Figures: offset_mean, offset_sigma (n-1), offset_3sig = |mean| + 3 sigma, offset_hyst (mean of
   the draws' hysteresis), n_draws.
 - decision: VDD = vdd_decision; one copy per overdrive; period 2 (positive) is timed on OUTP, period
   3 (negative) on OUTN, each from CLK's 50 % to the output's 50 %; decision_time_<od> is the larger.
+  Check: no smaller overdrive decides faster than a larger one.
 - energy: VDD = vdd, energy from the VDD source over periods 2 and 3, divided by 2 (one decision of
   each sign).
 - kickback: each input behind r_kick; kickback_peak: the greatest |V(input node) - V(its source)|
@@ -127,7 +129,7 @@ def conditions(sec: dict) -> dict:
         raise BenchError(f"the cell's conditions cannot be read: {e}") from None
     need = ("vdd", "vdd_decision", "vdd_function_low", "vdd_function_high", "vcm", "r_kick", "c_out",
             "t_reset", "t_decide", "t_edge", "t_step", "od_small", "od_mid", "od_large", "bisect_range",
-            "bisect_steps", "copies_per_deck", "timeout", "mc_t_reset", "mc_t_decide", "mc_t_step",
+            "bisect_steps", "draws_per_deck", "timeout", "mc_t_reset", "mc_t_decide", "mc_t_step",
             "kick_t_reset", "kick_t_decide", "kick_t_step")
     missing = [k for k in need if k not in out]
     if missing:
@@ -373,76 +375,65 @@ def deck_function(cond, model, dut, temp, body):
     return text + ".control\n" + "\n".join(CONTROL_HEAD + ctl + control_tail(prints)) + "\n.endc\n.end\n", prints, p
 
 
-def deck_offset(cond, model, dut, body, seed: int, copies: int) -> tuple[str, str, list, dict]:
-    """(control deck, circuit, printed names, params) of one Monte Carlo deck (its own, shorter
-    phases mc_t_reset, mc_t_decide and step mc_t_step: every decision at tt_27 ends within a few ns)."""
+def deck_offset(cond, model, dut, body, seeds: list[int]) -> tuple[str, str, list, dict]:
+    """(control deck, circuit, printed names, params) of one Monte Carlo deck: one draw per seed,
+    each draw its own circuit (one DUT), sourced after `setseed <seed>` and removed (remcirc)
+    before the next, all in one ngspice process. Draw k of the deck (k = 1 ...) prints its values
+    with suffix _k. The deck's own, shorter phases mc_t_reset, mc_t_decide and step mc_t_step:
+    every decision at tt_27 ends within a few ns."""
     cond = dict(cond, t_reset=cond["mc_t_reset"], t_decide=cond["mc_t_decide"], t_step=cond["mc_t_step"])
     per = period(cond)
     rng, steps = cond["bisect_range"], int(cond["bisect_steps"])
     vcm, vdd = cond["vcm"], cond["vdd"]
     p = base_params(cond, vd=0.0, vpre=-rng)
-    p.update({f"vd_{k}": 0.0 for k in range(2, copies + 1)})
-    circuit = circuit_text(f"{CELL} bench, case offset_mc (seed {seed}, {copies} copies)", model, dut, p, 27.0,
-                           replicate(body, copies))
+    circuit = circuit_text(f"{CELL} bench, case offset_mc (one draw)", model, dut, p, 27.0, body)
     td, te = per + cond["t_reset"] / 2, cond["t_edge"]
 
-    def set_inputs(k, pre_expr, vd_expr):
-        sfx = "" if k == 1 else f"_{k}"
+    def set_inputs(pre_expr, vd_expr):
         return [f"let a1 = {vcm!r} + ({pre_expr})/2", f"let a2 = {vcm!r} + ({vd_expr})/2",
                 f"let b1 = {vcm!r} - ({pre_expr})/2", f"let b2 = {vcm!r} - ({vd_expr})/2",
-                f"alter @vsp{sfx}[pulse] = [ $&a1 $&a2 {td!r} {te!r} {te!r} {per!r} {2 * per!r} ]",
-                f"alter @vsn{sfx}[pulse] = [ $&b1 $&b2 {td!r} {te!r} {te!r} {per!r} {2 * per!r} ]"]
+                f"alter @vsp[pulse] = [ $&a1 $&a2 {td!r} {te!r} {te!r} {per!r} {2 * per!r} ]",
+                f"alter @vsn[pulse] = [ $&b1 $&b2 {td!r} {te!r} {te!r} {per!r} {2 * per!r} ]"]
 
     t_end = 2 * per
     t_meas = 2 * per - 0.5e-9
-    ks = range(1, copies + 1)
-
-    def outp(k):
-        return "outp" if k == 1 else f"outp_{k}"
-
-    ctl = [f"setseed {seed}", "source circuit.cir"] + CONTROL_HEAD
-    prints = []
-    # range check: +range after a negative preset must give OUTP = 1, -range after a positive preset 0
-    for tag, pre, vd in (("rp", -rng, rng), ("rn", rng, -rng)):
-        for k in ks:
-            ctl += set_inputs(k, repr(pre), repr(vd))
-        ctl += [f"tran {cond['t_step']!r} {t_end!r}"]
-        for k in ks:
-            ctl += [f"meas tran m_{tag}_{k} FIND v({outp(k)}) AT={t_meas!r}", f"let {tag}_{k} = m_{tag}_{k}"]
+    tran = f"tran {cond['t_step']!r} {t_end!r}"
+    ctl, prints = [], []
+    n = len(seeds)
+    for k, seed in enumerate(seeds, start=1):
+        last = k == n
+        ctl += [f"echo COVAST_DRAW {k} seed {seed}", f"setseed {seed}", "source circuit.cir"]
+        # range check: +range after a negative preset must give OUTP = 1, -range after a positive preset 0
+        for tag, pre, vd in (("rp", -rng, rng), ("rn", rng, -rng)):
+            ctl += set_inputs(repr(pre), repr(vd)) + [tran]
+            ctl += [f"meas tran m_{tag}_{k} FIND v(outp) AT={t_meas!r}", f"let {tag}_{k} = m_{tag}_{k}",
+                    "destroy all"]
             prints.append(f"{tag}_{k}")
-        ctl += ["destroy all"]
-    for ps, pre in (("a", -rng), ("b", rng)):     # a: OUTP low before; b: OUTP high before
-        for k in ks:
-            ctl += [f"let lo_{ps}_{k} = {-rng!r}", f"let hi_{ps}_{k} = {rng!r}"]
-        ctl += [f"repeat {steps}"]
-        for k in ks:
-            ctl += [f"let mid_{ps}_{k} = (lo_{ps}_{k} + hi_{ps}_{k})/2"] + set_inputs(k, repr(pre), f"mid_{ps}_{k}")
-        ctl += [f"tran {cond['t_step']!r} {t_end!r}"]
-        for k in ks:
-            ctl += [f"meas tran m_o_{k} FIND v({outp(k)}) AT={t_meas!r}", f"let o_{k} = m_o_{k}",
-                    f"if o_{k} > {vdd / 2!r}",
-                    f"let hi_{ps}_{k} = mid_{ps}_{k}", "else", f"let lo_{ps}_{k} = mid_{ps}_{k}", "end"]
-        ctl += ["destroy all", "end"]
-        # repeat check: the final interval's ends decide 0 and 1 again
-        for end, expr in (("lo", f"lo_{ps}_{{k}}"), ("hi", f"hi_{ps}_{{k}}")):
-            for k in ks:
-                ctl += set_inputs(k, repr(pre), expr.format(k=k))
-            ctl += [f"tran {cond['t_step']!r} {t_end!r}"]
-            for k in ks:
-                ctl += [f"meas tran m_c{end}_{ps}_{k} FIND v({outp(k)}) AT={t_meas!r}",
+        for ps, pre in (("a", -rng), ("b", rng)):     # a: OUTP low before; b: OUTP high before
+            ctl += [f"let lo_{ps}_{k} = {-rng!r}", f"let hi_{ps}_{k} = {rng!r}", f"repeat {steps}",
+                    f"let mid_{ps}_{k} = (lo_{ps}_{k} + hi_{ps}_{k})/2"] + set_inputs(repr(pre), f"mid_{ps}_{k}")
+            ctl += [tran, f"meas tran m_o FIND v(outp) AT={t_meas!r}", "let o = m_o", f"if o > {vdd / 2!r}",
+                    f"let hi_{ps}_{k} = mid_{ps}_{k}", "else", f"let lo_{ps}_{k} = mid_{ps}_{k}", "end",
+                    "destroy all", "end"]
+            # repeat check: the final interval's ends decide 0 and 1 again
+            for end in ("lo", "hi"):
+                ctl += set_inputs(repr(pre), f"{end}_{ps}_{k}") + [tran]
+                ctl += [f"meas tran m_c{end}_{ps}_{k} FIND v(outp) AT={t_meas!r}",
                         f"let c{end}_{ps}_{k} = m_c{end}_{ps}_{k}"]
                 prints.append(f"c{end}_{ps}_{k}")
-            if not (ps == "b" and end == "hi"):
-                ctl += ["destroy all"]
-        for k in ks:
+                if not (last and ps == "b" and end == "hi"):
+                    ctl += ["destroy all"]
             prints += [f"lo_{ps}_{k}", f"hi_{ps}_{k}"]
+        if not last:
+            ctl += ["remcirc"]
     # every vector that must outlive a transient is made first, in the constant plot (each
     # transient's plot is destroyed after use; assignments then update these)
-    keep = sorted(set(prints) | {f"o_{k}" for k in ks} | {f"mid_{ps}_{k}" for ps in "ab" for k in ks}
+    keep = sorted(set(prints) | {"o"} | {f"mid_{ps}_{k}" for ps in "ab" for k in range(1, n + 1)}
                   | {"a1", "a2", "b1", "b2"})
     pre = [f"let {v} = 0" for v in keep]
-    ctl = ctl[:2] + pre + ctl[2:]
-    deck = "* " + f"{CELL} bench, case offset_mc: control (seed {seed} set before the netlist is sourced)\n"
+    ctl = CONTROL_HEAD + pre + ctl
+    deck = ("* " + f"{CELL} bench, case offset_mc: control; draw k of this deck runs with seed "
+            + ", ".join(str(s) for s in seeds) + " (in order), set by setseed before its circuit is sourced\n")
     deck += ".control\n" + "\n".join(ctl + control_tail(prints)) + "\n.endc\n.end\n"
     return deck, circuit, prints, p
 
@@ -706,6 +697,13 @@ def run_case(job: dict) -> dict:
                                      figs[f"decision_time_{tag}"], larger(p, n), 2 * cond["t_step"])
                 if not figs[f"decision_time_{tag}"] > 0:
                     extra.append(f"decision_time_{tag} is not positive")
+            # a smaller overdrive never decides faster: the times must not fall as the overdrive
+            # falls (overdrives in rising order)
+            ordered = sorted(cond["overdrives"])
+            for small, big in zip(ordered, ordered[1:]):
+                ts, tb = figs[f"decision_time_{od_tag(small)}"], figs[f"decision_time_{od_tag(big)}"]
+                if not ts >= tb:
+                    extra.append(f"decision_time_{od_tag(small)} {ts!r} is below decision_time_{od_tag(big)} {tb!r}")
         elif case == "energy":
             e = integral(w["time"], -w["vdd"] * w["i(vdd)"], per, 3 * per) / 2
             extra += check_close("energy_per_decision", values["energy_per_decision"], e,
@@ -755,7 +753,7 @@ def run_case(job: dict) -> dict:
 def run_mc_deck(job: dict) -> dict:
     """One Monte Carlo deck: per-copy offsets and hysteresis, or the reason it failed."""
     folder, cond = job["folder"], job["cond"]
-    res = {"deck": job["deck"], "seed": job["seed"], "offsets": [], "hyst": [], "problems": []}
+    res = {"deck": job["deck"], "seeds": job["seeds"], "offsets": [], "hyst": [], "problems": []}
     try:
         rc, out = run_ngspice(folder, cond["timeout"])
         values, problems = parse_output(out, job["prints"])
@@ -865,24 +863,26 @@ def main(argv=None) -> int:
     mc_record = None
     if mc:
         n = int(mc["count"][a.mc])
-        per_deck = int(cond["copies_per_deck"])
+        per_deck = int(cond["draws_per_deck"])
         if n % per_deck:
             print(f"BENCH FAILED: {n} draws are not a whole number of decks of {per_deck}", file=sys.stderr)
             return 1
         sec_name = mc["section"]
         try:
             mc_model = corners_mod.section_include(sec_name, view_dir)
-            rc = "schematic" if a.view == "sch" else "nominal"
+            # the extracted view's netlist: the RC corner paired with the process of the entry's kit section
+            rc = "schematic" if a.view == "sch" else spec["corners"]["rc_pairs"][sec_name.split("_")[0]]
             dut = duts.get(rc) or prepare_dut(a.view, a.netlist, None if a.view == "sch" else rc)
         except (BenchError, corners_mod.CornerError, RuntimeError, OSError) as e:
             print(f"BENCH FAILED: {e}", file=sys.stderr)
             return 1
         for i in range(n // per_deck):
-            seed = int(mc["seed_base"]) + i
-            deck, circuit, prints, p = deck_offset(cond, mc_model, dut, tb_mc, seed, per_deck)
+            # draw j (j = 0 ... n-1) runs with seed seed_base + j; deck i holds draws i*per_deck ...
+            seeds = [int(mc["seed_base"]) + i * per_deck + k for k in range(per_deck)]
+            deck, circuit, prints, p = deck_offset(cond, mc_model, dut, tb_mc, seeds)
             folder = runs_dir / f"{mc_name}_offset_mc_{i:03d}"
             write_folder(folder, deck, circuit)
-            mc_jobs.append({"folder": folder, "deck": i, "seed": seed, "cond": cond, "prints": prints,
+            mc_jobs.append({"folder": folder, "deck": i, "seeds": seeds, "cond": cond, "prints": prints,
                             "copies": per_deck})
         mc_record = {"corner": mc_name, "case": "offset_mc", "rc_corner": rc, "status": "failed", "reason": "",
                      "figures": {}}
@@ -892,7 +892,7 @@ def main(argv=None) -> int:
         results = [f.result() for f in futs]
     mc_res, records = results[:len(mc_jobs)], results[len(mc_jobs):]
     if mc_record is not None:
-        probs = [f"deck {r['deck']} (seed {r['seed']}): {p}" for r in mc_res for p in r["problems"]]
+        probs = [f"deck {r['deck']} (seeds {r['seeds'][0]}-{r['seeds'][-1]}): {p}" for r in mc_res for p in r["problems"]]
         offs = [x for r in mc_res for x in r["offsets"]]
         hys = [x for r in mc_res for x in r["hyst"]]
         try:
@@ -905,7 +905,8 @@ def main(argv=None) -> int:
         except RunError as e:
             mc_record["reason"] = str(e)
         mc_record["draws"] = {"offsets": offs, "hysteresis": hys,
-                              "seeds": [r["seed"] for r in mc_res], "copies_per_deck": int(cond["copies_per_deck"])}
+                              "seeds": [s for r in mc_res for s in r["seeds"]],
+                              "draws_per_deck": int(cond["draws_per_deck"])}
         records = [mc_record] + records
     out = {"cell": CELL, "view": a.view, "command": command, "commit": paths.git_commit(), "records": records}
     view_dir.mkdir(parents=True, exist_ok=True)

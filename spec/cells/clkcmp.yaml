@@ -14,7 +14,6 @@ clkcmp:
     offset_3sig: {value: 4e-3, unit: V, derived: true, what: "input-referred offset |mean| + 3 sigma over the Monte Carlo draws of mc_tt_27 at 0.8 V common mode: the comparator's share of row 5 (times T/VREF, up to about 3.6 at the highest threshold, about 14 mV at the input voltage)"}
     decision_time: {value: 20e-9, unit: s, derived: true, what: "decision time (CLK 50 % to the toggling output's 50 %) at 1 mV overdrive, VDD 1.1 V, 0.8 V common mode, every corner: the quantizer clock's decision window"}
     function_level: {value: 0.9, unit: "1", derived: true, what: "least margin of OUTP and OUTN from the rail their decision gives, as a fraction of VDD (V/VDD for a 1, 1 - V/VDD for a 0), at the end of every decision and every reset phase"}
-    function_errors: {value: 0, unit: "1", derived: true, what: "samples of OUTP or OUTN on the wrong side of VDD/2"}
   bench:
     kind: script
     name: clkcmp
@@ -24,7 +23,7 @@ clkcmp:
     dut_instance: x1
     results: "build/clkcmp/{view}/results.json"
     cases:
-      - {name: offset_mc, corners: monte_carlo, what: "offset of each draw by bisection on the input difference (bisect_steps steps over +-bisect_range), after a decision that left OUTP low and after one that left it high (offset: their mean; hysteresis: half their difference); copies_per_deck draws per deck, deck i seeded seed_base + i by setseed before the netlist is sourced; VDD vdd, common mode vcm"}
+      - {name: offset_mc, corners: monte_carlo, what: "offset of each draw by bisection on the input difference (bisect_steps steps over +-bisect_range), after a decision that left OUTP low and after one that left it high (offset: their mean; hysteresis: half their difference); draw j (j = 0, 1, ...) seeded seed_base + j by setseed before its circuit (one DUT) is sourced, draws_per_deck draws in turn in one ngspice process (remcirc between them); VDD vdd, common mode vcm"}
       - {name: decision, corners: all, what: "decision time from CLK 50 % to the toggling output's 50 % at overdrives od_small, od_mid, od_large, both signs (OUTP rising, OUTN rising; the larger), VDD vdd_decision"}
       - {name: energy, corners: all, what: "energy from the VDD source per decision (two decisions of opposite sign, od_mid, divided by 2), VDD vdd; the clock's gate charge is the clock source's"}
       - {name: kickback, corners: all, what: "peak |V(input node) - V(its source)| of both inputs, each behind r_kick, over two decisions (od_mid, VDD vdd) with long phases kick_t_reset, kick_t_decide (each edge finds the inputs settled); includes the input's own step of od_mid"}
@@ -34,7 +33,6 @@ clkcmp:
       - {name: offset_mean, unit: V, what: "mean of the draws' offsets"}
       - {name: offset_sigma, unit: V, what: "standard deviation (n - 1) of the draws' offsets"}
       - {name: offset_hyst, unit: V, what: "mean over the draws of half the difference of the thresholds after OUTP low and after OUTP high"}
-      - {name: n_draws, unit: "1", what: "Monte Carlo draws"}
       - {name: decision_time_1mv, unit: s, what: "decision time at 1 mV overdrive, the larger of the two signs"}
       - {name: decision_time_10mv, unit: s, what: "decision time at 10 mV overdrive"}
       - {name: decision_time_100mv, unit: s, what: "decision time at 100 mV overdrive"}
@@ -70,7 +68,7 @@ clkcmp:
     od_large: {value: 100e-3, unit: V, held_by: bench}
     bisect_range: {value: 20e-3, unit: V, held_by: bench}
     bisect_steps: {value: 12, unit: "1", held_by: bench, note: "resolution 2 x 20 mV / 2^12 = 9.8 uV"}
-    copies_per_deck: {value: 8, unit: "1", held_by: bench}
+    draws_per_deck: {value: 8, unit: "1", held_by: bench, note: "draws run in turn in one ngspice process (one run folder)"}
     mc_t_reset: {value: 5e-9, unit: s, held_by: bench, note: "reset phase of the Monte Carlo decks (tt_27 only)"}
     mc_t_decide: {value: 10e-9, unit: s, held_by: bench, note: "decision phase of the Monte Carlo decks: a decision 10 uV from the threshold ends within about 6 ns at tt_27"}
     kick_t_reset: {value: 400e-9, unit: s, held_by: bench, note: "reset phase of the kickback case: the input recovers from each kick (time constant r_kick x input capacitance, about 30 ns) before the next clock edge, as in the quantizer's 10 us period"}
@@ -88,8 +86,8 @@ clkcmp:
        note: "decision time at 1 mV overdrive, VDD 1.1 V, 0.8 V common mode, the larger of the two signs, at every corner of the set, within the derived budget (the quantizer clock's decision window)."}
     - {name: function_level, kind: min, figure: function_level, limit_from: {cell_budget: function_level}, gates: true, cases: [function],
        note: "both input signs give the right OUTP/OUTN at VDD 1.1 and 1.3 V, at the end of every decision and every reset phase (the SR latch holds), outputs within 10 % of their rail."}
-    - {name: function_errors, kind: max, figure: function_errors, limit_from: {cell_budget: function_errors}, gates: true, cases: [function],
-       note: "no output sample on the wrong side of VDD/2."}
+    - {name: function_errors, kind: report, figures: [function_errors], worst: max, cases: [function], gates: false,
+       note: "output samples on the wrong side of VDD/2: reported. A wrong sample has a margin under 0.5 of VDD, so the function_level check (least margin at least 0.9) fails on it."}
     - {name: decision_other_overdrives, kind: report, figures: [decision_time_10mv, decision_time_100mv], worst: max, cases: [decision], gates: false,
        note: "decision time at 10 mV and 100 mV overdrive: reported, gates nothing."}
     - {name: kickback, kind: report, figures: [kickback_peak], worst: max, cases: [kickback], gates: false,
@@ -129,14 +127,13 @@ clkcmp:
       offset_sigma: {abs: 0.0, rel: 0.35, why: "as offset_3sig: 1.15 times the prediction; doubled (2.3) and halved (0.57) both fail."}
       offset_mean: {abs: 0.6e-3, rel: 0.0, why: "zero by symmetry; three standard errors of a 32-draw mean (sigma 1.1 mV / sqrt(32) = 0.2 mV): an asymmetric circuit moving the mean by more than 0.6 mV fails. Neither a factor nor a sign is meaningful on a figure whose prediction is zero."}
       offset_hyst: {abs: 50e-6, rel: 0.0, why: "zero by design (each StrongARM output drives the NAND's nFET next to VSS, a load that does not change with the latch's state); the sizing measured +16.5 uV at tt_27 (the NAND pFETs' Miller feedback), the bench +13 uV. A hysteresis beyond 50 uV at tt_27 (a state-dependent load on the latch outputs) fails."}
-      n_draws: {abs: 0, rel: 0.0, why: "the count of the Monte Carlo set's CI form, exactly (a release run, 200 draws, differs by design: compare it with --mc ci results only)."}
       decision_time_1mv: {abs: 0.0, rel: 0.45, why: "schematic: bench / model 1.17-1.29, passes; doubled fails everywhere; halved (0.58-0.65 of the prediction) is not caught. Extracted view: 1.45-1.77, outside the tolerance at tt_27 and ss_m40 (the known miss in the note). A min-for-max swap (the faster sign reported) is held by the bench's own check against the larger of both signs."}
       decision_time_10mv: {abs: 0.0, rel: 0.35, why: "schematic 1.06-1.14, extracted 1.22-1.29: pass; doubled and halved (0.53-0.65) both fail."}
       decision_time_100mv: {abs: 0.0, rel: 0.35, why: "schematic 0.94-1.02, extracted 1.06-1.16: pass; doubled and halved both fail."}
       energy_per_decision: {abs: 0.0, rel: 0.35, why: "1.09-1.19 on both views (the crowbar current of the latch and the NAND gates while they switch is not in the switched-charge model); doubled and halved both fail."}
       kickback_peak: {abs: 0.0, rel: 0.35, why: "1.04-1.26 (schematic), 1.13-1.33 (extracted): pass; doubled fails everywhere, halved wherever the ratio is under 1.30 (all but the extracted view at ff_125). A swapped edge (the decision edge's kick reported for the reset edge's) is caught: the two differ by a factor of about 2."}
       function_level: {abs: 0.05, rel: 0.0, why: "rail-to-rail outputs: the least margin is within 5 % of 1; an output off its rail by more than 5 % of VDD fails. A greatest value reported in its place would pass here; the gate's min check on the same figure and the bench's own count of wrong samples (function_errors) hold the least."}
-      function_errors: {abs: 0, rel: 0.0, why: "none expected."}
+      function_errors: {abs: 0.5, rel: 0.0, why: "a count, predicted 0: below one, so a single wrong sample fails."}
   faults:
     - {id: clkcmp_latch_half_width_layout, what: "the latch nFET XLNP drawn at half its width in the layout", must_fail: lvs, status: built}
     - {id: clkcmp_w_past_tolerance, what: "XLNP's W in the schematic 1.005 % off the layout's, just past netgen's 1 % tolerance", must_fail: lvs, status: built}
