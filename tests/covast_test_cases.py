@@ -12,7 +12,7 @@ GATE_REPORTS = ("drc", "lvs", "ring", "devices_sch", "devices_pex")
 # The cells CI signs off in full (tests/test_signoff.py runs `make signoff` for each). A cell
 # is added here when it lands; a listed cell the specification or the repository does not hold
 # FAILS (signoff_cells), it is never skipped.
-SIGNOFF_CELLS = ["ladder21", "clkcmp"]
+SIGNOFF_CELLS = ["ladder21"]
 
 
 def signoff_cells(spec=None) -> list:

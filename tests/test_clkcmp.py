@@ -297,7 +297,7 @@ def test_testbench_check_rejects_wrong_port_order():
 
 # --------------------------------------------------------------------------- model: closed forms
 V = {"qx": -48e-15, "qo": -24e-15, "ql": -30e-15, "qr": -240e-15, "qt": -75e-15, "i1": 40e-6, "gm1": 0.7e-3,
-     "vtn": 0.8, "gmrn": 0.45e-3, "gmrp": 0.05e-3, "vt0": 0.6, "vti": 0.1, "vm": 0.7, "tsr": 1.5e-9,
+     "vtn": 0.8, "gmrn": 0.45e-3, "gmrp": 0.05e-3, "gdiff": 0.3e-3, "vt0": 0.6, "vti": 0.1, "vm": 0.7, "tsr": 1.5e-9,
      "vkg": 0.45, "vkg2": 1.45}
 
 
@@ -309,11 +309,15 @@ def test_model_decision_time_closed_form():
     assert r["t_dis"] == pytest.approx(q / (2 * 40e-6))
     t_a = c_x * 0.8 / 40e-6
     a_int = 0.7e-3 * t_a / c_x
-    tau = (c_o + c_x) / 0.5e-3
+    tau = (c_o + c_x) / 0.3e-3          # the stack's differential transconductance, not gm_n + gm_p
     assert r["a_int"] == pytest.approx(a_int)
     assert r["tau"] == pytest.approx(tau)
     assert r["t_reg"] == pytest.approx(tau * math.log(0.6 / (a_int * 1e-3)))
     assert r["total"] == pytest.approx(r["t_dis"] + r["t_reg"] + 1.5e-9)
+    # the capacitance between the two sides counts twice in the regeneration, not in the discharge
+    rc = model.decision_time(V, vdd, 1e-3, c_couple=5e-15)
+    assert rc["tau"] == pytest.approx((c_o + c_x + 10e-15) / 0.3e-3)
+    assert rc["t_dis"] == pytest.approx(r["t_dis"])
     # a larger overdrive never takes longer; past the gain needed the log term is zero
     assert model.decision_time(V, vdd, 0.1)["total"] <= r["total"]
     assert model.decision_time(V, vdd, 1.0)["t_reg"] == 0.0
@@ -374,3 +378,71 @@ def test_layout_gates_pass(tmp_path, monkeypatch):
     assert r["passed"], r["reason"]
     g = ring.check(gds, "clkcmp")
     assert g["passed"], g["reason"]
+
+
+# --------------------------------------------------------------------------- model: extracted netlist
+PEX_TEXT = """.subckt clkcmp INP INN CLK OUTP OUTN VDD VSS
+X1 OUTP.t1 OUTN.t2 a_1_0.t0 VSS.t1 sky130_fd_pr__nfet_01v8 w=6 l=0.15
+X2 a_1_0.t1 SETB.t1 VSS.t2 VSS.t3 sky130_fd_pr__nfet_01v8 w=6 l=0.15
+X3 VSS.t4 RSTB.t1 a_2_0.t1 VSS.t5 sky130_fd_pr__nfet_01v8 w=6 l=0.15
+X4 SETB.t2 RSTB.t2 XP.t1 VSS.t6 sky130_fd_pr__nfet_01v8 w=3 l=0.15
+C1 XP.t1 XN 2f
+C2 XP VSS 10f
+C3 a_1_0.t1 VSS 3f
+C4 a_2_0 OUTN 4f
+C5 XN.n2 XP.t3 1.5f
+.ends
+"""
+
+
+def test_model_net_capacitance_and_coupling():
+    tot = model.net_capacitance(PEX_TEXT)
+    assert tot["XP"] == pytest.approx(13.5e-15) and tot["XN"] == pytest.approx(3.5e-15)
+    assert model.net_capacitance(PEX_TEXT, between=("XP", "XN")) == pytest.approx(3.5e-15)
+    assert model.net_capacitance(PEX_TEXT, between=("XN", "XP")) == pytest.approx(3.5e-15)
+    with pytest.raises(model.ModelError):
+        model.net_capacitance(PEX_TEXT.replace("10f", "ten"))
+
+
+def test_model_nand_stack_nets():
+    assert model.nand_stack_nets(PEX_TEXT) == ["A_1_0", "A_2_0"]
+    # a NAND's lower nFET missing, or two candidates for one gate: not found
+    with pytest.raises(model.ModelError):
+        model.nand_stack_nets(PEX_TEXT.replace("X3 VSS.t4 RSTB.t1", "X3 VDD.t4 RSTB.t1"))
+    with pytest.raises(model.ModelError):
+        model.nand_stack_nets(PEX_TEXT + "X9 VSS SETB a_9_0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n")
+
+
+# --------------------------------------------------------------------------- bench: Monte Carlo seeds, overdrive order
+def test_offset_deck_seeds_each_draw_before_its_circuit():
+    cond = bench.conditions(cell_spec())
+    deck, circuit, prints, _ = bench.deck_offset(cond, Path("/m.spice"), Path("/d.spice"),
+                                                 "x1 inp inn clk outp outn vdd vss clkcmp\n", [1200, 1201, 1202])
+    lines = [ln.strip() for ln in deck.splitlines()]
+    seeds = [i for i, ln in enumerate(lines) if ln.startswith("setseed")]
+    sources = [i for i, ln in enumerate(lines) if ln == "source circuit.cir"]
+    trans = [i for i, ln in enumerate(lines) if ln.startswith("tran ")]
+    removes = [i for i, ln in enumerate(lines) if ln == "remcirc"]
+    assert [lines[i] for i in seeds] == ["setseed 1200", "setseed 1201", "setseed 1202"]
+    assert len(sources) == 3 and len(removes) == 2
+    for k in range(3):
+        # each draw: its seed, then its circuit, then its transients, removed before the next seed
+        assert seeds[k] + 1 == sources[k]
+        end = seeds[k + 1] if k < 2 else len(lines)
+        assert any(sources[k] < t < end for t in trans)
+        if k < 2:
+            assert sources[k] < removes[k] < seeds[k + 1]
+    assert circuit.count("clkcmp") >= 1 and "x2" not in circuit.lower().split()
+    assert {f"lo_a_{k}" for k in (1, 2, 3)} <= set(prints)
+
+
+def test_overdrive_order_both_orders():
+    ods = [1e-3, 10e-3, 100e-3]
+    good = {"decision_time_1mv": 5e-9, "decision_time_10mv": 4e-9, "decision_time_100mv": 3e-9}
+    assert bench.overdrive_order_problems(good, ods) == []
+    assert bench.overdrive_order_problems(good, ods[::-1]) == []
+    # the 1 mV time halved falls below the 10 mV and 100 mV times: caught
+    half = dict(good, decision_time_1mv=2.5e-9)
+    assert len(bench.overdrive_order_problems(half, ods)) == 2
+    swapped = dict(good, decision_time_10mv=3e-9, decision_time_100mv=4e-9)
+    assert len(bench.overdrive_order_problems(swapped, ods)) == 1

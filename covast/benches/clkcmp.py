@@ -558,6 +558,19 @@ def decision_times(w: dict, vdd: float, per: float, sfx: str = "") -> tuple[floa
     return p, n
 
 
+def overdrive_order_problems(figs: dict, overdrives: list) -> list[str]:
+    """A smaller overdrive never decides faster: each decision time must be at least the time of
+    every larger overdrive (a problem text per pair out of order)."""
+    out = []
+    ordered = sorted(overdrives)
+    for i, small in enumerate(ordered):
+        for big in ordered[i + 1:]:
+            ts, tb = figs[f"decision_time_{od_tag(small)}"], figs[f"decision_time_{od_tag(big)}"]
+            if not ts >= tb:
+                out.append(f"decision_time_{od_tag(small)} {ts!r} is below decision_time_{od_tag(big)} {tb!r}")
+    return out
+
+
 def larger(a: float, b: float) -> float:
     """The worse (larger) of two figures: a decision time of both signs, a kick of both inputs."""
     return a if a >= b else b
@@ -697,13 +710,7 @@ def run_case(job: dict) -> dict:
                                      figs[f"decision_time_{tag}"], larger(p, n), 2 * cond["t_step"])
                 if not figs[f"decision_time_{tag}"] > 0:
                     extra.append(f"decision_time_{tag} is not positive")
-            # a smaller overdrive never decides faster: the times must not fall as the overdrive
-            # falls (overdrives in rising order)
-            ordered = sorted(cond["overdrives"])
-            for small, big in zip(ordered, ordered[1:]):
-                ts, tb = figs[f"decision_time_{od_tag(small)}"], figs[f"decision_time_{od_tag(big)}"]
-                if not ts >= tb:
-                    extra.append(f"decision_time_{od_tag(small)} {ts!r} is below decision_time_{od_tag(big)} {tb!r}")
+            extra += overdrive_order_problems(figs, cond["overdrives"])
         elif case == "energy":
             e = integral(w["time"], -w["vdd"] * w["i(vdd)"], per, 3 * per) / 2
             extra += check_close("energy_per_decision", values["energy_per_decision"], e,

@@ -70,7 +70,7 @@ clkcmp:
     bisect_steps: {value: 12, unit: "1", held_by: bench, note: "resolution 2 x 20 mV / 2^12 = 9.8 uV"}
     draws_per_deck: {value: 8, unit: "1", held_by: bench, note: "draws run in turn in one ngspice process (one run folder)"}
     mc_t_reset: {value: 5e-9, unit: s, held_by: bench, note: "reset phase of the Monte Carlo decks (tt_27 only)"}
-    mc_t_decide: {value: 10e-9, unit: s, held_by: bench, note: "decision phase of the Monte Carlo decks: a decision 10 uV from the threshold ends within about 6 ns at tt_27"}
+    mc_t_decide: {value: 20e-9, unit: s, held_by: bench, note: "decision phase of the Monte Carlo decks: on the extracted view a draw's hysteresis came out about 10 % larger with 10 ns than with 20 ns (a decision a few uV from the threshold not finished when sampled) and the same with 20 ns and 60 ns (4 draws, tt_27)"}
     kick_t_reset: {value: 400e-9, unit: s, held_by: bench, note: "reset phase of the kickback case: the input recovers from each kick (time constant r_kick x input capacitance, about 30 ns) before the next clock edge, as in the quantizer's 10 us period"}
     kick_t_decide: {value: 400e-9, unit: s, held_by: bench, note: "decision phase of the kickback case (as kick_t_reset)"}
     kick_t_step: {value: 100e-12, unit: s, held_by: bench, note: "largest internal step of the kickback case"}
@@ -121,17 +121,17 @@ clkcmp:
       details_true: [kit_devices_only, stress_ok]
   independent:
     module: covast.sizing.clkcmp_model
-    note: "The independent model (covast.sizing.clkcmp_model) shares no code with the bench: the offset from the sizing's Pelgrom fit and latch sensitivities; the decision time from the devices' operating points (the tail current emptying the tail node, XP/XN and the outputs; regeneration tau = (C_O + C_X)/gm at the outputs' 0.75 VDD and the log of the gain still needed; the SR latch's delay on its own); the energy from the charges the reset refills; the kickback by charge sharing on a floating input at each clock edge; on the extracted view each net's wiring capacitance from the extracted netlist added. Agreement at tt_27, ss_m40, ff_125 (commit 2dc7b82), bench / model: schematic view: decision 1 mV 1.17-1.29, 10 mV 1.06-1.14, 100 mV 0.94-1.02, energy 1.15-1.19, kickback 1.04-1.26, offset sigma 1.15 and 3 sigma 1.18 (32 draws); extracted view: decision 1 mV 1.45-1.77, 10 mV 1.22-1.29, 100 mV 1.06-1.16, energy 1.09-1.13, kickback 1.13-1.33. The model's regeneration is faster than the transient's at 1 mV (about 0.33 ns measured on the schematic at tt_27 from the 1 mV and 10 mV times, 0.76 ns extracted; the model's 0.11-0.15 ns): the extracted view's 1 mV decision time is outside its tolerance at tt_27 and ss_m40 (a known miss of the model, not of the design)."
+    note: "The independent model (covast.sizing.clkcmp_model) shares no code with the bench: the offset from the sizing's Pelgrom fit and latch sensitivities; the decision time from the devices' operating points (the tail current emptying the tail node, XP/XN and the outputs; regeneration tau = (C_O + C_X + 2 C_couple) / G_diff, G_diff the latch's differential transconductance in the stack from both sides' current change when one output is 5 mV higher, at the outputs' 0.75 VDD, and the log of the gain still needed; the SR latch's delay on its own); the energy from the charges the reset refills; the kickback by charge sharing on a floating input at each clock edge; on the extracted view each net's wiring capacitance from the extracted netlist at the corner's RC pair (XP/XN on the X node, SETB/RSTB, OUTP/OUTN, TAIL, INP/INN, the NAND stack nodes), the capacitance between XP and XN and between SETB and RSTB twice in the regeneration. The offset's hysteresis is predicted zero: the NAND gates' Miller feedback while the StrongARM outputs linger at mid-level (docs: the design note) is not modelled; on the extracted view it is about 0.1 mV, outside its tolerance (the cell does not sign off on the extracted view while this stands)."
     tolerances:
-      offset_3sig: {abs: 0.0, rel: 0.35, why: "3 sigma of the Pelgrom prediction; the bench's 32-draw value is 1.18 times it (its sampling error about 13 % per sigma). Doubled (2.4) and halved (0.59, off by 0.41) both fail."}
-      offset_sigma: {abs: 0.0, rel: 0.35, why: "as offset_3sig: 1.15 times the prediction; doubled (2.3) and halved (0.57) both fail."}
+      offset_3sig: {abs: 0.0, rel: 0.35, why: "3 sigma of the Pelgrom prediction; the bench's 32-draw value is 1.11 times it on the schematic, 1.03 on the extracted view (its sampling error about 13 % per sigma). Doubled (2.4) and halved (0.59, off by 0.41) both fail."}
+      offset_sigma: {abs: 0.0, rel: 0.35, why: "as offset_3sig: 1.11 (schematic) and 1.01 (extracted) times the prediction; doubled (2.3) and halved (0.57) both fail."}
       offset_mean: {abs: 0.6e-3, rel: 0.0, why: "zero by symmetry; three standard errors of a 32-draw mean (sigma 1.1 mV / sqrt(32) = 0.2 mV): an asymmetric circuit moving the mean by more than 0.6 mV fails. Neither a factor nor a sign is meaningful on a figure whose prediction is zero."}
-      offset_hyst: {abs: 50e-6, rel: 0.0, why: "zero by design (each StrongARM output drives the NAND's nFET next to VSS, a load that does not change with the latch's state); the sizing measured +16.5 uV at tt_27 (the NAND pFETs' Miller feedback), the bench +13 uV. A hysteresis beyond 50 uV at tt_27 (a state-dependent load on the latch outputs) fails."}
-      decision_time_1mv: {abs: 0.0, rel: 0.45, why: "schematic: bench / model 1.17-1.29, passes; doubled fails everywhere; halved (0.58-0.65 of the prediction) is not caught. Extracted view: 1.45-1.77, outside the tolerance at tt_27 and ss_m40 (the known miss in the note). A min-for-max swap (the faster sign reported) is held by the bench's own check against the larger of both signs."}
-      decision_time_10mv: {abs: 0.0, rel: 0.35, why: "schematic 1.06-1.14, extracted 1.22-1.29: pass; doubled and halved (0.53-0.65) both fail."}
-      decision_time_100mv: {abs: 0.0, rel: 0.35, why: "schematic 0.94-1.02, extracted 1.06-1.16: pass; doubled and halved both fail."}
-      energy_per_decision: {abs: 0.0, rel: 0.35, why: "1.09-1.19 on both views (the crowbar current of the latch and the NAND gates while they switch is not in the switched-charge model); doubled and halved both fail."}
-      kickback_peak: {abs: 0.0, rel: 0.35, why: "1.04-1.26 (schematic), 1.13-1.33 (extracted): pass; doubled fails everywhere, halved wherever the ratio is under 1.30 (all but the extracted view at ff_125). A swapped edge (the decision edge's kick reported for the reset edge's) is caught: the two differ by a factor of about 2."}
+      offset_hyst: {abs: 50e-6, rel: 0.0, why: "zero by design (each StrongARM output drives the NAND's nFET next to VSS, a load that does not change with the latch's state); the sizing measured +16.5 uV at tt_27 (the NAND pFETs' Miller feedback), the bench +14 uV on the schematic. A hysteresis beyond 50 uV at tt_27 (a state-dependent load on the latch outputs) fails. On the extracted view the bench measures about +0.1 mV (32 draws): outside this tolerance, which is not widened to pass it."}
+      decision_time_1mv: {abs: 0.0, rel: 0.45, why: "bench / model over the ci corners: schematic 1.07-1.13, extracted 1.02-1.40 (ss_m40 the largest: the regeneration slows as the outputs' common level falls, which a single operating point does not hold). Doubled fails everywhere. Halved (0.51-0.70 of the prediction) is caught by this tolerance only where the ratio is under 1.10; everywhere else by the bench's own check that no smaller overdrive decides faster (the 1 mV time is under twice the 10 mV time in every record, so a halved 1 mV time falls below the 10 mV time and the run fails). A min-for-max swap (the faster sign reported) is held by the bench's own check against the larger of both signs."}
+      decision_time_10mv: {abs: 0.0, rel: 0.35, why: "schematic 1.01-1.07, extracted 0.96-1.09 (ci corners): pass; doubled and halved (0.48-0.55) both fail."}
+      decision_time_100mv: {abs: 0.0, rel: 0.35, why: "schematic 0.90-1.02, extracted 0.86-1.01 (ci corners): pass; doubled and halved both fail."}
+      energy_per_decision: {abs: 0.0, rel: 0.35, why: "1.13-1.19 on both views, ci corners (the crowbar current of the latch and the NAND gates while they switch is not in the switched-charge model); doubled and halved both fail."}
+      kickback_peak: {abs: 0.0, rel: 0.35, why: "bench / model over the ci corners: schematic 1.04-1.28, extracted 1.12-1.34: pass; doubled fails everywhere; halved fails wherever the ratio is under 1.30, so NOT at ff_m40 and ff_125 on the extracted view (1.32-1.34): a halved kick there is not caught (the figure gates nothing: it is reported for the divider's design). A swapped edge (the decision edge's kick reported for the reset edge's) is caught: the two differ by a factor of about 2."}
       function_level: {abs: 0.05, rel: 0.0, why: "rail-to-rail outputs: the least margin is within 5 % of 1; an output off its rail by more than 5 % of VDD fails. A greatest value reported in its place would pass here; the gate's min check on the same figure and the bench's own count of wrong samples (function_errors) hold the least."}
       function_errors: {abs: 0.5, rel: 0.0, why: "a count, predicted 0: below one, so a single wrong sample fails."}
   faults:

@@ -112,21 +112,26 @@ level follows VDD; VDD steps from `vdd_a` to `vdd_b` for the function case) and 
 decision under test). The runner copies the DUT block once per overdrive or Monte Carlo draw.
 All conditions are in `spec/cells/clkcmp.yaml` (conditions).
 
-- `offset_mc` (`mc_tt_27`): 8 copies per deck, deck i seeded 1200 + i by `setseed` before the
-  netlist is sourced (32 draws: decks 0-3; 200: decks 0-24); each draw's threshold by bisection
-  (12 steps over +-20 mV, resolution 9.8 uV) after a preset that left OUTP low and after one that
-  left it high; offset = their mean, hysteresis = half their difference. Each deck checks that
-  +-20 mV decide 1 and 0 and that the last interval's ends decide 0 and 1 again.
-- `decision`: VDD 1.1 V; 1, 10, 100 mV; OUTP rising and OUTN rising, the larger.
+- `offset_mc` (`mc_tt_27`): draw j (j = 0, 1, ...) runs with seed 1200 + j, set by `setseed`
+  before its circuit (one DUT) is sourced: the specification's seed rule as written. The draws
+  run in turn, 8 to an ngspice process (one run folder, `draws_per_deck`), each circuit removed
+  (`remcirc`) before the next seed is set (32 draws: decks 0-3, seeds 1200-1231; 200: decks
+  0-24). Each draw's threshold by bisection (12 steps over +-20 mV, resolution 9.8 uV) after a
+  preset that left OUTP low and after one that left it high; offset = their mean, hysteresis =
+  half their difference. Each draw is checked: +-20 mV decide 1 and 0, and the last interval's
+  ends decide 0 and 1 again.
+- `decision`: VDD 1.1 V; 1, 10, 100 mV; OUTP rising and OUTN rising, the larger. The run fails
+  when a smaller overdrive decides faster than a larger one (a 1 mV time below the 10 mV time).
 - `energy`: VDD 1.2 V, 10 mV, energy from the VDD source over two decisions of opposite sign / 2.
 - `kickback`: each input behind 100 kOhm, phases of 400 ns (the input settles between edges),
   10 mV; peak |V(input) - V(source)| of both inputs.
 - `function`: 10 mV alternating, VDD 1.1 V for four periods then 1.3 V; OUTP/OUTN sampled at the
   end of every decision and every reset phase.
 
-One caveat on the seed rule: the specification's rule "draw i runs with seed 1200 + i" is applied
-per deck (deck i has seed 1200 + i and holds 8 draws), as the brief's "many DUT copies in one
-deck" asks; a one-draw-per-seed run would take 8 times the ngspice starts.
+Until commit 55b0cd5 the bench held 8 DUT copies in one circuit per seed (deck i seeded
+1200 + i); it now runs one draw per seed as above. On the schematic the 32 draws take about
+30 s on 2 cores either way; on the extracted view (R+C) one draw per circuit takes about 6 min
+for 32 draws on 2 cores, where one deck of 8 copies of the R+C netlist had not finished in 900 s.
 
 ## Figures
 
@@ -225,7 +230,11 @@ likely missing piece is the SR latch's Miller feedback while the StrongARM outpu
 the NAND threshold (the hysteresis mechanism above), which a small-signal regeneration model does
 not hold; not measured further.
 
-## Planted faults (`tests/faults/clkcmp_*.patch`, `tests/test_clkcmp_faults.py`)
+## Planted faults (`tests/faults/clkcmp_faults.yaml`, `tests/faults/clkcmp_*.patch`)
+
+Listed in the flow's form (`tests/faults/clkcmp_faults.yaml`: id, patch, gate, expect); run by
+`tests/test_faults.py`, each patch applied to a copy of the project and its gate run there with
+`CELL=clkcmp` (`make lvs` or `make drc`); the gate must fail with the expected reason.
 
 | fault | gate | caught by |
 |---|---|---|
@@ -236,22 +245,11 @@ not hold; not measured further.
 | XRXP's drain cut off from XP | lvs | netgen: netlists do not match |
 | met3 tracks 0.29 um apart | drc | KLayout m3.2 |
 
-## Flow (what the flow's files need for this cell; not edited here)
+## In the flow
 
-- The specification loader must merge `spec/cells/clkcmp.yaml` into `cells` (the contract). Until
-  then `make lvs CELL=clkcmp`, `python -m covast.sim.netlist --cell clkcmp --against-sizing`
-  (`make sizing-check`), `make sim/pex CELL=clkcmp` and `python -m covast.independent --cell clkcmp`
-  stop at "no cell 'clkcmp' in the specification". The tests here pass the port list themselves.
-- `covast.sim.run` must hand kind: script benches to `covast.benches.clkcmp`; the Monte Carlo
-  record's corner is `mc_tt_27`, and the independent driver must expect that record beside the
-  corner set's.
-- `tests/faults/faults.yaml` and `tests/test_faults.py` name ladder21 only; the six clkcmp faults
-  run in `tests/test_clkcmp_faults.py` (each needs `CELL=clkcmp` in a generic runner).
-- The brief's CI form (tt_27, ss_m40, ff_125 with 32 draws: 42 s here) is not a corner set of the
-  specification; the cell's section says `corners: ci` (five corners: 18 s more without the
-  Monte Carlo).
-- The extracted view's Monte Carlo (R+C netlist, 8 copies a deck) runs past the 900 s hang guard
-  per deck: a release-only run with a longer guard, or a C-only view for it, is the flow's choice.
-- `.gitignore` ignores `/.venv/` (a folder); the worktrees' `.venv` is a link, so `git status`
-  shows it and `covast.paths.git_commit()` records "uncommitted": the figures above were made in a
-  clean clone.
+`spec/cells/clkcmp.yaml` is merged by the loader; item `m1.clocked_comparator` is by_signoff with
+cell clkcmp; `make signoff CELL=clkcmp` runs the whole sign-off (`python -m covast.sim.run`
+dispatches to `covast.benches.clkcmp` with `--mc ci`), and CI signs the cell off
+(`SIGNOFF_CELLS` in `tests/covast_test_cases.py`). The corner set is `ci` (five corners) on both
+views, with the 32 Monte Carlo draws of `mc_tt_27` on both views: the extracted view's Monte
+Carlo record uses the netlist of the RC corner paired with the entry's process (tt: nominal).
