@@ -135,33 +135,22 @@ for 32 draws on 2 cores, where one deck of 8 copies of the R+C netlist had not f
 
 ## Figures
 
-All figures below are from commit 2dc7b82 (a clean clone of this branch, build folder of its own);
-commands, in order: `python -m covast.sizing.clkcmp --check`; `python -m covast.sim.netlist --cell clkcmp`;
-`python -m covast.layout.clkcmp`; `python -m covast.signoff.drc --cell clkcmp`; `python -m covast.signoff.ring --cell clkcmp`;
-LVS as `covast.signoff.lvs.lvs('clkcmp', ports=[the seven ports])` (see "Flow" below);
-`python -m covast.benches.clkcmp --view sch --corners tt_27,ss_m40,ff_125 --jobs 2 --mc ci` (42 s wall on 2 cores);
-`python -m covast.benches.clkcmp --view sch --corners ci --jobs 2 --mc none` (the five-corner set, 18 s);
-`python -m covast.signoff.pex --cell clkcmp --rc nominal,hrhc,lrlc`; `python -m covast.benches.clkcmp --view pex --corners tt_27,ss_m40,ff_125 --jobs 2 --mc none` (132 s);
-`python -m covast.signoff.devices --cell clkcmp --view sch|pex ...`;
-`python -m covast.benches.clkcmp --view sch --corners tt_27 --jobs 2 --mc release --cases offset_mc` (219 s).
+From `make signoff CELL=clkcmp JOBS=2` at commit 0a3007e (this worktree, clean tree; 870 s wall
+on 2 cores, stopped at the pex step): every bench record names `python -m covast.benches.clkcmp
+... --corners ci --jobs 2 --mc ci` at 0a3007e. Steps passed: sizing-check; sim (schematic, 21
+records ok, SPEC GATE PASSED: offset_budget, decision_budget, function_level; independent
+comparison PASS); drc (Magic full 0, KLayout mr 0 in feol/beol/offgrid, project front-end rules
+0); ring (closed, contacted p+ ring on VSS around all 9 device regions); lvs (netgen match, port
+order, device counts); pex extraction (R+C at nominal, hrhc, lrlc: 4992 -> 1109 resistors).
+**Failed:** the bench on the extracted view: the ss_125 decision run (below), so make stopped
+there; devices and datasheet did not run in this sign-off, and nothing was published.
 
-Sign-off steps: DRC Magic full 0, KLayout mr 0 (feol, beol, offgrid), project front-end rules 0;
-LVS: netgen match (20 devices, 14 nets), port order INP INN CLK OUTP OUTN VDD VSS, device counts
-32 nFET / 12 pFET fingers on both sides; ring: closed, contacted p+ ring on VSS around all 9 device
-regions; PEX R+C at nominal, hrhc, lrlc (1109 resistors each after reduction); device check:
-kit devices only, no 1.8 V device over 1.8 V (largest terminal pair 1.775 V schematic, 1.759 V
-extracted: the kickback case's input node at ff_125). Area: 51.0 x 25.9 um = 1320 um2.
+Offset (mc_tt_27, 32 draws, seeds 1200-1231):
 
-Offset (mc_tt_27, schematic):
-
-| draws | mean (mV) | sigma (mV) | |mean| + 3 sigma (mV) | hysteresis (uV) | budget (mV) |
+| view | mean (mV) | sigma (mV) | |mean| + 3 sigma (mV) | hysteresis (uV) | budget (mV) |
 |---|---|---|---|---|---|
-| 32 (CI, decks 1200-1203) | -0.103 | 1.121 | 3.466 | +13.4 | 4 |
-| 200 (release, decks 1200-1224) | +0.073 | 1.032 | 3.168 | +13.8 | 4 |
-
-Sizing prediction (Pelgrom): sigma 0.977 mV, 3 sigma 2.93 mV. The extracted view's Monte Carlo did not
-run: one deck of 8 copies of the R+C netlist did not finish within the 900 s hang guard (measured on
-the earlier sizing, commit 49354bd), so the layout's own offset (mean) is not measured.
+| sch | +0.003 | 1.086 | 3.260 | +13.7 | 4 |
+| pex | -0.071 | 0.983 | 3.020 | +100.9 | 4 |
 
 Per corner (decision at VDD 1.1 V; energy, kickback at 1.2 V; function at 1.1 and 1.3 V):
 
@@ -174,10 +163,28 @@ Per corner (decision at VDD 1.1 V; energy, kickback at 1.2 V; function at 1.1 an
 | sch | ff_125 | 2.99 | 2.38 | 1.94 | 529 | 970 | 1.0000 |
 | pex | tt_27 | 5.99 | 4.23 | 3.40 | 549 | 794 | 1.0000 |
 | pex | ss_m40 | 10.80 | 7.20 | 6.16 | 521 | 570 | 1.0000 |
+| pex | ss_125 | nan | nan | nan | 628 | 859 | 1.0000 |
+| pex | ff_m40 | 4.94 | 3.52 | 2.81 | 494 | 742 | 1.0000 |
 | pex | ff_125 | 4.07 | 3.08 | 2.44 | 622 | 954 | 1.0000 |
 
 Decision budget 20 ns at 1 mV: worst 5.48 ns (schematic, ss_m40), 10.8 ns (extracted, ss_m40).
 Function: no wrong sample at any corner on either view (function_errors 0).
+
+**The extracted view at ss_125, 1 mV: no decision.** After a negative period (OUTP low) the
++1 mV decision of period 2 never raised OUTP within the 30 ns decision phase (ngspice: the
+measure of OUTP's rise is out of interval; the opposite sign decided in 6.40 ns, 10 and 100 mV
+in 4.90 and 3.88 ns). The same deck run again gives the same. In the first sign-off of this
+round (commit 55b0cd5 with the model's changes uncommitted, same layout code) the same case
+decided in 6.62 ns; the extracted netlists of the two runs differ (the layout was regenerated
+and extracted again in between, after a trial layout change that was reverted; the cause of the
+difference was not found in the time). Together with the extracted view's hysteresis (+0.1 mV
+at tt_27) this says the comparator's state dependence on the extracted view is large enough, at
+ss_125, to hold the last decision against 1 mV: not settled here.
+
+The previous round's figures (commit 2dc7b82, three corners, the decks of 8 copies) agree with
+this run's at tt_27, ss_m40 and ff_125 on both views; its 200-draw release run (schematic):
+mean +0.073 mV, sigma 1.032 mV, |mean| + 3 sigma 3.168 mV, hysteresis +13.8 uV (then 8 copies
+per seed; not rerun with one draw per seed).
 
 **Kickback is large.** Behind 100 kOhm with no capacitance of its own, an input moves by
 0.4-0.5 V at the decision edge (down) and 0.6-1.0 V at the reset edge (up: XP/XN and the tail
@@ -188,13 +195,38 @@ there): the kick scales as the input's charge (about 0.1 pC) over the node's cap
 The decision edge's kick is common to both inputs when their impedances match; what differs
 between a tap and VREF turns into an offset.
 
-Independent model against the bench (`covast.sizing.clkcmp_model` of the commit after 2dc7b82, which
-adds the extracted wiring capacitance, with the tolerances of spec/cells/clkcmp.yaml; each record's
-figures compared by |bench - model| <= abs + rel |model|, run with a script outside the repository
-because `python -m covast.independent --cell clkcmp` needs the flow's loader), bench / model:
+Independent model against the bench (`python -m covast.independent`, tolerances of
+`spec/cells/clkcmp.yaml`; bench / model, or the bench's value where the model predicts zero).
+Schematic: from the sign-off at 0a3007e. Extracted: from the first sign-off of this round
+(55b0cd5 plus the model's changes, uncommitted; the second stopped before the comparison), whose
+extracted-view bench figures equal the second's except ss_125's decision and the Monte Carlo
+(10 ns decision phase then: hysteresis +111 uV, mean -0.073 mV, sigma 0.984 mV):
 
-- schematic: mc_tt_27 offset_sigma 1.147; mc_tt_27 offset_3sig 1.182; mc_tt_27 n_draws 1.000; tt_27 decision_time_1mv 1.201; tt_27 decision_time_10mv 1.058; tt_27 decision_time_100mv 0.936; tt_27 energy_per_decision 1.153; tt_27 kickback_peak 1.186; tt_27 function_level 1.000; ss_m40 decision_time_1mv 1.165; ss_m40 decision_time_10mv 1.088; ss_m40 decision_time_100mv 1.015; ss_m40 energy_per_decision 1.190; ss_m40 kickback_peak 1.041; ss_m40 function_level 1.000; ff_125 decision_time_1mv 1.291; ff_125 decision_time_10mv 1.143; ff_125 decision_time_100mv 1.022; ff_125 energy_per_decision 1.175; ff_125 kickback_peak 1.259; ff_125 function_level 1.000
-- extracted: tt_27 decision_time_1mv 1.558 (outside); tt_27 decision_time_10mv 1.224; tt_27 decision_time_100mv 1.056; tt_27 energy_per_decision 1.090; tt_27 kickback_peak 1.249; tt_27 function_level 1.000; ss_m40 decision_time_1mv 1.767 (outside); ss_m40 decision_time_10mv 1.293; ss_m40 decision_time_100mv 1.161; ss_m40 energy_per_decision 1.109; ss_m40 kickback_peak 1.134; ss_m40 function_level 1.000; ff_125 decision_time_1mv 1.448; ff_125 decision_time_10mv 1.238; ff_125 decision_time_100mv 1.083; ff_125 energy_per_decision 1.125; ff_125 kickback_peak 1.330; ff_125 function_level 1.000
+- schematic (passed: True):
+  - offset_3sig: mc_tt_27 1.11
+  - offset_hyst: mc_tt_27 bench 1.37e-05
+  - offset_mean: mc_tt_27 bench 3.36e-06
+  - offset_sigma: mc_tt_27 1.11
+  - decision_time_100mv: tt_27 0.94; ss_m40 1.02; ss_125 0.96; ff_m40 0.90; ff_125 1.02
+  - decision_time_10mv: tt_27 1.02; ss_m40 1.07; ss_125 1.01; ff_m40 1.01; ff_125 1.07
+  - decision_time_1mv: tt_27 1.09; ss_m40 1.10; ss_125 1.07; ff_m40 1.07; ff_125 1.13
+  - energy_per_decision: tt_27 1.15; ss_m40 1.19; ss_125 1.16; ff_m40 1.15; ff_125 1.17
+  - kickback_peak: tt_27 1.19; ss_m40 1.04; ss_125 1.18; ff_m40 1.28; ff_125 1.26
+  - function_errors: tt_27 bench 0; ss_m40 bench 0; ss_125 bench 0; ff_m40 bench 0; ff_125 bench 0
+  - function_level: tt_27 1.00; ss_m40 1.00; ss_125 1.00; ff_m40 1.00; ff_125 1.00
+- extracted (passed: False):
+  - offset_3sig: mc_tt_27 1.03
+  - offset_hyst: mc_tt_27 bench 0.000111 (outside)
+  - offset_mean: mc_tt_27 bench -7.29e-05
+  - offset_sigma: mc_tt_27 1.01
+  - decision_time_100mv: tt_27 0.91; ss_m40 1.01; ss_125 0.92; ff_m40 0.86; ff_125 0.93
+  - decision_time_10mv: tt_27 0.99; ss_m40 1.09; ss_125 0.97; ff_m40 0.97; ff_125 0.96
+  - decision_time_1mv: tt_27 1.17; ss_m40 1.40; ss_125 1.06; ff_m40 1.15; ff_125 1.02
+  - energy_per_decision: tt_27 1.14; ss_m40 1.17; ss_125 1.15; ff_m40 1.13; ff_125 1.16
+  - kickback_peak: tt_27 1.23; ss_m40 1.12; ss_125 1.24; ff_m40 1.34; ff_125 1.32
+  - function_errors: tt_27 bench 0; ss_m40 bench 0; ss_125 bench 0; ff_m40 bench 0; ff_125 bench 0
+  - function_level: tt_27 1.00; ss_m40 1.00; ss_125 1.00; ff_m40 1.00; ff_125 1.00
+
 
 ## Layout (`python -m covast.layout.clkcmp`)
 
@@ -210,25 +242,57 @@ one dummy finger at each end (gate and outer strip on VSS).
 
 ## Independent model (`covast/sizing/clkcmp_model.py`)
 
-Shares no code with the bench. Offset: the sizing's Pelgrom fit and latch sensitivities.
-Decision time: the tail current empties the tail node, XP/XN and both outputs down to the latch
-inverter's threshold (charges from device test circuits), the regeneration tau = (C_O + C_X) /
-(gm_n + gm_p) at the core's operating point with both outputs at 0.75 VDD and ln of the gain
-still needed, and the SR latch's delay simulated on its own. Energy: the charges the reset
-refills (the X/tail network emptied, one output, one SR output) times VDD. Kickback: a floating
-pair gate while its source and drain make the decision edge's and the reset edge's swings.
+Shares no code with the bench. Offset: the sizing's Pelgrom fit and latch sensitivities; mean
+and hysteresis zero. Decision time: the tail current empties the tail node, XP/XN and both
+outputs down to the latch inverter's threshold (charges from device test circuits), then the
+regeneration tau = (C_O + C_X + 2 C_couple) / G_diff and ln of the gain still needed, and the SR
+latch's delay simulated on its own. Energy: the charges the reset refills (the X/tail network
+emptied, one output, one SR output) times VDD. Kickback: a floating pair gate while its source
+and drain make the decision edge's and the reset edge's swings. On the extracted view every
+net's wiring capacitance is read from the extracted netlist of the corner's RC pair.
 
-Agreement and what the tolerances catch: the figures section and the `why` of each tolerance in
-`spec/cells/clkcmp.yaml`. Bench / model on the schematic view 0.94-1.29 (offset sigma 1.15 on 32
-draws, 1.06 on 200): with rel 0.35 (0.45 for the 1 mV decision time) every figure passes, a
-doubled one fails everywhere and a halved one fails everywhere except the 1 mV decision time and
-the extracted view's kickback at ff_125. On the extracted view the 1 mV decision time is 1.45-1.77
-times the model's: outside its tolerance at tt_27 and ss_m40. The model's regeneration (time
-constant 0.11-0.15 ns at its operating point) is faster than the transient's: from the 1 mV and
-10 mV times, about 0.33 ns on the schematic and 0.76 ns on the extracted view at tt_27. The
-likely missing piece is the SR latch's Miller feedback while the StrongARM outputs linger near
-the NAND threshold (the hysteresis mechanism above), which a small-signal regeneration model does
-not hold; not measured further.
+What changed in this round, each from a measured cause of the extracted view's 1 mV decision
+time (1.56 and 1.77 times the model at tt_27 and ss_m40 before):
+
+- **G_diff, not gm_n + gm_p.** The latch's differential transconductance in the stack, from the
+  change of both sides' currents when one output of the StrongARM core (CLK high, inputs at vcm,
+  outputs at 0.75 VDD) is 5 mV higher: the latch nFETs' sources sit on XP/XN, degenerated by the
+  pair and the shared tail node. G_diff is 0.56-0.69 of the lone devices' gm (tt_27 0.61,
+  ss_m40 0.69, ff_125 0.56): a one-off differential operating-point run at tt_27 (outputs 0.825 V
+  and 0.835 V) showed one side's current rise by 2.07 uA and the other's fall by 0.71 uA,
+  0.278 mS against a device gm of 0.459 mS.
+- **XP/XN wiring on the X node.** The extracted XP/XN capacitance (about 19.5 fF) was added to the
+  reset network's nodes but not to the node whose charge gives C_X: now it is.
+- **Capacitance between the two sides.** The wiring capacitance between XP and XN (2.7 fF) and
+  between SETB and RSTB (5.2 fF) is charged from both sides by the differential signal (twice,
+  in tau) and not at all while both sides fall together (taken out of the discharge).
+- **The NAND stack nodes' wiring** (9 fF each, the nets between each NAND's lower and upper nFET,
+  found in the extracted netlist by their devices) on the SR latch's stack nodes.
+
+Bench / model for the 1 mV decision time over the ci corners afterwards: schematic 1.07-1.13,
+extracted 1.02-1.40 (ss_m40 1.40, inside rel 0.45). The largest remaining ratio is at ss_m40 on
+the extracted view, where the regeneration slows as the outputs' common level falls (a swept
+operating-point model of that fall was tried in two forms, a common-level sweep with the gain
+integrated along it and a two-node integration on the swept currents: bench / model 1.33-1.88 and
+0.24-0.89 on the two views: not kept).
+
+What the tolerances catch (each tolerance's `why` in `spec/cells/clkcmp.yaml`): doubled figures
+fail everywhere. Halved figures fail everywhere except two: the 1 mV decision time where its
+ratio is over 1.10 (there the bench's own check fails the run: the 1 mV time is under twice the
+10 mV time in every record, and a smaller overdrive may not decide faster), and the kickback at
+ff_m40 and ff_125 on the extracted view (ratios 1.32-1.34): not caught; the figure gates nothing.
+
+**Not passed: the hysteresis on the extracted view.** The model predicts zero; the bench measures
+about +0.1 mV over 32 draws (tolerance 50 uV), where the schematic gives +14 uV. Not a sampling
+artefact of the bench: with a 20 ns decision phase (the bench's now) and with 60 ns the same 4
+draws give the same hysteresis (83-98 uV; with the earlier 10 ns about 10 % more). Moving the
+OUTP track away from RSTB (4.3 fF between them) did not lower it (about 0.12 mV over 16 draws,
+layout change reverted). The likely cause is the mechanism of the design note's choice of strong
+NAND gates: the NAND whose other input is high acts as an inverter while the StrongARM outputs
+linger at mid-level, and its Miller feedback favours the last decision; the extracted
+capacitance makes the lingering longer. The model does not hold it, and the tolerance is not
+widened, so the independent comparison of the extracted view fails and the cell does not sign
+off. Its size is 2.5 % of the offset budget (4 mV).
 
 ## Planted faults (`tests/faults/clkcmp_faults.yaml`, `tests/faults/clkcmp_*.patch`)
 
@@ -249,7 +313,11 @@ Listed in the flow's form (`tests/faults/clkcmp_faults.yaml`: id, patch, gate, e
 
 `spec/cells/clkcmp.yaml` is merged by the loader; item `m1.clocked_comparator` is by_signoff with
 cell clkcmp; `make signoff CELL=clkcmp` runs the whole sign-off (`python -m covast.sim.run`
-dispatches to `covast.benches.clkcmp` with `--mc ci`), and CI signs the cell off
-(`SIGNOFF_CELLS` in `tests/covast_test_cases.py`). The corner set is `ci` (five corners) on both
+dispatches to `covast.benches.clkcmp` with `--mc ci`). The cell is NOT in `SIGNOFF_CELLS`
+(`tests/covast_test_cases.py`): its sign-off does not pass (Figures, Independent model), and a
+listed cell that fails turns CI red; add it when it passes. CI cost of its sign-off, measured
+here on 2 cores: 681 s with a 10 ns Monte Carlo decision phase (the whole sign-off, passing every
+step up to the extracted view's independent comparison), 870 s with 20 ns up to the extracted
+bench (the extracted view's 32-draw Monte Carlo alone about 10 min of it). The corner set is `ci` (five corners) on both
 views, with the 32 Monte Carlo draws of `mc_tt_27` on both views: the extracted view's Monte
 Carlo record uses the netlist of the RC corner paired with the entry's process (tt: nominal).
