@@ -31,7 +31,8 @@ Cases (corners: the corner set or tokens given; offset_mc: the Monte Carlo set o
   the draws' hysteresis), n_draws.
 - decision: VDD = vdd_decision; one copy per overdrive; period 2 (positive) is timed on OUTP, period
   3 (negative) on OUTN, each from CLK's 50 % to the output's 50 %; decision_time_<od> is the larger.
-  Check: no smaller overdrive decides faster than a larger one.
+  The SR latch starts with OUTP low (.ic); checks: period 1 left OUTP low and OUTN high, and no
+  smaller overdrive decides faster than a larger one.
 - energy: VDD = vdd, energy from the VDD source over periods 2 and 3, divided by 2 (one decision of
   each sign).
 - kickback: each input behind r_kick; kickback_peak: the greatest |V(input node) - V(its source)|
@@ -294,6 +295,10 @@ def deck_decision(cond, model, dut, temp, body) -> tuple[str, list, dict]:
     for k, od in enumerate(ods[1:], start=2):
         p[f"vd_{k}"] = od
     body = replicate(body, len(ods))
+    # the SR latch starts with OUTP low (the state period 1's negative input gives): from its
+    # symmetric DC solution the first decision can follow the latch's own drift instead
+    body += ".ic " + " ".join(f"v(outp{'' if k == 1 else f'_{k}'})=0 v(outn{'' if k == 1 else f'_{k}'})={vdd!r}"
+                              for k in range(1, len(ods) + 1)) + "\n"
     half = vdd / 2
     ctl = [f"tran {cond['t_step']!r} {3 * per!r}"]
     prints = []
@@ -702,6 +707,10 @@ def run_case(job: dict) -> dict:
             for k, od in enumerate(cond["overdrives"], start=1):
                 tag = od_tag(od)
                 sfx = "" if k == 1 else f"_{k}"
+                # period 1 (negative) must leave OUTP low, OUTN high: period 2 times a real flip
+                t1 = per - 0.5e-9
+                if not (np.interp(t1, w["time"], w[f"outp{sfx}"]) < vdd / 2 < np.interp(t1, w["time"], w[f"outn{sfx}"])):
+                    extra.append(f"overdrive {tag}: period 1 did not leave OUTP low and OUTN high")
                 p, n = decision_times(w, vdd, per, sfx)
                 extra += check_close(f"td_p_{tag}", values[f"td_p_{tag}"], p, 2 * cond["t_step"])
                 extra += check_close(f"td_n_{tag}", values[f"td_n_{tag}"], n, 2 * cond["t_step"])
