@@ -135,17 +135,16 @@ for 32 draws on 2 cores, where one deck of 8 copies of the R+C netlist had not f
 
 ## Figures
 
-From `make signoff CELL=clkcmp JOBS=2` at commit 0a3007e (this worktree, clean tree; 870 s wall
-on 2 cores, stopped at the pex step): every bench record names `python -m covast.benches.clkcmp
-... --corners ci --jobs 2 --mc ci` at 0a3007e. Steps passed: sizing-check; sim (schematic, 21
-records ok, SPEC GATE PASSED: offset_budget, decision_budget, function_level; independent
-comparison PASS); drc (Magic full 0, KLayout mr 0 in feol/beol/offgrid, project front-end rules
-0); ring (closed, contacted p+ ring on VSS around all 9 device regions); lvs (netgen match, port
-order, device counts); pex extraction (R+C at nominal, hrhc, lrlc: 4992 -> 1109 resistors).
-**Failed:** the bench on the extracted view: the ss_125 decision run (below), so make stopped
-there; devices and datasheet did not run in this sign-off, and nothing was published.
-
-Offset (mc_tt_27, 32 draws, seeds 1200-1231):
+From `make signoff CELL=clkcmp JOBS=2` at commit 749196a (this worktree, clean tree;
+889 s wall on 2 cores; exit status rc=2): every bench record names
+`python -m covast.benches.clkcmp ... --corners ci --jobs 2 --mc ci` at 749196a. Steps
+passed: sizing-check; sim (schematic, 21 records ok, SPEC GATE PASSED: offset_budget,
+decision_budget, function_level; independent comparison PASS); drc (Magic full 0, KLayout mr 0
+in feol/beol/offgrid, project front-end rules 0); ring (closed, contacted p+ ring on VSS around
+all 9 device regions); lvs (netgen match, port order, device counts); pex extraction (R+C at
+nominal, hrhc, lrlc: 4992 -> 1109 resistors); the bench on the extracted view (21 of
+21 records ok) and its SPEC GATE PASSED.
+**Failed:** the extracted view's independent comparison (offset_hyst: bench +100.9 uV, model 0, tolerance 50 uV), so make stopped at the pex step: devices and datasheet did not run in this sign-off, and nothing was published.
 
 | view | mean (mV) | sigma (mV) | |mean| + 3 sigma (mV) | hysteresis (uV) | budget (mV) |
 |---|---|---|---|---|---|
@@ -162,24 +161,22 @@ Per corner (decision at VDD 1.1 V; energy, kickback at 1.2 V; function at 1.1 an
 | sch | ff_m40 | 3.20 | 2.62 | 2.16 | 407 | 753 | 1.0000 |
 | sch | ff_125 | 2.99 | 2.38 | 1.94 | 529 | 970 | 1.0000 |
 | pex | tt_27 | 5.99 | 4.23 | 3.40 | 549 | 794 | 1.0000 |
-| pex | ss_m40 | 10.80 | 7.20 | 6.16 | 521 | 570 | 1.0000 |
-| pex | ss_125 | nan | nan | nan | 628 | 859 | 1.0000 |
+| pex | ss_m40 | 10.79 | 7.20 | 6.16 | 521 | 570 | 1.0000 |
+| pex | ss_125 | 6.62 | 4.90 | 3.88 | 628 | 859 | 1.0000 |
 | pex | ff_m40 | 4.94 | 3.52 | 2.81 | 494 | 742 | 1.0000 |
 | pex | ff_125 | 4.07 | 3.08 | 2.44 | 622 | 954 | 1.0000 |
 
 Decision budget 20 ns at 1 mV: worst 5.48 ns (schematic, ss_m40), 10.8 ns (extracted, ss_m40).
 Function: no wrong sample at any corner on either view (function_errors 0).
 
-**The extracted view at ss_125, 1 mV: no decision.** After a negative period (OUTP low) the
-+1 mV decision of period 2 never raised OUTP within the 30 ns decision phase (ngspice: the
-measure of OUTP's rise is out of interval; the opposite sign decided in 6.40 ns, 10 and 100 mV
-in 4.90 and 3.88 ns). The same deck run again gives the same. In the first sign-off of this
-round (commit 55b0cd5 with the model's changes uncommitted, same layout code) the same case
-decided in 6.62 ns; the extracted netlists of the two runs differ (the layout was regenerated
-and extracted again in between, after a trial layout change that was reverted; the cause of the
-difference was not found in the time). Together with the extracted view's hysteresis (+0.1 mV
-at tt_27) this says the comparator's state dependence on the extracted view is large enough, at
-ss_125, to hold the last decision against 1 mV: not settled here.
+**A start-up fault of the bench, found and fixed in this round.** A sign-off at 0a3007e
+failed one record: the extracted view's ss_125 decision, where OUTP never rose in period 2. The
+waveforms showed why: the SR latch started at its symmetric DC point (OUTP = OUTN = 0.511 V),
+drifted toward OUTP during the first reset phase, and the first decision (-1 mV) did not bring
+it back, so OUTP was already high when period 2 (+1 mV) was timed. Period 3 (-1 mV, from a
+defined state) decided in 6.40 ns. The decision case now starts the latch with OUTP low (.ic)
+and fails a run whose period 1 does not leave OUTP low and OUTN high; ss_125 extracted then
+decides 1 mV in 6.62 ns, as in the first sign-off of this round.
 
 The previous round's figures (commit 2dc7b82, three corners, the decks of 8 copies) agree with
 this run's at tt_27, ss_m40 and ff_125 on both views; its 200-draw release run (schematic):
@@ -196,11 +193,8 @@ The decision edge's kick is common to both inputs when their impedances match; w
 between a tap and VREF turns into an offset.
 
 Independent model against the bench (`python -m covast.independent`, tolerances of
-`spec/cells/clkcmp.yaml`; bench / model, or the bench's value where the model predicts zero).
-Schematic: from the sign-off at 0a3007e. Extracted: from the first sign-off of this round
-(55b0cd5 plus the model's changes, uncommitted; the second stopped before the comparison), whose
-extracted-view bench figures equal the second's except ss_125's decision and the Monte Carlo
-(10 ns decision phase then: hysteresis +111 uV, mean -0.073 mV, sigma 0.984 mV):
+`spec/cells/clkcmp.yaml`; bench / model, or the bench's value where the model predicts zero),
+both views from the sign-off above:
 
 - schematic (passed: True):
   - offset_3sig: mc_tt_27 1.11
@@ -216,8 +210,8 @@ extracted-view bench figures equal the second's except ss_125's decision and the
   - function_level: tt_27 1.00; ss_m40 1.00; ss_125 1.00; ff_m40 1.00; ff_125 1.00
 - extracted (passed: False):
   - offset_3sig: mc_tt_27 1.03
-  - offset_hyst: mc_tt_27 bench 0.000111 (outside)
-  - offset_mean: mc_tt_27 bench -7.29e-05
+  - offset_hyst: mc_tt_27 bench 0.000101 (outside)
+  - offset_mean: mc_tt_27 bench -7.1e-05
   - offset_sigma: mc_tt_27 1.01
   - decision_time_100mv: tt_27 0.91; ss_m40 1.01; ss_125 0.92; ff_m40 0.86; ff_125 0.93
   - decision_time_10mv: tt_27 0.99; ss_m40 1.09; ss_125 0.97; ff_m40 0.97; ff_125 0.96
