@@ -310,8 +310,8 @@ cell clkcmp; `make signoff CELL=clkcmp` runs the whole sign-off (`python -m cova
 dispatches to `covast.benches.clkcmp` with `--mc ci`). The cell is NOT in `SIGNOFF_CELLS`
 (`tests/covast_test_cases.py`): its sign-off does not pass (Figures, Independent model), and a
 listed cell that fails turns CI red; add it when it passes. CI cost of its sign-off, measured
-here on 2 cores: 681 s with a 10 ns Monte Carlo decision phase (the whole sign-off, passing every
-step up to the extracted view's independent comparison), 870 s with 20 ns up to the extracted
-bench (the extracted view's 32-draw Monte Carlo alone about 10 min of it). The corner set is `ci` (five corners) on both
+here on 2 cores, up to and including the extracted view's independent comparison (where it stops):
+681 s with a 10 ns Monte Carlo decision phase, 889 s with the 20 ns of 749196a (the extracted
+view's 32-draw Monte Carlo about 10 min of it); devices and datasheet add seconds. The corner set is `ci` (five corners) on both
 views, with the 32 Monte Carlo draws of `mc_tt_27` on both views: the extracted view's Monte
 Carlo record uses the netlist of the RC corner paired with the entry's process (tt: nominal).
