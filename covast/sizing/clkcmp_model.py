@@ -7,6 +7,14 @@ covast.benches.clkcmp or its measures).
   measured sigmas and their sensitivities G): sigma = sqrt((A / sqrt(W L))^2 + (G_n s_n)^2 +
   (G_p s_p)^2); mean 0 and hysteresis 0 (a symmetric circuit whose SR latch loads both outputs
   alike); offset_3sig = 3 sigma; n_draws the count of the Monte Carlo set's CI form.
+- hysteresis (offset_hyst): a separate ngspice analysis of the view's own DUT netlist (the
+  schematic's, or the extracted one at the nominal RC pair), without mismatch (section tt, 27 C,
+  VDD vdd, common mode vcm, c_out on each output): a slow staircase of the input difference, one
+  decision per clock (the Monte Carlo phases mc_t_reset, mc_t_decide), step HYST_STEP, once
+  upwards from -HYST_SPAN (each decision follows a 0) and once downwards from +HYST_SPAN (each
+  follows a 1), two decisions at -+20 mV first to set the latch. The switching point of each
+  ramp is the midpoint of the two steps around its one change of decision (resolution
+  HYST_STEP / 2 each); hysteresis = (up - down) / 2. No bisection and no code of the bench.
 - decision time (case decision, VDD = vdd_decision): a small-signal model of the StrongARM's
   phases from operating-point values of the devices at their drawn sizes (one ngspice run per
   corner of separate device test circuits, each device biased by ideal sources):
@@ -59,6 +67,10 @@ T_TAIL = 20e-9       # s, the tail node's charging window (the bench's reset pha
 T_PRE = 5e-9         # s, the X/tail network emptied before its reset
 V_REG = 0.75         # outputs' level (fraction of VDD) where the latch's gm is taken
 DV_DIFF = 5e-3       # V, the output difference of the differential transconductance's test
+HYST_STEP = 10e-6    # V, the staircase's step of the hysteresis analysis
+HYST_SPAN = 0.25e-3  # V, the staircase runs from -span to +span (and back)
+HYST_PRESET = 20e-3  # V, the firm decision before each level under test
+HYST_BAND = 3        # levels: the widest band of mixed decisions around a switching point accepted
 TIMEOUT_S = 600      # hang guard of one device run; reaching it is a ModelError
 
 
@@ -91,8 +103,141 @@ def prepare(spec: dict, view: str, build_root: Path, sizing_file: Path | None = 
         devs, pel = sz["devices"], sz["pelgrom"]
     except (OSError, json.JSONDecodeError, KeyError, TypeError) as e:
         raise ModelError(f"sizing file cannot be read: {e}") from None
-    return {"spec": spec, "view": view, "build_root": Path(build_root), "cond": cond, "devs": devs,
-            "pelgrom": pel, "n_ci": n_ci, "cache": {}}
+    ctx = {"spec": spec, "view": view, "build_root": Path(build_root), "cond": cond, "devs": devs,
+           "pelgrom": pel, "n_ci": n_ci, "cache": {}}
+    ctx["hyst"] = hysteresis_ramps(ctx)
+    return ctx
+
+
+# --------------------------------------------------------------------------- hysteresis
+def hyst_dut(ctx: dict) -> Path:
+    """The view's DUT netlist: the schematic's (as the flow netlists it) or the extracted one at the
+    nominal corner's RC pair."""
+    if ctx["view"] == "sch":
+        from covast.sim import netlist as nl
+        f = Path(nl.netlist_path(CELL))
+    else:
+        rc = ctx["spec"]["corners"]["rc_pairs"]["tt"]
+        f = paths.build_dir() / CELL / "pex" / f"{CELL}_pex_{rc}.spice"
+    if not f.is_file():
+        raise ModelError(f"DUT netlist {f} missing (the hysteresis analysis runs on the view's netlist)")
+    return f.resolve()
+
+
+def staircase(levels: list, per: float, t_rst: float, t_edge: float) -> str:
+    """PWL points of a staircase: level k held over clock period k, each change at the middle of
+    that period's reset phase."""
+    pts = [(0.0, levels[0])]
+    for k in range(1, len(levels)):
+        t = k * per + t_rst / 2
+        pts += [(t, levels[k - 1]), (t + t_edge, levels[k])]
+    return " ".join(f"{t!r} {v!r}" for t, v in pts)
+
+
+def hysteresis_deck(dut: Path, cond: dict, direction: int) -> tuple[str, list, float]:
+    """Deck of one staircase (direction +1 upwards, -1 downwards); returns (deck, levels under test,
+    the time of the first decision under test's sample)."""
+    n = int(round(2 * HYST_SPAN / HYST_STEP))
+    ramp = [direction * (-HYST_SPAN + i * HYST_STEP) for i in range(n + 1)]
+    # a decision at +-20 mV first (it also takes the SR latch off its symmetric start), then each
+    # level under test preceded by a firm decision that leaves OUTP low (upwards) or high (downwards)
+    levels = [direction * HYST_PRESET] + [x for r in ramp for x in (-direction * HYST_PRESET, r)]
+    t_rst, t_dec, te = cond["mc_t_reset"], cond["mc_t_decide"], cond["t_edge"]
+    per = t_rst + t_dec
+    vcm, vdd = cond["vcm"], cond["vdd"]
+    up = staircase([vcm + v / 2 for v in levels], per, t_rst, te)
+    dn = staircase([vcm - v / 2 for v in levels], per, t_rst, te)
+    deck = "\n".join([
+        f"* {CELL} independent model: hysteresis staircase ({'up' if direction > 0 else 'down'})",
+        ".include @MODELS@", f".include {dut}", ".temp 27",
+        f"x1 inp inn clk outp outn vdd 0 {CELL}",
+        f"Vdd vdd 0 {vdd!r}",
+        f"Vclk clk 0 PULSE(0 {vdd!r} {t_rst!r} {te!r} {te!r} {t_dec - te!r} {per!r})",
+        f"Vp inp 0 PWL({up})", f"Vn inn 0 PWL({dn})",
+        f"Cp outp 0 {cond['c_out']!r}", f"Cn outn 0 {cond['c_out']!r}",
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        f"tran {cond['mc_t_step']!r} {len(levels) * per!r}",
+        "wrdata outp.txt v(outp)", "quit 0", ".endc", ".end", ""])
+    return deck, ramp, 2 * per + t_rst + t_dec - 0.5e-9
+
+
+def hysteresis_ramps(ctx: dict) -> dict:
+    """Both staircases (two ngspice processes at once), their switching points and the hysteresis."""
+    cond = ctx["cond"]
+    dut = hyst_dut(ctx)
+    try:
+        model = corners_mod.model_include("tt", ctx["build_root"] / CELL / "model", ctx["spec"])
+    except (corners_mod.CornerError, RuntimeError) as e:
+        raise ModelError(str(e)) from None
+    per = cond["mc_t_reset"] + cond["mc_t_decide"]
+    runs = {}
+    # both staircases start before either is read (two processes: the project's 2 cores)
+    for direction in (1, -1):
+        deck, ramp, t0 = hysteresis_deck(dut, cond, direction)
+        text = deck.replace("@MODELS@", str(model))
+        h = hashlib.sha256((text + dut.read_text()).encode()).hexdigest()[:16]
+        folder = ctx["build_root"] / CELL / "model" / f"hyst_{ctx['view']}_{'up' if direction > 0 else 'down'}_{h}"
+        runs[direction] = (folder, ramp, t0)
+        if (folder / "outp.txt").is_file() and (folder / "done").is_file():
+            continue
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset strict_errorhandling\n")
+        (folder / "deck.cir").write_text(text)
+        runs[direction] += (subprocess.Popen(["ngspice", "-b", "deck.cir"], cwd=folder, stdout=subprocess.PIPE,
+                                             stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL),)
+    try:
+        return _read_staircases(runs, cond, per)
+    finally:
+        for r in runs.values():
+            if len(r) == 4 and r[3].poll() is None:
+                r[3].kill()
+                r[3].wait()
+
+
+def _read_staircases(runs: dict, cond: dict, per: float) -> dict:
+    points, bands = {}, {}
+    for direction, r in runs.items():
+        folder, ramp, t0 = r[:3]
+        if len(r) == 4:
+            try:
+                out, _ = r[3].communicate(timeout=TIMEOUT_S)
+            except subprocess.TimeoutExpired:
+                r[3].kill()
+                raise ModelError(f"hysteresis staircase still running after {TIMEOUT_S} s") from None
+            (folder / "ngspice.out.txt").write_text(out)
+            if r[3].returncode != 0 or re.search(r"singular matrix|gmin stepping|not available|error", out, re.I):
+                raise ModelError(f"hysteresis staircase in {folder.name}: ngspice exit {r[3].returncode} or an error line")
+            (folder / "done").write_text("ok\n")
+        try:
+            rows = [ln.split() for ln in (folder / "outp.txt").read_text().splitlines()[1:] if ln.strip()]
+            t = [float(a[0]) for a in rows]
+            v = [float(a[1]) for a in rows]
+        except (OSError, ValueError, IndexError) as e:
+            raise ModelError(f"hysteresis staircase output in {folder.name} unreadable: {e}") from None
+        dec = []
+        for k in range(len(ramp)):
+            ts = t0 + 2 * k * per
+            if not t or ts > t[-1]:
+                raise ModelError(f"hysteresis staircase in {folder.name} ends before decision {k}")
+            j = next(i for i, x in enumerate(t) if x >= ts)
+            vs = v[j] if j == 0 or t[j] == ts else v[j - 1] + (v[j] - v[j - 1]) * (ts - t[j - 1]) / (t[j] - t[j - 1])
+            dec.append(1 if vs > cond["vdd"] / 2 else 0)
+        # upwards: the highest level deciding 0 below the lowest deciding 1 (downwards mirrored); a
+        # few mixed decisions next to the switching point (a decision a few uV from it) are allowed
+        ones = [k for k in range(len(dec)) if dec[k] == (1 if direction > 0 else 0)]
+        zeros = [k for k in range(len(dec)) if dec[k] != (1 if direction > 0 else 0)]
+        if not ones or not zeros or zeros[0] != 0 or ones[-1] != len(dec) - 1:
+            raise ModelError(f"hysteresis staircase in {folder.name}: decisions {''.join(map(str, dec))}: "
+                             "the switching point is not inside the span")
+        band = zeros[-1] - ones[0] + 1
+        if band > HYST_BAND:
+            raise ModelError(f"hysteresis staircase in {folder.name}: decisions {''.join(map(str, dec))}: "
+                             f"{band} levels of mixed decisions")
+        points[direction] = (ramp[zeros[-1]] + ramp[ones[0]]) / 2
+        bands[direction] = max(band, 0)
+    up, down = points[1], points[-1]
+    return {"up": up, "down": down, "hyst": (up - down) / 2, "offset": (up + down) / 2,
+            "mixed_levels": bands, "resolution": HYST_STEP / 2 * (1 + max(bands.values()))}
 
 
 # --------------------------------------------------------------------------- offset
@@ -422,7 +567,7 @@ def predict(ctx: dict, corner: str, case: str) -> dict:
     cond = ctx["cond"]
     if case == "offset_mc":
         s = offset_sigma(ctx["devs"], ctx["pelgrom"])
-        return {"offset_mean": 0.0, "offset_sigma": s, "offset_3sig": 3 * s, "offset_hyst": 0.0,
+        return {"offset_mean": 0.0, "offset_sigma": s, "offset_3sig": 3 * s, "offset_hyst": ctx["hyst"]["hyst"],
                 "n_draws": float(ctx["n_ci"])}
     if case == "function":
         return {"function_level": 1.0, "function_errors": 0.0}
