@@ -341,6 +341,7 @@ def test_model_offset_from_the_sizing():
     ctx = model.prepare(spec, "sch", paths.build_dir())
     p = model.predict(ctx, "mc_tt_27", "offset_mc")
     assert p["offset_3sig"] == pytest.approx(3 * s) and p["offset_mean"] == 0.0
+    assert p["offset_hyst"] == ctx["hyst"]["hyst"] and ctx["hyst"]["resolution"] > 0
     with pytest.raises(model.ModelError):
         model.predict(ctx, "tt_27", "no_such_case")
 
@@ -446,3 +447,95 @@ def test_overdrive_order_both_orders():
     assert len(bench.overdrive_order_problems(half, ods)) == 2
     swapped = dict(good, decision_time_10mv=3e-9, decision_time_100mv=4e-9)
     assert len(bench.overdrive_order_problems(swapped, ods)) == 1
+
+
+# --------------------------------------------------------------------------- model: hysteresis staircase
+HYST_COND = {"vdd": 1.2, "mc_t_reset": 5e-9, "mc_t_decide": 20e-9}
+
+
+def _staircase_run(tmp_path, name, decisions, direction, vdd=1.2, garble=None):
+    """A synthetic staircase folder: OUTP at each sample time is VDD for a 1, 0 for a 0."""
+    per = HYST_COND["mc_t_reset"] + HYST_COND["mc_t_decide"]
+    n = len(decisions)
+    ramp = [direction * (-model.HYST_SPAN + i * model.HYST_STEP) for i in range(n)]
+    t0 = 2 * per + per - 0.5e-9
+    rows = ["time v(outp)"]
+    for k, d in enumerate(decisions):
+        ts = t0 + 2 * k * per
+        for dt in (-1e-9, 0.0, 1e-9):
+            rows.append(f"{ts + dt!r} {vdd * d!r}")
+    folder = tmp_path / name
+    folder.mkdir()
+    text = "\n".join(rows) + "\n"
+    if garble:
+        text = garble(text)
+    (folder / "outp.txt").write_text(text)
+    (folder / "done").write_text("ok\n")
+    return (folder, ramp, t0)
+
+
+def _both(tmp_path, up, down, **kw):
+    return {1: _staircase_run(tmp_path, "up", up, 1, **kw), -1: _staircase_run(tmp_path, "down", down, -1, **kw)}
+
+
+def test_model_staircase_switching_points_and_sign(tmp_path):
+    per = HYST_COND["mc_t_reset"] + HYST_COND["mc_t_decide"]
+    st = model.HYST_STEP
+    # upwards the change between levels 30 and 31 (+55 uV), downwards between 29 and 30 (-45 uV)
+    r = model._read_staircases(_both(tmp_path, [0] * 31 + [1] * 20, [1] * 30 + [0] * 21), HYST_COND, per)
+    assert r["up"] == pytest.approx(-model.HYST_SPAN + 30.5 * st) == pytest.approx(55e-6)
+    assert r["down"] == pytest.approx(model.HYST_SPAN - 29.5 * st) == pytest.approx(-45e-6)
+    assert r["hyst"] == pytest.approx(50e-6) and r["offset"] == pytest.approx(5e-6)
+    assert r["resolution"] == pytest.approx(st / 2)
+    # the switching points swapped (up below down): the hysteresis changes sign
+    (tmp_path / "b").mkdir()
+    r2 = model._read_staircases(_both(tmp_path / "b", [0] * 21 + [1] * 30, [1] * 20 + [0] * 31), HYST_COND, per)
+    assert r2["up"] == pytest.approx(-45e-6) and r2["down"] == pytest.approx(55e-6)
+    assert r2["hyst"] == pytest.approx(-50e-6)
+
+
+def test_model_staircase_mixed_band(tmp_path):
+    per = HYST_COND["mc_t_reset"] + HYST_COND["mc_t_decide"]
+    # a band of 3 mixed levels (first 1 to last 0) is accepted: the middle of the band, resolution widened ...
+    up = [0] * 30 + [1, 0, 0] + [1] * 18
+    down = [1] * 25 + [0] * 26
+    r = model._read_staircases(_both(tmp_path, up, down), HYST_COND, per)
+    assert r["mixed_levels"][1] == 3 and r["resolution"] == pytest.approx(model.HYST_STEP / 2 * 4)
+    assert r["up"] == pytest.approx(-model.HYST_SPAN + 31 * model.HYST_STEP)
+    # ... one of 4 (just past) is not
+    (tmp_path / "b").mkdir()
+    up = [0] * 30 + [1, 0, 0, 0] + [1] * 17
+    with pytest.raises(model.ModelError):
+        model._read_staircases(_both(tmp_path / "b", up, down), HYST_COND, per)
+
+
+@pytest.mark.parametrize("up,down", [
+    ([0] * 51, [1] * 25 + [0] * 26),          # upwards never switches inside the span
+    ([1] * 51, [1] * 25 + [0] * 26),          # upwards switched before the span
+    ([0] * 25 + [1] * 26, [0] * 51),          # downwards switched before the span
+    ([0] * 25 + [1] * 26, [1] * 51),          # downwards never switches
+])
+def test_model_staircase_switching_outside_span_fails(tmp_path, up, down):
+    per = HYST_COND["mc_t_reset"] + HYST_COND["mc_t_decide"]
+    with pytest.raises(model.ModelError):
+        model._read_staircases(_both(tmp_path, up, down), HYST_COND, per)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda t: t.replace("e-", "x-", 3),                       # unparsed number
+    lambda t: "\n".join(t.splitlines()[: len(t.splitlines()) // 2]) + "\n",   # run ended early
+    lambda t: "",                                            # empty output
+])
+def test_model_staircase_garbled_output_fails(tmp_path, garble):
+    per = HYST_COND["mc_t_reset"] + HYST_COND["mc_t_decide"]
+    with pytest.raises(model.ModelError):
+        model._read_staircases(_both(tmp_path, [0] * 25 + [1] * 26, [1] * 25 + [0] * 26, garble=garble),
+                               HYST_COND, per)
+
+
+def test_model_staircase_missing_output_fails(tmp_path):
+    per = HYST_COND["mc_t_reset"] + HYST_COND["mc_t_decide"]
+    runs = _both(tmp_path, [0] * 25 + [1] * 26, [1] * 25 + [0] * 26)
+    (runs[-1][0] / "outp.txt").unlink()
+    with pytest.raises(model.ModelError):
+        model._read_staircases(runs, HYST_COND, per)
