@@ -237,7 +237,7 @@ one dummy finger at each end (gate and outer strip on VSS).
 ## Independent model (`covast/sizing/clkcmp_model.py`)
 
 Shares no code with the bench. Offset: the sizing's Pelgrom fit and latch sensitivities; mean
-and hysteresis zero. Decision time: the tail current empties the tail node, XP/XN and both
+zero. Hysteresis: its own ngspice analysis (below). Decision time: the tail current empties the tail node, XP/XN and both
 outputs down to the latch inverter's threshold (charges from device test circuits), then the
 regeneration tau = (C_O + C_X + 2 C_couple) / G_diff and ln of the gain still needed, and the SR
 latch's delay simulated on its own. Energy: the charges the reset refills (the X/tail network
@@ -276,17 +276,34 @@ ratio is over 1.10 (there the bench's own check fails the run: the 1 mV time is 
 10 mV time in every record, and a smaller overdrive may not decide faster), and the kickback at
 ff_m40 and ff_125 on the extracted view (ratios 1.32-1.34): not caught; the figure gates nothing.
 
-**Not passed: the hysteresis on the extracted view.** The model predicts zero; the bench measures
-about +0.1 mV over 32 draws (tolerance 50 uV), where the schematic gives +14 uV. Not a sampling
-artefact of the bench: with a 20 ns decision phase (the bench's now) and with 60 ns the same 4
-draws give the same hysteresis (83-98 uV; with the earlier 10 ns about 10 % more). Moving the
-OUTP track away from RSTB (4.3 fF between them) did not lower it (about 0.12 mV over 16 draws,
-layout change reverted). The likely cause is the mechanism of the design note's choice of strong
-NAND gates: the NAND whose other input is high acts as an inverter while the StrongARM outputs
-linger at mid-level, and its Miller feedback favours the last decision; the extracted
-capacitance makes the lingering longer. The model does not hold it, and the tolerance is not
-widened, so the independent comparison of the extracted view fails and the cell does not sign
-off. Its size is 2.5 % of the offset budget (4 mV).
+**Hysteresis by a separate analysis (this round).** Until 749196a the model predicted zero, which
+is no independent figure, and the extracted view's bench value (+100.9 uV) failed against it. The
+model now runs, in `prepare()`, two small ngspice transients of its own on the view's DUT netlist
+(the schematic's as the flow netlists it, or the extracted netlist at the nominal RC pair), section
+tt without mismatch, 27 C, VDD 1.2 V, 0.8 V common mode, 5 fF on each output, the Monte Carlo
+decks' phases (5 ns reset, 20 ns decide): a staircase of the input difference in 10 uV steps over
++-0.25 mV, one decision per clock, once upwards and once downwards, each level under test preceded
+by a firm +-20 mV decision (OUTP low before each upward level, high before each downward one). Each
+switching point is the middle between the highest level deciding 0 and the lowest deciding 1
+(upwards; mirrored downwards), resolution 5 uV; a band of up to 3 levels of mixed decisions next
+to it is accepted and widens the resolution; a staircase whose decisions do not change inside the
+span, a wider band, an unreadable or short output, a non-zero exit or an error line is a ModelError
+(the comparison fails). Hysteresis = (up - down) / 2. A linear scan of one draw-free circuit, not
+the bench's bisection over mismatched draws. Cost: about 5 s on the schematic, about 60 s on the
+extracted view (both staircases at once, 2 processes).
+
+The firm decision before each level matters on the extracted view: a first form of the staircase
+with no firm decision between levels (each level after the previous level's own, marginal decision)
+gave +70 uV on the extracted view (up +5 uV, down -135 uV) against the bench's +100.9 uV; with the
+firm decision (the bench's definition: the threshold after a decision that left OUTP low, and after
+one that left it high) +105 uV (up +45 uV, down -165 uV; two mixed levels next to the upward point),
+and +15 uV on the schematic (bench +13.7 uV). So the extracted view's hysteresis depends on how
+firm the previous decision was; the quantity judged is the bench's (after a firm decision).
+
+Tolerance 20 uV absolute: the model's resolution (5 uV, 15 uV with the two mixed levels) plus the
+bench's (4.9 uV). On the extracted view a factor of 2 (difference 50-100 uV) and a swapped sign
+(about 200 uV) are caught; on the schematic a swapped sign is caught (29 uV) but a factor of 2 is
+not (the value, 14 uV, is about 3 times either method's resolution).
 
 ## Planted faults (`tests/faults/clkcmp_faults.yaml`, `tests/faults/clkcmp_*.patch`)
 
