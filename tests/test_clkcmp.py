@@ -51,7 +51,7 @@ def test_sizing_check_fails_on_a_changed_committed_file(tmp_path):
     shutil.copytree(paths.CELLS / "clkcmp", out)
     assert sizing.main(["--check", "--out", str(out)]) == 0
     p = out / "clkcmp_sizes.spice"
-    p.write_text(p.read_text().replace("PAIR_W=38", "PAIR_W=37"))
+    p.write_text(p.read_text().replace("PAIR_W=40", "PAIR_W=39"))
     assert sizing.main(["--check", "--out", str(out)]) == 1
 
 
@@ -109,7 +109,7 @@ def test_netlist_devices_equal_the_sizing(sch_netlist, monkeypatch):
     assert got["mos"] == sizing.expected_counts(sizing.load_sizing())["mos"]
 
 
-@pytest.mark.parametrize("edit", [("PAIR_W=38", "PAIR_W=37.5"),
+@pytest.mark.parametrize("edit", [("PAIR_W=40", "PAIR_W=39.5"),
                                   ("XLNN RSTB SETB XN VSS", "XLNN RSTB SETB XP VSS"),
                                   ("XSRP SETB OUTN OUTP VDD VSS", "XSRP OUTN SETB OUTP VDD VSS")])
 def test_netlist_check_fails_on_an_edited_netlist(sch_netlist, monkeypatch, edit):
@@ -297,7 +297,7 @@ def test_testbench_check_rejects_wrong_port_order():
 
 # --------------------------------------------------------------------------- model: closed forms
 V = {"qx": -48e-15, "qo": -24e-15, "ql": -30e-15, "qr": -240e-15, "qt": -75e-15, "i1": 40e-6, "gm1": 0.7e-3,
-     "vtn": 0.8, "gmrn": 0.45e-3, "gmrp": 0.05e-3, "vt0": 0.6, "vti": 0.1, "vm": 0.7, "tsr": 1.5e-9,
+     "vtn": 0.8, "gmrn": 0.45e-3, "gmrp": 0.05e-3, "gdiff": 0.3e-3, "vt0": 0.6, "vti": 0.1, "vm": 0.7, "tsr": 1.5e-9,
      "vkg": 0.45, "vkg2": 1.45}
 
 
@@ -309,11 +309,15 @@ def test_model_decision_time_closed_form():
     assert r["t_dis"] == pytest.approx(q / (2 * 40e-6))
     t_a = c_x * 0.8 / 40e-6
     a_int = 0.7e-3 * t_a / c_x
-    tau = (c_o + c_x) / 0.5e-3
+    tau = (c_o + c_x) / 0.3e-3          # the stack's differential transconductance, not gm_n + gm_p
     assert r["a_int"] == pytest.approx(a_int)
     assert r["tau"] == pytest.approx(tau)
     assert r["t_reg"] == pytest.approx(tau * math.log(0.6 / (a_int * 1e-3)))
     assert r["total"] == pytest.approx(r["t_dis"] + r["t_reg"] + 1.5e-9)
+    # the capacitance between the two sides counts twice in the regeneration, not in the discharge
+    rc = model.decision_time(V, vdd, 1e-3, c_couple=5e-15)
+    assert rc["tau"] == pytest.approx((c_o + c_x + 10e-15) / 0.3e-3)
+    assert rc["t_dis"] == pytest.approx(r["t_dis"])
     # a larger overdrive never takes longer; past the gain needed the log term is zero
     assert model.decision_time(V, vdd, 0.1)["total"] <= r["total"]
     assert model.decision_time(V, vdd, 1.0)["t_reg"] == 0.0
@@ -337,6 +341,7 @@ def test_model_offset_from_the_sizing():
     ctx = model.prepare(spec, "sch", paths.build_dir())
     p = model.predict(ctx, "mc_tt_27", "offset_mc")
     assert p["offset_3sig"] == pytest.approx(3 * s) and p["offset_mean"] == 0.0
+    assert p["offset_hyst"] == ctx["hyst"]["hyst"] and ctx["hyst"]["resolution"] > 0
     with pytest.raises(model.ModelError):
         model.predict(ctx, "tt_27", "no_such_case")
 
@@ -374,3 +379,163 @@ def test_layout_gates_pass(tmp_path, monkeypatch):
     assert r["passed"], r["reason"]
     g = ring.check(gds, "clkcmp")
     assert g["passed"], g["reason"]
+
+
+# --------------------------------------------------------------------------- model: extracted netlist
+PEX_TEXT = """.subckt clkcmp INP INN CLK OUTP OUTN VDD VSS
+X1 OUTP.t1 OUTN.t2 a_1_0.t0 VSS.t1 sky130_fd_pr__nfet_01v8 w=6 l=0.15
+X2 a_1_0.t1 SETB.t1 VSS.t2 VSS.t3 sky130_fd_pr__nfet_01v8 w=6 l=0.15
+X3 VSS.t4 RSTB.t1 a_2_0.t1 VSS.t5 sky130_fd_pr__nfet_01v8 w=6 l=0.15
+X4 SETB.t2 RSTB.t2 XP.t1 VSS.t6 sky130_fd_pr__nfet_01v8 w=3 l=0.15
+C1 XP.t1 XN 2f
+C2 XP VSS 10f
+C3 a_1_0.t1 VSS 3f
+C4 a_2_0 OUTN 4f
+C5 XN.n2 XP.t3 1.5f
+.ends
+"""
+
+
+def test_model_net_capacitance_and_coupling():
+    tot = model.net_capacitance(PEX_TEXT)
+    assert tot["XP"] == pytest.approx(13.5e-15) and tot["XN"] == pytest.approx(3.5e-15)
+    assert model.net_capacitance(PEX_TEXT, between=("XP", "XN")) == pytest.approx(3.5e-15)
+    assert model.net_capacitance(PEX_TEXT, between=("XN", "XP")) == pytest.approx(3.5e-15)
+    with pytest.raises(model.ModelError):
+        model.net_capacitance(PEX_TEXT.replace("10f", "ten"))
+
+
+def test_model_nand_stack_nets():
+    assert model.nand_stack_nets(PEX_TEXT) == ["A_1_0", "A_2_0"]
+    # a NAND's lower nFET missing, or two candidates for one gate: not found
+    with pytest.raises(model.ModelError):
+        model.nand_stack_nets(PEX_TEXT.replace("X3 VSS.t4 RSTB.t1", "X3 VDD.t4 RSTB.t1"))
+    with pytest.raises(model.ModelError):
+        model.nand_stack_nets(PEX_TEXT + "X9 VSS SETB a_9_0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n")
+
+
+# --------------------------------------------------------------------------- bench: Monte Carlo seeds, overdrive order
+def test_offset_deck_seeds_each_draw_before_its_circuit():
+    cond = bench.conditions(cell_spec())
+    deck, circuit, prints, _ = bench.deck_offset(cond, Path("/m.spice"), Path("/d.spice"),
+                                                 "x1 inp inn clk outp outn vdd vss clkcmp\n", [1200, 1201, 1202])
+    lines = [ln.strip() for ln in deck.splitlines()]
+    seeds = [i for i, ln in enumerate(lines) if ln.startswith("setseed")]
+    sources = [i for i, ln in enumerate(lines) if ln == "source circuit.cir"]
+    trans = [i for i, ln in enumerate(lines) if ln.startswith("tran ")]
+    removes = [i for i, ln in enumerate(lines) if ln == "remcirc"]
+    assert [lines[i] for i in seeds] == ["setseed 1200", "setseed 1201", "setseed 1202"]
+    assert len(sources) == 3 and len(removes) == 2
+    for k in range(3):
+        # each draw: its seed, then its circuit, then its transients, removed before the next seed
+        assert seeds[k] + 1 == sources[k]
+        end = seeds[k + 1] if k < 2 else len(lines)
+        assert any(sources[k] < t < end for t in trans)
+        if k < 2:
+            assert sources[k] < removes[k] < seeds[k + 1]
+    assert circuit.count("clkcmp") >= 1 and "x2" not in circuit.lower().split()
+    assert {f"lo_a_{k}" for k in (1, 2, 3)} <= set(prints)
+
+
+def test_overdrive_order_both_orders():
+    ods = [1e-3, 10e-3, 100e-3]
+    good = {"decision_time_1mv": 5e-9, "decision_time_10mv": 4e-9, "decision_time_100mv": 3e-9}
+    assert bench.overdrive_order_problems(good, ods) == []
+    assert bench.overdrive_order_problems(good, ods[::-1]) == []
+    # the 1 mV time halved falls below the 10 mV and 100 mV times: caught
+    half = dict(good, decision_time_1mv=2.5e-9)
+    assert len(bench.overdrive_order_problems(half, ods)) == 2
+    swapped = dict(good, decision_time_10mv=3e-9, decision_time_100mv=4e-9)
+    assert len(bench.overdrive_order_problems(swapped, ods)) == 1
+
+
+# --------------------------------------------------------------------------- model: hysteresis staircase
+HYST_COND = {"vdd": 1.2, "mc_t_reset": 5e-9, "mc_t_decide": 20e-9}
+
+
+def _staircase_run(tmp_path, name, decisions, direction, vdd=1.2, garble=None):
+    """A synthetic staircase folder: OUTP at each sample time is VDD for a 1, 0 for a 0."""
+    per = HYST_COND["mc_t_reset"] + HYST_COND["mc_t_decide"]
+    n = len(decisions)
+    ramp = [direction * (-model.HYST_SPAN + i * model.HYST_STEP) for i in range(n)]
+    t0 = 2 * per + per - 0.5e-9
+    rows = ["time v(outp)"]
+    for k, d in enumerate(decisions):
+        ts = t0 + 2 * k * per
+        for dt in (-1e-9, 0.0, 1e-9):
+            rows.append(f"{ts + dt!r} {vdd * d!r}")
+    folder = tmp_path / name
+    folder.mkdir()
+    text = "\n".join(rows) + "\n"
+    if garble:
+        text = garble(text)
+    (folder / "outp.txt").write_text(text)
+    (folder / "done").write_text("ok\n")
+    return (folder, ramp, t0)
+
+
+def _both(tmp_path, up, down, **kw):
+    return {1: _staircase_run(tmp_path, "up", up, 1, **kw), -1: _staircase_run(tmp_path, "down", down, -1, **kw)}
+
+
+def test_model_staircase_switching_points_and_sign(tmp_path):
+    per = HYST_COND["mc_t_reset"] + HYST_COND["mc_t_decide"]
+    st = model.HYST_STEP
+    # upwards the change between levels 30 and 31 (+55 uV), downwards between 29 and 30 (-45 uV)
+    r = model._read_staircases(_both(tmp_path, [0] * 31 + [1] * 20, [1] * 30 + [0] * 21), HYST_COND, per)
+    assert r["up"] == pytest.approx(-model.HYST_SPAN + 30.5 * st) == pytest.approx(55e-6)
+    assert r["down"] == pytest.approx(model.HYST_SPAN - 29.5 * st) == pytest.approx(-45e-6)
+    assert r["hyst"] == pytest.approx(50e-6) and r["offset"] == pytest.approx(5e-6)
+    assert r["resolution"] == pytest.approx(st / 2)
+    # the switching points swapped (up below down): the hysteresis changes sign
+    (tmp_path / "b").mkdir()
+    r2 = model._read_staircases(_both(tmp_path / "b", [0] * 21 + [1] * 30, [1] * 20 + [0] * 31), HYST_COND, per)
+    assert r2["up"] == pytest.approx(-45e-6) and r2["down"] == pytest.approx(55e-6)
+    assert r2["hyst"] == pytest.approx(-50e-6)
+
+
+def test_model_staircase_mixed_band(tmp_path):
+    per = HYST_COND["mc_t_reset"] + HYST_COND["mc_t_decide"]
+    # a band of 3 mixed levels (first 1 to last 0) is accepted: the middle of the band, resolution widened ...
+    up = [0] * 30 + [1, 0, 0] + [1] * 18
+    down = [1] * 25 + [0] * 26
+    r = model._read_staircases(_both(tmp_path, up, down), HYST_COND, per)
+    assert r["mixed_levels"][1] == 3 and r["resolution"] == pytest.approx(model.HYST_STEP / 2 * 4)
+    assert r["up"] == pytest.approx(-model.HYST_SPAN + 31 * model.HYST_STEP)
+    # ... one of 4 (just past) is not
+    (tmp_path / "b").mkdir()
+    up = [0] * 30 + [1, 0, 0, 0] + [1] * 17
+    with pytest.raises(model.ModelError):
+        model._read_staircases(_both(tmp_path / "b", up, down), HYST_COND, per)
+
+
+@pytest.mark.parametrize("up,down", [
+    ([0] * 51, [1] * 25 + [0] * 26),          # upwards never switches inside the span
+    ([1] * 51, [1] * 25 + [0] * 26),          # upwards switched before the span
+    ([0] * 25 + [1] * 26, [0] * 51),          # downwards switched before the span
+    ([0] * 25 + [1] * 26, [1] * 51),          # downwards never switches
+])
+def test_model_staircase_switching_outside_span_fails(tmp_path, up, down):
+    per = HYST_COND["mc_t_reset"] + HYST_COND["mc_t_decide"]
+    with pytest.raises(model.ModelError):
+        model._read_staircases(_both(tmp_path, up, down), HYST_COND, per)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda t: t.replace("e-", "x-", 3),                       # unparsed number
+    lambda t: "\n".join(t.splitlines()[: len(t.splitlines()) // 2]) + "\n",   # run ended early
+    lambda t: "",                                            # empty output
+])
+def test_model_staircase_garbled_output_fails(tmp_path, garble):
+    per = HYST_COND["mc_t_reset"] + HYST_COND["mc_t_decide"]
+    with pytest.raises(model.ModelError):
+        model._read_staircases(_both(tmp_path, [0] * 25 + [1] * 26, [1] * 25 + [0] * 26, garble=garble),
+                               HYST_COND, per)
+
+
+def test_model_staircase_missing_output_fails(tmp_path):
+    per = HYST_COND["mc_t_reset"] + HYST_COND["mc_t_decide"]
+    runs = _both(tmp_path, [0] * 25 + [1] * 26, [1] * 25 + [0] * 26)
+    (runs[-1][0] / "outp.txt").unlink()
+    with pytest.raises(model.ModelError):
+        model._read_staircases(runs, HYST_COND, per)

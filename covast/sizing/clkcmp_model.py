@@ -7,6 +7,14 @@ covast.benches.clkcmp or its measures).
   measured sigmas and their sensitivities G): sigma = sqrt((A / sqrt(W L))^2 + (G_n s_n)^2 +
   (G_p s_p)^2); mean 0 and hysteresis 0 (a symmetric circuit whose SR latch loads both outputs
   alike); offset_3sig = 3 sigma; n_draws the count of the Monte Carlo set's CI form.
+- hysteresis (offset_hyst): a separate ngspice analysis of the view's own DUT netlist (the
+  schematic's, or the extracted one at the nominal RC pair), without mismatch (section tt, 27 C,
+  VDD vdd, common mode vcm, c_out on each output): a slow staircase of the input difference, one
+  decision per clock (the Monte Carlo phases mc_t_reset, mc_t_decide), step HYST_STEP, once
+  upwards from -HYST_SPAN (each decision follows a 0) and once downwards from +HYST_SPAN (each
+  follows a 1), two decisions at -+20 mV first to set the latch. The switching point of each
+  ramp is the midpoint of the two steps around its one change of decision (resolution
+  HYST_STEP / 2 each); hysteresis = (up - down) / 2. No bisection and no code of the bench.
 - decision time (case decision, VDD = vdd_decision): a small-signal model of the StrongARM's
   phases from operating-point values of the devices at their drawn sizes (one ngspice run per
   corner of separate device test circuits, each device biased by ideal sources):
@@ -29,6 +37,9 @@ covast.benches.clkcmp or its measures).
   its source falls from V_T0 to 0 and its drain from VDD to 0, and, at the reset edge, the
   reverse; the kick is the larger move of the gate from vcm.
 - function: rail-to-rail CMOS outputs: function_level 1, function_errors 0.
+- extracted view: the wiring capacitance of XP/XN, SETB/RSTB, OUTP/OUTN, TAIL and INP/INN (every
+  capacitor of the extracted netlist at the corner's RC pair touching the net) is added on the test
+  circuits' nodes of those nets; everything else as on the schematic view.
 
 API: prepare(spec, view, build_root) -> ctx; predict(ctx, corner, case) -> {figure: value};
 ModelError for anything it cannot predict. Device runs are cached per corner and supply in the
@@ -55,6 +66,11 @@ HOLD = 2e-9          # s, held after the ramp
 T_TAIL = 20e-9       # s, the tail node's charging window (the bench's reset phase)
 T_PRE = 5e-9         # s, the X/tail network emptied before its reset
 V_REG = 0.75         # outputs' level (fraction of VDD) where the latch's gm is taken
+DV_DIFF = 5e-3       # V, the output difference of the differential transconductance's test
+HYST_STEP = 10e-6    # V, the staircase's step of the hysteresis analysis
+HYST_SPAN = 0.25e-3  # V, the staircase runs from -span to +span (and back)
+HYST_PRESET = 20e-3  # V, the firm decision before each level under test
+HYST_BAND = 3        # levels: the widest band of mixed decisions around a switching point accepted
 TIMEOUT_S = 600      # hang guard of one device run; reaching it is a ModelError
 
 
@@ -87,8 +103,141 @@ def prepare(spec: dict, view: str, build_root: Path, sizing_file: Path | None = 
         devs, pel = sz["devices"], sz["pelgrom"]
     except (OSError, json.JSONDecodeError, KeyError, TypeError) as e:
         raise ModelError(f"sizing file cannot be read: {e}") from None
-    return {"spec": spec, "view": view, "build_root": Path(build_root), "cond": cond, "devs": devs,
-            "pelgrom": pel, "n_ci": n_ci, "cache": {}}
+    ctx = {"spec": spec, "view": view, "build_root": Path(build_root), "cond": cond, "devs": devs,
+           "pelgrom": pel, "n_ci": n_ci, "cache": {}}
+    ctx["hyst"] = hysteresis_ramps(ctx)
+    return ctx
+
+
+# --------------------------------------------------------------------------- hysteresis
+def hyst_dut(ctx: dict) -> Path:
+    """The view's DUT netlist: the schematic's (as the flow netlists it) or the extracted one at the
+    nominal corner's RC pair."""
+    if ctx["view"] == "sch":
+        from covast.sim import netlist as nl
+        f = Path(nl.netlist_path(CELL))
+    else:
+        rc = ctx["spec"]["corners"]["rc_pairs"]["tt"]
+        f = paths.build_dir() / CELL / "pex" / f"{CELL}_pex_{rc}.spice"
+    if not f.is_file():
+        raise ModelError(f"DUT netlist {f} missing (the hysteresis analysis runs on the view's netlist)")
+    return f.resolve()
+
+
+def staircase(levels: list, per: float, t_rst: float, t_edge: float) -> str:
+    """PWL points of a staircase: level k held over clock period k, each change at the middle of
+    that period's reset phase."""
+    pts = [(0.0, levels[0])]
+    for k in range(1, len(levels)):
+        t = k * per + t_rst / 2
+        pts += [(t, levels[k - 1]), (t + t_edge, levels[k])]
+    return " ".join(f"{t!r} {v!r}" for t, v in pts)
+
+
+def hysteresis_deck(dut: Path, cond: dict, direction: int) -> tuple[str, list, float]:
+    """Deck of one staircase (direction +1 upwards, -1 downwards); returns (deck, levels under test,
+    the time of the first decision under test's sample)."""
+    n = int(round(2 * HYST_SPAN / HYST_STEP))
+    ramp = [direction * (-HYST_SPAN + i * HYST_STEP) for i in range(n + 1)]
+    # a decision at +-20 mV first (it also takes the SR latch off its symmetric start), then each
+    # level under test preceded by a firm decision that leaves OUTP low (upwards) or high (downwards)
+    levels = [direction * HYST_PRESET] + [x for r in ramp for x in (-direction * HYST_PRESET, r)]
+    t_rst, t_dec, te = cond["mc_t_reset"], cond["mc_t_decide"], cond["t_edge"]
+    per = t_rst + t_dec
+    vcm, vdd = cond["vcm"], cond["vdd"]
+    up = staircase([vcm + v / 2 for v in levels], per, t_rst, te)
+    dn = staircase([vcm - v / 2 for v in levels], per, t_rst, te)
+    deck = "\n".join([
+        f"* {CELL} independent model: hysteresis staircase ({'up' if direction > 0 else 'down'})",
+        ".include @MODELS@", f".include {dut}", ".temp 27",
+        f"x1 inp inn clk outp outn vdd 0 {CELL}",
+        f"Vdd vdd 0 {vdd!r}",
+        f"Vclk clk 0 PULSE(0 {vdd!r} {t_rst!r} {te!r} {te!r} {t_dec - te!r} {per!r})",
+        f"Vp inp 0 PWL({up})", f"Vn inn 0 PWL({dn})",
+        f"Cp outp 0 {cond['c_out']!r}", f"Cn outn 0 {cond['c_out']!r}",
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        f"tran {cond['mc_t_step']!r} {len(levels) * per!r}",
+        "wrdata outp.txt v(outp)", "quit 0", ".endc", ".end", ""])
+    return deck, ramp, 2 * per + t_rst + t_dec - 0.5e-9
+
+
+def hysteresis_ramps(ctx: dict) -> dict:
+    """Both staircases (two ngspice processes at once), their switching points and the hysteresis."""
+    cond = ctx["cond"]
+    dut = hyst_dut(ctx)
+    try:
+        model = corners_mod.model_include("tt", ctx["build_root"] / CELL / "model", ctx["spec"])
+    except (corners_mod.CornerError, RuntimeError) as e:
+        raise ModelError(str(e)) from None
+    per = cond["mc_t_reset"] + cond["mc_t_decide"]
+    runs = {}
+    # both staircases start before either is read (two processes: the project's 2 cores)
+    for direction in (1, -1):
+        deck, ramp, t0 = hysteresis_deck(dut, cond, direction)
+        text = deck.replace("@MODELS@", str(model))
+        h = hashlib.sha256((text + dut.read_text()).encode()).hexdigest()[:16]
+        folder = ctx["build_root"] / CELL / "model" / f"hyst_{ctx['view']}_{'up' if direction > 0 else 'down'}_{h}"
+        runs[direction] = (folder, ramp, t0)
+        if (folder / "outp.txt").is_file() and (folder / "done").is_file():
+            continue
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset strict_errorhandling\n")
+        (folder / "deck.cir").write_text(text)
+        runs[direction] += (subprocess.Popen(["ngspice", "-b", "deck.cir"], cwd=folder, stdout=subprocess.PIPE,
+                                             stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL),)
+    try:
+        return _read_staircases(runs, cond, per)
+    finally:
+        for r in runs.values():
+            if len(r) == 4 and r[3].poll() is None:
+                r[3].kill()
+                r[3].wait()
+
+
+def _read_staircases(runs: dict, cond: dict, per: float) -> dict:
+    points, bands = {}, {}
+    for direction, r in runs.items():
+        folder, ramp, t0 = r[:3]
+        if len(r) == 4:
+            try:
+                out, _ = r[3].communicate(timeout=TIMEOUT_S)
+            except subprocess.TimeoutExpired:
+                r[3].kill()
+                raise ModelError(f"hysteresis staircase still running after {TIMEOUT_S} s") from None
+            (folder / "ngspice.out.txt").write_text(out)
+            if r[3].returncode != 0 or re.search(r"singular matrix|gmin stepping|not available|error", out, re.I):
+                raise ModelError(f"hysteresis staircase in {folder.name}: ngspice exit {r[3].returncode} or an error line")
+            (folder / "done").write_text("ok\n")
+        try:
+            rows = [ln.split() for ln in (folder / "outp.txt").read_text().splitlines()[1:] if ln.strip()]
+            t = [float(a[0]) for a in rows]
+            v = [float(a[1]) for a in rows]
+        except (OSError, ValueError, IndexError) as e:
+            raise ModelError(f"hysteresis staircase output in {folder.name} unreadable: {e}") from None
+        dec = []
+        for k in range(len(ramp)):
+            ts = t0 + 2 * k * per
+            if not t or ts > t[-1]:
+                raise ModelError(f"hysteresis staircase in {folder.name} ends before decision {k}")
+            j = next(i for i, x in enumerate(t) if x >= ts)
+            vs = v[j] if j == 0 or t[j] == ts else v[j - 1] + (v[j] - v[j - 1]) * (ts - t[j - 1]) / (t[j] - t[j - 1])
+            dec.append(1 if vs > cond["vdd"] / 2 else 0)
+        # upwards: the highest level deciding 0 below the lowest deciding 1 (downwards mirrored); a
+        # few mixed decisions next to the switching point (a decision a few uV from it) are allowed
+        ones = [k for k in range(len(dec)) if dec[k] == (1 if direction > 0 else 0)]
+        zeros = [k for k in range(len(dec)) if dec[k] != (1 if direction > 0 else 0)]
+        if not ones or not zeros or zeros[0] != 0 or ones[-1] != len(dec) - 1:
+            raise ModelError(f"hysteresis staircase in {folder.name}: decisions {''.join(map(str, dec))}: "
+                             "the switching point is not inside the span")
+        band = zeros[-1] - ones[0] + 1
+        if band > HYST_BAND:
+            raise ModelError(f"hysteresis staircase in {folder.name}: decisions {''.join(map(str, dec))}: "
+                             f"{band} levels of mixed decisions")
+        points[direction] = (ramp[zeros[-1]] + ramp[ones[0]]) / 2
+        bands[direction] = max(band, 0)
+    up, down = points[1], points[-1]
+    return {"up": up, "down": down, "hyst": (up - down) / 2, "offset": (up + down) / 2,
+            "mixed_levels": bands, "resolution": HYST_STEP / 2 * (1 + max(bands.values()))}
 
 
 # --------------------------------------------------------------------------- offset
@@ -109,8 +258,18 @@ def _m(d: dict, model_only=False):
     return f"{d['model']} W={w!r} L={float(d['L'])!r} nf={int(d['nf'])}"
 
 
-def device_deck(devs: dict, vdd: float, vcm: float, c_out: float, temp: float) -> tuple[str, list]:
-    """Test circuits of the devices (ideal sources only); returns (deck, printed names)."""
+def device_deck(devs: dict, vdd: float, vcm: float, c_out: float, temp: float,
+                par: dict | None = None) -> tuple[str, list]:
+    """Test circuits of the devices (ideal sources only); returns (deck, printed names). par: the
+    extracted view's wiring capacitance (F) of the nets X (XP/XN), O (SETB/RSTB), L (OUTP/OUTN),
+    T (TAIL) and IN (INP/INN), added on the test circuits' nodes of those nets (none on the
+    schematic view)."""
+    par_in = par
+    par = {k: float((par or {}).get(k, 0.0)) for k in ("X", "O", "L", "T", "IN", "M")}
+    # a group's nets move together while the tail empties them: the capacitance between them is
+    # not charged then (it enters the regeneration's differential capacitance, decision_time)
+    for k, kc in (("X", "XC"), ("O", "OC"), ("L", "LC"), ("IN", "INC")):
+        par[k] = max(0.0, par[k] - float((par_in or {}).get(kc, 0.0)))
     P, T, LN, LP = devs["PAIR"], devs["TAIL"], devs["LATN"], devs["LATP"]
     RO, RI, NN, NP, DM = devs["RSTO"], devs["RSTI"], devs["NANDN"], devs["NANDP"], devs["DUM"]
     L = [f"* {CELL} independent model: device test circuits", ".include @MODELS@", f".temp {temp!r}",
@@ -127,6 +286,13 @@ def device_deck(devs: dict, vdd: float, vcm: float, c_out: float, temp: float) -
          f"XMT mt vdd 0 0 {_m(T)}", f"XMPA mxa cm mt 0 {_m(P)}", f"XMPB mxb cm mt 0 {_m(P)}",
          f"XMLA moa mob mxa 0 {_m(LN)}", f"XMLB mob moa mxb 0 {_m(LN)}",
          f"XMQA moa mob vdd vdd {_m(LP)}", f"XMQB mob moa vdd vdd {_m(LP)}",
+         # the same core with one output DV_DIFF higher: each side's current change gives the
+         # latch's differential transconductance in the stack (the latch nFETs' sources on XP/XN,
+         # degenerated by the pair and the shared tail node), not a lone device's gm
+         f"Vdra dma 0 {V_REG * vdd!r}", f"Vdrb dmb 0 {V_REG * vdd + DV_DIFF!r}",
+         f"XDT dmt vdd 0 0 {_m(T)}", f"XDPA dxa cm dmt 0 {_m(P)}", f"XDPB dxb cm dmt 0 {_m(P)}",
+         f"XDLA dma dmb dxa 0 {_m(LN)}", f"XDLB dmb dma dxb 0 {_m(LN)}",
+         f"XDQA dma dmb vdd vdd {_m(LP)}", f"XDQB dmb dma vdd vdd {_m(LP)}",
          # the SR latch alone: OUTP low before; its set input falls from VDD to 0 in tf_p (a
          # parameter set from the regeneration time constant), the reset input stays at VDD
          ".param tf_p=1n",
@@ -134,7 +300,8 @@ def device_deck(devs: dict, vdd: float, vcm: float, c_out: float, temp: float) -
          f"XSA1 sn1 sa 0 0 {_m(NN)}", f"XSA2 so sob sn1 0 {_m(NN)}", f"XSA3 so sa vdd vdd {_m(NP)}",
          f"XSA4 so sob vdd vdd {_m(NP)}",
          f"XSB1 sn2 vdd 0 0 {_m(NN)}", f"XSB2 sob so sn2 0 {_m(NN)}", f"XSB3 sob vdd vdd vdd {_m(NP)}",
-         f"XSB4 sob so vdd vdd {_m(NP)}", f"CSO so 0 {c_out!r}", f"CSB sob 0 {c_out!r}",
+         f"XSB4 sob so vdd vdd {_m(NP)}", f"CSO so 0 {c_out + par['L']!r}", f"CSB sob 0 {c_out + par['L']!r}",
+         f"CSN1 sn1 0 {par['M'] + 1e-21!r}", f"CSN2 sn2 0 {par['M'] + 1e-21!r}",
          f".ic v(so)=0 v(sob)={vdd!r}",
          # latch nFET threshold at the start of integration (gate VDD, drain VDD, source at VDD - 0.5)
          f"Vxs xs 0 {vdd - 0.5!r}", f"XLT vdd vdd xs 0 {_m(LN)}",
@@ -147,21 +314,23 @@ def device_deck(devs: dict, vdd: float, vcm: float, c_out: float, temp: float) -
          # levels: the pair's source at the tail's reset level), so only capacitance is charged
          f"Vrx rx 0 PWL(0 0 {RAMP!r} {vdd!r})",
          f"Vtz tz 0 {{vt0}}", f"XX1 rx cm tz 0 {_m(P)}", f"XX2 vdd 0 rx 0 {_m(LN)}", f"XX3 rx vdd vdd vdd {_m(RI)}",
+         f"CPX rx 0 {par['X'] + 1e-21!r}",
          # node O ramped 0 -> VDD: its own latch nFET, latch pFET and reset pFET (off); the other
          # side's latch gates and the NAND inputs (gates)
          f"Vro ro 0 PWL(0 0 {RAMP!r} {vdd!r})",
          f"XO1 ro 0 vdd 0 {_m(LN)}", f"XO2 ro vdd vdd vdd {_m(LP)}", f"XO3 ro vdd vdd vdd {_m(RO)}",
          f"XO4 vdd ro vdd 0 {_m(LN)}", f"XO5 vdd ro vdd vdd {_m(LP)}",
-         f"XO6 0 ro 0 0 {_m(NN)}", f"XO7 half ro vdd vdd {_m(NP)}",
+         f"XO6 0 ro 0 0 {_m(NN)}", f"XO7 half ro vdd vdd {_m(NP)}", f"CPO ro 0 {par['O'] + 1e-21!r}",
          # SR output ramped 0 -> VDD: its NAND's drains (off), the other NAND's gates, the load
          f"Vrl rl 0 PWL(0 0 {RAMP!r} {vdd!r})",
          f"XL1 rl vdd nml 0 {_m(NN)}", f"XL6 nml 0 0 0 {_m(NN)}",
          f"XL2 rl vdd vdd vdd {_m(NP)}", f"XL3 rl vdd vdd vdd {_m(NP)}",
-         f"XL4 vdd rl 0 0 {_m(NN)}", f"XL5 vdd rl vdd vdd {_m(NP)}", f"CL rl 0 {c_out!r}",
+         f"XL4 vdd rl 0 0 {_m(NN)}", f"XL5 vdd rl vdd vdd {_m(NP)}", f"CL rl 0 {c_out + par['L']!r}",
          # tail node: held at 0 by the tail device (gate high) until 1 ns, then charged by the pair
          # (drains at VDD through Vtd) as in the reset phase; the charge Vtd gives is Q_T
          f"Vtg tg 0 PWL(0 {vdd!r} 1n {vdd!r} 1.1n 0)", f"Vtd td 0 {vdd!r}",
          f"XT1 td cm rt 0 {_m(P)}", f"XT2 td cm rt 0 {_m(P)}", f"XT3 rt tg 0 0 {_m(T)}", f"XT4 rt 0 0 0 {_m(DM)}",
+         f"CPT rt 0 {par['T'] + 1e-21!r}",
          # reset of the X and tail network from its state after a decision: until T_PRE the tail
          # device is on (gate tg2), the RSTI pFETs off (gate rg) and the latch nFETs off (gate rn), so the pair empties XP, XN and
          # the tail node; then the tail turns off and both RSTI pFETs charge XP and XN from VDD
@@ -175,26 +344,28 @@ def device_deck(devs: dict, vdd: float, vcm: float, c_out: float, temp: float) -
          f"XR3 rxa cm rtl 0 {_m(P)}", f"XR4 rxb cm rtl 0 {_m(P)}",
          f"XR5 rtl tg2 0 0 {_m(T)}", f"XR6 rtl 0 0 0 {_m(DM)}",
          f"XR7 rsv rn rxa 0 {_m(LN)}", f"XR8 rsv rn rxb 0 {_m(LN)}",
+         f"CPRA rxa 0 {par['X'] + 1e-21!r}", f"CPRB rxb 0 {par['X'] + 1e-21!r}", f"CPRT rtl 0 {par['T'] + 1e-21!r}",
          # kickback: a pair device's gate floating (1 TOhm to vcm, 1 fF to ground) at vcm, its source
          # falling from the tail's reset level to 0 and its drain from VDD to 0 within 1 ns
          ".param vt0=0.3",
          f"Vks ks 0 PWL(0 {{vt0}} {HOLD!r} {{vt0}} {HOLD + 1e-9!r} 0)",
          f"Vkd kd 0 PWL(0 {vdd!r} {HOLD!r} {vdd!r} {HOLD + 1e-9!r} 0)",
-         f"XK1 kd kg ks 0 {_m(P)}", "Ck kg 0 1e-15", "Rk kg cm 1e12",
+         f"XK1 kd kg ks 0 {_m(P)}", f"Ck kg 0 {1e-15 + par['IN']!r}", "Rk kg cm 1e12",
          # and the reset edge: source 0 -> V_T0, drain 0 -> VDD, the gate floating at vcm before
          f"Vks2 ks2 0 PWL(0 0 {HOLD!r} 0 {HOLD + 1e-9!r} {{vt0}})",
          f"Vkd2 kd2 0 PWL(0 0 {HOLD!r} 0 {HOLD + 1e-9!r} {vdd!r})",
-         f"XK2 kd2 kg2 ks2 0 {_m(P)}", "Ck2 kg2 0 1e-15", "Rk2 kg2 cm 1e12",
+         f"XK2 kd2 kg2 ks2 0 {_m(P)}", f"Ck2 kg2 0 {1e-15 + par['IN']!r}", "Rk2 kg2 cm 1e12",
          ]
     dev = lambda x, kind: f"@m.{x}.msky130_fd_pr__{kind}_01v8"  # noqa: E731
     names = ["i1", "gm1", "vtn", "vm", "gmn", "gmp", "ip", "vt0", "gmrn", "gmrp", "vmeta", "vti",
-             "qx", "qo", "ql", "qlh", "qt", "qr", "vkg", "vkg2", "tsr"]
+             "qx", "qo", "ql", "qlh", "qt", "qr", "vkg", "vkg2", "tsr", "gdiff"]
     ctl = [".control"] + [f"let {n} = 0" for n in names] + ["op",
            f"let i1 = {dev('xpa', 'nfet')}[id]", f"let gm1 = {dev('xpa', 'nfet')}[gm]",
            f"let vtn = {dev('xlt', 'nfet')}[vth]",
            "let vm = v(gn)", "let vti = v(ti)", f"let gmn = {dev('xln', 'nfet')}[gm]", f"let gmp = {dev('xlp', 'pfet')}[gm]",
            f"let ip = abs({dev('xnp', 'pfet')}[id])", "let vt0 = v(nt0)",
            f"let gmrn = {dev('xmla', 'nfet')}[gm]", f"let gmrp = {dev('xmqa', 'pfet')}[gm]", "let vmeta = v(mxa)",
+           f"let gdiff = abs((i(vdra) - i(vreg)) - (i(vdrb) - i(vreg2))) / {DV_DIFF!r}",
            "alterparam vt0 = $&vt0", "reset",
            f"tran 5p {T_PRE + T_TAIL!r}",
            f"meas tran m_qx INTEG i(vrx) FROM=0 TO={RAMP + HOLD!r}", "let qx = m_qx",
@@ -231,6 +402,81 @@ def parse_model_output(text: str, names: list) -> dict:
     return out
 
 
+NET_GROUPS = {"X": ("XP", "XN"), "O": ("SETB", "RSTB"), "L": ("OUTP", "OUTN"), "T": ("TAIL",),
+              "IN": ("INP", "INN")}
+_UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18, "": 1.0}
+
+
+def net_capacitance(text: str, between: tuple | None = None):
+    """Total capacitance (F) of each net in an extracted netlist: every C element between two
+    different nets counts for both (a node NET.xxx of an R+C network counts as NET). between:
+    two nets; then the capacitance between these two alone (F)."""
+    tot: dict = {}
+    pair = {n.upper() for n in between} if between else None
+    c_between = 0.0
+    for line in text.splitlines():
+        t = line.split()
+        if len(t) < 4 or not re.fullmatch(r"[Cc]\w*", t[0]):
+            continue
+        m = re.fullmatch(r"([-+0-9.eE]+)([fpna]?)", t[3])
+        if not m:
+            raise ModelError(f"extracted capacitor value not read: {line.strip()}")
+        c = float(m.group(1)) * _UNITS[m.group(2)]
+        a, b = t[1].split(".")[0].upper(), t[2].split(".")[0].upper()
+        if a == b:
+            continue
+        if pair is not None and {a, b} == pair:
+            c_between += c
+        tot[a] = tot.get(a, 0.0) + c
+        tot[b] = tot.get(b, 0.0) + c
+    return c_between if pair is not None else tot
+
+
+def parasitics(ctx: dict, corner: str) -> dict:
+    """The wiring capacitance of the model's nets on the extracted view at the corner's RC pair
+    (mean over the nets of a group); zero on the schematic view."""
+    if ctx["view"] != "pex":
+        return {}
+    c = corners_mod.parse(corner, ctx["spec"])
+    rc = ctx["spec"]["corners"]["rc_pairs"][c.process]
+    f = paths.build_dir() / CELL / "pex" / f"{CELL}_pex_{rc}.spice"
+    if not f.is_file():
+        raise ModelError(f"extracted netlist {f} missing")
+    text = f.read_text()
+    tot = net_capacitance(text)
+    out = {}
+    for k, nets in NET_GROUPS.items():
+        vals = [tot.get(n) for n in nets]
+        if any(v is None for v in vals):
+            raise ModelError(f"extracted netlist {f.name} has no capacitance on {nets}")
+        out[k] = sum(vals) / len(vals)
+        if len(nets) == 2:
+            out[k + "C"] = net_capacitance(text, between=nets)
+    # the NAND gates' stack nodes (unnamed in the layout): the net between the nFET whose gate is
+    # SETB (RSTB) and VSS and the nFET above it
+    nm = nand_stack_nets(text)
+    out["M"] = sum(tot.get(n, 0.0) for n in nm) / len(nm)
+    return out
+
+
+def nand_stack_nets(text: str) -> list:
+    """The two nets each a NAND's lower nFET (gate SETB or RSTB, one terminal on VSS) shares with
+    the nFET above it, from the extracted netlist's device lines (X<n> d g s b model ...)."""
+    found = {}
+    for line in text.splitlines():
+        t = line.split()
+        if len(t) < 6 or not t[0].upper().startswith("X") or "nfet" not in t[5].lower():
+            continue
+        d, g, src = (x.split(".")[0].upper() for x in t[1:4])
+        if g in ("SETB", "RSTB") and "VSS" in (d, src):
+            other = src if d == "VSS" else d
+            if other not in ("XP", "XN", "VSS"):
+                found.setdefault(g, set()).add(other)
+    if sorted(found) != ["RSTB", "SETB"] or any(len(v) != 1 for v in found.values()):
+        raise ModelError(f"the NAND stack nodes are not found in the extracted netlist: {found}")
+    return [next(iter(found["SETB"])), next(iter(found["RSTB"]))]
+
+
 def device_values(ctx: dict, corner: str, vdd: float) -> dict:
     key = (corner, vdd)
     if key in ctx["cache"]:
@@ -240,7 +486,7 @@ def device_values(ctx: dict, corner: str, vdd: float) -> dict:
     except corners_mod.CornerError as e:
         raise ModelError(str(e)) from None
     cond = ctx["cond"]
-    deck, names = device_deck(ctx["devs"], vdd, cond["vcm"], cond["c_out"], c.temp)
+    deck, names = device_deck(ctx["devs"], vdd, cond["vcm"], cond["c_out"], c.temp, parasitics(ctx, corner))
     h = hashlib.sha256(deck.encode()).hexdigest()[:16]
     folder = ctx["build_root"] / CELL / "model" / f"{corner}_{vdd:g}_{h}"
     res_file = folder / "values.json"
@@ -269,7 +515,7 @@ def device_values(ctx: dict, corner: str, vdd: float) -> dict:
 
 
 # --------------------------------------------------------------------------- closed forms
-def decision_time(v: dict, vdd: float, dvin: float) -> dict:
+def decision_time(v: dict, vdd: float, dvin: float, c_couple: float = 0.0) -> dict:
     """The phases of the decision (s) from device values v (SI; Q_* are the charges the test
     circuits draw, C = Q / VDD):
     t_dis: the tail current 2 I1 (inputs at vcm, CLK high) empties the tail node from its reset
@@ -277,15 +523,19 @@ def decision_time(v: dict, vdd: float, dvin: float) -> dict:
       inverter's threshold V_M: t_dis = (Q_T (V_T0 - V_Ti) / V_T0 + 2 Q_X + 2 Q_O (VDD - V_M) / VDD) / (2 I1);
     dV0 = A_int dVin with A_int = gm1 (C_X Vth_n / I1) / C_X = gm1 Vth_n / I1 (the pair's
       differential current over the time it takes to empty XP/XN by the latch nFETs' threshold);
-    tau = (C_O + C_X) / (gm_n + gm_p) of the latch at the core's operating point with both
-      outputs at V_REG VDD (CLK high, inputs at vcm): the latch nFETs' sources are not at ground
-      but on XP/XN, which the differential signal moves with them, so both nodes' capacitance is
-      charged by the latch's transconductance; t_reg = tau ln(max(1, (VDD/2) / dV0));
+    tau = (C_O + C_X + 2 c_couple) / G_diff: G_diff the latch's differential transconductance in
+      the stack at the core's operating point with both outputs at V_REG VDD (CLK high, inputs at
+      vcm), from the change of both sides' currents when one output is DV_DIFF higher (the latch
+      nFETs' sources are on XP/XN, degenerated by the pair and the shared tail node: G_diff is
+      about 0.6-0.7 of the lone devices' gm_n + gm_p); the XP/XN nodes move with the differential
+      signal, so both nodes' capacitance is charged; c_couple (extracted view): the wiring
+      capacitance between XP and XN and between SETB and RSTB, which the difference charges from
+      both sides; t_reg = tau ln(max(1, (VDD/2) / dV0));
     t_sr: the SR latch's delay (input 50 % to output 50 %) with its input falling from VDD to 0
       in the time half the tail current needs to empty one output (2 Q_O / (2 I1))."""
     c_x, c_o = abs(v["qx"]) / vdd, abs(v["qo"]) / vdd
     i1, gm1 = v["i1"], v["gm1"]
-    gsum = v["gmrn"] + v["gmrp"]
+    gsum = v["gdiff"]
     if not (i1 > 0 and gm1 > 0 and gsum > 0 and c_x > 0 and c_o > 0 and v["vt0"] > 0):
         raise ModelError("device values not positive")
     q = (abs(v["qt"]) * max(0.0, v["vt0"] - v["vti"]) / v["vt0"] + 2 * abs(v["qx"])
@@ -293,7 +543,7 @@ def decision_time(v: dict, vdd: float, dvin: float) -> dict:
     t_dis = q / (2 * i1)
     a_int = gm1 * v["vtn"] / i1
     dv0 = a_int * abs(dvin)
-    tau = (c_o + c_x) / gsum
+    tau = (c_o + c_x + 2 * c_couple) / gsum
     t_reg = tau * math.log(max(1.0, (vdd / 2) / dv0))
     t_sr = v["tsr"]
     if not t_sr > 0:
@@ -317,17 +567,19 @@ def predict(ctx: dict, corner: str, case: str) -> dict:
     cond = ctx["cond"]
     if case == "offset_mc":
         s = offset_sigma(ctx["devs"], ctx["pelgrom"])
-        return {"offset_mean": 0.0, "offset_sigma": s, "offset_3sig": 3 * s, "offset_hyst": 0.0,
+        return {"offset_mean": 0.0, "offset_sigma": s, "offset_3sig": 3 * s, "offset_hyst": ctx["hyst"]["hyst"],
                 "n_draws": float(ctx["n_ci"])}
     if case == "function":
         return {"function_level": 1.0, "function_errors": 0.0}
     if case == "decision":
         vdd = cond["vdd_decision"]
         v = device_values(ctx, corner, vdd)
+        par = parasitics(ctx, corner)
+        c_couple = par.get("XC", 0.0) + par.get("OC", 0.0)
         out = {}
         for key in ("od_small", "od_mid", "od_large"):
             od = cond[key]
-            out[f"decision_time_{int(round(od * 1e3))}mv"] = decision_time(v, vdd, od)["total"]
+            out[f"decision_time_{int(round(od * 1e3))}mv"] = decision_time(v, vdd, od, c_couple)["total"]
         return out
     if case == "energy":
         vdd = cond["vdd"]

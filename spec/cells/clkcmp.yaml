@@ -14,7 +14,6 @@ clkcmp:
     offset_3sig: {value: 4e-3, unit: V, derived: true, what: "input-referred offset |mean| + 3 sigma over the Monte Carlo draws of mc_tt_27 at 0.8 V common mode: the comparator's share of row 5 (times T/VREF, up to about 3.6 at the highest threshold, about 14 mV at the input voltage)"}
     decision_time: {value: 20e-9, unit: s, derived: true, what: "decision time (CLK 50 % to the toggling output's 50 %) at 1 mV overdrive, VDD 1.1 V, 0.8 V common mode, every corner: the quantizer clock's decision window"}
     function_level: {value: 0.9, unit: "1", derived: true, what: "least margin of OUTP and OUTN from the rail their decision gives, as a fraction of VDD (V/VDD for a 1, 1 - V/VDD for a 0), at the end of every decision and every reset phase"}
-    function_errors: {value: 0.5, unit: "1", derived: true, what: "samples of OUTP or OUTN on the wrong side of VDD/2 (a count: at most 0.5 is none)"}
   bench:
     kind: script
     name: clkcmp
@@ -24,7 +23,7 @@ clkcmp:
     dut_instance: x1
     results: "build/clkcmp/{view}/results.json"
     cases:
-      - {name: offset_mc, corners: monte_carlo, what: "offset of each draw by bisection on the input difference (bisect_steps steps over +-bisect_range), after a decision that left OUTP low and after one that left it high (offset: their mean; hysteresis: half their difference); copies_per_deck draws per deck, deck i seeded seed_base + i by setseed before the netlist is sourced; VDD vdd, common mode vcm"}
+      - {name: offset_mc, corners: monte_carlo, what: "offset of each draw by bisection on the input difference (bisect_steps steps over +-bisect_range), after a decision that left OUTP low and after one that left it high (offset: their mean; hysteresis: half their difference); draw j (j = 0, 1, ...) seeded seed_base + j by setseed before its circuit (one DUT) is sourced, draws_per_deck draws in turn in one ngspice process (remcirc between them); VDD vdd, common mode vcm"}
       - {name: decision, corners: all, what: "decision time from CLK 50 % to the toggling output's 50 % at overdrives od_small, od_mid, od_large, both signs (OUTP rising, OUTN rising; the larger), VDD vdd_decision"}
       - {name: energy, corners: all, what: "energy from the VDD source per decision (two decisions of opposite sign, od_mid, divided by 2), VDD vdd; the clock's gate charge is the clock source's"}
       - {name: kickback, corners: all, what: "peak |V(input node) - V(its source)| of both inputs, each behind r_kick, over two decisions (od_mid, VDD vdd) with long phases kick_t_reset, kick_t_decide (each edge finds the inputs settled); includes the input's own step of od_mid"}
@@ -69,15 +68,15 @@ clkcmp:
     od_large: {value: 100e-3, unit: V, held_by: bench}
     bisect_range: {value: 20e-3, unit: V, held_by: bench}
     bisect_steps: {value: 12, unit: "1", held_by: bench, note: "resolution 2 x 20 mV / 2^12 = 9.8 uV"}
-    copies_per_deck: {value: 8, unit: "1", held_by: bench}
+    draws_per_deck: {value: 8, unit: "1", held_by: bench, note: "draws run in turn in one ngspice process (one run folder)"}
     mc_t_reset: {value: 5e-9, unit: s, held_by: bench, note: "reset phase of the Monte Carlo decks (tt_27 only)"}
-    mc_t_decide: {value: 10e-9, unit: s, held_by: bench, note: "decision phase of the Monte Carlo decks: a decision 10 uV from the threshold ends within about 6 ns at tt_27"}
+    mc_t_decide: {value: 20e-9, unit: s, held_by: bench, note: "decision phase of the Monte Carlo decks: on the extracted view a draw's hysteresis came out about 10 % larger with 10 ns than with 20 ns (a decision a few uV from the threshold not finished when sampled) and the same with 20 ns and 60 ns (4 draws, tt_27)"}
     kick_t_reset: {value: 400e-9, unit: s, held_by: bench, note: "reset phase of the kickback case: the input recovers from each kick (time constant r_kick x input capacitance, about 30 ns) before the next clock edge, as in the quantizer's 10 us period"}
     kick_t_decide: {value: 400e-9, unit: s, held_by: bench, note: "decision phase of the kickback case (as kick_t_reset)"}
     kick_t_step: {value: 100e-12, unit: s, held_by: bench, note: "largest internal step of the kickback case"}
     mc_t_step: {value: 50e-12, unit: s, held_by: bench, note: "largest internal step of the Monte Carlo decks"}
     timeout: {value: 900, unit: s, held_by: bench, note: "hang guard of one ngspice run; reaching it is a failure"}
-  corners: ci
+  corners: ci_short
   monte_carlo: mc_tt_27
   views: [sch, pex]
   checks:
@@ -87,8 +86,8 @@ clkcmp:
        note: "decision time at 1 mV overdrive, VDD 1.1 V, 0.8 V common mode, the larger of the two signs, at every corner of the set, within the derived budget (the quantizer clock's decision window)."}
     - {name: function_level, kind: min, figure: function_level, limit_from: {cell_budget: function_level}, gates: true, cases: [function],
        note: "both input signs give the right OUTP/OUTN at VDD 1.1 and 1.3 V, at the end of every decision and every reset phase (the SR latch holds), outputs within 10 % of their rail."}
-    - {name: function_errors, kind: max, figure: function_errors, limit_from: {cell_budget: function_errors}, gates: true, cases: [function],
-       note: "no output sample on the wrong side of VDD/2."}
+    - {name: function_errors, kind: report, figures: [function_errors], worst: max, cases: [function], gates: false,
+       note: "output samples on the wrong side of VDD/2: reported. A wrong sample has a margin under 0.5 of VDD, so the function_level check (least margin at least 0.9) fails on it."}
     - {name: decision_other_overdrives, kind: report, figures: [decision_time_10mv, decision_time_100mv], worst: max, cases: [decision], gates: false,
        note: "decision time at 10 mV and 100 mV overdrive: reported, gates nothing."}
     - {name: kickback, kind: report, figures: [kickback_peak], worst: max, cases: [kickback], gates: false,
@@ -122,19 +121,19 @@ clkcmp:
       details_true: [kit_devices_only, stress_ok]
   independent:
     module: covast.sizing.clkcmp_model
-    note: "The independent model (covast.sizing.clkcmp_model) shares no code with the bench: the offset from the sizing's Pelgrom fit and latch sensitivities; the decision time from the devices' operating points (integration by charge, regeneration tau = C/gm and the log of the gain still needed, the SR latch's delay on its own); the energy from the charges the reset refills; the kickback by charge sharing on a floating input at each clock edge; function: rail-to-rail outputs. Agreement seen on the schematic view at tt_27, ss_m40, ff_125 (commit of the design note): the model falls short of the bench by 4-35 % on every timing, energy and kickback figure (bench / model 1.04-1.35), offset sigma 1.15 (32 draws). A tolerance |bench - predicted| <= abs + rel |predicted| with rel 0.40 passes those and fails a doubled figure everywhere; a halved figure fails wherever the model's shortfall is under 20 % (energy, kickback at ss_m40, the decision times at 100 mV), not elsewhere."
+    note: "The independent model (covast.sizing.clkcmp_model) shares no code with the bench: the offset from the sizing's Pelgrom fit and latch sensitivities; the decision time from the devices' operating points (the tail current emptying the tail node, XP/XN and the outputs; regeneration tau = (C_O + C_X + 2 C_couple) / G_diff, G_diff the latch's differential transconductance in the stack from both sides' current change when one output is 5 mV higher, at the outputs' 0.75 VDD, and the log of the gain still needed; the SR latch's delay on its own); the energy from the charges the reset refills; the kickback by charge sharing on a floating input at each clock edge; on the extracted view each net's wiring capacitance from the extracted netlist at the corner's RC pair (XP/XN on the X node, SETB/RSTB, OUTP/OUTN, TAIL, INP/INN, the NAND stack nodes), the capacitance between XP and XN and between SETB and RSTB twice in the regeneration. The offset's hysteresis by a separate ngspice analysis of the view's own netlist (the schematic's, or the extracted one at the nominal RC pair; section tt without mismatch, 27 C, VDD vdd, vcm, c_out, the Monte Carlo phases): a staircase of the input difference in 10 uV steps over +-0.25 mV, one decision per clock, each level after a firm +-20 mV decision, once upwards (after OUTP low) and once downwards (after OUTP high); each switching point is the middle of its one change (or of a band of at most 3 mixed levels), hysteresis = half their difference. No bisection, no code of the bench."
     tolerances:
-      offset_3sig: {abs: 0.0, rel: 0.40, why: "3 sigma of the Pelgrom prediction; the bench's 32-draw value is 1.19 times it (its own sampling error about 13 % per sigma). A doubled bench value (2.4 times the prediction) fails; a halved one (0.59) fails by a hair (0.41 > 0.40)."}
-      offset_sigma: {abs: 0.0, rel: 0.40, why: "as offset_3sig: the bench is 1.15 times the prediction; doubled (2.3) and halved (0.58) both fail."}
+      offset_3sig: {abs: 0.0, rel: 0.35, why: "3 sigma of the Pelgrom prediction; the bench's 32-draw value is 1.11 times it on the schematic, 1.03 on the extracted view (its sampling error about 13 % per sigma). Doubled (2.4) and halved (0.59, off by 0.41) both fail."}
+      offset_sigma: {abs: 0.0, rel: 0.35, why: "as offset_3sig: 1.11 (schematic) and 1.01 (extracted) times the prediction; doubled (2.3) and halved (0.57) both fail."}
       offset_mean: {abs: 0.6e-3, rel: 0.0, why: "zero by symmetry; three standard errors of a 32-draw mean (sigma 1.1 mV / sqrt(32) = 0.2 mV): an asymmetric circuit moving the mean by more than 0.6 mV fails. Neither a factor nor a sign is meaningful on a figure whose prediction is zero."}
-      offset_hyst: {abs: 20e-6, rel: 0.0, why: "zero by design (each StrongARM output drives the NAND's nFET next to VSS: a load that does not change with the latch's state); the sizing measured -1.8 uV at tt_27. With the output on the top nFET the hysteresis was about 100 uV at tt_27 during the design: it fails."}
-      decision_time_1mv: {abs: 0.0, rel: 0.40, why: "the model falls short by 25-35 % (the regeneration's time constant at the operating point is shorter than the transient's); doubled fails everywhere; halved (0.65-0.68 of the prediction) is not caught."}
-      decision_time_10mv: {abs: 0.0, rel: 0.40, why: "shortfall 20-27 %: doubled fails; halved is caught where the shortfall is under 20 %."}
-      decision_time_100mv: {abs: 0.0, rel: 0.40, why: "shortfall 15-20 %: doubled fails; halved (0.57-0.60) fails."}
-      energy_per_decision: {abs: 0.0, rel: 0.40, why: "shortfall 15-18 % (the crowbar current of the latch and of the SR latch's NAND gates while they switch is not in the switched-charge model); doubled and halved both fail."}
-      kickback_peak: {abs: 0.0, rel: 0.40, why: "shortfall 4-26 % (the model's gate floats from vcm; the bench's node behind 100 kOhm also moves back during the edge); doubled fails everywhere, halved where the shortfall is under 20 % (ss_m40, tt_27)."}
-      function_level: {abs: 0.05, rel: 0.0, why: "rail-to-rail outputs: the least margin is within 5 % of 1; an output off its rail by more than 5 % of VDD fails."}
-      function_errors: {abs: 0.5, rel: 0.0, why: "none expected (a count: within 0.5 is equal)."}
+      offset_hyst: {abs: 20e-6, rel: 0.0, why: "the model's own analysis (a staircase of the input difference on the view's netlist, no mismatch, one decision per clock, each level after a firm +-20 mV decision) finds each switching point to 5 uV (half its 10 uV step; 15 uV where two levels next to it decide mixed); the bench's bisection to 4.9 uV; together 20 uV. Measured: schematic bench +13.7 uV, model +15 uV; extracted bench +100.9 uV, model +105 uV (at 749196a's figures). A factor of 2 and a swapped sign are caught on the extracted view (difference 50-100 uV and 200 uV); on the schematic a swapped sign is caught (difference 29 uV) but a factor of 2 is not: the value there is 3 times the resolution of either method."}
+      decision_time_1mv: {abs: 0.0, rel: 0.45, why: "bench / model over the ci corners: schematic 1.07-1.13, extracted 1.02-1.40 (ss_m40 the largest: the regeneration slows as the outputs' common level falls, which a single operating point does not hold). Doubled fails everywhere. Halved (0.51-0.70 of the prediction) is caught by this tolerance only where the ratio is under 1.10; everywhere else by the bench's own check that no smaller overdrive decides faster (the 1 mV time is under twice the 10 mV time in every record, so a halved 1 mV time falls below the 10 mV time and the run fails). A min-for-max swap (the faster sign reported) is held by the bench's own check against the larger of both signs."}
+      decision_time_10mv: {abs: 0.0, rel: 0.35, why: "schematic 1.01-1.07, extracted 0.96-1.09 (ci corners): pass; doubled and halved (0.48-0.55) both fail."}
+      decision_time_100mv: {abs: 0.0, rel: 0.35, why: "schematic 0.90-1.02, extracted 0.86-1.01 (ci corners): pass; doubled and halved both fail."}
+      energy_per_decision: {abs: 0.0, rel: 0.35, why: "1.13-1.19 on both views, ci corners (the crowbar current of the latch and the NAND gates while they switch is not in the switched-charge model); doubled and halved both fail."}
+      kickback_peak: {abs: 0.0, rel: 0.35, why: "bench / model over the ci corners: schematic 1.04-1.28, extracted 1.12-1.34: pass; doubled fails everywhere; halved fails wherever the ratio is under 1.30, so NOT at ff_m40 and ff_125 on the extracted view (1.32-1.34): a halved kick there is not caught (the figure gates nothing: it is reported for the divider's design). A swapped edge (the decision edge's kick reported for the reset edge's) is caught: the two differ by a factor of about 2."}
+      function_level: {abs: 0.05, rel: 0.0, why: "rail-to-rail outputs: the least margin is within 5 % of 1; an output off its rail by more than 5 % of VDD fails. A greatest value reported in its place would pass here; the gate's min check on the same figure and the bench's own count of wrong samples (function_errors) hold the least."}
+      function_errors: {abs: 0.5, rel: 0.0, why: "a count, predicted 0: below one, so a single wrong sample fails."}
   faults:
     - {id: clkcmp_latch_half_width_layout, what: "the latch nFET XLNP drawn at half its width in the layout", must_fail: lvs, status: built}
     - {id: clkcmp_w_past_tolerance, what: "XLNP's W in the schematic 1.005 % off the layout's, just past netgen's 1 % tolerance", must_fail: lvs, status: built}
