@@ -177,8 +177,10 @@ def test_timing_checks():
     TM.check()
     with pytest.raises(qb.BenchError):
         qb.Timing(10e-6, 2.1e-6, 2.2e-6).check()        # CLK after EN falls
+    qb.Timing(10e-6, 8.85e-6, 8.75e-6).check()          # EN low 1.15 us: room enough
     with pytest.raises(qb.BenchError):
-        qb.Timing(10e-6, 6e-6, 2e-6).check()            # no room while EN is low
+        qb.Timing(10e-6, 10e-6 - 199e-9, 2e-6).check()  # EN low for less than 100 edges
+    qb.Timing(10e-6, 10e-6 - 200e-9, 2e-6).check()      # just enough
     a, b = TM.sample(0)
     assert TM.en_fall(0) < a < b < TM.t_q
 

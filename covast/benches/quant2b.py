@@ -87,6 +87,7 @@ VDD_NOMINAL = 1.2          # VDD held by the bench for the threshold cases
 CODE_VDDS = (1.1, 1.3)     # VDD of the code case (the window of the lower domain)
 CODE_VIN_ENDS = (3.0, 1.3) # VIN at both ends of the discharge
 T_EDGE_S = 2e-9            # edges of EN, CLK, VDD and the stimulus
+LOW_MIN_EDGES = 100        # EN low for at least 100 edges: VIN's step, its settling and the sampling
 RELTOL = 1e-4              # ngspice reltol: the StrongARM's decision needs it (see the design note)
 T_MAX_FRACTION = 0.05      # largest transient step, as a fraction of the period
 LOGIC_MARGIN = 0.1         # a decision is clean when D is within 10 % of VDD from a rail
@@ -150,9 +151,9 @@ class Timing:
                 raise BenchError(f"timing {k} = {v!r} is not a positive number")
         if not self.t_clk + 4 * self.t_edge < self.t_en:
             raise BenchError(f"CLK rises at {self.t_clk} s, not inside the EN pulse of {self.t_en} s")
-        if not self.t_en < self.t_q / 2:
-            raise BenchError(f"EN high for {self.t_en} s of a {self.t_q} s period: the bench needs half the "
-                             "period low (VIN changes and the stimulus samples while EN is low)")
+        if not self.t_q - self.t_en >= LOW_MIN_EDGES * self.t_edge * (1 - 1e-9):
+            raise BenchError(f"EN high for {self.t_en} s of a {self.t_q} s period: the bench needs EN low for "
+                             f"at least {LOW_MIN_EDGES} edges (VIN changes and the stimulus samples while EN is low)")
 
 
 def _read_json(rel: str) -> dict:
