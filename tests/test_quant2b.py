@@ -32,7 +32,7 @@ def sar_decisions(true_thr, centres=CENTRES, half=qb.BRACKET_HALF_V, steps=qb.ST
 
 
 # --------------------------------------------------------------------------- bisection
-@pytest.mark.parametrize("offset", [+0.0123, -0.0271, +0.00001, -0.039])
+@pytest.mark.parametrize("offset", [+0.0123, -0.0271, +0.00001, -0.079, +0.0799])
 def test_bisection_both_directions(offset):
     true = [c + offset for c in CENTRES]
     found, problems = qb.replay_bisection(sar_decisions(true), CENTRES, qb.BRACKET_HALF_V, qb.STEPS)
@@ -43,7 +43,7 @@ def test_bisection_both_directions(offset):
     assert res < 0.05e-3          # well under 0.1 mV
 
 
-@pytest.mark.parametrize("offset", [+0.041, -0.041])
+@pytest.mark.parametrize("offset", [+0.0801, -0.0801])
 def test_bisection_outside_bracket_fails(offset):
     true = [c + offset for c in CENTRES]
     _found, problems = qb.replay_bisection(sar_decisions(true), CENTRES, qb.BRACKET_HALF_V, qb.STEPS)

@@ -78,9 +78,9 @@ CASES = ("thresholds", "mc", "ramp", "code")
 N_THR = 4
 
 # ---- bench choices (counts, never seconds; each stated in the design note)
-BRACKET_HALF_V = 0.040     # bisection bracket: designed threshold +- 40 mV (> 8 sigma of the budget)
-STEPS = 10                 # bisection tests per threshold: resolution 80 mV / 2^10 = 0.078 mV wide,
-                           # found value within 0.039 mV of the comparator's switching point
+BRACKET_HALF_V = 0.080     # bisection bracket: designed threshold +- 80 mV (3 times row 5's limit)
+STEPS = 11                 # bisection tests per threshold: the last bracket 160 mV / 2^11 = 0.078 mV wide,
+                           # the found value within 0.039 mV of the comparator's switching point
 RAMP_HALF_V = 0.0015       # ramp: the bisection's threshold - 1.5 mV .. + 1.5 mV
 RAMP_STEP_V = 0.00025      # ramp: 0.25 mV per period (resolution of the ramp)
 VDD_NOMINAL = 1.2          # VDD held by the bench for the threshold cases

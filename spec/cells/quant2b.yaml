@@ -20,7 +20,7 @@ quant2b:
     dut_instance: x1
     results: "build/quant2b/{view}/results.json"
     cases:
-      - {name: thresholds, corners: all, what: "each threshold by bisection on VIN (bracket: designed threshold +- 40 mV, 10 steps, so within 0.039 mV of the comparator's switching point), no mismatch, VDD 1.2 V"}
+      - {name: thresholds, corners: all, what: "each threshold by bisection on VIN (bracket: designed threshold +- 80 mV, 11 steps, so within 0.039 mV of the comparator's switching point), no mismatch, VDD 1.2 V"}
       - {name: mc, corners: monte_carlo, what: "the same bisection on every Monte Carlo draw of mc_tt_27 (divider and comparators mismatched together): mean, sigma and |mean| + 3 sigma of each threshold's error"}
       - {name: ramp, corners: [tt_27], what: "each threshold by a rising VIN staircase of 0.25 mV per period over the bisection's threshold at tt_27 +- 1.5 mV (run after it), one decision per period (a method other than bisection)"}
       - {name: code, corners: all, what: "D1..D4 at VIN 3.0 V, 1.3 V and between each pair of thresholds, at VDD 1.1 V then 1.3 V: count of periods with a wrong thermometer code"}
@@ -66,7 +66,7 @@ quant2b:
     t_en: {from: cells/qdiv/sizing.json, key: t_en_s, unit: s}
     t_clk: {from: cells/qdiv/sizing.json, key: t_clk_s, unit: s, note: "CLK rises t_clk after EN and falls with it"}
     designed_thresholds: {from: cells/qdiv/sizing.json, key: predicted.thresholds_realized_v, unit: V, note: "each threshold's error is found minus this (the divider sizing's realized threshold at VDD 1.2 V)"}
-    bisection_bracket: {value: 0.040, unit: V, held_by: bench, note: "designed threshold +- 40 mV, 10 steps: the found value lies within 0.039 mV of the comparator's switching point"}
+    bisection_bracket: {value: 0.080, unit: V, held_by: bench, note: "designed threshold +- 80 mV, 11 steps: the found value lies within 0.039 mV of the comparator's switching point"}
     ramp_step: {value: 0.00025, unit: V, held_by: bench, note: "rising staircase over the bisection's threshold +- 1.5 mV, one decision per period"}
   corners: ci_short
   monte_carlo: mc_tt_27
