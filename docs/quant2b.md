@@ -46,16 +46,17 @@ Di on a bit node (sample-and-hold on a capacitor while EN is low) and the next v
 x_{m+1} = x_m - H / 2^(m+1) if Di = 1, + H / 2^(m+1) if Di = 0.
 
 - bracket: the designed threshold (the divider sizing's realized threshold at VDD 1.2 V) +- H,
-  H = 40 mV; 10 steps; the found value is the middle of the last bracket, within
-  H / 2^10 = 0.039 mV of the comparator's switching point (bracket width 0.078 mV).
+  H = 80 mV (three times row 5's limit, so a systematic error that fails the row is still
+  measured); 11 steps; the found value is the middle of the last bracket, within
+  H / 2^11 = 0.039 mV of the comparator's switching point (bracket width 0.078 mV).
 - the decisions are read back by the bench module from the waveforms (VIN at each CLK rising
   edge, each Di in the sampling window); the bisection is replayed in Python and must agree with
   the value ngspice reports (within 1 uV) and with the VIN applied at every test. A threshold
-  whose ten decisions are alike lies outside the bracket: the run fails. A D that is not within
+  whose eleven decisions are alike lies outside the bracket: the run fails. A D that is not within
   10 % of a rail when read fails the run.
 - error = found - designed; the designed thresholds are the divider sizing's
-  `predicted.thresholds_realized_v` (1.6979, 1.9028, 2.1113, 2.9337 V for the sizing of
-  af84753).
+  `predicted.thresholds_realized_v` (1.69801, 1.90401, 2.11001, 2.93402 V for the sizing of
+  96f0139).
 
 ### Monte Carlo (case mc)
 
@@ -99,12 +100,7 @@ expected thermometer code. The device check reads these runs (VIN 3.0 V with EN 
 
 ### Cost
 
-The divider's 294 res_xhigh_po instances dominate: the kit's model evaluates each body
-resistance as an expression of its voltages (voltage and substrate coefficients). Measured on
-the divider alone for three periods: 7.1 s, of which 5.2 s loading those expressions
-(1,422 Newton iterations); the same netlist with plain resistors in their place (a measurement
-only) took 0.06 s. One bisection transient (41 periods) of the quantizer takes about 260 s of
-one core; see "Figures" for what each run cost.
+See "Findings", "Cost": the divider's kit resistors dominate the simulation time.
 
 ## Independent checks (`covast/sizing/quant2b_model.py`)
 
@@ -160,59 +156,99 @@ the specification gate, i.e. `make sim`, which also runs the Monte Carlo at the 
 an hour on two cores, below): a fault run without the Monte Carlo needs a way to pass
 `--mc none` through make (the flow's Makefile).
 
+## Figures (the CI form on the schematic view)
+
+`python -m covast.benches.quant2b --view sch --corners ci_short --jobs 2 --mc ci` at 5ae83e5
+(blocks: qdiv 96f0139 "attempt 2" with MIM capacitors on the taps and VREF, clkcmp 2dc7b82),
+run from a development driver that points the loader at a copy of the specification with
+`m1.quantizer` by_signoff (the branch's specification does not load while the blocks' items
+and fragments are being settled; see "Runs"). The results file says "uncommitted": the work
+tree held only the untracked `.venv` link (the ignore pattern `/.venv/` matches a folder, not a
+link). 8 runs, all ok; 529 s on two cores (1,045 s of CPU): thresholds 27 s per corner, code
+6 s per corner, ramp 27 s, Monte Carlo 914 s for 32 draws (29 s a draw).
+
+Thresholds (bisection, no mismatch), V, and error against the designed threshold, mV:
+
+| corner | thr1 | thr2 | thr3 | thr4 | err1 | err2 | err3 | err4 |
+|---|---|---|---|---|---|---|---|---|
+| designed | 1.69801 | 1.90401 | 2.11001 | 2.93402 | | | | |
+| tt_27 | 1.67695 | 1.89436 | 2.11286 | 2.99851 | -21.05 | -9.65 | +2.85 | +64.49 |
+| ss_m40 | 1.67977 | 1.89639 | 2.11333 | 2.98734 | -18.24 | -7.62 | +3.32 | +53.32 |
+| ff_125 | 1.67500 | 1.89295 | 2.11193 | 3.00648 | -23.01 | -11.05 | +1.91 | +72.46 |
+
+Against the window budget's quantizer share (25 mV, reported): thresholds 1-3 inside at every
+CI corner (threshold 1 by 2.0 mV at ff_125), threshold 4 outside by 28 to 47 mV.
+
+Monte Carlo mc_tt_27, 32 draws (seeds 1200-1231), error statistics, mV, beside the independent
+model's Pelgrom estimate of sigma:
+
+| threshold | mean | sigma | Pelgrom sigma | abs(mean) + 3 sigma |
+|---|---|---|---|---|
+| 1 | -20.46 | 2.51 | 2.49 | 28.00 |
+| 2 | -9.48 | 3.06 | 2.82 | 18.66 |
+| 3 | +3.30 | 2.79 | 3.16 | 11.66 |
+| 4 | +64.96 | 4.67 | 4.56 | 78.96 |
+
+**Row 5: thr_err_3sig_max = 78.96 mV against 25 mV: not met** (thresholds 1 and 4 fail, 2 and 3
+pass). The random part agrees with the blocks' Pelgrom estimates within 12 % (the sigma check of
+the independent model passes for all four); the systematic error at tt_27 (the means, equal to
+the no-mismatch errors within 0.6 mV) is what fails. Without it the row would read 13.7 mV
+(3 x 4.56 mV).
+
+Ramp against bisection at tt_27 (mV, ramp minus bisection): -0.62, +0.13, -0.12, -0.37; the
+tolerance is 0.25 mV (half a step plus the bisection's 0.039 mV plus a little): thresholds 1 and
+4 differ by more. The ramp comes from below, one 0.25 mV step per period; the bisection's tests
+of threshold i follow a test of threshold i-1 (of threshold 4 for threshold 1), so each
+decision's history differs: a dependence of the threshold on the previous periods (of the
+divider's settling with its new capacitors, or of the comparator's state) of up to 0.6 mV. Its
+cause was not isolated.
+
+Code: no wrong code at any CI corner (VDD 1.1 and 1.3 V; at VDD 1.3 V threshold 4 scales to
+3.18 V, above VIN 3.0 V, so the expected code there is 1110).
+
+Independent model: the four sigmas within tolerance; thresholds, errors, means and the 3-sigma
+figures outside (the hand analysis has no kickback); ramp 1 and 4 outside.
+
 ## Findings
 
-### The comparators' kickback moves every threshold (the blocks as merged at 13e3ba6)
+### The comparators' kickback sets each threshold's systematic error
 
-At CLK's rising edge each comparator's input pair kicks its inputs down; the divider's taps
-(about 190 kohm Thevenin) and VREF (shared by the four comparators) are not held by any
-capacitor, so the two inputs of a comparator are kicked by different amounts while it decides.
-Seen in the code case at VDD 1.3 V, VIN 2.06 V (comparator 2): 2 ns after CLK rises T2 fell
-from 0.815 to 0.624 V and VREF from 0.903 to 0.614 V, so INP - INN went from -88 mV to +10 mV
-and D2 came out 1.
+At CLK's rising edge each comparator's input pair kicks its inputs down, the tap by one
+comparator's charge, VREF by four comparators' over its larger capacitance. At the instant the
+comparator decides (about 2 ns after CLK rises) the two are not kicked alike, and the
+difference is an offset at the comparator's input, times thr / VREF at VIN. Seen at tt_27 at the
+switching points (the thresholds case's waveforms):
 
-Thresholds at tt_27 found with a wide bracket (designed +- 320 mV, 12 steps; a development run,
-not the bench's bracket): 1.4963, 1.8107, 1.9867 V and threshold 4 below 2.6137 V, against the
-designed 1.6979, 1.9028, 2.1113, 2.9337 V: errors -202, -92, -125 and below -320 mV. The
-bench (+- 40 mV) fails every threshold at tt_27 ("every decision was 1"); the code case gives
-3 wrong codes of 10.
+| test | VIN (V) | tap before | VREF before | tap fall at 2 ns | VREF fall at 2 ns | tap - VREF before |
+|---|---|---|---|---|---|---|
+| threshold 4 | 2.99847 | 0.84579 | 0.82757 | -34.6 mV | -18.9 mV | +18.2 mV |
+| threshold 1 | 1.67699 | 0.81729 | 0.82757 | -33.2 mV | -41.2 mV | -10.3 mV |
 
-The same kickback at CLK's falling edge (reset) lifts the taps: in the code case at VDD 1.3 V,
-VIN 3.0 V, T1 rose from 1.21 to 1.88 V for a few ns (comparator 1's input pair, 1.8 V devices:
-gate-bulk 1.879 V), which the device check (`covast.signoff.devices`, run on these run folders
-with the branch's specification made loadable) fails.
+Comparator 4 decides at a tap 18 mV above VREF (about +65 mV at VIN), comparator 1 at a tap
+10 mV below (about -21 mV at VIN). With the first divider (no capacitor on the taps) the same
+mechanism moved the thresholds by -92 to below -320 mV (the bench of that commit failed every
+threshold, see "Runs"); the divider's MIM capacitors brought three of them near. Balancing the
+kick on each tap against the kick on VREF at the decision instant (capacitance per comparator
+alike on both inputs), or a comparator that kicks less, is the blocks' to decide: the quantizer
+draws no device of its own.
 
-Both belong to the blocks (the divider's note says kickback was not simulated and no MIM
-capacitor is on the taps; the comparator's sizing gives a kickback of about 0.5 V behind
-100 kohm). The quantizer draws no device of its own, so the fix is theirs: capacitance on the
-taps and VREF (MIM allowed by the brief; the string's settling within t_clk must be kept), or
-less kickback from the comparator.
+### Over-stress at the reset kick (first divider)
 
-### Row 5
-
-Not measured on the real blocks: with the thresholds outside the bisection's bracket every draw
-fails, so the Monte Carlo of the CI count was not run on them. Three draws (seeds 1200-1202,
-tt_mm, 27 C, divider and comparators mismatched) with the wide bracket of the development runs
-(+- 320 mV, 12 steps; 950 s of one core for the three) gave errors of thresholds 1-3 of
--203/-93/-128, -203/-91/-126 and -202/-93/-128 mV (threshold 4 below the bracket in all three):
-the draws differ by a few mV, the kickback's systematic error dwarfs them. The Monte Carlo engine was run on a stand-in
-quantizer (a development netlist with its own divider and comparator, never committed; its own
-thresholds as the designed ones): 3 draws (seeds 1200-1202), three different sets of
-thresholds, seed 1201 run alone gave the same thresholds to the printed digit; the flow's
-check read the record and judged row 5 on it.
+With the first divider, the kick at CLK's falling edge lifted the taps: in the code case at VDD
+1.3 V, VIN 3.0 V, T1 rose from 1.21 to 1.88 V for a few ns (comparator 1's input pair, 1.8 V
+devices: gate-bulk 1.879 V), which the flow's device check failed. Not re-checked with the
+present divider.
 
 ### Cost
 
-Per bisection transient (41 periods) of the real quantizer: 270 to 340 s of one core (the
-machine was shared), the code case (12 periods) 80 s. The CI form (corners tt_27, ss_m40,
-ff_125; 32 draws) therefore costs about 3 x 300 s (thresholds) + 3 x 80 s (code) + 56 x 7 s
-(ramp) + 32 x 300 s (Monte Carlo) = about 11,100 s of one core, about 95 minutes on two cores,
-not the 3 minutes asked for; the release Monte Carlo (200 draws) about 17 core-hours. The kit's
-res_xhigh_po model (its body resistance an expression of its voltages, evaluated at every
-Newton iteration for each of the divider's 260 units) is 99 % of it (see "Cost" above).
-Many quantizer copies in one deck do not help here: the time per step grows with the copies
-(measured on a stand-in: 4 copies 7 times one copy). What would: fewer divider units (fewer,
-longer units at the same matching area), or fewer decisions per draw.
+The first divider (260 res_xhigh_po units, each a body resistance evaluated as an expression of
+its voltages at every Newton iteration) made one bisection transient 270 to 340 s (on the
+divider alone, 5.2 of 7.1 s were spent loading those expressions; with plain resistors in their
+place, a measurement only, 0.06 s). The present divider (42 longer units) takes 27 s per
+transient, and the CI form 9 minutes on two cores, against the 3 minutes asked for; the Monte
+Carlo is 86 % of it. The release Monte Carlo (200 draws) would take about 97 minutes of CPU
+(49 on two cores). Many quantizer copies in one deck do not help: the time per step grows with
+the copies (measured on a stand-in: 4 copies took 7 times one copy).
 
 ## Runs behind the figures
 
@@ -224,22 +260,31 @@ fragment only; where it says so, the driver also set the bisection's bracket and
 
 | figures | command (module arguments) | commit | driver settings |
 |---|---|---|---|
-| tt_27 thresholds (wide), code | `covast.benches.quant2b --view sch --corners tt_27 --jobs 2 --mc none --cases thresholds,code` | acf3d04 | bracket +- 320 mV, 12 steps |
-| ss_m40, ff_125 thresholds (wide) | `... --corners ss_m40,ff_125 --jobs 2 --mc none --cases thresholds` | b3884dc | bracket +- 320 mV, 12 steps |
-| tt_27 thresholds with the bench's bracket (every threshold out) and code | `... --corners tt_27 --mc none --cases thresholds,code` | 52e80b3 (the blocks before their resizing) | none |
+| the CI form ("Figures") | `covast.benches.quant2b --view sch --corners ci_short --jobs 2 --mc ci` | 5ae83e5 | none |
+| its check and independent comparison | `covast.check --cell quant2b --views sch --corners ci_short`, `covast.independent --cell quant2b --view sch --corners ci_short` | 5ae83e5 | the specification copy |
+| first divider: thresholds at the CI corners, code, three draws | `... --corners tt_27 --mc none --cases thresholds,code`, `... --corners ss_m40,ff_125 --cases thresholds`, `... --corners tt_27 --mc ci --cases mc` | acf3d04, b3884dc, 7406a79 | bracket +- 320 mV, 12 steps; 3 CI draws |
 | Monte Carlo engine, ramp, code on the stand-in | `... --corners tt_27 --mc ci --cases mc,thresholds` and `--cases thresholds,ramp,code` with `--netlist` the stand-in | 28bacf0, 4ca5df8 | 3 CI draws; the stand-in's own thresholds as designed |
 | layout, DRC, ring | `make layout drc ring CELL=quant2b` | 7406a79 | none |
 | LVS | `python -m covast.signoff.lvs --cell quant2b` | acf3d04 | the specification copy (for the port list) |
 | faults | each patch on a copy, then its gate's module | 4ca5df8, again at 7406a79 with the committed blocks | the specification copy for LVS |
 
-Thresholds found at the CI corners (wide bracket, schematic view, no mismatch), V:
+The first divider (before its "attempt 2", no capacitor on the taps), thresholds at the CI
+corners (wide bracket, no mismatch), V: tt_27 1.4963, 1.8107, 1.9867, below 2.6137;
+ss_m40 1.5405, 1.8580, 2.0563, 2.7115; ff_125 1.4430, 1.7500, 1.9053, below 2.6137 (designed
+1.6979, 1.9028, 2.1113, 2.9337): errors of -45 to more than -320 mV. Three Monte Carlo draws
+on it (seeds 1200-1202): thresholds 1-3 at -203/-93/-128, -203/-91/-126, -202/-93/-128 mV.
 
-| corner | thr1 | thr2 | thr3 | thr4 |
-|---|---|---|---|---|
-| designed (VDD 1.2 V) | 1.6979 | 1.9028 | 2.1113 | 2.9337 |
-| tt_27 | 1.4963 | 1.8107 | 1.9867 | below 2.6137 |
-| ss_m40 | 1.5405 | 1.8580 | 2.0563 | 2.7115 |
-| ff_125 | 1.4430 | 1.7500 | 1.9053 | below 2.6137 |
+## Not done
 
-Against the window budget's quantizer share (25 mV): every threshold at every CI corner is
-outside it, by 20 to more than 300 mV.
+- The layout with the divider's "attempt 2": its layout code does not yet draw the new sizing
+  (covast.layout.qdiv raises KeyError 'unit'), so the quantizer's layout, DRC, ring and LVS
+  stand at 7406a79 (the first divider); tests/test_quant2b.py's layout test fails until the
+  divider's layout follows.
+- Row 5 is not met (78.96 mV); the 200-draw release Monte Carlo was not run.
+- The extracted view (pex) was not run; the bench takes, per corner, the netlist extracted at
+  the paired RC corner.
+- The two threshold faults (comparator inputs swapped, divider resistor cut) are not in the
+  fault list: their gate is the specification's through `make sim`, which has no way to leave
+  the Monte Carlo out.
+- Nothing ran through `make sim` / `make signoff`: the branch's specification does not load
+  (the blocks' fragments and items are being settled by their owners and the integrator).
