@@ -232,12 +232,17 @@ kick on each tap against the kick on VREF at the decision instant (capacitance p
 alike on both inputs), or a comparator that kicks less, is the blocks' to decide: the quantizer
 draws no device of its own.
 
-### Over-stress at the reset kick (first divider)
+### Over-stress on the comparators' 1.8 V devices
 
-With the first divider, the kick at CLK's falling edge lifted the taps: in the code case at VDD
-1.3 V, VIN 3.0 V, T1 rose from 1.21 to 1.88 V for a few ns (comparator 1's input pair, 1.8 V
-devices: gate-bulk 1.879 V), which the flow's device check failed. Not re-checked with the
-present divider.
+The flow's device check (`covast.signoff.devices`, run on the CI form's run folders with the
+specification copy) fails: in the code case at tt_27, VDD 1.3 V, CLK's rising edge (2 ns) lifts
+each comparator's internal nodes XP and XN above VDD for about a nanosecond before the tail pulls
+them down (comparator 1: XP 1.821 V, XN 1.804 V against VSS), so the input pair's drains and the
+latch nFETs' sources see 1.80 to 1.83 V to their bulk, over the 1.8 V rating (14 devices in the
+four comparators). A clock edge from the lower domain's logic is not slower than 2 ns, so this is
+the comparator's (clkcmp's) to settle. With the first divider, the kick at CLK's falling edge
+also lifted tap T1 from 1.21 to 1.88 V (VIN 3.0 V, VDD 1.3 V; comparator 1's input gate-bulk
+1.879 V); with the present divider's capacitors T1 stays at or below 1.54 V.
 
 ### Cost
 
