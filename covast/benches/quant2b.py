@@ -317,13 +317,6 @@ def code_plan(designed: list[float]) -> list[tuple[float, float, tuple[int, ...]
 
 
 # --------------------------------------------------------------------------- measures (pure)
-def crossing_times(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:
-    """Times where v rises through level (linear interpolation)."""
-    s = v >= level
-    k = np.nonzero(~s[:-1] & s[1:])[0]
-    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
-
-
 def decisions(t, vin, ds, vdd, tm: Timing, n_periods: int) -> list[dict]:
     """Per period p: VIN at CLK's rising edge and each D_i read after the decision, as 0/1,
     with the problems found (a level not within LOGIC_MARGIN of a rail)."""
