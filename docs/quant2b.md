@@ -158,14 +158,14 @@ an hour on two cores, below): a fault run without the Monte Carlo needs a way to
 
 ## Figures (the CI form on the schematic view)
 
-`python -m covast.benches.quant2b --view sch --corners ci_short --jobs 2 --mc ci` at 5ae83e5
-(blocks: qdiv 96f0139 "attempt 2" with MIM capacitors on the taps and VREF, clkcmp 2dc7b82),
-run from a development driver that points the loader at a copy of the specification with
-`m1.quantizer` by_signoff (the branch's specification does not load while the blocks' items
-and fragments are being settled; see "Runs"). The results file says "uncommitted": the work
-tree held only the untracked `.venv` link (the ignore pattern `/.venv/` matches a folder, not a
-link). 8 runs, all ok; 529 s on two cores (1,045 s of CPU): thresholds 27 s per corner, code
-6 s per corner, ramp 27 s, Monte Carlo 914 s for 32 draws (29 s a draw).
+`python -m covast.benches.quant2b --view sch --corners ci_short --jobs 2 --mc ci` at a96db1e
+(the results file's commit; blocks: qdiv 96f0139 "attempt 2" with MIM capacitors on the taps
+and VREF, clkcmp 2dc7b82's schematic), run from a development driver that points the loader at a
+copy of the specification with `m1.quantizer` by_signoff (the branch's specification does not
+load while the blocks' items and fragments are being settled; see "Runs"). 8 runs, all ok;
+520 s on two cores: thresholds 26-29 s per corner, code 6 s per corner, ramp 27 s, Monte Carlo
+893 s of CPU for 32 draws (28 s a draw). The same command at 5ae83e5 gave every figure to the
+printed digit (529 s).
 
 Thresholds (bisection, no mismatch), V, and error against the designed threshold, mV:
 
@@ -265,7 +265,7 @@ fragment only; where it says so, the driver also set the bisection's bracket and
 
 | figures | command (module arguments) | commit | driver settings |
 |---|---|---|---|
-| the CI form ("Figures") | `covast.benches.quant2b --view sch --corners ci_short --jobs 2 --mc ci` | 5ae83e5 | none |
+| the CI form ("Figures") | `covast.benches.quant2b --view sch --corners ci_short --jobs 2 --mc ci` | a96db1e (and 5ae83e5, the same figures) | none |
 | its check and independent comparison | `covast.check --cell quant2b --views sch --corners ci_short`, `covast.independent --cell quant2b --view sch --corners ci_short` | 5ae83e5 | the specification copy |
 | first divider: thresholds at the CI corners, code, three draws | `... --corners tt_27 --mc none --cases thresholds,code`, `... --corners ss_m40,ff_125 --cases thresholds`, `... --corners tt_27 --mc ci --cases mc` | acf3d04, b3884dc, 7406a79 | bracket +- 320 mV, 12 steps; 3 CI draws |
 | Monte Carlo engine, ramp, code on the stand-in | `... --corners tt_27 --mc ci --cases mc,thresholds` and `--cases thresholds,ramp,code` with `--netlist` the stand-in | 28bacf0, 4ca5df8 | 3 CI draws; the stand-in's own thresholds as designed |
