@@ -18,16 +18,18 @@ CENTRES = [1.698, 2.108, 2.428, 2.524]
 # --------------------------------------------------------------------------- helpers
 def sar_decisions(true_thr, centres=CENTRES, half=qb.BRACKET_HALF_V, steps=qb.STEPS):
     """Decision records of an ideal comparator (D = VIN > threshold) under the bisection rule,
-    computed here independently of the bench's replay."""
-    P = qb.n_periods_sar(steps)
-    x = list(centres)
-    dec = [{"p": 0, "vin": centres[3], "d": [int(centres[3] > t) for t in true_thr], "vdd": 1.2, "problems": []}]
-    for p in range(1, P):
-        i, m = (p - 1) % 4, (p - 1) // 4
-        vin = x[i]
-        d = [int(vin > t) for t in true_thr]
-        dec.append({"p": p, "vin": vin, "d": d, "vdd": 1.2, "problems": []})
-        x[i] = vin - half / 2 ** (m + 1) if d[i] else vin + half / 2 ** (m + 1)
+    computed here independently of the bench's replay: threshold i's block of steps + 1 periods,
+    the first at its centre, then its tests."""
+    dec = []
+    for i in range(4):
+        x = centres[i]
+        dec.append({"p": len(dec), "vin": x, "d": [int(x > t) for t in true_thr], "vdd": 1.2, "problems": []})
+        for m in range(steps):
+            vin = x
+            d = [int(vin > t) for t in true_thr]
+            dec.append({"p": len(dec), "vin": vin, "d": d, "vdd": 1.2, "problems": []})
+            x = vin - half / 2 ** (m + 1) if d[i] else vin + half / 2 ** (m + 1)
+    assert len(dec) == qb.n_periods_sar(steps)
     return dec
 
 
@@ -52,11 +54,11 @@ def test_bisection_outside_bracket_fails(offset):
 
 def test_bisection_wrong_vin_or_undecided_fails():
     dec = sar_decisions([c + 0.01 for c in CENTRES])
-    dec[5]["vin"] += 2e-6
+    dec[qb.sar_period(1, 2, qb.STEPS)]["vin"] += 2e-6
     _f, problems = qb.replay_bisection(dec, CENTRES, qb.BRACKET_HALF_V, qb.STEPS)
     assert any("the bisection asks" in p for p in problems)
     dec = sar_decisions([c + 0.01 for c in CENTRES])
-    dec[6]["d"][1] = None
+    dec[qb.sar_period(1, 3, qb.STEPS)]["d"][1] = None
     _f, problems = qb.replay_bisection(dec, CENTRES, qb.BRACKET_HALF_V, qb.STEPS)
     assert any("undecided" in p for p in problems)
     _f, problems = qb.replay_bisection(dec[:10], CENTRES, qb.BRACKET_HALF_V, qb.STEPS)
@@ -189,7 +191,8 @@ def test_sar_stimulus_structure():
     text = qb.sar_stimulus(CENTRES, 0.04, 3, TM)
     assert text.count("\nCb") == 12 and ".subckt quant2b_stim VIN D1 D2 D3 D4 VDD VSS" in text
     assert text.rstrip().endswith(".ends quant2b_stim")
-    assert "Vw12 " in text and "Vw13 " not in text           # periods 0..12
+    assert "Vw15 " in text and "Vw16 " not in text           # periods 0..15 (four blocks of 1 + 3)
+    assert [qb.sar_period(i, 0, 3) for i in range(4)] == [1, 5, 9, 13]
     with pytest.raises(qb.BenchError):
         qb.sar_stimulus(CENTRES[:3], 0.04, 3, TM)
 

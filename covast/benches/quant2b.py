@@ -14,8 +14,10 @@ module writes its subcircuit per case.
 Case `thresholds` (every corner of the set, no mismatch) and case `mc` (the Monte Carlo set of
 the specification, divider and comparators mismatched together): each threshold i is found by
 bisection on VIN, in one transient, by a successive-approximation loop in the stimulus. The
-bracket is the designed threshold +- BRACKET_HALF_V, tested STEPS times; period p = 1 + 4 m + i
-(after one warm-up period 0) applies threshold i's m-th test value; after the decision the
+bracket is the designed threshold +- BRACKET_HALF_V, tested STEPS times; threshold i has a block
+of STEPS + 1 periods, one at its centre (conditioning, not judged) and then its tests one after
+the other (period sar_period(i, m)), so each test follows a VIN close to it as in operation; the
+m-th test applies x_m; after the decision the
 stimulus holds D_i on a bit node (a sample-and-hold on a capacitor) and the next test value is
 x_{m+1} = x_m - H / 2^(m+1) when D_i = 1 (VIN above the threshold), + H / 2^(m+1) when D_i = 0.
 After STEPS tests the found threshold is the middle of the last bracket, x_STEPS (resolution:
@@ -224,18 +226,21 @@ def _pwl_step(t0: float, t_edge: float) -> str:
     return f"PWL(0 0 {t0:.12g} 0 {t0 + t_edge:.12g} 1)"
 
 
-def sar_plan(steps: int) -> list[tuple[int, int]]:
-    """(threshold index i, test m) of each period p >= 1: p = 1 + 4 m + i."""
-    return [(i, m) for m in range(steps) for i in range(N_THR)]
+def sar_period(i: int, m: int, steps: int) -> int:
+    """The period of threshold i's m-th test: each threshold has a block of steps + 1 periods, a
+    conditioning period at its centre, then its tests one after the other (so each test follows a
+    VIN within the last step of it, as a slowly moving VIN in operation does)."""
+    return i * (steps + 1) + 1 + m
 
 
 def n_periods_sar(steps: int) -> int:
-    return 1 + N_THR * steps
+    return N_THR * (steps + 1)
 
 
 def sar_stimulus(centres: list[float], half: float, steps: int, tm: Timing) -> str:
     """The successive-approximation stimulus (bench only): subcircuit quant2b_stim with ports
-    VIN D1 D2 D3 D4 VDD VSS. Period 0 is a warm-up at threshold 4's centre."""
+    VIN D1 D2 D3 D4 VDD VSS. Threshold i's block: period i (steps + 1) at its centre (not judged),
+    then its tests."""
     if len(centres) != N_THR or not half > 0 or not steps >= 1:
         raise BenchError("bisection needs four centres, a positive half-width and at least one step")
     P = n_periods_sar(steps)
@@ -249,26 +254,28 @@ def sar_stimulus(centres: list[float], half: float, steps: int, tm: Timing) -> s
         # w<p>: 1 from the end of period p on (the next period's VIN uses period p's decision)
         out.append(f"Vw{p} w{p} VSS {_pwl_step((p + 1) * tm.t_q - e, e)}")
     terms = [[] for _ in range(N_THR)]
-    for p, (i, m) in enumerate(sar_plan(steps), start=1):
-        bit = f"b{i + 1}_{m}"
-        out.append(f"C{bit} {bit} VSS 1p")
-        out.append(f"R{bit} {bit} VSS 1e12")
-        # tracks D_i only in the sampling window of period p: (w<p-1> - w<p>) is 1 in period p
-        out.append(f"B{bit} VSS {bit} I = 1e-3*v(smp)*(v(w{p - 1})-v(w{p}))*(v(D{i + 1})-v({bit}))")
-        terms[i].append(f"{half / 2 ** (m + 1)!r}*v(w{p})*(v({bit}) > 0.5*v(VDD,VSS) ? -1 : 1)")
+    for i in range(N_THR):
+        for m in range(steps):
+            p = sar_period(i, m, steps)
+            bit = f"b{i + 1}_{m}"
+            out.append(f"C{bit} {bit} VSS 1p")
+            out.append(f"R{bit} {bit} VSS 1e12")
+            # tracks D_i only in the sampling window of period p: (w<p-1> - w<p>) is 1 in period p
+            out.append(f"B{bit} VSS {bit} I = 1e-3*v(smp)*(v(w{p - 1})-v(w{p}))*(v(D{i + 1})-v({bit}))")
+            terms[i].append(f"{half / 2 ** (m + 1)!r}*v(w{p})*(v({bit}) > 0.5*v(VDD,VSS) ? -1 : 1)")
     for i in range(N_THR):
         out.append(f"Best{i + 1} est{i + 1} VSS V = {centres[i]!r} + " + " + ".join(terms[i]))
         out.append(f"Rest{i + 1} est{i + 1} VSS 1e9")
-    # sel<i>: 1 in the periods that test threshold i (period 0, the warm-up, belongs to threshold 4)
-    per = N_THR * tm.t_q
+    # sel<i>: 1 in threshold i's block (VIN changes at the block's first period start)
+    B = steps + 1
     for i in range(N_THR):
-        start = ((i + 1) % N_THR) * tm.t_q
-        if i == N_THR - 1:
-            out.append(f"Vsel{i + 1} sel{i + 1} VSS PULSE(1 0 {tm.t_q - e:.12g} {e:.12g} {e:.12g} "
-                       f"{3 * tm.t_q - e:.12g} {per:.12g})")
-        else:
-            out.append(f"Vsel{i + 1} sel{i + 1} VSS PULSE(0 1 {start - e:.12g} {e:.12g} {e:.12g} "
-                       f"{tm.t_q - e:.12g} {per:.12g})")
+        t0, t1 = i * B * tm.t_q, (i + 1) * B * tm.t_q
+        pts = [f"0 {1 if i == 0 else 0}"]
+        if i > 0:
+            pts += [f"{t0 - e:.12g} 0", f"{t0:.12g} 1"]
+        if i < N_THR - 1:
+            pts += [f"{t1 - e:.12g} 1", f"{t1:.12g} 0"]
+        out.append(f"Vsel{i + 1} sel{i + 1} VSS PWL({' '.join(pts)})")
     out.append("Bvin VIN VSS V = " + " + ".join(f"v(sel{i + 1})*v(est{i + 1})" for i in range(N_THR)))
     out.append(".ends quant2b_stim")
     return "\n".join(out) + "\n"
@@ -352,7 +359,7 @@ def replay_bisection(dec: list[dict], centres: list[float], half: float, steps: 
         x = centres[i]
         seen = []
         for m in range(steps):
-            p = 1 + N_THR * m + i
+            p = sar_period(i, m, steps)
             if p >= len(dec):
                 problems.append(f"threshold {i + 1}: period {p} missing")
                 break
