@@ -40,10 +40,19 @@ while EN is low.
 ### Bisection in one transient (cases thresholds and mc)
 
 Each threshold is found by bisection on VIN with a fixed count of steps, all four in one
-transient by a successive-approximation loop in the stimulus: period 0 is a warm-up; period
-p = 1 + 4 m + i applies threshold i's m-th test value x_m. After the decision the stimulus holds
-Di on a bit node (sample-and-hold on a capacitor while EN is low) and the next value is
-x_{m+1} = x_m - H / 2^(m+1) if Di = 1, + H / 2^(m+1) if Di = 0.
+transient by a successive-approximation loop in the stimulus: threshold i has a block of
+12 periods, one at its centre (conditioning, not judged) and then its 11 tests one after the
+other; test m applies x_m. After the decision the stimulus holds Di on a bit node
+(sample-and-hold on a capacitor while EN is low) and the next value is
+x_{m+1} = x_m - H / 2^(m+1) if Di = 1, + H / 2^(m+1) if Di = 0. 48 periods per transient.
+
+Why blocks: with the tests of the four thresholds interleaved (each test after a test of another
+threshold, VIN up to 1.3 V away), the thresholds at tt_27 differed from the ramp's (which moves
+0.25 mV a period) by -0.62, +0.13, -0.12, -0.37 mV; a falling ramp gave the rising ramp's
+thresholds within one step (no hysteresis of the comparator beyond 0.25 mV), so the difference
+was the history of the previous period's VIN. In blocks each test follows a VIN within its last
+step, as a slowly discharging VIN does in operation: ramp minus bisection became +0.13, +0.13,
++0.12, +0.13 mV (half a ramp step).
 
 - bracket: the designed threshold (the divider sizing's realized threshold at VDD 1.2 V) +- H,
   H = 80 mV (three times row 5's limit, so a systematic error that fails the row is still
