@@ -167,56 +167,60 @@ an hour on two cores, below): a fault run without the Monte Carlo needs a way to
 
 ## Figures (the CI form on the schematic view)
 
-`python -m covast.benches.quant2b --view sch --corners ci_short --jobs 2 --mc ci` at a96db1e
-(the results file's commit; blocks: qdiv 96f0139 "attempt 2" with MIM capacitors on the taps
-and VREF, clkcmp 2dc7b82's schematic), run from a development driver that points the loader at a
-copy of the specification with `m1.quantizer` by_signoff (the branch's specification does not
-load while the blocks' items and fragments are being settled; see "Runs"). 8 runs, all ok;
-520 s on two cores: thresholds 26-29 s per corner, code 6 s per corner, ramp 27 s, Monte Carlo
-893 s of CPU for 32 draws (28 s a draw). The same command at 5ae83e5 gave every figure to the
-printed digit (529 s).
+`make sim CELL=quant2b JOBS=2` at 2878a84 (the corner set ci_short, 32 Monte Carlo draws; the
+results file's commit; blocks: qdiv "attempt 2" with MIM capacitors on the taps and VREF as
+merged at 72b9bf2, clkcmp as merged at 8bf0278): the bench's 8 runs all ok, 499 s on two cores
+(8 min 20 s for the whole target): thresholds 26-28 s per corner, code 6 s per corner, ramp
+27 s, Monte Carlo 858 s of CPU for 32 draws (27 s a draw). The same figures came, to the printed
+digit, from the module run at d22a2ab (the same bench and schematic). `covast.check` then fails
+row 5 (below) and `make independent` fails the thresholds and means (below).
 
 Thresholds (bisection, no mismatch), V, and error against the designed threshold, mV:
 
 | corner | thr1 | thr2 | thr3 | thr4 | err1 | err2 | err3 | err4 |
 |---|---|---|---|---|---|---|---|---|
 | designed | 1.69801 | 1.90401 | 2.11001 | 2.93402 | | | | |
-| tt_27 | 1.67695 | 1.89436 | 2.11286 | 2.99851 | -21.05 | -9.65 | +2.85 | +64.49 |
-| ss_m40 | 1.67977 | 1.89639 | 2.11333 | 2.98734 | -18.24 | -7.62 | +3.32 | +53.32 |
-| ff_125 | 1.67500 | 1.89295 | 2.11193 | 3.00648 | -23.01 | -11.05 | +1.91 | +72.46 |
+| tt_27 | 1.67625 | 1.89428 | 2.11279 | 2.99804 | -21.76 | -9.73 | +2.77 | +64.02 |
+| ss_m40 | 1.67891 | 1.89639 | 2.11341 | 2.98718 | -19.10 | -7.62 | +3.40 | +53.16 |
+| ff_125 | 1.67492 | 1.89280 | 2.11122 | 3.00523 | -23.09 | -11.21 | +1.21 | +71.21 |
 
 Against the window budget's quantizer share (25 mV, reported): thresholds 1-3 inside at every
-CI corner (threshold 1 by 2.0 mV at ff_125), threshold 4 outside by 28 to 47 mV.
+CI corner (threshold 1 by 1.9 mV at ff_125), threshold 4 outside by 28 to 46 mV.
 
 Monte Carlo mc_tt_27, 32 draws (seeds 1200-1231), error statistics, mV, beside the independent
 model's Pelgrom estimate of sigma:
 
 | threshold | mean | sigma | Pelgrom sigma | abs(mean) + 3 sigma |
 |---|---|---|---|---|
-| 1 | -20.46 | 2.51 | 2.49 | 28.00 |
-| 2 | -9.48 | 3.06 | 2.82 | 18.66 |
-| 3 | +3.30 | 2.79 | 3.16 | 11.66 |
-| 4 | +64.96 | 4.67 | 4.56 | 78.96 |
+| 1 | -21.10 | 2.52 | 2.49 | 28.66 |
+| 2 | -9.50 | 3.07 | 2.82 | 18.73 |
+| 3 | +3.25 | 2.79 | 3.16 | 11.63 |
+| 4 | +64.52 | 4.67 | 4.56 | 78.54 |
 
-**Row 5: thr_err_3sig_max = 78.96 mV against 25 mV: not met** (thresholds 1 and 4 fail, 2 and 3
-pass). The random part agrees with the blocks' Pelgrom estimates within 12 % (the sigma check of
-the independent model passes for all four); the systematic error at tt_27 (the means, equal to
-the no-mismatch errors within 0.6 mV) is what fails. Without it the row would read 13.7 mV
-(3 x 4.56 mV).
+**Row 5 at 32 draws: thr_err_3sig_max = 78.54 mV against 25 mV: not met** (thresholds 1 and 4
+fail, 2 and 3 pass). The random part agrees with the blocks' Pelgrom estimates within 12 % (the
+independent model's sigma check passes for all four); the systematic error (the means, equal to
+the no-mismatch errors within 0.7 mV) is what fails. Without it the row would read 14.0 mV
+(3 x 4.67 mV).
 
-Ramp against bisection at tt_27 (mV, ramp minus bisection): -0.62, +0.13, -0.12, -0.37; the
-tolerance is 0.25 mV (half a step plus the bisection's 0.039 mV plus a little): thresholds 1 and
-4 differ by more. The ramp comes from below, one 0.25 mV step per period; the bisection's tests
-of threshold i follow a test of threshold i-1 (of threshold 4 for threshold 1), so each
-decision's history differs: a dependence of the threshold on the previous periods (of the
-divider's settling with its new capacitors, or of the comparator's state) of up to 0.6 mV. Its
-cause was not isolated.
+Ramp against bisection at tt_27 (ramp minus bisection, mV): +0.13, +0.13, +0.12, +0.13 (half a
+ramp step; tolerance 0.25 mV): the two methods meet.
 
 Code: no wrong code at any CI corner (VDD 1.1 and 1.3 V; at VDD 1.3 V threshold 4 scales to
 3.18 V, above VIN 3.0 V, so the expected code there is 1110).
 
-Independent model: the four sigmas within tolerance; thresholds, errors, means and the 3-sigma
-figures outside (the hand analysis has no kickback); ramp 1 and 4 outside.
+Independent model (`make independent CELL=quant2b`): the four sigmas (3 to 29 % of their
+tolerance), the four ramps (50 %) and the code within tolerance; thresholds, errors, means and
+the 3-sigma figures outside (the hand analysis has no kickback).
+
+Device check (`python -m covast.signoff.devices --cell quant2b --view sch`, on these run
+folders): fails, see "Findings".
+
+Layout at 2878a84 with the blocks' present layouts: `make sizing-check layout drc ring lvs
+CELL=quant2b`: sizing-check and the netlist against it OK; area 69,562 um2 (bbox 345.1 x
+201.6 um); DRC 0 / 0 / 0 (Magic full, KLayout mr, project front-end); ring PASS (39 device
+regions); LVS PASS (netgen match, port order, device counts). Faults:
+`pytest tests/test_faults.py -k quant2b`: 7 passed (each gate failed with its expected reason).
 
 ## Findings
 
@@ -266,21 +270,15 @@ the copies (measured on a stand-in: 4 copies took 7 times one copy).
 
 ## Runs behind the figures
 
-The branch's specification does not load while the blocks' items are not yet `by_signoff`
-(the integrator's edit of `spec/covast.yaml`), so no run below went through `make`: each ran
-the module directly from a development driver (not committed) that points the loader at a copy
-of the specification with `m1.quantizer` set to `by_signoff` (cell quant2b) and this cell's
-fragment only; where it says so, the driver also set the bisection's bracket and steps.
-
-| figures | command (module arguments) | commit | driver settings |
-|---|---|---|---|
-| the CI form ("Figures") | `covast.benches.quant2b --view sch --corners ci_short --jobs 2 --mc ci` | a96db1e (and 5ae83e5, the same figures) | none |
-| its check and independent comparison | `covast.check --cell quant2b --views sch --corners ci_short`, `covast.independent --cell quant2b --view sch --corners ci_short` | 5ae83e5 | the specification copy |
-| first divider: thresholds at the CI corners, code, three draws | `... --corners tt_27 --mc none --cases thresholds,code`, `... --corners ss_m40,ff_125 --cases thresholds`, `... --corners tt_27 --mc ci --cases mc` | acf3d04, b3884dc, 7406a79 | bracket +- 320 mV, 12 steps; 3 CI draws |
-| Monte Carlo engine, ramp, code on the stand-in | `... --corners tt_27 --mc ci --cases mc,thresholds` and `--cases thresholds,ramp,code` with `--netlist` the stand-in | 28bacf0, 4ca5df8 | 3 CI draws; the stand-in's own thresholds as designed |
-| layout, DRC, ring | `make layout drc ring CELL=quant2b` | 7406a79 | none |
-| LVS | `python -m covast.signoff.lvs --cell quant2b` | acf3d04 | the specification copy (for the port list) |
-| faults | each patch on a copy, then its gate's module | 4ca5df8, again at 7406a79 with the committed blocks | the specification copy for LVS |
+| figures | command | commit |
+|---|---|---|
+| the CI form ("Figures") | `make sim CELL=quant2b JOBS=2` (then `make independent CELL=quant2b`) | 2878a84 |
+| device check | `python -m covast.signoff.devices --cell quant2b --view sch --netlist build/quant2b/netlist/quant2b.spice --out build/quant2b/signoff/devices_sch.json` | 2878a84 |
+| layout, DRC, ring, LVS | `make sizing-check layout drc ring lvs CELL=quant2b` | 2878a84 |
+| faults | `pytest tests/test_faults.py -k quant2b` | 2878a84 |
+| interleaved bisection, rising and falling ramps (why blocks) | the module with `--corners tt_27 --mc none --cases thresholds,ramp`; the falling ramp from a development driver (not committed) that replaced the ramp's staircase and judgement | 5ae83e5 and d22a2ab |
+| first divider: thresholds at the CI corners, code, three draws | the module with a development driver (not committed) that set the bracket to +- 320 mV and 12 steps and pointed the loader at a copy of the specification | acf3d04, b3884dc, 7406a79 |
+| Monte Carlo engine, ramp, code on a stand-in quantizer (development netlist, never committed) | the module with `--netlist` the stand-in, 3 CI draws, the stand-in's own thresholds as designed | 28bacf0, 4ca5df8 |
 
 The first divider (before its "attempt 2", no capacitor on the taps), thresholds at the CI
 corners (wide bracket, no mismatch), V: tt_27 1.4963, 1.8107, 1.9867, below 2.6137;
@@ -290,15 +288,12 @@ on it (seeds 1200-1202): thresholds 1-3 at -203/-93/-128, -203/-91/-126, -202/-9
 
 ## Not done
 
-- The layout with the divider's "attempt 2": its layout code does not yet draw the new sizing
-  (covast.layout.qdiv raises KeyError 'unit'), so the quantizer's layout, DRC, ring and LVS
-  stand at 7406a79 (the first divider); tests/test_quant2b.py's layout test fails until the
-  divider's layout follows.
-- Row 5 is not met (78.96 mV); the 200-draw release Monte Carlo was not run.
+- Row 5 is not met (78.54 mV at 32 draws); a 200-draw release Monte Carlo was started at the
+  end (see the report that goes with this commit).
 - The extracted view (pex) was not run; the bench takes, per corner, the netlist extracted at
   the paired RC corner.
 - The two threshold faults (comparator inputs swapped, divider resistor cut) are not in the
   fault list: their gate is the specification's through `make sim`, which has no way to leave
-  the Monte Carlo out.
-- Nothing ran through `make sim` / `make signoff`: the branch's specification does not load
-  (the blocks' fragments and items are being settled by their owners and the integrator).
+  the Monte Carlo out (and the resistor cut moves a threshold by 3.5 mV at most).
+- `make signoff CELL=quant2b` was not run whole (sim fails at the check, so the later steps of
+  the target would not run); its steps were run one by one as listed.
