@@ -290,8 +290,11 @@ on it (seeds 1200-1202): thresholds 1-3 at -203/-93/-128, -203/-91/-126, -202/-9
 
 - Row 5 is not met (78.54 mV at 32 draws); a 200-draw release Monte Carlo was started at the
   end (see the report that goes with this commit).
-- The extracted view (pex) was not run; the bench takes, per corner, the netlist extracted at
-  the paired RC corner.
+- The extracted view: `python -m covast.signoff.pex --cell quant2b --corners ci_short` at
+  11cdf74 (the layout of 2878a84) fails: the reduced R+C network has 7,573 resistors
+  (44,561 before the reduction) at each RC corner, over the flow's limit of 4,000 (311 s). The
+  bench on the extracted view was not run; it takes, per corner, the netlist extracted at the
+  paired RC corner.
 - The two threshold faults (comparator inputs swapped, divider resistor cut) are not in the
   fault list: their gate is the specification's through `make sim`, which has no way to leave
   the Monte Carlo out (and the resistor cut moves a threshold by 3.5 mV at most).
