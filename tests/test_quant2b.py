@@ -344,3 +344,11 @@ def test_layout_pins_in_port_order_and_ring():
     # one label per net name
     names = [t for (_m, _p, t) in cv.labels]
     assert len(names) == len(set(names))
+
+
+def test_code_plan_threshold_above_the_top_at_high_vdd():
+    """At VDD 1.3 V a threshold of 2.934 V at 1.2 V scales to 3.18 V, above VIN 3.0 V: the
+    expected code at 3.0 V is 1110 there (and 1111 at VDD 1.1 V)."""
+    plan = qb.code_plan([1.698, 1.904, 2.110, 2.934])
+    at_top = {vdd: code for vdd, vin, code in plan if vin == 3.0}
+    assert at_top == {1.1: (1, 1, 1, 1), 1.3: (1, 1, 1, 0)}
