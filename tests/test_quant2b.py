@@ -232,10 +232,13 @@ def test_sizing_composes_the_blocks():
     n_c = len(sc.expected_devices(sc.load_sizing(s.CELLS / "clkcmp" / "sizing.json")))
     assert len(exp) == n_q + 4 * n_c
     assert all(k.split(".")[0] in ("XDIV", "XC1", "XC2", "XC3", "XC4") for k in exp)
-    # comparator i's input devices sit on Ti and VREF; its inner nets carry the instance
+    # comparator i's input devices sit on Ti and its own reference node Ri (VREF is the
+    # divider's inner net); its inner nets carry the instance
     nets_c1 = {n for k, (_m, nets, _s) in exp.items() if k.startswith("XC1.") for n in nets}
-    assert {"T1", "VREF", "CLK", "D1", "D1N", "VDD", "VSS"} <= nets_c1
-    assert not {"T2", "D2", "INP", "OUTP"} & nets_c1
+    assert {"T1", "R1", "CLK", "D1", "D1N", "VDD", "VSS"} <= nets_c1
+    assert not {"T2", "D2", "R2", "VREF", "INP", "OUTP"} & nets_c1
+    nets_div = {n for k, (_m, nets, _s) in exp.items() if k.startswith("XDIV.") for n in nets}
+    assert {"R1", "R2", "R3", "R4", "XDIV.VREF"} <= nets_div and "VREF" not in nets_div
     assert any(n.startswith("XC1.") for n in nets_c1)
     counts = s.expected_counts()
     cq = sq.expected_counts(sq.load_sizing())

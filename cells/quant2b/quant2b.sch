@@ -7,7 +7,8 @@ S {}
 E {}
 T {quant2b: 2-bit quantizer (COVAST)} -700 -520 0 0 0.6 0.6 {}
 T {One duty-cycled divider (qdiv) and four clocked comparators (clkcmp) in the lower domain (VDD = VMID, VSS).
-Comparator i compares tap Ti with VREF: Di = 1 when VIN is above threshold i = VREF * N / n_i (T1 the lowest).
+Comparator i compares tap Ti with its own reference node Ri (VREF behind one resistor, inside the divider):
+Di = 1 when VIN is above threshold i = VREF / (fraction of VIN at Ti) (T1 the lowest).
 D1..D4 is a thermometer code. EN powers the divider for its pulse; CLK rises inside it and falls with it.
 OUTN of each comparator is the named net DiN (used by nothing). No devices of its own: sizes are the blocks'.} -700 -460 0 0 0.25 0.25 {}
 C {qdiv/qdiv.sym} -400 0 0 0 {name=XDIV}
@@ -27,7 +28,6 @@ C {clkcmp/clkcmp.sym} 200 -240 0 0 {name=XC1}
 N -320 0 -260 0 {lab=T1}
 N -260 0 -260 -280 {lab=T1}
 N -260 -280 120 -280 {lab=T1}
-N -100 -260 120 -260 {lab=VREF}
 N 80 -200 120 -200 {lab=CLK}
 C {devices/lab_pin.sym} 80 -200 0 0 {name=l_clk1 sig_type=std_logic lab=CLK}
 N 200 -320 200 -340 {lab=VDD}
@@ -42,7 +42,6 @@ C {clkcmp/clkcmp.sym} 200 10 0 0 {name=XC2}
 N -320 20 -220 20 {lab=T2}
 N -220 20 -220 -30 {lab=T2}
 N -220 -30 120 -30 {lab=T2}
-N -100 -10 120 -10 {lab=VREF}
 N 80 50 120 50 {lab=CLK}
 C {devices/lab_pin.sym} 80 50 0 0 {name=l_clk2 sig_type=std_logic lab=CLK}
 N 200 -70 200 -90 {lab=VDD}
@@ -57,7 +56,6 @@ C {clkcmp/clkcmp.sym} 200 260 0 0 {name=XC3}
 N -320 40 -180 40 {lab=T3}
 N -180 40 -180 220 {lab=T3}
 N -180 220 120 220 {lab=T3}
-N -100 240 120 240 {lab=VREF}
 N 80 300 120 300 {lab=CLK}
 C {devices/lab_pin.sym} 80 300 0 0 {name=l_clk3 sig_type=std_logic lab=CLK}
 N 200 180 200 160 {lab=VDD}
@@ -72,7 +70,6 @@ C {clkcmp/clkcmp.sym} 200 510 0 0 {name=XC4}
 N -320 60 -140 60 {lab=T4}
 N -140 60 -140 470 {lab=T4}
 N -140 470 120 470 {lab=T4}
-N -100 490 120 490 {lab=VREF}
 N 80 550 120 550 {lab=CLK}
 C {devices/lab_pin.sym} 80 550 0 0 {name=l_clk4 sig_type=std_logic lab=CLK}
 N 200 430 200 410 {lab=VDD}
@@ -83,13 +80,23 @@ N 280 490 360 490 {lab=D4}
 C {devices/iopin.sym} 360 490 0 0 {name=p9 lab=D4}
 N 280 530 320 530 {lab=D4N}
 C {devices/lab_pin.sym} 320 530 0 1 {name=l_outn4 sig_type=std_logic lab=D4N}
-N -320 80 -100 80 {lab=VREF}
-N -100 -260 -100 -10 {lab=VREF}
-N -100 -10 -100 80 {lab=VREF}
-N -100 80 -100 240 {lab=VREF}
-N -100 240 -100 490 {lab=VREF}
 C {devices/lab_pin.sym} 120 -280 0 1 {name=l_t1 sig_type=std_logic lab=T1}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l_t2 sig_type=std_logic lab=T2}
 C {devices/lab_pin.sym} 120 220 0 1 {name=l_t3 sig_type=std_logic lab=T3}
 C {devices/lab_pin.sym} 120 470 0 1 {name=l_t4 sig_type=std_logic lab=T4}
-C {devices/lab_pin.sym} -100 -260 0 1 {name=l_vref sig_type=std_logic lab=VREF}
+N -320 80 -100 80 {lab=R1}
+N -100 80 -100 -260 {lab=R1}
+N -100 -260 120 -260 {lab=R1}
+C {devices/lab_pin.sym} -100 -260 0 1 {name=l_r1 sig_type=std_logic lab=R1}
+N -320 100 -80 100 {lab=R2}
+N -80 100 -80 -10 {lab=R2}
+N -80 -10 120 -10 {lab=R2}
+C {devices/lab_pin.sym} -80 -10 0 1 {name=l_r2 sig_type=std_logic lab=R2}
+N -320 120 -60 120 {lab=R3}
+N -60 120 -60 240 {lab=R3}
+N -60 240 120 240 {lab=R3}
+C {devices/lab_pin.sym} -60 240 0 1 {name=l_r3 sig_type=std_logic lab=R3}
+N -320 140 -40 140 {lab=R4}
+N -40 140 -40 490 {lab=R4}
+N -40 490 120 490 {lab=R4}
+C {devices/lab_pin.sym} -40 490 0 1 {name=l_r4 sig_type=std_logic lab=R4}

@@ -4,7 +4,8 @@
     python -m covast.sizing.quant2b --check    both equal what this module computes (exit 1 if not)
 
 The quantizer is one divider (cell qdiv, instance XDIV) and four clocked comparators (cell clkcmp,
-instances XC1..XC4: INP = Ti, INN = VREF, CLK, OUTP = Di, OUTN = the named net DiN). Its sizes
+instances XC1..XC4: INP = Ti, INN = Ri, the divider's reference node of comparator i, CLK,
+OUTP = Di, OUTN = the named net DiN; VREF is the divider's inner net XDIV.VREF). Its sizes
 are the blocks' own, from their sizing files through their sizing modules; this module only
 composes them for the flow's netlisting (covast.sim.netlist):
 
@@ -34,8 +35,8 @@ PARAMS_FILE = CELLS / CELL / f"{CELL}_sizes.spice"
 PORTS = ("VIN", "EN", "CLK", "VDD", "VSS", "D1", "D2", "D3", "D4")
 N_CMP = 4
 DIVIDER = {"cell": "qdiv", "instance": "XDIV",
-           "ports": ("VIN", "EN", "VDD", "VSS", "T1", "T2", "T3", "T4", "VREF"),
-           "nets": ("VIN", "EN", "VDD", "VSS", "T1", "T2", "T3", "T4", "VREF")}
+           "ports": ("VIN", "EN", "VDD", "VSS", "T1", "T2", "T3", "T4", "R1", "R2", "R3", "R4"),
+           "nets": ("VIN", "EN", "VDD", "VSS", "T1", "T2", "T3", "T4", "R1", "R2", "R3", "R4")}
 COMPARATOR = {"cell": "clkcmp", "ports": ("INP", "INN", "CLK", "OUTP", "OUTN", "VDD", "VSS")}
 
 
@@ -45,7 +46,7 @@ class SizingError(ValueError):
 
 def comparator_nets(i: int) -> tuple[str, ...]:
     """The quantizer's nets on comparator i's ports (i = 1..4)."""
-    return (f"T{i}", "VREF", "CLK", f"D{i}", f"D{i}N", "VDD", "VSS")
+    return (f"T{i}", f"R{i}", "CLK", f"D{i}", f"D{i}N", "VDD", "VSS")
 
 
 def instances() -> list[tuple[str, str, tuple, tuple]]:
