@@ -307,7 +307,7 @@ def ramp_values(centre: float) -> list[float]:
 
 def code_plan(designed: list[float]) -> list[tuple[float, float, tuple[int, ...]]]:
     """(VDD, VIN, expected D1..D4) of each period of the code case, a warm-up period first at
-    each VDD. Thresholds scale with VDD (VREF = rho * VDD); VIN between two thresholds is the
+    each VDD. Thresholds scale with VDD (the divider's VREF = rho * VDD, behind each comparator's reference node Ri); VIN between two thresholds is the
     middle of the pair. A VIN within 5 % of a threshold's spacing to a scaled threshold would
     make the expected code ambiguous: BenchError."""
     plan = []

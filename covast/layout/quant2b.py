@@ -13,13 +13,14 @@ Floor plan (x right, y up):
     +-- p+ guard ring (VSS) around everything ----------------------------------+
     |  qdiv, mirrored so that its     | channel:  |  XC4 (clkcmp)               |
     |  met4 track ends (VIN EN VDD    | one met2  |  XC3                        |
-    |  VSS VREF T1..T4) face the      | column per|  XC2                        |
+    |  VSS T1..T4 R1..R4) face the    | column per|  XC2                        |
     |  channel                        | net       |  XC1                        |
     +---------------------------------------------------------------------------+
 
-- Columns (met2, vertical): T1 T2 T3 T4 VREF CLK VDD. The divider's tracks reach their
+- Columns (met2, vertical): T1 T2 T3 T4 R1 R2 R3 R4 CLK VDD (Ri: the divider's reference
+  node of comparator i; VREF is inside the divider). The divider's tracks reach their
   columns on met4 (a met4-to-met2 via stack on the column); the comparators' pin tracks INP
-  (Ti), INN (VREF) and CLK reach theirs on met3 (via2 on the column), and each comparator's VDD
+  (Ti), INN (Ri) and CLK reach theirs on met3 (via2 on the column), and each comparator's VDD
   rail rises to met3 and runs to the VDD column. The divider's tracks lie above every
   comparator (the comparators stand below the divider's track band), so no met3 or met4 of one
   net crosses another's on the same layer.
@@ -28,7 +29,7 @@ Floor plan (x right, y up):
 - VSS: each block's own p+ ring joins the guard ring on met1; the pin VSS is on the guard ring.
 - Pins in the cell's port order: VIN EN CLK VDD VSS D1 D2 D3 D4. The blocks' own pins are not
   kept: each net carries one name only (Magic joins separate pieces that carry one label, which
-  would hide an open): T1..T4 and VREF by a label at the divider, DiN at comparator i's OUTN,
+  would hide an open): T1..T4 and R1..R4 by a label at the divider, DiN at comparator i's OUTN,
   the ports by their pins; the comparators' internal labels are dropped (four blocks would
   give four nets one name), the divider's (TOP, GP, RB) kept.
 """
@@ -49,7 +50,8 @@ from covast.layout.prims import box, nm
 CELL = "quant2b"
 PORTS = ["VIN", "EN", "CLK", "VDD", "VSS", "D1", "D2", "D3", "D4"]
 N_CMP = 4
-COLUMNS = ["T1", "T2", "T3", "T4", "VREF", "CLK", "VDD"]
+COLUMNS = ["T1", "T2", "T3", "T4", "R1", "R2", "R3", "R4", "CLK", "VDD"]
+DIV_NETS = ("T1", "T2", "T3", "T4", "R1", "R2", "R3", "R4")   # the divider's outputs to the comparators
 
 # geometry choices (nm)
 COL_W = nm(0.50)          # met2 column width
@@ -92,7 +94,7 @@ def build() -> tuple[P.Canvas, dict]:
     qcv, ccv = blocks()
     cv = P.Canvas()
     qpins, cpins = _pins(qcv), _pins(ccv)
-    for need in ("VIN", "EN", "VDD", "VSS", "T1", "T2", "T3", "T4", "VREF"):
+    for need in ("VIN", "EN", "VDD", "VSS") + DIV_NETS:
         if need not in qpins or qpins[need][0] != "met4":
             raise P.LayoutError(f"qdiv layout: no met4 pin {need}")
     for need in ("INP", "INN", "CLK", "OUTP", "OUTN"):
@@ -115,7 +117,7 @@ def build() -> tuple[P.Canvas, dict]:
     # label of a net would hide an open between them (measured: the divider's T1 cut from its
     # column passed LVS while comparator 1's input was labelled T1 too). The nets inside the
     # quantizer are named once, at the divider; the ports by their pins only.
-    for n in ("T1", "T2", "T3", "T4", "VREF"):
+    for n in DIV_NETS:
         m, b = qp[n]
         P.label(cv, m, b, n)
 
@@ -148,7 +150,7 @@ def build() -> tuple[P.Canvas, dict]:
         P.via_stack(cv, box(x - PAD // 2, y_c - h // 2, x + PAD // 2, y_c + h // 2), "met2", hi)
 
     # divider side: each track extended on met4 to its column (VIN and EN carry their pins)
-    for net in ("T1", "T2", "T3", "T4", "VREF", "VDD"):
+    for net in DIV_NETS + ("VDD",):
         _m, b = qp[net]
         x = x_col[net]
         cv.rect("met4", box(b.right - nm(0.1), b.bottom, x + PAD // 2, b.top))
@@ -162,7 +164,7 @@ def build() -> tuple[P.Canvas, dict]:
     # comparator side
     for i, t, cb in placed:
         cp = {n: (m, b.transformed(t)) for n, (m, b) in cpins.items()}
-        for pin, net in (("INP", f"T{i}"), ("INN", "VREF"), ("CLK", "CLK")):
+        for pin, net in (("INP", f"T{i}"), ("INN", f"R{i}"), ("CLK", "CLK")):
             _m, b = cp[pin]
             x = x_col[net]
             cv.rect("met3", box(x - PAD // 2, b.bottom, b.right, b.top))

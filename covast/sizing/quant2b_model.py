@@ -11,7 +11,11 @@ block) and, for the ramp only, the bench's own bisection figures as the thing to
   thr_i / VREF (zero for the symmetric schematic). err_i = that minus the realized threshold.
 - mc: each threshold's sigma = sqrt((divider ratio sigma_i * thr_i)^2 + (comparator offset
   sigma * thr_i / VREF)^2), Pelgrom estimates of both blocks' sizing (qdiv: the tap's and the
-  reference's ratio sigma; clkcmp: the input pair's and the latch's offset sigma). The mean error
+  reference's ratio sigma, covast.sizing.qdiv.threshold_sigma_rel; clkcmp: the input pair's and the
+  latch's offset sigma). Comparator i compares Ti with its own reference node Ri, which hangs from
+  VREF through one device RIi and carries no DC current: RIi's value does not enter Ri's DC
+  level, so the divider's DC estimate has no term of it (its mismatch and the MIM units' move only
+  the kick balance, a dynamic part left out here as the kickback is). The mean error
   is the tt_27 prediction of the thresholds case; err_3sig_i = |mean| + 3 sigma and
   thr_err_3sig_max the greatest of the four.
 - ramp: the thresholds the bench found by bisection at the same corner (its thresholds record

@@ -92,7 +92,7 @@ quant2b:
     module: covast.sizing.quant2b_model
     note: "The blocks' hand analyses (covast/sizing/quant2b_model.py): each threshold from the divider sizing's realized threshold and its predicted corner shift, with the comparator's mean offset scaled by thr/VREF; each threshold's Monte Carlo sigma from the divider's ratio sigma (tap and reference, Pelgrom) and the comparator's offset sigma times thr/VREF; the ramp's thresholds against the bench's own bisection at the same corner; no wrong code. Shares no code with the bench."
     tolerances:
-      thr1: {abs: 2.0e-3, rel: 0.0, why: "2 mV: the hand analysis leaves out the comparators' dynamic offset (kickback of the four comparators into the taps and VREF) and the resistors' voltage coefficients. A factor of 2 on a threshold (1.7 to 2.5 V) is off by volts; an edge or direction swapped in the bench (D read before the decision, or the bisection's step taken the wrong way) leaves the bracket and fails the run itself."}
+      thr1: {abs: 2.0e-3, rel: 0.0, why: "2 mV: the hand analysis leaves out the comparators' dynamic offset (kickback of each comparator into its tap Ti and its reference node Ri, and through the string into the other taps) and the resistors' voltage coefficients. A factor of 2 on a threshold (1.7 to 2.5 V) is off by volts; an edge or direction swapped in the bench (D read before the decision, or the bisection's step taken the wrong way) leaves the bracket and fails the run itself."}
       thr2: {abs: 2.0e-3, rel: 0.0, why: "As thr1."}
       thr3: {abs: 2.0e-3, rel: 0.0, why: "As thr1."}
       thr4: {abs: 2.0e-3, rel: 0.0, why: "As thr1."}
