@@ -26,7 +26,9 @@ every test (the threshold outside the bracket) fails the run. ngspice reports x_
 stimulus's node est_i; this module replays the bisection from the waveforms (the VIN at each
 CLK rising edge, each D_i after its decision) and the two must agree.
 
-Monte Carlo: one quantizer per circuit; draw k runs with `setseed seed_base + k` before its
+Monte Carlo: the same bisection with a bracket of the designed threshold +- MC_BRACKET_HALF_V
+and MC_STEPS tests (coarser than the thresholds case's: the figure is a spread of 3 to 4 mV, the
+rounding of each draw at most 0.3125 mV; see the design note, "Cost"). One quantizer per circuit; draw k runs with `setseed seed_base + k` before its
 circuit is sourced (the specification's seed rule), so every draw has its own mismatch of every
 device (the kit's tt_mm section) and is repeatable on its own. The draws are split into --jobs
 chunks, each one ngspice process looping over its draws. Figures per threshold: err_mean_i,
@@ -83,6 +85,14 @@ N_THR = 4
 BRACKET_HALF_V = 0.080     # bisection bracket: designed threshold +- 80 mV (3 times row 5's limit)
 STEPS = 11                 # bisection tests per threshold: the last bracket 160 mV / 2^11 = 0.078 mV wide,
                            # the found value within 0.039 mV of the comparator's switching point
+                           # (case thresholds: the ramp is held to it within 0.25 mV)
+MC_BRACKET_HALF_V = 0.040  # Monte Carlo: designed threshold +- 40 mV (1.6 times row 5's limit; a draw
+                           # beyond it fails the run, so an error that fails the row is never passed)
+MC_STEPS = 7               # Monte Carlo: the last bracket 80 mV / 2^7 = 0.625 mV wide, each draw's value
+                           # within 0.3125 mV of its switching point (1.25 % of row 5's 25 mV; a uniform
+                           # rounding of 0.18 mV rms beside draw sigmas of 3 to 4 mV: see the design note)
+SAMPLE_EDGE_FRACTION = 0.25  # the stimulus's sampling pulse: edges a quarter of its window
+SAMPLE_TAU_FRACTION = 1 / 32  # the bit node's tracking time constant, a fraction of the window
 RAMP_HALF_V = 0.0015       # ramp: the bisection's threshold - 1.5 mV .. + 1.5 mV
 RAMP_STEP_V = 0.00025      # ramp: 0.25 mV per period (resolution of the ramp)
 VDD_NOMINAL = 1.2          # VDD held by the bench for the threshold cases
@@ -240,16 +250,20 @@ def n_periods_sar(steps: int) -> int:
 def sar_stimulus(centres: list[float], half: float, steps: int, tm: Timing) -> str:
     """The successive-approximation stimulus (bench only): subcircuit quant2b_stim with ports
     VIN D1 D2 D3 D4 VDD VSS. Threshold i's block: period i (steps + 1) at its centre (not judged),
-    then its tests."""
+    then its tests. The sampling pulse has edges of a quarter of its window and the bit node
+    tracks D with a time constant of 1/32 of the window (the held D is a rail since the
+    decision, long before: slow edges cost the simulator fewer steps than 2 ns ones)."""
     if len(centres) != N_THR or not half > 0 or not steps >= 1:
         raise BenchError("bisection needs four centres, a positive half-width and at least one step")
     P = n_periods_sar(steps)
     e = tm.t_edge
     a, b = tm.sample(0)
+    es = (b - a) * SAMPLE_EDGE_FRACTION
+    g_track = 1e-12 / ((b - a) * SAMPLE_TAU_FRACTION)      # 1 pF bit capacitor
     out = [f"* successive-approximation VIN stimulus: {steps} bisection steps per threshold, bracket "
            f"+-{half!r} V around {', '.join(repr(c) for c in centres)} (written by covast.benches.quant2b)",
            ".subckt quant2b_stim VIN D1 D2 D3 D4 VDD VSS",
-           f"Vsmp smp VSS PULSE(0 1 {a:.12g} {e:.12g} {e:.12g} {b - a - e:.12g} {tm.t_q:.12g})"]
+           f"Vsmp smp VSS PULSE(0 1 {a:.12g} {es:.12g} {es:.12g} {b - a - 2 * es:.12g} {tm.t_q:.12g})"]
     for p in range(P):
         # w<p>: 1 from the end of period p on (the next period's VIN uses period p's decision)
         out.append(f"Vw{p} w{p} VSS {_pwl_step((p + 1) * tm.t_q - e, e)}")
@@ -261,7 +275,7 @@ def sar_stimulus(centres: list[float], half: float, steps: int, tm: Timing) -> s
             out.append(f"C{bit} {bit} VSS 1p")
             out.append(f"R{bit} {bit} VSS 1e12")
             # tracks D_i only in the sampling window of period p: (w<p-1> - w<p>) is 1 in period p
-            out.append(f"B{bit} VSS {bit} I = 1e-3*v(smp)*(v(w{p - 1})-v(w{p}))*(v(D{i + 1})-v({bit}))")
+            out.append(f"B{bit} VSS {bit} I = {g_track:.6g}*v(smp)*(v(w{p - 1})-v(w{p}))*(v(D{i + 1})-v({bit}))")
             terms[i].append(f"{half / 2 ** (m + 1)!r}*v(w{p})*(v({bit}) > 0.5*v(VDD,VSS) ? -1 : 1)")
     for i in range(N_THR):
         out.append(f"Best{i + 1} est{i + 1} VSS V = {centres[i]!r} + " + " + ".join(terms[i]))
@@ -678,13 +692,14 @@ def _params(tm: Timing, vdd_a: float, vdd_b: float | None = None, t_vdd: float |
             "t_clk": tm.t_clk, "t_lead": tm.t_lead, "t_edge": tm.t_edge}
 
 
-def sar_circuit(name: str, designed: list[float], tm: Timing, seed: int | None) -> Circuit:
-    P = n_periods_sar(STEPS)
+def sar_circuit(name: str, designed: list[float], tm: Timing, seed: int | None,
+                half: float = BRACKET_HALF_V, steps: int = STEPS) -> Circuit:
+    P = n_periods_sar(steps)
     # the stop lies after the last test's next-value step (period P's start) and before EN rises
-    return Circuit(name=name, stimulus=sar_stimulus(designed, BRACKET_HALF_V, STEPS, tm),
+    return Circuit(name=name, stimulus=sar_stimulus(designed, half, steps, tm),
                    params=_params(tm, VDD_NOMINAL), t_stop=P * tm.t_q + tm.t_lead / 2, n_periods=P, seed=seed,
                    meas=tuple((f"thr{i + 1}", f"xstim.est{i + 1}") for i in range(N_THR)),
-                   info={"kind": "sar"})
+                   info={"kind": "sar", "half": half, "steps": steps})
 
 
 def ramp_circuit(i: int, centres: list[float], tm: Timing) -> Circuit:
@@ -709,7 +724,7 @@ def judge_sar(c: Circuit, values: dict, waves: dict, tm: Timing, designed: list[
     dec = decisions(waves["time"], waves["v(vin)"], [waves[f"v(d{i + 1})"] for i in range(N_THR)],
                     waves["v(vdd)"] - waves["v(vss)"], tm, c.n_periods)
     problems = [p for d in dec for p in d["problems"]]
-    found, rp = replay_bisection(dec, designed, BRACKET_HALF_V, STEPS)
+    found, rp = replay_bisection(dec, designed, c.info["half"], c.info["steps"])
     problems += rp
     for i in range(N_THR):
         ng = values.get(f"thr{i + 1}")
@@ -883,7 +898,8 @@ def plan_runs(spec: dict, corners: list, cases: list[str], mc_mode: str, designe
     if "mc" in cases and mc_mode != "none":
         name, mc, n = mc_draws(spec, mc_mode)
         mcc = _mc_corner(spec, name, mc)
-        circuits = [sar_circuit(f"draw{k}", designed, tm, int(mc["seed_base"]) + k) for k in range(n)]
+        circuits = [sar_circuit(f"draw{k}", designed, tm, int(mc["seed_base"]) + k, MC_BRACKET_HALF_V, MC_STEPS)
+                    for k in range(n)]
         runs.append(Run(mcc, "mc", circuits, runs_dir / f"{name}_mc", chunks=max(1, jobs)))
     if "ramp" in cases:
         nominal = [c for c in corners if c.token == spec["corners"]["nominal"]]
@@ -963,7 +979,8 @@ def execute(runs: list, ctx: dict, designed: list[float]) -> list[dict]:
         records.append(rec)
         info = {"record": rec, "dut": paths.portable(dut), "dut_sha256": hashlib.sha256(dut.read_bytes()).hexdigest(),
                 "testbench": paths.portable(ctx["tb"]), "timing": tm.__dict__, "designed_thresholds": designed,
-                "bisection": {"half_width_v": BRACKET_HALF_V, "steps": STEPS},
+                "bisection": ({"half_width_v": MC_BRACKET_HALF_V, "steps": MC_STEPS} if r.case == "mc" else
+                              {"half_width_v": BRACKET_HALF_V, "steps": STEPS}),
                 "ramp": {"half_width_v": RAMP_HALF_V, "step_v": RAMP_STEP_V},
                 "seeds": [c.seed for c in r.circuits], "detail": getattr(r, "detail", None),
                 "ramp_centres": [c.info.get("centre") for c in r.circuits] if r.case == "ramp" else None}
