@@ -355,3 +355,31 @@ def test_code_plan_threshold_above_the_top_at_high_vdd():
     plan = qb.code_plan([1.698, 1.904, 2.110, 2.934])
     at_top = {vdd: code for vdd, vin, code in plan if vin == 3.0}
     assert at_top == {1.1: (1, 1, 1, 1), 1.3: (1, 1, 1, 0)}
+
+
+def test_mc_bisection_resolution_and_bracket():
+    """The Monte Carlo's coarser bisection: its last bracket far below row 5's 25 mV, its bracket
+    wider than the limit (an error that fails the row leaves the bracket and fails the run), and
+    each draw recovered within its resolution in both directions; the thresholds case keeps the
+    fine bisection the ramp is held to."""
+    res = qb.MC_BRACKET_HALF_V / 2 ** qb.MC_STEPS
+    assert res <= 0.35e-3 and qb.MC_BRACKET_HALF_V > 0.025
+    assert qb.BRACKET_HALF_V / 2 ** qb.STEPS < 0.05e-3
+    for offset in (+0.0123, -0.0271, +0.0390, -0.0390):
+        true = [c + offset for c in CENTRES]
+        dec = sar_decisions(true, half=qb.MC_BRACKET_HALF_V, steps=qb.MC_STEPS)
+        found, problems = qb.replay_bisection(dec, CENTRES, qb.MC_BRACKET_HALF_V, qb.MC_STEPS)
+        assert problems == [] and all(abs(f - t) <= res + 1e-12 for f, t in zip(found, true))
+    for offset in (+0.0401, -0.0401):
+        dec = sar_decisions([c + offset for c in CENTRES], half=qb.MC_BRACKET_HALF_V, steps=qb.MC_STEPS)
+        _f, problems = qb.replay_bisection(dec, CENTRES, qb.MC_BRACKET_HALF_V, qb.MC_STEPS)
+        assert len(problems) == 4 and all("outside" in p for p in problems)
+
+
+def test_mc_circuits_use_the_mc_bisection():
+    tm = qb.Timing(10e-6, 8.85e-6, 8.75e-6)
+    c = qb.sar_circuit("d", CENTRES, tm, 1200, qb.MC_BRACKET_HALF_V, qb.MC_STEPS)
+    assert c.n_periods == 4 * (qb.MC_STEPS + 1) and c.info["steps"] == qb.MC_STEPS
+    assert f"+-{qb.MC_BRACKET_HALF_V!r} V" in c.stimulus
+    t = qb.sar_circuit("t", CENTRES, tm, None)
+    assert t.n_periods == 4 * (qb.STEPS + 1) and t.info["half"] == qb.BRACKET_HALF_V
