@@ -357,20 +357,23 @@ def test_code_plan_threshold_above_the_top_at_high_vdd():
     assert at_top == {1.1: (1, 1, 1, 1), 1.3: (1, 1, 1, 0)}
 
 
-def test_mc_bisection_resolution_and_bracket():
-    """The Monte Carlo's coarser bisection: its last bracket far below row 5's 25 mV, its bracket
-    wider than the limit (an error that fails the row leaves the bracket and fails the run), and
-    each draw recovered within its resolution in both directions; the thresholds case keeps the
-    fine bisection the ramp is held to."""
+def test_mc_bisection_resolution_and_bracket(tmp_path):
+    """The Monte Carlo's coarser bisection around the nominal corner's threshold: its last
+    bracket far below row 5's 25 mV, its bracket at least 4 of the largest Pelgrom sigma (a draw
+    beyond it fails the run), each draw recovered within its resolution in both directions; the
+    thresholds case (which measures the systematic error) keeps the fine bisection over a bracket
+    wider than the limit."""
     res = qb.MC_BRACKET_HALF_V / 2 ** qb.MC_STEPS
-    assert res <= 0.35e-3 and qb.MC_BRACKET_HALF_V > 0.025
-    assert qb.BRACKET_HALF_V / 2 ** qb.STEPS < 0.05e-3
-    for offset in (+0.0123, -0.0271, +0.0390, -0.0390):
+    assert res <= 0.35e-3
+    m, ctx = _model_ctx(tmp_path)
+    assert qb.MC_BRACKET_HALF_V >= 4 * max(m.sigmas(ctx))
+    assert qb.BRACKET_HALF_V / 2 ** qb.STEPS < 0.05e-3 and qb.BRACKET_HALF_V > 0.025
+    for offset in (+0.0073, -0.0121, +0.0190, -0.0190):
         true = [c + offset for c in CENTRES]
         dec = sar_decisions(true, half=qb.MC_BRACKET_HALF_V, steps=qb.MC_STEPS)
         found, problems = qb.replay_bisection(dec, CENTRES, qb.MC_BRACKET_HALF_V, qb.MC_STEPS)
         assert problems == [] and all(abs(f - t) <= res + 1e-12 for f, t in zip(found, true))
-    for offset in (+0.0401, -0.0401):
+    for offset in (+0.0201, -0.0201):
         dec = sar_decisions([c + offset for c in CENTRES], half=qb.MC_BRACKET_HALF_V, steps=qb.MC_STEPS)
         _f, problems = qb.replay_bisection(dec, CENTRES, qb.MC_BRACKET_HALF_V, qb.MC_STEPS)
         assert len(problems) == 4 and all("outside" in p for p in problems)
@@ -383,3 +386,4 @@ def test_mc_circuits_use_the_mc_bisection():
     assert f"+-{qb.MC_BRACKET_HALF_V!r} V" in c.stimulus
     t = qb.sar_circuit("t", CENTRES, tm, None)
     assert t.n_periods == 4 * (qb.STEPS + 1) and t.info["half"] == qb.BRACKET_HALF_V
+    assert c.info["centres"] == CENTRES

@@ -26,9 +26,12 @@ every test (the threshold outside the bracket) fails the run. ngspice reports x_
 stimulus's node est_i; this module replays the bisection from the waveforms (the VIN at each
 CLK rising edge, each D_i after its decision) and the two must agree.
 
-Monte Carlo: the same bisection with a bracket of the designed threshold +- MC_BRACKET_HALF_V
-and MC_STEPS tests (coarser than the thresholds case's: the figure is a spread of 3 to 4 mV, the
-rounding of each draw at most 0.3125 mV; see the design note, "Cost"). One quantizer per circuit; draw k runs with `setseed seed_base + k` before its
+Monte Carlo (run after the bisection at the nominal corner, like the ramp): the same bisection,
+each threshold's bracket the nominal corner's found threshold (no mismatch: the systematic error,
+measured there over +- BRACKET_HALF_V) +- MC_BRACKET_HALF_V, MC_STEPS tests (coarser than the
+thresholds case's: the figure is a spread of 3 to 4 mV, the rounding of each draw at most
+0.3125 mV; see the design note, "Cost"); the error is still found minus designed. One quantizer
+per circuit; draw k runs with `setseed seed_base + k` before its
 circuit is sourced (the specification's seed rule), so every draw has its own mismatch of every
 device (the kit's tt_mm section) and is repeatable on its own. The draws are split into --jobs
 chunks, each one ngspice process looping over its draws. Figures per threshold: err_mean_i,
@@ -86,9 +89,11 @@ BRACKET_HALF_V = 0.080     # bisection bracket: designed threshold +- 80 mV (3 t
 STEPS = 11                 # bisection tests per threshold: the last bracket 160 mV / 2^11 = 0.078 mV wide,
                            # the found value within 0.039 mV of the comparator's switching point
                            # (case thresholds: the ramp is held to it within 0.25 mV)
-MC_BRACKET_HALF_V = 0.040  # Monte Carlo: designed threshold +- 40 mV (1.6 times row 5's limit; a draw
-                           # beyond it fails the run, so an error that fails the row is never passed)
-MC_STEPS = 7               # Monte Carlo: the last bracket 80 mV / 2^7 = 0.625 mV wide, each draw's value
+MC_BRACKET_HALF_V = 0.020  # Monte Carlo: the nominal corner's bisection (no mismatch, +- 80 mV, 11 steps:
+                           # it measures the systematic error) +- 20 mV, about 4.9 of the largest
+                           # threshold sigma (4.1 mV measured, 4.6 mV Pelgrom); a draw beyond it makes
+                           # every decision alike and fails the run
+MC_STEPS = 6               # Monte Carlo: the last bracket 40 mV / 2^6 = 0.625 mV wide, each draw's value
                            # within 0.3125 mV of its switching point (1.25 % of row 5's 25 mV; a uniform
                            # rounding of 0.18 mV rms beside draw sigmas of 3 to 4 mV: see the design note)
 SAMPLE_EDGE_FRACTION = 0.25  # the stimulus's sampling pulse: edges a quarter of its window
@@ -692,14 +697,15 @@ def _params(tm: Timing, vdd_a: float, vdd_b: float | None = None, t_vdd: float |
             "t_clk": tm.t_clk, "t_lead": tm.t_lead, "t_edge": tm.t_edge}
 
 
-def sar_circuit(name: str, designed: list[float], tm: Timing, seed: int | None,
+def sar_circuit(name: str, centres: list[float], tm: Timing, seed: int | None,
                 half: float = BRACKET_HALF_V, steps: int = STEPS) -> Circuit:
+    """A bisection transient: each threshold's bracket centres[i] +- half, `steps` tests."""
     P = n_periods_sar(steps)
     # the stop lies after the last test's next-value step (period P's start) and before EN rises
-    return Circuit(name=name, stimulus=sar_stimulus(designed, half, steps, tm),
+    return Circuit(name=name, stimulus=sar_stimulus(centres, half, steps, tm),
                    params=_params(tm, VDD_NOMINAL), t_stop=P * tm.t_q + tm.t_lead / 2, n_periods=P, seed=seed,
                    meas=tuple((f"thr{i + 1}", f"xstim.est{i + 1}") for i in range(N_THR)),
-                   info={"kind": "sar", "half": half, "steps": steps})
+                   info={"kind": "sar", "half": half, "steps": steps, "centres": list(centres)})
 
 
 def ramp_circuit(i: int, centres: list[float], tm: Timing) -> Circuit:
@@ -724,7 +730,7 @@ def judge_sar(c: Circuit, values: dict, waves: dict, tm: Timing, designed: list[
     dec = decisions(waves["time"], waves["v(vin)"], [waves[f"v(d{i + 1})"] for i in range(N_THR)],
                     waves["v(vdd)"] - waves["v(vss)"], tm, c.n_periods)
     problems = [p for d in dec for p in d["problems"]]
-    found, rp = replay_bisection(dec, designed, c.info["half"], c.info["steps"])
+    found, rp = replay_bisection(dec, c.info["centres"], c.info["half"], c.info["steps"])
     problems += rp
     for i in range(N_THR):
         ng = values.get(f"thr{i + 1}")
@@ -898,9 +904,12 @@ def plan_runs(spec: dict, corners: list, cases: list[str], mc_mode: str, designe
     if "mc" in cases and mc_mode != "none":
         name, mc, n = mc_draws(spec, mc_mode)
         mcc = _mc_corner(spec, name, mc)
-        circuits = [sar_circuit(f"draw{k}", designed, tm, int(mc["seed_base"]) + k, MC_BRACKET_HALF_V, MC_STEPS)
-                    for k in range(n)]
-        runs.append(Run(mcc, "mc", circuits, runs_dir / f"{name}_mc", chunks=max(1, jobs)))
+        if "thresholds" not in cases or not [c for c in corners if c.token == spec["corners"]["nominal"]]:
+            raise BenchError(f"case mc is centred on the bisection at {spec['corners']['nominal']}: run it with "
+                             "case thresholds at that corner")
+        r = Run(mcc, "mc", [], runs_dir / f"{name}_mc", chunks=max(1, jobs))
+        r.seeds = [int(mc["seed_base"]) + k for k in range(n)]      # circuits made once the centres are known
+        runs.append(r)
     if "ramp" in cases:
         nominal = [c for c in corners if c.token == spec["corners"]["nominal"]]
         if not nominal:
@@ -979,8 +988,9 @@ def execute(runs: list, ctx: dict, designed: list[float]) -> list[dict]:
         records.append(rec)
         info = {"record": rec, "dut": paths.portable(dut), "dut_sha256": hashlib.sha256(dut.read_bytes()).hexdigest(),
                 "testbench": paths.portable(ctx["tb"]), "timing": tm.__dict__, "designed_thresholds": designed,
-                "bisection": ({"half_width_v": MC_BRACKET_HALF_V, "steps": MC_STEPS} if r.case == "mc" else
-                              {"half_width_v": BRACKET_HALF_V, "steps": STEPS}),
+                "bisection": ({"half_width_v": MC_BRACKET_HALF_V, "steps": MC_STEPS,
+                               "centres": r.circuits[0].info["centres"] if r.circuits else None}
+                              if r.case == "mc" else {"half_width_v": BRACKET_HALF_V, "steps": STEPS}),
                 "ramp": {"half_width_v": RAMP_HALF_V, "step_v": RAMP_STEP_V},
                 "seeds": [c.seed for c in r.circuits], "detail": getattr(r, "detail", None),
                 "ramp_centres": [c.info.get("centre") for c in r.circuits] if r.case == "ramp" else None}
@@ -1037,22 +1047,30 @@ def main(argv=None) -> int:
     ctx = {"models": models, "duts": duts, "tb": tb, "tm": tm, "view": args.view, "jobs": args.jobs}
     print(f"{len(runs)} runs, {args.jobs} ngspice processes at a time; testbench {paths.portable(tb)}, DUTs "
           + ", ".join(sorted({f"{rc}: {paths.portable(d)}" for rc, d in duts.values()})))
-    # phase 1: every run but the ramp; phase 2: the ramp, centred on the nominal corner's bisection
-    first = [r for r in runs if r.case != "ramp"]
-    records = execute(first, ctx, designed)
-    ramp = [r for r in runs if r.case == "ramp"]
-    for r in ramp:
-        nom = [x for x in records if x["case"] == "thresholds" and x["corner"] == r.corner.token]
+    # phase 1: every run but the Monte Carlo and the ramp; phase 2: both, centred on the nominal
+    # corner's bisection
+    later = ("mc", "ramp")
+    records = execute([r for r in runs if r.case not in later], ctx, designed)
+    nominal = spec["corners"]["nominal"]
+    nom = [x for x in records if x["case"] == "thresholds" and x["corner"] == nominal]
+    second = []
+    for r in [r for r in runs if r.case in later]:
         if len(nom) == 1 and nom[0]["status"] == "ok":
             centres = [nom[0]["figures"][f"thr{i + 1}"] for i in range(N_THR)]
-            r.circuits = [ramp_circuit(i, centres, tm) for i in range(N_THR)]
-            records += execute([r], ctx, designed)
+            if r.case == "ramp":
+                r.circuits = [ramp_circuit(i, centres, tm) for i in range(N_THR)]
+            else:
+                r.circuits = [sar_circuit(f"draw{k}", centres, tm, seed, MC_BRACKET_HALF_V, MC_STEPS)
+                              for k, seed in enumerate(r.seeds)]
+            second.append(r)
         else:
             why = ("no thresholds record at {0} in this run" if not nom else
-                   "the thresholds record at {0} failed").format(r.corner.token)
-            records.append({"corner": r.corner.token, "case": "ramp", "rc_corner": duts[r.corner.process][0],
-                            "status": "failed", "reason": f"the ramp is centred on the bisection: {why}",
+                   "the thresholds record at {0} failed").format(nominal)
+            records.append({"corner": r.corner.token, "case": r.case, "rc_corner": duts[r.corner.process][0],
+                            "status": "failed", "reason": f"the {r.case} case is centred on the bisection: {why}",
                             "figures": {}, "cpu_seconds": 0.0})
+    if second:
+        records += execute(second, ctx, designed)
     results = {"cell": CELL, "view": args.view, "command": command, "commit": paths.git_commit(),
                "wall_seconds": round(time.monotonic() - t_start, 1), "records": records}
     results_file.write_text(json.dumps(results, indent=1) + "\n")

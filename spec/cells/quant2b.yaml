@@ -21,7 +21,7 @@ quant2b:
     results: "build/quant2b/{view}/results.json"
     cases:
       - {name: thresholds, corners: all, what: "each threshold by bisection on VIN (bracket: designed threshold +- 80 mV, 11 steps, so within 0.039 mV of the comparator's switching point), no mismatch, VDD 1.2 V"}
-      - {name: mc, corners: monte_carlo, what: "the same bisection on every Monte Carlo draw of mc_tt_27 (divider and comparators mismatched together): mean, sigma and |mean| + 3 sigma of each threshold's error"}
+      - {name: mc, corners: monte_carlo, what: "a bisection on every Monte Carlo draw of mc_tt_27 (divider and comparators mismatched together; run after the bisection at tt_27, each bracket its threshold there +- 20 mV, 6 steps, each draw within 0.3125 mV of its switching point): mean, sigma and |mean| + 3 sigma of each threshold's error (found minus designed)"}
       - {name: ramp, corners: [tt_27], what: "each threshold by a rising VIN staircase of 0.25 mV per period over the bisection's threshold at tt_27 +- 1.5 mV (run after it), one decision per period (a method other than bisection)"}
       - {name: code, corners: all, what: "D1..D4 at VIN 3.0 V, 1.3 V and between each pair of thresholds, at VDD 1.1 V then 1.3 V: count of periods with a wrong thermometer code"}
     figures:
@@ -67,6 +67,7 @@ quant2b:
     t_clk: {from: cells/qdiv/sizing.json, key: t_clk_s, unit: s, note: "CLK rises t_clk after EN and falls with it"}
     designed_thresholds: {from: cells/qdiv/sizing.json, key: predicted.thresholds_realized_v, unit: V, note: "each threshold's error is found minus this (the divider sizing's realized threshold at VDD 1.2 V)"}
     bisection_bracket: {value: 0.080, unit: V, held_by: bench, note: "designed threshold +- 80 mV, 11 steps: the found value lies within 0.039 mV of the comparator's switching point"}
+    mc_bisection_bracket: {value: 0.020, unit: V, held_by: bench, note: "Monte Carlo: the threshold found at tt_27 without mismatch (the systematic error, measured over +- 80 mV) +- 20 mV, about 4.9 of the largest threshold sigma (a draw outside fails the run), 6 steps: each draw within 0.3125 mV of its switching point"}
     ramp_step: {value: 0.00025, unit: V, held_by: bench, note: "rising staircase over the bisection's threshold +- 1.5 mV, one decision per period"}
   corners: ci_short
   monte_carlo: mc_tt_27
