@@ -127,5 +127,5 @@ quant2b:
     - {id: quant2b_net_shorted, what: "a met2 bridge between the T1 and T2 columns", must_fail: lvs, status: built}
     - {id: quant2b_net_opened, what: "the divider's T1 not brought down to its column", must_fail: lvs, status: built}
     - {id: quant2b_spacing_cut, what: "the channel's column pitch cut so a via pad stands 0.135 um from the next column (m2.2)", must_fail: drc, status: built}
-    - {id: qdiv_resistor_cut_10pct, what: "the divider's lowest tap-string unit 10 % shorter (patch prepared with the divider); the divider's bench on the patched copy gives +3.54 mV at threshold 4 (+0.85 mV at threshold 1), inside row 5's 25 mV: how the statement's fault reads is open with the integrator", must_fail: spec, covers: fault.divider_cut_10pct, status: not_built}
+    - {id: qdiv_resistor_cut_10pct, what: "the divider's lowest tap-string unit 10 % shorter (patch prepared with the divider); the patch now cuts the lowest device of the tap string (the divider's design note, attempt 2: +35.7 mV at threshold 4 on the divider's own bench, past row 5's 25 mV); not run on the quantizer: its gate is the specification's through make sim (about 6 minutes with the CI Monte Carlo)", must_fail: spec, covers: fault.divider_cut_10pct, status: not_built}
     - {id: quant2b_cmp_inputs_swapped, what: "comparator 1's inputs swapped in the quantizer's schematic (its sense)", must_fail: spec, status: not_built, note: "patch written (tests/faults/quant2b_cmp_inputs_swapped.patch); the specification gate runs make sim, which runs the Monte Carlo of the CI count too (about an hour on 2 cores): not in the fault list until a fault run can leave the Monte Carlo out"}

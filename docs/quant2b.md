@@ -5,6 +5,180 @@ duty-cycled divider"): one divider (cell `qdiv`) and four clocked comparators (c
 the lower domain (VDD = VMID, VSS). Row 5 of the binding table is its figure: "Quantizer
 threshold error is at most 25 mV (3 sigma, Monte Carlo, divider and comparator together)".
 
+## Attempt with per-comparator reference nodes
+
+The divider's attempt 3 (branch qdiv, merged here at fb16249; described by its commits a2df5a2,
+fdc433a, 3d2a104 and fdefe26: the branch's design note has no attempt-3 section yet) gives each
+comparator its own reference node: ports `VIN EN VDD VSS T1 T2 T3 T4 R1 R2 R3 R4`, Ri joined to
+the divider's inner VREF by one res_xhigh_po_5p73 device RIi and holding the tap's 3 MIM units, so
+that each comparator's kick lands alike on its two inputs and no other comparator kicks its
+reference. The quantizer follows:
+
+| block | instance | connections |
+|---|---|---|
+| qdiv | XDIV | VIN EN VDD VSS -> taps T1..T4, reference nodes R1..R4 (VREF is XDIV.VREF) |
+| clkcmp | XCi | INP = Ti, INN = Ri, CLK, OUTP = Di, OUTN = DiN, VDD, VSS |
+
+- Schematic `cells/quant2b/quant2b.sch`: Ri drawn as a wire from the divider's pin to
+  comparator i's INN (four lanes, one label each); the shared VREF wire is gone.
+- Composition `covast/sizing/quant2b.py`: the divider's ports and nets R1..R4, comparator i's
+  INN on Ri. `make sizing-check CELL=quant2b`: SIZING CHECK OK, netlist against the sizing OK
+  (83 MOS, 36 MIM units: 12 on the taps, 12 on R1..R4, 12 on VREF).
+- Bench: the designed thresholds are the divider sizing's `predicted.thresholds_realized_v` as
+  it stands (1.69801, 1.90401, 2.11001, 2.93402 V), timing `t_q_s` 10 us, `t_en_s` 8.85 us,
+  `t_clk_s` 8.75 us from `cells/qdiv/sizing.json`. The Monte Carlo now runs after the
+  bisection at tt_27 and brackets each threshold around it, coarser (below, "Cost").
+- Independent model: unchanged in its arithmetic. The divider's Pelgrom estimate it imports
+  (`covast.sizing.qdiv.threshold_sigma_rel`) has no term of RI1..RI4: they carry no DC current,
+  so their values do not enter Ri's DC level; their mismatch and the MIM units' move only the
+  kick balance, a dynamic part the model leaves out as it leaves out the kickback.
+- Layout `covast/layout/quant2b.py`: the channel's columns are T1 T2 T3 T4 R1 R2 R3 R4 CLK VDD;
+  the divider's R1..R4 met4 tracks come down to their columns and comparator i's INN track runs
+  on met3 to column Ri. Area 94,089 um2 (bbox 372.0 x 252.9 um; the divider grew with attempt 3).
+- Faults: `quant2b_ports_swapped.patch` (context of the column list) and
+  `quant2b_cmp_inputs_swapped.patch` (T1 and R1 swapped at XC1) remade; the others apply
+  unchanged.
+
+### Figures, CI form on the schematic view
+
+`make sim CELL=quant2b JOBS=2` (corner set ci_short, 32 Monte Carlo draws, seeds 1200-1231), run
+three times: at 2dc4b46 (the bench as before: Monte Carlo bisection designed threshold +- 80 mV
+in 11 steps), at 9111f8d (designed +- 40 mV in 7 steps) and at **82006da** (the bench as it
+stands: tt_27's found threshold +- 20 mV in 6 steps, see "Cost"). Each: 8 runs ok, the
+specification gate PASSED (row 5 and the code check), the independent model FAILED on threshold
+4 (below). The results files carry those commits (clean trees).
+
+Thresholds, bisection +- 80 mV in 11 steps, no mismatch, V, and error, mV (82006da and 9111f8d
+alike; 2dc4b46 the same to the printed digit but for ss_m40 thr4 2.92836 V, -5.66 mV):
+
+| corner | thr1 | thr2 | thr3 | thr4 | err1 | err2 | err3 | err4 |
+|---|---|---|---|---|---|---|---|---|
+| designed | 1.69801 | 1.90401 | 2.11001 | 2.93402 | | | | |
+| tt_27 | 1.69899 | 1.90436 | 2.11154 | 2.92812 | +0.98 | +0.35 | +1.52 | -5.90 |
+| ss_m40 | 1.69852 | 1.90452 | 2.11146 | 2.92828 | +0.51 | +0.51 | +1.45 | -5.74 |
+| ff_125 | 1.69938 | 1.90459 | 2.11224 | 2.92875 | +1.37 | +0.59 | +2.23 | -5.27 |
+
+(With the shared VREF: -21.8 / -9.7 / +2.8 / +64.0 mV at tt_27.) Every threshold is within the
+window budget's 25 mV share at every CI corner, the largest threshold 4's -5.9 mV.
+
+Monte Carlo mc_tt_27, 32 draws, error statistics, mV (Pelgrom: the independent model's sigma):
+
+| threshold | mean | sigma | Pelgrom sigma | abs(mean) + 3 sigma | 9111f8d | 2dc4b46 (11 steps) |
+|---|---|---|---|---|---|---|
+| 1 | +1.04 | 2.93 | 2.49 | 9.81 | +1.07, 2.93, 9.85 | +1.06, 2.96, 9.93 |
+| 2 | +0.33 | 3.47 | 2.82 | 10.74 | +0.35, 3.46, 10.73 | +0.33, 3.45, 10.70 |
+| 3 | +2.15 | 3.64 | 3.16 | 13.07 | +2.15, 3.64, 13.08 | +2.16, 3.65, 13.11 |
+| 4 | -5.25 | 4.11 | 4.56 | 17.59 | -5.21, 4.07, 17.41 | -5.21, 4.09, 17.49 |
+
+(first columns: 82006da.) **Row 5 at 32 draws: thr_err_3sig_max = 17.59 mV at 82006da (17.41 at
+9111f8d, 17.49 at 2dc4b46) against 25 mV: met, margin 7.4 mV** (worst threshold 4). The sigmas
+are within 23 % of the Pelgrom estimates (thresholds 1-3 above them by 15-23 %, threshold 4
+below by 10 %). The draws' errors span -5.6..+6.9 mV (threshold 1), -5.6..+6.9, -5.0..+7.5 and
+-16.2..+0.7 mV (threshold 4).
+
+Ramp against bisection at tt_27 (ramp minus bisection, mV): -0.125, +0.125, -0.125, +0.125
+(all three runs; half a ramp step, tolerance 0.25 mV): the two methods meet.
+
+Code: no wrong code at any CI corner (VDD 1.1 and 1.3 V).
+
+Independent model (`make sim` runs it): sigmas, 3-sigma figures, row 5's figure, ramp and code
+within tolerance; **thr4 and err4 fail at all three corners** (-5.3 to -5.9 mV against 0
+predicted, tolerance 2 mV) **and err_mean_4** (-5.21 mV, tolerance 2.5 mV): the residual kick at
+threshold 4, which the hand analysis does not hold. Thresholds 1-3 (within 2.3 mV) pass.
+No tolerance was widened. (The same in all three runs.)
+
+Device check (`python -m covast.signoff.devices --cell quant2b --view sch --netlist
+build/quant2b/netlist/quant2b.spice --out build/quant2b/signoff/devices_sch.json`, on the 18
+run folders of each of the three runs): kit devices only (PASS); **stress FAILS as before**: 14 devices of the four
+comparators (XINP/XINN drains, XLNP/XLNN sources against the bulk) at 1.809 to 1.827 V over the
+1.8 V rating, only in tt_27_code at VDD 1.3 V (CLK's rising edge lifting XP and XN; "Findings",
+"Over-stress"): the comparator's to settle.
+
+### Cost
+
+Time of the CI form (`make sim CELL=quant2b JOBS=2`, 2 cores, `/usr/bin/time`):
+
+| commit | whole target | bench wall | CPU (user) | Monte Carlo CPU | thresholds CPU | code CPU | ramp CPU |
+|---|---|---|---|---|---|---|---|
+| 2dc4b46 | 9 min 01 s | 540 s | 1064 s | 921 s (28.8 s a draw) | 28.4-30.8 s | 6.4-6.8 s | 29.0 s |
+| 9111f8d | 6 min 16 s | 374 s | 728 s | 601 s (18.8 s a draw) | 26.9-30.2 s | 6.1-6.8 s | 28.4 s |
+| 82006da | **5 min 46 s** | 344 s | 670 s | 529 s (16.5 s a draw) | 27.4-30.0 s | 6.3-6.8 s | 28.8 s |
+
+The Monte Carlo is 84 % of the bench's CPU at 82006da (87 % at 2dc4b46). At 82006da the bench
+runs in two phases on the 2 cores: the thresholds and code runs (about 55 s), then the Monte
+Carlo's two chunks and the ramp's.
+
+Where the time goes (the Monte Carlo's waveforms at 2dc4b46): 264-270 simulator points per
+10 us period, 0.58-0.60 s of CPU per period; per period about 62 points at EN's rising edge
+(the divider switching on, 2 ns edge), 73 at CLK's rising edge (the decision), 56 at CLK's and
+EN's falling edges, 37 in the stimulus's sampling window, 14 at VIN's step and about 20 at the
+largest step (0.5 us) in between. Loading one draw's circuit (the kit's library, mismatch
+section) costs 0.6 s, 2 % of a draw.
+
+What changed:
+
+- 9111f8d: **Monte Carlo bisection designed threshold +- 40 mV in 7 steps** (was +- 80 mV in
+  11): 8 periods per threshold in place of 12, 32 per draw in place of 48.
+- 82006da: **the Monte Carlo after the bisection at tt_27, each bracket that corner's found
+  threshold +- 20 mV in 6 steps**: 7 periods per threshold, 28 per draw. The systematic error is
+  measured where it was, by the thresholds case at tt_27 (no mismatch, +- 80 mV, 11 steps:
+  an error up to 80 mV is measured, more fails the run); the Monte Carlo bracket only has to hold
+  each draw's random part: 20 mV is 4.9 of threshold 4's sigma (4.1 mV measured, 4.6 mV Pelgrom)
+  and 5.8 of the others'; a draw beyond it makes every decision alike and fails the run (the
+  largest seen: 10.3 mV from the centre). The Monte Carlo fails when the tt_27 bisection is not
+  in the same invocation or failed. The error is still found minus designed.
+- Resolution of both: the last bracket is 0.625 mV wide, each draw's value within 0.3125 mV of
+  its switching point, 1.25 % of row 5's 25 mV; as a rounding spread (0.18 mV rms) beside draw
+  sigmas of 2.9 to 4.1 mV it adds 0.2 % or less to a sigma. Measured on the same 32 draws against
+  the 11-step values (2dc4b46): 0.18 to 0.25 mV rms, 0.63 mV at most at 82006da (0.21 mV rms,
+  0.43 mV at most at 9111f8d): the rounding plus the simulator's own move of a switching point
+  with a changed sequence of steps, up to about 0.1 mV (the unchanged thresholds case moved so at
+  ss_m40, threshold 4, between 2dc4b46 and 9111f8d); the row's figure moved by 0.10 mV.
+  The thresholds case keeps +- 80 mV in 11 steps (0.039 mV), since the ramp is held to it within
+  0.25 mV.
+- **The stimulus's sampling pulse** (bench only) with edges of a quarter of its window and the bit
+  node's tracking time constant 1/32 of it (was 2 ns edges and 1 ns): about 10 fewer points per
+  period (3-4 %).
+
+Not changed, and why: the conditioning period before each threshold's block (without it the
+first test follows a VIN up to 1.3 V away; that history moved thresholds by up to 0.7 mV with the
+first divider); the quantizer period and EN/CLK timing (the divider's); reltol 1e-4 (the
+decision needs it, "Simulator settings").
+
+**The CI form on 2 cores: 5 min 46 s** (`make sim`, 344 s of it the bench). Against the issue's
+6 minutes for the new cells' CI form together on 2 cores this leaves about 14 s, less than the
+comparator's CI bench (42 s, its design note) and the divider's (5 s): **the three together are
+still about 40 s over** (not measured together). Further options, not done:
+
+- the ramp over +- 1.0 mV in place of +- 1.5 mV (16 periods, about 9 s of CPU, 5 s of wall);
+- the ss_m40 and ff_125 thresholds (reported, gating nothing) in the Monte Carlo's coarser form
+  (about 20 s of CPU);
+- no Monte Carlo on the extracted view: the flow's pex gate and the row-5 check owe every case
+  on both views (covast/verdict.py, the flow's), so the quantizer cannot leave it out by itself.
+  Today the extraction fails the flow's 4,000-resistor limit before any bench runs on it.
+
+### Layout, DRC, ring, LVS and faults on the re-routed layout
+
+`make layout drc ring CELL=quant2b` and `make lvs CELL=quant2b` at 9111f8d (the layout code is
+the same at 82006da): DRC Magic 0, KLayout 0 (feol, beol, offgrid), project 0: PASS; ring PASS
+(closed, contacted p+ ring on VSS around all 39 device regions); LVS PASS (netgen match, same
+port order, same device counts). `.venv/bin/python -m pytest -q tests/test_faults.py -k quant2b`
+at b2c1ddf: **7 passed** (each built fault fails its gate with its expected reason; 26 s). The
+comparator-inputs-swapped patch (not in the list) applies and netlists XC1 with INP = R1,
+INN = T1 (checked on a copy at 82006da); its gate (the specification's, through `make sim`) was
+not run.
+
+The extracted view was not run: the flow's extraction reduces to more than its 4,000-resistor
+limit (7,573 at the layout of 2878a84, "Not done"); the limit was not raised and the extraction
+was not repeated on the re-routed layout.
+
+Not done here: the extracted view, the 200-draw release Monte Carlo, `make signoff` as one
+target (its steps were run one by one as above, but for pex and datasheet), the independent
+model's kick term (threshold 4's -5.3 to -5.9 mV fails its 2 mV tolerance).
+
+The sections after this one describe the quantizer on the shared VREF (before the divider's
+attempt 3); the bench's description there holds but for the Monte Carlo's bracket (above).
+
 ## The cell
 
 Ports, in order: `VIN EN CLK VDD VSS D1 D2 D3 D4` (the specification's section
@@ -272,6 +446,10 @@ the copies (measured on a stand-in: 4 copies took 7 times one copy).
 
 | figures | command | commit |
 |---|---|---|
+| per-comparator reference nodes: the CI form, three bench forms | `make sim CELL=quant2b JOBS=2` | 2dc4b46, 9111f8d, 82006da |
+| per-comparator reference nodes: device check | `python -m covast.signoff.devices --cell quant2b --view sch --netlist build/quant2b/netlist/quant2b.spice --out build/quant2b/signoff/devices_sch.json` | after each of the three |
+| per-comparator reference nodes: layout, DRC, ring, LVS | `make layout drc ring CELL=quant2b`, `make lvs CELL=quant2b` | 9111f8d |
+| per-comparator reference nodes: faults | `.venv/bin/python -m pytest -q tests/test_faults.py -k quant2b` | b2c1ddf |
 | the CI form ("Figures") | `make sim CELL=quant2b JOBS=2` (then `make independent CELL=quant2b`) | 2878a84 |
 | device check | `python -m covast.signoff.devices --cell quant2b --view sch --netlist build/quant2b/netlist/quant2b.spice --out build/quant2b/signoff/devices_sch.json` | 2878a84 |
 | layout, DRC, ring, LVS | `make sizing-check layout drc ring lvs CELL=quant2b` | 2878a84 |
