@@ -146,9 +146,10 @@ first divider); the quantizer period and EN/CLK timing (the divider's); reltol 1
 decision needs it, "Simulator settings").
 
 **The CI form on 2 cores: 5 min 46 s** (`make sim`, 344 s of it the bench). Against the issue's
-6 minutes for the new cells' CI form together on 2 cores this leaves about 14 s, less than the
-comparator's CI bench (42 s, its design note) and the divider's (5 s): **the three together are
-still about 40 s over** (not measured together). Further options, not done:
+6 minutes for the new cells' CI form together on 2 cores: `make sim CELL=clkcmp JOBS=2` took
+72.7 s and `make sim CELL=qdiv JOBS=2` 7.3 s in this tree at 3ecf85d (both gates and both
+independent models PASS), so **the three one after the other take 7 min 06 s, 66 s over**.
+Further options, not done:
 
 - the ramp over +- 1.0 mV in place of +- 1.5 mV (16 periods, about 9 s of CPU, 5 s of wall);
 - the ss_m40 and ff_125 thresholds (reported, gating nothing) in the Monte Carlo's coarser form
@@ -163,7 +164,8 @@ still about 40 s over** (not measured together). Further options, not done:
 the same at 82006da): DRC Magic 0, KLayout 0 (feol, beol, offgrid), project 0: PASS; ring PASS
 (closed, contacted p+ ring on VSS around all 39 device regions); LVS PASS (netgen match, same
 port order, same device counts). `.venv/bin/python -m pytest -q tests/test_faults.py -k quant2b`
-at b2c1ddf: **7 passed** (each built fault fails its gate with its expected reason; 26 s). The
+at b2c1ddf and again at 3ecf85d: **7 passed** (each built fault fails its gate with its expected
+reason; 26-27 s). The
 comparator-inputs-swapped patch (not in the list) applies and netlists XC1 with INP = R1,
 INN = T1 (checked on a copy at 82006da); its gate (the specification's, through `make sim`) was
 not run.
@@ -449,7 +451,8 @@ the copies (measured on a stand-in: 4 copies took 7 times one copy).
 | per-comparator reference nodes: the CI form, three bench forms | `make sim CELL=quant2b JOBS=2` | 2dc4b46, 9111f8d, 82006da |
 | per-comparator reference nodes: device check | `python -m covast.signoff.devices --cell quant2b --view sch --netlist build/quant2b/netlist/quant2b.spice --out build/quant2b/signoff/devices_sch.json` | after each of the three |
 | per-comparator reference nodes: layout, DRC, ring, LVS | `make layout drc ring CELL=quant2b`, `make lvs CELL=quant2b` | 9111f8d |
-| per-comparator reference nodes: faults | `.venv/bin/python -m pytest -q tests/test_faults.py -k quant2b` | b2c1ddf |
+| per-comparator reference nodes: faults | `.venv/bin/python -m pytest -q tests/test_faults.py -k quant2b` | b2c1ddf, 3ecf85d |
+| the other new cells' CI form (time) | `make sim CELL=clkcmp JOBS=2`, `make sim CELL=qdiv JOBS=2` | 3ecf85d |
 | the CI form ("Figures") | `make sim CELL=quant2b JOBS=2` (then `make independent CELL=quant2b`) | 2878a84 |
 | device check | `python -m covast.signoff.devices --cell quant2b --view sch --netlist build/quant2b/netlist/quant2b.spice --out build/quant2b/signoff/devices_sch.json` | 2878a84 |
 | layout, DRC, ring, LVS | `make sizing-check layout drc ring lvs CELL=quant2b` | 2878a84 |
