@@ -170,9 +170,11 @@ comparator-inputs-swapped patch (not in the list) applies and netlists XC1 with 
 INN = T1 (checked on a copy at 82006da); its gate (the specification's, through `make sim`) was
 not run.
 
-The extracted view was not run: the flow's extraction reduces to more than its 4,000-resistor
-limit (7,573 at the layout of 2878a84, "Not done"); the limit was not raised and the extraction
-was not repeated on the re-routed layout.
+The extracted view fails the flow's resistor limit as before: `python -m covast.signoff.pex
+--cell quant2b --corners ci_short` at 4882ab0 (the re-routed layout): the reduced R+C network has
+7,714 resistors (48,534 before the reduction) at each of the three RC corners, over the limit of
+4,000 (419 s); the limit was not raised, and the bench did not run on the extracted view
+(at 2878a84, with the shared VREF: 7,573 from 44,561).
 
 Not done here: the extracted view, the 200-draw release Monte Carlo, `make signoff` as one
 target (its steps were run one by one as above, but for pex and datasheet), the independent
@@ -451,6 +453,7 @@ the copies (measured on a stand-in: 4 copies took 7 times one copy).
 | per-comparator reference nodes: the CI form, three bench forms | `make sim CELL=quant2b JOBS=2` | 2dc4b46, 9111f8d, 82006da |
 | per-comparator reference nodes: device check | `python -m covast.signoff.devices --cell quant2b --view sch --netlist build/quant2b/netlist/quant2b.spice --out build/quant2b/signoff/devices_sch.json` | after each of the three |
 | per-comparator reference nodes: layout, DRC, ring, LVS | `make layout drc ring CELL=quant2b`, `make lvs CELL=quant2b` | 9111f8d |
+| per-comparator reference nodes: extraction (fails the resistor limit) | `python -m covast.signoff.pex --cell quant2b --corners ci_short` | 4882ab0 |
 | per-comparator reference nodes: faults | `.venv/bin/python -m pytest -q tests/test_faults.py -k quant2b` | b2c1ddf, 3ecf85d |
 | the other new cells' CI form (time) | `make sim CELL=clkcmp JOBS=2`, `make sim CELL=qdiv JOBS=2` | 3ecf85d |
 | the CI form ("Figures") | `make sim CELL=quant2b JOBS=2` (then `make independent CELL=quant2b`) | 2878a84 |
