@@ -18,21 +18,23 @@ CENTRES = [1.698, 2.108, 2.428, 2.524]
 # --------------------------------------------------------------------------- helpers
 def sar_decisions(true_thr, centres=CENTRES, half=qb.BRACKET_HALF_V, steps=qb.STEPS):
     """Decision records of an ideal comparator (D = VIN > threshold) under the bisection rule,
-    computed here independently of the bench's replay."""
-    P = qb.n_periods_sar(steps)
-    x = list(centres)
-    dec = [{"p": 0, "vin": centres[3], "d": [int(centres[3] > t) for t in true_thr], "vdd": 1.2, "problems": []}]
-    for p in range(1, P):
-        i, m = (p - 1) % 4, (p - 1) // 4
-        vin = x[i]
-        d = [int(vin > t) for t in true_thr]
-        dec.append({"p": p, "vin": vin, "d": d, "vdd": 1.2, "problems": []})
-        x[i] = vin - half / 2 ** (m + 1) if d[i] else vin + half / 2 ** (m + 1)
+    computed here independently of the bench's replay: threshold i's block of steps + 1 periods,
+    the first at its centre, then its tests."""
+    dec = []
+    for i in range(4):
+        x = centres[i]
+        dec.append({"p": len(dec), "vin": x, "d": [int(x > t) for t in true_thr], "vdd": 1.2, "problems": []})
+        for m in range(steps):
+            vin = x
+            d = [int(vin > t) for t in true_thr]
+            dec.append({"p": len(dec), "vin": vin, "d": d, "vdd": 1.2, "problems": []})
+            x = vin - half / 2 ** (m + 1) if d[i] else vin + half / 2 ** (m + 1)
+    assert len(dec) == qb.n_periods_sar(steps)
     return dec
 
 
 # --------------------------------------------------------------------------- bisection
-@pytest.mark.parametrize("offset", [+0.0123, -0.0271, +0.00001, -0.039])
+@pytest.mark.parametrize("offset", [+0.0123, -0.0271, +0.00001, -0.079, +0.0799])
 def test_bisection_both_directions(offset):
     true = [c + offset for c in CENTRES]
     found, problems = qb.replay_bisection(sar_decisions(true), CENTRES, qb.BRACKET_HALF_V, qb.STEPS)
@@ -43,7 +45,7 @@ def test_bisection_both_directions(offset):
     assert res < 0.05e-3          # well under 0.1 mV
 
 
-@pytest.mark.parametrize("offset", [+0.041, -0.041])
+@pytest.mark.parametrize("offset", [+0.0801, -0.0801])
 def test_bisection_outside_bracket_fails(offset):
     true = [c + offset for c in CENTRES]
     _found, problems = qb.replay_bisection(sar_decisions(true), CENTRES, qb.BRACKET_HALF_V, qb.STEPS)
@@ -52,11 +54,11 @@ def test_bisection_outside_bracket_fails(offset):
 
 def test_bisection_wrong_vin_or_undecided_fails():
     dec = sar_decisions([c + 0.01 for c in CENTRES])
-    dec[5]["vin"] += 2e-6
+    dec[qb.sar_period(1, 2, qb.STEPS)]["vin"] += 2e-6
     _f, problems = qb.replay_bisection(dec, CENTRES, qb.BRACKET_HALF_V, qb.STEPS)
     assert any("the bisection asks" in p for p in problems)
     dec = sar_decisions([c + 0.01 for c in CENTRES])
-    dec[6]["d"][1] = None
+    dec[qb.sar_period(1, 3, qb.STEPS)]["d"][1] = None
     _f, problems = qb.replay_bisection(dec, CENTRES, qb.BRACKET_HALF_V, qb.STEPS)
     assert any("undecided" in p for p in problems)
     _f, problems = qb.replay_bisection(dec[:10], CENTRES, qb.BRACKET_HALF_V, qb.STEPS)
@@ -177,8 +179,10 @@ def test_timing_checks():
     TM.check()
     with pytest.raises(qb.BenchError):
         qb.Timing(10e-6, 2.1e-6, 2.2e-6).check()        # CLK after EN falls
+    qb.Timing(10e-6, 8.85e-6, 8.75e-6).check()          # EN low 1.15 us: room enough
     with pytest.raises(qb.BenchError):
-        qb.Timing(10e-6, 6e-6, 2e-6).check()            # no room while EN is low
+        qb.Timing(10e-6, 10e-6 - 199e-9, 2e-6).check()  # EN low for less than 100 edges
+    qb.Timing(10e-6, 10e-6 - 200e-9, 2e-6).check()      # just enough
     a, b = TM.sample(0)
     assert TM.en_fall(0) < a < b < TM.t_q
 
@@ -187,7 +191,8 @@ def test_sar_stimulus_structure():
     text = qb.sar_stimulus(CENTRES, 0.04, 3, TM)
     assert text.count("\nCb") == 12 and ".subckt quant2b_stim VIN D1 D2 D3 D4 VDD VSS" in text
     assert text.rstrip().endswith(".ends quant2b_stim")
-    assert "Vw12 " in text and "Vw13 " not in text           # periods 0..12
+    assert "Vw15 " in text and "Vw16 " not in text           # periods 0..15 (four blocks of 1 + 3)
+    assert [qb.sar_period(i, 0, 3) for i in range(4)] == [1, 5, 9, 13]
     with pytest.raises(qb.BenchError):
         qb.sar_stimulus(CENTRES[:3], 0.04, 3, TM)
 
@@ -227,10 +232,13 @@ def test_sizing_composes_the_blocks():
     n_c = len(sc.expected_devices(sc.load_sizing(s.CELLS / "clkcmp" / "sizing.json")))
     assert len(exp) == n_q + 4 * n_c
     assert all(k.split(".")[0] in ("XDIV", "XC1", "XC2", "XC3", "XC4") for k in exp)
-    # comparator i's input devices sit on Ti and VREF; its inner nets carry the instance
+    # comparator i's input devices sit on Ti and its own reference node Ri (VREF is the
+    # divider's inner net); its inner nets carry the instance
     nets_c1 = {n for k, (_m, nets, _s) in exp.items() if k.startswith("XC1.") for n in nets}
-    assert {"T1", "VREF", "CLK", "D1", "D1N", "VDD", "VSS"} <= nets_c1
-    assert not {"T2", "D2", "INP", "OUTP"} & nets_c1
+    assert {"T1", "R1", "CLK", "D1", "D1N", "VDD", "VSS"} <= nets_c1
+    assert not {"T2", "D2", "R2", "VREF", "INP", "OUTP"} & nets_c1
+    nets_div = {n for k, (_m, nets, _s) in exp.items() if k.startswith("XDIV.") for n in nets}
+    assert {"R1", "R2", "R3", "R4", "XDIV.VREF"} <= nets_div and "VREF" not in nets_div
     assert any(n.startswith("XC1.") for n in nets_c1)
     counts = s.expected_counts()
     cq = sq.expected_counts(sq.load_sizing())
@@ -339,3 +347,43 @@ def test_layout_pins_in_port_order_and_ring():
     # one label per net name
     names = [t for (_m, _p, t) in cv.labels]
     assert len(names) == len(set(names))
+
+
+def test_code_plan_threshold_above_the_top_at_high_vdd():
+    """At VDD 1.3 V a threshold of 2.934 V at 1.2 V scales to 3.18 V, above VIN 3.0 V: the
+    expected code at 3.0 V is 1110 there (and 1111 at VDD 1.1 V)."""
+    plan = qb.code_plan([1.698, 1.904, 2.110, 2.934])
+    at_top = {vdd: code for vdd, vin, code in plan if vin == 3.0}
+    assert at_top == {1.1: (1, 1, 1, 1), 1.3: (1, 1, 1, 0)}
+
+
+def test_mc_bisection_resolution_and_bracket(tmp_path):
+    """The Monte Carlo's coarser bisection around the nominal corner's threshold: its last
+    bracket far below row 5's 25 mV, its bracket at least 4 of the largest Pelgrom sigma (a draw
+    beyond it fails the run), each draw recovered within its resolution in both directions; the
+    thresholds case (which measures the systematic error) keeps the fine bisection over a bracket
+    wider than the limit."""
+    res = qb.MC_BRACKET_HALF_V / 2 ** qb.MC_STEPS
+    assert res <= 0.35e-3
+    m, ctx = _model_ctx(tmp_path)
+    assert qb.MC_BRACKET_HALF_V >= 4 * max(m.sigmas(ctx))
+    assert qb.BRACKET_HALF_V / 2 ** qb.STEPS < 0.05e-3 and qb.BRACKET_HALF_V > 0.025
+    for offset in (+0.0073, -0.0121, +0.0190, -0.0190):
+        true = [c + offset for c in CENTRES]
+        dec = sar_decisions(true, half=qb.MC_BRACKET_HALF_V, steps=qb.MC_STEPS)
+        found, problems = qb.replay_bisection(dec, CENTRES, qb.MC_BRACKET_HALF_V, qb.MC_STEPS)
+        assert problems == [] and all(abs(f - t) <= res + 1e-12 for f, t in zip(found, true))
+    for offset in (+0.0201, -0.0201):
+        dec = sar_decisions([c + offset for c in CENTRES], half=qb.MC_BRACKET_HALF_V, steps=qb.MC_STEPS)
+        _f, problems = qb.replay_bisection(dec, CENTRES, qb.MC_BRACKET_HALF_V, qb.MC_STEPS)
+        assert len(problems) == 4 and all("outside" in p for p in problems)
+
+
+def test_mc_circuits_use_the_mc_bisection():
+    tm = qb.Timing(10e-6, 8.85e-6, 8.75e-6)
+    c = qb.sar_circuit("d", CENTRES, tm, 1200, qb.MC_BRACKET_HALF_V, qb.MC_STEPS)
+    assert c.n_periods == 4 * (qb.MC_STEPS + 1) and c.info["steps"] == qb.MC_STEPS
+    assert f"+-{qb.MC_BRACKET_HALF_V!r} V" in c.stimulus
+    t = qb.sar_circuit("t", CENTRES, tm, None)
+    assert t.n_periods == 4 * (qb.STEPS + 1) and t.info["half"] == qb.BRACKET_HALF_V
+    assert c.info["centres"] == CENTRES

@@ -14,8 +14,10 @@ module writes its subcircuit per case.
 Case `thresholds` (every corner of the set, no mismatch) and case `mc` (the Monte Carlo set of
 the specification, divider and comparators mismatched together): each threshold i is found by
 bisection on VIN, in one transient, by a successive-approximation loop in the stimulus. The
-bracket is the designed threshold +- BRACKET_HALF_V, tested STEPS times; period p = 1 + 4 m + i
-(after one warm-up period 0) applies threshold i's m-th test value; after the decision the
+bracket is the designed threshold +- BRACKET_HALF_V, tested STEPS times; threshold i has a block
+of STEPS + 1 periods, one at its centre (conditioning, not judged) and then its tests one after
+the other (period sar_period(i, m)), so each test follows a VIN close to it as in operation; the
+m-th test applies x_m; after the decision the
 stimulus holds D_i on a bit node (a sample-and-hold on a capacitor) and the next test value is
 x_{m+1} = x_m - H / 2^(m+1) when D_i = 1 (VIN above the threshold), + H / 2^(m+1) when D_i = 0.
 After STEPS tests the found threshold is the middle of the last bracket, x_STEPS (resolution:
@@ -24,7 +26,12 @@ every test (the threshold outside the bracket) fails the run. ngspice reports x_
 stimulus's node est_i; this module replays the bisection from the waveforms (the VIN at each
 CLK rising edge, each D_i after its decision) and the two must agree.
 
-Monte Carlo: one quantizer per circuit; draw k runs with `setseed seed_base + k` before its
+Monte Carlo (run after the bisection at the nominal corner, like the ramp): the same bisection,
+each threshold's bracket the nominal corner's found threshold (no mismatch: the systematic error,
+measured there over +- BRACKET_HALF_V) +- MC_BRACKET_HALF_V, MC_STEPS tests (coarser than the
+thresholds case's: the figure is a spread of 3 to 4 mV, the rounding of each draw at most
+0.3125 mV; see the design note, "Cost"); the error is still found minus designed. One quantizer
+per circuit; draw k runs with `setseed seed_base + k` before its
 circuit is sourced (the specification's seed rule), so every draw has its own mismatch of every
 device (the kit's tt_mm section) and is repeatable on its own. The draws are split into --jobs
 chunks, each one ngspice process looping over its draws. Figures per threshold: err_mean_i,
@@ -78,15 +85,26 @@ CASES = ("thresholds", "mc", "ramp", "code")
 N_THR = 4
 
 # ---- bench choices (counts, never seconds; each stated in the design note)
-BRACKET_HALF_V = 0.040     # bisection bracket: designed threshold +- 40 mV (> 8 sigma of the budget)
-STEPS = 10                 # bisection tests per threshold: resolution 80 mV / 2^10 = 0.078 mV wide,
-                           # found value within 0.039 mV of the comparator's switching point
+BRACKET_HALF_V = 0.080     # bisection bracket: designed threshold +- 80 mV (3 times row 5's limit)
+STEPS = 11                 # bisection tests per threshold: the last bracket 160 mV / 2^11 = 0.078 mV wide,
+                           # the found value within 0.039 mV of the comparator's switching point
+                           # (case thresholds: the ramp is held to it within 0.25 mV)
+MC_BRACKET_HALF_V = 0.020  # Monte Carlo: the nominal corner's bisection (no mismatch, +- 80 mV, 11 steps:
+                           # it measures the systematic error) +- 20 mV, about 4.9 of the largest
+                           # threshold sigma (4.1 mV measured, 4.6 mV Pelgrom); a draw beyond it makes
+                           # every decision alike and fails the run
+MC_STEPS = 6               # Monte Carlo: the last bracket 40 mV / 2^6 = 0.625 mV wide, each draw's value
+                           # within 0.3125 mV of its switching point (1.25 % of row 5's 25 mV; a uniform
+                           # rounding of 0.18 mV rms beside draw sigmas of 3 to 4 mV: see the design note)
+SAMPLE_EDGE_FRACTION = 0.25  # the stimulus's sampling pulse: edges a quarter of its window
+SAMPLE_TAU_FRACTION = 1 / 32  # the bit node's tracking time constant, a fraction of the window
 RAMP_HALF_V = 0.0015       # ramp: the bisection's threshold - 1.5 mV .. + 1.5 mV
 RAMP_STEP_V = 0.00025      # ramp: 0.25 mV per period (resolution of the ramp)
 VDD_NOMINAL = 1.2          # VDD held by the bench for the threshold cases
 CODE_VDDS = (1.1, 1.3)     # VDD of the code case (the window of the lower domain)
 CODE_VIN_ENDS = (3.0, 1.3) # VIN at both ends of the discharge
 T_EDGE_S = 2e-9            # edges of EN, CLK, VDD and the stimulus
+LOW_MIN_EDGES = 100        # EN low for at least 100 edges: VIN's step, its settling and the sampling
 RELTOL = 1e-4              # ngspice reltol: the StrongARM's decision needs it (see the design note)
 T_MAX_FRACTION = 0.05      # largest transient step, as a fraction of the period
 LOGIC_MARGIN = 0.1         # a decision is clean when D is within 10 % of VDD from a rail
@@ -150,9 +168,9 @@ class Timing:
                 raise BenchError(f"timing {k} = {v!r} is not a positive number")
         if not self.t_clk + 4 * self.t_edge < self.t_en:
             raise BenchError(f"CLK rises at {self.t_clk} s, not inside the EN pulse of {self.t_en} s")
-        if not self.t_en < self.t_q / 2:
-            raise BenchError(f"EN high for {self.t_en} s of a {self.t_q} s period: the bench needs half the "
-                             "period low (VIN changes and the stimulus samples while EN is low)")
+        if not self.t_q - self.t_en >= LOW_MIN_EDGES * self.t_edge * (1 - 1e-9):
+            raise BenchError(f"EN high for {self.t_en} s of a {self.t_q} s period: the bench needs EN low for "
+                             f"at least {LOW_MIN_EDGES} edges (VIN changes and the stimulus samples while EN is low)")
 
 
 def _read_json(rel: str) -> dict:
@@ -223,51 +241,60 @@ def _pwl_step(t0: float, t_edge: float) -> str:
     return f"PWL(0 0 {t0:.12g} 0 {t0 + t_edge:.12g} 1)"
 
 
-def sar_plan(steps: int) -> list[tuple[int, int]]:
-    """(threshold index i, test m) of each period p >= 1: p = 1 + 4 m + i."""
-    return [(i, m) for m in range(steps) for i in range(N_THR)]
+def sar_period(i: int, m: int, steps: int) -> int:
+    """The period of threshold i's m-th test: each threshold has a block of steps + 1 periods, a
+    conditioning period at its centre, then its tests one after the other (so each test follows a
+    VIN within the last step of it, as a slowly moving VIN in operation does)."""
+    return i * (steps + 1) + 1 + m
 
 
 def n_periods_sar(steps: int) -> int:
-    return 1 + N_THR * steps
+    return N_THR * (steps + 1)
 
 
 def sar_stimulus(centres: list[float], half: float, steps: int, tm: Timing) -> str:
     """The successive-approximation stimulus (bench only): subcircuit quant2b_stim with ports
-    VIN D1 D2 D3 D4 VDD VSS. Period 0 is a warm-up at threshold 4's centre."""
+    VIN D1 D2 D3 D4 VDD VSS. Threshold i's block: period i (steps + 1) at its centre (not judged),
+    then its tests. The sampling pulse has edges of a quarter of its window and the bit node
+    tracks D with a time constant of 1/32 of the window (the held D is a rail since the
+    decision, long before: slow edges cost the simulator fewer steps than 2 ns ones)."""
     if len(centres) != N_THR or not half > 0 or not steps >= 1:
         raise BenchError("bisection needs four centres, a positive half-width and at least one step")
     P = n_periods_sar(steps)
     e = tm.t_edge
     a, b = tm.sample(0)
+    es = (b - a) * SAMPLE_EDGE_FRACTION
+    g_track = 1e-12 / ((b - a) * SAMPLE_TAU_FRACTION)      # 1 pF bit capacitor
     out = [f"* successive-approximation VIN stimulus: {steps} bisection steps per threshold, bracket "
            f"+-{half!r} V around {', '.join(repr(c) for c in centres)} (written by covast.benches.quant2b)",
            ".subckt quant2b_stim VIN D1 D2 D3 D4 VDD VSS",
-           f"Vsmp smp VSS PULSE(0 1 {a:.12g} {e:.12g} {e:.12g} {b - a - e:.12g} {tm.t_q:.12g})"]
+           f"Vsmp smp VSS PULSE(0 1 {a:.12g} {es:.12g} {es:.12g} {b - a - 2 * es:.12g} {tm.t_q:.12g})"]
     for p in range(P):
         # w<p>: 1 from the end of period p on (the next period's VIN uses period p's decision)
         out.append(f"Vw{p} w{p} VSS {_pwl_step((p + 1) * tm.t_q - e, e)}")
     terms = [[] for _ in range(N_THR)]
-    for p, (i, m) in enumerate(sar_plan(steps), start=1):
-        bit = f"b{i + 1}_{m}"
-        out.append(f"C{bit} {bit} VSS 1p")
-        out.append(f"R{bit} {bit} VSS 1e12")
-        # tracks D_i only in the sampling window of period p: (w<p-1> - w<p>) is 1 in period p
-        out.append(f"B{bit} VSS {bit} I = 1e-3*v(smp)*(v(w{p - 1})-v(w{p}))*(v(D{i + 1})-v({bit}))")
-        terms[i].append(f"{half / 2 ** (m + 1)!r}*v(w{p})*(v({bit}) > 0.5*v(VDD,VSS) ? -1 : 1)")
+    for i in range(N_THR):
+        for m in range(steps):
+            p = sar_period(i, m, steps)
+            bit = f"b{i + 1}_{m}"
+            out.append(f"C{bit} {bit} VSS 1p")
+            out.append(f"R{bit} {bit} VSS 1e12")
+            # tracks D_i only in the sampling window of period p: (w<p-1> - w<p>) is 1 in period p
+            out.append(f"B{bit} VSS {bit} I = {g_track:.6g}*v(smp)*(v(w{p - 1})-v(w{p}))*(v(D{i + 1})-v({bit}))")
+            terms[i].append(f"{half / 2 ** (m + 1)!r}*v(w{p})*(v({bit}) > 0.5*v(VDD,VSS) ? -1 : 1)")
     for i in range(N_THR):
         out.append(f"Best{i + 1} est{i + 1} VSS V = {centres[i]!r} + " + " + ".join(terms[i]))
         out.append(f"Rest{i + 1} est{i + 1} VSS 1e9")
-    # sel<i>: 1 in the periods that test threshold i (period 0, the warm-up, belongs to threshold 4)
-    per = N_THR * tm.t_q
+    # sel<i>: 1 in threshold i's block (VIN changes at the block's first period start)
+    B = steps + 1
     for i in range(N_THR):
-        start = ((i + 1) % N_THR) * tm.t_q
-        if i == N_THR - 1:
-            out.append(f"Vsel{i + 1} sel{i + 1} VSS PULSE(1 0 {tm.t_q - e:.12g} {e:.12g} {e:.12g} "
-                       f"{3 * tm.t_q - e:.12g} {per:.12g})")
-        else:
-            out.append(f"Vsel{i + 1} sel{i + 1} VSS PULSE(0 1 {start - e:.12g} {e:.12g} {e:.12g} "
-                       f"{tm.t_q - e:.12g} {per:.12g})")
+        t0, t1 = i * B * tm.t_q, (i + 1) * B * tm.t_q
+        pts = [f"0 {1 if i == 0 else 0}"]
+        if i > 0:
+            pts += [f"{t0 - e:.12g} 0", f"{t0:.12g} 1"]
+        if i < N_THR - 1:
+            pts += [f"{t1 - e:.12g} 1", f"{t1:.12g} 0"]
+        out.append(f"Vsel{i + 1} sel{i + 1} VSS PWL({' '.join(pts)})")
     out.append("Bvin VIN VSS V = " + " + ".join(f"v(sel{i + 1})*v(est{i + 1})" for i in range(N_THR)))
     out.append(".ends quant2b_stim")
     return "\n".join(out) + "\n"
@@ -299,7 +326,7 @@ def ramp_values(centre: float) -> list[float]:
 
 def code_plan(designed: list[float]) -> list[tuple[float, float, tuple[int, ...]]]:
     """(VDD, VIN, expected D1..D4) of each period of the code case, a warm-up period first at
-    each VDD. Thresholds scale with VDD (VREF = rho * VDD); VIN between two thresholds is the
+    each VDD. Thresholds scale with VDD (the divider's VREF = rho * VDD, behind each comparator's reference node Ri); VIN between two thresholds is the
     middle of the pair. A VIN within 5 % of a threshold's spacing to a scaled threshold would
     make the expected code ambiguous: BenchError."""
     plan = []
@@ -316,13 +343,6 @@ def code_plan(designed: list[float]) -> list[tuple[float, float, tuple[int, ...]
 
 
 # --------------------------------------------------------------------------- measures (pure)
-def crossing_times(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:
-    """Times where v rises through level (linear interpolation)."""
-    s = v >= level
-    k = np.nonzero(~s[:-1] & s[1:])[0]
-    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
-
-
 def decisions(t, vin, ds, vdd, tm: Timing, n_periods: int) -> list[dict]:
     """Per period p: VIN at CLK's rising edge and each D_i read after the decision, as 0/1,
     with the problems found (a level not within LOGIC_MARGIN of a rail)."""
@@ -358,7 +378,7 @@ def replay_bisection(dec: list[dict], centres: list[float], half: float, steps: 
         x = centres[i]
         seen = []
         for m in range(steps):
-            p = 1 + N_THR * m + i
+            p = sar_period(i, m, steps)
             if p >= len(dec):
                 problems.append(f"threshold {i + 1}: period {p} missing")
                 break
@@ -677,13 +697,15 @@ def _params(tm: Timing, vdd_a: float, vdd_b: float | None = None, t_vdd: float |
             "t_clk": tm.t_clk, "t_lead": tm.t_lead, "t_edge": tm.t_edge}
 
 
-def sar_circuit(name: str, designed: list[float], tm: Timing, seed: int | None) -> Circuit:
-    P = n_periods_sar(STEPS)
+def sar_circuit(name: str, centres: list[float], tm: Timing, seed: int | None,
+                half: float = BRACKET_HALF_V, steps: int = STEPS) -> Circuit:
+    """A bisection transient: each threshold's bracket centres[i] +- half, `steps` tests."""
+    P = n_periods_sar(steps)
     # the stop lies after the last test's next-value step (period P's start) and before EN rises
-    return Circuit(name=name, stimulus=sar_stimulus(designed, BRACKET_HALF_V, STEPS, tm),
+    return Circuit(name=name, stimulus=sar_stimulus(centres, half, steps, tm),
                    params=_params(tm, VDD_NOMINAL), t_stop=P * tm.t_q + tm.t_lead / 2, n_periods=P, seed=seed,
                    meas=tuple((f"thr{i + 1}", f"xstim.est{i + 1}") for i in range(N_THR)),
-                   info={"kind": "sar"})
+                   info={"kind": "sar", "half": half, "steps": steps, "centres": list(centres)})
 
 
 def ramp_circuit(i: int, centres: list[float], tm: Timing) -> Circuit:
@@ -708,7 +730,7 @@ def judge_sar(c: Circuit, values: dict, waves: dict, tm: Timing, designed: list[
     dec = decisions(waves["time"], waves["v(vin)"], [waves[f"v(d{i + 1})"] for i in range(N_THR)],
                     waves["v(vdd)"] - waves["v(vss)"], tm, c.n_periods)
     problems = [p for d in dec for p in d["problems"]]
-    found, rp = replay_bisection(dec, designed, BRACKET_HALF_V, STEPS)
+    found, rp = replay_bisection(dec, c.info["centres"], c.info["half"], c.info["steps"])
     problems += rp
     for i in range(N_THR):
         ng = values.get(f"thr{i + 1}")
@@ -882,8 +904,12 @@ def plan_runs(spec: dict, corners: list, cases: list[str], mc_mode: str, designe
     if "mc" in cases and mc_mode != "none":
         name, mc, n = mc_draws(spec, mc_mode)
         mcc = _mc_corner(spec, name, mc)
-        circuits = [sar_circuit(f"draw{k}", designed, tm, int(mc["seed_base"]) + k) for k in range(n)]
-        runs.append(Run(mcc, "mc", circuits, runs_dir / f"{name}_mc", chunks=max(1, jobs)))
+        if "thresholds" not in cases or not [c for c in corners if c.token == spec["corners"]["nominal"]]:
+            raise BenchError(f"case mc is centred on the bisection at {spec['corners']['nominal']}: run it with "
+                             "case thresholds at that corner")
+        r = Run(mcc, "mc", [], runs_dir / f"{name}_mc", chunks=max(1, jobs))
+        r.seeds = [int(mc["seed_base"]) + k for k in range(n)]      # circuits made once the centres are known
+        runs.append(r)
     if "ramp" in cases:
         nominal = [c for c in corners if c.token == spec["corners"]["nominal"]]
         if not nominal:
@@ -962,7 +988,9 @@ def execute(runs: list, ctx: dict, designed: list[float]) -> list[dict]:
         records.append(rec)
         info = {"record": rec, "dut": paths.portable(dut), "dut_sha256": hashlib.sha256(dut.read_bytes()).hexdigest(),
                 "testbench": paths.portable(ctx["tb"]), "timing": tm.__dict__, "designed_thresholds": designed,
-                "bisection": {"half_width_v": BRACKET_HALF_V, "steps": STEPS},
+                "bisection": ({"half_width_v": MC_BRACKET_HALF_V, "steps": MC_STEPS,
+                               "centres": r.circuits[0].info["centres"] if r.circuits else None}
+                              if r.case == "mc" else {"half_width_v": BRACKET_HALF_V, "steps": STEPS}),
                 "ramp": {"half_width_v": RAMP_HALF_V, "step_v": RAMP_STEP_V},
                 "seeds": [c.seed for c in r.circuits], "detail": getattr(r, "detail", None),
                 "ramp_centres": [c.info.get("centre") for c in r.circuits] if r.case == "ramp" else None}
@@ -1019,22 +1047,30 @@ def main(argv=None) -> int:
     ctx = {"models": models, "duts": duts, "tb": tb, "tm": tm, "view": args.view, "jobs": args.jobs}
     print(f"{len(runs)} runs, {args.jobs} ngspice processes at a time; testbench {paths.portable(tb)}, DUTs "
           + ", ".join(sorted({f"{rc}: {paths.portable(d)}" for rc, d in duts.values()})))
-    # phase 1: every run but the ramp; phase 2: the ramp, centred on the nominal corner's bisection
-    first = [r for r in runs if r.case != "ramp"]
-    records = execute(first, ctx, designed)
-    ramp = [r for r in runs if r.case == "ramp"]
-    for r in ramp:
-        nom = [x for x in records if x["case"] == "thresholds" and x["corner"] == r.corner.token]
+    # phase 1: every run but the Monte Carlo and the ramp; phase 2: both, centred on the nominal
+    # corner's bisection
+    later = ("mc", "ramp")
+    records = execute([r for r in runs if r.case not in later], ctx, designed)
+    nominal = spec["corners"]["nominal"]
+    nom = [x for x in records if x["case"] == "thresholds" and x["corner"] == nominal]
+    second = []
+    for r in [r for r in runs if r.case in later]:
         if len(nom) == 1 and nom[0]["status"] == "ok":
             centres = [nom[0]["figures"][f"thr{i + 1}"] for i in range(N_THR)]
-            r.circuits = [ramp_circuit(i, centres, tm) for i in range(N_THR)]
-            records += execute([r], ctx, designed)
+            if r.case == "ramp":
+                r.circuits = [ramp_circuit(i, centres, tm) for i in range(N_THR)]
+            else:
+                r.circuits = [sar_circuit(f"draw{k}", centres, tm, seed, MC_BRACKET_HALF_V, MC_STEPS)
+                              for k, seed in enumerate(r.seeds)]
+            second.append(r)
         else:
             why = ("no thresholds record at {0} in this run" if not nom else
-                   "the thresholds record at {0} failed").format(r.corner.token)
-            records.append({"corner": r.corner.token, "case": "ramp", "rc_corner": duts[r.corner.process][0],
-                            "status": "failed", "reason": f"the ramp is centred on the bisection: {why}",
+                   "the thresholds record at {0} failed").format(nominal)
+            records.append({"corner": r.corner.token, "case": r.case, "rc_corner": duts[r.corner.process][0],
+                            "status": "failed", "reason": f"the {r.case} case is centred on the bisection: {why}",
                             "figures": {}, "cpu_seconds": 0.0})
+    if second:
+        records += execute(second, ctx, designed)
     results = {"cell": CELL, "view": args.view, "command": command, "commit": paths.git_commit(),
                "wall_seconds": round(time.monotonic() - t_start, 1), "records": records}
     results_file.write_text(json.dumps(results, indent=1) + "\n")

@@ -20,8 +20,8 @@ quant2b:
     dut_instance: x1
     results: "build/quant2b/{view}/results.json"
     cases:
-      - {name: thresholds, corners: all, what: "each threshold by bisection on VIN (bracket: designed threshold +- 40 mV, 10 steps, so within 0.039 mV of the comparator's switching point), no mismatch, VDD 1.2 V"}
-      - {name: mc, corners: monte_carlo, what: "the same bisection on every Monte Carlo draw of mc_tt_27 (divider and comparators mismatched together): mean, sigma and |mean| + 3 sigma of each threshold's error"}
+      - {name: thresholds, corners: all, what: "each threshold by bisection on VIN (bracket: designed threshold +- 80 mV, 11 steps, so within 0.039 mV of the comparator's switching point), no mismatch, VDD 1.2 V"}
+      - {name: mc, corners: monte_carlo, what: "a bisection on every Monte Carlo draw of mc_tt_27 (divider and comparators mismatched together; run after the bisection at tt_27, each bracket its threshold there +- 20 mV, 6 steps, each draw within 0.3125 mV of its switching point): mean, sigma and |mean| + 3 sigma of each threshold's error (found minus designed)"}
       - {name: ramp, corners: [tt_27], what: "each threshold by a rising VIN staircase of 0.25 mV per period over the bisection's threshold at tt_27 +- 1.5 mV (run after it), one decision per period (a method other than bisection)"}
       - {name: code, corners: all, what: "D1..D4 at VIN 3.0 V, 1.3 V and between each pair of thresholds, at VDD 1.1 V then 1.3 V: count of periods with a wrong thermometer code"}
     figures:
@@ -66,7 +66,8 @@ quant2b:
     t_en: {from: cells/qdiv/sizing.json, key: t_en_s, unit: s}
     t_clk: {from: cells/qdiv/sizing.json, key: t_clk_s, unit: s, note: "CLK rises t_clk after EN and falls with it"}
     designed_thresholds: {from: cells/qdiv/sizing.json, key: predicted.thresholds_realized_v, unit: V, note: "each threshold's error is found minus this (the divider sizing's realized threshold at VDD 1.2 V)"}
-    bisection_bracket: {value: 0.040, unit: V, held_by: bench, note: "designed threshold +- 40 mV, 10 steps: the found value lies within 0.039 mV of the comparator's switching point"}
+    bisection_bracket: {value: 0.080, unit: V, held_by: bench, note: "designed threshold +- 80 mV, 11 steps: the found value lies within 0.039 mV of the comparator's switching point"}
+    mc_bisection_bracket: {value: 0.020, unit: V, held_by: bench, note: "Monte Carlo: the threshold found at tt_27 without mismatch (the systematic error, measured over +- 80 mV) +- 20 mV, about 4.9 of the largest threshold sigma (a draw outside fails the run), 6 steps: each draw within 0.3125 mV of its switching point"}
     ramp_step: {value: 0.00025, unit: V, held_by: bench, note: "rising staircase over the bisection's threshold +- 1.5 mV, one decision per period"}
   corners: ci_short
   monte_carlo: mc_tt_27
@@ -92,7 +93,7 @@ quant2b:
     module: covast.sizing.quant2b_model
     note: "The blocks' hand analyses (covast/sizing/quant2b_model.py): each threshold from the divider sizing's realized threshold and its predicted corner shift, with the comparator's mean offset scaled by thr/VREF; each threshold's Monte Carlo sigma from the divider's ratio sigma (tap and reference, Pelgrom) and the comparator's offset sigma times thr/VREF; the ramp's thresholds against the bench's own bisection at the same corner; no wrong code. Shares no code with the bench."
     tolerances:
-      thr1: {abs: 2.0e-3, rel: 0.0, why: "2 mV: the hand analysis leaves out the comparators' dynamic offset (kickback of the four comparators into the taps and VREF) and the resistors' voltage coefficients. A factor of 2 on a threshold (1.7 to 2.5 V) is off by volts; an edge or direction swapped in the bench (D read before the decision, or the bisection's step taken the wrong way) leaves the bracket and fails the run itself."}
+      thr1: {abs: 2.0e-3, rel: 0.0, why: "2 mV: the hand analysis leaves out the comparators' dynamic offset (kickback of each comparator into its tap Ti and its reference node Ri, and through the string into the other taps) and the resistors' voltage coefficients. A factor of 2 on a threshold (1.7 to 2.5 V) is off by volts; an edge or direction swapped in the bench (D read before the decision, or the bisection's step taken the wrong way) leaves the bracket and fails the run itself."}
       thr2: {abs: 2.0e-3, rel: 0.0, why: "As thr1."}
       thr3: {abs: 2.0e-3, rel: 0.0, why: "As thr1."}
       thr4: {abs: 2.0e-3, rel: 0.0, why: "As thr1."}
@@ -126,5 +127,5 @@ quant2b:
     - {id: quant2b_net_shorted, what: "a met2 bridge between the T1 and T2 columns", must_fail: lvs, status: built}
     - {id: quant2b_net_opened, what: "the divider's T1 not brought down to its column", must_fail: lvs, status: built}
     - {id: quant2b_spacing_cut, what: "the channel's column pitch cut so a via pad stands 0.135 um from the next column (m2.2)", must_fail: drc, status: built}
-    - {id: qdiv_resistor_cut_10pct, what: "the divider's lowest tap-string unit 10 % shorter (patch prepared with the divider); the divider's bench on the patched copy gives +3.54 mV at threshold 4 (+0.85 mV at threshold 1), inside row 5's 25 mV: how the statement's fault reads is open with the integrator", must_fail: spec, covers: fault.divider_cut_10pct, status: not_built}
+    - {id: qdiv_resistor_cut_10pct, what: "the divider's lowest tap-string unit 10 % shorter (patch prepared with the divider); the patch now cuts the lowest device of the tap string (the divider's design note, attempt 2: +35.7 mV at threshold 4 on the divider's own bench, past row 5's 25 mV); not run on the quantizer: its gate is the specification's through make sim (about 6 minutes with the CI Monte Carlo)", must_fail: spec, covers: fault.divider_cut_10pct, status: not_built}
     - {id: quant2b_cmp_inputs_swapped, what: "comparator 1's inputs swapped in the quantizer's schematic (its sense)", must_fail: spec, status: not_built, note: "patch written (tests/faults/quant2b_cmp_inputs_swapped.patch); the specification gate runs make sim, which runs the Monte Carlo of the CI count too (about an hour on 2 cores): not in the fault list until a fault run can leave the Monte Carlo out"}
