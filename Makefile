@@ -47,7 +47,9 @@ SIZING_CODE = $(wildcard covast/sizing/$(CELL)*.py) $(wildcard covast/sizing/*.p
 LAYOUT_CODE = $(wildcard covast/layout/$(CELL).py) $(wildcard covast/layout/*.py)
 # the cell's drawing: its schematics and symbols (hierarchy included), the sizing file and any
 # parameter file the sizing code writes for the drawing
-CELL_DRAWING = $(wildcard cells/$(CELL)/*.sch cells/$(CELL)/*.sym cells/$(CELL)/*.spice cells/$(CELL)/*.param) \
+# (every cell's drawing: a hierarchical cell such as the quantizer reads its blocks' schematics,
+# symbols and sizing files, so a change to any of them remakes it)
+CELL_DRAWING = $(wildcard cells/*/*.sch cells/*/*.sym cells/*/*.spice cells/*/*.param cells/*/sizing.json) \
                cells/$(CELL)/sizing.json cells/xschemrc
 NETLIST_CODE = covast/sim/netlist.py covast/signoff/devices.py
 
@@ -80,7 +82,7 @@ $(SCH_NET): $(CELL_DRAWING) $(NETLIST_CODE) $(SIZING_CODE) $(COMMON_CODE)
 	$(PY) -m covast.sim.netlist --cell $(CELL)
 
 layout: $(GDS)
-$(GDS): cells/$(CELL)/sizing.json $(LAYOUT_CODE) $(SIZING_CODE) $(COMMON_CODE)
+$(GDS): $(wildcard cells/*/sizing.json) $(LAYOUT_CODE) $(SIZING_CODE) $(COMMON_CODE)
 	$(PY) -m covast.layout.$(CELL)
 
 # the bench on the schematic netlist at the corner set, judged against the specification,

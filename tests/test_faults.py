@@ -129,7 +129,8 @@ def test_a_cells_own_list_is_read(tmp_path, monkeypatch):
     extra = {k: v for k, v in first.items() if k != "file"}
     import yaml
     (d / "other_faults.yaml").write_text(yaml.safe_dump({"faults": [dict(extra, id="other_fault")]}))
-    assert [f["id"] for f in fault_list()][-1] == "other_fault"
+    listed = [(f["id"], f["file"]) for f in fault_list()]
+    assert ("other_fault", "other_faults.yaml") in listed and len(listed) == len(set(listed))
     (d / "other_faults.yaml").write_text(yaml.safe_dump({"faults": [extra]}))
     with pytest.raises(AssertionError, match="is listed in faults.yaml and other_faults.yaml"):
         fault_list()
