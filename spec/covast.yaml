@@ -350,7 +350,8 @@ items:
   - id: fault.guard_ring_dropped
     group: fault_statement
     quote: "a layout script patch that drops the guard ring around the quantizer, which must fail a ring-presence layout check"
-    status: not_built
+    status: built
+    note: "planted on cell quant2b as fault quant2b_guard_ring_dropped (tests/faults/quant2b_faults.yaml): the patch removes the guard ring from covast/layout/quant2b.py and the ring gate fails (device regions outside any ring); run on every CI run"
   # the CI faults
   - id: ci_fault.device_missized
     group: fault_ci
@@ -442,7 +443,7 @@ items:
     group: ci
     quote: "plus a short fixed-seed Monte Carlo where matching matters"
     status: not_built
-    note: "no cell with a matching figure is built yet (the quantizer's row 5 is the first); the specification's mc_tt_27 holds the seeds and the CI count"
+    note: "the comparator (clkcmp) and the quantizer (quant2b) benches run mc_tt_27 at the CI count (32 draws, seeds 1200-1231), but CI signs off neither yet: clkcmp's sign-off takes about 14 minutes on 2 cores and quant2b's extracted view does not pass the extraction's resistor limit (README, table of cells)"
   - id: ci.sixty_minutes
     group: ci
     quote: "and ends within 60 minutes"
