@@ -135,16 +135,22 @@ for 32 draws on 2 cores, where one deck of 8 copies of the R+C netlist had not f
 
 ## Figures
 
-From `make signoff CELL=clkcmp JOBS=2` at commit 749196a (this worktree, clean tree;
-889 s wall on 2 cores; exit status rc=2): every bench record names
-`python -m covast.benches.clkcmp ... --corners ci --jobs 2 --mc ci` at 749196a. Steps
-passed: sizing-check; sim (schematic, 21 records ok, SPEC GATE PASSED: offset_budget,
-decision_budget, function_level; independent comparison PASS); drc (Magic full 0, KLayout mr 0
-in feol/beol/offgrid, project front-end rules 0); ring (closed, contacted p+ ring on VSS around
-all 9 device regions); lvs (netgen match, port order, device counts); pex extraction (R+C at
-nominal, hrhc, lrlc: 4992 -> 1109 resistors); the bench on the extracted view (21 of
-21 records ok) and its SPEC GATE PASSED.
-**Failed:** the extracted view's independent comparison (offset_hyst: bench +100.9 uV, model 0, tolerance 50 uV), so make stopped at the pex step: devices and datasheet did not run in this sign-off, and nothing was published.
+From `make signoff CELL=clkcmp JOBS=2` at commit 811a0aa (this worktree, clean tree, corner set
+ci_short: tt_27, ss_m40, ff_125; 32 Monte Carlo draws on each view; 862 s wall on 2 cores, the
+machine shared with other processes; exit status 0): **sign-off PASSED** and published
+(`make publish CELL=clkcmp`: `cells/clkcmp/datasheet.md`, `figures.json`, `pictures/`). Every
+bench record names `python -m covast.benches.clkcmp ... --corners ci_short --jobs 2 --mc ci` at
+811a0aa. Steps passed: sizing-check; sim (schematic, 13 records ok, SPEC GATE PASSED:
+offset_budget, decision_budget, function_level; independent comparison PASS); drc (Magic full 0,
+KLayout mr 0 in feol/beol/offgrid, project front-end rules 0); ring (closed, contacted p+ ring on
+VSS around all 9 device regions); lvs (netgen match, port order, device counts); pex (R+C at
+nominal, hrhc, lrlc: 4992 -> 1109 resistors; the bench on the extracted view 13 of 13 records ok,
+SPEC GATE PASSED, independent comparison PASS); devices (schematic 20, extracted 44 rated devices,
+kit devices only, none over its rating); datasheet.
+
+A first run of the same sign-off at 6e84818 also passed (863 s) with the same figures, but its
+records say "uncommitted" (this document and the tests were edited in the tree while it ran);
+its datasheet was replaced by the clean run's.
 
 | view | mean (mV) | sigma (mV) | |mean| + 3 sigma (mV) | hysteresis (uV) | budget (mV) |
 |---|---|---|---|---|---|
@@ -157,19 +163,15 @@ Per corner (decision at VDD 1.1 V; energy, kickback at 1.2 V; function at 1.1 an
 |---|---|---|---|---|---|---|---|
 | sch | tt_27 | 3.75 | 3.00 | 2.48 | 445 | 823 | 1.0000 |
 | sch | ss_m40 | 5.48 | 4.68 | 4.18 | 400 | 581 | 1.0000 |
-| sch | ss_125 | 4.27 | 3.37 | 2.77 | 503 | 895 | 1.0000 |
-| sch | ff_m40 | 3.20 | 2.62 | 2.16 | 407 | 753 | 1.0000 |
 | sch | ff_125 | 2.99 | 2.38 | 1.94 | 529 | 970 | 1.0000 |
 | pex | tt_27 | 5.99 | 4.23 | 3.40 | 549 | 794 | 1.0000 |
 | pex | ss_m40 | 10.79 | 7.20 | 6.16 | 521 | 570 | 1.0000 |
-| pex | ss_125 | 6.62 | 4.90 | 3.88 | 628 | 859 | 1.0000 |
-| pex | ff_m40 | 4.94 | 3.52 | 2.81 | 494 | 742 | 1.0000 |
 | pex | ff_125 | 4.07 | 3.08 | 2.44 | 622 | 954 | 1.0000 |
 
 Decision budget 20 ns at 1 mV: worst 5.48 ns (schematic, ss_m40), 10.8 ns (extracted, ss_m40).
 Function: no wrong sample at any corner on either view (function_errors 0).
 
-**A start-up fault of the bench, found and fixed in this round.** A sign-off at 0a3007e
+**A start-up fault of the bench, found and fixed in the previous round.** A sign-off at 0a3007e
 failed one record: the extracted view's ss_125 decision, where OUTP never rose in period 2. The
 waveforms showed why: the SR latch started at its symmetric DC point (OUTP = OUTN = 0.511 V),
 drifted toward OUTP during the first reset phase, and the first decision (-1 mV) did not bring
@@ -197,30 +199,33 @@ Independent model against the bench (`python -m covast.independent`, tolerances 
 both views from the sign-off above:
 
 - schematic (passed: True):
+  - decision_time_100mv: tt_27 0.94; ss_m40 1.02; ff_125 1.02
+  - decision_time_10mv: tt_27 1.02; ss_m40 1.07; ff_125 1.07
+  - decision_time_1mv: tt_27 1.09; ss_m40 1.10; ff_125 1.13
+  - energy_per_decision: tt_27 1.15; ss_m40 1.19; ff_125 1.17
+  - function_errors: tt_27 bench 0; ss_m40 bench 0; ff_125 bench 0
+  - function_level: tt_27 1.00; ss_m40 1.00; ff_125 1.00
+  - kickback_peak: tt_27 1.19; ss_m40 1.04; ff_125 1.26
   - offset_3sig: mc_tt_27 1.11
-  - offset_hyst: mc_tt_27 bench 1.37e-05
+  - offset_hyst: mc_tt_27 bench +13.7 uV, model +15.0 uV
   - offset_mean: mc_tt_27 bench 3.36e-06
   - offset_sigma: mc_tt_27 1.11
-  - decision_time_100mv: tt_27 0.94; ss_m40 1.02; ss_125 0.96; ff_m40 0.90; ff_125 1.02
-  - decision_time_10mv: tt_27 1.02; ss_m40 1.07; ss_125 1.01; ff_m40 1.01; ff_125 1.07
-  - decision_time_1mv: tt_27 1.09; ss_m40 1.10; ss_125 1.07; ff_m40 1.07; ff_125 1.13
-  - energy_per_decision: tt_27 1.15; ss_m40 1.19; ss_125 1.16; ff_m40 1.15; ff_125 1.17
-  - kickback_peak: tt_27 1.19; ss_m40 1.04; ss_125 1.18; ff_m40 1.28; ff_125 1.26
-  - function_errors: tt_27 bench 0; ss_m40 bench 0; ss_125 bench 0; ff_m40 bench 0; ff_125 bench 0
-  - function_level: tt_27 1.00; ss_m40 1.00; ss_125 1.00; ff_m40 1.00; ff_125 1.00
-- extracted (passed: False):
+- extracted (passed: True):
+  - decision_time_100mv: tt_27 0.91; ss_m40 1.01; ff_125 0.93
+  - decision_time_10mv: tt_27 0.99; ss_m40 1.09; ff_125 0.96
+  - decision_time_1mv: tt_27 1.17; ss_m40 1.40; ff_125 1.02
+  - energy_per_decision: tt_27 1.14; ss_m40 1.17; ff_125 1.16
+  - function_errors: tt_27 bench 0; ss_m40 bench 0; ff_125 bench 0
+  - function_level: tt_27 1.00; ss_m40 1.00; ff_125 1.00
+  - kickback_peak: tt_27 1.23; ss_m40 1.12; ff_125 1.32
   - offset_3sig: mc_tt_27 1.03
-  - offset_hyst: mc_tt_27 bench 0.000101 (outside)
+  - offset_hyst: mc_tt_27 bench +100.9 uV, model +105.0 uV
   - offset_mean: mc_tt_27 bench -7.1e-05
   - offset_sigma: mc_tt_27 1.01
-  - decision_time_100mv: tt_27 0.91; ss_m40 1.01; ss_125 0.92; ff_m40 0.86; ff_125 0.93
-  - decision_time_10mv: tt_27 0.99; ss_m40 1.09; ss_125 0.97; ff_m40 0.97; ff_125 0.96
-  - decision_time_1mv: tt_27 1.17; ss_m40 1.40; ss_125 1.06; ff_m40 1.15; ff_125 1.02
-  - energy_per_decision: tt_27 1.14; ss_m40 1.17; ss_125 1.15; ff_m40 1.13; ff_125 1.16
-  - kickback_peak: tt_27 1.23; ss_m40 1.12; ss_125 1.24; ff_m40 1.34; ff_125 1.32
-  - function_errors: tt_27 bench 0; ss_m40 bench 0; ss_125 bench 0; ff_m40 bench 0; ff_125 bench 0
-  - function_level: tt_27 1.00; ss_m40 1.00; ss_125 1.00; ff_m40 1.00; ff_125 1.00
 
+The ss_125 and ff_m40 corners (in the `ci` set of the previous rounds) are no longer run in CI;
+their figures at 749196a (both views, all within the budgets and tolerances) are in the history of
+this document.
 
 ## Layout (`python -m covast.layout.clkcmp`)
 
@@ -324,11 +329,31 @@ Listed in the flow's form (`tests/faults/clkcmp_faults.yaml`: id, patch, gate, e
 
 `spec/cells/clkcmp.yaml` is merged by the loader; item `m1.clocked_comparator` is by_signoff with
 cell clkcmp; `make signoff CELL=clkcmp` runs the whole sign-off (`python -m covast.sim.run`
-dispatches to `covast.benches.clkcmp` with `--mc ci`). The cell is NOT in `SIGNOFF_CELLS`
-(`tests/covast_test_cases.py`): its sign-off does not pass (Figures, Independent model), and a
-listed cell that fails turns CI red; add it when it passes. CI cost of its sign-off, measured
-here on 2 cores, up to and including the extracted view's independent comparison (where it stops):
-681 s with a 10 ns Monte Carlo decision phase, 889 s with the 20 ns of 749196a (the extracted
-view's 32-draw Monte Carlo about 10 min of it); devices and datasheet add seconds. The corner set is `ci` (five corners) on both
-views, with the 32 Monte Carlo draws of `mc_tt_27` on both views: the extracted view's Monte
-Carlo record uses the netlist of the RC corner paired with the entry's process (tt: nominal).
+dispatches to `covast.benches.clkcmp` with `--mc ci`). The corner set is now `ci_short` (tt_27,
+ss_m40, ff_125: the flow's short CI form of a new cell) on both views, with the 32 Monte Carlo
+draws of `mc_tt_27` on both views (the extracted view's Monte Carlo record uses the netlist of the
+RC corner paired with the entry's process, tt: nominal).
+
+**CI cost: not within the issue's allowance, so the cell is NOT in `SIGNOFF_CELLS`**
+(`tests/covast_test_cases.py` unchanged). The sign-off passes, but it took 862 s (clean run at 811a0aa) and
+863 s (first run) on 2 cores, against the 6 minutes the issue allows the new cells' CI form
+together and the 4 minutes this round set as the condition for listing it. Where the time goes
+(first run, from the times of its output files): the extracted view's 32-draw Monte Carlo about 580 s
+(four decks of 8 draws, 2 at a time, about 290 s per deck: about 36 s per draw, 30 transients of
+50 ns each: 2 range checks, 2 x 12 bisection steps, 2 x 2 repeat checks); the extracted view's 12
+corner runs about 3 min; the schematic's whole bench and checks about 4 min; drc, ring, lvs,
+extraction under a minute; the model's hysteresis staircase on the extracted view about 60 s (new
+this round). Cutting the corner set from `ci` to `ci_short` (12 corner runs per view instead of 20) was taken
+back by the staircase and a machine shared with other ngspice runs (889 s before, 862-863 s now, the staircase run afresh in both).
+
+Not done (no measurement weakened): the bisection's 12 steps over +-20 mV (9.8 uV) were kept: the
+hysteresis (14 uV on the schematic) is compared at a 20 uV tolerance built from that resolution, so
+fewer steps would weaken that comparison; a narrower interval with the same resolution would also
+change the preset (+-20 mV, the bisection range), which the extracted view's hysteresis depends on
+(see Independent model). The 20 ns decision phase was kept (10 ns gave a 10 % larger extracted
+hysteresis). Two range checks per draw duplicate the "bisection ended at the interval's edge" check
+and could go (2 of 30 transients, about 7 %); not changed in this round (no time to rerun). Even
+with every transient of the Monte Carlo halved the extracted view's 32 draws would take about 290 s
+on 2 cores: listing the cell within 4 minutes needs a decision of the flow (for example the
+extracted view's Monte Carlo at release only, the schematic's in CI), which this cell does not
+make on its own.

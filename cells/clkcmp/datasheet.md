@@ -80,17 +80,17 @@ Derived design budgets of this cell: NOT limits of the specification. A check th
 
 | figure | term | worst | independent | indep. check | unit | corner | case | view | side | limit | limit is | margin | verdict | run |
 |--------|------|-------|-------------|--------------|------|--------|------|------|------|-------|----------|--------|---------|-----|
-| offset_budget | offset_3sig | 0.00325986282 | 0.00293151336 | agrees | V | mc_tt_27 | offset_mc | sch | max | 0.004 | derived budget of cell clkcmp: offset_3sig (not a specification limit) | 0.000740137176 | PASS | `python -m covast.benches.clkcmp --cell clkcmp --view sch --corners ci_short --jobs 2 --netlist $BUILD/clkcmp/netlist/clkcmp.spice --mc ci` at uncommitted |
-| decision_budget | decision_time_1mv | 1.079495e-08 | 7.69714721e-09 | agrees | s | ss_m40 | decision | pex | max | 2e-08 | derived budget of cell clkcmp: decision_time (not a specification limit) | 9.20505e-09 | PASS | `python -m covast.benches.clkcmp --cell clkcmp --view pex --corners ci_short --jobs 2 --mc ci` at uncommitted |
-| function_level | function_level | 0.999952936 | 1 | agrees | 1 | ff_125 | function | pex | min | 0.9 | derived budget of cell clkcmp: function_level (not a specification limit) | 0.0999529355 | PASS | `python -m covast.benches.clkcmp --cell clkcmp --view pex --corners ci_short --jobs 2 --mc ci` at uncommitted |
-| function_errors.function_errors | function_errors | 0 | 0 | agrees | 1 | ff_125 | function | pex | report | - | none (reported, gates nothing) | - | reported | `python -m covast.benches.clkcmp --cell clkcmp --view pex --corners ci_short --jobs 2 --mc ci` at uncommitted |
-| decision_other_overdrives.decision_time_10mv | decision_time_10mv | 7.200457e-09 | 6.6345994e-09 | agrees | s | ss_m40 | decision | pex | report | - | none (reported, gates nothing) | - | reported | `python -m covast.benches.clkcmp --cell clkcmp --view pex --corners ci_short --jobs 2 --mc ci` at uncommitted |
-| decision_other_overdrives.decision_time_100mv | decision_time_100mv | 6.15796e-09 | 6.11644517e-09 | agrees | s | ss_m40 | decision | pex | report | - | none (reported, gates nothing) | - | reported | `python -m covast.benches.clkcmp --cell clkcmp --view pex --corners ci_short --jobs 2 --mc ci` at uncommitted |
-| kickback.kickback_peak | kickback_peak | 0.9703159 | 0.770501 | agrees | V | ff_125 | kickback | sch | report | - | none (reported, gates nothing) | - | reported | `python -m covast.benches.clkcmp --cell clkcmp --view sch --corners ci_short --jobs 2 --netlist $BUILD/clkcmp/netlist/clkcmp.spice --mc ci` at uncommitted |
-| energy.energy_per_decision | energy_per_decision | 6.2208e-13 | 5.34298692e-13 | agrees | J | ff_125 | energy | pex | report | - | none (reported, gates nothing) | - | reported | `python -m covast.benches.clkcmp --cell clkcmp --view pex --corners ci_short --jobs 2 --mc ci` at uncommitted |
-| offset_statistics.offset_mean | offset_mean | 3.35693359e-06 | 0 | agrees | V | mc_tt_27 | offset_mc | sch | report | - | none (reported, gates nothing) | - | reported | `python -m covast.benches.clkcmp --cell clkcmp --view sch --corners ci_short --jobs 2 --netlist $BUILD/clkcmp/netlist/clkcmp.spice --mc ci` at uncommitted |
-| offset_statistics.offset_sigma | offset_sigma | 0.00108550196 | 0.000977171119 | agrees | V | mc_tt_27 | offset_mc | sch | report | - | none (reported, gates nothing) | - | reported | `python -m covast.benches.clkcmp --cell clkcmp --view sch --corners ci_short --jobs 2 --netlist $BUILD/clkcmp/netlist/clkcmp.spice --mc ci` at uncommitted |
-| offset_statistics.offset_hyst | offset_hyst | 0.000100860596 | 0.000105 | agrees | V | mc_tt_27 | offset_mc | pex | report | - | none (reported, gates nothing) | - | reported | `python -m covast.benches.clkcmp --cell clkcmp --view pex --corners ci_short --jobs 2 --mc ci` at uncommitted |
+| offset_budget | offset_3sig | 0.00325986282 | 0.00293151336 | agrees | V | mc_tt_27 | offset_mc | sch | max | 0.004 | derived budget of cell clkcmp: offset_3sig (not a specification limit) | 0.000740137176 | PASS | `python -m covast.benches.clkcmp --cell clkcmp --view sch --corners ci_short --jobs 2 --netlist $BUILD/clkcmp/netlist/clkcmp.spice --mc ci` at 811a0aa8d7549f734579964a2eda4512ef789ec8 |
+| decision_budget | decision_time_1mv | 1.079495e-08 | 7.69714721e-09 | agrees | s | ss_m40 | decision | pex | max | 2e-08 | derived budget of cell clkcmp: decision_time (not a specification limit) | 9.20505e-09 | PASS | `python -m covast.benches.clkcmp --cell clkcmp --view pex --corners ci_short --jobs 2 --mc ci` at 811a0aa8d7549f734579964a2eda4512ef789ec8 |
+| function_level | function_level | 0.999952936 | 1 | agrees | 1 | ff_125 | function | pex | min | 0.9 | derived budget of cell clkcmp: function_level (not a specification limit) | 0.0999529355 | PASS | `python -m covast.benches.clkcmp --cell clkcmp --view pex --corners ci_short --jobs 2 --mc ci` at 811a0aa8d7549f734579964a2eda4512ef789ec8 |
+| function_errors.function_errors | function_errors | 0 | 0 | agrees | 1 | ff_125 | function | pex | report | - | none (reported, gates nothing) | - | reported | `python -m covast.benches.clkcmp --cell clkcmp --view pex --corners ci_short --jobs 2 --mc ci` at 811a0aa8d7549f734579964a2eda4512ef789ec8 |
+| decision_other_overdrives.decision_time_10mv | decision_time_10mv | 7.200457e-09 | 6.6345994e-09 | agrees | s | ss_m40 | decision | pex | report | - | none (reported, gates nothing) | - | reported | `python -m covast.benches.clkcmp --cell clkcmp --view pex --corners ci_short --jobs 2 --mc ci` at 811a0aa8d7549f734579964a2eda4512ef789ec8 |
+| decision_other_overdrives.decision_time_100mv | decision_time_100mv | 6.15796e-09 | 6.11644517e-09 | agrees | s | ss_m40 | decision | pex | report | - | none (reported, gates nothing) | - | reported | `python -m covast.benches.clkcmp --cell clkcmp --view pex --corners ci_short --jobs 2 --mc ci` at 811a0aa8d7549f734579964a2eda4512ef789ec8 |
+| kickback.kickback_peak | kickback_peak | 0.9703159 | 0.770501 | agrees | V | ff_125 | kickback | sch | report | - | none (reported, gates nothing) | - | reported | `python -m covast.benches.clkcmp --cell clkcmp --view sch --corners ci_short --jobs 2 --netlist $BUILD/clkcmp/netlist/clkcmp.spice --mc ci` at 811a0aa8d7549f734579964a2eda4512ef789ec8 |
+| energy.energy_per_decision | energy_per_decision | 6.2208e-13 | 5.34298692e-13 | agrees | J | ff_125 | energy | pex | report | - | none (reported, gates nothing) | - | reported | `python -m covast.benches.clkcmp --cell clkcmp --view pex --corners ci_short --jobs 2 --mc ci` at 811a0aa8d7549f734579964a2eda4512ef789ec8 |
+| offset_statistics.offset_mean | offset_mean | 3.35693359e-06 | 0 | agrees | V | mc_tt_27 | offset_mc | sch | report | - | none (reported, gates nothing) | - | reported | `python -m covast.benches.clkcmp --cell clkcmp --view sch --corners ci_short --jobs 2 --netlist $BUILD/clkcmp/netlist/clkcmp.spice --mc ci` at 811a0aa8d7549f734579964a2eda4512ef789ec8 |
+| offset_statistics.offset_sigma | offset_sigma | 0.00108550196 | 0.000977171119 | agrees | V | mc_tt_27 | offset_mc | sch | report | - | none (reported, gates nothing) | - | reported | `python -m covast.benches.clkcmp --cell clkcmp --view sch --corners ci_short --jobs 2 --netlist $BUILD/clkcmp/netlist/clkcmp.spice --mc ci` at 811a0aa8d7549f734579964a2eda4512ef789ec8 |
+| offset_statistics.offset_hyst | offset_hyst | 0.000100860596 | 0.000105 | agrees | V | mc_tt_27 | offset_mc | pex | report | - | none (reported, gates nothing) | - | reported | `python -m covast.benches.clkcmp --cell clkcmp --view pex --corners ci_short --jobs 2 --mc ci` at 811a0aa8d7549f734579964a2eda4512ef789ec8 |
 
 Each worst figure stands beside the independent simulation's prediction for the same view, corner and case (independent.json of the view); indep. check says whether the two agree within the independent check's tolerance. Margins are signed: positive inside the limit. Figures of kind `report` gate nothing; function_errors: output samples on the wrong side of VDD/2: reported. A wrong sample has a margin under 0.5 of VDD, so the function_level check (least margin at least 0.9) fails on it.; decision_other_overdrives: decision time at 10 mV and 100 mV overdrive: reported, gates nothing.; kickback: peak disturbance of an input node behind 100 kOhm (the reset edge's kick is the larger): reported for the divider's design (qdiv): a tap or VREF of about 100 kOhm needs capacitance to hold it. Gates nothing.; energy: energy from VDD per decision at 1.2 V: reported, gates nothing.; offset_statistics: the offset's mean, sigma and hysteresis (half the difference of the thresholds after OUTP low and after OUTP high): reported.
 
