@@ -333,12 +333,21 @@ def test_model_energy_and_kickback_closed_forms():
     assert model.kickback(w, 0.8) == pytest.approx(0.75)
 
 
-def test_model_offset_from_the_sizing():
+def test_model_offset_from_the_sizing(tmp_path, monkeypatch):
     sz = json.loads((paths.CELLS / "clkcmp" / "sizing.json").read_text())
     s = model.offset_sigma(sz["devices"], sz["pelgrom"])
     assert s == pytest.approx(sz["predicted"]["offset_sigma_v"], rel=1e-9)
     spec = spec_mod.load_spec()
-    ctx = model.prepare(spec, "sch", paths.build_dir())
+    # the model's hysteresis analysis runs on the view's netlist: make the schematic's in a
+    # build folder of this test's own (a missing netlist is an error of the model, tested below)
+    import os
+    import subprocess
+    import sys
+    env = dict(os.environ, COVAST_BUILD=str(tmp_path))
+    subprocess.run([sys.executable, "-m", "covast.sim.netlist", "--cell", "clkcmp"], cwd=paths.REPO,
+                   env=env, check=True, capture_output=True, timeout=300)
+    monkeypatch.setenv("COVAST_BUILD", str(tmp_path))
+    ctx = model.prepare(spec, "sch", tmp_path)
     p = model.predict(ctx, "mc_tt_27", "offset_mc")
     assert p["offset_3sig"] == pytest.approx(3 * s) and p["offset_mean"] == 0.0
     assert p["offset_hyst"] == ctx["hyst"]["hyst"] and ctx["hyst"]["resolution"] > 0
