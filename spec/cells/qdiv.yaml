@@ -180,11 +180,11 @@ qdiv:
       what: "guard-ring presence check of the layout"
     - id: devices_sch
       report: signoff/devices_sch.json
-      what: "device check of the schematic netlist: only kit devices in the cell, no ideal element, every device within its class's rating in every bench run"
+      what: "device check of the schematic netlist: only kit devices in the cell, no ideal element, every device within its class's rating in every bench run (the kit documents ratings for the 1.8 V and g5v0d10v5 MOS classes only: its res_xhigh_po resistors and MIM capacitors have none documented and are listed, not checked)"
       details_true: [kit_devices_only, stress_ok]
     - id: devices_pex
       report: signoff/devices_pex.json
-      what: "device check of the extracted netlist: only kit devices (plus the extraction's parasitic R and C), every device within its class's rating in every bench run"
+      what: "device check of the extracted netlist: only kit devices (plus the extraction's parasitic R and C), every device within its class's rating in every bench run (the kit documents ratings for the 1.8 V and g5v0d10v5 MOS classes only: its res_xhigh_po resistors and MIM capacitors have none documented and are listed, not checked)"
       details_true: [kit_devices_only, stress_ok]
   independent:
     module: covast.sizing.qdiv_model

@@ -87,8 +87,8 @@ quant2b:
     - {id: lvs, report: signoff/lvs.json, what: "netgen: circuits match uniquely, no property, port or pin errors; the project's own port-order check equal to ports above", details_true: [netgen_match, port_order_match, device_counts_match]}
     - {id: pex, report: signoff/pex.json, what: "the extraction passed with an R+C view and the extracted netlist simulated by the same bench at the CI corners (pex/results.json, every record status ok)"}
     - {id: ring, report: signoff/ring.json, what: "guard-ring presence check: a closed, contacted p-tap ring on VSS around every device of the quantizer"}
-    - {id: devices_sch, report: signoff/devices_sch.json, what: "device check of the schematic netlist: only kit devices, no ideal element, no device over its rating in any bench run", details_true: [kit_devices_only, stress_ok]}
-    - {id: devices_pex, report: signoff/devices_pex.json, what: "device check of the extracted netlist: only kit devices (plus the extraction's parasitic R and C), no device over its rating in any bench run", details_true: [kit_devices_only, stress_ok]}
+    - {id: devices_sch, report: signoff/devices_sch.json, what: "device check of the schematic netlist: only kit devices, no ideal element, no device over its rating in any bench run (the kit documents ratings for the 1.8 V and g5v0d10v5 MOS classes only: its res_xhigh_po resistors and MIM capacitors have none documented and are listed, not checked)", details_true: [kit_devices_only, stress_ok]}
+    - {id: devices_pex, report: signoff/devices_pex.json, what: "device check of the extracted netlist: only kit devices (plus the extraction's parasitic R and C), no device over its rating in any bench run (the kit documents ratings for the 1.8 V and g5v0d10v5 MOS classes only: its res_xhigh_po resistors and MIM capacitors have none documented and are listed, not checked)", details_true: [kit_devices_only, stress_ok]}
   independent:
     module: covast.sizing.quant2b_model
     note: "The blocks' hand analyses (covast/sizing/quant2b_model.py): each threshold from the divider sizing's realized threshold and its predicted corner shift, with the comparator's mean offset scaled by thr/VREF; each threshold's Monte Carlo sigma from the divider's ratio sigma (tap and reference, Pelgrom) and the comparator's offset sigma times thr/VREF; the ramp's thresholds against the bench's own bisection at the same corner; no wrong code. Shares no code with the bench."
@@ -128,4 +128,4 @@ quant2b:
     - {id: quant2b_net_opened, what: "the divider's T1 not brought down to its column", must_fail: lvs, status: built}
     - {id: quant2b_spacing_cut, what: "the channel's column pitch cut so a via pad stands 0.135 um from the next column (m2.2)", must_fail: drc, status: built}
     - {id: qdiv_resistor_cut_10pct, what: "the divider's lowest tap-string unit 10 % shorter (patch prepared with the divider); the patch now cuts the lowest device of the tap string (the divider's design note, attempt 2: +35.7 mV at threshold 4 on the divider's own bench, past row 5's 25 mV); not run on the quantizer: its gate is the specification's through make sim (about 6 minutes with the CI Monte Carlo)", must_fail: spec, covers: fault.divider_cut_10pct, status: not_built}
-    - {id: quant2b_cmp_inputs_swapped, what: "comparator 1's inputs swapped in the quantizer's schematic (its sense)", must_fail: spec, status: not_built, note: "patch written (tests/faults/quant2b_cmp_inputs_swapped.patch); the specification gate runs make sim, which runs the Monte Carlo of the CI count too (about an hour on 2 cores): not in the fault list until a fault run can leave the Monte Carlo out"}
+    - {id: quant2b_cmp_inputs_swapped, what: "comparator 1's inputs swapped in the quantizer's schematic (its sense)", must_fail: spec, status: not_built, note: "patch written (tests/faults/quant2b_cmp_inputs_swapped.patch); not in the fault list: its gate is the specification gate through make sim, which runs the 32-draw Monte Carlo too (the CI form took 5 min 46 s on 2 cores at 82006da, design note of the quantizer), and the quantizer is not signed off in CI (its extracted view is over the extraction resistor limit), so the fault has no CI run to join yet"}

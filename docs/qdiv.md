@@ -468,7 +468,7 @@ other five apply and fail their gates unchanged.
     python -m covast.sizing.qdiv [--check]        # sizing.json, qdiv_sizes.spice, sizing_report.md (about 7 s)
     python -m covast.sizing.qdiv_sch [--check]    # the drawn schematic and symbol
     make signoff CELL=qdiv JOBS=2                 # sizing-check, sim, drc, ring, lvs, pex, devices, datasheet
-    python -m covast.sizing.qdiv_corners          # thresholds at the release corners (operating points)
+    python -m covast.sizing.qdiv_corners          # thresholds at the release corners (operating points); at 8a730dc only: removed once attempt 3 changed the ports
     python -m covast.sizing.qdiv_kick --corner tt_27 --threshold 4 [--riso 300 --ciso 3]
     .venv/bin/python -m pytest tests/test_qdiv.py  # 51 tests, about 2 s
 

@@ -8,7 +8,7 @@ threshold error is at most 25 mV (3 sigma, Monte Carlo, divider and comparator t
 ## Attempt with per-comparator reference nodes
 
 The divider's attempt 3 (branch qdiv, merged here at fb16249; described by its commits a2df5a2,
-fdc433a, 3d2a104 and fdefe26: the branch's design note has no attempt-3 section yet) gives each
+fdc433a, 3d2a104 and fdefe26; the divider's design note has its attempt-3 section since 5273b76) gives each
 comparator its own reference node: ports `VIN EN VDD VSS T1 T2 T3 T4 R1 R2 R3 R4`, Ri joined to
 the divider's inner VREF by one res_xhigh_po_5p73 device RIi and holding the tap's 3 MIM units, so
 that each comparator's kick lands alike on its two inputs and no other comparator kicks its
@@ -181,7 +181,14 @@ target (its steps were run one by one as above, but for pex and datasheet), the 
 model's kick term (threshold 4's -5.3 to -5.9 mV fails its 2 mV tolerance).
 
 The sections after this one describe the quantizer on the shared VREF (before the divider's
-attempt 3); the bench's description there holds but for the Monte Carlo's bracket (above).
+attempt 3, figures at 2878a84 and earlier): they are kept as the design record of that attempt.
+The bench's description there holds but for the Monte Carlo's bracket (above). Their figures,
+costs, fault shifts and "Not done" list are those of the shared-VREF attempt and are superseded
+by the section above: row 5 is 17.59 mV at 32 draws (met at the CI count, schematic view), the CI
+form takes 5 min 46 s on 2 cores, and the divider's resistor-cut fault now moves threshold 4 by
++35.7 mV (the divider's design note, attempt 3 and its threshold check).
+
+# Record of the attempt on the shared VREF (superseded)
 
 ## The cell
 
@@ -340,7 +347,7 @@ the independent check's 2 mV on thr4 only by a margin of 1.5 mV, which is not a 
 it.
 How the statement's fault should read is open with the integrator. Both threshold faults need
 the specification gate, i.e. `make sim`, which also runs the Monte Carlo at the CI count (about
-an hour on two cores, below): a fault run without the Monte Carlo needs a way to pass
+an hour on two cores with the first divider; 5 min 46 s with attempt 3, above): a fault run without the Monte Carlo needs a way to pass
 `--mc none` through make (the flow's Makefile).
 
 ## Figures (the CI form on the schematic view)
@@ -472,8 +479,8 @@ on it (seeds 1200-1202): thresholds 1-3 at -203/-93/-128, -203/-91/-126, -202/-9
 
 ## Not done
 
-- Row 5 is not met (78.54 mV at 32 draws); a 200-draw release Monte Carlo was started at the
-  end (see the report that goes with this commit).
+- Row 5 was not met on the shared VREF (78.54 mV at 32 draws; 79.70 mV at 200 draws on the
+  attempt-2 divider); it is met at 32 draws with the per-comparator reference nodes (above).
 - The extracted view: `python -m covast.signoff.pex --cell quant2b --corners ci_short` at
   11cdf74 (the layout of 2878a84) fails: the reduced R+C network has 7,573 resistors
   (44,561 before the reduction) at each RC corner, over the flow's limit of 4,000 (311 s). The
