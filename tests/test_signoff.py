@@ -103,10 +103,15 @@ def test_datasheet_written(signoff):
     checks = spec_mod.cell_spec(spec_mod.load_spec(), cell)["checks"]
     for word in [ch["name"] for ch in checks] + ["drc", "lvs", "Sign-off verdict: **PASSED**"]:
         assert word in ds, word
-    # every gating figure names its run: the command and the commit (or plainly: uncommitted)
+    # every gating figure names its run: the command and the commit (or plainly: uncommitted);
+    # the command is the bench runner's, or for a script bench the cell's bench module that
+    # covast.sim.run hands the run to (it records its own command line)
+    bench = spec_mod.cell_spec(spec_mod.load_spec(), cell)["bench"]
+    runner = r"covast\.sim\.run" + (r"|" + re.escape(bench["module"]) if bench.get("kind") == "script" else "")
     gating = tuple(f"| {ch['name']}" for ch in checks if ch["gates"])
     rows = [ln for ln in ds.splitlines() if ln.startswith(gating)]
-    assert rows and all(re.search(r"`python -m covast\.sim\.run [^`]*` at ([0-9a-f]{40}|uncommitted)", r) for r in rows)
+    assert rows and all(re.search(r"`python -m (?:" + runner + r") [^`]*` at ([0-9a-f]{40}|uncommitted)", r)
+                        for r in rows)
 
 
 def test_rows_recorded_as_met_are_still_met(signoffs):
