@@ -76,8 +76,13 @@ JSON_NAME, MD_NAME = "statemap.json", "statemap.md"
 DESIGN_MARGIN = 0.025  # V, added to row 5's limit when a quantizer threshold is placed (derived, not a
 #                        specification limit): what row 5 does not count (comparator noise, VIN falling
 #                        during one quantizer period, the regulated states' real drop beyond the headroom)
-VMID_CHECK = (1.1, 1.2, 1.3)   # V, the lower domain's voltages at which a threshold next to a direct window
-#                        (edges that do not scale with the domain) is checked
+
+
+def vmid_check(inp) -> tuple:
+    """The lower domain's voltages at which a threshold next to a direct window (edges that do not
+    scale with the domain) is checked: row 1's two sides and the target, as the inputs read them
+    from the specification."""
+    return (inp.window[0], inp.target, inp.window[1])
 HEADROOM = 0.03        # a regulated state must reach target x (1 + HEADROOM) at no load: room for the
 #                        converter's own drop (its output resistance at full load), a sizing choice
 N_DOMAINS = 2          # the statement's two load domains
@@ -1013,7 +1018,7 @@ def _edge_coef(st: State, side: int, inp: Inputs):
     return (0.0, e / inp.target) if st.regulator is not None else (e, 0.0)
 
 
-def ratiometric_check(an: Analysis, above: str, below: str, t: float, vmids=VMID_CHECK) -> dict | None:
+def ratiometric_check(an: Analysis, above: str, below: str, t: float, vmids=None) -> dict | None:
     """A quantizer threshold next to an edge that does not scale with the lower domain (an unregulated
     state's serving edge, a switch state's direct window): the threshold moves as VREF = rho x VMID
     (t x VMID / target) and so does a regulated edge, an absolute edge stays. At each VMID: the
@@ -1025,6 +1030,7 @@ def ratiometric_check(an: Analysis, above: str, below: str, t: float, vmids=VMID
     to an absolute edge); the VMID range where it holds; placement_edges_scale: its two placement edges
     (the state above's lower, the state below's upper) scale. None when every edge next to it scales."""
     inp = an.inp
+    vmids = vmid_check(inp) if vmids is None else vmids
     sa, sb = _state(an, above), _state(an, below)
     need = inp.placement
     ca_lo, ca_hi, cb_lo, cb_hi = (_edge_coef(sa, 0, inp), _edge_coef(sa, 1, inp),
@@ -1300,7 +1306,7 @@ def compute(inp: Inputs) -> dict:
             "share_quantizer_v": inp.share_quantizer, "row5_limit_v": inp.row5_limit,
             "row2_vin_v": inp.row2_vin, "design_margin_v": inp.design_margin, "placement_v": inp.placement,
             "i_load_a": inp.i_load, "headroom": inp.headroom, "imbalance": dict(inp.imbalance),
-            "direct_band_v": list(inp.direct_band), "vmid_check_v": list(VMID_CHECK), "sources": dict(inp.sources),
+            "direct_band_v": list(inp.direct_band), "vmid_check_v": list(vmid_check(inp)), "sources": dict(inp.sources),
         },
         "tie_break": list(TIE_BREAK),
         "detectors": dict(DETECTORS),
